@@ -1,0 +1,113 @@
+"""Writes and runs ngspice decks for the project's benches, at a corner of the limits file."""
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "gusedge.limits.toml"
+CONFIG = ROOT / "signoff" / "gusedge.toml"
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# Lines in a log that void a run. ngspice exits 0 after an aborted analysis.
+FATAL = re.compile(
+    r"(error|aborted|timestep too small|singular matrix|no convergence|"
+    r"could not find|unknown (subckt|model|parameter)|fatal)",
+    re.IGNORECASE,
+)
+BENIGN = re.compile(r"(Model issue on line|sh_warn|binning|warning: .*no dc path)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        data = tomllib.load(handle)
+    return {corner["name"]: corner for corner in data["corner"]}
+
+
+def leaf_cells():
+    with open(CONFIG, "rb") as handle:
+        data = tomllib.load(handle)
+    return list(data["library"]["cells"])
+
+
+def under_signoff():
+    return "SIGNOFF_HEADER" in os.environ and "SIGNOFF_NETLIST" in os.environ
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def header(corner=None, temp=None):
+    """Model, temperature and corner parameters, as signoff writes them for a deck."""
+    if under_signoff() and corner is None:
+        text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        if temp is not None:
+            text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.MULTILINE)
+        return text
+    corner = corner or "tt"
+    spec = corners()[corner]
+    lines = [
+        f"* {corner} temp={spec['temp'] if temp is None else temp}",
+        f".include {PDK / 'models' / 'ngspice' / MODEL_FILES[spec['process']]}",
+        ".option seed=1",
+        f".temp {spec['temp'] if temp is None else temp}",
+        f".param vdd={spec['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in spec.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def cells(folder):
+    """Path of a file holding every leaf cell: signoff's copy, or one made from spice/."""
+    if under_signoff():
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells.spice"
+    parts = [(ROOT / "spice" / f"{cell}.sp").read_text() for cell in leaf_cells()]
+    path.write_text("* leaf cells, copied from spice/\n" + "\n".join(parts))
+    return path
+
+
+def parent(name):
+    """Include line for a parent level (ring, top), which signoff never lists as a cell."""
+    return f".include {ROOT / 'spice' / (name + '.sp')}\n"
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode and return its log. Raises on any sign of a failed run."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", f"{name}.sp"],
+        cwd=folder,
+        capture_output=True,
+        text=True,
+    )
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if FATAL.search(line) and not BENIGN.search(line)]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{folder / name}.sp: " + "; ".join(bad[:5] or [f"exit {result.returncode}"]))
+    return log
+
+
+def measures(log, names):
+    """Values printed as 'name = number'; a missing or failed measure raises."""
+    values = {}
+    for key in names:
+        match = re.search(rf"^\s*{re.escape(key)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+        if not match:
+            raise SimulationError(f"measure {key} missing or failed")
+        values[key] = float(match.group(1))
+    return values
