@@ -142,8 +142,69 @@ def sequence_cases():
           pairs(time[:6], first, second), header=["time", "v(a)", "time", "v(b)"])
 
 
+def raw_header(about, variables, points, flags="real", plot="Transient Analysis", count=None, end="Binary:",
+               padded=False):
+    """Header as ngspice's write (or -b -r, which pads No. Points for its rewrite) gives it."""
+    count = len(variables) if count is None else count
+    lines = [f"Title: {STAMP[2:]}{about}", "Date: Thu Jan  1 00:00:00  2026",
+             "Command: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970", f"Plotname: {plot}",
+             f"Flags: {flags}", f"No. Variables: {count}", f"No. Points: {points:<8}" if padded else
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(variables)]
+    lines += [end] if end else []
+    return ("\n".join(lines) + "\n").encode("ascii")
+
+
+def write_raw(name, about, variables, columns, **options):
+    """Binary raw file: header, then little-endian float64 rows of time and each vector."""
+    columns = np.column_stack(columns)
+    (HERE / name).write_bytes(raw_header(about, variables, len(columns), **options)
+                              + columns.astype("<f8").tobytes())
+    return HERE / name
+
+
+def raw_cases():
+    time = np.arange(41) * 0.1e-9
+    ramp = time / 4e-9
+    variables = [("time", "time"), ("v(xtop.refp)", "voltage"), ("v(b)", "voltage"), ("i(vdd)", "current")]
+    columns = [time, 0.7 * ramp, 0.35 - 0.2 * ramp, -1e-4 * (1 + ramp)]
+    answer = "v(xtop.refp) = 0.7 t / 4 ns, v(b) = 0.35 - 0.2 t / 4 ns, i(vdd) = -0.1 mA (1 + t / 4 ns)"
+    good = write_raw("raw_tran.bin", "41 points every 0.1 ns; " + answer, variables, columns)
+    write_raw("raw_padded.bin", "as ngspice -b -r pads No. Points; " + answer, variables, columns, padded=True)
+    cut = good.read_bytes()
+    (HERE / "raw_truncated.bin").write_bytes(cut[:len(cut) - 8 * 4 * 3 - 5])
+    write_raw("raw_no_binary.bin", "bad: no Binary: line", variables, columns, end=None)
+    write_raw("raw_ascii_tag.bin", "bad: Values: (ASCII) tag", variables, columns, end="Values:")
+    write_raw("raw_more_names.bin", "bad: No. Variables 3, four listed", variables, columns, count=3)
+    write_raw("raw_fewer_names.bin", "bad: No. Variables 5, four listed", variables, columns, count=5)
+    write_raw("raw_same_names.bin", "bad: v(b) twice", variables[:3] + [("v(b)", "voltage")], columns)
+    garbled = bytearray(good.read_bytes())
+    at = garbled.index(b"Flags:")
+    garbled[at:at + 6] = b"\x93\xa7ag\x01 "
+    (HERE / "raw_garbled.bin").write_bytes(bytes(garbled))
+    backwards = time.copy()
+    backwards[7] = backwards[5]
+    write_raw("raw_backwards.bin", "bad: time goes back at point 8", variables, [backwards] + columns[1:])
+    repeat = time.copy()
+    repeat[4] = repeat[3]
+    write_raw("raw_repeat.bin", "bad: time repeats at point 5", variables, [repeat] + columns[1:])
+    nan = columns[2].copy()
+    nan[9] = np.nan
+    write_raw("raw_nan.bin", "bad: a nan in v(b)", variables, columns[:2] + [nan, columns[3]])
+    frequency = np.logspace(6, 9, 4)
+    response = 1 / (1 + 1j * frequency / 1e8)
+    write_raw("raw_complex.bin", "bad: AC, complex", [("frequency", "frequency"), ("v(b)", "voltage")],
+              [frequency, np.zeros(4), response.real, response.imag], flags="complex", plot="AC Analysis")
+    sweep = np.linspace(0, 0.7, 8)
+    write_raw("raw_dc.bin", "bad: a real DC sweep, not a transient", [("v-sweep", "voltage"), ("v(b)", "voltage")],
+              [sweep, 0.7 - sweep], plot="DC transfer characteristic")
+    second = raw_header("second plot", variables[:2], 3) + np.column_stack([time[:3], ramp[:3]]).astype("<f8").tobytes()
+    (HERE / "raw_two_plots.bin").write_bytes(good.read_bytes() + second)
+
+
 if __name__ == "__main__":
     waveform_cases()
     clock_cases()
     phase_cases()
     sequence_cases()
+    raw_cases()
