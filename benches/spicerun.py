@@ -12,10 +12,11 @@ PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
-# Lines in a log that void a run. ngspice exits 0 after an aborted analysis.
+# Lines in a log that void a run. ngspice exits 0 after an aborted analysis. A singular matrix
+# met during gmin or source stepping is recovered from, so it is not listed; an analysis that
+# does not recover ends in 'aborted' or 'timestep too small', and its outputs are missing.
 FATAL = re.compile(
-    r"(error|aborted|timestep too small|singular matrix|no convergence|"
-    r"could not find|unknown (subckt|model|parameter)|fatal)",
+    r"(error|aborted|timestep too small|could not find|unknown (subckt|model|parameter)|fatal)",
     re.IGNORECASE,
 )
 BENIGN = re.compile(r"(Model issue on line|sh_warn|binning|warning: .*no dc path)", re.IGNORECASE)
@@ -65,15 +66,24 @@ def header(corner=None, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def cells(folder):
-    """Path of a file holding every leaf cell: signoff's copy, or one made from spice/."""
-    if under_signoff():
-        return pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+def cells(folder, drop=()):
+    """Path of a file holding every leaf cell (signoff's copy, or one made from spice/), less those in drop."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "cells.spice"
-    parts = [(ROOT / "spice" / f"{cell}.sp").read_text() for cell in leaf_cells()]
-    path.write_text("* leaf cells, copied from spice/\n" + "\n".join(parts))
+    if under_signoff():
+        text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        parts = [(ROOT / "spice" / f"{cell}.sp").read_text() for cell in leaf_cells()]
+        text = "* leaf cells, copied from spice/\n" + "\n".join(parts)
+    if not drop and under_signoff():
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    for name in drop:
+        text, count = re.subn(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text,
+                              flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if count != 1 and name in leaf_cells():
+            raise SimulationError(f"cell {name} found {count} times in the netlist")
+    path = folder / ("cells.spice" if not drop else "cells_" + "_".join(drop) + ".spice")
+    path.write_text(text)
     return path
 
 

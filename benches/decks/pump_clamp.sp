@@ -1,0 +1,69 @@
+* pump_clamp: VCTRL clamp levels against a code-31 pump held on, and clamp leakage inside the range
+.param iref=15u vlow=0.22 vmid=0.32 vhigh=0.42
+.csparam vddc={vdd}
+* a 1 Tohm shunt on every node keeps the Newton matrix regular; 0.3 pA at 0.3 V
+.option rshunt=1e12 noopiter
+.csparam vlow={vlow}
+.csparam vmid={vmid}
+.csparam vhigh={vhigh}
+
+.subckt pumpdrive in out vdd vss
+Nnfirst mid in vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfirst mid in vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnlast out mid vss vss nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nplast out mid vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Cw mid vss {cwire}
+.ends pumpdrive
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vfilter vfilter 0 {vdd}
+vdrive vdrive 0 {vdd}
+* Iref sinks out of IREF, as the bias generator's NMOS copy takes it
+iiref iref 0 {iref}
+
+* UP HELD
+vsup sup 0 {vdd}
+vsupb supb 0 0
+vsdn sdn 0 0
+vsdnb sdnb 0 {vdd}
+xup sup up vdrive 0 pumpdrive
+xupb supb upb vdrive 0 pumpdrive
+xdn sdn dn vdrive 0 pumpdrive
+xdnb sdnb dnb vdrive 0 pumpdrive
+
+* PUMPS AT CODE 31 INTO THE FILTER
+vhigh chigh 0 {vdd}
+xcp up upb dn dnb iref chigh chigh chigh chigh chigh chigh chigh chigh chigh chigh 0 0 0 vi vp vdd 0 cp
+xlpf vi vp vctrl vfilter 0 lpf
+
+* SECOND FILTER, VI AND VP HELD, FOR LEAKAGE
+vleakdd leakdd 0 {vdd}
+vleakvi leakvi 0 {vmid}
+vleakvp leakvp 0 {vmid}
+xleak leakvi leakvp leakvctrl leakdd 0 lpf
+
+.control
+op
+echo "clamp_low = $&v(vctrl)"
+echo "clamp_low_vi = $&v(vi)"
+alter vsup dc=0
+alter vsupb dc=$&vddc
+alter vsdn dc=$&vddc
+alter vsdnb dc=0
+op
+echo "clamp_high = $&v(vctrl)"
+echo "clamp_high_vi = $&v(vi)"
+echo "filter_supply = $&i(vfilter)"
+
+* LEAKAGE: current the clamps draw from VI and VP together
+foreach level low mid high
+  let vctrl = v{$level}
+  alter vleakvi dc=$&vctrl
+  alter vleakvp dc=$&vctrl
+  op
+  let leak = i(vleakvi) + i(vleakvp)
+  echo "leak_$level = $&leak"
+end
+.endc
+.end

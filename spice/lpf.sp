@@ -1,0 +1,64 @@
+.subckt lpf VI VP VCTRL VDD VSS
+
+* FILTER
+* capacitors return to VDD, since the ring's loads hold VDD - VCTRL
+C1 VI VDD {12p*cscale}
+R1 VI VP {12k*rscale}
+C2 VP VDD {0.32p*cscale}
+* VCTRL is VP on its own port, through the route to the bias generator's gate
+Rroute VP VCTRL {20*rscale}
+
+* CLAMP LEVELS
+* 0.10 V and 0.55 V at tt: level = vdd * (resistance below) / 2.33M, 0.3 uA
+Rclamp3 VDD clamph {500k*rscale}
+Rclamp2 clamph clampl {1.5meg*rscale}
+Rclamp1 clampl VSS {333k*rscale}
+
+* LOW CLAMPS
+* A comparator drives each clamp follower, since a bare follower (70 mV a decade) has only
+* 1.7 decades between the clamp and the range edge. Off, the follower sits at VGS = -VI.
+* VI and VP each have a clamp, so neither C1 nor VCTRL runs past its level.
+Rlowi VDD tli {900k*rscale}
+Npli oli VI tli VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ rvt: tail node VI + 0.3 V lets the output lift the follower's gate 0.2 V
+Npri mli clampl tli VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnmli mli mli VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnoli oli mli VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nncli VDD oli VI VSS nmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ holds a code-31 UP pump 8 mV past the level at tt
+Rlowp VDD tlp {900k*rscale}
+Nplp olp VP tlp VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nprp mlp clampl tlp VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnmlp mlp mlp VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnolp olp mlp VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnclp VDD olp VP VSS nmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
+
+* HIGH CLAMPS
+Rhighi thi VSS {730k*rscale}
+Nnhi ohi VI thi VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnri mhi clamph thi VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npmhi mhi mhi VDD VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npohi ohi mhi VDD VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npchi VSS ohi VI VDD pmos_slvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ PMOS weaker: 1.5x the low clamp's fins
+Rhighp thp VSS {730k*rscale}
+Nnhp ohp VP thp VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnrp mhp clamph thp VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npmhp mhp mhp VDD VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npohp ohp mhp VDD VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npchp VSS ohp VP VDD pmos_slvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)}
+
+* WIRE LOADS
+Cw1 VCTRL VSS {cwire}
+Cw2 clamph VSS {cwire}
+Cw3 clampl VSS {cwire}
+Cw4 tli VSS {cwire}
+Cw5 oli VSS {cwire}
+Cw6 mli VSS {cwire}
+Cw7 tlp VSS {cwire}
+Cw8 olp VSS {cwire}
+Cw9 mlp VSS {cwire}
+Cw10 thi VSS {cwire}
+Cw11 ohi VSS {cwire}
+Cw12 mhi VSS {cwire}
+Cw13 thp VSS {cwire}
+Cw14 ohp VSS {cwire}
+Cw15 mhp VSS {cwire}
+.ends lpf
