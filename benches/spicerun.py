@@ -16,7 +16,7 @@ MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # met during gmin or source stepping is recovered from, so it is not listed; an analysis that
 # does not recover ends in 'aborted' or 'timestep too small', and its outputs are missing.
 FATAL = re.compile(
-    r"(error|aborted|timestep too small|could not find|unknown (subckt|model|parameter)|fatal)",
+    r"(\berror\b|aborted|timestep too small|could not find|unknown (subckt|model|parameter)|fatal)",
     re.IGNORECASE,
 )
 BENIGN = re.compile(r"(Model issue on line|sh_warn|binning|warning: .*no dc path)", re.IGNORECASE)

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import pathlib
+import re
+import sys
+import time
+
+import spicerun
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "decks"
+CELLS = ("ced", "pgen", "pmerge", "pfd")
+
+# CHAIN TIMING (s)
+T_CLK = 0.36e-9
+T_DIV = 0.38e-9
+T_A = 2.0e-9
+T_B = 4.0e-9
+PERIOD = 4e-9
+DIV_PERIOD = 2e-9
+
+# DETECTOR RUNS: comparisons 1 ns apart, the first one only settles the flip-flops
+SPACING = 1e-9
+T_FIRST = 0.5e-9
+CASES = [0.0, 0.0, 60e-12, -60e-12, 0.0, -300e-12, 0.0]
+WINDOW_BRACKET = (24e-12, 96e-12)
+
+
+def supply(corner):
+    text = spicerun.header(None if spicerun.under_signoff() else corner)
+    return float(re.search(r"^\.param vdd=([-+0-9.eE]+)", text, re.MULTILINE).group(1))
+
+
+def includes(folder):
+    if spicerun.under_signoff():
+        netlist = spicerun.cells(folder)
+        text = f".include {netlist}\n"
+        if ".subckt inverter " not in netlist.read_text().lower():
+            text += spicerun.parent("inverter")
+        return text
+    return "".join(spicerun.parent(name) for name in CELLS + ("inverter",))
+
+
+def simulate(corner, deck, params, folder, name):
+    header = spicerun.header(None if spicerun.under_signoff() else corner)
+    values = " ".join(f"{key}={value:.6g}" for key, value in params.items())
+    text = header + ".param mm=0\n" + f".param {values}\n" + includes(folder) + (DECKS / deck).read_text()
+    return spicerun.run(text, folder, name)
+
+
+def chain(corner, folder, name, duty, t_div, fallback):
+    params = {"t_clk": T_CLK, "duty": duty, "t_div": t_div, "t_a": T_A, "t_b": T_B}
+    if fallback:
+        # pgen_f is disabled after the rising edge, so the next fall must give no pulse
+        params.update(t_enoff=T_B + 1.1e-9, t_check=T_B + 1.8e-9, t_stop=T_B + 2.5e-9)
+    else:
+        params.update(t_enoff=1e-6, t_check=T_B + 0.5e-9, t_stop=T_B + 1.0e-9)
+    log = simulate(corner, "refpath_chain.sp", params, folder, name)
+    names = [
+        "ced_delay_fall", "ced_delay_rise", "pgen_width_fall", "pgen_width_rise", "refp_delay_fall",
+        "refp_delay_rise", "pgen_quiet", "refp_width_rise", "divp_delay", "divp_width", "delta_fall", "delta_rise",
+        "refp_fall_at", "refp_rise_at", "divp_at", "phok_min", "supply_current", "ced_current", "refp_fallback",
+    ]
+    return spicerun.measures(log, names)
+
+
+def comparisons(corner, folder, name, errors):
+    times = [T_FIRST + k * SPACING for k in range(len(errors))]
+    params = {f"e{k}": error for k, error in enumerate(errors)}
+    for k in range(len(errors)):
+        # read PHOK just before the next comparison's first edge
+        if k + 1 < len(errors):
+            params[f"r{k}"] = times[k] + SPACING + min(0.0, errors[k + 1]) - 60e-12
+        else:
+            params[f"r{k}"] = times[k] + 0.8 * SPACING
+    log = simulate(corner, "refpath_pfd.sp", params, folder, name)
+    names = [f"delta{k}" for k in range(len(errors))] + [f"phok{k}" for k in range(len(errors))]
+    names += [
+        "up_width", "dn_width", "upb_width", "dnb_width", "up_peak", "dn_peak", "upb_floor", "dnb_floor",
+        "up_skew_rise", "up_skew_fall", "dn_skew_rise", "dn_skew_fall", "reset_width", "ref_to_up",
+    ]
+    return spicerun.measures(log, names)
+
+
+def lock_timing(run, duty):
+    """Divider source start that puts DIVP midway between a rising and a falling REFP at this duty."""
+    offset = run["divp_at"] - (T_DIV + 2 * DIV_PERIOD)
+    fall_shift = (duty - 0.5) * PERIOD
+    return (run["refp_rise_at"] + run["refp_fall_at"] + fall_shift - 3 * DIV_PERIOD - 2 * offset) / 2
+
+
+def window_candidates(low, high):
+    step = (high - low) / 7
+    return [low + step * i for i in range(1, 7)]
+
+
+def window_errors(up_values, dn_values):
+    errors = [0.0]
+    for up, dn in zip(up_values, dn_values):
+        errors += [up, -dn]
+    return errors
+
+
+def narrow(bracket, values, flagged):
+    low, high = bracket
+    for value, low_phok in zip(values, flagged):
+        if low_phok:
+            high = min(high, value)
+        else:
+            low = max(low, value)
+    return low, high
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spicerun.corner_name())
+    parser.add_argument("--folder", default=None)
+    args = parser.parse_args()
+    folder = pathlib.Path(args.folder or ROOT / "build" / "refpath" / args.corner)
+    slots = [folder / "a", folder / "b"]
+    vdd = supply(args.corner)
+    start = time.time()
+    figures = {}
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(chain, args.corner, slots[0], "chain50", 0.5, T_DIV, True)
+        cases = pool.submit(comparisons, args.corner, slots[1], "cases", CASES)
+        run, case = first.result(), cases.result()
+        locks = {
+            duty: pool.submit(chain, args.corner, slots[i], f"lock{round(duty * 100)}", duty, lock_timing(run, duty), False)
+            for i, duty in enumerate((0.48, 0.52))
+        }
+        locks = {duty: job.result() for duty, job in locks.items()}
+
+        brackets = {"up": WINDOW_BRACKET, "dn": WINDOW_BRACKET}
+        for step in range(2):
+            candidates = {side: window_candidates(*brackets[side]) for side in brackets}
+            jobs = []
+            for i in range(2):
+                up_values, dn_values = candidates["up"][i::2], candidates["dn"][i::2]
+                errors = window_errors(up_values, dn_values)
+                jobs.append((up_values, dn_values, pool.submit(comparisons, args.corner, slots[i], f"window{step}{i}", errors)))
+            for up_values, dn_values, job in jobs:
+                result = job.result()
+                low = [result[f"phok{k}"] < vdd / 2 for k in range(1, 7)]
+                brackets["up"] = narrow(brackets["up"], up_values, low[0::2])
+                brackets["dn"] = narrow(brackets["dn"], dn_values, low[1::2])
+
+    ps = 1e12
+    figures["ced_delay_rise_ps"] = run["ced_delay_rise"] * ps
+    figures["ced_delay_fall_ps"] = run["ced_delay_fall"] * ps
+    figures["pgen_width_rise_ps"] = run["pgen_width_rise"] * ps
+    figures["pgen_width_fall_ps"] = run["pgen_width_fall"] * ps
+    figures["pgen_quiet_peak_v"] = run["pgen_quiet"]
+    figures["refp_delay_rise_ps"] = run["refp_delay_rise"] * ps
+    figures["refp_delay_fall_ps"] = run["refp_delay_fall"] * ps
+    figures["refp_skew_ps"] = (run["refp_delay_rise"] - run["refp_delay_fall"]) * ps
+    figures["refp_width_ps"] = run["refp_width_rise"] * ps
+    figures["divp_delay_ps"] = run["divp_delay"] * ps
+    figures["divp_width_ps"] = run["divp_width"] * ps
+    figures["fallback_refp_peak_v"] = run["refp_fallback"]
+    figures["ced_current_ua"] = -run["ced_current"] * 1e6
+    figures["power_uw"] = -(run["supply_current"] + run["ced_current"]) * vdd * 1e6
+
+    figures["pfd_reset_width_ps"] = case["reset_width"] * ps
+    figures["up_width_zero_ps"] = case["up_width"] * ps
+    figures["dn_width_zero_ps"] = case["dn_width"] * ps
+    figures["up_peak_zero_v"] = case["up_peak"]
+    figures["dn_peak_zero_v"] = case["dn_peak"]
+    figures["upb_floor_zero_v"] = case["upb_floor"]
+    figures["dnb_floor_zero_v"] = case["dnb_floor"]
+    figures["up_upb_skew_ps"] = max(abs(case["up_skew_rise"]), abs(case["up_skew_fall"])) * ps
+    figures["dn_dnb_skew_ps"] = max(abs(case["dn_skew_rise"]), abs(case["dn_skew_fall"])) * ps
+    figures["refp_to_up_ps"] = case["ref_to_up"] * ps
+
+    for duty, lock in locks.items():
+        tag = f"lock{round(duty * 100)}"
+        figures[f"{tag}_error_fall_ps"] = lock["delta_fall"] * ps
+        figures[f"{tag}_error_rise_ps"] = lock["delta_rise"] * ps
+        figures[f"phok_{tag}"] = float(lock["phok_min"] > vdd / 2)
+    for k, label in ((1, "zero"), (2, "plus60"), (3, "minus60"), (4, "zero_again"), (5, "div_leads300")):
+        figures[f"phok_{label}"] = float(case[f"phok{k}"] > vdd / 2)
+        figures[f"error_{label}_ps"] = case[f"delta{k}"] * ps
+    for side in ("up", "dn"):
+        low, high = brackets[side]
+        figures[f"window_{side}_ps"] = (low + high) / 2 * ps
+        figures[f"window_{side}_resolution_ps"] = (high - low) / 2 * ps
+    figures["runtime_s"] = time.time() - start
+
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spicerun.SimulationError as error:
+        print(f"refpath: {error}", file=sys.stderr)
+        sys.exit(1)
