@@ -2,13 +2,13 @@
 + PRESET PSEL0 PSEL1 VI VP VDD VSS
 
 * REFERENCE MIRROR
-* Iref (10-20 uA) is sunk out of IREF by the bias generator
+* Iref (6-19 uA) is sunk out of IREF by the bias generator
 * l=80n in every mirror: with l=40n, DN sat 2% above UP at mid VCTRL
 Npref IREF IREF VDD VDD pmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1.9 uA/fin at 15 uA, VSG 0.37 V, gm/ID about 16 (tables/gmid_pmos_lvt_l40n.csv)
 Npcopy nref IREF VDD VDD pmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnref nref nref VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ 0.94 uA/fin, gm/ID about 24: VGS 0.30 V, close to the UP sinks' VDS at mid VCTRL (tables/gmid_nmos_lvt_l40n.csv)
 Nncopy pref nref VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nppref pref pref VDD VDD pmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ 2 fins an LSB, as the DN sources: low inversion keeps them saturated to VCTRL 0.54 V
+Nppref pref pref VDD VDD pmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1 fin an LSB, as the DN sources: low inversion keeps them saturated to VCTRL 0.54 V
 * Npptrim widens the diode by about 2.5%, which brings DN to UP at mid VCTRL (was +2.6%)
 Npptrim pref pref VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
@@ -49,39 +49,40 @@ Nnicpp4b icpp4b ICPP4 VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_si
 Npicpp4b icpp4b ICPP4 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * INTEGRAL PUMP: UP SINKS
-* binary sources, 2 fins an LSB (Iref/8) as in Nnref; a code bit switches the gate, not the drain, to keep headroom
-Nnis0 nsi ngi0 VSS VSS nmos_lvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+* binary sources, 1 fin an LSB (Iref/16) against Nnref's 16; a code bit switches the gate, not the drain, to keep headroom.
+* Iref/16 keeps the codes near 8 for the ring's 20 GHz/V, so one code step is about 6% of the loop gain
+Nnis0 nsi ngi0 VSS VSS nmos_lvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnig0 ngi0 ICPI0 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnio0 ngi0 icpi0b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnis1 nsi ngi1 VSS VSS nmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnis1 nsi ngi1 VSS VSS nmos_lvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnig1 ngi1 ICPI1 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnio1 ngi1 icpi1b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnis2 nsi ngi2 VSS VSS nmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnis2 nsi ngi2 VSS VSS nmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnig2 ngi2 ICPI2 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnio2 ngi2 icpi2b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnis3 nsi ngi3 VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnis3 nsi ngi3 VSS VSS nmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnig3 ngi3 ICPI3 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnio3 ngi3 icpi3b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnis4 nsi ngi4 VSS VSS nmos_lvt l=80n nfin=32 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnis4 nsi ngi4 VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnig4 ngi4 ICPI4 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnio4 ngi4 icpi4b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnifloor nsi nfloor VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * INTEGRAL PUMP: DN SOURCES
-* 2 fins an LSB as in Nppref
-Npis0 psi pgi0 VDD VDD pmos_lvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+* 1 fin an LSB, as the UP sinks
+Npis0 psi pgi0 VDD VDD pmos_lvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npig0 pgi0 icpi0b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio0 pgi0 ICPI0 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npis1 psi pgi1 VDD VDD pmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npis1 psi pgi1 VDD VDD pmos_lvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npig1 pgi1 icpi1b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio1 pgi1 ICPI1 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npis2 psi pgi2 VDD VDD pmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npis2 psi pgi2 VDD VDD pmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npig2 pgi2 icpi2b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio2 pgi2 ICPI2 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npis3 psi pgi3 VDD VDD pmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npis3 psi pgi3 VDD VDD pmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npig3 pgi3 icpi3b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio3 pgi3 ICPI3 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npis4 psi pgi4 VDD VDD pmos_lvt l=80n nfin=32 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npis4 psi pgi4 VDD VDD pmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npig4 pgi4 icpi4b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio4 pgi4 ICPI4 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npifloor psi pfloor VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -94,37 +95,37 @@ Npidn VI DNB psi VDD pmos_slvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npidum dummy DN psi VDD pmos_slvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * PROPORTIONAL PUMP: UP SINKS
-Nnps0 nsp ngp0 VSS VSS nmos_lvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnps0 nsp ngp0 VSS VSS nmos_lvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpg0 ngp0 ICPP0 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpo0 ngp0 icpp0b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnps1 nsp ngp1 VSS VSS nmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnps1 nsp ngp1 VSS VSS nmos_lvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpg1 ngp1 ICPP1 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpo1 ngp1 icpp1b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnps2 nsp ngp2 VSS VSS nmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnps2 nsp ngp2 VSS VSS nmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpg2 ngp2 ICPP2 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpo2 ngp2 icpp2b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnps3 nsp ngp3 VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnps3 nsp ngp3 VSS VSS nmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpg3 ngp3 ICPP3 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpo3 ngp3 icpp3b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnps4 nsp ngp4 VSS VSS nmos_lvt l=80n nfin=32 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnps4 nsp ngp4 VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpg4 ngp4 ICPP4 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpo4 ngp4 icpp4b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpfloor nsp nfloor VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * PROPORTIONAL PUMP: DN SOURCES
-Npps0 psp pgp0 VDD VDD pmos_lvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npps0 psp pgp0 VDD VDD pmos_lvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppg0 pgp0 icpp0b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppo0 pgp0 ICPP0 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npps1 psp pgp1 VDD VDD pmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npps1 psp pgp1 VDD VDD pmos_lvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppg1 pgp1 icpp1b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppo1 pgp1 ICPP1 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npps2 psp pgp2 VDD VDD pmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npps2 psp pgp2 VDD VDD pmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppg2 pgp2 icpp2b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppo2 pgp2 ICPP2 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npps3 psp pgp3 VDD VDD pmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npps3 psp pgp3 VDD VDD pmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppg3 pgp3 icpp3b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppo3 pgp3 ICPP3 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npps4 psp pgp4 VDD VDD pmos_lvt l=80n nfin=32 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npps4 psp pgp4 VDD VDD pmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppg4 pgp4 icpp4b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppo4 pgp4 ICPP4 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppfloor psp pfloor VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -170,12 +171,12 @@ Nnpout dummy pmir VSS VSS nmos_slvt l=40n nfin=64 delvtrand={mm*agauss(0,vt_sigm
 Cdummy dummy VSS {100f*cscale}
 
 * TAP LADDER
-* tap = vdd * (resistance below) / 700k: 0.22, 0.32, 0.42 V at tt. Retarget by moving
-* resistance between the four, keeping the 700k total (1 uA).
-Rtap4 VDD taph {280k*rscale}
-Rtap3 taph tapm {100k*rscale}
-Rtap2 tapm tapl {100k*rscale}
-Rtap1 tapl VSS {220k*rscale}
+* tap = vdd * (resistance below) / 700k: VCTRL 0.23, 0.265, 0.30 V at tt, which is VDD - VCTRL of
+* 0.47, 0.435 and 0.40 V inside the ring's usable 0.37-0.50 V at every corner's supply
+Rtap4 VDD taph {400k*rscale}
+Rtap3 taph tapm {35k*rscale}
+Rtap2 tapm tapl {35k*rscale}
+Rtap1 tapl VSS {230k*rscale}
 
 * TAP SELECT
 * 00 low, 01 and 11 middle, 10 high

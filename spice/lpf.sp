@@ -2,9 +2,10 @@
 
 * FILTER
 * capacitors return to VDD, since the ring's loads hold VDD - VCTRL
-C1 VI VDD {12p*cscale}
-R1 VI VP {12k*rscale}
-C2 VP VDD {0.32p*cscale}
+* fc 12 MHz, zero fc/9, pole 3.5 fc for the ring's 20 GHz/V in band 1 at tt (gusedge/loopfilter.py design)
+C1 VI VDD {50p*cscale}
+R1 VI VP {4.77k*rscale}
+C2 VP VDD {0.81p*cscale}
 * VCTRL is VP on its own port, through the route to the bias generator's gate
 Rroute VP VCTRL {20*rscale}
 
