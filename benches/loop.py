@@ -22,7 +22,6 @@ PERIOD = 1 / codes.REFERENCE_HZ
 RAMP = 50e-12 / 0.6  # 50 ps from 20 to 80%
 FC_HZ, ZERO_RATIO = 12e6, 9
 PSEL = {0: (0, 0), 1: (1, 0), 2: (0, 1)}  # low, middle, high tap
-STAND_INS = ["d2s", "presc23", "swallow", "toggle"]
 LOCK_COMPARISONS = 32
 SETTLE_BOUND = 20e-12
 CORNER_MINUTES = 30
@@ -45,46 +44,90 @@ def filter_values(corner):
 
 
 def operating_point(corner, folder):
-    """Band, VCTRL and Kvco for 4 GHz from the oscillator bench's tuning curves at this corner."""
-    curves = vco.tuning_curves(folder / "vco", corner=corner)
-    best = vco.best_band(curves, OUTPUT_HZ)
-    return curves, best
+    """Band, VCTRL, Kvco and Iref for 4 GHz from the oscillator bench's tuning curves at this corner."""
+    where = None if spicerun.under_signoff() else corner
+    results = vco.band_table(corner=where, folder=folder / "vco")
+    band, margin = vco.best_band(vco.bands_of(results), OUTPUT_HZ)
+    vctrl = vco.vctrl_at(results, band.band, OUTPUT_HZ)
+    own = sorted((r for r in results if r.point.band == band.band), key=lambda r: r.vctrl)
+    fit = np.polyfit([r.vctrl for r in own], [r.frequency for r in own], 2)
+    kvco = abs(float(np.polyval(np.polyder(fit), vctrl)))
+    iref = float(np.interp(vctrl, [r.vctrl for r in own], [r.iref for r in own]))
+    # The behavioural ring reads VBP, which the bias generator holds a few mV off VCTRL.
+    curves = {b: sorted((r.vctrl + r.vbp_error, r.frequency) for r in results if r.point.band == b)
+              for b in range(vco.BANDS)}
+    return {"band": band.band, "margin": margin, "vctrl": vctrl, "kvco": kvco, "iref": iref, "curves": curves}
 
 
-def reference_current(corner, vctrl, folder):
-    """Current that the bias generator sinks from the pumps' IREF at a held VCTRL."""
-    deck = [
-        "Gusedge bias current into the pumps",
-        spicerun.header(corner if not spicerun.under_signoff() else None),
-        ".param mm=0",
-        f".include {spicerun.cells(folder)}",
-        "Vdd VDD 0 {vdd}",
-        f"Vctrl vctrl 0 {vctrl:.5f}",
-        "Ven en 0 {vdd}",
-        "Xbias vctrl en vbp vbn ibias VDD 0 bias",
-        "Vsense iref ibias 0",
-        "Xcp 0 VDD 0 VDD iref 0 0 0 0 0 0 0 0 0 0 0 0 0 vi vp VDD 0 cp",
-        f"Vvi vi 0 {vctrl:.5f}",
-        f"Vvp vp 0 {vctrl:.5f}",
-        ".op",
-        ".control",
-        "run",
-        "let iref_ua = i(vsense)*1e6",
-        "print iref_ua",
-        ".endc",
-        ".end",
-    ]
-    log = spicerun.run("\n".join(deck) + "\n", folder, "iref")
-    return abs(spicerun.measures(log, ["iref_ua"])["iref_ua"]) * 1e-6
+def preset_taps(corner):
+    """Tap voltages of the pumps' preset ladder (spice/cp.sp) at the corner's supply."""
+    text = (ROOT / "spice" / "cp.sp").read_text()
+    values = {}
+    for index in range(1, 5):
+        match = re.search(rf"^Rtap{index}\s+\S+\s+\S+\s+\{{([0-9.]+)k\*rscale\}}", text, re.MULTILINE)
+        if not match:
+            raise ValueError(f"spice/cp.sp: no Rtap{index} line")
+        values[index] = float(match.group(1))
+    total = sum(values.values())
+    vdd = spicerun.corners()[corner]["vdd"]
+    below = [values[1], values[1] + values[2], values[1] + values[2] + values[3]]
+    return [vdd * r / total for r in below]
 
 
-def pump_codes(loop):
-    """5-bit codes for the integral and proportional pumps, one LSB being Iref/8, less the floor."""
-    floor = 1e-6
-    lsb = loop["iref"] / 8
-    integral = min(31, max(1, round((loop["i_int"] - floor) / lsb)))
-    proportional = min(31, max(1, round((loop["i_prop"] - floor) / lsb)))
-    return integral, proportional
+def filter_state(vi, vp, vdd):
+    """Initial voltages of the loop filter's capacitors (they return to VDD), as alter lines take them."""
+    text = (ROOT / "spice" / "lpf.sp").read_text()
+    for name in ("C1", "C2"):
+        if not re.search(rf"^{name}\s+V[IP]\s+VDD\s", text, re.MULTILINE | re.IGNORECASE):
+            raise ValueError(f"spice/lpf.sp: {name} is not a capacitor from VI or VP to VDD")
+    return {"@c.xtop.xlpf.c1[ic]": vi - vdd, "@c.xtop.xlpf.c2[ic]": vp - vdd}
+
+
+# SETTLING TOP
+SETTLE_REMOVED = ("xring", "xd2s_div", "xpresc", "xswallow", "xmodeinv", "xtoggle", "xd2s_out", "xoutbuf")
+
+
+def settling_top(folder):
+    """spice/top.sp with the ring, dividers and output path taken out and oscdiv put in their place.
+
+    In double-edge mode the toggle passes DIVPRE, so the stand-in drives DIVPRE and div alike.
+    """
+    text = (ROOT / "spice" / "top.sp").read_text()
+    kept, removed = [], set()
+    lines = text.splitlines()
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        name = line.split()[0].lower() if line.strip() else ""
+        if name in SETTLE_REMOVED:
+            removed.add(name)
+            index += 1
+            while index < len(lines) and lines[index].startswith("+"):
+                index += 1
+            continue
+        kept.append(line)
+        index += 1
+    if removed != set(SETTLE_REMOVED):
+        raise ValueError(f"spice/top.sp: instances {sorted(set(SETTLE_REMOVED) - removed)} not found")
+    end = max(i for i, line in enumerate(kept) if line.lower().startswith(".ends"))
+    kept[end:end] = ["xoscdiv vbp DIVPRE VDD VSS oscdiv", "Rdiv DIVPRE div 1", "Rclkout CLKOUT VSS 1meg"]
+    path = pathlib.Path(folder) / "top_settle.sp"
+    path.write_text("* spice/top.sp with the oscillator and dividers behavioural (benches/loop.py)\n"
+                    + "\n".join(kept) + "\n")
+    return path
+
+
+def write_oscdiv_table(curve, n, path):
+    """d_osc table: the chosen band's ring frequency over N against VBP, flat beyond its ends."""
+    points = sorted(curve)
+    control = [points[0][0] - 0.3] + [v for v, _ in points] + [points[-1][0] + 0.3]
+    frequency = [points[0][1]] + [f for _, f in points] + [points[-1][1]]
+    text = ("* Fitted to the oscillator bench at this corner (benches/loop.py)\n"
+            ".model oscdiv_table d_osc(cntl_array=[" + " ".join(f"{c:.5f}" for c in control) + "]\n"
+            "+ freq_array=[" + " ".join(f"{f / n:.6e}" for f in frequency) + "]\n"
+            "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)\n")
+    pathlib.Path(path).write_text(text)
+    return pathlib.Path(path)
 
 
 # DECK
@@ -115,20 +158,19 @@ def reference_edges(first, stop, duty=0.5, step_time=math.inf, step=0.0):
     return out
 
 
-def loop_deck(title, corner, folder, settings, clock_edges, stop, stand_ins, initial, step=0.5e-12):
+def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initial, max_step):
+    """Deck of the whole loop: transistors, or with the oscillator and dividers behavioural (settle)."""
     vdd = spicerun.corners()[corner]["vdd"]
     level = {1: "{vdd}", 0: "0"}
     entry = codes.codes(OUTPUT_HZ, double_edge=True)
-    cells = spicerun.cells(folder, drop=stand_ins)
     lines = [title, spicerun.header(None if spicerun.under_signoff() else corner), ".param mm=0",
-             ".option method=trap"]
-    lines += [f".include {BEHAV / (block + '.sp')}" for block in stand_ins]
-    lines.append(f".include {cells}")
-    if "ring" in stand_ins:
-        lines.append(f".include {settings['ring_table']}")
+             ".option method=trap" + (" minbreak=1e-15" if settle else "")]
+    lines.append(f".include {spicerun.cells(folder)}")
+    if settle:
+        lines += [f".include {BEHAV / 'oscdiv.sp'}", f".include {settings['oscdiv_table']}",
+                  f".include {settling_top(folder)}"]
     else:
-        lines.append(spicerun.parent("ring").strip())
-    lines.append(spicerun.parent("top").strip())
+        lines += [spicerun.parent("ring").strip(), spicerun.parent("top").strip()]
     lines += ["", "* SUPPLY AND CONTROLS", "Vdd VDD 0 {vdd}", "Ven EN 0 {vdd}", "Vmode MODE_DE 0 {vdd}",
               "Vcken CKEN 0 {vdd}"]
     lines += [f"Vband{i} BAND{i} 0 {level[b]}" for i, b in enumerate(bits(settings["band"], 3))]
@@ -156,15 +198,21 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, stand_ins, ini
         "+ CLKOUT DIVPRE PHOK VDD 0 top",
         "Cload CLKOUT 0 10f",
     ]
-    if initial:
-        lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in initial.items()))
+    nodes = {node: value for node, value in initial.items() if not node.startswith("@")}
+    if nodes:
+        lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
     saved = ["v(xtop.pr)", "v(xtop.pf)", "v(xtop.divp)", "v(xtop.vctrl)", "v(xtop.vi)", "v(divpre)",
              "v(phok)", "i(vdd)"]
-    if "ring" not in stand_ins:
+    if not settle:
         saved.append("v(xtop.ckdiv)")
+    # uic: every node starts at zero but those given, and the bias generator starts itself
     lines += [
-        f".tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p",
+        f".tran 1p {stop * 1e9:.4f}n 0 {max_step * 1e12:.3f}p uic",
         ".control",
+    ]
+    # With uic a capacitor starts from its own ic, never from .ic: the filter state is set here.
+    lines += [f"alter {name}={value:.5f}" for name, value in initial.items() if name.startswith("@")]
+    lines += [
         "save " + " ".join(saved),
         "run",
         "write loop.raw " + " ".join(saved),
@@ -212,43 +260,60 @@ def power_mw(wave, vdd, start, stop):
 
 # RUN A: SETTLING
 def settling_run(corner, folder, settings, stop):
+    """From preset codes and VCTRL (the oscillator bench's value for 4 GHz) with the reference's own
+    phase error, until settled; the ring and dividers are the behavioural oscdiv fitted at this corner."""
     clock_edges = reference_edges(0.3e-9, stop)
+    vdd = spicerun.corners()[corner]["vdd"]
+    initial = filter_state(settings["vctrl"], settings["vctrl"], vdd)
+    # A max step above 5 ps stops the uic start with 'timestep too small' at the reference input.
     deck = loop_deck("Gusedge loop settling, behavioural oscillator and dividers", corner, folder, settings,
-                     clock_edges, stop, STAND_INS + ["ring"], None, step=1e-12)
+                     clock_edges, stop, True, initial, max_step=5e-12)
     wave, cost = simulate("settle", deck, folder)
     vdd = spicerun.corners()[corner]["vdd"]
     errors, *_ = pair_errors(wave, vdd)
     lock = phase.lock_error(errors.error, LOCK_COMPARISONS, double_edge_mode=True)
-    release = settings["release"]
-    settle = phase.settling_time(errors.time, errors.error, SETTLE_BOUND, start=release,
-                                 hold=LOCK_COMPARISONS // 2)
+    settle = phase.settling_time(errors.time, errors.error, SETTLE_BOUND, hold=LOCK_COMPARISONS // 2)
     vctrl = wave["v(xtop.vctrl)"]
-    tail = vctrl.time > stop - 100e-9
+    tail = vctrl.time > stop - 50e-9
     return {"lock_error_ps": lock * 1e12, "settle_ns": settle * 1e9, "vctrl_lock": float(vctrl.value[tail].mean()),
-            "vi_lock": float(wave["v(xtop.vi)"].value[tail].mean()), "errors": errors, "wave": wave, "cost": cost}
+            "vi_lock": float(wave["v(xtop.vi)"].value[tail].mean()), "first_error_ps": float(errors.error[0]) * 1e12,
+            "errors": errors, "wave": wave, "cost": cost}
 
 
 # RUN B: TEN REFERENCE CYCLES ON TRANSISTORS
 def transistor_run(corner, folder, settings, vi, vctrl, step=50e-12, cycles=10, align_cycles=3):
     """Start in lock, step the reference phase, and judge count, correction sign and power."""
     vdd = spicerun.corners()[corner]["vdd"]
-    initial = {"xtop.vi": vi, "xtop.vp": vctrl, "xtop.outp": vdd, "xtop.outm": vctrl}
+    initial = dict(filter_state(vi, vctrl, vdd), **{"xtop.outp": vdd, "xtop.outm": vctrl})
     first = 0.3e-9
     step_time = first + align_cycles * PERIOD - 0.1e-9
     stop = step_time + cycles * PERIOD
     history = []
+    # Short runs up to the step move the reference onto the divider's edges, then one full run.
     for attempt in range(3):
+        final = attempt == 2
         clock_edges = reference_edges(first, stop, step_time=step_time, step=-step)
-        deck = loop_deck("Gusedge loop on transistors from lock", corner, folder, settings, clock_edges, stop,
-                         [], initial)
+        deck = loop_deck("Gusedge loop on transistors from lock", corner, folder, settings, clock_edges,
+                         stop if final else step_time, False, initial, max_step=2e-12)
         wave, cost = simulate(f"transistor{attempt}", deck, folder)
         history.append(cost)
         errors, rise, fall, div = pair_errors(wave, vdd)
         before = errors.error[(errors.time > first + PERIOD) & (errors.time < step_time)]
-        if len(before) and abs(before[-1]) < 10e-12:
+        if final:
             break
-        # Move the reference by the error left before the step, so that the loop starts in lock.
-        first += float(before[-1]) if len(before) else 0.0
+        if not len(before):
+            raise ValueError(f"run transistor{attempt}: no comparison before the step")
+        if abs(before[-1]) < 5e-12:
+            final_edges = reference_edges(first, stop, step_time=step_time, step=-step)
+            deck = loop_deck("Gusedge loop on transistors from lock", corner, folder, settings, final_edges,
+                             stop, False, initial, max_step=2e-12)
+            wave, cost = simulate("transistor", deck, folder)
+            history.append(cost)
+            errors, rise, fall, div = pair_errors(wave, vdd)
+            before = errors.error[(errors.time > first + PERIOD) & (errors.time < step_time)]
+            break
+        # The pair-mean error is DIVP minus REFP: a late divider needs a later reference.
+        first += float(before[-1])
     ring = wave["v(xtop.ckdiv)"]
     ring_edges = edges.rising(ring.time, ring.value, vdd / 2, hysteresis=0.1 * vdd)
     divpre = pulse_edges(wave, "divpre", vdd)
@@ -303,7 +368,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spicerun.corner_name())
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--settle-us", type=float, default=1.2)
+    parser.add_argument("--settle-us", type=float, default=0.4)
     parser.add_argument("--plot", default=None)
     parser.add_argument("--full", action="store_true", help="whole transistor loop from preset (hours)")
     parser.add_argument("--record", default=None)
@@ -313,18 +378,24 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     # BLOCKS AT THIS CORNER
-    curves, best = operating_point(corner, folder)
-    iref = reference_current(corner, best["vctrl"], folder)
+    best = operating_point(corner, folder)
+    iref = best["iref"]
     loop = loopfilter.with_currents(filter_values(corner), best["kvco"], codes.codes(OUTPUT_HZ)["n"], FC_HZ,
                                     ZERO_RATIO)
     loop["iref"] = iref
     icpi, icpp = pump_codes(loop)
-    taps = vco.preset_taps(corner)
+    taps = preset_taps(corner)
     tap = int(np.argmin([abs(v - best["vctrl"]) for v in taps]))
-    settings = {"band": best["band"], "icpi": icpi, "icpp": icpp, "tap": tap, "release": 20e-9,
-                "ring_table": vco.write_ring_table(curves, folder / "ring_table.sp")}
-    print(f"operating point: band {best['band']}, VCTRL {best['vctrl']:.4f} V, Kvco {best['kvco'] / 1e9:.3f} GHz/V,"
-          f" Iref {iref * 1e6:.2f} uA, ICPI {icpi}, ICPP {icpp}, preset tap {tap}")
+    curve = best["curves"][best["band"]]
+    fit = np.polyfit([v for v, _ in curve], [f for _, f in curve], 2)
+    fine = np.linspace(curve[0][0], curve[-1][0], 13)
+    table = write_oscdiv_table(list(zip(fine, np.polyval(fit, fine))), codes.codes(OUTPUT_HZ)["n"],
+                               folder / "oscdiv_table.sp")
+    settings = {"band": best["band"], "icpi": icpi, "icpp": icpp, "tap": tap, "release": None,
+                "vctrl": best["vctrl"], "oscdiv_table": table}
+    print(f"operating point: band {best['band']} (margin {best['margin']:.1%}), VCTRL {best['vctrl']:.4f} V,"
+          f" Kvco {best['kvco'] / 1e9:.3f} GHz/V, Iref {iref * 1e6:.2f} uA, ICPI {icpi}, ICPP {icpp},"
+          f" preset tap {tap} at {taps[tap]:.3f} V")
 
     # RUNS
     settle = settling_run(corner, folder, settings, args.settle_us * 1e-6)

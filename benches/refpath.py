@@ -20,11 +20,22 @@ T_B = 4.0e-9
 PERIOD = 4e-9
 DIV_PERIOD = 2e-9
 
-# DETECTOR RUNS: comparisons 1 ns apart, the first one only settles the flip-flops
+# DETECTOR RUNS: 24 comparisons 1 ns apart; the first only settles the flip-flops. PHOK falls
+# when two comparisons running flag the same side, so each case holds its error for a pair or more.
 SPACING = 1e-9
 T_FIRST = 0.5e-9
-CASES = [0.0, 0.0, 60e-12, -60e-12, 0.0, -300e-12, 0.0]
-WINDOW_BRACKET = (24e-12, 96e-12)
+SLOTS = 24
+PS = 1e-12
+# lock: +-40 ps alternating (48/52% duty), then with +12 ps and -12 ps of skew and static offset
+LOCK = [0.0, 0.0] + [40 * PS, -40 * PS] * 3 + [52 * PS, -28 * PS] * 3 + [28 * PS, -52 * PS] * 3 + [0.0] * 4
+LOCK_SPANS = {"a": (2, 7), "b": (8, 19)}
+# steps held for three comparisons, each followed by a zero; single flags at the end
+STEPS = [0.0, 0.0] + [60 * PS] * 3 + [0.0] + [-60 * PS] * 3 + [0.0] + [-300 * PS] * 3 + [0.0]
+STEPS += [300 * PS] * 3 + [0.0, 60 * PS, 0.0, -60 * PS, 0.0, 60 * PS, -60 * PS]
+STEP_STARTS = {"plus60": 2, "minus60": 6, "div_leads300": 10, "ref_leads300": 14}
+SINGLE_SPAN = (17, 23)
+WINDOW_BRACKET = (12e-12, 84e-12)
+WINDOW_CANDIDATES = (SLOTS - 2) // 2
 
 
 def supply(corner):
@@ -53,9 +64,10 @@ def chain(corner, folder, name, duty, t_div, fallback):
     params = {"t_clk": T_CLK, "duty": duty, "t_div": t_div, "t_a": T_A, "t_b": T_B}
     if fallback:
         # pgen_f is disabled after the rising edge, so the next fall must give no pulse
-        params.update(t_enoff=T_B + 1.1e-9, t_check=T_B + 1.8e-9, t_stop=T_B + 2.5e-9)
+        params.update(t_enoff=T_B + 1.1e-9, t_check=T_B + 1.8e-9, t_stop=T_B + 2.5e-9, t_phok=T_A + 0.7e-9)
     else:
-        params.update(t_enoff=1e-6, t_check=T_B + 0.5e-9, t_stop=T_B + 1.0e-9)
+        # PHOK read over the pairs (t_a, t_b) and (t_b, next fall), after the t_b comparison
+        params.update(t_enoff=1e-6, t_check=T_B + 0.5e-9, t_stop=T_B + 2.6e-9, t_phok=T_B + 0.6e-9)
     log = simulate(corner, "refpath_chain.sp", params, folder, name)
     names = [
         "ced_delay_fall", "ced_delay_rise", "pgen_width_fall", "pgen_width_rise", "refp_delay_fall",
@@ -65,17 +77,21 @@ def chain(corner, folder, name, duty, t_div, fallback):
     return spicerun.measures(log, names)
 
 
-def comparisons(corner, folder, name, errors):
-    times = [T_FIRST + k * SPACING for k in range(len(errors))]
+def comparisons(corner, folder, name, errors, spans=None):
+    errors = list(errors) + [0.0] * (SLOTS - len(errors))
+    times = [T_FIRST + k * SPACING for k in range(SLOTS)]
     params = {f"e{k}": error for k, error in enumerate(errors)}
-    for k in range(len(errors)):
+    for k in range(SLOTS):
         # read PHOK just before the next comparison's first edge
-        if k + 1 < len(errors):
+        if k + 1 < SLOTS:
             params[f"r{k}"] = times[k] + SPACING + min(0.0, errors[k + 1]) - 60e-12
         else:
             params[f"r{k}"] = times[k] + 0.8 * SPACING
+    spans = spans or {"a": (1, 2), "b": (1, 2)}
+    for key, (first, last) in spans.items():
+        params[f"{key}0"], params[f"{key}1"] = params[f"r{first}"], params[f"r{last}"]
     log = simulate(corner, "refpath_pfd.sp", params, folder, name)
-    names = [f"delta{k}" for k in range(len(errors))] + [f"phok{k}" for k in range(len(errors))]
+    names = [f"delta{k}" for k in range(SLOTS)] + [f"phok{k}" for k in range(SLOTS)] + ["phok_min_a", "phok_min_b"]
     names += [
         "up_width", "dn_width", "upb_width", "dnb_width", "up_peak", "dn_peak", "upb_floor", "dnb_floor",
         "up_skew_rise", "up_skew_fall", "dn_skew_rise", "dn_skew_fall", "reset_width", "ref_to_up",
@@ -91,15 +107,32 @@ def lock_timing(run, duty):
 
 
 def window_candidates(low, high):
-    step = (high - low) / 7
-    return [low + step * i for i in range(1, 7)]
+    step = (high - low) / (WINDOW_CANDIDATES + 1)
+    return [low + step * i for i in range(1, WINDOW_CANDIDATES + 1)]
 
 
-def window_errors(up_values, dn_values):
+def window_errors(values, sign):
+    """Each candidate held for two comparisons, so that the second reading is that candidate's flag alone."""
     errors = [0.0]
-    for up, dn in zip(up_values, dn_values):
-        errors += [up, -dn]
+    for value in values:
+        errors += [sign * value] * 2
     return errors
+
+
+def window_jobs(pool, corner, slots, brackets, step):
+    jobs = {}
+    for slot, (side, sign) in zip(slots, (("up", 1), ("dn", -1))):
+        values = window_candidates(*brackets[side])
+        jobs[side] = (values, pool.submit(comparisons, corner, slot, f"window{step}{side}", window_errors(values, sign)))
+    return jobs
+
+
+def fall_count(case, start, vdd):
+    """Comparisons from the step to the first low PHOK reading; 0 if it stayed high for all three."""
+    for k in range(start, start + 3):
+        if case[f"phok{k}"] < vdd / 2:
+            return float(k - start + 1)
+    return 0.0
 
 
 def narrow(bracket, values, flagged):
@@ -123,29 +156,27 @@ def main():
     start = time.time()
     figures = {}
 
+    # two runs at a time, in the order submitted; the lock chains wait for chain50's edge times
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         first = pool.submit(chain, args.corner, slots[0], "chain50", 0.5, T_DIV, True)
-        cases = pool.submit(comparisons, args.corner, slots[1], "cases", CASES)
-        run, case = first.result(), cases.result()
+        steps = pool.submit(comparisons, args.corner, slots[1], "steps", STEPS, {"a": SINGLE_SPAN, "b": SINGLE_SPAN})
+        lock = pool.submit(comparisons, args.corner, slots[1], "lock", LOCK, LOCK_SPANS)
+        brackets = {"up": WINDOW_BRACKET, "dn": WINDOW_BRACKET}
+        windows = window_jobs(pool, args.corner, slots, brackets, 0)
+        run = first.result()
         locks = {
             duty: pool.submit(chain, args.corner, slots[i], f"lock{round(duty * 100)}", duty, lock_timing(run, duty), False)
             for i, duty in enumerate((0.48, 0.52))
         }
-        locks = {duty: job.result() for duty, job in locks.items()}
-
-        brackets = {"up": WINDOW_BRACKET, "dn": WINDOW_BRACKET}
-        for step in range(2):
-            candidates = {side: window_candidates(*brackets[side]) for side in brackets}
-            jobs = []
-            for i in range(2):
-                up_values, dn_values = candidates["up"][i::2], candidates["dn"][i::2]
-                errors = window_errors(up_values, dn_values)
-                jobs.append((up_values, dn_values, pool.submit(comparisons, args.corner, slots[i], f"window{step}{i}", errors)))
-            for up_values, dn_values, job in jobs:
+        for step in (1, 2):
+            for side, (values, job) in windows.items():
                 result = job.result()
-                low = [result[f"phok{k}"] < vdd / 2 for k in range(1, 7)]
-                brackets["up"] = narrow(brackets["up"], up_values, low[0::2])
-                brackets["dn"] = narrow(brackets["dn"], dn_values, low[1::2])
+                low = [result[f"phok{2 + 2 * k}"] < vdd / 2 for k in range(len(values))]
+                brackets[side] = narrow(brackets[side], values, low)
+            if step < 2:
+                windows = window_jobs(pool, args.corner, slots, brackets, step)
+        case, lock = steps.result(), lock.result()
+        locks = {duty: job.result() for duty, job in locks.items()}
 
     ps = 1e12
     figures["ced_delay_rise_ps"] = run["ced_delay_rise"] * ps
@@ -174,14 +205,23 @@ def main():
     figures["dn_dnb_skew_ps"] = max(abs(case["dn_skew_rise"]), abs(case["dn_skew_fall"])) * ps
     figures["refp_to_up_ps"] = case["ref_to_up"] * ps
 
-    for duty, lock in locks.items():
+    for duty, run_lock in locks.items():
         tag = f"lock{round(duty * 100)}"
-        figures[f"{tag}_error_fall_ps"] = lock["delta_fall"] * ps
-        figures[f"{tag}_error_rise_ps"] = lock["delta_rise"] * ps
-        figures[f"phok_{tag}"] = float(lock["phok_min"] > vdd / 2)
-    for k, label in ((1, "zero"), (2, "plus60"), (3, "minus60"), (4, "zero_again"), (5, "div_leads300")):
-        figures[f"phok_{label}"] = float(case[f"phok{k}"] > vdd / 2)
-        figures[f"error_{label}_ps"] = case[f"delta{k}"] * ps
+        figures[f"{tag}_error_fall_ps"] = run_lock["delta_fall"] * ps
+        figures[f"{tag}_error_rise_ps"] = run_lock["delta_rise"] * ps
+        figures[f"phok_{tag}"] = float(run_lock["phok_min"] > vdd / 2)
+    figures["phok_lock_pfd_40"] = float(lock["phok_min_a"] > vdd / 2)
+    figures["phok_lock_pfd_40_offset12"] = float(lock["phok_min_b"] > vdd / 2)
+    figures["lock_pfd_error_max_ps"] = max(abs(lock[f"delta{k}"]) for k in range(2, 20)) * ps
+    readings = [run_phok[f"phok{k}"] for run_phok in (lock, case) for k in range(1, SLOTS)]
+    figures["phok_undefined_readings"] = float(sum(0.1 * vdd < value < 0.9 * vdd for value in readings))
+    figures["phok_zero"] = float(case["phok1"] > vdd / 2)
+    for label, first in STEP_STARTS.items():
+        figures[f"phok_{label}"] = float(case[f"phok{first + 2}"] > vdd / 2)
+        figures[f"error_{label}_ps"] = case[f"delta{first + 2}"] * ps
+        figures[f"phok_fall_comparisons_{label}"] = fall_count(case, first, vdd)
+        figures[f"phok_recovered_{label}"] = float(case[f"phok{first + 3}"] > vdd / 2)
+    figures["phok_single_flags"] = float(case["phok_min_a"] > vdd / 2)
     for side in ("up", "dn"):
         low, high = brackets[side]
         figures[f"window_{side}_ps"] = (low + high) / 2 * ps

@@ -68,7 +68,7 @@ def header(corner=None, temp=None):
 
 def cells(folder, drop=()):
     """Path of a file holding every leaf cell (signoff's copy, or one made from spice/), less those in drop."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if under_signoff():
         text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()

@@ -70,24 +70,20 @@ NR3p RST r2 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ 
 NR3n RST r2 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * UP DELAYED BY THE WINDOW, SAMPLED AT THE DIV EDGE
-NWu1p wu1 qu VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ six stages of 6.5 ps (FO1, tables/delay_tt.csv) and the sampler make W 54 ps at tt
+NWu1p wu1 qu VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ slvt then lvt (6.5 and 7.6 ps at FO1, tables/delay_tt.csv): W 37.5 ps at tt, 48 at ss_hot, 28 at ff_cold; slvt first keeps qu's load
 NWu1n wu1 qu VSS VSS nmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWu2p wu2 wu1 VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWu2n wu2 wu1 VSS VSS nmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWu3p wu3 wu2 VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NWu2p wu2 wu1 VDD VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NWu2n wu2 wu1 VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NWu3p wu3 wu2 VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ clock only: holds the flag clock back past the samplers' settling
 NWu3n wu3 wu2 VSS VSS nmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NWu4p wu4 wu3 VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NWu4n wu4 wu3 VSS VSS nmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWu5p wu5 wu4 VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWu5n wu5 wu4 VSS VSS nmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWu6p wu6 wu5 VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWu6n wu6 wu5 VSS VSS nmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NCu1p cub DIV VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NCu1n cub DIV VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NCu2p cu cub VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NCu2n cu cub VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Ngmun wu6 cub mu VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ master open while the clock is low
-Ngmup wu6 cu mu VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Ngmun wu2 cub mu VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ master open while the clock is low
+Ngmup wu2 cu mu VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NMup mbu mu VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NMun mbu mu VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NFmup1 fmup mbu VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ clocked feedback, off while the master is open
@@ -106,22 +102,18 @@ NFsun1 fsun ea VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 * DN DELAYED BY THE WINDOW, SAMPLED AT THE REF EDGE
 NWd1p wd1 qd VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NWd1n wd1 qd VSS VSS nmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWd2p wd2 wd1 VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWd2n wd2 wd1 VSS VSS nmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWd3p wd3 wd2 VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NWd2p wd2 wd1 VDD VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NWd2n wd2 wd1 VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NWd3p wd3 wd2 VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ clock only: holds the flag clock back past the samplers' settling
 NWd3n wd3 wd2 VSS VSS nmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NWd4p wd4 wd3 VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NWd4n wd4 wd3 VSS VSS nmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWd5p wd5 wd4 VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWd5n wd5 wd4 VSS VSS nmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWd6p wd6 wd5 VDD VDD pmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NWd6n wd6 wd5 VSS VSS nmos_slvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NCd1p cdb REF VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NCd1n cdb REF VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NCd2p cd cdb VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NCd2n cd cdb VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Ngmdn wd6 cdb md VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Ngmdp wd6 cd md VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Ngmdn wd2 cdb md VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Ngmdp wd2 cd md VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NMdp mbd md VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NMdn mbd md VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NFmdp1 fmdp mbd VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -137,11 +129,61 @@ NFsdp2 sd cd fsdp VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NFsdn2 sd cdb fsdn VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NFsdn1 fsdn eb VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
-* PHOK: NEITHER SAMPLER CAUGHT AN ERROR
-Nhp1 hs ea VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nhp2 PHOK eb hs VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nhn1 PHOK ea VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nhn2 PHOK eb VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+* FLAG CLOCK: BOTH WINDOW CHAINS HIGH, ONCE A COMPARISON, AFTER BOTH SAMPLERS
+Nk1p1 k1 wu4 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ from the chains, not the reset net, so UP and DN keep their timing
+Nk1p2 k1 wd4 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nk1n1 k1 wu4 k1s VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nk1n2 k1s wd4 VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nk2p k2 k1 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ ten gate fins
+Nk2n k2 k1 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nk3p k3 k2 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ k3 opens the latches only after k2 has shut the master
+Nk3n k3 k2 VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+
+* PREVIOUS FLAGS: LATCHES OPEN WHILE THE CLOCK IS HIGH
+Ngpan ea k2 pa VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ pa holds the last comparison's ea until the next clock
+Ngpap ea k3 pa VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NPap pab pa VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NPan pab pa VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFpap1 fpap pab VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ clocked feedback, off while the latch is open
+NFpap2 pa k2 fpap VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFpan2 pa k3 fpan VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFpan1 fpan pab VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Ngpbn eb k2 pb VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Ngpbp eb k3 pb VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NPbp pbb pb VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NPbn pbb pb VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFpbp1 fpbp pbb VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFpbp2 pb k2 fpbp VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFpbn2 pb k3 fpbn VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFpbn1 fpbn pbb VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+
+* PAIR RULE: LOW WHEN THIS COMPARISON AND THE LAST FLAGGED THE SAME SIDE
+Nhan1 hn ea han VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ one fin: settles 19 ps before k1 falls at tt, 15 ps at ff_cold
+Nhan2 han pa VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nhbn1 hn eb hbn VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nhbn2 hbn pb VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nhap1 hp ea VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nhap2 hp pa VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nhbp1 hn eb hp VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nhbp2 hn pb hp VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+
+* PHOK FLIP-FLOP: ONE UPDATE A COMPARISON, NO GLITCH
+Ngomn hn k1 om VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ master open while the clock is low
+Ngomp hn k2 om VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NOmp omb om VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NOmn omb om VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFomp1 fomp omb VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFomp2 om k1 fomp VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFomn2 om k2 fomn VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFomn1 fomn omb VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Ngosn omb k2 os VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Ngosp omb k1 os VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NOsp PHOK os VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ drives one logic gate
+NOsn PHOK os VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFosp1 fosp PHOK VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFosp2 os k2 fosp VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFosn2 os k1 fosn VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NFosn1 fosn PHOK VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 Cw1 xsu VSS {cwire}
 Cw2 xu VSS {cwire}
@@ -172,34 +214,52 @@ Cw26 wu1 VSS {cwire}
 Cw27 wu2 VSS {cwire}
 Cw28 wu3 VSS {cwire}
 Cw29 wu4 VSS {cwire}
-Cw30 wu5 VSS {cwire}
-Cw31 wu6 VSS {cwire}
-Cw32 cub VSS {cwire}
-Cw33 cu VSS {cwire}
-Cw34 mu VSS {cwire}
-Cw35 mbu VSS {cwire}
-Cw36 su VSS {cwire}
-Cw37 ea VSS {cwire}
-Cw38 fmup VSS {cwire}
-Cw39 fmun VSS {cwire}
-Cw40 fsup VSS {cwire}
-Cw41 fsun VSS {cwire}
-Cw42 wd1 VSS {cwire}
-Cw43 wd2 VSS {cwire}
-Cw44 wd3 VSS {cwire}
-Cw45 wd4 VSS {cwire}
-Cw46 wd5 VSS {cwire}
-Cw47 wd6 VSS {cwire}
-Cw48 cdb VSS {cwire}
-Cw49 cd VSS {cwire}
-Cw50 md VSS {cwire}
-Cw51 mbd VSS {cwire}
-Cw52 sd VSS {cwire}
-Cw53 eb VSS {cwire}
-Cw54 fmdp VSS {cwire}
-Cw55 fmdn VSS {cwire}
-Cw56 fsdp VSS {cwire}
-Cw57 fsdn VSS {cwire}
-Cw58 hs VSS {cwire}
-Cw59 PHOK VSS {cwire}
+Cw30 cub VSS {cwire}
+Cw31 cu VSS {cwire}
+Cw32 mu VSS {cwire}
+Cw33 mbu VSS {cwire}
+Cw34 su VSS {cwire}
+Cw35 ea VSS {cwire}
+Cw36 fmup VSS {cwire}
+Cw37 fmun VSS {cwire}
+Cw38 fsup VSS {cwire}
+Cw39 fsun VSS {cwire}
+Cw40 wd1 VSS {cwire}
+Cw41 wd2 VSS {cwire}
+Cw42 wd3 VSS {cwire}
+Cw43 wd4 VSS {cwire}
+Cw44 cdb VSS {cwire}
+Cw45 cd VSS {cwire}
+Cw46 md VSS {cwire}
+Cw47 mbd VSS {cwire}
+Cw48 sd VSS {cwire}
+Cw49 eb VSS {cwire}
+Cw50 fmdp VSS {cwire}
+Cw51 fmdn VSS {cwire}
+Cw52 fsdp VSS {cwire}
+Cw53 fsdn VSS {cwire}
+Cw54 k1 VSS {cwire}
+Cw55 k1s VSS {cwire}
+Cw56 k2 VSS {cwire}
+Cw57 k3 VSS {cwire}
+Cw58 pa VSS {cwire}
+Cw59 pab VSS {cwire}
+Cw60 fpap VSS {cwire}
+Cw61 fpan VSS {cwire}
+Cw62 pb VSS {cwire}
+Cw63 pbb VSS {cwire}
+Cw64 fpbp VSS {cwire}
+Cw65 fpbn VSS {cwire}
+Cw66 han VSS {cwire}
+Cw67 hbn VSS {cwire}
+Cw68 hp VSS {cwire}
+Cw69 hn VSS {cwire}
+Cw70 om VSS {cwire}
+Cw71 omb VSS {cwire}
+Cw72 fomp VSS {cwire}
+Cw73 fomn VSS {cwire}
+Cw74 os VSS {cwire}
+Cw75 fosp VSS {cwire}
+Cw76 fosn VSS {cwire}
+Cw77 PHOK VSS {cwire}
 .ends pfd

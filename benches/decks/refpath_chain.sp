@@ -1,6 +1,7 @@
 * Reference path and detector, from the differential reference and the divider output to PHOK
-* The caller sets t_clk, duty, t_div, t_enoff, t_stop, the windows t_a (a CLK fall) and t_b (the
-* next rise), and t_check (where REFP must stay low once pgen_f is disabled).
+* The caller sets t_clk, duty, t_div, t_enoff, t_stop, t_phok (where PHOK starts to be read), the
+* windows t_a (a CLK fall) and t_b (the next rise), and t_check (where REFP must stay low once
+* pgen_f is disabled).
 
 * SUPPLIES: DUT alone on VDUT and VCED (ced_r), ramped because the run starts from zero (uic)
 Vdd VDD 0 pwl(0 0 100p {vdd})
@@ -85,7 +86,7 @@ Cw4 ENF 0 {cwire}
 .meas tran refp_fall_at when v(REFP)={vdd/2} rise=1 from={t_a}
 .meas tran refp_rise_at when v(REFP)={vdd/2} rise=1 from={t_b}
 .meas tran divp_at when v(DIVP)={vdd/2} rise=1 from={t_b-0.3n}
-.meas tran phok_min min v(PHOK) from={t_a+0.7n} to={t_stop}
+.meas tran phok_min min v(PHOK) from={t_phok} to={t_stop}
 .meas tran supply_current avg i(Vdut) from={t_a-1n} to={t_a+3n}
 .meas tran ced_current avg i(Vced) from={t_a-1n} to={t_a+3n}
 .meas tran refp_fallback max v(REFP) from={t_check} to={t_stop}
