@@ -1,0 +1,65 @@
+.subckt vcocell INP INM OUTP OUTM VBP VBN B0 B1 B2 VDD VSS
+* PAIR AND TAIL
+Nip OUTM INP tail VSS nmos_slvt l=40n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)} $ 3.3 uA/fin at balance at 4 GHz, gm/ID 16 (tables/gmid_nmos_slvt_l40n.csv); 3x the load fins keeps the stage gain above 1.4 at VDD-VCTRL 0.5 V
+Nim OUTP INM tail VSS nmos_slvt l=40n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nip
+Nt tail VBN VSS VSS nmos_lvt l=40n nfin=64 delvtrand={mm*agauss(0,vt_sigma,1)} $ 320 uA at 4 GHz, 5 uA/fin, gm/ID 13 (tables/gmid_nmos_lvt_l40n.csv); l=40n for flicker
+
+* SYMMETRIC LOADS
+Ndp OUTP OUTP VDD VDD pmos_slvt l=40n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ 10 uA/fin at VSG 0.43 V, 4 GHz (tables/gmid_pmos_slvt_l40n.csv); slvt keeps the overdrive at 0.7 V
+Nbp OUTP VBP VDD VDD pmos_slvt l=40n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Ndp
+Ndm OUTM OUTM VDD VDD pmos_slvt l=40n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Ndp
+Nbm OUTM VBP VDD VDD pmos_slvt l=40n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Ndp
+
+* BASE LOAD
+* Band 0 (6.7 GHz at tt) is set by this capacitor, since the devices alone run near 30 GHz.
+Cfp OUTP VDD {18.7f*cscale}
+Cfm OUTM VDD {18.7f*cscale}
+
+* BAND BANK
+* Caps a, b, c switch on B0, B1, B2; d and e on B2&B0 and B2&B1, so the upper four bands take
+* wider steps and the eight periods rise by 1.16 to 1.24 per code.
+* Switches: 5.4 kOhm per fin (nmos_lvt l=20n, full gate), about 2 fins per fF, R*C near 3 ps.
+Cpa OUTP bank_pa {5.75f*cscale}
+Nspa bank_pa B0 VSS VSS nmos_lvt l=20n nfin=12 delvtrand={mm*agauss(0,vt_sigma,1)} $ 2 fins/fF
+Cpb OUTP bank_pb {11.75f*cscale}
+Nspb bank_pb B1 VSS VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ 2 fins/fF
+Cpc OUTP bank_pc {30.9f*cscale}
+Nspc bank_pc B2 VSS VSS nmos_lvt l=20n nfin=62 delvtrand={mm*agauss(0,vt_sigma,1)} $ 2 fins/fF
+Cpd OUTP bank_pd {8.0f*cscale}
+Nspd bank_pd B0 stack_pd VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ 3 fins/fF each, two in series
+Nsqd stack_pd B2 VSS VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspd
+Cpe OUTP bank_pe {16.3f*cscale}
+Nspe bank_pe B1 stack_pe VSS nmos_lvt l=20n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)} $ 3 fins/fF each, two in series
+Nsqe stack_pe B2 VSS VSS nmos_lvt l=20n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspe
+Cma OUTM bank_ma {5.75f*cscale}
+Nsma bank_ma B0 VSS VSS nmos_lvt l=20n nfin=12 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspa
+Cmb OUTM bank_mb {11.75f*cscale}
+Nsmb bank_mb B1 VSS VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspb
+Cmc OUTM bank_mc {30.9f*cscale}
+Nsmc bank_mc B2 VSS VSS nmos_lvt l=20n nfin=62 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspc
+Cmd OUTM bank_md {8.0f*cscale}
+Nsmd bank_md B0 stack_md VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspd
+Nsnd stack_md B2 VSS VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspd
+Cme OUTM bank_me {16.3f*cscale}
+Nsme bank_me B1 stack_me VSS nmos_lvt l=20n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspe
+Nsne stack_me B2 VSS VSS nmos_lvt l=20n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspe
+
+* WIRE LOAD
+Cw1 OUTP VSS {cwire}
+Cw2 OUTM VSS {cwire}
+Cw3 tail VSS {cwire}
+Cw4 bank_pa VSS {cwire}
+Cw5 bank_pb VSS {cwire}
+Cw6 bank_pc VSS {cwire}
+Cw7 bank_pd VSS {cwire}
+Cw8 stack_pd VSS {cwire}
+Cw9 bank_pe VSS {cwire}
+Cw10 stack_pe VSS {cwire}
+Cw11 bank_ma VSS {cwire}
+Cw12 bank_mb VSS {cwire}
+Cw13 bank_mc VSS {cwire}
+Cw14 bank_md VSS {cwire}
+Cw15 stack_md VSS {cwire}
+Cw16 bank_me VSS {cwire}
+Cw17 stack_me VSS {cwire}
+.ends vcocell
