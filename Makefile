@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/gusedge.toml
 
-.PHONY: all loop test signoff pytest pending tables vco divider refpath pump behav loop-full plots clean
+.PHONY: all loop test signoff pytest pending tables vco divider refpath pump behav loop-full release plots clean
 
 all: loop
 
@@ -49,6 +49,9 @@ behav:
 # LONG RUNS, recorded in docs/runs
 loop-full:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --full --record docs/runs/loop_full_$(CORNER).txt
+
+release:
+	$(PYTHON) benches/loop.py --corner $(CORNER) --release --record docs/runs/release_$(CORNER).txt
 
 plots:
 	$(PYTHON) benches/vco.py --corner tt --plot docs/plots/tuning_tt.png

@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import sys
 import time
 
@@ -24,7 +25,8 @@ FC_HZ, ZERO_RATIO = 12e6, 9
 PSEL = {0: (0, 0), 1: (1, 0), 2: (0, 1)}  # low, middle, high tap
 LOCK_COMPARISONS = 32
 SETTLE_BOUND = 20e-12
-CORNER_MINUTES = 30
+# Levels of the loop filter's clamps at tt (pump bench)
+CLAMPS_V = (0.092, 0.557)
 
 
 # OPERATING POINT
@@ -44,19 +46,37 @@ def filter_values(corner):
 
 
 def operating_point(corner, folder):
-    """Band, VCTRL, Kvco and Iref for 4 GHz from the oscillator bench's tuning curves at this corner."""
+    """Band, VCTRL, Kvco and Iref for 4 GHz from the oscillator bench at this corner.
+
+    The band table picks the band; five points across that band then give the curve near 4 GHz.
+    """
     where = None if spicerun.under_signoff() else corner
     results = vco.band_table(corner=where, folder=folder / "vco")
     band, margin = vco.best_band(vco.bands_of(results), OUTPUT_HZ)
-    vctrl = vco.vctrl_at(results, band.band, OUTPUT_HZ)
-    own = sorted((r for r in results if r.point.band == band.band), key=lambda r: r.vctrl)
-    fit = np.polyfit([r.vctrl for r in own], [r.frequency for r in own], 2)
-    kvco = abs(float(np.polyval(np.polyder(fit), vctrl)))
-    iref = float(np.interp(vctrl, [r.vctrl for r in own], [r.iref for r in own]))
-    # The behavioural ring reads VBP, which the bias generator holds a few mV off VCTRL.
-    curves = {b: sorted((r.vctrl + r.vbp_error, r.frequency) for r in results if r.point.band == b)
-              for b in range(vco.BANDS)}
-    return {"band": band.band, "margin": margin, "vctrl": vctrl, "kvco": kvco, "iref": iref, "curves": curves}
+    points = [vco.Point(band.band, vsg) for vsg in vco.sweep_points(5)]
+    own = sorted(vco.sweep(points, folder / "vco", "lockband", where, None), key=lambda r: r.vctrl)
+    vctrl = np.array([r.vctrl for r in own])
+    hz = np.array([r.frequency for r in own])
+    fit = np.polyfit(vctrl, hz, 2)
+    roots = [root.real for root in (np.poly1d(fit) - OUTPUT_HZ).roots
+             if abs(root.imag) < 1e-12 and vctrl.min() <= root.real <= vctrl.max()]
+    if len(roots) != 1:
+        raise ValueError(f"band {band.band}: {len(roots)} VCTRL values give 4 GHz")
+    lock = float(roots[0])
+    kvco = abs(float(np.polyval(np.polyder(fit), lock)))
+    iref = float(np.interp(lock, vctrl, [r.iref for r in own]))
+    # The behavioural oscillator reads VBP, which the bias generator holds a few mV off VCTRL.
+    curve = [(r.vctrl + r.vbp_error, r.frequency) for r in own]
+    return {"band": band.band, "margin": margin, "vctrl": lock, "kvco": kvco, "iref": iref, "curve": curve}
+
+
+def pump_codes(loop):
+    """5-bit codes for the integral and proportional pumps: one LSB is Iref/16, above a 1 uA floor."""
+    floor = 1e-6
+    lsb = loop["iref"] / 16
+    integral = min(31, max(1, round((loop["i_int"] - floor) / lsb)))
+    proportional = min(31, max(1, round((loop["i_prop"] - floor) / lsb)))
+    return integral, proportional
 
 
 def preset_taps(corner):
@@ -176,8 +196,15 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
     lines += [f"Vband{i} BAND{i} 0 {level[b]}" for i, b in enumerate(bits(settings["band"], 3))]
     lines += [f"Vdivm{i} DIVM{i} 0 {level[b]}" for i, b in enumerate(codes.divm_bits(entry["divm"]))]
     lines.append(f"Vdivs DIVS 0 {level[entry['divs']]}")
-    lines += [f"Vicpi{i} ICPI{i} 0 {level[b]}" for i, b in enumerate(bits(settings["icpi"], 5))]
-    lines += [f"Vicpp{i} ICPP{i} 0 {level[b]}" for i, b in enumerate(bits(settings["icpp"], 5))]
+    close = settings.get("close")
+    for name, code in (("icpi", settings["icpi"]), ("icpp", settings["icpp"])):
+        for i, b in enumerate(bits(code, 5)):
+            if close is None or not b:
+                lines.append(f"V{name}{i} {name.upper()}{i} 0 {level[b]}")
+            else:
+                # the pumps start at code 0 and take their codes at close
+                lines.append(f"V{name}{i} {name.upper()}{i} 0 pwl(0 0 {close * 1e9:.4f}n 0"
+                             f" {close * 1e9 + 0.02:.4f}n {vdd})")
     lines += [f"Vpsel{i} PSEL{i} 0 {level[b]}" for i, b in enumerate(PSEL[settings.get("tap", 1)])]
     release = settings.get("release")
     if release is None:
@@ -201,7 +228,7 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
     nodes = {node: value for node, value in initial.items() if not node.startswith("@")}
     if nodes:
         lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
-    saved = ["v(xtop.pr)", "v(xtop.pf)", "v(xtop.divp)", "v(xtop.vctrl)", "v(xtop.vi)", "v(divpre)",
+    saved = ["v(xtop.refp)", "v(xtop.pr)", "v(xtop.pf)", "v(xtop.divp)", "v(xtop.vctrl)", "v(xtop.vi)", "v(divpre)",
              "v(phok)", "i(vdd)"]
     if not settle:
         saved.append("v(xtop.ckdiv)")
@@ -216,7 +243,6 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
         "save " + " ".join(saved),
         "run",
         "write loop.raw " + " ".join(saved),
-        "rusage totaltime",
         "let points = length(time)",
         "print points",
         ".endc",
@@ -226,15 +252,16 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
 
 
 def simulate(name, deck, folder):
+    """Run one deck; its cost is the time points and the CPU seconds that ngspice used."""
     folder = pathlib.Path(folder) / name
-    started = time.process_time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
     log = spicerun.run(deck, folder, name)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     points = int(spicerun.measures(log, ["points"])["points"])
-    cpu = re.search(r"Total analysis time.*?=\s*([0-9.]+)", log)
     wave = waveform.read_raw(folder / "loop.raw")
-    return wave, {"name": name, "points": points, "wall_s": time.time() - wall,
-                  "cpu_s": float(cpu.group(1)) if cpu else math.nan, "py_cpu_s": time.process_time() - started}
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return wave, {"name": name, "points": points, "cpu_s": cpu, "wall_s": time.time() - wall}
 
 
 # MEASUREMENTS
@@ -244,11 +271,21 @@ def pulse_edges(wave, node, vdd):
 
 
 def pair_errors(wave, vdd):
-    """Pair-mean phase error at the detector: positive when the reference leads."""
+    """Pair-mean phase error at the detector's inputs, REFP against DIVP: positive when the reference leads.
+
+    Each REFP pulse is labelled by the pulse generator that made it (rising or falling reference edge).
+    """
+    refp = pulse_edges(wave, "xtop.refp", vdd)
     rise = pulse_edges(wave, "xtop.pr", vdd)
     fall = pulse_edges(wave, "xtop.pf", vdd)
     div = pulse_edges(wave, "xtop.divp", vdd)
-    return phase.double_edge(rise, fall, div), rise, fall, div
+    made = np.concatenate([rise, fall])
+    kind = np.concatenate([np.zeros(len(rise), bool), np.ones(len(fall), bool)])
+    nearest = np.abs(refp[:, None] - made[None, :]).argmin(axis=1)
+    if np.any(np.abs(refp - made[nearest]) > 100e-12):
+        raise ValueError("a REFP pulse has no pulse-generator pulse within 100 ps")
+    labelled = kind[nearest]
+    return phase.double_edge(refp[~labelled], refp[labelled], div), refp[~labelled], refp[labelled], div
 
 
 def power_mw(wave, vdd, start, stop):
@@ -259,20 +296,29 @@ def power_mw(wave, vdd, start, stop):
 
 
 # RUN A: SETTLING
-def settling_run(corner, folder, settings, stop):
+def settling_run(corner, folder, settings, stop, behavioural=True):
     """From preset codes and VCTRL (the oscillator bench's value for 4 GHz) with the reference's own
-    phase error, until settled; the ring and dividers are the behavioural oscdiv fitted at this corner."""
+    phase error, until settled; the ring and dividers are the behavioural oscdiv fitted at this corner,
+    or transistors for the whole run (hours)."""
     clock_edges = reference_edges(0.3e-9, stop)
     vdd = spicerun.corners()[corner]["vdd"]
     initial = filter_state(settings["vctrl"], settings["vctrl"], vdd)
     # A max step above 5 ps stops the uic start with 'timestep too small' at the reference input.
-    deck = loop_deck("Gusedge loop settling, behavioural oscillator and dividers", corner, folder, settings,
-                     clock_edges, stop, True, initial, max_step=5e-12)
-    wave, cost = simulate("settle", deck, folder)
+    if behavioural:
+        deck = loop_deck("Gusedge loop settling, behavioural oscillator and dividers", corner, folder, settings,
+                         clock_edges, stop, True, initial, max_step=4.99e-12)
+    else:
+        initial.update({"xtop.outp": vdd, "xtop.outm": settings["vctrl"]})
+        deck = loop_deck("Gusedge loop settling on transistors", corner, folder, settings, clock_edges, stop, False,
+                         initial, max_step=1.99e-12)
+    wave, cost = simulate("settle" if behavioural else "whole", deck, folder)
     vdd = spicerun.corners()[corner]["vdd"]
     errors, *_ = pair_errors(wave, vdd)
     lock = phase.lock_error(errors.error, LOCK_COMPARISONS, double_edge_mode=True)
-    settle = phase.settling_time(errors.time, errors.error, SETTLE_BOUND, hold=LOCK_COMPARISONS // 2)
+    try:
+        settle = phase.settling_time(errors.time, errors.error, SETTLE_BOUND, hold=LOCK_COMPARISONS // 2)
+    except phase.PhaseError:
+        settle = math.nan
     vctrl = wave["v(xtop.vctrl)"]
     tail = vctrl.time > stop - 50e-9
     return {"lock_error_ps": lock * 1e12, "settle_ns": settle * 1e9, "vctrl_lock": float(vctrl.value[tail].mean()),
@@ -281,45 +327,62 @@ def settling_run(corner, folder, settings, stop):
 
 
 # RUN B: TEN REFERENCE CYCLES ON TRANSISTORS
-def transistor_run(corner, folder, settings, vi, vctrl, step=50e-12, cycles=10, align_cycles=3):
-    """Start in lock, step the reference phase, and judge count, correction sign and power."""
+def transistor_run(corner, folder, settings, vi, vctrl, kvco, step=50e-12, cycles=10, align_cycles=3):
+    """Start in lock, step the reference phase, and judge count, correction sign and power.
+
+    Short runs with the pumps at code 0 (floor current only) put the ring on 4 GHz and then the
+    reference on the divider's edges. The full run repeats the last of them up to one comparison
+    before the step, where the pumps take their codes, so the loop closes in lock.
+    """
     vdd = spicerun.corners()[corner]["vdd"]
-    initial = dict(filter_state(vi, vctrl, vdd), **{"xtop.outp": vdd, "xtop.outm": vctrl})
+    n = codes.codes(OUTPUT_HZ)["n"]
     first = 0.3e-9
+    align_stop = first + align_cycles * PERIOD - 0.1e-9
+    history = []
+    open_loop = dict(settings, icpi=0, icpp=0)
+    measured = []
+    for attempt in range(3):
+        initial = dict(filter_state(vi, vctrl, vdd), **{"xtop.outp": vdd, "xtop.outm": vctrl})
+        deck = loop_deck("Gusedge loop on transistors, pumps at code 0", corner, folder, open_loop,
+                         reference_edges(first, align_stop), align_stop, False, initial, max_step=1.99e-12)
+        wave, cost = simulate(f"align{attempt}", deck, folder)
+        history.append(cost)
+        divpre = pulse_edges(wave, "divpre", vdd)
+        steady = divpre[divpre > 4e-9]
+        if len(steady) < 3:
+            raise ValueError(f"run align{attempt}: {len(divpre)} divider edges, the ring did not start")
+        ring_hz = n / np.mean(np.diff(steady))
+        measured.append((vctrl, ring_hz))
+        if attempt == 2:
+            errors, *_ = pair_errors(wave, vdd)
+            # The pair-mean error is DIVP minus REFP: a late divider needs a later reference.
+            first += float(errors.error[-1])
+            if first < 0.2e-9:
+                first += PERIOD
+            print(f"run align{attempt}: ring {ring_hz / 1e9:.4f} GHz, reference moved {errors.error[-1] * 1e12:+.1f} ps")
+            break
+        # The ring slows as VCTRL rises; the second correction uses the gain just seen in the loop.
+        if len(measured) == 2 and measured[1][0] != measured[0][0]:
+            kvco = abs((measured[0][1] - measured[1][1]) / (measured[1][0] - measured[0][0]))
+        shift = (ring_hz - OUTPUT_HZ) / kvco
+        vi, vctrl = vi + shift, vctrl + shift
+        print(f"run align{attempt}: ring {ring_hz / 1e9:.4f} GHz, VCTRL moved {shift * 1e3:+.2f} mV")
     step_time = first + align_cycles * PERIOD - 0.1e-9
     stop = step_time + cycles * PERIOD
-    history = []
-    # Short runs up to the step move the reference onto the divider's edges, then one full run.
-    for attempt in range(3):
-        final = attempt == 2
-        clock_edges = reference_edges(first, stop, step_time=step_time, step=-step)
-        deck = loop_deck("Gusedge loop on transistors from lock", corner, folder, settings, clock_edges,
-                         stop if final else step_time, False, initial, max_step=2e-12)
-        wave, cost = simulate(f"transistor{attempt}", deck, folder)
-        history.append(cost)
-        errors, rise, fall, div = pair_errors(wave, vdd)
-        before = errors.error[(errors.time > first + PERIOD) & (errors.time < step_time)]
-        if final:
-            break
-        if not len(before):
-            raise ValueError(f"run transistor{attempt}: no comparison before the step")
-        if abs(before[-1]) < 5e-12:
-            final_edges = reference_edges(first, stop, step_time=step_time, step=-step)
-            deck = loop_deck("Gusedge loop on transistors from lock", corner, folder, settings, final_edges,
-                             stop, False, initial, max_step=2e-12)
-            wave, cost = simulate("transistor", deck, folder)
-            history.append(cost)
-            errors, rise, fall, div = pair_errors(wave, vdd)
-            before = errors.error[(errors.time > first + PERIOD) & (errors.time < step_time)]
-            break
-        # The pair-mean error is DIVP minus REFP: a late divider needs a later reference.
-        first += float(before[-1])
+    initial = dict(filter_state(vi, vctrl, vdd), **{"xtop.outp": vdd, "xtop.outm": vctrl})
+    clock_edges = reference_edges(first, stop, step_time=step_time, step=-step)
+    closing = dict(settings, close=step_time - PERIOD / 2)
+    deck = loop_deck("Gusedge loop on transistors from lock", corner, folder, closing, clock_edges, stop, False,
+                     initial, max_step=1.99e-12)
+    wave, cost = simulate("transistor", deck, folder)
+    history.append(cost)
+    errors, *_ = pair_errors(wave, vdd)
+    before = errors.error[(errors.time > first + PERIOD) & (errors.time < step_time)]
     ring = wave["v(xtop.ckdiv)"]
     ring_edges = edges.rising(ring.time, ring.value, vdd / 2, hysteresis=0.1 * vdd)
     divpre = pulse_edges(wave, "divpre", vdd)
     counted = [np.count_nonzero((ring_edges > a) & (ring_edges <= b)) for a, b in zip(divpre[:-1], divpre[1:])
                if a > step_time - PERIOD]
-    n = codes.codes(OUTPUT_HZ)["n"]
     count_error = max(abs(c - n) for c in counted)
     after = errors.error[errors.time > step_time]
     vi_trace = wave["v(xtop.vi)"]
@@ -332,6 +395,20 @@ def transistor_run(corner, folder, settings, vi, vctrl, step=50e-12, cycles=10, 
             "error_before_ps": float(before[-1]) * 1e12 if len(before) else math.nan,
             "error_after_ps": [float(e) * 1e12 for e in after], "vi_step": vi_step, "vi_end": vi_end,
             "wave": wave, "errors": errors, "cost": history, "step_time": step_time}
+
+
+# RELEASE FROM A CLAMP
+def release_run(corner, folder, settings, start, stop=30e-9):
+    """Transistors from VCTRL held at a clamp level, loop closed: VI must move back toward lock."""
+    vdd = spicerun.corners()[corner]["vdd"]
+    initial = dict(filter_state(start, start, vdd), **{"xtop.outp": vdd, "xtop.outm": start})
+    deck = loop_deck("Gusedge loop released from a clamp, transistors", corner, folder, settings,
+                     reference_edges(0.3e-9, stop), stop, False, initial, max_step=1.99e-12)
+    wave, cost = simulate(f"release_{start * 1e3:.0f}mv", deck, folder)
+    vi = wave["v(xtop.vi)"]
+    divpre = pulse_edges(wave, "divpre", vdd)
+    ring_hz = codes.codes(OUTPUT_HZ)["n"] / np.mean(np.diff(divpre[divpre > 5e-9])) if len(divpre) > 3 else 0.0
+    return {"start": start, "vi_end": float(vi.value[-1]), "ring_hz": ring_hz, "cost": cost}
 
 
 # REPORT
@@ -369,9 +446,11 @@ def main(argv=None):
     parser.add_argument("--corner", default=spicerun.corner_name())
     parser.add_argument("--folder", default=None)
     parser.add_argument("--settle-us", type=float, default=0.4)
+    parser.add_argument("--cycles", type=int, default=10, help="reference cycles after the step on transistors")
     parser.add_argument("--plot", default=None)
     parser.add_argument("--full", action="store_true", help="whole transistor loop from preset (hours)")
     parser.add_argument("--record", default=None)
+    parser.add_argument("--release", action="store_true", help="release from each VCTRL clamp (design review R5)")
     args = parser.parse_args(argv)
     corner = args.corner
     folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner)
@@ -386,7 +465,7 @@ def main(argv=None):
     icpi, icpp = pump_codes(loop)
     taps = preset_taps(corner)
     tap = int(np.argmin([abs(v - best["vctrl"]) for v in taps]))
-    curve = best["curves"][best["band"]]
+    curve = best["curve"]
     fit = np.polyfit([v for v, _ in curve], [f for _, f in curve], 2)
     fine = np.linspace(curve[0][0], curve[-1][0], 13)
     table = write_oscdiv_table(list(zip(fine, np.polyval(fit, fine))), codes.codes(OUTPUT_HZ)["n"],
@@ -398,15 +477,40 @@ def main(argv=None):
           f" preset tap {tap} at {taps[tap]:.3f} V")
 
     # RUNS
+    if args.release:
+        lines = []
+        for start in CLAMPS_V:
+            run = release_run(corner, folder, settings, start)
+            toward = (run["vi_end"] - start) * (best["vctrl"] - start) > 0
+            lines.append(f"run {run['cost']['name']} ({corner}, transistors, 30 ns): VI {start:.3f} -> "
+                         f"{run['vi_end']:.4f} V, ring {run['ring_hz'] / 1e9:.3f} GHz, "
+                         f"{'moves toward' if toward else 'does not move toward'} lock at {best['vctrl']:.3f} V\n")
+            print(lines[-1], end="")
+        if args.record:
+            pathlib.Path(args.record).parent.mkdir(parents=True, exist_ok=True)
+            pathlib.Path(args.record).write_text("".join(lines))
+        return 0
+    if args.full:
+        whole = settling_run(corner, folder, settings, args.settle_us * 1e-6, behavioural=False)
+        text = (f"run whole (every block on transistors, {corner}, {args.settle_us} us): "
+                f"{whole['cost']['points']} points, {whole['cost']['cpu_s'] / 60:.1f} min CPU; "
+                f"lock_error_ps {whole['lock_error_ps']:.2f}, settled {whole['settle_ns']:.0f} ns\n")
+        print(text, end="")
+        if args.record:
+            pathlib.Path(args.record).parent.mkdir(parents=True, exist_ok=True)
+            pathlib.Path(args.record).write_text(text)
+        return 0
     settle = settling_run(corner, folder, settings, args.settle_us * 1e-6)
-    print(f"run settle: {settle['cost']['points']} points, {settle['cost']['cpu_s']:.0f} s;"
-          f" settled {settle['settle_ns']:.0f} ns after release")
-    check = transistor_run(corner, folder, settings, settle["vi_lock"], settle["vctrl_lock"])
+    print(f"run settle: {settle['cost']['points']} points, {settle['cost']['cpu_s']:.0f} s CPU;"
+          f" settled {settle['settle_ns']:.0f} ns from the start, lock error {settle['lock_error_ps']:.2f} ps")
+    check = transistor_run(corner, folder, settings, settle["vi_lock"], settle["vctrl_lock"], best["kvco"],
+                           cycles=args.cycles)
     spent = check["cost"][-1]
-    per_ns = spent["cpu_s"] / ((check["step_time"] + 10 * PERIOD) * 1e9)
-    whole_min = per_ns * (20 + args.settle_us * 1e3) / 60
-    print(f"run transistor: {spent['points']} points, {spent['cpu_s']:.0f} s for"
-          f" {(check['step_time'] + 10 * PERIOD) * 1e9:.0f} ns; whole transistor loop estimated"
+    span_ns = (check["step_time"] + args.cycles * PERIOD) * 1e9
+    whole_points = spent["points"] / span_ns * args.settle_us * 1e3
+    whole_min = spent["cpu_s"] / span_ns * args.settle_us * 1e3 / 60
+    print(f"run transistor: {spent['points']} points, {spent['cpu_s']:.0f} s CPU for {span_ns:.0f} ns;"
+          f" the whole transistor loop over {args.settle_us} us is estimated at {whole_points:.0f} points,"
           f" {whole_min:.0f} min on one core")
     print(f"run transistor: counts {check['counts']}, error before step {check['error_before_ps']:.1f} ps,"
           f" after {check['error_after_ps'][0]:.1f} -> {check['error_after_ps'][-1]:.1f} ps,"
@@ -415,7 +519,7 @@ def main(argv=None):
                "icpi": icpi, "icpp": icpp, "lock_error_ps": settle["lock_error_ps"], "settle_ns": settle["settle_ns"],
                "count_error": check["count_error"], "correction_ok": check["correction_ok"],
                "power_mw": check["power_mw"], "cost_settle": settle["cost"], "cost_transistor": check["cost"],
-               "whole_loop_min_estimate": whole_min}
+               "whole_loop_min_estimate": whole_min, "whole_loop_points_estimate": whole_points}
     (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
     if args.plot:
         plot(args.plot, settle, corner)

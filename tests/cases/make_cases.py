@@ -1,4 +1,4 @@
-"""Writes the measure/ test cases in this folder: python3 tests/cases/make_cases.py"""
+"""Writes the test cases in this folder (measure/ and the benches' pure functions): python3 tests/cases/make_cases.py"""
 import pathlib
 
 import numpy as np
@@ -202,9 +202,49 @@ def raw_cases():
     (HERE / "raw_two_plots.bin").write_bytes(good.read_bytes() + second)
 
 
+def loop_cases():
+    """Detector inputs as benches/loop.py saves them, for pair_errors."""
+    rises = 1e-9 + PERIOD * np.arange(10)
+    falls = rises + 0.52 * PERIOD
+    # pulse generators 10 ps after each reference edge, the merge 15 ps after them
+    pr, pf = rises + 10e-12, falls + 10e-12
+    refp = np.sort(np.concatenate([pr, pf])) + 15e-12
+    # divider pulses every 2 ns, 40 ps after the midpoint of each rising/falling comparison pair:
+    # rising-edge comparisons +40 ps, falling-edge ones -40 ps, then 30 ps late or early
+    middle = 1e-9 + 25e-12 + np.arange(20) * PERIOD / 2 + 40e-12
+    late, early = middle + 30e-12, middle - 30e-12
+    starts = np.concatenate([refp, late, early])
+    time = grid(42e-9, np.concatenate([starts, starts + 100e-12]), 20e-12)
+    write("loop_pairs.txt", "reference duty 0.52, rising at 1 + 4k ns (k = 0..9): v(xtop.pr) pulses"
+          " 10 ps after each rising edge, v(xtop.pf) 10 ps after each falling edge, v(xtop.refp) 15 ps after"
+          " either; v(divp_late) and v(divp_early) pulses every 2 ns, whose rising/falling comparison"
+          " errors are +70/-10 ps and +10/-70 ps: pair means +30 and -30 ps",
+          np.column_stack([time, pulses(time, refp), pulses(time, pr), pulses(time, pf),
+                           pulses(time, late), pulses(time, early)]),
+          header=["time", "v(xtop.refp)", "v(xtop.pr)", "v(xtop.pf)", "v(divp_late)", "v(divp_early)"])
+
+
+def vco_cases():
+    """Oscillator bench wrdata files (wr_singlescale, no names): time, diff, vbp, vbn, vctrl, iring,
+    ibias, iref, iload."""
+    time = np.arange(201) * 20e-12
+    flat = np.ones_like(time)
+    levels = [0.262 * flat, 0.35 * flat, 0.26 * flat, 100e-6 * flat, 20e-6 * flat, 15e-6 * flat, 30e-6 * flat]
+    write("vco_ring.txt", "4 ns every 20 ps: diff 0.3 V sin(2 pi 2 GHz t); vbp 0.262, vbn 0.35, vctrl 0.26 V;"
+          " iring 100, ibias 20, iref 15, iload 30 uA",
+          np.column_stack([time, 0.3 * np.sin(2 * np.pi * 2e9 * time)] + levels))
+    chirp = 2 * np.pi * (2e9 * time + 0.5 * 0.1e9 / 4e-9 * time ** 2)
+    write("vco_chirp.txt", "bad: as vco_ring.txt, but the frequency rises from 2.0 to 2.1 GHz over the 4 ns",
+          np.column_stack([time, 0.3 * np.sin(chirp)] + levels))
+    write("vco_flat.txt", "bad: as vco_ring.txt, but diff only 50 mV peak to peak",
+          np.column_stack([time, 0.025 * np.sin(2 * np.pi * 2e9 * time)] + levels))
+
+
 if __name__ == "__main__":
     waveform_cases()
     clock_cases()
     phase_cases()
     sequence_cases()
     raw_cases()
+    loop_cases()
+    vco_cases()
