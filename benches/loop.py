@@ -453,7 +453,7 @@ def main(argv=None):
     parser.add_argument("--release", action="store_true", help="release from each VCTRL clamp (design review R5)")
     args = parser.parse_args(argv)
     corner = args.corner
-    folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner)
+    folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     # BLOCKS AT THIS CORNER

@@ -1,0 +1,53 @@
+# Gusedge
+
+Gusedge is a self-biased ring PLL for ASAP7 that clocks one tile of an AI accelerator at 2.0,
+2.5, 3.0, 3.5 or 4.0 GHz from a 250 MHz differential reference, at 0.7 V ±5% from -40 to 125 °C.
+Its reference path makes a pulse on both edges of the reference, so the detector compares at
+500 MHz (double-edge mode); a fallback mode compares on rising edges only, at 250 MHz.
+
+```
+ CLK,CLKB ─► ced_r ─► pgen_r ─┐
+             ced_f ─► pgen_f ─┴► pmerge ─REFP─► pfd ─UP/DN─► cp ─VI,VP─► lpf ─VCTRL─► bias ─VBP,VBN─► ring
+                                                 │PHOK                                                  │
+ DIVP ◄─ pmerge_d ◄─ pgen_d ◄─ ced_d ◄─ DIV ◄─ toggle ◄─ swallow ◄─ presc23 ◄─ d2s ◄──────────────────────┤
+                                                 DIVPRE ──► logic            CLKOUT ◄─ outbuf ◄─ d2s ◄────┘
+```
+
+Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with the
+reason for each device's size beside it. `spice/top.sp` connects them and `spice/ring.sp` holds
+the four-stage ring; both are parent levels that decks include. `spice/behav/` holds a
+behavioural stand-in for each block with the same name and ports. The control logic, the
+edge-by-edge model and the remaining benches are not built yet (see `signoff/pending`).
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Set-up and the main job, the loop at the typical corner with its table and lock plot
+(`docs/plots/lock_tt.png`):
+
+    make loop
+
+The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open list and pytest):
+
+    make test
+
+Other targets: `make vco`, `make divider`, `make refpath`, `make pump` (one bench at
+`CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables in `tables/`),
+`make plots`, and `make loop-full` (the whole transistor loop, hours on one core, recorded in
+`docs/runs/`).
+
+## Tools
+
+The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, Python 3.11
+with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
+failing item is on the open list in `signoff/pending`.
+
+## Documents
+
+- `docs/datasheet.md`: ports, operating point, loop filter and measured figures
+- `doc/design_review.rst`: the design review's findings and the runs that answer them
+- `docs/failures.md`: design failures met, with cause and fix

@@ -1,0 +1,103 @@
+# Design failures
+
+Each entry is a failure met while designing a block or closing the loop, with its cause and fix.
+Figures name the run or bench that showed them.
+
+## Oscillator (vcocell, ring, bias)
+
+- **Ring far too fast without a base load.** The first cell (lvt pair, 8-fin loads, no band
+  capacitors) ran at 26 GHz at VCTRL 0.3 V, because the kit's devices carry only 0.05 to 0.09 fF
+  a fin. Fix: a fixed 18.7 fF capacitor to VDD on each output sets band 0, and the band
+  capacitors add to it.
+- **No oscillation at high current.** With the pair no wider than the loads (8 and 8 fins), the
+  pair ran near gm/ID 4, the stage gain fell under 1.4 and the ring stopped at VCTRL 0.15 to
+  0.3 V. Fix: a pair of three times the load fins (48 against 16) and a 64-fin tail.
+- **A VCTRL window fixed in volts moved with the supply.** At 0.665 and 0.735 V the loads'
+  overdrive shifted by 35 mV each way. Fix: the usable range is VDD - VCTRL = 0.37 to 0.50 V,
+  since the loop filter holds VDD - VCTRL.
+- **The planned 1.45 to 6.1 GHz span missed at two corners.** The capacitors dominate every node
+  and move all bands by cscale: band 0 topped out at 4.09 GHz at ss_hot 125 °C and band 7
+  bottomed at 1.99 GHz at ff_cold 125 °C. Fix: a tt span of 0.945 to 6.73 GHz with period steps
+  of 1.16 to 1.24; the vco bench's worst margin over the nine points is then 21.6%.
+- **Bias decoupling slowed settling.** 40 fF on VBP and VBN gave a 1.2 ns tail, and 1 mV of VBP
+  is 0.5% of frequency. Fix: no decoupling; the ring's gates are load enough.
+- **Transient aborts at large steps and at the stop time.** Steps above about 4 ps stopped with
+  'timestep too small' where the d2s loads switch, and a stop time off the step grid stopped at
+  the last point. Fix: 2 ps steps, with settle and stop times on the step grid.
+
+## Reference path and detector
+
+- **pgen fired again while IN stayed high.** The NAND with its feedback taken straight from two
+  inverters (Robust Reference Clock Generator Design for DDR Synchronous Devices, section 2.2)
+  is a three-stage ring while IN is high: 16 ps pulses every 34 ps at tt. Fix: the feedback
+  clears an arm node that only IN going low sets again.
+- **ced delay out of 20 ± 4 ps at ff_cold.** An slvt pair gave 14.6 ps. Fix: an lvt pair with an
+  slvt mirror, 20.0 / 23.1 / 17.0 ps at tt / ss_hot / ff_cold.
+- **pfd stuck.** A full keeper overpowered the precharge stack and UP never set. Fix: a
+  pull-up-only keeper and two fins in the precharge stack.
+- **PHOK never fell.** The sampler masters' always-on feedback could not be overwritten by the
+  window stage. Fix: clocked feedback, off while the master is open.
+- **One PHOK window could not serve every corner.** A gate-delay window spread 1.8 times (54 /
+  75 / 41 ps), so PHOK fell in a legal lock at 48% duty at ff_cold and stayed high for 60 ps at
+  ss_hot. Fix: PHOK falls only when two successive comparisons exceed the window on the same
+  side; a legal lock alternates sides, so the window could drop to 37 ps at tt (48 / 28 ps at
+  ss_hot / ff_cold).
+- **A flag clock taken from the reset net widened UP and DN by 0.9 ps.** Fix: the flag clock is a
+  NAND of the two window chains, and the reset net keeps its load.
+
+## Pump and loop filter
+
+- **Tap switches wired as d s g.** BSIM-CMG's pin order is d g s b. Fix: every transmission gate
+  checked again.
+- **The preset buffer lost 14% of the tap span** when the 5T halves' mirrors left saturation.
+  Fix: 64-fin slvt mirrors, span error -1.9% at tt.
+- **A passive follower clamp leaks at the range edge** (about 1 µA at 70 mV a decade). Fix: a
+  comparator drives each clamp follower; leakage 0.03 nA at tt.
+- **Off code bits left floating nodes and NaN at ff_cold.** Fix: the code bit switches the
+  source's gate, so every drain sits on the steering node.
+- **The dummy node jumped 0.24 V on a lone UP pulse.** Fix: 100 fF on the dummy node.
+- **DN fell 16% at VCTRL 0.42 V at ss_hot** for lack of headroom. Fix: wider sources and
+  switches and a trim diode.
+- **Preset settling took 175 ns at ss_hot.** Fix: 160 µA tails in preset only.
+- **Pump codes too coarse for the measured ring.** The ring's 20.3 GHz/V at 4 GHz needs only
+  6.5 µA a pump for fc 12 MHz, which at one LSB of Iref/8 was code 4 (a 12% step of loop gain).
+  Fix: one source fin an LSB (Iref/16), and C1 raised from 12 to 50 pF, so the codes sit near 8.
+
+## Divider and converters
+
+- **d2s stuck low at a high input common mode.** A lone self-biased complementary pair had
+  0.1 V of PMOS drive on the ring's outputs. Fix: an NMOS pair with symmetric loads first.
+- **wrdata rows with equal times** at the end of a run were refused by the waveform reader.
+  Fix: more printed digits, and the later of two equal rows is kept.
+
+## Loop and benches
+
+- **Ports merged with internal nodes in the stand-ins.** ngspice node names ignore case, so
+  internal `up` shorted port `UP`. Fix: no internal node shares a port's name.
+- **Behavioural loop stalled at 239 ns** when an XSPICE event landed within rounding of a time
+  point. Fix: `.option minbreak=1e-15` in decks with XSPICE oscillators.
+- **Whole-loop operating point failed** (gmin and source stepping both), though every block's
+  own operating point converges. Fix: the loop decks start with `uic`; the bias generator
+  starts itself.
+- **`.ic` did not set the loop filter under `uic`.** A capacitor starts from its own `ic`, so
+  VCTRL began at VDD. Fix: the bench sets the filter capacitors' `ic` with `alter` before the
+  run.
+- **Steps of 10 ps stopped the settling run at the reference input** ('timestep too small',
+  trouble with node clk). Fix: at most 5 ps.
+- **The first transistor run did not start in lock.** VCTRL from the oscillator bench put the
+  ring 1% off 4 GHz in the loop, so the error drifted 20 ps a comparison and hid the step. Fix:
+  two short runs with the pumps at code 0 first set VCTRL from the measured ring frequency and
+  the reference phase from the measured divider edges.
+- **The log filter voided good runs.** It read the singular-matrix notes of gmin stepping, and
+  any measure named `*error*`, as failures. Fix: only whole-word errors, aborted analyses and
+  'timestep too small' void a run; every figure must still be found in the output.
+
+## Loop calculation
+
+- **Phase margin wrapped past -180°.** The margin was taken from `np.angle` at crossover, so a
+  loop with its zero above its pole read +343° instead of -17° (found by the loop-filter tests).
+  Fix: the phase is summed factor by factor (zero lead, two integrators, pole lag).
+- **Pump currents for a fixed filter failed at high gain.** The search started from a 1 A trial
+  current whose crossover lay above the 10 GHz bracket, so N = 4 at tt and 4 GHz at ff_cold
+  raised an error. Fix: the first guess comes from the asymptotes at crossover.
+- **An impossible pole gave a negative C2.** Fix: the design refuses a pole below 1/(2πRC1).
