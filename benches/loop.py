@@ -7,6 +7,7 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -25,6 +26,8 @@ FC_HZ, ZERO_RATIO = 12e6, 9
 PSEL = {0: (0, 0), 1: (1, 0), 2: (0, 1)}  # low, middle, high tap
 LOCK_COMPARISONS = 32
 SETTLE_BOUND = 20e-12
+# A 20 mV difference on the ring's outputs at t = 0: a ring started exactly balanced stays there
+KICK = {"xtop.outp": 0.02, "xtop.outm": 0.0}
 # Levels of the loop filter's clamps at tt (pump bench)
 CLAMPS_V = (0.092, 0.557)
 
@@ -191,8 +194,10 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
                   f".include {settling_top(folder)}"]
     else:
         lines += [spicerun.parent("ring").strip(), spicerun.parent("top").strip()]
-    lines += ["", "* SUPPLY AND CONTROLS", "Vdd VDD 0 {vdd}", "Ven EN 0 {vdd}", "Vmode MODE_DE 0 {vdd}",
-              "Vcken CKEN 0 {vdd}"]
+    # Every node starts at 0 V (uic) and the supply ramps from 0 in 100 ps: a start at full supply
+    # stopped ff_cold's first steps with 'timestep too small'.
+    lines += ["", "* SUPPLY AND CONTROLS", "Vdd VDD 0 pwl(0 0 100p {vdd})", "Ven EN 0 {vdd}",
+              "Vmode MODE_DE 0 {vdd}", "Vcken CKEN 0 {vdd}"]
     lines += [f"Vband{i} BAND{i} 0 {level[b]}" for i, b in enumerate(bits(settings["band"], 3))]
     lines += [f"Vdivm{i} DIVM{i} 0 {level[b]}" for i, b in enumerate(codes.divm_bits(entry["divm"]))]
     lines.append(f"Vdivs DIVS 0 {level[entry['divs']]}")
@@ -237,7 +242,8 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
         f".tran 1p {stop * 1e9:.4f}n 0 {max_step * 1e12:.3f}p uic",
         ".control",
     ]
-    # With uic a capacitor starts from its own ic, never from .ic: the filter state is set here.
+    # With uic a capacitor starts from its own ic, never from .ic: the filter state is set here,
+    # as VI - VDD, which holds as the supply ramps.
     lines += [f"alter {name}={value:.5f}" for name, value in initial.items() if name.startswith("@")]
     lines += [
         "save " + " ".join(saved),
@@ -266,8 +272,10 @@ def simulate(name, deck, folder):
 
 # MEASUREMENTS
 def pulse_edges(wave, node, vdd):
+    """Rising edges of a pulse train; edges in the supply's 100 ps ramp are not pulses."""
     trace = wave[f"v({node})"]
-    return edges.rising(trace.time, trace.value, vdd / 2, hysteresis=0.1 * vdd, min_spacing=100e-12)
+    found = edges.rising(trace.time, trace.value, vdd / 2, hysteresis=0.1 * vdd, min_spacing=100e-12)
+    return found[found > 0.2e-9]
 
 
 def pair_errors(wave, vdd):
@@ -308,7 +316,7 @@ def settling_run(corner, folder, settings, stop, behavioural=True):
         deck = loop_deck("Gusedge loop settling, behavioural oscillator and dividers", corner, folder, settings,
                          clock_edges, stop, True, initial, max_step=4.99e-12)
     else:
-        initial.update({"xtop.outp": vdd, "xtop.outm": settings["vctrl"]})
+        initial.update(KICK)
         deck = loop_deck("Gusedge loop settling on transistors", corner, folder, settings, clock_edges, stop, False,
                          initial, max_step=1.99e-12)
     wave, cost = simulate("settle" if behavioural else "whole", deck, folder)
@@ -328,11 +336,12 @@ def settling_run(corner, folder, settings, stop, behavioural=True):
 
 # RUN B: TEN REFERENCE CYCLES ON TRANSISTORS
 def transistor_run(corner, folder, settings, vi, vctrl, kvco, step=50e-12, cycles=10, align_cycles=3):
-    """Start in lock, step the reference phase, and judge count, correction sign and power.
+    """Start near lock, step the reference phase, and judge count, correction sign and power.
 
-    Short runs with the pumps at code 0 (floor current only) put the ring on 4 GHz and then the
-    reference on the divider's edges. The full run repeats the last of them up to one comparison
-    before the step, where the pumps take their codes, so the loop closes in lock.
+    Two short runs with the pumps at code 0 (floor current only) put the ring on 4 GHz and measure
+    the divider's phase. Then two runs with the loop closed and the reference on the divider's
+    edges, alike until the step, one with the step and one without: their difference is the
+    loop's answer to the step alone, free of whatever drift both share.
     """
     vdd = spicerun.corners()[corner]["vdd"]
     n = codes.codes(OUTPUT_HZ)["n"]
@@ -341,8 +350,8 @@ def transistor_run(corner, folder, settings, vi, vctrl, kvco, step=50e-12, cycle
     history = []
     open_loop = dict(settings, icpi=0, icpp=0)
     measured = []
-    for attempt in range(3):
-        initial = dict(filter_state(vi, vctrl, vdd), **{"xtop.outp": vdd, "xtop.outm": vctrl})
+    for attempt in range(2):
+        initial = dict(filter_state(vi, vctrl, vdd), **KICK)
         deck = loop_deck("Gusedge loop on transistors, pumps at code 0", corner, folder, open_loop,
                          reference_edges(first, align_stop), align_stop, False, initial, max_step=1.99e-12)
         wave, cost = simulate(f"align{attempt}", deck, folder)
@@ -353,30 +362,36 @@ def transistor_run(corner, folder, settings, vi, vctrl, kvco, step=50e-12, cycle
             raise ValueError(f"run align{attempt}: {len(divpre)} divider edges, the ring did not start")
         ring_hz = n / np.mean(np.diff(steady))
         measured.append((vctrl, ring_hz))
-        if attempt == 2:
-            errors, *_ = pair_errors(wave, vdd)
-            # The pair-mean error is DIVP minus REFP: a late divider needs a later reference.
-            first += float(errors.error[-1])
-            if first < 0.2e-9:
-                first += PERIOD
-            print(f"run align{attempt}: ring {ring_hz / 1e9:.4f} GHz, reference moved {errors.error[-1] * 1e12:+.1f} ps")
-            break
         # The ring slows as VCTRL rises; the second correction uses the gain just seen in the loop.
         if len(measured) == 2 and measured[1][0] != measured[0][0]:
             kvco = abs((measured[0][1] - measured[1][1]) / (measured[1][0] - measured[0][0]))
         shift = (ring_hz - OUTPUT_HZ) / kvco
         vi, vctrl = vi + shift, vctrl + shift
         print(f"run align{attempt}: ring {ring_hz / 1e9:.4f} GHz, VCTRL moved {shift * 1e3:+.2f} mV")
+    # Divider phase against the reference, as a circular mean over the last comparisons.
+    refp = pulse_edges(wave, "xtop.refp", vdd)
+    single = phase.comparisons(refp, pulse_edges(wave, "xtop.divp", vdd)).error[-4:]
+    spacing = PERIOD / 2
+    offset = float(np.angle(np.mean(np.exp(2j * np.pi * single / spacing)))) * spacing / (2 * np.pi)
+    first += offset
+    if first < 0.3e-9:
+        first += PERIOD
+    print(f"run align1: reference moved {offset * 1e12:+.1f} ps")
     step_time = first + align_cycles * PERIOD - 0.1e-9
     stop = step_time + cycles * PERIOD
-    initial = dict(filter_state(vi, vctrl, vdd), **{"xtop.outp": vdd, "xtop.outm": vctrl})
-    clock_edges = reference_edges(first, stop, step_time=step_time, step=-step)
-    closing = dict(settings, close=step_time - PERIOD / 2)
-    deck = loop_deck("Gusedge loop on transistors from lock", corner, folder, closing, clock_edges, stop, False,
-                     initial, max_step=1.99e-12)
-    wave, cost = simulate("transistor", deck, folder)
-    history.append(cost)
+    initial = dict(filter_state(vi, vctrl, vdd), **KICK)
+    decks = {}
+    for name, size in (("transistor", -step), ("transistor_nostep", 0.0)):
+        decks[name] = loop_deck("Gusedge loop on transistors near lock", corner, folder, settings,
+                                reference_edges(first, stop, step_time=step_time, step=size), stop, False,
+                                initial, max_step=1.99e-12)
+    with ThreadPoolExecutor(2) as pool:
+        done = dict(zip(decks, pool.map(lambda name: simulate(name, decks[name], folder), decks)))
+    wave, cost = done["transistor"]
+    calm, calm_cost = done["transistor_nostep"]
+    history += [cost, calm_cost]
     errors, *_ = pair_errors(wave, vdd)
+    quiet, *_ = pair_errors(calm, vdd)
     before = errors.error[(errors.time > first + PERIOD) & (errors.time < step_time)]
     ring = wave["v(xtop.ckdiv)"]
     ring_edges = edges.rising(ring.time, ring.value, vdd / 2, hysteresis=0.1 * vdd)
@@ -384,24 +399,27 @@ def transistor_run(corner, folder, settings, vi, vctrl, kvco, step=50e-12, cycle
     counted = [np.count_nonzero((ring_edges > a) & (ring_edges <= b)) for a, b in zip(divpre[:-1], divpre[1:])
                if a > step_time - PERIOD]
     count_error = max(abs(c - n) for c in counted)
-    after = errors.error[errors.time > step_time]
-    vi_trace = wave["v(xtop.vi)"]
-    vi_step = float(np.interp(step_time, vi_trace.time, vi_trace.value))
-    vi_end = float(vi_trace.value[-1])
-    # The reference moved earlier, so the ring must speed up: VI falls and the error shrinks.
-    correction = int(vi_end < vi_step and abs(after[-1]) < abs(after[0]) and after[0] > 0)
-    power = power_mw(wave, vdd, stop - 2 * PERIOD, stop)
+    # The step moved the reference earlier, so the ring must speed up: against the run without
+    # the step, VI falls and the extra error (DIVP late) shrinks without changing sign.
+    after = errors.time > step_time
+    common = min(np.count_nonzero(after), np.count_nonzero(quiet.time > step_time))
+    extra = errors.error[after][:common] - quiet.error[quiet.time > step_time][:common]
+    vi_step = wave["v(xtop.vi)"]
+    vi_calm = calm["v(xtop.vi)"]
+    moved = (vi_step.value[-1] - np.interp(step_time, vi_step.time, vi_step.value)) - \
+            (vi_calm.value[-1] - np.interp(step_time, vi_calm.time, vi_calm.value))
+    correction = int(moved < 0 and extra[0] > 0 and 0 <= extra[-1] < extra[0])
+    power = power_mw(calm, vdd, stop - 2 * PERIOD, stop)
     return {"count_error": count_error, "counts": counted, "correction_ok": correction, "power_mw": power,
             "error_before_ps": float(before[-1]) * 1e12 if len(before) else math.nan,
-            "error_after_ps": [float(e) * 1e12 for e in after], "vi_step": vi_step, "vi_end": vi_end,
+            "error_after_ps": [float(e) * 1e12 for e in extra], "vi_moved_mv": moved * 1e3,
             "wave": wave, "errors": errors, "cost": history, "step_time": step_time}
-
 
 # RELEASE FROM A CLAMP
 def release_run(corner, folder, settings, start, stop=30e-9):
     """Transistors from VCTRL held at a clamp level, loop closed: VI must move back toward lock."""
     vdd = spicerun.corners()[corner]["vdd"]
-    initial = dict(filter_state(start, start, vdd), **{"xtop.outp": vdd, "xtop.outm": start})
+    initial = dict(filter_state(start, start, vdd), **KICK)
     deck = loop_deck("Gusedge loop released from a clamp, transistors", corner, folder, settings,
                      reference_edges(0.3e-9, stop), stop, False, initial, max_step=1.99e-12)
     wave, cost = simulate(f"release_{start * 1e3:.0f}mv", deck, folder)
@@ -459,7 +477,8 @@ def main(argv=None):
     # BLOCKS AT THIS CORNER
     best = operating_point(corner, folder)
     iref = best["iref"]
-    loop = loopfilter.with_currents(filter_values(corner), best["kvco"], codes.codes(OUTPUT_HZ)["n"], FC_HZ,
+    # The codes come from the nominal filter, as the logic knows no passive corner.
+    loop = loopfilter.with_currents(filter_values("tt"), best["kvco"], codes.codes(OUTPUT_HZ)["n"], FC_HZ,
                                     ZERO_RATIO)
     loop["iref"] = iref
     icpi, icpp = pump_codes(loop)
@@ -505,16 +524,17 @@ def main(argv=None):
           f" settled {settle['settle_ns']:.0f} ns from the start, lock error {settle['lock_error_ps']:.2f} ps")
     check = transistor_run(corner, folder, settings, settle["vi_lock"], settle["vctrl_lock"], best["kvco"],
                            cycles=args.cycles)
-    spent = check["cost"][-1]
+    # The two last runs share the machine: the one that ended first carries only its own CPU.
+    spent = min(check["cost"][-2:], key=lambda cost: cost["cpu_s"])
     span_ns = (check["step_time"] + args.cycles * PERIOD) * 1e9
     whole_points = spent["points"] / span_ns * args.settle_us * 1e3
     whole_min = spent["cpu_s"] / span_ns * args.settle_us * 1e3 / 60
     print(f"run transistor: {spent['points']} points, {spent['cpu_s']:.0f} s CPU for {span_ns:.0f} ns;"
           f" the whole transistor loop over {args.settle_us} us is estimated at {whole_points:.0f} points,"
           f" {whole_min:.0f} min on one core")
-    print(f"run transistor: counts {check['counts']}, error before step {check['error_before_ps']:.1f} ps,"
-          f" after {check['error_after_ps'][0]:.1f} -> {check['error_after_ps'][-1]:.1f} ps,"
-          f" VI {check['vi_step']:.4f} -> {check['vi_end']:.4f} V")
+    print(f"run transistor: counts {check['counts']}, error before the step {check['error_before_ps']:.1f} ps;"
+          f" against run transistor_nostep the step's error goes {check['error_after_ps'][0]:.1f} ->"
+          f" {check['error_after_ps'][-1]:.1f} ps and VI moves {check['vi_moved_mv']:+.2f} mV")
     summary = {"corner": corner, "band": best["band"], "vctrl": best["vctrl"], "kvco": best["kvco"], "iref": iref,
                "icpi": icpi, "icpp": icpp, "lock_error_ps": settle["lock_error_ps"], "settle_ns": settle["settle_ns"],
                "count_error": check["count_error"], "correction_ok": check["correction_ok"],

@@ -45,14 +45,21 @@ listed as open, and its rule stands in ``signoff/pending``.
      - Band 0 tops out near 4.06 GHz at ss_hot, so 4.0 GHz sits 5% of a span from the edge.
      - High
      - Eight near-geometric bands, each at least 1.45:1, judged at nine oscillator points.
-     - vco bench: BAND_TABLE_RESULT
+     - vco bench at tt 25 °C: the eight bands span 0.945 to 6.73 GHz (wider than the plan's
+       1.45 to 6.1 GHz, because the capacitors that set every band move with cscale), each
+       1.91 to 2.00:1, neighbours overlapping by 59% or more; every output 45% of a span from an
+       edge. Over the nine oscillator points the worst margin is 21.6% (ff_cold 125 °C, 2.0 GHz
+       in band 7). Met.
    * - R5
      - With no reference, DN holds and VCTRL rises until the ring and the pumps carry no current.
      - High
      - VCTRL clamp, pump floor current, bias start-up.
      - Pump bench at tt: floor current 0.89 µA with Iref off, clamps at 0.092 and 0.557 V. The
        bias starts from zero current in the loop bench's runs, which start with every node at
-       0 V (``uic``). R5_LOOP_RESULT
+       0 V (``uic``).
+       Release run (``make release``, tt, transistors, 30 ns from each clamp): from 0.092 V VI
+       rises to 0.107 V with the ring at 6.24 GHz; from 0.557 V it falls to 0.549 V. Both move
+       toward lock. A whole recovery to lock from a clamp is left to the model (open).
    * - R6
      - M = 4, S = 1 or the spare DIVM code make ratios outside 4..8 that the search accepts.
      - Medium
