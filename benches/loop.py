@@ -258,11 +258,28 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
 
 
 def simulate(name, deck, folder):
-    """Run one deck; its cost is the time points and the CPU seconds that ngspice used."""
+    """Run one deck; its cost is the time points and the CPU seconds that ngspice used.
+
+    A step that lands within rounding of a source or XSPICE breakpoint can stop ngspice with
+    'timestep too small' at an edge; the deck then runs again with a slightly smaller max step,
+    at most twice.
+    """
     folder = pathlib.Path(folder) / name
+    steps = re.search(r"^\.tran \S+ \S+ \S+ ([0-9.]+)p", deck, re.MULTILINE)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
-    log = spicerun.run(deck, folder, name)
+    for attempt, scale in enumerate((1.0, 0.93, 0.87)):
+        trial = deck
+        if steps and attempt:
+            trial = deck.replace(steps.group(0), steps.group(0).replace(steps.group(1) + "p",
+                                 f"{float(steps.group(1)) * scale:.3f}p"))
+        try:
+            log = spicerun.run(trial, folder, name)
+            break
+        except spicerun.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == 2 or not steps:
+                raise
+            print(f"run {name}: {str(error).split(';')[0].split(': ', 1)[-1]}; again with a smaller step")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     points = int(spicerun.measures(log, ["points"])["points"])
     wave = waveform.read_raw(folder / "loop.raw")

@@ -85,9 +85,17 @@ Figures name the run or bench that showed them.
 - **Steps of 10 ps stopped the settling run at the reference input** ('timestep too small',
   trouble with node clk). Fix: at most 5 ps.
 - **The first transistor run did not start in lock.** VCTRL from the oscillator bench put the
-  ring 1% off 4 GHz in the loop, so the error drifted 20 ps a comparison and hid the step. Fix:
-  two short runs with the pumps at code 0 first set VCTRL from the measured ring frequency and
-  the reference phase from the measured divider edges.
+  ring 2.6% off 4 GHz in the loop (4.10 GHz at tt), so the error drifted 20 ps a comparison and
+  hid the step. Two short runs with the pumps at code 0 now set VCTRL from the measured ring
+  frequency, and the reference phase from the divider's edges.
+- **Alignment runs at code 0 were not the closed loop's state.** The pumps' 1 µA floor still
+  flows with the codes at 0, and through R it moved VP by about 5 mV while the phase error was
+  large, so the ring ran 1% apart between the alignment run and the closed loop, and the error
+  before the step grew to 150 ps. Fix: the step is judged against a second closed-loop run without
+  the step, alike until the step, so any drift they share cancels.
+- **A ramp-free start stopped at ff_cold.** With every node at 0 V and the supply at full value
+  from t = 0, the first steps failed ('timestep too small' at the reference input). Fix: the
+  supply ramps from 0 in 100 ps, and a 20 mV difference on the ring's outputs starts it.
 - **The log filter voided good runs.** It read the singular-matrix notes of gmin stepping, and
   any measure named `*error*`, as failures. Fix: only whole-word errors, aborted analyses and
   'timestep too small' void a run; every figure must still be found in the output.
