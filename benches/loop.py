@@ -455,7 +455,8 @@ def plot(path, settle, corner):
 
     wave, errors = settle["wave"], settle["errors"]
     vctrl = wave["v(xtop.vctrl)"]
-    keep = slice(None, None, max(1, len(vctrl.time) // 20000))
+    # past the supply's ramp, thinned to about 20000 points
+    keep = np.flatnonzero(vctrl.time > 1e-9)[::max(1, len(vctrl.time) // 20000)]
     fig, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     upper.plot(vctrl.time[keep] * 1e6, vctrl.value[keep], lw=0.7, label="VCTRL")
     upper.plot(wave["v(xtop.vi)"].time[keep] * 1e6, wave["v(xtop.vi)"].value[keep], lw=0.9, label="VI")

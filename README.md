@@ -21,7 +21,24 @@ edge-by-edge model and the remaining benches are not built yet (see `signoff/pen
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (pre-layout). Each names its bench and run; "signoff run" is
+`signoff run signoff/gusedge.toml` on this commit, CI's own run.
+
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 37.56% | 27.43% | 21.58% | vco bench, signoff run |
+| supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.059 | 0.036 | 0.079 | vco bench, signoff run |
+LOOP_ROWS
+| ref_skew, spur, peaking, bandwidth, settling, jitter, model_agreement | | open | open | open | not built yet (signoff/pending) |
+| logic_failures, reset_unknowns, flow rows | | open | | | not built yet (signoff/pending) |
+
+The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner
+(WHOLE_COST). Run `settle` holds every block on transistors except the ring and the dividers,
+which are one behavioural oscillator fitted to the oscillator bench at that corner; it starts from
+preset codes and the VCTRL for 4 GHz with the reference's own phase error and runs 0.4 µs. Run
+`transistor` is every block on transistors: after two short runs that put the ring on 4 GHz
+and the reference on the divider's edges, the loop closes, and ten reference cycles after a
+50 ps reference step are compared with the same run without the step.
 
 ## Use
 

@@ -109,3 +109,11 @@ Figures name the run or bench that showed them.
   current whose crossover lay above the 10 GHz bracket, so N = 4 at tt and 4 GHz at ff_cold
   raised an error. Fix: the first guess comes from the asymptotes at crossover.
 - **An impossible pole gave a negative C2.** Fix: the design refuses a pole below 1/(2πRC1).
+
+## Open
+
+- **The settling run stops at ff_cold.** With trap integration the run stops with 'timestep too
+  small' at the outputs of the reference comparators (ced_f at 34 ns, ced_r at 116 ns), and
+  smaller max steps (4.99, 4.64 and 4.34 ps) and removing `minbreak` did not help. The same deck
+  with gear integration passed the failing point in a 60 ns trial. Not mended yet: the loop
+  bench gives no figures at ff_cold, and its rows stand open.
