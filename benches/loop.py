@@ -417,7 +417,8 @@ def transistor_run(corner, folder, settings, vi, vctrl, kvco, step=50e-12, cycle
                if a > step_time - PERIOD]
     count_error = max(abs(c - n) for c in counted)
     # The step moved the reference earlier, so the ring must speed up: against the run without
-    # the step, VI falls and the extra error (DIVP late) shrinks without changing sign.
+    # the step, VI falls and the extra error (DIVP late) shrinks. A type-II loop may overshoot,
+    # so the sign of what is left is not judged.
     after = errors.time > step_time
     common = min(np.count_nonzero(after), np.count_nonzero(quiet.time > step_time))
     extra = errors.error[after][:common] - quiet.error[quiet.time > step_time][:common]
@@ -425,7 +426,7 @@ def transistor_run(corner, folder, settings, vi, vctrl, kvco, step=50e-12, cycle
     vi_calm = calm["v(xtop.vi)"]
     moved = (vi_step.value[-1] - np.interp(step_time, vi_step.time, vi_step.value)) - \
             (vi_calm.value[-1] - np.interp(step_time, vi_calm.time, vi_calm.value))
-    correction = int(moved < 0 and extra[0] > 0 and 0 <= extra[-1] < extra[0])
+    correction = int(moved < 0 and extra[0] > 0 and abs(extra[-1]) < extra[0])
     power = power_mw(calm, vdd, stop - 2 * PERIOD, stop)
     return {"count_error": count_error, "counts": counted, "correction_ok": correction, "power_mw": power,
             "error_before_ps": float(before[-1]) * 1e12 if len(before) else math.nan,
