@@ -78,7 +78,11 @@ listed as open, and its rule stands in ``signoff/pending``.
      - The whole transistor loop may not fit CI.
      - Medium
      - Measure it; where a corner needs over 30 minutes, the two-run form serves.
-     - COST_RESULT
+     - Loop bench at tt (signoff run): the transistor run takes about 505 time points and 11 s of
+       CPU a nanosecond, so the whole transistor loop over the 0.4 µs that settling needs is
+       about 202,000 points and 72 minutes on one core (68 at ss_hot). The two-run form serves at
+       every corner: 641 s of CPU for the settling run and about 10 minutes for each of the two
+       closed transistor runs. The whole run stays ``make loop-full``; it was not run here.
    * - R9
      - Search windows and the lock from the middle tap exceed 1.5 µs.
      - High

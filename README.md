@@ -28,17 +28,22 @@ Figures are from the schematic (pre-layout). Each names its bench and run; "sign
 |---|---|---|---|---|---|
 | band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 37.56% | 27.43% | 21.58% | vco bench, signoff run |
 | supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.059 | 0.036 | 0.079 | vco bench, signoff run |
-LOOP_ROWS
+| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 6.72 ps | 5.37 ps | no figure | loop bench, run settle, signoff run |
+| loop_count | 0 | 0 | 0 | no figure | loop bench, run transistor, signoff run |
+| loop_correction | 1 | 1 | 1 | no figure | loop bench, runs transistor and transistor_nostep (judged from the signoff run's waveforms) |
+| power at 4 GHz | ≤ 12 mW | 1.157 mW | | | loop bench, run transistor_nostep, signoff run |
 | ref_skew, spur, peaking, bandwidth, settling, jitter, model_agreement | | open | open | open | not built yet (signoff/pending) |
 | logic_failures, reset_unknowns, flow rows | | open | | | not built yet (signoff/pending) |
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner
-(WHOLE_COST). Run `settle` holds every block on transistors except the ring and the dividers,
+(about 505 time points and 11 s of CPU a nanosecond at tt, so 0.4 µs of settling is about 202,000 points and 72 minutes on one core; signoff run). Run `settle` holds every block on transistors except the ring and the dividers,
 which are one behavioural oscillator fitted to the oscillator bench at that corner; it starts from
 preset codes and the VCTRL for 4 GHz with the reference's own phase error and runs 0.4 µs. Run
 `transistor` is every block on transistors: after two short runs that put the ring on 4 GHz
 and the reference on the divider's edges, the loop closes, and ten reference cycles after a
-50 ps reference step are compared with the same run without the step.
+50 ps reference step are compared with the same run without the step. At ff_cold the settling
+run stops with 'timestep too small' at the reference comparators, so the bench gives no figures
+there yet; that and every row not built yet stand in `signoff/pending`, which CI prints.
 
 ## Use
 

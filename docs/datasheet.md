@@ -70,7 +70,25 @@ crossover at 12.0 MHz, the zero at 1.33 MHz (fc/9) and the pole at 42 MHz (3.5 f
 margin of 68° (continuous-time calculation, `gusedge/loopfilter.py`). In fallback mode (N = 16)
 6.9 µA proportional and 1.5 µA integral give 6.5 MHz with the zero at fc/8.
 
-LOOP_TABLE
+Closed loop at 4 GHz, double-edge mode (loop bench, signoff run; the settling run has the ring and
+dividers as one behavioural oscillator fitted to the oscillator bench at its corner, the other
+runs are transistors throughout):
+
+| Figure | tt | ss_hot | Run |
+|---|---|---|---|
+| Band, VCTRL for 4 GHz, Kvco | 1, 0.269 V, 20.2 GHz/V | 0, 0.203 V, 12.4 GHz/V | oscillator bench inside the loop bench |
+| Pump codes ICPI / ICPP (Iref) | 8 / 8 (10.6 µA) | 14 / 14 (10.7 µA) | from the nominal filter and the measured Kvco |
+| Settled within 20 ps, from the start | 118 ns | 210 ns | settle |
+| Lock error, last 32 comparisons | 6.72 ps | 5.37 ps | settle |
+| Ring cycles per divider cycle | 8, over 21 cycles | 8, over 21 cycles | transistor |
+| Answer to a 50 ps reference step, 10 cycles later | 48.8 to -4.2 ps, VI -0.065 mV | 48.9 to -5.2 ps, VI -0.073 mV | transistor against transistor_nostep |
+| Supply power | 1.157 mW | 1.023 mW | transistor_nostep |
+
+The error left after settling is a static phase offset between the detector's inputs; its share
+from the detector, the pumps and the two pulse paths is not measured yet. At ff_cold the
+settling run does not finish yet (see the failures).
+
+![Lock at tt](plots/lock_tt.png)
 
 ## Area
 
