@@ -526,7 +526,8 @@ def main(argv=None):
             print(lines[-1], end="")
         if args.record:
             pathlib.Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-            pathlib.Path(args.record).write_text("".join(lines))
+            pathlib.Path(args.record).write_text(f"# written by benches/loop.py --release --corner {corner}\n"
+                                                 + "".join(lines))
         return 0
     if args.full:
         whole = settling_run(corner, folder, settings, args.settle_us * 1e-6, behavioural=False)
@@ -536,7 +537,7 @@ def main(argv=None):
         print(text, end="")
         if args.record:
             pathlib.Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-            pathlib.Path(args.record).write_text(text)
+            pathlib.Path(args.record).write_text(f"# written by benches/loop.py --full --corner {corner}\n" + text)
         return 0
     settle = settling_run(corner, folder, settings, args.settle_us * 1e-6)
     print(f"run settle: {settle['cost']['points']} points, {settle['cost']['cpu_s']:.0f} s CPU;"
