@@ -10,7 +10,7 @@ all: loop
 
 # MAIN JOB: the loop at typical, its table and the lock plot
 loop:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --plot docs/plots/lock_$(CORNER).png
+	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
 # TESTS: what CI runs
 test: signoff pending pytest
@@ -46,15 +46,15 @@ pump:
 behav:
 	$(PYTHON) benches/behav_loop.py
 
-# LONG RUNS, recorded in docs/runs
+# LONG RUNS, recorded in doc/runs
 loop-full:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --full --record docs/runs/loop_full_$(CORNER).txt
+	$(PYTHON) benches/loop.py --corner $(CORNER) --full --record doc/runs/loop_full_$(CORNER).txt
 
 release:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --release --record docs/runs/release_$(CORNER).txt
+	$(PYTHON) benches/loop.py --corner $(CORNER) --release --record doc/runs/release_$(CORNER).txt
 
 plots:
-	$(PYTHON) benches/vco.py --corner tt --plot docs/plots/tuning_tt.png
+	$(PYTHON) benches/vco.py --corner tt --plot doc/plots/tuning_tt.png
 
 clean:
 	rm -rf build

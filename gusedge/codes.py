@@ -36,3 +36,22 @@ def codes(output_hz, double_edge=True):
 
 def divm_bits(divm):
     return [(divm >> bit) & 1 for bit in range(2)]
+
+
+# PRESET LEVELS
+# VDD - VCTRL of each PSEL code, slowest first. The ring's usable range is 0.37 to 0.50 V; the
+# outer levels lie beyond its ends so that a band's two outer counts bracket every output in it.
+PRESET_VSG = (0.355, 0.378, 0.401, 0.424, 0.446, 0.469, 0.492, 0.515)
+PSEL_SLOWEST = 0
+PSEL_FASTEST = len(PRESET_VSG) - 1
+
+# PUMP CURRENTS
+# One code step of each pump at the nominal filter (R 4.77 kOhm). Both are V/R currents made on a
+# resistor of the filter's type, so Ip * R holds over corners. In fallback the integral LSB is a
+# quarter, so both modes' codes sit near 16 at 4 GHz.
+FILTER_R_NOMINAL = 4.77e3
+PUMP_LSB = {
+    "double_edge": {"prop": 0.40e-6, "int": 0.40e-6},
+    "fallback": {"prop": 0.40e-6, "int": 0.10e-6},
+}
+PUMP_FLOOR_MAX = 0.08e-6  # under 10% of the smallest integral current the codes give

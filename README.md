@@ -48,7 +48,7 @@ there yet; that and every row not built yet stand in `signoff/pending`, which CI
 ## Use
 
 Set-up and the main job, the loop at the typical corner with its table and lock plot
-(`docs/plots/lock_tt.png`):
+(`doc/plots/lock_tt.png`):
 
     make loop
 
@@ -59,7 +59,7 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump` (one bench at
 `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables in `tables/`),
 `make plots`, and `make loop-full` (the whole transistor loop, hours on one core, recorded in
-`docs/runs/`).
+`doc/runs/`).
 
 ## Tools
 
@@ -70,6 +70,6 @@ failing item is on the open list in `signoff/pending`.
 
 ## Documents
 
-- `docs/datasheet.md`: ports, operating point, loop filter and measured figures
+- `doc/datasheet.md`: ports, operating point, loop filter and measured figures
 - `doc/design_review.rst`: the design review's findings and the runs that answer them
-- `docs/failures.md`: design failures met, with cause and fix
+- `doc/failures.md`: design failures met, with cause and fix
