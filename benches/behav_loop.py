@@ -18,7 +18,7 @@ ROOT = spicerun.ROOT
 BEHAV = ROOT / "spice" / "behav"
 BLOCKS = ["ced", "pgen", "pmerge", "pfd", "cp", "lpf", "bias", "vcocell", "d2s", "outbuf",
           "presc23", "swallow", "toggle", "inverter", "ring"]
-PSEL = {"low": (0, 0), "middle": (1, 0), "high": (0, 1)}
+PSEL = {"low": (0, 1, 1), "middle": (1, 0, 0), "high": (0, 0, 0)}  # PSEL 6, 1 and 0
 SAVED = ["refp", "divp", "vctrl", "vi", "phok", "clk"]
 LOCK_COMPARISONS = 32
 SETTLE_BOUND = 20e-12
@@ -146,7 +146,7 @@ def deck(args):
             "* LOOP (spice/top.sp)",
             f".include {ROOT / 'spice' / 'top.sp'}",
             "Xtop CLK CLKB EN MODE_DE BAND0 BAND1 BAND2 DIVM0 DIVM1 DIVS",
-            "+ ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4 PRESET PSEL0 PSEL1 CKEN",
+            "+ ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4 PRESET PSEL0 PSEL1 PSEL2 CKEN",
             "+ CLKOUT DIVPRE PHOK VDD VSS top",
         ]
         nodes = {"refp": "xtop.refp", "divp": "xtop.divp", "vctrl": "xtop.vctrl", "vi": "xtop.vi"}
@@ -167,8 +167,8 @@ def deck(args):
             "",
             "* DETECTOR AND PUMPS",
             "Xpfd refp divp up upb dn dnb PHOK VDD VSS pfd",
-            "Xcp up upb dn dnb iref ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4",
-            "+ PRESET PSEL0 PSEL1 vi vp VDD VSS cp",
+            "Xcp up upb dn dnb MODE_DE ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4",
+            "+ PRESET PSEL0 PSEL1 PSEL2 vi vp VDD VSS cp",
             "Xlpf vi vp vctrl VDD VSS lpf",
             "",
             "* OSCILLATOR",

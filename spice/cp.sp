@@ -1,26 +1,38 @@
-.subckt cp UP UPB DN DNB IREF ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4
-+ PRESET PSEL0 PSEL1 VI VP VDD VSS
+.subckt cp UP UPB DN DNB MODE_DE ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4
++ PRESET PSEL0 PSEL1 PSEL2 VI VP VDD VSS
 
-* REFERENCE MIRROR
-* Iref (6-19 uA) is sunk out of IREF by the bias generator
-* l=80n in every mirror: with l=40n, DN sat 2% above UP at mid VCTRL
-Npref IREF IREF VDD VDD pmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1.9 uA/fin at 15 uA, VSG 0.37 V, gm/ID about 16 (tables/gmid_pmos_lvt_l40n.csv)
-Npcopy nref IREF VDD VDD pmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnref nref nref VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ 0.94 uA/fin, gm/ID about 24: VGS 0.30 V, close to the UP sinks' VDS at mid VCTRL (tables/gmid_nmos_lvt_l40n.csv)
+* REFERENCE
+* (VDD - VGS)/R on a resistor of the filter's type: 6.4 uA into each 16-fin diode at tt, 0.4 uA a fin
+Rref VDD nref {67.6k*rscale}
+Nnref nref nref VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ 0.4 uA/fin, VGS 0.27 V, close to the UP sinks' VDS
 Nncopy pref nref VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nppref pref pref VDD VDD pmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1 fin an LSB, as the DN sources: low inversion keeps them saturated to VCTRL 0.54 V
+Nppref pref pref VDD VDD pmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1 fin an LSB, as the DN sources
 * Npptrim widens the diode by about 2.5%, which brings DN to UP at mid VCTRL (was +2.6%)
 Npptrim pref pref VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+
+* INTEGRAL REFERENCE
+* In fallback 48 more fins join the diode, so an integral LSB is a quarter
+Rrefi VDD nrefi {67.6k*rscale}
+Nnrefi nrefi nrefi VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnrefw nrefw nrefi VSS VSS nmos_lvt l=80n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnmodeb modeb MODE_DE VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npmodeb modeb MODE_DE VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnwide nrefi modeb nrefw VSS nmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ 4 fins: under 5 mV at 4.8 uA
+Nncopyi prefi nrefi VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npprefi prefi prefi VDD VDD pmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npptrimi prefi prefi VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * PRESET: SOURCES OFF
 * gates of every source go to its rail, so no node floats between off devices
 Nnpresetb presetb PRESET VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppresetb presetb PRESET VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnkill nref PRESET VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ sinks Npcopy's Iref in preset
+Nnkill nref PRESET VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ sinks Rref's current in preset
 Npkill pref presetb VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnkilli nrefi PRESET VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npkilli prefi presetb VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * FLOOR BIAS
-* about 1 uA from its own resistor, so each pump still moves VI and VP when Iref is zero
+* about 1 uA from its own resistor, so each pump still moves VI and VP at code 0
 Rfloor VDD nfloor {380k*rscale}
 Nnfloor nfloor nfloor VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ long L: 0.93 uA at VGS 0.35 V
 Nnfcopy pfloor nfloor VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -49,41 +61,41 @@ Nnicpp4b icpp4b ICPP4 VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_si
 Npicpp4b icpp4b ICPP4 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * INTEGRAL PUMP: UP SINKS
-* binary sources, 1 fin an LSB (Iref/16) against Nnref's 16; a code bit switches the gate, not the drain, to keep headroom.
-* Iref/16 keeps the codes near 8 for the ring's 20 GHz/V, so one code step is about 6% of the loop gain
+* binary sources, 1 fin an LSB against the 16-fin diode; a code bit switches the gate, not the drain, to keep headroom.
+* 0.4 uA an LSB puts the codes near 16 for the ring's 20 GHz/V
 Nnis0 nsi ngi0 VSS VSS nmos_lvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnig0 ngi0 ICPI0 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnig0 ngi0 ICPI0 nrefi VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnio0 ngi0 icpi0b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnis1 nsi ngi1 VSS VSS nmos_lvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnig1 ngi1 ICPI1 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnig1 ngi1 ICPI1 nrefi VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnio1 ngi1 icpi1b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnis2 nsi ngi2 VSS VSS nmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnig2 ngi2 ICPI2 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnig2 ngi2 ICPI2 nrefi VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnio2 ngi2 icpi2b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnis3 nsi ngi3 VSS VSS nmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnig3 ngi3 ICPI3 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnig3 ngi3 ICPI3 nrefi VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnio3 ngi3 icpi3b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnis4 nsi ngi4 VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnig4 ngi4 ICPI4 nref VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnig4 ngi4 ICPI4 nrefi VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnio4 ngi4 icpi4b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnifloor nsi nfloor VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * INTEGRAL PUMP: DN SOURCES
 * 1 fin an LSB, as the UP sinks
 Npis0 psi pgi0 VDD VDD pmos_lvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npig0 pgi0 icpi0b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npig0 pgi0 icpi0b prefi VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio0 pgi0 ICPI0 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npis1 psi pgi1 VDD VDD pmos_lvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npig1 pgi1 icpi1b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npig1 pgi1 icpi1b prefi VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio1 pgi1 ICPI1 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npis2 psi pgi2 VDD VDD pmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npig2 pgi2 icpi2b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npig2 pgi2 icpi2b prefi VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio2 pgi2 ICPI2 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npis3 psi pgi3 VDD VDD pmos_lvt l=80n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npig3 pgi3 icpi3b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npig3 pgi3 icpi3b prefi VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio3 pgi3 ICPI3 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npis4 psi pgi4 VDD VDD pmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npig4 pgi4 icpi4b pref VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npig4 pgi4 icpi4b prefi VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio4 pgi4 ICPI4 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npifloor psi pfloor VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
@@ -137,7 +149,7 @@ Nppdn VP DNB psp VDD pmos_slvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppdum dummy DN psp VDD pmos_slvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * BUFFER BIAS
-* its own resistor, so preset works before the ring and Iref start
+* its own resistor, so preset works before the ring starts
 Rbuffer VDD nbuf {75k*rscale}
 Nnbuf nbuf nbuf VSS VSS nmos_lvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ 5 uA, 2.5 uA/fin, gm/ID about 15 (tables/gmid_nmos_lvt_l40n.csv)
 Nnbcopy pbuf nbuf VSS VSS nmos_lvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -171,27 +183,53 @@ Nnpout dummy pmir VSS VSS nmos_slvt l=40n nfin=64 delvtrand={mm*agauss(0,vt_sigm
 Cdummy dummy VSS {100f*cscale}
 
 * TAP LADDER
-* tap = vdd * (resistance below) / 700k: VCTRL 0.23, 0.265, 0.30 V at tt, which is VDD - VCTRL of
-* 0.47, 0.435 and 0.40 V inside the ring's usable 0.37-0.50 V at every corner's supply
-Rtap4 VDD taph {400k*rscale}
-Rtap3 taph tapm {35k*rscale}
-Rtap2 tapm tapl {35k*rscale}
-Rtap1 tapl VSS {230k*rscale}
+* tap k = vdd * (resistance below) / 700k, which is VDD - VCTRL of 0.355 to 0.515 V at tt
+Rtapt VDD tap0 {355k*rscale}
+Rtap0 tap0 tap1 {23k*rscale}
+Rtap1 tap1 tap2 {23k*rscale}
+Rtap2 tap2 tap3 {23k*rscale}
+Rtap3 tap3 tap4 {22k*rscale}
+Rtap4 tap4 tap5 {23k*rscale}
+Rtap5 tap5 tap6 {23k*rscale}
+Rtap6 tap6 tap7 {23k*rscale}
+Rtap7 tap7 VSS {185k*rscale}
 
 * TAP SELECT
-* 00 low, 01 and 11 middle, 10 high
+* three levels of transmission gates, PSEL0 first
 Nnpsel0b psel0b PSEL0 VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppsel0b psel0b PSEL0 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpsel1b psel1b PSEL1 VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppsel1b psel1b PSEL1 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnsell tapo psel1b tapl VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npsell tapo PSEL1 tapl VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnselh tapo PSEL1 taph VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npselh tapo psel1b taph VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnselo tap psel0b tapo VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npselo tap PSEL0 tapo VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnselm tap PSEL0 tapm VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npselm tap psel0b tapm VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnpsel2b psel2b PSEL2 VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppsel2b psel2b PSEL2 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsa0 sela0 psel0b tap0 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsa0 sela0 PSEL0 tap0 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsa1 sela0 PSEL0 tap1 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsa1 sela0 psel0b tap1 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsa2 sela1 psel0b tap2 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsa2 sela1 PSEL0 tap2 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsa3 sela1 PSEL0 tap3 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsa3 sela1 psel0b tap3 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsa4 sela2 psel0b tap4 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsa4 sela2 PSEL0 tap4 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsa5 sela2 PSEL0 tap5 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsa5 sela2 psel0b tap5 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsa6 sela3 psel0b tap6 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsa6 sela3 PSEL0 tap6 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsa7 sela3 PSEL0 tap7 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsa7 sela3 psel0b tap7 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsb0 selb0 psel1b sela0 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsb0 selb0 PSEL1 sela0 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsb1 selb0 PSEL1 sela1 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsb1 selb0 psel1b sela1 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsb2 selb1 psel1b sela2 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsb2 selb1 PSEL1 sela2 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsb3 selb1 PSEL1 sela3 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsb3 selb1 psel1b sela3 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsc0 tap psel2b selb0 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsc0 tap PSEL2 selb0 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnsc1 tap PSEL2 selb1 VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npsc1 tap psel2b selb1 VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * BUFFER INPUT: VP, OR THE TAP IN PRESET
 Nninvp bufin presetb VP VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -257,11 +295,26 @@ Cw48 nmir VSS {cwire}
 Cw49 bufin VSS {cwire}
 Cw50 ptail VSS {cwire}
 Cw51 pmir VSS {cwire}
-Cw52 taph VSS {cwire}
-Cw53 tapm VSS {cwire}
-Cw54 tapl VSS {cwire}
-Cw55 psel0b VSS {cwire}
-Cw56 psel1b VSS {cwire}
-Cw57 tapo VSS {cwire}
-Cw58 tap VSS {cwire}
+Cw52 nrefi VSS {cwire}
+Cw53 prefi VSS {cwire}
+Cw54 nrefw VSS {cwire}
+Cw55 modeb VSS {cwire}
+Cw56 tap0 VSS {cwire}
+Cw57 tap1 VSS {cwire}
+Cw58 tap2 VSS {cwire}
+Cw59 tap3 VSS {cwire}
+Cw60 tap4 VSS {cwire}
+Cw61 tap5 VSS {cwire}
+Cw62 tap6 VSS {cwire}
+Cw63 tap7 VSS {cwire}
+Cw64 psel0b VSS {cwire}
+Cw65 psel1b VSS {cwire}
+Cw66 psel2b VSS {cwire}
+Cw67 sela0 VSS {cwire}
+Cw68 sela1 VSS {cwire}
+Cw69 sela2 VSS {cwire}
+Cw70 sela3 VSS {cwire}
+Cw71 selb0 VSS {cwire}
+Cw72 selb1 VSS {cwire}
+Cw73 tap VSS {cwire}
 .ends cp

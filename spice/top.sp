@@ -1,5 +1,5 @@
 .subckt top CLK CLKB EN MODE_DE BAND0 BAND1 BAND2 DIVM0 DIVM1 DIVS
-+ ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4 PRESET PSEL0 PSEL1 CKEN
++ ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4 PRESET PSEL0 PSEL1 PSEL2 CKEN
 + CLKOUT DIVPRE PHOK VDD VSS
 
 * REFERENCE PATH
@@ -17,8 +17,8 @@ xpmerge_d pd VSS divp VDD VSS pmerge
 
 * DETECTOR AND PUMPS
 xpfd refp divp up upb dn dnb PHOK VDD VSS pfd
-xcp up upb dn dnb iref ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4
-+ PRESET PSEL0 PSEL1 vi vp VDD VSS cp
+xcp up upb dn dnb MODE_DE ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4
++ PRESET PSEL0 PSEL1 PSEL2 vi vp VDD VSS cp
 xlpf vi vp vctrl VDD VSS lpf
 
 * OSCILLATOR
