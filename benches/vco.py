@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import spicerun  # noqa: E402
-from measure import edges, waveform  # noqa: E402
+from measure import edges, oscillator, waveform  # noqa: E402
 
 BANDS = 8
 OUTPUTS_HZ = (2.0e9, 2.5e9, 3.0e9, 3.5e9, 4.0e9)
@@ -86,18 +86,15 @@ class Result(NamedTuple):
     vbp_error: float
 
 
-class Band(NamedTuple):
-    band: int
-    low: float    # frequency at the high end of VCTRL
-    high: float   # frequency at the low end of VCTRL
+Band = oscillator.Band
 
-    @property
-    def span(self):
-        return self.high - self.low
 
-    def margin(self, frequency):
-        """Distance from the nearer edge as a share of the span; negative outside."""
-        return min(frequency - self.low, self.high - frequency) / self.span
+def measured(function, *args):
+    """A measure/oscillator function's answer, its refusal raised as this bench's MeasureError."""
+    try:
+        return function(*args)
+    except oscillator.OscillatorError as error:
+        raise MeasureError(str(error)) from None
 
 
 # CORNER
@@ -316,12 +313,11 @@ def band_table(corner=None, temp=None, folder=None, vsgs=VSG_SWEEP):
     return sweep(points, folder, "bands", corner, temp)
 
 
-def kvco(results):
-    """df/dVCTRL (Hz/V, negative) at each point of one band: the secant for two points, else a quadratic."""
-    vctrl = np.array([result.vctrl for result in results])
-    frequency = np.array([result.frequency for result in results])
-    fit = np.polyfit(vctrl, frequency, min(2, len(results) - 1))
-    return np.polyval(np.polyder(fit), vctrl)
+def kvco(results, at=None):
+    """df/dVCTRL (Hz/V, negative) of one band at each of its points, or at the VCTRL values in at."""
+    vctrl = [result.vctrl for result in results]
+    frequency = [result.frequency for result in results]
+    return measured(oscillator.kvco, vctrl, frequency, vctrl if at is None else at)
 
 
 def write_table(results, path):
@@ -363,31 +359,21 @@ def bands_of(results):
 
 def best_band(bands, frequency):
     """The band holding frequency farthest from its edges, and that margin as a share of span."""
-    if not bands:
-        raise MeasureError("no bands")
-    chosen = max(bands, key=lambda band: band.margin(frequency))
-    return chosen, chosen.margin(frequency)
+    return measured(oscillator.best_band, bands, frequency)
 
 
 def band_margin(bands, outputs=OUTPUTS_HZ):
     """Worst output's margin in its best band, and each output's (band, margin)."""
-    each = {output: best_band(bands, output) for output in outputs}
-    return min(margin for _, margin in each.values()), each
+    return measured(oscillator.band_margin, bands, outputs)
 
 
 def vctrl_at(results, band, frequency):
     """VCTRL where one band runs at frequency: on the secant for two points, else a quadratic."""
-    own = sorted((result.vctrl, result.frequency) for result in results if result.point.band == band)
-    vctrl = np.array([row[0] for row in own])
-    hz = np.array([row[1] for row in own])
-    if not hz.min() <= frequency <= hz.max():
-        raise MeasureError(f"band {band} does not reach {frequency / 1e9:.3f} GHz")
-    fit = np.polyfit(vctrl, hz, min(2, len(own) - 1))
-    roots = [root.real for root in (np.poly1d(fit) - frequency).roots
-             if abs(root.imag) < 1e-12 and vctrl.min() - 1e-6 <= root.real <= vctrl.max() + 1e-6]
-    if len(roots) != 1:
-        raise MeasureError(f"band {band}: {len(roots)} VCTRL values give {frequency / 1e9:.3f} GHz")
-    return float(roots[0])
+    own = [result for result in results if result.point.band == band and result.point.supply == 1.0]
+    try:
+        return oscillator.vctrl_at([result.vctrl for result in own], [result.frequency for result in own], frequency)
+    except oscillator.OscillatorError as error:
+        raise MeasureError(f"band {band}: {error}") from None
 
 
 def preset(results, frequency):
@@ -412,9 +398,9 @@ def supply_sensitivity(results, corner=None, temp=None, folder=None, frequency=S
     failed = [result for result in found if isinstance(result, MeasureError)]
     if failed:
         raise MeasureError("; ".join(str(error) for error in failed))
-    nominal = found[0].frequency
-    change = [abs(result.frequency / nominal - 1.0) / SUPPLY_DELTA for result in found[1:]]
-    return max(change), found
+    figure = measured(oscillator.supply_sensitivity, found[0].frequency, found[1].frequency,
+                      found[2].frequency, SUPPLY_DELTA)
+    return figure, found
 
 
 # PLOT
@@ -571,8 +557,7 @@ def main(argv=None):
                      f" {nominal.frequency / 1e9:.4f} GHz; +1% {supply[1].frequency / 1e9:.4f},"
                      f" -1% {supply[2].frequency / 1e9:.4f} GHz\n")
         own = [result for result in results if result.point.band == nominal.point.band]
-        fit = np.polyfit([r.vctrl for r in own], [r.frequency for r in own], min(2, len(own) - 1))
-        slope = np.polyval(np.polyder(fit), nominal.vctrl)
+        slope = kvco(own, nominal.vctrl)
         handle.write(f"kvco at supply point: {slope / 1e9:.2f} GHz/V (df/dVCTRL)\n")
         handle.write(f"ring power {nominal.ring_w * 1e3:.3f} mW, bias power {nominal.bias_w * 1e3:.3f} mW,"
                      f" iref {nominal.iref * 1e6:.2f} uA, VBP - VCTRL {nominal.vbp_error * 1e3:.2f} mV\n")

@@ -6,53 +6,21 @@ from benches.vco import Band, MeasureError, Point, Result, Window
 GHZ = 1e9
 
 
-# BAND MARGIN
-def test_margin_share_of_span():
-    band = Band(0, 2.0 * GHZ, 3.0 * GHZ)
-    assert band.span == pytest.approx(1.0 * GHZ)
-    assert band.margin(2.5 * GHZ) == pytest.approx(0.5)
-    assert band.margin(2.2 * GHZ) == pytest.approx(0.2)
-    assert band.margin(2.9 * GHZ) == pytest.approx(0.1)
-    assert band.margin(2.0 * GHZ) == pytest.approx(0.0)
-
-
-@pytest.mark.parametrize("frequency, margin", [(3.5 * GHZ, -0.5), (1.8 * GHZ, -0.2)])
-def test_margin_negative_outside(frequency, margin):
-    assert Band(0, 2.0 * GHZ, 3.0 * GHZ).margin(frequency) == pytest.approx(margin)
-
-
-# BEST BAND
+# MEASUREMENT REFUSALS AS BENCH ERRORS
 SLOW = Band(3, 2.0 * GHZ, 3.0 * GHZ)
 FAST = Band(2, 2.4 * GHZ, 3.6 * GHZ)
 
 
 @pytest.mark.parametrize("bands", [[SLOW, FAST], [FAST, SLOW]])
-def test_best_band_either_order(bands):
-    # 2.9 GHz: 10% in the slow band, 41.7% in the fast one; 2.3 GHz: 30% against -8.3%
-    band, margin = vco.best_band(bands, 2.9 * GHZ)
-    assert band == FAST and margin == pytest.approx(0.5 / 1.2)
-    band, margin = vco.best_band(bands, 2.3 * GHZ)
-    assert band == SLOW and margin == pytest.approx(0.3)
-
-
-def test_best_band_outside_every_band_is_negative():
-    band, margin = vco.best_band([SLOW, FAST], 4.0 * GHZ)
-    assert band == FAST and margin == pytest.approx(-0.4 / 1.2)
+def test_band_margin_through_bench(bands):
+    worst, each = vco.band_margin(bands, (2.9 * GHZ, 2.1 * GHZ))
+    assert worst == pytest.approx(0.1)
+    assert vco.best_band(bands, 2.9 * GHZ) == (FAST, pytest.approx(0.5 / 1.2))
 
 
 def test_best_band_refuses_no_bands():
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="no bands"):
         vco.best_band([], 3.0 * GHZ)
-
-
-@pytest.mark.parametrize("outputs", [(2.9 * GHZ, 2.1 * GHZ), (2.1 * GHZ, 2.9 * GHZ)])
-@pytest.mark.parametrize("bands", [[SLOW, FAST], [FAST, SLOW]])
-def test_band_margin_takes_worst_output(bands, outputs):
-    # 2.1 GHz: 10% in the slow band; 2.9 GHz: 41.7% in the fast band
-    worst, each = vco.band_margin(bands, outputs)
-    assert worst == pytest.approx(0.1)
-    assert each[2.1 * GHZ] == (SLOW, pytest.approx(0.1))
-    assert each[2.9 * GHZ] == (FAST, pytest.approx(0.5 / 1.2))
 
 
 def test_band_margin_refuses_no_bands():
@@ -74,6 +42,20 @@ def test_bands_of_low_end_is_low_vsg():
     bands = vco.bands_of(full_table() + [result(0, vco.VSG_HIGH, 9 * GHZ, supply=1.01)])
     assert bands[0] == Band(0, 3.5 * GHZ, 5.0 * GHZ)
     assert [band.band for band in bands] == list(range(vco.BANDS))
+
+
+def test_kvco_and_preset_from_results():
+    # band 0 runs 3.5 GHz at VCTRL 0.33 V and 5.0 GHz at 0.20 V: -11.54 GHz/V
+    own = [row for row in full_table() if row.point.band == 0]
+    assert vco.kvco(own) == pytest.approx([-1.5 * GHZ / 0.13] * 2)
+    assert vco.kvco(own, 0.25) == pytest.approx(-1.5 * GHZ / 0.13)
+    band, vctrl = vco.preset(full_table(), 4.25 * GHZ)
+    assert band == 0 and vctrl == pytest.approx(0.265)
+
+
+def test_vctrl_at_refuses_unreached_frequency():
+    with pytest.raises(MeasureError, match="band 0: curve does not reach"):
+        vco.vctrl_at(full_table(), 0, 6.0 * GHZ)
 
 
 def test_bands_of_refuses_missing_end():
