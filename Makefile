@@ -12,8 +12,18 @@ all: loop
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
+# SET-UP: packages that the benches, the model and the logic bench import
+.PHONY: setup
+loop: setup
+
+setup:
+	@$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "setup: ngspice 45 is missing and must be installed by hand"; exit 1; }
+	@command -v signoff >/dev/null || { echo "setup: signoff is missing and must be installed by hand"; exit 1; }
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog >/dev/null; }
+
 # TESTS: what CI runs
-test: signoff pending pytest
+test: setup signoff pending pytest
 
 signoff:
 	mkdir -p build
@@ -45,6 +55,40 @@ pump:
 
 behav:
 	$(PYTHON) benches/behav_loop.py
+
+# RECORDS, failures too, in doc/runs
+# Each refpath run keeps two ngspice processes busy, so run the records one at a time.
+CORNERS := tt ss_hot ff_cold
+BENCH_RECORDS := $(foreach bench,divider refpath,$(CORNERS:%=record-$(bench)-%))
+.PHONY: records signoff-table $(BENCH_RECORDS)
+
+records: $(BENCH_RECORDS)
+
+$(filter record-divider-%,$(BENCH_RECORDS)): record-divider-%:
+	$(call record,divider,$*,$(PYTHON) benches/divider.py --corner $* --folder build/divider)
+
+$(filter record-refpath-%,$(BENCH_RECORDS)): record-refpath-%:
+	$(call record,refpath,$*,$(PYTHON) benches/refpath.py --corner $* --folder build/refpath/$*)
+
+# The bench's own exit status ends the record and then the target.
+define record
+	@mkdir -p doc/runs
+	@{ echo "# written by make record-$(1)-$(2) ($(3)) on commit $$(git rev-parse --short HEAD)"; \
+	  export PYTHONUNBUFFERED=1 TIMEFORMAT="cpu_seconds = %U user + %S system, wall_seconds = %R"; \
+	  time $(3) 2>&1; status=$$?; echo "exit_status = $$status"; } > doc/runs/$(1)_$(2).txt 2>&1; \
+	  status=$$(sed -n 's/^exit_status = //p' doc/runs/$(1)_$(2).txt); \
+	  tail -n 3 doc/runs/$(1)_$(2).txt; exit $${status:-1}
+endef
+
+# The signoff table of the last whole signoff run on this commit.
+SIGNOFF_BUILD := build/signoff/gusedge
+
+signoff-table:
+	@test -f $(SIGNOFF_BUILD)/spec/table.md || { echo "signoff-table: no $(SIGNOFF_BUILD)/spec/table.md, run make signoff first"; exit 1; }
+	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF ' || { echo "signoff-table: build/signoff.log holds no finished signoff run"; exit 1; }
+	@{ echo "# written by make signoff-table from signoff run $(CONFIG) on commit $$(git rev-parse --short HEAD), verdict: $$(tail -n 1 build/signoff.log)"; \
+	  echo; cat $(SIGNOFF_BUILD)/spec/table.md; } > doc/runs/signoff_table.md
+	@echo "doc/runs/signoff_table.md: $$(tail -n 1 build/signoff.log)"
 
 # LONG RUNS, recorded in doc/runs
 loop-full:

@@ -47,26 +47,49 @@ there yet; that and every row not built yet stand in `signoff/pending`, which CI
 
 ## Use
 
-Set-up and the main job, the loop at the typical corner with its table and lock plot
-(`doc/plots/lock_tt.png`):
+The main job, the loop at the typical corner with its table and lock plot
+(`doc/plots/lock_tt.png`), on a fresh machine too:
 
     make loop
+
+Both `make loop` and `make test` first run `make setup`, which installs the Python packages in
+`requirements.txt` and, through apt-get, Icarus Verilog where `iverilog` is missing. It prints
+nothing when everything is there. ngspice and `signoff` can't be installed by it, so it stops
+with a message when either is missing.
 
 The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open list and pytest):
 
     make test
+
+CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
+time.
 
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump` (one bench at
 `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables in `tables/`),
 `make plots`, and `make loop-full` (the whole transistor loop, hours on one core, recorded in
 `doc/runs/`).
 
+Recorded runs go to `doc/runs/`, failures too, each with a first line naming the command that
+wrote it:
+
+| Target | Record | Cost on one core |
+|---|---|---|
+| `make records` | every `record-divider-CORNER` and `record-refpath-CORNER` below | |
+| `make record-divider-CORNER` | `divider_CORNER.txt` | about 8 minutes a corner |
+| `make record-refpath-CORNER` | `refpath_CORNER.txt` | about 10 minutes a corner |
+| `make signoff-table` | `signoff_table.md`, the table of the last `make signoff` on this commit | none |
+
+A refpath run keeps two ngspice processes busy, so run the records without `-j` on a shared
+machine.
+
 ## Tools
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, Python 3.11
-with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a
-`signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
-failing item is on the open list in `signoff/pending`.
+with the packages in `requirements.txt` (numba for the model, cocotb for the logic bench),
+Icarus Verilog, and `signoff`, the project's sign-off command, which must be installed on the
+machine. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failing item is on the open list in `signoff/pending`, so the run is not
+signed off.
 
 ## Documents
 
