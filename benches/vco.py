@@ -539,6 +539,7 @@ def main(argv=None):
         bands = bands_of(results)
         worst, each = band_margin(bands)
         sensitivity, supply = supply_sensitivity(results, corner, temp, folder)
+        slope = kvco([result for result in results if result.point.band == supply[0].point.band], supply[0].vctrl)
         if args.plot:
             plot_tuning(results, args.plot, f"Ring tuning, {label}, schematic")
         extra = startup(corner or "tt", temp, folder / "startup") if args.startup else None
@@ -556,8 +557,6 @@ def main(argv=None):
         handle.write(f"supply point: band {nominal.point.band}, VCTRL {nominal.vctrl:.4f} V,"
                      f" {nominal.frequency / 1e9:.4f} GHz; +1% {supply[1].frequency / 1e9:.4f},"
                      f" -1% {supply[2].frequency / 1e9:.4f} GHz\n")
-        own = [result for result in results if result.point.band == nominal.point.band]
-        slope = kvco(own, nominal.vctrl)
         handle.write(f"kvco at supply point: {slope / 1e9:.2f} GHz/V (df/dVCTRL)\n")
         handle.write(f"ring power {nominal.ring_w * 1e3:.3f} mW, bias power {nominal.bias_w * 1e3:.3f} mW,"
                      f" iref {nominal.iref * 1e6:.2f} uA, VBP - VCTRL {nominal.vbp_error * 1e3:.2f} mV\n")
