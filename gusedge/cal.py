@@ -14,6 +14,14 @@ LEVELS = len(codes.PRESET_VSG)
 CODE_MAX = 31
 CONFIRM_TOLERANCE = 1  # counts of the confirming window
 CONFIRM_TRIES = 3
+
+# SEQUENCE TIMING, reference cycles
+BIAS_CYCLES = 64
+PRESET_CYCLES = 75  # C1 slews to a new level within 0.3 us
+BAND_CYCLES = 8  # a band change moves no voltage
+LOCK_COMPARISONS = 32
+LOCK_TIMEOUT = 512
+LOSS_CYCLES = 8  # PHOK low this long drops lock
 MODES = {True: "double_edge", False: "fallback"}
 LOOP_SHAPE = {"double_edge": (12e6, 9), "fallback": (6.5e6, 8)}  # crossover, zero ratio
 
@@ -23,6 +31,7 @@ LOOP_SHAPE = {"double_edge": (12e6, 9), "fallback": (6.5e6, 8)}  # crossover, ze
 # past the midpoint between p - 1 and p, so the thresholds are the midpoints doubled.
 LEVEL_MV = tuple(round(1000 * (vsg - codes.PRESET_VSG[0])) for vsg in codes.PRESET_VSG)
 SPAN_MV = LEVEL_MV[-1]
+LEVEL_GAP = max(LEVEL_MV[p + 1] - LEVEL_MV[p] for p in range(LEVELS - 1))
 THRESHOLD = tuple(LEVEL_MV[p] + LEVEL_MV[p + 1] for p in range(LEVELS - 1))
 
 
@@ -136,13 +145,16 @@ def codes_fine(span_ring, n_request, mode_de):
 def confirm_fine(slow_fine, span_ring, psel, confirm_count, n_request):
     """After a confirming count at level psel: (passed, new slow_fine, new psel or None).
 
-    A count within the tolerance passes. Otherwise the entry is moved so that the band passes
-    through the measured count at psel, keeping its span, and the level is chosen again; None
-    means the moved entry no longer brackets the target.
+    A count within half a level gap and the tolerance of the target passes, so that a target
+    between two levels cannot send the preset back and forth. Otherwise the entry is moved so
+    that the band passes through the measured count at psel, keeping its span, and the level is
+    chosen again; None means the moved entry no longer brackets the target.
     """
-    if abs(confirm_count - target_count(CONFIRM_WINDOW)) <= CONFIRM_TOLERANCE:
+    ratio = COLD_WINDOW // CONFIRM_WINDOW
+    excess = max(0, abs(confirm_count - target_count(CONFIRM_WINDOW)) - CONFIRM_TOLERANCE)
+    if 2 * SPAN_MV * ratio * n_request * excess <= span_ring * LEVEL_GAP:
         return True, slow_fine, psel
-    measured = SPAN_MV * (COLD_WINDOW // CONFIRM_WINDOW) * confirm_count * n_request
+    measured = SPAN_MV * ratio * confirm_count * n_request
     moved = measured - span_ring * LEVEL_MV[psel]
     offset = position(moved, span_ring, n_request)
     if offset is None:
@@ -211,7 +223,10 @@ def package():
     lines.append(f"  localparam int CONFIRM_WINDOW = {CONFIRM_WINDOW};")
     lines.append(f"  localparam int CONFIRM_TOLERANCE = {CONFIRM_TOLERANCE};")
     lines.append(f"  localparam int CONFIRM_TRIES = {CONFIRM_TRIES};")
+    for name in ("BIAS_CYCLES", "PRESET_CYCLES", "BAND_CYCLES", "LOCK_COMPARISONS", "LOCK_TIMEOUT", "LOSS_CYCLES"):
+        lines.append(f"  localparam int {name} = {globals()[name]};")
     lines.append(f"  localparam int SPAN_MV = {SPAN_MV};")
+    lines.append(f"  localparam int LEVEL_GAP = {LEVEL_GAP};")
     lines.append("")
     lines.append("  // level positions above the slowest level, millivolts")
     for p, mv in enumerate(LEVEL_MV):

@@ -5,7 +5,14 @@ package gusedge_constants;
   localparam int CONFIRM_WINDOW = 16;
   localparam int CONFIRM_TOLERANCE = 1;
   localparam int CONFIRM_TRIES = 3;
+  localparam int BIAS_CYCLES = 64;
+  localparam int PRESET_CYCLES = 75;
+  localparam int BAND_CYCLES = 8;
+  localparam int LOCK_COMPARISONS = 32;
+  localparam int LOCK_TIMEOUT = 512;
+  localparam int LOSS_CYCLES = 8;
   localparam int SPAN_MV = 160;
+  localparam int LEVEL_GAP = 23;
 
   // level positions above the slowest level, millivolts
   localparam int LEVEL_MV_0 = 0;

@@ -190,6 +190,15 @@ def test_confirm_within_tolerance_passes():
     assert cal.confirm_fine(slow_fine, span_ring, 4, 31, 8) == (True, slow_fine, 4)
 
 
+def test_confirm_holds_within_half_a_level():
+    # level 4 sits 0.3 level from the target: 34 counts is off by more than the tolerance, yet no
+    # other level is nearer, so the preset stays
+    slow_fine, span_ring = cal.entry(60, 130, 8)
+    assert 2 * cal.SPAN_MV * 3 * 8 * 1 <= span_ring * cal.LEVEL_GAP
+    assert cal.confirm_fine(slow_fine, span_ring, 4, 34, 8) == (True, slow_fine, 4)
+    assert cal.confirm_fine(slow_fine, span_ring, 4, 30, 8) == (True, slow_fine, 4)
+
+
 def test_confirm_moves_a_stale_entry_toward_the_slower_level():
     # the ring now runs fast at level 4 (36 counts, not 32), so the target needs a slower level
     slow_fine, span_ring = cal.entry(60, 130, 8)
