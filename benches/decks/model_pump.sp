@@ -1,0 +1,91 @@
+* model_pump: pump currents against VCTRL at codes 0, 16 and 31, both modes, UP alone and DN alone
+.param vlow=0.10 vhigh=0.45
+.csparam vddc={vdd}
+.csparam vlow={vlow}
+.csparam vhigh={vhigh}
+* a 1 Tohm shunt on every node keeps the Newton matrix regular
+.option rshunt=1e12 noopiter
+
+.subckt pumpdrive in out vdd vss
+Nnfirst mid in vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfirst mid in vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnlast out mid vss vss nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nplast out mid vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Cw mid vss {cwire}
+.ends pumpdrive
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdrive vdrive 0 {vdd}
+
+* DETECTOR OUTPUTS, HELD
+vsup sup 0 0
+vsupb supb 0 {vdd}
+vsdn sdn 0 0
+vsdnb sdnb 0 {vdd}
+xup sup up vdrive 0 pumpdrive
+xupb supb upb vdrive 0 pumpdrive
+xdn sdn dn vdrive 0 pumpdrive
+xdnb sdnb dnb vdrive 0 pumpdrive
+
+* MODE AND CODES
+vmode mode 0 {vdd}
+vci0 ci0 0 0
+vci1 ci1 0 0
+vci2 ci2 0 0
+vci3 ci3 0 0
+vci4 ci4 0 0
+vcp0 cp0 0 0
+vcp1 cp1 0 0
+vcp2 cp2 0 0
+vcp3 cp3 0 0
+vcp4 cp4 0 0
+
+* PUMPS, OUTPUTS HELD AT VCTRL
+xcp up upb dn dnb mode ci0 ci1 ci2 ci3 ci4 cp0 cp1 cp2 cp3 cp4 0 0 0 0 vi vp vdd 0 cp
+vsweep vctrl 0 0.3
+vvi vi vctrl 0
+vvp vp vctrl 0
+
+.control
+* i(vvi) > 0 is current that the pump pushes into VI
+set wr_singlescale
+set wr_vecnames
+foreach mode 1 0
+  alter vmode dc=$mode*$&vddc
+  foreach code 0 16 31
+    let c = $code
+    let b0 = c - 2*floor(c/2)
+    let b1 = floor(c/2) - 2*floor(c/4)
+    let b2 = floor(c/4) - 2*floor(c/8)
+    let b3 = floor(c/8) - 2*floor(c/16)
+    let b4 = floor(c/16) - 2*floor(c/32)
+    alter vci0 dc=$&b0*$&vddc
+    alter vci1 dc=$&b1*$&vddc
+    alter vci2 dc=$&b2*$&vddc
+    alter vci3 dc=$&b3*$&vddc
+    alter vci4 dc=$&b4*$&vddc
+    alter vcp0 dc=$&b0*$&vddc
+    alter vcp1 dc=$&b1*$&vddc
+    alter vcp2 dc=$&b2*$&vddc
+    alter vcp3 dc=$&b3*$&vddc
+    alter vcp4 dc=$&b4*$&vddc
+    * UP alone
+    alter vsup dc=$&vddc
+    alter vsupb dc=0
+    dc vsweep $&vlow $&vhigh 0.01
+    wrdata model_pump_up_m{$mode}_c{$code}.dat i(vvi) i(vvp)
+    alter vsup dc=0
+    alter vsupb dc=$&vddc
+    * DN alone
+    alter vsdn dc=$&vddc
+    alter vsdnb dc=0
+    dc vsweep $&vlow $&vhigh 0.01
+    wrdata model_pump_dn_m{$mode}_c{$code}.dat i(vvi) i(vvp)
+    alter vsdn dc=0
+    alter vsdnb dc=$&vddc
+  end
+end
+echo "model_pump done"
+.endc
+.end

@@ -1,0 +1,220 @@
+import argparse
+import json
+import math
+import os
+import pathlib
+import resource
+import sys
+import time
+
+# one thread a process: the CPU budget counts every core
+for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS", "NUMBA_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
+
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import spicerun  # noqa: E402
+from gusedge import cal  # noqa: E402
+from measure import phase  # noqa: E402
+from model import loop, params as measured, response  # noqa: E402
+
+RATIOS = (4, 5, 6, 7, 8)
+DUTIES = (0.48, 0.50, 0.52)
+# R and C at 0.8 and 1.2 of nominal (absolute scales), and each pump at +-12% (integral, proportional)
+COMBINATIONS = ((0.8, 0.8), (0.8, 1.2), (1.2, 0.8), (1.2, 1.2))
+PUMP_ERRORS = ((0.88, 0.88), (0.88, 1.12), (1.12, 0.88), (1.12, 1.12))
+COUNT_PHASES = tuple(k / 16 for k in range(16))
+MODES = {"de": True, "fb": False}
+
+# SETTLING SEQUENCE
+PRESET_S = 0.3e-6
+CONFIRM_S = cal.CONFIRM_WINDOW * loop.REFERENCE_PERIOD
+SETTLE_BOUND_S = 20e-12
+RUN_S = {True: 3e-6, False: 5e-6}
+HOLD = 32  # comparison pairs in bound at the end of the run
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# CALIBRATION, AS THE LOGIC DOES IT
+def outer_hz(curves, levels):
+    """Each band's ring frequency at the slowest and the fastest preset level."""
+    return {band: (loop.ring_hz(levels[0], curve), loop.ring_hz(levels[-1], curve)) for band, curve in curves.items()}
+
+
+def calibrations(curves, levels, n, mode_de):
+    """Every distinct (band, psel, icpi, icpp) that the logic can choose over the count phases.
+
+    None in the set means no band brackets the target at some phase.
+    """
+    outer = outer_hz(curves, levels)
+    target = cal.target_count(cal.COLD_WINDOW)
+    found = set()
+    for count_phase in COUNT_PHASES:
+        table = {band: (cal.count(slow, n, cal.COLD_WINDOW, count_phase), cal.count(fast, n, cal.COLD_WINDOW, count_phase))
+                 for band, (slow, fast) in outer.items()}
+        choice = cal.choose(table, target)
+        if choice is None:
+            found.add(None)
+            continue
+        band, psel = choice
+        icpi, icpp = cal.pump_codes(*table[band], mode_de)
+        found.add((band, psel, icpi, icpp))
+    return found
+
+
+def lock_point(curve, n):
+    return loop.lock_vctrl(curve, n * 2 * cal.codes.REFERENCE_HZ)
+
+
+# CLOSED-LOOP FIGURES
+def closed_cases(parameters, mode_de, log):
+    """Worst peaking, lowest and highest bandwidth over ratios, duty, R/C and pump error."""
+    worst = {"peaking": (-1.0, None), "low": (math.inf, None), "high": (-math.inf, None)}
+    for r_abs, c_abs in COMBINATIONS:
+        r_scale, c_scale = r_abs / parameters["rscale"], c_abs / parameters["cscale"]
+        curves = loop.ring_table(parameters, c_scale)
+        levels = parameters["preset"]["levels_v"]
+        for n in RATIOS:
+            for choice in sorted(calibrations(curves, levels, n, mode_de), key=str):
+                if choice is None:
+                    raise BenchError(f"no band brackets N {n} at R x{r_abs} C x{c_abs}")
+                band, _, icpi, icpp = choice
+                vctrl = lock_point(curves[band], n)
+                for duty in DUTIES:
+                    for pump_scale in PUMP_ERRORS:
+                        peaking, bandwidth = response.closed_loop(
+                            parameters, band, vctrl, icpi, icpp, n, mode_de, duty=duty, r_scale=r_scale,
+                            c_scale=c_scale, pump_scale=pump_scale)
+                        case = (f"N {n}, band {band}, ICPI {icpi}, ICPP {icpp}, duty {duty:.2f}, R x{r_abs}, "
+                                f"C x{c_abs}, pumps x{pump_scale}")
+                        log.append(f"{case}: {peaking:.3f} dB, {bandwidth / 1e6:.2f} MHz")
+                        if peaking > worst["peaking"][0]:
+                            worst["peaking"] = (peaking, case)
+                        if bandwidth < worst["low"][0]:
+                            worst["low"] = (bandwidth, case)
+                        if bandwidth > worst["high"][0]:
+                            worst["high"] = (bandwidth, case)
+    return worst
+
+
+# SETTLING
+def settle_case(parameters, mode_de, n_from, n_to, duty, r_scale, c_scale, pump_scale, start, choice):
+    """Time from the request for n_to until the pair-mean error stays within 20 ps, and the confirm count.
+
+    The loop starts locked at n_from; the request presets the chosen band and level for 0.3 us,
+    counts DIVPRE over the confirming window, and closes the loop.
+    """
+    model = loop.Loop(parameters, mode_de=mode_de, duty=duty, r_scale=r_scale, c_scale=c_scale,
+                      pump_scale=pump_scale)
+    band_from, vctrl_from, icpi_from, icpp_from = start
+    model.set_controls(en=1, band=band_from, preset=0, icpi=icpi_from, icpp=icpp_from, n=n_from, mode_de=mode_de)
+    path = parameters["path"]
+    model.set_state(vi=vctrl_from, vp=vctrl_from,
+                    divider_in=(path["ref_rise_s"] - path["div_s"]) % (0.5 * loop.REFERENCE_PERIOD))
+    band, psel, icpi, icpp = choice
+    model.set_controls(preset=1, band=band, psel=psel, n=n_to, icpi=icpi, icpp=icpp, cken=0)
+    model.run_until(PRESET_S)
+    events = model.run_until(PRESET_S + CONFIRM_S)
+    confirm = sum(1 for _, name, _ in events if name == "divpre")
+    model.set_controls(preset=0)
+    close = model.time
+    model.run_until(RUN_S[mode_de])
+    pairs = np.array([(t, e) for t, e in model.pair_errors if t > close])
+    try:
+        settled = phase.settling_time(pairs[:, 0], pairs[:, 1], SETTLE_BOUND_S, start=0.0, hold=HOLD)
+    except phase.PhaseError:
+        settled = math.inf
+    return settled, confirm
+
+
+def settle_cases(parameters, mode_de, log):
+    """Worst settling over every adjacent step both ways, duty, R/C, pump error and count phase."""
+    worst = (-1.0, None)
+    levels = parameters["preset"]["levels_v"]
+    steps = [(a, b) for a, b in zip(RATIOS, RATIOS[1:])] + [(b, a) for a, b in zip(RATIOS, RATIOS[1:])]
+    for r_abs, c_abs in COMBINATIONS:
+        r_scale, c_scale = r_abs / parameters["rscale"], c_abs / parameters["cscale"]
+        curves = loop.ring_table(parameters, c_scale)
+        for n_from, n_to in steps:
+            before = sorted(choice for choice in calibrations(curves, levels, n_from, mode_de) if choice)[0]
+            start = (before[0], lock_point(curves[before[0]], n_from), before[2], before[3])
+            for choice in sorted(calibrations(curves, levels, n_to, mode_de), key=str):
+                for duty in DUTIES:
+                    for pump_scale in PUMP_ERRORS:
+                        case = (f"N {n_from} to {n_to}, band {choice[0] if choice else '-'}, psel "
+                                f"{choice[1] if choice else '-'}, duty {duty:.2f}, R x{r_abs}, C x{c_abs}, "
+                                f"pumps x{pump_scale}")
+                        if choice is None:
+                            settled, confirm = math.inf, 0
+                        else:
+                            settled, confirm = settle_case(parameters, mode_de, n_from, n_to, duty, r_scale, c_scale,
+                                                           pump_scale, start, choice)
+                        log.append(f"{case}: settled {settled * 1e6:.3f} us, confirm count {confirm}")
+                        if settled > worst[0]:
+                            worst = (settled, case)
+    return worst
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model bench: block parameters at a corner, then peaking, "
+                                                 "bandwidth and settling from the edge-by-edge model")
+    parser.add_argument("--corner", default=spicerun.corner_name())
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--params", default=None, help="read parameters from this JSON in place of the block runs")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / args.corner)
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+    try:
+        if args.params:
+            parameters = json.loads(pathlib.Path(args.params).read_text())
+        else:
+            parameters = measured.measure(args.corner, folder / "blocks", jobs=args.jobs)
+        (folder / "params.json").write_text(json.dumps(parameters, indent=1))
+        blocks_s = time.time() - start
+        log, figures = [], {}
+        for key, mode_de in MODES.items():
+            worst = closed_cases(parameters, mode_de, log)
+            figures[f"peaking_{key}_db"] = worst["peaking"]
+            figures[f"bw_{key}_min_mhz"] = (worst["low"][0] / 1e6, worst["low"][1])
+            figures[f"bw_{key}_max_mhz"] = (worst["high"][0] / 1e6, worst["high"][1])
+        closed_s = time.time() - start - blocks_s
+        for key, mode_de in MODES.items():
+            settled, case = settle_cases(parameters, mode_de, log)
+            figures[f"settle_{key}_us"] = (min(settled, RUN_S[mode_de]) * 1e6, case)
+            if not math.isfinite(settled):
+                log.append(f"settle_{key}_us: not settled within the {RUN_S[mode_de] * 1e6:g} us run ({case});"
+                           " the run's length is printed")
+    except (spicerun.SimulationError, measured.ParameterError, response.ResponseError, BenchError,
+            ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    (folder / "cases.txt").write_text("\n".join(log) + "\n")
+    cost = parameters.get("cost", {})
+    print(f"# corner {parameters['corner']}: block runs {cost.get('cpu_s', 0):.0f} s CPU ({blocks_s:.0f} s wall),"
+          f" closed-loop figures {closed_s:.0f} s, total CPU {children.ru_utime + children.ru_stime:.0f} s ngspice"
+          f" + {own.ru_utime + own.ru_stime:.0f} s model")
+    print("# peaking and bandwidth: the edge-by-edge loop's answer to a 2 ps reference step, locked at the"
+          " band and codes that gusedge/cal.py chooses from the model ring's counts")
+    print("# settling: gusedge/cal.py's choices and the fixed sequence (preset 0.3 us, confirming count 16"
+          " cycles, close), the RTL not yet in the loop")
+    for name, (value, case) in figures.items():
+        print(f"# worst {name}: {case}")
+    for name, (value, _) in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

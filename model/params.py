@@ -1,0 +1,307 @@
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import resource
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+from benches import spicerun, vco  # noqa: E402
+from gusedge import codes  # noqa: E402
+
+DECKS = ROOT / "benches" / "decks"
+OUTPUTS_HZ = (2.0e9, 2.5e9, 3.0e9, 3.5e9, 4.0e9)
+BANDS = 8
+
+# The four R/C combinations hold R and C at 0.8 and 1.2 of nominal, whatever the corner.
+COMBINATION_SCALES = (0.8, 1.2)
+
+# RING POINTS
+# The two outer preset levels give the counts of every band; a band that brackets an output
+# also gets the middle point, so its curve is a quadratic.
+OUTER_VSG = (codes.PRESET_VSG[0], codes.PRESET_VSG[-1])
+MIDDLE_VSG = round((OUTER_VSG[0] + OUTER_VSG[1]) / 2, 6)
+BRACKET_MARGIN = 0.03
+SETTLE_PERIODS = 2
+COUNTED_PERIODS = 3
+STEPS_PER_PERIOD = 90
+MIN_SETTLE_S = 0.4e-9
+TOLERANCE = 0.15
+
+# PUMP
+PUMP_CODES = (0, 16, 31)
+PUMP_SWEEP_V = (0.10, 0.45)
+MODES = {"double_edge": 1, "fallback": 0}
+
+
+class ParameterError(RuntimeError):
+    pass
+
+
+# CORNER
+def corner_values(corner):
+    """VDD, rscale and cscale of the corner (signoff's environment when under signoff)."""
+    if spicerun.under_signoff():
+        values = {}
+        for key in ("vdd", "rscale", "cscale", "temp"):
+            found = os.environ.get(f"SIGNOFF_{key.upper()}", os.environ.get(f"SIGNOFF_{key}"))
+            if found is None:
+                raise ParameterError(f"SIGNOFF_{key.upper()} is not set")
+            values[key] = float(found)
+        values["name"] = os.environ.get("SIGNOFF_CORNER", "signoff")
+        return values
+    spec = spicerun.corners()[corner]
+    return {"name": corner, "vdd": float(spec["vdd"]), "temp": float(spec["temp"]),
+            "rscale": float(spec["params"]["rscale"]), "cscale": float(spec["params"]["cscale"])}
+
+
+def with_cscale(text, cscale):
+    """A deck whose capacitor scale is cscale in place of the corner's own."""
+    text, count = re.subn(r"^(\.param\s+cscale\s*=\s*)\S+", rf"\g<1>{cscale:g}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise ParameterError(f"the header sets cscale {count} times, expected once")
+    return text
+
+
+def plain_deck(name, corner, folder, params=None):
+    """Header, leaf cells and a deck of benches/decks, its .param defaults replaced by params."""
+    text = (DECKS / f"{name}.sp").read_text()
+    for key, value in (params or {}).items():
+        text, count = re.subn(rf"(^\.param .*\b{key}=)\S+", rf"\g<1>{value}", text, count=1, flags=re.MULTILINE)
+        if count != 1:
+            raise ParameterError(f"{name}.sp has no parameter {key}")
+    title, body = text.split("\n", 1)
+    head = spicerun.header() if spicerun.under_signoff() else spicerun.header(corner)
+    return f"{title}\n{head}.param mm=0\n.include {spicerun.cells(folder)}\n{body}"
+
+
+def read_columns(path, columns):
+    """Rows of a wrdata file with a scale column and `columns` values; a short or garbled file raises."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise ParameterError(f"{path} missing")
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or not re.match(r"^[-+0-9.]", fields[0]):
+            continue
+        if len(fields) != columns + 1:
+            raise ParameterError(f"{path}: garbled line {line!r}")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 3:
+        raise ParameterError(f"{path}: {len(rows)} rows")
+    return np.array(rows)
+
+
+# RING
+def ring_window(expected, slowest, fastest):
+    slow, fast = expected * slowest, expected * fastest
+    settle = max(MIN_SETTLE_S, SETTLE_PERIODS / slow)
+    return vco.aligned(settle, settle + (COUNTED_PERIODS + 1.5) / slow,
+                       min(vco.MAX_STEP_S, 1.0 / (fast * STEPS_PER_PERIOD)))
+
+
+def ring_run(points, expected, cscale, corner, folder, name, slowest=1 - TOLERANCE, fastest=1 + TOLERANCE):
+    """Frequency of each point (or its MeasureError), from one ngspice run at capacitor scale cscale."""
+    folder = pathlib.Path(folder).resolve()
+    windows = [ring_window(hz, slowest, fastest) for hz in expected]
+    text = with_cscale(vco.deck(points, windows, None if spicerun.under_signoff() else corner, None, folder,
+                                name + "_"), cscale)
+    spicerun.run(text, folder, name)
+    vdd = vco.vdd_of(None if spicerun.under_signoff() else corner)
+    found = []
+    for index, (point, span) in enumerate(zip(points, windows)):
+        try:
+            found.append(vco.measure(folder / f"{name}_{index}.txt", point, vdd, span, COUNTED_PERIODS))
+        except vco.MeasureError as error:
+            found.append(error)
+    return found
+
+
+def ring_checked(points, expected, cscale, corner, folder, name):
+    """As ring_run; points that missed run once more in windows twice as wide, and a miss left raises."""
+    found = ring_run(points, expected, cscale, corner, folder, name)
+    missed = [i for i, result in enumerate(found) if isinstance(result, vco.MeasureError)]
+    if missed:
+        again = ring_run([points[i] for i in missed], [expected[i] for i in missed], cscale, corner, folder,
+                         name + "_wide", slowest=0.6, fastest=1.6)
+        for i, result in zip(missed, again):
+            found[i] = result
+    failed = [str(result) for result in found if isinstance(result, vco.MeasureError)]
+    if failed:
+        raise ParameterError("; ".join(failed))
+    return found
+
+
+def ring_curves(cscale, corner, folder):
+    """{band: [(vctrl, hz), ...]} at capacitor scale cscale: every band at the outer levels, and
+    the middle level for each band whose outer points bracket an output."""
+    folder = pathlib.Path(folder) / f"ring_c{cscale:g}"
+    vdd = vco.vdd_of(None if spicerun.under_signoff() else corner)
+
+    # pilot: the fastest band's ends in wide windows give the corner's factor over the guess
+    pilot = [vco.Point(0, vsg) for vsg in OUTER_VSG]
+    found = ring_checked(pilot, [vco.guess_hz(p) for p in pilot], cscale, corner, folder, "pilot")
+    factor = {p.vsg: r.frequency / vco.guess_hz(p) for p, r in zip(pilot, found)}
+    curves = {0: [(r.vctrl, r.frequency) for r in found]}
+
+    # outer levels of the other bands
+    outer = [vco.Point(band, vsg) for band in range(1, BANDS) for vsg in OUTER_VSG]
+    found = ring_checked(outer, [vco.guess_hz(p) * factor[p.vsg] for p in outer], cscale, corner, folder, "outer")
+    for point, result in zip(outer, found):
+        curves.setdefault(point.band, []).append((result.vctrl, result.frequency))
+
+    # middle level of the bands that may hold an output
+    middle = []
+    for band, rows in curves.items():
+        low, high = min(f for _, f in rows), max(f for _, f in rows)
+        if any(low * (1 - BRACKET_MARGIN) <= hz <= high * (1 + BRACKET_MARGIN) for hz in OUTPUTS_HZ):
+            middle.append(vco.Point(band, MIDDLE_VSG))
+    if middle:
+        guess = [math.sqrt(math.prod(f for _, f in curves[p.band])) for p in middle]
+        found = ring_checked(middle, guess, cscale, corner, folder, "middle")
+        for point, result in zip(middle, found):
+            curves[point.band].append((result.vctrl, result.frequency))
+    if set(curves) != set(range(BANDS)):
+        raise ParameterError(f"bands {sorted(set(range(BANDS)) - set(curves))} not measured")
+    return {band: sorted(rows) for band, rows in curves.items()}, vdd
+
+
+# PUMP
+def pump_currents(corner, folder):
+    """{mode: {pump: {side: {code: [amps at each VCTRL of the sweep]}}}} and the sweep's VCTRL."""
+    folder = pathlib.Path(folder) / "pump"
+    for stale in folder.glob("model_pump_*.dat"):
+        stale.unlink()
+    deck = plain_deck("model_pump", corner, folder, {"vlow": PUMP_SWEEP_V[0], "vhigh": PUMP_SWEEP_V[1]})
+    log = spicerun.run(deck, folder, "model_pump")
+    if "model_pump done" not in log:
+        raise ParameterError("model_pump did not finish")
+    out, grid = {}, None
+    for mode, level in MODES.items():
+        for side in ("up", "dn"):
+            for code in PUMP_CODES:
+                rows = read_columns(folder / f"model_pump_{side}_m{level}_c{code}.dat", 2)
+                if grid is None:
+                    grid = rows[:, 0]
+                elif len(rows) != len(grid) or np.any(np.abs(rows[:, 0] - grid) > 1e-9):
+                    raise ParameterError(f"model_pump {side} m{level} c{code}: sweep points differ")
+                # UP sinks (negative into VI and VP), DN sources: keep magnitudes, signed by side
+                sign = -1.0 if side == "up" else 1.0
+                for column, pump in ((1, "int"), (2, "prop")):
+                    current = sign * rows[:, column]
+                    if np.any(current < 0):
+                        raise ParameterError(f"model_pump: {pump} pump {side} at code {code} flows the wrong way")
+                    out.setdefault(mode, {}).setdefault(pump, {}).setdefault(side, {})[str(code)] = current.tolist()
+    return {"vctrl": grid.tolist(), "codes": list(PUMP_CODES), **out}
+
+
+# PRESET
+def preset_levels(corner, folder):
+    """VI at each PSEL level, and the buffer's time constant from the slowest level to the fastest."""
+    folder = pathlib.Path(folder) / "preset"
+    log = spicerun.run(plain_deck("model_preset", corner, folder), folder, "model_preset")
+    levels = spicerun.measures(log, [f"level{p}" for p in range(len(codes.PRESET_VSG))])
+    values = spicerun.measures(log, ["t10", "t90", "start", "final"])
+    tau = (values["t90"] - values["t10"]) / math.log(9.0)
+    if not tau > 0:
+        raise ParameterError(f"preset time constant {tau}")
+    return {"levels_v": [levels[f"level{p}"] for p in range(len(codes.PRESET_VSG))], "tau_s": tau}
+
+
+# PULSE PATHS AND DETECTOR
+def pulse_paths(corner, folder):
+    folder = pathlib.Path(folder) / "path"
+    log = spicerun.run(plain_deck("model_path", corner, folder), folder, "model_path")
+    names = ["ref_rise", "ref_fall", "div_rise", "ref_to_up", "div_to_dn", "reset_up", "reset_dn",
+             "div_to_dn_lead", "ref_to_up_lag"]
+    values = spicerun.measures(log, names)
+    for key, value in values.items():
+        if not 0 < value < 1e-9:
+            raise ParameterError(f"model_path: {key} = {value:g} s is not a delay")
+    return {
+        "ref_rise_s": values["ref_rise"],
+        "ref_fall_s": values["ref_fall"],
+        "div_s": values["div_rise"],
+        "ref_to_up_s": (values["ref_to_up"] + values["ref_to_up_lag"]) / 2,
+        "div_to_dn_s": (values["div_to_dn"] + values["div_to_dn_lead"]) / 2,
+        # from the later of UP and DN to both cleared
+        "reset_s": (values["reset_up"] + values["reset_dn"]) / 2,
+    }
+
+
+# LOOP FILTER
+def fit_filter(frequency, z_vp, z_vi):
+    """R, C1 and C2 from the impedance at VP driven at VP (z_vp) and at VI (z_vi).
+
+    z_vi = 1 / (s Ctotal (1 + s R Cs)) and z_vp / z_vi = 1 + s R C1, with Cs = C1 C2 / Ctotal.
+    """
+    s = 2j * np.pi * np.asarray(frequency)
+    z_vp, z_vi = np.asarray(z_vp), np.asarray(z_vi)
+    low = frequency < 1e6
+    total = float(np.median((1 / (s[low] * z_vi[low])).real)) if np.any(low) else math.nan
+    ratio = z_vp / z_vi
+    r_c1 = float(np.median((ratio - 1).imag / s.imag))
+    mid = (frequency > 1e6) & (frequency < 1e9)
+    inverse = 1 / (s[mid] * total * z_vi[mid])
+    r_cs = float(np.median((inverse - 1).imag / s[mid].imag))
+    if not (total > 0 and r_c1 > 0 and 0 < r_cs < r_c1):
+        raise ParameterError(f"filter fit failed: Ctotal {total:g}, R C1 {r_c1:g}, R Cs {r_cs:g}")
+    c2 = total * r_cs / r_c1
+    c1 = total - c2
+    return {"r": r_c1 / c1, "c1": c1, "c2": c2}
+
+
+def loop_filter(corner, folder):
+    folder = pathlib.Path(folder) / "filter"
+    values = corner_values(corner)
+    mid = values["vdd"] - (codes.PRESET_VSG[0] + codes.PRESET_VSG[-1]) / 2
+    log = spicerun.run(plain_deck("model_filter", corner, folder, {"vbias": f"{mid:.4f}"}), folder, "model_filter")
+    if "model_filter done" not in log:
+        raise ParameterError("model_filter did not finish")
+    at_vp = read_columns(folder / "model_filter_vp.dat", 2)
+    at_vi = read_columns(folder / "model_filter_vi.dat", 2)
+    if len(at_vp) != len(at_vi):
+        raise ParameterError("model_filter: the two sweeps differ")
+    return fit_filter(at_vp[:, 0], at_vp[:, 1] + 1j * at_vp[:, 2], at_vi[:, 1] + 1j * at_vi[:, 2])
+
+
+# ALL PARAMETERS
+def ring_scales(cscale):
+    """Capacitor scales at which the ring is measured: the corner's own and both combination scales."""
+    return sorted({round(cscale, 6), *COMBINATION_SCALES})
+
+
+def measure(corner, folder, jobs=2):
+    """Every parameter of the model at this corner, from block runs made here (JSON-able dict)."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    values = corner_values(corner)
+    start = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    scales = ring_scales(values["cscale"])
+    jobs_list = {f"ring_c{scale:g}": (ring_curves, scale, corner, folder) for scale in scales}
+    jobs_list.update({"pump": (pump_currents, corner, folder), "preset": (preset_levels, corner, folder),
+                      "path": (pulse_paths, corner, folder), "filter": (loop_filter, corner, folder)})
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs_list.items()}
+        done = {name: future.result() for name, future in futures.items()}
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ring = {}
+    for scale in scales:
+        curves, _ = done[f"ring_c{scale:g}"]
+        ring[f"{scale:g}"] = {str(band): [list(row) for row in rows] for band, rows in curves.items()}
+    return {
+        "corner": values["name"], "vdd": values["vdd"], "temp": values["temp"],
+        "rscale": values["rscale"], "cscale": values["cscale"],
+        "ring": ring, "pump": done["pump"], "preset": done["preset"], "path": done["path"],
+        "filter": done["filter"],
+        "cost": {"cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+                 "wall_s": time.time() - start},
+    }

@@ -1,0 +1,194 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from gusedge import loopfilter
+from model import loop, params, response
+
+LSB = 0.4e-6
+FLOOR = 1e-6
+FILTER = {"r": 4.77e3, "c1": 50e-12, "c2": 0.81e-12}
+
+
+def synthetic(kvco=20e9, dn_ratio=1.0, reset=50e-12):
+    """Parameters of a loop with a straight ring curve and flat pump currents: 4 GHz at 0.3 V in band 1."""
+    grid = np.linspace(0.1, 0.45, 36)
+
+    def flat(share, ratio):
+        return {str(code): list(np.full(len(grid), (FLOOR + code * LSB * share) * ratio)) for code in (0, 16, 31)}
+
+    pump = {"vctrl": list(grid), "codes": [0, 16, 31]}
+    for mode, share in (("double_edge", 1.0), ("fallback", 0.25)):
+        pump[mode] = {"int": {"up": flat(share, 1.0), "dn": flat(share, dn_ratio)},
+                      "prop": {"up": flat(1.0, 1.0), "dn": flat(1.0, dn_ratio)}}
+    bands = {str(b): [[v, 4e9 * 1.2 ** (1 - b) - kvco * 1.2 ** (1 - b) * (v - 0.3)] for v in (0.2, 0.3, 0.4)]
+             for b in range(8)}
+    return {"corner": "synthetic", "vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0,
+            "ring": {"1": bands, "0.8": bands, "1.2": bands}, "pump": pump,
+            "preset": {"levels_v": [0.345 - 0.023 * p for p in range(8)], "tau_s": 50e-9},
+            "path": {"ref_rise_s": 44e-12, "ref_fall_s": 44e-12, "div_s": 44e-12, "ref_to_up_s": 33e-12,
+                     "div_to_dn_s": 33e-12, "reset_s": reset},
+            "filter": dict(FILTER)}
+
+
+def locked(parameters, **options):
+    model = loop.Loop(parameters, **options)
+    model.set_controls(en=1, band=1, n=8, icpi=16, icpp=16, preset=0)
+    model.set_state(vi=0.30, vp=0.30, divider_in=1e-12)
+    model.run_until(2e-6)
+    return model
+
+
+# FILTER
+def test_filter_state_matches_integrated_charge():
+    r, c1, c2 = FILTER["r"], FILTER["c1"], FILTER["c2"]
+    into_vi, into_vp, span = -3e-6, 5e-6, 7e-9
+
+    def slope(_, v):
+        return [(into_vi + (v[1] - v[0]) / r) / c1, (into_vp - (v[1] - v[0]) / r) / c2]
+
+    exact = solve_ivp(slope, (0, span), [0.30, 0.28], rtol=1e-10, atol=1e-13).y[:, -1]
+    vi, vp = loop.filter_state(0.30, 0.28, into_vi, into_vp, r, c1, c2, span)
+    assert vi == pytest.approx(exact[0], abs=1e-7)
+    assert vp == pytest.approx(exact[1], abs=1e-7)
+    # charge step: C1 dVI + C2 dVP is the charge put in
+    assert c1 * (vi - 0.30) + c2 * (vp - 0.28) == pytest.approx((into_vi + into_vp) * span, rel=1e-9)
+
+
+def test_filter_path_is_vp_along_the_segment():
+    path = loop.filter_path(0.30, 0.28, 2e-6, -1e-6, 4.77e3, 50e-12, 0.81e-12)
+    for s in (0.0, 1e-9, 5e-9):
+        expected = loop.filter_state(0.30, 0.28, 2e-6, -1e-6, 4.77e3, 50e-12, 0.81e-12, s)[1]
+        assert loop.vctrl_at(s, path) == pytest.approx(expected, abs=1e-12)
+
+
+def test_fit_filter_recovers_values():
+    f = np.logspace(4, 9, 51)
+    s = 2j * np.pi * f
+    r, c1, c2 = 4.77e3, 50e-12, 0.81e-12
+    total, cs = c1 + c2, c1 * c2 / (c1 + c2)
+    z_vi = 1 / (s * total * (1 + s * r * cs))
+    z_vp = z_vi * (1 + s * r * c1)
+    fitted = params.fit_filter(f, z_vp, z_vi)
+    assert fitted["r"] == pytest.approx(r, rel=1e-3)
+    assert fitted["c1"] == pytest.approx(c1, rel=1e-3)
+    assert fitted["c2"] == pytest.approx(c2, rel=1e-3)
+    with pytest.raises(params.ParameterError):
+        params.fit_filter(f, z_vi, z_vp)
+
+
+def test_read_columns_refuses_garbled_and_missing(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text("0.1 1e-6 2e-6\n0.2 1e-6 2e-6\n0.3 1e-6 2e-6\n")
+    assert params.read_columns(good, 2).shape == (3, 3)
+    bad = tmp_path / "bad.dat"
+    bad.write_text("0.1 1e-6 2e-6\n0.2 1e-6\n0.3 1e-6 2e-6\n")
+    with pytest.raises(params.ParameterError):
+        params.read_columns(bad, 2)
+    with pytest.raises(params.ParameterError):
+        params.read_columns(tmp_path / "none.dat", 2)
+
+
+def test_cscale_replaced_once():
+    assert ".param cscale=0.8" in params.with_cscale("* x\n.param cscale=1.2\n", 0.8)
+    with pytest.raises(params.ParameterError):
+        params.with_cscale("* x\n.param rscale=1.2\n", 0.8)
+
+
+# RING
+def test_ring_curve_and_lock_point():
+    curve = loop.ring_curve([(0.3, 4e9), (0.2, 6e9)])
+    assert loop.ring_hz(0.25, curve) == pytest.approx(5e9)
+    assert loop.ring_hz(0.1, curve) == pytest.approx(8e9)  # tangent past the measured end
+    assert loop.lock_vctrl(curve, 4.5e9) == pytest.approx(0.275, abs=1e-9)
+    quadratic = loop.ring_curve([(0.2, 6e9), (0.3, 4e9), (0.4, 3e9)])
+    assert loop.ring_hz(0.4, quadratic) == pytest.approx(3e9)
+    with pytest.raises(ValueError):
+        loop.ring_curve([(0.2, 6e9), (0.2, 5e9)])
+
+
+def test_ring_stops_with_enable_low():
+    model = locked(synthetic())
+    model.set_controls(en=0)
+    events = model.run_until(model.time + 100e-9)
+    assert not [event for event in events if event[1] == "divpre"]
+    model.set_controls(en=1)
+    events = model.run_until(model.time + 100e-9)
+    assert len([event for event in events if event[1] == "divpre"]) == pytest.approx(50, abs=2)
+
+
+# LOOP
+def test_lock_and_duty_pairs():
+    model = locked(synthetic(), duty=0.48)
+    events = model.run_until(model.time + 1e-6)
+    divpre = [when for when, name, _ in events if name == "divpre"]
+    assert 8 * (len(divpre) - 1) / (divpre[-1] - divpre[0]) == pytest.approx(4e9, rel=1e-5)
+    single = np.array([error for _, error, _ in model.comparisons[-20:]])
+    # the falling edge comes 80 ps early, so single comparisons alternate about +-40 ps
+    assert np.abs(single) == pytest.approx(np.full(20, 40e-12), abs=2e-12)
+    assert abs(model.pair_errors[-1][1]) < 1e-12
+
+
+def test_step_answer_has_the_loop_sign():
+    parameters = synthetic()
+    model = locked(parameters)
+    twin = model.fork()
+    errors = response.stepped(model, 50e-12, 10)
+    # the reference moved earlier, so the divider is late (positive) and the ring speeds up
+    assert errors[0] == pytest.approx(50e-12, rel=0.05)
+    assert abs(errors[-1]) < errors[0] / 2
+    twin.run_until(model.time)
+    assert model.vctrl < twin.vctrl
+
+
+def test_swapped_pump_is_caught():
+    parameters = synthetic()
+    pump = parameters["pump"]["double_edge"]
+    for name in ("int", "prop"):
+        pump[name]["up"], pump[name]["dn"] = pump[name]["dn"], pump[name]["up"]
+    for code in ("0", "16", "31"):
+        for name in ("int", "prop"):
+            pump[name]["up"][code] = list(-np.array(pump[name]["up"][code]))
+            pump[name]["dn"][code] = list(-np.array(pump[name]["dn"][code]))
+    with pytest.raises(response.ResponseError):
+        response.step_response(parameters, 1, 0.30, 16, 16)
+
+
+def test_mismatch_gives_static_offset():
+    # DN 10% strong: UP must stay on longer, so the reference leads by reset * 10%
+    model = locked(synthetic(dn_ratio=1.1))
+    offset = model.pair_errors[-1][1]
+    assert offset == pytest.approx(0.1 * 50e-12 / 1.0, rel=0.15)
+
+
+def test_preset_time_constant():
+    model = loop.Loop(synthetic())
+    model.set_controls(en=1, band=1, preset=1, psel=7)
+    model.set_state(vi=0.345, vp=0.345)
+    model.run_until(50e-9)
+    level = 0.345 - 0.023 * 7
+    assert model.vi - level == pytest.approx((0.345 - level) * math.exp(-1), rel=1e-6)
+
+
+def test_fallback_compares_at_250mhz():
+    model = locked(synthetic(), mode_de=False)
+    before = len(model.comparisons)
+    model.run_until(model.time + 1e-6)
+    assert len(model.comparisons) - before == pytest.approx(250, abs=1)
+
+
+# CLOSED LOOP
+@pytest.mark.parametrize("mode_de, n, tolerance", [(True, 8, 0.03), (False, 4, 0.10)])
+def test_bandwidth_against_continuous_time(mode_de, n, tolerance):
+    peaking, bandwidth = response.closed_loop(synthetic(), 1, 0.30, 16, 16, n, mode_de)
+    share = 1.0 if mode_de else 0.25
+    ct = dict(FILTER, i_int=FLOOR + 16 * LSB * share, i_prop=FLOOR + 16 * LSB, kvco=20e9, n=8)
+    assert bandwidth == pytest.approx(loopfilter.bandwidth_hz(ct), rel=tolerance)
+    assert peaking == pytest.approx(loopfilter.peaking_db(ct), abs=0.1)
+
+
+def test_peaking_bandwidth_refuses_unsettled():
+    with pytest.raises(response.ResponseError):
+        response.peaking_bandwidth(np.full(100, 1e-12), 2e-12, 4e-9)
