@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/gusedge.toml
 
-.PHONY: all loop test signoff pytest pending tables vco divider refpath pump behav loop-full release plots clean
+.PHONY: all loop test signoff pytest pending tables vco divider refpath pump behav model loop-full release plots clean
 
 all: loop
 
@@ -55,6 +55,9 @@ pump:
 
 behav:
 	$(PYTHON) benches/behav_loop.py
+
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER)
 
 # RECORDS, failures too, in doc/runs
 # Each refpath run keeps two ngspice processes busy, so run the records one at a time.
