@@ -59,6 +59,20 @@ behav:
 model:
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
+# LOGIC: the reset test and the bench around the model, synthesis, generated inputs
+.PHONY: logic logic-synth logic-params rtl-constants
+logic:
+	$(PYTHON) benches/logic.py
+
+logic-synth:
+	yosys -q -p "read_slang rtl/*.sv; synth -top gusedge_ctrl; tee -o build/logic/synth_stat.txt stat"
+
+logic-params:
+	$(PYTHON) benches/logic.py --measure-params
+
+rtl-constants:
+	$(PYTHON) -m gusedge.cal --write rtl/gusedge_constants.sv
+
 # RECORDS, failures too, in doc/runs
 # Each refpath run keeps two ngspice processes busy, so run the records one at a time.
 CORNERS := tt ss_hot ff_cold

@@ -90,6 +90,39 @@ settling run does not finish yet (see the failures).
 
 ![Lock at tt](plots/lock_tt.png)
 
+## Register map
+
+The control logic (`rtl/`, top `gusedge_ctrl`) is clocked by the reference. Its register port
+is synchronous to CLK: a write takes effect at the edge that samples `we`, and `rdata` follows
+`addr` one cycle later. After reset the logic starts the bias, counts every band at the two outer
+preset levels (48-cycle windows), and locks at the request in force, which is 4 GHz in
+double-edge mode unless another is written while the bias starts (the first 64 cycles).
+
+| Address | Name | Bits | Access | Reset | Function |
+|---|---|---|---|---|---|
+| 0x0 | REQUEST | [3:0] RATIO, [4] MODE_DE | read, write | 0x18 | ratio N (4 to 8) and mode; a new ratio presets and confirms, a new mode calibrates again |
+| 0x1 | DIVIDER | [1:0] DIVM, [2] DIVS | read, write | 0x02 | the same request as divider codes (N = 2 (DIVM + 2) + DIVS) |
+| 0x2 | ICPI | [4:0] | read, write | 0x10 | integral pump code in use; a write replaces the calibrated code until the next calibration |
+| 0x3 | ICPP | [4:0] | read, write | 0x10 | proportional pump code in use, as ICPI |
+| 0x4 | BAND | [2:0] BAND, [6:4] PSEL | read | 0x07 | band and preset level in use |
+| 0x5 | STATUS | [0] LOCK, [1] NO_BAND, [2] REF_LOST, [3] CAL_DONE, [4] REFUSED | read; write 1 to bit 4 clears REFUSED | 0x00 | see below |
+
+Other addresses read 0 and ignore writes. A write is refused, leaves every register and output
+as it was and sets REFUSED when it asks for a ratio outside 4 to 8, DIVM = 3, N = 9 (DIVM = 2
+with DIVS = 1), a pump code of 0, or sets a bit above the field.
+
+| Status bit | Set | Cleared |
+|---|---|---|
+| LOCK | every 16-cycle count is 32 ± 1 and PHOK has stayed high for 32 comparisons | a count misses, or PHOK is low for 8 cycles |
+| NO_BAND | no band's outer counts bracket the request; the loop stays open with PRESET high and CKEN low | the next request |
+| REF_LOST | the watchdog saw no reference edge for 63 DIVPRE cycles; PRESET is forced and CKEN closed at once, EN stays high | 16 reference cycles after the reference returns |
+| CAL_DONE | the band table of the mode in force is complete | a mode change or reset |
+| REFUSED | a refused write | a write of 1 to bit 4 |
+
+CKEN opens only in lock and closes before any band, level, divider or mode change. A loss of
+lock, or the reference's return, presets the chosen level and confirms it with one 16-cycle
+count before the loop closes again.
+
 ## Area
 
 C1 and C2 together are 50.8 pF, about 5100 µm² at 10 fF/µm². The area of the rest is reported

@@ -110,6 +110,18 @@ Figures name the run or bench that showed them.
   raised an error. Fix: the first guess comes from the asymptotes at crossover.
 - **An impossible pole gave a negative C2.** Fix: the design refuses a pole below 1/(2πRC1).
 
+## Logic
+
+- **The divider moved in the cycle that CKEN closed.** The sequencer took a new request's ratio
+  on the same edge that left lock, so DIVM, DIVS and MODE_DE changed with CKEN still open and
+  PRESET still low (logic bench, stand-in model, every step case). Fix: a CHANGE state holds
+  one cycle with CKEN closed and PRESET high before the ratio or mode moves.
+- **The confirming count sent the preset back and forth.** With a pass only at 32 ± 1 counts, a
+  target lying between two levels measured low at one and high at the other, so each confirm
+  moved the preset again until the third try (about 1.1 µs lost; logic bench, stand-in model,
+  cold start). Fix: a count within half a level gap of the target (plus the tolerance) passes,
+  since no other level is nearer; gusedge/cal.py has the same rule.
+
 ## Open
 
 - **The settling run stops at ff_cold.** With trap integration the run stops with 'timestep too
