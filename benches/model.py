@@ -17,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import spicerun  # noqa: E402
-from gusedge import cal  # noqa: E402
+from gusedge import cal, loopfilter  # noqa: E402
 from measure import phase  # noqa: E402
 from model import loop, params as measured, response  # noqa: E402
 
@@ -101,6 +101,23 @@ def closed_cases(parameters, mode_de, log):
                         if bandwidth > worst["high"][0]:
                             worst["high"] = (bandwidth, case)
     return worst
+
+
+def continuous_check(parameters, mode_de, n=8):
+    """Edge-by-edge and continuous-time figures of one case, at the corner's own filter and ring."""
+    curves = loop.ring_table(parameters, 1.0)
+    choice = sorted(choice for choice in calibrations(curves, parameters["preset"]["levels_v"], n, mode_de) if choice)[0]
+    band, _, icpi, icpp = choice
+    curve = curves[band]
+    vctrl = lock_point(curve, n)
+    peaking, bandwidth = response.closed_loop(parameters, band, vctrl, icpi, icpp, n, mode_de)
+    grid, currents = loop.pump_table(parameters, mode_de, icpi, icpp, 1.0, (1.0, 1.0), 0.0)
+    mean = [float(np.interp(vctrl, grid, row)) for row in currents]
+    kvco = (loop.ring_hz(vctrl - 1e-3, curve) - loop.ring_hz(vctrl + 1e-3, curve)) / 2e-3
+    ct = dict(parameters["filter"], i_int=(mean[0] + mean[1]) / 2, i_prop=(mean[2] + mean[3]) / 2, kvco=kvco,
+              n=n if mode_de else 2 * n)
+    return (f"N {n}, band {band}, ICPI {icpi}, ICPP {icpp}: edge by edge {bandwidth / 1e6:.2f} MHz, {peaking:.3f} dB;"
+            f" continuous time {loopfilter.bandwidth_hz(ct) / 1e6:.2f} MHz, {loopfilter.peaking_db(ct):.3f} dB")
 
 
 # SETTLING
@@ -187,6 +204,7 @@ def main(argv=None):
             figures[f"peaking_{key}_db"] = worst["peaking"]
             figures[f"bw_{key}_min_mhz"] = (worst["low"][0] / 1e6, worst["low"][1])
             figures[f"bw_{key}_max_mhz"] = (worst["high"][0] / 1e6, worst["high"][1])
+        checks = {key: continuous_check(parameters, mode_de) for key, mode_de in MODES.items()}
         closed_s = time.time() - start - blocks_s
         for key, mode_de in MODES.items():
             settled, case = settle_cases(parameters, mode_de, log)
@@ -209,6 +227,8 @@ def main(argv=None):
           " band and codes that gusedge/cal.py chooses from the model ring's counts")
     print("# settling: gusedge/cal.py's choices and the fixed sequence (preset 0.3 us, confirming count 16"
           " cycles, close), the RTL not yet in the loop")
+    for key, text in checks.items():
+        print(f"# check, {key} mode at the corner's own filter: {text}")
     for name, (value, case) in figures.items():
         print(f"# worst {name}: {case}")
     for name, (value, _) in figures.items():
