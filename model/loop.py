@@ -409,14 +409,13 @@ class Loop:
     # REFERENCE
     def _reference(self, t_end):
         """CLK edges (times, 1 rising / 0 falling) from the next unused one up to t_end."""
-        last = int(math.ceil(t_end / REFERENCE_PERIOD)) + 1
-        count = 2 * (last + 1)
+        count = 2 * (int(math.ceil(t_end / REFERENCE_PERIOD)) + 2)
         if len(self.offsets) < count:
             extra = self.random.standard_normal(count - len(self.offsets)) * self.jitter
             self.offsets = np.concatenate([self.offsets, extra])
-        index = np.arange(count)
-        times = (index // 2) * REFERENCE_PERIOD + (index % 2) * self.duty * REFERENCE_PERIOD + self.offsets[:count]
-        nominal = times.copy()
+        index = np.arange(self.ref_index, count)
+        nominal = (index // 2) * REFERENCE_PERIOD + (index % 2) * self.duty * REFERENCE_PERIOD
+        times = nominal + self.offsets[self.ref_index:count]
         for when, amount in self.shifts:
             times = times - amount * (nominal >= when)
         kinds = (1 - index % 2).astype(np.int64)
@@ -429,19 +428,18 @@ class Loop:
         if t_end < self.state[T]:
             raise ValueError(f"time {t_end} is before the loop's time {self.state[T]}")
         times, kinds = self._reference(t_end)
-        self.flags[REF_INDEX] = self.ref_index
+        self.flags[REF_INDEX] = 0
         span = t_end - self.state[T]
         capacity = int(span / 1e-10) + 16
         divpre = np.zeros(capacity)
         compare = np.zeros((capacity, 4))
-        start_index = self.ref_index
         divpres, compares = run_kernel(self.state, self.flags, self.control, self.curve, self.grid, self.currents,
                                        times, kinds, t_end, divpre, compare)
         if divpres > capacity or compares > capacity:
             raise RuntimeError("event buffers overflowed")
-        self.ref_index = int(self.flags[REF_INDEX])
-        events = [(float(t), "ref", int(k)) for t, k in zip(times[start_index:self.ref_index],
-                                                            kinds[start_index:self.ref_index])]
+        used = int(self.flags[REF_INDEX])
+        self.ref_index += used
+        events = [(float(t), "ref", int(k)) for t, k in zip(times[:used], kinds[:used])]
         events += [(float(t), "divpre", 1) for t in divpre[:divpres]]
         for when, refp, divp, kind in compare[:compares]:
             error = divp - refp

@@ -192,3 +192,21 @@ def test_bandwidth_against_continuous_time(mode_de, n, tolerance):
 def test_peaking_bandwidth_refuses_unsettled():
     with pytest.raises(response.ResponseError):
         response.peaking_bandwidth(np.full(100, 1e-12), 2e-12, 4e-9)
+
+
+def test_short_calls_match_one_long_call():
+    parameters = synthetic()
+    whole = loop.Loop(parameters, duty=0.52, jitter=2e-12, seed=3)
+    parts = loop.Loop(parameters, duty=0.52, jitter=2e-12, seed=3)
+    for model in (whole, parts):
+        model.set_controls(en=1, band=1, n=8, icpi=16, icpp=16)
+        model.set_state(vi=0.302, vp=0.302, divider_in=0.3e-9)
+    whole.run_until(400e-9)
+    for k in range(1, 101):
+        parts.run_until(4e-9 * k)
+    assert len(whole.pair_errors) == len(parts.pair_errors) > 90
+    assert np.allclose(np.array(whole.pair_errors), np.array(parts.pair_errors), rtol=0, atol=1e-15)
+    # a split segment sums the ring phase over other Gauss intervals, so edges agree to far below 1 fs
+    first = np.array([e[0] for e in whole.events if e[1] == "divpre"])
+    second = np.array([e[0] for e in parts.events if e[1] == "divpre"])
+    assert len(first) == len(second) and np.allclose(first, second, rtol=0, atol=1e-15)
