@@ -122,6 +122,24 @@ Figures name the run or bench that showed them.
   cold start). Fix: a count within half a level gap of the target (plus the tolerance) passes,
   since no other level is nearer; gusedge/cal.py has the same rule.
 
+## Loop model
+
+- **The detector's path deck read 2 ns from REFP to UP.** The first deck gave the divider no
+  edge after the first reference edge, so UP stayed set from it and the measured edge belonged
+  to the next comparison. Fix: a divider edge follows every reference edge, so each comparison
+  starts from a reset detector.
+- **A 200 ns preset run read the buffer's time constant 12% short** (53 against 60 ns at tt),
+  because VI had not settled at the end of the run, which sets the 10% and 90% levels. Fix: the
+  run is 300 ns.
+- **Two test criteria missed on their first run and were changed.** The lock test compared the
+  ring's instantaneous frequency with 4 GHz to 1 ppm, but at 48% duty the alternating pump
+  pulses ripple VP, and it read 4.0028 GHz; it now counts DIVPRE edges over 1 µs. The step test
+  asked that the error after ten cycles still be positive, but the type-II loop overshoots
+  (-4.5 ps after a 50 ps step); it now asks that its size be under half the first error.
+- **Short and long runs disagreed by 0.02 fs.** Splitting a segment changes the Gauss intervals
+  of the ring's phase integral, so a test asking for equal edges to 1e-18 s failed. Fix: the test
+  allows 1 fs, far below any figure the model gives.
+
 ## Open
 
 - **The settling run stops at ff_cold.** With trap integration the run stops with 'timestep too
