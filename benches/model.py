@@ -41,6 +41,13 @@ class BenchError(RuntimeError):
     pass
 
 
+def keep_worst(worst, key, value, case, larger):
+    """Keep (value, case) under key when it is worse than the one held."""
+    held = worst[key][0]
+    if (value > held) if larger else (value < held):
+        worst[key] = (value, case)
+
+
 # CALIBRATION, AS THE LOGIC DOES IT
 def outer_hz(curves, levels):
     """Each band's ring frequency at the slowest and the fastest preset level."""
@@ -73,6 +80,11 @@ def lock_point(curve, n):
 
 
 # CLOSED-LOOP FIGURES
+# A case that never locks has no peaking or bandwidth; it is printed as these values, which
+# fail every row, and named in the bench's output.
+NO_LOCK = (99.0, 0.0, 999e6)
+
+
 def closed_cases(parameters, mode_de, log):
     """Worst peaking, lowest and highest bandwidth over ratios, duty, R/C and pump error."""
     worst = {"peaking": (-1.0, None), "low": (math.inf, None), "high": (-math.inf, None)}
@@ -88,18 +100,20 @@ def closed_cases(parameters, mode_de, log):
                 vctrl = lock_point(curves[band], n)
                 for duty in DUTIES:
                     for pump_scale in PUMP_ERRORS:
-                        peaking, bandwidth = response.closed_loop(
-                            parameters, band, vctrl, icpi, icpp, n, mode_de, duty=duty, r_scale=r_scale,
-                            c_scale=c_scale, pump_scale=pump_scale)
                         case = (f"N {n}, band {band}, ICPI {icpi}, ICPP {icpp}, duty {duty:.2f}, R x{r_abs}, "
                                 f"C x{c_abs}, pumps x{pump_scale}")
-                        log.append(f"{case}: {peaking:.3f} dB, {bandwidth / 1e6:.2f} MHz")
-                        if peaking > worst["peaking"][0]:
-                            worst["peaking"] = (peaking, case)
-                        if bandwidth < worst["low"][0]:
-                            worst["low"] = (bandwidth, case)
-                        if bandwidth > worst["high"][0]:
-                            worst["high"] = (bandwidth, case)
+                        try:
+                            peaking, bandwidth = response.closed_loop(
+                                parameters, band, vctrl, icpi, icpp, n, mode_de, duty=duty, r_scale=r_scale,
+                                c_scale=c_scale, pump_scale=pump_scale)
+                            log.append(f"{case}: {peaking:.3f} dB, {bandwidth / 1e6:.2f} MHz")
+                            keep_worst(worst, "peaking", peaking, case, larger=True)
+                            keep_worst(worst, "low", bandwidth, case, larger=False)
+                            keep_worst(worst, "high", bandwidth, case, larger=True)
+                        except response.ResponseError as error:
+                            log.append(f"{case}: no lock ({error})")
+                            for key, value in zip(("peaking", "low", "high"), NO_LOCK):
+                                keep_worst(worst, key, value, case + " (no lock)", larger=key != "low")
     return worst
 
 
@@ -143,6 +157,8 @@ def settle_case(parameters, mode_de, n_from, n_to, duty, r_scale, c_scale, pump_
     close = model.time
     model.run_until(RUN_S[mode_de])
     pairs = np.array([(t, e) for t, e in model.pair_errors if t > close])
+    if len(pairs) == 0:
+        return math.inf, confirm
     try:
         settled = phase.settling_time(pairs[:, 0], pairs[:, 1], SETTLE_BOUND_S, start=0.0, hold=HOLD)
     except phase.PhaseError:
@@ -152,7 +168,7 @@ def settle_case(parameters, mode_de, n_from, n_to, duty, r_scale, c_scale, pump_
 
 def settle_cases(parameters, mode_de, log):
     """Worst settling over every adjacent step both ways, duty, R/C, pump error and count phase."""
-    worst = (-1.0, None)
+    worst = {"settle": (-1.0, None)}
     levels = parameters["preset"]["levels_v"]
     steps = [(a, b) for a, b in zip(RATIOS, RATIOS[1:])] + [(b, a) for a, b in zip(RATIOS, RATIOS[1:])]
     for r_abs, c_abs in COMBINATIONS:
@@ -173,9 +189,8 @@ def settle_cases(parameters, mode_de, log):
                             settled, confirm = settle_case(parameters, mode_de, n_from, n_to, duty, r_scale, c_scale,
                                                            pump_scale, start, choice)
                         log.append(f"{case}: settled {settled * 1e6:.3f} us, confirm count {confirm}")
-                        if settled > worst[0]:
-                            worst = (settled, case)
-    return worst
+                        keep_worst(worst, "settle", settled, case, larger=True)
+    return worst["settle"]
 
 
 # MAIN
