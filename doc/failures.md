@@ -136,6 +136,14 @@ Figures name the run or bench that showed them.
   pulses ripple VP, and it read 4.0028 GHz; it now counts DIVPRE edges over 1 µs. The step test
   asked that the error after ten cycles still be positive, but the type-II loop overshoots
   (-4.5 ps after a 50 ps step); it now asks that its size be under half the first error.
+- **The highest closed-loop bandwidth misses its limits.** The model bench (`signoff sim`, one
+  corner at a time) gives bw_de_max of 24.83, 26.29 and 25.31 MHz and bw_fb_max of 12.55, 13.29
+  and 12.85 MHz at tt, ss_hot and ff_cold, against 25 and 12.5 MHz. Cause: the calibration's
+  codes put the nominal bandwidth near 21 MHz (10.4 MHz in fallback), and the worst case stacks
+  both pumps at +12%, the count's rounding of Kvco and the ±20% passives, which together spread
+  the bandwidth by a factor of 1.44 to 1.69 at a corner. The limits allow 2.08 around a centre
+  of 17.3 MHz (8.7 MHz in fallback), so the spread fits once the crossover targets move down by
+  6 to 15%. Not mended yet: the targets belong to the calibration, and the rows stand open.
 - **Short and long runs disagreed by 0.02 fs.** Splitting a segment changes the Gauss intervals
   of the ring's phase integral, so a test asking for equal edges to 1e-18 s failed. Fix: the test
   allows 1 fs, far below any figure the model gives.
