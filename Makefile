@@ -71,7 +71,7 @@ logic-params:
 	$(PYTHON) benches/logic.py --measure-params
 
 rtl-constants:
-	$(PYTHON) -m gusedge.cal --write rtl/gusedge_constants.sv
+	$(PYTHON) -m gusedge.cal --write rtl/constants.sv
 
 # RECORDS, failures too, in doc/runs
 # Each refpath run keeps two ngspice processes busy, so run the records one at a time.

@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -23,8 +24,8 @@ class BenchError(RuntimeError):
 
 
 def rtl_sources():
-    """The package first, since Icarus reads files in order."""
-    package = RTL / "gusedge_constants.sv"
+    """The package first, since Icarus reads files in order (its file name sorts first too)."""
+    package = RTL / "constants.sv"
     others = sorted(path for path in RTL.glob("*.sv") if path != package)
     if not package.exists() or not others:
         raise BenchError(f"RTL missing under {RTL}")
@@ -58,7 +59,7 @@ def parse_reset(text, returncode=0):
 
 
 # LOGIC BENCH
-def run_bench(folder, model, params, cases=CASES):
+def run_bench(folder, params, cases=CASES):
     need("iverilog")
     from cocotb_tools.runner import get_runner
 
@@ -69,9 +70,8 @@ def run_bench(folder, model, params, cases=CASES):
     results = folder / "results.xml"
     if results.exists():
         results.unlink()
-    environment = {"GUSEDGE_LOGIC_MODEL": model, "GUSEDGE_LOGIC_TRACE": os.environ.get("GUSEDGE_LOGIC_TRACE", ""), "PYTHONPATH": os.pathsep.join([str(ROOT), str(BENCH)])}
-    if model == "model":
-        environment["GUSEDGE_LOGIC_PARAMS"] = str(params)
+    environment = {"GUSEDGE_LOGIC_PARAMS": str(params), "GUSEDGE_LOGIC_TRACE": os.environ.get("GUSEDGE_LOGIC_TRACE", ""),
+                   "PYTHONPATH": os.pathsep.join([str(ROOT), str(BENCH)])}
     try:
         runner.test(test_module="bench_logic", hdl_toplevel="bench_top", build_dir=build, test_dir=BENCH,
                     testcase=None if cases == CASES else list(cases),
@@ -82,29 +82,36 @@ def run_bench(folder, model, params, cases=CASES):
 
 
 def parse_results(path, cases=CASES):
-    """{case: failure message or None} from cocotb's JUnit file; every case must be there."""
+    """{case: first line of its failure, or None} from cocotb's JUnit file; a case skipped or
+    missing fails the bench, since a check that can't run is no pass."""
     path = pathlib.Path(path)
     if not path.exists():
         raise BenchError(f"{path} missing: the simulation did not finish")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise BenchError(f"{path}: {error}") from error
     found = {}
-    for case in ElementTree.parse(path).getroot().iter("testcase"):
+    for case in root.iter("testcase"):
+        if case.find("skipped") is not None:
+            raise BenchError(f"case {case.get('name')} was skipped")
         failure = case.find("failure")
         if failure is None:
             failure = case.find("error")
-        message = None if failure is None else (failure.get("message") or failure.text or "failed").strip()
+        message = None
+        if failure is not None:
+            message = (failure.get("message") or failure.text or "failed").strip().splitlines()[0]
         found[case.get("name")] = message
     missing = [name for name in cases if name not in found]
     if missing:
         raise BenchError(f"cases without a result: {', '.join(missing)}")
-    return found
+    return {name: found[name] for name in cases}
 
 
 # MODEL PARAMETERS
 def measure_params(path, folder):
     """The model's parameters at tt, measured by its own block runs, for the bench to read."""
     sys.path.insert(0, str(ROOT))
-    import json
-
     from model import params
 
     values = params.measure("tt", folder / "params", jobs=2)
@@ -114,7 +121,6 @@ def measure_params(path, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Logic bench: Icarus reset test and the cocotb bench around the model")
-    parser.add_argument("--model", choices=["model", "standin"], default="model")
     parser.add_argument("--params", type=pathlib.Path, default=PARAMS)
     parser.add_argument("--case", action="append", choices=CASES, help="run only these cases (not for sign-off)")
     parser.add_argument("--measure-params", action="store_true", help="measure the model's parameters into --params")
@@ -126,11 +132,11 @@ def main(argv=None):
         measure_params(args.params, folder)
         return 0
     try:
-        if args.model == "model" and not args.params.exists():
+        if not args.params.exists():
             raise BenchError(f"{args.params} missing: make logic-params")
         unknowns = reset_unknowns(folder)
         cases = tuple(args.case) if args.case else CASES
-        results = run_bench(folder, args.model, args.params, cases)
+        results = run_bench(folder, args.params, cases)
     except (BenchError, subprocess.SubprocessError, OSError) as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1
@@ -139,7 +145,8 @@ def main(argv=None):
         print(f"case {name}: {'pass' if results[name] is None else 'FAIL'}")
     for name, message in results.items():
         if message is not None:
-            print(f"failed case {name}: {message}")
+            # no 'name = value' in the message, so it is never read as a figure
+            print(f"failed case {name}: {message.replace(' = ', '=')}")
     print(f"cost: {used.ru_utime + used.ru_stime + time.process_time():.0f} s CPU, {time.time() - start:.0f} s wall")
     print(f"reset_unknown_outputs = {unknowns}")
     print(f"failures = {sum(message is not None for message in results.values())}")

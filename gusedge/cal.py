@@ -216,7 +216,7 @@ def choose(table, target):
 
 # CONSTANTS FOR THE RTL
 def package():
-    """The SystemVerilog package of these constants, as committed in rtl/gusedge_constants.sv."""
+    """The SystemVerilog package of these constants, as committed in rtl/constants.sv."""
     lines = ["// Calibration constants, written by gusedge/cal.py from the shared code table and the loop filter.",
              "package gusedge_constants;", ""]
     lines.append(f"  localparam int COLD_WINDOW = {COLD_WINDOW};")

@@ -223,5 +223,5 @@ def test_confirm_reports_a_band_that_no_longer_brackets():
 
 # CONSTANTS IN THE RTL
 def test_rtl_constants_are_current():
-    committed = (cal.ROOT / "rtl" / "gusedge_constants.sv").read_text()
-    assert committed == cal.package(), "rtl/gusedge_constants.sv is stale: python3 -m gusedge.cal --write rtl/gusedge_constants.sv"
+    committed = (cal.ROOT / "rtl" / "constants.sv").read_text()
+    assert committed == cal.package(), "rtl/constants.sv is stale: python3 -m gusedge.cal --write rtl/constants.sv"

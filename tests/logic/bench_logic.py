@@ -9,7 +9,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path[:0] = [str(ROOT), str(ROOT / "tests" / "logic")]
+sys.path.insert(0, str(ROOT))
 
 from gusedge import cal, codes  # noqa: E402
 
@@ -32,10 +32,6 @@ LOCK, NO_BAND, REFERENCE_LOST, CAL_DONE, REFUSED = (1 << bit for bit in range(5)
 # MODEL
 def load_model():
     """The edge-by-edge model's Loop class, and its parameters from the file the runner names."""
-    kind = os.environ.get("GUSEDGE_LOGIC_MODEL", "model")
-    if kind == "standin":
-        import standin
-        return standin.Loop, standin.synthetic_params()
     from model.loop import Loop
     with open(os.environ["GUSEDGE_LOGIC_PARAMS"]) as handle:
         return Loop, json.load(handle)
@@ -63,10 +59,7 @@ def ring_hz(params, band, vctrl):
 
 
 def set_voltages(loop, vi, vp):
-    if hasattr(loop, "set_state"):
-        loop.set_state(vi=vi, vp=vp)
-    else:
-        loop.vi, loop.vp = vi, vp
+    loop.set_state(vi=vi, vp=vp)
 
 
 def unpack(value, width, count, signed=False):
