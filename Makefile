@@ -60,11 +60,15 @@ model:
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
 # LOGIC: the reset test and the bench around the model, synthesis, generated inputs
-.PHONY: logic logic-synth logic-params rtl-constants
+.PHONY: logic logic-synth logic-params rtl-constants record-logic
 logic:
 	$(PYTHON) benches/logic.py
 
+record-logic:
+	$(call record,logic,tt,$(PYTHON) benches/logic.py)
+
 logic-synth:
+	mkdir -p build/logic
 	yosys -q -p "read_slang rtl/*.sv; synth -top gusedge_ctrl; tee -o build/logic/synth_stat.txt stat"
 
 logic-params:

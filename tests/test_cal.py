@@ -1,4 +1,5 @@
 import math
+import re
 from fractions import Fraction
 
 import pytest
@@ -225,3 +226,9 @@ def test_confirm_reports_a_band_that_no_longer_brackets():
 def test_rtl_constants_are_current():
     committed = (cal.ROOT / "rtl" / "constants.sv").read_text()
     assert committed == cal.package(), "rtl/constants.sv is stale: python3 -m gusedge.cal --write rtl/constants.sv"
+
+
+def test_rtl_ratio_table_is_the_shared_one():
+    text = (cal.ROOT / "rtl" / "gusedge_mode.sv").read_text()
+    rows = re.findall(r"4'd(\d+): begin divm = 2'd(\d); divs = 1'b(\d); end", text)
+    assert {int(n): {"divm": int(divm), "divs": int(divs)} for n, divm, divs in rows} == codes.RATIOS

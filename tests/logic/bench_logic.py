@@ -420,9 +420,11 @@ async def refused_values(dut):
         return
     before = bench.outputs()
     request = await bench.read(REQUEST)
-    refused = [(REQUEST, value) for value in (0x00, 0x13, 0x19, 0x1f, 0x09, 0x0f, 0x38, 0xf8)]
-    refused += [(DIVIDER, value) for value in (0x03, 0x07, 0x06, 0x0a, 0xfe)]  # DIVM 3, N = 9, upper bits
-    refused += [(ICPI, 0x00), (ICPP, 0x00), (ICPI, 0x20), (ICPP, 0xe0), (ICPI, 0x30)]
+    # every ratio outside 4..8 in both modes, DIVM 3, N = 9, zero codes, bits above each field
+    refused = [(REQUEST, mode | ratio) for mode in (0x00, 0x10) for ratio in (*range(4), *range(9, 16))]
+    refused += [(REQUEST, 0x28), (REQUEST, 0x98), (REQUEST, 0x48)]
+    refused += [(DIVIDER, value) for value in (0x03, 0x07, 0x06, 0x0a, 0x42, 0x82)]
+    refused += [(ICPI, 0x00), (ICPP, 0x00), (ICPI, 0x20), (ICPP, 0xe0), (ICPI, 0x30), (ICPP, 0x50)]
     for addr, value in refused:
         await bench.write(addr, value)
         status = await bench.read(STATUS)
