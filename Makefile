@@ -101,15 +101,20 @@ define record
 	  tail -n 3 doc/runs/$(1)_$(2).txt; exit $${status:-1}
 endef
 
-# The signoff table of the last whole signoff run on this commit.
-SIGNOFF_BUILD := build/signoff/gusedge
+# The signoff table of the last whole signoff run, named by the commit that HEAD was when it started.
+# signoff empties its folder first, so its oldest file gives the start; --only and --early runs are refused.
+SIGNOFF_OUT ?= build/signoff/gusedge
 
 signoff-table:
-	@test -f $(SIGNOFF_BUILD)/spec/table.md || { echo "signoff-table: no $(SIGNOFF_BUILD)/spec/table.md, run make signoff first"; exit 1; }
-	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF ' || { echo "signoff-table: build/signoff.log holds no finished signoff run"; exit 1; }
-	@{ echo "# written by make signoff-table from signoff run $(CONFIG) on commit $$(git rev-parse --short HEAD), verdict: $$(tail -n 1 build/signoff.log)"; \
-	  echo; cat $(SIGNOFF_BUILD)/spec/table.md; } > doc/runs/signoff_table.md
-	@echo "doc/runs/signoff_table.md: $$(tail -n 1 build/signoff.log)"
+	@test -f $(SIGNOFF_OUT)/report.json -a -f $(SIGNOFF_OUT)/spec/table.md \
+	  || { echo "signoff-table: no report.json and spec/table.md in $(SIGNOFF_OUT), run make signoff first"; exit 1; }
+	@verdict=$$($(PYTHON) -c "import json, sys; print(json.load(open(sys.argv[1]))['verdict'])" $(SIGNOFF_OUT)/report.json); \
+	  case "$$verdict" in PASS|OPEN|FAIL) ;; *) echo "signoff-table: verdict $$verdict is no whole run"; exit 1;; esac; \
+	  started=$$(find $(SIGNOFF_OUT) -type f -printf '%T@\n' | sort -n | head -n 1 | cut -d. -f1); \
+	  commit=$$(git log -1 --before=@$$started --format=%h); \
+	  { echo "# written by make signoff-table from signoff run $(CONFIG), started on commit $$commit, verdict SIGNOFF $$verdict"; \
+	    echo; cat $(SIGNOFF_OUT)/spec/table.md; } > doc/runs/signoff_table.md; \
+	  echo "doc/runs/signoff_table.md: commit $$commit, SIGNOFF $$verdict"
 
 # LONG RUNS, recorded in doc/runs
 loop-full:

@@ -75,8 +75,8 @@ wrote it:
 | Target | Record | Cost on one core |
 |---|---|---|
 | `make records` | every `record-divider-CORNER` and `record-refpath-CORNER` below | |
-| `make record-divider-CORNER` | `divider_CORNER.txt` | about 8 minutes a corner |
-| `make record-refpath-CORNER` | `refpath_CORNER.txt` | about 10 minutes a corner |
+| `make record-divider-CORNER` | `divider_CORNER.txt` | about 11 minutes a corner |
+| `make record-refpath-CORNER` | `refpath_CORNER.txt` | about 14 minutes a corner, 8 on two cores |
 | `make signoff-table` | `signoff_table.md`, the table of the last `make signoff` on this commit | none |
 
 A refpath run keeps two ngspice processes busy, so run the records without `-j` on a shared
