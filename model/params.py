@@ -139,9 +139,10 @@ def ring_checked(points, expected, cscale, corner, folder, name):
     return found
 
 
-def ring_curves(cscale, corner, folder):
-    """{band: [(vctrl, hz), ...]} at capacitor scale cscale: every band at the outer levels, and
-    the middle level for each band whose outer points bracket an output."""
+def ring_curves(cscale, corner, folder, bands=None):
+    """{band: [(vctrl, hz), ...]} at capacitor scale cscale: every band (or those in bands) at the
+    outer levels, and the middle level for each band whose outer points bracket an output."""
+    wanted = sorted(set(range(BANDS) if bands is None else bands))
     folder = pathlib.Path(folder) / f"ring_c{cscale:g}"
     vdd = vco.vdd_of(None if spicerun.under_signoff() else corner)
 
@@ -152,10 +153,13 @@ def ring_curves(cscale, corner, folder):
     curves = {0: [(r.vctrl, r.frequency) for r in found]}
 
     # outer levels of the other bands
-    outer = [vco.Point(band, vsg) for band in range(1, BANDS) for vsg in OUTER_VSG]
-    found = ring_checked(outer, [vco.guess_hz(p) * factor[p.vsg] for p in outer], cscale, corner, folder, "outer")
-    for point, result in zip(outer, found):
-        curves.setdefault(point.band, []).append((result.vctrl, result.frequency))
+    outer = [vco.Point(band, vsg) for band in wanted if band != 0 for vsg in OUTER_VSG]
+    if outer:
+        found = ring_checked(outer, [vco.guess_hz(p) * factor[p.vsg] for p in outer], cscale, corner, folder,
+                             "outer")
+        for point, result in zip(outer, found):
+            curves.setdefault(point.band, []).append((result.vctrl, result.frequency))
+    curves = {band: rows for band, rows in curves.items() if band in wanted}
 
     # middle level of the bands that may hold an output
     middle = []
@@ -168,8 +172,8 @@ def ring_curves(cscale, corner, folder):
         found = ring_checked(middle, guess, cscale, corner, folder, "middle")
         for point, result in zip(middle, found):
             curves[point.band].append((result.vctrl, result.frequency))
-    if set(curves) != set(range(BANDS)):
-        raise ParameterError(f"bands {sorted(set(range(BANDS)) - set(curves))} not measured")
+    if sorted(curves) != wanted:
+        raise ParameterError(f"bands {sorted(set(wanted) - set(curves))} not measured")
     return {band: sorted(rows) for band, rows in curves.items()}, vdd
 
 
@@ -278,15 +282,19 @@ def ring_scales(cscale):
     return sorted({round(cscale, 6), *COMBINATION_SCALES})
 
 
-def measure(corner, folder, jobs=2):
-    """Every parameter of the model at this corner, from block runs made here (JSON-able dict)."""
+def measure(corner, folder, jobs=2, scales=None, bands=None):
+    """Every parameter of the model at this corner, from block runs made here (JSON-able dict).
+
+    scales and bands narrow the ring's runs (capacitor scales, band codes) for a bench that needs
+    fewer, such as a step response at one output.
+    """
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     values = corner_values(corner)
     start = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    scales = ring_scales(values["cscale"])
-    jobs_list = {f"ring_c{scale:g}": (ring_curves, scale, corner, folder) for scale in scales}
+    scales = ring_scales(values["cscale"]) if scales is None else sorted(scales)
+    jobs_list = {f"ring_c{scale:g}": (ring_curves, scale, corner, folder, bands) for scale in scales}
     jobs_list.update({"pump": (pump_currents, corner, folder), "preset": (preset_levels, corner, folder),
                       "path": (pulse_paths, corner, folder), "filter": (loop_filter, corner, folder)})
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
