@@ -80,7 +80,7 @@ rtl-constants:
 # RECORDS, failures too, in doc/runs
 # Each refpath run keeps two ngspice processes busy, so run the records one at a time.
 CORNERS := tt ss_hot ff_cold
-BENCH_RECORDS := $(foreach bench,divider refpath,$(CORNERS:%=record-$(bench)-%))
+BENCH_RECORDS := $(foreach bench,divider refpath model,$(CORNERS:%=record-$(bench)-%))
 .PHONY: records signoff-table $(BENCH_RECORDS)
 
 records: $(BENCH_RECORDS)
@@ -90,6 +90,9 @@ $(filter record-divider-%,$(BENCH_RECORDS)): record-divider-%:
 
 $(filter record-refpath-%,$(BENCH_RECORDS)): record-refpath-%:
 	$(call record,refpath,$*,$(PYTHON) benches/refpath.py --corner $* --folder build/refpath/$*)
+
+$(filter record-model-%,$(BENCH_RECORDS)): record-model-%:
+	$(call record,model,$*,$(PYTHON) benches/model.py --corner $* --folder build/model/$*)
 
 # The bench's own exit status ends the record and then the target.
 define record
