@@ -35,7 +35,7 @@ GAUSS_W = np.array([0.3478548451374538, 0.6521451548625461, 0.6521451548625461, 
 
 
 # RING
-@numba.njit(cache=False)
+@numba.njit
 def ring_hz(vctrl, curve):
     """Band frequency at VCTRL: the fitted quadratic inside the measured span, its end tangents outside.
 
@@ -47,13 +47,13 @@ def ring_hz(vctrl, curve):
     return max(hz, RING_FLOOR_HZ)
 
 
-@numba.njit(cache=False)
+@numba.njit
 def vctrl_at(s, path):
     """VP along a segment: a0 + a1 s + a2 exp(-s / tau)."""
     return path[0] + path[1] * s + path[2] * math.exp(-s / path[3])
 
 
-@numba.njit(cache=False)
+@numba.njit
 def cycles_between(s0, s1, path, curve):
     half = 0.5 * (s1 - s0)
     middle = 0.5 * (s1 + s0)
@@ -63,7 +63,7 @@ def cycles_between(s0, s1, path, curve):
     return total * half
 
 
-@numba.njit(cache=False)
+@numba.njit
 def ring_advance(span, remaining, path, curve):
     """Ring cycles over a segment of length span, or the time within it when `remaining` cycles are done.
 
@@ -99,7 +99,7 @@ def ring_advance(span, remaining, path, curve):
 
 
 # FILTER
-@numba.njit(cache=False)
+@numba.njit
 def filter_path(vi, vp, into_vi, into_vp, r, c1, c2):
     """VP(s) = a0 + a1 s + a2 exp(-s/tau) for constant pump currents into VI and VP.
 
@@ -119,7 +119,7 @@ def filter_path(vi, vp, into_vi, into_vp, r, c1, c2):
     return path
 
 
-@numba.njit(cache=False)
+@numba.njit
 def filter_state(vi, vp, into_vi, into_vp, r, c1, c2, s):
     """Exact VI and VP after s seconds of constant pump currents."""
     total = c1 + c2
@@ -131,7 +131,7 @@ def filter_state(vi, vp, into_vi, into_vp, r, c1, c2, s):
 
 
 # PUMPS
-@numba.njit(cache=False)
+@numba.njit
 def pump_into(vi, vp, up, dn, grid, currents):
     """Currents into VI and VP: DN sources, UP sinks, each read at its own node's voltage.
 
@@ -149,7 +149,7 @@ def pump_into(vi, vp, up, dn, grid, currents):
 
 
 # EDGE BY EDGE
-@numba.njit(cache=False)
+@numba.njit
 def run_kernel(state, flags, control, curve, grid, currents, ref_times, ref_kinds, t_end,
                divpre_out, compare_out):
     """Advance the loop from state to t_end, edge by edge.
