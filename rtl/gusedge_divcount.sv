@@ -18,7 +18,7 @@ module gusedge_divcount (
       gray   <= '0;
     end else begin
       binary <= binary + 10'd1;
-      gray   <= (binary + 10'd1) ^ ((binary + 10'd1) >> 1);
+      gray   <= binary ^ (binary >> 1);  // one edge behind, off the increment's path
     end
 
   // REFERENCE DOMAIN
