@@ -80,6 +80,7 @@ class Bench:
         self.loop = LOOP_CLASS(params or PARAMS, mode_de=mode_de)
         self.offset = get_sim_time("ps") * 1e-12
         self.reference = reference
+        self.phok_forced = None
         self.problems = []
         self.controls = None
         self.divpre_edges = 0
@@ -146,10 +147,12 @@ class Bench:
                     await self.until(when)
                     self.divpre_edges += 1
                     self.dut.divpre_event.value = self.divpre_edges & 1
-                elif name == "phok" and int(value) != self.phok:
-                    await self.until(when)
-                    self.phok = int(value)
-                    self.dut.PHOK.value = self.phok
+                elif name == "phok":
+                    level = int(value) if self.phok_forced is None else self.phok_forced
+                    if level != self.phok:
+                        await self.until(when)
+                        self.phok = level
+                        self.dut.PHOK.value = level
             await self.until(end)
             if boundary is not None:
                 # the new loop starts on a rising reference edge, so the reference runs on unbroken
@@ -528,6 +531,27 @@ async def loss_of_lock(dut):
     if taken is not None:
         await bench.settled_error("after loss of lock")
     bench.finish("loss_of_lock")
+
+
+@cocotb.test()
+async def lock_needs_phok(dut):
+    """Counts right with PHOK held low, as a loop slipping a cycle now and then would give."""
+    bench = Bench(dut)
+    if await cold_lock(bench) is None:
+        bench.finish("lock_needs_phok")
+        return
+    bench.phok_forced = 0
+    closed = await bench.wait_for(lambda: not bench.cken(), 200e-9, step=4e-9)
+    bench.check(closed is not None, "CKEN stayed open with PHOK low")
+    held = bench.now()
+    while bench.now() - held < 3e-6:
+        await Timer(20, unit="ns")
+        bench.check(not bench.cken(), "CKEN opened with PHOK low")
+        if bench.cken():
+            break
+    bench.phok_forced = None
+    await bench.lock(STEP_LOCK_TIMEOUT, "after PHOK came back")
+    bench.finish("lock_needs_phok")
 
 
 @cocotb.test()
