@@ -370,8 +370,9 @@ async def adjacent_steps(dut, mode_de, name):
     if await bench.lock(COLD_LOCK_TIMEOUT, f"{name} cold start") is None:
         bench.finish(name)
         return
-    times = []
+    times, settled = [], []
     for ratio in (7, 6, 5, 4, 5, 6, 7, 8):
+        asked = bench.loop.time
         await bench.request(ratio, mode_de)
         closed = await bench.wait_for(lambda: not bench.cken(), 100e-9, step=2e-9)
         bench.check(closed is not None, f"{name} to N = {ratio}: CKEN stayed open")
@@ -380,7 +381,11 @@ async def adjacent_steps(dut, mode_de, name):
             break
         times.append(taken)
         await bench.settled_error(f"{name} to N = {ratio}", hold=0.3e-6)
+        outside = [when for when, error in bench.loop.pair_errors if when > asked and abs(error) > LOCK_SETTLED]
+        settled.append((outside[-1] if outside else asked) - asked)
     dut._log.info(f"{name}: request to CKEN open " + ", ".join(f"{t * 1e6:.2f}" for t in times) + " us")
+    dut._log.info(f"{name}: request to pair-mean error within 20 ps for good "
+                  + ", ".join(f"{t * 1e6:.2f}" for t in settled) + " us (information, judged by the model bench)")
     bench.finish(name)
 
 
