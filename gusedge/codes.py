@@ -41,7 +41,7 @@ def divm_bits(divm):
 # PRESET LEVELS
 # VDD - VCTRL of each PSEL code, slowest first. The ring's usable range is 0.37 to 0.50 V; the
 # outer levels lie beyond its ends so that a band's two outer counts bracket every output in it.
-PRESET_VSG = (0.355, 0.378, 0.401, 0.424, 0.446, 0.469, 0.492, 0.515)
+PRESET_VSG = (0.345, 0.374, 0.402, 0.431, 0.459, 0.488, 0.516, 0.545)
 PSEL_SLOWEST = 0
 PSEL_FASTEST = len(PRESET_VSG) - 1
 

@@ -15,9 +15,9 @@ Bintegral_code integral_code 0 V = (V(ICPI0) + 2*V(ICPI1) + 4*V(ICPI2) + 8*V(ICP
 Bproportional_code proportional_code 0 V = (V(ICPP0) + 2*V(ICPP1) + 4*V(ICPP2) + 8*V(ICPP3) + 16*V(ICPP4))/vdd
 
 * PUMP CURRENTS
-* code*LSB plus a 1 uA floor, in uA
-Bintegral_ua integral_ua 0 V = V(int_lsb)*V(integral_code) + 1
-Bproportional_ua proportional_ua 0 V = V(prop_lsb)*V(proportional_code) + 1
+* code*LSB plus a 0.04 uA floor, in uA
+Bintegral_ua integral_ua 0 V = V(int_lsb)*V(integral_code) + 0.04
+Bproportional_ua proportional_ua 0 V = V(prop_lsb)*V(proportional_code) + 0.04
 
 * SWITCHES
 Bup up_on 0 V = 0.5*(1+tanh(V(UP,UPB)/40m))
@@ -25,9 +25,9 @@ Bdn dn_on 0 V = 0.5*(1+tanh(V(DN,DNB)/40m))
 Bpreset preset_on 0 V = min(max(0.5+(V(PRESET)-0.5*vdd)/0.2, 0), 1)
 
 * PRESET LEVEL
-* VDD - VCTRL of 0.355 to 0.515 V in eight steps, PSEL 0 slowest
+* VDD - VCTRL of 0.345 to 0.545 V in eight steps, PSEL 0 slowest
 Bpsel psel 0 V = bit(V(PSEL0)) + 2*bit(V(PSEL1)) + 4*bit(V(PSEL2))
-Btap tap 0 V = vdd - 0.355 - 0.16*V(psel)/7
+Btap tap 0 V = vdd - 0.345 - 0.2*V(psel)/7
 
 * PUMPS
 * DN pushes up, UP pulls down, each fading within 50 mV of a rail.

@@ -62,6 +62,41 @@ Figures name the run or bench that showed them.
 - **Pump codes too coarse for the measured ring.** The ring's 20.3 GHz/V at 4 GHz needs only
   6.5 µA a pump for fc 12 MHz, which at one LSB of Iref/8 was code 4 (a 12% step of loop gain).
   Fix: one source fin an LSB (Iref/16), and C1 raised from 12 to 50 pF, so the codes sit near 8.
+- **The pump LSB followed the ring's bias.** Iref/16 came from the bias generator, so Ip·R moved
+  with VDD - VCTRL and the capacitor scale while the counts see only Kvco (review L1). Fix: the
+  LSB is Vref/Rref on the filter's resistor type, with Vref from slvt l=200n diodes fed a V/R
+  current near their zero-temperature point (0.320, 0.317, 0.315 V at tt, ss_hot, ff_cold).
+- **A zero-temperature search picked the sweep's edge.** The first diode sweep stopped at
+  4 µA a fin, so pmos_slvt l=40n looked best at 4.4 µA and 0.33 V; in the preset reference it
+  read 0.336, 0.319 and 0.343 V over the corners. Swept to 15 µA, its point is at 6.5 µA and
+  0.377 V. Fix: sweeps reach past every optimum; the preset diodes are slvt l=200n at 1.65 µA.
+- **The preset feed amplifier ran out of output range.** Its PMOS pair's tail sat at 0.38 V
+  while the feed gate needed 0.36 to 0.40 V, so the diode current was 10 to 17% low. Fix: an
+  rvt pair, which lifts the tail, and a 256-fin weak-inversion feed device.
+- **The preset amplifier never regulated.** The switch meant to hold its mirror off outside
+  preset was driven by PRESET, not presetb, so levels came out 10 to 15% short. Fix: presetb.
+- **The preset pair went into triode at ss_hot.** The mirror diode's drain sat 45 mV under the
+  pair's tail, which put 28 mV of offset on every level. Fix: an slvt mirror with 0.05 V of
+  degeneration.
+- **A one-stage preset amplifier could not reach VCTRL 0.12 V** (PSEL 7 at ss_hot): its mirror
+  output lost current at 0.11 V and the level read 0.520 V against 0.545 V. Fix: a second,
+  common-source stage with a Miller capacitor, whose own mismatch sits inside the loop.
+- **Preset settling took 370 ns at ss_hot.** A 16-fin output switch (1 kΩ with 60 pF) and the
+  first stage's slew on 3.5 pF set it. Fix: a 64-fin switch outside the loop and 1.5 pF.
+- **The off preset switches leaked 0.3 µA into VI at ss_hot**, four times the floor limit:
+  slvt devices with the amplifier's output pulled to VDD by its ladder. Fix: lvt switches, and
+  the output parked at two thirds of VDD so both halves are reverse-biased (floors 0.02 to
+  0.06 µA).
+- **The reference amplifier's offset reads -7 mV at ss_hot** (-1 to -2 mV at tt and ff_cold),
+  which costs Ip·R about 2%. Loads of three sizes gave 5.6 to 6.9 mV, so it is not the mirror;
+  not mended, the spread stays inside its limit.
+- **The high clamp parked a stopped ring** (review D4): 0.786·VDD left VDD - VCTRL at 0.15 V.
+  Fix: 0.593·VDD, VDD - VCTRL 0.28 V at tt, above the 0.24 V where the ring still runs at
+  every corner and temperature end (oscillator bench deck, band 0: 0.33 GHz at ss, -40 °C),
+  with comparators of four units a side.
+- **Operating points of the pump need gmin stepping**, 3 s each on these machines, so a DC
+  sweep of every code and level cost 5 minutes. Fix: the pump bench takes every code at the
+  middle of the range and three to four codes elsewhere.
 
 ## Divider and converters
 
@@ -99,6 +134,22 @@ Figures name the run or bench that showed them.
 - **The log filter voided good runs.** It read the singular-matrix notes of gmin stepping, and
   any measure named `*error*`, as failures. Fix: only whole-word errors, aborted analyses and
   'timestep too small' void a run; every figure must still be found in the output.
+- **The alignment read the ring against its start VCTRL.** With the pumps at code 0 and the
+  phase unaligned, the 1 µA floor pulled the mean VCTRL 1.4 to 1.7 mV below its start at tt and
+  ff_cold (trial runs, not recorded), so the twin without the step drifted from -4.5 to +32.5 ps
+  with the ring about 0.09% off. Fix: each alignment run reads the ring against the mean VCTRL
+  seen while counting, and the second run places the reference where the divider's edges will
+  fall, so its floor pulses are short and its phase is the one the closed runs see.
+- **The twin left 20 ps with the pumps on from the start.** In trial runs at tt (not recorded)
+  the ring's own start-up, with the pumps already at their codes, kicked the loop to -31.7 ps
+  before the step and +27.6 ps at the end. With the codes taken one cycle before the step the twin
+  still rose from +3.3 to +26.7 ps, since a locked loop holds the static offset of its detector and
+  pumps (+16 ps in run settle at tt). Fix: the pumps take their codes one reference cycle before
+  the step, and the reference starts that static offset ahead of the divider's edges.
+- **Lock from PRESET took more than 0.5 µs at tt.** Released at level 3 (3.86 GHz), the loop
+  acquired within about 100 ns, but the integral path's slow tail (zero at fc/9) left the last
+  32 comparisons at 20.13 ps after 0.5 µs (trial run, not recorded). Fix: the settling run is
+  0.6 µs.
 
 ## Loop calculation
 
@@ -150,8 +201,14 @@ Figures name the run or bench that showed them.
 
 ## Open
 
-- **The settling run stops at ff_cold.** With trap integration the run stops with 'timestep too
-  small' at the outputs of the reference comparators (ced_f at 34 ns, ced_r at 116 ns), and
-  smaller max steps (4.99, 4.64 and 4.34 ps) and removing `minbreak` did not help. The same deck
-  with gear integration passed the failing point in a 60 ns trial. Not mended yet: the loop
-  bench gives no figures at ff_cold, and its rows stand open.
+- **The settling run stops at ff_cold.** With trap the run stops with 'timestep too small'
+  (cause unrecorded by ngspice, so a truncation-error rejection rather than a Newton failure).
+  In the third revision's loop started from PRESET it stopped at 220 ns, and at 38.9 ns with the
+  stand-in's edge buffered by a kit inverter; the nodes moving fastest at the failing point are
+  the divider pulse path after the stand-in (div, divb and ced_d). None of these helped (60 ns
+  trials at the failing point, not recorded): minbreak 1e-13, d_osc delays of 1 ps, 10 kOhm
+  before the buffer, XSPICE's analog square oscillator in place of d_osc, itl4 100, trtol 1,
+  and gear (stopped at 0.98 ns). The divider pulse path alone, driven by a pulse source, ran
+  400 ns at ff_cold with trap. Trap with reltol 1e-4 passed 38.9 ns at about twice the CPU but
+  stopped at 86.7 ns. Not mended yet: the loop bench gives no figures at ff_cold, and its rows
+  stand open.
