@@ -94,6 +94,16 @@ $(filter record-refpath-%,$(BENCH_RECORDS)): record-refpath-%:
 $(filter record-model-%,$(BENCH_RECORDS)): record-model-%:
 	$(call record,model,$*,$(PYTHON) benches/model.py --corner $* --folder build/model/$*)
 
+# Each pump run keeps two ngspice processes busy; -k records every corner, failures too.
+PUMP_RECORDS := $(CORNERS:%=record-pump-%)
+.PHONY: pump-record $(PUMP_RECORDS)
+
+pump-record:
+	$(MAKE) -k $(PUMP_RECORDS)
+
+$(PUMP_RECORDS): record-pump-%:
+	$(call record,pump,$*,$(PYTHON) benches/pump.py --corner $*)
+
 # The bench's own exit status ends the record and then the target.
 define record
 	@mkdir -p doc/runs

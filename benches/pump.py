@@ -1,31 +1,68 @@
 """Charge pump and loop filter bench: python3 benches/pump.py [--corner NAME]"""
 import argparse
 import concurrent.futures
+import os
 import pathlib
 import re
+import resource
 import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import spicerun  # noqa: E402
+from benches import spicerun, vco  # noqa: E402
+from gusedge import codes  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
 FOLDER = ROOT / "build" / "pump"
 
-IREF = 15e-6
-LEVELS = {"low": 0.22, "mid": 0.32, "high": 0.42}
-CODES = (1, 8, 31)
+# OPERATING POINTS
+SUPPLIES = (0.665, 0.700, 0.735)
+NOMINAL_SUPPLY = 0.700
+USABLE_VSG = (0.50, 0.435, 0.37)  # VDD - VCTRL: fast end, middle, slow end
+FILTER_R = 4.77e3
+C1 = 50e-12
+MODES = {1: "double_edge", 0: "fallback"}
 PUMPS = ("int", "prop")
-COMPLIANCE_SHARE = 0.10
-FLOOR_ESCAPE = {"up": 0.55, "dn": 0.10}
+BALANCE_CODE = 16
+# double-edge across the usable range, fallback at its middle
+BALANCE_POINTS = [(1, vsg) for vsg in USABLE_VSG] + [(0, USABLE_VSG[1])]
+RELEASE_CODE = 16
+RELEASE_TIME = 30e-9
+
+# PASS CRITERIA
+# Ip*R and Ii*R at every code from 8 up, at the middle of the usable range, against tt's design
+# value: the code's current from gusedge/codes.py PUMP_LSB times the nominal 4.77 kOhm. tt must meet
+# the table's LSB within 2%.
+GAIN_CODES = range(8, 32)
+GAIN_SPREAD_PCT = 5.0
+# the same codes at either end of the usable range against its middle, same corner and supply
+COMPLIANCE_PCT = 5.0
+LSB_TOLERANCE_PCT = 2.0  # tt at 0.70 V against gusedge/codes.py PUMP_LSB
+FLOOR_MAX = codes.PUMP_FLOOR_MAX
+# net charge of a comparison with UP and DN together, over the pump current, at code 16
+BALANCE_MAX_PS = 5.0
+# Outer preset levels beyond the usable range by their 3 sigma error, estimated from the devices'
+# mismatch (spice/cp.sp): 17 mV at PSEL 0, 26 mV at PSEL 7.
+LEVEL_THREE_SIGMA = {0: 0.017, 7: 0.026}
+LEVEL_STEP_RANGE = (0.020, 0.040)
+SETTLE_MAX = 0.3e-6
+SETTLE_BOUND_V = 1e-3
+# The high clamp lies under the lowest preset level less its error, and above the 0.24 V where the
+# ring was seen running at every corner; the ring must run there at both temperature ends.
+CLAMP_HIGH_VSG = (0.25, 0.325)
+LOW_CLAMP_BELOW_TOP = 0.02  # V under VCTRL at PSEL 7
+LEAK_MAX = 1e-9
+RELEASE_SHARE = 0.5  # of (Ii + Ip) t / C1
+CLAMP_SHARE_MAX = 0.2  # of the move with the pumps at their code
+RING_MIN_HZ = 0.2e9
 
 
-def deck(name, corner, params):
+def deck(name, corner, params=None, supply=None):
     """Header, cells and the plain deck, with its .param defaults replaced by params."""
     text = (DECKS / f"pump_{name}.sp").read_text()
-    for key, value in params.items():
+    for key, value in (params or {}).items():
         text, count = re.subn(rf"(^\.param .*\b{key}=)\S+", rf"\g<1>{value}", text, count=1, flags=re.MULTILINE)
         if count != 1:
             raise spicerun.SimulationError(f"pump_{name}.sp has no parameter {key}")
@@ -36,155 +73,287 @@ def deck(name, corner, params):
     else:
         cells = "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in ("cp", "lpf"))
         head = spicerun.header(corner)
+    if supply is not None:
+        head, count = re.subn(r"^\.param vdd=\S+$", f".param vdd={supply}", head, flags=re.MULTILINE)
+        if count != 1:
+            raise spicerun.SimulationError("header has no '.param vdd=' line")
     return f"{title}\n{head}.param mm=0\n{cells}{body}"
 
 
-def levels_params():
-    return {f"v{level}": value for level, value in LEVELS.items()}
+def tag(value):
+    return f"{round(value * 1000)}"
 
 
-def read_sweep(path):
-    """Rows of (VCTRL, integral current, proportional current) from a wrdata file."""
-    if not path.exists():
-        raise spicerun.SimulationError(f"{path} missing")
-    rows = []
-    for line in path.read_text().splitlines()[1:]:
-        fields = line.split()
-        if len(fields) != 3:
-            raise spicerun.SimulationError(f"{path}: garbled line {line!r}")
-        rows.append(tuple(float(field) for field in fields))
-    if len(rows) < 10:
-        raise spicerun.SimulationError(f"{path}: {len(rows)} rows")
-    return rows
+def vctrl_params(supply):
+    low, mid, high = (round(supply - vsg, 6) for vsg in USABLE_VSG)
+    return {"vlow": low, "vmid": mid, "vhigh": high}
 
 
-def run_static(corner):
+# RUNS
+def dc_values(log, keys):
+    found = {}
+    for key in keys:
+        match = re.search(rf"^{re.escape(key)} = (\S+) (\S+)$", log, re.MULTILINE)
+        if match:
+            found[key] = (float(match.group(1)), float(match.group(2)))
+    return found
+
+
+def dc_deck(corner, supply, codes_run, levels, modes):
+    text = deck("dc", corner, {"vmid": round(supply - USABLE_VSG[1], 6)}, supply)
+    text = text.replace("foreach mode 1 0", "foreach mode " + " ".join(str(mode) for mode in modes))
+    text = text.replace("foreach code CODES", "foreach code " + " ".join(str(code) for code in codes_run))
+    return text.replace("foreach level LEVELS", "foreach level " + " ".join(f"{level:g}" for level in levels))
+
+
+def run_dc(corner, supply, codes_run, vsgs, name):
+    """{(mode, code): {vsg: (integral, proportional)}}: DN current into VI and VP, one operating point each.
+
+    An operating point that fails in the long run (about one in a hundred here) is run again alone;
+    one that fails alone too fails the bench.
+    """
+    levels = {round(supply - vsg, 6): vsg for vsg in vsgs}
+    keys = {f"i_m{mode}_c{code}_v{level:g}": (mode, code, level)
+            for mode in MODES for code in codes_run for level in levels}
     folder = FOLDER / corner
-    for stale in folder.glob("pump_dc_*.dat"):
-        stale.unlink()
-    log = spicerun.run(deck("dc", corner, {"iref": IREF, "vmid": LEVELS["mid"]}), folder, "pump_dc")
-    if "pump_dc done" not in log:
-        raise spicerun.SimulationError("pump_dc did not finish")
-    keys = [f"{side}_c{code}" for side in ("up", "dn") for code in CODES] + ["up_floor", "dn_floor"]
-    return {key: read_sweep(folder / f"pump_dc_{key}.dat") for key in keys}
+    try:
+        log = spicerun.run(dc_deck(corner, supply, codes_run, levels, MODES), folder, f"pump_dc_{name}")
+    except spicerun.SimulationError:
+        log = (folder / f"pump_dc_{name}.log").read_text()
+    values = dc_values(log, keys)
+    for key in sorted(set(keys) - set(values)):
+        mode, code, level = keys[key]
+        retry = spicerun.run(dc_deck(corner, supply, [code], [level], [mode]), folder, f"pump_dc_{name}_{key}")
+        values.update(dc_values(retry, [key]))
+        if key not in values:
+            raise spicerun.SimulationError(f"{corner}: pump_dc_{name} has no {key}, alone either")
+    table = {}
+    for key, (mode, code, level) in keys.items():
+        table.setdefault((mode, code), {})[levels[level]] = values[key]
+    return table
 
 
-def at(rows, vctrl):
-    """Integral and proportional current magnitudes at the sweep point nearest vctrl."""
-    row = min(rows, key=lambda row: abs(row[0] - vctrl))
-    if abs(row[0] - vctrl) > 0.006:
-        raise spicerun.SimulationError(f"no sweep point near {vctrl} V")
-    return abs(row[1]), abs(row[2])
+def merge(*tables):
+    out = {}
+    for table in tables:
+        for key, row in table.items():
+            out.setdefault(key, {}).update(row)
+    return out
 
 
-def compliance(up_rows, down_rows, vmid):
-    """VCTRL interval around vmid where UP and DN of both pumps stay within the share of their mid values."""
-    centre = min(range(len(up_rows)), key=lambda index: abs(up_rows[index][0] - vmid))
-
-    def inside(index):
-        for rows in (up_rows, down_rows):
-            for column in (1, 2):
-                if abs(abs(rows[index][column]) / abs(rows[centre][column]) - 1) > COMPLIANCE_SHARE:
-                    return False
-        return True
-
-    low = high = centre
-    while low > 0 and inside(low - 1):
-        low -= 1
-    while high < len(up_rows) - 1 and inside(high + 1):
-        high += 1
-    return up_rows[low][0], up_rows[high][0]
+def run_balance(corner, mode, vsg):
+    params = {"vmid": round(NOMINAL_SUPPLY_OF[corner] - vsg, 6), "mode": mode, "code": BALANCE_CODE}
+    log = spicerun.run(deck("balance", corner, params), FOLDER / corner, f"pump_balance_m{mode}_{tag(vsg)}")
+    if "pump_balance done" not in log:
+        raise spicerun.SimulationError("pump_balance did not finish")
+    return spicerun.measures(log, ["q_int", "q_prop", "dummy_int", "dummy_prop", "w_up", "w_dn"])
 
 
-def run_pulse(corner):
-    log = spicerun.run(deck("pulse", corner, {"iref": IREF, "vmid": LEVELS["mid"]}), FOLDER / corner, "pump_pulse")
-    names = ["w_up", "w_dn", "i_supply", "dummy_min", "dummy_max", "dummy_up_max", "dummy_dn_min"]
-    names += [f"q_{case}_{pump}" for case in ("both", "up", "dn") for pump in PUMPS]
-    return spicerun.measures(log, names)
+def run_levels(corner, supply):
+    log = spicerun.run(deck("levels", corner, supply=supply), FOLDER / corner, f"pump_levels_{tag(supply)}")
+    return spicerun.measures(log, [f"level_{level}" for level in range(8)])
 
 
-def run_preset(corner, start):
-    vstart = "{vdd}" if start == "vdd" else 0
-    log = spicerun.run(deck("preset", corner, {"iref": IREF, "vstart": vstart}), FOLDER / corner, f"pump_preset_{start}")
-    names = [f"{kind}_{tap}" for kind in ("level", "ladder", "settle") for tap in LEVELS]
-    return spicerun.measures(log, names)
+def run_preset(corner, start, target):
+    log = spicerun.run(deck("preset", corner, {"start": start, "target": target}), FOLDER / corner,
+                       f"pump_preset_{start}_{target}")
+    return spicerun.measures(log, ["level_start", "level_end", "settle"])
 
 
 def run_clamp(corner):
-    log = spicerun.run(deck("clamp", corner, {"iref": IREF, **levels_params()}), FOLDER / corner, "pump_clamp")
-    names = ["clamp_low", "clamp_high", "filter_supply"] + [f"leak_{level}" for level in LEVELS]
-    return spicerun.measures(log, names)
+    params = vctrl_params(NOMINAL_SUPPLY_OF[corner])
+    params.pop("vmid")
+    log = spicerun.run(deck("clamp", corner, params), FOLDER / corner, "pump_clamp")
+    return spicerun.measures(log, ["clamp_low", "clamp_low_vi", "clamp_high", "clamp_high_vi", "filter_supply",
+                                   "leak_vlow", "leak_vhigh"])
+
+
+def run_release(corner, code):
+    log = spicerun.run(deck("release", corner, {"code": code}), FOLDER / corner, f"pump_release_c{code}")
+    if "pump_release done" not in log:
+        raise spicerun.SimulationError("pump_release did not finish")
+    return spicerun.measures(log, ["vi_start", "vi_end", "vctrl_start", "vctrl_end"])
+
+
+def run_ring(corner, vsg):
+    """Ring frequency in band 0 at one VDD - VCTRL, at both temperature ends (oscillator bench deck)."""
+    temps = (-40, 125)
+    out = {}
+    for temp in temps:
+        point = vco.Point(0, round(vsg, 4))
+        window = vco.window_for(point, vco.guess_hz(point), 0.3, 2.5, 60)
+        folder = FOLDER / corner / f"ring_{temp}"
+        where = None if spicerun.under_signoff() else corner
+        result = vco.run_points([point], [window], folder, "ring", where, temp)[0]
+        out[temp] = 0.0 if isinstance(result, vco.MeasureError) else result.frequency
+    return out
+
+
+NOMINAL_SUPPLY_OF = {name: spec["vdd"] for name, spec in spicerun.corners().items()}
+# ngspice processes at once; PUMP_WORKERS=1 lets two corners share two cores
+WORKERS = int(os.environ.get("PUMP_WORKERS", "2"))
+
+
+# FIGURES
+def design_current(mode, code, pump):
+    return code * codes.PUMP_LSB[MODES[mode]][pump]
+
+
+def gain_figures(out, checks, corner, dc):
+    """Ip*R and Ii*R against tt's design value, compliance over the usable range, LSB and floor."""
+    rscale = spicerun.corners()[corner]["params"]["rscale"]
+    mid = USABLE_VSG[1]
+    own = NOMINAL_SUPPLY_OF[corner]
+    worst = 0.0
+    for mode, mode_name in MODES.items():
+        for index, pump in enumerate(PUMPS):
+            for supply, table in dc.items():
+                spread = [100 * (table[mode, code][mid][index] * rscale / design_current(mode, code, pump) - 1)
+                          for code in GAIN_CODES if (mode, code) in table]
+                low, high = min(spread), max(spread)
+                out[f"ir_{mode_name}_{pump}_{tag(supply)}mv_min_pct"] = low
+                out[f"ir_{mode_name}_{pump}_{tag(supply)}mv_max_pct"] = high
+                worst = max(worst, abs(low), abs(high))
+                ends = [code for code in GAIN_CODES if (mode, code) in table and len(table[mode, code]) == 3]
+                compliance = max(abs(100 * (table[mode, code][vsg][index] / table[mode, code][mid][index] - 1))
+                                 for code in ends for vsg in USABLE_VSG)
+                out[f"compliance_{mode_name}_{pump}_{tag(supply)}mv_pct"] = compliance
+                checks.append((f"compliance {mode_name} {pump} at {supply} V", compliance <= COMPLIANCE_PCT))
+                floor = max(abs(value[index]) for value in table[mode, 0].values())
+                out[f"floor_{mode_name}_{pump}_{tag(supply)}mv_ua"] = floor * 1e6
+                checks.append((f"floor {mode_name} {pump} at {supply} V", floor <= FLOOR_MAX))
+            table = dc[own]
+            out[f"ir_codes_1_to_31_{mode_name}_{pump}_pct"] = " ".join(
+                f"{100 * (table[mode, code][mid][index] * rscale / design_current(mode, code, pump) - 1):+.1f}"
+                for code in range(1, 32))
+            lsb = (table[mode, 16][mid][index] - table[mode, 0][mid][index]) / 16
+            out[f"lsb_{mode_name}_{pump}_ua"] = lsb * 1e6
+            if corner == "tt":
+                target = codes.PUMP_LSB[mode_name][pump]
+                checks.append((f"LSB {mode_name} {pump} against the table",
+                               abs(lsb / target - 1) * 100 <= LSB_TOLERANCE_PCT))
+    out["ir_worst_pct"] = worst
+    checks.append(("Ip*R and Ii*R within 5% of tt's design value, codes 8-31, three supplies", worst <= GAIN_SPREAD_PCT))
+
+
+def balance_figures(out, checks, corner, balance, dc):
+    periods = 10
+    mid = USABLE_VSG[1]
+    for (mode, vsg), result in balance.items():
+        for index, pump in enumerate(PUMPS):
+            current = dc[NOMINAL_SUPPLY_OF[corner]][mode, BALANCE_CODE][mid][index]
+            charge = -result[f"q_{pump}"] / periods
+            offset = charge / current
+            out[f"balance_{MODES[mode]}_{pump}_{tag(vsg)}mv_ps"] = offset * 1e12
+            checks.append((f"UP/DN balance {MODES[mode]} {pump} at VDD - VCTRL {vsg} V",
+                           abs(offset) * 1e12 <= BALANCE_MAX_PS))
+            dummy = result[f"dummy_{pump}"] - (NOMINAL_SUPPLY_OF[corner] - vsg)
+            out[f"dummy_{MODES[mode]}_{pump}_{tag(vsg)}mv_mv"] = dummy * 1e3
+        out[f"pulse_{MODES[mode]}_{tag(vsg)}mv_up_dn_ps"] = f"{result['w_up'] * 1e12:.1f} {result['w_dn'] * 1e12:.1f}"
+
+
+def preset_figures(out, checks, levels, presets):
+    for supply, values in levels.items():
+        got = [values[f"level_{level}"] for level in range(8)]
+        for level, value in enumerate(got):
+            out[f"level_{level}_{tag(supply)}mv_v"] = value
+            out[f"level_{level}_{tag(supply)}mv_error_mv"] = (value - codes.PRESET_VSG[level]) * 1e3
+        checks.append((f"PSEL 0 at or beyond 0.37 V by its 3 sigma, {supply} V",
+                       got[0] + LEVEL_THREE_SIGMA[0] <= 0.37))
+        checks.append((f"PSEL 7 at or beyond 0.50 V by its 3 sigma, {supply} V",
+                       got[7] - LEVEL_THREE_SIGMA[7] >= 0.50))
+        steps = [b - a for a, b in zip(got, got[1:])]
+        checks.append((f"preset steps {LEVEL_STEP_RANGE[0]}-{LEVEL_STEP_RANGE[1]} V, {supply} V",
+                       all(LEVEL_STEP_RANGE[0] <= step <= LEVEL_STEP_RANGE[1] for step in steps)))
+    worst = 0.0
+    for (start, target), result in presets.items():
+        out[f"settle_{start}_to_{target}_ns"] = result["settle"] * 1e9
+        worst = max(worst, result["settle"])
+    out["settle_worst_ns"] = worst * 1e9
+    checks.append(("preset settles C1 to 1 mV within 0.3 us from the farthest level", worst <= SETTLE_MAX))
+
+
+def clamp_figures(out, checks, corner, clamp, ring, levels):
+    vdd = NOMINAL_SUPPLY_OF[corner]
+    out["clamp_low_v"] = clamp["clamp_low"]
+    out["clamp_high_v"] = clamp["clamp_high"]
+    out["clamp_high_vsg_v"] = vdd - clamp["clamp_high"]
+    low, high = CLAMP_HIGH_VSG
+    checks.append(("high clamp's VDD - VCTRL inside 0.25-0.325 V", low <= vdd - clamp["clamp_high"] <= high))
+    top = vdd - levels[NOMINAL_SUPPLY_OF[corner]]["level_7"] if NOMINAL_SUPPLY_OF[corner] in levels else None
+    if top is not None:
+        checks.append(("low clamp 20 mV under VCTRL at PSEL 7", clamp["clamp_low"] <= top - LOW_CLAMP_BELOW_TOP))
+    for level in ("vlow", "vhigh"):
+        out[f"clamp_leak_{level}_na"] = abs(clamp[f"leak_{level}"]) * 1e9
+        checks.append((f"clamp leakage at {level}", abs(clamp[f"leak_{level}"]) <= LEAK_MAX))
+    out["power_lpf_uw"] = -clamp["filter_supply"] * vdd * 1e6
+    for temp, hz in ring.items():
+        out[f"ring_at_high_clamp_{temp}c_ghz"] = hz / 1e9
+        checks.append((f"ring runs at the high clamp, {temp} C", hz >= RING_MIN_HZ))
+
+
+def release_figures(out, checks, corner, release, dc):
+    cscale = spicerun.corners()[corner]["params"]["cscale"]
+    moves = {code: result["vi_end"] - result["vi_start"] for code, result in release.items()}
+    pumps = moves[RELEASE_CODE] - moves[0]
+    mid = USABLE_VSG[1]
+    table = dc[NOMINAL_SUPPLY_OF[corner]]
+    current = sum(table[1, RELEASE_CODE][mid])
+    expected = -current * RELEASE_TIME / (C1 * cscale)
+    out["release_start_v"] = release[RELEASE_CODE]["vi_start"]
+    out["release_move_codes_mv"] = moves[RELEASE_CODE] * 1e3
+    out["release_move_code0_mv"] = moves[0] * 1e3
+    out["release_pumps_share_mv"] = pumps * 1e3
+    out["release_expected_mv"] = expected * 1e3
+    checks.append(("release: pumps move VI toward lock by half the expected charge", pumps <= RELEASE_SHARE * expected))
+    checks.append(("release: the clamp's own share under a fifth", abs(moves[0]) <= CLAMP_SHARE_MAX * abs(moves[RELEASE_CODE])))
 
 
 def figures(corner):
-    vdd = spicerun.corners()[corner]["vdd"]
-    jobs = {
-        "static": (run_static, corner),
-        "pulse": (run_pulse, corner),
-        "preset_zero": (run_preset, corner, "zero"),
-        "preset_vdd": (run_preset, corner, "vdd"),
-        "clamp": (run_clamp, corner),
-    }
-    # two ngspice processes at once, the longest first
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    jobs = {}
+    every = list(range(32))
+    some = [0, 8, 16, 31]
+    own = NOMINAL_SUPPLY_OF[corner]
+    jobs["dc_own"] = (run_dc, corner, own, every, [USABLE_VSG[1]], tag(own))
+    jobs["dc_own_ends"] = (run_dc, corner, own, some, [USABLE_VSG[0], USABLE_VSG[2]], f"{tag(own)}_ends")
+    for supply in SUPPLIES:
+        if supply != own:
+            jobs[f"dc_{supply}"] = (run_dc, corner, supply, [0, 16, 31], USABLE_VSG, tag(supply))
+        jobs[f"levels_{supply}"] = (run_levels, corner, supply)
+    for mode, vsg in BALANCE_POINTS:
+        jobs[f"balance_{mode}_{vsg}"] = (run_balance, corner, mode, vsg)
+    for target in range(8):
+        start = 0 if target >= 4 else 7
+        jobs[f"preset_{start}_{target}"] = (run_preset, corner, start, target)
+    for code in (RELEASE_CODE, 0):
+        jobs[f"release_{code}"] = (run_release, corner, code)
+    # the clamp first, since the ring runs at its level
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        clamp_future = pool.submit(run_clamp, corner)
+        clamp = clamp_future.result()
+        ring_job = pool.submit(run_ring, corner, NOMINAL_SUPPLY_OF[corner] - clamp["clamp_high"])
         futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
+        ring = ring_job.result()
+    results["clamp"] = clamp
 
-    out = {}
-    sweeps = results["static"]
-    for index, pump in enumerate(PUMPS):
-        for code in CODES:
-            for level, vctrl in LEVELS.items():
-                up = at(sweeps[f"up_c{code}"], vctrl)[index]
-                down = at(sweeps[f"dn_c{code}"], vctrl)[index]
-                out[f"up_{pump}_c{code}_{level}_ua"] = up * 1e6
-                out[f"dn_{pump}_c{code}_{level}_ua"] = down * 1e6
-                out[f"mismatch_{pump}_c{code}_{level}_pct"] = 100 * (down - up) / ((down + up) / 2)
-    for code in (31, 8):
-        low, high = compliance(sweeps[f"up_c{code}"], sweeps[f"dn_c{code}"], LEVELS["mid"])
-        out[f"compliance_c{code}_low_v"] = low
-        out[f"compliance_c{code}_high_v"] = high
-    for side in ("up", "dn"):
-        rows = sweeps[f"{side}_floor"]
-        out[f"floor_{side}_mid_ua"] = min(at(rows, LEVELS["mid"])) * 1e6
-        out[f"floor_{side}_min_in_range_ua"] = min(min(at(rows, vctrl)) for vctrl in LEVELS.values()) * 1e6
-        out[f"floor_{side}_escape_ua"] = min(at(rows, FLOOR_ESCAPE[side])) * 1e6
+    dc = {own: merge(results["dc_own"], results["dc_own_ends"])}
+    for supply in SUPPLIES:
+        if supply != own:
+            dc[supply] = results[f"dc_{supply}"]
+    levels = {supply: results[f"levels_{supply}"] for supply in SUPPLIES}
+    balance = {(mode, vsg): results[f"balance_{mode}_{vsg}"] for mode, vsg in BALANCE_POINTS}
+    presets = {tuple(int(part) for part in name.split("_")[1:]): value
+               for name, value in results.items() if name.startswith("preset_")}
+    release = {code: results[f"release_{code}"] for code in (RELEASE_CODE, 0)}
 
-    pulse = results["pulse"]
-    pulses = 3
-    out["up_width_ps"] = pulse["w_up"] * 1e12
-    out["dn_width_ps"] = pulse["w_dn"] * 1e12
-    for pump in PUMPS:
-        up = -pulse[f"q_up_{pump}"] / pulses
-        down = pulse[f"q_dn_{pump}"] / pulses
-        both = pulse[f"q_both_{pump}"] / pulses
-        out[f"q_up_{pump}_fc"] = up * 1e15
-        out[f"q_dn_{pump}_fc"] = down * 1e15
-        out[f"q_lock_{pump}_fc"] = both * 1e15
-        out[f"q_lock_{pump}_pct"] = 100 * both / ((up + down) / 2)
-    out["dummy_swing_lock_mv"] = (pulse["dummy_max"] - pulse["dummy_min"]) * 1e3
-    out["dummy_swing_alone_mv"] = (pulse["dummy_up_max"] - pulse["dummy_dn_min"]) * 1e3
-    out["power_cp_uw"] = -pulse["i_supply"] * vdd * 1e6
-
-    for start in ("zero", "vdd"):
-        preset = results[f"preset_{start}"]
-        for tap in LEVELS:
-            out[f"preset_settle_{tap}_from_{start}_ns"] = preset[f"settle_{tap}"] * 1e9
-            if start == "zero":
-                out[f"preset_level_{tap}_v"] = preset[f"level_{tap}"]
-                out[f"preset_error_{tap}_mv"] = (preset[f"level_{tap}"] - preset[f"ladder_{tap}"]) * 1e3
-    zero = results["preset_zero"]
-    out["preset_span_error_pct"] = 100 * (
-        (zero["level_high"] - zero["level_low"]) / (zero["ladder_high"] - zero["ladder_low"]) - 1
-    )
-
-    clamp = results["clamp"]
-    out["clamp_low_v"] = clamp["clamp_low"]
-    out["clamp_high_v"] = clamp["clamp_high"]
-    for level in LEVELS:
-        out[f"clamp_leak_{level}_na"] = abs(clamp[f"leak_{level}"]) * 1e9
-    out["power_lpf_uw"] = -clamp["filter_supply"] * vdd * 1e6
-    return out
+    out, checks = {}, []
+    gain_figures(out, checks, corner, dc)
+    balance_figures(out, checks, corner, balance, dc)
+    preset_figures(out, checks, levels, presets)
+    clamp_figures(out, checks, corner, clamp, ring, levels)
+    release_figures(out, checks, corner, release, dc)
+    return out, checks
 
 
 def main():
@@ -192,16 +361,29 @@ def main():
     parser.add_argument("--corner", default=spicerun.corner_name(), choices=sorted(spicerun.corners()))
     args = parser.parse_args()
     start = time.time()
+    lines = []
+    status = 0
     try:
-        out = figures(args.corner)
-    except spicerun.SimulationError as error:
-        print(f"pump: {error}", file=sys.stderr)
-        return 1
-    print(f"# corner {args.corner}, Iref {IREF * 1e6:g} uA, range {LEVELS['low']}-{LEVELS['high']} V")
+        out, checks = figures(args.corner)
+    except (spicerun.SimulationError, vco.MeasureError) as error:
+        lines.append(f"pump: FAIL, the bench could not run: {error}")
+        out, checks, status = {}, [], 1
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lines.append(f"# corner {args.corner}; supplies {', '.join(str(s) for s in SUPPLIES)} V; "
+                 f"usable range VDD - VCTRL {USABLE_VSG[2]}-{USABLE_VSG[0]} V")
     for name, value in out.items():
-        print(f"pump.{name} = {value:.4g}")
-    print(f"pump.run_time_s = {time.time() - start:.1f}")
-    return 0
+        text = f"{value:.4g}" if isinstance(value, float) else str(value)
+        lines.append(f"pump.{name} = {text}")
+    for name, passed in checks:
+        lines.append(f"check {'PASS' if passed else 'FAIL'}: {name}")
+    failed = [name for name, passed in checks if not passed]
+    if checks:
+        lines.append(f"pump: {'PASS' if not failed else 'FAIL'} ({len(checks) - len(failed)} of {len(checks)} checks)")
+        status = status or (1 if failed else 0)
+    lines.append(f"pump.run_time_s = {time.time() - start:.1f}")
+    lines.append(f"pump.cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print("\n".join(lines))
+    return status
 
 
 if __name__ == "__main__":

@@ -1,26 +1,23 @@
-* pump_clamp: VCTRL clamp levels against a code-31 pump held on, and clamp leakage inside the range
-.param iref=15u vlow=0.22 vmid=0.32 vhigh=0.42
+* pump_clamp: VCTRL clamp levels against code-31 pumps held on, and clamp leakage inside the range
+.param vlow=0.2 vhigh=0.33
 .csparam vddc={vdd}
 * a 1 Tohm shunt on every node keeps the Newton matrix regular; 0.3 pA at 0.3 V
 .option rshunt=1e12 noopiter
 .csparam vlow={vlow}
-.csparam vmid={vmid}
 .csparam vhigh={vhigh}
 
 .subckt pumpdrive in out vdd vss
 Nnfirst mid in vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npfirst mid in vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnlast out mid vss vss nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nplast out mid vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnlast out mid vss vss nmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nplast out mid vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 Cw mid vss {cwire}
 .ends pumpdrive
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES
 vdd vdd 0 {vdd}
 vfilter vfilter 0 {vdd}
 vdrive vdrive 0 {vdd}
-* Iref sinks out of IREF, as the bias generator's NMOS copy takes it
-iiref iref 0 {iref}
 
 * UP HELD
 vsup sup 0 {vdd}
@@ -34,13 +31,13 @@ xdnb sdnb dnb vdrive 0 pumpdrive
 
 * PUMPS AT CODE 31 INTO THE FILTER
 vhigh chigh 0 {vdd}
-xcp up upb dn dnb iref chigh chigh chigh chigh chigh chigh chigh chigh chigh chigh 0 0 0 vi vp vdd 0 cp
+xcp up upb dn dnb chigh chigh chigh chigh chigh chigh chigh chigh chigh chigh chigh 0 0 0 0 vi vp vdd 0 cp
 xlpf vi vp vctrl vfilter 0 lpf
 
 * SECOND FILTER, VI AND VP HELD, FOR LEAKAGE
 vleakdd leakdd 0 {vdd}
-vleakvi leakvi 0 {vmid}
-vleakvp leakvp 0 {vmid}
+vleakvi leakvi 0 {vhigh}
+vleakvp leakvp 0 {vhigh}
 xleak leakvi leakvp leakvctrl leakdd 0 lpf
 
 .control
@@ -56,14 +53,16 @@ echo "clamp_high = $&v(vctrl)"
 echo "clamp_high_vi = $&v(vi)"
 echo "filter_supply = $&i(vfilter)"
 
-* LEAKAGE: current the clamps draw from VI and VP together
-foreach level low mid high
-  let vctrl = v{$level}
-  alter vleakvi dc=$&vctrl
-  alter vleakvp dc=$&vctrl
-  op
-  let leak = i(vleakvi) + i(vleakvp)
-  echo "leak_$level = $&leak"
-end
+* LEAKAGE: current the clamps draw from VI and VP together at the usable range's ends
+alter vleakvi dc=$&vlow
+alter vleakvp dc=$&vlow
+op
+let leak = i(vleakvi) + i(vleakvp)
+echo "leak_vlow = $&leak"
+alter vleakvi dc=$&vhigh
+alter vleakvp dc=$&vhigh
+op
+let leak = i(vleakvi) + i(vleakvp)
+echo "leak_vhigh = $&leak"
 .endc
 .end
