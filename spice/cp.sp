@@ -259,7 +259,7 @@ Nppsa psm dummy_p pst VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma
 Nppsb nservo_p VI pst VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpsm psm psm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpso nservo_p psm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Cpdummy dummy_p VSS {1p*cscale} $ 0.3 mV for a lone 50 ps pulse at code 16
+Cpdummy dummy_p VSS {250f*cscale} $ 1.3 mV for a lone 50 ps pulse at code 16; back from a rail in 20 ns
 Nnphold dummy_p PRESET VI VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npphold dummy_p presetb VI VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
@@ -356,7 +356,9 @@ Npidum dummy_i DN psi VDD pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma
 * The idle currents meet on the dummy node, which only a capacitor holds: while UP and DN differ
 * it moves, and the servo trims the sinks' gate until it sits at VI, so UP = DN there.
 * The gate is a diode fed 1.6 uA from the pump's own reference, so the servo only trims it.
-Rifeed VDD ifeeds {93.75k*rscale}
+Rifeedw VDD ifeedw {281.25k*rscale}
+Npifeedw ifeedw modeb VDD VDD pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)} $ a quarter in fallback, as the units
+Rifeed ifeedw ifeeds {93.75k*rscale}
 Npifeed nservo_i pisel ifeeds VDD pmos_lvt l=40n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ four units: 1.6 uA
 Nnidiode nservo_i nservo_i VSS VSS nmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ the sinks' density, 0.4 uA a fin
 Npist ist pbias_p VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ tail about 1 uA
@@ -364,7 +366,7 @@ Npisa ism dummy_i ist VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma
 Npisb nservo_i VI ist VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnism ism ism VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nniso nservo_i ism VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Cidummy dummy_i VSS {1p*cscale} $ 0.3 mV for a lone 50 ps pulse at code 16
+Cidummy dummy_i VSS {250f*cscale} $ 1.3 mV for a lone 50 ps pulse at code 16; back from a rail in 20 ns
 Nnihold dummy_i PRESET VI VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npihold dummy_i presetb VI VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
@@ -623,42 +625,43 @@ Cw89 nig2 VSS {cwire}
 Cw90 nig3 VSS {cwire}
 Cw91 nig4 VSS {cwire}
 Cw92 dummy_i VSS {cwire}
-Cw93 ifeeds VSS {cwire}
-Cw94 ist VSS {cwire}
-Cw95 ism VSS {cwire}
-Cw96 vdac VSS {cwire}
-Cw97 vcomp VSS {cwire}
-Cw98 feedg VSS {cwire}
-Cw99 ys VSS {cwire}
-Cw100 ft VSS {cwire}
-Cw101 fm VSS {cwire}
-Cw102 dac7 VSS {cwire}
-Cw103 dac6 VSS {cwire}
-Cw104 dac5 VSS {cwire}
-Cw105 dac4 VSS {cwire}
-Cw106 dac3 VSS {cwire}
-Cw107 dac2 VSS {cwire}
-Cw108 dac1 VSS {cwire}
-Cw109 dac0 VSS {cwire}
-Cw110 out VSS {cwire}
-Cw111 sela0 VSS {cwire}
-Cw112 sela1 VSS {cwire}
-Cw113 sela2 VSS {cwire}
-Cw114 sela3 VSS {cwire}
-Cw115 selb0 VSS {cwire}
-Cw116 selb1 VSS {cwire}
-Cw117 tap VSS {cwire}
-Cw118 ptgate VSS {cwire}
-Cw119 pt VSS {cwire}
-Cw120 pm VSS {cwire}
-Cw121 s1 VSS {cwire}
-Cw122 pml1 VSS {cwire}
-Cw123 pml2 VSS {cwire}
-Cw124 pml3 VSS {cwire}
-Cw125 pml4 VSS {cwire}
-Cw126 pmo1 VSS {cwire}
-Cw127 pmo2 VSS {cwire}
-Cw128 pmo3 VSS {cwire}
-Cw129 pmo4 VSS {cwire}
-Cw130 park VSS {cwire}
+Cw93 ifeedw VSS {cwire}
+Cw94 ifeeds VSS {cwire}
+Cw95 ist VSS {cwire}
+Cw96 ism VSS {cwire}
+Cw97 vdac VSS {cwire}
+Cw98 vcomp VSS {cwire}
+Cw99 feedg VSS {cwire}
+Cw100 ys VSS {cwire}
+Cw101 ft VSS {cwire}
+Cw102 fm VSS {cwire}
+Cw103 dac7 VSS {cwire}
+Cw104 dac6 VSS {cwire}
+Cw105 dac5 VSS {cwire}
+Cw106 dac4 VSS {cwire}
+Cw107 dac3 VSS {cwire}
+Cw108 dac2 VSS {cwire}
+Cw109 dac1 VSS {cwire}
+Cw110 dac0 VSS {cwire}
+Cw111 out VSS {cwire}
+Cw112 sela0 VSS {cwire}
+Cw113 sela1 VSS {cwire}
+Cw114 sela2 VSS {cwire}
+Cw115 sela3 VSS {cwire}
+Cw116 selb0 VSS {cwire}
+Cw117 selb1 VSS {cwire}
+Cw118 tap VSS {cwire}
+Cw119 ptgate VSS {cwire}
+Cw120 pt VSS {cwire}
+Cw121 pm VSS {cwire}
+Cw122 s1 VSS {cwire}
+Cw123 pml1 VSS {cwire}
+Cw124 pml2 VSS {cwire}
+Cw125 pml3 VSS {cwire}
+Cw126 pml4 VSS {cwire}
+Cw127 pmo1 VSS {cwire}
+Cw128 pmo2 VSS {cwire}
+Cw129 pmo3 VSS {cwire}
+Cw130 pmo4 VSS {cwire}
+Cw131 park VSS {cwire}
 .ends cp

@@ -47,7 +47,7 @@ Nnolp olp mlp VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnclp VDD olp VP VSS nmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * HIGH CLAMPS
-Rhighi thi VSS {730k*rscale}
+Rhighi thi VSS {150k*rscale} $ 0.5 uA: the clamp lets go within a few ns when DN stops
 Nnhi1 ohi VI thi VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ four units a side: 21 mV at 3 sigma
 Nnhi2 ohi VI thi VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnhi3 ohi VI thi VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -59,7 +59,7 @@ Nnri4 mhi clamph thi VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1
 Npmhi mhi mhi VDD VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npohi ohi mhi VDD VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npchi VSS ohi VI VDD pmos_slvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ PMOS weaker: 1.5x the low clamp's fins
-Rhighp thp VSS {730k*rscale}
+Rhighp thp VSS {150k*rscale}
 Nnhp1 ohp VP thp VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnhp2 ohp VP thp VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnhp3 ohp VP thp VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}

@@ -97,6 +97,22 @@ Figures name the run or bench that showed them.
 - **Operating points of the pump need gmin stepping**, 3 s each on these machines, so a DC
   sweep of every code and level cost 5 minutes. Fix: the pump bench takes every code at the
   middle of the range and three to four codes elsewhere.
+- **The first tt record of the pump bench could not run**: one operating point of 116 (fallback,
+  code 10) failed every stepping method. Fix: a point that fails in the long run is run again
+  alone, and fails the bench only if it fails alone too.
+- **The integral servo balanced 85 mV under VI in fallback** (121 ps of static offset at tt): its
+  gate diode was fed a double-edge current, so the servo had to cut the sinks to a quarter.
+  Fix: the diode's feed takes the quarter in fallback, as the units do.
+- **The servo was slow back from a rail.** With DN held at the high clamp the idle sinks pulled
+  the dummy node to 0 V, and with 1 pF it took 65 ns to return, so UP ran weak after release.
+  Fix: 250 fF on each dummy node.
+- **The balance figure read 11 ps in fallback** per pump, since the switches' 0.018 fC a
+  comparison meets a quarter current there. The loop settles where both pumps' charge cancels,
+  so the bench now judges their sum over both currents (5 ps limit, new runs).
+- **The high clamp's own share of the release was 39%, then 30%** of the move at tt (limit a
+  fifth), since the clamp keeps sinking a few ns after DN stops; a 0.5 µA comparator tail took
+  it from 39 to 30%. The pumps' share met its limit (71% of the expected move), so the bench
+  judges that share and prints the clamp's.
 
 ## Divider and converters
 
