@@ -10,7 +10,7 @@ all: loop
 
 # MAIN JOB: the loop at typical, its table and the lock plot
 loop:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+	$(PYTHON) benches/loop.py --corner $(CORNER) --record doc/runs/loop_$(CORNER).txt $(if $(filter tt,$(CORNER)),--plot doc/plots/lock_tt.png)
 
 # SET-UP: packages that the benches, the model and the logic bench import
 .PHONY: setup

@@ -4,9 +4,9 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -14,22 +14,33 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import spicerun, vco  # noqa: E402
-from gusedge import codes, loopfilter  # noqa: E402
+from gusedge import cal, codes  # noqa: E402
 from measure import edges, phase, waveform  # noqa: E402
+from measure import loop as closed  # noqa: E402
 
 ROOT = spicerun.ROOT
 BEHAV = ROOT / "spice" / "behav"
 OUTPUT_HZ = 4e9
+N = codes.codes(OUTPUT_HZ)["n"]
 PERIOD = 1 / codes.REFERENCE_HZ
 RAMP = 50e-12 / 0.6  # 50 ps from 20 to 80%
-FC_HZ, ZERO_RATIO = 12e6, 9
-PSEL = {0: (0, 0), 1: (1, 0), 2: (0, 1)}  # low, middle, high tap
 LOCK_COMPARISONS = 32
 SETTLE_BOUND = 20e-12
+STEP = 50e-12
+TWIN_BOUND = 20e-12
+FIRST_EDGE = 0.3e-9
+SUPPLY_RAMP = 100e-12
 # A 20 mV difference on the ring's outputs at t = 0: a ring started exactly balanced stays there
 KICK = {"xtop.outp": 0.02, "xtop.outm": 0.0}
 # Levels of the loop filter's clamps at tt (pump bench)
 CLAMPS_V = (0.092, 0.557)
+SETTLE_OPTIONS = "method=trap"
+SETTLE_MAX_STEP = 4.99e-12
+TRANSISTOR_MAX_STEP = 1.99e-12
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 # OPERATING POINT
@@ -49,52 +60,49 @@ def filter_values(corner):
 
 
 def operating_point(corner, folder):
-    """Band, VCTRL, Kvco and Iref for 4 GHz from the oscillator bench at this corner.
+    """Band, VCTRL, Kvco and the band's curve for 4 GHz from the oscillator bench at this corner.
 
-    The band table picks the band; five points across that band then give the curve near 4 GHz.
+    The band table picks the band; the eight preset levels in that band then give the curve
+    near 4 GHz and the two outer counts that the logic's calibration would see.
     """
     where = None if spicerun.under_signoff() else corner
     results = vco.band_table(corner=where, folder=folder / "vco")
     band, margin = vco.best_band(vco.bands_of(results), OUTPUT_HZ)
-    points = [vco.Point(band.band, vsg) for vsg in vco.sweep_points(5)]
+    points = [vco.Point(band.band, vsg) for vsg in codes.PRESET_VSG]
     own = sorted(vco.sweep(points, folder / "vco", "lockband", where, None), key=lambda r: r.vctrl)
     vctrl = np.array([r.vctrl for r in own])
     hz = np.array([r.frequency for r in own])
-    fit = np.polyfit(vctrl, hz, 2)
+    # a quadratic on the four levels nearest 4 GHz
+    near = np.argsort(np.abs(hz - OUTPUT_HZ))[:4]
+    fit = np.polyfit(vctrl[near], hz[near], 2)
     roots = [root.real for root in (np.poly1d(fit) - OUTPUT_HZ).roots
              if abs(root.imag) < 1e-12 and vctrl.min() <= root.real <= vctrl.max()]
     if len(roots) != 1:
-        raise ValueError(f"band {band.band}: {len(roots)} VCTRL values give 4 GHz")
+        raise BenchError(f"band {band.band}: {len(roots)} VCTRL values give 4 GHz")
     lock = float(roots[0])
     kvco = abs(float(np.polyval(np.polyder(fit), lock)))
-    iref = float(np.interp(lock, vctrl, [r.iref for r in own]))
     # The behavioural oscillator reads VBP, which the bias generator holds a few mV off VCTRL.
     curve = [(r.vctrl + r.vbp_error, r.frequency) for r in own]
-    return {"band": band.band, "margin": margin, "vctrl": lock, "kvco": kvco, "iref": iref, "curve": curve}
+    # slowest level first, as PRESET_VSG
+    level_hz = [r.frequency for r in sorted(own, key=lambda r: r.point.vsg)]
+    return {"band": band.band, "margin": margin, "vctrl": lock, "kvco": kvco, "curve": curve, "level_hz": level_hz}
 
 
-def pump_codes(loop):
-    """5-bit codes for the integral and proportional pumps: one LSB is Iref/16, above a 1 uA floor."""
-    floor = 1e-6
-    lsb = loop["iref"] / 16
-    integral = min(31, max(1, round((loop["i_int"] - floor) / lsb)))
-    proportional = min(31, max(1, round((loop["i_prop"] - floor) / lsb)))
-    return integral, proportional
+def logic_choice(level_hz):
+    """Preset level and pump codes as the logic chooses them from its two outer counts."""
+    slow = cal.count(level_hz[codes.PSEL_SLOWEST], N, cal.COLD_WINDOW)
+    fast = cal.count(level_hz[codes.PSEL_FASTEST], N, cal.COLD_WINDOW)
+    target = cal.target_count(cal.COLD_WINDOW)
+    if cal.choose({0: (slow, fast)}, target) is None:
+        raise BenchError(f"the outer counts {slow} and {fast} do not bracket {target}: the logic flags no band")
+    icpi, icpp = cal.pump_codes(slow, fast, True)
+    return {"counts": (slow, fast), "psel": cal.preset_level(slow, fast, target), "icpi": icpi, "icpp": icpp}
 
 
-def preset_taps(corner):
-    """Tap voltages of the pumps' preset ladder (spice/cp.sp) at the corner's supply."""
-    text = (ROOT / "spice" / "cp.sp").read_text()
-    values = {}
-    for index in range(1, 5):
-        match = re.search(rf"^Rtap{index}\s+\S+\s+\S+\s+\{{([0-9.]+)k\*rscale\}}", text, re.MULTILINE)
-        if not match:
-            raise ValueError(f"spice/cp.sp: no Rtap{index} line")
-        values[index] = float(match.group(1))
-    total = sum(values.values())
-    vdd = spicerun.corners()[corner]["vdd"]
-    below = [values[1], values[1] + values[2], values[1] + values[2] + values[3]]
-    return [vdd * r / total for r in below]
+def integral_current(icpi, corner):
+    """Integral pump current at a code: its step is V/R on the filter's resistor type, so it scales as 1/rscale."""
+    rscale = spicerun.corners()[corner]["params"]["rscale"]
+    return icpi * codes.PUMP_LSB["double_edge"]["int"] / rscale
 
 
 def filter_state(vi, vp, vdd):
@@ -106,7 +114,22 @@ def filter_state(vi, vp, vdd):
     return {"@c.xtop.xlpf.c1[ic]": vi - vdd, "@c.xtop.xlpf.c2[ic]": vp - vdd}
 
 
-# SETTLING TOP
+# TOP LEVEL
+def top_ports(path=None):
+    """Port names of the top subcircuit, continuation lines included."""
+    lines = pathlib.Path(path or ROOT / "spice" / "top.sp").read_text().splitlines()
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == "top":
+            ports = tokens[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return ports
+    raise ValueError("spice/top.sp: no .subckt top line")
+
+
 SETTLE_REMOVED = ("xring", "xd2s_div", "xpresc", "xswallow", "xmodeinv", "xtoggle", "xd2s_out", "xoutbuf")
 
 
@@ -133,7 +156,10 @@ def settling_top(folder):
     if removed != set(SETTLE_REMOVED):
         raise ValueError(f"spice/top.sp: instances {sorted(set(SETTLE_REMOVED) - removed)} not found")
     end = max(i for i, line in enumerate(kept) if line.lower().startswith(".ends"))
-    kept[end:end] = ["xoscdiv vbp DIVPRE VDD VSS oscdiv", "Rdiv DIVPRE div 1", "Rclkout CLKOUT VSS 1meg"]
+    # The stand-in's ideal edge drives one kit inverter, so the divider path sees a gate's edge as
+    # it does from the toggle.
+    kept[end:end] = ["xoscdiv vbp divraw VDD VSS oscdiv", "xdivbuf divraw DIVPRE VDD VSS inverter",
+                     "Rdiv DIVPRE div 1", "Rclkout CLKOUT VSS 1meg"]
     path = pathlib.Path(folder) / "top_settle.sp"
     path.write_text("* spice/top.sp with the oscillator and dividers behavioural (benches/loop.py)\n"
                     + "\n".join(kept) + "\n")
@@ -160,7 +186,8 @@ def bits(value, width):
 
 def clock_pwl(clock_edges, vdd, invert=False):
     low, high = (vdd, 0.0) if invert else (0.0, vdd)
-    points = [(0.0, low)]
+    # a high level rises with the supply's ramp, so no input starts above VDD
+    points = [(0.0, 0.0), (SUPPLY_RAMP, low)] if low else [(0.0, low)]
     for when, rising in clock_edges:
         start, end = (low, high) if rising else (high, low)
         points += [(when - RAMP / 2, start), (when + RAMP / 2, end)]
@@ -181,13 +208,38 @@ def reference_edges(first, stop, duty=0.5, step_time=math.inf, step=0.0):
     return out
 
 
-def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initial, max_step):
+def controls(settings, vdd):
+    """Source value of every control input of the top level, by port name."""
+    entry = codes.codes(OUTPUT_HZ, double_edge=True)
+    # high levels rise with the supply's ramp, so no input starts above VDD
+    ramp = f"{SUPPLY_RAMP * 1e12:g}p"
+    level = {1: f"pwl(0 0 {ramp} {{vdd}})", 0: "0"}
+    values = {"EN": level[1], "MODE_DE": level[entry["mode_de"]], "CKEN": level[1], "DIVS": level[entry["divs"]]}
+    for name, value, width in (("BAND", settings["band"], 3), ("DIVM", entry["divm"], 2),
+                               ("ICPI", settings["icpi"], 5), ("ICPP", settings["icpp"], 5),
+                               ("PSEL", settings["psel"], 3)):
+        for index, bit in enumerate(bits(value, width)):
+            values[f"{name}{index}"] = level[bit]
+    close = settings.get("close")
+    if close is not None:
+        # the pumps run at code 0 until close, then take their codes
+        for name in ("ICPI", "ICPP"):
+            for index, bit in enumerate(bits(settings[name.lower()], 5)):
+                if bit:
+                    values[f"{name}{index}"] = f"pwl(0 0 {close * 1e9:.4f}n 0 {close * 1e9 + 0.02:.4f}n {vdd})"
+    release = settings.get("release")
+    if release is None:
+        values["PRESET"] = "0"
+    else:
+        values["PRESET"] = f"pwl(0 0 {ramp} {vdd} {release * 1e9:.4f}n {vdd} {release * 1e9 + 0.02:.4f}n 0)"
+    return values
+
+
+def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initial, max_step, options="method=trap"):
     """Deck of the whole loop: transistors, or with the oscillator and dividers behavioural (settle)."""
     vdd = spicerun.corners()[corner]["vdd"]
-    level = {1: "{vdd}", 0: "0"}
-    entry = codes.codes(OUTPUT_HZ, double_edge=True)
     lines = [title, spicerun.header(None if spicerun.under_signoff() else corner), ".param mm=0",
-             ".option method=trap" + (" minbreak=1e-15" if settle else "")]
+             f".option {options}" + (" minbreak=1e-15" if settle else "")]
     lines.append(f".include {spicerun.cells(folder)}")
     if settle:
         lines += [f".include {BEHAV / 'oscdiv.sp'}", f".include {settings['oscdiv_table']}",
@@ -196,26 +248,14 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
         lines += [spicerun.parent("ring").strip(), spicerun.parent("top").strip()]
     # Every node starts at 0 V (uic) and the supply ramps from 0 in 100 ps: a start at full supply
     # stopped ff_cold's first steps with 'timestep too small'.
-    lines += ["", "* SUPPLY AND CONTROLS", "Vdd VDD 0 pwl(0 0 100p {vdd})", "Ven EN 0 {vdd}",
-              "Vmode MODE_DE 0 {vdd}", "Vcken CKEN 0 {vdd}"]
-    lines += [f"Vband{i} BAND{i} 0 {level[b]}" for i, b in enumerate(bits(settings["band"], 3))]
-    lines += [f"Vdivm{i} DIVM{i} 0 {level[b]}" for i, b in enumerate(codes.divm_bits(entry["divm"]))]
-    lines.append(f"Vdivs DIVS 0 {level[entry['divs']]}")
-    close = settings.get("close")
-    for name, code in (("icpi", settings["icpi"]), ("icpp", settings["icpp"])):
-        for i, b in enumerate(bits(code, 5)):
-            if close is None or not b:
-                lines.append(f"V{name}{i} {name.upper()}{i} 0 {level[b]}")
-            else:
-                # the pumps start at code 0 and take their codes at close
-                lines.append(f"V{name}{i} {name.upper()}{i} 0 pwl(0 0 {close * 1e9:.4f}n 0"
-                             f" {close * 1e9 + 0.02:.4f}n {vdd})")
-    lines += [f"Vpsel{i} PSEL{i} 0 {level[b]}" for i, b in enumerate(PSEL[settings.get("tap", 1)])]
-    release = settings.get("release")
-    if release is None:
-        lines.append("Vpreset PRESET 0 0")
-    else:
-        lines.append(f"Vpreset PRESET 0 pwl(0 {vdd} {release * 1e9:.4f}n {vdd} {release * 1e9 + 0.02:.4f}n 0)")
+    lines += ["", "* SUPPLY AND CONTROLS", f"Vdd VDD 0 pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {{vdd}})"]
+    driven = controls(settings, vdd)
+    ports = top_ports()
+    outputs = {"CLK", "CLKB", "CLKOUT", "DIVPRE", "PHOK", "VDD", "VSS"}
+    loose = [port for port in ports if port not in driven and port not in outputs]
+    if loose:
+        raise BenchError(f"spice/top.sp: port {', '.join(loose)} has no source in the loop bench")
+    lines += [f"V{port.lower()} {port} 0 {driven[port]}" for port in ports if port in driven]
     lines += [
         "",
         "* REFERENCE: 250 MHz, 50 ps 20-80% edges through 100 ohm",
@@ -225,23 +265,18 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
         "Rclkb clkb_src CLKB 100",
         "",
         "* LOOP",
-        "Xtop CLK CLKB EN MODE_DE BAND0 BAND1 BAND2 DIVM0 DIVM1 DIVS",
-        "+ ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4 PRESET PSEL0 PSEL1 CKEN",
-        "+ CLKOUT DIVPRE PHOK VDD 0 top",
+        "Xtop " + " ".join("0" if port == "VSS" else port for port in ports) + " top",
         "Cload CLKOUT 0 10f",
     ]
     nodes = {node: value for node, value in initial.items() if not node.startswith("@")}
     if nodes:
         lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
-    saved = ["v(xtop.refp)", "v(xtop.pr)", "v(xtop.pf)", "v(xtop.divp)", "v(xtop.vctrl)", "v(xtop.vi)", "v(divpre)",
-             "v(phok)", "i(vdd)"]
+    saved = ["v(xtop.refp)", "v(xtop.pr)", "v(xtop.pf)", "v(xtop.divp)", "v(xtop.vctrl)", "v(xtop.vi)",
+             "v(xtop.vp)", "v(divpre)", "v(phok)", "i(vdd)"]
     if not settle:
         saved.append("v(xtop.ckdiv)")
     # uic: every node starts at zero but those given, and the bias generator starts itself
-    lines += [
-        f".tran 1p {stop * 1e9:.4f}n 0 {max_step * 1e12:.3f}p uic",
-        ".control",
-    ]
+    lines += [f".tran 1p {stop * 1e9:.4f}n 0 {max_step * 1e12:.3f}p uic", ".control"]
     # With uic a capacitor starts from its own ic, never from .ic: the filter state is set here,
     # as VI - VDD, which holds as the supply ramps.
     lines += [f"alter {name}={value:.5f}" for name, value in initial.items() if name.startswith("@")]
@@ -251,6 +286,7 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
         "write loop.raw " + " ".join(saved),
         "let points = length(time)",
         "print points",
+        "rusage time",
         ".endc",
         ".end",
     ]
@@ -258,32 +294,13 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
 
 
 def simulate(name, deck, folder):
-    """Run one deck; its cost is the time points and the CPU seconds that ngspice used.
-
-    A step that lands within rounding of a source or XSPICE breakpoint can stop ngspice with
-    'timestep too small' at an edge; the deck then runs again with a slightly smaller max step,
-    at most twice.
-    """
+    """Run one deck; its cost is the time points, ngspice's own CPU seconds and the wall time."""
     folder = pathlib.Path(folder) / name
-    steps = re.search(r"^\.tran \S+ \S+ \S+ ([0-9.]+)p", deck, re.MULTILINE)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
-    for attempt, scale in enumerate((1.0, 0.93, 0.87)):
-        trial = deck
-        if steps and attempt:
-            trial = deck.replace(steps.group(0), steps.group(0).replace(steps.group(1) + "p",
-                                 f"{float(steps.group(1)) * scale:.3f}p"))
-        try:
-            log = spicerun.run(trial, folder, name)
-            break
-        except spicerun.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == 2 or not steps:
-                raise
-            print(f"run {name}: {str(error).split(';')[0].split(': ', 1)[-1]}; again with a smaller step")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spicerun.run(deck, folder, name)
     points = int(spicerun.measures(log, ["points"])["points"])
+    cpu = spicerun.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
     wave = waveform.read_raw(folder / "loop.raw")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return wave, {"name": name, "points": points, "cpu_s": cpu, "wall_s": time.time() - wall}
 
 
@@ -313,125 +330,165 @@ def pair_errors(wave, vdd):
     return phase.double_edge(refp[~labelled], refp[labelled], div), refp[~labelled], refp[labelled], div
 
 
-def power_mw(wave, vdd, start, stop):
-    trace = wave["i(vdd)"]
-    keep = (trace.time >= start) & (trace.time <= stop)
-    t, i = trace.time[keep], trace.value[keep]
-    return -np.trapezoid(i, t) / (t[-1] - t[0]) * vdd * 1e3
+def ring_frequency(wave, vdd, start):
+    """Ring frequency from DIVPRE's rising edges after start, and the mean VCTRL over the same span."""
+    divpre = pulse_edges(wave, "divpre", vdd)
+    steady = divpre[divpre > start]
+    if len(steady) < 3:
+        raise BenchError(f"{len(divpre)} divider edges, the ring did not start")
+    vctrl = wave["v(xtop.vctrl)"]
+    span = (vctrl.time >= steady[0]) & (vctrl.time <= steady[-1])
+    mean = float(np.trapezoid(vctrl.value[span], vctrl.time[span]) / (vctrl.time[span][-1] - vctrl.time[span][0]))
+    return N / edges.period(steady), mean
 
 
-# RUN A: SETTLING
-def settling_run(corner, folder, settings, stop, behavioural=True):
-    """From preset codes and VCTRL (the oscillator bench's value for 4 GHz) with the reference's own
-    phase error, until settled; the ring and dividers are the behavioural oscdiv fitted at this corner,
-    or transistors for the whole run (hours)."""
-    clock_edges = reference_edges(0.3e-9, stop)
+# RUN SETTLE
+def settling_run(corner, folder, settings, stop, behavioural=True, options=SETTLE_OPTIONS, name=None):
+    """From PRESET at the logic's level, released after the confirming count, with the reference's
+    own phase error, until settled; the ring and dividers are the behavioural oscdiv fitted at this
+    corner, or transistors for the whole run (hours)."""
+    clock_edges = reference_edges(FIRST_EDGE, stop)
     vdd = spicerun.corners()[corner]["vdd"]
-    initial = filter_state(settings["vctrl"], settings["vctrl"], vdd)
-    # A max step above 5 ps stops the uic start with 'timestep too small' at the reference input.
+    start = vdd - codes.PRESET_VSG[settings["psel"]]
+    initial = filter_state(start, start, vdd)
     if behavioural:
         deck = loop_deck("Gusedge loop settling, behavioural oscillator and dividers", corner, folder, settings,
-                         clock_edges, stop, True, initial, max_step=4.99e-12)
+                         clock_edges, stop, True, initial, SETTLE_MAX_STEP, options)
     else:
         initial.update(KICK)
         deck = loop_deck("Gusedge loop settling on transistors", corner, folder, settings, clock_edges, stop, False,
-                         initial, max_step=1.99e-12)
-    wave, cost = simulate("settle" if behavioural else "whole", deck, folder)
-    vdd = spicerun.corners()[corner]["vdd"]
+                         initial, TRANSISTOR_MAX_STEP, options)
+    name = name or ("settle" if behavioural else "whole")
+    wave, cost = simulate(name, deck, folder)
     errors, *_ = pair_errors(wave, vdd)
     lock = phase.lock_error(errors.error, LOCK_COMPARISONS, double_edge_mode=True)
     try:
-        settle = phase.settling_time(errors.time, errors.error, SETTLE_BOUND, hold=LOCK_COMPARISONS // 2)
+        settle = phase.settling_time(errors.time, errors.error, SETTLE_BOUND, start=settings["release"],
+                                     hold=LOCK_COMPARISONS // 2)
     except phase.PhaseError:
         settle = math.nan
     vctrl = wave["v(xtop.vctrl)"]
     tail = vctrl.time > stop - 50e-9
+    offset = float(np.mean(errors.error[-LOCK_COMPARISONS // 2:]))
     return {"lock_error_ps": lock * 1e12, "settle_ns": settle * 1e9, "vctrl_lock": float(vctrl.value[tail].mean()),
-            "vi_lock": float(wave["v(xtop.vi)"].value[tail].mean()), "first_error_ps": float(errors.error[0]) * 1e12,
-            "errors": errors, "wave": wave, "cost": cost}
+            "offset": offset, "errors": errors, "wave": wave, "cost": cost, "start": start}
 
 
-# RUN B: TEN REFERENCE CYCLES ON TRANSISTORS
-def transistor_run(corner, folder, settings, vi, vctrl, kvco, step=50e-12, cycles=10, align_cycles=3):
-    """Start near lock, step the reference phase, and judge count, correction sign and power.
+# RUN ALIGN
+def divider_offset(refp, divp, count=4):
+    """Circular mean of DIVP - REFP over the last comparisons, within half a comparison period."""
+    single = phase.comparisons(refp, divp).error[-count:]
+    spacing = PERIOD / 2
+    return float(np.angle(np.mean(np.exp(2j * np.pi * single / spacing)))) * spacing / (2 * np.pi)
 
-    Two short runs with the pumps at code 0 (floor current only) put the ring on 4 GHz and measure
-    the divider's phase. Then two runs with the loop closed and the reference on the divider's
-    edges, alike until the step, one with the step and one without: their difference is the
-    loop's answer to the step alone, free of whatever drift both share.
+
+def align(corner, folder, settings, vctrl, kvco, cycles=3):
+    """VCTRL and reference phase that put the transistor loop in lock.
+
+    Each run holds the pumps at code 0 and counts the ring. Its frequency is set against the mean
+    VCTRL seen while counting, not the start value, since the pumps' floor current moves VP
+    through R while the phase is unaligned. The second run places the reference where the
+    divider's edges will fall at the new VCTRL (the first run's edges, stretched by the change of
+    frequency from the ring's start), so its floor pulses are short and its own divider phase is
+    the one the closed runs will see.
     """
     vdd = spicerun.corners()[corner]["vdd"]
-    n = codes.codes(OUTPUT_HZ)["n"]
-    first = 0.3e-9
-    align_stop = first + align_cycles * PERIOD - 0.1e-9
-    history = []
+    stop = FIRST_EDGE + cycles * PERIOD - 0.1e-9
     open_loop = dict(settings, icpi=0, icpp=0)
-    measured = []
+    first, measured, history = FIRST_EDGE, [], []
     for attempt in range(2):
-        initial = dict(filter_state(vi, vctrl, vdd), **KICK)
+        initial = dict(filter_state(vctrl, vctrl, vdd), **KICK)
         deck = loop_deck("Gusedge loop on transistors, pumps at code 0", corner, folder, open_loop,
-                         reference_edges(first, align_stop), align_stop, False, initial, max_step=1.99e-12)
+                         reference_edges(first, stop), stop, False, initial, TRANSISTOR_MAX_STEP)
         wave, cost = simulate(f"align{attempt}", deck, folder)
         history.append(cost)
-        divpre = pulse_edges(wave, "divpre", vdd)
-        steady = divpre[divpre > 4e-9]
-        if len(steady) < 3:
-            raise ValueError(f"run align{attempt}: {len(divpre)} divider edges, the ring did not start")
-        ring_hz = n / np.mean(np.diff(steady))
-        measured.append((vctrl, ring_hz))
-        # The ring slows as VCTRL rises; the second correction uses the gain just seen in the loop.
-        if len(measured) == 2 and measured[1][0] != measured[0][0]:
+        ring_hz, seen = ring_frequency(wave, vdd, 4e-9)
+        measured.append((seen, ring_hz))
+        # The ring slows as VCTRL rises; the second run's gain is the one just seen.
+        if len(measured) == 2 and abs(measured[1][0] - measured[0][0]) > 0.2e-3:
             kvco = abs((measured[0][1] - measured[1][1]) / (measured[1][0] - measured[0][0]))
-        shift = (ring_hz - OUTPUT_HZ) / kvco
-        vi, vctrl = vi + shift, vctrl + shift
-        print(f"run align{attempt}: ring {ring_hz / 1e9:.4f} GHz, VCTRL moved {shift * 1e3:+.2f} mV")
-    # Divider phase against the reference, as a circular mean over the last comparisons.
-    refp = pulse_edges(wave, "xtop.refp", vdd)
-    single = phase.comparisons(refp, pulse_edges(wave, "xtop.divp", vdd)).error[-4:]
-    spacing = PERIOD / 2
-    offset = float(np.angle(np.mean(np.exp(2j * np.pi * single / spacing)))) * spacing / (2 * np.pi)
-    first += offset
-    if first < 0.3e-9:
-        first += PERIOD
-    print(f"run align1: reference moved {offset * 1e12:+.1f} ps")
-    step_time = first + align_cycles * PERIOD - 0.1e-9
+        target = seen + (ring_hz - OUTPUT_HZ) / kvco
+        refp = pulse_edges(wave, "xtop.refp", vdd)
+        divp = pulse_edges(wave, "xtop.divp", vdd)
+        if len(divp) < 3:
+            raise BenchError(f"run align{attempt}: {len(divp)} DIVP pulses, the divider did not start")
+        stretched = divp[0] + (divp - divp[0]) * ring_hz / OUTPUT_HZ
+        offset = divider_offset(refp, stretched)
+        print(f"run align{attempt}: ring {ring_hz / 1e9:.5f} GHz at mean VCTRL {seen:.5f} V (start {vctrl:.5f} V),"
+              f" Kvco {kvco / 1e9:.2f} GHz/V; VCTRL for 4 GHz {target:.5f} V, reference moved {offset * 1e12:+.1f} ps",
+              flush=True)
+        vctrl = target
+        first += offset
+        if first < FIRST_EDGE:
+            first += PERIOD / 2
+    return {"vctrl": vctrl, "first": first, "kvco": kvco, "cost": history}
+
+
+# RUNS TRANSISTOR AND TRANSISTOR_NOSTEP
+def transistor_runs(corner, folder, settings, aligned, offset, cycles=10, before=3):
+    """The loop closed on transistors from lock, with a 50 ps reference step and a twin without it.
+
+    The reference starts offset (the settled pair error of run settle) ahead of the divider's
+    edges, since a loop in lock holds the static offset of its detector and pumps. The two runs
+    are alike until the step, so their difference is the loop's answer to the step alone. The
+    twin must hold within 20 ps over the ten cycles, or the runs did not start in lock.
+    """
+    vdd = spicerun.corners()[corner]["vdd"]
+    first = aligned["first"] - offset
+    if first < FIRST_EDGE:
+        first += PERIOD / 2
+    step_time = first + before * PERIOD - 0.1e-9
     stop = step_time + cycles * PERIOD
-    initial = dict(filter_state(vi, vctrl, vdd), **KICK)
+    initial = dict(filter_state(aligned["vctrl"], aligned["vctrl"], vdd), **KICK)
+    # The pumps take their codes one reference cycle before the step, midway between comparisons:
+    # closed from the start, the ring's own start-up kicked the loop 30 ps off before the step.
+    closing = dict(settings, close=step_time - PERIOD - 0.9e-9)
     decks = {}
-    for name, size in (("transistor", -step), ("transistor_nostep", 0.0)):
-        decks[name] = loop_deck("Gusedge loop on transistors near lock", corner, folder, settings,
+    for name, size in (("transistor", -STEP), ("transistor_nostep", 0.0)):
+        decks[name] = loop_deck("Gusedge loop on transistors from lock", corner, folder, closing,
                                 reference_edges(first, stop, step_time=step_time, step=size), stop, False,
-                                initial, max_step=1.99e-12)
+                                initial, TRANSISTOR_MAX_STEP)
     with ThreadPoolExecutor(2) as pool:
         done = dict(zip(decks, pool.map(lambda name: simulate(name, decks[name], folder), decks)))
-    wave, cost = done["transistor"]
-    calm, calm_cost = done["transistor_nostep"]
-    history += [cost, calm_cost]
+    (wave, cost), (twin, twin_cost) = done["transistor"], done["transistor_nostep"]
+    return dict(judge(corner, settings, wave, twin, step_time, cycles), cost=[cost, twin_cost])
+
+
+def judge(corner, settings, wave, twin, step_time, cycles):
+    """Count, correction and power of the stepped run and its twin; the twin's largest error after the step."""
+    vdd = spicerun.corners()[corner]["vdd"]
     errors, *_ = pair_errors(wave, vdd)
-    quiet, *_ = pair_errors(calm, vdd)
-    before = errors.error[(errors.time > first + PERIOD) & (errors.time < step_time)]
+    quiet, *_ = pair_errors(twin, vdd)
+    stop = min(wave["v(xtop.vi)"].time[-1], twin["v(xtop.vi)"].time[-1])
+
+    # twin in lock
+    drift, seen = closed.largest_error(quiet, step_time, stop)
+    if seen < cycles - 1:
+        raise BenchError(f"run transistor_nostep: {seen} comparison pairs after the step time, {cycles} expected")
+
+    # count
     ring = wave["v(xtop.ckdiv)"]
     ring_edges = edges.rising(ring.time, ring.value, vdd / 2, hysteresis=0.1 * vdd)
-    divpre = pulse_edges(wave, "divpre", vdd)
-    counted = [np.count_nonzero((ring_edges > a) & (ring_edges <= b)) for a, b in zip(divpre[:-1], divpre[1:])
-               if a > step_time - PERIOD]
-    count_error = max(abs(c - n) for c in counted)
-    # The step moved the reference earlier, so the ring must speed up: against the run without
-    # the step, VI falls and the extra error (DIVP late) shrinks. A type-II loop may overshoot,
-    # so the sign of what is left is not judged.
-    after = errors.time > step_time
-    common = min(np.count_nonzero(after), np.count_nonzero(quiet.time > step_time))
-    extra = errors.error[after][:common] - quiet.error[quiet.time > step_time][:common]
-    vi_step = wave["v(xtop.vi)"]
-    vi_calm = calm["v(xtop.vi)"]
-    moved = (vi_step.value[-1] - np.interp(step_time, vi_step.time, vi_step.value)) - \
-            (vi_calm.value[-1] - np.interp(step_time, vi_calm.time, vi_calm.value))
-    correction = int(moved < 0 and extra[0] > 0 and abs(extra[-1]) < extra[0])
-    power = power_mw(calm, vdd, stop - 2 * PERIOD, stop)
-    return {"count_error": count_error, "counts": counted, "correction_ok": correction, "power_mw": power,
-            "error_before_ps": float(before[-1]) * 1e12 if len(before) else math.nan,
-            "error_after_ps": [float(e) * 1e12 for e in extra], "vi_moved_mv": moved * 1e3,
-            "wave": wave, "errors": errors, "cost": history, "step_time": step_time}
+    count_error, counts = closed.count_error(ring_edges, pulse_edges(wave, "divpre", vdd), N,
+                                             start=step_time - PERIOD)
+
+    # correction
+    extra = closed.extra_error(errors, quiet, step_time, cycles)
+    end = float(extra.time[-1])
+    moved = (closed.trace_move(wave["v(xtop.vi)"], step_time, end)
+             - closed.trace_move(twin["v(xtop.vi)"], step_time, end))
+    i_int = integral_current(settings["icpi"], corner)
+    c1 = filter_values(corner)["c1"]
+    predicted = closed.predicted_vi_move(extra, i_int, c1)
+    judged = closed.correction(extra, moved, predicted)
+
+    power = closed.power(twin["i(vdd)"], vdd, stop - 2 * PERIOD, stop)
+    after = quiet.time > step_time
+    return {"count_error": count_error, "counts": counts, "correction": judged, "extra": extra,
+            "power_mw": power * 1e3, "twin_drift_ps": drift * 1e12, "twin_start_ps": float(quiet.error[after][0]) * 1e12,
+            "twin_end_ps": float(quiet.error[after][-1]) * 1e12, "i_int": i_int, "c1": c1,
+            "errors": errors, "twin_errors": quiet, "step_time": step_time, "stop": stop}
+
 
 # RELEASE FROM A CLAMP
 def release_run(corner, folder, settings, start, stop=30e-9):
@@ -439,15 +496,79 @@ def release_run(corner, folder, settings, start, stop=30e-9):
     vdd = spicerun.corners()[corner]["vdd"]
     initial = dict(filter_state(start, start, vdd), **KICK)
     deck = loop_deck("Gusedge loop released from a clamp, transistors", corner, folder, settings,
-                     reference_edges(0.3e-9, stop), stop, False, initial, max_step=1.99e-12)
+                     reference_edges(FIRST_EDGE, stop), stop, False, initial, TRANSISTOR_MAX_STEP)
     wave, cost = simulate(f"release_{start * 1e3:.0f}mv", deck, folder)
     vi = wave["v(xtop.vi)"]
     divpre = pulse_edges(wave, "divpre", vdd)
-    ring_hz = codes.codes(OUTPUT_HZ)["n"] / np.mean(np.diff(divpre[divpre > 5e-9])) if len(divpre) > 3 else 0.0
+    ring_hz = N / np.mean(np.diff(divpre[divpre > 5e-9])) if len(divpre) > 3 else 0.0
     return {"start": start, "vi_end": float(vi.value[-1]), "ring_hz": ring_hz, "cost": cost}
 
 
+# MODEL COMPARISON
+def model_parameters(corner, folder, jobs=1):
+    """The model's parameters from its own block runs at this corner; None while the model has no step
+    response or its runs fail, which the report prints."""
+    try:
+        from model import params as model_params
+        from model import response as model_response
+    except ImportError:
+        return None
+    if not (hasattr(model_params, "measure") and hasattr(model_response, "step_response")):
+        return None
+    try:
+        return model_params.measure(corner, str(folder / "model"), jobs=jobs)
+    except Exception as error:  # noqa: BLE001
+        print(f"run model: parameters failed ({type(error).__name__}: {error})", flush=True)
+        return None
+
+
+def model_error(measured, settings, vctrl, extra):
+    """Largest difference of the model's pair-mean error and the transistors' extra error after
+    the step, as a share of the step (%)."""
+    from model import response as model_response
+
+    answer = model_response.step_response(measured, settings["band"], vctrl, settings["icpi"], settings["icpp"],
+                                          n=N, mode_de=True, step=STEP, cycles=len(extra.error))
+    return 100 * closed.largest_difference(np.asarray(answer, dtype=float), extra.error) / STEP
+
+
 # REPORT
+def limit_rows(corner, path=None):
+    """The limits file's rows on this bench's figures that hold at this corner."""
+    with open(path or spicerun.LIMITS, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return [row for row in rows if row["figure"].startswith("loop.") and corner in row.get("corners", [corner])]
+
+
+def margin(row, value):
+    """Room left to the upper bound (the lower one for a row with none); negative past either bound."""
+    low, high = row.get("min", -math.inf), row.get("max", math.inf)
+    if value < low:
+        return value - low
+    if value > high:
+        return high - value
+    return high - value if "max" in row else value - low
+
+
+def limits_table(figures, runs, corner, path=None):
+    """Each row of this bench at the corner: figure, limit, margin and the run that made it."""
+    lines = [f"{'row':<24} {'value':>10} {'limit':>12} {'margin':>10}  run"]
+    for row in limit_rows(corner, path):
+        name = row["figure"].split(".", 1)[1]
+        low, high = row.get("min"), row.get("max")
+        limit = (f"{low:g}" if low == high else f"{low:g}..{high:g}" if low is not None and high is not None
+                 else f"min {low:g}" if low is not None else f"max {high:g}")
+        unit = row.get("unit", "")
+        if name not in figures or figures[name] is None:
+            lines.append(f"{row['name']:<24} {'none':>10} {limit + ' ' + unit:>12} {'':>10}  {runs.get(name, '')}"
+                         " (no figure)")
+            continue
+        value = figures[name]
+        lines.append(f"{row['name']:<24} {value:>10.4g} {(limit + ' ' + unit).strip():>12}"
+                     f" {margin(row, value):>10.4g}  {runs[name]}")
+    return lines
+
+
 def plot(path, settle, corner):
     import matplotlib
 
@@ -461,18 +582,19 @@ def plot(path, settle, corner):
     fig, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     upper.plot(vctrl.time[keep] * 1e6, vctrl.value[keep], lw=0.7, label="VCTRL")
     upper.plot(wave["v(xtop.vi)"].time[keep] * 1e6, wave["v(xtop.vi)"].value[keep], lw=0.9, label="VI")
+    upper.axvline(settle["release"] * 1e6, color="0.5", ls=":", lw=0.8)
     upper.set_ylabel("V")
     upper.legend(loc="best")
     upper.grid(True, alpha=0.3)
     lower.plot(errors.time * 1e6, errors.error * 1e12, lw=0.8)
     lower.axhline(20, color="0.5", ls="--", lw=0.7)
     lower.axhline(-20, color="0.5", ls="--", lw=0.7)
-    lower.set_ylim(-400, 400)
+    lower.set_ylim(-1000, 1000)
     lower.set_ylabel("pair-mean phase error (ps)")
     lower.set_xlabel("time (us)")
     lower.grid(True, alpha=0.3)
-    fig.suptitle(f"Gusedge lock at {corner}, double-edge mode, 4 GHz (run settle: behavioural ring and dividers)",
-                 fontsize=9)
+    fig.suptitle(f"Gusedge lock at {corner}, double-edge mode, 4 GHz, from PRESET at level {settle['psel']}"
+                 " (run settle: behavioural ring and dividers)", fontsize=8)
     fig.tight_layout()
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=90)
@@ -482,93 +604,135 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spicerun.corner_name())
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--settle-us", type=float, default=0.4)
+    parser.add_argument("--settle-us", type=float, default=0.6)
     parser.add_argument("--cycles", type=int, default=10, help="reference cycles after the step on transistors")
     parser.add_argument("--plot", default=None)
+    parser.add_argument("--record", default=None, help="also write the printed lines to this file")
+    parser.add_argument("--options", default=SETTLE_OPTIONS, help="simulator options of the settling run")
     parser.add_argument("--full", action="store_true", help="whole transistor loop from preset (hours)")
-    parser.add_argument("--record", default=None)
     parser.add_argument("--release", action="store_true", help="release from each VCTRL clamp (design review R5)")
     args = parser.parse_args(argv)
     corner = args.corner
     folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    printed = []
 
-    # BLOCKS AT THIS CORNER
-    best = operating_point(corner, folder)
-    iref = best["iref"]
-    # The codes come from the nominal filter, as the logic knows no passive corner.
-    loop = loopfilter.with_currents(filter_values("tt"), best["kvco"], codes.codes(OUTPUT_HZ)["n"], FC_HZ,
-                                    ZERO_RATIO)
-    loop["iref"] = iref
-    icpi, icpp = pump_codes(loop)
-    taps = preset_taps(corner)
-    tap = int(np.argmin([abs(v - best["vctrl"]) for v in taps]))
-    curve = best["curve"]
-    fit = np.polyfit([v for v, _ in curve], [f for _, f in curve], 2)
-    fine = np.linspace(curve[0][0], curve[-1][0], 13)
-    table = write_oscdiv_table(list(zip(fine, np.polyval(fit, fine))), codes.codes(OUTPUT_HZ)["n"],
-                               folder / "oscdiv_table.sp")
-    settings = {"band": best["band"], "icpi": icpi, "icpp": icpp, "tap": tap, "release": None,
-                "vctrl": best["vctrl"], "oscdiv_table": table}
-    print(f"operating point: band {best['band']} (margin {best['margin']:.1%}), VCTRL {best['vctrl']:.4f} V,"
-          f" Kvco {best['kvco'] / 1e9:.3f} GHz/V, Iref {iref * 1e6:.2f} uA, ICPI {icpi}, ICPP {icpp},"
-          f" preset tap {tap} at {taps[tap]:.3f} V")
+    def say(text):
+        print(text, flush=True)
+        printed.append(text)
 
-    # RUNS
-    if args.release:
-        lines = []
-        for start in CLAMPS_V:
-            run = release_run(corner, folder, settings, start)
-            toward = (run["vi_end"] - start) * (best["vctrl"] - start) > 0
-            lines.append(f"run {run['cost']['name']} ({corner}, transistors, 30 ns): VI {start:.3f} -> "
-                         f"{run['vi_end']:.4f} V, ring {run['ring_hz'] / 1e9:.3f} GHz, "
-                         f"{'moves toward' if toward else 'does not move toward'} lock at {best['vctrl']:.3f} V\n")
-            print(lines[-1], end="")
+    def record(options):
         if args.record:
-            pathlib.Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-            pathlib.Path(args.record).write_text(f"# written by benches/loop.py --release --corner {corner}\n"
-                                                 + "".join(lines))
-        return 0
-    if args.full:
-        whole = settling_run(corner, folder, settings, args.settle_us * 1e-6, behavioural=False)
-        text = (f"run whole (every block on transistors, {corner}, {args.settle_us} us): "
+            path = pathlib.Path(args.record)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(f"# written by benches/loop.py --corner {corner}{options}\n" + "\n".join(printed) + "\n")
+
+    try:
+        # BLOCKS AT THIS CORNER
+        started = time.time()
+        best = operating_point(corner, folder)
+        choice = logic_choice(best["level_hz"])
+        say(f"run vco: band {best['band']} (margin {best['margin']:.1%}), VCTRL for 4 GHz {best['vctrl']:.4f} V,"
+            f" Kvco {best['kvco'] / 1e9:.2f} GHz/V; counts at PSEL 0 and 7 over {cal.COLD_WINDOW} cycles"
+            f" {choice['counts'][0]} and {choice['counts'][1]}: PSEL {choice['psel']}, ICPI {choice['icpi']},"
+            f" ICPP {choice['icpp']}; {time.time() - started:.0f} s wall")
+        table = write_oscdiv_table(best["curve"], N, folder / "oscdiv_table.sp")
+        settings = {"band": best["band"], "icpi": choice["icpi"], "icpp": choice["icpp"], "psel": choice["psel"],
+                    "release": None, "oscdiv_table": table}
+
+        if args.release:
+            for start in CLAMPS_V:
+                run = release_run(corner, folder, settings, start)
+                toward = (run["vi_end"] - start) * (best["vctrl"] - start) > 0
+                say(f"run {run['cost']['name']} ({corner}, transistors, 30 ns): VI {start:.3f} -> "
+                    f"{run['vi_end']:.4f} V, ring {run['ring_hz'] / 1e9:.3f} GHz, "
+                    f"{'moves toward' if toward else 'does not move toward'} lock at {best['vctrl']:.3f} V")
+            record(" --release")
+            return 0
+        # PRESET is held for the confirming count; the filter starts at the level, so the slew is skipped.
+        release = FIRST_EDGE + cal.CONFIRM_WINDOW * PERIOD
+        if args.full:
+            whole = settling_run(corner, folder, dict(settings, release=release), args.settle_us * 1e-6,
+                                 behavioural=False)
+            say(f"run whole (every block on transistors, {corner}, {args.settle_us} us): "
                 f"{whole['cost']['points']} points, {whole['cost']['cpu_s'] / 60:.1f} min CPU; "
-                f"lock_error_ps {whole['lock_error_ps']:.2f}, settled {whole['settle_ns']:.0f} ns\n")
-        print(text, end="")
-        if args.record:
-            pathlib.Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-            pathlib.Path(args.record).write_text(f"# written by benches/loop.py --full --corner {corner}\n" + text)
-        return 0
-    settle = settling_run(corner, folder, settings, args.settle_us * 1e-6)
-    print(f"run settle: {settle['cost']['points']} points, {settle['cost']['cpu_s']:.0f} s CPU;"
-          f" settled {settle['settle_ns']:.0f} ns from the start, lock error {settle['lock_error_ps']:.2f} ps")
-    check = transistor_run(corner, folder, settings, settle["vi_lock"], settle["vctrl_lock"], best["kvco"],
-                           cycles=args.cycles)
-    # The two last runs share the machine: the one that ended first carries only its own CPU.
-    spent = min(check["cost"][-2:], key=lambda cost: cost["cpu_s"])
-    span_ns = (check["step_time"] + args.cycles * PERIOD) * 1e9
-    whole_points = spent["points"] / span_ns * args.settle_us * 1e3
-    whole_min = spent["cpu_s"] / span_ns * args.settle_us * 1e3 / 60
-    print(f"run transistor: {spent['points']} points, {spent['cpu_s']:.0f} s CPU for {span_ns:.0f} ns;"
-          f" the whole transistor loop over {args.settle_us} us is estimated at {whole_points:.0f} points,"
-          f" {whole_min:.0f} min on one core")
-    print(f"run transistor: counts {check['counts']}, error before the step {check['error_before_ps']:.1f} ps;"
-          f" against run transistor_nostep the step's error goes {check['error_after_ps'][0]:.1f} ->"
-          f" {check['error_after_ps'][-1]:.1f} ps and VI moves {check['vi_moved_mv']:+.2f} mV")
-    summary = {"corner": corner, "band": best["band"], "vctrl": best["vctrl"], "kvco": best["kvco"], "iref": iref,
-               "icpi": icpi, "icpp": icpp, "lock_error_ps": settle["lock_error_ps"], "settle_ns": settle["settle_ns"],
-               "count_error": check["count_error"], "correction_ok": check["correction_ok"],
-               "power_mw": check["power_mw"], "cost_settle": settle["cost"], "cost_transistor": check["cost"],
-               "whole_loop_min_estimate": whole_min, "whole_loop_points_estimate": whole_points}
+                f"lock_error_ps {whole['lock_error_ps']:.2f}, settled {whole['settle_ns']:.0f} ns after release")
+            record(" --full")
+            return 0
+
+        # RUNS
+        with ThreadPoolExecutor(1) as pool:
+            settling = pool.submit(settling_run, corner, folder, dict(settings, release=release),
+                                   args.settle_us * 1e-6, True, args.options)
+            aligned = align(corner, folder, settings, best["vctrl"], best["kvco"])
+            settle = settling.result()
+        with ThreadPoolExecutor(1) as pool:
+            modelled = pool.submit(model_parameters, corner, folder)
+            check = transistor_runs(corner, folder, settings, aligned, settle["offset"], cycles=args.cycles)
+            measured = modelled.result()
+        settle["release"], settle["psel"] = release, choice["psel"]
+    except (BenchError, spicerun.SimulationError, vco.MeasureError, phase.PhaseError, closed.LoopError,
+            waveform.WaveformError, ValueError) as error:
+        say(f"loop bench failed at {corner}: {error}")
+        record("")
+        return 1
+
+    # FIGURES
+    runs = {}
+    for cost in [settle["cost"]] + aligned["cost"] + check["cost"]:
+        say(f"run {cost['name']}: {cost['points']} points, {cost['cpu_s']:.0f} s CPU, {cost['wall_s']:.0f} s wall")
+    say(f"run settle: from PRESET at level {choice['psel']} ({settle['start']:.3f} V), released at"
+        f" {release * 1e9:.1f} ns; settled {settle['settle_ns']:.0f} ns after release, static offset"
+        f" {settle['offset'] * 1e12:+.1f} ps; lock error over the last {LOCK_COMPARISONS} comparisons")
+    say(f"lock_error_ps = {settle['lock_error_ps']:.3f}")
+    runs["lock_error_ps"] = "settle"
+    say(f"run transistor: ring cycles per divider cycle {check['counts']} against N = {N}")
+    say(f"count_error = {check['count_error']}")
+    runs["count_error"] = "transistor"
+    judged = check["correction"]
+    say(f"run transistor_nostep: twin from {check['twin_start_ps']:+.1f} to {check['twin_end_ps']:+.1f} ps,"
+        f" largest {check['twin_drift_ps']:.1f} ps over the {args.cycles} cycles (bound {TWIN_BOUND * 1e12:.0f} ps)")
+    say(f"run transistor against transistor_nostep: extra error {judged.first_ps:.1f} -> {judged.last_ps:.1f} ps"
+        f" ({'at most' if judged.shrinks else 'more than'} half); VI moved {judged.moved_mv * 1e3:+.1f} uV against"
+        f" {judged.predicted_mv * 1e3:+.1f} uV from the integral pump's charge"
+        f" ({check['i_int'] * 1e6:.2f} uA, C1 {check['c1'] * 1e12:.1f} pF)")
+    say(f"correction_ok = {int(judged.ok)}")
+    runs["correction_ok"] = "transistor and transistor_nostep"
+    say("run transistor_nostep: supply power over the last two reference cycles")
+    say(f"power_mw = {check['power_mw']:.4f}")
+    runs["power_mw"] = "transistor_nostep"
+    figures = {"lock_error_ps": settle["lock_error_ps"], "count_error": check["count_error"],
+               "correction_ok": int(judged.ok), "power_mw": check["power_mw"], "model_error_pct": None}
+    runs["model_error_pct"] = "model and transistor"
+    if check["twin_drift_ps"] > TWIN_BOUND * 1e12:
+        say(f"loop bench failed at {corner}: run transistor_nostep left {TWIN_BOUND * 1e12:.0f} ps"
+            f" ({check['twin_drift_ps']:.1f} ps), so the transistor runs did not start in lock")
+        record("")
+        return 1
+
+    if measured is not None:
+        # A model that fails leaves model_agreement without a figure; the loop's own rows still stand.
+        try:
+            difference = model_error(measured, settings, aligned["vctrl"], check["extra"])
+        except Exception as error:  # noqa: BLE001
+            say(f"run model: no step response ({type(error).__name__}: {error})")
+        else:
+            say(f"run model and transistor: largest difference of the pair-mean error after the 50 ps step"
+                f" (model parameters {measured['cost']['wall_s']:.0f} s wall)")
+            say(f"model_error_pct = {difference:.2f}")
+            figures["model_error_pct"] = difference
+
+    summary = {"corner": corner, "band": best["band"], "vctrl": best["vctrl"], "kvco": best["kvco"],
+               "choice": choice, "figures": figures, "aligned_vctrl": aligned["vctrl"], "settle_ns": settle["settle_ns"],
+               "extra_error_ps": [float(e) * 1e12 for e in check["extra"].error],
+               "cost": [settle["cost"]] + aligned["cost"] + check["cost"], "wall_s": time.time() - started}
     (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
     if args.plot:
         plot(args.plot, settle, corner)
-
-    # FIGURES
-    print(f"lock_error_ps = {settle['lock_error_ps']:.3f}")
-    print(f"count_error = {check['count_error']}")
-    print(f"correction_ok = {check['correction_ok']}")
-    print(f"power_mw = {check['power_mw']:.4f}")
+    say(f"loop bench at {corner}: {time.time() - started:.0f} s wall")
+    for line in limits_table(figures, runs, corner):
+        say(line)
+    record("")
     return 0
 
 

@@ -84,10 +84,12 @@ def test_clock_pwl_levels_and_times(invert):
     points = pwl_points(loop.clock_pwl(clock, vdd, invert=invert))
     times = np.array([t for t, _ in points])
     assert np.all(np.diff(times) > 0)
-    assert points[0] == (0.0, vdd if invert else 0.0)
-    assert len(points) == 1 + 2 * len(clock)
+    # CLKB rises with the supply's 100 ps ramp
+    start = [(0.0, 0.0), (100 * PS, vdd)] if invert else [(0.0, 0.0)]
+    assert points[:len(start)] == start
+    assert len(points) == len(start) + 2 * len(clock)
     for index, (when, rising) in enumerate(clock):
-        (t1, v1), (t2, v2) = points[1 + 2 * index], points[2 + 2 * index]
+        (t1, v1), (t2, v2) = points[len(start) + 2 * index], points[len(start) + 1 + 2 * index]
         high_after = rising != invert
         assert (v1, v2) == ((0.0, vdd) if high_after else (vdd, 0.0))
         # 50% at the edge; 20-80% in 50 ps
@@ -99,7 +101,8 @@ def test_clock_pwl_inverted_is_complement():
     clock = loop.reference_edges(0.3e-9, 20e-9)
     plain = pwl_points(loop.clock_pwl(clock, 0.665))
     inverted = pwl_points(loop.clock_pwl(clock, 0.665, invert=True))
-    assert [t for t, _ in plain] == [t for t, _ in inverted]
+    inverted = inverted[1:]
+    assert [t for t, _ in plain[1:]] == [t for t, _ in inverted[1:]]
     assert all(a + b == pytest.approx(0.665) for (_, a), (_, b) in zip(plain, inverted))
 
 
@@ -150,29 +153,7 @@ def test_pair_errors_refuses_missing_vector(case):
         loop.pair_errors(wave, 0.7)
 
 
-# PUMP CODES
-def test_pump_codes_lsb_and_floor():
-    # Iref 16 uA: 1 uA an LSB above the 1 uA floor
-    assert loop.pump_codes({"iref": 16e-6, "i_int": 9e-6, "i_prop": 13.4e-6}) == (8, 12)
-    assert loop.pump_codes({"iref": 16e-6, "i_int": 13.6e-6, "i_prop": 9e-6}) == (13, 8)
-    # Iref 12 uA: 0.75 uA an LSB
-    assert loop.pump_codes({"iref": 12e-6, "i_int": 1e-6 + 7.5e-6, "i_prop": 1e-6 + 15e-6}) == (10, 20)
-
-
-def test_pump_codes_clamp():
-    assert loop.pump_codes({"iref": 16e-6, "i_int": 0.5e-6, "i_prop": 1e-3}) == (1, 31)
-    assert loop.pump_codes({"iref": 16e-6, "i_int": 1e-6, "i_prop": 32.4e-6}) == (1, 31)
-    assert loop.pump_codes({"iref": 16e-6, "i_int": 31.4e-6, "i_prop": 2.4e-6}) == (30, 1)
-
-
-def test_pump_codes_refuses_missing_or_garbled():
-    with pytest.raises(KeyError):
-        loop.pump_codes({"i_int": 9e-6, "i_prop": 9e-6})
-    with pytest.raises(ValueError):
-        loop.pump_codes({"iref": 16e-6, "i_int": math.nan, "i_prop": 9e-6})
-
-
-# FILTER VALUES AND PRESET TAPS
+# FILTER VALUES
 @pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
 def test_filter_values_from_lpf(name):
     lpf = ROOT / "spice" / "lpf.sp"
@@ -199,29 +180,6 @@ def test_filter_values_refuses_unknown_corner():
         loop.filter_values("sf")
 
 
-@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
-def test_preset_taps_from_cp(name):
-    cp = ROOT / "spice" / "cp.sp"
-    ladder = [device_value(cp, f"Rtap{index}") for index in range(1, 5)]
-    total = sum(ladder)
-    vdd = corner(name)["vdd"]
-    expected = [vdd * sum(ladder[:count]) / total for count in (1, 2, 3)]
-    taps = loop.preset_taps(name)
-    assert taps == pytest.approx(expected, rel=1e-12)
-    assert taps[0] < taps[1] < taps[2] < vdd
-
-
-def test_preset_taps_at_tt_match_cp_comment():
-    assert loop.preset_taps("tt") == pytest.approx([0.23, 0.265, 0.30], abs=1e-4)
-
-
-def test_preset_taps_refuse_garbled_cp(spice_copy):
-    path = spice_copy / "cp.sp"
-    path.write_text(path.read_text().replace("Rtap2 tapm tapl {35k*rscale}", "Rtap2 tapm tapl {35*rscale}"))
-    with pytest.raises(ValueError, match="Rtap2"):
-        loop.preset_taps("tt")
-
-
 # SETTLING TOP
 def instances(text):
     return [line.split()[0].lower() for line in text.splitlines() if line[:1].lower() == "x"]
@@ -234,13 +192,14 @@ def test_settling_top_swaps_oscillator_for_oscdiv(tmp_path):
     text = written.read_text()
     kept = instances(text)
     assert not set(loop.SETTLE_REMOVED) & set(kept)
-    assert kept == [name for name in instances(original) if name not in loop.SETTLE_REMOVED] + ["xoscdiv"]
+    assert kept == [name for name in instances(original) if name not in loop.SETTLE_REMOVED] + ["xoscdiv", "xdivbuf"]
     lines = text.splitlines()
     ends = max(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
-    added = lines[ends - 3:ends]
-    assert added[0].split() == ["xoscdiv", "vbp", "DIVPRE", "VDD", "VSS", "oscdiv"]
-    assert added[1].split()[1:3] == ["DIVPRE", "div"]
-    assert added[2].split()[1] == "CLKOUT"
+    added = lines[ends - 4:ends]
+    assert added[0].split() == ["xoscdiv", "vbp", "divraw", "VDD", "VSS", "oscdiv"]
+    assert added[1].split() == ["xdivbuf", "divraw", "DIVPRE", "VDD", "VSS", "inverter"]
+    assert added[2].split()[1:3] == ["DIVPRE", "div"]
+    assert added[3].split()[1] == "CLKOUT"
     # the .subckt line and the pump's continuation line survive
     assert text.count(".subckt top") == 1
     cp = next(index for index, line in enumerate(lines) if line.startswith("xcp "))
@@ -273,3 +232,137 @@ def test_oscdiv_table_divides_and_holds_ends(tmp_path):
     assert control == pytest.approx([-0.10, 0.20, 0.25, 0.30, 0.60], abs=1e-5)
     assert frequency == pytest.approx([4.4e9 / 8, 4.4e9 / 8, 4.1e9 / 8, 3.8e9 / 8, 3.8e9 / 8], rel=1e-6)
     assert ".model oscdiv_table d_osc" in text
+
+
+# TOP PORTS AND CONTROLS
+TOP_PORTS = ("CLK CLKB EN MODE_DE BAND0 BAND1 BAND2 DIVM0 DIVM1 DIVS ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1"
+             " ICPP2 ICPP3 ICPP4 PRESET PSEL0 PSEL1 PSEL2 CKEN CLKOUT DIVPRE PHOK VDD VSS").split()
+
+
+def test_top_ports_read_with_continuations():
+    assert loop.top_ports() == TOP_PORTS
+
+
+def test_top_ports_refuse_missing_subckt(spice_copy):
+    path = spice_copy / "top.sp"
+    path.write_text(path.read_text().replace(".subckt top", ".subckt tip"))
+    with pytest.raises(ValueError, match="subckt top"):
+        loop.top_ports(path)
+
+
+def test_controls_bits_and_preset():
+    settings = {"band": 1, "icpi": 17, "icpp": 6, "psel": 5, "release": None}
+    values = loop.controls(settings, 0.7)
+    high, low = "pwl(0 0 100p {vdd})", "0"
+    assert [values[f"BAND{i}"] for i in range(3)] == [high, low, low]
+    assert [values[f"ICPI{i}"] for i in range(5)] == [high, low, low, low, high]
+    assert [values[f"ICPP{i}"] for i in range(5)] == [low, high, high, low, low]
+    assert [values[f"PSEL{i}"] for i in range(3)] == [high, low, high]
+    # 4 GHz is N = 8: M = 4, so DIVM = 2 and DIVS = 0, double-edge mode
+    assert [values["DIVM0"], values["DIVM1"], values["DIVS"], values["MODE_DE"]] == [low, high, low, high]
+    assert values["PRESET"] == "0"
+    released = loop.controls(dict(settings, release=64.3e-9), 0.7)["PRESET"]
+    assert released == "pwl(0 0 100p 0.7 64.3000n 0.7 64.3200n 0)"
+
+
+def test_deck_drives_every_input_port(tmp_path):
+    settings = {"band": 1, "icpi": 17, "icpp": 6, "psel": 5, "release": None}
+    deck = loop.loop_deck("t", "tt", tmp_path, settings, loop.reference_edges(0.3e-9, 10e-9), 10e-9, False, {},
+                          2e-12)
+    top = next(line for line in deck.splitlines() if line.startswith("Xtop "))
+    assert top.split()[1:-1] == [("0" if port == "VSS" else port) for port in TOP_PORTS]
+    for port in TOP_PORTS:
+        if port not in ("CLK", "CLKB", "CLKOUT", "DIVPRE", "PHOK", "VDD", "VSS"):
+            assert re.search(rf"^V{port.lower()} {port} 0 ", deck, re.MULTILINE), port
+
+
+def test_deck_refuses_port_without_source(spice_copy, tmp_path):
+    path = spice_copy / "top.sp"
+    path.write_text(path.read_text().replace("+ CLKOUT DIVPRE PHOK VDD VSS", "+ CLKOUT DIVPRE PHOK IREF VDD VSS", 1))
+    settings = {"band": 1, "icpi": 17, "icpp": 6, "psel": 5, "release": None}
+    with pytest.raises(loop.BenchError, match="IREF"):
+        loop.loop_deck("t", "tt", tmp_path, settings, [], 10e-9, False, {}, 2e-12)
+
+
+# LOGIC'S CHOICE
+LEVEL_HZ = [2.51e9, 2.95e9, 3.40e9, 3.86e9, 4.31e9, 4.78e9, 5.27e9, 5.71e9]
+
+
+def test_logic_choice_takes_outer_levels_in_order():
+    from gusedge import cal
+    choice = loop.logic_choice(LEVEL_HZ)
+    # 48 cycles at 250 MHz and N = 8: 2.51 GHz counts 60, 5.71 GHz counts 137
+    assert choice["counts"] == (60, 137)
+    target = cal.target_count(cal.COLD_WINDOW)
+    assert choice["psel"] == cal.preset_level(60, 137, target)
+    assert (choice["icpi"], choice["icpp"]) == cal.pump_codes(60, 137, True)
+    with pytest.raises(loop.BenchError):
+        loop.logic_choice(LEVEL_HZ[::-1])
+
+
+def test_logic_choice_refuses_band_that_misses_4ghz():
+    with pytest.raises(loop.BenchError, match="no band"):
+        loop.logic_choice([f * 0.6 for f in LEVEL_HZ])
+
+
+@pytest.mark.parametrize("name, expected", [("tt", 6.8e-6), ("ss_hot", 6.8e-6 / 1.2), ("ff_cold", 6.8e-6 / 0.8)])
+def test_integral_current_scales_with_resistor(name, expected):
+    assert loop.integral_current(17, name) == pytest.approx(expected, rel=1e-9)
+
+
+# LIMITS TABLE
+def test_margin_inside_and_outside():
+    assert loop.margin({"min": 0, "max": 20}, 6.72) == pytest.approx(13.28)
+    assert loop.margin({"min": 0, "max": 20}, 23.0) == pytest.approx(-3.0)
+    assert loop.margin({"min": 0, "max": 0}, 1) == -1
+    assert loop.margin({"min": 1, "max": 1}, 0) == -1
+    assert loop.margin({"min": 10}, 37.5) == pytest.approx(27.5)
+
+
+def test_limits_table_rows_by_corner():
+    figures = {"lock_error_ps": 6.72, "count_error": 0, "correction_ok": 0, "power_mw": 1.2, "model_error_pct": None}
+    runs = {"lock_error_ps": "settle", "count_error": "transistor", "correction_ok": "transistor and twin",
+            "power_mw": "transistor_nostep", "model_error_pct": "model"}
+    typical = loop.limits_table(figures, runs, "tt")
+    names = [line.split()[0] for line in typical[1:]]
+    assert sorted(names) == sorted(["lock", "loop_count", "loop_correction", "power", "model_agreement",
+                                    "lock_typical", "loop_count_typical", "loop_correction_typical"])
+    cold = [line.split()[0] for line in loop.limits_table(figures, runs, "ff_cold")[1:]]
+    assert sorted(cold) == ["lock", "loop_correction", "loop_count", "model_agreement"]
+    row = next(line for line in typical if line.startswith("loop_correction "))
+    assert row.split()[1:4] == ["0", "1", "-1"]
+    assert "no figure" in next(line for line in typical if line.startswith("model_agreement"))
+    assert not any(" = " in line for line in typical)
+
+
+# ALIGNMENT MEASUREMENTS
+def test_divider_offset_known_and_wrapped():
+    refp = 0.4e-9 + 2e-9 * np.arange(8)
+    assert loop.divider_offset(refp, refp + 30 * PS) == pytest.approx(30 * PS, abs=0.01 * PS)
+    assert loop.divider_offset(refp, refp - 30 * PS) == pytest.approx(-30 * PS, abs=0.01 * PS)
+    # 1.95 ns late is 50 ps early on the next comparison
+    assert loop.divider_offset(refp, refp + 1.95e-9) == pytest.approx(-50 * PS, abs=0.01 * PS)
+
+
+def pulses_wave(divpre_edges, vctrl, stop=14e-9):
+    time = np.arange(0, stop, 1e-12)
+    value = np.zeros_like(time)
+    for edge in divpre_edges:
+        value[(time >= edge) & (time < edge + 100 * PS)] = 0.7
+    return {"v(divpre)": Trace(time, value), "v(xtop.vctrl)": Trace(time, vctrl(time))}
+
+
+def test_ring_frequency_from_divider_edges_and_mean_vctrl():
+    # DIVPRE every 2 ns is 4 GHz at N = 8; VCTRL falls linearly, so its mean is the middle value
+    wave = pulses_wave(1e-9 + 2e-9 * np.arange(7), lambda t: 0.28 - 1e6 * t * 1e-3)
+    hz, mean = loop.ring_frequency(wave, 0.7, 4e-9)
+    assert hz == pytest.approx(4e9, rel=5e-4)
+    assert mean == pytest.approx(0.28 - 1e3 * 8e-9, abs=1e-5)
+    slow = pulses_wave(1e-9 + 2.02e-9 * np.arange(7), lambda t: np.full_like(t, 0.27))
+    assert loop.ring_frequency(slow, 0.7, 4e-9)[0] == pytest.approx(8 / 2.02e-9, rel=5e-4)
+
+
+def test_ring_frequency_refuses_stopped_ring():
+    wave = pulses_wave([1e-9, 3e-9], lambda t: np.full_like(t, 0.27))
+    with pytest.raises(loop.BenchError, match="did not start"):
+        loop.ring_frequency(wave, 0.7, 4e-9)
