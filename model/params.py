@@ -37,6 +37,7 @@ TOLERANCE = 0.15
 # PUMP
 PUMP_CODES = (0, 16, 31)
 PUMP_SWEEP_V = (0.10, 0.45)
+PUMP_GRID_V = 0.01
 MODES = {"double_edge": 1, "fallback": 0}
 
 
@@ -187,19 +188,19 @@ def pump_currents(corner, folder):
     log = spicerun.run(deck, folder, "model_pump")
     if "model_pump done" not in log:
         raise ParameterError("model_pump did not finish")
-    out, grid = {}, None
+    grid = np.round(np.arange(PUMP_SWEEP_V[0], PUMP_SWEEP_V[1] + 1e-9, PUMP_GRID_V), 6)
+    out = {}
     for mode, level in MODES.items():
         for side in ("up", "dn"):
             for code in PUMP_CODES:
-                rows = read_columns(folder / f"model_pump_{side}_m{level}_c{code}.dat", 2)
-                if grid is None:
-                    grid = rows[:, 0]
-                elif len(rows) != len(grid) or np.any(np.abs(rows[:, 0] - grid) > 1e-9):
-                    raise ParameterError(f"model_pump {side} m{level} c{code}: sweep points differ")
+                rows = read_columns(folder / f"model_pump_{side}_m{level}_c{code}.dat", 3)
+                vctrl = rows[:, 1]
+                if np.any(np.diff(vctrl) < 0) or vctrl[0] > grid[0] + 1e-6 or vctrl[-1] < grid[-1] - 1e-6:
+                    raise ParameterError(f"model_pump {side} m{level} c{code}: VCTRL does not ramp over the grid")
                 # UP sinks (negative into VI and VP), DN sources: keep magnitudes, signed by side
                 sign = -1.0 if side == "up" else 1.0
-                for column, pump in ((1, "int"), (2, "prop")):
-                    current = sign * rows[:, column]
+                for column, pump in ((2, "int"), (3, "prop")):
+                    current = sign * np.interp(grid, vctrl, rows[:, column])
                     if np.any(current < 0):
                         raise ParameterError(f"model_pump: {pump} pump {side} at code {code} flows the wrong way")
                     out.setdefault(mode, {}).setdefault(pump, {}).setdefault(side, {})[str(code)] = current.tolist()

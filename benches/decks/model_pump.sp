@@ -1,8 +1,9 @@
 * model_pump: pump currents against VCTRL at codes 0, 16 and 31, both modes, UP alone and DN alone
-.param vlow=0.10 vhigh=0.45
+.param vlow=0.10 vhigh=0.45 tramp=2u
 .csparam vddc={vdd}
 .csparam vlow={vlow}
 .csparam vhigh={vhigh}
+.csparam tramp={tramp}
 * a 1 Tohm shunt on every node keeps the Newton matrix regular
 .option rshunt=1e12 noopiter
 
@@ -43,7 +44,9 @@ vcp4 cp4 0 0
 
 * PUMPS, OUTPUTS HELD AT VCTRL
 xcp up upb dn dnb mode ci0 ci1 ci2 ci3 ci4 cp0 cp1 cp2 cp3 cp4 0 0 0 0 vi vp vdd 0 cp
-vsweep vctrl 0 0.3
+* VCTRL ramps slowly through the range: a DC sweep of this pump lost its operating point at some
+* points, where a transient carries the solution along. The nodes' own capacitance takes under 0.1%.
+vsweep vctrl 0 pwl(0 {vlow} {tramp} {vhigh})
 vvi vi vctrl 0
 vvp vp vctrl 0
 
@@ -51,6 +54,7 @@ vvp vp vctrl 0
 * i(vvi) > 0 is current that the pump pushes into VI
 set wr_singlescale
 set wr_vecnames
+let step = tramp/100
 foreach mode 1 0
   alter vmode dc=$mode*$&vddc
   foreach code 0 16 31
@@ -73,15 +77,15 @@ foreach mode 1 0
     * UP alone
     alter vsup dc=$&vddc
     alter vsupb dc=0
-    dc vsweep $&vlow $&vhigh 0.01
-    wrdata model_pump_up_m{$mode}_c{$code}.dat i(vvi) i(vvp)
+    tran $&step $&tramp 0 $&step
+    wrdata model_pump_up_m{$mode}_c{$code}.dat v(vctrl) i(vvi) i(vvp)
     alter vsup dc=0
     alter vsupb dc=$&vddc
     * DN alone
     alter vsdn dc=$&vddc
     alter vsdnb dc=0
-    dc vsweep $&vlow $&vhigh 0.01
-    wrdata model_pump_dn_m{$mode}_c{$code}.dat i(vvi) i(vvp)
+    tran $&step $&tramp 0 $&step
+    wrdata model_pump_dn_m{$mode}_c{$code}.dat v(vctrl) i(vvi) i(vvp)
     alter vsdn dc=0
     alter vsdnb dc=$&vddc
   end
