@@ -45,7 +45,7 @@ vcp4 cp4 0 0
 * PUMPS, OUTPUTS HELD AT VCTRL
 xcp up upb dn dnb mode ci0 ci1 ci2 ci3 ci4 cp0 cp1 cp2 cp3 cp4 0 0 0 0 vi vp vdd 0 cp
 * VCTRL ramps slowly through the range: a DC sweep of this pump lost its operating point at some
-* points, where a transient carries the solution along. The nodes' own capacitance takes under 0.1%.
+* points, where a transient carries the solution along. Charging the held nodes takes about 0.5 nA.
 vsweep vctrl 0 pwl(0 {vlow} {tramp} {vhigh})
 vvi vi vctrl 0
 vvp vp vctrl 0

@@ -207,8 +207,9 @@ Figures name the run or bench that showed them.
   the dummy nodes, a two-stage preset amplifier) the sweep of VCTRL stopped at 0.29 V in fallback
   at code 0 with UP on ('timestep too small', gmin and source stepping both failed), which voids
   the run, and the failing sweeps took 3.4 minutes of CPU. Fix: VCTRL ramps through the range in
-  a 2 µs transient for each setting, read back onto a 10 mV grid; 85 s of CPU at tt with 200 steps
-  a ramp, and the ramp's charging of the held nodes is under 0.1% of the smallest current.
+  a 2 µs transient for each setting, read back onto a 10 mV grid (85 s of CPU at tt with 200 steps
+  a ramp). Where the DC sweep did converge, the ramp reads 0.5 nA apart, the charging of the held
+  nodes: 3% of the 15 nA DN floor at code 0, and 0.03% of a code-16 current.
 - **The highest closed-loop bandwidth misses its limits.** The model bench (`signoff sim`, one
   corner at a time) gives bw_de_max of 24.83, 26.29 and 25.31 MHz and bw_fb_max of 12.55, 13.29
   and 12.85 MHz at tt, ss_hot and ff_cold, against 25 and 12.5 MHz. Cause: the calibration's
