@@ -11,32 +11,32 @@ package gusedge_constants;
   localparam int LOCK_COMPARISONS = 32;
   localparam int LOCK_TIMEOUT = 512;
   localparam int LOSS_CYCLES = 8;
-  localparam int SPAN_MV = 160;
-  localparam int LEVEL_GAP = 23;
+  localparam int SPAN_MV = 200;
+  localparam int LEVEL_GAP = 29;
 
   // level positions above the slowest level, millivolts
   localparam int LEVEL_MV_0 = 0;
-  localparam int LEVEL_MV_1 = 23;
-  localparam int LEVEL_MV_2 = 46;
-  localparam int LEVEL_MV_3 = 69;
-  localparam int LEVEL_MV_4 = 91;
-  localparam int LEVEL_MV_5 = 114;
-  localparam int LEVEL_MV_6 = 137;
-  localparam int LEVEL_MV_7 = 160;
+  localparam int LEVEL_MV_1 = 29;
+  localparam int LEVEL_MV_2 = 57;
+  localparam int LEVEL_MV_3 = 86;
+  localparam int LEVEL_MV_4 = 114;
+  localparam int LEVEL_MV_5 = 143;
+  localparam int LEVEL_MV_6 = 171;
+  localparam int LEVEL_MV_7 = 200;
 
   // midpoints between levels, doubled
-  localparam int THRESHOLD_0 = 23;
-  localparam int THRESHOLD_1 = 69;
-  localparam int THRESHOLD_2 = 115;
-  localparam int THRESHOLD_3 = 160;
-  localparam int THRESHOLD_4 = 205;
-  localparam int THRESHOLD_5 = 251;
-  localparam int THRESHOLD_6 = 297;
+  localparam int THRESHOLD_0 = 29;
+  localparam int THRESHOLD_1 = 86;
+  localparam int THRESHOLD_2 = 143;
+  localparam int THRESHOLD_3 = 200;
+  localparam int THRESHOLD_4 = 257;
+  localparam int THRESHOLD_5 = 314;
+  localparam int THRESHOLD_6 = 371;
 
   // pump code numerators
-  localparam int K_DE_INT = 1273;
-  localparam int K_DE_PROP = 1275;
-  localparam int K_FB_INT = 1168;
-  localparam int K_FB_PROP = 1342;
+  localparam int K_DE_INT = 1591;
+  localparam int K_DE_PROP = 1594;
+  localparam int K_FB_INT = 1460;
+  localparam int K_FB_PROP = 1677;
 
 endpackage

@@ -218,6 +218,26 @@ Figures name the run or bench that showed them.
   the bandwidth by a factor of 1.44 to 1.69 at a corner. The limits allow 2.08 around a centre
   of 17.3 MHz (8.7 MHz in fallback), so the spread fits once the crossover targets move down by
   6 to 15%. Not mended yet: the targets belong to the calibration, and the rows stand open.
+- **The bandwidth miss came from the pump and the levels, not the loop shape.** In the parameters
+  of the model bench record at tt, the second revision's pump gave 1.15 times code × PUMP_LSB at
+  code 17, because about 1 µA flowed on top of the code steps. The counts also gave a Kvco 3%
+  under the ring's slope at lock, since the levels sat 155 mV apart at the ring against the
+  table's 160 mV. Together that is 1.19, the excess seen. The third revision's pump takes its
+  step from Vref/Rref with nearly nothing at code 0, and its levels span the table's 200 mV, so
+  at tt (trial run on the third revision, not recorded) the DN step equals PUMP_LSB and the
+  counts' Kvco is within 1% of the slope at lock. LOOP_SHAPE therefore stays at 12 MHz and 9 in
+  double-edge mode and 6.5 MHz and 8 in fallback. Lowering it to offset the model's UP reading
+  (next entry) would leave the real loop slow.
+- **The model reads the third revision's UP pump at its servo's limit.** The model's pump run
+  holds UP on alone. The balance servo trims the UP sinks until the idle currents meet on the
+  dummy node, but with DN idle and UP on that node receives only the DN current, so the servo
+  drives the sinks' gate to its limit. The same trial run read 0.66 µA a code for UP against
+  0.40 µA for DN, and 0.56 against 0.10 µA for the integral pump in fallback, which gave
+  bw_de_max 28.6 MHz at tt. With UP set equal to DN, as the servo holds it in the loop, the
+  committed shape gave 15.1 to 21.1 MHz (7.6 to 10.5 MHz in fallback) and peaking of 1.29 dB,
+  which centres both modes within 3% of the limits. Not mended yet: the model's pump run must
+  measure UP as the loop uses it, in pulses with both switches idle between them. The bandwidth
+  rows stay open until it does.
 - **Short and long runs disagreed by 0.02 fs.** Splitting a segment changes the Gauss intervals
   of the ring's phase integral, so a test asking for equal edges to 1e-18 s failed. Fix: the test
   allows 1 fs, far below any figure the model gives.
