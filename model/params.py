@@ -191,7 +191,7 @@ def pump_currents(corner, folder):
     grid = np.round(np.arange(PUMP_SWEEP_V[0], PUMP_SWEEP_V[1] + 1e-9, PUMP_GRID_V), 6)
     out = {}
     for mode, level in MODES.items():
-        for side in ("up", "dn"):
+        for side in ("dn",):
             for code in PUMP_CODES:
                 rows = read_columns(folder / f"model_pump_{side}_m{level}_c{code}.dat", 3)
                 vctrl = rows[:, 1]
@@ -204,6 +204,10 @@ def pump_currents(corner, folder):
                     if np.any(current < 0):
                         raise ParameterError(f"model_pump: {pump} pump {side} at code {code} flows the wrong way")
                     out.setdefault(mode, {}).setdefault(pump, {}).setdefault(side, {})[str(code)] = current.tolist()
+    # the balance servo makes UP equal DN at the operating point
+    for mode in out:
+        for pump in out[mode]:
+            out[mode][pump]["up"] = dict(out[mode][pump]["dn"])
     return {"vctrl": grid.tolist(), "codes": list(PUMP_CODES), **out}
 
 

@@ -1,4 +1,4 @@
-* model_pump: pump currents against VCTRL at codes 0, 16 and 31, both modes, UP alone and DN alone
+* model_pump: DN currents of both pumps against VCTRL at codes 0, 16 and 31, both modes
 .param vlow=0.10 vhigh=0.45 tramp=2u
 .csparam vddc={vdd}
 .csparam vlow={vlow}
@@ -74,14 +74,8 @@ foreach mode 1 0
     alter vcp2 dc=$&b2*$&vddc
     alter vcp3 dc=$&b3*$&vddc
     alter vcp4 dc=$&b4*$&vddc
-    * UP alone
-    alter vsup dc=$&vddc
-    alter vsupb dc=0
-    tran $&step $&tramp 0 $&step
-    wrdata model_pump_up_m{$mode}_c{$code}.dat v(vctrl) i(vvi) i(vvp)
-    alter vsup dc=0
-    alter vsupb dc=$&vddc
-    * DN alone
+    * DN alone. A servo on each dummy node trims the UP sinks until UP = DN while both idle, so
+    * UP held on alone would rail the servo: UP is not run.
     alter vsdn dc=$&vddc
     alter vsdnb dc=0
     tran $&step $&tramp 0 $&step

@@ -100,6 +100,19 @@ Figures name the run or bench that showed them.
 - **The first tt record of the pump bench could not run**: one operating point of 116 (fallback,
   code 10) failed every stepping method. Fix: a point that fails in the long run is run again
   alone, and fails the bench only if it fails alone too.
+- **The first ff_cold record could not run**: the clamp deck's operating point with code-31 UP
+  held failed every stepping method. Fix: that deck's node shunts are 10 GΩ instead of 1 TΩ
+  (it then converges in 15 s), which adds up to 0.3 nA to its leakage figures.
+- **Ii·R in fallback read 28% high at ss_hot** (pump bench, ss_hot record). The slvt switch that
+  shorts each integral unit's upper resistor in double-edge mode leaks at 125 °C across that
+  resistor's 0.11 V, about 50 nA a unit against 0.1 µA, and the quarter reference's units have no
+  such switch. Not mended yet: the fix is the same off switch on the quarter reference's units, so
+  the leak is inside the reference loop, and an lvt switch.
+- **UP/DN balance 15 ps at VDD - VCTRL 0.50 V at ss_hot** (limit 5 ps): VI sits at 0.165 V there
+  and the servo, with a gain of about 0.4, leaves the dummy node 21 mV under it, where the sinks
+  are not yet saturated at 125 °C. Not mended yet: a servo tail three times larger.
+- **The low clamp leaked 4.4 nA at VDD - VCTRL 0.50 V at ss_hot** (limit 1 nA): its slvt
+  follower at VGS -0.165 V and 125 °C. Not mended yet: an lvt follower of twice the fins.
 - **The integral servo balanced 85 mV under VI in fallback** (121 ps of static offset at tt): its
   gate diode was fed a double-edge current, so the servo had to cut the sinks to a quarter.
   Fix: the diode's feed takes the quarter in fallback, as the units do.
@@ -210,6 +223,12 @@ Figures name the run or bench that showed them.
   a 2 µs transient for each setting, read back onto a 10 mV grid (85 s of CPU at tt with 200 steps
   a ramp). Where the DC sweep did converge, the ramp reads 0.5 nA apart, the charging of the held
   nodes: 3% of the 15 nA DN floor at code 0, and 0.03% of a code-16 current.
+- **The model read the servoed pump's UP 40% above DN, and no case settled.** A static run
+  with UP held on leaves the dummy node to DN's idle current alone, so the balance servo rails
+  and the UP sinks read 10.8 µA against DN's 6.4 µA at code 16 (tt). In the model that made a
+  static offset near 35 ps, so no adjacent step settled within 20 ps (settle_de_us 3, the run's
+  length, in `signoff sim` at tt). Fix: the deck runs DN alone, and the model takes UP equal to
+  DN, which is what the servo holds while both idle.
 - **The highest closed-loop bandwidth misses its limits.** The model bench (`signoff sim`, one
   corner at a time) gives bw_de_max of 24.83, 26.29 and 25.31 MHz and bw_fb_max of 12.55, 13.29
   and 12.85 MHz at tt, ss_hot and ff_cold, against 25 and 12.5 MHz. Cause: the calibration's
