@@ -1,8 +1,9 @@
 * pump_clamp: VCTRL clamp levels against code-31 pumps held on, and clamp leakage inside the range
 .param vlow=0.2 vhigh=0.33
 .csparam vddc={vdd}
-* a 1 Tohm shunt on every node keeps the Newton matrix regular; 0.3 pA at 0.3 V
-.option rshunt=1e12 noopiter
+* a 10 Gohm shunt on every node: with 1 Tohm the code-31 UP operating point failed at ff_cold;
+* it adds up to 0.3 nA to the leakage figures
+.option rshunt=1e10 noopiter
 .csparam vlow={vlow}
 .csparam vhigh={vhigh}
 
