@@ -257,6 +257,10 @@ Figures name the run or bench that showed them.
   which centres both modes within 3% of the limits. Not mended yet: the model's pump run must
   measure UP as the loop uses it, in pulses with both switches idle between them. The bandwidth
   rows stay open until it does.
+- **The model's preset run found no operating point at ff_cold** with the third revision's pump
+  ('timestep too small', trouble with node xpreset.mid, after 5 minutes of CPU; trial run, not
+  recorded), so the model gives no parameters there. Not mended yet: the preset deck may need the
+  pump deck's fix, a ramp from a known state in place of the operating point.
 - **Short and long runs disagreed by 0.02 fs.** Splitting a segment changes the Gauss intervals
   of the ring's phase integral, so a test asking for equal edges to 1e-18 s failed. Fix: the test
   allows 1 fs, far below any figure the model gives.
