@@ -254,9 +254,8 @@ Figures name the run or bench that showed them.
   0.40 µA for DN, and 0.56 against 0.10 µA for the integral pump in fallback, which gave
   bw_de_max 28.6 MHz at tt. With UP set equal to DN, as the servo holds it in the loop, the
   committed shape gave 15.1 to 21.1 MHz (7.6 to 10.5 MHz in fallback) and peaking of 1.29 dB,
-  which centres both modes within 3% of the limits. Not mended yet: the model's pump run must
-  measure UP as the loop uses it, in pulses with both switches idle between them. The bandwidth
-  rows stay open until it does.
+  which centres both modes within 3% of the limits. Fix: the model's pump run now measures DN
+  alone and takes UP equal to it. The bandwidth rows wait for the model bench on that run.
 - **The model's preset run found no operating point at ff_cold** with the third revision's pump
   ('timestep too small', trouble with node xpreset.mid, after 5 minutes of CPU; trial run, not
   recorded), so the model gives no parameters there. Not mended yet: the preset deck may need the
