@@ -268,6 +268,12 @@ Figures name the run or bench that showed them.
 
 ## Open
 
+- **The twin leaves 20 ps at tt.** Started at the static offset of run settle (+13.1 ps), the
+  twin without the step ran from +17.7 to +25.9 ps over its ten cycles (record loop_tt, on the
+  pump before its Vref/Rref revision), while lock (15.7 ps), count (0) and correction (48.3 to
+  -4.6 ps, VI -70.8 uV against -30.9 uV predicted) held. The transistor loop's own lock point
+  lies above the settling run's, whose divider path is driven by the stand-in. Not mended yet:
+  the bench fails at tt by its own rule.
 - **The settling run stops at ff_cold.** With trap the run stops with 'timestep too small'
   (cause unrecorded by ngspice, so a truncation-error rejection rather than a Newton failure).
   In the third revision's loop started from PRESET it stopped at 220 ns, and at 38.9 ns with the
