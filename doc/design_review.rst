@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice by reading, by reviewers who had no part in it. Each finding below
 gives its failing case, how severe it is, the fix, and the run or test that now covers it. R1 to
 R10 come from the first review of the plan; C1 to C6 from the second, which worked cases through
-the revised plan. Figures name the run that made them. A finding whose part is not built yet is
+the revised plan; D, V and L findings from the review of the first transistor loop; P findings
+from the review of the plan's third revision. Figures name the run or record that made them
+(records are in ``doc/runs/``, each naming its command and commit). A finding whose part is not built yet is
 listed as open, and its rule stands in ``signoff/pending``.
 
 .. list-table::
@@ -31,8 +33,10 @@ listed as open, and its rule stands in ``signoff/pending``.
        2.0 GHz.
      - High
      - Pump codes from mode, ratio and the band's measured Kvco.
-     - The loop bench sets ICPI and ICPP from the Kvco and Iref that the vco bench measures at
-       its corner. Calibration by the logic waits for the logic (open).
+     - The logic sets ICPI and ICPP from the Kvco/N that its two outer-level counts give
+       (``gusedge/cal.py`` mirrors its arithmetic). Logic bench (``doc/runs/logic_tt.txt``,
+       case ``codes_every_band_and_ratio``): the RTL's codes equal the Python functions' for every
+       band, ratio and mode. The model bench uses the same codes over the five ratios. Fixed.
    * - R3
      - At 48% duty the per-comparison error alternates ±40 ps in lock, so a per-comparison 20 ps
        criterion never holds.
@@ -59,21 +63,26 @@ listed as open, and its rule stands in ``signoff/pending``.
        0 V (``uic``).
        Release run (``make release``, tt, transistors, 30 ns from each clamp): from 0.092 V VI
        rises to 0.107 V with the ring at 6.24 GHz; from 0.557 V it falls to 0.549 V. Both move
-       toward lock. A whole recovery to lock from a clamp is left to the model (open).
+       toward lock. The reference watchdog now forces PRESET when the reference stops: logic
+       bench case ``reference_lost`` (PRESET forced 135 ns after the last edge, EN and DIVPRE
+       kept, lock again 0.89 µs after the reference returns). Fixed.
    * - R6
      - M = 4, S = 1 or the spare DIVM code make ratios outside 4..8 that the search accepts.
      - Medium
      - One code table (``gusedge/codes.py``); the logic refuses other codes.
      - Divider bench: every count is exactly N for N = 4..8 at tt, ss_hot and ff_cold, with the
        codes read from the table; the prescaler works to 28.2 GHz at tt against the ring's 7.9 GHz
-       in band 0 at VCTRL 0.1 V. The logic's refusal waits for the logic (open).
+       in band 0 at VCTRL 0.1 V. Logic bench case ``refused_values``: every ratio outside 4 to 8
+       in both modes, DIVM 3, N = 9, zero pump codes and bits above a field are flagged and change
+       nothing. Fixed.
    * - R7
      - Counts accepted at 2W ± 1 hide a beat that slips a cycle each window.
      - High
      - PHOK joins the count in the lock detector.
      - Refpath bench (``pfd`` runs): PHOK low for a steady +60 and -60 ps error and for the
-       divider leading by 300 ps, high in lock, at tt, ss_hot and ff_cold. The lock detector waits
-       for the logic (open).
+       divider leading by 300 ps, high in lock, at tt, ss_hot and ff_cold
+       (``doc/runs/refpath_*.txt``). Logic bench case ``lock_needs_phok``: with the counts right
+       and PHOK held low, CKEN stays low. Fixed.
    * - R8
      - The whole transistor loop may not fit CI.
      - Medium
@@ -86,8 +95,11 @@ listed as open, and its rule stands in ``signoff/pending``.
    * - R9
      - Search windows and the lock from the middle tap exceed 1.5 µs.
      - High
-     - Geometric bands, windows of 16 cycles, nearest of three taps.
-     - Waits for the logic and the model (open).
+     - Geometric bands, windows of 16 cycles, nearest of three taps; since the third revision,
+       every band counted once at cold start and a step made of one preset and one count.
+     - Model bench, settle_de_us and settle_fb_us: 0.94 and 1.42 µs at tt, 1.06 and 1.48 µs at
+       ss_hot (``doc/runs/model_*.txt``), from the logic's choices in Python and a fixed
+       sequence. ff_cold and the RTL in the settling loop are open.
    * - R10
      - The duty spur is an impulse train whose fundamental is 0.04 Icp, 5 to 8 dB above the first
        budget.
@@ -99,7 +111,7 @@ listed as open, and its rule stands in ``signoff/pending``.
        current, so Icp rises about 1.5 times at ff_cold and the bandwidth passes 25 MHz.
      - High
      - Calibrate the product Icp·Kvco/N, with the bias current estimated at the target.
-     - Not built yet: the calibration is part of the logic and the model (open).
+     - Superseded by L1: the pump step is now a V/R current, so Kvco/N is all the codes need.
    * - C2
      - At a legal 48 or 52% duty in double-edge mode, PHOK with a fixed window falls every second
        comparison, so lock is never declared.
@@ -120,7 +132,8 @@ listed as open, and its rule stands in ``signoff/pending``.
        high.
      - High
      - Windows of about 48 cycles for the two Kvco counts.
-     - Not built yet: band search is part of the logic (open).
+     - The logic counts both outer levels over 48 reference cycles (``COLD_WINDOW``). The model
+       bench picks its codes at the worst count phase that a sweep of the phase finds. Fixed.
    * - C5
      - The tile sees an overspeed clock during every band search, since the output buffer has no
        enable.
@@ -128,10 +141,150 @@ listed as open, and its rule stands in ``signoff/pending``.
      - A glitch-free gate in outbuf (port EN, top-level port CKEN), closed by the sequencer
        before preset and opened after lock.
      - Divider bench: no short or runt pulse and no pulse while disabled at tt, ss_hot and
-       ff_cold. The sequencer's use of it waits for the logic (open).
+       ff_cold. Logic bench: a monitor checks every reference cycle that CKEN opens only in lock
+       and that no band, level or divider change happens with CKEN open. Fixed.
    * - C6
      - DIVM holds 0 to 3 but 4 GHz needs M = 4, and no encoding is defined.
      - High
      - DIVM holds M - 2; one table of N against DIVM and DIVS in ``gusedge/codes.py``.
      - Divider bench reads its codes from that table: exact counts for N = 4..8. Fixed; the
        logic will read the same table.
+   * - D1
+     - Pump bits of single l=80n devices give about 17 ps of static offset at 1σ, and PHOK's
+       28 ps window at ff_cold stays low for about 13% of parts.
+     - High
+     - A servo on each pump's dummy node trims the UP sinks to DN at VI; code bits of unit
+       devices; a static_offset row over 50 seeds.
+     - Pump bench at ss_hot (``doc/runs/pump_ss_hot.txt``): loop offset from the pumps' balance
+       2.9 and 4.2 ps at VDD - VCTRL 0.37 and 0.435 V but 15.8 ps at 0.50 V, and 8.5 ps in
+       fallback, against the bench's 5 ps. The servo's gain is too low at the fast end. Open, with
+       the seeded static_offset bench.
+   * - D2
+     - The VBP buffer's replica against the amplifier's moves the ring 12 to 17% at fixed VCTRL.
+     - High
+     - VBP buffer inside the amplifier's loop, unit devices, band ends widened by the measured
+       3σ shift.
+     - Open: the bias repair and the oscillator's seeded run come with the mismatch benches.
+   * - D3
+     - Reference skew is estimated at 7.9 ps (3σ) at ss_hot and 9.1 ps with doubled wires.
+     - High
+     - Mirror at low gm/ID or a regenerative stage; refskew bench at every corner.
+     - Open: comes with the refskew bench.
+   * - D4
+     - The high clamp leaves VDD - VCTRL at 0.15 V, where the ring stops.
+     - High
+     - High clamp where the ring still runs; release judged on the pumps' share.
+     - The clamp is at 0.593·VDD (VDD - VCTRL 0.28 V at tt, 0.265 V at ss_hot). Pump bench at
+       ss_hot (``doc/runs/pump_ss_hot.txt``): the ring runs at the clamp (0.57 GHz at -40 °C,
+       1.53 GHz at 125 °C) and the pumps' share of the release is 2.75 of the 5.18 mV expected
+       (limit half). Records at tt and ff_cold are open.
+   * - D5
+     - The detector drives 4 to 6 times the load it was sized for, with unequal UP and DN loads.
+     - High
+     - Outputs tapered to the pump's switches, equal loads, refpath bench loaded by them.
+     - Open: comes with the matching and spur benches.
+   * - V1
+     - loop_correction was judged by a criterion changed after it failed.
+     - High
+     - A bounded criterion, written before its run: the step's extra error falls to at most half
+       its first value within ten cycles, and VI moves against the twin the way that reduces it,
+       by at least half of what the integral pump's charge predicts.
+     - ``measure/loop.py`` (``correction``) with its tests, committed before the run that judged
+       it. Loop bench at tt (``doc/runs/loop_tt.txt``): extra error 48.3 to -4.6 ps, VI moved
+       -70.8 µV against -30.9 µV predicted, correction_ok 1.
+   * - V2
+     - A swapped sign, min for max or a factor of 2 in the loop's figures left every test passing.
+     - High
+     - The figures' computations as functions on traces with known-answer tests.
+     - ``measure/loop.py`` (count error, step correction, power) and ``measure/oscillator.py``
+       (supply sensitivity, Kvco, band pick) with ``tests/test_measure_loop.py`` and
+       ``tests/test_measure_oscillator.py``: known answers, worst picks in both orders, garbled
+       input refused. Fixed.
+   * - V3
+     - A row pending at one corner hides misses at the others.
+     - High
+     - Rows at tt alone (lock_typical, loop_count_typical, loop_correction_typical); ff_cold
+       mended.
+     - The three rows are in the limits and gate CI at tt. ff_cold's settling run still stops with
+       'timestep too small' (``doc/failures.md``, Open), so lock, loop_count and loop_correction
+       stay in ``signoff/pending``.
+   * - V4
+     - Figures in the documents that no committed run backs.
+     - Medium
+     - Each such run is a make target whose output is recorded, failures too.
+     - ``doc/runs/`` holds records of the divider, refpath, pump, model, logic and loop benches,
+       each with the command and commit that made it. The pump's tt and ff_cold records are open.
+   * - V5
+     - The settling run starts at the answer, and the transistor run's start is never judged.
+     - High
+     - Start from PRESET at the logic's level and codes and release; fail the bench when the twin
+       without the step leaves 20 ps.
+     - Loop bench: the settling run holds PRESET at the level ``gusedge/cal.py`` chooses for the
+       16-cycle confirming count and releases it; the bench fails a corner whose twin leaves
+       20 ps. At tt on the first pump of the third revision the twin went from +17.7 to +25.9 ps
+       (``doc/runs/loop_tt.txt``), so that run failed.
+   * - L1
+     - Iref follows VDD - VCTRL, so the counts see Kvco but not Icp, and the bandwidth spans
+       11.1 to 26.1 MHz.
+     - High
+     - Pump step from V/R on the filter's resistor type; codes from Kvco/N.
+     - Pump bench at ss_hot: Ip·R within -1.7 to -3.8% of tt's design value at codes 8 to 31 and
+       three supplies in double-edge mode, but the fallback integral step +26 to +28% (an slvt
+       switch leaks at 125 °C). Model bench: bandwidth 15.1 to 21.1 MHz at tt and 14.5 to
+       22.9 MHz at ss_hot. Fallback integral step and ff_cold open.
+   * - L2
+     - Three presets and four counts take an adjacent step to 1.45 to 2.8 µs.
+     - High
+     - Every band counted once at cold start; a step is one preset, one confirming count and lock.
+     - Logic bench cases ``steps_double_edge`` and ``steps_fallback`` around the model; model
+       bench settle_de_us 0.94 (tt) and 1.06 µs (ss_hot), settle_fb_us 1.42 and 1.48 µs.
+   * - L3
+     - Taps as fractions of VDD cannot bracket 4 GHz at ss_hot.
+     - High
+     - Eight preset levels as offsets below VDD, outer levels beyond the range's ends.
+     - Levels at VDD - VCTRL 0.345 to 0.545 V. Pump bench at ss_hot: 0.345 and 0.544 V at 0.665,
+       0.70 and 0.735 V, settling to 1 mV within 235 ns. Fixed at ss_hot; other records open.
+   * - L4
+     - DIVPRE as a clock can stop, or start at 2.55 GHz from an all-zero reset.
+     - High
+     - Watchdog forces PRESET; asynchronous reset with synchronised release; reset to the
+       slowest band and level; counters of at least 10 bits.
+     - RTL ``gusedge_divcount`` (10 bits, Gray crossing) and ``gusedge_lockdet``. Logic bench
+       cases ``power_up_without_reference`` (outputs known, band 7, PSEL 0, CKEN low) and
+       ``reference_lost``; Icarus reset test, reset_unknown_outputs 0. The counter's timing at the
+       fastest DIVPRE waits for the flow.
+   * - L5
+     - CI would take 2 to 3 times its aim.
+     - High
+     - Cheaper benches, longest chains first, CI measured.
+     - Costs measured before each bench joined: model 8 to 11 CPU-minutes a corner, logic about
+       2 minutes. The loop bench is the longest chain (``doc/runs/loop_tt.txt``).
+   * - P1
+     - The watchdog stops its own clock when it takes EN low.
+     - High
+     - EN stays high at the forced preset; a counter on the reference sees it return.
+     - Logic bench cases ``reference_lost`` (5 µs) and ``power_up_without_reference``. Fixed.
+   * - P2
+     - A cold-start table taken at one temperature makes the first step after 100 K miss 1.5 µs.
+     - Medium
+     - Move the preset by the count error over Kvco and confirm again.
+     - Logic bench cases ``step_after_heating`` and ``step_after_cooling`` (ring moved ±5%): the
+       entry is moved by the measured count, keeping its span, and the step locks. Fixed.
+   * - P3
+     - Calibration cannot see pump mismatch.
+     - High
+     - pump_mismatch row; unit code bits; model rows held with ±12% pump error.
+     - Model rows include each pump at ±12%. Unit sources estimated at 8.8% (3σ) beside the
+       devices in ``spice/cp.sp``. The seeded pump_mismatch bench is open.
+   * - P4
+     - At ss_hot a legal 4 GHz request can fall outside the outer levels' bracket.
+     - High
+     - Outer levels beyond the range's ends by their 3σ error; bias amplifier of unit devices.
+     - Levels widened to 0.345 and 0.545 V against a 3σ estimate of 17 and 26 mV (pump bench at
+       ss_hot). The seeded level error and the bias repair are open.
+   * - P5
+     - The mismatch benches would break the CI cap.
+     - Medium
+     - A cost budget a bench, each measured on one seed before it joins.
+     - The model and logic benches joined within their budgets (see L5). The refskew and spur
+       benches are open.
