@@ -2,9 +2,9 @@
 
 Gusedge is a self-biased ring PLL for ASAP7 that makes a per-tile clock of 2.0 to 4.0 GHz in
 steps of 0.5 GHz from a 250 MHz differential reference. Every figure here is from the schematic
-(pre-layout, ideal R and C, 0.15 fF on every net) and names the run that made it. The control
-logic, the edge-by-edge model, the spur and mismatch benches are not built yet; their rows stand
-open in `signoff/pending`.
+(pre-layout, ideal R and C, 0.15 fF on every net) or from the edge-by-edge model, and names the
+run that made it. The spur and mismatch benches, the logic's flow and the jitter estimate are not
+built yet; their rows stand open in `signoff/pending`.
 
 ## Ports
 
@@ -15,10 +15,10 @@ open in `signoff/pending`.
 | MODE_DE | in | 1: double-edge mode (500 MHz comparisons); 0: fallback (rising edges, 250 MHz) |
 | BAND2..BAND0 | in | oscillator band; a higher code is a lower frequency |
 | DIVM1..DIVM0, DIVS | in | divider ratio N = 2M + S with M = DIVM + 2 (see below) |
-| ICPI4..ICPI0 | in | integral pump current, code × Iref/16 plus about 1 µA of floor |
-| ICPP4..ICPP0 | in | proportional pump current, code × Iref/16 plus about 1 µA of floor |
-| PRESET | in | 1: pumps off, VCTRL driven to the tap chosen by PSEL |
-| PSEL1..PSEL0 | in | preset tap: 00 low, 01 middle, 10 high (11 middle) |
+| ICPI4..ICPI0 | in | integral pump current, code × 0.40 µA (0.10 µA in fallback) at R = 4.77 kΩ, a V/R step that follows the filter's resistor |
+| ICPP4..ICPP0 | in | proportional pump current, code × 0.40 µA at R = 4.77 kΩ, as ICPI |
+| PRESET | in | 1: pumps off, VI and VP driven to the level chosen by PSEL |
+| PSEL2..PSEL0 | in | preset level: VDD - VCTRL = 0.345 V (0, slowest) to 0.545 V (7, fastest) in eight equal steps |
 | CKEN | in | output clock gate, glitch-free; CLKOUT stays low while CKEN is low |
 | CLKOUT | out | output clock into 10 fF |
 | DIVPRE | out | divider output before the fallback toggle, for the logic's counters |
