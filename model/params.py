@@ -40,6 +40,9 @@ PUMP_SWEEP_V = (0.10, 0.45)
 PUMP_GRID_V = 0.01
 MODES = {"double_edge": 1, "fallback": 0}
 
+# PRESET
+PRESET_DRIFT_V = 0.3e-3
+
 
 class ParameterError(RuntimeError):
     pass
@@ -213,10 +216,22 @@ def pump_currents(corner, folder):
 
 # PRESET
 def preset_levels(corner, folder):
-    """VI at each PSEL level, and the buffer's time constant from the slowest level to the fastest."""
+    """VI at each PSEL level, and the buffer's time constant from the slowest level to the fastest.
+
+    The levels are read at the end of their holds in one transient; a level that still moved by
+    more than PRESET_DRIFT_V over the hold's last 100 ns raises.
+    """
     folder = pathlib.Path(folder) / "preset"
     log = spicerun.run(plain_deck("model_preset", corner, folder), folder, "model_preset")
-    levels = spicerun.measures(log, [f"level{p}" for p in range(len(codes.PRESET_VSG))])
+    if "model_preset done" not in log:
+        raise ParameterError("model_preset did not finish")
+    count = len(codes.PRESET_VSG)
+    levels = spicerun.measures(log, [f"level{p}" for p in range(count)])
+    early = spicerun.measures(log, [f"early{p}" for p in range(count)])
+    for p in range(count):
+        drift = abs(levels[f"level{p}"] - early[f"early{p}"])
+        if not drift <= PRESET_DRIFT_V:
+            raise ParameterError(f"model_preset: level {p} moved {drift * 1e3:.2f} mV in its last 100 ns")
     values = spicerun.measures(log, ["t10", "t90", "start", "final"])
     tau = (values["t90"] - values["t10"]) / math.log(9.0)
     if not tau > 0:

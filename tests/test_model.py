@@ -91,6 +91,30 @@ def test_read_columns_refuses_garbled_and_missing(tmp_path):
         params.read_columns(tmp_path / "none.dat", 2)
 
 
+def preset_log(drift):
+    lines = [f"level{p} = {0.35 - 0.03 * p:.6e}" for p in range(8)]
+    lines += [f"early{p} = {0.35 - 0.03 * p + (drift if p == 5 else 0.0):.6e}" for p in range(8)]
+    lines += ["start = 3.5e-01", "final = 1.4e-01", "t10 = 4.02e-07", "t90 = 4.46e-07", "model_preset done"]
+    return "\n".join(lines) + "\n"
+
+
+def test_preset_levels_read_and_drift_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(params.spicerun, "run", lambda deck, folder, name: preset_log(0.1e-3))
+    found = params.preset_levels("tt", tmp_path)
+    assert found["levels_v"][7] == pytest.approx(0.14)
+    assert found["tau_s"] == pytest.approx(44e-9 / math.log(9.0))
+    monkeypatch.setattr(params.spicerun, "run", lambda deck, folder, name: preset_log(-0.5e-3))
+    with pytest.raises(params.ParameterError):
+        params.preset_levels("tt", tmp_path)
+    monkeypatch.setattr(params.spicerun, "run", lambda deck, folder, name: preset_log(0.0).replace("early3", "x"))
+    with pytest.raises(params.spicerun.SimulationError):
+        params.preset_levels("tt", tmp_path)
+    monkeypatch.setattr(params.spicerun, "run",
+                        lambda deck, folder, name: preset_log(0.0).replace("model_preset done", ""))
+    with pytest.raises(params.ParameterError):
+        params.preset_levels("tt", tmp_path)
+
+
 def test_cscale_replaced_once():
     assert ".param cscale=0.8" in params.with_cscale("* x\n.param cscale=1.2\n", 0.8)
     with pytest.raises(params.ParameterError):

@@ -1,6 +1,9 @@
-* model_preset: the eight preset levels, then C1 driven from the slowest level to the fastest
-.param tswitch=2n tstop=300n
-.csparam vddc={vdd}
+* model_preset: C1 driven from the slowest preset level to the fastest, then the eight levels
+.param tswitch=400n tlong=700n thold=400n
+.param tstop={tswitch+tlong+6*thold}
+.csparam tswitch={tswitch}
+.csparam tlong={tlong}
+.csparam thold={thold}
 .option rshunt=1e12 noopiter
 
 .subckt pumpdrive in out vdd vss
@@ -19,40 +22,54 @@ vdrive vdrive 0 {vdd}
 vspreset spreset 0 {vdd}
 xpreset spreset preset vdrive 0 pumpdrive
 vhigh chigh 0 {vdd}
-* DC values for the level search; the transient starts at the slowest level and steps at tswitch
-vpsel0 psel0 0 dc 0 pulse(0 {vdd} {tswitch} 20p 20p 1 2)
-vpsel1 psel1 0 dc 0 pulse(0 {vdd} {tswitch} 20p 20p 1 2)
-vpsel2 psel2 0 dc 0 pulse(0 {vdd} {tswitch} 20p 20p 1 2)
+
+* LEVELS 0, 7, 6 ... 1
+* The third revision's pump has no operating point at levels 5 and 6 at ff_cold, so the run
+* starts from level 0's and carries the solution through the others. The step from 0 to 7 at
+* tswitch gives the time constant, and each level is read at the end of its hold.
+vpsel0 psel0 0 pwl(0 0 {tswitch} 0 {tswitch+20p} {vdd} {tswitch+tlong} {vdd} {tswitch+tlong+20p} 0
++ {tswitch+tlong+thold} 0 {tswitch+tlong+thold+20p} {vdd} {tswitch+tlong+2*thold} {vdd}
++ {tswitch+tlong+2*thold+20p} 0 {tswitch+tlong+3*thold} 0 {tswitch+tlong+3*thold+20p} {vdd}
++ {tswitch+tlong+4*thold} {vdd} {tswitch+tlong+4*thold+20p} 0 {tswitch+tlong+5*thold} 0
++ {tswitch+tlong+5*thold+20p} {vdd})
+vpsel1 psel1 0 pwl(0 0 {tswitch} 0 {tswitch+20p} {vdd} {tswitch+tlong+thold} {vdd}
++ {tswitch+tlong+thold+20p} 0 {tswitch+tlong+3*thold} 0 {tswitch+tlong+3*thold+20p} {vdd}
++ {tswitch+tlong+5*thold} {vdd} {tswitch+tlong+5*thold+20p} 0)
+vpsel2 psel2 0 pwl(0 0 {tswitch} 0 {tswitch+20p} {vdd} {tswitch+tlong+3*thold} {vdd}
++ {tswitch+tlong+3*thold+20p} 0)
 xcp 0 chigh 0 chigh chigh 0 0 0 0 chigh 0 0 0 0 chigh preset psel0 psel1 psel2 vi vp vdd 0 cp
 xlpf vi vp vctrl vdd 0 lpf
 
 .option method=trap
-.tran 0.2n {tstop} 0 0.2n
+.tran 0.2n {tstop} 0 0.5n
 
 .control
-foreach level 0 1 2 3 4 5 6 7
-  let p = $level
-  let b0 = p - 2*floor(p/2)
-  let b1 = floor(p/2) - 2*floor(p/4)
-  let b2 = floor(p/4) - 2*floor(p/8)
-  alter vpsel0 dc=$&b0*$&vddc
-  alter vpsel1 dc=$&b1*$&vddc
-  alter vpsel2 dc=$&b2*$&vddc
-  op
-  let level = v(vi)
-  let levelp = v(vp)
-  echo "level{$level} = $&level"
-  echo "levelp{$level} = $&levelp"
-end
+run
 
 * SLOWEST TO FASTEST
-run
-meas tran start find v(vi) at=1.9n
-meas tran final find v(vi) at=299n
+let tstart = tswitch - 0.1n
+let tfinal = tswitch + 297n
+meas tran start find v(vi) at=$&tstart
+meas tran final find v(vi) at=$&tfinal
 let v10 = start + 0.1*(final - start)
 let v90 = start + 0.9*(final - start)
-meas tran t10 when v(vi)=$&v10 cross=1
-meas tran t90 when v(vi)=$&v90 cross=1
-meas tran p90 when v(vp)=$&v90 cross=1
+meas tran t10 when v(vi)=$&v10 cross=1 from=$&tstart
+meas tran t90 when v(vi)=$&v90 cross=1 from=$&tstart
+meas tran p90 when v(vp)=$&v90 cross=1 from=$&tstart
+
+* LEVELS, AND THEIR DRIFT OVER THE LAST 100 NS OF EACH HOLD
+let tend = tswitch - 0.1n
+meas tran level0 find v(vi) at=$&tend
+meas tran levelp0 find v(vp) at=$&tend
+let tend = tend - 100n
+meas tran early0 find v(vi) at=$&tend
+foreach level 7 6 5 4 3 2 1
+  let tend = tswitch + tlong + (7 - $level)*thold - 1n
+  meas tran level{$level} find v(vi) at=$&tend
+  meas tran levelp{$level} find v(vp) at=$&tend
+  let tend = tend - 100n
+  meas tran early{$level} find v(vi) at=$&tend
+end
+echo "model_preset done"
 .endc
 .end

@@ -260,8 +260,14 @@ Figures name the run or bench that showed them.
   alone and takes UP equal to it. The bandwidth rows wait for the model bench on that run.
 - **The model's preset run found no operating point at ff_cold** with the third revision's pump
   ('timestep too small', trouble with node xpreset.mid, after 5 minutes of CPU; trial run, not
-  recorded), so the model gives no parameters there. Not mended yet: the preset deck may need the
-  pump deck's fix, a ramp from a known state in place of the operating point.
+  recorded), so the model gave no parameters there. Run alone, the deck's operating points
+  converged at levels 0 to 4 and 7 but failed at 5 and 6, and the transient's own start failed
+  too. A start from 0 V with the supply ramped (uic) failed at 66 ps whatever the ramp's preset
+  drive, node shunts (10 GΩ) or integration method, while the driver alone ran. Fix: one
+  transient from level 0's operating point steps to level 7 (the time constant, measured as
+  before) and then through 6 to 1, and each level is read at the end of its hold. A level still
+  moving by more than 0.3 mV in its last 100 ns voids the run. At ff_cold the levels that had an
+  operating point read within 1 µV of it, and the run takes 67 s of CPU.
 - **Short and long runs disagreed by 0.02 fs.** Splitting a segment changes the Gauss intervals
   of the ring's phase integral, so a test asking for equal edges to 1e-18 s failed. Fix: the test
   allows 1 fs, far below any figure the model gives.
