@@ -237,8 +237,9 @@ Figures name the run or bench that showed them.
   the bandwidth by a factor of 1.44 to 1.69 at a corner. The limits allow 2.08 around a centre
   of 17.3 MHz (8.7 MHz in fallback), so the spread fits once the crossover targets move down by
   6 to 15%. With the third revision's pump (LSB from V/R, balance servo) the same bench gives
-  15.1 to 21.1 MHz and 7.56 to 10.54 MHz at tt (`signoff sim`); ss_hot and ff_cold are to be run
-  again with it.
+  15.1 to 21.1 MHz and 7.56 to 10.54 MHz at tt (`signoff sim`). The model bench records at tt,
+  ss_hot and ff_cold on that pump give 15.11 to 21.08, 14.48 to 22.86 and 14.83 to 20.66 MHz, and
+  7.56 to 10.54, 7.14 to 11.35 and 7.31 to 10.58 MHz in fallback, all within the limits.
 - **The bandwidth miss came from the pump and the levels, not the loop shape.** In the parameters
   of the model bench record at tt, the second revision's pump gave 1.15 times code × PUMP_LSB at
   code 17, because about 1 µA flowed on top of the code steps. The counts also gave a Kvco 3%
