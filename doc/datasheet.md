@@ -70,23 +70,44 @@ crossover at 12.0 MHz, the zero at 1.33 MHz (fc/9) and the pole at 42 MHz (3.5 f
 margin of 68° (continuous-time calculation, `gusedge/loopfilter.py`). In fallback mode (N = 16)
 6.9 µA proportional and 1.5 µA integral give 6.5 MHz with the zero at fc/8.
 
-Closed loop at 4 GHz, double-edge mode (loop bench, signoff run; the settling run has the ring and
-dividers as one behavioural oscillator fitted to the oscillator bench at its corner, the other
-runs are transistors throughout):
+The logic sets the pump codes from the Kvco/N that its two outer-level counts give, so the loop
+gain holds as the band, ratio and corner change. The model bench gives the closed loop's worst
+case over the five ratios, duty 48, 50 and 52%, the four R and C combinations and each pump at
+±12% (model bench records `doc/runs/model_tt.txt`, `model_ss_hot.txt`, `model_ff_cold.txt`,
+third revision of the pump):
 
-| Figure | tt | ss_hot | Run |
-|---|---|---|---|
-| Band, VCTRL for 4 GHz, Kvco | 1, 0.269 V, 20.2 GHz/V | 0, 0.203 V, 12.4 GHz/V | oscillator bench inside the loop bench |
-| Pump codes ICPI / ICPP (Iref) | 8 / 8 (10.6 µA) | 14 / 14 (10.7 µA) | from the nominal filter and the measured Kvco |
-| Settled within 20 ps, from the start | 118 ns | 210 ns | settle |
-| Lock error, last 32 comparisons | 6.72 ps | 5.37 ps | settle |
-| Ring cycles per divider cycle | 8, over 21 cycles | 8, over 21 cycles | transistor |
-| Answer to a 50 ps reference step, 10 cycles later | 48.8 to -4.2 ps, VI -0.065 mV | 48.9 to -5.2 ps, VI -0.073 mV | transistor against transistor_nostep |
-| Supply power | 1.157 mW | 1.023 mW | transistor_nostep |
+| Figure (model) | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Peaking, double-edge / fallback | ≤ 1.5 dB | 1.29 / 1.29 | 1.33 / 1.41 | 1.30 / 1.28 |
+| Bandwidth, double-edge | 12 to 25 MHz | 15.1 to 21.1 | 14.5 to 22.9 | 14.8 to 20.7 |
+| Bandwidth, fallback | 6 to 12.5 MHz | 7.56 to 10.5 | 7.14 to 11.4 | 7.31 to 10.6 |
+| Settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 0.94 / 1.42 | 1.06 / 1.48 | 1.06 / 1.56 |
 
-The error left after settling is a static phase offset between the detector's inputs; its share
-from the detector, the pumps and the two pulse paths is not measured yet. At ff_cold the
-settling run does not finish yet (see the failures).
+Settling here follows the logic's choices through its Python mirror with the fixed sequence of a
+step (preset 0.3 µs, one 16-cycle count, close). The logic bench runs the RTL around the same
+model and locks every adjacent step within 0.45 to 0.75 µs of the request in double-edge mode
+and 0.52 to 1.03 µs in fallback (logic bench, for information).
+
+Closed loop on transistors at 4 GHz, double-edge mode (loop bench; the settling run has the ring
+and dividers as one behavioural oscillator fitted to the oscillator bench at its corner, the
+other runs are transistors throughout). The codes and the preset level are the logic's. The
+first record below was made on the third revision's ports with the pump before its V/R
+reference:
+
+| Figure | tt (`doc/runs/loop_tt.txt`) | Run |
+|---|---|---|
+| Band, VCTRL for 4 GHz, Kvco | 1, 0.269 V, 20.3 GHz/V | oscillator bench inside the loop bench |
+| Preset level, codes ICPI / ICPP | 3, 17 / 17 | the logic's functions |
+| Settled within 20 ps after release | 378 ns | settle |
+| Lock error, last 32 comparisons | 15.7 ps | settle |
+| Ring cycles per divider cycle | 8, over 21 cycles | transistor |
+| Answer to a 50 ps reference step, 10 cycles later | 48.3 to -4.6 ps, VI -70.8 µV | transistor against transistor_nostep |
+| Twin without the step | +17.7 to +25.9 ps (bench bound 20 ps) | transistor_nostep |
+| Supply power | 1.16 mW | transistor_nostep |
+
+The twin's drift shows that the transistor loop settles to a larger static offset than the
+settling run, so that record fails the bench's own rule. At ff_cold the settling run does not
+finish yet (see the failures).
 
 ![Lock at tt](plots/lock_tt.png)
 
