@@ -275,6 +275,15 @@ Figures name the run or bench that showed them.
 
 ## Open
 
+- **The third revision's pump does not let the loop lock.** In the signoff run of commit
+  ac71657 (a clean clone, `bash .ci/run`) the settling run released from PRESET never settled
+  at tt or ss_hot: static offset +36.1 and -30.5 ps, lock error over the last 32 comparisons 606
+  and 778 ps, and the twin without the step ran from -57.9 to -361 ps (tt) and -67.1 to -292 ps
+  (ss_hot). The same bench locked at tt (15.7 ps) with the first pump of the third revision's
+  ports (`doc/runs/loop_tt.txt`). The cause is not found yet. The model's pump runs showed that
+  the new UP/DN servo rails when one side is held on, which points at the servo's range in the
+  closed loop. Not mended yet: lock_typical, loop_count_typical and loop_correction_typical fail
+  at tt, so CI fails.
 - **The twin leaves 20 ps at tt.** Started at the static offset of run settle (+13.1 ps), the
   twin without the step ran from +17.7 to +25.9 ps over its ten cycles (record loop_tt, on the
   pump before its Vref/Rref revision), while lock (15.7 ps), count (0) and correction (48.3 to
