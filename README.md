@@ -16,34 +16,52 @@ Its reference path makes a pulse on both edges of the reference, so the detector
 Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with the
 reason for each device's size beside it. `spice/top.sp` connects them and `spice/ring.sp` holds
 the four-stage ring; both are parent levels that decks include. `spice/behav/` holds a
-behavioural stand-in for each block with the same name and ports. The control logic, the
-edge-by-edge model and the remaining benches are not built yet (see `signoff/pending`).
+behavioural stand-in for each block with the same name and ports. The control logic
+(`gusedge_ctrl`, SystemVerilog in `rtl/`) is clocked by the reference: it starts the bias, counts
+every band at the two outer preset levels, presets VCTRL, sets the pump codes from the counted
+Kvco/N, closes the loop and opens the output gate only in lock. `gusedge/cal.py` is the Python
+mirror of its arithmetic, so benches and model use exactly the logic's choices. `model/` is the
+edge-by-edge loop model (numpy, scipy, numba), whose parameters come from block runs at each
+corner.
 
 ## Results
 
-Figures are from the schematic (pre-layout). Each names its bench and run; "signoff run" is
-`signoff run signoff/gusedge.toml` on this commit, CI's own run.
+Figures are from the schematic (pre-layout) or the model, as the table says. "Signoff run" is
+`signoff run signoff/gusedge.toml`, CI's own command; its table for a commit is recorded by
+`make signoff-table` in `doc/runs/signoff_table.md`. Rows not met or not built stand in
+`signoff/pending`, which CI prints.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
+| Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
-| band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 37.56% | 27.43% | 21.58% | vco bench, signoff run |
-| supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.059 | 0.036 | 0.079 | vco bench, signoff run |
-| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 6.72 ps | 5.37 ps | no figure | loop bench, run settle, signoff run |
-| loop_count | 0 | 0 | 0 | no figure | loop bench, run transistor, signoff run |
-| loop_correction | 1 | 1 | 1 | no figure | loop bench, runs transistor and transistor_nostep (judged from the signoff run's waveforms) |
-| power at 4 GHz | ≤ 12 mW | 1.157 mW | | | loop bench, run transistor_nostep, signoff run |
-| ref_skew, spur, peaking, bandwidth, settling, jitter, model_agreement | | open | open | open | not built yet (signoff/pending) |
-| logic_failures, reset_unknowns, flow rows | | open | | | not built yet (signoff/pending) |
+| band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 37.56% | 27.43% | 21.58% | schematic, vco bench |
+| supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.059 | 0.036 | 0.079 | schematic, vco bench |
+| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 606 ps (not met) | 778 ps (not met) | no figure | schematic with behavioural ring and dividers, loop bench run settle |
+| loop_count | 0 | 0 | 0 | no figure | schematic, loop bench run transistor |
+| loop_correction | 1 | 0 (not met) | 0 (not met) | no figure | schematic, loop bench runs transistor and transistor_nostep |
+| power at 4 GHz | ≤ 12 mW | 1.12 mW | | | schematic, loop bench run transistor_nostep |
+| model_agreement (50 ps step, ten cycles) | ≤ 20% | no figure | no figure | no figure | model against the transistor runs, loop bench |
+| peaking, double-edge / fallback | ≤ 1.5 dB | 1.29 / 1.29 | 1.33 / 1.41 | 1.30 / 1.28 | model bench |
+| bandwidth, double-edge | 12 to 25 MHz | 15.1 to 21.1 | 14.5 to 22.9 | 14.8 to 20.7 | model bench |
+| bandwidth, fallback | 6 to 12.5 MHz | 7.56 to 10.5 | 7.14 to 11.4 | 7.31 to 10.6 | model bench |
+| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 0.94 / 1.42 | 1.06 / 1.48 | 1.06 / 1.56 | model bench, the logic's choices from its Python mirror |
+| logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
+| ref_skew, spur, static_offset, pump_mismatch, jitter, flow rows | | open | open | open | not built yet (`signoff/pending`) |
 
-The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner
-(about 505 time points and 11 s of CPU a nanosecond at tt, so 0.4 µs of settling is about 202,000 points and 72 minutes on one core; signoff run). Run `settle` holds every block on transistors except the ring and the dividers,
-which are one behavioural oscillator fitted to the oscillator bench at that corner; it starts from
-preset codes and the VCTRL for 4 GHz with the reference's own phase error and runs 0.4 µs. Run
-`transistor` is every block on transistors: after two short runs that put the ring on 4 GHz
-and the reference on the divider's edges, the loop closes, and ten reference cycles after a
-50 ps reference step are compared with the same run without the step. At ff_cold the settling
-run stops with 'timestep too small' at the reference comparators, so the bench gives no figures
-there yet; that and every row not built yet stand in `signoff/pending`, which CI prints.
+The figures are from the signoff run of commit ac71657 (a clean clone, `bash .ci/run`). In that
+run the loop bench failed at tt and ss_hot by its own rule: with the third revision's pump the
+loop released from PRESET did not settle, and the twin without the step left 20 ps (see the
+failures, Open). The loop's figures at tt with the pump before its V/R reference are in
+`doc/runs/loop_tt.txt` (lock 15.7 ps, count 0, correction 1, power 1.16 mW, twin 25.9 ps).
+
+The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
+Run `settle` holds every block on transistors except the ring and the dividers, which are one
+behavioural oscillator fitted to the oscillator bench at that corner. It starts in PRESET at the
+level and codes that the logic's functions choose, holds it for the 16-cycle confirming count,
+releases it and runs until settled. Runs `transistor` and `transistor_nostep` are every block on
+transistors: after two short runs that put the ring on 4 GHz and the reference on the divider's
+predicted edges, the loop closes and ten reference cycles follow, one run with a 50 ps reference
+step and its twin without. The bench fails a corner whose twin leaves 20 ps. At ff_cold the
+settling run stops with 'timestep too small', so the bench gives no figures there yet.
 
 ## Use
 
@@ -93,6 +111,6 @@ signed off.
 
 ## Documents
 
-- `doc/datasheet.md`: ports, operating point, loop filter and measured figures
+- `doc/datasheet.md`: ports, register map, operating point, loop filter and measured figures
 - `doc/design_review.rst`: the design review's findings and the runs that answer them
 - `doc/failures.md`: design failures met, with cause and fix
