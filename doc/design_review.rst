@@ -222,7 +222,9 @@ listed as open, and its rule stands in ``signoff/pending``.
      - Loop bench: the settling run holds PRESET at the level ``gusedge/cal.py`` chooses for the
        16-cycle confirming count and releases it; the bench fails a corner whose twin leaves
        20 ps. At tt on the first pump of the third revision the twin went from +17.7 to +25.9 ps
-       (``doc/runs/loop_tt.txt``), so that run failed.
+       (``doc/runs/loop_tt.txt``), so that run failed. In the signoff run of commit ac71657, with
+       the pump's V/R revision, the loop did not settle at tt or ss_hot (lock error 606 and
+       778 ps) and the bench failed both corners. Open (``doc/failures.md``, Open).
    * - L1
      - Iref follows VDD - VCTRL, so the counts see Kvco but not Icp, and the bandwidth spans
        11.1 to 26.1 MHz.
