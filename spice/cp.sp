@@ -248,18 +248,23 @@ Nppdn VP DNB psp VDD pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppdum dummy_p DN psp VDD pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * PROPORTIONAL PUMP: BALANCE SERVO
-* The idle currents meet on the dummy node, which only a capacitor holds: while UP and DN differ
-* it moves, and the servo trims the sinks' gate until it sits at VI, so UP = DN there.
+* A replica of one unit, a source on pbias_p into one sink fin, runs all the time; the servo
+* trims the sinks' gate until the replica's node sits at VI, so UP = DN at the operating VCTRL.
+* The detector's pulses never reach the replica, so a phase error is not taken for an imbalance.
 * The gate is a diode fed 1.6 uA from the pump's own reference, so the servo only trims it.
+Rprep VDD preps {375k*rscale}
+Npprep rep_p pbias_p preps VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ one DN unit, 0.40 uA
+Nnprep rep_p nservo_p VSS VSS nmos_lvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ one sink fin, on the diode's gate as the sinks are
+Cprep rep_p VSS {20f*cscale} $ the servo's dominant pole: crossover near 25 MHz, ten times under the gate's pole
 Rpfeed VDD pfeeds {93.75k*rscale}
 Nppfeed nservo_p pbias_p pfeeds VDD pmos_lvt l=40n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ four units: 1.6 uA
 Nnpdiode nservo_p nservo_p VSS VSS nmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ the sinks' density, 0.4 uA a fin
 Nppst pst pbias_p VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ tail about 1 uA
-Nppsa psm dummy_p pst VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ slvt: VI can sit at 0.17 V
+Nppsa psm rep_p pst VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ slvt: VI can sit at 0.17 V
 Nppsb nservo_p VI pst VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpsm psm psm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpso nservo_p psm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Cpdummy dummy_p VSS {250f*cscale} $ 1.3 mV for a lone 50 ps pulse at code 16; back from a rail in 20 ns
+Cpdummy dummy_p VSS {250f*cscale} $ 1.3 mV for a lone 50 ps pulse at code 16; the idle currents, balanced by the servo, hold it near VI
 Nnphold dummy_p PRESET VI VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npphold dummy_p presetb VI VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
@@ -353,20 +358,25 @@ Npidn VI DNB psi VDD pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npidum dummy_i DN psi VDD pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * INTEGRAL PUMP: BALANCE SERVO
-* The idle currents meet on the dummy node, which only a capacitor holds: while UP and DN differ
-* it moves, and the servo trims the sinks' gate until it sits at VI, so UP = DN there.
+* As the proportional pump's: a replica of unit 0, its mode switch included, into one sink fin.
 * The gate is a diode fed 1.6 uA from the pump's own reference, so the servo only trims it.
+Rirepw VDD irepw {1125k*rscale}
+Npirepw irepw modeb VDD VDD pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ as unit 0's mode switch
+Rirepu irepw ireps {375k*rscale}
+Npirep rep_i pisel ireps VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ one DN unit, 0.40 uA or 0.10 uA in fallback
+Nnirep rep_i nservo_i VSS VSS nmos_lvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ one sink fin
+Cirep rep_i VSS {20f*cscale} $ the servo's dominant pole
 Rifeedw VDD ifeedw {281.25k*rscale}
 Npifeedw ifeedw modeb VDD VDD pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)} $ a quarter in fallback, as the units
 Rifeed ifeedw ifeeds {93.75k*rscale}
 Npifeed nservo_i pisel ifeeds VDD pmos_lvt l=40n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ four units: 1.6 uA
 Nnidiode nservo_i nservo_i VSS VSS nmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ the sinks' density, 0.4 uA a fin
 Npist ist pbias_p VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ tail about 1 uA
-Npisa ism dummy_i ist VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ slvt: VI can sit at 0.17 V
+Npisa ism rep_i ist VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ slvt: VI can sit at 0.17 V
 Npisb nservo_i VI ist VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnism ism ism VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nniso nservo_i ism VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Cidummy dummy_i VSS {250f*cscale} $ 1.3 mV for a lone 50 ps pulse at code 16; back from a rail in 20 ns
+Cidummy dummy_i VSS {250f*cscale} $ 1.3 mV for a lone 50 ps pulse at code 16; the idle currents, balanced by the servo, hold it near VI
 Nnihold dummy_i PRESET VI VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npihold dummy_i presetb VI VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
@@ -664,4 +674,9 @@ Cw128 pmo2 VSS {cwire}
 Cw129 pmo3 VSS {cwire}
 Cw130 pmo4 VSS {cwire}
 Cw131 park VSS {cwire}
+Cw132 preps VSS {cwire}
+Cw133 rep_p VSS {cwire}
+Cw134 irepw VSS {cwire}
+Cw135 ireps VSS {cwire}
+Cw136 rep_i VSS {cwire}
 .ends cp
