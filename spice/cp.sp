@@ -268,6 +268,16 @@ Cpdummy dummy_p VSS {250f*cscale} $ 1.3 mV for a lone 50 ps pulse at code 16; th
 Nnphold dummy_p PRESET VI VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npphold dummy_p presetb VI VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
+* PROPORTIONAL PUMP: DUMMY FOLLOWER
+* A unity-gain follower holds the dummy node at VI, so the steering switches' common nodes
+* carry no step into VI when a pulse starts; the capacitor takes the pulses, the follower the
+* difference of the idle floors.
+Npfbt pfbt pbias_p VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ tail about 1 uA
+Npfba pfbm VI pfbt VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ slvt: VI can sit at 0.17 V
+Npfbb dummy_p dummy_p pfbt VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfbm pfbm pfbm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfbo dummy_p pfbm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+
 * INTEGRAL PUMP: DN SOURCES
 * 2^k units a bit on 375k/2^k under 1.125M/2^k; a switch shorts the upper resistor in
 * double-edge mode, and in fallback a unit carries 0.10 uA from pbias_q with the same 0.15 V,
@@ -379,6 +389,16 @@ Nniso nservo_i ism VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigm
 Cidummy dummy_i VSS {250f*cscale} $ 1.3 mV for a lone 50 ps pulse at code 16; the idle currents, balanced by the servo, hold it near VI
 Nnihold dummy_i PRESET VI VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npihold dummy_i presetb VI VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+
+* INTEGRAL PUMP: DUMMY FOLLOWER
+* A unity-gain follower holds the dummy node at VI, so the steering switches' common nodes
+* carry no step into VI when a pulse starts; the capacitor takes the pulses, the follower the
+* difference of the idle floors.
+Nifbt ifbt pbias_p VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ tail about 1 uA
+Nifba ifbm VI ifbt VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ slvt: VI can sit at 0.17 V
+Nifbb dummy_i dummy_i ifbt VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nifbm ifbm ifbm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nifbo dummy_i ifbm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * PRESET REFERENCE
 * VDD-referred: sixteen slvt l=200n diodes near their zero-temperature point give VDD - vdac
@@ -679,4 +699,8 @@ Cw133 rep_p VSS {cwire}
 Cw134 irepw VSS {cwire}
 Cw135 ireps VSS {cwire}
 Cw136 rep_i VSS {cwire}
+Cw137 pfbt VSS {cwire}
+Cw138 pfbm VSS {cwire}
+Cw139 ifbt VSS {cwire}
+Cw140 ifbm VSS {cwire}
 .ends cp
