@@ -50,6 +50,14 @@ Rvcopy4 VDD vcopys4 {93.75k*rscale}
 Npvcopy4 vref pbias_p vcopys4 VDD pmos_lvt l=40n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rstart VDD vref {10meg*rscale} $ start-up: 35 nA lifts vref off zero
 
+* START-UP
+* Alone, the 35 nA leaves vref near 0.13 V with the amplifier's tail starved, and the loop then
+* takes microseconds to start. Until vref passes the sensor's threshold, su stays high and pulls
+* pbias_p down; what the pull-down leaks afterwards lies inside the reference loop.
+Rsu VDD su {1meg*rscale}
+Nnsense su vref VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnstart pbias_p su VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+
 * PROPORTIONAL REFERENCE
 * The amplifier holds xp at vref, so sixteen units carry Vref/Rref, 0.40 uA each: Ip*R holds
 * with the filter's R because Rref is the same resistor type. With the diodes, the amplifier,
@@ -703,4 +711,5 @@ Cw137 pfbt VSS {cwire}
 Cw138 pfbm VSS {cwire}
 Cw139 ifbt VSS {cwire}
 Cw140 ifbm VSS {cwire}
+Cw141 su VSS {cwire}
 .ends cp
