@@ -125,9 +125,9 @@ def test_preset_level_nearest_interpolated_vctrl(target, expected):
 
 
 def test_preset_level_follows_the_unequal_levels():
-    # levels sit 23, 23, 23, 22, 23, 23, 23 mV apart; halfway between levels 3 and 4 is 80 mV
-    assert cal.LEVEL_MV == (0, 23, 46, 69, 91, 114, 137, 160)
-    assert cal.THRESHOLD[3] == 69 + 91
+    # levels sit 29, 28, 29, 28, 29, 28, 29 mV apart; halfway between levels 3 and 4 is 100 mV
+    assert cal.LEVEL_MV == (0, 29, 57, 86, 114, 143, 171, 200)
+    assert cal.THRESHOLD[3] == 86 + 114
 
 
 def test_preset_level_refuses_swapped_counts():
