@@ -126,6 +126,24 @@ Figures name the run or bench that showed them.
   fifth), since the clamp keeps sinking a few ns after DN stops; a 0.5 µA comparator tail took
   it from 39 to 30%. The pumps' share met its limit (71% of the expected move), so the bench
   judges that share and prints the clamp's.
+- **The balance servo took the detector's pulses for an imbalance.** The servo held the dummy
+  node at VI, but that node sees the pump currents only while UP or DN is idle, so every phase
+  error moved it. The servo then trimmed the sinks on the phase error, a second integrator inside
+  the loop, and railed whenever one side was held on during acquisition. Fix: a replica of one
+  unit of each pump, always on, whose node the servo holds at VI; the pulses never reach it.
+- **With the replica alone the balance got worse** (pump_balance at tt: 14.8 ps at VDD - VCTRL
+  0.50 V and 21.5 ps at 0.37 V, 24.6 ps in fallback). Left to the idle currents, the dummy nodes
+  sat 33 to 56 mV under VI, since the floors are not balanced, and each pulse then drew the
+  steering switches' common nodes from the dummy's voltage to VI's. Fix: a unity-gain follower
+  on each dummy node. The same deck then gave 2.0, 4.4 and 5.1 ps at 0.50, 0.435 and 0.37 V and
+  4.5 ps in fallback, about 1.2 ps of it from the deck's own drivers (UP 1.2 ps wider than DN).
+- **The pump's reference did not start from a cold supply.** A pump-alone transient from 0 V
+  (tt, every node at zero, the supply ramped in 100 ps) left vref at 0.13 V and pbias_p at VDD
+  after 80 ns: the 35 nA start-up resistor lifts vref only to where the amplifier's tail, a copy
+  of the diodes, is starved, and pbias_p then falls at 70 mV/µs. Every operating-point bench found
+  the right state, so only the loop bench's transient starts met it. Fix: a sensor on vref and an
+  NMOS that pulls pbias_p down until vref passes about 0.23 V; the same transient then reached
+  vref 0.319 V and held the replica and dummy nodes at VI within 70 ns.
 
 ## Divider and converters
 
