@@ -1,9 +1,13 @@
 import argparse
+import concurrent.futures
 import json
 import math
 import os
 import pathlib
 import resource
+import shutil
+import signal
+import subprocess
 import sys
 import time
 
@@ -36,6 +40,11 @@ SETTLE_BOUND_S = 20e-12
 RUN_S = {True: 3e-6, False: 5e-6}
 HOLD = 32  # comparison pairs in bound at the end of the run
 
+# RTL SETTLING
+LOGIC_BENCH = ROOT / "tests" / "logic"
+WALK = ((8, 7), (7, 6), (6, 5), (5, 4), (4, 5), (5, 6), (6, 7), (7, 8))  # the order the cocotb walk takes
+WALK_TIMEOUT_S = 900
+
 
 class BenchError(RuntimeError):
     pass
@@ -54,25 +63,25 @@ def outer_hz(curves, levels):
     return {band: (loop.ring_hz(levels[0], curve), loop.ring_hz(levels[-1], curve)) for band, curve in curves.items()}
 
 
-def calibrations(curves, levels, n, mode_de):
-    """Every distinct (band, psel, icpi, icpp) that the logic can choose over the count phases.
-
-    None in the set means no band brackets the target at some phase.
-    """
+def calibration_phases(curves, levels, n, mode_de):
+    """{(band, psel, icpi, icpp) or None: the count phases that give it}; None means no band brackets the target."""
     outer = outer_hz(curves, levels)
     target = cal.target_count(cal.COLD_WINDOW)
-    found = set()
+    found = {}
     for count_phase in COUNT_PHASES:
         table = {band: (cal.count(slow, n, cal.COLD_WINDOW, count_phase), cal.count(fast, n, cal.COLD_WINDOW, count_phase))
                  for band, (slow, fast) in outer.items()}
         choice = cal.choose(table, target)
-        if choice is None:
-            found.add(None)
-            continue
-        band, psel = choice
-        icpi, icpp = cal.pump_codes(*table[band], mode_de)
-        found.add((band, psel, icpi, icpp))
+        if choice is not None:
+            band, psel = choice
+            choice = (band, psel, *cal.pump_codes(*table[band], mode_de))
+        found.setdefault(choice, []).append(count_phase)
     return found
+
+
+def calibrations(curves, levels, n, mode_de):
+    """Every distinct (band, psel, icpi, icpp) that the logic can choose over the count phases."""
+    return set(calibration_phases(curves, levels, n, mode_de))
 
 
 def lock_point(curve, n):
@@ -167,8 +176,12 @@ def settle_case(parameters, mode_de, n_from, n_to, duty, r_scale, c_scale, pump_
 
 
 def settle_cases(parameters, mode_de, log):
-    """Worst settling over every adjacent step both ways, duty, R/C, pump error and count phase."""
-    worst = {"settle": (-1.0, None)}
+    """Worst settling of each adjacent step both ways over duty, R/C, pump error and count phase.
+
+    Returns {(n_from, n_to): (settled, case text, corner)}, corner being the duty, absolute R and C
+    scales, pump scale and the first count phase that gives the worst choice.
+    """
+    worst = {}
     levels = parameters["preset"]["levels_v"]
     steps = [(a, b) for a, b in zip(RATIOS, RATIOS[1:])] + [(b, a) for a, b in zip(RATIOS, RATIOS[1:])]
     for r_abs, c_abs in COMBINATIONS:
@@ -177,20 +190,149 @@ def settle_cases(parameters, mode_de, log):
         for n_from, n_to in steps:
             before = sorted(choice for choice in calibrations(curves, levels, n_from, mode_de) if choice)[0]
             start = (before[0], lock_point(curves[before[0]], n_from), before[2], before[3])
-            for choice in sorted(calibrations(curves, levels, n_to, mode_de), key=str):
+            for choice, phases in sorted(calibration_phases(curves, levels, n_to, mode_de).items(), key=str):
                 for duty in DUTIES:
                     for pump_scale in PUMP_ERRORS:
                         case = (f"N {n_from} to {n_to}, band {choice[0] if choice else '-'}, psel "
                                 f"{choice[1] if choice else '-'}, duty {duty:.2f}, R x{r_abs}, C x{c_abs}, "
-                                f"pumps x{pump_scale}")
+                                f"pumps x{pump_scale}, count phase {phases[0]:.4f}")
+                        corner = {"duty": duty, "r": r_abs, "c": c_abs, "pump_scale": list(pump_scale),
+                                  "count_phase": phases[0]}
                         if choice is None:
                             settled, confirm = math.inf, 0
                         else:
                             settled, confirm = settle_case(parameters, mode_de, n_from, n_to, duty, r_scale, c_scale,
                                                            pump_scale, start, choice)
                         log.append(f"{case}: settled {settled * 1e6:.3f} us, confirm count {confirm}")
-                        keep_worst(worst, "settle", settled, case, larger=True)
-    return worst["settle"]
+                        held = worst.get((n_from, n_to))
+                        if held is None or settled > held[0]:
+                            worst[(n_from, n_to)] = (settled, case, corner)
+    return worst
+
+
+def walk_corners(worst_steps):
+    """The distinct corners of the steps' worst cases, in the walk's order of steps."""
+    corners = []
+    for step in WALK:
+        corner = worst_steps[step][2]
+        if corner not in corners:
+            corners.append(corner)
+    return corners
+
+
+def walk_case(parameters, mode_de, corner):
+    """The cocotb walk's case file contents: the model's scales are relative to the corner's own R and C."""
+    return {"mode_de": mode_de, "duty": corner["duty"], "r_scale": corner["r"] / parameters["rscale"],
+            "c_scale": corner["c"] / parameters["cscale"], "pump_scale": corner["pump_scale"],
+            "count_phase": corner["count_phase"]}
+
+
+def parse_walk(path, mode_de):
+    """{(n_from, n_to): (settled s, step record)} from a walk's output; a missing or short file fails."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} missing: the RTL walk did not finish")
+    try:
+        result = json.loads(path.read_text())
+        steps = {(step["from"], step["to"]): step for step in result["steps"]}
+        if bool(result["case"]["mode_de"]) != mode_de:
+            raise BenchError(f"{path}: walk in the other mode")
+        found = {}
+        for key in WALK:
+            step = steps[key]
+            settled = step["settled_s"]
+            if settled is not None and not (isinstance(settled, (int, float)) and 0 < settled < math.inf):
+                raise BenchError(f"{path}: step {key} has settling time {settled!r}")
+            found[key] = (math.inf if settled is None else float(settled), step)
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: unreadable walk result ({error!r})") from error
+    return found
+
+
+def run_walk(folder, params_path, case, index):
+    """One cocotb walk with the RTL around the model, in its own process group so that a time-out ends it."""
+    case_path, out_path = folder / f"walk_{index}_case.json", folder / f"walk_{index}.json"
+    case_path.write_text(json.dumps(case, indent=1) + "\n")
+    for stale in (out_path, folder / f"walk_{index}_results.xml"):
+        stale.unlink(missing_ok=True)
+    command = [sys.executable, str(pathlib.Path(__file__).resolve()), "--walk", str(case_path),
+               "--folder", str(folder), "--params", str(params_path), "--walk-index", str(index)]
+    process = subprocess.Popen(command, start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True)
+    try:
+        output, _ = process.communicate(timeout=WALK_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        raise BenchError(f"RTL walk {index} timed out after {WALK_TIMEOUT_S} s")
+    (folder / f"walk_{index}.log").write_text(output)
+    if process.returncode:
+        raise BenchError(f"RTL walk {index} failed (exit {process.returncode}): {output.strip().splitlines()[-1:]}")
+    return parse_walk(out_path, bool(case["mode_de"]))
+
+
+def build_walks(folder):
+    """Compiles the RTL and the bench top once for every walk."""
+    from benches import logic
+    from cocotb_tools.runner import get_runner
+
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("Icarus (iverilog, vvp) missing: no RTL settling")
+    try:
+        get_runner("icarus").build(sources=[*logic.rtl_sources(), LOGIC_BENCH / "bench_top.sv"],
+                                   hdl_toplevel="bench_top", build_dir=folder / "sim", timescale=("1ps", "1ps"),
+                                   always=True, log_file=folder / "build.log")
+    except (SystemExit, subprocess.CalledProcessError, logic.BenchError) as error:
+        raise BenchError(f"RTL and bench top do not compile ({error!r}), see {folder / 'build.log'}") from error
+
+
+def walk_main(case_path, folder, params_path, index):
+    """Runs the walk under cocotb: the child process of run_walk."""
+    from benches import logic
+    from cocotb_tools.runner import get_runner
+
+    logic.need("vvp")
+    runner = get_runner("icarus")
+    build = folder / "sim"
+    if not (build / "sim.vvp").exists():
+        raise logic.BenchError(f"{build / 'sim.vvp'} missing: the walks were not built")
+    # the runner keeps its sources from build(), which finds sim.vvp up to date and leaves it
+    runner.build(sources=[*logic.rtl_sources(), LOGIC_BENCH / "bench_top.sv"], hdl_toplevel="bench_top",
+                 build_dir=build, timescale=("1ps", "1ps"), always=False, log_file=folder / f"walk_{index}_build.log")
+    results = folder / f"walk_{index}_results.xml"
+    environment = {"GUSEDGE_LOGIC_PARAMS": str(params_path), "GUSEDGE_SETTLE_CASE": str(case_path),
+                   "GUSEDGE_SETTLE_OUT": str(folder / f"walk_{index}.json"),
+                   "PYTHONPATH": os.pathsep.join([str(ROOT), str(LOGIC_BENCH)])}
+    try:
+        runner.test(test_module="bench_settle", hdl_toplevel="bench_top", build_dir=build, test_dir=LOGIC_BENCH,
+                    testcase=["settle_walk"], results_xml=str(results), extra_env=environment,
+                    log_file=folder / f"walk_{index}_sim.log")
+    except SystemExit:
+        pass  # the runner exits when the case fails; the results file says so
+    found = logic.parse_results(results, ("settle_walk",))
+    if found["settle_walk"] is not None:
+        raise logic.BenchError(found["settle_walk"])
+
+
+def rtl_settling(folder, params_path, parameters, mode_de, worst_steps, log, first_index=0, jobs=1):
+    """Worst settling of every walk, each walk at one step's worst corner: (settled s, case text), walks run."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("Icarus (iverilog, vvp) missing: no RTL settling")
+    worst = (-1.0, None)
+    corners = walk_corners(worst_steps)
+    indices = range(first_index, first_index + len(corners))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        walks = list(pool.map(lambda index, corner: run_walk(folder, params_path, walk_case(parameters, mode_de, corner),
+                                                             index), indices, corners))
+    for index, corner, walk in zip(indices, corners, walks):
+        for step, (settled, record) in walk.items():
+            text = (f"RTL walk {index}, N {step[0]} to {step[1]}, duty {corner['duty']:.2f}, R x{corner['r']}, "
+                    f"C x{corner['c']}, pumps x{tuple(corner['pump_scale'])}, count phase {corner['count_phase']:.4f}:"
+                    f" band {record['band']}, psel {record['psel']}, ICPI {record['icpi']}, ICPP {record['icpp']}")
+            log.append(f"{text}, settled {settled * 1e6:.3f} us")
+            if settled > worst[0]:
+                worst = (settled, text)
+    return worst, len(corners)
 
 
 # MAIN
@@ -201,9 +343,14 @@ def main(argv=None):
     parser.add_argument("--folder", default=None)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--params", default=None, help="read parameters from this JSON in place of the block runs")
+    parser.add_argument("--walk", default=None, help=argparse.SUPPRESS)
+    parser.add_argument("--walk-index", type=int, default=0, help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / args.corner)
     folder = folder.resolve()
+    if args.walk:
+        walk_main(pathlib.Path(args.walk).resolve(), folder, pathlib.Path(args.params).resolve(), args.walk_index)
+        return 0
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
     try:
@@ -221,14 +368,32 @@ def main(argv=None):
             figures[f"bw_{key}_max_mhz"] = (worst["high"][0] / 1e6, worst["high"][1])
         checks = {key: continuous_check(parameters, mode_de) for key, mode_de in MODES.items()}
         closed_s = time.time() - start - blocks_s
+        mirror, worst_steps = {}, {}
         for key, mode_de in MODES.items():
-            settled, case = settle_cases(parameters, mode_de, log)
+            worst_steps[key] = settle_cases(parameters, mode_de, log)
+            settled, case, _ = max(worst_steps[key].values(), key=lambda held: held[0])
+            mirror[key] = (min(settled, RUN_S[mode_de]) * 1e6, case)
+        mirror_s = time.time() - start - blocks_s - closed_s
+        rtl = folder / "rtl"
+        if rtl.exists():
+            shutil.rmtree(rtl)
+        rtl.mkdir()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        build_walks(rtl)
+        walks = 0
+        for key, mode_de in MODES.items():
+            (settled, case), count = rtl_settling(rtl, folder / "params.json", parameters, mode_de, worst_steps[key],
+                                                  log, first_index=walks, jobs=args.jobs)
+            walks += count
             figures[f"settle_{key}_us"] = (min(settled, RUN_S[mode_de]) * 1e6, case)
             if not math.isfinite(settled):
                 log.append(f"settle_{key}_us: not settled within the {RUN_S[mode_de] * 1e6:g} us run ({case});"
                            " the run's length is printed")
+        rtl_s = time.time() - start - blocks_s - closed_s - mirror_s
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        rtl_cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     except (spicerun.SimulationError, measured.ParameterError, response.ResponseError, BenchError,
-            ValueError) as error:
+            ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -236,12 +401,17 @@ def main(argv=None):
     (folder / "cases.txt").write_text("\n".join(log) + "\n")
     cost = parameters.get("cost", {})
     print(f"# corner {parameters['corner']}: block runs {cost.get('cpu_s', 0):.0f} s CPU ({blocks_s:.0f} s wall),"
-          f" closed-loop figures {closed_s:.0f} s, total CPU {children.ru_utime + children.ru_stime:.0f} s ngspice"
-          f" + {own.ru_utime + own.ru_stime:.0f} s model")
+          f" closed-loop figures {closed_s:.0f} s, total CPU {children.ru_utime + children.ru_stime - rtl_cpu_s:.0f} s"
+          f" ngspice + {rtl_cpu_s:.0f} s RTL walks + {own.ru_utime + own.ru_stime:.0f} s model")
     print("# peaking and bandwidth: the edge-by-edge loop's answer to a 2 ps reference step, locked at the"
           " band and codes that gusedge/cal.py chooses from the model ring's counts")
-    print("# settling: gusedge/cal.py's choices and the fixed sequence (preset 0.3 us, confirming count 16"
-          " cycles, close), the RTL not yet in the loop")
+    print(f"# settling: the RTL under cocotb around the model, {walks} walks over every adjacent step both ways,"
+          f" each walk at the worst duty, R, C, pump scale and count phase of one step in the sweep with"
+          f" gusedge/cal.py and the fixed sequence; mirror sweep {mirror_s:.0f} s, RTL walks {rtl_s:.0f} s wall"
+          f" on {args.jobs} cores")
+    for key, (value, case) in mirror.items():
+        print(f"# information, settling in {key} mode from gusedge/cal.py and the fixed sequence: {value:.4f} us"
+              f" ({case})")
     for key, text in checks.items():
         print(f"# check, {key} mode at the corner's own filter: {text}")
     for name, (value, case) in figures.items():

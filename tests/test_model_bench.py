@@ -50,3 +50,114 @@ def test_adjacent_step_settles():
     # preset and confirm take 0.364 us; lock follows
     assert 0.364e-6 < settled < 1.5e-6
     assert confirm == pytest.approx(32, abs=3)
+
+
+# RTL SETTLING
+ICARUS = pytest.mark.skipif(bench.shutil.which("iverilog") is None, reason="Icarus missing")
+
+
+def test_phases_cover_every_choice():
+    parameters = synthetic()
+    curves = loop.ring_table(parameters, 1.0)
+    levels = parameters["preset"]["levels_v"]
+    found = bench.calibration_phases(curves, levels, 6, False)
+    assert set(found) == bench.calibrations(curves, levels, 6, False)
+    assert sorted(phase for phases in found.values() for phase in phases) == list(bench.COUNT_PHASES)
+
+
+def corner(duty, phase=0.25):
+    return {"duty": duty, "r": 0.8, "c": 1.2, "pump_scale": [0.88, 1.12], "count_phase": phase}
+
+
+def test_walk_corners_keep_each_distinct_one_once():
+    steps = {step: (1e-6, "", corner(0.48)) for step in bench.WALK}
+    steps[(5, 4)] = (1.2e-6, "", corner(0.52))
+    steps[(4, 5)] = (1.1e-6, "", corner(0.48, phase=0.5))
+    assert bench.walk_corners(steps) == [corner(0.48), corner(0.52), corner(0.48, phase=0.5)]
+
+
+def test_walk_case_scales_from_the_corner_own_r_and_c():
+    case = bench.walk_case({"rscale": 1.25, "cscale": 0.8}, False, corner(0.52))
+    assert case["r_scale"] == pytest.approx(0.64)
+    assert case["c_scale"] == pytest.approx(1.5)
+    assert case["mode_de"] is False and case["duty"] == 0.52 and case["count_phase"] == 0.25
+
+
+def walk_file(path, settled, mode_de=True):
+    import json
+    steps = [{"from": a, "to": b, "settled_s": value, "band": 3, "psel": 4, "icpi": 18, "icpp": 18}
+             for (a, b), value in zip(bench.WALK, settled)]
+    path.write_text(json.dumps({"case": {"mode_de": mode_de}, "steps": steps}))
+    return path
+
+
+def test_walk_result_known_answer(tmp_path):
+    settled = [0.6e-6, 0.7e-6, 0.8e-6, 0.5e-6, None, 0.9e-6, 0.6e-6, 0.4e-6]
+    found = bench.parse_walk(walk_file(tmp_path / "walk.json", settled), True)
+    assert found[(5, 4)][0] == 0.5e-6 and found[(4, 5)][0] == math.inf
+    assert found[(6, 7)][1]["band"] == 3
+
+
+@pytest.mark.parametrize("settled, mode_de", [
+    ([0.6e-6] * 7, True),
+    ([0.6e-6] * 7 + ["0.6"], True),
+    ([0.6e-6] * 7 + [-1e-9], True),
+    ([0.6e-6] * 8, False),
+])
+def test_walk_results_that_give_no_figure(tmp_path, settled, mode_de):
+    with pytest.raises(bench.BenchError):
+        bench.parse_walk(walk_file(tmp_path / "walk.json", settled), mode_de)
+
+
+def test_walk_result_missing_or_garbled(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.parse_walk(tmp_path / "walk.json", True)
+    (tmp_path / "walk.json").write_text('{"case": {"mode_de": true}, "steps": [')
+    with pytest.raises(bench.BenchError):
+        bench.parse_walk(tmp_path / "walk.json", True)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_rtl_settling_keeps_the_worst_walk(monkeypatch, tmp_path, order):
+    walks = [{step: (0.6e-6, {"band": 1, "psel": 2, "icpi": 3, "icpp": 4}) for step in bench.WALK} for _ in range(2)]
+    walks[1][(6, 5)] = (1.3e-6, {"band": 5, "psel": 2, "icpi": 3, "icpp": 4})
+    walks = [walks[index] for index in order]
+    monkeypatch.setattr(bench.shutil, "which", lambda tool: "/usr/bin/" + tool)
+    monkeypatch.setattr(bench, "run_walk", lambda folder, params, case, index: walks[index])
+    steps = {step: (1e-6, "", corner(0.48)) for step in bench.WALK}
+    steps[(4, 5)] = (1.1e-6, "", corner(0.52))
+    (settled, text), count = bench.rtl_settling(tmp_path, tmp_path / "params.json", {"rscale": 1.0, "cscale": 1.0},
+                                                True, steps, [])
+    assert count == 2 and settled == 1.3e-6
+    assert "N 6 to 5" in text and "band 5" in text
+
+
+def test_rtl_settling_without_icarus(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.shutil, "which", lambda tool: None)
+    steps = {step: (1e-6, "", corner(0.48)) for step in bench.WALK}
+    with pytest.raises(bench.BenchError):
+        bench.build_walks(tmp_path)
+    with pytest.raises(bench.BenchError):
+        bench.rtl_settling(tmp_path, tmp_path / "params.json", {"rscale": 1.0, "cscale": 1.0}, True, steps, [])
+
+
+@ICARUS
+def test_walk_without_a_build(tmp_path):
+    with pytest.raises(bench.BenchError, match="failed"):
+        bench.run_walk(tmp_path, tmp_path / "params.json", bench.walk_case({"rscale": 1, "cscale": 1}, True, corner(0.5)), 0)
+
+
+@ICARUS
+def test_walk_that_times_out(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "WALK_TIMEOUT_S", 1)
+    with pytest.raises(bench.BenchError, match="timed out"):
+        bench.run_walk(tmp_path, tmp_path / "params.json", bench.walk_case({"rscale": 1, "cscale": 1}, True, corner(0.5)), 0)
+    assert not (tmp_path / "walk_0.json").exists()
+
+
+@ICARUS
+def test_walk_that_crashes(tmp_path):
+    # no parameters file: the cocotb module can't load the model
+    bench.build_walks(tmp_path)
+    with pytest.raises(bench.BenchError, match="failed"):
+        bench.run_walk(tmp_path, tmp_path / "params.json", bench.walk_case({"rscale": 1, "cscale": 1}, True, corner(0.5)), 0)

@@ -19,6 +19,9 @@ COLD_LOCK_TIMEOUT = 14e-6
 STEP_LOCK_TIMEOUT = 3e-6
 TEMPERATURE_SCALE = 0.95
 TRACE = bool(os.environ.get("GUSEDGE_LOGIC_TRACE"))  # ring speed over 100 K at a fixed VCTRL
+# A count reads DIVPRE edges through the Gray synchronizer and the edges register, so a window that
+# starts on reference edge k counts from edge k - WINDOW_LEAD.
+WINDOW_LEAD = 3
 
 # STATE CODES
 CAL = {"IDLE": 0, "SETTLE": 1, "COUNT": 2, "SEARCH": 3, "CHOSEN": 4, "PRESET_WAIT": 5, "CONFIRM": 6, "CHECK": 7}
@@ -74,10 +77,14 @@ def unpack(value, width, count, signed=False):
 
 # BENCH
 class Bench:
-    def __init__(self, dut, params=None, mode_de=True, reference=True):
+    def __init__(self, dut, params=None, mode_de=True, reference=True, loop_options=None, count_phase=None):
         self.dut = dut
         self.ctrl = dut.dut
-        self.loop = LOOP_CLASS(params or PARAMS, mode_de=mode_de)
+        self.loop = LOOP_CLASS(params or PARAMS, mode_de=mode_de, **(loop_options or {}))
+        self.count_phase = count_phase  # DIVPRE phase forced at the start of every counting window
+        self.phase_at = None
+        self.window_due = None
+        self.windows = []
         self.offset = get_sim_time("ps") * 1e-12
         self.reference = reference
         self.phok_forced = None
@@ -135,6 +142,9 @@ class Bench:
             boundary = None
             if self.swap is not None and self.next_rising is not None and self.next_rising <= end:
                 boundary = end = self.next_rising
+            shift = None
+            if boundary is None and self.phase_at is not None and self.phase_at <= end:
+                shift = end = self.phase_at
             for when, name, value in self.loop.run_until(end):
                 if name == "ref":
                     if value:
@@ -162,6 +172,16 @@ class Bench:
                 self.swap = None
                 self.controls = None
                 self.next_rising = None
+            if shift is not None:
+                self.force_phase(shift)
+
+    def force_phase(self, when):
+        """Puts the next DIVPRE edge (1 - count_phase) of a DIVPRE period after `when`."""
+        self.phase_at = None
+        self.check(int(self.dut.PRESET.value) == 1, f"{when * 1e6:.3f} us: count phase forced with PRESET low")
+        ring = self.loop.ring_hz()
+        self.loop.set_state(divider_in=(1 - self.count_phase) * self.loop.n / ring)
+        self.windows.append((when, self.loop.band, self.loop.psel, ring))
 
     async def swap_loop(self, params):
         """Goes on with a new model loop (other parameters) from the next rising reference edge."""
@@ -189,6 +209,8 @@ class Bench:
             out["cken"] = int(self.dut.CKEN.value)
             state = int(ctrl.cal.state.value)
             lock = int(ctrl.lockdet.lock.value)
+            if self.count_phase is not None:
+                self.plan_window(state)
             if last is not None:
                 moved = any(out[key] != last[key] for key in ("band", "psel", "n", "mode_de"))
                 if moved:
@@ -247,6 +269,22 @@ class Bench:
                            f"{self.now() * 1e6:.3f} us: codes {(out['icpi'], out['icpp'])}, gusedge/cal.py {codes_expected}")
                 codes_expected = None
             last = out
+
+    def plan_window(self, state):
+        """Schedules the forced phase one cycle ahead when a counting window starts WINDOW_LEAD + 1 edges on."""
+        period = 1 / codes.REFERENCE_HZ
+        if self.window_due is not None and state in (CAL["COUNT"], CAL["CONFIRM"]):
+            self.check(abs(self.now() - self.window_due) < period / 4,
+                       f"{self.now() * 1e6:.3f} us: window started off the forced phase's edge")
+            self.window_due = None
+        timer = int(self.ctrl.cal.timer.value)
+        confirming = state == CAL["PRESET_WAIT"] and int(self.ctrl.cal.tries.value) < cal.CONFIRM_TRIES
+        if timer == WINDOW_LEAD + 1 and (state == CAL["SETTLE"] or confirming):
+            when = round(self.now() / period + 1) * period
+            self.check(self.phase_at is None and self.window_due is None and when > self.loop.time,
+                       f"{self.now() * 1e6:.3f} us: count phase planned too late")
+            self.phase_at = when
+            self.window_due = when + WINDOW_LEAD * period
 
     def table(self):
         slow = unpack(int(self.ctrl.cal.slow_fine.value), 24, 8, signed=True)
