@@ -43,7 +43,7 @@ HOLD = 32  # comparison pairs in bound at the end of the run
 # RTL SETTLING
 LOGIC_BENCH = ROOT / "tests" / "logic"
 WALK = ((8, 7), (7, 6), (6, 5), (5, 4), (4, 5), (5, 6), (6, 7), (7, 8))  # the order the cocotb walk takes
-WALK_TIMEOUT_S = 900
+WALK_TIMEOUT_S = 300  # a walk takes under a minute of CPU at tt
 
 
 class BenchError(RuntimeError):

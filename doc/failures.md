@@ -272,6 +272,11 @@ Figures name the run or bench that showed them.
 - **Short and long runs disagreed by 0.02 fs.** Splitting a segment changes the Gauss intervals
   of the ring's phase integral, so a test asking for equal edges to 1e-18 s failed. Fix: the test
   allows 1 fs, far below any figure the model gives.
+- **A settling walk could not start from the model bench's shared build.** Each RTL walk runs in
+  its own process so that a time-out can end it, and the first version only called cocotb's
+  runner to test a simulation that the bench had compiled. The runner keeps its source lists from
+  `build()`, so every walk stopped with an attribute error and gave no result (the bench failed,
+  as it should). Fix: each walk calls `build()` as well, which finds sim.vvp current and leaves it.
 
 ## Open
 
