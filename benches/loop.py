@@ -66,10 +66,10 @@ def operating_point(corner, folder):
     near 4 GHz and the two outer counts that the logic's calibration would see.
     """
     where = None if spicerun.under_signoff() else corner
-    results = vco.band_table(corner=where, folder=folder / "vco")
+    results = vco.band_table(corner=where, folder=folder / "vco", jobs=2)
     band, margin = vco.best_band(vco.bands_of(results), OUTPUT_HZ)
     points = [vco.Point(band.band, vsg) for vsg in codes.PRESET_VSG]
-    own = sorted(vco.sweep(points, folder / "vco", "lockband", where, None), key=lambda r: r.vctrl)
+    own = sorted(vco.sweep(points, folder / "vco", "lockband", where, None, jobs=2), key=lambda r: r.vctrl)
     vctrl = np.array([r.vctrl for r in own])
     hz = np.array([r.frequency for r in own])
     # a quadratic on the four levels nearest 4 GHz
@@ -112,6 +112,58 @@ def filter_state(vi, vp, vdd):
         if not re.search(rf"^{name}\s+V[IP]\s+VDD\s", text, re.MULTILINE | re.IGNORECASE):
             raise ValueError(f"spice/lpf.sp: {name} is not a capacitor from VI or VP to VDD")
     return {"@c.xtop.xlpf.c1[ic]": vi - vdd, "@c.xtop.xlpf.c2[ic]": vp - vdd}
+
+
+# PUMP STATE
+def capacitors(cell):
+    """(name, node, node) of every capacitor line of a leaf cell in spice/."""
+    found = []
+    for line in (ROOT / "spice" / f"{cell}.sp").read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) >= 4 and tokens[0][0].upper() == "C":
+            found.append((tokens[0].lower(), tokens[1], tokens[2]))
+    if not found:
+        raise ValueError(f"spice/{cell}.sp: no capacitor lines")
+    return found
+
+
+def pump_state(corner, folder, settings, name, vctrl=None):
+    """The pump's capacitor voltages at its operating point, as alter lines take them, and VI and VP.
+
+    Idle with VI and VP held at vctrl, or, with vctrl None, in PRESET at the settings' level with
+    the filter on VI and VP. The pump's reference, servos, dummy followers and preset amplifier
+    take about 70 ns to settle from a cold supply, longer than the transistor runs have before the
+    pumps take their codes and than the settling run holds PRESET, so those runs start them where
+    the operating point puts them.
+    """
+    vdd = spicerun.corners()[corner]["vdd"]
+    ports = ("UP UPB DN DNB MODE_DE ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4 PRESET"
+             " PSEL0 PSEL1 PSEL2 VI VP VDD VSS").split()
+    high = {"UPB", "DNB", "MODE_DE"}
+    high |= {f"ICPI{index}" for index, bit in enumerate(bits(settings["icpi"], 5)) if bit}
+    high |= {f"ICPP{index}" for index, bit in enumerate(bits(settings["icpp"], 5)) if bit}
+    if vctrl is None:
+        high |= {"PRESET"} | {f"PSEL{index}" for index, bit in enumerate(bits(settings["psel"], 3)) if bit}
+        held = ["xlpf VI VP vctrl VDD 0 lpf"]
+    else:
+        held = [f"Vvi VI 0 {vctrl:.6f}", f"Vvp VP 0 {vctrl:.6f}"]
+    sources = [f"V{port.lower()} {port} 0 {vdd if port in high else 0}" for port in ports[:-4]]
+    caps = capacitors("cp")
+    nodes = sorted({node for _, *pair in caps for node in pair} - {"VDD", "VSS"})
+    deck = "\n".join([
+        "Gusedge pump at its operating point", spicerun.header(None if spicerun.under_signoff() else corner),
+        ".param mm=0", f".include {spicerun.cells(folder)}", f"Vdd VDD 0 {vdd}", *sources, *held,
+        "xcp " + " ".join("0" if port == "VSS" else port for port in ports) + " cp",
+        ".control", "op", "print v(VI) v(VP)"] + [f"print v(xcp.{node})" for node in nodes] + [".endc", ".end"]) + "\n"
+    log = spicerun.run(deck, pathlib.Path(folder) / name, name)
+    volts = {"VDD": vdd, "VSS": 0.0}
+    for node in ["VI", "VP"] + [f"xcp.{node}" for node in nodes]:
+        match = re.search(rf"^v\({re.escape(node.lower())}\) = (\S+)", log, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise BenchError(f"run {name}: no operating-point voltage for node {node}")
+        volts[node.removeprefix("xcp.")] = float(match.group(1))
+    state = {f"@c.xtop.xcp.{cap}[ic]": volts[plus] - volts[minus] for cap, plus, minus in caps}
+    return state, volts["VI"], volts["VP"]
 
 
 # TOP LEVEL
@@ -349,8 +401,8 @@ def settling_run(corner, folder, settings, stop, behavioural=True, options=SETTL
     corner, or transistors for the whole run (hours)."""
     clock_edges = reference_edges(FIRST_EDGE, stop)
     vdd = spicerun.corners()[corner]["vdd"]
-    start = vdd - codes.PRESET_VSG[settings["psel"]]
-    initial = filter_state(start, start, vdd)
+    pump, start, held = pump_state(corner, folder, settings, f"pump_{name or 'settle'}")
+    initial = dict(filter_state(start, held, vdd), **pump)
     if behavioural:
         deck = loop_deck("Gusedge loop settling, behavioural oscillator and dividers", corner, folder, settings,
                          clock_edges, stop, True, initial, SETTLE_MAX_STEP, options)
@@ -386,11 +438,11 @@ def align(corner, folder, settings, vctrl, kvco, cycles=3):
     """VCTRL and reference phase that put the transistor loop in lock.
 
     Each run holds the pumps at code 0 and counts the ring. Its frequency is set against the mean
-    VCTRL seen while counting, not the start value, since the pumps' floor current moves VP
-    through R while the phase is unaligned. The second run places the reference where the
-    divider's edges will fall at the new VCTRL (the first run's edges, stretched by the change of
-    frequency from the ring's start), so its floor pulses are short and its own divider phase is
-    the one the closed runs will see.
+    VCTRL seen while counting, not the start value, since the ring's start-up and the pumps'
+    floor current move VP through R. Each run then places the next run's reference where the
+    divider's edges will fall: the next run repeats this one shifted by the change of start
+    VCTRL, so its edges are this run's stretched by the ring's change of frequency. The last run
+    starts at the VCTRL it asks for, so the closed runs see its own divider phase.
     """
     vdd = spicerun.corners()[corner]["vdd"]
     stop = FIRST_EDGE + cycles * PERIOD - 0.1e-9
@@ -398,6 +450,7 @@ def align(corner, folder, settings, vctrl, kvco, cycles=3):
     first, measured, history = FIRST_EDGE, [], []
     for attempt in range(2):
         initial = dict(filter_state(vctrl, vctrl, vdd), **KICK)
+        initial.update(pump_state(corner, folder, open_loop, f"pump_align{attempt}", vctrl)[0])
         deck = loop_deck("Gusedge loop on transistors, pumps at code 0", corner, folder, open_loop,
                          reference_edges(first, stop), stop, False, initial, TRANSISTOR_MAX_STEP)
         wave, cost = simulate(f"align{attempt}", deck, folder)
@@ -412,7 +465,10 @@ def align(corner, folder, settings, vctrl, kvco, cycles=3):
         divp = pulse_edges(wave, "xtop.divp", vdd)
         if len(divp) < 3:
             raise BenchError(f"run align{attempt}: {len(divp)} DIVP pulses, the divider did not start")
-        stretched = divp[0] + (divp - divp[0]) * ring_hz / OUTPUT_HZ
+        # The next run starts at target, so it repeats this run's VCTRL moved by target - vctrl,
+        # start-up kick included, and its ring runs at next_hz rather than at 4 GHz.
+        next_hz = ring_hz - kvco * (target - vctrl)
+        stretched = divp[0] + (divp - divp[0]) * ring_hz / next_hz
         offset = divider_offset(refp, stretched)
         print(f"run align{attempt}: ring {ring_hz / 1e9:.5f} GHz at mean VCTRL {seen:.5f} V (start {vctrl:.5f} V),"
               f" Kvco {kvco / 1e9:.2f} GHz/V; VCTRL for 4 GHz {target:.5f} V, reference moved {offset * 1e12:+.1f} ps",
@@ -425,21 +481,21 @@ def align(corner, folder, settings, vctrl, kvco, cycles=3):
 
 
 # RUNS TRANSISTOR AND TRANSISTOR_NOSTEP
-def transistor_runs(corner, folder, settings, aligned, offset, cycles=10, before=3):
+def transistor_runs(corner, folder, settings, aligned, cycles=10, before=3):
     """The loop closed on transistors from lock, with a 50 ps reference step and a twin without it.
 
-    The reference starts offset (the settled pair error of run settle) ahead of the divider's
-    edges, since a loop in lock holds the static offset of its detector and pumps. The two runs
-    are alike until the step, so their difference is the loop's answer to the step alone. The
-    twin must hold within 20 ps over the ten cycles, or the runs did not start in lock.
+    The reference starts on the divider's edges that the alignment predicts, and the loop then
+    moves to the static offset of its own detector and pumps; the settling run's offset is not
+    waited for, since its divider path is the stand-in's. The two runs are alike until the step,
+    so their difference is the loop's answer to the step alone. The twin must hold within 20 ps
+    over the ten cycles, or the runs did not start in lock.
     """
     vdd = spicerun.corners()[corner]["vdd"]
-    first = aligned["first"] - offset
-    if first < FIRST_EDGE:
-        first += PERIOD / 2
+    first = aligned["first"]
     step_time = first + before * PERIOD - 0.1e-9
     stop = step_time + cycles * PERIOD
     initial = dict(filter_state(aligned["vctrl"], aligned["vctrl"], vdd), **KICK)
+    initial.update(pump_state(corner, folder, settings, "pump_transistor", aligned["vctrl"])[0])
     # The pumps take their codes one reference cycle before the step, midway between comparisons:
     # closed from the start, the ring's own start-up kicked the loop 30 ps off before the step.
     closing = dict(settings, close=step_time - PERIOD - 0.9e-9)
@@ -661,15 +717,15 @@ def main(argv=None):
             return 0
 
         # RUNS
-        with ThreadPoolExecutor(1) as pool:
+        # The settling run is the longest; the transistor runs and the model's block runs go beside it.
+        with ThreadPoolExecutor(2) as pool:
             settling = pool.submit(settling_run, corner, folder, dict(settings, release=release),
                                    args.settle_us * 1e-6, True, args.options)
             aligned = align(corner, folder, settings, best["vctrl"], best["kvco"])
-            settle = settling.result()
-        with ThreadPoolExecutor(1) as pool:
             modelled = pool.submit(model_parameters, corner, folder)
-            check = transistor_runs(corner, folder, settings, aligned, settle["offset"], cycles=args.cycles)
+            check = transistor_runs(corner, folder, settings, aligned, cycles=args.cycles)
             measured = modelled.result()
+            settle = settling.result()
         settle["release"], settle["psel"] = release, choice["psel"]
     except (BenchError, spicerun.SimulationError, vco.MeasureError, phase.PhaseError, closed.LoopError,
             waveform.WaveformError, ValueError) as error:

@@ -5,6 +5,7 @@ import os
 import pathlib
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
 
 import numpy as np
@@ -225,9 +226,20 @@ def measure(path, point, vdd, span, periods=COUNTED_PERIODS):
                   supply * mean["ibias"], mean["iref"], mean["vbp"] - mean["vctrl"])
 
 
-def run_points(points, windows, folder, name, corner=None, temp=None, periods=COUNTED_PERIODS):
-    """Results (or the MeasureError) of every point, from one ngspice run."""
+def run_points(points, windows, folder, name, corner=None, temp=None, periods=COUNTED_PERIODS, jobs=1):
+    """Results (or the MeasureError) of every point, from one ngspice run, or jobs runs side by side."""
     folder = pathlib.Path(folder).resolve()
+    if jobs > 1 and len(points) > 1:
+        parts = [range(len(points))[start::jobs] for start in range(min(jobs, len(points)))]
+        with ThreadPoolExecutor(len(parts)) as pool:
+            found = list(pool.map(lambda part: run_points([points[i] for i in part[1]], [windows[i] for i in part[1]],
+                                                          folder, f"{name}_part{part[0]}", corner, temp, periods),
+                                  enumerate(parts)))
+        results = [None] * len(points)
+        for part, values in zip(parts, found):
+            for index, value in zip(part, values):
+                results[index] = value
+        return results
     spicerun.run(deck(points, windows, corner, temp, folder, name + "_"), folder, name)
     results = []
     for index, (point, span) in enumerate(zip(points, windows)):
@@ -253,8 +265,8 @@ def checked(results, points, folder, name, corner, temp):
     return results
 
 
-def sweep(points, folder, name, corner=None, temp=None):
-    """Results of points, in their order: a pilot run, then the rest sized from it."""
+def sweep(points, folder, name, corner=None, temp=None, jobs=1):
+    """Results of points, in their order: a pilot run, then the rest sized from it (in jobs runs)."""
     # the fastest band's two ends: short runs, and the corner moves every band nearly alike
     fastest = max(points, key=guess_hz).band
     own = [index for index in range(len(points)) if points[index].band == fastest]
@@ -280,7 +292,7 @@ def sweep(points, folder, name, corner=None, temp=None):
         others = [points[index] for index in rest]
         windows = [window_for(point, guess_hz(point) * factor(point), 1 - TOLERANCE, 1 + TOLERANCE)
                    for point in others]
-        measured = checked(run_points(others, windows, folder, name, corner, temp),
+        measured = checked(run_points(others, windows, folder, name, corner, temp, jobs=jobs),
                            others, folder, name, corner, temp)
         for index, result in zip(rest, measured):
             results[index] = result
@@ -307,10 +319,10 @@ def sweep_points(count):
     return tuple(float(value) for value in np.round(np.linspace(VSG_LOW, VSG_HIGH, count), 6))
 
 
-def band_table(corner=None, temp=None, folder=None, vsgs=VSG_SWEEP):
-    """Every band over the usable range (a pilot run, then one for the rest): Results by band, then VCTRL."""
+def band_table(corner=None, temp=None, folder=None, vsgs=VSG_SWEEP, jobs=1):
+    """Every band over the usable range (a pilot run, then the rest): Results by band, then VCTRL."""
     points = [Point(band, vsg) for band in range(BANDS) for vsg in sorted(vsgs, reverse=True)]
-    return sweep(points, folder, "bands", corner, temp)
+    return sweep(points, folder, "bands", corner, temp, jobs)
 
 
 def kvco(results, at=None):
