@@ -197,6 +197,19 @@ Figures name the run or bench that showed them.
   acquired within about 100 ns, but the integral path's slow tail (zero at fc/9) left the last
   32 comparisons at 20.13 ps after 0.5 µs (trial run, not recorded). Fix: the settling run is
   0.6 µs.
+- **The pump's slow nodes started at zero in the loop bench's runs.** Every run starts with
+  `uic`, and the third revision's pump needs about 70 ns from a cold supply for its reference,
+  servos and dummy followers, and the preset amplifier as long. In the settling run at tt PRESET
+  let VI rise from the level (0.269 V) to 0.374 V before the release, and the loop then slewed
+  back at the pumps' full current for the rest of the 0.6 µs (lock error 960 ps; trial run, not
+  recorded). Fix: the bench runs the pump's own operating point (idle with VI at the aligned
+  VCTRL, or in PRESET at the level with the filter) and starts every pump capacitor from it.
+- **The alignment predicted the divider's edges for a ring at 4 GHz.** The last alignment run
+  already starts at the VCTRL it asks for, so the closed runs repeat it, start-up kick included
+  (VP 1.7 mV high for the first 10 ns at tt). Stretching its edges to 4 GHz instead put the
+  reference 22 ps off, and the twin started at +27.8 ps (trial run at tt, not recorded). Fix: the
+  edges are stretched to the next run's own frequency, this run's moved by Kvco times the change
+  of start VCTRL. The twin then ran from +11.7 to +18.2 ps (trial run, not recorded).
 
 ## Loop calculation
 
