@@ -131,7 +131,9 @@ Naqo1 pbias_q aqm aqos1 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigm
 Raqo2 VDD aqos2 {285k*rscale}
 Naqo2 pbias_q aqm aqos2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Caq pbias_q VDD {200f*cscale} $ dominant pole of the reference loop
-Rqpass VDD qpasss {93.75k*rscale} $ the sixteen units' source resistors in one
+Rqpassw VDD qpassw {70.3125k*rscale} $ the sixteen units' source resistors in one, split as the integral units'
+Nqpassw qpassw VDD VDD VDD pmos_lvt l=20n nfin=32 delvtrand={mm*agauss(0,vt_sigma,1)} $ always off: leaks as the units' mode switches do in fallback, so the reference loop takes it in
+Rqpass qpassw qpasss {23.4375k*rscale}
 Nqpass1 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ as a pump unit; the sixteen at 1.3%, 1 sigma
 Nqpass2 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nqpass3 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -238,7 +240,8 @@ Nnpo3 npg3 icpp3b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,
 Nnps4 nsp npg4 VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpg4 npg4 ICPP4 ngate_p VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnpo4 npg4 icpp4b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnpfloor nsp ngate_p VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnpfloor nsp ngate_p npfloor VSS nmos_lvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ a sink fin on 2.4M carries the DN floor (40 nA at tt), since the servo balances units, not floors
+Rnpfloor npfloor VSS {2.4meg*rscale}
 
 * PROPORTIONAL PUMP: STEERING
 * equal switches on UP, UPB, DN and DNB; 8 fins hold the drop under 10 mV at code 31
@@ -272,11 +275,11 @@ Npphold dummy_p presetb VI VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_s
 * A unity-gain follower holds the dummy node at VI, so the steering switches' common nodes
 * carry no step into VI when a pulse starts; the capacitor takes the pulses, the follower the
 * difference of the idle floors.
-Npfbt pfbt pbias_p VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ tail about 1 uA
+Npfbt pfbt pbias_p VDD VDD pmos_lvt l=200n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)} $ tail about 3 uA: the idle UP/DN difference over the pair's gm is the dummy's offset, 1 ps of balance a mV
 Npfba pfbm VI pfbt VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ slvt: VI can sit at 0.17 V
 Npfbb dummy_p dummy_p pfbt VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npfbm pfbm pfbm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npfbo dummy_p pfbm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfbm pfbm pfbm VSS VSS nmos_slvt l=200n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)} $ slvt, 8 fins: the diode sits under VI 0.165 V at 125 C, so the output stays saturated
+Npfbo dummy_p pfbm VSS VSS nmos_slvt l=200n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * INTEGRAL PUMP: DN SOURCES
 * 2^k units a bit on 375k/2^k under 1.125M/2^k; a switch shorts the upper resistor in
@@ -285,20 +288,20 @@ Npfbo dummy_p pfbm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigm
 Npig0 pig0 icpi0b pgate_i VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio0 pig0 ICPI0 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riw0 VDD iw0 {1125k*rscale}
-Npiw0 iw0 modeb VDD VDD pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ shorts the upper resistor in double-edge mode, 0.1% of the lower
+Npiw0 iw0 modeb VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ shorts the upper resistor in double-edge mode, 0.2% of the lower; lvt, since slvt leaked 50 nA a unit at 125 C
 Riu0 iw0 iu0 {375k*rscale}
 Npiu1 psi pig0 iu0 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ 0.40 uA, VSG 0.26 V
 Npig1 pig1 icpi1b pgate_i VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio1 pig1 ICPI1 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riw1 VDD iw1 {562.5k*rscale}
-Npiw1 iw1 modeb VDD VDD pmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiw1 iw1 modeb VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riu1 iw1 iu1 {187.5k*rscale}
 Npiu2 psi pig1 iu1 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npiu3 psi pig1 iu1 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npig2 pig2 icpi2b pgate_i VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio2 pig2 ICPI2 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riw2 VDD iw2 {281.25k*rscale}
-Npiw2 iw2 modeb VDD VDD pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiw2 iw2 modeb VDD VDD pmos_lvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riu2 iw2 iu2 {93.75k*rscale}
 Npiu4 psi pig2 iu2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npiu5 psi pig2 iu2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -307,7 +310,7 @@ Npiu7 psi pig2 iu2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npig3 pig3 icpi3b pgate_i VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio3 pig3 ICPI3 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riw3 VDD iw3 {140.625k*rscale}
-Npiw3 iw3 modeb VDD VDD pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiw3 iw3 modeb VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riu3 iw3 iu3 {46.875k*rscale}
 Npiu8 psi pig3 iu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npiu9 psi pig3 iu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -320,7 +323,7 @@ Npiu15 psi pig3 iu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)
 Npig4 pig4 icpi4b pgate_i VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio4 pig4 ICPI4 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riw4 VDD iw4 {70.3125k*rscale}
-Npiw4 iw4 modeb VDD VDD pmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiw4 iw4 modeb VDD VDD pmos_lvt l=20n nfin=32 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riu4 iw4 iu4 {23.4375k*rscale}
 Npiu16 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npiu17 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -358,7 +361,8 @@ Nnio3 nig3 icpi3b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,
 Nnis4 nsi nig4 VSS VSS nmos_lvt l=80n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnig4 nig4 ICPI4 ngate_i VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnio4 nig4 icpi4b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnifloor nsi ngate_i VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnifloor nsi ngate_i nifloor VSS nmos_lvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ as the proportional pump's
+Rnifloor nifloor VSS {4.5meg*rscale}
 
 * INTEGRAL PUMP: STEERING
 * equal switches on UP, UPB, DN and DNB; 8 fins hold the drop under 10 mV at code 31
@@ -371,13 +375,13 @@ Npidum dummy_i DN psi VDD pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma
 * As the proportional pump's: a replica of unit 0, its mode switch included, into one sink fin.
 * The gate is a diode fed 1.6 uA from the pump's own reference, so the servo only trims it.
 Rirepw VDD irepw {1125k*rscale}
-Npirepw irepw modeb VDD VDD pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ as unit 0's mode switch
+Npirepw irepw modeb VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ as unit 0's mode switch
 Rirepu irepw ireps {375k*rscale}
 Npirep rep_i pisel ireps VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ one DN unit, 0.40 uA or 0.10 uA in fallback
 Nnirep rep_i nservo_i VSS VSS nmos_lvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ one sink fin
 Cirep rep_i VSS {20f*cscale} $ the servo's dominant pole
 Rifeedw VDD ifeedw {281.25k*rscale}
-Npifeedw ifeedw modeb VDD VDD pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)} $ a quarter in fallback, as the units
+Npifeedw ifeedw modeb VDD VDD pmos_lvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)} $ a quarter in fallback, as the units
 Rifeed ifeedw ifeeds {93.75k*rscale}
 Npifeed nservo_i pisel ifeeds VDD pmos_lvt l=40n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ four units: 1.6 uA
 Nnidiode nservo_i nservo_i VSS VSS nmos_lvt l=80n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ the sinks' density, 0.4 uA a fin
@@ -394,11 +398,11 @@ Npihold dummy_i presetb VI VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_s
 * A unity-gain follower holds the dummy node at VI, so the steering switches' common nodes
 * carry no step into VI when a pulse starts; the capacitor takes the pulses, the follower the
 * difference of the idle floors.
-Nifbt ifbt pbias_p VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ tail about 1 uA
+Nifbt ifbt pbias_p VDD VDD pmos_lvt l=200n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)} $ tail about 3 uA, as the proportional pump's
 Nifba ifbm VI ifbt VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ slvt: VI can sit at 0.17 V
 Nifbb dummy_i dummy_i ifbt VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nifbm ifbm ifbm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nifbo dummy_i ifbm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nifbm ifbm ifbm VSS VSS nmos_slvt l=200n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nifbo dummy_i ifbm VSS VSS nmos_slvt l=200n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * PRESET REFERENCE
 * VDD-referred: sixteen slvt l=200n diodes near their zero-temperature point give VDD - vdac
@@ -703,4 +707,7 @@ Cw137 pfbt VSS {cwire}
 Cw138 pfbm VSS {cwire}
 Cw139 ifbt VSS {cwire}
 Cw140 ifbm VSS {cwire}
+Cw141 qpassw VSS {cwire}
+Cw142 npfloor VSS {cwire}
+Cw143 nifloor VSS {cwire}
 .ends cp

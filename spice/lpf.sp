@@ -32,7 +32,7 @@ Npri3 mli clampl tli VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1
 Npri4 mli clampl tli VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnmli mli mli VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnoli oli mli VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nncli VDD oli VI VSS nmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ holds a code-31 UP pump 8 mV past the level at tt
+Nncli VDD oli VI VSS nmos_lvt l=40n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)} $ lvt l=40n: 0.3 nA off at 125 C, where slvt l=20n leaked 2 nA; 48 fins hold a code-31 UP pump 12 mV past the level at tt
 Rlowp VDD tlp {900k*rscale}
 Nplp1 olp VP tlp VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nplp2 olp VP tlp VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -44,7 +44,7 @@ Nprp3 mlp clampl tlp VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1
 Nprp4 mlp clampl tlp VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnmlp mlp mlp VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnolp olp mlp VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnclp VDD olp VP VSS nmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnclp VDD olp VP VSS nmos_lvt l=40n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * HIGH CLAMPS
 Rhighi thi VSS {150k*rscale} $ 0.5 uA: the clamp lets go within a few ns when DN stops

@@ -1,32 +1,21 @@
 * pump_dc: DN current of both pumps into VI and VP at every code, both modes, at the middle of the usable range
 .param vmid=0.265
 .csparam vddc={vdd}
-* a 1 Tohm shunt on every node keeps the Newton matrix regular; 0.3 pA at 0.3 V
-.option rshunt=1e12 noopiter
-
-.subckt pumpdrive in out vdd vss
-Nnfirst mid in vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npfirst mid in vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnlast out mid vss vss nmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nplast out mid vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
-Cw mid vss {cwire}
-.ends pumpdrive
+* a 10 Gohm shunt on every node keeps the Newton matrix regular (with 1 Tohm a fallback operating
+* point failed at ff_cold); 30 pA at 0.3 V, under 0.2% of the smallest floor
+.option rshunt=1e10 noopiter
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vdrive vdrive 0 {vdd}
 
 * DN HELD, UP IDLE
-* The UP sinks' idle current pulls the dummy node down with nothing to balance it, so the servo
-* shuts them off; the DN current is the pump's current, since the servo balances UP to it.
-vsup sup 0 0
-vsupb supb 0 {vdd}
-vsdn sdn 0 {vdd}
-vsdnb sdnb 0 0
-xup sup up vdrive 0 pumpdrive
-xupb supb upb vdrive 0 pumpdrive
-xdn sdn dn vdrive 0 pumpdrive
-xdnb sdnb dnb vdrive 0 pumpdrive
+* The idle UP sinks run into the dummy node, which its follower holds at VI; the DN current is
+* the pump's current, since the servo balances UP to it. Sources drive the switch gates, since
+* the operating point failed at tt in the drivers' inner node, and in DC they only pass the levels.
+vsup up 0 0
+vsupb upb 0 {vdd}
+vsdn dn 0 {vdd}
+vsdnb dnb 0 0
 
 * CODES AND MODE
 vmode mode 0 {vdd}
