@@ -1,7 +1,8 @@
 * pump_levels: VDD - VI at each preset level, held
 .csparam vddc={vdd}
-* a 1 Tohm shunt on every node keeps the Newton matrix regular; 0.3 pA at 0.3 V
-.option rshunt=1e12 noopiter
+* a 10 Gohm shunt on every node keeps the Newton matrix regular (with 1 Tohm the operating point
+* in preset failed at tt and 0.735 V); 30 pA at 0.3 V
+.option rshunt=1e10 noopiter
 
 * SUPPLIES AND CONTROLS
 vdd vdd 0 {vdd}
