@@ -1,8 +1,8 @@
 * pump_levels: VDD - VI at each preset level, held
 .csparam vddc={vdd}
-* a 10 Gohm shunt on every node keeps the Newton matrix regular (with 1 Tohm the operating point
-* in preset failed at tt and 0.735 V); 30 pA at 0.3 V
-.option rshunt=1e10 noopiter
+* a 10 Gohm shunt on every node keeps the Newton matrix regular, 30 pA at 0.3 V; the operating
+* point in preset failed at tt with 1 Tohm, and at ff_cold without a first plain Newton try
+.option rshunt=1e10
 
 * SUPPLIES AND CONTROLS
 vdd vdd 0 {vdd}

@@ -1,9 +1,9 @@
 * pump_preset: C1 driven by the preset amplifier from one level to another
 .param start=0 target=7
 .csparam vddc={vdd}
-* a 10 Gohm shunt on every node keeps the Newton matrix regular (with 1 Tohm the operating point
-* in preset failed at tt and 0.735 V); 30 pA at 0.3 V
-.option rshunt=1e10 noopiter
+* a 10 Gohm shunt on every node keeps the Newton matrix regular, 30 pA at 0.3 V; the operating
+* point in preset failed at tt with 1 Tohm, and at ff_cold without a first plain Newton try
+.option rshunt=1e10
 
 * SUPPLIES AND CONTROLS
 * PRESET is high from the start, so the operating point is the start level; PSEL moves at 10 ns
