@@ -136,7 +136,10 @@ Figures name the run or bench that showed them.
   on the repaired pump a fallback point of pump_dc at ff_cold and the preset point of
   pump_levels at tt and 0.735 V stopped the same way at presetb, all with 1 TΩ node shunts.
   Fix: in pump_dc sources drive the switch gates, since the drivers only pass rail levels in DC,
-  and pump_dc, pump_levels and pump_preset use 10 GΩ shunts, as pump_clamp does.
+  and pump_dc, pump_levels and pump_preset use 10 GΩ shunts, as pump_clamp does. The ff_cold
+  record on that fix could not run either: preset points of pump_levels (0.735 V) and
+  pump_preset (from PSEL 0) failed gmin and source stepping. Fix: those two decks try a plain
+  Newton step first (no noopiter).
 - **The UP floor sinks ran four times the DN floor.** An l=200n sink fin on the servo's gate
   carried about 0.16 µA against the DN floors' 0.02 and 0.04 µA, and the servo balances units,
   not floors, so with both pumps on at code 16 UP outran DN by 0.15 µA at tt (about -1.1 ps of
