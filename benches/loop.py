@@ -35,9 +35,9 @@ KICK = {"xtop.outp": 0.02, "xtop.outm": 0.0}
 # Levels of the loop filter's clamps at tt (pump bench)
 CLAMPS_V = (0.092, 0.557)
 SETTLE_OPTIONS = "method=trap"
-SETTLE_MAX_STEP = 4.99e-12
-SETTLE_START = "uic"
-SETTLE_GRID = None
+# Once ngspice rejects a step in this loop no shorter one is accepted, and the run ends with
+# 'timestep too small'; at ff_cold 4.99 ps steps ended it within 50 ns.
+SETTLE_MAX_STEP = {"tt": 4.99e-12, "ss": 4.99e-12, "ff": 3.33e-12}
 TRANSISTOR_MAX_STEP = 1.99e-12
 
 
@@ -169,14 +169,14 @@ def settling_top(folder):
 
 
 def write_oscdiv_table(curve, n, path):
-    """oscdiv_hz: the chosen band's ring frequency over N against VBP, linear between the points
-    and flat beyond its ends."""
+    """d_osc table: the chosen band's ring frequency over N against VBP, flat beyond its ends."""
     points = sorted(curve)
     control = [points[0][0] - 0.3] + [v for v, _ in points] + [points[-1][0] + 0.3]
     frequency = [points[0][1]] + [f for _, f in points] + [points[-1][1]]
-    pairs = ", ".join(f"{c:.5f}, {f / n:.6e}" for c, f in zip(control, frequency))
     text = ("* Fitted to the oscillator bench at this corner (benches/loop.py)\n"
-            f".func oscdiv_hz(vbp) {{pwl(vbp, {pairs})}}\n")
+            ".model oscdiv_table d_osc(cntl_array=[" + " ".join(f"{c:.5f}" for c in control) + "]\n"
+            "+ freq_array=[" + " ".join(f"{f / n:.6e}" for f in frequency) + "]\n"
+            "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)\n")
     pathlib.Path(path).write_text(text)
     return pathlib.Path(path)
 
@@ -186,10 +186,10 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def clock_pwl(clock_edges, vdd, invert=False, ramp=SUPPLY_RAMP):
+def clock_pwl(clock_edges, vdd, invert=False):
     low, high = (vdd, 0.0) if invert else (0.0, vdd)
     # a high level rises with the supply's ramp, so no input starts above VDD
-    points = [(0.0, 0.0), (ramp, low)] if low and ramp else [(0.0, low)]
+    points = [(0.0, 0.0), (SUPPLY_RAMP, low)] if low else [(0.0, low)]
     for when, rising in clock_edges:
         start, end = (low, high) if rising else (high, low)
         points += [(when - RAMP / 2, start), (when + RAMP / 2, end)]
@@ -210,12 +210,12 @@ def reference_edges(first, stop, duty=0.5, step_time=math.inf, step=0.0):
     return out
 
 
-def controls(settings, vdd, ramp=SUPPLY_RAMP):
-    """Source value of every control input of the top level, by port name; with no ramp, high
-    levels stand at VDD from t = 0."""
+def controls(settings, vdd):
+    """Source value of every control input of the top level, by port name."""
     entry = codes.codes(OUTPUT_HZ, double_edge=True)
     # high levels rise with the supply's ramp, so no input starts above VDD
-    level = {1: f"pwl(0 0 {ramp * 1e12:g}p {{vdd}})" if ramp else "{vdd}", 0: "0"}
+    ramp = f"{SUPPLY_RAMP * 1e12:g}p"
+    level = {1: f"pwl(0 0 {ramp} {{vdd}})", 0: "0"}
     values = {"EN": level[1], "MODE_DE": level[entry["mode_de"]], "CKEN": level[1], "DIVS": level[entry["divs"]]}
     for name, value, width in (("BAND", settings["band"], 3), ("DIVM", entry["divm"], 2),
                                ("ICPI", settings["icpi"], 5), ("ICPP", settings["icpp"], 5),
@@ -233,22 +233,12 @@ def controls(settings, vdd, ramp=SUPPLY_RAMP):
     if release is None:
         values["PRESET"] = "0"
     else:
-        rise = f"0 0 {ramp * 1e12:g}p {vdd}" if ramp else f"0 {vdd}"
-        values["PRESET"] = f"pwl({rise} {release * 1e9:.4f}n {vdd} {release * 1e9 + 0.02:.4f}n 0)"
+        values["PRESET"] = f"pwl(0 0 {ramp} {vdd} {release * 1e9:.4f}n {vdd} {release * 1e9 + 0.02:.4f}n 0)"
     return values
 
 
-def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initial, max_step, options="method=trap",
-              start="uic", grid=None):
-    """Deck of the whole loop: transistors, or with the oscillator and dividers behavioural (settle).
-
-    The run starts from zero with the supply ramped (start "uic"; initial sets capacitors and nodes),
-    or from the operating point at full supply (start "op"; initial's nodes are nodesets). A grid
-    (step, until) puts a point of the supply's PWL every step up to until.
-    """
-    if start not in ("uic", "op"):
-        raise ValueError(f"start {start!r}: 'uic' or 'op'")
-    ramp = SUPPLY_RAMP if start == "uic" else 0.0
+def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initial, max_step, options="method=trap"):
+    """Deck of the whole loop: transistors, or with the oscillator and dividers behavioural (settle)."""
     vdd = spicerun.corners()[corner]["vdd"]
     lines = [title, spicerun.header(None if spicerun.under_signoff() else corner), ".param mm=0",
              f".option {options}" + (" minbreak=1e-15" if settle else "")]
@@ -258,18 +248,10 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
                   f".include {settling_top(folder)}"]
     else:
         lines += [spicerun.parent("ring").strip(), spicerun.parent("top").strip()]
-    # From 0 V (uic) the supply ramps in 100 ps: a start at full supply stopped ff_cold's first
-    # steps with 'timestep too small'.
-    supply = f"pwl(0 0 {ramp * 1e12:g}p {{vdd}})" if ramp else "{vdd}"
-    if grid:
-        # Each PWL point is a breakpoint, so the run takes short steps while the circuit starts
-        # and the larger max step only after.
-        step, until = grid
-        times = sorted({round(k * step, 15) for k in range(int(round(until / step)) + 1)} | {round(ramp, 15)})
-        points = [(when, min(1.0, when / ramp) if ramp else 1.0) for when in times]
-        supply = "pwl(" + " ".join(f"{when * 1e12:.3f}p {{{share:.4f}*vdd}}" for when, share in points) + ")"
-    lines += ["", "* SUPPLY AND CONTROLS", f"Vdd VDD 0 {supply}"]
-    driven = controls(settings, vdd, ramp)
+    # Every node starts at 0 V (uic) and the supply ramps from 0 in 100 ps: a start at full supply
+    # stopped ff_cold's first steps with 'timestep too small'.
+    lines += ["", "* SUPPLY AND CONTROLS", f"Vdd VDD 0 pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {{vdd}})"]
+    driven = controls(settings, vdd)
     ports = top_ports()
     outputs = {"CLK", "CLKB", "CLKOUT", "DIVPRE", "PHOK", "VDD", "VSS"}
     loose = [port for port in ports if port not in driven and port not in outputs]
@@ -279,8 +261,8 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
     lines += [
         "",
         "* REFERENCE: 250 MHz, 50 ps 20-80% edges through 100 ohm",
-        f"Vclk clk_src 0 pwl({clock_pwl(clock_edges, vdd, ramp=ramp)})",
-        f"Vclkb clkb_src 0 pwl({clock_pwl(clock_edges, vdd, invert=True, ramp=ramp)})",
+        f"Vclk clk_src 0 pwl({clock_pwl(clock_edges, vdd)})",
+        f"Vclkb clkb_src 0 pwl({clock_pwl(clock_edges, vdd, invert=True)})",
         "Rclk clk_src CLK 100",
         "Rclkb clkb_src CLKB 100",
         "",
@@ -290,15 +272,13 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
     ]
     nodes = {node: value for node, value in initial.items() if not node.startswith("@")}
     if nodes:
-        command = ".ic " if start == "uic" else ".nodeset "
-        lines.append(command + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
+        lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
     saved = ["v(xtop.refp)", "v(xtop.pr)", "v(xtop.pf)", "v(xtop.divp)", "v(xtop.vctrl)", "v(xtop.vi)",
              "v(xtop.vp)", "v(divpre)", "v(phok)", "i(vdd)"]
     if not settle:
         saved.append("v(xtop.ckdiv)")
     # uic: every node starts at zero but those given, and the bias generator starts itself
-    lines += [f".tran 1p {stop * 1e9:.4f}n 0 {max_step * 1e12:.3f}p" + (" uic" if start == "uic" else ""),
-              ".control"]
+    lines += [f".tran 1p {stop * 1e9:.4f}n 0 {max_step * 1e12:.3f}p uic", ".control"]
     # With uic a capacitor starts from its own ic, never from .ic: the filter state is set here,
     # as VI - VDD, which holds as the supply ramps.
     lines += [f"alter {name}={value:.5f}" for name, value in initial.items() if name.startswith("@")]
@@ -365,22 +345,24 @@ def ring_frequency(wave, vdd, start):
 
 
 # RUN SETTLE
-def settling_run(corner, folder, settings, stop, behavioural=True, options=SETTLE_OPTIONS, name=None,
-                 max_step=None, start=None, grid=SETTLE_GRID):
+def settle_step(corner):
+    """Largest time step of the settling run at a corner of the limits file, by its process."""
+    return SETTLE_MAX_STEP[spicerun.corners()[corner]["process"]]
+
+
+def settling_run(corner, folder, settings, stop, behavioural=True, options=SETTLE_OPTIONS, name=None):
     """From PRESET at the logic's level, released after the confirming count, with the reference's
     own phase error, until settled; the ring and dividers are the behavioural oscdiv fitted at this
     corner, or transistors for the whole run (hours)."""
     clock_edges = reference_edges(FIRST_EDGE, stop)
     vdd = spicerun.corners()[corner]["vdd"]
-    level = vdd - codes.PRESET_VSG[settings["psel"]]
+    start = vdd - codes.PRESET_VSG[settings["psel"]]
+    initial = filter_state(start, start, vdd)
     if behavioural:
-        begin = start or SETTLE_START
-        initial = filter_state(level, level, vdd) if begin == "uic" else {"xtop.vi": level, "xtop.vp": level}
         deck = loop_deck("Gusedge loop settling, behavioural oscillator and dividers", corner, folder, settings,
-                         clock_edges, stop, True, initial, max_step or SETTLE_MAX_STEP, options, begin,
-                         grid)
+                         clock_edges, stop, True, initial, settle_step(corner), options)
     else:
-        initial = dict(filter_state(level, level, vdd), **KICK)
+        initial.update(KICK)
         deck = loop_deck("Gusedge loop settling on transistors", corner, folder, settings, clock_edges, stop, False,
                          initial, TRANSISTOR_MAX_STEP, options)
     name = name or ("settle" if behavioural else "whole")
@@ -396,7 +378,7 @@ def settling_run(corner, folder, settings, stop, behavioural=True, options=SETTL
     tail = vctrl.time > stop - 50e-9
     offset = float(np.mean(errors.error[-LOCK_COMPARISONS // 2:]))
     return {"lock_error_ps": lock * 1e12, "settle_ns": settle * 1e9, "vctrl_lock": float(vctrl.value[tail].mean()),
-            "offset": offset, "errors": errors, "wave": wave, "cost": cost, "start": level}
+            "offset": offset, "errors": errors, "wave": wave, "cost": cost, "start": start}
 
 
 # RUN ALIGN

@@ -227,10 +227,23 @@ def test_oscdiv_table_divides_and_holds_ends(tmp_path):
     curve = [(0.30, 3.8e9), (0.20, 4.4e9), (0.25, 4.1e9)]
     path = loop.write_oscdiv_table(curve, 8, tmp_path / "table.sp")
     text = path.read_text()
-    values = [float(v) for v in re.search(r"^\.func oscdiv_hz\(vbp\) \{pwl\(vbp, ([^)]*)\)\}$", text,
-                                           re.MULTILINE).group(1).split(",")]
-    assert values[0::2] == pytest.approx([-0.10, 0.20, 0.25, 0.30, 0.60], abs=1e-5)
-    assert values[1::2] == pytest.approx([4.4e9 / 8, 4.4e9 / 8, 4.1e9 / 8, 3.8e9 / 8, 3.8e9 / 8], rel=1e-6)
+    control = [float(v) for v in re.search(r"cntl_array=\[([^\]]*)\]", text).group(1).split()]
+    frequency = [float(v) for v in re.search(r"freq_array=\[([^\]]*)\]", text).group(1).split()]
+    assert control == pytest.approx([-0.10, 0.20, 0.25, 0.30, 0.60], abs=1e-5)
+    assert frequency == pytest.approx([4.4e9 / 8, 4.4e9 / 8, 4.1e9 / 8, 3.8e9 / 8, 3.8e9 / 8], rel=1e-6)
+    assert ".model oscdiv_table d_osc" in text
+
+
+# SETTLING STEP
+def test_settle_step_by_process():
+    assert loop.settle_step("tt") == pytest.approx(4.99 * PS, rel=1e-9)
+    assert loop.settle_step("ss_hot") == pytest.approx(4.99 * PS, rel=1e-9)
+    assert loop.settle_step("ff_cold") == pytest.approx(3.33 * PS, rel=1e-9)
+
+
+def test_settle_step_refuses_unknown_corner():
+    with pytest.raises(KeyError):
+        loop.settle_step("nokit")
 
 
 # TOP PORTS AND CONTROLS

@@ -179,6 +179,19 @@ Figures name the run or bench that showed them.
   acquired within about 100 ns, but the integral path's slow tail (zero at fc/9) left the last
   32 comparisons at 20.13 ps after 0.5 µs (trial run, not recorded). Fix: the settling run is
   0.6 µs.
+- **The settling run found no operating point.** To skip the `uic` start, we tried a start from
+  the operating point with PRESET asserted and the supply and inputs at full value. Gmin
+  stepping, source stepping and the transient operating point all failed at tt and ff_cold,
+  with every node NaN. At ss_hot it converged, but with 20 ps steps the run stopped at 0.16 ns
+  (trial runs, not recorded). Fix: none; the run keeps the `uic` start and the supply ramp.
+- **Steps above 5 ps stopped the settling run at tt.** A PWL point every 5 ps over the supply's
+  ramp took 20 ps steps past the start, but they, 10 ps and 7 ps steps all stopped between 1.9
+  and 6.6 ns at a divider edge ('timestep too small', trouble with node clk; trial runs, not
+  recorded). Once a step is rejected, no shorter step is accepted, which we take to come from
+  the OSDI devices restarting from the failed Newton iterate. Truncation-error control (chgtol
+  1e-16 to 1e-18, trap or gear) stopped the same way or took 460 points a ns, twice a 5 ps
+  step's. An analog phase integrator in place of d_osc did no better, and KLU saved 6% of the
+  CPU. Fix: none; the step stays at 4.99 ps at tt and ss.
 
 ## Loop calculation
 
