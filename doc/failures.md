@@ -143,11 +143,24 @@ Figures name the run or bench that showed them.
 - **Whole-loop operating point failed** (gmin and source stepping both), though every block's
   own operating point converges. Fix: the loop decks start with `uic`; the bias generator
   starts itself.
+- **The settling run found no operating point.** To skip the `uic` start, we tried a start from
+  the operating point with PRESET asserted and the supply and inputs at full value. Gmin
+  stepping, source stepping and the transient operating point all failed at tt and ff_cold,
+  with every node NaN. At ss_hot it converged, but with 20 ps steps the run stopped at 0.16 ns
+  (trial runs, not recorded). Fix: none; the run keeps the `uic` start and the supply ramp.
 - **`.ic` did not set the loop filter under `uic`.** A capacitor starts from its own `ic`, so
   VCTRL began at VDD. Fix: the bench sets the filter capacitors' `ic` with `alter` before the
   run.
 - **Steps of 10 ps stopped the settling run at the reference input** ('timestep too small',
   trouble with node clk). Fix: at most 5 ps.
+- **Steps above 5 ps stopped the settling run at tt.** A PWL point every 5 ps over the supply's
+  ramp took 20 ps steps past the start, but 20 ps steps then stopped at 1.9 to 2.9 ns and 10 and
+  7 ps steps by 6.6 ns, each at an edge ('timestep too small', trouble with node clk; trial
+  runs, not recorded). Once a step is rejected, no shorter step is accepted, which we take to
+  come from the OSDI devices restarting from the failed Newton iterate. Truncation-error control
+  (chgtol 1e-16 to 1e-18, trap or gear) stopped the same way or took 460 points a ns, twice a 5
+  ps step's. An analog phase integrator in place of d_osc did no better, and KLU saved 6% of the
+  CPU. Fix: none; the step stays at 4.99 ps at tt and ss.
 - **The first transistor run did not start in lock.** VCTRL from the oscillator bench put the
   ring 2.6% off 4 GHz in the loop (4.10 GHz at tt), so the error drifted 20 ps a comparison and
   hid the step. Two short runs with the pumps at code 0 now set VCTRL from the measured ring
@@ -179,19 +192,6 @@ Figures name the run or bench that showed them.
   acquired within about 100 ns, but the integral path's slow tail (zero at fc/9) left the last
   32 comparisons at 20.13 ps after 0.5 µs (trial run, not recorded). Fix: the settling run is
   0.6 µs.
-- **The settling run found no operating point.** To skip the `uic` start, we tried a start from
-  the operating point with PRESET asserted and the supply and inputs at full value. Gmin
-  stepping, source stepping and the transient operating point all failed at tt and ff_cold,
-  with every node NaN. At ss_hot it converged, but with 20 ps steps the run stopped at 0.16 ns
-  (trial runs, not recorded). Fix: none; the run keeps the `uic` start and the supply ramp.
-- **Steps above 5 ps stopped the settling run at tt.** A PWL point every 5 ps over the supply's
-  ramp took 20 ps steps past the start, but they, 10 ps and 7 ps steps all stopped between 1.9
-  and 6.6 ns at a divider edge ('timestep too small', trouble with node clk; trial runs, not
-  recorded). Once a step is rejected, no shorter step is accepted, which we take to come from
-  the OSDI devices restarting from the failed Newton iterate. Truncation-error control (chgtol
-  1e-16 to 1e-18, trap or gear) stopped the same way or took 460 points a ns, twice a 5 ps
-  step's. An analog phase integrator in place of d_osc did no better, and KLU saved 6% of the
-  CPU. Fix: none; the step stays at 4.99 ps at tt and ss.
 
 ## Loop calculation
 
