@@ -161,6 +161,18 @@ Figures name the run or bench that showed them.
   (chgtol 1e-16 to 1e-18, trap or gear) stopped the same way or took 460 points a ns, twice a 5
   ps step's. An analog phase integrator in place of d_osc did no better, and KLU saved 6% of the
   CPU. Fix: none; the step stays at 4.99 ps at tt and ss.
+- **The settling run stopped at ff_cold.** With trap the run stopped with 'timestep too small'
+  (cause unrecorded by ngspice, so a truncation-error rejection rather than a Newton failure).
+  In the third revision's loop started from PRESET it stopped at 220 ns, and at 38.9 ns with the
+  stand-in's edge buffered by a kit inverter; the nodes moving fastest at the failing point are
+  the divider pulse path after the stand-in (div, divb and ced_d). None of these helped (60 ns
+  trials at the failing point, not recorded): minbreak 1e-13, d_osc delays of 1 ps, 10 kOhm
+  before the buffer, XSPICE's analog square oscillator in place of d_osc, itl4 100, trtol 1, and
+  gear (stopped at 0.98 ns). The divider pulse path alone, driven by a pulse source, ran 400 ns
+  at ff_cold with trap. Trap with reltol 1e-4 passed 38.9 ns at about twice the CPU but stopped
+  at 86.7 ns. Fix: at ff the settling run steps at most 3.33 ps. With 3.33 and 2.5 ps it passed
+  70 ns (d_osc, and an analog stand-in), and at 3.33 ps it ran its whole 0.6 µs at ff_cold
+  (184538 points, 58 minutes of CPU; trial run, not recorded).
 - **The first transistor run did not start in lock.** VCTRL from the oscillator bench put the
   ring 2.6% off 4 GHz in the loop (4.10 GHz at tt), so the error drifted 20 ps a comparison and
   hid the step. Two short runs with the pumps at code 0 now set VCTRL from the measured ring
@@ -303,14 +315,3 @@ Figures name the run or bench that showed them.
   -4.6 ps, VI -70.8 uV against -30.9 uV predicted) held. The transistor loop's own lock point
   lies above the settling run's, whose divider path is driven by the stand-in. Not mended yet:
   the bench fails at tt by its own rule.
-- **The settling run stops at ff_cold.** With trap the run stops with 'timestep too small'
-  (cause unrecorded by ngspice, so a truncation-error rejection rather than a Newton failure).
-  In the third revision's loop started from PRESET it stopped at 220 ns, and at 38.9 ns with the
-  stand-in's edge buffered by a kit inverter; the nodes moving fastest at the failing point are
-  the divider pulse path after the stand-in (div, divb and ced_d). None of these helped (60 ns
-  trials at the failing point, not recorded): minbreak 1e-13, d_osc delays of 1 ps, 10 kOhm
-  before the buffer, XSPICE's analog square oscillator in place of d_osc, itl4 100, trtol 1,
-  and gear (stopped at 0.98 ns). The divider pulse path alone, driven by a pulse source, ran
-  400 ns at ff_cold with trap. Trap with reltol 1e-4 passed 38.9 ns at about twice the CPU but
-  stopped at 86.7 ns. Not mended yet: the loop bench gives no figures at ff_cold, and its rows
-  stand open.
