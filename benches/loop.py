@@ -35,7 +35,9 @@ KICK = {"xtop.outp": 0.02, "xtop.outm": 0.0}
 # Levels of the loop filter's clamps at tt (pump bench)
 CLAMPS_V = (0.092, 0.557)
 SETTLE_OPTIONS = "method=trap"
-SETTLE_MAX_STEP = 4.99e-12
+# Once ngspice rejects a step in this loop no shorter one is accepted, and the run ends with
+# 'timestep too small'; at ff_cold 4.99 ps steps ended it within 50 ns.
+SETTLE_MAX_STEP = {"tt": 4.99e-12, "ss": 4.99e-12, "ff": 3.33e-12}
 TRANSISTOR_MAX_STEP = 1.99e-12
 
 
@@ -395,6 +397,11 @@ def ring_frequency(wave, vdd, start):
 
 
 # RUN SETTLE
+def settle_step(corner):
+    """Largest time step of the settling run at a corner of the limits file, by its process."""
+    return SETTLE_MAX_STEP[spicerun.corners()[corner]["process"]]
+
+
 def settling_run(corner, folder, settings, stop, behavioural=True, options=SETTLE_OPTIONS, name=None):
     """From PRESET at the logic's level, released after the confirming count, with the reference's
     own phase error, until settled; the ring and dividers are the behavioural oscdiv fitted at this
@@ -405,7 +412,7 @@ def settling_run(corner, folder, settings, stop, behavioural=True, options=SETTL
     initial = dict(filter_state(start, held, vdd), **pump)
     if behavioural:
         deck = loop_deck("Gusedge loop settling, behavioural oscillator and dividers", corner, folder, settings,
-                         clock_edges, stop, True, initial, SETTLE_MAX_STEP, options)
+                         clock_edges, stop, True, initial, settle_step(corner), options)
     else:
         initial.update(KICK)
         deck = loop_deck("Gusedge loop settling on transistors", corner, folder, settings, clock_edges, stop, False,

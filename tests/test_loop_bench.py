@@ -234,6 +234,18 @@ def test_oscdiv_table_divides_and_holds_ends(tmp_path):
     assert ".model oscdiv_table d_osc" in text
 
 
+# SETTLING STEP
+def test_settle_step_by_process():
+    assert loop.settle_step("tt") == pytest.approx(4.99 * PS, rel=1e-9)
+    assert loop.settle_step("ss_hot") == pytest.approx(4.99 * PS, rel=1e-9)
+    assert loop.settle_step("ff_cold") == pytest.approx(3.33 * PS, rel=1e-9)
+
+
+def test_settle_step_refuses_unknown_corner():
+    with pytest.raises(KeyError):
+        loop.settle_step("nokit")
+
+
 # TOP PORTS AND CONTROLS
 TOP_PORTS = ("CLK CLKB EN MODE_DE BAND0 BAND1 BAND2 DIVM0 DIVM1 DIVS ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1"
              " ICPP2 ICPP3 ICPP4 PRESET PSEL0 PSEL1 PSEL2 CKEN CLKOUT DIVPRE PHOK VDD VSS").split()
