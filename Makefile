@@ -10,7 +10,7 @@ all: loop
 
 # MAIN JOB: the loop at typical, its table and the lock plot
 loop:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --record doc/runs/loop_$(CORNER).txt $(if $(filter tt,$(CORNER)),--plot doc/plots/lock_tt.png)
+	$(PYTHON) benches/loop.py --corner $(CORNER) $(if $(filter tt,$(CORNER)),--plot doc/plots/lock_tt.png)
 
 # SET-UP: packages that the benches, the model and the logic bench import
 .PHONY: setup
@@ -100,6 +100,12 @@ PUMP_RECORDS := $(CORNERS:%=record-pump-%)
 
 pump-record:
 	$(MAKE) -k $(PUMP_RECORDS)
+
+# The loop bench at one corner, about 40 minutes on three cores; tt also draws the lock plot.
+LOOP_RECORDS := $(CORNERS:%=record-loop-%)
+.PHONY: $(LOOP_RECORDS)
+$(LOOP_RECORDS): record-loop-%:
+	$(call record,loop,$*,$(PYTHON) benches/loop.py --corner $* $(if $(filter tt,$*),--plot doc/plots/lock_tt.png))
 
 $(PUMP_RECORDS): record-pump-%:
 	$(call record,pump,$*,$(PYTHON) benches/pump.py --corner $*)

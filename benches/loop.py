@@ -434,8 +434,13 @@ def settling_run(corner, folder, settings, stop, behavioural=True, options=SETTL
 
 
 # RUN ALIGN
-def divider_offset(refp, divp, count=4):
-    """Circular mean of DIVP - REFP over the last comparisons, within half a comparison period."""
+def divider_offset(refp, divp, count=2):
+    """Circular mean of DIVP - REFP over the last comparisons (one rising and one falling
+    reference edge), within half a comparison period.
+
+    The last pair rather than the last two: the ring is still leaving its start-up, so the
+    divider's phase moves about 12 ps a pair at the end of an alignment run at tt.
+    """
     single = phase.comparisons(refp, divp).error[-count:]
     spacing = PERIOD / 2
     return float(np.angle(np.mean(np.exp(2j * np.pi * single / spacing)))) * spacing / (2 * np.pi)
@@ -667,7 +672,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spicerun.corner_name())
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--settle-us", type=float, default=0.6)
+    parser.add_argument("--settle-us", type=float, default=0.3)
     parser.add_argument("--cycles", type=int, default=10, help="reference cycles after the step on transistors")
     parser.add_argument("--plot", default=None)
     parser.add_argument("--record", default=None, help="also write the printed lines to this file")
