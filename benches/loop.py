@@ -154,7 +154,8 @@ def pump_state(corner, folder, settings, name, vctrl=None):
     nodes = sorted({node for _, *pair in caps for node in pair} - {"VDD", "VSS"})
     deck = "\n".join([
         "Gusedge pump at its operating point", spicerun.header(None if spicerun.under_signoff() else corner),
-        ".param mm=0", f".include {spicerun.cells(folder)}", f"Vdd VDD 0 {vdd}", *sources, *held,
+        ".param mm=0", "* 10 Gohm on every node: 30 pA at 0.3 V, and ff_cold's operating point converges",
+        ".option rshunt=1e10", f".include {spicerun.cells(folder)}", f"Vdd VDD 0 {vdd}", *sources, *held,
         "xcp " + " ".join("0" if port == "VSS" else port for port in ports) + " cp",
         ".control", "op", "print v(VI) v(VP)"] + [f"print v(xcp.{node})" for node in nodes] + [".endc", ".end"]) + "\n"
     log = spicerun.run(deck, pathlib.Path(folder) / name, name)
