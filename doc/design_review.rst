@@ -153,12 +153,15 @@ listed as open, and its rule stands in ``signoff/pending``.
      - Pump bits of single l=80n devices give about 17 ps of static offset at 1σ, and PHOK's
        28 ps window at ff_cold stays low for about 13% of parts.
      - High
-     - A servo on each pump's dummy node trims the UP sinks to DN at VI; code bits of unit
-       devices; a static_offset row over 50 seeds.
-     - Pump bench at ss_hot (``doc/runs/pump_ss_hot.txt``): loop offset from the pumps' balance
-       2.9 and 4.2 ps at VDD - VCTRL 0.37 and 0.435 V but 15.8 ps at 0.50 V, and 8.5 ps in
-       fallback, against the bench's 5 ps. The servo's gain is too low at the fast end. Open, with
-       the seeded static_offset bench.
+     - A servo trims the UP sinks to DN at VI; code bits of unit devices; a static_offset row
+       over 50 seeds.
+     - The servo first watched the dummy node, which the detector's pulses move, and it kept the
+       loop from locking. It now holds an always-on replica unit at VI, and a follower holds each
+       dummy node at VI. Pump bench records on commit 7fad9a4 (``doc/runs/pump_*.txt``): the
+       loop offset from the pumps' balance is -2.7 to -0.05 ps at tt, -1.0 to +0.14 ps at ss_hot
+       and -0.25 to +1.0 ps at ff_cold over the usable range, against the bench's 5 ps. The
+       integral servo latches in fallback at VDD - VCTRL 0.50 V at ss_hot (trial runs), a point
+       the bench does not judge. Open, with the seeded static_offset bench.
    * - D2
      - The VBP buffer's replica against the amplifier's moves the ring 12 to 17% at fixed VCTRL.
      - High
@@ -174,10 +177,10 @@ listed as open, and its rule stands in ``signoff/pending``.
      - The high clamp leaves VDD - VCTRL at 0.15 V, where the ring stops.
      - High
      - High clamp where the ring still runs; release judged on the pumps' share.
-     - The clamp is at 0.593·VDD (VDD - VCTRL 0.28 V at tt, 0.265 V at ss_hot). Pump bench at
-       ss_hot (``doc/runs/pump_ss_hot.txt``): the ring runs at the clamp (0.57 GHz at -40 °C,
-       1.53 GHz at 125 °C) and the pumps' share of the release is 2.75 of the 5.18 mV expected
-       (limit half). Records at tt and ff_cold are open.
+     - The clamp is at 0.593·VDD (VDD - VCTRL 0.28 V at tt, 0.265 V at ss_hot). Pump bench
+       records at tt, ss_hot and ff_cold (``doc/runs/pump_*.txt``, commit 7fad9a4): the ring runs
+       at the clamp at -40 and 125 °C, and the pumps move VI toward lock by at least half the
+       expected charge at each corner. Fixed.
    * - D5
      - The detector drives 4 to 6 times the load it was sized for, with unequal UP and DN loads.
      - High
@@ -230,10 +233,12 @@ listed as open, and its rule stands in ``signoff/pending``.
        11.1 to 26.1 MHz.
      - High
      - Pump step from V/R on the filter's resistor type; codes from Kvco/N.
-     - Pump bench at ss_hot: Ip·R within -1.7 to -3.8% of tt's design value at codes 8 to 31 and
-       three supplies in double-edge mode, but the fallback integral step +26 to +28% (an slvt
-       switch leaks at 125 °C). Model bench: bandwidth 15.1 to 21.1 MHz at tt and 14.5 to
-       22.9 MHz at ss_hot. Fallback integral step and ff_cold open.
+     - Pump bench records on commit 7fad9a4: Ip·R and Ii·R within 2.6% of the design value at
+       tt and 1.9% at ff_cold for every code and supply judged. At ss_hot the double-edge steps
+       sit within 3.7%, and the fallback integral step, once +26 to +28% from an slvt mode
+       switch, is -1.0 to +2.6% at codes 16 and 31 with lvt switches, but +8.7% at code 8 and
+       0.665 V, where the 31 off units leak 2.6 nA each (``signoff/pending``, pump-repairs).
+       Model bench: bandwidth 15.1 to 21.1 MHz at tt and 14.5 to 22.9 MHz at ss_hot.
    * - L2
      - Three presets and four counts take an adjacent step to 1.45 to 2.8 µs.
      - High
@@ -244,8 +249,10 @@ listed as open, and its rule stands in ``signoff/pending``.
      - Taps as fractions of VDD cannot bracket 4 GHz at ss_hot.
      - High
      - Eight preset levels as offsets below VDD, outer levels beyond the range's ends.
-     - Levels at VDD - VCTRL 0.345 to 0.545 V. Pump bench at ss_hot: 0.345 and 0.544 V at 0.665,
-       0.70 and 0.735 V, settling to 1 mV within 235 ns. Fixed at ss_hot; other records open.
+     - Levels at VDD - VCTRL 0.345 to 0.545 V. Pump bench records on commit 7fad9a4: the outer
+       levels lie beyond the usable range's ends by their 3σ estimate at 0.665 and 0.735 V at tt,
+       ss_hot and ff_cold, and C1 settles to 1 mV from the farthest level within 109 ns at tt and
+       234 ns at ss_hot. Fixed.
    * - L4
      - DIVPRE as a clock can stop, or start at 2.55 GHz from an all-zero reset.
      - High
