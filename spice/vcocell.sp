@@ -19,30 +19,47 @@ Cfm OUTM VDD {18.7f*cscale}
 * Caps a, b, c switch on B0, B1, B2; d and e on B2&B0 and B2&B1, so the upper four bands take
 * wider steps and the eight periods rise by 1.16 to 1.24 per code.
 * Switches: 5.4 kOhm per fin (nmos_lvt l=20n, full gate), about 2 fins per fF, R*C near 3 ps.
+* An off bank's node would float on the switch's leakage and drift for tens of ns after a start,
+* moving the band by about 0.2%; 20 kOhm to VSS pins it within 1 ns, at Q near 10 against the
+* off switch's junction.
 Cpa OUTP bank_pa {5.75f*cscale}
 Nspa bank_pa B0 VSS VSS nmos_lvt l=20n nfin=12 delvtrand={mm*agauss(0,vt_sigma,1)} $ 2 fins/fF
+Rpa bank_pa VSS {20k*rscale}
 Cpb OUTP bank_pb {11.75f*cscale}
 Nspb bank_pb B1 VSS VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ 2 fins/fF
+Rpb bank_pb VSS {20k*rscale}
 Cpc OUTP bank_pc {30.9f*cscale}
 Nspc bank_pc B2 VSS VSS nmos_lvt l=20n nfin=62 delvtrand={mm*agauss(0,vt_sigma,1)} $ 2 fins/fF
+Rpc bank_pc VSS {20k*rscale}
 Cpd OUTP bank_pd {8.0f*cscale}
 Nspd bank_pd B0 stack_pd VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ 3 fins/fF each, two in series
 Nsqd stack_pd B2 VSS VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspd
+Rpd bank_pd VSS {20k*rscale}
+Rqd stack_pd VSS {20k*rscale}
 Cpe OUTP bank_pe {16.3f*cscale}
 Nspe bank_pe B1 stack_pe VSS nmos_lvt l=20n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)} $ 3 fins/fF each, two in series
 Nsqe stack_pe B2 VSS VSS nmos_lvt l=20n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspe
+Rpe bank_pe VSS {20k*rscale}
+Rqe stack_pe VSS {20k*rscale}
 Cma OUTM bank_ma {5.75f*cscale}
 Nsma bank_ma B0 VSS VSS nmos_lvt l=20n nfin=12 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspa
+Rma bank_ma VSS {20k*rscale}
 Cmb OUTM bank_mb {11.75f*cscale}
 Nsmb bank_mb B1 VSS VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspb
+Rmb bank_mb VSS {20k*rscale}
 Cmc OUTM bank_mc {30.9f*cscale}
 Nsmc bank_mc B2 VSS VSS nmos_lvt l=20n nfin=62 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspc
+Rmc bank_mc VSS {20k*rscale}
 Cmd OUTM bank_md {8.0f*cscale}
 Nsmd bank_md B0 stack_md VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspd
 Nsnd stack_md B2 VSS VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspd
+Rmd bank_md VSS {20k*rscale}
+Rnd stack_md VSS {20k*rscale}
 Cme OUTM bank_me {16.3f*cscale}
 Nsme bank_me B1 stack_me VSS nmos_lvt l=20n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspe
 Nsne stack_me B2 VSS VSS nmos_lvt l=20n nfin=48 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nspe
+Rme bank_me VSS {20k*rscale}
+Rne stack_me VSS {20k*rscale}
 
 * WIRE LOAD
 Cw1 OUTP VSS {cwire}
