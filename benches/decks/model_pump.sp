@@ -4,30 +4,19 @@
 .csparam vlow={vlow}
 .csparam vhigh={vhigh}
 .csparam tramp={tramp}
-* a 1 Tohm shunt on every node keeps the Newton matrix regular
-.option rshunt=1e12 noopiter
-
-.subckt pumpdrive in out vdd vss
-Nnfirst mid in vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npfirst mid in vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nnlast out mid vss vss nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
-Nplast out mid vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
-Cw mid vss {cwire}
-.ends pumpdrive
+* a 10 Gohm shunt on every node keeps the Newton matrix regular (30 pA at 0.3 V); with 1 Tohm
+* and inverter drivers the first point failed at ff_cold
+.option rshunt=1e10
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vdrive vdrive 0 {vdd}
 
 * DETECTOR OUTPUTS, HELD
-vsup sup 0 0
-vsupb supb 0 {vdd}
-vsdn sdn 0 0
-vsdnb sdnb 0 {vdd}
-xup sup up vdrive 0 pumpdrive
-xupb supb upb vdrive 0 pumpdrive
-xdn sdn dn vdrive 0 pumpdrive
-xdnb sdnb dnb vdrive 0 pumpdrive
+* held at the rails, as the detector's drivers hold them between pulses
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
 
 * MODE AND CODES
 vmode mode 0 {vdd}
@@ -74,14 +63,13 @@ foreach mode 1 0
     alter vcp2 dc=$&b2*$&vddc
     alter vcp3 dc=$&b3*$&vddc
     alter vcp4 dc=$&b4*$&vddc
-    * DN alone. A servo on each dummy node trims the UP sinks until UP = DN while both idle, so
-    * UP held on alone would rail the servo: UP is not run.
-    alter vsdn dc=$&vddc
-    alter vsdnb dc=0
+    * DN alone: the servo sets the UP sinks equal to a DN unit at VI, so the model takes UP from DN
+    alter vdn dc=$&vddc
+    alter vdnb dc=0
     tran $&step $&tramp 0 $&step
     wrdata model_pump_dn_m{$mode}_c{$code}.dat v(vctrl) i(vvi) i(vvp)
-    alter vsdn dc=0
-    alter vsdnb dc=$&vddc
+    alter vdn dc=0
+    alter vdnb dc=$&vddc
   end
 end
 echo "model_pump done"
