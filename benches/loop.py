@@ -91,14 +91,29 @@ def operating_point(corner, folder):
 
 
 def logic_choice(level_hz):
-    """Preset level and pump codes as the logic chooses them from its two outer counts."""
+    """Preset level and pump codes as the logic chooses them from its two outer counts, after its
+    confirming counts at the chosen level (each failed one moves the band's entry and the level)."""
     slow = cal.count(level_hz[codes.PSEL_SLOWEST], N, cal.COLD_WINDOW)
     fast = cal.count(level_hz[codes.PSEL_FASTEST], N, cal.COLD_WINDOW)
     target = cal.target_count(cal.COLD_WINDOW)
     if cal.choose({0: (slow, fast)}, target) is None:
         raise BenchError(f"the outer counts {slow} and {fast} do not bracket {target}: the logic flags no band")
     icpi, icpp = cal.pump_codes(slow, fast, True)
-    return {"counts": (slow, fast), "psel": cal.preset_level(slow, fast, target), "icpi": icpi, "icpp": icpp}
+    slow_fine, span_ring = cal.entry(slow, fast, N)
+    psel = cal.preset_level(slow, fast, target)
+    tried = [psel]
+    for _ in range(cal.CONFIRM_TRIES):
+        confirm = cal.count(level_hz[psel], N, cal.CONFIRM_WINDOW)
+        passed, slow_fine, moved = cal.confirm_fine(slow_fine, span_ring, psel, confirm, N)
+        if passed:
+            break
+        if moved is None:
+            raise BenchError(f"the confirming count {confirm} at level {psel} moved the band off the target")
+        psel = moved
+        tried.append(psel)
+    else:
+        raise BenchError(f"no confirming count passed at levels {tried}")
+    return {"counts": (slow, fast), "psel": psel, "tried": tried, "icpi": icpi, "icpp": icpp}
 
 
 def integral_current(icpi, corner):
@@ -703,7 +718,8 @@ def main(argv=None):
         choice = logic_choice(best["level_hz"])
         say(f"run vco: band {best['band']} (margin {best['margin']:.1%}), VCTRL for 4 GHz {best['vctrl']:.4f} V,"
             f" Kvco {best['kvco'] / 1e9:.2f} GHz/V; counts at PSEL 0 and 7 over {cal.COLD_WINDOW} cycles"
-            f" {choice['counts'][0]} and {choice['counts'][1]}: PSEL {choice['psel']}, ICPI {choice['icpi']},"
+            f" {choice['counts'][0]} and {choice['counts'][1]}: PSEL {choice['psel']} (confirmed at"
+            f" {', '.join(map(str, choice['tried']))}), ICPI {choice['icpi']},"
             f" ICPP {choice['icpp']}; {time.time() - started:.0f} s wall")
         table = write_oscdiv_table(best["curve"], N, folder / "oscdiv_table.sp")
         settings = {"band": best["band"], "icpi": choice["icpi"], "icpp": choice["icpp"], "psel": choice["psel"],

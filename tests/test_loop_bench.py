@@ -312,6 +312,20 @@ def test_logic_choice_takes_outer_levels_in_order():
         loop.logic_choice(LEVEL_HZ[::-1])
 
 
+def test_logic_choice_moves_the_level_after_a_failed_confirm():
+    # a bent band: the linear pick between the outer counts is level 3 (2.6 GHz), whose confirming
+    # count fails; the moved entry picks level 6 (3.9 GHz), which passes
+    levels = [2.0e9, 2.2e9, 2.4e9, 2.6e9, 2.8e9, 3.2e9, 3.9e9, 6.0e9]
+    choice = loop.logic_choice(levels)
+    assert choice["tried"] == [3, 6]
+    assert choice["psel"] == 6
+
+
+def test_logic_choice_refuses_when_no_confirm_passes():
+    with pytest.raises(loop.BenchError, match="no confirming count passed"):
+        loop.logic_choice([2.0e9, 2.2e9, 2.4e9, 2.6e9, 2.8e9, 3.0e9, 3.6e9, 6.0e9])
+
+
 def test_logic_choice_refuses_band_that_misses_4ghz():
     with pytest.raises(loop.BenchError, match="no band"):
         loop.logic_choice([f * 0.6 for f in LEVEL_HZ])

@@ -273,6 +273,18 @@ Figures name the run or bench that showed them.
   reference 22 ps off, and the twin started at +27.8 ps (trial run at tt, not recorded). Fix: the
   edges are stretched to the next run's own frequency, this run's moved by Kvco times the change
   of start VCTRL. The twin then ran from +11.7 to +18.2 ps (trial run, not recorded).
+- **The twin still left 20 ps at tt** (record of commit 9ecf43e: +5.9 to +23.5 ps, the step's
+  answer and count right). The ring's frequency at a fixed VCTRL rose by about 9 MHz over the
+  first 10 ns and fell as much over the next 30 ns (trial runs on commit 1554ee2), so the
+  alignment's 12 ns runs measured a ring that the closed runs no longer had. The cause we
+  inferred is the off band banks, whose nodes float on their switches' leakage and start wherever
+  the ring's start-up pushes them. Fix: 20 kΩ from each bank node to VSS in the ring (a product
+  repair, since the band otherwise wanders with leakage after every start).
+- **The settling run at ss_hot did not settle within 0.3 µs** (record of commit 9ecf43e, lock
+  error 358 ps, offset -302 ps at the end). The logic's linear pick between its two outer counts
+  chose level 5 (VCTRL 0.177 V) where lock lies at 0.205 V, next to level 4, since the band's
+  curve bends; the loop then slews 28 mV of C1 at the pumps' current. Not mended yet: the run's
+  length, or the pick, for this corner.
 
 ## Loop calculation
 
