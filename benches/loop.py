@@ -35,6 +35,8 @@ KICK = {"xtop.outp": 0.02, "xtop.outm": 0.0}
 # Levels of the loop filter's clamps at tt (pump bench)
 CLAMPS_V = (0.092, 0.557)
 SETTLE_OPTIONS = "method=trap"
+# After the release and the slew: the loop acquired within 40 ns at tt and the last 32 comparisons take 64 ns
+SETTLE_AFTER = 250e-9
 # Once ngspice rejects a step in this loop no shorter one is accepted, and the run ends with
 # 'timestep too small'; at ff_cold 4.99 ps steps ended it within 50 ns.
 SETTLE_MAX_STEP = {"tt": 4.99e-12, "ss": 4.99e-12, "ff": 3.33e-12}
@@ -418,13 +420,24 @@ def settle_step(corner):
     return SETTLE_MAX_STEP[spicerun.corners()[corner]["process"]]
 
 
-def settling_run(corner, folder, settings, stop, behavioural=True, options=SETTLE_OPTIONS, name=None):
+def settle_stop(release, start, lock, current, c1):
+    """End of the settling run: the release, twice the integral pump's slew from the level to the
+    lock VCTRL, and SETTLE_AFTER for acquisition and the comparisons judged."""
+    if current <= 0 or c1 <= 0:
+        raise ValueError("the integral current and C1 must be positive")
+    return release + SETTLE_AFTER + 2 * c1 * abs(start - lock) / current
+
+
+def settling_run(corner, folder, settings, stop=None, behavioural=True, options=SETTLE_OPTIONS, name=None):
     """From PRESET at the logic's level, released after the confirming count, with the reference's
-    own phase error, until settled; the ring and dividers are the behavioural oscdiv fitted at this
-    corner, or transistors for the whole run (hours)."""
-    clock_edges = reference_edges(FIRST_EDGE, stop)
+    own phase error, until settled (stop, or settle_stop's end when None); the ring and dividers are
+    the behavioural oscdiv fitted at this corner, or transistors for the whole run (hours)."""
     vdd = spicerun.corners()[corner]["vdd"]
     pump, start, held = pump_state(corner, folder, settings, f"pump_{name or 'settle'}")
+    if stop is None:
+        stop = settle_stop(settings["release"], start, settings["lock_vctrl"],
+                           integral_current(settings["icpi"], corner), filter_values(corner)["c1"])
+    clock_edges = reference_edges(FIRST_EDGE, stop)
     initial = dict(filter_state(start, held, vdd), **pump)
     if behavioural:
         deck = loop_deck("Gusedge loop settling, behavioural oscillator and dividers", corner, folder, settings,
@@ -445,7 +458,7 @@ def settling_run(corner, folder, settings, stop, behavioural=True, options=SETTL
     vctrl = wave["v(xtop.vctrl)"]
     tail = vctrl.time > stop - 50e-9
     offset = float(np.mean(errors.error[-LOCK_COMPARISONS // 2:]))
-    return {"lock_error_ps": lock * 1e12, "settle_ns": settle * 1e9, "vctrl_lock": float(vctrl.value[tail].mean()),
+    return {"lock_error_ps": lock * 1e12, "settle_ns": settle * 1e9, "vctrl_lock": float(vctrl.value[tail].mean()), "stop": stop,
             "offset": offset, "errors": errors, "wave": wave, "cost": cost, "start": start}
 
 
@@ -688,7 +701,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spicerun.corner_name())
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--settle-us", type=float, default=0.3)
+    parser.add_argument("--settle-us", type=float, default=None, help="settling run's length (default: from the slew)")
     parser.add_argument("--cycles", type=int, default=10, help="reference cycles after the step on transistors")
     parser.add_argument("--plot", default=None)
     parser.add_argument("--record", default=None, help="also write the printed lines to this file")
@@ -723,7 +736,7 @@ def main(argv=None):
             f" ICPP {choice['icpp']}; {time.time() - started:.0f} s wall")
         table = write_oscdiv_table(best["curve"], N, folder / "oscdiv_table.sp")
         settings = {"band": best["band"], "icpi": choice["icpi"], "icpp": choice["icpp"], "psel": choice["psel"],
-                    "release": None, "oscdiv_table": table}
+                    "release": None, "oscdiv_table": table, "lock_vctrl": best["vctrl"]}
 
         if args.release:
             for start in CLAMPS_V:
@@ -737,9 +750,9 @@ def main(argv=None):
         # PRESET is held for the confirming count; the filter starts at the level, so the slew is skipped.
         release = FIRST_EDGE + cal.CONFIRM_WINDOW * PERIOD
         if args.full:
-            whole = settling_run(corner, folder, dict(settings, release=release), args.settle_us * 1e-6,
-                                 behavioural=False)
-            say(f"run whole (every block on transistors, {corner}, {args.settle_us} us): "
+            length = args.settle_us and args.settle_us * 1e-6
+            whole = settling_run(corner, folder, dict(settings, release=release), length, behavioural=False)
+            say(f"run whole (every block on transistors, {corner}, to {whole['stop'] * 1e9:.0f} ns): "
                 f"{whole['cost']['points']} points, {whole['cost']['cpu_s'] / 60:.1f} min CPU; "
                 f"lock_error_ps {whole['lock_error_ps']:.2f}, settled {whole['settle_ns']:.0f} ns after release")
             record(" --full")
@@ -749,7 +762,7 @@ def main(argv=None):
         # The settling run is the longest; the transistor runs and the model's block runs go beside it.
         with ThreadPoolExecutor(2) as pool:
             settling = pool.submit(settling_run, corner, folder, dict(settings, release=release),
-                                   args.settle_us * 1e-6, True, args.options)
+                                   args.settle_us and args.settle_us * 1e-6, True, args.options)
             aligned = align(corner, folder, settings, best["vctrl"], best["kvco"])
             modelled = pool.submit(model_parameters, corner, folder)
             check = transistor_runs(corner, folder, settings, aligned, cycles=args.cycles)
@@ -767,7 +780,7 @@ def main(argv=None):
     for cost in [settle["cost"]] + aligned["cost"] + check["cost"]:
         say(f"run {cost['name']}: {cost['points']} points, {cost['cpu_s']:.0f} s CPU, {cost['wall_s']:.0f} s wall")
     say(f"run settle: from PRESET at level {choice['psel']} ({settle['start']:.3f} V), released at"
-        f" {release * 1e9:.1f} ns; settled {settle['settle_ns']:.0f} ns after release, static offset"
+        f" {release * 1e9:.1f} ns, run to {settle['stop'] * 1e9:.0f} ns; settled {settle['settle_ns']:.0f} ns after release, static offset"
         f" {settle['offset'] * 1e12:+.1f} ps; lock error over the last {LOCK_COMPARISONS} comparisons")
     say(f"lock_error_ps = {settle['lock_error_ps']:.3f}")
     runs["lock_error_ps"] = "settle"

@@ -392,3 +392,16 @@ def test_ring_frequency_refuses_stopped_ring():
     wave = pulses_wave([1e-9, 3e-9], lambda t: np.full_like(t, 0.27))
     with pytest.raises(loop.BenchError, match="did not start"):
         loop.ring_frequency(wave, 0.7, 4e-9)
+
+
+# SETTLING RUN'S LENGTH
+def test_settle_stop_adds_twice_the_slew():
+    # 50 pF across 10 mV at 5 uA is 100 ns of slew
+    stop = loop.settle_stop(64e-9, 0.26, 0.27, 5e-6, 50e-12)
+    assert stop == pytest.approx(64e-9 + loop.SETTLE_AFTER + 200e-9)
+    assert loop.settle_stop(64e-9, 0.28, 0.27, 5e-6, 50e-12) == pytest.approx(stop)
+
+
+def test_settle_stop_refuses_no_current():
+    with pytest.raises(ValueError):
+        loop.settle_stop(64e-9, 0.26, 0.27, 0.0, 50e-12)
