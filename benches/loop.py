@@ -35,8 +35,9 @@ KICK = {"xtop.outp": 0.02, "xtop.outm": 0.0}
 # Levels of the loop filter's clamps at tt (pump bench)
 CLAMPS_V = (0.092, 0.557)
 SETTLE_OPTIONS = "method=trap"
-# After the release and the slew: the loop acquired within 40 ns at tt and the last 32 comparisons take 64 ns
-SETTLE_AFTER = 250e-9
+# After the release and the slew: the loop's zero at fc/9 leaves a tail of about 105 ns (tt, from
+# level 4, 11 mV off lock), which takes a 750 ps excursion under 10 ps in 400 ns, last 32 comparisons included
+SETTLE_AFTER = 400e-9
 # Once ngspice rejects a step in this loop no shorter one is accepted, and the run ends with
 # 'timestep too small'; at ff_cold 4.99 ps steps ended it within 50 ns.
 SETTLE_MAX_STEP = {"tt": 4.99e-12, "ss": 4.99e-12, "ff": 3.33e-12}

@@ -56,12 +56,14 @@ failures, Open). The loop's figures at tt with the pump before its V/R reference
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one
 behavioural oscillator fitted to the oscillator bench at that corner. It starts in PRESET at the
-level and codes that the logic's functions choose, holds it for the 16-cycle confirming count,
-releases it and runs until settled. Runs `transistor` and `transistor_nostep` are every block on
-transistors: after two short runs that put the ring on 4 GHz and the reference on the divider's
-predicted edges, the loop closes and ten reference cycles follow, one run with a 50 ps reference
-step and its twin without. The bench fails a corner whose twin leaves 20 ps. At ff_cold the
-settling run stops with 'timestep too small', so the bench gives no figures there yet.
+level and codes that the logic's functions choose after their confirming counts, with the pump
+at its own PRESET operating point, holds PRESET for the 16-cycle confirming count, releases it
+and runs until the release plus twice the integral pump's slew from the level to lock plus
+400 ns. Runs `transistor` and `transistor_nostep` are every block on transistors, with the
+pump started at its idle operating point: after two short runs that put the ring on 4 GHz and
+the reference on the divider's predicted edges, the loop closes and ten reference cycles follow,
+one run with a 50 ps reference step and its twin without. They run beside the settling run. The
+bench fails a corner whose twin leaves 20 ps.
 
 ## Use
 
@@ -90,12 +92,19 @@ Other targets: `make vco`, `make divider`, `make refpath`, `make pump` (one benc
 Recorded runs go to `doc/runs/`, failures too, each with a first line naming the command that
 wrote it:
 
-| Target | Record | Cost on one core |
+| Target | Record | Cost |
 |---|---|---|
-| `make records` | every `record-divider-CORNER` and `record-refpath-CORNER` below | |
-| `make record-divider-CORNER` | `divider_CORNER.txt` | about 11 minutes a corner |
-| `make record-refpath-CORNER` | `refpath_CORNER.txt` | about 14 minutes a corner, 8 on two cores |
+| `make records` | every `record-divider-CORNER`, `record-refpath-CORNER` and `record-model-CORNER` below | |
+| `make record-divider-CORNER` | `divider_CORNER.txt` | about 11 CPU-minutes a corner |
+| `make record-refpath-CORNER` | `refpath_CORNER.txt` | about 14 CPU-minutes a corner, 8 minutes on two cores |
+| `make record-pump-CORNER` | `pump_CORNER.txt` | 9 to 13 CPU-minutes a corner |
+| `make record-model-CORNER` | `model_CORNER.txt` | 12 to 16 CPU-minutes a corner, 8 to 13 minutes |
+| `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 64 to 74 CPU-minutes a corner, 31 to 35 minutes on up to four cores, with 0.3 µs settling runs (records of commits 9ecf43e and 0b16f44) |
+| `make record-logic` | `logic_tt.txt` | about 2 CPU-minutes |
 | `make signoff-table` | `signoff_table.md`, the table of the last `make signoff` on this commit | none |
+
+`make logic-params` measures the model's parameters at tt again into
+`tests/cases/logic_model_params.json`, which the logic bench reads (about 9 CPU-minutes).
 
 A refpath run keeps two ngspice processes busy, so run the records without `-j` on a shared
 machine.
