@@ -193,8 +193,9 @@ listed as open, and its rule stands in ``signoff/pending``.
        its first value within ten cycles, and VI moves against the twin the way that reduces it,
        by at least half of what the integral pump's charge predicts.
      - ``measure/loop.py`` (``correction``) with its tests, committed before the run that judged
-       it. Loop bench at tt (``doc/runs/loop_tt.txt``): extra error 48.3 to -4.6 ps, VI moved
-       -70.8 µV against -30.9 µV predicted, correction_ok 1.
+       it. Loop bench records (``doc/runs/loop_*.txt``): correction_ok 1 at tt (extra error 48.5
+       to -4.7 ps, VI -82.9 µV against -40.8 µV predicted, commit 994cccd), ss_hot (commit
+       9ecf43e) and ff_cold (commit 0b16f44).
    * - V2
      - A swapped sign, min for max or a factor of 2 in the loop's figures left every test passing.
      - High
@@ -208,26 +209,28 @@ listed as open, and its rule stands in ``signoff/pending``.
      - High
      - Rows at tt alone (lock_typical, loop_count_typical, loop_correction_typical); ff_cold
        mended.
-     - The three rows are in the limits and gate CI at tt. ff_cold's settling run still stops with
-       'timestep too small' (``doc/failures.md``, Open), so lock, loop_count and loop_correction
-       stay in ``signoff/pending``.
+     - The three rows are in the limits and gate CI at tt. ff_cold's settling run finishes with
+       3.33 ps steps (record of commit 0b16f44), and lock, loop_count, loop_correction and
+       model_agreement have left ``signoff/pending``; the signoff run judges them at every
+       corner.
    * - V4
      - Figures in the documents that no committed run backs.
      - Medium
      - Each such run is a make target whose output is recorded, failures too.
-     - ``doc/runs/`` holds records of the divider, refpath, pump, model, logic and loop benches,
-       each with the command and commit that made it. The pump's tt and ff_cold records are open.
+     - ``doc/runs/`` holds records of the divider, refpath, pump, model, logic and loop benches at
+       their corners, each with the command and commit that made it, failures included. Fixed.
    * - V5
      - The settling run starts at the answer, and the transistor run's start is never judged.
      - High
      - Start from PRESET at the logic's level and codes and release; fail the bench when the twin
        without the step leaves 20 ps.
-     - Loop bench: the settling run holds PRESET at the level ``gusedge/cal.py`` chooses for the
-       16-cycle confirming count and releases it; the bench fails a corner whose twin leaves
-       20 ps. At tt on the first pump of the third revision the twin went from +17.7 to +25.9 ps
-       (``doc/runs/loop_tt.txt``), so that run failed. In the signoff run of commit ac71657, with
-       the pump's V/R revision, the loop did not settle at tt or ss_hot (lock error 606 and
-       778 ps) and the bench failed both corners. Open (``doc/failures.md``, Open).
+     - Loop bench: the settling run starts from the pump's PRESET operating point at the level
+       that ``gusedge/cal.py`` chooses after its confirming counts, holds PRESET for the 16-cycle
+       confirming count and releases it; the bench fails a corner whose twin leaves 20 ps. The
+       twin first drifted with the ring's start-up (+23.5 ps at tt, commit 9ecf43e); with the
+       band banks' resistors it held within 10.2 ps at tt (commit 994cccd), 14.1 ps at ss_hot and
+       16.2 ps at ff_cold (the latter two before that repair). Lock from PRESET waits for the
+       signoff run on the settling run's new length (``doc/failures.md``, Open).
    * - L1
      - Iref follows VDD - VCTRL, so the counts see Kvco but not Icp, and the bandwidth spans
        11.1 to 26.1 MHz.
@@ -266,8 +269,10 @@ listed as open, and its rule stands in ``signoff/pending``.
      - CI would take 2 to 3 times its aim.
      - High
      - Cheaper benches, longest chains first, CI measured.
-     - Costs measured before each bench joined: model 8 to 11 CPU-minutes a corner, logic about
-       2 minutes. The loop bench is the longest chain (``doc/runs/loop_tt.txt``).
+     - Costs measured before each bench joined: model 12 to 16 CPU-minutes a corner with its RTL
+       walks, logic about 2 minutes. The loop bench is the longest chain: its transistor runs
+       now go beside the settling run, whose length follows the start's distance from lock
+       (``signoff/pending``, ci-time).
    * - P1
      - The watchdog stops its own clock when it takes EN low.
      - High

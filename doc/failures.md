@@ -279,7 +279,9 @@ Figures name the run or bench that showed them.
   alignment's 12 ns runs measured a ring that the closed runs no longer had. The cause we
   inferred is the off band banks, whose nodes float on their switches' leakage and start wherever
   the ring's start-up pushes them. Fix: 20 kΩ from each bank node to VSS in the ring (a product
-  repair, since the band otherwise wanders with leakage after every start).
+  repair, since the band otherwise wanders with leakage after every start). The twin then held
+  within 10.2 ps at tt (record of commit 994cccd), and the oscillator bench's supply sensitivity
+  at tt fell from 0.059 to 0.0023 %/% (a trial run), as its runs no longer carry the drift.
 - **The settling run at ss_hot did not settle within 0.3 µs** (record of commit 9ecf43e, lock
   error 358 ps, offset -302 ps at the end). The logic's linear pick between its two outer counts
   chose level 5 (VCTRL 0.177 V) where lock lies at 0.205 V, next to level 4, since the band's
@@ -386,18 +388,14 @@ Figures name the run or bench that showed them.
 
 ## Open
 
-- **The third revision's pump does not let the loop lock.** In the signoff run of commit
-  ac71657 (a clean clone, `bash .ci/run`) the settling run released from PRESET never settled
-  at tt or ss_hot: static offset +36.1 and -30.5 ps, lock error over the last 32 comparisons 606
-  and 778 ps, and the twin without the step ran from -57.9 to -361 ps (tt) and -67.1 to -292 ps
-  (ss_hot). The same bench locked at tt (15.7 ps) with the first pump of the third revision's
-  ports (`doc/runs/loop_tt.txt`). The cause is not found yet. The model's pump runs showed that
-  the new UP/DN servo rails when one side is held on, which points at the servo's range in the
-  closed loop. Not mended yet: lock_typical, loop_count_typical and loop_correction_typical fail
-  at tt, so CI fails.
-- **The twin leaves 20 ps at tt.** Started at the static offset of run settle (+13.1 ps), the
-  twin without the step ran from +17.7 to +25.9 ps over its ten cycles (record loop_tt, on the
-  pump before its Vref/Rref revision), while lock (15.7 ps), count (0) and correction (48.3 to
-  -4.6 ps, VI -70.8 uV against -30.9 uV predicted) held. The transistor loop's own lock point
-  lies above the settling run's, whose divider path is driven by the stand-in. Not mended yet:
-  the bench fails at tt by its own rule.
+- **The third revision's pump did not let the loop lock** in the signoff run of commit ac71657
+  (lock error 606 ps at tt and 778 ps at ss_hot; the twin ran to -361 and -292 ps). Three causes
+  were found and mended, each above under the pump or the loop bench: the servo read the
+  detector's pulses, the pump's reference did not start from a cold supply, and the loop bench
+  started the pump's slow nodes at zero. With those repairs the settling run at tt locked to
+  2.0 ps (record of commit 9ecf43e) and the transistor runs held count 0 and correction 1 at
+  every corner. The repaired loop has not yet passed a whole signoff run.
+- **The settling run's length at ss_hot.** Released 28 mV from lock, the error's tail decayed
+  with a time constant of about 160 ns (record of commit 9ecf43e), against 105 ns at tt; the run
+  now lasts twice the slew plus 400 ns after the release, which our extrapolation puts near the
+  20 ps bound there. Not run yet on that rule at ss_hot.
