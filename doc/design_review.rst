@@ -247,7 +247,9 @@ listed as open, and its rule stands in ``signoff/pending``.
      - High
      - Every band counted once at cold start; a step is one preset, one confirming count and lock.
      - Logic bench cases ``steps_double_edge`` and ``steps_fallback`` around the model; model
-       bench settle_de_us 0.94 (tt) and 1.06 µs (ss_hot), settle_fb_us 1.42 and 1.48 µs.
+       bench records, settling with cocotb driving the RTL around the model at the worst cases
+       that the model's sweep finds: settle_de_us 0.98, 1.10 and 1.14 µs and settle_fb_us 1.48,
+       1.63 and 1.68 µs at tt, ss_hot and ff_cold.
    * - L3
      - Taps as fractions of VDD cannot bracket 4 GHz at ss_hot.
      - High

@@ -28,30 +28,33 @@ corner.
 
 Figures are from the schematic (pre-layout) or the model, as the table says. "Signoff run" is
 `signoff run signoff/gusedge.toml`, CI's own command; its table for a commit is recorded by
-`make signoff-table` in `doc/runs/signoff_table.md`. Rows not met or not built stand in
+`make signoff-table` in `doc/runs/signoff_table.md`. Each other figure below comes from a
+record in `doc/runs/` that names the commit it ran on. Rows not met or not built stand in
 `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
-| band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 37.56% | 27.43% | 21.58% | schematic, vco bench |
-| supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.059 | 0.036 | 0.079 | schematic, vco bench |
-| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 606 ps (not met) | 778 ps (not met) | no figure | schematic with behavioural ring and dividers, loop bench run settle |
-| loop_count | 0 | 0 | 0 | no figure | schematic, loop bench run transistor |
-| loop_correction | 1 | 0 (not met) | 0 (not met) | no figure | schematic, loop bench runs transistor and transistor_nostep |
-| power at 4 GHz | ≤ 12 mW | 1.12 mW | | | schematic, loop bench run transistor_nostep |
-| model_agreement (50 ps step, ten cycles) | ≤ 20% | no figure | no figure | no figure | model against the transistor runs, loop bench |
-| peaking, double-edge / fallback | ≤ 1.5 dB | 1.29 / 1.29 | 1.33 / 1.41 | 1.30 / 1.28 | model bench |
-| bandwidth, double-edge | 12 to 25 MHz | 15.1 to 21.1 | 14.5 to 22.9 | 14.8 to 20.7 | model bench |
-| bandwidth, fallback | 6 to 12.5 MHz | 7.56 to 10.5 | 7.14 to 11.4 | 7.31 to 10.6 | model bench |
-| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 0.94 / 1.42 | 1.06 / 1.48 | 1.06 / 1.56 | model bench, the logic's choices from its Python mirror |
-| logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
+| band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 37.56% | 27.43% | 21.58% | vco bench, signoff run of ac71657 |
+| supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.059 | 0.036 | 0.079 | vco bench, signoff run of ac71657 |
+| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 114 ps (0.3 µs run) | 358 ps (0.3 µs run) | 107 ps (0.3 µs run) | loop records, run settle |
+| loop_count | 0 | 0 | 0 | 0 | loop records, run transistor |
+| loop_correction | 1 | 1 | 1 | 1 | loop records, runs transistor and transistor_nostep |
+| power at 4 GHz | ≤ 12 mW | 1.30 mW | | | loop record, run transistor_nostep |
+| model_agreement (50 ps step, ten cycles) | ≤ 20% | 3.84% | 11.07% | no figure | loop records, model against the transistor runs |
+| peaking, double-edge / fallback | ≤ 1.5 dB | 1.29 / 1.29 | 1.33 / 1.34 | 1.30 / 1.32 | model records |
+| bandwidth, double-edge | 12 to 25 MHz | 15.1 to 21.1 | 14.5 to 23.0 | 14.9 to 20.7 | model records |
+| bandwidth, fallback | 6 to 12.5 MHz | 7.56 to 10.5 | 7.11 to 11.4 | 7.45 to 10.8 | model records |
+| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 0.98 / 1.48 | 1.10 / 1.63 | 1.14 / 1.68 | model records, cocotb driving the RTL around the model |
+| logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model), run after `make logic-params` on 797c223 |
 | ref_skew, spur, static_offset, pump_mismatch, jitter, flow rows | | open | open | open | not built yet (`signoff/pending`) |
 
-The figures are from the signoff run of commit ac71657 (a clean clone, `bash .ci/run`). In that
-run the loop bench failed at tt and ss_hot by its own rule: with the third revision's pump the
-loop released from PRESET did not settle, and the twin without the step left 20 ps (see the
-failures, Open). The loop's figures at tt with the pump before its V/R reference are in
-`doc/runs/loop_tt.txt` (lock 15.7 ps, count 0, correction 1, power 1.16 mW, twin 25.9 ps).
+The loop records are of commits 994cccd (tt), 9ecf43e (ss_hot) and 0b16f44 (ff_cold), the
+latter two before the ring's band banks got their resistors; their settling runs lasted 0.3 µs,
+too short for a start 11 to 28 mV from lock, so the settling run now lasts twice the slew plus
+400 ns after the release. The model records are of commits 797c223 (tt), 2c4d8bc (ss_hot) and
+a216b22 (ff_cold, with the banks' resistors). The oscillator rows are from the signoff run of
+commit ac71657, before the banks' resistors. The next signoff run judges every row on the
+present circuit.
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one
