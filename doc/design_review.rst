@@ -26,8 +26,10 @@ listed as open, and its rule stands in ``signoff/pending``.
        within ±10% by calibration.
      - Continuous-time check in ``gusedge/loopfilter.py`` with the ring's measured 20.3 GHz/V
        (band 1, tt, vco bench): over the four R/C corners and ±10% gain, 1.32 dB peaking and
-       12.5 to 23.9 MHz double-edge, 1.41 dB and 6.1 to 12.0 MHz fallback. The model's rows wait
-       for the edge-by-edge model (open).
+       12.5 to 23.9 MHz double-edge, 1.41 dB and 6.1 to 12.0 MHz fallback. The edge-by-edge
+       model's records at tt, ss_hot and ff_cold, worst over the R/C corners, duty and pump error:
+       peaking 1.29 to 1.34 dB, 14.5 to 23.0 MHz double-edge and 7.11 to 11.4 MHz fallback.
+       Fixed.
    * - R2
      - Pump current scaled with N counts the ratio twice: 8.3 MHz bandwidth and 2.0 dB peaking at
        2.0 GHz.
@@ -43,8 +45,8 @@ listed as open, and its rule stands in ``signoff/pending``.
      - High
      - Phase error is the mean of each rising/falling comparison pair.
      - ``measure/phase.py`` (``double_edge``) with its tests; the loop bench's lock figure is
-       the largest pair mean over the last 32 comparisons. Settling at 48 and 52% duty waits for
-       the model (open).
+       the largest pair mean over the last 32 comparisons. The model bench's settling rows take
+       the worst of 48, 50 and 52% duty (``doc/runs/model_*.txt``). Fixed.
    * - R4
      - Band 0 tops out near 4.06 GHz at ss_hot, so 4.0 GHz sits 5% of a span from the edge.
      - High
@@ -97,9 +99,9 @@ listed as open, and its rule stands in ``signoff/pending``.
      - High
      - Geometric bands, windows of 16 cycles, nearest of three taps; since the third revision,
        every band counted once at cold start and a step made of one preset and one count.
-     - Model bench, settle_de_us and settle_fb_us: 0.94 and 1.42 µs at tt, 1.06 and 1.48 µs at
-       ss_hot (``doc/runs/model_*.txt``), from the logic's choices in Python and a fixed
-       sequence. ff_cold and the RTL in the settling loop are open.
+     - Model bench records, settle_de_us and settle_fb_us with cocotb driving the RTL around the
+       model: 0.98 and 1.48 µs at tt, 1.10 and 1.63 µs at ss_hot, 1.14 and 1.68 µs at ff_cold
+       (``doc/runs/model_*.txt``). Fixed.
    * - R10
      - The duty spur is an impulse train whose fundamental is 0.04 Icp, 5 to 8 dB above the first
        budget.
