@@ -54,6 +54,10 @@ sits 45% of a span or more from its band's edges (vco bench, tt 25 °C).
 | Kvco at 4 GHz (band 1) | -20.2 GHz/V | |
 | Ring and bias power at 4 GHz | 0.90 and 0.096 mW | |
 
+These figures predate the 20 kΩ resistors that now pin each band bank's node to VSS. With them
+the loop bench at tt finds 4 GHz in band 2 at VCTRL 0.252 V with 17.7 GHz/V (loop record of
+commit 994cccd); the next signoff run gives the oscillator's rows again.
+
 ## Loop
 
 The loop is type II, third order, with two pumps. The integral pump charges C1 at VI, the
@@ -73,41 +77,37 @@ margin of 68° (continuous-time calculation, `gusedge/loopfilter.py`). In fallba
 The logic sets the pump codes from the Kvco/N that its two outer-level counts give, so the loop
 gain holds as the band, ratio and corner change. The model bench gives the closed loop's worst
 case over the five ratios, duty 48, 50 and 52%, the four R and C combinations and each pump at
-±12% (model bench records `doc/runs/model_tt.txt`, `model_ss_hot.txt`, `model_ff_cold.txt`,
-third revision of the pump):
+±12% (model bench records `doc/runs/model_tt.txt`, `model_ss_hot.txt`, `model_ff_cold.txt`):
 
 | Figure (model) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Peaking, double-edge / fallback | ≤ 1.5 dB | 1.29 / 1.29 | 1.33 / 1.41 | 1.30 / 1.28 |
-| Bandwidth, double-edge | 12 to 25 MHz | 15.1 to 21.1 | 14.5 to 22.9 | 14.8 to 20.7 |
-| Bandwidth, fallback | 6 to 12.5 MHz | 7.56 to 10.5 | 7.14 to 11.4 | 7.31 to 10.6 |
-| Settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 0.94 / 1.42 | 1.06 / 1.48 | 1.06 / 1.56 |
+| Peaking, double-edge / fallback | ≤ 1.5 dB | 1.29 / 1.29 | 1.33 / 1.34 | 1.30 / 1.32 |
+| Bandwidth, double-edge | 12 to 25 MHz | 15.1 to 21.1 | 14.5 to 23.0 | 14.9 to 20.7 |
+| Bandwidth, fallback | 6 to 12.5 MHz | 7.56 to 10.5 | 7.11 to 11.4 | 7.45 to 10.8 |
+| Settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 0.98 / 1.48 | 1.10 / 1.63 | 1.14 / 1.68 |
 
-Settling here follows the logic's choices through its Python mirror with the fixed sequence of a
-step (preset 0.3 µs, one 16-cycle count, close). The logic bench runs the RTL around the same
-model and locks every adjacent step within 0.45 to 0.75 µs of the request in double-edge mode
-and 0.52 to 1.03 µs in fallback (logic bench, for information).
+Settling is timed with cocotb driving the RTL around the model, over every adjacent step in both
+directions, at the worst duty, R/C combination, pump error and count phase that the model's own
+sweep finds.
 
 Closed loop on transistors at 4 GHz, double-edge mode (loop bench; the settling run has the ring
 and dividers as one behavioural oscillator fitted to the oscillator bench at its corner, the
-other runs are transistors throughout). The codes and the preset level are the logic's. The
-first record below was made on the third revision's ports with the pump before its V/R
-reference:
+other runs are transistors throughout). The codes and the preset level are the logic's:
 
-| Figure | tt (`doc/runs/loop_tt.txt`) | Run |
+| Figure | tt (`doc/runs/loop_tt.txt`, commit 994cccd) | Run |
 |---|---|---|
-| Band, VCTRL for 4 GHz, Kvco | 1, 0.269 V, 20.3 GHz/V | oscillator bench inside the loop bench |
-| Preset level, codes ICPI / ICPP | 3, 17 / 17 | the logic's functions |
-| Settled within 20 ps after release | 378 ns | settle |
-| Lock error, last 32 comparisons | 15.7 ps | settle |
+| Band, VCTRL for 4 GHz, Kvco | 2, 0.252 V, 17.7 GHz/V | oscillator bench inside the loop bench |
+| Preset level, codes ICPI / ICPP | 4, 20 / 20 | the logic's functions |
 | Ring cycles per divider cycle | 8, over 21 cycles | transistor |
-| Answer to a 50 ps reference step, 10 cycles later | 48.3 to -4.6 ps, VI -70.8 µV | transistor against transistor_nostep |
-| Twin without the step | +17.7 to +25.9 ps (bench bound 20 ps) | transistor_nostep |
-| Supply power | 1.16 mW | transistor_nostep |
+| Answer to a 50 ps reference step, 10 cycles later | 48.5 to -4.7 ps, VI -82.9 µV | transistor against transistor_nostep |
+| Twin without the step | +5.5 to +9.4 ps, largest 10.2 ps (bench bound 20 ps) | transistor_nostep |
+| Supply power | 1.30 mW | transistor_nostep |
+| Model against transistors after the step | 3.84% of the step | model and transistor |
 
-The twin's drift shows that the transistor loop settles to a larger static offset than the
-settling run, so that record fails the bench's own rule. At ff_cold the settling run does not
-finish yet (see the failures).
+The settling run of that record lasted 0.3 µs and was released 11 mV from lock, and its error
+still read 64 ps at the end (lock error 114 ps), with a tail of about 105 ns. The run now lasts
+twice the integral pump's slew from the level plus 400 ns after the release. The lock plot below
+is from an earlier record, on the pump before its V/R reference.
 
 ![Lock at tt](plots/lock_tt.png)
 
