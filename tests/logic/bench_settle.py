@@ -7,13 +7,25 @@ import cocotb
 from cocotb.triggers import Timer
 
 from bench_logic import COLD_LOCK_TIMEOUT, SEQ, STEP_LOCK_TIMEOUT, Bench
-from gusedge import cal
+from gusedge import cal, codes
 from measure import phase
 
 WALK = (7, 6, 5, 4, 5, 6, 7, 8)  # from the cold lock at 8: every adjacent step both ways
 SETTLE_BOUND_S = 20e-12
 HOLD = 32  # comparison pairs in bound at the end of each step's run
 RUN_S = {True: 3e-6, False: 5e-6}
+
+
+# A DIVPRE edge this close to a window's end, as a share of its period, may fall in either window
+TIE = 1e-3
+
+
+def window_counts(ring, ratio, count_phase):
+    """Counts that the logic may take in one cold window: cal.count's, and one less when the last
+    edge lands within TIE of the window's end."""
+    edges = cal.target_count(cal.COLD_WINDOW) / 2 * ring / ratio / codes.REFERENCE_HZ + count_phase
+    count = cal.count(ring, ratio, cal.COLD_WINDOW, count_phase)
+    return {count, count - 1} if edges - count < TIE else {count}
 
 
 def cold_table_problems(windows, table, ratio, count_phase):
@@ -23,16 +35,17 @@ def cold_table_problems(windows, table, ratio, count_phase):
     """
     counts = {}
     for _, band, psel, ring in windows:
-        counts[(band, psel)] = cal.count(ring, ratio, cal.COLD_WINDOW, count_phase)
+        counts[(band, psel)] = window_counts(ring, ratio, count_phase)
     problems = []
     for band in range(8):
         if (band, 0) not in counts or (band, 7) not in counts:
             problems.append(f"band {band}: no cold window at both outer levels")
             continue
-        slow, fast = counts[(band, 0)], counts[(band, 7)]
-        expected = (cal.SPAN_MV * slow * ratio, (fast - slow) * ratio if fast > slow else 0)
-        if tuple(table[band]) != expected:
-            problems.append(f"band {band}: table {tuple(table[band])}, counts {slow}/{fast} give {expected}")
+        expected = {(cal.SPAN_MV * slow * ratio, (fast - slow) * ratio if fast > slow else 0)
+                    for slow in counts[(band, 0)] for fast in counts[(band, 7)]}
+        if tuple(table[band]) not in expected:
+            problems.append(f"band {band}: table {tuple(table[band])}, counts {sorted(counts[(band, 0)])}/"
+                            f"{sorted(counts[(band, 7)])} give {sorted(expected)}")
     return problems
 
 

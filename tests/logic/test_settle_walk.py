@@ -48,6 +48,14 @@ def test_cold_table_off_by_a_phase(walk):
     assert problems and all(problem.startswith("band") for problem in problems)
 
 
+def test_window_counts_take_either_side_of_a_tie(walk):
+    # 231 DIVPRE periods of a 9.625 GHz ring at N = 8 fill the 48-cycle window exactly
+    assert walk.window_counts(9.625e9, 8, 0.0) == {231, 230}
+    assert walk.window_counts(9.625e9 * 1.000001, 8, 0.0) == {231, 230}
+    assert walk.window_counts(9.625e9 * 1.01, 8, 0.0) == {233}
+    assert walk.window_counts(9.600e9, 8, 0.5) == {230}
+
+
 def test_cold_table_missing_a_window(walk):
     windows = cold_windows(8)
     table = counted_table(windows, 8, 0.5)
