@@ -385,6 +385,12 @@ Figures name the run or bench that showed them.
   runner to test a simulation that the bench had compiled. The runner keeps its source lists from
   `build()`, so every walk stopped with an attribute error and gave no result (the bench failed,
   as it should). Fix: each walk calls `build()` as well, which finds sim.vvp current and leaves it.
+- **The RTL walks' cold-table check failed on a tie.** In the signoff run of commit 59fab1f the
+  model bench gave no figures at tt and ss_hot: at tt band 0's fast level ran at 231.00006
+  DIVPRE periods a 48-cycle window (c_scale 0.8, count phase 0), the RTL counted 230 and the
+  check expected cal.count's 231. An edge that close to the window's end may fall in either
+  window. Fix: the check takes either count when the last edge lands within a thousandth of a
+  period of the end; the model bench then ran whole at tt (a trial run, not recorded).
 
 ## Open
 
