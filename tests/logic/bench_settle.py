@@ -16,16 +16,22 @@ HOLD = 32  # comparison pairs in bound at the end of each step's run
 RUN_S = {True: 3e-6, False: 5e-6}
 
 
-# A DIVPRE edge this close to a window's end, as a share of its period, may fall in either window
-TIE = 1e-3
+# A DIVPRE edge this close to a window's end, as a share of its period, may fall in either window:
+# the window's ring frequency is taken at its start, and the preset is still settling
+TIE = 0.05
 
 
 def window_counts(ring, ratio, count_phase):
-    """Counts that the logic may take in one cold window: cal.count's, and one less when the last
-    edge lands within TIE of the window's end."""
+    """Counts that the logic may take in one cold window: cal.count's, and the neighbouring count
+    when the last edge lands within TIE of the window's end."""
     edges = cal.target_count(cal.COLD_WINDOW) / 2 * ring / ratio / codes.REFERENCE_HZ + count_phase
     count = cal.count(ring, ratio, cal.COLD_WINDOW, count_phase)
-    return {count, count - 1} if edges - count < TIE else {count}
+    found = {count}
+    if edges - count < TIE:
+        found.add(count - 1)
+    if edges - count > 1 - TIE:
+        found.add(count + 1)
+    return found
 
 
 def cold_table_problems(windows, table, ratio, count_phase):

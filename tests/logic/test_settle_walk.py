@@ -54,6 +54,8 @@ def test_window_counts_take_either_side_of_a_tie(walk):
     assert walk.window_counts(9.625e9 * 1.000001, 8, 0.0) == {231, 230}
     assert walk.window_counts(9.625e9 * 1.01, 8, 0.0) == {233}
     assert walk.window_counts(9.600e9, 8, 0.5) == {230}
+    # 73.98 periods: the edge just after the end may fall inside
+    assert walk.window_counts(3.0696e9, 8, 0.3125) == {73, 74}
 
 
 def test_cold_table_missing_a_window(walk):
