@@ -28,33 +28,33 @@ corner.
 
 Figures are from the schematic (pre-layout) or the model, as the table says. "Signoff run" is
 `signoff run signoff/gusedge.toml`, CI's own command; its table for a commit is recorded by
-`make signoff-table` in `doc/runs/signoff_table.md`. Each other figure below comes from a
-record in `doc/runs/` that names the commit it ran on. Rows not met or not built stand in
+`make signoff-table` in `doc/runs/signoff_table.md`. Rows not met or not built stand in
 `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
-| band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 37.56% | 27.43% | 21.58% | vco bench, signoff run of ac71657 |
-| supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.059 | 0.036 | 0.079 | vco bench, signoff run of ac71657 |
-| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 114 ps (0.3 µs run) | 358 ps (0.3 µs run) | 107 ps (0.3 µs run) | loop records, run settle |
-| loop_count | 0 | 0 | 0 | 0 | loop records, run transistor |
-| loop_correction | 1 | 1 | 1 | 1 | loop records, runs transistor and transistor_nostep |
-| power at 4 GHz | ≤ 12 mW | 1.30 mW | | | loop record, run transistor_nostep |
-| model_agreement (50 ps step, ten cycles) | ≤ 20% | 3.84% | 11.07% | no figure | loop records, model against the transistor runs |
-| peaking, double-edge / fallback | ≤ 1.5 dB | 1.29 / 1.29 | 1.33 / 1.34 | 1.30 / 1.32 | model records |
-| bandwidth, double-edge | 12 to 25 MHz | 15.1 to 21.1 | 14.5 to 23.0 | 14.9 to 20.7 | model records |
-| bandwidth, fallback | 6 to 12.5 MHz | 7.56 to 10.5 | 7.11 to 11.4 | 7.45 to 10.8 | model records |
-| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 0.98 / 1.48 | 1.10 / 1.63 | 1.14 / 1.68 | model records, cocotb driving the RTL around the model |
-| logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model), run after `make logic-params` on 797c223 |
+| band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 33.85% | 29.41% | 21.62% | vco bench |
+| supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.064 | 0.122 | 0.040 | vco bench |
+| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 4.56 ps | 21.2 ps (not met) | 4.71 ps | loop bench, run settle |
+| loop_count | 0 | 0 | 0 | 0 | loop bench, run transistor |
+| loop_correction | 1 | 1 | 1 | 1 | loop bench, runs transistor and transistor_nostep |
+| power at 4 GHz | ≤ 12 mW | 1.30 mW | | | loop bench, run transistor_nostep |
+| model_agreement (50 ps step, ten cycles) | ≤ 20% | 3.83% | 2.08% | 2.57% | loop bench, model against the transistor runs |
+| peaking, double-edge / fallback | ≤ 1.5 dB | 1.27 / 1.30 | 1.25 / 1.26 | 1.30 / 1.32 | model bench |
+| bandwidth, double-edge | 12 to 25 MHz | 15.3 to 21.7 | 14.7 to 23.9 | 14.9 to 20.7 | model bench |
+| bandwidth, fallback | 6 to 12.5 MHz | 7.49 to 11.1 | 6.97 to 12.4 | 7.45 to 10.8 | model bench |
+| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.16 / 1.69 | 1.25 / 1.72 | 1.14 / 1.68 | model bench, cocotb driving the RTL around the model |
+| logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
 | ref_skew, spur, static_offset, pump_mismatch, jitter, flow rows | | open | open | open | not built yet (`signoff/pending`) |
 
-The loop records are of commits 994cccd (tt), 9ecf43e (ss_hot) and 0b16f44 (ff_cold), the
-latter two before the ring's band banks got their resistors; their settling runs lasted 0.3 µs,
-too short for a start 11 to 28 mV from lock, so the settling run now lasts twice the slew plus
-400 ns after the release. The model records are of commits 797c223 (tt), 2c4d8bc (ss_hot) and
-a216b22 (ff_cold, with the banks' resistors). The oscillator rows are from the signoff run of
-commit ac71657, before the banks' resistors. The next signoff run judges every row on the
-present circuit.
+The vco, loop and logic figures and the model's at ff_cold are from the signoff run of commit
+59fab1f (a clean clone, `bash .ci/run`, SIGNOFF FAIL), whose table is
+`doc/runs/signoff_table.md`. In that run the model bench stopped at tt and ss_hot on its own
+cold-table check (see the failures, Loop model), so its rows there, and the planted filter fault
+that one of them carries, failed. The model's figures at tt and ss_hot are from the records of
+the mended bench on commit d34492c (`doc/runs/model_tt.txt`, `model_ss_hot.txt`). The loop's
+lock at ss_hot misses by 1.2 ps: released 17 mV from lock, the settling run ends on the integral
+path's tail.
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one

@@ -42,21 +42,20 @@ DIVM = 11 is never set; the logic refuses it.
 ## Oscillator
 
 The ring holds VDD - VCTRL, and its usable range is VDD - VCTRL = 0.37 to 0.50 V (VCTRL 0.20 to
-0.33 V at tt). At tt the eight bands span 0.945 to 6.73 GHz, each about 1.9:1, and every output
-sits 45% of a span or more from its band's edges (vco bench, tt 25 °C).
+0.33 V at tt). Eight bands cover the outputs, each about 1.9:1, and every output sits 21% of a
+span or more from its band's edges at every corner and temperature (vco bench).
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
-| Figure (vco bench) | tt 25 °C | worst of nine points |
+| Figure | tt 25 °C | worst of nine points |
 |---|---|---|
-| Band margin | 45.05% | 21.58% (ff_cold 125 °C) |
-| Supply sensitivity at 4 GHz | 0.023 %/% | 0.079 %/% (ff_cold 125 °C) |
-| Kvco at 4 GHz (band 1) | -20.2 GHz/V | |
-| Ring and bias power at 4 GHz | 0.90 and 0.096 mW | |
+| Band margin (vco bench) | 38.58% | 21.62% (ff_cold 125 °C) |
+| Supply sensitivity at 4 GHz (vco bench) | 0.0023 %/% | 0.122 %/% (ss_hot -40 °C) |
+| Band and Kvco at 4 GHz (loop bench's oscillator runs) | band 2, -17.7 GHz/V | |
 
-These figures predate the 20 kΩ resistors that now pin each band bank's node to VSS. With them
-the loop bench at tt finds 4 GHz in band 2 at VCTRL 0.252 V with 17.7 GHz/V (loop record of
-commit 994cccd); the next signoff run gives the oscillator's rows again.
+These are from the signoff run of commit 59fab1f (`doc/runs/signoff_table.md`), with 20 kΩ from
+each band bank's node to VSS. The tuning plot above is from an earlier run, before those
+resistors.
 
 ## Loop
 
