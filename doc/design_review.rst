@@ -212,9 +212,9 @@ listed as open, and its rule stands in ``signoff/pending``.
      - Rows at tt alone (lock_typical, loop_count_typical, loop_correction_typical); ff_cold
        mended.
      - The three rows are in the limits and gate CI at tt. ff_cold's settling run finishes with
-       3.33 ps steps (record of commit 0b16f44), and lock, loop_count, loop_correction and
-       model_agreement have left ``signoff/pending``; the signoff run judges them at every
-       corner.
+       3.33 ps steps. Signoff run of commit 59fab1f: lock 4.56, 21.2 and 4.71 ps at tt, ss_hot and
+       ff_cold, count 0 and correction 1 at each, model_agreement 2.08 to 3.83%. Lock at ss_hot
+       stays in ``signoff/pending``.
    * - V4
      - Figures in the documents that no committed run backs.
      - Medium
@@ -231,8 +231,9 @@ listed as open, and its rule stands in ``signoff/pending``.
        confirming count and releases it; the bench fails a corner whose twin leaves 20 ps. The
        twin first drifted with the ring's start-up (+23.5 ps at tt, commit 9ecf43e); with the
        band banks' resistors it held within 10.2 ps at tt (commit 994cccd), 14.1 ps at ss_hot and
-       16.2 ps at ff_cold (the latter two before that repair). Lock from PRESET waits for the
-       signoff run on the settling run's new length (``doc/failures.md``, Open).
+       16.2 ps at ff_cold (the latter two before that repair). Signoff run of commit 59fab1f:
+       the twin within 10.2, 9.0 and 16.0 ps at tt, ss_hot and ff_cold, and lock from PRESET met
+       at tt and ff_cold; ss_hot misses by 1.2 ps (``doc/failures.md``, Open).
    * - L1
      - Iref follows VDD - VCTRL, so the counts see Kvco but not Icp, and the bandwidth spans
        11.1 to 26.1 MHz.

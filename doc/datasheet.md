@@ -105,8 +105,10 @@ other runs are transistors throughout). The codes and the preset level are the l
 
 The settling run of that record lasted 0.3 µs and was released 11 mV from lock, and its error
 still read 64 ps at the end (lock error 114 ps), with a tail of about 105 ns. The run now lasts
-twice the integral pump's slew from the level plus 400 ns after the release. The lock plot below
-is from an earlier record, on the pump before its V/R reference.
+twice the integral pump's slew from the level plus 400 ns after the release: in the signoff run
+of commit 59fab1f it ran to 601 ns at tt, settled 354 ns after the release and held 4.56 ps
+(static offset -2.8 ps). The lock plot below is from an earlier record, on the pump before its
+V/R reference.
 
 ![Lock at tt](plots/lock_tt.png)
 

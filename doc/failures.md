@@ -401,10 +401,11 @@ Figures name the run or bench that showed them.
   (lock error 606 ps at tt and 778 ps at ss_hot; the twin ran to -361 and -292 ps). Three causes
   were found and mended, each above under the pump or the loop bench: the servo read the
   detector's pulses, the pump's reference did not start from a cold supply, and the loop bench
-  started the pump's slow nodes at zero. With those repairs the settling run at tt locked to
-  2.0 ps (record of commit 9ecf43e) and the transistor runs held count 0 and correction 1 at
-  every corner. The repaired loop has not yet passed a whole signoff run.
-- **The settling run's length at ss_hot.** Released 28 mV from lock, the error's tail decayed
-  with a time constant of about 160 ns (record of commit 9ecf43e), against 105 ns at tt; the run
-  now lasts twice the slew plus 400 ns after the release, which our extrapolation puts near the
-  20 ps bound there. Not run yet on that rule at ss_hot.
+  started the pump's slow nodes at zero. In the signoff run of commit 59fab1f the loop locked to
+  4.56 ps at tt and 4.71 ps at ff_cold, with count 0, correction 1 and the twin within 16 ps at
+  every corner.
+- **Lock at ss_hot misses by 1.2 ps** (21.2 ps in the signoff run of commit 59fab1f). Released
+  17 mV from lock, the settling run ran 673 ns and ended on the integral path's tail (offset
+  -18.3 ps, not yet within 20 ps for 32 comparisons); at tt the same tail decays with a time
+  constant of about 105 ns. Not mended yet: a longer settling run at that corner, or a preset
+  level nearer lock, tried by a recorded run.
