@@ -85,7 +85,8 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
     make test
 
 CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
-time.
+time. The clean-clone run of commit 59fab1f took 75.6 minutes
+on 8 cores, over the 60-minute bound (`signoff/pending`, ci-time).
 
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump` (one bench at
 `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables in `tables/`),
@@ -101,8 +102,8 @@ wrote it:
 | `make record-divider-CORNER` | `divider_CORNER.txt` | about 11 CPU-minutes a corner |
 | `make record-refpath-CORNER` | `refpath_CORNER.txt` | about 14 CPU-minutes a corner, 8 minutes on two cores |
 | `make record-pump-CORNER` | `pump_CORNER.txt` | 9 to 13 CPU-minutes a corner |
-| `make record-model-CORNER` | `model_CORNER.txt` | 12 to 16 CPU-minutes a corner, 8 to 13 minutes |
-| `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 64 to 74 CPU-minutes a corner, 31 to 35 minutes on up to four cores, with 0.3 µs settling runs (records of commits 9ecf43e and 0b16f44) |
+| `make record-model-CORNER` | `model_CORNER.txt` | 12 to 18 CPU-minutes a corner, 6.5 to 11.5 minutes |
+| `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 64 to 74 CPU-minutes a corner, 26 to 35 minutes on up to four cores, with 0.3 µs settling runs (records of commits 994cccd, 9ecf43e and 0b16f44); in the signoff run of 59fab1f, with the present settling length, 49 to 61 minutes |
 | `make record-logic` | `logic_tt.txt` | about 2 CPU-minutes |
 | `make signoff-table` | `signoff_table.md`, the table of the last `make signoff` on this commit | none |
 
