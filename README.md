@@ -85,8 +85,8 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
     make test
 
 CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
-time. The clean-clone run of commit 59fab1f took 75.6 minutes
-on 8 cores, over the 60-minute bound (`signoff/pending`, ci-time).
+time. The clean-clone run of commit 59fab1f took 75.6 minutes on 8 cores, over the 60-minute
+bound (`signoff/pending`, ci-time).
 
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump` (one bench at
 `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables in `tables/`),
