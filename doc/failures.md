@@ -272,7 +272,11 @@ Figures name the run or bench that showed them.
   (VP 1.7 mV high for the first 10 ns at tt). Stretching its edges to 4 GHz instead put the
   reference 22 ps off, and the twin started at +27.8 ps (trial run at tt, not recorded). Fix: the
   edges are stretched to the next run's own frequency, this run's moved by Kvco times the change
-  of start VCTRL. The twin then ran from +11.7 to +18.2 ps (trial run, not recorded).
+  of start VCTRL. The twin then ran from +11.7 to +18.2 ps (trial run, not recorded), but on the
+  next whole bench run at tt (commit 1554ee2, not recorded) from +12.0 to +21.1 ps, since the
+  reference was placed on the mean of the last two pairs while the divider's phase still moved
+  about 12 ps a pair. Fix: the last pair only; the bound stayed at 20 ps and a new run judged it
+  (record of commit 9ecf43e, 23.5 ps, see below).
 - **The twin still left 20 ps at tt** (record of commit 9ecf43e: +5.9 to +23.5 ps, the step's
   answer and count right). The ring's frequency at a fixed VCTRL rose by about 9 MHz over the
   first 10 ns and fell as much over the next 30 ns (trial runs on commit 1554ee2), so the
@@ -281,7 +285,8 @@ Figures name the run or bench that showed them.
   the ring's start-up pushes them. Fix: 20 kΩ from each bank node to VSS in the ring (a product
   repair, since the band otherwise wanders with leakage after every start). The twin then held
   within 10.2 ps at tt (record of commit 994cccd), and the oscillator bench's supply sensitivity
-  at tt fell from 0.059 to 0.0023 %/% (a trial run), as its runs no longer carry the drift.
+  at tt 25 °C fell from 0.059 to 0.0023 %/% (signoff run of commit 59fab1f), as its runs no
+  longer carry the drift.
 - **The settling run at ss_hot did not settle within 0.3 µs** (record of commit 9ecf43e, lock
   error 358 ps, offset -302 ps at the end). The logic's linear pick between its two outer counts
   chose level 5 (VCTRL 0.177 V) where lock lies at 0.205 V, next to level 4, since the band's
