@@ -157,8 +157,7 @@ def pump_state(corner, folder, settings, name, vctrl=None):
     the operating point puts them.
     """
     vdd = spicerun.corners()[corner]["vdd"]
-    ports = ("UP UPB DN DNB MODE_DE ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 ICPP4 PRESET"
-             " PSEL0 PSEL1 PSEL2 VI VP VDD VSS").split()
+    ports = subckt_ports("cp")
     high = {"UPB", "DNB", "MODE_DE"}
     high |= {f"ICPI{index}" for index, bit in enumerate(bits(settings["icpi"], 5)) if bit}
     high |= {f"ICPP{index}" for index, bit in enumerate(bits(settings["icpp"], 5)) if bit}
@@ -167,7 +166,8 @@ def pump_state(corner, folder, settings, name, vctrl=None):
         held = ["xlpf VI VP vctrl VDD 0 lpf"]
     else:
         held = [f"Vvi VI 0 {vctrl:.6f}", f"Vvp VP 0 {vctrl:.6f}"]
-    sources = [f"V{port.lower()} {port} 0 {vdd if port in high else 0}" for port in ports[:-4]]
+    sources = [f"V{port.lower()} {port} 0 {vdd if port in high else 0}" for port in ports
+               if port not in ("VI", "VP", "VDD", "VSS")]
     caps = capacitors("cp")
     nodes = sorted({node for _, *pair in caps for node in pair} - {"VDD", "VSS"})
     deck = "\n".join([
@@ -188,19 +188,24 @@ def pump_state(corner, folder, settings, name, vctrl=None):
 
 
 # TOP LEVEL
-def top_ports(path=None):
-    """Port names of the top subcircuit, continuation lines included."""
-    lines = pathlib.Path(path or ROOT / "spice" / "top.sp").read_text().splitlines()
+def subckt_ports(name, path=None):
+    """Port names of a subcircuit in spice/NAME.sp (or path), continuation lines included."""
+    lines = pathlib.Path(path or ROOT / "spice" / f"{name}.sp").read_text().splitlines()
     for index, line in enumerate(lines):
         tokens = line.split()
-        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == "top":
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
             ports = tokens[2:]
             for more in lines[index + 1:]:
                 if not more.startswith("+"):
                     break
                 ports += more[1:].split()
             return ports
-    raise ValueError("spice/top.sp: no .subckt top line")
+    raise ValueError(f"spice/{name}.sp: no .subckt {name} line")
+
+
+def top_ports(path=None):
+    """Port names of the top subcircuit, continuation lines included."""
+    return subckt_ports("top", path)
 
 
 SETTLE_REMOVED = ("xring", "xd2s_div", "xpresc", "xswallow", "xmodeinv", "xtoggle", "xd2s_out", "xoutbuf")
