@@ -379,11 +379,23 @@ def main(argv=None):
             shutil.rmtree(rtl)
         rtl.mkdir()
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        build_walks(rtl)
-        walks = 0
+        walks, unmeasured = 0, {}
+        # A walk that fails leaves its mode's settling row without a figure, which fails that row;
+        # peaking and bandwidth, measured before, are still printed.
+        try:
+            build_walks(rtl)
+        except BenchError as error:
+            unmeasured = {key: str(error) for key in MODES}
         for key, mode_de in MODES.items():
-            (settled, case), count = rtl_settling(rtl, folder / "params.json", parameters, mode_de, worst_steps[key],
-                                                  log, first_index=walks, jobs=args.jobs)
+            if key in unmeasured:
+                continue
+            try:
+                (settled, case), count = rtl_settling(rtl, folder / "params.json", parameters, mode_de,
+                                                      worst_steps[key], log, first_index=walks, jobs=args.jobs)
+            except BenchError as error:
+                unmeasured[key] = str(error)
+                walks += len(walk_corners(worst_steps[key]))
+                continue
             walks += count
             figures[f"settle_{key}_us"] = (min(settled, RUN_S[mode_de]) * 1e6, case)
             if not math.isfinite(settled):
@@ -416,6 +428,9 @@ def main(argv=None):
         print(f"# check, {key} mode at the corner's own filter: {text}")
     for name, (value, case) in figures.items():
         print(f"# worst {name}: {case}")
+    for key, reason in unmeasured.items():
+        print(f"# settle_{key}_us not measured: {reason}")
+        print(f"model bench: settle_{key}_us not measured: {reason}", file=sys.stderr)
     for name, (value, _) in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

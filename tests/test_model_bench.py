@@ -161,3 +161,47 @@ def test_walk_that_crashes(tmp_path):
     bench.build_walks(tmp_path)
     with pytest.raises(bench.BenchError, match="failed"):
         bench.run_walk(tmp_path, tmp_path / "params.json", bench.walk_case({"rscale": 1, "cscale": 1}, True, corner(0.5)), 0)
+
+
+@pytest.mark.parametrize("failing", ["de", "fb"])
+def test_failed_walk_leaves_its_settling_row_out_and_keeps_the_others(monkeypatch, tmp_path, capsys, failing):
+    params = tmp_path / "given.json"
+    params.write_text('{"corner": "tt", "rscale": 1.0, "cscale": 1.0}')
+    worst = {"peaking": (1.25, "case p"), "low": (14.0e6, "case l"), "high": (22.0e6, "case h")}
+    monkeypatch.setattr(bench, "closed_cases", lambda parameters, mode_de, log: worst)
+    monkeypatch.setattr(bench, "continuous_check", lambda parameters, mode_de: "agrees")
+    steps = {step: (1e-6, "case s", corner(0.5)) for step in bench.WALK}
+    monkeypatch.setattr(bench, "settle_cases", lambda parameters, mode_de, log: steps)
+    monkeypatch.setattr(bench, "build_walks", lambda folder: None)
+
+    def settling(folder, params_path, parameters, mode_de, worst_steps, log, first_index=0, jobs=1):
+        if mode_de == bench.MODES[failing]:
+            raise bench.BenchError("RTL walk 0 failed (exit 1): codes differ")
+        return (1.5e-6, "walk case"), 1
+
+    monkeypatch.setattr(bench, "rtl_settling", settling)
+    assert bench.main(["--params", str(params), "--folder", str(tmp_path / "run")]) == 0
+    out = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.out.splitlines() if " = " in line and not line.startswith("#"))
+    kept = "fb" if failing == "de" else "de"
+    assert figures[f"peaking_{failing}_db"] == "1.2500" and figures[f"bw_{failing}_min_mhz"] == "14.0000"
+    assert figures[f"settle_{kept}_us"] == "1.5000"
+    assert f"settle_{failing}_us" not in figures
+    assert f"settle_{failing}_us not measured: RTL walk 0 failed" in out.out
+    assert "not measured" in out.err
+
+
+def test_walks_that_do_not_build_leave_both_settling_rows_out(monkeypatch, tmp_path, capsys):
+    params = tmp_path / "given.json"
+    params.write_text('{"corner": "tt", "rscale": 1.0, "cscale": 1.0}')
+    worst = {"peaking": (1.25, "case p"), "low": (14.0e6, "case l"), "high": (22.0e6, "case h")}
+    monkeypatch.setattr(bench, "closed_cases", lambda parameters, mode_de, log: worst)
+    monkeypatch.setattr(bench, "continuous_check", lambda parameters, mode_de: "agrees")
+    steps = {step: (1e-6, "case s", corner(0.5)) for step in bench.WALK}
+    monkeypatch.setattr(bench, "settle_cases", lambda parameters, mode_de, log: steps)
+    monkeypatch.setattr(bench.shutil, "which", lambda tool: None)
+    assert bench.main(["--params", str(params), "--folder", str(tmp_path / "run")]) == 0
+    out = capsys.readouterr().out
+    assert "settle_de_us =" not in out and "settle_fb_us =" not in out
+    assert "peaking_de_db = 1.2500" in out and "peaking_fb_db = 1.2500" in out
+    assert out.count("not measured: Icarus") == 2
