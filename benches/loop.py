@@ -35,9 +35,11 @@ KICK = {"xtop.outp": 0.02, "xtop.outm": 0.0}
 # Levels of the loop filter's clamps at tt (pump bench)
 CLAMPS_V = (0.092, 0.557)
 SETTLE_OPTIONS = "method=trap"
-# After the release and the slew: the loop's zero at fc/9 leaves a tail of about 105 ns (tt, from
-# level 4, 11 mV off lock), which takes a 750 ps excursion under 10 ps in 400 ns, last 32 comparisons included
-SETTLE_AFTER = 400e-9
+# After the release and the slew the error decays on the loop's zero, whose time constant is R1*C1
+# at the corner (238 ns at tt, 343 ns at ss, 153 ns at ff). In the signoff run of commit 59fab1f the
+# error entered the 20 ps bound 1.18 to 1.20 R1*C1 after the slew at all three corners, and the
+# last 32 comparisons take 64 ns more; 1.5 R1*C1 leaves about 5 ps of the bound at the end.
+SETTLE_TAUS = 1.5
 # Once ngspice rejects a step in this loop no shorter one is accepted, and the run ends with
 # 'timestep too small'; at ff_cold 4.99 ps steps ended it within 50 ns.
 SETTLE_MAX_STEP = {"tt": 4.99e-12, "ss": 4.99e-12, "ff": 3.33e-12}
@@ -426,12 +428,13 @@ def settle_step(corner):
     return SETTLE_MAX_STEP[spicerun.corners()[corner]["process"]]
 
 
-def settle_stop(release, start, lock, current, c1):
+def settle_stop(release, start, lock, current, c1, r1):
     """End of the settling run: the release, twice the integral pump's slew from the level to the
-    lock VCTRL, and SETTLE_AFTER for acquisition and the comparisons judged."""
-    if current <= 0 or c1 <= 0:
-        raise ValueError("the integral current and C1 must be positive")
-    return release + SETTLE_AFTER + 2 * c1 * abs(start - lock) / current
+    lock VCTRL, and SETTLE_TAUS times the zero's time constant R1*C1 for the tail and the
+    comparisons judged."""
+    if current <= 0 or c1 <= 0 or r1 <= 0:
+        raise ValueError("the integral current, C1 and R1 must be positive")
+    return release + 2 * c1 * abs(start - lock) / current + SETTLE_TAUS * r1 * c1
 
 
 def settling_run(corner, folder, settings, stop=None, behavioural=True, options=SETTLE_OPTIONS, name=None):
@@ -441,8 +444,9 @@ def settling_run(corner, folder, settings, stop=None, behavioural=True, options=
     vdd = spicerun.corners()[corner]["vdd"]
     pump, start, held = pump_state(corner, folder, settings, f"pump_{name or 'settle'}")
     if stop is None:
+        passives = filter_values(corner)
         stop = settle_stop(settings["release"], start, settings["lock_vctrl"],
-                           integral_current(settings["icpi"], corner), filter_values(corner)["c1"])
+                           integral_current(settings["icpi"], corner), passives["c1"], passives["r"])
     clock_edges = reference_edges(FIRST_EDGE, stop)
     initial = dict(filter_state(start, held, vdd), **pump)
     if behavioural:

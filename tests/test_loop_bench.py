@@ -395,13 +395,22 @@ def test_ring_frequency_refuses_stopped_ring():
 
 
 # SETTLING RUN'S LENGTH
-def test_settle_stop_adds_twice_the_slew():
-    # 50 pF across 10 mV at 5 uA is 100 ns of slew
-    stop = loop.settle_stop(64e-9, 0.26, 0.27, 5e-6, 50e-12)
-    assert stop == pytest.approx(64e-9 + loop.SETTLE_AFTER + 200e-9)
-    assert loop.settle_stop(64e-9, 0.28, 0.27, 5e-6, 50e-12) == pytest.approx(stop)
+def test_settle_stop_adds_twice_the_slew_and_the_tail():
+    # 50 pF across 10 mV at 5 uA is 100 ns of slew; 4.77 kohm with 50 pF is 238.5 ns
+    stop = loop.settle_stop(64e-9, 0.26, 0.27, 5e-6, 50e-12, 4.77e3)
+    assert stop == pytest.approx(64e-9 + 200e-9 + loop.SETTLE_TAUS * 238.5e-9)
+    assert loop.settle_stop(64e-9, 0.28, 0.27, 5e-6, 50e-12, 4.77e3) == pytest.approx(stop)
 
 
-def test_settle_stop_refuses_no_current():
+def test_settle_stop_follows_the_corner_passives():
+    # R and C both 20% up lengthen the tail by 1.44; the slew grows with C alone
+    tt = loop.settle_stop(0.0, 0.26, 0.27, 5e-6, 50e-12, 4.77e3)
+    ss = loop.settle_stop(0.0, 0.26, 0.27, 5e-6, 60e-12, 5.724e3)
+    assert ss - tt == pytest.approx(40e-9 + loop.SETTLE_TAUS * 0.44 * 238.5e-9)
+
+
+@pytest.mark.parametrize("current, c1, r1", [(0.0, 50e-12, 4.77e3), (5e-6, 0.0, 4.77e3), (5e-6, 50e-12, 0.0),
+                                             (-5e-6, 50e-12, 4.77e3)])
+def test_settle_stop_refuses_no_current_or_passive(current, c1, r1):
     with pytest.raises(ValueError):
-        loop.settle_stop(64e-9, 0.26, 0.27, 0.0, 50e-12)
+        loop.settle_stop(64e-9, 0.26, 0.27, current, c1, r1)

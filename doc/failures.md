@@ -400,6 +400,14 @@ Figures name the run or bench that showed them.
   period of the window's end; the model bench then
   ran whole at tt (a trial run with a thousandth, not recorded).
 
+- **The planted filter fault was not caught** in the CI run of commit 2705aee. With C2 ten times
+  its value, the model bench stopped in its first RTL walk: gusedge/cal.py reads C2 from
+  spice/lpf.sp for its pump constants, the RTL's generated constants keep the nominal filter's,
+  so the walk's check of the RTL's codes against cal.py failed (19 against 31), and the bench
+  exited before printing anything. Peaking then had no value rather than a failing one. Fix: a
+  walk that fails leaves only its own mode's settling row without a figure (which fails that row,
+  with the reason printed), and peaking and bandwidth, measured before the walks, are printed.
+
 ## Open
 
 - **The third revision's pump did not let the loop lock** in the signoff run of commit ac71657
@@ -409,8 +417,11 @@ Figures name the run or bench that showed them.
   started the pump's slow nodes at zero. In the signoff run of commit 59fab1f the loop locked to
   4.56 ps at tt and 4.71 ps at ff_cold, with count 0, correction 1 and the twin within 16 ps at
   every corner.
-- **Lock at ss_hot misses by 1.2 ps** (21.2 ps in the signoff run of commit 59fab1f). Released
+- **Lock at ss_hot missed by 1.2 ps** (21.2 ps in the signoff run of commit 59fab1f). Released
   17 mV from lock, the settling run ran 673 ns and ended on the integral path's tail (offset
-  -18.3 ps, not yet within 20 ps for 32 comparisons); at tt the same tail decays with a time
-  constant of about 105 ns. Not mended yet: a longer settling run at that corner, or a preset
-  level nearer lock, tried by a recorded run.
+  -18.3 ps, not yet within 20 ps for 32 comparisons). Cause: the run's length was the slew plus a
+  fixed 400 ns, while the tail decays on the loop's zero, R1*C1, which is 343 ns at ss (R and C
+  both +20%) against 238 ns at tt and 153 ns at ff. In that run the error entered the 20 ps bound
+  1.18 to 1.20 R1*C1 after the slew at all three corners. Fix: the run lasts the slew plus 1.5
+  R1*C1 at the corner (790 ns at ss_hot, 558 ns at tt, 366 ns at ff_cold); the lock row's limit
+  and window are unchanged. To be judged by the next signoff run.
