@@ -1,4 +1,4 @@
-# written by make signoff-table from signoff run signoff/gusedge.toml, started on commit 59fab1f, verdict SIGNOFF FAIL
+# written by make signoff-table from signoff run signoff/gusedge.toml, started on commit dc71620, verdict SIGNOFF OPEN
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -9,20 +9,20 @@
 | Largest spur at a multiple of 250 MHz offset, fallback mode, 4 GHz | at most -35 |  | dBc |  |  |  | not measured |
 | Static phase offset of the detector and pumps at the 4 GHz operating point, double-edge mode, \|mean\| + 3 sigma over 50 fixed seeds, so that a mismatched part still holds lock within the lock row's 20 ps | at least 0, at most 20 |  | ps |  |  |  | not measured |
 | Mismatch error of the proportional and of the integral pump current at the 4 GHz codes, each against the same corner's value without mismatch, \|mean\| + 3 sigma over the static offset's 50 fixed seeds; the larger | at least 0, at most 12 |  | % |  |  |  | not measured |
-| Closed-loop peaking, double-edge mode, worst ratio | at most 1.5 |  | dB |  |  |  | not measured |
-| Closed-loop peaking, fallback mode, worst ratio | at most 1.5 |  | dB |  |  |  | not measured |
-| Lowest -3 dB bandwidth over ratios, double-edge mode | at least 12 |  | MHz |  |  |  | not measured |
-| Highest -3 dB bandwidth over ratios, double-edge mode | at most 25 |  | MHz |  |  |  | not measured |
-| Lowest -3 dB bandwidth over ratios, fallback mode | at least 6 |  | MHz |  |  |  | not measured |
-| Highest -3 dB bandwidth over ratios, fallback mode | at most 12.5 |  | MHz |  |  |  | not measured |
-| From a request for an adjacent output, band search included, until the phase error (mean of each rising/falling comparison pair) stays within 20 ps; worst step, duty 48 to 52% | at least 0, at most 1.5 |  | us |  |  |  | not measured |
-| As settling_double_edge, in fallback mode | at least 0, at most 2.5 |  | us |  |  |  | not measured |
+| Closed-loop peaking, double-edge mode, worst ratio | at most 1.5 | 1.2971 | dB | ff_cold | 1.2535 | 1.2971 | met on the schematic |
+| Closed-loop peaking, fallback mode, worst ratio | at most 1.5 | 1.3166 | dB | ff_cold | 1.2645 | 1.3166 | met on the schematic |
+| Lowest -3 dB bandwidth over ratios, double-edge mode | at least 12 | 14.726 | MHz | ss_hot | 14.726 | 15.343 | met on the schematic |
+| Highest -3 dB bandwidth over ratios, double-edge mode | at most 25 | 23.948 | MHz | ss_hot | 20.673 | 23.948 | met on the schematic |
+| Lowest -3 dB bandwidth over ratios, fallback mode | at least 6 | 6.9652 | MHz | ss_hot | 6.9652 | 7.4893 | met on the schematic |
+| Highest -3 dB bandwidth over ratios, fallback mode | at most 12.5 | 12.387 | MHz | ss_hot | 10.783 | 12.387 | met on the schematic |
+| From a request for an adjacent output, band search included, until the phase error (mean of each rising/falling comparison pair) stays within 20 ps; worst step, duty 48 to 52% | at least 0, at most 1.5 | 1.2502 | us | ss_hot | 1.1442 | 1.2502 | met on the schematic |
+| As settling_double_edge, in fallback mode | at least 0, at most 2.5 | 1.7182 | us | ss_hot | 1.6821 | 1.7182 | met on the schematic |
 | Integrated jitter at 4 GHz, 10 kHz to 100 MHz, double-edge mode, from simulated sensitivities and device noise | at least 0, at most 5 |  | ps |  |  |  | not measured |
 | Stretch: integrated jitter as in the jitter row | at most 4 |  | ps |  |  |  | not measured (stretch) |
-| Largest phase error (mean of each rising/falling comparison pair) over the last 32 comparisons after settling | at least 0, at most 20 | 21.214 | ps | ss_hot | 4.563 | 21.214 | missed on the schematic |
+| Largest phase error (mean of each rising/falling comparison pair) over the last 32 comparisons after settling | at least 0, at most 20 | 12.295 | ps | ss_hot | 9.949 | 12.295 | met on the schematic |
 | Largest difference between ring cycles per divider cycle and N over ten reference cycles on transistors | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | 1 when, after a phase step on transistors, the pumps move VCTRL the way that reduces the error | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| As lock, at the typical corner | at least 0, at most 20 | 4.563 | ps | tt | 4.563 | 4.563 | met on the schematic |
+| As lock, at the typical corner | at least 0, at most 20 | 9.949 | ps | tt | 9.949 | 9.949 | met on the schematic |
 | As loop_count, at the typical corner | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | As loop_correction, at the typical corner | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Supply power of every analog block in lock at 4 GHz, double-edge mode | at least 0, at most 12 | 1.3041 | mW | tt | 1.3041 | 1.3041 | met on the schematic |
