@@ -212,9 +212,8 @@ listed as open, and its rule stands in ``signoff/pending``.
      - Rows at tt alone (lock_typical, loop_count_typical, loop_correction_typical); ff_cold
        mended.
      - The three rows are in the limits and gate CI at tt. ff_cold's settling run finishes with
-       3.33 ps steps. Signoff run of commit 59fab1f: lock 4.56, 21.2 and 4.71 ps at tt, ss_hot and
-       ff_cold, count 0 and correction 1 at each, model_agreement 2.08 to 3.83%. Lock at ss_hot
-       stays in ``signoff/pending``.
+       3.33 ps steps. Signoff run of commit dc71620: lock 9.95, 12.3 and 11.6 ps at tt, ss_hot and
+       ff_cold, count 0 and correction 1 at each, model_agreement 2.08 to 3.83%. Fixed.
    * - V4
      - Figures in the documents that no committed run backs.
      - Medium
@@ -231,9 +230,10 @@ listed as open, and its rule stands in ``signoff/pending``.
        confirming count and releases it; the bench fails a corner whose twin leaves 20 ps. The
        twin first drifted with the ring's start-up (+23.5 ps at tt, commit 9ecf43e); with the
        band banks' resistors it held within 10.2 ps at tt (commit 994cccd), 14.1 ps at ss_hot and
-       16.2 ps at ff_cold (the latter two before that repair). Signoff run of commit 59fab1f:
+       16.2 ps at ff_cold (the latter two before that repair). Signoff run of commit dc71620:
        the twin within 10.2, 9.0 and 16.0 ps at tt, ss_hot and ff_cold, and lock from PRESET met
-       at tt and ff_cold; ss_hot misses by 1.2 ps (``doc/failures.md``, Open).
+       at all three, after the settling run's length took the corner's R1*C1 (ss_hot had missed
+       by 1.2 ps at 673 ns in the run of commit 59fab1f). Fixed.
    * - L1
      - Iref follows VDD - VCTRL, so the counts see Kvco but not Icp, and the bandwidth spans
        11.1 to 26.1 MHz.
@@ -276,8 +276,9 @@ listed as open, and its rule stands in ``signoff/pending``.
      - Cheaper benches, longest chains first, CI measured.
      - Costs measured before each bench joined: model 12 to 16 CPU-minutes a corner with its RTL
        walks, logic about 2 minutes. The loop bench is the longest chain: its transistor runs
-       now go beside the settling run, whose length follows the start's distance from lock
-       (``signoff/pending``, ci-time).
+       now go beside the settling run, whose length follows the start's distance from lock and
+       the corner's R1*C1. The clean-clone CI of commit dc71620 took 77.3 minutes, over the
+       60-minute bound (``signoff/pending``, ci-time).
    * - P1
      - The watchdog stops its own clock when it takes EN low.
      - High

@@ -35,7 +35,7 @@ Figures are from the schematic (pre-layout) or the model, as the table says. "Si
 |---|---|---|---|---|---|
 | band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 33.85% | 29.41% | 21.62% | vco bench |
 | supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.064 | 0.122 | 0.040 | vco bench |
-| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 4.56 ps | 21.2 ps (not met) | 4.71 ps | loop bench, run settle |
+| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 9.95 ps | 12.3 ps | 11.6 ps | loop bench, run settle |
 | loop_count | 0 | 0 | 0 | 0 | loop bench, run transistor |
 | loop_correction | 1 | 1 | 1 | 1 | loop bench, runs transistor and transistor_nostep |
 | power at 4 GHz | ≤ 12 mW | 1.30 mW | | | loop bench, run transistor_nostep |
@@ -47,22 +47,17 @@ Figures are from the schematic (pre-layout) or the model, as the table says. "Si
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
 | ref_skew, spur, static_offset, pump_mismatch, jitter, flow rows | | open | open | open | not built yet (`signoff/pending`) |
 
-The vco, loop and logic figures and the model's at ff_cold are from the signoff run of commit
-59fab1f (a clean clone, `bash .ci/run`, SIGNOFF FAIL), whose table is
-`doc/runs/signoff_table.md`. In that run the model bench stopped at tt and ss_hot on its own
-cold-table check (see the failures, Loop model), so its rows there, and the planted filter fault
-that one of them carries, failed. The model's figures at tt and ss_hot are from the records of
-the mended bench on commit d34492c (`doc/runs/model_tt.txt`, `model_ss_hot.txt`). The loop's
-lock at ss_hot misses by 1.2 ps: released 17 mV from lock, the settling run ends on the integral
-path's tail.
+Every figure above is from the signoff run of commit dc71620 (a clean clone, `bash .ci/run`,
+SIGNOFF OPEN), whose table is `doc/runs/signoff_table.md`. Both planted faults were caught in
+that run.
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one
 behavioural oscillator fitted to the oscillator bench at that corner. It starts in PRESET at the
 level and codes that the logic's functions choose after their confirming counts, with the pump
 at its own PRESET operating point, holds PRESET for the 16-cycle confirming count, releases it
-and runs until the release plus twice the integral pump's slew from the level to lock plus
-400 ns. Runs `transistor` and `transistor_nostep` are every block on transistors, with the
+and runs until the release plus twice the integral pump's slew from the level to lock plus 1.5
+times the filter's R1*C1 at that corner, since the last of the error decays on the loop's zero. Runs `transistor` and `transistor_nostep` are every block on transistors, with the
 pump started at its idle operating point: after two short runs that put the ring on 4 GHz and
 the reference on the divider's predicted edges, the loop closes and ten reference cycles follow,
 one run with a 50 ps reference step and its twin without. They run beside the settling run. The
@@ -85,7 +80,7 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
     make test
 
 CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
-time. The clean-clone run of commit 59fab1f took 75.6 minutes on 8 cores, over the 60-minute
+time. The clean-clone run of commit dc71620 took 77.3 minutes on 8 cores, over the 60-minute
 bound (`signoff/pending`, ci-time).
 
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump` (one bench at
@@ -103,7 +98,7 @@ wrote it:
 | `make record-refpath-CORNER` | `refpath_CORNER.txt` | about 14 CPU-minutes a corner, 8 minutes on two cores |
 | `make record-pump-CORNER` | `pump_CORNER.txt` | 9 to 13 CPU-minutes a corner |
 | `make record-model-CORNER` | `model_CORNER.txt` | 12 to 18 CPU-minutes a corner, 6.5 to 11.5 minutes |
-| `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 64 to 74 CPU-minutes a corner, 26 to 35 minutes on up to four cores, with 0.3 µs settling runs (records of commits 994cccd, 9ecf43e and 0b16f44); in the signoff run of 59fab1f, with the present settling length, 49 to 61 minutes |
+| `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 64 to 74 CPU-minutes a corner, 26 to 35 minutes on up to four cores, with 0.3 µs settling runs (records of commits 994cccd, 9ecf43e and 0b16f44); in the signoff run of dc71620, with the present settling length, 45 to 63 minutes |
 | `make record-logic` | `logic_tt.txt` | about 2 CPU-minutes |
 | `make signoff-table` | `signoff_table.md`, the table of the last `make signoff` on this commit | none |
 

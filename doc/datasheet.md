@@ -53,7 +53,7 @@ span or more from its band's edges at every corner and temperature (vco bench).
 | Supply sensitivity at 4 GHz (vco bench) | 0.0023 %/% | 0.122 %/% (ss_hot -40 °C) |
 | Band and Kvco at 4 GHz (loop bench's oscillator runs) | band 2, -17.7 GHz/V | |
 
-These are from the signoff run of commit 59fab1f (`doc/runs/signoff_table.md`), with 20 kΩ from
+These are from the signoff run of commit dc71620 (`doc/runs/signoff_table.md`), with 20 kΩ from
 each band bank's node to VSS. The tuning plot above is from an earlier run, before those
 resistors.
 
@@ -105,9 +105,10 @@ other runs are transistors throughout). The codes and the preset level are the l
 
 The settling run of that record lasted 0.3 µs and was released 11 mV from lock, and its error
 still read 64 ps at the end (lock error 114 ps), with a tail of about 105 ns. The run now lasts
-twice the integral pump's slew from the level plus 400 ns after the release: in the signoff run
-of commit 59fab1f it ran to 601 ns at tt, settled 354 ns after the release and held 4.56 ps
-(static offset -2.8 ps). The lock plot below is from an earlier record, on the pump before its
+twice the integral pump's slew from the level plus 1.5 times R1*C1 after the release: in the
+signoff run of commit dc71620 it ran to 559 ns at tt, settled 354 ns after the release and held
+9.95 ps (static offset -6.1 ps); at ss_hot it ran to 788 ns and held 12.3 ps, and at ff_cold to
+369 ns and held 11.6 ps. The lock plot below is from an earlier record, on the pump before its
 V/R reference.
 
 ![Lock at tt](plots/lock_tt.png)

@@ -292,6 +292,22 @@ Figures name the run or bench that showed them.
   chose level 5 (VCTRL 0.177 V) where lock lies at 0.205 V, next to level 4, since the band's
   curve bends; the loop then slews 28 mV of C1 at the pumps' current. Not mended yet: the run's
   length, or the pick, for this corner.
+- **Lock at ss_hot missed by 1.2 ps** (21.2 ps in the signoff run of commit 59fab1f). Released
+  17 mV from lock, the settling run ran 673 ns and ended on the integral path's tail (offset
+  -18.3 ps, not yet within 20 ps for 32 comparisons). Cause: the run's length was the slew plus a
+  fixed 400 ns, while the tail decays on the loop's zero, R1*C1, which is 343 ns at ss (R and C
+  both +20%) against 238 ns at tt and 153 ns at ff. In that run the error entered the 20 ps bound
+  1.18 to 1.20 R1*C1 after the slew at all three corners. Fix: the run lasts the slew plus 1.5
+  R1*C1 at the corner (790 ns at ss_hot, 558 ns at tt, 366 ns at ff_cold); the lock row's limit
+  and window are unchanged. In the signoff run of commit dc71620 lock held 9.95, 12.3 and
+  11.6 ps at tt, ss_hot and ff_cold.
+- **The third revision's pump did not let the loop lock** in the signoff run of commit ac71657
+  (lock error 606 ps at tt and 778 ps at ss_hot; the twin ran to -361 and -292 ps). Three causes
+  were found and mended, each above under the pump or the loop bench: the servo read the
+  detector's pulses, the pump's reference did not start from a cold supply, and the loop bench
+  started the pump's slow nodes at zero. In the signoff run of commit 59fab1f the loop locked to
+  4.56 ps at tt and 4.71 ps at ff_cold, with count 0, correction 1 and the twin within 16 ps at
+  every corner.
 
 ## Loop calculation
 
@@ -410,18 +426,15 @@ Figures name the run or bench that showed them.
 
 ## Open
 
-- **The third revision's pump did not let the loop lock** in the signoff run of commit ac71657
-  (lock error 606 ps at tt and 778 ps at ss_hot; the twin ran to -361 and -292 ps). Three causes
-  were found and mended, each above under the pump or the loop bench: the servo read the
-  detector's pulses, the pump's reference did not start from a cold supply, and the loop bench
-  started the pump's slow nodes at zero. In the signoff run of commit 59fab1f the loop locked to
-  4.56 ps at tt and 4.71 ps at ff_cold, with count 0, correction 1 and the twin within 16 ps at
-  every corner.
-- **Lock at ss_hot missed by 1.2 ps** (21.2 ps in the signoff run of commit 59fab1f). Released
-  17 mV from lock, the settling run ran 673 ns and ended on the integral path's tail (offset
-  -18.3 ps, not yet within 20 ps for 32 comparisons). Cause: the run's length was the slew plus a
-  fixed 400 ns, while the tail decays on the loop's zero, R1*C1, which is 343 ns at ss (R and C
-  both +20%) against 238 ns at tt and 153 ns at ff. In that run the error entered the 20 ps bound
-  1.18 to 1.20 R1*C1 after the slew at all three corners. Fix: the run lasts the slew plus 1.5
-  R1*C1 at the corner (790 ns at ss_hot, 558 ns at tt, 366 ns at ff_cold); the lock row's limit
-  and window are unchanged. To be judged by the next signoff run.
+- **CI takes 77 minutes against a 60-minute bound** (clean clone of commit dc71620, 4637 s).
+  The chain is the loop bench at ss_hot: signoff starts it 6.6 minutes in, after the oscillator
+  bench's nine runs take the first slots (with the loop bench listed first in the configuration,
+  signoff still started the oscillator bench first); its own oscillator runs take 383 s; its settling run, 788 ns at 4.99 ps
+  steps, takes 3358 s of CPU; then the planted faults take 457 s. The settling run's CPU is
+  almost all device evaluation (89% load time in a 6 ns trial at ff_cold: about 750 BSIM-CMG
+  devices, 6.6 µs an evaluation, 2.5 iterations a point), and its step is capped by the
+  'timestep too small' stops described under the loop bench. Retried at ff_cold on the deck of
+  the signoff run of commit 59fab1f (6 ns trials, not recorded), the stops came back with 6 to 25 ps steps, trap or gear,
+  itl4 100, rshunt, xmu, gmin, trtol and reltol changes, a breakpoint grid over the start, and
+  an analog oscillator in place of d_osc; chgtol 1e-17 passed but took 560 points a ns against
+  309 at 3.33 ps. Not mended: `signoff/pending`, ci-time.
