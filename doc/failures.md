@@ -173,9 +173,19 @@ Figures name the run or bench that showed them.
   VI at 125 °C, which took half the DN floor out of the figure. With the replica servo the
   sinks' node sits at VI, and the pump bench's ss_hot record reads DN floors of 0.079 to
   0.103 µA (limit 0.08 µA) and fallback Ii·R +8.7% at code 8 and 0.665 V (limit 5%). Each of
-  the 31 off units leaks about 2.6 nA at VSG 0 and 125 °C. Not mended yet: a series switch at
-  the top of each bit's source resistor, so an off unit leaks through a stack, with the same
-  switch, always on, in the reference and replica units.
+  the 31 off units leaks about 2.6 nA at VSG 0 and 125 °C. We tried an NMOS switch in each bit's
+  drain, on with its code bit, held at VGS = -VI when off (ten devices), and an lvt mirror of 8
+  fins for the integral servo. In pump bench runs on that variant (trial runs, not recorded
+  here) ss_hot passed 46 of 46 checks (DN floors 0.014 to 0.034 µA, fallback Ii·R -1.0 to
+  +1.6%) and tt 50 of 50, but at ff_cold the balance deck's starting point ended in NaN on every
+  node at 0.50 and 0.435 V whenever a switch was off, with the drain parked at VDD, slvt or l=40n
+  switches alike. Since the loop bench starts the pump from the same kind of operating point,
+  the variant was not taken. Not mended yet.
+- **The pump bench's preset deck does not run at ff_cold on the present circuit** (the bench's
+  own pump_levels deck run alone, trial run): the operating point at 0.735 V fails every
+  stepping method at PSEL 1 and 2, and the failing level moves with small changes to the pump.
+  The ff_cold record on commit 7fad9a4 came before the reference's start-up pull-down. The
+  preset, levels and balance decks retry no failed point, unlike the DC sweep. Not mended yet.
 - **The integral servo latches at VDD - VCTRL 0.50 V in fallback at ss_hot** (trial runs, not
   recorded). The replica sits at 0.058 V instead of VI = 0.165 V, UP exceeds DN by 0.34 µA of
   1.6 µA with both held on, and the balance run gives -11.5 ps. The servo amplifier's PMOS pair
