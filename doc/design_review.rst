@@ -244,7 +244,10 @@ listed as open, and its rule stands in ``signoff/pending``.
        sit within 3.7%, and the fallback integral step, once +26 to +28% from an slvt mode
        switch, is -1.0 to +2.6% at codes 16 and 31 with lvt switches, but +8.7% at code 8 and
        0.665 V, where the 31 off units leak 2.6 nA each (``signoff/pending``, pump-repairs).
-       Model bench: bandwidth 15.1 to 21.1 MHz at tt and 14.5 to 22.9 MHz at ss_hot.
+       The ff_cold record predates the reference's start-up pull-down, and the bench's preset
+       deck does not run at ff_cold on the present pump. Signoff run of commit dc71620: the
+       model's double-edge bandwidth is 15.3 to 21.7 MHz at tt, 14.7 to 23.9 MHz at ss_hot and
+       14.9 to 20.7 MHz at ff_cold.
    * - L2
      - Three presets and four counts take an adjacent step to 1.45 to 2.8 µs.
      - High
