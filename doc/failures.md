@@ -447,4 +447,7 @@ Figures name the run or bench that showed them.
   the signoff run of commit 59fab1f (6 ns trials, not recorded), the stops came back with 6 to 25 ps steps, trap or gear,
   itl4 100, rshunt, xmu, gmin, trtol and reltol changes, a breakpoint grid over the start, and
   an analog oscillator in place of d_osc; chgtol 1e-17 passed but took 560 points a ns against
-  309 at 3.33 ps. Not mended: `signoff/pending`, ci-time.
+  309 at 3.33 ps. On the decks of the signoff run of commit dc71620 (trial runs, not recorded),
+  ss_hot at 10 ps steps agreed with the 4.99 ps run within 3.7 ps over its first 150 ns and took
+  half the points, but stopped at 510 ns of its 788; tt stopped at 99.9 ns with 6.66 ps steps and
+  within 0.4 ns with 8.33 and 10 ps. Not mended: `signoff/pending`, ci-time.
