@@ -163,8 +163,9 @@ def test_walk_that_crashes(tmp_path):
         bench.run_walk(tmp_path, tmp_path / "params.json", bench.walk_case({"rscale": 1, "cscale": 1}, True, corner(0.5)), 0)
 
 
-@pytest.mark.parametrize("failing", ["de", "fb"])
-def test_failed_walk_leaves_its_settling_row_out_and_keeps_the_others(monkeypatch, tmp_path, capsys, failing):
+# BENCH'S MAIN, WITH THE SWEEPS STUBBED
+def stub_sweeps(monkeypatch, tmp_path):
+    """Parameters file and stand-ins for the closed-loop and settling sweeps; main then runs in a moment."""
     params = tmp_path / "given.json"
     params.write_text('{"corner": "tt", "rscale": 1.0, "cscale": 1.0}')
     worst = {"peaking": (1.25, "case p"), "low": (14.0e6, "case l"), "high": (22.0e6, "case h")}
@@ -172,6 +173,12 @@ def test_failed_walk_leaves_its_settling_row_out_and_keeps_the_others(monkeypatc
     monkeypatch.setattr(bench, "continuous_check", lambda parameters, mode_de: "agrees")
     steps = {step: (1e-6, "case s", corner(0.5)) for step in bench.WALK}
     monkeypatch.setattr(bench, "settle_cases", lambda parameters, mode_de, log: steps)
+    return params
+
+
+@pytest.mark.parametrize("failing", ["de", "fb"])
+def test_failed_walk_leaves_its_settling_row_out_and_keeps_the_others(monkeypatch, tmp_path, capsys, failing):
+    params = stub_sweeps(monkeypatch, tmp_path)
     monkeypatch.setattr(bench, "build_walks", lambda folder: None)
 
     def settling(folder, params_path, parameters, mode_de, worst_steps, log, first_index=0, jobs=1):
@@ -192,13 +199,7 @@ def test_failed_walk_leaves_its_settling_row_out_and_keeps_the_others(monkeypatc
 
 
 def test_walks_that_do_not_build_leave_both_settling_rows_out(monkeypatch, tmp_path, capsys):
-    params = tmp_path / "given.json"
-    params.write_text('{"corner": "tt", "rscale": 1.0, "cscale": 1.0}')
-    worst = {"peaking": (1.25, "case p"), "low": (14.0e6, "case l"), "high": (22.0e6, "case h")}
-    monkeypatch.setattr(bench, "closed_cases", lambda parameters, mode_de, log: worst)
-    monkeypatch.setattr(bench, "continuous_check", lambda parameters, mode_de: "agrees")
-    steps = {step: (1e-6, "case s", corner(0.5)) for step in bench.WALK}
-    monkeypatch.setattr(bench, "settle_cases", lambda parameters, mode_de, log: steps)
+    params = stub_sweeps(monkeypatch, tmp_path)
     monkeypatch.setattr(bench.shutil, "which", lambda tool: None)
     assert bench.main(["--params", str(params), "--folder", str(tmp_path / "run")]) == 0
     out = capsys.readouterr().out
