@@ -280,8 +280,8 @@ listed as open, and its rule stands in ``signoff/pending``.
      - Costs measured before each bench joined: model 12 to 16 CPU-minutes a corner with its RTL
        walks, logic about 2 minutes. The loop bench is the longest chain: its transistor runs
        now go beside the settling run, whose length follows the start's distance from lock and
-       the corner's R1*C1. The clean-clone CI of commit dc71620 took 77.3 minutes, over the
-       60-minute bound (``signoff/pending``, ci-time).
+       the corner's R1*C1. The clean-clone CI runs of commits dc71620 and 2ed5255 took 77.3
+       and 80.7 minutes, over the 60-minute bound (``signoff/pending``, ci-time).
    * - P1
      - The watchdog stops its own clock when it takes EN low.
      - High

@@ -80,8 +80,8 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
     make test
 
 CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
-time. The clean-clone run of commit dc71620 took 77.3 minutes on 8 cores, over the 60-minute
-bound (`signoff/pending`, ci-time).
+time. The clean-clone runs of commits dc71620 and 2ed5255 took 77.3 and 80.7 minutes on 8
+cores, over the 60-minute bound (`signoff/pending`, ci-time).
 
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump` (one bench at
 `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables in `tables/`),

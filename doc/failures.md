@@ -436,7 +436,8 @@ Figures name the run or bench that showed them.
 
 ## Open
 
-- **CI takes 77 minutes against a 60-minute bound** (clean clone of commit dc71620, 4637 s).
+- **CI takes 77 to 81 minutes against a 60-minute bound** (clean clones of commits dc71620 and
+  2ed5255, 4637 and 4841 s; the figures below are from the first).
   The chain is the loop bench at ss_hot: signoff starts it 6.6 minutes in, after the oscillator
   bench's nine runs take the first slots (with the loop bench listed first in the configuration,
   signoff still started the oscillator bench first); its own oscillator runs take 383 s; its settling run, 788 ns at 4.99 ps
