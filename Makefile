@@ -110,6 +110,27 @@ $(LOOP_RECORDS): record-loop-%:
 $(PUMP_RECORDS): record-pump-%:
 	$(call record,pump,$*,$(PYTHON) benches/pump.py --corner $*)
 
+# CROSSINGS: every block's shortest bench once at each crossing of benches/crossings.toml,
+# outside CI; -k records every one, failures too (about two hours on two cores).
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_RECORDS := $(foreach bench,vco divider refpath pump,$(CROSSINGS:%=record-$(bench)-%))
+.PHONY: crossings $(CROSSING_RECORDS)
+
+crossings:
+	$(MAKE) -k $(CROSSING_RECORDS)
+
+$(filter record-vco-%,$(CROSSING_RECORDS)): record-vco-%:
+	$(call record,vco,$*,$(PYTHON) benches/vco.py --corner $* --folder build/crossings/vco_$*)
+
+$(filter record-divider-%,$(CROSSING_RECORDS)): record-divider-%:
+	$(call record,divider,$*,$(PYTHON) benches/divider.py --corner $* --folder build/crossings/divider_$*)
+
+$(filter record-refpath-%,$(CROSSING_RECORDS)): record-refpath-%:
+	$(call record,refpath,$*,$(PYTHON) benches/refpath.py --corner $* --folder build/crossings/refpath_$*)
+
+$(filter record-pump-%,$(CROSSING_RECORDS)): record-pump-%:
+	$(call record,pump,$*,$(PYTHON) benches/pump.py --corner $*)
+
 # The bench's own exit status ends the record and then the target.
 define record
 	@mkdir -p doc/runs

@@ -265,7 +265,7 @@ def chain_plan(corner):
     counter length and swallow (5, 7, 8), and ratio 7 at both ends of the ring's swing; fallback
     at the highest ratio."""
     plan = []
-    top = RING_TOP_HZ.get(corner, RING_TOP_HZ["tt"])
+    top = RING_TOP_HZ[spicerun.base_corner(corner)]
     ratios = sorted(codes.RATIOS)
     for index, ratio in enumerate(ratios):
         output = ratio * 2 * codes.REFERENCE_HZ
@@ -323,7 +323,7 @@ def main():
         plan = (power_plan() if "power" in parts else []) + (chain_plan(args.corner) if "counts" in parts else [])
         jobs += [pool.submit(run_chain, item) for item in plan]
         if "presc" in parts:
-            top = RING_TOP_HZ.get(args.corner, RING_TOP_HZ["tt"])
+            top = RING_TOP_HZ[spicerun.base_corner(args.corner)]
             sweeps = {mode: pool.submit(presc_highest, setting, mode, top) for mode in (0, 1)}
             lowest = {mode: pool.submit(presc_works, setting, mode, RING_LOW_HZ) for mode in (0, 1)}
         for job in jobs:

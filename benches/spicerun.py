@@ -8,6 +8,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "gusedge.limits.toml"
 CONFIG = ROOT / "signoff" / "gusedge.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
@@ -26,10 +27,39 @@ class SimulationError(RuntimeError):
     pass
 
 
-def corners():
+def signoff_corners():
     with open(LIMITS, "rb") as handle:
         data = tomllib.load(handle)
     return {corner["name"]: corner for corner in data["corner"]}
+
+
+def crossings():
+    """Corners of benches/crossings.toml, each its base corner with temp, vdd or params moved."""
+    base = signoff_corners()
+    with open(CROSSINGS, "rb") as handle:
+        data = tomllib.load(handle)
+    out = {}
+    for entry in data["crossing"]:
+        if entry["name"] in base or entry["base"] not in base:
+            raise KeyError(f"crossing {entry['name']}: name taken or base {entry['base']} unknown")
+        unknown = set(entry) - {"name", "base", "temp", "vdd", "params"}
+        if unknown:
+            raise KeyError(f"crossing {entry['name']}: unknown keys {sorted(unknown)}")
+        corner = dict(base[entry["base"]], name=entry["name"], base=entry["base"])
+        corner.update({key: entry[key] for key in ("temp", "vdd") if key in entry})
+        corner["params"] = dict(corner["params"], **entry.get("params", {}))
+        out[entry["name"]] = corner
+    return out
+
+
+def corners():
+    """Every corner a bench can be run at: the limits file's, then the crossings."""
+    return dict(signoff_corners(), **crossings())
+
+
+def base_corner(name):
+    """The limits file's corner that a crossing moves, or the corner itself."""
+    return corners()[name].get("base", name)
 
 
 def leaf_cells():

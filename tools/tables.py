@@ -249,7 +249,7 @@ def main():
     TABLES.mkdir(exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         gmid_job = pool.submit(gmid)
-        delay_jobs = {corner: pool.submit(delay, corner) for corner in spicerun.corners()}
+        delay_jobs = {corner: pool.submit(delay, corner) for corner in spicerun.signoff_corners()}
         checks = gmid_job.result()
         delays = {corner: job.result() for corner, job in delay_jobs.items()}
     worst = [max(check[index] for check in checks.values()) for index in range(4)]
