@@ -141,20 +141,31 @@ define record
 	  tail -n 3 doc/runs/$(1)_$(2).txt; exit $${status:-1}
 endef
 
-# The signoff table of the last whole signoff run, named by the commit that HEAD was when it started.
-# signoff empties its folder first, so its oldest file gives the start; --only and --early runs are refused.
+# The signoff table and values of the last whole signoff run, named by the commit that HEAD was when
+# it started. signoff empties its folder first, so its oldest file gives the start; --only and
+# --early runs are refused. SIGNOFF_RECORD names the pair (doc/runs/NAME_table.md, NAME_values.csv).
 SIGNOFF_OUT ?= build/signoff/gusedge
+SIGNOFF_RECORD ?= signoff
 
 signoff-table:
-	@test -f $(SIGNOFF_OUT)/report.json -a -f $(SIGNOFF_OUT)/spec/table.md \
-	  || { echo "signoff-table: no report.json and spec/table.md in $(SIGNOFF_OUT), run make signoff first"; exit 1; }
+	@test -f $(SIGNOFF_OUT)/report.json -a -f $(SIGNOFF_OUT)/spec/table.md -a -f $(SIGNOFF_OUT)/spec/values.csv \
+	  || { echo "signoff-table: no report.json, spec/table.md and spec/values.csv in $(SIGNOFF_OUT), run make signoff first"; exit 1; }
 	@verdict=$$($(PYTHON) -c "import json, sys; print(json.load(open(sys.argv[1]))['verdict'])" $(SIGNOFF_OUT)/report.json); \
 	  case "$$verdict" in PASS|OPEN|FAIL) ;; *) echo "signoff-table: verdict $$verdict is no whole run"; exit 1;; esac; \
 	  started=$$(find $(SIGNOFF_OUT) -type f -printf '%T@\n' | sort -n | head -n 1 | cut -d. -f1); \
 	  commit=$$(git log -1 --before=@$$started --format=%h); \
-	  { echo "# written by make signoff-table from signoff run $(CONFIG), started on commit $$commit, verdict SIGNOFF $$verdict"; \
-	    echo; cat $(SIGNOFF_OUT)/spec/table.md; } > doc/runs/signoff_table.md; \
-	  echo "doc/runs/signoff_table.md: commit $$commit, SIGNOFF $$verdict"
+	  source="signoff run $(CONFIG), started on commit $$commit, verdict SIGNOFF $$verdict"; \
+	  { echo "# written by make signoff-table from $$source"; \
+	    echo; cat $(SIGNOFF_OUT)/spec/table.md; } > doc/runs/$(SIGNOFF_RECORD)_table.md; \
+	  { echo "# written by make signoff-table from $$source"; \
+	    cat $(SIGNOFF_OUT)/spec/values.csv; } > doc/runs/$(SIGNOFF_RECORD)_values.csv; \
+	  echo "doc/runs/$(SIGNOFF_RECORD)_table.md and _values.csv: commit $$commit, SIGNOFF $$verdict"
+
+# Each row's move when the wire loads double: the values recorded before the switch
+# (make signoff-table SIGNOFF_RECORD=wires_015ff) against the last signoff record.
+.PHONY: wires
+wires:
+	$(PYTHON) tools/wires.py doc/runs/wires_015ff_values.csv doc/runs/signoff_values.csv --out doc/wires.md
 
 # LONG RUNS, recorded in doc/runs
 loop-full:
