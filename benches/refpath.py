@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import os
 import pathlib
 import re
 import sys
 import time
 
-import spicerun
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import spicerun  # noqa: E402
+from gusedge import codes  # noqa: E402
+
 DECKS = ROOT / "benches" / "decks"
 CELLS = ("ced", "pgen", "pmerge", "pfd")
 
@@ -37,6 +41,72 @@ SINGLE_SPAN = (17, 23)
 WINDOW_BRACKET = (12e-12, 84e-12)
 WINDOW_CANDIDATES = (SLOTS - 2) // 2
 
+# PUMP LOAD: the steering switches of cp at code 16 of both pumps, mid usable range
+STEERING_GATES = ("UP", "UPB", "DN", "DNB")
+STEERING_NODES = ("UP", "UPB", "DN", "DNB", "VP", "VI", "dummy_p", "dummy_i", "nsp", "psp", "nsi", "psi", "VDD", "VSS")
+LOAD_CODE = 16
+LOAD_VSG = 0.435
+
+
+def subckt_lines(text, name):
+    """Lines of one subcircuit with continuations joined and end-of-line comments dropped."""
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise spicerun.SimulationError(f"no subcircuit {name} in the netlist")
+    lines = []
+    for line in match.group(0).splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip():
+            lines.append(line.strip())
+    return lines
+
+
+def steering(text):
+    """The pump's devices gated by UP, UPB, DN or DNB as a subcircuit, and the fins on each of those nets."""
+    nodes = {node.upper() for node in STEERING_NODES}
+    fins = {gate: 0 for gate in STEERING_GATES}
+    devices = []
+    for line in subckt_lines(text, "cp"):
+        fields = line.split()
+        if line[0] in "*." or len(fields) < 6 or fields[2].upper() not in fins:
+            continue
+        if line[0].upper() != "N":
+            raise spicerun.SimulationError(f"pump line gated by {fields[2]} is no device: {line}")
+        outside = [node for node in fields[1:5] if node.upper() not in nodes]
+        if outside:
+            raise spicerun.SimulationError(f"steering device {fields[0]} reaches {', '.join(outside)}, which the bench does not bias")
+        count = re.search(r"\bnfin=(\d+)", line, re.IGNORECASE)
+        if not count:
+            raise spicerun.SimulationError(f"steering device {fields[0]} has no nfin")
+        fins[fields[2].upper()] += int(count.group(1))
+        devices.append(line)
+    missing = [gate for gate, total in fins.items() if total == 0]
+    if missing:
+        raise spicerun.SimulationError(f"no pump device on {', '.join(missing)}")
+    body = "\n".join(devices)
+    return f".subckt cp_steering {' '.join(STEERING_NODES)}\n{body}\n.ends cp_steering\n", fins
+
+
+def pump_netlist():
+    if spicerun.under_signoff():
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return (ROOT / "spice" / "cp.sp").read_text()
+
+
+def switch_timing(edges):
+    """Edge times at half supply (s) of one zero-error comparison: the UP and DN outputs' overlap and
+    the UP-side minus DN-side difference of each pair of edges that switch the two pumps alike."""
+    pairs = {
+        "on": edges["up_rise_at"] - edges["dnb_fall_at"],
+        "off": edges["up_fall_at"] - edges["dnb_rise_at"],
+        "dummy_off": edges["upb_fall_at"] - edges["dn_rise_at"],
+        "dummy_on": edges["upb_rise_at"] - edges["dn_fall_at"],
+    }
+    overlap = min(edges["up_fall_at"], edges["dn_fall_at"]) - max(edges["up_rise_at"], edges["dn_rise_at"])
+    return overlap, pairs, max(abs(value) for value in pairs.values())
+
 
 def supply(corner):
     text = spicerun.header(None if spicerun.under_signoff() else corner)
@@ -55,8 +125,10 @@ def includes(folder):
 
 def simulate(corner, deck, params, folder, name):
     header = spicerun.header(None if spicerun.under_signoff() else corner)
+    params = dict(params, vsg_load=LOAD_VSG, i_load=LOAD_CODE * codes.PUMP_LSB["double_edge"]["prop"])
     values = " ".join(f"{key}={value:.6g}" for key, value in params.items())
-    text = header + ".param mm=0\n" + f".param {values}\n" + includes(folder) + (DECKS / deck).read_text()
+    load, _ = steering(pump_netlist())
+    text = header + ".param mm=0\n" + f".param {values}\n" + includes(folder) + load + (DECKS / deck).read_text()
     return spicerun.run(text, folder, name)
 
 
@@ -96,6 +168,8 @@ def comparisons(corner, folder, name, errors, spans=None):
         "up_width", "dn_width", "upb_width", "dnb_width", "up_peak", "dn_peak", "upb_floor", "dnb_floor",
         "up_skew_rise", "up_skew_fall", "dn_skew_rise", "dn_skew_fall", "reset_width", "ref_to_up",
     ]
+    for net in ("up", "upb", "dn", "dnb"):
+        names += [f"{net}_rise_at", f"{net}_fall_at", f"{net}_rise_time", f"{net}_fall_time"]
     return spicerun.measures(log, names)
 
 
@@ -149,15 +223,19 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spicerun.corner_name())
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("REFPATH_JOBS", "2")), choices=(1, 2))
     args = parser.parse_args()
     folder = pathlib.Path(args.folder or ROOT / "build" / "refpath" / args.corner)
     slots = [folder / "a", folder / "b"]
     vdd = supply(args.corner)
     start = time.time()
-    figures = {}
+    figures = {"jobs": float(args.jobs)}
+    _, fins = steering(pump_netlist())
+    for gate, total in fins.items():
+        figures[f"load_fins_{gate.lower()}"] = float(total)
 
-    # two runs at a time, in the order submitted; the lock chains wait for chain50's edge times
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # runs in the order submitted; the lock chains wait for chain50's edge times
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         first = pool.submit(chain, args.corner, slots[0], "chain50", 0.5, T_DIV, True)
         steps = pool.submit(comparisons, args.corner, slots[1], "steps", STEPS, {"a": SINGLE_SPAN, "b": SINGLE_SPAN})
         lock = pool.submit(comparisons, args.corner, slots[1], "lock", LOCK, LOCK_SPANS)
@@ -204,6 +282,16 @@ def main():
     figures["up_upb_skew_ps"] = max(abs(case["up_skew_rise"]), abs(case["up_skew_fall"])) * ps
     figures["dn_dnb_skew_ps"] = max(abs(case["dn_skew_rise"]), abs(case["dn_skew_fall"])) * ps
     figures["refp_to_up_ps"] = case["ref_to_up"] * ps
+    for net in ("up", "upb", "dn", "dnb"):
+        figures[f"{net}_rise_time_ps"] = case[f"{net}_rise_time"] * ps
+        figures[f"{net}_fall_time_ps"] = case[f"{net}_fall_time"] * ps
+    overlap, pairs, mismatch = switch_timing(case)
+    figures["up_dn_overlap_ps"] = overlap * ps
+    for label, value in pairs.items():
+        figures[f"up_dn_{label}_ps"] = value * ps
+    figures["up_dn_edge_mismatch_ps"] = mismatch * ps
+    times = [case[f"{net}_{edge}_time"] for net in ("up", "upb", "dn", "dnb") for edge in ("rise", "fall")]
+    figures["edge_time_max_ps"] = max(times) * ps
 
     for duty, run_lock in locks.items():
         tag = f"lock{round(duty * 100)}"

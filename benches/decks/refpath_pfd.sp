@@ -73,23 +73,23 @@ Cw2 div_pulse 0 {cwire}
 * DETECTOR
 Xpfd REFP DIVP UP UPB DN DNB PHOK VDUT 0 pfd
 
-* LOADS: pump switch gates, four lvt nfin=2 gates an output; PHOK into one logic gate
-Nlup1 MID UP 0 0 nmos_lvt l=20n nfin=2
-Nlup2 MID UP 0 0 nmos_lvt l=20n nfin=2
-Nlup3 MID UP VDD VDD pmos_lvt l=20n nfin=2
-Nlup4 MID UP VDD VDD pmos_lvt l=20n nfin=2
-Nlupb1 MID UPB 0 0 nmos_lvt l=20n nfin=2
-Nlupb2 MID UPB 0 0 nmos_lvt l=20n nfin=2
-Nlupb3 MID UPB VDD VDD pmos_lvt l=20n nfin=2
-Nlupb4 MID UPB VDD VDD pmos_lvt l=20n nfin=2
-Nldn1 MID DN 0 0 nmos_lvt l=20n nfin=2
-Nldn2 MID DN 0 0 nmos_lvt l=20n nfin=2
-Nldn3 MID DN VDD VDD pmos_lvt l=20n nfin=2
-Nldn4 MID DN VDD VDD pmos_lvt l=20n nfin=2
-Nldnb1 MID DNB 0 0 nmos_lvt l=20n nfin=2
-Nldnb2 MID DNB 0 0 nmos_lvt l=20n nfin=2
-Nldnb3 MID DNB VDD VDD pmos_lvt l=20n nfin=2
-Nldnb4 MID DNB VDD VDD pmos_lvt l=20n nfin=2
+* LOADS: the pump's own steering switches (cp_steering, taken from cp by the bench) at code 16 and
+* VDD - VCTRL 0.435 V. Sources stand in for the filter and the dummy followers on the drains and for
+* the code's sinks and sources on the common nodes; these come up after the detector has settled.
+Xload UP UPB DN DNB VP VI dummy_p dummy_i nsp psp nsi psi VDD 0 cp_steering
+Vvp VP 0 pwl(0 0 100p {vdd-vsg_load})
+Vvi VI 0 pwl(0 0 100p {vdd-vsg_load})
+Vdummy_p dummy_p 0 pwl(0 0 100p {vdd-vsg_load})
+Vdummy_i dummy_i 0 pwl(0 0 100p {vdd-vsg_load})
+Insp nsp 0 pwl(0 0 200p 0 300p {i_load})
+Insi nsi 0 pwl(0 0 200p 0 300p {i_load})
+Ipsp VDD psp pwl(0 0 200p 0 300p {i_load})
+Ipsi VDD psi pwl(0 0 200p 0 300p {i_load})
+Cwl1 nsp 0 {cwire}
+Cwl2 nsi 0 {cwire}
+Cwl3 psp 0 {cwire}
+Cwl4 psi 0 {cwire}
+* PHOK into one logic gate
 Nlhp phok_load PHOK VDD VDD pmos_lvt l=20n nfin=1
 Nlhn phok_load PHOK 0 0 nmos_lvt l=20n nfin=1
 
@@ -166,4 +166,21 @@ Nlhn phok_load PHOK 0 0 nmos_lvt l=20n nfin=1
 .meas tran dn_skew_fall trig v(DN) val={vdd/2} fall=1 from={t1-0.4n} targ v(DNB) val={vdd/2} rise=1 from={t1-0.4n}
 .meas tran reset_width trig v(xpfd.rst) val={vdd/2} rise=1 from={t1-0.4n} targ v(xpfd.rst) val={vdd/2} fall=1 from={t1-0.4n}
 .meas tran ref_to_up trig v(REFP) val={vdd/2} rise=1 from={t1-0.4n} targ v(UP) val={vdd/2} rise=1 from={t1-0.4n}
+* EDGES INTO THE PUMP (comparison 1): half-supply crossings, 20-80% times
+.meas tran up_rise_at when v(UP)={vdd/2} rise=1 from={t1-0.4n}
+.meas tran up_fall_at when v(UP)={vdd/2} fall=1 from={t1-0.4n}
+.meas tran upb_rise_at when v(UPB)={vdd/2} rise=1 from={t1-0.4n}
+.meas tran upb_fall_at when v(UPB)={vdd/2} fall=1 from={t1-0.4n}
+.meas tran dn_rise_at when v(DN)={vdd/2} rise=1 from={t1-0.4n}
+.meas tran dn_fall_at when v(DN)={vdd/2} fall=1 from={t1-0.4n}
+.meas tran dnb_rise_at when v(DNB)={vdd/2} rise=1 from={t1-0.4n}
+.meas tran dnb_fall_at when v(DNB)={vdd/2} fall=1 from={t1-0.4n}
+.meas tran up_rise_time trig v(UP) val={0.2*vdd} rise=1 from={t1-0.4n} targ v(UP) val={0.8*vdd} rise=1 from={t1-0.4n}
+.meas tran up_fall_time trig v(UP) val={0.8*vdd} fall=1 from={t1-0.4n} targ v(UP) val={0.2*vdd} fall=1 from={t1-0.4n}
+.meas tran upb_rise_time trig v(UPB) val={0.2*vdd} rise=1 from={t1-0.4n} targ v(UPB) val={0.8*vdd} rise=1 from={t1-0.4n}
+.meas tran upb_fall_time trig v(UPB) val={0.8*vdd} fall=1 from={t1-0.4n} targ v(UPB) val={0.2*vdd} fall=1 from={t1-0.4n}
+.meas tran dn_rise_time trig v(DN) val={0.2*vdd} rise=1 from={t1-0.4n} targ v(DN) val={0.8*vdd} rise=1 from={t1-0.4n}
+.meas tran dn_fall_time trig v(DN) val={0.8*vdd} fall=1 from={t1-0.4n} targ v(DN) val={0.2*vdd} fall=1 from={t1-0.4n}
+.meas tran dnb_rise_time trig v(DNB) val={0.2*vdd} rise=1 from={t1-0.4n} targ v(DNB) val={0.8*vdd} rise=1 from={t1-0.4n}
+.meas tran dnb_fall_time trig v(DNB) val={0.8*vdd} fall=1 from={t1-0.4n} targ v(DNB) val={0.2*vdd} fall=1 from={t1-0.4n}
 .end
