@@ -46,6 +46,8 @@ STEERING_GATES = ("UP", "UPB", "DN", "DNB")
 STEERING_NODES = ("UP", "UPB", "DN", "DNB", "VP", "VI", "dummy_p", "dummy_i", "nsp", "psp", "nsi", "psi", "VDD", "VSS")
 LOAD_CODE = 16
 LOAD_VSG = 0.435
+NETS = ("up", "upb", "dn", "dnb")
+SWING_BALANCE = 0.05
 
 
 def subckt_lines(text, name):
@@ -87,6 +89,26 @@ def steering(text):
         raise spicerun.SimulationError(f"no pump device on {', '.join(missing)}")
     body = "\n".join(devices)
     return f".subckt cp_steering {' '.join(STEERING_NODES)}\n{body}\n.ends cp_steering\n", fins
+
+
+def swing_charge(values, name):
+    """Charge of one swing (C) from the charges read over a rise and the fall after it, which must cancel."""
+    rise, fall = values[f"q_{name}_rise"], values[f"q_{name}_fall"]
+    swing = (fall - rise) / 2
+    if not swing > 0 or abs(rise + fall) > SWING_BALANCE * swing:
+        raise spicerun.SimulationError(f"{name}: rise {rise:.4g} C and fall {fall:.4g} C are no capacitive swing")
+    return swing
+
+
+def dummy_fins(charges):
+    """Dummy fins a DN net needs to carry the charge of an UP net; negative when the UP side is the lighter."""
+    return ((charges["up"] + charges["upb"]) - (charges["dn"] + charges["dnb"])) / 2 / charges["fin"]
+
+
+def load_charge(corner, folder):
+    log = simulate(corner, "refpath_load.sp", {}, folder, "load")
+    values = spicerun.measures(log, [f"q_{name}_{edge}" for name in NETS + ("fin",) for edge in ("rise", "fall")])
+    return {name: swing_charge(values, name) for name in NETS + ("fin",)}
 
 
 def pump_netlist():
@@ -236,6 +258,7 @@ def main():
 
     # runs in the order submitted; the lock chains wait for chain50's edge times
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        load = pool.submit(load_charge, args.corner, slots[0])
         first = pool.submit(chain, args.corner, slots[0], "chain50", 0.5, T_DIV, True)
         steps = pool.submit(comparisons, args.corner, slots[1], "steps", STEPS, {"a": SINGLE_SPAN, "b": SINGLE_SPAN})
         lock = pool.submit(comparisons, args.corner, slots[1], "lock", LOCK, LOCK_SPANS)
@@ -253,7 +276,7 @@ def main():
                 brackets[side] = narrow(brackets[side], values, low)
             if step < 2:
                 windows = window_jobs(pool, args.corner, slots, brackets, step)
-        case, lock = steps.result(), lock.result()
+        case, lock, charges = steps.result(), lock.result(), load.result()
         locks = {duty: job.result() for duty, job in locks.items()}
 
     ps = 1e12
@@ -285,6 +308,9 @@ def main():
     for net in ("up", "upb", "dn", "dnb"):
         figures[f"{net}_rise_time_ps"] = case[f"{net}_rise_time"] * ps
         figures[f"{net}_fall_time_ps"] = case[f"{net}_fall_time"] * ps
+    for name, charge in charges.items():
+        figures[f"swing_charge_{name}_fc"] = charge * 1e15
+    figures["dummy_fins_to_match"] = dummy_fins(charges)
     overlap, pairs, mismatch = switch_timing(case)
     figures["up_dn_overlap_ps"] = overlap * ps
     for label, value in pairs.items():

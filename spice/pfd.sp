@@ -15,7 +15,7 @@ NKxun xbu xu VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NKxfup xu xbu VDD VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * UP AND UPB DRIVERS
-NAup au qu VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NAup au qu VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ two P fins, since the pass gate hands on a falling qu fast: with one, UP fell 2 to 5 ps after DNB rose
 NAun au qu VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Ntun qu VDD bu VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ always-on pass gate matches the inverter on the other branch
 Ntup qu VSS bu VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -23,7 +23,7 @@ NXu1p bu au VDD VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ 
 NXu1n bu au VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NXu2p au bu VDD VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NXu2n au bu VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-NOup UP au VDD VDD pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)} $ four pump switch gates of 2 fins, 8.3 ps at FO4, tables/delay_tt.csv
+NOup UP au VDD VDD pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)} $ taper near 3: au's 3 fins, these 6, the pump's 16 slvt switch fins a net (6.7 ps at FO3, tables/delay_tt.csv)
 NOun UP au VSS VSS nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)}
 NObup UPB bu VDD VDD pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)}
 NObun UPB bu VSS VSS nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -44,7 +44,7 @@ NKxdn xbd xd VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NKxfdp xd xbd VDD VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * DN AND DNB DRIVERS
-NAdp ad qd VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+NAdp ad qd VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 NAdn ad qd VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Ntdn qd VDD bd VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Ntdp qd VSS bd VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
@@ -56,6 +56,8 @@ NOdp DN ad VDD VDD pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)}
 NOdn DN ad VSS VSS nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)}
 NObdp DNB bd VDD VDD pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)}
 NObdn DNB bd VSS VSS nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)}
+NDdn VSS DN VSS VSS nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ dummy gate: the pump's PMOS switches on DN and DNB take 2.0 to 2.3 fins' charge a swing less than its NMOS switches on UP and UPB
+NDdnb VSS DNB VSS VSS nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * RESET: AND OF BOTH OUTPUTS, DELAYED
 Nrp1 rstn qu VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}

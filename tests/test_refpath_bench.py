@@ -29,6 +29,35 @@ def test_steering_refuses_a_load_it_cannot_bias(case, old, new, message):
         refpath.steering(text.replace(old, new, 1))
 
 
+# GATE CHARGE
+FC = 1e-15
+SWINGS = {"q_up_rise": -0.38 * FC, "q_up_fall": 0.38 * FC, "q_upb_rise": -0.40 * FC, "q_upb_fall": 0.40 * FC,
+          "q_dn_rise": -0.30 * FC, "q_dn_fall": 0.30 * FC, "q_dnb_rise": -0.28 * FC, "q_dnb_fall": 0.28 * FC}
+
+
+def test_swing_charge_known_answer():
+    assert refpath.swing_charge(SWINGS, "up") == pytest.approx(0.38 * FC)
+    assert refpath.swing_charge(dict(SWINGS, q_up_fall=0.39 * FC), "up") == pytest.approx(0.385 * FC)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.38 * FC, -0.38 * FC), (-0.38 * FC, -0.38 * FC), (-0.38 * FC, 0.19 * FC), (0.0, 0.0)])
+def test_swing_charge_refuses_a_garbled_swing(rise, fall):
+    with pytest.raises(refpath.spicerun.SimulationError):
+        refpath.swing_charge({"q_up_rise": rise, "q_up_fall": fall}, "up")
+
+
+def test_swing_charge_missing():
+    with pytest.raises(KeyError):
+        refpath.swing_charge({"q_up_rise": -0.38 * FC}, "up")
+
+
+def test_dummy_fins_both_sides():
+    charges = {"up": 0.38 * FC, "upb": 0.40 * FC, "dn": 0.30 * FC, "dnb": 0.28 * FC, "fin": 0.05 * FC}
+    assert refpath.dummy_fins(charges) == pytest.approx(2.0)
+    heavy = {"up": 0.30 * FC, "upb": 0.28 * FC, "dn": 0.38 * FC, "dnb": 0.40 * FC, "fin": 0.05 * FC}
+    assert refpath.dummy_fins(heavy) == pytest.approx(-2.0)
+
+
 # SWITCH TIMING
 EDGES = {
     "up_rise_at": 100 * PS, "up_fall_at": 150 * PS, "upb_fall_at": 101 * PS, "upb_rise_at": 149 * PS,
