@@ -186,8 +186,19 @@ listed as open, and its rule stands in ``signoff/pending``.
    * - D5
      - The detector drives 4 to 6 times the load it was sized for, with unequal UP and DN loads.
      - High
-     - Outputs tapered to the pump's switches, equal loads, refpath bench loaded by them.
-     - Open: comes with the matching and spur benches.
+     - The present pump puts two 8-fin slvt switches on every output, 16 fins a net, NMOS on UP
+       and UPB and PMOS on DN and DNB. The outputs taper near 3 a stage (a 3-fin first inverter,
+       a 6-fin output), a 2-fin NMOS dummy gate on DN and DNB makes their charge a swing equal to
+       that of UP and UPB, and each true branch's first inverter has two P fins so that it keeps
+       up with the pass-gate branch. The refpath bench drives the steering switches taken from
+       the pump's netlist, at code 16 and VDD - VCTRL 0.435 V. Two devices were added.
+     - Refpath records (``doc/runs/refpath_*.txt``). Before the change (commit 8b1d424) UP fell
+       3.06, 4.60 and 2.12 ps after DNB rose at tt, ss_hot and ff_cold. After it (commit
+       b0cd31b) the largest difference between matching UP-side and DN-side switch edges is
+       0.91, 0.85 and 0.81 ps, every 20-80% edge is 2.7 to 8.4 ps against an overlap of 47.9,
+       61.7 and 37.3 ps, the dummy fins that equal the charge read 2.25, 2.01 and 2.29, and the
+       PHOK window is at least 37.75, 48.75 and 28.25 ps, above the 15 ps static offset budget. Fixed for
+       the detector. The pump's share of the static offset is judged by its own bench.
    * - V1
      - loop_correction was judged by a criterion changed after it failed.
      - High

@@ -44,6 +44,19 @@ Figures name the run or bench that showed them.
   ss_hot / ff_cold).
 - **A flag clock taken from the reset net widened UP and DN by 0.9 ps.** Fix: the flag clock is a
   NAND of the two window chains, and the reset net keeps its load.
+- **UP fell 2 to 5 ps after DNB rose once the pump's own switches were the load** (review D5).
+  The refpath bench had loaded each output with four 2-fin lvt gates, half of them PMOS, while
+  the pump puts two 8-fin slvt switches on every net, NMOS on UP and UPB and PMOS on DN and DNB.
+  With those switches as the load (refpath records of commit 8b1d424) the edges stayed at 3 to
+  9.5 ps (20-80%), but UP fell 3.06, 4.60 and 2.12 ps after DNB rose at tt, ss_hot and ff_cold,
+  so the sink conducted longer than the source, and UPB rose up to 3.3 ps before DN fell. Most of
+  this is the detector's own: in trial runs without a load (not recorded) UP still fell 2.4 ps
+  late at tt, because the pass gate of the complementary branch hands a falling qu on faster
+  than the one-fin inverter of the true branch. The rest is the load, since the NMOS switches
+  take 0.38 fC a swing and the PMOS switches 0.30 fC at tt. A wider output stage (6 fins) did not
+  help in the trial runs. Fix: two P fins in the first inverter of each true branch, and a 2-fin
+  NMOS dummy gate on DN and DNB, which makes up the charge (2.0 to 2.3 fins at the three
+  corners).
 
 ## Pump and loop filter
 
