@@ -56,7 +56,9 @@ Figures name the run or bench that showed them.
   take 0.38 fC a swing and the PMOS switches 0.30 fC at tt. A wider output stage (6 fins) did not
   help in the trial runs. Fix: two P fins in the first inverter of each true branch, and a 2-fin
   NMOS dummy gate on DN and DNB, which makes up the charge (2.0 to 2.3 fins at the three
-  corners).
+  corners). The bench holds VDD - VCTRL at 0.435 V. At the usable range's ends (0.37 and 0.50 V)
+  the largest edge difference grows to 1.2 to 1.7 ps in trial runs (not recorded), because the
+  switches' charge moves with VCTRL while the dummy's does not.
 
 ## Pump and loop filter
 
