@@ -44,6 +44,8 @@ SETTLE_TAUS = 1.5
 # 'timestep too small'; at ff_cold 4.99 ps steps ended it within 50 ns.
 SETTLE_MAX_STEP = {"tt": 4.99e-12, "ss": 4.99e-12, "ff": 3.33e-12}
 TRANSISTOR_MAX_STEP = 1.99e-12
+# The model's loop opens at band 7 before its controls are set, so its ring runs need that band too
+MODEL_OPENING_BAND = 7
 
 
 class BenchError(RuntimeError):
@@ -612,9 +614,13 @@ def release_run(corner, folder, settings, start, stop=30e-9):
 
 
 # MODEL COMPARISON
-def model_parameters(corner, folder, jobs=1):
+def model_parameters(corner, folder, band, jobs=1):
     """The model's parameters from its own block runs at this corner; None while the model has no step
-    response or its runs fail, which the report prints."""
+    response or its runs fail, which the report prints.
+
+    The step comparison reads the ring at the corner's own capacitor scale in the chosen band only,
+    so the ring is measured there alone (the model bench measures every scale and band).
+    """
     try:
         from model import params as model_params
         from model import response as model_response
@@ -623,10 +629,21 @@ def model_parameters(corner, folder, jobs=1):
     if not (hasattr(model_params, "measure") and hasattr(model_response, "step_response")):
         return None
     try:
-        return model_params.measure(corner, str(folder / "model"), jobs=jobs)
+        return model_params.measure(corner, str(folder / "model"), jobs=jobs, scales=model_scales(corner),
+                                    bands=model_bands(band))
     except Exception as error:  # noqa: BLE001
         print(f"run model: parameters failed ({type(error).__name__}: {error})", flush=True)
         return None
+
+
+def model_scales(corner):
+    """Capacitor scales of the model's ring runs for the step comparison: the corner's own."""
+    return [spicerun.corners()[corner]["params"]["cscale"]]
+
+
+def model_bands(band):
+    """Bands of the model's ring runs for the step comparison: the chosen one and MODEL_OPENING_BAND."""
+    return sorted({band, MODEL_OPENING_BAND})
 
 
 def model_error(measured, settings, vctrl, extra):
@@ -774,7 +791,7 @@ def main(argv=None):
             settling = pool.submit(settling_run, corner, folder, dict(settings, release=release),
                                    args.settle_us and args.settle_us * 1e-6, True, args.options)
             aligned = align(corner, folder, settings, best["vctrl"], best["kvco"])
-            modelled = pool.submit(model_parameters, corner, folder)
+            modelled = pool.submit(model_parameters, corner, folder, best["band"])
             check = transistor_runs(corner, folder, settings, aligned, cycles=args.cycles)
             measured = modelled.result()
             settle = settling.result()

@@ -414,3 +414,53 @@ def test_settle_stop_follows_the_corner_passives():
 def test_settle_stop_refuses_no_current_or_passive(current, c1, r1):
     with pytest.raises(ValueError):
         loop.settle_stop(64e-9, 0.26, 0.27, current, c1, r1)
+
+
+# MODEL PARAMETERS FOR THE STEP COMPARISON
+def narrowed(params, band):
+    """A copy of measured parameters holding the ring only where the loop bench measures it."""
+    scale = f"{loop.model_scales(params['corner'])[0]:g}"
+    ring = {scale: {key: rows for key, rows in params["ring"][scale].items() if int(key) in loop.model_bands(band)}}
+    return dict(params, ring=ring)
+
+
+@pytest.mark.parametrize("name, band, bands", [("tt", 2, [2, 7]), ("ss_hot", 7, [7]), ("ff_cold", 0, [0, 7])])
+def test_model_parameters_narrow_the_ring_to_the_corner_scale_and_band(tmp_path, monkeypatch, name, band, bands):
+    from model import params as model_params
+
+    asked = {}
+
+    def measure(corner, folder, jobs=1, scales=None, bands=None):
+        asked.update(corner=corner, folder=folder, scales=scales, bands=bands)
+        return {"ring": {}}
+
+    monkeypatch.setattr(model_params, "measure", measure)
+    assert loop.model_parameters(name, tmp_path, band) == {"ring": {}}
+    assert asked["scales"] == [corner(name)["params"]["cscale"]]
+    assert asked["bands"] == bands
+    assert asked["folder"] == str(tmp_path / "model")
+
+
+def test_model_parameters_failed_run_gives_none(tmp_path, monkeypatch):
+    from model import params as model_params
+
+    def measure(*args, **kwargs):
+        raise model_params.ParameterError("no ring")
+
+    monkeypatch.setattr(model_params, "measure", measure)
+    assert loop.model_parameters("tt", tmp_path, 2) is None
+
+
+def test_narrowed_parameters_serve_the_model_loop(case):
+    import json
+
+    from model import loop as model_loop
+
+    params = json.loads(case("logic_model_params.json").read_text())
+    model = model_loop.Loop(narrowed(params, 2))
+    model.set_controls(band=2)
+    assert sorted(model.curves) == [2, 7]
+    # without the opening band the model cannot start
+    params["ring"]["1"].pop(str(loop.MODEL_OPENING_BAND))
+    with pytest.raises(ValueError):
+        model_loop.Loop(narrowed(params, 2))
