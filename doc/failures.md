@@ -452,3 +452,27 @@ Figures name the run or bench that showed them.
   ss_hot at 10 ps steps agreed with the 4.99 ps run within 3.7 ps over its first 150 ns and took
   half the points, but stopped at 510 ns of its 788; tt stopped at 99.9 ns with 6.66 ps steps and
   within 0.4 ns with 8.33 and 10 ps. Not mended: `signoff/pending`, ci-time.
+  Tried again on the decks of the signoff run of commit 2ed5255 (trial runs, the first 3 to 150 ns):
+  - The stops come from the first failed Newton step, not from the step size. Every shorter retry
+    then fails too, down to 1e-23 s, even on a quiet node or on one held by an ideal source through
+    1 mohm, so the kit's BSIM-CMG devices (loaded through OSDI) seem to restart each retry from the
+    failed iterate rather than from the last accepted point. One ced cell with ideal inputs stops
+    the same way at 50 ps steps and runs at 15 ps, or with its output inverter or output wire
+    removed. No deck setting mends it, so the settling run keeps 4.99 ps (3.33 ps at ff).
+  - tt at 6.66 ps stopped at 99.85 ns on the step after a divider edge's ramp, where the
+    breakpoint restart had grown the step through 3.24 and 6.49 ps.
+  - An analog oscillator (phase on a 1 F capacitor from the fitted f(VBP) over N, 20 ps ramps into
+    the kit inverter) lifts the trtol 1 that XSPICE forces, but its edges set no breakpoint. At
+    4.99 ps it cost as much as d_osc (617 s for 150 ns at tt), and at 20 ps it stopped at 77 ps, or
+    at the first edge (0.95 ns) with chgtol 1e-17 or 1e-18.
+  - chgtol 1e-16 with d_osc and 50 ps steps ran 30 ns at tt, but the truncation error then holds
+    every edge at 1 to 2 ps for 200 ps, and it took 175 s of CPU against 114 s at 4.99 ps. It
+    stopped at 8.3 ns with chgtol 3e-16 and at 71 ps with 1e-15. Gear with chgtol 3e-16 took 159 s.
+  - Gear alone stopped at 74 ps with 10 ps steps and at 394 ps with 8 ps.
+  - vntol 1e-4 or 1e-3, itl4 from 3 to 1000, KLU, pivtol and pivrel changed nothing.
+  - A step window (a sine of 30 to 75 ps on an isolated 1 pF capacitor, switched on around every
+    edge, over the start and after the release) held the step near 4 ps there and let 50 ps steps
+    through elsewhere. It stopped between 0.17 and 10.4 ns at tt and took 265 points a ns where it
+    ran, against 206 at 4.99 ps.
+  - At 4.99 ps the settling run takes 2.58 Newton iterations a point (tt, first 30 ns), so options
+    that only save iterations cannot bring it to 60% of its CPU.
