@@ -476,3 +476,6 @@ Figures name the run or bench that showed them.
     ran, against 206 at 4.99 ps.
   - At 4.99 ps the settling run takes 2.58 Newton iterations a point (tt, first 30 ns), so options
     that only save iterations cannot bring it to 60% of its CPU.
+  - The transistor and transistor_nostep decks at 2.99 ps, kept at the VCTRL aligned at 1.99 ps,
+    left tt's twin 5.3 ps further out (15.5 ps), since the ring runs 0.05% slower at 2.99 ps. Fix:
+    the alignment runs take the same step, which brought the twin within 0.8 ps at every corner.
