@@ -91,6 +91,11 @@ def steering(text):
     return f".subckt cp_steering {' '.join(STEERING_NODES)}\n{body}\n.ends cp_steering\n", fins
 
 
+def load_bias():
+    """VDD - VCTRL at the steering switches (vsg_load) and the current of each sink and source (i_load)."""
+    return {"vsg_load": LOAD_VSG, "i_load": LOAD_CODE * codes.PUMP_LSB["double_edge"]["prop"]}
+
+
 def swing_charge(values, name):
     """Charge of one swing (C) from the charges read over a rise and the fall after it, which must cancel."""
     rise, fall = values[f"q_{name}_rise"], values[f"q_{name}_fall"]
@@ -147,7 +152,7 @@ def includes(folder):
 
 def simulate(corner, deck, params, folder, name):
     header = spicerun.header(None if spicerun.under_signoff() else corner)
-    params = dict(params, vsg_load=LOAD_VSG, i_load=LOAD_CODE * codes.PUMP_LSB["double_edge"]["prop"])
+    params = dict(params, **load_bias())
     values = " ".join(f"{key}={value:.6g}" for key, value in params.items())
     load, _ = steering(pump_netlist())
     text = header + ".param mm=0\n" + f".param {values}\n" + includes(folder) + load + (DECKS / deck).read_text()

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from benches import spicerun, vco  # noqa: E402
+from benches import refpath, spicerun, vco  # noqa: E402
 from gusedge import codes  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
@@ -73,8 +73,8 @@ def with_cscale(text, cscale):
     return text
 
 
-def plain_deck(name, corner, folder, params=None):
-    """Header, leaf cells and a deck of benches/decks, its .param defaults replaced by params."""
+def plain_deck(name, corner, folder, params=None, extra=""):
+    """Header, leaf cells, extra lines and a deck of benches/decks, its .param defaults replaced by params."""
     text = (DECKS / f"{name}.sp").read_text()
     for key, value in (params or {}).items():
         text, count = re.subn(rf"(^\.param .*\b{key}=)\S+", rf"\g<1>{value}", text, count=1, flags=re.MULTILINE)
@@ -82,7 +82,7 @@ def plain_deck(name, corner, folder, params=None):
             raise ParameterError(f"{name}.sp has no parameter {key}")
     title, body = text.split("\n", 1)
     head = spicerun.header() if spicerun.under_signoff() else spicerun.header(corner)
-    return f"{title}\n{head}.param mm=0\n.include {spicerun.cells(folder)}\n{body}"
+    return f"{title}\n{head}.param mm=0\n.include {spicerun.cells(folder)}\n{extra}{body}"
 
 
 def read_columns(path, columns):
@@ -240,9 +240,20 @@ def preset_levels(corner, folder):
 
 
 # PULSE PATHS AND DETECTOR
+def steering_load(folder):
+    """The pump's steering switches from the cells file as refpath's cp_steering, with that bench's bias."""
+    try:
+        subckt, _ = refpath.steering(spicerun.cells(folder).read_text())
+    except refpath.spicerun.SimulationError as error:
+        raise ParameterError(f"model_path: {error}") from error
+    bias = " ".join(f"{key}={value:.6g}" for key, value in refpath.load_bias().items())
+    return f".param {bias}\n{subckt}"
+
+
 def pulse_paths(corner, folder):
     folder = pathlib.Path(folder) / "path"
-    log = spicerun.run(plain_deck("model_path", corner, folder), folder, "model_path")
+    deck = plain_deck("model_path", corner, folder, extra=steering_load(folder))
+    log = spicerun.run(deck, folder, "model_path")
     names = ["ref_rise", "ref_fall", "div_rise", "ref_to_up", "div_to_dn", "reset_up", "reset_dn",
              "div_to_dn_lead", "ref_to_up_lag"]
     values = spicerun.measures(log, names)

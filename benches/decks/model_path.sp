@@ -6,7 +6,6 @@
 
 * SUPPLIES, RAMPED FROM ZERO (uic)
 Vdd VDD 0 pwl(0 0 100p {vdd})
-Vmid MID 0 pwl(0 0 100p {vdd/2})
 
 * REFERENCE: 50 ps 20-80% edges (83.3 ps 0-100%), through a driver's resistance
 .param t_edge=83.33p t_period=2n
@@ -39,23 +38,23 @@ Xpmerge_d PD 0 DIVP VDD 0 pmerge
 * DETECTOR
 Xpfd REFP DIVP UP UPB DN DNB PHOK VDD 0 pfd
 
-* LOADS: pump switch gates, four lvt nfin=2 gates an output; PHOK into one logic gate
-Nlup1 MID UP 0 0 nmos_lvt l=20n nfin=2
-Nlup2 MID UP 0 0 nmos_lvt l=20n nfin=2
-Nlup3 MID UP VDD VDD pmos_lvt l=20n nfin=2
-Nlup4 MID UP VDD VDD pmos_lvt l=20n nfin=2
-Nlupb1 MID UPB 0 0 nmos_lvt l=20n nfin=2
-Nlupb2 MID UPB 0 0 nmos_lvt l=20n nfin=2
-Nlupb3 MID UPB VDD VDD pmos_lvt l=20n nfin=2
-Nlupb4 MID UPB VDD VDD pmos_lvt l=20n nfin=2
-Nldn1 MID DN 0 0 nmos_lvt l=20n nfin=2
-Nldn2 MID DN 0 0 nmos_lvt l=20n nfin=2
-Nldn3 MID DN VDD VDD pmos_lvt l=20n nfin=2
-Nldn4 MID DN VDD VDD pmos_lvt l=20n nfin=2
-Nldnb1 MID DNB 0 0 nmos_lvt l=20n nfin=2
-Nldnb2 MID DNB 0 0 nmos_lvt l=20n nfin=2
-Nldnb3 MID DNB VDD VDD pmos_lvt l=20n nfin=2
-Nldnb4 MID DNB VDD VDD pmos_lvt l=20n nfin=2
+* LOADS: the pump's own steering switches (cp_steering, taken from the cells' cp), biased at
+* vsg_load and i_load as in the refpath bench's detector deck. Sources stand in for the filter and
+* the dummy followers on the drains and for the code's sinks and sources on the common nodes.
+Xload UP UPB DN DNB VP VI dummy_p dummy_i nsp psp nsi psi VDD 0 cp_steering
+Vvp VP 0 pwl(0 0 100p {vdd-vsg_load})
+Vvi VI 0 pwl(0 0 100p {vdd-vsg_load})
+Vdummy_p dummy_p 0 pwl(0 0 100p {vdd-vsg_load})
+Vdummy_i dummy_i 0 pwl(0 0 100p {vdd-vsg_load})
+Insp nsp 0 pwl(0 0 200p 0 300p {i_load})
+Insi nsi 0 pwl(0 0 200p 0 300p {i_load})
+Ipsp VDD psp pwl(0 0 200p 0 300p {i_load})
+Ipsi VDD psi pwl(0 0 200p 0 300p {i_load})
+Cwl1 nsp 0 {cwire}
+Cwl2 nsi 0 {cwire}
+Cwl3 psp 0 {cwire}
+Cwl4 psi 0 {cwire}
+* PHOK into one logic gate
 Nlhp phok_load PHOK VDD VDD pmos_lvt l=20n nfin=1
 Nlhn phok_load PHOK 0 0 nmos_lvt l=20n nfin=1
 Cw1 CLK 0 {cwire}
