@@ -121,6 +121,88 @@ def test_cscale_replaced_once():
         params.with_cscale("* x\n.param rscale=1.2\n", 0.8)
 
 
+
+# PULSE PATHS AND DETECTOR
+PS = 1e-12
+PATH_MEASURES = {"ref_rise": 44, "ref_fall": 45, "div_rise": 46, "ref_to_up": 33, "ref_to_up_lag": 35,
+                 "div_to_dn": 34, "div_to_dn_lead": 38, "reset_up": 44, "reset_dn": 48}
+
+
+def cells_from(monkeypatch, tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    monkeypatch.setattr(params.spicerun, "cells", lambda folder, drop=(): path)
+
+
+def test_steering_load_from_the_cells_file(monkeypatch, tmp_path, case):
+    cells_from(monkeypatch, tmp_path, case("cp_steering.sp").read_text())
+    load = params.steering_load(tmp_path)
+    assert load.startswith(".param vsg_load=0.435 i_load=6.4e-06\n.subckt cp_steering UP UPB DN DNB VP VI ")
+    assert "Nppdn VP DNB psp VDD pmos_slvt l=20n nfin=3" in load
+    assert "Nnbias" not in load and "Nx " not in load
+
+
+@pytest.mark.parametrize("gate, removed", [
+    ("UP", ["Nnpup VP UP nsp VSS nmos_slvt l=20n nfin=8 $ a comment with DN in it\n",
+            "Nniup VI UP nsi VSS nmos_slvt\n+ l=20n nfin=4\n"]),
+    ("UPB", ["Nnpdum dummy_p UPB nsp VSS nmos_slvt l=20n nfin=8\n"]),
+    ("DN", ["Nppdum dummy_p DN psp VDD pmos_slvt l=20n nfin=6\n"]),
+    ("DNB", ["Nppdn VP DNB psp VDD pmos_slvt l=20n nfin=3\n"]),
+])
+def test_steering_load_missing_a_switch(monkeypatch, tmp_path, case, gate, removed):
+    text = case("cp_steering.sp").read_text()
+    for line in removed:
+        assert line in text
+        text = text.replace(line, "")
+    cells_from(monkeypatch, tmp_path, text)
+    with pytest.raises(params.ParameterError, match=rf"no pump device on {gate}$"):
+        params.steering_load(tmp_path)
+
+
+def test_steering_load_without_a_pump(monkeypatch, tmp_path, case):
+    cells_from(monkeypatch, tmp_path, case("cp_steering.sp").read_text().replace(".subckt cp ", ".subckt cp2 "))
+    with pytest.raises(params.ParameterError, match="no subcircuit cp"):
+        params.steering_load(tmp_path)
+
+
+def path_log(values):
+    return "".join(f"{key} = {value * PS:.6e}\n" for key, value in values.items())
+
+
+def test_pulse_paths_known_answer_and_load(monkeypatch, tmp_path, case):
+    cells_from(monkeypatch, tmp_path, case("cp_steering.sp").read_text())
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return path_log(PATH_MEASURES)
+    monkeypatch.setattr(params.spicerun, "run", run)
+    found = params.pulse_paths("tt", tmp_path)
+    expected = {"ref_rise_s": 44, "ref_fall_s": 45, "div_s": 46, "ref_to_up_s": 34, "div_to_dn_s": 36, "reset_s": 46}
+    assert found == pytest.approx({key: value * PS for key, value in expected.items()})
+    deck = decks[0]
+    assert deck.count(".subckt cp_steering ") == 1
+    assert deck.index(".include ") < deck.index(".subckt cp_steering ") < deck.index("Xpfd ")
+    assert "Xload UP UPB DN DNB VP VI dummy_p dummy_i nsp psp nsi psi VDD 0 cp_steering" in deck
+    assert " MID " not in deck
+
+
+@pytest.mark.parametrize("key, value", [("reset_dn", -3), ("div_rise", 1200), ("ref_to_up_lag", 0)])
+def test_pulse_paths_refuses_a_delay_out_of_range(monkeypatch, tmp_path, case, key, value):
+    cells_from(monkeypatch, tmp_path, case("cp_steering.sp").read_text())
+    changed = dict(PATH_MEASURES, **{key: value})
+    monkeypatch.setattr(params.spicerun, "run", lambda deck, folder, name: path_log(changed))
+    with pytest.raises(params.ParameterError, match=key):
+        params.pulse_paths("tt", tmp_path)
+
+
+def test_pulse_paths_missing_measure(monkeypatch, tmp_path, case):
+    cells_from(monkeypatch, tmp_path, case("cp_steering.sp").read_text())
+    missing = {key: value for key, value in PATH_MEASURES.items() if key != "div_to_dn_lead"}
+    monkeypatch.setattr(params.spicerun, "run", lambda deck, folder, name: path_log(missing))
+    with pytest.raises(params.spicerun.SimulationError, match="div_to_dn_lead"):
+        params.pulse_paths("tt", tmp_path)
+
 # RING
 def test_ring_curve_and_lock_point():
     curve = loop.ring_curve([(0.3, 4e9), (0.2, 6e9)])
