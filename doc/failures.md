@@ -448,6 +448,14 @@ Figures name the run or bench that showed them.
   exited before printing anything. Peaking then had no value rather than a failing one. Fix: a
   walk that fails leaves only its own mode's settling row without a figure (which fails that row,
   with the reason printed), and peaking and bandwidth, measured before the walks, are printed.
+- **The model's path deck loaded the detector with stand-in gates.** Each output drove four
+  2-fin lvt gates, half of them PMOS, after the refpath bench had moved to the pump's own
+  steering switches. Fix: the deck takes the same cp_steering load from the cells file's cp,
+  with the refpath bench's bias. In trial runs of the path deck alone at tt (not recorded), the
+  load moved REFP to UP by +0.2 ps, DIVP to DN by +0.5 ps and the reset by +0.4 ps, while the
+  detector's output change had moved them by +1.0, +1.4 and -5.2 ps. In the model bench at tt
+  each of the two changes lengthens both settling figures by 4 ns, and peaking and bandwidth
+  move by under 0.02 (record model_tt against that of commit d34492c).
 
 ## Open
 
