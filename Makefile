@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/gusedge.toml
 
-.PHONY: all loop test signoff pytest pending tables vco divider refpath pump behav model loop-full release plots clean
+.PHONY: all loop test signoff pytest pending tables vco divider refpath pump behav model refskew loop-full release plots clean
 
 all: loop
 
@@ -59,6 +59,11 @@ behav:
 model:
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
+# WIRES=layout puts every wire load at cwire_layout, the layout step's value
+WIRES ?= schematic
+refskew:
+	$(PYTHON) benches/refskew.py --corner $(CORNER) --wires $(WIRES)
+
 # LOGIC: the reset test and the bench around the model, synthesis, generated inputs
 .PHONY: logic logic-synth logic-params rtl-constants record-logic
 logic:
@@ -106,6 +111,16 @@ LOOP_RECORDS := $(CORNERS:%=record-loop-%)
 .PHONY: $(LOOP_RECORDS)
 $(LOOP_RECORDS): record-loop-%:
 	$(call record,loop,$*,$(PYTHON) benches/loop.py --corner $* $(if $(filter tt,$*),--plot doc/plots/lock_tt.png))
+
+# Each refskew run keeps two ngspice processes busy; the _layout records have every wire load doubled.
+REFSKEW_RECORDS := $(CORNERS:%=record-refskew-%) $(CORNERS:%=record-refskew-%_layout)
+.PHONY: $(REFSKEW_RECORDS)
+
+$(filter-out %_layout,$(REFSKEW_RECORDS)): record-refskew-%:
+	$(call record,refskew,$*,$(PYTHON) benches/refskew.py --corner $* --folder build/refskew/$*)
+
+$(filter %_layout,$(REFSKEW_RECORDS)): record-refskew-%_layout:
+	$(call record,refskew,$*_layout,$(PYTHON) benches/refskew.py --corner $* --wires layout --folder build/refskew/$*_layout)
 
 $(PUMP_RECORDS): record-pump-%:
 	$(call record,pump,$*,$(PYTHON) benches/pump.py --corner $*)

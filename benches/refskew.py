@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+import argparse
+import pathlib
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches import spicerun  # noqa: E402
+from measure import skew, waveform  # noqa: E402
+
+ROOT = spicerun.ROOT
+CELLS = ("ced", "pgen", "pmerge", "pfd")
+SEEDS = range(1, 201)
+WORKERS = 2
+
+# REFERENCE TIMING (s)
+PERIOD = 4e-9
+RAMP = 50e-12 / 0.6  # 50 ps from 20 to 80%
+FIRST_EDGE = 0.1e-9
+SOURCE_OHMS = 100
+TAIL = 0.25e-9  # after the falling crossing: covers the REFP pulse at every corner
+PAIR_WITHIN = 0.2e-9
+# STEP CONTROL: the kit's devices give ngspice no truncation error, so the step follows the wire
+# capacitors' charge, which sits far under the default chgtol (1e-14 C); at 1e-18 C the steps shrink
+# to about 0.3 ps over the edges and grow to MAX_STEP between them. Against 0.25 ps fixed steps the
+# skew of seeds 1 to 4 moved by at most 0.03 ps at every corner.
+STEP = 1e-12
+MAX_STEP = 20e-12
+OPTIONS = "method=trap chgtol=1e-18 trtol=2"
+
+# DETECTOR'S DIVIDER INPUT: one 55 ps pulse 40 ps after each reference crossing, near where the
+# divider's pulse lands in lock, so the detector is reset and idle at each reference edge
+DIV_DELAY = 40e-12
+DIV_WIDTH = 55e-12
+DIV_EDGE = 12e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def header(corner, wires):
+    """The corner's header with its seed option removed, and cwire set to cwire_layout for wires='layout'.
+
+    mc_source reads the deck again for every seed, so a seed option in the deck would undo setseed.
+    """
+    text = spicerun.header(None if spicerun.under_signoff() else corner)
+    text = re.sub(r"(?im)^(\.options?\b.*?)\s+seed\s*=\s*\S+", r"\1", text)
+    text = re.sub(r"(?im)^\.options?\s*$\n?", "", text)
+    if re.search(r"(?i)\bseed\s*=", text):
+        raise BenchError("header: a seed setting is left after removing the seed option")
+    if wires == "layout":
+        layout = re.search(r"\bcwire_layout\s*=\s*([-+0-9.eE]+)", text)
+        text, count = re.subn(r"\bcwire(\s*=\s*)[-+0-9.eE]+", lambda match: "cwire" + match.group(1) + layout.group(1),
+                              text) if layout else (text, 0)
+        if count != 1:
+            raise BenchError("header: cwire and cwire_layout must each be set exactly once")
+    return text
+
+
+def supply(text):
+    match = re.search(r"\bvdd\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        raise BenchError("header: no vdd parameter")
+    return float(match.group(1))
+
+
+def includes(folder):
+    if spicerun.under_signoff():
+        return f".include {spicerun.cells(folder)}\n"
+    return "".join(spicerun.parent(name) for name in CELLS)
+
+
+def crossing_times():
+    rise = FIRST_EDGE + RAMP / 2
+    return rise, rise + PERIOD / 2
+
+
+def clock_pwl(invert):
+    low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
+    start_rise = FIRST_EDGE
+    start_fall = FIRST_EDGE + PERIOD / 2
+    points = [(0, low), (start_rise, low), (start_rise + RAMP, high), (start_fall, high), (start_fall + RAMP, low)]
+    return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
+
+
+def div_pwl():
+    points = [(0, "{vdd}")]
+    for crossing in crossing_times():
+        start = crossing + DIV_DELAY
+        points += [(start, "{vdd}"), (start + DIV_EDGE, "0"), (start + DIV_WIDTH, "0"),
+                   (start + DIV_WIDTH + DIV_EDGE, "{vdd}")]
+    return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
+
+
+def deck(corner, wires, seeds, folder):
+    stop = crossing_times()[1] + TAIL
+    lines = [
+        f"* Reference path mismatch, seeds {seeds[0]} to {seeds[-1]}",
+        header(corner, wires).rstrip(),
+        ".param mm=1",
+        includes(folder).rstrip(),
+        "",
+        "* SUPPLY",
+        "Vdd VDD 0 {vdd}",
+        "",
+        f"* REFERENCE: 250 MHz, 50% duty, 50 ps 20-80% edges through {SOURCE_OHMS} ohm a side",
+        f"Vclk clk_source 0 pwl({clock_pwl(False)})",
+        f"Vclkb clkb_source 0 pwl({clock_pwl(True)})",
+        f"Rclk clk_source CLK {SOURCE_OHMS}",
+        f"Rclkb clkb_source CLKB {SOURCE_OHMS}",
+        "Cw1 CLK 0 {cwire}",
+        "Cw2 CLKB 0 {cwire}",
+        "",
+        "* REFERENCE PATH, double-edge mode",
+        "xced_r CLK CLKB ckr VDD 0 ced",
+        "xced_f CLKB CLK ckf VDD 0 ced",
+        "xpgen_r ckr VDD pr VDD 0 pgen",
+        "xpgen_f ckf VDD pf VDD 0 pgen",
+        "xpmerge pr pf refp VDD 0 pmerge",
+        "",
+        "* LOAD: THE DETECTOR'S REF INPUT GATES, THE NODES BEHIND THEM AT THEIR IDLE LEVELS",
+        "Nlxu2 VDD refp VDD VDD pmos_lvt l=20n nfin=2",
+        "Nlyu2 VDD refp 0 0 nmos_lvt l=20n nfin=3",
+        "Nlcdp cdb refp VDD VDD pmos_lvt l=20n nfin=1",
+        "Nlcdn cdb refp 0 0 nmos_lvt l=20n nfin=1",
+        "Nlcd2p cd cdb VDD VDD pmos_lvt l=20n nfin=1",
+        "Nlcd2n cd cdb 0 0 nmos_lvt l=20n nfin=1",
+        "Cw3 cdb 0 {cwire}",
+        "",
+        "* pgen_f's loop has an unstable operating point with IN high: start it disarmed, as after a pulse",
+        ".nodeset v(xpgen_f.arm)=0",
+        f".options {OPTIONS}",
+        ".control",
+        "foreach seed " + " ".join(str(seed) for seed in seeds),
+        "  setseed $seed",
+        "  mc_source",
+        f"  tran {STEP * 1e12:g}p {stop * 1e12:.3f}p 0 {MAX_STEP * 1e12:g}p",
+        "  write seed_{$seed}.raw v(clk) v(clkb) v(refp) v(pr) v(pf) v(xpgen_f.arm)",
+        "  destroy all",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_seeds(corner, wires, seeds, folder, name):
+    folder = pathlib.Path(folder)
+    for old in folder.glob("seed_*.raw"):
+        old.unlink()
+    spicerun.run(deck(corner, wires, seeds, folder), folder, name)
+    return folder
+
+
+def measure_seed(folder, seed, vdd):
+    path = pathlib.Path(folder) / f"seed_{seed}.raw"
+    traces = waveform.read_raw(path, ["v(clk)", "v(clkb)", "v(refp)", "v(pr)", "v(pf)", "v(xpgen_f.arm)"])
+    idle = {name: trace.value[0] for name, trace in traces.items() if name not in ("v(clk)", "v(clkb)")}
+    if max(idle.values()) > 0.1 * vdd:
+        raise BenchError(f"{path}: the run starts with " + ", ".join(f"{k} = {v:.3f} V" for k, v in idle.items())
+                         + ", not idle")
+    clk, clkb, refp = traces["v(clk)"], traces["v(clkb)"], traces["v(refp)"]
+    return skew.seed_skew(clk.time, clk.value, clkb.value, refp.value, vdd / 2, PAIR_WITHIN)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spicerun.corner_name())
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--wires", choices=("schematic", "layout"), default="schematic",
+                        help="layout: every wire load at cwire_layout, as the layout step sets it")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first N seeds, for timing")
+    args = parser.parse_args()
+    folder = pathlib.Path(args.folder or ROOT / "build" / "refskew" / f"{args.corner}_{args.wires}")
+    seeds = list(SEEDS)[: args.seeds]
+    vdd = supply(header(args.corner, args.wires))
+
+    # SEEDS, SPLIT OVER TWO NGSPICE SESSIONS
+    # The second session runs the first seed again, which must repeat it exactly.
+    start, cpu_start = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    shares = [seeds[worker::WORKERS] for worker in range(WORKERS)]
+    shares[-1] = shares[-1] + [seeds[0]]
+    folders = [folder / f"worker{index}" for index in range(WORKERS)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run_seeds, args.corner, args.wires, share, place, place.name)
+                for share, place in zip(shares, folders) if share]
+        for job in jobs:
+            job.result()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (usage.ru_utime - cpu_start.ru_utime) + (usage.ru_stime - cpu_start.ru_stime)
+    wall = time.time() - start
+
+    # PAIRING AND STATISTIC
+    places = {seed: place for share, place in zip(shares[:-1], folders) for seed in share}
+    places.update({seed: folders[-1] for seed in shares[-1][:-1]})
+    results = np.array([measure_seed(places[seed], seed, vdd) for seed in seeds])
+    skews, rises, falls = results[:, 0], results[:, 1], results[:, 2]
+    again = measure_seed(folders[-1], seeds[0], vdd)[0]
+    if abs(again - skews[0]) > 1e-16:
+        raise BenchError(f"seed {seeds[0]} gave {skews[0]:.6g} s and then {again:.6g} s")
+    if len(seeds) > 1 and len(np.unique(skews)) < len(seeds):
+        raise BenchError("two seeds gave exactly the same skew, so the seeds do not reach the draws")
+    ps = 1e12
+    index, worst = skew.worst(skews)
+    figures = {
+        "skew_3sigma_ps": skew.spread(skews) * ps,
+        "skew_mean_ps": float(np.mean(skews)) * ps,
+        "skew_sigma_ps": float(np.std(skews, ddof=1)) * ps,
+        "skew_worst_ps": worst * ps,
+        "skew_worst_seed": float(seeds[index]),
+        "refp_delay_rise_mean_ps": float(np.mean(rises)) * ps,
+        "refp_delay_fall_mean_ps": float(np.mean(falls)) * ps,
+        "seeds": float(len(seeds)),
+        "seed_repeat_ps": abs(again - skews[0]) * ps,
+        "cpu_seconds_per_seed": cpu / (len(seeds) + 1),
+        "cpu_seconds": cpu,
+        "wall_seconds": wall,
+    }
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, waveform.WaveformError, skew.SkewError, BenchError) as error:
+        print(f"refskew: {error}", file=sys.stderr)
+        sys.exit(1)
