@@ -41,6 +41,10 @@ DIV_WIDTH = 55e-12
 DIV_EDGE = 12e-12
 
 
+# pgen's nodes after a pulse, with IN still high, as shares of the supply
+DISARMED = {"pres": 1, "fb1": 0, "fb2": 1, "fb3": 0, "fb4": 1, "fb5": 0, "arm": 0, "armb": 1}
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -101,6 +105,7 @@ def div_pwl():
 
 def deck(corner, wires, seeds, folder):
     stop = crossing_times()[1] + TAIL
+    vdd = supply(header(corner, wires))
     lines = [
         f"* Reference path mismatch, seeds {seeds[0]} to {seeds[-1]}",
         header(corner, wires).rstrip(),
@@ -135,7 +140,7 @@ def deck(corner, wires, seeds, folder):
         "Cw3 cdb 0 {cwire}",
         "",
         "* pgen_f's loop has an unstable operating point with IN high: start it disarmed, as after a pulse",
-        ".nodeset v(xpgen_f.arm)=0",
+        ".nodeset v(pf)=0 " + " ".join(f"v(xpgen_f.{node})={level * vdd:g}" for node, level in DISARMED.items()),
         f".options {OPTIONS}",
         ".control",
         "foreach seed " + " ".join(str(seed) for seed in seeds),
