@@ -41,8 +41,11 @@ DIV_WIDTH = 55e-12
 DIV_EDGE = 12e-12
 
 
-# pgen's nodes after a pulse, with IN still high, as shares of the supply
-DISARMED = {"pres": 1, "fb1": 0, "fb2": 1, "fb3": 0, "fb4": 1, "fb5": 0, "arm": 0, "armb": 1}
+# Idle levels before the rising edge, as shares of the supply; pgen_f as after a pulse with IN still high
+IDLE = {"ckr": 0, "ckf": 1, "pr": 0, "pf": 0, "refp": 0, "cdb": 1, "cd": 0, "xpmerge.nor": 1,
+        "xpgen_r.arm": 1, "xpgen_r.pres": 1, "xpgen_r.fb1": 0, "xpgen_r.fb5": 0,
+        "xpgen_f.arm": 0, "xpgen_f.armb": 1, "xpgen_f.pres": 1, "xpgen_f.fb1": 0, "xpgen_f.fb2": 1,
+        "xpgen_f.fb3": 0, "xpgen_f.fb4": 1, "xpgen_f.fb5": 0}
 
 
 class BenchError(RuntimeError):
@@ -131,7 +134,8 @@ def deck(corner, wires, seeds, folder):
         "xpmerge pr pf refp VDD 0 pmerge",
         "",
         "* LOAD: THE DETECTOR'S REF INPUT GATES, THE NODES BEHIND THEM AT THEIR IDLE LEVELS",
-        "Nlxu2 VDD refp VDD VDD pmos_lvt l=20n nfin=2",
+        "Nlxu1 xsu 0 VDD VDD pmos_lvt l=20n nfin=2",
+        "Nlxu2 VDD refp xsu VDD pmos_lvt l=20n nfin=2",
         "Nlyu2 VDD refp 0 0 nmos_lvt l=20n nfin=3",
         "Nlcdp cdb refp VDD VDD pmos_lvt l=20n nfin=1",
         "Nlcdn cdb refp 0 0 nmos_lvt l=20n nfin=1",
@@ -139,8 +143,9 @@ def deck(corner, wires, seeds, folder):
         "Nlcd2n cd cdb 0 0 nmos_lvt l=20n nfin=1",
         "Cw3 cdb 0 {cwire}",
         "",
-        "* pgen_f's loop has an unstable operating point with IN high: start it disarmed, as after a pulse",
-        ".nodeset v(pf)=0 " + " ".join(f"v(xpgen_f.{node})={level * vdd:g}" for node, level in DISARMED.items()),
+        "* pgen_f's loop has an unstable operating point with IN high, and the operating point search",
+        "* failed on some seeds from zero: start every stage at its idle level, pgen_f disarmed as after a pulse",
+        ".nodeset " + " ".join(f"v({node})={level * vdd:g}" for node, level in IDLE.items()),
         f".options {OPTIONS}",
         ".control",
         "foreach seed " + " ".join(str(seed) for seed in seeds),
