@@ -15,37 +15,31 @@ from benches import spicerun  # noqa: E402
 from measure import skew, waveform  # noqa: E402
 
 ROOT = spicerun.ROOT
-CELLS = ("ced", "pgen", "pmerge", "pfd")
+CELLS = ("ced", "pgen", "pmerge")
 SEEDS = range(1, 201)
 WORKERS = 2
 
 # REFERENCE TIMING (s)
+# Every node starts at 0 V and the supply ramps up, since the operating point ended in NaN on some
+# seeds at ff_cold. A first falling edge then gives both pgens the history that they have in
+# operation: each measured edge comes half a period after the other pgen's last pulse. The bench
+# checks that the path is idle before the measured rising edge.
 PERIOD = 4e-9
 RAMP = 50e-12 / 0.6  # 50 ps from 20 to 80%
-FIRST_EDGE = 0.1e-9
+SUPPLY_RAMP = 100e-12
+FIRST_EDGE = 0.3e-9
+IDLE_CHECK = FIRST_EDGE + PERIOD / 2 - 50e-12
 SOURCE_OHMS = 100
 TAIL = 0.25e-9  # after the falling crossing: covers the REFP pulse at every corner
 PAIR_WITHIN = 0.2e-9
+
 # STEP CONTROL: the kit's devices give ngspice no truncation error, so the step follows the wire
 # capacitors' charge, which sits far under the default chgtol (1e-14 C); at 1e-18 C the steps shrink
 # to about 0.3 ps over the edges and grow to MAX_STEP between them. Against 0.25 ps fixed steps the
-# skew of seeds 1 to 4 moved by at most 0.03 ps at every corner.
+# skew of seeds 1 to 4 moved by at most 0.012 ps at every corner.
 STEP = 1e-12
 MAX_STEP = 20e-12
 OPTIONS = "method=trap chgtol=1e-18 trtol=2"
-
-# DETECTOR'S DIVIDER INPUT: one 55 ps pulse 40 ps after each reference crossing, near where the
-# divider's pulse lands in lock, so the detector is reset and idle at each reference edge
-DIV_DELAY = 40e-12
-DIV_WIDTH = 55e-12
-DIV_EDGE = 12e-12
-
-
-# Idle levels before the rising edge, as shares of the supply; pgen_f as after a pulse with IN still high
-IDLE = {"ckr": 0, "ckf": 1, "pr": 0, "pf": 0, "refp": 0, "cdb": 1, "cd": 0, "xpmerge.nor": 1,
-        "xpgen_r.arm": 1, "xpgen_r.pres": 1, "xpgen_r.fb1": 0, "xpgen_r.fb5": 0,
-        "xpgen_f.arm": 0, "xpgen_f.armb": 1, "xpgen_f.pres": 1, "xpgen_f.fb1": 0, "xpgen_f.fb2": 1,
-        "xpgen_f.fb3": 0, "xpgen_f.fb4": 1, "xpgen_f.fb5": 0}
 
 
 class BenchError(RuntimeError):
@@ -85,30 +79,23 @@ def includes(folder):
 
 
 def crossing_times():
-    rise = FIRST_EDGE + RAMP / 2
+    """The measured crossings: the rising edge and the falling edge half a period later."""
+    rise = FIRST_EDGE + PERIOD / 2 + RAMP / 2
     return rise, rise + PERIOD / 2
 
 
 def clock_pwl(invert):
+    """CLK (or CLKB) source: up with the supply, a first falling edge, then the measured rising and falling edges."""
     low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
-    start_rise = FIRST_EDGE
-    start_fall = FIRST_EDGE + PERIOD / 2
-    points = [(0, low), (start_rise, low), (start_rise + RAMP, high), (start_fall, high), (start_fall + RAMP, low)]
-    return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
-
-
-def div_pwl():
-    points = [(0, "{vdd}")]
-    for crossing in crossing_times():
-        start = crossing + DIV_DELAY
-        points += [(start, "{vdd}"), (start + DIV_EDGE, "0"), (start + DIV_WIDTH, "0"),
-                   (start + DIV_WIDTH + DIV_EDGE, "{vdd}")]
+    points = [(0, "0"), (SUPPLY_RAMP, high)]
+    for start, level, next_level in ((FIRST_EDGE, high, low), (FIRST_EDGE + PERIOD / 2, low, high),
+                                     (FIRST_EDGE + PERIOD, high, low)):
+        points += [(start, level), (start + RAMP, next_level)]
     return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
 
 
 def deck(corner, wires, seeds, folder):
     stop = crossing_times()[1] + TAIL
-    vdd = supply(header(corner, wires))
     lines = [
         f"* Reference path mismatch, seeds {seeds[0]} to {seeds[-1]}",
         header(corner, wires).rstrip(),
@@ -116,7 +103,7 @@ def deck(corner, wires, seeds, folder):
         includes(folder).rstrip(),
         "",
         "* SUPPLY",
-        "Vdd VDD 0 {vdd}",
+        f"Vdd VDD 0 pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {{vdd}})",
         "",
         f"* REFERENCE: 250 MHz, 50% duty, 50 ps 20-80% edges through {SOURCE_OHMS} ohm a side",
         f"Vclk clk_source 0 pwl({clock_pwl(False)})",
@@ -143,15 +130,12 @@ def deck(corner, wires, seeds, folder):
         "Nlcd2n cd cdb 0 0 nmos_lvt l=20n nfin=1",
         "Cw3 cdb 0 {cwire}",
         "",
-        "* pgen_f's loop has an unstable operating point with IN high, and the operating point search",
-        "* failed on some seeds from zero: start every stage at its idle level, pgen_f disarmed as after a pulse",
-        ".nodeset " + " ".join(f"v({node})={level * vdd:g}" for node, level in IDLE.items()),
         f".options {OPTIONS}",
         ".control",
         "foreach seed " + " ".join(str(seed) for seed in seeds),
         "  setseed $seed",
         "  mc_source",
-        f"  tran {STEP * 1e12:g}p {stop * 1e12:.3f}p 0 {MAX_STEP * 1e12:g}p",
+        f"  tran {STEP * 1e12:g}p {stop * 1e12:.3f}p 0 {MAX_STEP * 1e12:g}p uic",
         "  write seed_{$seed}.raw v(clk) v(clkb) v(refp) v(pr) v(pf) v(xpgen_f.arm)",
         "  destroy all",
         "end",
@@ -172,12 +156,13 @@ def run_seeds(corner, wires, seeds, folder, name):
 def measure_seed(folder, seed, vdd):
     path = pathlib.Path(folder) / f"seed_{seed}.raw"
     traces = waveform.read_raw(path, ["v(clk)", "v(clkb)", "v(refp)", "v(pr)", "v(pf)", "v(xpgen_f.arm)"])
-    idle = {name: trace.value[0] for name, trace in traces.items() if name not in ("v(clk)", "v(clkb)")}
+    idle = {name: float(np.interp(IDLE_CHECK, trace.time, trace.value))
+            for name, trace in traces.items() if name not in ("v(clk)", "v(clkb)")}
     if max(idle.values()) > 0.1 * vdd:
-        raise BenchError(f"{path}: the run starts with " + ", ".join(f"{k} = {v:.3f} V" for k, v in idle.items())
+        raise BenchError(f"{path}: at {IDLE_CHECK * 1e9:g} ns " + ", ".join(f"{k} = {v:.3f} V" for k, v in idle.items())
                          + ", not idle")
     clk, clkb, refp = traces["v(clk)"], traces["v(clkb)"], traces["v(refp)"]
-    return skew.seed_skew(clk.time, clk.value, clkb.value, refp.value, vdd / 2, PAIR_WITHIN)
+    return skew.seed_skew(clk.time, clk.value, clkb.value, refp.value, vdd / 2, PAIR_WITHIN, start=IDLE_CHECK)
 
 
 def main():

@@ -37,13 +37,20 @@ def pulse_delays(crossings, pulses, within):
     return np.array(delays)
 
 
-def seed_skew(time, clk, clkb, refp, threshold, within):
+def seed_skew(time, clk, clkb, refp, threshold, within, start=None):
     """Rising-edge delay minus falling-edge delay, from the reference's crossings to REFP's rise.
 
-    The run must hold exactly one rising and one falling reference crossing, and REFP no rising
-    edge that neither owns. Returns (skew, rising delay, falling delay) in the time unit given.
+    Only samples from `start` on are read. There must be exactly one rising and one falling
+    reference crossing, and no REFP rising edge that neither owns. Returns (skew, rising delay,
+    falling delay) in the time unit given.
     """
     time = np.asarray(time, dtype=float)
+    clk, clkb, refp = (np.asarray(values, dtype=float) for values in (clk, clkb, refp))
+    if start is not None:
+        if not len(time) or not time[0] <= start < time[-1]:
+            raise SkewError(f"start {start:.4g} s lies outside the run")
+        kept = time >= start
+        time, clk, clkb, refp = time[kept], clk[kept], clkb[kept], refp[kept]
     rises, falls = reference_crossings(time, clk, clkb)
     if len(rises) != 1 or len(falls) != 1:
         raise SkewError(f"need one rising and one falling reference crossing, found {len(rises)} and {len(falls)}")

@@ -126,3 +126,16 @@ def test_worst_bad_input_raises():
         skew.worst([])
     with pytest.raises(SkewError):
         skew.worst([1.0, float("inf")])
+
+
+def test_start_leaves_out_earlier_pulses():
+    clk, clkb = reference(1000 * PS, 3000 * PS)
+    refp = pulses([500 * PS, 1040 * PS, 3045 * PS])
+    value = skew.seed_skew(TIME, clk, clkb, refp, VDD / 2, 200 * PS, start=800 * PS)[0]
+    assert value == pytest.approx(-5 * PS, abs=0.01 * PS)
+
+
+def test_start_outside_run_raises():
+    clk, clkb = reference(1000 * PS, 3000 * PS)
+    with pytest.raises(SkewError, match="outside the run"):
+        skew.seed_skew(TIME, clk, clkb, pulses([1040 * PS, 3045 * PS]), VDD / 2, 200 * PS, start=5000 * PS)
