@@ -44,6 +44,24 @@ Figures name the run or bench that showed them.
   ss_hot / ff_cold).
 - **A flag clock taken from the reset net widened UP and DN by 0.9 ps.** Fix: the flag clock is a
   NAND of the two window chains, and the reset net keeps its load.
+- **Reference skew near and over its limit (review D3).** The refskew bench over seeds 1 to 200
+  gave 7.33, 7.96 and 6.84 ps (|mean| + 3 sigma) at tt, ss_hot and ff_cold, and 9.22 ps at ss_hot
+  with every wire load doubled, against 8 ps (records of commit 294f478). A 10 mV offset on one
+  device at a time (trial runs, not recorded) put 89% of the variance at tt in ced's INM device and its two single-fin mirror
+  devices, 0.85 to 1.0 ps each, since they carry the slewing current. Fix: the pair, mirror and
+  output as unit devices, the mirror eight units a side, with the tail eight times larger (records
+  of commit 262ffda).
+- **The skew bench started pgen_f at its unstable point.** With IN high, pgen_f's pulse loop has an
+  operating point halfway up (arm 0.34 V, pres 0.33 V), and the solver found it on seed 1 at
+  ss_hot, so REFP rose 11 ps after the crossing. Nodesets of the idle levels then left seeds 39,
+  66 and 152 at tt without an operating point, and at ff_cold four seeds ended in NaN. Fix: the
+  bench starts from 0 V with the supply ramped, as the other benches do, runs a first falling edge
+  so that each measured edge has its operating history, and fails a seed whose path is not idle
+  before the measured rising edge.
+- **A step cap set every step of the skew bench.** The kit's devices give ngspice no truncation
+  error, so a 1 ps cap meant 2700 points and 3.4 s of CPU a seed, and a 5 ps cap moved the skew
+  by up to 0.85 ps (trial runs on seeds 1 to 4 at tt). Fix: chgtol 1e-18 lets the wire capacitors' charge set the step (0.3 ps on the edges,
+  20 ps between them), within 0.012 ps of 0.25 ps fixed steps on seeds 1 to 4 at every corner.
 
 ## Pump and loop filter
 
