@@ -173,8 +173,14 @@ listed as open, and its rule stands in ``signoff/pending``.
    * - D3
      - Reference skew is estimated at 7.9 ps (3σ) at ss_hot and 9.1 ps with doubled wires.
      - High
-     - Mirror at low gm/ID or a regenerative stage; refskew bench at every corner.
-     - Open: comes with the refskew bench.
+     - ced's pair, mirror and output as unit devices, the mirror eight units a side and the tail
+       eight times larger, so that the slewing devices' offsets average out; refskew bench at
+       every corner.
+     - refskew bench, |mean| + 3σ over seeds 1 to 200 (``doc/runs/refskew_*.txt``). The first ced
+       gave 7.33, 7.96 and 6.84 ps at tt, ss_hot and ff_cold, and 9.22 ps at ss_hot with every
+       wire load doubled (commit 294f478). The repaired ced gives 4.19, 4.70 and 3.90 ps, and
+       5.34 ps with doubled wires (commit 262ffda). Planted fault ``circuit_ced_mirror_fin``
+       (one fin for the output-side mirror device): 12.99 ps at ss_hot. Fixed.
    * - D4
      - The high clamp leaves VDD - VCTRL at 0.15 V, where the ring stops.
      - High
