@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/gusedge.toml
 
-.PHONY: all loop test signoff pytest pending tables vco divider refpath pump behav model refskew loop-full release plots clean
+.PHONY: all loop test signoff pytest pending tables vco divider refpath pump behav model loop-full release plots clean
 
 all: loop
 
@@ -61,6 +61,7 @@ model:
 
 # WIRES=layout puts every wire load at cwire_layout, the layout step's value
 WIRES ?= schematic
+.PHONY: refskew
 refskew:
 	$(PYTHON) benches/refskew.py --corner $(CORNER) --wires $(WIRES)
 
