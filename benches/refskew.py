@@ -185,7 +185,7 @@ def main():
     folders = [folder / f"worker{index}" for index in range(WORKERS)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(run_seeds, args.corner, args.wires, share, place, place.name)
-                for share, place in zip(shares, folders) if share]
+                for share, place in zip(shares, folders)]
         for job in jobs:
             job.result()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
