@@ -100,6 +100,16 @@ $(filter record-refpath-%,$(BENCH_RECORDS)): record-refpath-%:
 $(filter record-model-%,$(BENCH_RECORDS)): record-model-%:
 	$(call record,model,$*,$(PYTHON) benches/model.py --corner $* --folder build/model/$*)
 
+# Each refskew run keeps two ngspice processes busy; the _layout records have every wire load doubled.
+REFSKEW_RECORDS := $(CORNERS:%=record-refskew-%) $(CORNERS:%=record-refskew-%_layout)
+.PHONY: $(REFSKEW_RECORDS)
+
+$(filter-out %_layout,$(REFSKEW_RECORDS)): record-refskew-%:
+	$(call record,refskew,$*,$(PYTHON) benches/refskew.py --corner $* --folder build/refskew/$*)
+
+$(filter %_layout,$(REFSKEW_RECORDS)): record-refskew-%_layout:
+	$(call record,refskew,$*_layout,$(PYTHON) benches/refskew.py --corner $* --wires layout --folder build/refskew/$*_layout)
+
 # Each pump run keeps two ngspice processes busy; -k records every corner, failures too.
 PUMP_RECORDS := $(CORNERS:%=record-pump-%)
 .PHONY: pump-record $(PUMP_RECORDS)
@@ -112,16 +122,6 @@ LOOP_RECORDS := $(CORNERS:%=record-loop-%)
 .PHONY: $(LOOP_RECORDS)
 $(LOOP_RECORDS): record-loop-%:
 	$(call record,loop,$*,$(PYTHON) benches/loop.py --corner $* $(if $(filter tt,$*),--plot doc/plots/lock_tt.png))
-
-# Each refskew run keeps two ngspice processes busy; the _layout records have every wire load doubled.
-REFSKEW_RECORDS := $(CORNERS:%=record-refskew-%) $(CORNERS:%=record-refskew-%_layout)
-.PHONY: $(REFSKEW_RECORDS)
-
-$(filter-out %_layout,$(REFSKEW_RECORDS)): record-refskew-%:
-	$(call record,refskew,$*,$(PYTHON) benches/refskew.py --corner $* --folder build/refskew/$*)
-
-$(filter %_layout,$(REFSKEW_RECORDS)): record-refskew-%_layout:
-	$(call record,refskew,$*_layout,$(PYTHON) benches/refskew.py --corner $* --wires layout --folder build/refskew/$*_layout)
 
 $(PUMP_RECORDS): record-pump-%:
 	$(call record,pump,$*,$(PYTHON) benches/pump.py --corner $*)
