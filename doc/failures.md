@@ -49,8 +49,11 @@ Figures name the run or bench that showed them.
   with every wire load doubled, against 8 ps (records of commit 294f478). A 10 mV offset on one
   device at a time (trial runs, not recorded) put 89% of the variance at tt in ced's INM device and its two single-fin mirror
   devices, 0.85 to 1.0 ps each, since they carry the slewing current. Fix: the pair, mirror and
-  output as unit devices, the mirror eight units a side, with the tail eight times larger (records
-  of commit 262ffda).
+  output as unit devices, the mirror eight units a side, with the tail eight times larger: 4.19,
+  4.70 and 3.90 ps, and 5.34 ps with doubled wires (records of commit 262ffda). The ced delay fell
+  from 20.0, 23.1 and 17.0 ps to 15.8, 18.2 and 12.9 ps and ced_r's current rose from 11.6 to
+  44.3 µA at tt, while pgen's pulse widths stayed at 56.1, 74.2 and 45.1 ps (refpath bench at tt,
+  ss_hot and ff_cold on that commit, not recorded).
 - **The skew bench started pgen_f at its unstable point.** With IN high, pgen_f's pulse loop has an
   operating point halfway up (arm 0.34 V, pres 0.33 V), and the solver found it on seed 1 at
   ss_hot, so REFP rose 11 ps after the crossing. Nodesets of the idle levels then left seeds 39,
