@@ -10,7 +10,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-import spicerun  # noqa: E402
+from benches import spicerun  # noqa: E402
 from gusedge import codes  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"

@@ -3,6 +3,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -25,6 +26,17 @@ BENIGN = re.compile(r"(Model issue on line|sh_warn|binning|warning: .*no dc path
 
 class SimulationError(RuntimeError):
     pass
+
+
+def write_atomic(path, text):
+    """Write a file that other runs may be reading: a whole old copy or a whole new one, never half."""
+    path = pathlib.Path(path)
+    if path.exists() and path.read_text() == text:
+        return path
+    part = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    part.write_text(text)
+    os.replace(part, path)
+    return path
 
 
 def signoff_corners():
@@ -113,8 +125,7 @@ def cells(folder, drop=()):
         if count != 1 and name in leaf_cells():
             raise SimulationError(f"cell {name} found {count} times in the netlist")
     path = folder / ("cells.spice" if not drop else "cells_" + "_".join(drop) + ".spice")
-    path.write_text(text)
-    return path
+    return write_atomic(path, text)
 
 
 def parent(name):
@@ -126,7 +137,8 @@ def run(deck, folder, name):
     """Run one deck in batch mode and return its log. Raises on any sign of a failed run."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    # Runs side by side share a folder's .spiceinit: a half-written one starts ngspice without the kit.
+    write_atomic(folder / ".spiceinit", f"osdi {OSDI}\nset num_threads=1\n")
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(
         ["ngspice", "-b", f"{name}.sp"],
