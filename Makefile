@@ -53,6 +53,9 @@ refpath:
 pump:
 	$(PYTHON) benches/pump.py --corner $(CORNER)
 
+spur:
+	$(PYTHON) benches/spur.py --corner $(CORNER)
+
 behav:
 	$(PYTHON) benches/behav_loop.py
 
@@ -109,6 +112,12 @@ $(LOOP_RECORDS): record-loop-%:
 
 $(PUMP_RECORDS): record-pump-%:
 	$(call record,pump,$*,$(PYTHON) benches/pump.py --corner $*)
+
+# The spur bench at one corner: every duty and both modes, then the 50 seeds; two ngspice processes.
+SPUR_RECORDS := $(CORNERS:%=record-spur-%)
+.PHONY: spur $(SPUR_RECORDS)
+$(SPUR_RECORDS): record-spur-%:
+	$(call record,spur,$*,$(PYTHON) benches/spur.py --corner $* --folder build/spur/$*)
 
 # The bench's own exit status ends the record and then the target.
 define record

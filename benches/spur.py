@@ -1,0 +1,510 @@
+"""Detector and pump bench: python3 benches/spur.py [--corner NAME] [--duty 0.5]"""
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import loop, spicerun, vco  # noqa: E402
+from gusedge import cal, codes  # noqa: E402
+from measure import spur as spurs  # noqa: E402
+from measure import waveform  # noqa: E402
+
+DECKS = ROOT / "benches" / "decks"
+OUTPUT_HZ = 4e9
+N = codes.codes(OUTPUT_HZ)["n"]
+REFERENCE_HZ = codes.REFERENCE_HZ
+PERIOD = 1 / REFERENCE_HZ
+RAMP = 50e-12 / 0.6  # 50 ps from 20 to 80%
+FIRST_EDGE = 0.5e-9
+SUPPLY_RAMP = 100e-12
+
+# OSCILLATOR GAIN
+# The logic counts every band at the two outer preset levels; two ring runs 10 mV either side of
+# the VCTRL that its counts put 4 GHz at give Kvco and that VCTRL again.
+OUTER_VSG = (codes.PRESET_VSG[codes.PSEL_SLOWEST], codes.PRESET_VSG[codes.PSEL_FASTEST])
+BRACKET_MARGIN = 0.3  # the guess is within 7% of each band's factor at every corner
+KVCO_STEP_V = 0.010
+KVCO_RUNS = 2  # pairs at most; a second pair when 4 GHz lies outside the first
+
+# SETTLED RIPPLE
+# Settled: the net charge that the pumps leave on C1 and C2 over the last reference period is
+# at most the charge that a 2 ps phase error would pump in one comparison, with both pumps at
+# their codes. After two warm-up periods the charge still moves by about 20 aC from one period
+# to the next (0.6 ps in double-edge mode), so a 0.5 ps bound was never met in five runs.
+SETTLE_PHASE_PS = 2.0
+SEARCH_RUNS = 5
+WARM_PERIODS = 2  # the pumps and detector leave their operating point over these
+RIPPLE_PERIODS = 1
+HARMONICS = 8  # up to 2 GHz; the sideband falls as 1/f beyond the loop's pole
+RIPPLE_MAX_STEP = 5e-12  # 10 ps stops in the supply ramp with 'timestep too small'
+SPUR_DUTIES = (0.48, 0.50, 0.52)
+
+# OPEN-LOOP CHARGE BALANCE OVER SEEDS
+SEEDS = range(1, 51)
+BALANCE_STEP = 15e-12  # divider phase either side of the reference
+BALANCE_WIDTH = 60e-12  # pulses as the pulse generators make them (refpath bench: 56 to 59 ps)
+BALANCE_GAP = 2e-9  # double-edge comparison period
+DUMMY_BOUND = 1e-3  # volts: the proportional dummy node's move from the first window's start to the last one's end
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner_vdd(corner):
+    if spicerun.under_signoff():
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(spicerun.corners()[corner]["vdd"])
+
+
+def head(corner):
+    return spicerun.header(None if spicerun.under_signoff() else corner)
+
+
+# OPERATING POINT
+def band_ends(where, folder):
+    """Ring runs at the two outer preset levels of every band that can bracket 4 GHz.
+
+    Band 0's two ends give the corner's factor over the oscillator bench's guess; a band whose
+    guessed ends, widened by BRACKET_MARGIN, do not bracket 4 GHz cannot be the logic's choice
+    and is not run.
+    """
+    pilot = [vco.Point(0, vsg) for vsg in OUTER_VSG]
+    found = vco.sweep(pilot, folder, "outer_pilot", where, None, jobs=2)
+    factors = [result.frequency / vco.guess_hz(point) for result, point in zip(found, pilot)]
+    others = []
+    for band in range(1, vco.BANDS):
+        slow, fast = (vco.guess_hz(vco.Point(band, vsg)) * factor for vsg, factor in zip(OUTER_VSG, factors))
+        if slow * (1 - BRACKET_MARGIN) <= OUTPUT_HZ <= fast * (1 + BRACKET_MARGIN):
+            others += [vco.Point(band, vsg) for vsg in OUTER_VSG]
+    if others:
+        found += vco.sweep(others, folder, "outer", where, None, jobs=2)
+    return found
+
+
+def operating_point(corner, folder):
+    """Band, pump codes of both modes, VCTRL for 4 GHz and Kvco there, as the logic's counts give them."""
+    where = None if spicerun.under_signoff() else corner
+    results = band_ends(where, folder / "vco")
+    counts, level_hz = {}, {}
+    for band in sorted({result.point.band for result in results}):
+        own = {round(result.point.vsg, 6): result.frequency for result in results if result.point.band == band}
+        slow_hz, fast_hz = (own[round(vsg, 6)] for vsg in OUTER_VSG)
+        counts[band] = (cal.count(slow_hz, N, cal.COLD_WINDOW), cal.count(fast_hz, N, cal.COLD_WINDOW))
+        level_hz[band] = (slow_hz, fast_hz)
+    chosen = cal.choose(counts, cal.target_count(cal.COLD_WINDOW))
+    if chosen is None:
+        raise BenchError(f"no band's outer counts bracket {cal.target_count(cal.COLD_WINDOW)}: {counts}")
+    band, _ = chosen
+    slow, fast = counts[band]
+    icpi_de, icpp_de = cal.pump_codes(slow, fast, True)
+    icpi_fb, icpp_fb = cal.pump_codes(slow, fast, False)
+    vdd = corner_vdd(corner)
+    slow_hz, fast_hz = level_hz[band]
+    vsg = OUTER_VSG[0] + (OUTPUT_HZ - slow_hz) * (OUTER_VSG[1] - OUTER_VSG[0]) / (fast_hz - slow_hz)
+    pairs = []
+    for attempt in range(KVCO_RUNS):
+        points = [vco.Point(band, round(vsg - KVCO_STEP_V, 6)), vco.Point(band, round(vsg + KVCO_STEP_V, 6))]
+        low, high = vco.sweep(points, folder / "vco", f"kvco{attempt}", where, None, jobs=2)
+        pairs.append((low, high))
+        slope = (high.frequency - low.frequency) / (high.point.vsg - low.point.vsg)
+        vsg = low.point.vsg + (OUTPUT_HZ - low.frequency) / slope
+        if abs(vsg - (low.point.vsg + high.point.vsg) / 2) <= 2 * KVCO_STEP_V:
+            break
+    return {"band": band, "counts": counts[band], "codes": {True: (icpi_de, icpp_de), False: (icpi_fb, icpp_fb)},
+            "vctrl": vdd - vsg, "kvco": abs(slope), "ring_runs": pairs}
+
+
+# SPUR DECK
+KEPT = ("xced_r", "xced_f", "xpgen_r", "xpgen_f", "xpmerge", "xdivinv", "xced_d", "xpgen_d", "xpmerge_d",
+        "xpfd", "xcp", "xlpf", "xbias")
+
+
+def spur_top(folder):
+    """spice/top.sp with its reference path, divider pulse path, detector, pumps, filter and bias.
+
+    The ring, dividers and output are taken out; div is driven by a kit inverter from DIVPRE,
+    whose edges the bench places.
+    """
+    lines = (ROOT / "spice" / "top.sp").read_text().splitlines()
+    kept, found = [], set()
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        name = line.split()[0].lower() if line.strip() else ""
+        block = [line]
+        index += 1
+        while index < len(lines) and lines[index].startswith("+"):
+            block.append(lines[index])
+            index += 1
+        if name.startswith("x") and name not in KEPT:
+            continue
+        found.add(name)
+        kept += block
+    missing = set(KEPT) - found
+    if missing:
+        raise BenchError(f"spice/top.sp: instances {sorted(missing)} not found")
+    end = max(i for i, line in enumerate(kept) if line.lower().startswith(".ends"))
+    kept[end:end] = ["xdivdrive DIVPRE div VDD VSS inverter", "Rclkout CLKOUT VSS 1meg"]
+    path = pathlib.Path(folder).resolve() / "top_spur.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("* spice/top.sp without the ring, dividers and output (benches/spur.py)\n" + "\n".join(kept) + "\n")
+    return path
+
+
+def pump_state(corner, folder, settings, double_edge):
+    """The pump's capacitor voltages, idle with VI and VP held at the VCTRL for 4 GHz, as alter lines take them.
+
+    Its reference, servos and dummy followers take about 70 ns to settle from a cold supply, so
+    every run starts them where this operating point puts them.
+    """
+    vdd = corner_vdd(corner)
+    icpi, icpp = settings["codes"][double_edge]
+    ports = loop.subckt_ports("cp")
+    high = {"UPB", "DNB"} | ({"MODE_DE"} if double_edge else set())
+    high |= {f"ICPI{bit}" for bit, on in enumerate(loop.bits(icpi, 5)) if on}
+    high |= {f"ICPP{bit}" for bit, on in enumerate(loop.bits(icpp, 5)) if on}
+    sources = [f"V{port.lower()} {port} 0 {vdd if port in high else 0}" for port in ports
+               if port not in ("VI", "VP", "VDD", "VSS")]
+    caps = loop.capacitors("cp")
+    nodes = sorted({node for _, *pair in caps for node in pair} - {"VDD", "VSS"})
+    name = f"pump_{'de' if double_edge else 'fb'}"
+    deck = "\n".join([
+        "Gusedge pump idle at the VCTRL for 4 GHz", head(corner), ".param mm=0",
+        "* 10 Gohm on every node: 30 pA at 0.3 V, and ff_cold's operating point converges",
+        ".option rshunt=1e10", f".include {spicerun.cells(folder)}", f"Vdd VDD 0 {vdd}", *sources,
+        f"Vvi VI 0 {settings['vctrl']:.6f}", f"Vvp VP 0 {settings['vctrl']:.6f}",
+        "xcp " + " ".join("0" if port == "VSS" else port for port in ports) + " cp",
+        ".control", "op"] + [f"print v(xcp.{node})" for node in nodes] + [".endc", ".end"]) + "\n"
+    log = spicerun.run(deck, pathlib.Path(folder) / name, name)
+    volts = {"VDD": vdd, "VSS": 0.0, "VI": settings["vctrl"], "VP": settings["vctrl"]}
+    for node in nodes:
+        if node in volts:
+            continue
+        match = re.search(rf"^v\(xcp\.{re.escape(node.lower())}\) = (\S+)", log, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise BenchError(f"run {name}: no operating-point voltage for node {node}")
+        volts[node] = float(match.group(1))
+    return {f"@c.xtop.xcp.{cap}[ic]": volts[plus] - volts[minus] for cap, plus, minus in caps}
+
+
+def pwl(points):
+    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
+
+
+def square(edges_at, vdd, start_high):
+    """PWL of a clock with 50 ps (20 to 80%) edges at the given times, alternating from its start level.
+
+    A high start rises with the supply's ramp, so no input starts above VDD.
+    """
+    level = vdd if start_high else 0.0
+    points = [(0.0, 0.0), (SUPPLY_RAMP, level)]
+    for when in edges_at:
+        points += [(when - RAMP / 2, level), (when + RAMP / 2, vdd - level)]
+        level = vdd - level
+    return pwl(points)
+
+
+def spur_deck(corner, folder, settings, duty, double_edge, phase, stop, state):
+    """Reference at a duty, divider pulse path driven at a phase after each reference rising edge."""
+    vdd = corner_vdd(corner)
+    icpi, icpp = settings["codes"][double_edge]
+    high = f"pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {vdd:.4g})"
+    values = {"EN": high, "MODE_DE": high if double_edge else "0", "PRESET": "0", "CKEN": "0", "DIVS": "0"}
+    for name, value, width in (("BAND", settings["band"], 3), ("DIVM", 0, 2), ("ICPI", icpi, 5),
+                               ("ICPP", icpp, 5), ("PSEL", 0, 3)):
+        for bit, on in enumerate(loop.bits(value, width)):
+            values[f"{name}{bit}"] = high if on else "0"
+    ports = loop.top_ports()
+    outputs = {"CLK", "CLKB", "DIVPRE", "CLKOUT", "PHOK", "VDD", "VSS"}
+    loose = [port for port in ports if port not in values and port not in outputs]
+    if loose:
+        raise BenchError(f"spice/top.sp: port {', '.join(loose)} has no source in the spur bench")
+
+    # reference rising edges, then each falling one a duty later
+    clock = []
+    start = FIRST_EDGE
+    while start < stop:
+        clock += [start, start + duty * PERIOD]
+        start += PERIOD
+    # div rises a phase after each reference rising edge (and half a period later in double-edge
+    # mode); DIVPRE, its driver's input, falls then
+    spacing = PERIOD / 2 if double_edge else PERIOD
+    falls = np.arange(FIRST_EDGE + phase, stop, spacing)
+    divider = [edge for fall in falls for edge in (fall, fall + spacing / 2)]
+    vctrl = settings["vctrl"]
+    # capacitors return to VDD; with uic each starts from its own ic
+    initial = dict(state, **{"@c.xtop.xlpf.c1[ic]": vctrl - vdd, "@c.xtop.xlpf.c2[ic]": vctrl - vdd})
+    lines = [
+        "Gusedge reference path, detector, pumps, filter and bias at a divider phase",
+        head(corner), ".param mm=0",
+        ".option method=trap minbreak=1e-15",
+        f".include {spicerun.cells(folder)}",
+        f".include {spur_top(folder)}",
+        "",
+        "* SUPPLY AND CONTROLS",
+        f"Vdd VDD 0 pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {{vdd}})",
+    ]
+    lines += [f"V{port.lower()} {port} 0 {values[port]}" for port in ports if port in values]
+    lines += [
+        "",
+        "* REFERENCE AND DIVIDER EDGES, 100 ohm SOURCES",
+        f"Vclk clk_src 0 pwl({square(clock, vdd, False)})",
+        f"Vclkb clkb_src 0 pwl({square(clock, vdd, True)})",
+        f"Vdivpre divpre_src 0 pwl({square(divider, vdd, True)})",
+        "Rclk clk_src CLK 100",
+        "Rclkb clkb_src CLKB 100",
+        "Rdivpre divpre_src DIVPRE 100",
+        "Cdivpre DIVPRE 0 {cwire}",
+        "",
+        "Xtop " + " ".join("0" if port == "VSS" else port for port in ports) + " top",
+        f".tran 1p {stop * 1e9:.4f}n 0 {RIPPLE_MAX_STEP * 1e12:.3f}p uic",
+        ".control",
+    ]
+    lines += [f"alter {name}={value:.5f}" for name, value in initial.items()]
+    lines += [
+        "save v(xtop.vi) v(xtop.vp) v(xtop.vctrl) v(xtop.refp) v(xtop.divp)",
+        "run",
+        "write spur.raw v(xtop.vi) v(xtop.vp) v(xtop.vctrl) v(xtop.refp) v(xtop.divp)",
+        "let points = length(time)",
+        "print points",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spur_run(corner, folder, settings, duty, double_edge, phase, name, state):
+    """Net charge over the last reference period and the VCTRL trace of one run."""
+    stop = FIRST_EDGE + (WARM_PERIODS + RIPPLE_PERIODS) * PERIOD + PERIOD / 4
+    deck = spur_deck(corner, folder, settings, duty, double_edge, phase, stop, state)
+    run_folder = pathlib.Path(folder) / name
+    log = spicerun.run(deck, run_folder, name)
+    cpu = spicerun.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
+    points = int(spicerun.measures(log, ["points"])["points"])
+    wave = waveform.read_raw(run_folder / "spur.raw")
+    # the measured periods start a quarter period before a reference rising edge, between comparisons
+    start = FIRST_EDGE + WARM_PERIODS * PERIOD - PERIOD / 4
+    end = start + RIPPLE_PERIODS * PERIOD
+    passives = loop.filter_values(corner)
+    vi, vp = wave["v(xtop.vi)"], wave["v(xtop.vp)"]
+    at = lambda trace, when: float(np.interp(when, trace.time, trace.value))  # noqa: E731
+    charge = spurs.net_charge(passives["c1"], at(vi, end - PERIOD), at(vi, end),
+                              passives["c2"], at(vp, end - PERIOD), at(vp, end))
+    vctrl = wave["v(xtop.vctrl)"]
+    return {"charge": charge, "vctrl": vctrl, "start": start, "cpu_s": cpu, "phase": phase, "points": points,
+            "vctrl_mean": float(np.mean(np.interp(np.linspace(start, end, 200), vctrl.time, vctrl.value)))}
+
+
+def pump_current(corner, settings, double_edge):
+    """Both pumps' current at the mode's codes, from the LSB table scaled to the corner's resistors."""
+    icpi, icpp = settings["codes"][double_edge]
+    mode = "double_edge" if double_edge else "fallback"
+    rscale = spicerun.corners()[corner]["params"]["rscale"]
+    return (icpi * codes.PUMP_LSB[mode]["int"] + icpp * codes.PUMP_LSB[mode]["prop"]) / rscale
+
+
+def settled_spur(corner, folder, settings, duty, double_edge):
+    """Runs at divider phases found by a secant on the net charge until settled; the spur of the settled run.
+
+    The second phase comes from the first run's charge and the pumps' current, so that the secant
+    starts near the answer.
+    """
+    mode = "de" if double_edge else "fb"
+    current = pump_current(corner, settings, double_edge)
+    comparisons = 2 if double_edge else 1
+    bound = current * SETTLE_PHASE_PS * 1e-12
+    tag = f"{mode}_{round(duty * 100)}"
+    state = pump_state(corner, folder, settings, double_edge)
+    runs = [spur_run(corner, folder, settings, duty, double_edge, 0.0, f"spur_{tag}_0", state)]
+    while abs(runs[-1]["charge"]) > bound:
+        if len(runs) >= SEARCH_RUNS:
+            raise BenchError(f"spur {tag}: not settled in {SEARCH_RUNS} runs, charges "
+                             + ", ".join(f"{run['charge'] * 1e18:+.1f} aC at {run['phase'] * 1e12:+.2f} ps" for run in runs))
+        if len(runs) == 1:
+            phase = runs[0]["phase"] + runs[0]["charge"] / (current * comparisons)
+        else:
+            phase = spurs.secant_phase([run["phase"] for run in runs], [run["charge"] for run in runs])
+        runs.append(spur_run(corner, folder, settings, duty, double_edge, phase, f"spur_{tag}_{len(runs)}", state))
+    settled = runs[-1]
+    trace = settled["vctrl"]
+    amplitudes = spurs.ripple_amplitudes(trace.time, trace.value, PERIOD, settled["start"], RIPPLE_PERIODS, HARMONICS)
+    largest = spurs.largest_spur(settings["kvco"], amplitudes, REFERENCE_HZ)
+    return {"spur": largest, "amplitudes": amplitudes, "phase": settled["phase"], "charge": settled["charge"],
+            "bound": bound, "runs": len(runs), "cpu_s": sum(run["cpu_s"] for run in runs),
+            "points": sum(run["points"] for run in runs), "vctrl_mean": settled["vctrl_mean"], "duty": duty,
+            "double_edge": double_edge}
+
+
+# CHARGE BALANCE DECK
+def balance_deck(corner, settings, seed, folder):
+    """benches/decks/spur_balance.sp at this corner, with one seed's draws (mm=1), or none for seed None."""
+    text = (DECKS / "spur_balance.sp").read_text()
+    title, body = text.split("\n", 1)
+    icpi, icpp = settings["codes"][True]
+    params = {"vctrl": f"{settings['vctrl']:.5f}", "icpi": icpi, "icpp": icpp, "step": f"{BALANCE_STEP * 1e12:g}p",
+              "width": f"{BALANCE_WIDTH * 1e12:g}p", "gap": f"{BALANCE_GAP * 1e9:g}n",
+              "mm": 0 if seed is None else 1}
+    for key, value in params.items():
+        body, count = re.subn(rf"(^\.param .*\b{key}=)\S+", rf"\g<1>{value}", body, count=1, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"spur_balance.sp has no parameter {key}")
+    # ngspice takes the first seed option it reads, so the header's own is taken out
+    header = re.sub(r"^(\.options?\b.*?)\s*\bseed=\S+", r"\1", head(corner), flags=re.MULTILINE | re.IGNORECASE)
+    header = re.sub(r"^\.options?\s*$\n", "", header, flags=re.MULTILINE | re.IGNORECASE)
+    seeded = "" if seed is None else f".option seed={seed}\n"
+    cells = spicerun.cells(folder, drop=tuple(cell for cell in spicerun.leaf_cells() if cell not in ("pfd", "cp")))
+    return f"{title}\n{seeded}{header}.include {cells}\n{body}"
+
+
+BALANCE_KEYS = tuple(f"q_{pump}_{when}" for pump in ("int", "prop") for when in ("lead", "zero", "lag"))
+
+
+def balance_run(corner, folder, settings, seed, name):
+    """Charges of one seed's comparisons (or the nominal part's), in coulombs taken out of VI and VP, and CPU seconds."""
+    log = spicerun.run(balance_deck(corner, settings, seed, folder), pathlib.Path(folder) / name, name)
+    cpu = spicerun.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
+    state = spicerun.measures(log, ["up_start", "dn_start", "dummy_start", "dummy_end"])
+    if max(state["up_start"], state["dn_start"]) > corner_vdd(corner) / 2:
+        raise BenchError(f"run {name}: UP {state['up_start']:.3f} V, DN {state['dn_start']:.3f} V at the first window;"
+                         " the detector did not leave its operating point reset")
+    charges = spicerun.measures(log, BALANCE_KEYS)
+    charges["dummy_move"] = state["dummy_end"] - state["dummy_start"]
+    return charges, cpu
+
+
+def balance_figures(charges):
+    """Static offset (s) and each pump's DN and UP current of one part, from its comparisons' charges."""
+    total = [charges[f"q_int_{when}"] + charges[f"q_prop_{when}"] for when in ("lead", "zero", "lag")]
+    figures = {"offset": spurs.zero_charge_phase(*total, BALANCE_STEP)}
+    for pump in ("int", "prop"):
+        dn, up = spurs.pump_currents(*(charges[f"q_{pump}_{when}"] for when in ("lead", "zero", "lag")), BALANCE_STEP)
+        figures[f"i_dn_{pump}"], figures[f"i_up_{pump}"] = dn, up
+    return figures
+
+
+CURRENTS = ("i_dn_int", "i_up_int", "i_dn_prop", "i_up_prop")
+
+
+def mismatch(corner, folder, settings, seeds=SEEDS):
+    """Static offset and pump current errors over the seeds, against the corner's part without mismatch.
+
+    The first seed runs twice and must repeat exactly; the first two seeds must differ.
+    """
+    seeds = list(seeds)
+    jobs = [(None, "balance_nominal"), (seeds[0], "balance_repeat")] + [(seed, f"balance_seed{seed}") for seed in seeds]
+    with ThreadPoolExecutor(2) as pool:
+        done = list(pool.map(lambda job: balance_run(corner, folder, settings, job[0], job[1]), jobs))
+    cpu = sum(cost for _, cost in done)
+    nominal, repeat = done[0][0], done[1][0]
+    charges = {seed: found for seed, (found, _) in zip(seeds, done[2:])}
+    if charges[seeds[0]] != repeat:
+        raise BenchError(f"seed {seeds[0]} did not repeat: {repeat} against {charges[seeds[0]]}")
+    if len(seeds) > 1 and charges[seeds[0]] == charges[seeds[1]]:
+        raise BenchError(f"seeds {seeds[0]} and {seeds[1]} gave equal charges: the draws did not change")
+    if abs(nominal["dummy_move"]) > DUMMY_BOUND:
+        raise BenchError(f"run balance_nominal: the dummy node moved {nominal['dummy_move'] * 1e3:+.2f} mV over the"
+                         " windows; the part without mismatch must hold it")
+    reference = balance_figures(nominal)
+    parts = {seed: balance_figures(found) for seed, found in charges.items()}
+    offsets = np.array([parts[seed]["offset"] for seed in seeds])
+    errors = {key: spurs.three_sigma(spurs.relative_error_pct([parts[seed][key] for seed in seeds], reference[key]))
+              for key in CURRENTS}
+    # A part whose dummy node runs off while the pumps are idle keeps its figures: its charges are
+    # what the loop would see, and the count is printed.
+    drifting = [seed for seed in seeds if abs(charges[seed]["dummy_move"]) > DUMMY_BOUND]
+    return {"offset_3sigma_ps": spurs.three_sigma(offsets * 1e12), "offsets_ps": offsets * 1e12, "drifting": drifting,
+            "nominal": reference, "errors": errors, "parts": parts, "cpu_s": cpu, "runs": len(jobs)}
+
+
+# MAIN
+FIGURES = {True: "spur_de_dbc", False: "spur_fb_dbc"}
+
+
+def duties(requested):
+    """Duties this run judges: signoff's SIGNOFF_DUTY, else --duty, else all three."""
+    if "SIGNOFF_DUTY" in os.environ:
+        return [float(os.environ["SIGNOFF_DUTY"])]
+    return [requested] if requested is not None else list(SPUR_DUTIES)
+
+
+def seeds_wanted(skip):
+    """The seeds are the same at every duty, so under signoff they run with duty 0.50 or with none."""
+    if skip:
+        return False
+    duty = os.environ.get("SIGNOFF_DUTY")
+    return duty is None or abs(float(duty) - 0.5) < 1e-9
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spicerun.corner_name())
+    parser.add_argument("--duty", type=float, default=None, help="one reference duty (default: 0.48, 0.50 and 0.52)")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--skip-seeds", action="store_true", help="spurs only")
+    parser.add_argument("--skip-spurs", action="store_true", help="seeds only")
+    args = parser.parse_args(argv)
+    corner = args.corner
+    folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "spur" / corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    judged = [] if args.skip_spurs or ("SIGNOFF_DUTY" not in os.environ and spicerun.under_signoff()) else duties(args.duty)
+    try:
+        settings = operating_point(corner, folder)
+        print(f"run vco: band {settings['band']}, counts at PSEL 0 and 7 {settings['counts'][0]} and"
+              f" {settings['counts'][1]}; codes ICPI, ICPP double-edge {settings['codes'][True]}, fallback"
+              f" {settings['codes'][False]}; VCTRL for 4 GHz {settings['vctrl']:.4f} V, Kvco"
+              f" {settings['kvco'] / 1e9:.2f} GHz/V; {time.time() - started:.0f} s wall", flush=True)
+        worst = {}
+        for duty in judged:
+            with ThreadPoolExecutor(2) as pool:
+                found = list(pool.map(lambda mode: settled_spur(corner, folder, settings, duty, mode), (True, False)))
+            for each in found:
+                mode = "double-edge" if each["double_edge"] else "fallback"
+                print(f"run spur {mode} at duty {duty:.2f}: divider phase {each['phase'] * 1e12:+.2f} ps after"
+                      f" {each['runs']} runs, net charge {each['charge'] * 1e18:+.2f} aC a period (bound"
+                      f" {each['bound'] * 1e18:.2f}), mean VCTRL {each['vctrl_mean']:.4f} V; ripple"
+                      " " + " ".join(f"{amplitude * 1e6:.1f}" for amplitude in each["amplitudes"])
+                      + f" uV at k x 250 MHz, largest sideband at {each['spur'].offset_hz / 1e6:.0f} MHz;"
+                      f" {each['points']} points, {each['cpu_s']:.0f} s CPU", flush=True)
+                figure = FIGURES[each["double_edge"]]
+                print(f"{figure} = {each['spur'].dbc:.3f}", flush=True)
+                worst[figure] = max(worst.get(figure, -math.inf), each["spur"].dbc)
+        if len(judged) > 1:
+            print("worst over duties " + ", ".join(f"{duty:.2f}" for duty in judged) + ": "
+                  + ", ".join(f"{name} {value:.3f}" for name, value in worst.items()), flush=True)
+        if seeds_wanted(args.skip_seeds):
+            stats = mismatch(corner, folder, settings)
+            offsets = stats["offsets_ps"]
+            print(f"run balance: nominal offset {stats['nominal']['offset'] * 1e12:+.2f} ps, currents (uA) "
+                  + ", ".join(f"{key} {stats['nominal'][key] * 1e6:.2f}" for key in CURRENTS)
+                  + f"; over seeds {SEEDS.start}..{SEEDS.stop - 1} offset mean {np.mean(offsets):+.2f} ps, sigma"
+                  f" {np.std(offsets, ddof=1):.2f} ps; current errors |mean| + 3 sigma (%) "
+                  + ", ".join(f"{key} {value:.1f}" for key, value in stats["errors"].items())
+                  + f"; dummy node moved over {DUMMY_BOUND * 1e3:g} mV in {len(stats['drifting'])} seeds"
+                  + (f" ({', '.join(map(str, stats['drifting']))})" if stats["drifting"] else "")
+                  + f"; {stats['runs']} runs, {stats['cpu_s']:.0f} s CPU", flush=True)
+            print(f"offset_3sigma_ps = {stats['offset_3sigma_ps']:.3f}", flush=True)
+            _, value = spurs.worst(stats["errors"])
+            print(f"pump_error_3sigma_pct = {value:.3f}", flush=True)
+    except (BenchError, spicerun.SimulationError, vco.MeasureError, waveform.WaveformError, spurs.SpurError,
+            ValueError) as error:
+        print(f"spur bench failed at {corner}: {error}", flush=True)
+        return 1
+    print(f"spur bench at {corner}: {time.time() - started:.0f} s wall, {time.process_time():.0f} s CPU in Python",
+          flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
