@@ -181,7 +181,7 @@ def pump_state(corner, folder, settings, double_edge):
     deck = "\n".join([
         "Gusedge pump idle at the VCTRL for 4 GHz", head(corner), ".param mm=0",
         "* 10 Gohm on every node: 30 pA at 0.3 V, and ff_cold's operating point converges",
-        ".option rshunt=1e10", f".include {spicerun.cells(folder)}", f"Vdd VDD 0 {vdd}", *sources,
+        ".option rshunt=1e10", f".include {settings['cells']}", f"Vdd VDD 0 {vdd}", *sources,
         f"Vvi VI 0 {settings['vctrl']:.6f}", f"Vvp VP 0 {settings['vctrl']:.6f}",
         "xcp " + " ".join("0" if port == "VSS" else port for port in ports) + " cp",
         ".control", "op"] + [f"print v(xcp.{node})" for node in nodes] + [".endc", ".end"]) + "\n"
@@ -248,8 +248,8 @@ def spur_deck(corner, folder, settings, duty, double_edge, phase, stop, state):
         "Gusedge reference path, detector, pumps, filter and bias at a divider phase",
         head(corner), ".param mm=0",
         ".option method=trap minbreak=1e-15",
-        f".include {spicerun.cells(folder)}",
-        f".include {spur_top(folder)}",
+        f".include {settings['cells']}",
+        f".include {settings['top']}",
         "",
         "* SUPPLY AND CONTROLS",
         f"Vdd VDD 0 pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {{vdd}})",
@@ -347,7 +347,7 @@ def settled_spur(corner, folder, settings, duty, double_edge):
 
 
 # CHARGE BALANCE DECK
-def balance_deck(corner, settings, seed, folder):
+def balance_deck(corner, settings, seed):
     """benches/decks/spur_balance.sp at this corner, with one seed's draws (mm=1), or none for seed None."""
     text = (DECKS / "spur_balance.sp").read_text()
     title, body = text.split("\n", 1)
@@ -363,8 +363,7 @@ def balance_deck(corner, settings, seed, folder):
     header = re.sub(r"^(\.options?\b.*?)\s*\bseed=\S+", r"\1", head(corner), flags=re.MULTILINE | re.IGNORECASE)
     header = re.sub(r"^\.options?\s*$\n", "", header, flags=re.MULTILINE | re.IGNORECASE)
     seeded = "" if seed is None else f".option seed={seed}\n"
-    cells = spicerun.cells(folder, drop=tuple(cell for cell in spicerun.leaf_cells() if cell not in ("pfd", "cp")))
-    return f"{title}\n{seeded}{header}.include {cells}\n{body}"
+    return f"{title}\n{seeded}{header}.include {settings['detector_cells']}\n{body}"
 
 
 BALANCE_KEYS = tuple(f"q_{pump}_{when}" for pump in ("int", "prop") for when in ("lead", "zero", "lag"))
@@ -372,7 +371,7 @@ BALANCE_KEYS = tuple(f"q_{pump}_{when}" for pump in ("int", "prop") for when in 
 
 def balance_run(corner, folder, settings, seed, name):
     """Charges of one seed's comparisons (or the nominal part's), in coulombs taken out of VI and VP, and CPU seconds."""
-    log = spicerun.run(balance_deck(corner, settings, seed, folder), pathlib.Path(folder) / name, name)
+    log = spicerun.run(balance_deck(corner, settings, seed), pathlib.Path(folder) / name, name)
     cpu = spicerun.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
     state = spicerun.measures(log, ["up_start", "dn_start", "dummy_start", "dummy_end"])
     if max(state["up_start"], state["dn_start"]) > corner_vdd(corner) / 2:
@@ -402,6 +401,9 @@ def mismatch(corner, folder, settings, seeds=SEEDS):
     The first seed runs twice and must repeat exactly; the first two seeds must differ.
     """
     seeds = list(seeds)
+    # the shared files are written once, before the runs that read them start side by side
+    settings = dict(settings, detector_cells=spicerun.cells(
+        folder, drop=tuple(cell for cell in spicerun.leaf_cells() if cell not in ("pfd", "cp"))))
     jobs = [(None, "balance_nominal"), (seeds[0], "balance_repeat")] + [(seed, f"balance_seed{seed}") for seed in seeds]
     with ThreadPoolExecutor(2) as pool:
         done = list(pool.map(lambda job: balance_run(corner, folder, settings, job[0], job[1]), jobs))
@@ -461,6 +463,8 @@ def main(argv=None):
     judged = [] if args.skip_spurs or ("SIGNOFF_DUTY" not in os.environ and spicerun.under_signoff()) else duties(args.duty)
     try:
         settings = operating_point(corner, folder)
+        # the shared files are written once, before the runs that read them start side by side
+        settings.update(cells=spicerun.cells(folder), top=spur_top(folder))
         print(f"run vco: band {settings['band']}, counts at PSEL 0 and 7 {settings['counts'][0]} and"
               f" {settings['counts'][1]}; codes ICPI, ICPP double-edge {settings['codes'][True]}, fallback"
               f" {settings['codes'][False]}; VCTRL for 4 GHz {settings['vctrl']:.4f} V, Kvco"

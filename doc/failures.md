@@ -318,6 +318,30 @@ Figures name the run or bench that showed them.
   started the pump's slow nodes at zero. In the signoff run of commit 59fab1f the loop locked to
   4.56 ps at tt and 4.71 ps at ff_cold, with count 0, correction 1 and the twin within 16 ps at
   every corner.
+- **The spur deck's operating point ignored the filter's start** (trial runs at tt). With `.ic`
+  on VI and VP, gmin and source stepping failed and the transient operating point that followed
+  left VI at 0.41 V against 0.252 V; a kit transistor holding VI until the first edge made the
+  operating point fail outright. Fix: the run starts with `uic`, the pump's capacitors from its
+  own idle operating point at the VCTRL for 4 GHz and the filter's capacitors at that VCTRL,
+  as the loop bench starts its transistor runs.
+- **The spur deck stopped in the supply ramp at 10 ps steps** ('timestep too small' at CLK,
+  77 ps in, trial run). Fix: 5 ps steps (2800 points, 49 s of CPU for 13.5 ns at tt).
+- **Every seed drew the same mismatch.** An `.option seed` line after the header's own was
+  ignored, since ngspice takes the first one it reads, and `setseed` with `mc_source` in one
+  session gave equal charges for seeds 1 and 2. Fix: one deck a seed, the header's seed option
+  taken out and the seed's own put first; the bench fails unless seed 1 run twice repeats
+  exactly and seeds 1 and 2 differ.
+- **A mismatched detector came out of its operating point with DN set** (seed 2 at tt, trial
+  run). The flip-flops have DC solutions with either output set; with DN alone set the dummy
+  nodes fell to 13 and 21 mV and their followers need about 20 ns to bring them back, so the
+  comparisons read a drifting pump. `.nodeset` on UP and DN did not steer the operating point.
+  Fix: the dummy nodes are held at VCTRL by `.ic` for the operating point, a pulse on both inputs
+  at 0.1 ns resets the detector, and a run whose UP or DN is still high at the first window fails.
+- **The spur bench's first settling criterion was never met** (trial at tt, duty 0.50). With the
+  net charge a period bounded by 0.5 ps of phase error (8 aC in double-edge mode), five secant
+  runs ended at +25.5, -16.7 and +6.6 aC, since after two warm-up periods the charge still moves
+  by about 20 aC from one period to the next. Fix, before the recorded runs: the bound is 2 ps
+  of phase error, whose ripple lies far under the spur limits.
 
 ## Loop calculation
 
