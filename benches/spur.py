@@ -45,7 +45,8 @@ SEARCH_RUNS = 5
 WARM_PERIODS = 2  # the pumps and detector leave their operating point over these
 RIPPLE_PERIODS = 1
 HARMONICS = 8  # up to 2 GHz; the sideband falls as 1/f beyond the loop's pole
-RIPPLE_MAX_STEP = 5e-12  # 10 ps stops in the supply ramp with 'timestep too small'
+# 10 ps stopped in the supply ramp with 'timestep too small' at tt, 5 ps at ff_cold after 4.5 ns
+RIPPLE_MAX_STEP = {"tt": 5e-12, "ss": 5e-12, "ff": 3.33e-12}
 SPUR_DUTIES = (0.48, 0.50, 0.52)
 
 # OPEN-LOOP CHARGE BALANCE OVER SEEDS
@@ -79,7 +80,7 @@ def band_ends(where, folder):
     and is not run.
     """
     pilot = [vco.Point(0, vsg) for vsg in OUTER_VSG]
-    found = vco.sweep(pilot, folder, "outer_pilot", where, None, jobs=2)
+    found = ring_sweep(pilot, folder, "outer_pilot", where)
     factors = [result.frequency / vco.guess_hz(point) for result, point in zip(found, pilot)]
     others = []
     for band in range(1, vco.BANDS):
@@ -87,8 +88,25 @@ def band_ends(where, folder):
         if slow * (1 - BRACKET_MARGIN) <= OUTPUT_HZ <= fast * (1 + BRACKET_MARGIN):
             others += [vco.Point(band, vsg) for vsg in OUTER_VSG]
     if others:
-        found += vco.sweep(others, folder, "outer", where, None, jobs=2)
+        found += ring_sweep(others, folder, "outer", where)
     return found
+
+
+def ring_sweep(points, folder, name, where):
+    """vco.sweep on two halves of the points, side by side, each in its own folder.
+
+    Two ngspice runs in one folder each write its start-up file, and one of them once started
+    without the kit's model (ss_hot).
+    """
+    halves = [points[0::2], points[1::2]]
+    with ThreadPoolExecutor(2) as pool:
+        found = list(pool.map(lambda item: vco.sweep(item[1], folder / f"{name}{item[0]}", name, where, None),
+                              [(index, half) for index, half in enumerate(halves) if half]))
+    merged = [None] * len(points)
+    merged[0::2] = found[0]
+    if len(found) > 1:
+        merged[1::2] = found[1]
+    return merged
 
 
 def operating_point(corner, folder):
@@ -114,7 +132,7 @@ def operating_point(corner, folder):
     pairs = []
     for attempt in range(KVCO_RUNS):
         points = [vco.Point(band, round(vsg - KVCO_STEP_V, 6)), vco.Point(band, round(vsg + KVCO_STEP_V, 6))]
-        low, high = vco.sweep(points, folder / "vco", f"kvco{attempt}", where, None, jobs=2)
+        low, high = ring_sweep(points, folder / "vco", f"kvco{attempt}", where)
         pairs.append((low, high))
         slope = (high.frequency - low.frequency) / (high.point.vsg - low.point.vsg)
         vsg = low.point.vsg + (OUTPUT_HZ - low.frequency) / slope
@@ -257,17 +275,18 @@ def spur_deck(corner, folder, settings, duty, double_edge, phase, stop, state):
     lines += [f"V{port.lower()} {port} 0 {values[port]}" for port in ports if port in values]
     lines += [
         "",
-        "* REFERENCE AND DIVIDER EDGES, 100 ohm SOURCES",
+        "* REFERENCE AND DIVIDER EDGES",
+        "* DIVPRE's source is 1 kohm, since through 100 ohm its one inverter gate stopped ff_cold's run",
         f"Vclk clk_src 0 pwl({square(clock, vdd, False)})",
         f"Vclkb clkb_src 0 pwl({square(clock, vdd, True)})",
         f"Vdivpre divpre_src 0 pwl({square(divider, vdd, True)})",
         "Rclk clk_src CLK 100",
         "Rclkb clkb_src CLKB 100",
-        "Rdivpre divpre_src DIVPRE 100",
+        "Rdivpre divpre_src DIVPRE 1k",
         "Cdivpre DIVPRE 0 {cwire}",
         "",
         "Xtop " + " ".join("0" if port == "VSS" else port for port in ports) + " top",
-        f".tran 1p {stop * 1e9:.4f}n 0 {RIPPLE_MAX_STEP * 1e12:.3f}p uic",
+        f".tran 1p {stop * 1e9:.4f}n 0 {RIPPLE_MAX_STEP[spicerun.corners()[corner]['process']] * 1e12:.3f}p uic",
         ".control",
     ]
     lines += [f"alter {name}={value:.5f}" for name, value in initial.items()]
@@ -501,8 +520,8 @@ def main(argv=None):
             print(f"offset_3sigma_ps = {stats['offset_3sigma_ps']:.3f}", flush=True)
             _, value = spurs.worst(stats["errors"])
             print(f"pump_error_3sigma_pct = {value:.3f}", flush=True)
-    except (BenchError, spicerun.SimulationError, vco.MeasureError, waveform.WaveformError, spurs.SpurError,
-            ValueError) as error:
+    except (BenchError, spicerun.SimulationError, vco.spicerun.SimulationError, vco.MeasureError,
+            waveform.WaveformError, spurs.SpurError, ValueError) as error:
         print(f"spur bench failed at {corner}: {error}", flush=True)
         return 1
     print(f"spur bench at {corner}: {time.time() - started:.0f} s wall, {time.process_time():.0f} s CPU in Python",

@@ -342,6 +342,10 @@ Figures name the run or bench that showed them.
   runs ended at +25.5, -16.7 and +6.6 aC, since after two warm-up periods the charge still moves
   by about 20 aC from one period to the next. Fix, before the recorded runs: the bound is 2 ps
   of phase error, whose ripple lies far under the spur limits.
+- **The first spur record at tt stopped at its seeds** (record of commit 242326b, after every
+  duty's spurs): 'Mismatch of .subckt ... .ends statements', since the nominal and the repeated
+  seed's runs each wrote the detector's netlist while the other read it. Fix: the netlists that
+  runs share are written once before the runs start.
 
 ## Loop calculation
 
