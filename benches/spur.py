@@ -54,6 +54,7 @@ SEEDS = range(1, 51)
 BALANCE_STEP = 15e-12  # divider phase either side of the reference
 BALANCE_WIDTH = 60e-12  # pulses as the pulse generators make them (refpath bench: 56 to 59 ps)
 BALANCE_GAP = 2e-9  # double-edge comparison period
+SHUNTS = (1e10, 1e9, 1e11)  # ohms on every node, tried in turn
 DUMMY_BOUND = 1e-3  # volts: the proportional dummy node's move from the first window's start to the last one's end
 
 
@@ -389,8 +390,21 @@ BALANCE_KEYS = tuple(f"q_{pump}_{when}" for pump in ("int", "prop") for when in 
 
 
 def balance_run(corner, folder, settings, seed, name):
-    """Charges of one seed's comparisons (or the nominal part's), in coulombs taken out of VI and VP, and CPU seconds."""
-    log = spicerun.run(balance_deck(corner, settings, seed), pathlib.Path(folder) / name, name)
+    """Charges of one seed's comparisons (or the nominal part's), in coulombs taken out of VI and VP, and CPU seconds.
+
+    A mismatched part's operating point can fail every stepping method and then pass with the
+    node shunts one decade away (seed 3 at tt failed with VCTRL 10 uV from a run that passed),
+    so a failed run is tried again with each of SHUNTS; the shunts carry at most 0.3 nA.
+    """
+    for attempt, shunt in enumerate(SHUNTS):
+        deck = balance_deck(corner, settings, seed).replace(".option rshunt=1e10 ", f".option rshunt={shunt:g} ", 1)
+        try:
+            log = spicerun.run(deck, pathlib.Path(folder) / f"{name}_{attempt}", name)
+        except spicerun.SimulationError:
+            if attempt == len(SHUNTS) - 1:
+                raise
+            continue
+        break
     cpu = spicerun.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
     state = spicerun.measures(log, ["up_start", "dn_start", "dummy_start", "dummy_end"])
     if max(state["up_start"], state["dn_start"]) > corner_vdd(corner) / 2:
@@ -398,6 +412,7 @@ def balance_run(corner, folder, settings, seed, name):
                          " the detector did not leave its operating point reset")
     charges = spicerun.measures(log, BALANCE_KEYS)
     charges["dummy_move"] = state["dummy_end"] - state["dummy_start"]
+    charges["attempts"] = attempt + 1
     return charges, cpu
 
 
@@ -444,7 +459,9 @@ def mismatch(corner, folder, settings, seeds=SEEDS):
     # A part whose dummy node runs off while the pumps are idle keeps its figures: its charges are
     # what the loop would see, and the count is printed.
     drifting = [seed for seed in seeds if abs(charges[seed]["dummy_move"]) > DUMMY_BOUND]
+    retried = [seed for seed in seeds if charges[seed]["attempts"] > 1]
     return {"offset_3sigma_ps": spurs.three_sigma(offsets * 1e12), "offsets_ps": offsets * 1e12, "drifting": drifting,
+            "retried": retried,
             "nominal": reference, "errors": errors, "parts": parts, "cpu_s": cpu, "runs": len(jobs)}
 
 
@@ -516,6 +533,8 @@ def main(argv=None):
                   + ", ".join(f"{key} {value:.1f}" for key, value in stats["errors"].items())
                   + f"; dummy node moved over {DUMMY_BOUND * 1e3:g} mV in {len(stats['drifting'])} seeds"
                   + (f" ({', '.join(map(str, stats['drifting']))})" if stats["drifting"] else "")
+                  + f"; operating point tried again with other shunts in {len(stats['retried'])} seeds"
+                  + (f" ({', '.join(map(str, stats['retried']))})" if stats["retried"] else "")
                   + f"; {stats['runs']} runs, {stats['cpu_s']:.0f} s CPU", flush=True)
             print(f"offset_3sigma_ps = {stats['offset_3sigma_ps']:.3f}", flush=True)
             _, value = spurs.worst(stats["errors"])

@@ -346,6 +346,13 @@ Figures name the run or bench that showed them.
   duty's spurs): 'Mismatch of .subckt ... .ends statements', since the nominal and the repeated
   seed's runs each wrote the detector's netlist while the other read it. Fix: the netlists that
   runs share are written once before the runs start.
+- **The spur records of commit 1e0c937 at ss_hot and ff_cold stopped.** At ss_hot one of two
+  ring runs sharing a folder started with 'Unknown model type bsimcmg_va', since each run writes
+  the folder's start-up file that loads the kit's model. At ff_cold the first spur run stopped
+  4.5 ns in with 'timestep too small' at DIVPRE, driven through 100 ohm into one inverter gate
+  with 5 ps steps. Fix: the bench's ring runs go side by side in two folders, DIVPRE's source is
+  1 kohm and the ff corner takes 3.33 ps steps (a trial at ff_cold then ran, 4168 points, 106 s
+  of CPU).
 
 ## Loop calculation
 
