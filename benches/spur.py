@@ -439,11 +439,25 @@ def mismatch(corner, folder, settings, seeds=SEEDS):
     settings = dict(settings, detector_cells=spicerun.cells(
         folder, drop=tuple(cell for cell in spicerun.leaf_cells() if cell not in ("pfd", "cp"))))
     jobs = [(None, "balance_nominal"), (seeds[0], "balance_repeat")] + [(seed, f"balance_seed{seed}") for seed in seeds]
+    def attempt(job):
+        try:
+            return balance_run(corner, folder, settings, job[0], job[1])
+        except spicerun.SimulationError as error:
+            return error, 0.0
+
     with ThreadPoolExecutor(2) as pool:
-        done = list(pool.map(lambda job: balance_run(corner, folder, settings, job[0], job[1]), jobs))
+        done = list(pool.map(attempt, jobs))
     cpu = sum(cost for _, cost in done)
+    for (seed, name), (found, _) in zip(jobs[:2], done[:2]):
+        if isinstance(found, Exception):
+            raise BenchError(f"run {name}: {found}")
     nominal, repeat = done[0][0], done[1][0]
-    charges = {seed: found for seed, (found, _) in zip(seeds, done[2:])}
+    # A seed that no shunt lets run is left out of the statistics, printed, and fails the bench.
+    failed = [seed for seed, (found, _) in zip(seeds, done[2:]) if isinstance(found, Exception)]
+    charges = {seed: found for seed, (found, _) in zip(seeds, done[2:]) if seed not in failed}
+    seeds = [seed for seed in seeds if seed not in failed]
+    if len(seeds) < 2 or seeds[0] != jobs[1][0]:
+        raise BenchError(f"seeds {failed} did not run")
     if charges[seeds[0]] != repeat:
         raise BenchError(f"seed {seeds[0]} did not repeat: {repeat} against {charges[seeds[0]]}")
     if len(seeds) > 1 and charges[seeds[0]] == charges[seeds[1]]:
@@ -461,7 +475,7 @@ def mismatch(corner, folder, settings, seeds=SEEDS):
     drifting = [seed for seed in seeds if abs(charges[seed]["dummy_move"]) > DUMMY_BOUND]
     retried = [seed for seed in seeds if charges[seed]["attempts"] > 1]
     return {"offset_3sigma_ps": spurs.three_sigma(offsets * 1e12), "offsets_ps": offsets * 1e12, "drifting": drifting,
-            "retried": retried,
+            "retried": retried, "failed": failed,
             "nominal": reference, "errors": errors, "parts": parts, "cpu_s": cpu, "runs": len(jobs)}
 
 
@@ -536,6 +550,11 @@ def main(argv=None):
                   + f"; operating point tried again with other shunts in {len(stats['retried'])} seeds"
                   + (f" ({', '.join(map(str, stats['retried']))})" if stats["retried"] else "")
                   + f"; {stats['runs']} runs, {stats['cpu_s']:.0f} s CPU", flush=True)
+            if stats["failed"]:
+                print(f"spur bench failed at {corner}: the operating point of seeds"
+                      f" {', '.join(map(str, stats['failed']))} failed with every shunt; the statistics above are"
+                      f" over the other {len(offsets)} seeds", flush=True)
+                return 1
             print(f"offset_3sigma_ps = {stats['offset_3sigma_ps']:.3f}", flush=True)
             _, value = spurs.worst(stats["errors"])
             print(f"pump_error_3sigma_pct = {value:.3f}", flush=True)

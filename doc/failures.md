@@ -353,6 +353,11 @@ Figures name the run or bench that showed them.
   with 5 ps steps. Fix: the bench's ring runs go side by side in two folders, DIVPRE's source is
   1 kohm and the ff corner takes 3.33 ps steps (a trial at ff_cold then ran, 4168 points, 106 s
   of CPU).
+- **A mismatched part's operating point failed every stepping method** (seed 3 at tt, record of
+  commit a093b26, after every duty's spurs were recorded). The same seed had passed in a trial
+  with VCTRL 10 µV away. Fix: a failed balance run is tried again with the node shunts at 1 and
+  100 Gohm (0.3 nA at most); seed 3 then passed at 100 Gohm with its trial's figures (offset
+  -10.8 ps). The record prints the seeds that needed it.
 
 ## Loop calculation
 
