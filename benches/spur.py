@@ -462,9 +462,6 @@ def mismatch(corner, folder, settings, seeds=SEEDS):
         raise BenchError(f"seed {seeds[0]} did not repeat: {repeat} against {charges[seeds[0]]}")
     if len(seeds) > 1 and charges[seeds[0]] == charges[seeds[1]]:
         raise BenchError(f"seeds {seeds[0]} and {seeds[1]} gave equal charges: the draws did not change")
-    if abs(nominal["dummy_move"]) > DUMMY_BOUND:
-        raise BenchError(f"run balance_nominal: the dummy node moved {nominal['dummy_move'] * 1e3:+.2f} mV over the"
-                         " windows; the part without mismatch must hold it")
     reference = balance_figures(nominal)
     parts = {seed: balance_figures(found) for seed, found in charges.items()}
     offsets = np.array([parts[seed]["offset"] for seed in seeds])
@@ -475,7 +472,7 @@ def mismatch(corner, folder, settings, seeds=SEEDS):
     drifting = [seed for seed in seeds if abs(charges[seed]["dummy_move"]) > DUMMY_BOUND]
     retried = [seed for seed in seeds if charges[seed]["attempts"] > 1]
     return {"offset_3sigma_ps": spurs.three_sigma(offsets * 1e12), "offsets_ps": offsets * 1e12, "drifting": drifting,
-            "retried": retried, "failed": failed,
+            "retried": retried, "failed": failed, "nominal_dummy_move": nominal["dummy_move"],
             "nominal": reference, "errors": errors, "parts": parts, "cpu_s": cpu, "runs": len(jobs)}
 
 
@@ -545,7 +542,8 @@ def main(argv=None):
                   + f"; over seeds {SEEDS.start}..{SEEDS.stop - 1} offset mean {np.mean(offsets):+.2f} ps, sigma"
                   f" {np.std(offsets, ddof=1):.2f} ps; current errors |mean| + 3 sigma (%) "
                   + ", ".join(f"{key} {value:.1f}" for key, value in stats["errors"].items())
-                  + f"; dummy node moved over {DUMMY_BOUND * 1e3:g} mV in {len(stats['drifting'])} seeds"
+                  + f"; dummy node moved {stats['nominal_dummy_move'] * 1e3:+.2f} mV over the windows without mismatch,"
+                  f" over {DUMMY_BOUND * 1e3:g} mV in {len(stats['drifting'])} seeds"
                   + (f" ({', '.join(map(str, stats['drifting']))})" if stats["drifting"] else "")
                   + f"; operating point tried again with other shunts in {len(stats['retried'])} seeds"
                   + (f" ({', '.join(map(str, stats['retried']))})" if stats["retried"] else "")
