@@ -107,7 +107,13 @@ listed as open, and its rule stands in ``signoff/pending``.
        budget.
      - Medium
      - Pole at or below 3.5 fc, budget -36 dBc, judged at 48, 50 and 52% duty.
-     - Waits for the spur bench (open).
+     - Spur bench (reference path, detector, pumps, filter and bias on transistors, settled
+       VCTRL ripple, the ring's gain measured at the corner). Largest spur over the three
+       duties, double-edge and fallback: -40.7 and -61.8 dBc at tt (record of commit a093b26),
+       -43.2 and -64.4 dBc at ss_hot (record of commit 7ab20ba), -37.2 and -63.3 dBc at ff_cold
+       (record of commit cfaddb6). The double-edge spur is the 250 MHz line at 48 and 52% duty
+       (238 to 273 µV of ripple), about 28 dB above its level at 50%. Met, with the -36 dBc
+       budget too (1.2 dB to spare at ff_cold, where Kvco is 25.2 GHz/V).
    * - C1
      - Calibration measures Kvco but not the pump current, and the pumps copy the ring's bias
        current, so Icp rises about 1.5 times at ff_cold and the bandwidth passes 25 MHz.
@@ -163,7 +169,13 @@ listed as open, and its rule stands in ``signoff/pending``.
        loop offset from the pumps' balance is -2.7 to -0.05 ps at tt, -1.0 to +0.14 ps at ss_hot
        and -0.25 to +1.0 ps at ff_cold over the usable range, against the bench's 5 ps. The
        integral servo latches in fallback at VDD - VCTRL 0.50 V at ss_hot (trial runs), a point
-       the bench does not judge. Open, with the seeded static_offset bench.
+       the bench does not judge. The spur bench's open-loop charge balance over seeds gives a
+       sigma of 15.0 ps at ss_hot (the 26 seeds that ran before the record of commit 7ab20ba
+       stopped, read from its run folder; about 45 ps at 3σ) against 20 ps. At ff_cold the
+       mismatched parts' operating points did not converge (record of commit cfaddb6), and at tt
+       four trial seeds gave -15 to +83 ps. The UP sinks follow one replica fin, and the dummy
+       nodes' followers do not hold the idle UP/DN difference (Design failures, Pump and loop
+       filter). Open.
    * - D2
      - The VBP buffer's replica against the amplifier's moves the ring 12 to 17% at fixed VCTRL.
      - High
@@ -298,7 +310,9 @@ listed as open, and its rule stands in ``signoff/pending``.
      - High
      - pump_mismatch row; unit code bits; model rows held with ±12% pump error.
      - Model rows include each pump at ±12%. Unit sources estimated at 8.8% (3σ) beside the
-       devices in ``spice/cp.sp``. The seeded pump_mismatch bench is open.
+       devices in ``spice/cp.sp``. The spur bench's seeds give each pump's DN and UP current a
+       sigma of 26 to 43% at ss_hot (the 26 seeds that ran before the record of commit 7ab20ba
+       stopped), against 12% at 3σ, for the cause under D1. Open.
    * - P4
      - At ss_hot a legal 4 GHz request can fall outside the outer levels' bracket.
      - High

@@ -192,6 +192,22 @@ Figures name the run or bench that showed them.
   has no input range left above its lvt mirror diode there. An slvt mirror removed the latch
   but left the replica 21 mV above VI in double-edge mode (+14 ps), so it was not kept. Not
   mended yet: the bench judges fallback at 0.435 V only, where the difference is 18 nA.
+- **Mismatch moves the pumps' currents and the static offset far past their rows** (spur bench,
+  open-loop charge balance at the 4 GHz codes in double-edge mode). Over the 26 seeds that ran
+  before the ss_hot record of commit 7ab20ba stopped (read from its run folder), the offset has
+  mean -0.2 ps and sigma 15.0 ps (about
+  45 ps at 3σ against 20 ps), and the currents taken from the charge slopes have sigma 3.1 and
+  4.1 µA (integral DN and UP, means 11.9 and 9.7 µA) and 4.0 and 4.4 µA (proportional), about
+  26 to 43% each. In a trial of seeds 1 to 4 at tt one pump's UP current fell to 0.5 and 0.7 µA
+  of 5.3 µA, and seed 1's offset was +83 ps. In every mismatched part the proportional dummy
+  node moved 6 to 78 mV over the 6 ns of the three comparisons, against 1.2 mV without
+  mismatch. We take the cause to be the servo's replica, one sink fin against one source unit:
+  the code's UP sinks share its gate, so they carry that fin's own error (about 25% at 1σ for a
+  1-fin l=80n device at 0.4 µA), and the idle difference between the UP sinks and the DN
+  sources, a few µA at code 20 to 30, flows into the dummy node, which its 3 µA follower does not
+  hold. Not mended: the repair (sinks of degenerated unit devices, a replica of many units a
+  side and a follower that carries the worst idle difference) has to be checked on the pump,
+  spur and loop benches at every corner.
 
 ## Divider and converters
 
@@ -358,6 +374,12 @@ Figures name the run or bench that showed them.
   with VCTRL 10 µV away. Fix: a failed balance run is tried again with the node shunts at 1 and
   100 Gohm (0.3 nA at most); seed 3 then passed at 100 Gohm with its trial's figures (offset
   -10.8 ps). The record prints the seeds that needed it.
+- **At ff_cold the mismatched parts' operating points fail with every shunt** (record of commit
+  cfaddb6, after every duty's spurs). Of seeds 1 to 22, all but 5 and 15 failed at 10, 1 and
+  100 Gohm ('Transient op failed, timestep too small'), seed 1 among them, so the record has no
+  seed figures; it was ended after 30 minutes, 3284 s of CPU. The part without mismatch ran.
+  Not mended: the operating point of a mismatched detector and pump needs a start that does not
+  rest on ngspice's stepping, for example the pump's own operating point with the seed's draws.
 
 ## Loop calculation
 
