@@ -228,6 +228,22 @@ Figures name the run or bench that showed them.
   has no input range left above its lvt mirror diode there. An slvt mirror removed the latch
   but left the replica 21 mV above VI in double-edge mode (+14 ps), so it was not kept. Not
   mended yet: the bench judges fallback at 0.435 V only, where the difference is 18 nA.
+- **Mismatch moves the pumps' currents and the static offset far past their rows** (spur bench,
+  open-loop charge balance at the 4 GHz codes in double-edge mode). Over the 26 seeds that ran
+  before the ss_hot record of commit 7ab20ba stopped (read from its run folder), the offset has
+  mean -0.2 ps and sigma 15.0 ps (about
+  45 ps at 3σ against 20 ps), and the currents taken from the charge slopes have sigma 3.1 and
+  4.1 µA (integral DN and UP, means 11.9 and 9.7 µA) and 4.0 and 4.4 µA (proportional), about
+  26 to 43% each. In a trial of seeds 1 to 4 at tt one pump's UP current fell to 0.5 and 0.7 µA
+  of 5.3 µA, and seed 1's offset was +83 ps. In every mismatched part the proportional dummy
+  node moved 6 to 78 mV over the 6 ns of the three comparisons, against 1.2 mV without
+  mismatch. We take the cause to be the servo's replica, one sink fin against one source unit:
+  the code's UP sinks share its gate, so they carry that fin's own error (about 25% at 1σ for a
+  1-fin l=80n device at 0.4 µA), and the idle difference between the UP sinks and the DN
+  sources, a few µA at code 20 to 30, flows into the dummy node, which its 3 µA follower does not
+  hold. Not mended: the repair (sinks of degenerated unit devices, a replica of many units a
+  side and a follower that carries the worst idle difference) has to be checked on the pump,
+  spur and loop benches at every corner.
 
 ## Divider and converters
 
@@ -354,6 +370,52 @@ Figures name the run or bench that showed them.
   started the pump's slow nodes at zero. In the signoff run of commit 59fab1f the loop locked to
   4.56 ps at tt and 4.71 ps at ff_cold, with count 0, correction 1 and the twin within 16 ps at
   every corner.
+- **The spur deck's operating point ignored the filter's start** (trial runs at tt). With `.ic`
+  on VI and VP, gmin and source stepping failed and the transient operating point that followed
+  left VI at 0.41 V against 0.252 V; a kit transistor holding VI until the first edge made the
+  operating point fail outright. Fix: the run starts with `uic`, the pump's capacitors from its
+  own idle operating point at the VCTRL for 4 GHz and the filter's capacitors at that VCTRL,
+  as the loop bench starts its transistor runs.
+- **The spur deck stopped in the supply ramp at 10 ps steps** ('timestep too small' at CLK,
+  77 ps in, trial run). Fix: 5 ps steps (2800 points, 49 s of CPU for 13.5 ns at tt).
+- **Every seed drew the same mismatch.** An `.option seed` line after the header's own was
+  ignored, since ngspice takes the first one it reads, and `setseed` with `mc_source` in one
+  session gave equal charges for seeds 1 and 2. Fix: one deck a seed, the header's seed option
+  taken out and the seed's own put first; the bench fails unless seed 1 run twice repeats
+  exactly and seeds 1 and 2 differ.
+- **A mismatched detector came out of its operating point with DN set** (seed 2 at tt, trial
+  run). The flip-flops have DC solutions with either output set; with DN alone set the dummy
+  nodes fell to 13 and 21 mV and their followers need about 20 ns to bring them back, so the
+  comparisons read a drifting pump. `.nodeset` on UP and DN did not steer the operating point.
+  Fix: the dummy nodes are held at VCTRL by `.ic` for the operating point, a pulse on both inputs
+  at 0.1 ns resets the detector, and a run whose UP or DN is still high at the first window fails.
+- **The spur bench's first settling criterion was never met** (trial at tt, duty 0.50). With the
+  net charge a period bounded by 0.5 ps of phase error (8 aC in double-edge mode), five secant
+  runs ended at +25.5, -16.7 and +6.6 aC, since after two warm-up periods the charge still moves
+  by about 20 aC from one period to the next. Fix, before the recorded runs: the bound is 2 ps
+  of phase error, whose ripple lies far under the spur limits.
+- **The first spur record at tt stopped at its seeds** (record of commit 242326b, after every
+  duty's spurs): 'Mismatch of .subckt ... .ends statements', since the nominal and the repeated
+  seed's runs each wrote the detector's netlist while the other read it. Fix: the netlists that
+  runs share are written once before the runs start.
+- **The spur records of commit 1e0c937 at ss_hot and ff_cold stopped.** At ss_hot one of two
+  ring runs sharing a folder started with 'Unknown model type bsimcmg_va', since each run writes
+  the folder's start-up file that loads the kit's model. At ff_cold the first spur run stopped
+  4.5 ns in with 'timestep too small' at DIVPRE, driven through 100 ohm into one inverter gate
+  with 5 ps steps. Fix: the bench's ring runs go side by side in two folders, DIVPRE's source is
+  1 kohm and the ff corner takes 3.33 ps steps (a trial at ff_cold then ran, 4168 points, 106 s
+  of CPU).
+- **A mismatched part's operating point failed every stepping method** (seed 3 at tt, record of
+  commit a093b26, after every duty's spurs were recorded). The same seed had passed in a trial
+  with VCTRL 10 µV away. Fix: a failed balance run is tried again with the node shunts at 1 and
+  100 Gohm (0.3 nA at most); seed 3 then passed at 100 Gohm with its trial's figures (offset
+  -10.8 ps). The record prints the seeds that needed it.
+- **At ff_cold the mismatched parts' operating points fail with every shunt** (record of commit
+  cfaddb6, after every duty's spurs). Of seeds 1 to 22, all but 5 and 15 failed at 10, 1 and
+  100 Gohm ('Transient op failed, timestep too small'), seed 1 among them, so the record has no
+  seed figures; it was ended after 30 minutes, 3284 s of CPU. The part without mismatch ran.
+  Not mended: the operating point of a mismatched detector and pump needs a start that does not
+  rest on ngspice's stepping, for example the pump's own operating point with the seed's draws.
 
 ## Loop calculation
 
