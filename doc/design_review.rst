@@ -340,5 +340,10 @@ listed as open, and its rule stands in ``signoff/pending``.
      - The mismatch benches would break the CI cap.
      - Medium
      - A cost budget a bench, each measured on one seed before it joins.
-     - The model and logic benches joined within their budgets (see L5). The refskew and spur
-       benches are open.
+     - The model and logic benches joined within their budgets (see L5). The refskew bench joined
+       at 1.8 to 2.8 s of CPU a seed, 365 to 555 s a corner on two workers (records
+       ``doc/runs/refskew_*.txt``), against 6 s and a budget of 20 minutes a corner. The spur
+       bench's spur runs take 650 to 1010 s of CPU a corner over the three duties, and joined;
+       its open-loop charge balance takes 25 to 47 s a seed, about 3000 s a corner with the
+       spurs against 1800, and its operating points fail on some seeds (``doc/runs/spur_*.txt``),
+       so the signoff runs leave the seeds out while static_offset and pump_mismatch are open.

@@ -585,3 +585,23 @@ Figures name the run or bench that showed them.
   - The transistor and transistor_nostep decks at 2.99 ps, kept at the VCTRL aligned at 1.99 ps,
     left tt's twin 5.3 ps further out (15.5 ps), since the ring runs 0.05% slower at 2.99 ps. Fix:
     the alignment runs take the same step, which brought the twin within 0.8 ps at every corner.
+  - What was taken: the transistor runs at 2.99 ps steps (the four runs' CPU 55 to 58% of the
+    baseline's at the three corners, twin and power within the criterion written before the runs);
+    the loop bench's model runs only at the corner's capacitor scale (4 to 6 times faster,
+    model_error_pct unchanged on the baseline's waves); the pump's and filter's parallel unit
+    devices as one instance with m=N (cp 410 to 238 devices, lpf 44 to 20; on the first 60 ns of
+    the tt settling deck 196 s of CPU against 282 s, VCTRL within 0.24 µV and the pair errors
+    within 0.014 ps); and the oscillator runs at the start of the loop bench four at a time.
+- **Two runs side by side in one folder started ngspice without the kit.** vco.run_points with
+  two jobs writes the folder's `.spiceinit` for each run, and one ss_hot ring run of the spur bench
+  read it half-written. The same folder's cells file was rewritten while another run read it.
+  vco, refpath and divider also imported spicerun under a second module name, so the loop bench's
+  handler did not catch their simulation errors. Fix: both files are written whole (a new copy
+  moved into place) and every bench imports one spicerun.
+- **The pump fails at three of the four range crossings** (crossing records of the pump). At
+  ss_cold (slow, -40 °C) the DC deck's operating point ends with 'timestep too small' at
+  xcp.presetb. At ff_hot_low (fast, 125 °C, 0.665 V) 29 of 46 checks and at ss_passives_low
+  (ss with R and C -20%) 27 of 46 pass: every code-0 floor from the off units' leakage, Ip·R and
+  Ii·R against tt's value, the preset range's outer levels, and at ff_hot_low the clamp's
+  leakage. The divider passes at all four. Not mended: `signoff/pending`, crossings and
+  pump-repairs.
