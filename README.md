@@ -83,10 +83,11 @@ CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and 
 time. The clean-clone runs of commits dc71620 and 2ed5255 took 77.3 and 80.7 minutes on 8
 cores, over the 60-minute bound (`signoff/pending`, ci-time).
 
-Other targets: `make vco`, `make divider`, `make refpath`, `make pump` (one bench at
-`CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables in `tables/`),
-`make plots`, and `make loop-full` (the whole transistor loop, hours on one core, recorded in
-`doc/runs/`).
+Other targets: `make vco`, `make divider`, `make refpath`, `make pump`, `make refskew`,
+`make spur` (one bench at `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables
+in `tables/`), `make plots`, `make loop-full` (the whole transistor loop, hours on one core,
+recorded in `doc/runs/`) and `make wires` (`doc/wires.md`, each row's figure and margin at the
+two wire loads, from two recorded signoff runs' values, by `tools/wires.py`).
 
 Recorded runs go to `doc/runs/`, failures too, each with a first line naming the command that
 wrote it:
@@ -95,12 +96,15 @@ wrote it:
 |---|---|---|
 | `make records` | every `record-divider-CORNER`, `record-refpath-CORNER` and `record-model-CORNER` below | |
 | `make record-divider-CORNER` | `divider_CORNER.txt` | about 11 CPU-minutes a corner |
-| `make record-refpath-CORNER` | `refpath_CORNER.txt` | about 14 CPU-minutes a corner, 8 minutes on two cores |
+| `make record-refpath-CORNER` | `refpath_CORNER.txt` | 8 to 12 CPU-minutes a corner with one job (`REFPATH_JOBS=1`) |
 | `make record-pump-CORNER` | `pump_CORNER.txt` | 9 to 13 CPU-minutes a corner |
 | `make record-model-CORNER` | `model_CORNER.txt` | 12 to 18 CPU-minutes a corner, 6.5 to 11.5 minutes |
 | `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 64 to 74 CPU-minutes a corner, 26 to 35 minutes on up to four cores, with 0.3 µs settling runs (records of commits 994cccd, 9ecf43e and 0b16f44); in the signoff run of dc71620, with the present settling length, 45 to 63 minutes |
+| `make record-refskew-CORNER` | `refskew_CORNER.txt`, skew over seeds 1 to 200 (`_layout`: every wire load doubled) | 6 to 9 CPU-minutes a corner, 3 to 5 minutes on two cores |
+| `make record-spur-CORNER` | `spur_CORNER.txt`, spurs at three duties and both modes, then the 50 seeds' charge balance | 19 to 55 CPU-minutes a corner in the records, each of which stopped at a seed whose operating point failed |
+| `make crossings` | `BENCH_CROSSING.txt` for the vco, divider, refpath and pump benches at the four crossings of `benches/crossings.toml` (slow and cold, fast and hot at 0.665 V, passives -20% at ss and +20% at ff) | about two hours on two cores |
 | `make record-logic` | `logic_tt.txt` | about 2 CPU-minutes |
-| `make signoff-table` | `signoff_table.md`, the table of the last `make signoff` on this commit | none |
+| `make signoff-table` | `signoff_table.md` and `signoff_values.csv`, the table and values of the last `make signoff` (`SIGNOFF_RECORD=NAME` for another name) | none |
 
 `make logic-params` measures the model's parameters at tt again into
 `tests/cases/logic_model_params.json`, which the logic bench reads (about 9 CPU-minutes).
