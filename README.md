@@ -101,7 +101,7 @@ wrote it:
 | `make record-model-CORNER` | `model_CORNER.txt` | 12 to 18 CPU-minutes a corner, 6.5 to 11.5 minutes |
 | `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 64 to 74 CPU-minutes a corner, 26 to 35 minutes on up to four cores, with 0.3 µs settling runs (records of commits 994cccd, 9ecf43e and 0b16f44); in the signoff run of dc71620, with the present settling length, 45 to 63 minutes |
 | `make record-refskew-CORNER` | `refskew_CORNER.txt`, skew over seeds 1 to 200 (`_layout`: every wire load doubled) | 6 to 9 CPU-minutes a corner, 3 to 5 minutes on two cores |
-| `make record-spur-CORNER` | `spur_CORNER.txt`, spurs at three duties and both modes, then the 50 seeds' charge balance | 19 to 55 CPU-minutes a corner in the records, each of which stopped at a seed whose operating point failed |
+| `make record-spur-CORNER` | `spur_CORNER.txt`, spurs at three duties and both modes, then the 50 seeds' charge balance | 19 to 55 CPU-minutes a corner in the records; at tt and ss_hot they stopped at a seed whose operating point failed, and the ff_cold run was stopped at 30 minutes among failing seeds |
 | `make crossings` | `BENCH_CROSSING.txt` for the vco, divider, refpath and pump benches at the four crossings of `benches/crossings.toml` (slow and cold, fast and hot at 0.665 V, passives -20% at ss and +20% at ff) | about two hours on two cores |
 | `make record-logic` | `logic_tt.txt` | about 2 CPU-minutes |
 | `make signoff-table` | `signoff_table.md` and `signoff_values.csv`, the table and values of the last `make signoff` (`SIGNOFF_RECORD=NAME` for another name) | none |
