@@ -36,9 +36,10 @@ Nppsel2b psel2b PSEL2 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_si
 * REFERENCE VOLTAGE
 * Four slvt l=200n diodes near their zero-temperature point: fed with a V/R current they give
 * 0.32 V within 1% at tt, ss_hot and ff_cold, and nothing here depends on VDD.
-* Parallel units are one instance with m=N, whose threshold draw has sigma vt_sigma/sqrt(N), the
-* mean of the N units' own draws; the units' currents add as before.
-Nnvref1 vref vref VSS VSS nmos_slvt l=200n nfin=1 m=4 delvtrand={mm*agauss(0,vt_sigma/2,1)} $ 1.6 uA, gm/ID 14; the four at 5 mV, 1.6% of Vref (1 sigma)
+Nnvref1 vref vref VSS VSS nmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1.6 uA, gm/ID 14; the four at 5 mV, 1.6% of Vref (1 sigma)
+Nnvref2 vref vref VSS VSS nmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnvref3 vref vref VSS VSS nmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nnvref4 vref vref VSS VSS nmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rvcopy1 VDD vcopys1 {93.75k*rscale}
 Npvcopy1 vref pbias_p vcopys1 VDD pmos_lvt l=40n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ four pump units in one: 1.6 uA
 Rvcopy2 VDD vcopys2 {93.75k*rscale}
@@ -63,8 +64,22 @@ Nnstart pbias_p su VSS VSS nmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma
 * these sixteen and the code's own units, Ip and Ii at code 16 are within 2.9% (1 sigma).
 * amplifier: loads near a pump unit, so pbias_p rests where the mirror does
 Napt apt vref VSS VSS nmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ tail 1.6 uA, a copy of one diode
-Napp1 apm xp apt VSS nmos_slvt l=80n nfin=1 m=8 delvtrand={mm*agauss(0,vt_sigma/sqrt(8),1)} $ eight units a side: 5 mV, 1.6% (1 sigma); 0.1 uA a unit, gm/ID 30 (tables/gmid_nmos_slvt_l40n.csv)
-Napn1 pbias_p vref apt VSS nmos_slvt l=80n nfin=1 m=8 delvtrand={mm*agauss(0,vt_sigma/sqrt(8),1)}
+Napp1 apm xp apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ eight units a side: 5 mV, 1.6% (1 sigma); 0.1 uA a unit, gm/ID 30 (tables/gmid_nmos_slvt_l40n.csv)
+Napp2 apm xp apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napp3 apm xp apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napp4 apm xp apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napp5 apm xp apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napp6 apm xp apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napp7 apm xp apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napp8 apm xp apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napn1 pbias_p vref apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napn2 pbias_p vref apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napn3 pbias_p vref apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napn4 pbias_p vref apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napn5 pbias_p vref apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napn6 pbias_p vref apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napn7 pbias_p vref apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Napn8 pbias_p vref apt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rapl1 VDD apls1 {300k*rscale}
 Napl1 apm apm apls1 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ two units a side add 1.8 mV to the offset (1 sigma)
 Rapl2 VDD apls2 {300k*rscale}
@@ -75,7 +90,22 @@ Rapo2 VDD apos2 {300k*rscale}
 Napo2 pbias_p apm apos2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Cap pbias_p VDD {200f*cscale} $ dominant pole of the reference loop
 Rppass VDD ppasss {23.44k*rscale} $ the sixteen units' source resistors in one
-Nppass1 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 m=16 delvtrand={mm*agauss(0,vt_sigma/4,1)} $ as a pump unit; the sixteen at 1.3%, 1 sigma
+Nppass1 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ as a pump unit; the sixteen at 1.3%, 1 sigma
+Nppass2 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass3 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass4 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass5 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass6 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass7 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass8 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass9 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass10 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass11 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass12 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass13 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass14 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass15 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppass16 xp pbias_p ppasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rrefp1 xp xs {19.92k*rscale}
 Rrefp2 xs VSS {29.88k*rscale} $ xs at 0.6 Vref feeds the preset reference
 
@@ -84,8 +114,22 @@ Rrefp2 xs VSS {29.88k*rscale} $ xs at 0.6 Vref feeds the preset reference
 * which the integral pump takes in fallback.
 * amplifier: 285k puts its loads at pbias_q
 Naqt aqt vref VSS VSS nmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ tail 1.6 uA, a copy of one diode
-Naqp1 aqm xq aqt VSS nmos_slvt l=80n nfin=1 m=8 delvtrand={mm*agauss(0,vt_sigma/sqrt(8),1)} $ eight units a side: 5 mV, 1.6% (1 sigma); 0.1 uA a unit, gm/ID 30 (tables/gmid_nmos_slvt_l40n.csv)
-Naqn1 pbias_q vref aqt VSS nmos_slvt l=80n nfin=1 m=8 delvtrand={mm*agauss(0,vt_sigma/sqrt(8),1)}
+Naqp1 aqm xq aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ eight units a side: 5 mV, 1.6% (1 sigma); 0.1 uA a unit, gm/ID 30 (tables/gmid_nmos_slvt_l40n.csv)
+Naqp2 aqm xq aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqp3 aqm xq aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqp4 aqm xq aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqp5 aqm xq aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqp6 aqm xq aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqp7 aqm xq aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqp8 aqm xq aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqn1 pbias_q vref aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqn2 pbias_q vref aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqn3 pbias_q vref aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqn4 pbias_q vref aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqn5 pbias_q vref aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqn6 pbias_q vref aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqn7 pbias_q vref aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Naqn8 pbias_q vref aqt VSS nmos_slvt l=80n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Raql1 VDD aqls1 {285k*rscale}
 Naql1 aqm aqm aqls1 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ two units a side add 1.8 mV to the offset (1 sigma)
 Raql2 VDD aqls2 {285k*rscale}
@@ -98,7 +142,22 @@ Caq pbias_q VDD {200f*cscale} $ dominant pole of the reference loop
 Rqpassw VDD qpassw {70.3125k*rscale} $ the sixteen units' source resistors in one, split as the integral units'
 Nqpassw qpassw VDD VDD VDD pmos_lvt l=20n nfin=32 delvtrand={mm*agauss(0,vt_sigma,1)} $ always off: leaks as the units' mode switches do in fallback, so the reference loop takes it in
 Rqpass qpassw qpasss {23.4375k*rscale}
-Nqpass1 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 m=16 delvtrand={mm*agauss(0,vt_sigma/4,1)} $ as a pump unit; the sixteen at 1.3%, 1 sigma
+Nqpass1 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ as a pump unit; the sixteen at 1.3%, 1 sigma
+Nqpass2 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass3 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass4 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass5 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass6 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass7 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass8 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass9 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass10 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass11 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass12 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass13 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass14 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass15 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nqpass16 xq pbias_q qpasss VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rrefq xq VSS {199.2k*rscale}
 
 * GATE BUSES
@@ -130,19 +189,45 @@ Nppu1 psp ppg0 pu0 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppg1 ppg1 icpp1b pgate_p VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppo1 ppg1 ICPP1 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rpu1 VDD pu1 {187.5k*rscale}
-Nppu2 psp ppg1 pu1 VDD pmos_lvt l=40n nfin=1 m=2 delvtrand={mm*agauss(0,vt_sigma/sqrt(2),1)}
+Nppu2 psp ppg1 pu1 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu3 psp ppg1 pu1 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppg2 ppg2 icpp2b pgate_p VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppo2 ppg2 ICPP2 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rpu2 VDD pu2 {93.75k*rscale}
-Nppu4 psp ppg2 pu2 VDD pmos_lvt l=40n nfin=1 m=4 delvtrand={mm*agauss(0,vt_sigma/2,1)}
+Nppu4 psp ppg2 pu2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu5 psp ppg2 pu2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu6 psp ppg2 pu2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu7 psp ppg2 pu2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppg3 ppg3 icpp3b pgate_p VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppo3 ppg3 ICPP3 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rpu3 VDD pu3 {46.875k*rscale}
-Nppu8 psp ppg3 pu3 VDD pmos_lvt l=40n nfin=1 m=8 delvtrand={mm*agauss(0,vt_sigma/sqrt(8),1)}
+Nppu8 psp ppg3 pu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu9 psp ppg3 pu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu10 psp ppg3 pu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu11 psp ppg3 pu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu12 psp ppg3 pu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu13 psp ppg3 pu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu14 psp ppg3 pu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu15 psp ppg3 pu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppg4 ppg4 icpp4b pgate_p VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nppo4 ppg4 ICPP4 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rpu4 VDD pu4 {23.4375k*rscale}
-Nppu16 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 m=16 delvtrand={mm*agauss(0,vt_sigma/4,1)}
+Nppu16 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu17 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu18 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu19 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu20 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu21 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu22 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu23 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu24 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu25 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu26 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu27 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu28 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu29 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu30 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppu31 psp ppg4 pu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rpfloor VDD pfloor {6meg*rscale}
 Nppfloor psp pgate_p pfloor VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ floor 0.02-0.06 uA, under a tenth of the smallest integral current in use
 
@@ -219,25 +304,51 @@ Npio1 pig1 ICPI1 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1
 Riw1 VDD iw1 {562.5k*rscale}
 Npiw1 iw1 modeb VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riu1 iw1 iu1 {187.5k*rscale}
-Npiu2 psi pig1 iu1 VDD pmos_lvt l=40n nfin=1 m=2 delvtrand={mm*agauss(0,vt_sigma/sqrt(2),1)}
+Npiu2 psi pig1 iu1 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu3 psi pig1 iu1 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npig2 pig2 icpi2b pgate_i VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio2 pig2 ICPI2 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riw2 VDD iw2 {281.25k*rscale}
 Npiw2 iw2 modeb VDD VDD pmos_lvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riu2 iw2 iu2 {93.75k*rscale}
-Npiu4 psi pig2 iu2 VDD pmos_lvt l=40n nfin=1 m=4 delvtrand={mm*agauss(0,vt_sigma/2,1)}
+Npiu4 psi pig2 iu2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu5 psi pig2 iu2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu6 psi pig2 iu2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu7 psi pig2 iu2 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npig3 pig3 icpi3b pgate_i VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio3 pig3 ICPI3 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riw3 VDD iw3 {140.625k*rscale}
 Npiw3 iw3 modeb VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riu3 iw3 iu3 {46.875k*rscale}
-Npiu8 psi pig3 iu3 VDD pmos_lvt l=40n nfin=1 m=8 delvtrand={mm*agauss(0,vt_sigma/sqrt(8),1)}
+Npiu8 psi pig3 iu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu9 psi pig3 iu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu10 psi pig3 iu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu11 psi pig3 iu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu12 psi pig3 iu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu13 psi pig3 iu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu14 psi pig3 iu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu15 psi pig3 iu3 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npig4 pig4 icpi4b pgate_i VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npio4 pig4 ICPI4 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riw4 VDD iw4 {70.3125k*rscale}
 Npiw4 iw4 modeb VDD VDD pmos_lvt l=20n nfin=32 delvtrand={mm*agauss(0,vt_sigma,1)}
 Riu4 iw4 iu4 {23.4375k*rscale}
-Npiu16 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 m=16 delvtrand={mm*agauss(0,vt_sigma/4,1)}
+Npiu16 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu17 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu18 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu19 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu20 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu21 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu22 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu23 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu24 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu25 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu26 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu27 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu28 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu29 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu30 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npiu31 psi pig4 iu4 VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rifloor VDD ifloor {12meg*rscale}
 Npifloor psi pgate_i ifloor VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ floor 0.02-0.06 uA, under a tenth of the smallest integral current in use
 
@@ -305,14 +416,43 @@ Nifbo dummy_i ifbm VSS VSS nmos_slvt l=200n nfin=8 delvtrand={mm*agauss(0,vt_sig
 * VDD-referred: sixteen slvt l=200n diodes near their zero-temperature point give VDD - vdac
 * = 0.38 V within 1.2% over the corners when fed a V/R current (0.6 Vref/Ry); a resistor to VSS
 * would move them 3% over the supply.
-Npdac1 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 m=16 delvtrand={mm*agauss(0,vt_sigma/4,1)} $ 1.65 uA, gm/ID 10; sixteen at 2.5 mV (1 sigma)
+Npdac1 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1.65 uA, gm/ID 10; sixteen at 2.5 mV (1 sigma)
+Npdac2 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac3 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac4 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac5 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac6 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac7 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac8 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac9 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac10 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac11 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac12 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac13 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac14 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac15 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npdac16 vdac vdac VDD VDD pmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rdiv1 VDD vcomp {338.6k*rscale} $ vcomp at VDD - 0.847 (VDD - vdac), 0.32 V below VDD
 Rdiv2 vcomp vdac {61.4k*rscale}
 Nnfeed vdac feedg ys VSS nmos_slvt l=40n nfin=256 delvtrand={mm*agauss(0,vt_sigma,1)} $ in the loop, weak inversion with 0.1 V across it at ss_hot
 Ry ys VSS {6.95k*rscale} $ 0.6 Vref / 27 uA
 Npft ft pbias_p VDD VDD pmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
-Npfa1 fm xs ft VDD pmos_rvt l=40n nfin=1 m=8 delvtrand={mm*agauss(0,vt_sigma/sqrt(8),1)} $ rvt lifts the pair's drains above the feed gate; 8 units a side: 2.6 mV on vdac (1 sigma)
-Npfb1 feedg ys ft VDD pmos_rvt l=40n nfin=1 m=8 delvtrand={mm*agauss(0,vt_sigma/sqrt(8),1)}
+Npfa1 fm xs ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ rvt lifts the pair's drains above the feed gate; 8 units a side: 2.6 mV on vdac (1 sigma)
+Npfa2 fm xs ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfa3 fm xs ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfa4 fm xs ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfa5 fm xs ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfa6 fm xs ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfa7 fm xs ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfa8 fm xs ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfb1 feedg ys ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfb2 feedg ys ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfb3 feedg ys ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfb4 feedg ys ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfb5 feedg ys ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfb6 feedg ys ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfb7 feedg ys ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Npfb8 feedg ys ft VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnfm fm fm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnfo feedg fm VSS VSS nmos_lvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Cfeed feedg VSS {100f*cscale}
@@ -369,8 +509,38 @@ Nnptg ptgate PRESET pbias_p VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_
 Npptg ptgate presetb pbias_p VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npptoff ptgate PRESET VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ tails off outside preset
 Nppt pt ptgate VDD VDD pmos_lvt l=40n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ 20 uA: 13 V/us on the Miller capacitor
-Nppa1 pm tap pt VDD pmos_slvt l=80n nfin=2 m=16 delvtrand={mm*agauss(0,vt_sigma/4,1)} $ 0.6 uA, gm/ID 30 (tables/gmid_pmos_slvt_l40n.csv)
-Nppb1 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 m=16 delvtrand={mm*agauss(0,vt_sigma/4,1)}
+Nppa1 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ 0.6 uA, gm/ID 30 (tables/gmid_pmos_slvt_l40n.csv)
+Nppa2 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa3 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa4 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa5 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa6 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa7 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa8 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa9 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa10 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa11 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa12 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa13 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa14 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa15 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppa16 pm tap pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb1 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb2 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb3 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb4 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb5 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb6 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb7 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb8 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb9 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb10 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb11 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb12 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb13 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb14 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb15 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nppb16 s1 vcomp pt VDD pmos_slvt l=80n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Rpml1 pml1 VSS {20k*rscale}
 Nnpml1 pm pm pml1 VSS nmos_slvt l=200n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ slvt and 0.05 V on its resistor keep the pair out of triode at ss_hot
 Rpml2 pml2 VSS {20k*rscale}
