@@ -591,7 +591,17 @@ Figures name the run or bench that showed them.
     model_error_pct unchanged on the baseline's waves); the pump's and filter's parallel unit
     devices as one instance with m=N (cp 410 to 238 devices, lpf 44 to 20; on the first 60 ns of
     the tt settling deck 196 s of CPU against 282 s, VCTRL within 0.24 µV and the pair errors
-    within 0.014 ps); and the oscillator runs at the start of the loop bench four at a time.
+    within 0.014 ps), later undone (below); and the oscillator runs at the start of the loop bench
+    four at a time.
+  - **The pump's operating point failed at ff_cold with its units written as m=N.** In the signoff
+    run of commit 341f64f the model bench's pump deck ('trouble with node xcp.presetb') and the
+    loop bench's pump deck ('trouble with node vi') ended with 'timestep too small' at ff_cold,
+    so both benches failed there. The same model_pump deck of that run converged with the cells
+    of the commit before the change and failed with the merged ones (trial runs). The m=N
+    netlist is exact once running, but it changes the operating point's path through gmin and
+    source stepping, and the pump's operating point has too little margin for that (its preset
+    deck already failed at ff_cold). Fix: the change was undone; the pump's operating point
+    comes first in its next revision.
 - **Two runs side by side in one folder started ngspice without the kit.** vco.run_points with
   two jobs writes the folder's `.spiceinit` for each run, and one ss_hot ring run of the spur bench
   read it half-written. The same folder's cells file was rewritten while another run read it.
