@@ -615,3 +615,7 @@ Figures name the run or bench that showed them.
   Ii·R against tt's value, the preset range's outer levels, and at ff_hot_low the clamp's
   leakage. The divider passes at all four. Not mended: `signoff/pending`, crossings and
   pump-repairs.
+- **Two refskew runs timed out in a whole signoff run.** In the signoff run of commit 341f64f
+  the tt and ff_cold runs of the skew bench had not finished after the bench's 10 minutes, while
+  every bench's workers shared the eight cores (ss_hot took 495 s of wall time for 615 s of
+  CPU); ref_skew had no value at those corners. Fix: the bench gets 30 minutes.
