@@ -45,11 +45,17 @@ Figures are from the schematic (pre-layout) or the model, as the table says. "Si
 | bandwidth, fallback | 6 to 12.5 MHz | 7.49 to 11.1 | 6.97 to 12.4 | 7.45 to 10.8 | model bench |
 | settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.16 / 1.69 | 1.25 / 1.72 | 1.14 / 1.68 | model bench, cocotb driving the RTL around the model |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
-| ref_skew, spur, static_offset, pump_mismatch, jitter, flow rows | | open | open | open | not built yet (`signoff/pending`) |
+| ref_skew (\|mean\| + 3σ over 200 seeds) | ≤ 8 ps | 4.19 ps | 4.70 ps | 3.90 ps | refskew records (`doc/runs/refskew_*.txt`), repaired ced |
+| spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -40.7 / -61.8 | -43.2 / -64.4 | -37.2 / -63.3 | spur records (`doc/runs/spur_*.txt`), detector before its output change |
+| static_offset, pump_mismatch | ≤ 20 ps, ≤ 12% | | about 45 ps, 26 to 43% σ | | spur record at ss_hot, 26 seeds before it stopped; open (`signoff/pending`) |
+| jitter, flow rows | | open | | | not built yet (`signoff/pending`) |
 
-Every figure above is from the signoff run of commit dc71620 (a clean clone, `bash .ci/run`,
-SIGNOFF OPEN), whose table is `doc/runs/signoff_table.md`. Both planted faults were caught in
-that run.
+The figures above the ref_skew row are from the signoff run of commit dc71620 (a clean clone,
+`bash .ci/run`, SIGNOFF OPEN), whose table is `doc/runs/signoff_table.md`; both planted faults
+were caught in that run. The clean-clone run of commit 341f64f, the first with the refskew and
+spur benches, ended SIGNOFF FAIL (`doc/runs/signoff_units_merged_table.md`): the pump's operating
+point failed at ff_cold with its parallel units written as m=N instances, a change since undone,
+and two refskew runs timed out at 10 minutes. No whole signoff run has been made since.
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one
@@ -81,7 +87,8 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
 
 CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
 time. The clean-clone runs of commits dc71620 and 2ed5255 took 77.3 and 80.7 minutes on 8
-cores, over the 60-minute bound (`signoff/pending`, ci-time).
+cores, and that of commit 341f64f 91.2 minutes, over the 60-minute bound (`signoff/pending`,
+ci-time).
 
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump`, `make refskew`,
 `make spur` (one bench at `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables
