@@ -47,7 +47,7 @@ Figures are from the schematic (pre-layout) or the model, as the table says. "Si
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
 | ref_skew (\|mean\| + 3σ over 200 seeds) | ≤ 8 ps | 4.19 ps | 4.70 ps | 3.90 ps | refskew records (`doc/runs/refskew_*.txt`), repaired ced |
 | spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -40.7 / -61.8 | -43.2 / -64.4 | -37.2 / -63.3 | spur records (`doc/runs/spur_*.txt`), detector before its output change |
-| static_offset, pump_mismatch | ≤ 20 ps, ≤ 12% | | about 45 ps, 26 to 43% σ | | spur record at ss_hot, 26 seeds before it stopped; open (`signoff/pending`) |
+| static_offset, pump_mismatch | ≤ 20 ps, ≤ 12% | open | open | open | the spur bench's seeds stop on failed operating points, and the seeds that ran miss (`signoff/pending`) |
 | jitter, flow rows | | open | | | not built yet (`signoff/pending`) |
 
 The figures above the ref_skew row are from the signoff run of commit dc71620 (a clean clone,
