@@ -310,7 +310,9 @@ listed as open, and its rule stands in ``signoff/pending``.
        walks, logic about 2 minutes. The loop bench is the longest chain: its transistor runs
        now go beside the settling run, whose length follows the start's distance from lock and
        the corner's R1*C1. The clean-clone CI runs of commits dc71620 and 2ed5255 took 77.3
-       and 80.7 minutes, over the 60-minute bound (``signoff/pending``, ci-time).
+       and 80.7 minutes, and that of commit 341f64f, with the refskew and spur benches, 91.2
+       minutes, over the 60-minute bound (``signoff/pending``, ci-time). Its transistor runs now
+       take 2.99 ps steps and its model runs only the corner's capacitor scale.
    * - P1
      - The watchdog stops its own clock when it takes EN low.
      - High
