@@ -43,9 +43,9 @@ SETTLE_TAUS = 1.5
 # Once ngspice rejects a step in this loop no shorter one is accepted, and the run ends with
 # 'timestep too small'; at ff_cold 4.99 ps steps ended it within 50 ns.
 SETTLE_MAX_STEP = {"tt": 4.99e-12, "ss": 4.99e-12, "ff": 3.33e-12}
+OPERATING_POINT_JOBS = 4
 # About 84 points a ring cycle. On the decks of the signoff run of commit 2ed5255 the runs at 2.99 ps
 # kept count, correction, power (0.1%) and the twin (0.2 ps) of the 1.99 ps runs at 56 to 58% of their CPU.
-OPERATING_POINT_JOBS = 4
 TRANSISTOR_MAX_STEP = 2.99e-12
 # The model's loop opens at band 7 before its controls are set, so its ring runs need that band too
 MODEL_OPENING_BAND = 7
@@ -368,16 +368,7 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
     # With uic a capacitor starts from its own ic, never from .ic: the filter state is set here,
     # as VI - VDD, which holds as the supply ramps.
     lines += [f"alter {name}={value:.5f}" for name, value in initial.items() if name.startswith("@")]
-    lines += [
-        "save " + " ".join(saved),
-        "run",
-        "write loop.raw " + " ".join(saved),
-        "let points = length(time)",
-        "print points",
-        "rusage time",
-        ".endc",
-        ".end",
-    ]
+    lines += spicerun.run_and_write("loop.raw", saved)
     return "\n".join(lines) + "\n"
 
 

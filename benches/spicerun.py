@@ -133,6 +133,13 @@ def parent(name):
     return f".include {ROOT / 'spice' / (name + '.sp')}\n"
 
 
+def run_and_write(raw, saved):
+    """Control lines that run the transient, write the saved vectors to raw and print the cost."""
+    vectors = " ".join(saved)
+    return [f"save {vectors}", "run", f"write {raw} {vectors}", "let points = length(time)", "print points",
+            "rusage time", ".endc", ".end"]
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode and return its log. Raises on any sign of a failed run."""
     folder = pathlib.Path(folder)

@@ -291,16 +291,8 @@ def spur_deck(corner, folder, settings, duty, double_edge, phase, stop, state):
         ".control",
     ]
     lines += [f"alter {name}={value:.5f}" for name, value in initial.items()]
-    lines += [
-        "save v(xtop.vi) v(xtop.vp) v(xtop.vctrl) v(xtop.refp) v(xtop.divp)",
-        "run",
-        "write spur.raw v(xtop.vi) v(xtop.vp) v(xtop.vctrl) v(xtop.refp) v(xtop.divp)",
-        "let points = length(time)",
-        "print points",
-        "rusage time",
-        ".endc",
-        ".end",
-    ]
+    lines += spicerun.run_and_write("spur.raw", ["v(xtop.vi)", "v(xtop.vp)", "v(xtop.vctrl)", "v(xtop.refp)",
+                                                 "v(xtop.divp)"])
     return "\n".join(lines) + "\n"
 
 
