@@ -169,11 +169,10 @@ listed as open, and its rule stands in ``signoff/pending``.
        loop offset from the pumps' balance is -2.7 to -0.05 ps at tt, -1.0 to +0.14 ps at ss_hot
        and -0.25 to +1.0 ps at ff_cold over the usable range, against the bench's 5 ps. The
        integral servo latches in fallback at VDD - VCTRL 0.50 V at ss_hot (trial runs), a point
-       the bench does not judge. The spur bench's open-loop charge balance over seeds gives a
-       sigma of 15.0 ps at ss_hot (the 26 seeds that ran before the record of commit 7ab20ba
-       stopped, read from its run folder; about 45 ps at 3σ) against 20 ps. At ff_cold the
-       mismatched parts' operating points did not converge (record of commit cfaddb6), and at tt
-       four trial seeds gave -15 to +83 ps. The UP sinks follow one replica fin, and the dummy
+       the bench does not judge. The spur bench's open-loop charge balance over seeds has no
+       recorded figure: its records stop at a seed whose operating point fails (seed 23 at ss_hot,
+       record of commit 7ab20ba; most seeds at ff_cold, record of commit cfaddb6), and the seeds
+       that ran before the stops missed 20 ps in trial reading of the run folders. The UP sinks follow one replica fin, and the dummy
        nodes' followers do not hold the idle UP/DN difference (Design failures, Pump and loop
        filter). Open.
    * - D2
@@ -329,9 +328,9 @@ listed as open, and its rule stands in ``signoff/pending``.
      - High
      - pump_mismatch row; unit code bits; model rows held with ±12% pump error.
      - Model rows include each pump at ±12%. Unit sources estimated at 8.8% (3σ) beside the
-       devices in ``spice/cp.sp``. The spur bench's seeds give each pump's DN and UP current a
-       sigma of 26 to 43% at ss_hot (the 26 seeds that ran before the record of commit 7ab20ba
-       stopped), against 12% at 3σ, for the cause under D1. Open.
+       devices in ``spice/cp.sp``. The spur bench's seeds have no recorded figure (their records
+       stop, as under D1); the seeds that ran missed 12% in trial reading of the run folders, for
+       the cause under D1. Open.
    * - P4
      - At ss_hot a legal 4 GHz request can fall outside the outer levels' bracket.
      - High
