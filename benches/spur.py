@@ -54,8 +54,10 @@ SEEDS = range(1, 51)
 BALANCE_STEP = 15e-12  # divider phase either side of the reference
 BALANCE_WIDTH = 60e-12  # pulses as the pulse generators make them (refpath bench: 56 to 59 ps)
 BALANCE_GAP = 2e-9  # double-edge comparison period
-SHUNTS = (1e10, 1e9, 1e11)  # ohms on every node, tried in turn
 DUMMY_BOUND = 1e-3  # volts: the proportional dummy node's move from the first window's start to the last one's end
+SHUNTS = (1e10, 1e9, 1e11)  # ohms on every node, tried in turn
+# Largest time step of the comparison runs, as for the ripple runs (5 ps stopped at ff_cold)
+BALANCE_MAX_STEP = RIPPLE_MAX_STEP
 
 
 class BenchError(RuntimeError):
@@ -371,11 +373,21 @@ def balance_deck(corner, settings, seed):
         body, count = re.subn(rf"(^\.param .*\b{key}=)\S+", rf"\g<1>{value}", body, count=1, flags=re.MULTILINE)
         if count != 1:
             raise BenchError(f"spur_balance.sp has no parameter {key}")
+    step = BALANCE_MAX_STEP[spicerun.corners()[corner]["process"]]
+    body = replace_once(body, r"^tran .*$", f"tran 1p $&d 0 {step * 1e12:g}p")
     # ngspice takes the first seed option it reads, so the header's own is taken out
     header = re.sub(r"^(\.options?\b.*?)\s*\bseed=\S+", r"\1", head(corner), flags=re.MULTILINE | re.IGNORECASE)
     header = re.sub(r"^\.options?\s*$\n", "", header, flags=re.MULTILINE | re.IGNORECASE)
     seeded = "" if seed is None else f".option seed={seed}\n"
     return f"{title}\n{seeded}{header}.include {settings['detector_cells']}\n{body}"
+
+
+def replace_once(text, pattern, line):
+    """text with the one line that matches pattern replaced by line."""
+    text, count = re.subn(pattern, lambda _: line, text, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"spur_balance.sp has no line {pattern}")
+    return text
 
 
 BALANCE_KEYS = tuple(f"q_{pump}_{when}" for pump in ("int", "prop") for when in ("lead", "zero", "lag"))
@@ -440,19 +452,22 @@ def mismatch(corner, folder, settings, seeds=SEEDS):
     with ThreadPoolExecutor(2) as pool:
         done = list(pool.map(attempt, jobs))
     cpu = sum(cost for _, cost in done)
-    for (seed, name), (found, _) in zip(jobs[:2], done[:2]):
-        if isinstance(found, Exception):
-            raise BenchError(f"run {name}: {found}")
     nominal, repeat = done[0][0], done[1][0]
+    if isinstance(nominal, Exception):
+        raise BenchError(f"run balance_nominal: {nominal}")
     # A seed that no shunt lets run is left out of the statistics, printed, and fails the bench.
     failed = [seed for seed, (found, _) in zip(seeds, done[2:]) if isinstance(found, Exception)]
     charges = {seed: found for seed, (found, _) in zip(seeds, done[2:]) if seed not in failed}
+    first = jobs[1][0]
+    if isinstance(repeat, Exception) != (first in failed):
+        raise BenchError(f"seed {first} ran once and failed once: "
+                         + (str(repeat) if isinstance(repeat, Exception) else "its repeat ran"))
+    if first not in failed and charges[first] != repeat:
+        raise BenchError(f"seed {first} did not repeat: {repeat} against {charges[first]}")
     seeds = [seed for seed in seeds if seed not in failed]
-    if len(seeds) < 2 or seeds[0] != jobs[1][0]:
+    if len(seeds) < 2:
         raise BenchError(f"seeds {failed} did not run")
-    if charges[seeds[0]] != repeat:
-        raise BenchError(f"seed {seeds[0]} did not repeat: {repeat} against {charges[seeds[0]]}")
-    if len(seeds) > 1 and charges[seeds[0]] == charges[seeds[1]]:
+    if charges[seeds[0]] == charges[seeds[1]]:
         raise BenchError(f"seeds {seeds[0]} and {seeds[1]} gave equal charges: the draws did not change")
     reference = balance_figures(nominal)
     parts = {seed: balance_figures(found) for seed, found in charges.items()}
@@ -464,7 +479,8 @@ def mismatch(corner, folder, settings, seeds=SEEDS):
     drifting = [seed for seed in seeds if abs(charges[seed]["dummy_move"]) > DUMMY_BOUND]
     retried = [seed for seed in seeds if charges[seed]["attempts"] > 1]
     return {"offset_3sigma_ps": spurs.three_sigma(offsets * 1e12), "offsets_ps": offsets * 1e12, "drifting": drifting,
-            "retried": retried, "failed": failed, "nominal_dummy_move": nominal["dummy_move"],
+            "repeat_checked": first not in failed, "retried": retried, "failed": failed,
+            "nominal_dummy_move": nominal["dummy_move"],
             "nominal": reference, "errors": errors, "parts": parts, "cpu_s": cpu, "runs": len(jobs)}
 
 
@@ -480,11 +496,9 @@ def duties(requested):
 
 
 def seeds_wanted(skip):
-    """The seeds are the same at every duty, so under signoff they run with duty 0.50 or with none."""
-    if skip:
-        return False
-    duty = os.environ.get("SIGNOFF_DUTY")
-    return duty is None or abs(float(duty) - 0.5) < 1e-9
+    """The seeds are the same at every duty, so under signoff they run in the run without a duty,
+    which judges static_offset and pump_mismatch."""
+    return not skip and "SIGNOFF_DUTY" not in os.environ
 
 
 def main(argv=None):
@@ -531,7 +545,8 @@ def main(argv=None):
             offsets = stats["offsets_ps"]
             print(f"run balance: nominal offset {stats['nominal']['offset'] * 1e12:+.2f} ps, currents (uA) "
                   + ", ".join(f"{key} {stats['nominal'][key] * 1e6:.2f}" for key in CURRENTS)
-                  + f"; over seeds {SEEDS.start}..{SEEDS.stop - 1} offset mean {np.mean(offsets):+.2f} ps, sigma"
+                  + f"; over the {len(offsets)} of seeds {SEEDS.start}..{SEEDS.stop - 1} that ran, offset mean"
+                  f" {np.mean(offsets):+.2f} ps, sigma"
                   f" {np.std(offsets, ddof=1):.2f} ps; current errors |mean| + 3 sigma (%) "
                   + ", ".join(f"{key} {value:.1f}" for key, value in stats["errors"].items())
                   + f"; dummy node moved {stats['nominal_dummy_move'] * 1e3:+.2f} mV over the windows without mismatch,"
@@ -541,9 +556,12 @@ def main(argv=None):
                   + (f" ({', '.join(map(str, stats['retried']))})" if stats["retried"] else "")
                   + f"; {stats['runs']} runs, {stats['cpu_s']:.0f} s CPU", flush=True)
             if stats["failed"]:
-                print(f"spur bench failed at {corner}: the operating point of seeds"
-                      f" {', '.join(map(str, stats['failed']))} failed with every shunt; the statistics above are"
-                      f" over the other {len(offsets)} seeds", flush=True)
+                _, value = spurs.worst(stats["errors"])
+                print(f"spur bench failed at {corner}: the runs of seeds {', '.join(map(str, stats['failed']))} failed"
+                      + ("" if stats["repeat_checked"] else ", the first among them, so its repeat was not compared")
+                      + f"; over the other {len(offsets)} seeds the offset's |mean| + 3 sigma is"
+                      f" {stats['offset_3sigma_ps']:.3f} ps and the larger pump error's {value:.3f}%, over fewer"
+                      f" seeds than the rows' {len(SEEDS)}", flush=True)
                 return 1
             print(f"offset_3sigma_ps = {stats['offset_3sigma_ps']:.3f}", flush=True)
             _, value = spurs.worst(stats["errors"])

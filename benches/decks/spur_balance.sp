@@ -63,6 +63,7 @@ let a = gap/2 - tq
 let b = a + gap
 let c = b + gap
 let d = c + gap
+* largest step: the bench writes it by process (5 ps, 3.33 ps at ff)
 tran 1p $&d 0 5p
 meas tran up_start find v(up) at=$&a
 meas tran dn_start find v(dn) at=$&a

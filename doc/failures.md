@@ -416,6 +416,25 @@ Figures name the run or bench that showed them.
   seed figures; it was ended after 30 minutes, 3284 s of CPU. The part without mismatch ran.
   Not mended: the operating point of a mismatched detector and pump needs a start that does not
   rest on ngspice's stepping, for example the pump's own operating point with the seed's draws.
+- **Three starts for the seeds' operating points, and the pump's DC state depends on the path**
+  (trial runs of the balance deck at ff_cold, VCTRL 0.3026 V, codes 14 and 14, and at ss_hot,
+  0.2510 V, 29 and 30; criteria written before each run).
+  - At 5 ps steps the part without mismatch stopped 1.09 ns in at ff_cold ('timestep too small');
+    at 3.33 ps, the ripple runs' ff step, it ran. Fix: the balance deck takes the ripple runs'
+    step by process.
+  - A relaxation of every part from the nominal operating point with idle inputs (uic) stopped
+    15 to 25 ps in at 50 ps steps, even for the nominal part, and took 253 and 381 s of CPU for
+    40 ns at 5 and 3.33 ps steps. Not taken (its cost criterion could not be met).
+  - The nominal part's voltages as .nodeset: 8 of seeds 1 to 10 ran at ff_cold. At ss_hot, on
+    seeds 1 to 4, which run without it, the charges moved by up to 47 aC (seed 1: 28% of the
+    leading comparison's charge), against the criterion's 0.1 aC. Not taken.
+  - A continuation in the draws' scale (mm 0.5, or 0.25 to 0.75, then 1): seeds 1 and 6 still
+    failed, seed 2 failed through 0.5 where its direct start ran, and seed 3's charges moved by
+    0.6 to 2.8 aC. Not taken.
+  - Cause: in seed 2 at ff_cold the integral pump's replica node moves from 0.301 to 0.581 V and
+    the node ism from 0.338 to 0.022 V; under mismatch the pump's servos leave DC states that
+    depend on the start, so its charges are not fixed by the part. Not mended: the pump's next
+    revision needs one DC state with margin before static_offset and pump_mismatch can be measured.
 
 ## Loop calculation
 
