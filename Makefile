@@ -62,11 +62,9 @@ behav:
 model:
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
-# WIRES=layout puts every wire load at cwire_layout, the layout step's value
-WIRES ?= schematic
 .PHONY: refskew
 refskew:
-	$(PYTHON) benches/refskew.py --corner $(CORNER) --wires $(WIRES)
+	$(PYTHON) benches/refskew.py --corner $(CORNER)
 
 # LOGIC: the reset test and the bench around the model, synthesis, generated inputs
 .PHONY: logic logic-synth logic-params rtl-constants record-logic
@@ -103,15 +101,12 @@ $(filter record-refpath-%,$(BENCH_RECORDS)): record-refpath-%:
 $(filter record-model-%,$(BENCH_RECORDS)): record-model-%:
 	$(call record,model,$*,$(PYTHON) benches/model.py --corner $* --folder build/model/$*)
 
-# Each refskew run keeps two ngspice processes busy; the _layout records have every wire load doubled.
-REFSKEW_RECORDS := $(CORNERS:%=record-refskew-%) $(CORNERS:%=record-refskew-%_layout)
+# Each refskew run keeps two ngspice processes busy.
+REFSKEW_RECORDS := $(CORNERS:%=record-refskew-%)
 .PHONY: $(REFSKEW_RECORDS)
 
-$(filter-out %_layout,$(REFSKEW_RECORDS)): record-refskew-%:
+$(REFSKEW_RECORDS): record-refskew-%:
 	$(call record,refskew,$*,$(PYTHON) benches/refskew.py --corner $* --folder build/refskew/$*)
-
-$(filter %_layout,$(REFSKEW_RECORDS)): record-refskew-%_layout:
-	$(call record,refskew,$*_layout,$(PYTHON) benches/refskew.py --corner $* --wires layout --folder build/refskew/$*_layout)
 
 # Each pump run keeps two ngspice processes busy; -k records every corner, failures too.
 PUMP_RECORDS := $(CORNERS:%=record-pump-%)

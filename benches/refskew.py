@@ -46,8 +46,8 @@ class BenchError(RuntimeError):
     pass
 
 
-def header(corner, wires):
-    """The corner's header with its seed option removed, and cwire set to cwire_layout for wires='layout'.
+def header(corner):
+    """The corner's header with its seed option removed.
 
     mc_source reads the deck again for every seed, so a seed option in the deck would undo setseed.
     """
@@ -56,12 +56,6 @@ def header(corner, wires):
     text = re.sub(r"(?im)^\.options?\s*$\n?", "", text)
     if re.search(r"(?i)\bseed\s*=", text):
         raise BenchError("header: a seed setting is left after removing the seed option")
-    if wires == "layout":
-        layout = re.search(r"\bcwire_layout\s*=\s*([-+0-9.eE]+)", text)
-        text, count = re.subn(r"\bcwire(\s*=\s*)[-+0-9.eE]+", lambda match: "cwire" + match.group(1) + layout.group(1),
-                              text) if layout else (text, 0)
-        if count != 1:
-            raise BenchError("header: cwire and cwire_layout must each be set exactly once")
     return text
 
 
@@ -94,11 +88,11 @@ def clock_pwl(invert):
     return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
 
 
-def deck(corner, wires, seeds, folder):
+def deck(corner, seeds, folder):
     stop = crossing_times()[1] + TAIL
     lines = [
         f"* Reference path mismatch, seeds {seeds[0]} to {seeds[-1]}",
-        header(corner, wires).rstrip(),
+        header(corner).rstrip(),
         ".param mm=1",
         includes(folder).rstrip(),
         "",
@@ -110,8 +104,8 @@ def deck(corner, wires, seeds, folder):
         f"Vclkb clkb_source 0 pwl({clock_pwl(True)})",
         f"Rclk clk_source CLK {SOURCE_OHMS}",
         f"Rclkb clkb_source CLKB {SOURCE_OHMS}",
-        "Cw1 CLK 0 {cwire}",
-        "Cw2 CLKB 0 {cwire}",
+        "Cw1 CLK 0 {cwire_layout}",
+        "Cw2 CLKB 0 {cwire_layout}",
         "",
         "* REFERENCE PATH, double-edge mode",
         "xced_r CLK CLKB ckr VDD 0 ced",
@@ -128,7 +122,7 @@ def deck(corner, wires, seeds, folder):
         "Nlcdn cdb refp 0 0 nmos_lvt l=20n nfin=1",
         "Nlcd2p cd cdb VDD VDD pmos_lvt l=20n nfin=1",
         "Nlcd2n cd cdb 0 0 nmos_lvt l=20n nfin=1",
-        "Cw3 cdb 0 {cwire}",
+        "Cw3 cdb 0 {cwire_layout}",
         "",
         f".options {OPTIONS}",
         ".control",
@@ -145,11 +139,11 @@ def deck(corner, wires, seeds, folder):
     return "\n".join(lines) + "\n"
 
 
-def run_seeds(corner, wires, seeds, folder, name):
+def run_seeds(corner, seeds, folder, name):
     folder = pathlib.Path(folder)
     for old in folder.glob("seed_*.raw"):
         old.unlink()
-    spicerun.run(deck(corner, wires, seeds, folder), folder, name)
+    spicerun.run(deck(corner, seeds, folder), folder, name)
     return folder
 
 
@@ -169,13 +163,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spicerun.corner_name())
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--wires", choices=("schematic", "layout"), default="schematic",
-                        help="layout: every wire load at cwire_layout, as the layout step sets it")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first N seeds, for timing")
     args = parser.parse_args()
-    folder = pathlib.Path(args.folder or ROOT / "build" / "refskew" / f"{args.corner}_{args.wires}")
+    folder = pathlib.Path(args.folder or ROOT / "build" / "refskew" / args.corner)
     seeds = list(SEEDS)[: args.seeds]
-    vdd = supply(header(args.corner, args.wires))
+    vdd = supply(header(args.corner))
 
     # SEEDS, SPLIT OVER TWO NGSPICE SESSIONS
     # The second session runs the first seed again, which must repeat it exactly.
@@ -184,7 +176,7 @@ def main():
     shares[-1] = shares[-1] + [seeds[0]]
     folders = [folder / f"worker{index}" for index in range(WORKERS)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(run_seeds, args.corner, args.wires, share, place, place.name)
+        jobs = [pool.submit(run_seeds, args.corner, share, place, place.name)
                 for share, place in zip(shares, folders)]
         for job in jobs:
             job.result()

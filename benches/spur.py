@@ -286,7 +286,7 @@ def spur_deck(corner, folder, settings, duty, double_edge, phase, stop, state):
         "Rclk clk_src CLK 100",
         "Rclkb clkb_src CLKB 100",
         "Rdivpre divpre_src DIVPRE 1k",
-        "Cdivpre DIVPRE 0 {cwire}",
+        "Cdivpre DIVPRE 0 {cwire_layout}",
         "",
         "Xtop " + " ".join("0" if port == "VSS" else port for port in ports) + " top",
         f".tran 1p {stop * 1e9:.4f}n 0 {RIPPLE_MAX_STEP[spicerun.corners()[corner]['process']] * 1e12:.3f}p uic",

@@ -44,15 +44,15 @@ Npup VBP EN VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ 
 Niref IREF VBN VSS VSS nmos_lvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1/32 of a stage's tail: 6-19 uA over the usable range, 10.5 uA at 4 GHz (tt)
 
 * WIRE LOAD
-Cw1 enb VSS {cwire}
-Cw2 amptail VSS {cwire}
-Cw3 mirror VSS {cwire}
-Cw4 replica VSS {cwire}
-Cw5 reptail VSS {cwire}
-Cw6 buftail VSS {cwire}
-Cw7 startsupply VSS {cwire}
-Cw8 start VSS {cwire}
-Cw9 VBP VSS {cwire}
-Cw10 VBN VSS {cwire}
-Cw11 IREF VSS {cwire}
+Cw1 enb VSS {cwire_layout}
+Cw2 amptail VSS {cwire_layout}
+Cw3 mirror VSS {cwire_layout}
+Cw4 replica VSS {cwire_layout}
+Cw5 reptail VSS {cwire_layout}
+Cw6 buftail VSS {cwire_layout}
+Cw7 startsupply VSS {cwire_layout}
+Cw8 start VSS {cwire_layout}
+Cw9 VBP VSS {cwire_layout}
+Cw10 VBN VSS {cwire_layout}
+Cw11 IREF VSS {cwire_layout}
 .ends bias

@@ -18,8 +18,8 @@ Nnb dio dio VSS VSS nmos_slvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,vt_sigma/s
 Npo OUT amp VDD VDD pmos_lvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,vt_sigma/sqrt(2),1)} $ drives one pgen input, 8.6 ps at FO4, tables/delay_tt.csv
 Nno OUT amp VSS VSS nmos_lvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,vt_sigma/sqrt(2),1)}
 
-Cw1 tail VSS {cwire}
-Cw2 amp VSS {cwire}
-Cw3 dio VSS {cwire}
-Cw4 OUT VSS {cwire}
+Cw1 tail VSS {cwire_layout}
+Cw2 amp VSS {cwire_layout}
+Cw3 dio VSS {cwire_layout}
+Cw4 OUT VSS {cwire_layout}
 .ends ced

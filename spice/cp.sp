@@ -575,148 +575,148 @@ Nnoutvp VP PRESET out VSS nmos_lvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,
 Npoutvp VP presetb out VDD pmos_lvt l=20n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * WIRE LOADS
-Cw1 presetb VSS {cwire}
-Cw2 modeb VSS {cwire}
-Cw3 icpi0b VSS {cwire}
-Cw4 icpi1b VSS {cwire}
-Cw5 icpi2b VSS {cwire}
-Cw6 icpi3b VSS {cwire}
-Cw7 icpi4b VSS {cwire}
-Cw8 icpp0b VSS {cwire}
-Cw9 icpp1b VSS {cwire}
-Cw10 icpp2b VSS {cwire}
-Cw11 icpp3b VSS {cwire}
-Cw12 icpp4b VSS {cwire}
-Cw13 psel0b VSS {cwire}
-Cw14 psel1b VSS {cwire}
-Cw15 psel2b VSS {cwire}
-Cw16 vref VSS {cwire}
-Cw17 vcopys1 VSS {cwire}
-Cw18 pbias_p VSS {cwire}
-Cw19 vcopys2 VSS {cwire}
-Cw20 vcopys3 VSS {cwire}
-Cw21 vcopys4 VSS {cwire}
-Cw22 apt VSS {cwire}
-Cw23 apm VSS {cwire}
-Cw24 xp VSS {cwire}
-Cw25 apls1 VSS {cwire}
-Cw26 apls2 VSS {cwire}
-Cw27 apos1 VSS {cwire}
-Cw28 apos2 VSS {cwire}
-Cw29 ppasss VSS {cwire}
-Cw30 xs VSS {cwire}
-Cw31 aqt VSS {cwire}
-Cw32 aqm VSS {cwire}
-Cw33 xq VSS {cwire}
-Cw34 pbias_q VSS {cwire}
-Cw35 aqls1 VSS {cwire}
-Cw36 aqls2 VSS {cwire}
-Cw37 aqos1 VSS {cwire}
-Cw38 aqos2 VSS {cwire}
-Cw39 qpasss VSS {cwire}
-Cw40 pgate_p VSS {cwire}
-Cw41 pisel VSS {cwire}
-Cw42 pgate_i VSS {cwire}
-Cw43 ngate_p VSS {cwire}
-Cw44 nservo_p VSS {cwire}
-Cw45 ngate_i VSS {cwire}
-Cw46 nservo_i VSS {cwire}
-Cw47 ppg0 VSS {cwire}
-Cw48 pu0 VSS {cwire}
-Cw49 psp VSS {cwire}
-Cw50 ppg1 VSS {cwire}
-Cw51 pu1 VSS {cwire}
-Cw52 ppg2 VSS {cwire}
-Cw53 pu2 VSS {cwire}
-Cw54 ppg3 VSS {cwire}
-Cw55 pu3 VSS {cwire}
-Cw56 ppg4 VSS {cwire}
-Cw57 pu4 VSS {cwire}
-Cw58 pfloor VSS {cwire}
-Cw59 nsp VSS {cwire}
-Cw60 npg0 VSS {cwire}
-Cw61 npg1 VSS {cwire}
-Cw62 npg2 VSS {cwire}
-Cw63 npg3 VSS {cwire}
-Cw64 npg4 VSS {cwire}
-Cw65 dummy_p VSS {cwire}
-Cw66 pfeeds VSS {cwire}
-Cw67 pst VSS {cwire}
-Cw68 psm VSS {cwire}
-Cw69 pig0 VSS {cwire}
-Cw70 iw0 VSS {cwire}
-Cw71 iu0 VSS {cwire}
-Cw72 psi VSS {cwire}
-Cw73 pig1 VSS {cwire}
-Cw74 iw1 VSS {cwire}
-Cw75 iu1 VSS {cwire}
-Cw76 pig2 VSS {cwire}
-Cw77 iw2 VSS {cwire}
-Cw78 iu2 VSS {cwire}
-Cw79 pig3 VSS {cwire}
-Cw80 iw3 VSS {cwire}
-Cw81 iu3 VSS {cwire}
-Cw82 pig4 VSS {cwire}
-Cw83 iw4 VSS {cwire}
-Cw84 iu4 VSS {cwire}
-Cw85 ifloor VSS {cwire}
-Cw86 nsi VSS {cwire}
-Cw87 nig0 VSS {cwire}
-Cw88 nig1 VSS {cwire}
-Cw89 nig2 VSS {cwire}
-Cw90 nig3 VSS {cwire}
-Cw91 nig4 VSS {cwire}
-Cw92 dummy_i VSS {cwire}
-Cw93 ifeedw VSS {cwire}
-Cw94 ifeeds VSS {cwire}
-Cw95 ist VSS {cwire}
-Cw96 ism VSS {cwire}
-Cw97 vdac VSS {cwire}
-Cw98 vcomp VSS {cwire}
-Cw99 feedg VSS {cwire}
-Cw100 ys VSS {cwire}
-Cw101 ft VSS {cwire}
-Cw102 fm VSS {cwire}
-Cw103 dac7 VSS {cwire}
-Cw104 dac6 VSS {cwire}
-Cw105 dac5 VSS {cwire}
-Cw106 dac4 VSS {cwire}
-Cw107 dac3 VSS {cwire}
-Cw108 dac2 VSS {cwire}
-Cw109 dac1 VSS {cwire}
-Cw110 dac0 VSS {cwire}
-Cw111 out VSS {cwire}
-Cw112 sela0 VSS {cwire}
-Cw113 sela1 VSS {cwire}
-Cw114 sela2 VSS {cwire}
-Cw115 sela3 VSS {cwire}
-Cw116 selb0 VSS {cwire}
-Cw117 selb1 VSS {cwire}
-Cw118 tap VSS {cwire}
-Cw119 ptgate VSS {cwire}
-Cw120 pt VSS {cwire}
-Cw121 pm VSS {cwire}
-Cw122 s1 VSS {cwire}
-Cw123 pml1 VSS {cwire}
-Cw124 pml2 VSS {cwire}
-Cw125 pml3 VSS {cwire}
-Cw126 pml4 VSS {cwire}
-Cw127 pmo1 VSS {cwire}
-Cw128 pmo2 VSS {cwire}
-Cw129 pmo3 VSS {cwire}
-Cw130 pmo4 VSS {cwire}
-Cw131 park VSS {cwire}
-Cw132 preps VSS {cwire}
-Cw133 rep_p VSS {cwire}
-Cw134 irepw VSS {cwire}
-Cw135 ireps VSS {cwire}
-Cw136 rep_i VSS {cwire}
-Cw137 pfbt VSS {cwire}
-Cw138 pfbm VSS {cwire}
-Cw139 ifbt VSS {cwire}
-Cw140 ifbm VSS {cwire}
-Cw141 qpassw VSS {cwire}
-Cw142 npfloor VSS {cwire}
-Cw143 nifloor VSS {cwire}
-Cw144 su VSS {cwire}
+Cw1 presetb VSS {cwire_layout}
+Cw2 modeb VSS {cwire_layout}
+Cw3 icpi0b VSS {cwire_layout}
+Cw4 icpi1b VSS {cwire_layout}
+Cw5 icpi2b VSS {cwire_layout}
+Cw6 icpi3b VSS {cwire_layout}
+Cw7 icpi4b VSS {cwire_layout}
+Cw8 icpp0b VSS {cwire_layout}
+Cw9 icpp1b VSS {cwire_layout}
+Cw10 icpp2b VSS {cwire_layout}
+Cw11 icpp3b VSS {cwire_layout}
+Cw12 icpp4b VSS {cwire_layout}
+Cw13 psel0b VSS {cwire_layout}
+Cw14 psel1b VSS {cwire_layout}
+Cw15 psel2b VSS {cwire_layout}
+Cw16 vref VSS {cwire_layout}
+Cw17 vcopys1 VSS {cwire_layout}
+Cw18 pbias_p VSS {cwire_layout}
+Cw19 vcopys2 VSS {cwire_layout}
+Cw20 vcopys3 VSS {cwire_layout}
+Cw21 vcopys4 VSS {cwire_layout}
+Cw22 apt VSS {cwire_layout}
+Cw23 apm VSS {cwire_layout}
+Cw24 xp VSS {cwire_layout}
+Cw25 apls1 VSS {cwire_layout}
+Cw26 apls2 VSS {cwire_layout}
+Cw27 apos1 VSS {cwire_layout}
+Cw28 apos2 VSS {cwire_layout}
+Cw29 ppasss VSS {cwire_layout}
+Cw30 xs VSS {cwire_layout}
+Cw31 aqt VSS {cwire_layout}
+Cw32 aqm VSS {cwire_layout}
+Cw33 xq VSS {cwire_layout}
+Cw34 pbias_q VSS {cwire_layout}
+Cw35 aqls1 VSS {cwire_layout}
+Cw36 aqls2 VSS {cwire_layout}
+Cw37 aqos1 VSS {cwire_layout}
+Cw38 aqos2 VSS {cwire_layout}
+Cw39 qpasss VSS {cwire_layout}
+Cw40 pgate_p VSS {cwire_layout}
+Cw41 pisel VSS {cwire_layout}
+Cw42 pgate_i VSS {cwire_layout}
+Cw43 ngate_p VSS {cwire_layout}
+Cw44 nservo_p VSS {cwire_layout}
+Cw45 ngate_i VSS {cwire_layout}
+Cw46 nservo_i VSS {cwire_layout}
+Cw47 ppg0 VSS {cwire_layout}
+Cw48 pu0 VSS {cwire_layout}
+Cw49 psp VSS {cwire_layout}
+Cw50 ppg1 VSS {cwire_layout}
+Cw51 pu1 VSS {cwire_layout}
+Cw52 ppg2 VSS {cwire_layout}
+Cw53 pu2 VSS {cwire_layout}
+Cw54 ppg3 VSS {cwire_layout}
+Cw55 pu3 VSS {cwire_layout}
+Cw56 ppg4 VSS {cwire_layout}
+Cw57 pu4 VSS {cwire_layout}
+Cw58 pfloor VSS {cwire_layout}
+Cw59 nsp VSS {cwire_layout}
+Cw60 npg0 VSS {cwire_layout}
+Cw61 npg1 VSS {cwire_layout}
+Cw62 npg2 VSS {cwire_layout}
+Cw63 npg3 VSS {cwire_layout}
+Cw64 npg4 VSS {cwire_layout}
+Cw65 dummy_p VSS {cwire_layout}
+Cw66 pfeeds VSS {cwire_layout}
+Cw67 pst VSS {cwire_layout}
+Cw68 psm VSS {cwire_layout}
+Cw69 pig0 VSS {cwire_layout}
+Cw70 iw0 VSS {cwire_layout}
+Cw71 iu0 VSS {cwire_layout}
+Cw72 psi VSS {cwire_layout}
+Cw73 pig1 VSS {cwire_layout}
+Cw74 iw1 VSS {cwire_layout}
+Cw75 iu1 VSS {cwire_layout}
+Cw76 pig2 VSS {cwire_layout}
+Cw77 iw2 VSS {cwire_layout}
+Cw78 iu2 VSS {cwire_layout}
+Cw79 pig3 VSS {cwire_layout}
+Cw80 iw3 VSS {cwire_layout}
+Cw81 iu3 VSS {cwire_layout}
+Cw82 pig4 VSS {cwire_layout}
+Cw83 iw4 VSS {cwire_layout}
+Cw84 iu4 VSS {cwire_layout}
+Cw85 ifloor VSS {cwire_layout}
+Cw86 nsi VSS {cwire_layout}
+Cw87 nig0 VSS {cwire_layout}
+Cw88 nig1 VSS {cwire_layout}
+Cw89 nig2 VSS {cwire_layout}
+Cw90 nig3 VSS {cwire_layout}
+Cw91 nig4 VSS {cwire_layout}
+Cw92 dummy_i VSS {cwire_layout}
+Cw93 ifeedw VSS {cwire_layout}
+Cw94 ifeeds VSS {cwire_layout}
+Cw95 ist VSS {cwire_layout}
+Cw96 ism VSS {cwire_layout}
+Cw97 vdac VSS {cwire_layout}
+Cw98 vcomp VSS {cwire_layout}
+Cw99 feedg VSS {cwire_layout}
+Cw100 ys VSS {cwire_layout}
+Cw101 ft VSS {cwire_layout}
+Cw102 fm VSS {cwire_layout}
+Cw103 dac7 VSS {cwire_layout}
+Cw104 dac6 VSS {cwire_layout}
+Cw105 dac5 VSS {cwire_layout}
+Cw106 dac4 VSS {cwire_layout}
+Cw107 dac3 VSS {cwire_layout}
+Cw108 dac2 VSS {cwire_layout}
+Cw109 dac1 VSS {cwire_layout}
+Cw110 dac0 VSS {cwire_layout}
+Cw111 out VSS {cwire_layout}
+Cw112 sela0 VSS {cwire_layout}
+Cw113 sela1 VSS {cwire_layout}
+Cw114 sela2 VSS {cwire_layout}
+Cw115 sela3 VSS {cwire_layout}
+Cw116 selb0 VSS {cwire_layout}
+Cw117 selb1 VSS {cwire_layout}
+Cw118 tap VSS {cwire_layout}
+Cw119 ptgate VSS {cwire_layout}
+Cw120 pt VSS {cwire_layout}
+Cw121 pm VSS {cwire_layout}
+Cw122 s1 VSS {cwire_layout}
+Cw123 pml1 VSS {cwire_layout}
+Cw124 pml2 VSS {cwire_layout}
+Cw125 pml3 VSS {cwire_layout}
+Cw126 pml4 VSS {cwire_layout}
+Cw127 pmo1 VSS {cwire_layout}
+Cw128 pmo2 VSS {cwire_layout}
+Cw129 pmo3 VSS {cwire_layout}
+Cw130 pmo4 VSS {cwire_layout}
+Cw131 park VSS {cwire_layout}
+Cw132 preps VSS {cwire_layout}
+Cw133 rep_p VSS {cwire_layout}
+Cw134 irepw VSS {cwire_layout}
+Cw135 ireps VSS {cwire_layout}
+Cw136 rep_i VSS {cwire_layout}
+Cw137 pfbt VSS {cwire_layout}
+Cw138 pfbm VSS {cwire_layout}
+Cw139 ifbt VSS {cwire_layout}
+Cw140 ifbm VSS {cwire_layout}
+Cw141 qpassw VSS {cwire_layout}
+Cw142 npfloor VSS {cwire_layout}
+Cw143 nifloor VSS {cwire_layout}
+Cw144 su VSS {cwire_layout}
 .ends cp

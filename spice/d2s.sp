@@ -26,13 +26,13 @@ Np1 b a VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nn2 OUT b VSS VSS nmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ nfin=4: presc23 clock (16 fins) or outbuf input
 Np2 OUT b VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 
-Cw1 ap VSS {cwire}
-Cw2 am VSS {cwire}
-Cw3 tn VSS {cwire}
-Cw4 x VSS {cwire}
-Cw5 a VSS {cwire}
-Cw6 bn VSS {cwire}
-Cw7 bp VSS {cwire}
-Cw8 b VSS {cwire}
-Cw9 OUT VSS {cwire}
+Cw1 ap VSS {cwire_layout}
+Cw2 am VSS {cwire_layout}
+Cw3 tn VSS {cwire_layout}
+Cw4 x VSS {cwire_layout}
+Cw5 a VSS {cwire_layout}
+Cw6 bn VSS {cwire_layout}
+Cw7 bp VSS {cwire_layout}
+Cw8 b VSS {cwire_layout}
+Cw9 OUT VSS {cwire_layout}
 .ends d2s

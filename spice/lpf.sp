@@ -73,19 +73,19 @@ Npohp ohp mhp VDD VDD pmos_lvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npchp VSS ohp VP VDD pmos_slvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * WIRE LOADS
-Cw1 VCTRL VSS {cwire}
-Cw2 clamph VSS {cwire}
-Cw3 clampl VSS {cwire}
-Cw4 tli VSS {cwire}
-Cw5 oli VSS {cwire}
-Cw6 mli VSS {cwire}
-Cw7 tlp VSS {cwire}
-Cw8 olp VSS {cwire}
-Cw9 mlp VSS {cwire}
-Cw10 thi VSS {cwire}
-Cw11 ohi VSS {cwire}
-Cw12 mhi VSS {cwire}
-Cw13 thp VSS {cwire}
-Cw14 ohp VSS {cwire}
-Cw15 mhp VSS {cwire}
+Cw1 VCTRL VSS {cwire_layout}
+Cw2 clamph VSS {cwire_layout}
+Cw3 clampl VSS {cwire_layout}
+Cw4 tli VSS {cwire_layout}
+Cw5 oli VSS {cwire_layout}
+Cw6 mli VSS {cwire_layout}
+Cw7 tlp VSS {cwire_layout}
+Cw8 olp VSS {cwire_layout}
+Cw9 mlp VSS {cwire_layout}
+Cw10 thi VSS {cwire_layout}
+Cw11 ohi VSS {cwire_layout}
+Cw12 mhi VSS {cwire_layout}
+Cw13 thp VSS {cwire_layout}
+Cw14 ohp VSS {cwire_layout}
+Cw15 mhp VSS {cwire_layout}
 .ends lpf

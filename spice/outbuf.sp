@@ -39,19 +39,19 @@ Ndrive2_n drive2 drive1 VSS VSS nmos_lvt l=20n nfin=10 delvtrand={mm*agauss(0,vt
 Ndrive3_p CLKOUT drive2 VDD VDD pmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)} $ nfin=24: 2.4 fF input, FO4 into the 10 fF clock root
 Ndrive3_n CLKOUT drive2 VSS VSS nmos_lvt l=20n nfin=24 delvtrand={mm*agauss(0,vt_sigma,1)}
 
-Cw1 clkb VSS {cwire}
-Cw2 clk VSS {cwire}
-Cw3 master VSS {cwire}
-Cw4 masterb VSS {cwire}
-Cw5 slave VSS {cwire}
-Cw6 enable VSS {cwire}
-Cw7 gated VSS {cwire}
-Cw8 drive1 VSS {cwire}
-Cw9 drive2 VSS {cwire}
-Cw10 CLKOUT VSS {cwire}
-Cw11 master_keep_top VSS {cwire}
-Cw12 master_keep_stack VSS {cwire}
-Cw13 gate_keep_top VSS {cwire}
-Cw14 gate_keep_stack VSS {cwire}
-Cw15 gate_stack VSS {cwire}
+Cw1 clkb VSS {cwire_layout}
+Cw2 clk VSS {cwire_layout}
+Cw3 master VSS {cwire_layout}
+Cw4 masterb VSS {cwire_layout}
+Cw5 slave VSS {cwire_layout}
+Cw6 enable VSS {cwire_layout}
+Cw7 gated VSS {cwire_layout}
+Cw8 drive1 VSS {cwire_layout}
+Cw9 drive2 VSS {cwire_layout}
+Cw10 CLKOUT VSS {cwire_layout}
+Cw11 master_keep_top VSS {cwire_layout}
+Cw12 master_keep_stack VSS {cwire_layout}
+Cw13 gate_keep_top VSS {cwire_layout}
+Cw14 gate_keep_stack VSS {cwire_layout}
+Cw15 gate_stack VSS {cwire_layout}
 .ends outbuf

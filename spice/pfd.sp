@@ -187,81 +187,81 @@ NFosp2 os k2 fosp VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NFosn2 os k1 fosn VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 NFosn1 fosn PHOK VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 
-Cw1 xsu VSS {cwire}
-Cw2 xu VSS {cwire}
-Cw3 yu VSS {cwire}
-Cw4 ysu VSS {cwire}
-Cw5 qu VSS {cwire}
-Cw6 xbu VSS {cwire}
-Cw7 au VSS {cwire}
-Cw8 bu VSS {cwire}
-Cw9 UP VSS {cwire}
-Cw10 UPB VSS {cwire}
-Cw11 xsd VSS {cwire}
-Cw12 xd VSS {cwire}
-Cw13 yd VSS {cwire}
-Cw14 ysd VSS {cwire}
-Cw15 qd VSS {cwire}
-Cw16 xbd VSS {cwire}
-Cw17 ad VSS {cwire}
-Cw18 bd VSS {cwire}
-Cw19 DN VSS {cwire}
-Cw20 DNB VSS {cwire}
-Cw21 rstn VSS {cwire}
-Cw22 rs VSS {cwire}
-Cw23 r1 VSS {cwire}
-Cw24 r2 VSS {cwire}
-Cw25 RST VSS {cwire}
-Cw26 wu1 VSS {cwire}
-Cw27 wu2 VSS {cwire}
-Cw28 wu3 VSS {cwire}
-Cw29 wu4 VSS {cwire}
-Cw30 cub VSS {cwire}
-Cw31 cu VSS {cwire}
-Cw32 mu VSS {cwire}
-Cw33 mbu VSS {cwire}
-Cw34 su VSS {cwire}
-Cw35 ea VSS {cwire}
-Cw36 fmup VSS {cwire}
-Cw37 fmun VSS {cwire}
-Cw38 fsup VSS {cwire}
-Cw39 fsun VSS {cwire}
-Cw40 wd1 VSS {cwire}
-Cw41 wd2 VSS {cwire}
-Cw42 wd3 VSS {cwire}
-Cw43 wd4 VSS {cwire}
-Cw44 cdb VSS {cwire}
-Cw45 cd VSS {cwire}
-Cw46 md VSS {cwire}
-Cw47 mbd VSS {cwire}
-Cw48 sd VSS {cwire}
-Cw49 eb VSS {cwire}
-Cw50 fmdp VSS {cwire}
-Cw51 fmdn VSS {cwire}
-Cw52 fsdp VSS {cwire}
-Cw53 fsdn VSS {cwire}
-Cw54 k1 VSS {cwire}
-Cw55 k1s VSS {cwire}
-Cw56 k2 VSS {cwire}
-Cw57 k3 VSS {cwire}
-Cw58 pa VSS {cwire}
-Cw59 pab VSS {cwire}
-Cw60 fpap VSS {cwire}
-Cw61 fpan VSS {cwire}
-Cw62 pb VSS {cwire}
-Cw63 pbb VSS {cwire}
-Cw64 fpbp VSS {cwire}
-Cw65 fpbn VSS {cwire}
-Cw66 han VSS {cwire}
-Cw67 hbn VSS {cwire}
-Cw68 hp VSS {cwire}
-Cw69 hn VSS {cwire}
-Cw70 om VSS {cwire}
-Cw71 omb VSS {cwire}
-Cw72 fomp VSS {cwire}
-Cw73 fomn VSS {cwire}
-Cw74 os VSS {cwire}
-Cw75 fosp VSS {cwire}
-Cw76 fosn VSS {cwire}
-Cw77 PHOK VSS {cwire}
+Cw1 xsu VSS {cwire_layout}
+Cw2 xu VSS {cwire_layout}
+Cw3 yu VSS {cwire_layout}
+Cw4 ysu VSS {cwire_layout}
+Cw5 qu VSS {cwire_layout}
+Cw6 xbu VSS {cwire_layout}
+Cw7 au VSS {cwire_layout}
+Cw8 bu VSS {cwire_layout}
+Cw9 UP VSS {cwire_layout}
+Cw10 UPB VSS {cwire_layout}
+Cw11 xsd VSS {cwire_layout}
+Cw12 xd VSS {cwire_layout}
+Cw13 yd VSS {cwire_layout}
+Cw14 ysd VSS {cwire_layout}
+Cw15 qd VSS {cwire_layout}
+Cw16 xbd VSS {cwire_layout}
+Cw17 ad VSS {cwire_layout}
+Cw18 bd VSS {cwire_layout}
+Cw19 DN VSS {cwire_layout}
+Cw20 DNB VSS {cwire_layout}
+Cw21 rstn VSS {cwire_layout}
+Cw22 rs VSS {cwire_layout}
+Cw23 r1 VSS {cwire_layout}
+Cw24 r2 VSS {cwire_layout}
+Cw25 RST VSS {cwire_layout}
+Cw26 wu1 VSS {cwire_layout}
+Cw27 wu2 VSS {cwire_layout}
+Cw28 wu3 VSS {cwire_layout}
+Cw29 wu4 VSS {cwire_layout}
+Cw30 cub VSS {cwire_layout}
+Cw31 cu VSS {cwire_layout}
+Cw32 mu VSS {cwire_layout}
+Cw33 mbu VSS {cwire_layout}
+Cw34 su VSS {cwire_layout}
+Cw35 ea VSS {cwire_layout}
+Cw36 fmup VSS {cwire_layout}
+Cw37 fmun VSS {cwire_layout}
+Cw38 fsup VSS {cwire_layout}
+Cw39 fsun VSS {cwire_layout}
+Cw40 wd1 VSS {cwire_layout}
+Cw41 wd2 VSS {cwire_layout}
+Cw42 wd3 VSS {cwire_layout}
+Cw43 wd4 VSS {cwire_layout}
+Cw44 cdb VSS {cwire_layout}
+Cw45 cd VSS {cwire_layout}
+Cw46 md VSS {cwire_layout}
+Cw47 mbd VSS {cwire_layout}
+Cw48 sd VSS {cwire_layout}
+Cw49 eb VSS {cwire_layout}
+Cw50 fmdp VSS {cwire_layout}
+Cw51 fmdn VSS {cwire_layout}
+Cw52 fsdp VSS {cwire_layout}
+Cw53 fsdn VSS {cwire_layout}
+Cw54 k1 VSS {cwire_layout}
+Cw55 k1s VSS {cwire_layout}
+Cw56 k2 VSS {cwire_layout}
+Cw57 k3 VSS {cwire_layout}
+Cw58 pa VSS {cwire_layout}
+Cw59 pab VSS {cwire_layout}
+Cw60 fpap VSS {cwire_layout}
+Cw61 fpan VSS {cwire_layout}
+Cw62 pb VSS {cwire_layout}
+Cw63 pbb VSS {cwire_layout}
+Cw64 fpbp VSS {cwire_layout}
+Cw65 fpbn VSS {cwire_layout}
+Cw66 han VSS {cwire_layout}
+Cw67 hbn VSS {cwire_layout}
+Cw68 hp VSS {cwire_layout}
+Cw69 hn VSS {cwire_layout}
+Cw70 om VSS {cwire_layout}
+Cw71 omb VSS {cwire_layout}
+Cw72 fomp VSS {cwire_layout}
+Cw73 fomn VSS {cwire_layout}
+Cw74 os VSS {cwire_layout}
+Cw75 fosp VSS {cwire_layout}
+Cw76 fosn VSS {cwire_layout}
+Cw77 PHOK VSS {cwire_layout}
 .ends pfd

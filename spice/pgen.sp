@@ -36,15 +36,15 @@ Nkn arm armb VSS VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npo OUT pres VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ drives one pmerge input
 Nno OUT pres VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 
-Cw1 pres VSS {cwire}
-Cw2 s1 VSS {cwire}
-Cw3 s2 VSS {cwire}
-Cw4 fb1 VSS {cwire}
-Cw5 fb2 VSS {cwire}
-Cw6 fb3 VSS {cwire}
-Cw7 fb4 VSS {cwire}
-Cw8 fb5 VSS {cwire}
-Cw9 arm VSS {cwire}
-Cw10 armb VSS {cwire}
-Cw11 OUT VSS {cwire}
+Cw1 pres VSS {cwire_layout}
+Cw2 s1 VSS {cwire_layout}
+Cw3 s2 VSS {cwire_layout}
+Cw4 fb1 VSS {cwire_layout}
+Cw5 fb2 VSS {cwire_layout}
+Cw6 fb3 VSS {cwire_layout}
+Cw7 fb4 VSS {cwire_layout}
+Cw8 fb5 VSS {cwire_layout}
+Cw9 arm VSS {cwire_layout}
+Cw10 armb VSS {cwire_layout}
+Cw11 OUT VSS {cwire_layout}
 .ends pgen

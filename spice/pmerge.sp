@@ -11,8 +11,8 @@ Nnb nor B VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npo OUT nor VDD VDD pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)} $ drives one pfd input
 Nno OUT nor VSS VSS nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,vt_sigma,1)}
 
-Cw1 na VSS {cwire}
-Cw2 nb VSS {cwire}
-Cw3 nor VSS {cwire}
-Cw4 OUT VSS {cwire}
+Cw1 na VSS {cwire_layout}
+Cw2 nb VSS {cwire_layout}
+Cw3 nor VSS {cwire_layout}
+Cw4 OUT VSS {cwire_layout}
 .ends pmerge

@@ -38,20 +38,20 @@ Nnf2 t2 CK VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npo OUT x1 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ nfin=2: swallow's clock input, 2 fins
 Nno OUT x1 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 
-Cw1 n1 VSS {cwire}
-Cw2 g1 VSS {cwire}
-Cw3 p1 VSS {cwire}
-Cw4 a1 VSS {cwire}
-Cw5 s1 VSS {cwire}
-Cw6 b1 VSS {cwire}
-Cw7 r1 VSS {cwire}
-Cw8 x1 VSS {cwire}
-Cw9 t1 VSS {cwire}
-Cw10 p2 VSS {cwire}
-Cw11 a2 VSS {cwire}
-Cw12 b2 VSS {cwire}
-Cw13 r2 VSS {cwire}
-Cw14 q2 VSS {cwire}
-Cw15 t2 VSS {cwire}
-Cw16 OUT VSS {cwire}
+Cw1 n1 VSS {cwire_layout}
+Cw2 g1 VSS {cwire_layout}
+Cw3 p1 VSS {cwire_layout}
+Cw4 a1 VSS {cwire_layout}
+Cw5 s1 VSS {cwire_layout}
+Cw6 b1 VSS {cwire_layout}
+Cw7 r1 VSS {cwire_layout}
+Cw8 x1 VSS {cwire_layout}
+Cw9 t1 VSS {cwire_layout}
+Cw10 p2 VSS {cwire_layout}
+Cw11 a2 VSS {cwire_layout}
+Cw12 b2 VSS {cwire_layout}
+Cw13 r2 VSS {cwire_layout}
+Cw14 q2 VSS {cwire_layout}
+Cw15 t2 VSS {cwire_layout}
+Cw16 OUT VSS {cwire_layout}
 .ends presc23

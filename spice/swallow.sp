@@ -111,53 +111,53 @@ Nfirstb_n firstb first VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_s
 Nout_p OUT firstb VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ nfin=2: toggle and a logic input
 Nout_n OUT firstb VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 
-Cw1 clkb VSS {cwire}
-Cw2 clk VSS {cwire}
-Cw3 divm0b VSS {cwire}
-Cw4 load0b VSS {cwire}
-Cw5 load0 VSS {cwire}
-Cw6 load1b VSS {cwire}
-Cw7 load1 VSS {cwire}
-Cw8 terminal VSS {cwire}
-Cw9 zero0 VSS {cwire}
-Cw10 next0 VSS {cwire}
-Cw11 next1b VSS {cwire}
-Cw12 next1 VSS {cwire}
-Cw13 count0 VSS {cwire}
-Cw14 count1 VSS {cwire}
-Cw15 first VSS {cwire}
-Cw16 mcb VSS {cwire}
-Cw17 firstb VSS {cwire}
-Cw18 OUT VSS {cwire}
-Cw19 MC VSS {cwire}
-Cw20 load0b_stack VSS {cwire}
-Cw21 load1b_stack VSS {cwire}
-Cw22 terminal_stack VSS {cwire}
-Cw23 zero0_stack VSS {cwire}
-Cw24 next0_stack VSS {cwire}
-Cw25 next1b_top VSS {cwire}
-Cw26 next1b_stacka VSS {cwire}
-Cw27 next1b_stackb VSS {cwire}
-Cw28 flop0_keep1_top VSS {cwire}
-Cw29 flop0_keep1_stack VSS {cwire}
-Cw30 flop0_keep2_top VSS {cwire}
-Cw31 flop0_keep2_stack VSS {cwire}
-Cw32 flop0_master VSS {cwire}
-Cw33 flop0_masterb VSS {cwire}
-Cw34 flop0_slave VSS {cwire}
-Cw35 flop1_keep1_top VSS {cwire}
-Cw36 flop1_keep1_stack VSS {cwire}
-Cw37 flop1_keep2_top VSS {cwire}
-Cw38 flop1_keep2_stack VSS {cwire}
-Cw39 flop1_master VSS {cwire}
-Cw40 flop1_masterb VSS {cwire}
-Cw41 flop1_slave VSS {cwire}
-Cw42 flopfirst_keep1_top VSS {cwire}
-Cw43 flopfirst_keep1_stack VSS {cwire}
-Cw44 flopfirst_keep2_top VSS {cwire}
-Cw45 flopfirst_keep2_stack VSS {cwire}
-Cw46 flopfirst_master VSS {cwire}
-Cw47 flopfirst_masterb VSS {cwire}
-Cw48 flopfirst_slave VSS {cwire}
-Cw49 mcb_stack VSS {cwire}
+Cw1 clkb VSS {cwire_layout}
+Cw2 clk VSS {cwire_layout}
+Cw3 divm0b VSS {cwire_layout}
+Cw4 load0b VSS {cwire_layout}
+Cw5 load0 VSS {cwire_layout}
+Cw6 load1b VSS {cwire_layout}
+Cw7 load1 VSS {cwire_layout}
+Cw8 terminal VSS {cwire_layout}
+Cw9 zero0 VSS {cwire_layout}
+Cw10 next0 VSS {cwire_layout}
+Cw11 next1b VSS {cwire_layout}
+Cw12 next1 VSS {cwire_layout}
+Cw13 count0 VSS {cwire_layout}
+Cw14 count1 VSS {cwire_layout}
+Cw15 first VSS {cwire_layout}
+Cw16 mcb VSS {cwire_layout}
+Cw17 firstb VSS {cwire_layout}
+Cw18 OUT VSS {cwire_layout}
+Cw19 MC VSS {cwire_layout}
+Cw20 load0b_stack VSS {cwire_layout}
+Cw21 load1b_stack VSS {cwire_layout}
+Cw22 terminal_stack VSS {cwire_layout}
+Cw23 zero0_stack VSS {cwire_layout}
+Cw24 next0_stack VSS {cwire_layout}
+Cw25 next1b_top VSS {cwire_layout}
+Cw26 next1b_stacka VSS {cwire_layout}
+Cw27 next1b_stackb VSS {cwire_layout}
+Cw28 flop0_keep1_top VSS {cwire_layout}
+Cw29 flop0_keep1_stack VSS {cwire_layout}
+Cw30 flop0_keep2_top VSS {cwire_layout}
+Cw31 flop0_keep2_stack VSS {cwire_layout}
+Cw32 flop0_master VSS {cwire_layout}
+Cw33 flop0_masterb VSS {cwire_layout}
+Cw34 flop0_slave VSS {cwire_layout}
+Cw35 flop1_keep1_top VSS {cwire_layout}
+Cw36 flop1_keep1_stack VSS {cwire_layout}
+Cw37 flop1_keep2_top VSS {cwire_layout}
+Cw38 flop1_keep2_stack VSS {cwire_layout}
+Cw39 flop1_master VSS {cwire_layout}
+Cw40 flop1_masterb VSS {cwire_layout}
+Cw41 flop1_slave VSS {cwire_layout}
+Cw42 flopfirst_keep1_top VSS {cwire_layout}
+Cw43 flopfirst_keep1_stack VSS {cwire_layout}
+Cw44 flopfirst_keep2_top VSS {cwire_layout}
+Cw45 flopfirst_keep2_stack VSS {cwire_layout}
+Cw46 flopfirst_master VSS {cwire_layout}
+Cw47 flopfirst_masterb VSS {cwire_layout}
+Cw48 flopfirst_slave VSS {cwire_layout}
+Cw49 mcb_stack VSS {cwire_layout}
 .ends swallow

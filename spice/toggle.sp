@@ -43,23 +43,23 @@ Nselect_pb OUT pickin VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_si
 Nselect_na OUT pickhalf select_stack VSS nmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nselect_nb select_stack pickin VSS VSS nmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 
-Cw1 enb VSS {cwire}
-Cw2 clkb VSS {cwire}
-Cw3 clk VSS {cwire}
-Cw4 next VSS {cwire}
-Cw5 half VSS {cwire}
-Cw6 pickhalf VSS {cwire}
-Cw7 pickin VSS {cwire}
-Cw8 OUT VSS {cwire}
-Cw9 next_stack VSS {cwire}
-Cw10 flop_keep1_top VSS {cwire}
-Cw11 flop_keep1_stack VSS {cwire}
-Cw12 flop_keep2_top VSS {cwire}
-Cw13 flop_keep2_stack VSS {cwire}
-Cw14 flop_master VSS {cwire}
-Cw15 flop_masterb VSS {cwire}
-Cw16 flop_slave VSS {cwire}
-Cw17 pickhalf_stack VSS {cwire}
-Cw18 pickin_stack VSS {cwire}
-Cw19 select_stack VSS {cwire}
+Cw1 enb VSS {cwire_layout}
+Cw2 clkb VSS {cwire_layout}
+Cw3 clk VSS {cwire_layout}
+Cw4 next VSS {cwire_layout}
+Cw5 half VSS {cwire_layout}
+Cw6 pickhalf VSS {cwire_layout}
+Cw7 pickin VSS {cwire_layout}
+Cw8 OUT VSS {cwire_layout}
+Cw9 next_stack VSS {cwire_layout}
+Cw10 flop_keep1_top VSS {cwire_layout}
+Cw11 flop_keep1_stack VSS {cwire_layout}
+Cw12 flop_keep2_top VSS {cwire_layout}
+Cw13 flop_keep2_stack VSS {cwire_layout}
+Cw14 flop_master VSS {cwire_layout}
+Cw15 flop_masterb VSS {cwire_layout}
+Cw16 flop_slave VSS {cwire_layout}
+Cw17 pickhalf_stack VSS {cwire_layout}
+Cw18 pickin_stack VSS {cwire_layout}
+Cw19 select_stack VSS {cwire_layout}
 .ends toggle

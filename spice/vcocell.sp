@@ -62,21 +62,21 @@ Rme bank_me VSS {20k*rscale}
 Rne stack_me VSS {20k*rscale}
 
 * WIRE LOAD
-Cw1 OUTP VSS {cwire}
-Cw2 OUTM VSS {cwire}
-Cw3 tail VSS {cwire}
-Cw4 bank_pa VSS {cwire}
-Cw5 bank_pb VSS {cwire}
-Cw6 bank_pc VSS {cwire}
-Cw7 bank_pd VSS {cwire}
-Cw8 stack_pd VSS {cwire}
-Cw9 bank_pe VSS {cwire}
-Cw10 stack_pe VSS {cwire}
-Cw11 bank_ma VSS {cwire}
-Cw12 bank_mb VSS {cwire}
-Cw13 bank_mc VSS {cwire}
-Cw14 bank_md VSS {cwire}
-Cw15 stack_md VSS {cwire}
-Cw16 bank_me VSS {cwire}
-Cw17 stack_me VSS {cwire}
+Cw1 OUTP VSS {cwire_layout}
+Cw2 OUTM VSS {cwire_layout}
+Cw3 tail VSS {cwire_layout}
+Cw4 bank_pa VSS {cwire_layout}
+Cw5 bank_pb VSS {cwire_layout}
+Cw6 bank_pc VSS {cwire_layout}
+Cw7 bank_pd VSS {cwire_layout}
+Cw8 stack_pd VSS {cwire_layout}
+Cw9 bank_pe VSS {cwire_layout}
+Cw10 stack_pe VSS {cwire_layout}
+Cw11 bank_ma VSS {cwire_layout}
+Cw12 bank_mb VSS {cwire_layout}
+Cw13 bank_mc VSS {cwire_layout}
+Cw14 bank_md VSS {cwire_layout}
+Cw15 stack_md VSS {cwire_layout}
+Cw16 bank_me VSS {cwire_layout}
+Cw17 stack_me VSS {cwire_layout}
 .ends vcocell

@@ -46,17 +46,17 @@ Nldiv_n ldiv div 0 0 nmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nldiv_p ldiv div vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 
 * WIRES BETWEEN BLOCKS
-Cw1 outp 0 {cwire}
-Cw2 outm 0 {cwire}
-Cw3 ckdiv 0 {cwire}
-Cw4 mc 0 {cwire}
-Cw5 ckp 0 {cwire}
-Cw6 divpre 0 {cwire}
-Cw7 div 0 {cwire}
-Cw8 ckout 0 {cwire}
-Cw9 clkout 0 {cwire}
-Cw10 lpre 0 {cwire}
-Cw11 ldiv 0 {cwire}
+Cw1 outp 0 {cwire_layout}
+Cw2 outm 0 {cwire_layout}
+Cw3 ckdiv 0 {cwire_layout}
+Cw4 mc 0 {cwire_layout}
+Cw5 ckp 0 {cwire_layout}
+Cw6 divpre 0 {cwire_layout}
+Cw7 div 0 {cwire_layout}
+Cw8 ckout 0 {cwire_layout}
+Cw9 clkout 0 {cwire_layout}
+Cw10 lpre 0 {cwire_layout}
+Cw11 ldiv 0 {cwire_layout}
 
 .csparam tstop={tstop}
 .csparam tmax={tmax}

@@ -19,12 +19,12 @@ xd2s outp outm ckdiv vdd 0 d2s
 xpresc ckdiv mc ckp vdd 0 presc23
 Nload_n ckb ckp 0 0 nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nload_p ckb ckp vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
-Cw1 outp 0 {cwire}
-Cw2 outm 0 {cwire}
-Cw3 ckdiv 0 {cwire}
-Cw4 mc 0 {cwire}
-Cw5 ckp 0 {cwire}
-Cw6 ckb 0 {cwire}
+Cw1 outp 0 {cwire_layout}
+Cw2 outm 0 {cwire_layout}
+Cw3 ckdiv 0 {cwire_layout}
+Cw4 mc 0 {cwire_layout}
+Cw5 ckp 0 {cwire_layout}
+Cw6 ckb 0 {cwire_layout}
 
 .csparam tstop={tstop}
 .csparam tmax={tmax}

@@ -50,16 +50,16 @@ Insp nsp 0 pwl(0 0 200p 0 300p {i_load})
 Insi nsi 0 pwl(0 0 200p 0 300p {i_load})
 Ipsp VDD psp pwl(0 0 200p 0 300p {i_load})
 Ipsi VDD psi pwl(0 0 200p 0 300p {i_load})
-Cwl1 nsp 0 {cwire}
-Cwl2 nsi 0 {cwire}
-Cwl3 psp 0 {cwire}
-Cwl4 psi 0 {cwire}
+Cwl1 nsp 0 {cwire_layout}
+Cwl2 nsi 0 {cwire_layout}
+Cwl3 psp 0 {cwire_layout}
+Cwl4 psi 0 {cwire_layout}
 * PHOK into one logic gate
 Nlhp phok_load PHOK VDD VDD pmos_lvt l=20n nfin=1
 Nlhn phok_load PHOK 0 0 nmos_lvt l=20n nfin=1
-Cw1 CLK 0 {cwire}
-Cw2 CLKB 0 {cwire}
-Cw3 DIV 0 {cwire}
+Cw1 CLK 0 {cwire_layout}
+Cw2 CLKB 0 {cwire_layout}
+Cw3 DIV 0 {cwire_layout}
 
 .options method=trap
 .tran 1p {t_stop} 0 2p uic

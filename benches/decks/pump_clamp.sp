@@ -12,7 +12,7 @@ Nnfirst mid in vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Npfirst mid in vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nnlast out mid vss vss nmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
 Nplast out mid vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}
-Cw mid vss {cwire}
+Cw mid vss {cwire_layout}
 .ends pumpdrive
 
 * SUPPLIES

@@ -12,10 +12,10 @@ Insp nsp 0 {i_load}
 Insi nsi 0 {i_load}
 Ipsp VDD psp {i_load}
 Ipsi VDD psi {i_load}
-Cwl1 nsp 0 {cwire}
-Cwl2 nsi 0 {cwire}
-Cwl3 psp 0 {cwire}
-Cwl4 psi 0 {cwire}
+Cwl1 nsp 0 {cwire_layout}
+Cwl2 nsi 0 {cwire_layout}
+Cwl3 psp 0 {cwire_layout}
+Cwl4 psi 0 {cwire_layout}
 
 * SWINGS: true nets rise at 100 ps and fall at 300 ps
 .param t_rise=100p t_fall=300p t_edge=6p

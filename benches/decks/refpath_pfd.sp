@@ -67,8 +67,8 @@ Ndivp div_pulse div_source VDD VDD pmos_lvt l=20n nfin=2
 Ndivn div_pulse div_source 0 0 nmos_lvt l=20n nfin=2
 Xpmerge ref_pulse 0 REFP VDD 0 pmerge
 Xpmerge_d div_pulse 0 DIVP VDD 0 pmerge
-Cw1 ref_pulse 0 {cwire}
-Cw2 div_pulse 0 {cwire}
+Cw1 ref_pulse 0 {cwire_layout}
+Cw2 div_pulse 0 {cwire_layout}
 
 * DETECTOR
 Xpfd REFP DIVP UP UPB DN DNB PHOK VDUT 0 pfd
@@ -85,10 +85,10 @@ Insp nsp 0 pwl(0 0 200p 0 300p {i_load})
 Insi nsi 0 pwl(0 0 200p 0 300p {i_load})
 Ipsp VDD psp pwl(0 0 200p 0 300p {i_load})
 Ipsi VDD psi pwl(0 0 200p 0 300p {i_load})
-Cwl1 nsp 0 {cwire}
-Cwl2 nsi 0 {cwire}
-Cwl3 psp 0 {cwire}
-Cwl4 psi 0 {cwire}
+Cwl1 nsp 0 {cwire_layout}
+Cwl2 nsi 0 {cwire_layout}
+Cwl3 psp 0 {cwire_layout}
+Cwl4 psi 0 {cwire_layout}
 * PHOK into one logic gate
 Nlhp phok_load PHOK VDD VDD pmos_lvt l=20n nfin=1
 Nlhn phok_load PHOK 0 0 nmos_lvt l=20n nfin=1

@@ -11,8 +11,8 @@ Nnfirst mid in vss vss nmos_lvt l=20n nfin=1
 Npfirst mid in vdd vdd pmos_lvt l=20n nfin=1
 Nnlast out mid vss vss nmos_lvt l=20n nfin=3
 Nplast out mid vdd vdd pmos_lvt l=20n nfin=3
-Cw1 mid vss {cwire}
-Cw2 out vss {cwire}
+Cw1 mid vss {cwire_layout}
+Cw2 out vss {cwire_layout}
 .ends edgedrive
 
 * SUPPLY, MODE AND CODES
@@ -43,7 +43,7 @@ xddiv sdiv div vdd 0 edgedrive
 
 * DETECTOR AND PUMPS, FILTER NODES HELD AT VCTRL
 xpfd ref div up upb dn dnb phok vdd 0 pfd
-Cphok phok 0 {cwire}
+Cphok phok 0 {cwire_layout}
 xcp up upb dn dnb mode ci0 ci1 ci2 ci3 ci4 cp0 cp1 cp2 cp3 cp4 0 0 0 0 vi vp vdd 0 cp
 vvi vctrl vi 0
 vvp vctrl vp 0

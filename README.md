@@ -14,7 +14,9 @@ Its reference path makes a pulse on both edges of the reference, so the detector
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with the
-reason for each device's size beside it. `spice/top.sp` connects them and `spice/ring.sp` holds
+reason for each device's size beside it. Nothing analog is drawn on ASAP7, so the layout step
+puts the limits file's `cwire_layout` (0.30 fF, twice the schematic's `cwire`) on every local
+net of every block and bench deck. `spice/top.sp` connects them and `spice/ring.sp` holds
 the four-stage ring; both are parent levels that decks include. `spice/behav/` holds a
 behavioural stand-in for each block with the same name and ports. The control logic
 (`gusedge_ctrl`, SystemVerilog in `rtl/`) is clocked by the reference: it starts the bias, counts
@@ -107,7 +109,7 @@ wrote it:
 | `make record-pump-CORNER` | `pump_CORNER.txt` | 9 to 13 CPU-minutes a corner |
 | `make record-model-CORNER` | `model_CORNER.txt` | 12 to 18 CPU-minutes a corner, 6.5 to 11.5 minutes |
 | `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 64 to 74 CPU-minutes a corner, 26 to 35 minutes on up to four cores, with 0.3 µs settling runs (records of commits 994cccd, 9ecf43e and 0b16f44); in the signoff run of dc71620, with the present settling length, 45 to 63 minutes |
-| `make record-refskew-CORNER` | `refskew_CORNER.txt`, skew over seeds 1 to 200 (`_layout`: every wire load doubled) | 6 to 9 CPU-minutes a corner, 3 to 5 minutes on two cores |
+| `make record-refskew-CORNER` | `refskew_CORNER.txt`, skew over seeds 1 to 200 | 6 to 9 CPU-minutes a corner, 3 to 5 minutes on two cores |
 | `make record-spur-CORNER` | `spur_CORNER.txt`, spurs at three duties and both modes, then the 50 seeds' charge balance | 19 to 55 CPU-minutes a corner in the records; at tt and ss_hot they stopped at a seed whose operating point failed, and the ff_cold run was stopped at 30 minutes among failing seeds |
 | `make crossings` | `BENCH_CROSSING.txt` for the vco, divider, refpath and pump benches at the four crossings of `benches/crossings.toml` (slow and cold, fast and hot at 0.665 V, passives -20% at ss and +20% at ff) | about two hours on two cores |
 | `make record-logic` | `logic_tt.txt` | about 2 CPU-minutes |
