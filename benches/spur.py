@@ -514,6 +514,10 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
     judged = [] if args.skip_spurs or ("SIGNOFF_DUTY" not in os.environ and spicerun.under_signoff()) else duties(args.duty)
+    if not judged and not seeds_wanted(args.skip_seeds):
+        print(f"spur bench at {corner}: no duty and no seeds asked for, so nothing runs and no figure is printed",
+              flush=True)
+        return 0
     try:
         settings = operating_point(corner, folder)
         # the shared files are written once, before the runs that read them start side by side
