@@ -170,11 +170,12 @@ listed as open, and its rule stands in ``signoff/pending``.
        and -0.25 to +1.0 ps at ff_cold over the usable range, against the bench's 5 ps. The
        integral servo latches in fallback at VDD - VCTRL 0.50 V at ss_hot (trial runs), a point
        the bench does not judge. The spur bench's open-loop charge balance over seeds has no
-       recorded figure: its records stop at a seed whose operating point fails (seed 23 at ss_hot,
-       record of commit 7ab20ba; most seeds at ff_cold, record of commit cfaddb6), and the seeds
-       that ran before the stops missed 20 ps in trial reading of the run folders. The UP sinks follow one replica fin, and the dummy
-       nodes' followers do not hold the idle UP/DN difference (Design failures, Pump and loop
-       filter). Open.
+       figure. A mismatched pump's DC operating point fails at most seeds at ff_cold and at seed
+       23 at ss_hot, and where it converges it depends on the start: in trial runs a .nodeset from
+       the part without mismatch moved a seed's comparison charges by up to 47 aC at ss_hot (Design
+       failures, Loop and benches). The seeds that ran before missed 20 ps. The UP sinks follow
+       one replica fin, and the dummy nodes' followers do not hold the idle UP/DN difference.
+       Open: the pump's next revision needs one DC state under mismatch.
    * - D2
      - The VBP buffer's replica against the amplifier's moves the ring 12 to 17% at fixed VCTRL.
      - High
@@ -328,9 +329,9 @@ listed as open, and its rule stands in ``signoff/pending``.
      - High
      - pump_mismatch row; unit code bits; model rows held with ±12% pump error.
      - Model rows include each pump at ±12%. Unit sources estimated at 8.8% (3σ) beside the
-       devices in ``spice/cp.sp``. The spur bench's seeds have no recorded figure (their records
-       stop, as under D1); the seeds that ran missed 12% in trial reading of the run folders, for
-       the cause under D1. Open.
+       devices in ``spice/cp.sp``. The spur bench's seeds have no figure, since a mismatched
+       pump's DC state fails or depends on the start (D1); the seeds that ran before missed 12%.
+       Open.
    * - P4
      - At ss_hot a legal 4 GHz request can fall outside the outer levels' bracket.
      - High
