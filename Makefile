@@ -184,8 +184,12 @@ signoff-table:
 # Each row's move when the wire loads double: the values recorded before the switch
 # (make signoff-table SIGNOFF_RECORD=wires_015ff) against the last signoff record.
 .PHONY: wires
+WIRES_BETWEEN := the logic bench's model parameters were measured again (they predated the ring's bank \
+  resistors), the spur bench's run without a duty stops at once, and its seeded part changed, which the \
+  signoff runs leave out
 wires:
-	$(PYTHON) tools/wires.py doc/runs/wires_015ff_values.csv doc/runs/signoff_values.csv --out doc/wires.md
+	$(PYTHON) tools/wires.py doc/runs/wires_015ff_values.csv doc/runs/signoff_values.csv --out doc/wires.md \
+	  --between "$(WIRES_BETWEEN)"
 
 # LONG RUNS, recorded in doc/runs
 loop-full:

@@ -72,3 +72,11 @@ def test_the_limits_file_gives_every_row_a_limit():
     assert "ref_skew" in rows and "spur_double_edge" in rows
     for row in rows.values():
         assert "min" in row or "max" in row
+
+
+def test_other_changes_are_named_only_when_given():
+    lines = [{"row": "lock", "where": "tt", "unit": "ps", "before": 9.0, "after": 10.0, "margin_before": 9.0,
+              "margin_after": 10.0, "moved": 1.0, "stretch": False}]
+    assert "Other changes" not in wires.report(lines, ROWS, ["A"], ["B"])
+    text = wires.report(lines, ROWS, ["A"], ["B"], "the logic's parameters")
+    assert "Other changes between the two runs: the logic's parameters" in text

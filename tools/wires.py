@@ -84,15 +84,17 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def report(lines, rows, before_source, after_source):
+def report(lines, rows, before_source, after_source, between=None):
     out = ["# Wire loads doubled", "",
            "Written by tools/wires.py from two signoff runs' values.csv. Every wire load is 0.15 fF in the",
            "first and 0.30 fF in the second. A margin is the distance to the nearer limit in the row's unit,",
            "positive where the row is met.", "",
            f"- 0.15 fF: {'; '.join(before_source) or 'run not named'}",
-           f"- 0.30 fF: {'; '.join(after_source) or 'run not named'}", "",
-           "| Row | Where | Limit | 0.15 fF | 0.30 fF | Margin at 0.15 fF | Margin at 0.30 fF | Move |",
-           "|---|---|---|---|---|---|---|---|"]
+           f"- 0.30 fF: {'; '.join(after_source) or 'run not named'}", ""]
+    if between:
+        out += [f"Other changes between the two runs: {between}", ""]
+    out += ["| Row | Where | Limit | 0.15 fF | 0.30 fF | Margin at 0.15 fF | Margin at 0.30 fF | Move |",
+            "|---|---|---|---|---|---|---|---|"]
     for line in lines:
         row = rows[line["row"]]
         name = line["row"] + (" (stretch)" if line["stretch"] else "")
@@ -107,13 +109,14 @@ def main(argv=None):
     parser.add_argument("before", help="values.csv of the run at 0.15 fF")
     parser.add_argument("after", help="values.csv of the run at 0.30 fF")
     parser.add_argument("--out", default=str(ROOT / "doc" / "wires.md"))
+    parser.add_argument("--between", default=None, help="what else changed between the two runs")
     args = parser.parse_args(argv)
     rows = limits()
     before, before_source = read_values(args.before)
     after, after_source = read_values(args.after)
-    text = report(compare(before, after, rows), rows, before_source, after_source)
+    text = report(compare(before, after, rows), rows, before_source, after_source, args.between)
     pathlib.Path(args.out).write_text(text)
-    print(f"{args.out}: {text.count(chr(10)) - 11} lines")
+    print(f"{args.out}: {sum(line.startswith('| ') for line in text.splitlines()) - 1} rows")
     return 0
 
 
