@@ -191,8 +191,10 @@ listed as open, and its rule stands in ``signoff/pending``.
      - refskew bench, |mean| + 3σ over seeds 1 to 200 (``doc/runs/refskew_*.txt``). The first ced
        gave 7.33, 7.96 and 6.84 ps at tt, ss_hot and ff_cold, and 9.22 ps at ss_hot with every
        wire load doubled (commit 294f478). The repaired ced gives 4.19, 4.70 and 3.90 ps, and
-       5.34 ps with doubled wires (commit 262ffda). Planted fault ``circuit_ced_mirror_fin``
-       (one fin for the output-side mirror device): 12.99 ps at ss_hot. Fixed.
+       5.34 ps with doubled wires (commit 262ffda). In the signoff run of commit a3fa402, with
+       every wire load doubled, it is 4.64, 5.34 and 4.25 ps. Planted fault
+       ``circuit_ced_mirror_fin`` (one fin for the output-side mirror device): 12.99 ps at ss_hot,
+       and caught in that run. Fixed.
    * - D4
      - The high clamp leaves VDD - VCTRL at 0.15 V, where the ring stops.
      - High
@@ -310,9 +312,12 @@ listed as open, and its rule stands in ``signoff/pending``.
        walks, logic about 2 minutes. The loop bench is the longest chain: its transistor runs
        now go beside the settling run, whose length follows the start's distance from lock and
        the corner's R1*C1. The clean-clone CI runs of commits dc71620 and 2ed5255 took 77.3
-       and 80.7 minutes, and that of commit 341f64f, with the refskew and spur benches, 91.2
-       minutes, over the 60-minute bound (``signoff/pending``, ci-time). Its transistor runs now
-       take 2.99 ps steps and its model runs only the corner's capacitor scale.
+       and 80.7 minutes, that of commit 341f64f, with the refskew and spur benches, 91.2
+       minutes, and that of commit a3fa402, on the doubled wire loads and with other simulations
+       sharing the machine, 113.4 minutes, over the 60-minute bound (``signoff/pending``,
+       ci-time). Its transistor runs now take 2.99 ps steps and its model runs only the corner's
+       capacitor scale. In that run the loop bench started about 30 minutes in, and its settling
+       run took 2769, 3451 and 2762 s of CPU at tt, ss_hot and ff_cold. Open.
    * - P1
      - The watchdog stops its own clock when it takes EN low.
      - High

@@ -28,36 +28,37 @@ corner.
 
 ## Results
 
-Figures are from the schematic (pre-layout) or the model, as the table says. "Signoff run" is
-`signoff run signoff/gusedge.toml`, CI's own command; its table for a commit is recorded by
-`make signoff-table` in `doc/runs/signoff_table.md`. Rows not met or not built stand in
-`signoff/pending`, which CI prints.
+Figures are from the schematic (pre-layout) or the model, as the table says, with every wire load
+at the layout step's 0.30 fF. "Signoff run" is `signoff run signoff/gusedge.toml`, CI's own
+command; its table for a commit is recorded by `make signoff-table` in `doc/runs/signoff_table.md`.
+Rows not met or not built stand in `signoff/pending`, which CI prints. All figures below are from
+the signoff run of commit a3fa402 (a clean clone, `bash .ci/run`), the first on the doubled wire
+loads; it ended SIGNOFF FAIL on the two highest-bandwidth rows at ss_hot, which are now on the open
+list. `doc/wires.md` (`make wires`) gives every row's figure and margin at 0.15 and 0.30 fF, from
+that run and the signoff run of commit e316dee (`doc/runs/wires_015ff_table.md`).
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
-| band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 33.85% | 29.41% | 21.62% | vco bench |
-| supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.064 | 0.122 | 0.040 | vco bench |
-| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 9.95 ps | 12.3 ps | 11.6 ps | loop bench, run settle |
+| band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 32.02% | 27.42% | 21.91% | vco bench |
+| supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.068 | 0.133 | 0.044 | vco bench |
+| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 16.7 ps | 5.49 ps | 4.86 ps | loop bench, run settle |
 | loop_count | 0 | 0 | 0 | 0 | loop bench, run transistor |
 | loop_correction | 1 | 1 | 1 | 1 | loop bench, runs transistor and transistor_nostep |
-| power at 4 GHz | ≤ 12 mW | 1.30 mW | | | loop bench, run transistor_nostep |
-| model_agreement (50 ps step, ten cycles) | ≤ 20% | 3.83% | 2.08% | 2.57% | loop bench, model against the transistor runs |
-| peaking, double-edge / fallback | ≤ 1.5 dB | 1.27 / 1.30 | 1.25 / 1.26 | 1.30 / 1.32 | model bench |
-| bandwidth, double-edge | 12 to 25 MHz | 15.3 to 21.7 | 14.7 to 23.9 | 14.9 to 20.7 | model bench |
-| bandwidth, fallback | 6 to 12.5 MHz | 7.49 to 11.1 | 6.97 to 12.4 | 7.45 to 10.8 | model bench |
-| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.16 / 1.69 | 1.25 / 1.72 | 1.14 / 1.68 | model bench, cocotb driving the RTL around the model |
+| power at 4 GHz | ≤ 12 mW | 1.41 mW | | | loop bench, run transistor_nostep |
+| model_agreement (50 ps step, ten cycles) | ≤ 20% | 3.61% | 2.85% | 2.37% | loop bench, model against the transistor runs |
+| peaking, double-edge / fallback | ≤ 1.5 dB | 1.27 / 1.28 | 1.27 / 1.28 | 1.30 / 1.32 | model bench |
+| bandwidth, double-edge | 12 to 25 MHz | 14.9 to 21.6 | 15.5 to **25.2** | 14.9 to 21.2 | model bench |
+| bandwidth, fallback | 6 to 12.5 MHz | 7.64 to 11.1 | 7.70 to **13.1** | 7.39 to 10.6 | model bench |
+| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.14 / 1.67 | 1.17 / 1.71 | 1.18 / 1.72 | model bench, cocotb driving the RTL around the model |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
-| ref_skew (\|mean\| + 3σ over 200 seeds) | ≤ 8 ps | 4.19 ps | 4.70 ps | 3.90 ps | refskew records (`doc/runs/refskew_*.txt`), repaired ced |
-| spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -40.7 / -61.8 | -43.2 / -64.4 | -37.2 / -63.3 | spur records (`doc/runs/spur_*.txt`), detector before its output change |
-| static_offset, pump_mismatch | ≤ 20 ps, ≤ 12% | open | open | open | the spur bench's seeds stop on failed operating points, and the seeds that ran miss (`signoff/pending`) |
+| ref_skew (\|mean\| + 3σ over 200 seeds) | ≤ 8 ps | 4.64 ps | 5.34 ps | 4.25 ps | refskew bench |
+| spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -40.9 / -64.8 | -43.3 / -71.6 | -37.6 / -71.3 | spur bench |
+| static_offset, pump_mismatch | ≤ 20 ps, ≤ 12% | open | open | open | a mismatched pump's DC state fails or depends on its start, so the signoff runs leave the seeds out (`signoff/pending`) |
 | jitter, flow rows | | open | | | not built yet (`signoff/pending`) |
 
-The figures above the ref_skew row are from the signoff run of commit dc71620 (a clean clone,
-`bash .ci/run`, SIGNOFF OPEN), whose table is `doc/runs/signoff_table.md`; both planted faults
-were caught in that run. The clean-clone run of commit 341f64f, the first with the refskew and
-spur benches, ended SIGNOFF FAIL (`doc/runs/signoff_units_merged_table.md`): the pump's operating
-point failed at ff_cold with its parallel units written as m=N instances, a change since undone,
-and two refskew runs timed out at 10 minutes. No whole signoff run has been made since.
+The three planted faults were caught in that run. The two bandwidth misses (bold) come from the
+loaded ring: at ss_hot the logic now takes band 0 for 3.5 GHz, where its codes overshoot with both
+pumps at +12% (Design failures, Open).
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one
@@ -89,8 +90,9 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
 
 CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
 time. The clean-clone runs of commits dc71620 and 2ed5255 took 77.3 and 80.7 minutes on 8
-cores, and that of commit 341f64f 91.2 minutes, over the 60-minute bound (`signoff/pending`,
-ci-time).
+cores, that of commit 341f64f 91.2 minutes, and that of commit a3fa402, on the doubled wire
+loads and with other simulations sharing the machine, 113.4 minutes, over the 60-minute bound
+(`signoff/pending`, ci-time).
 
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump`, `make refskew`,
 `make spur` (one bench at `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables

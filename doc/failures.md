@@ -561,6 +561,17 @@ Figures name the run or bench that showed them.
 
 ## Open
 
+- **The highest bandwidths miss at ss_hot on the doubled wire loads** (signoff run of commit
+  a3fa402, the first with every wire load at 0.30 fF). bw_de_max is 25.21 MHz against 25 and
+  bw_fb_max 13.06 MHz against 12.5, both at N 7 on band 0 with both pumps at x1.12; at 0.15 fF
+  (signoff run of commit e316dee) they were 23.92 and 12.38 MHz. tt and ff_cold stay within
+  their limits, and the lowest bandwidths keep at least 2.9 and 1.4 MHz of margin. Cause: the
+  loaded ring is slower, so at ss_hot the logic now takes band 0 for N 7, where at 0.15 fF it
+  took band 2, and its codes there (27 and 27 in double-edge mode) give the highest cases. How
+  far band 0's local Kvco at that level lies above the span that the logic counts has not been
+  measured. Not mended: a code constant about 5% lower in both modes would bring the highest
+  cases inside, but it moves peaking and settling too, and needs the model and loop benches at
+  every corner.
 - **CI takes 77 to 81 minutes against a 60-minute bound** (clean clones of commits dc71620 and
   2ed5255, 4637 and 4841 s; the figures below are from the first).
   The chain is the loop bench at ss_hot: signoff starts it 6.6 minutes in, after the oscillator
