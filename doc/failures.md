@@ -638,13 +638,17 @@ Figures name the run or bench that showed them.
   vco, refpath and divider also imported spicerun under a second module name, so the loop bench's
   handler did not catch their simulation errors. Fix: both files are written whole (a new copy
   moved into place) and every bench imports one spicerun.
-- **The pump fails at three of the four range crossings** (crossing records of the pump). At
+- **The pump fails at the range crossings** (crossing records of the pump). At
   ss_cold (slow, -40 °C) the DC deck's operating point ends with 'timestep too small' at
   xcp.presetb. At ff_hot_low (fast, 125 °C, 0.665 V) 29 of 46 checks and at ss_passives_low
   (ss with R and C -20%) 27 of 46 pass: every code-0 floor from the off units' leakage, Ip·R and
   Ii·R against tt's value, the preset range's outer levels, and at ff_hot_low the clamp's
   leakage. The divider passes at all four. Not mended: `signoff/pending`, crossings and
-  pump-repairs.
+  pump-repairs. Run again on the doubled wire loads with the units written one by one (records
+  of commit f447da9): ss_cold's release deck stops with 'timestep too small' at xup.mid,
+  ff_hot_low and ss_passives_low pass 29 and 27 of 46 checks as before, and at ff_passives_high
+  (ff with R and C +20%) the DC deck's operating point fails at 0.735 V with the integral pump at
+  code 8, so the pump fails at all four crossings.
 - **Two refskew runs timed out in a whole signoff run.** In the signoff run of commit 341f64f
   the tt and ff_cold runs of the skew bench had not finished after the bench's 10 minutes, while
   every bench's workers shared the eight cores (ss_hot took 495 s of wall time for 615 s of
