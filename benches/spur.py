@@ -54,8 +54,8 @@ SEEDS = range(1, 51)
 BALANCE_STEP = 15e-12  # divider phase either side of the reference
 BALANCE_WIDTH = 60e-12  # pulses as the pulse generators make them (refpath bench: 56 to 59 ps)
 BALANCE_GAP = 2e-9  # double-edge comparison period
-DUMMY_BOUND = 1e-3  # volts: the proportional dummy node's move from the first window's start to the last one's end
 SHUNTS = (1e10, 1e9, 1e11)  # ohms on every node, tried in turn
+DUMMY_BOUND = 1e-3  # volts: the proportional dummy node's move from the first window's start to the last one's end
 # Largest time step of the comparison runs, as for the ripple runs (5 ps stopped at ff_cold)
 BALANCE_MAX_STEP = RIPPLE_MAX_STEP
 
@@ -374,20 +374,14 @@ def balance_deck(corner, settings, seed):
         if count != 1:
             raise BenchError(f"spur_balance.sp has no parameter {key}")
     step = BALANCE_MAX_STEP[spicerun.corners()[corner]["process"]]
-    body = replace_once(body, r"^tran .*$", f"tran 1p $&d 0 {step * 1e12:g}p")
+    body, count = re.subn(r"^tran .*$", f"tran 1p $&d 0 {step * 1e12:g}p", body, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError("spur_balance.sp has no tran line")
     # ngspice takes the first seed option it reads, so the header's own is taken out
     header = re.sub(r"^(\.options?\b.*?)\s*\bseed=\S+", r"\1", head(corner), flags=re.MULTILINE | re.IGNORECASE)
     header = re.sub(r"^\.options?\s*$\n", "", header, flags=re.MULTILINE | re.IGNORECASE)
     seeded = "" if seed is None else f".option seed={seed}\n"
     return f"{title}\n{seeded}{header}.include {settings['detector_cells']}\n{body}"
-
-
-def replace_once(text, pattern, line):
-    """text with the one line that matches pattern replaced by line."""
-    text, count = re.subn(pattern, lambda _: line, text, count=1, flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError(f"spur_balance.sp has no line {pattern}")
-    return text
 
 
 BALANCE_KEYS = tuple(f"q_{pump}_{when}" for pump in ("int", "prop") for when in ("lead", "zero", "lag"))
@@ -559,8 +553,8 @@ def main(argv=None):
                   + f"; operating point tried again with other shunts in {len(stats['retried'])} seeds"
                   + (f" ({', '.join(map(str, stats['retried']))})" if stats["retried"] else "")
                   + f"; {stats['runs']} runs, {stats['cpu_s']:.0f} s CPU", flush=True)
+            _, value = spurs.worst(stats["errors"])
             if stats["failed"]:
-                _, value = spurs.worst(stats["errors"])
                 print(f"spur bench failed at {corner}: the runs of seeds {', '.join(map(str, stats['failed']))} failed"
                       + ("" if stats["repeat_checked"] else ", the first among them, so its repeat was not compared")
                       + f"; over the other {len(offsets)} seeds the offset's |mean| + 3 sigma is"
@@ -568,7 +562,6 @@ def main(argv=None):
                       f" seeds than the rows' {len(SEEDS)}", flush=True)
                 return 1
             print(f"offset_3sigma_ps = {stats['offset_3sigma_ps']:.3f}", flush=True)
-            _, value = spurs.worst(stats["errors"])
             print(f"pump_error_3sigma_pct = {value:.3f}", flush=True)
     except (BenchError, spicerun.SimulationError, vco.spicerun.SimulationError, vco.MeasureError,
             waveform.WaveformError, spurs.SpurError, ValueError) as error:
