@@ -23,7 +23,7 @@ LOCK_COMPARISONS = 32
 LOCK_TIMEOUT = 512
 LOSS_CYCLES = 8  # PHOK low this long drops lock
 MODES = {True: "double_edge", False: "fallback"}
-LOOP_SHAPE = {"double_edge": (12e6, 9), "fallback": (6.5e6, 8)}  # crossover, zero ratio
+LOOP_SHAPE = {"double_edge": (11.4e6, 9), "fallback": (6.0e6, 7.5)}  # crossover, zero ratio
 
 
 # PRESET LEVELS

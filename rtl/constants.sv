@@ -34,9 +34,9 @@ package gusedge_constants;
   localparam int THRESHOLD_6 = 371;
 
   // pump code numerators
-  localparam int K_DE_INT = 1591;
-  localparam int K_DE_PROP = 1594;
-  localparam int K_FB_INT = 1460;
-  localparam int K_FB_PROP = 1677;
+  localparam int K_DE_INT = 1355;
+  localparam int K_DE_PROP = 1509;
+  localparam int K_FB_INT = 1228;
+  localparam int K_FB_PROP = 1544;
 
 endpackage

@@ -67,7 +67,7 @@ def test_nominal_filter_refuses_garbled_netlist(tmp_path):
 @pytest.mark.parametrize("gain_per_n", [1.5e9, 2.5e9, 4.0e9])
 def test_double_edge_codes_match_the_loop_design(gain_per_n):
     slow, fast = counts_for(gain_per_n)
-    loop = loopfilter.with_currents(FILTER, gain_per_n * 8, 8, 12e6, 9)
+    loop = loopfilter.with_currents(FILTER, gain_per_n * 8, 8, *cal.LOOP_SHAPE["double_edge"])
     lsb = codes.PUMP_LSB["double_edge"]
     icpi, icpp = cal.pump_codes(slow, fast, mode_de=True)
     assert icpi == pytest.approx(loop["i_int"] / lsb["int"], abs=0.51)
@@ -78,7 +78,7 @@ def test_double_edge_codes_match_the_loop_design(gain_per_n):
 def test_fallback_codes_see_twice_the_ratio(gain_per_n):
     slow, fast = counts_for(gain_per_n)
     # the detector sees 2N at 250 MHz, so the loop's gain is half and the current double
-    loop = loopfilter.with_currents(FILTER, gain_per_n * 8, 16, 6.5e6, 8)
+    loop = loopfilter.with_currents(FILTER, gain_per_n * 8, 16, *cal.LOOP_SHAPE["fallback"])
     lsb = codes.PUMP_LSB["fallback"]
     icpi, icpp = cal.pump_codes(slow, fast, mode_de=False)
     assert icpi == pytest.approx(loop["i_int"] / lsb["int"], abs=0.51)

@@ -149,6 +149,10 @@ def test_walk_without_a_build(tmp_path):
 
 @ICARUS
 def test_walk_that_times_out(monkeypatch, tmp_path):
+    # The walk's process is one that outlives the time-out: a walk without a build fails within
+    # about a second, so on a fast machine it ended before a 1 s time-out.
+    started = bench.subprocess.Popen
+    monkeypatch.setattr(bench.subprocess, "Popen", lambda command, **kwargs: started(["sleep", "60"], **kwargs))
     monkeypatch.setattr(bench, "WALK_TIMEOUT_S", 1)
     with pytest.raises(bench.BenchError, match="timed out"):
         bench.run_walk(tmp_path, tmp_path / "params.json", bench.walk_case({"rscale": 1, "cscale": 1}, True, corner(0.5)), 0)
