@@ -193,7 +193,9 @@ signoff-table:
 .PHONY: wires
 WIRES_BETWEEN := the logic bench's model parameters were measured again (they predated the ring's bank \
   resistors), the spur bench's run without a duty stops at once, and its seeded part changed, which the \
-  signoff runs leave out
+  signoff runs leave out; the crossover targets were lowered to 11.4 and 6.0 MHz (Design failures, Loop \
+  model), which moves every model row and the loop's codes; the settling run merges parallel copies of a \
+  device
 wires:
 	$(PYTHON) tools/wires.py doc/runs/wires_015ff_values.csv doc/runs/signoff_values.csv --out doc/wires.md \
 	  --between "$(WIRES_BETWEEN)"

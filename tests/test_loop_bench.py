@@ -464,3 +464,53 @@ def test_narrowed_parameters_serve_the_model_loop(case):
     params["ring"]["1"].pop(str(loop.MODEL_OPENING_BAND))
     with pytest.raises(ValueError):
         model_loop.Loop(narrowed(params, 2))
+
+
+# MERGED PARALLEL COPIES
+CELLS = """* two cells
+.subckt a X Y VDD VSS
+Nn1 X Y VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ unit
+Nn2 X Y VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nn3 X Y VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nn4 X Y VSS VSS nmos_lvt l=20n
++ nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} m=2
+Np1 X Y VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+C1 X VSS 1f
+.ends a
+.subckt b X Y VDD VSS
+Nn1 X Y VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+.ends b
+"""
+
+
+def devices(text):
+    return [line for line in text.splitlines() if line[:1] in "Nn"]
+
+
+def test_parallel_copies_become_one_device_with_their_total():
+    merged = loop.merged_parallel(CELLS)
+    found = devices(merged)
+    assert found[0] == "Nn1 X Y VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} m=4"
+    assert found[1].startswith("Nn3 ") and found[1].endswith(" m=1")
+    assert found[2].startswith("Np1 ")
+    assert len(found) == 4
+
+
+def test_copies_in_other_subcircuits_stay_apart():
+    found = devices(loop.merged_parallel(CELLS))
+    assert found[3] == "Nn1 X Y VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} m=1"
+    assert "C1 X VSS 1f" in loop.merged_parallel(CELLS)
+
+
+def test_merging_keeps_the_total_fins():
+    def fins(text):
+        total = 0.0
+        for line in devices(text):
+            words = line.split("$")[0].split()
+            nfin = next(float(w[5:]) for w in words if w.startswith("nfin="))
+            count = next((float(w[2:]) for w in words if w.startswith("m=")), 1.0)
+            total += nfin * count
+        return total
+
+    joined = CELLS.replace("l=20n\n+ nfin=1", "l=20n nfin=1")
+    assert fins(loop.merged_parallel(CELLS)) == fins(joined) == 8
