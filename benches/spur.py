@@ -332,7 +332,9 @@ def settled_spur(corner, folder, settings, duty, double_edge):
     """Runs at divider phases found by a secant on the net charge until settled; the spur of the settled run.
 
     The second phase comes from the first run's charge and the pumps' current, so that the secant
-    starts near the answer.
+    starts near the answer; once two runs' charges differ in sign, the secant takes the closest
+    such pair, so the search stays inside it. Settled is a net charge within the pumps' current
+    times SETTLE_PHASE_PS, or a sign change within SETTLE_PHASE_PS, whose run of smaller charge is taken.
     """
     mode = "de" if double_edge else "fb"
     current = pump_current(corner, settings, double_edge)
@@ -341,16 +343,26 @@ def settled_spur(corner, folder, settings, duty, double_edge):
     tag = f"{mode}_{round(duty * 100)}"
     state = pump_state(corner, folder, settings, double_edge)
     runs = [spur_run(corner, folder, settings, duty, double_edge, 0.0, f"spur_{tag}_0", state)]
-    while abs(runs[-1]["charge"]) > bound:
+    settled = runs[0]
+    while abs(settled["charge"]) > bound:
+        phases, charges = [run["phase"] for run in runs], [run["charge"] for run in runs]
+        pair = spurs.tightest_bracket(phases, charges)
+        # The charge carries about a picosecond's worth of the solver's step noise, so a sign change
+        # within SETTLE_PHASE_PS also settles: the zero lies inside, within that phase of either run.
+        if pair and abs(phases[pair[1]] - phases[pair[0]]) <= SETTLE_PHASE_PS * 1e-12:
+            settled = min((runs[index] for index in pair), key=lambda run: abs(run["charge"]))
+            break
         if len(runs) >= SEARCH_RUNS:
             raise BenchError(f"spur {tag}: not settled in {SEARCH_RUNS} runs, charges "
                              + ", ".join(f"{run['charge'] * 1e18:+.1f} aC at {run['phase'] * 1e12:+.2f} ps" for run in runs))
         if len(runs) == 1:
             phase = runs[0]["phase"] + runs[0]["charge"] / (current * comparisons)
+        elif pair:
+            phase = spurs.secant_phase([phases[index] for index in pair], [charges[index] for index in pair])
         else:
-            phase = spurs.secant_phase([run["phase"] for run in runs], [run["charge"] for run in runs])
+            phase = spurs.secant_phase(phases, charges)
         runs.append(spur_run(corner, folder, settings, duty, double_edge, phase, f"spur_{tag}_{len(runs)}", state))
-    settled = runs[-1]
+        settled = runs[-1]
     trace = settled["vctrl"]
     amplitudes = spurs.ripple_amplitudes(trace.time, trace.value, PERIOD, settled["start"], RIPPLE_PERIODS, HARMONICS)
     largest = spurs.largest_spur(settings["kvco"], amplitudes, REFERENCE_HZ)
@@ -528,7 +540,9 @@ def main(argv=None):
                 mode = "double-edge" if each["double_edge"] else "fallback"
                 print(f"run spur {mode} at duty {duty:.2f}: divider phase {each['phase'] * 1e12:+.2f} ps after"
                       f" {each['runs']} runs, net charge {each['charge'] * 1e18:+.2f} aC a period (bound"
-                      f" {each['bound'] * 1e18:.2f}), mean VCTRL {each['vctrl_mean']:.4f} V; ripple"
+                      f" {each['bound'] * 1e18:.2f}" + ("" if abs(each["charge"]) <= each["bound"] else
+                      f", settled by a sign change within {SETTLE_PHASE_PS:g} ps")
+                      + f"), mean VCTRL {each['vctrl_mean']:.4f} V; ripple"
                       " " + " ".join(f"{amplitude * 1e6:.1f}" for amplitude in each["amplitudes"])
                       + f" uV at k x 250 MHz, largest sideband at {each['spur'].offset_hz / 1e6:.0f} MHz;"
                       f" {each['points']} points, {each['cpu_s']:.0f} s CPU", flush=True)

@@ -23,13 +23,15 @@ listed as open, and its rule stands in ``signoff/pending``.
        and 11.9 MHz of bandwidth at the -25% gain end.
      - High
      - fc 12 MHz, zero at fc/9, pole at 3.5 fc; fallback fc 6.5 MHz, zero at fc/8; loop gain held
-       within ±10% by calibration.
+       within ±10% by calibration. On the doubled wire loads the targets became 11.4 MHz (zero
+       at fc/9) and 6.0 MHz (zero at fc/7.5), since at ss_hot the loaded ring's band lands its
+       codes high (Design failures, Loop model).
      - Continuous-time check in ``gusedge/loopfilter.py`` with the ring's measured 20.3 GHz/V
-       (band 1, tt, vco bench): over the four R/C corners and ±10% gain, 1.32 dB peaking and
-       12.5 to 23.9 MHz double-edge, 1.41 dB and 6.1 to 12.0 MHz fallback. The edge-by-edge
-       model's records at tt, ss_hot and ff_cold, worst over the R/C corners, duty and pump error:
-       peaking 1.29 to 1.34 dB, 14.5 to 23.0 MHz double-edge and 7.11 to 11.4 MHz fallback.
-       Fixed.
+       (band 1, tt, vco bench), on the first targets: over the four R/C corners and ±10% gain,
+       1.32 dB peaking and 12.5 to 23.9 MHz double-edge, 1.41 dB and 6.1 to 12.0 MHz fallback.
+       The edge-by-edge model's records of commit fcee376 at tt, ss_hot and ff_cold, worst over
+       the R/C corners, duty and pump error: peaking 1.26 to 1.38 dB, 13.6 to 24.2 MHz
+       double-edge and 6.80 to 12.0 MHz fallback. Fixed.
    * - R2
      - Pump current scaled with N counts the ratio twice: 8.3 MHz bandwidth and 2.0 dB peaking at
        2.0 GHz.
@@ -169,11 +171,13 @@ listed as open, and its rule stands in ``signoff/pending``.
        loop offset from the pumps' balance is -2.7 to -0.05 ps at tt, -1.0 to +0.14 ps at ss_hot
        and -0.25 to +1.0 ps at ff_cold over the usable range, against the bench's 5 ps. The
        integral servo latches in fallback at VDD - VCTRL 0.50 V at ss_hot (trial runs), a point
-       the bench does not judge. The spur bench's open-loop charge balance over seeds has no
-       figure. A mismatched pump's DC operating point fails at most seeds at ff_cold and at seed
-       23 at ss_hot, and where it converges it depends on the start: in trial runs a .nodeset from
+       the bench does not judge. The spur bench's open-loop charge balance over seeds 1 to 50
+       (seeds records of commit fcee376): 72.0 ps at tt over the 40 seeds that ran, 77.1 ps at
+       ss_hot over 49 and 63.5 ps at ff_cold over 4, against 20 ps. A mismatched pump's DC
+       operating point fails at most seeds at ff_cold, at 10 at tt and at seed 23 at ss_hot, and
+       where it converges it depends on the start: in trial runs a .nodeset from
        the part without mismatch moved a seed's comparison charges by up to 47 aC at ss_hot (Design
-       failures, Loop and benches). The seeds that ran before missed 20 ps. The UP sinks follow
+       failures, Loop and benches). The UP sinks follow
        one replica fin, and the dummy nodes' followers do not hold the idle UP/DN difference.
        Open: the pump's next revision needs one DC state under mismatch.
    * - D2
@@ -334,9 +338,10 @@ listed as open, and its rule stands in ``signoff/pending``.
      - High
      - pump_mismatch row; unit code bits; model rows held with ±12% pump error.
      - Model rows include each pump at ±12%. Unit sources estimated at 8.8% (3σ) beside the
-       devices in ``spice/cp.sp``. The spur bench's seeds have no figure, since a mismatched
-       pump's DC state fails or depends on the start (D1); the seeds that ran before missed 12%.
-       Open.
+       devices in ``spice/cp.sp``. The spur bench's seeds (records of commit fcee376, the
+       seeds that ran, D1): the larger pump error's |mean| + 3σ is 165.3% at tt, 125.6% at
+       ss_hot and 145.1% at ff_cold against 12%, with the dummy nodes running off in most
+       seeds. Open.
    * - P4
      - At ss_hot a legal 4 GHz request can fall outside the outer levels' bracket.
      - High

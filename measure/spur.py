@@ -103,6 +103,25 @@ def secant_phase(phases, charges):
     return phase_b - charge_b * (phase_b - phase_a) / (charge_b - charge_a)
 
 
+def tightest_bracket(phases, charges):
+    """Indices (i, j) of the closest two runs whose net charges have opposite signs, or None.
+
+    The zero-charge phase lies between them wherever the charge is continuous in phase.
+    """
+    if len(phases) != len(charges):
+        raise SpurError("each phase needs its charge")
+    if not all(math.isfinite(item) for item in (*phases, *charges)):
+        raise SpurError("a phase or charge is not finite")
+    best = None
+    for i, (phase_i, charge_i) in enumerate(zip(phases, charges)):
+        for j in range(i + 1, len(phases)):
+            if charge_i * charges[j] < 0:
+                width = abs(phases[j] - phase_i)
+                if best is None or width < best[0]:
+                    best = (width, i, j)
+    return None if best is None else best[1:]
+
+
 def pump_currents(lead, zero, lag, step):
     """(DN, UP) current of one pump from the charge it takes out of its filter node in three comparisons.
 

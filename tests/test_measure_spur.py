@@ -172,3 +172,44 @@ def test_worst_either_order():
         spur.worst({})
     with pytest.raises(SpurError):
         spur.worst({"i_up_int": math.nan})
+
+
+def test_tightest_bracket_takes_the_closest_sign_change():
+    # the runs of the tt record at duty 0.52 that did not settle: the charge is not monotonic
+    phases = [0.0, 22.31e-12, 20.28e-12, 21.01e-12]
+    charges = [642.5e-18, -64.3e-18, 36.1e-18, 38.6e-18]
+    assert spur.tightest_bracket(phases, charges) == (1, 3)
+
+
+def test_tightest_bracket_without_a_sign_change():
+    assert spur.tightest_bracket([0.0, 1e-12, 2e-12], [3e-18, 2e-18, 1e-18]) is None
+    assert spur.tightest_bracket([], []) is None
+
+
+def test_tightest_bracket_refuses_bad_input():
+    with pytest.raises(spur.SpurError):
+        spur.tightest_bracket([0.0, 1e-12], [1e-18])
+    with pytest.raises(spur.SpurError):
+        spur.tightest_bracket([0.0, math.nan], [1e-18, -1e-18])
+
+
+def test_settled_spur_stops_on_a_narrow_sign_change(monkeypatch):
+    from benches import spur as bench
+    from measure.waveform import Trace
+
+    # charge falling 50 aC a picosecond through zero at 21.6 ps, with the record's step noise
+    noise = iter([0.0, -10e-18, 36e-18, 70e-18, -30e-18, 20e-18])
+
+    def run(corner, folder, settings, duty, double_edge, phase, name, state):
+        charge = -50e-18 * (phase - 21.6e-12) / 1e-12 + next(noise)
+        return {"phase": phase, "charge": charge, "vctrl": Trace(np.zeros(2), np.zeros(2)), "start": 0.0, "cpu_s": 1.0, "points": 1,
+                "vctrl_mean": 0.25}
+
+    monkeypatch.setattr(bench, "spur_run", run)
+    monkeypatch.setattr(bench, "pump_current", lambda corner, settings, double_edge: 14.4e-6)
+    monkeypatch.setattr(bench, "pump_state", lambda corner, folder, settings, double_edge: {})
+    monkeypatch.setattr(bench.spurs, "ripple_amplitudes", lambda *args: [1e-6])
+    monkeypatch.setattr(bench.spurs, "largest_spur", lambda *args: "spur")
+    found = bench.settled_spur("tt", None, {"kvco": 17e9}, 0.52, True)
+    assert found["runs"] <= bench.SEARCH_RUNS
+    assert abs(found["phase"] - 21.6e-12) <= bench.SETTLE_PHASE_PS * 1e-12

@@ -68,22 +68,25 @@ proportional pump drives VP, R joins them and C2 filters VP; both capacitors ret
 | C1 | 50 pF |
 | C2 | 0.81 pF |
 
-With the ring's 20.3 GHz/V at 4 GHz (band 1) and N = 8, pump currents of 6.5 µA each put the
-crossover at 12.0 MHz, the zero at 1.33 MHz (fc/9) and the pole at 42 MHz (3.5 fc), for a phase
-margin of 68° (continuous-time calculation, `gusedge/loopfilter.py`). In fallback mode (N = 16)
-6.9 µA proportional and 1.5 µA integral give 6.5 MHz with the zero at fc/8.
+With a ring gain of 20.3 GHz/V at 4 GHz and N = 8, 6.2 µA proportional and 5.6 µA integral
+put the crossover at 11.4 MHz, the zero at 1.27 MHz (fc/9) and the pole at 42 MHz (3.7 fc), for
+a phase margin of 68° (continuous-time calculation, `gusedge/loopfilter.py`). In fallback mode
+(N = 16) 6.3 µA proportional and 1.3 µA integral give 6.0 MHz with the zero at fc/7.5. The
+targets sit below the range's middle since the loaded ring at ss_hot takes a band whose codes
+land high (Design failures, Loop model).
 
 The logic sets the pump codes from the Kvco/N that its two outer-level counts give, so the loop
 gain holds as the band, ratio and corner change. The model bench gives the closed loop's worst
 case over the five ratios, duty 48, 50 and 52%, the four R and C combinations and each pump at
-±12% (model bench records `doc/runs/model_tt.txt`, `model_ss_hot.txt`, `model_ff_cold.txt`):
+±12%, every wire load at 0.30 fF (model bench records `doc/runs/model_tt.txt`, `model_ss_hot.txt`,
+`model_ff_cold.txt`, commit fcee376):
 
 | Figure (model) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Peaking, double-edge / fallback | ≤ 1.5 dB | 1.29 / 1.29 | 1.33 / 1.34 | 1.30 / 1.32 |
-| Bandwidth, double-edge | 12 to 25 MHz | 15.1 to 21.1 | 14.5 to 23.0 | 14.9 to 20.7 |
-| Bandwidth, fallback | 6 to 12.5 MHz | 7.56 to 10.5 | 7.11 to 11.4 | 7.45 to 10.8 |
-| Settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 0.98 / 1.48 | 1.10 / 1.63 | 1.14 / 1.68 |
+| Peaking, double-edge / fallback | ≤ 1.5 dB | 1.28 / 1.35 | 1.26 / 1.33 | 1.32 / 1.38 |
+| Bandwidth, double-edge | 12 to 25 MHz | 14.1 to 20.4 | 14.7 to 24.2 | 13.6 to 20.3 |
+| Bandwidth, fallback | 6 to 12.5 MHz | 6.97 to 10.1 | 7.11 to 12.0 | 6.80 to 9.68 |
+| Settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.17 / 1.71 | 1.28 / 1.75 | 1.23 / 1.76 |
 
 Settling is timed with cocotb driving the RTL around the model, over every adjacent step in both
 directions, at the worst duty, R/C combination, pump error and count phase that the model's own
@@ -93,23 +96,21 @@ Closed loop on transistors at 4 GHz, double-edge mode (loop bench; the settling 
 and dividers as one behavioural oscillator fitted to the oscillator bench at its corner, the
 other runs are transistors throughout). The codes and the preset level are the logic's:
 
-| Figure | tt (`doc/runs/loop_tt.txt`, commit 994cccd) | Run |
+| Figure | tt (`doc/runs/loop_tt.txt`, commit fcee376, wire loads 0.30 fF) | Run |
 |---|---|---|
-| Band, VCTRL for 4 GHz, Kvco | 2, 0.252 V, 17.7 GHz/V | oscillator bench inside the loop bench |
-| Preset level, codes ICPI / ICPP | 4, 20 / 20 | the logic's functions |
+| Band, VCTRL for 4 GHz, Kvco | 2, 0.247 V, 17.3 GHz/V | oscillator bench inside the loop bench |
+| Preset level, codes ICPI / ICPP | 4, 17 / 19 | the logic's functions |
+| Settled, lock error, static offset | 374 ns after the release, 18.3 ps, -15.0 ps | settle |
 | Ring cycles per divider cycle | 8, over 21 cycles | transistor |
-| Answer to a 50 ps reference step, 10 cycles later | 48.5 to -4.7 ps, VI -82.9 µV | transistor against transistor_nostep |
-| Twin without the step | +5.5 to +9.4 ps, largest 10.2 ps (bench bound 20 ps) | transistor_nostep |
-| Supply power | 1.30 mW | transistor_nostep |
-| Model against transistors after the step | 3.84% of the step | model and transistor |
+| Answer to a 50 ps reference step, 10 cycles later | 48.6 to -3.4 ps, VI -79.8 µV | transistor against transistor_nostep |
+| Twin without the step | +6.1 to +8.9 ps, largest 10.0 ps (bench bound 20 ps) | transistor_nostep |
+| Supply power | 1.41 mW | transistor_nostep |
+| Model against transistors after the step | 3.85% of the step | model and transistor |
 
-The settling run of that record lasted 0.3 µs and was released 11 mV from lock, and its error
-still read 64 ps at the end (lock error 114 ps), with a tail of about 105 ns. The run now lasts
-twice the integral pump's slew from the level plus 1.5 times R1*C1 after the release: in the
-signoff run of commit dc71620 it ran to 559 ns at tt, settled 354 ns after the release and held
-9.95 ps (static offset -6.1 ps); at ss_hot it ran to 788 ns and held 12.3 ps, and at ff_cold to
-369 ns and held 11.6 ps. The lock plot below is from an earlier record, on the pump before its
-V/R reference.
+The settling run lasts twice the integral pump's slew from the preset level to lock plus 1.5
+times R1*C1 after the release. In the loop records of commit fcee376 it ran to 510 ns at tt, 678
+ns at ss_hot and 417 ns at ff_cold, and held 18.3, 6.58 and 4.44 ps over the last 32
+comparisons. The lock plot below is from the tt record.
 
 ![Lock at tt](plots/lock_tt.png)
 

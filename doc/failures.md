@@ -411,6 +411,17 @@ Figures name the run or bench that showed them.
   with 5 ps steps. Fix: the bench's ring runs go side by side in two folders, DIVPRE's source is
   1 kohm and the ff corner takes 3.33 ps steps (a trial at ff_cold then ran, 4168 points, 106 s
   of CPU).
+- **The spur search did not settle at tt, duty 0.52, on the lower crossover targets** (clean-clone
+  CI of commit 9345185, SIGNOFF FAIL on that run alone). In double-edge mode the five runs gave
+  +642.5 aC at 0 ps, -64.3 at +22.31, +36.1 at +20.28, +38.6 at +21.01 and +405.6 aC at +9.52
+  ps against a 28.8 aC bound: the charge carries about 20 aC of period-to-period and step noise,
+  so it is not monotonic within a picosecond of the zero, and the secant through the last two
+  runs jumped out of the sign change it had found. Fix: once two runs differ in sign the secant
+  takes the closest such pair, and a sign change within the bound's 2 ps of phase also settles,
+  with the run of smaller charge taken (its ripple moves by far less than the spur). Criterion
+  written before the run: the same case at tt settled in 4 runs, at +21.01 ps with +38.59 aC,
+  spur_de_dbc -41.61 and spur_fb_dbc -67.30 dBc (trial run, not recorded; the next signoff run
+  gives the figures).
 - **A mismatched part's operating point failed every stepping method** (seed 3 at tt, record of
   commit a093b26, after every duty's spurs were recorded). The same seed had passed in a trial
   with VCTRL 10 µV away. Fix: a failed balance run is tried again with the node shunts at 1 and
