@@ -195,7 +195,9 @@ WIRES_BETWEEN := the logic bench's model parameters were measured again (they pr
   resistors), the spur bench's run without a duty stops at once, and its seeded part changed, which the \
   signoff runs leave out; the crossover targets were lowered to 11.4 and 6.0 MHz (Design failures, Loop \
   model), which moves every model row and the loop's codes; the settling run merges parallel copies of a \
-  device
+  device; the spur bench's search settles inside the closest sign change of the net charge; the first \
+  signoff run on the doubled loads, before the crossover change, was that of commit a3fa402 (SIGNOFF FAIL \
+  on the highest bandwidths at ss_hot, Design failures, Loop model)
 wires:
 	$(PYTHON) tools/wires.py doc/runs/wires_015ff_values.csv doc/runs/signoff_values.csv --out doc/wires.md \
 	  --between "$(WIRES_BETWEEN)"

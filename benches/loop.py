@@ -366,7 +366,7 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
     lines = [title, spicerun.header(None if spicerun.under_signoff() else corner), ".param mm=0",
              f".option {options}" + (" minbreak=1e-15" if settle else "")]
     if settle:
-        # parallel copies merged: the settling run's CPU is device evaluation (Design failures, Open)
+        # parallel copies merged: the settling run's CPU is device evaluation (Design failures, Loop and benches)
         cells = spicerun.write_atomic(pathlib.Path(folder) / "cells_merged.spice",
                                       merged_parallel(spicerun.cells(folder).read_text()))
         lines.append(f".include {cells}")

@@ -318,10 +318,12 @@ listed as open, and its rule stands in ``signoff/pending``.
        the corner's R1*C1. The clean-clone CI runs of commits dc71620 and 2ed5255 took 77.3
        and 80.7 minutes, that of commit 341f64f, with the refskew and spur benches, 91.2
        minutes, and that of commit a3fa402, on the doubled wire loads and with other simulations
-       sharing the machine, 113.4 minutes, over the 60-minute bound (``signoff/pending``,
-       ci-time). Its transistor runs now take 2.99 ps steps and its model runs only the corner's
-       capacitor scale. In that run the loop bench started about 30 minutes in, and its settling
-       run took 2769, 3451 and 2762 s of CPU at tt, ss_hot and ff_cold. Open.
+       sharing the machine, 113.4 minutes, over the 60-minute bound. Its transistor runs now take
+       2.99 ps steps, its model runs only the corner's capacitor scale, and its settling deck
+       merges parallel copies of a device (about 25% less CPU, figures within the step's own
+       noise; Design failures, Loop and benches). The clean-clone CI of commit ba35b18 took 42.0
+       minutes (2522 s), SIGNOFF OPEN, with the loop bench's settling runs at 1051 to 1339 s of
+       CPU. Fixed against the bound; the 30-minute aim is not met.
    * - P1
      - The watchdog stops its own clock when it takes EN low.
      - High

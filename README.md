@@ -32,33 +32,37 @@ Figures are from the schematic (pre-layout) or the model, as the table says, wit
 at the layout step's 0.30 fF. "Signoff run" is `signoff run signoff/gusedge.toml`, CI's own
 command; its table for a commit is recorded by `make signoff-table` in `doc/runs/signoff_table.md`.
 Rows not met or not built stand in `signoff/pending`, which CI prints. All figures below are from
-the signoff run of commit a3fa402 (a clean clone, `bash .ci/run`), the first on the doubled wire
-loads; it ended SIGNOFF FAIL on the two highest-bandwidth rows at ss_hot, which are now on the open
-list. `doc/wires.md` (`make wires`) gives every row's figure and margin at 0.15 and 0.30 fF, from
-that run and the signoff run of commit e316dee (`doc/runs/wires_015ff_table.md`).
+the signoff run of commit ba35b18 (a clean clone, `bash .ci/run`, SIGNOFF OPEN, 42.0 minutes), but
+static_offset and pump_mismatch, whose records the table names.
+`doc/wires.md` (`make wires`) gives every row's figure and margin at 0.15 and 0.30 fF, from that
+run and the signoff run of commit e316dee (`doc/runs/wires_015ff_table.md`), and names what else
+changed between them.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
 | band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 32.02% | 27.42% | 21.91% | vco bench |
 | supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.068 | 0.133 | 0.044 | vco bench |
-| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 16.7 ps | 5.49 ps | 4.86 ps | loop bench, run settle |
+| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 18.3 ps | 6.58 ps | 4.99 ps | loop bench, run settle |
 | loop_count | 0 | 0 | 0 | 0 | loop bench, run transistor |
 | loop_correction | 1 | 1 | 1 | 1 | loop bench, runs transistor and transistor_nostep |
 | power at 4 GHz | ≤ 12 mW | 1.41 mW | | | loop bench, run transistor_nostep |
-| model_agreement (50 ps step, ten cycles) | ≤ 20% | 3.61% | 2.85% | 2.37% | loop bench, model against the transistor runs |
-| peaking, double-edge / fallback | ≤ 1.5 dB | 1.27 / 1.28 | 1.27 / 1.28 | 1.30 / 1.32 | model bench |
-| bandwidth, double-edge | 12 to 25 MHz | 14.9 to 21.6 | 15.5 to **25.2** | 14.9 to 21.2 | model bench |
-| bandwidth, fallback | 6 to 12.5 MHz | 7.64 to 11.1 | 7.70 to **13.1** | 7.39 to 10.6 | model bench |
-| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.14 / 1.67 | 1.17 / 1.71 | 1.18 / 1.72 | model bench, cocotb driving the RTL around the model |
+| model_agreement (50 ps step, ten cycles) | ≤ 20% | 3.85% | 2.93% | 1.22% | loop bench, model against the transistor runs |
+| peaking, double-edge / fallback | ≤ 1.5 dB | 1.28 / 1.35 | 1.26 / 1.33 | 1.32 / 1.38 | model bench |
+| bandwidth, double-edge | 12 to 25 MHz | 14.1 to 20.4 | 14.7 to 24.2 | 13.6 to 20.3 | model bench |
+| bandwidth, fallback | 6 to 12.5 MHz | 6.97 to 10.1 | 7.11 to 12.0 | 6.80 to 9.68 | model bench |
+| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.17 / 1.71 | 1.28 / 1.75 | 1.23 / 1.76 | model bench, cocotb driving the RTL around the model |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
 | ref_skew (\|mean\| + 3σ over 200 seeds) | ≤ 8 ps | 4.64 ps | 5.34 ps | 4.25 ps | refskew bench |
-| spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -40.9 / -64.8 | -43.3 / -71.6 | -37.6 / -71.3 | spur bench |
-| static_offset, pump_mismatch | ≤ 20 ps, ≤ 12% | open | open | open | a mismatched pump's DC state fails or depends on its start, so the signoff runs leave the seeds out (`signoff/pending`) |
+| spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -41.6 / -67.3 | -43.9 / -70.7 | -38.3 / -76.4 | spur bench |
+| static_offset (\|mean\| + 3σ, seeds that ran of 1 to 50) | ≤ 20 ps | **72.0** (40 seeds) | **77.1** (49) | **63.5** (4) | spur bench's seeds, records `doc/runs/seeds_*.txt` of commit fcee376, left out of the signoff runs (`signoff/pending`) |
+| pump_mismatch (larger pump, same seeds) | ≤ 12% | **165%** | **126%** | **145%** | as static_offset |
 | jitter, flow rows | | open | | | not built yet (`signoff/pending`) |
 
-The three planted faults were caught in that run. The two bandwidth misses (bold) come from the
-loaded ring: at ss_hot the logic now takes band 0 for 3.5 GHz, where its codes overshoot with both
-pumps at +12% (Design failures, Open).
+The three planted faults were caught in that run. The crossover targets sit at 11.4 and 6.0 MHz,
+below the middle of the bandwidth ranges, since at ss_hot the loaded ring's band lands its codes
+high (Design failures, Loop model). The mismatched pump misses static_offset and pump_mismatch by
+far, and most seeds' operating points fail at ff_cold; its next revision is open (`signoff/pending`,
+pump-repairs).
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one
@@ -89,10 +93,10 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
     make test
 
 CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
-time. The clean-clone runs of commits dc71620 and 2ed5255 took 77.3 and 80.7 minutes on 8
-cores, that of commit 341f64f 91.2 minutes, and that of commit a3fa402, on the doubled wire
-loads and with other simulations sharing the machine, 113.4 minutes, over the 60-minute bound
-(`signoff/pending`, ci-time).
+time. The clean-clone run of commit ba35b18 took 42.0 minutes on 8 cores (2522 s: signoff's
+rows 2090 s, its planted faults 414 s), within the 60-minute bound and over the 30-minute aim;
+the loop bench's settling runs took 1051 to 1339 s of CPU there. Earlier clean-clone runs, before
+the settling deck merged parallel device copies, took 77.3 to 113.4 minutes (Design failures, Loop and benches).
 
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump`, `make refskew`,
 `make spur` (one bench at `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables
@@ -113,6 +117,7 @@ wrote it:
 | `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 64 to 74 CPU-minutes a corner, 26 to 35 minutes on up to four cores, with 0.3 µs settling runs (records of commits 994cccd, 9ecf43e and 0b16f44); in the signoff run of dc71620, with the present settling length, 45 to 63 minutes |
 | `make record-refskew-CORNER` | `refskew_CORNER.txt`, skew over seeds 1 to 200 | 6 to 9 CPU-minutes a corner, 3 to 5 minutes on two cores |
 | `make record-spur-CORNER` | `spur_CORNER.txt`, spurs at three duties and both modes, then the 50 seeds' charge balance | 19 to 55 CPU-minutes a corner in the records; at tt and ss_hot they stopped at a seed whose operating point failed, and the ff_cold run was stopped at 30 minutes among failing seeds |
+| `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds' charge balance alone | 20 to 45 CPU-minutes a corner, 23 to 48 minutes on two cores (records of commit fcee376, on a loaded machine) |
 | `make crossings` | `BENCH_CROSSING.txt` for the vco, divider, refpath and pump benches at the four crossings of `benches/crossings.toml` (slow and cold, fast and hot at 0.665 V, passives -20% at ss and +20% at ff) | about two hours on two cores |
 | `make record-logic` | `logic_tt.txt` | about 2 CPU-minutes |
 | `make signoff-table` | `signoff_table.md` and `signoff_values.csv`, the table and values of the last `make signoff` (`SIGNOFF_RECORD=NAME` for another name) | none |
