@@ -696,6 +696,13 @@ Figures name the run or bench that showed them.
   ff_hot_low and ss_passives_low pass 29 and 27 of 46 checks as before, and at ff_passives_high
   (ff with R and C +20%) the DC deck's operating point fails at 0.735 V with the integral pump at
   code 8, so the pump fails at all four crossings.
+- **The rising pulse generator's output stirs in its quiet window at ss_passives_low** (refpath
+  crossing records of commit 6c7a547). PR reaches 0.23 V between 0.55 and 0.95 ns after its
+  pulse, against 0.0014 V at ss_hot and at most 0.0047 V at the other three crossings. It stays
+  under the next gate's threshold, and the bench's other figures there hold, but the cause is not
+  found. The oscillator at the four crossings keeps a band margin of 22.94 to 35.71% and a supply
+  sensitivity of at most 0.133 %/% (vco crossing records of the same commit). Not mended:
+  `signoff/pending`, crossings.
 - **Two refskew runs timed out in a whole signoff run.** In the signoff run of commit 341f64f
   the tt and ff_cold runs of the skew bench had not finished after the bench's 10 minutes, while
   every bench's workers shared the eight cores (ss_hot took 495 s of wall time for 615 s of
