@@ -365,18 +365,14 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
     vdd = spicerun.corners()[corner]["vdd"]
     lines = [title, spicerun.header(None if spicerun.under_signoff() else corner), ".param mm=0",
              f".option {options}" + (" minbreak=1e-15" if settle else "")]
+    cells = spicerun.cells(folder)
     if settle:
         # parallel copies merged: the settling run's CPU is device evaluation (Design failures, Loop and benches)
-        cells = spicerun.write_atomic(pathlib.Path(folder) / "cells_merged.spice",
-                                      merged_parallel(spicerun.cells(folder).read_text()))
-        lines.append(f".include {cells}")
-    else:
-        lines.append(f".include {spicerun.cells(folder)}")
-    if settle:
-        lines += [f".include {BEHAV / 'oscdiv.sp'}", f".include {settings['oscdiv_table']}",
+        cells = spicerun.write_atomic(pathlib.Path(folder) / "cells_merged.spice", merged_parallel(cells.read_text()))
+        lines += [f".include {cells}", f".include {BEHAV / 'oscdiv.sp'}", f".include {settings['oscdiv_table']}",
                   f".include {settling_top(folder)}"]
     else:
-        lines += [spicerun.parent("ring").strip(), spicerun.parent("top").strip()]
+        lines += [f".include {cells}", spicerun.parent("ring").strip(), spicerun.parent("top").strip()]
     # Every node starts at 0 V (uic) and the supply ramps from 0 in 100 ps: a start at full supply
     # stopped ff_cold's first steps with 'timestep too small'.
     lines += ["", "* SUPPLY AND CONTROLS", f"Vdd VDD 0 pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {{vdd}})"]
