@@ -22,6 +22,14 @@ BAND_CYCLES = 8  # a band change moves no voltage
 LOCK_COMPARISONS = 32
 LOCK_TIMEOUT = 512
 LOSS_CYCLES = 8  # PHOK low this long drops lock
+
+# Closes in a row that may end without lock before the sequencer gives up. A stale table can cost
+# one, since the confirm before the retry moves its entry, and we allow a second for a disturbance
+# during the retry (a supply step that moves the ring). A third in a row is a fault that retrying
+# does not mend, such as a static offset beyond PHOK's window, and the flag then comes about 7.4 us
+# after the first step (three closes of LOCK_TIMEOUT, each after a step of about 100 cycles).
+CLOSE_FAILURES = 3
+
 MODES = {True: "double_edge", False: "fallback"}
 LOOP_SHAPE = {"double_edge": (11.4e6, 9), "fallback": (6.0e6, 7.5)}  # crossover, zero ratio
 
@@ -223,7 +231,8 @@ def package():
     lines.append(f"  localparam int CONFIRM_WINDOW = {CONFIRM_WINDOW};")
     lines.append(f"  localparam int CONFIRM_TOLERANCE = {CONFIRM_TOLERANCE};")
     lines.append(f"  localparam int CONFIRM_TRIES = {CONFIRM_TRIES};")
-    for name in ("BIAS_CYCLES", "PRESET_CYCLES", "BAND_CYCLES", "LOCK_COMPARISONS", "LOCK_TIMEOUT", "LOSS_CYCLES"):
+    for name in ("BIAS_CYCLES", "PRESET_CYCLES", "BAND_CYCLES", "LOCK_COMPARISONS", "LOCK_TIMEOUT", "LOSS_CYCLES",
+                 "CLOSE_FAILURES"):
         lines.append(f"  localparam int {name} = {globals()[name]};")
     lines.append(f"  localparam int SPAN_MV = {SPAN_MV};")
     lines.append(f"  localparam int LEVEL_GAP = {LEVEL_GAP};")

@@ -11,6 +11,7 @@ package gusedge_constants;
   localparam int LOCK_COMPARISONS = 32;
   localparam int LOCK_TIMEOUT = 512;
   localparam int LOSS_CYCLES = 8;
+  localparam int CLOSE_FAILURES = 3;
   localparam int SPAN_MV = 200;
   localparam int LEVEL_GAP = 29;
 

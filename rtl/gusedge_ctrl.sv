@@ -36,12 +36,13 @@ module gusedge_ctrl (
   logic [4:0] code_data;
   logic       lock, lost, reference_lost;
   logic       no_band, table_valid;
+  logic       close_failed;
 
   gusedge_regs regs (
     .clk(CLK), .rst_n, .addr, .wdata, .we, .rdata,
     .request_ratio, .request_mode_de, .icpi_write, .icpp_write, .code_data,
     .band(BAND), .psel(PSEL), .icpi(ICPI), .icpp(ICPP),
-    .lock(lock && !reference_lost), .no_band, .reference_lost, .table_valid
+    .lock(lock && !reference_lost), .no_band, .reference_lost, .table_valid, .close_failed
   );
 
   // SEQUENCER
@@ -54,7 +55,7 @@ module gusedge_ctrl (
     .clk(CLK), .rst_n, .request_ratio, .request_mode_de,
     .cal_done, .cal_no_band(no_band), .table_valid, .lock, .reference_lost,
     .ratio, .mode_de(MODE_DE), .cal_cold, .cal_step, .cal_abort, .lock_enable,
-    .en(EN), .preset(preset_sequence), .cken(cken_sequence)
+    .en(EN), .preset(preset_sequence), .cken(cken_sequence), .close_failed
   );
 
   // MODE

@@ -20,7 +20,8 @@ module gusedge_regs (
   input  logic       lock,
   input  logic       no_band,
   input  logic       reference_lost,
-  input  logic       table_valid
+  input  logic       table_valid,
+  input  logic       close_failed
 );
 
   // ADDRESSES
@@ -83,7 +84,7 @@ module gusedge_regs (
         ICPI:    rdata <= {3'd0, icpi};
         ICPP:    rdata <= {3'd0, icpp};
         BAND:    rdata <= {1'b0, psel, 1'b0, band};
-        STATUS:  rdata <= {3'd0, refused, table_valid, reference_lost, no_band, lock};
+        STATUS:  rdata <= {2'd0, close_failed, refused, table_valid, reference_lost, no_band, lock};
         default: rdata <= '0;
       endcase
 

@@ -20,13 +20,17 @@ module gusedge_seq
   output logic       lock_enable,
   output logic       en,
   output logic       preset,
-  output logic       cken
+  output logic       cken,
+  output logic       close_failed
 );
 
-  typedef enum logic [3:0] {OFF, BIAS, COLD, STEP, CLOSE, LOCKED, NO_BAND, LOST, CHANGE} state_t;
+  typedef enum logic [3:0] {OFF, BIAS, COLD, STEP, CLOSE, LOCKED, NO_BAND, LOST, CHANGE, GAVE_UP} state_t;
+
+  localparam int FAILURE_BITS = $clog2(CLOSE_FAILURES + 1);
 
   state_t      state;
   logic [9:0]  timer;
+  logic [FAILURE_BITS-1:0] failures;  // closes timed out in a row
   logic        new_ratio;
   logic        new_mode;
 
@@ -35,16 +39,18 @@ module gusedge_seq
 
   // OUTPUTS
   // CKEN opens in lock only; PRESET holds VCTRL whenever the loop is open.
-  assign en          = state != OFF;
-  assign preset      = state != CLOSE && state != LOCKED;
-  assign cken        = state == LOCKED;
-  assign lock_enable = state == CLOSE || state == LOCKED;
-  assign cal_abort   = state == LOST;
+  assign en           = state != OFF;
+  assign preset       = state != CLOSE && state != LOCKED;
+  assign cken         = state == LOCKED;
+  assign lock_enable  = state == CLOSE || state == LOCKED;
+  assign cal_abort    = state == LOST;
+  assign close_failed = state == GAVE_UP;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state    <= OFF;
       timer    <= '0;
+      failures <= '0;
       ratio    <= 4'd8;
       mode_de  <= 1'b1;
       cal_cold <= 1'b0;
@@ -52,7 +58,8 @@ module gusedge_seq
     end else begin
       cal_cold <= 1'b0;
       cal_step <= 1'b0;
-      if (reference_lost && state != OFF && state != BIAS) state <= LOST;
+      // a sequencer that has given up stays so until a request or reset
+      if (reference_lost && state != OFF && state != BIAS && state != GAVE_UP) state <= LOST;
       else
         case (state)
           OFF: begin
@@ -83,15 +90,23 @@ module gusedge_seq
               end
             end
 
-          CLOSE, LOCKED, NO_BAND:
+          CLOSE, LOCKED, NO_BAND, GAVE_UP:
             // the gate closes and the preset holds one cycle before the divider or mode moves
-            if (new_mode || new_ratio) state <= CHANGE;
-            else if (state == CLOSE) begin
+            if (new_mode || new_ratio) begin
+              failures <= '0;
+              state    <= CHANGE;
+            end else if (state == CLOSE) begin
               timer <= timer - 10'd1;
-              if (lock) state <= LOCKED;
-              else if (timer == 10'd1) begin
-                cal_step <= 1'b1;
-                state    <= STEP;
+              if (lock) begin
+                failures <= '0;
+                state    <= LOCKED;
+              end else if (timer == 10'd1) begin
+                if (failures == FAILURE_BITS'(CLOSE_FAILURES - 1)) state <= GAVE_UP;
+                else begin
+                  failures <= failures + 1'b1;
+                  cal_step <= 1'b1;
+                  state    <= STEP;
+                end
               end
             end else if (state == LOCKED && !lock) begin
               // a loss of lock presets and confirms again

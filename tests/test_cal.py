@@ -223,6 +223,12 @@ def test_confirm_reports_a_band_that_no_longer_brackets():
 
 
 # CONSTANTS IN THE RTL
+def test_one_failed_close_never_gives_up():
+    # a stale table may cost one close, so the sequencer must retry at least once
+    assert cal.CLOSE_FAILURES >= 2
+    assert f"localparam int CLOSE_FAILURES = {cal.CLOSE_FAILURES};" in cal.package()
+
+
 def test_rtl_constants_are_current():
     committed = (cal.ROOT / "rtl" / "constants.sv").read_text()
     assert committed == cal.package(), "rtl/constants.sv is stale: python3 -m gusedge.cal --write rtl/constants.sv"

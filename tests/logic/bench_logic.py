@@ -25,11 +25,12 @@ WINDOW_LEAD = 3
 
 # STATE CODES
 CAL = {"IDLE": 0, "SETTLE": 1, "COUNT": 2, "SEARCH": 3, "CHOSEN": 4, "PRESET_WAIT": 5, "CONFIRM": 6, "CHECK": 7}
-SEQ = {"OFF": 0, "BIAS": 1, "COLD": 2, "STEP": 3, "CLOSE": 4, "LOCKED": 5, "NO_BAND": 6, "LOST": 7, "CHANGE": 8}
+SEQ = {"OFF": 0, "BIAS": 1, "COLD": 2, "STEP": 3, "CLOSE": 4, "LOCKED": 5, "NO_BAND": 6, "LOST": 7, "CHANGE": 8,
+       "GAVE_UP": 9}
 
 # REGISTERS
 REQUEST, DIVIDER, ICPI, ICPP, BAND, STATUS = range(6)
-LOCK, NO_BAND, REFERENCE_LOST, CAL_DONE, REFUSED = (1 << bit for bit in range(5))
+LOCK, NO_BAND, REFERENCE_LOST, CAL_DONE, REFUSED, CLOSE_FAILED = (1 << bit for bit in range(6))
 
 
 # MODEL
@@ -96,6 +97,8 @@ class Bench:
         self.next_rising = None
         self.decisions = 0
         self.chosen_bands = []
+        self.cycles = 0
+        self.entered = []  # (reference cycle, time, sequencer state) at each state change
         self.running = True
         self.traced = None
         dut.CLK.value = 0
@@ -199,6 +202,10 @@ class Bench:
         while self.running:
             await RisingEdge(self.dut.CLK)
             await ReadOnly()
+            self.cycles += 1
+            sequencer = ctrl.seq.state.value
+            if sequencer.is_resolvable and (not self.entered or self.entered[-1][2] != int(sequencer)):
+                self.entered.append((self.cycles, self.now(), int(sequencer)))
             out = self.outputs()
             if out is None:
                 reset_now = self.ctrl.rst_n.value
@@ -349,6 +356,25 @@ class Bench:
         self.check(worst <= LOCK_SETTLED, f"{what}: phase error {worst * 1e12:.1f} ps after lock")
         self.check(self.cken(), f"{what}: CKEN closed while settled")
         return worst
+
+    def closes(self):
+        """(cycles in CLOSE, state entered next) of every close that has ended."""
+        ended = []
+        for (cycle, _, state), (next_cycle, _, next_state) in zip(self.entered, self.entered[1:]):
+            if state == SEQ["CLOSE"]:
+                ended.append((next_cycle - cycle, next_state))
+        return ended
+
+    async def failed_close(self, what, timeout):
+        """Waits for the next close to end, and checks that it timed out into a new step."""
+        before = len(self.closes())
+        ended = await self.wait_for(lambda: len(self.closes()) > before, timeout, step=4e-9)
+        if not self.check(ended is not None, f"{what}: no close ended within {timeout * 1e6:.1f} us"):
+            return False
+        cycles, state = self.closes()[before]
+        return self.check(state == SEQ["STEP"] and abs(cycles - cal.LOCK_TIMEOUT) <= 2,
+                          f"{what}: close ended into state {state} after {cycles} cycles, expected a step after "
+                          f"{cal.LOCK_TIMEOUT}")
 
     async def request(self, ratio, mode_de):
         await self.write(REQUEST, ratio | (int(mode_de) << 4))
@@ -655,3 +681,92 @@ async def codes_every_band_and_ratio(dut):
     missing = [pair for pair in wanted if pair not in chosen]
     bench.check(not missing, f"band and ratio pairs never chosen: {sorted(set(missing))}")
     bench.finish("codes_every_band_and_ratio")
+
+
+@cocotb.test()
+async def phok_low_in_fallback(dut):
+    """PHOK held low from reset in fallback, as a static offset beyond the detector's window gives."""
+    bench = Bench(dut, mode_de=False)
+    bench.phok_forced = 0
+    await bench.start()
+    await bench.wait_for(lambda: bench.seq_state() == SEQ["BIAS"], 1e-6, step=4e-9)
+    asked = bench.now()
+    await bench.request(8, False)
+
+    # every close but the last retries
+    for attempt in range(1, cal.CLOSE_FAILURES):
+        timeout = COLD_LOCK_TIMEOUT if attempt == 1 else STEP_LOCK_TIMEOUT
+        if not await bench.failed_close(f"close {attempt}", timeout):
+            bench.finish("phok_low_in_fallback")
+            return
+    started = await bench.wait_for(lambda: bench.seq_state() == SEQ["CLOSE"], 1e-6, step=4e-9)
+    bench.check(started is not None, f"close {cal.CLOSE_FAILURES} did not start")
+    status = await bench.read(STATUS)
+    bench.check(not status & CLOSE_FAILED, f"close-failed flag set before close {cal.CLOSE_FAILURES} ended, status {status:#04x}")
+
+    # the last one gives up
+    gave_up = await bench.wait_for(lambda: bench.seq_state() != SEQ["CLOSE"], STEP_LOCK_TIMEOUT, step=4e-9)
+    closes = bench.closes()
+    bench.check(gave_up is not None and len(closes) == cal.CLOSE_FAILURES
+                and closes[-1][1] == SEQ["GAVE_UP"] and abs(closes[-1][0] - cal.LOCK_TIMEOUT) <= 2,
+                f"closes {closes}, expected {cal.CLOSE_FAILURES} of {cal.LOCK_TIMEOUT} cycles, the last into GAVE_UP")
+    flagged_at = bench.now()
+    stepped = next(when for _, when, state in bench.entered if state == SEQ["STEP"])
+    dut._log.info(f"phok_low_in_fallback: {len(closes)} closes, flag {(flagged_at - asked) * 1e6:.2f} us after the request, "
+                  f"{(flagged_at - stepped) * 1e6:.2f} us after the first step")
+    status = await bench.read(STATUS)
+    bench.check(status & CLOSE_FAILED and not status & LOCK, f"status {status:#04x}, expected the close-failed flag and no lock")
+
+    # held: no step, no preset move, gate shut
+    held = bench.outputs()
+    entered = len(bench.entered)
+    while bench.now() - flagged_at < 6e-6:
+        await Timer(20, unit="ns")
+        now = bench.outputs()
+        if not bench.check(now == held and not bench.cken() and int(bench.ctrl.lockdet.lock.value) == 0
+                           and int(bench.ctrl.cal.state.value) == CAL["IDLE"],
+                           f"{bench.now() * 1e6:.3f} us: outputs {now} (held {held}), CKEN {int(dut.CKEN.value)} after the flag"):
+            break
+    bench.check(held["preset"] == 1 and held["en"] == 1, f"held outputs {held}, expected PRESET and EN high")
+    bench.check(len(bench.entered) == entered, f"sequencer moved after the flag: {bench.entered[entered - 1:]}")
+
+    # a new request starts again
+    bench.phok_forced = None
+    await bench.request(7, False)
+    taken = await bench.lock(STEP_LOCK_TIMEOUT, "N = 7 after the flag")
+    status = await bench.read(STATUS)
+    bench.check(not status & CLOSE_FAILED, f"close-failed flag still set after a new request, status {status:#04x}")
+    if taken is not None:
+        await bench.settled_error("N = 7 after the flag")
+    bench.finish("phok_low_in_fallback")
+
+
+@cocotb.test()
+async def close_retried_once(dut):
+    """The first close fails and the second locks; after that lock the count starts from zero."""
+    bench = Bench(dut)
+    bench.phok_forced = 0
+    await bench.start()
+    if not await bench.failed_close("first close", COLD_LOCK_TIMEOUT):
+        bench.finish("close_retried_once")
+        return
+    bench.phok_forced = None
+    taken = await bench.lock(STEP_LOCK_TIMEOUT, "second close")
+    if taken is None:
+        bench.finish("close_retried_once")
+        return
+    dut._log.info(f"close_retried_once: CKEN open {taken * 1e6:.2f} us after the first close timed out")
+    status = await bench.read(STATUS)
+    bench.check(status & LOCK and not status & CLOSE_FAILED, f"status {status:#04x} after the second close")
+    await bench.settled_error("second close")
+
+    # as many failures as are allowed, counted from the lock
+    bench.phok_forced = 0
+    for attempt in range(1, cal.CLOSE_FAILURES):
+        if not await bench.failed_close(f"close {attempt} after the lock", STEP_LOCK_TIMEOUT):
+            break
+    bench.phok_forced = None
+    await bench.lock(STEP_LOCK_TIMEOUT, f"after {cal.CLOSE_FAILURES - 1} failed closes")
+    status = await bench.read(STATUS)
+    bench.check(status & LOCK and not status & CLOSE_FAILED, f"status {status:#04x} after the retries")
+    bench.finish("close_retried_once")

@@ -129,7 +129,7 @@ double-edge mode unless another is written while the bias starts (the first 64 c
 | 0x2 | ICPI | [4:0] | read, write | 0x10 | integral pump code in use; a write replaces the calibrated code until the next calibration |
 | 0x3 | ICPP | [4:0] | read, write | 0x10 | proportional pump code in use, as ICPI |
 | 0x4 | BAND | [2:0] BAND, [6:4] PSEL | read | 0x07 | band and preset level in use |
-| 0x5 | STATUS | [0] LOCK, [1] NO_BAND, [2] REF_LOST, [3] CAL_DONE, [4] REFUSED | read; write 1 to bit 4 clears REFUSED | 0x00 | see below |
+| 0x5 | STATUS | [0] LOCK, [1] NO_BAND, [2] REF_LOST, [3] CAL_DONE, [4] REFUSED, [5] CLOSE_FAILED | read; write 1 to bit 4 clears REFUSED | 0x00 | see below |
 
 Other addresses read 0 and ignore writes. A write is refused, leaves every register and output
 as it was and sets REFUSED when it asks for a ratio outside 4 to 8, DIVM = 3, N = 9 (DIVM = 2
@@ -142,10 +142,13 @@ with DIVS = 1), a pump code of 0, or sets a bit above the field.
 | REF_LOST | the watchdog saw no reference edge for 63 DIVPRE cycles; PRESET is forced and CKEN closed at once, EN stays high | 16 reference cycles after the reference returns |
 | CAL_DONE | the band table of the mode in force is complete | a mode change or reset |
 | REFUSED | a refused write | a write of 1 to bit 4 |
+| CLOSE_FAILED | three closes in a row ended without lock; the sequencer stops retrying and holds PRESET high and CKEN low | a request for another ratio or mode, or reset |
 
 CKEN opens only in lock and closes before any band, level, divider or mode change. A loss of
 lock, or the reference's return, presets the chosen level and confirms it with one 16-cycle
-count before the loop closes again.
+count before the loop closes again. A close that has not locked after 512 cycles presets and
+confirms again in the same way, and after three such closes in a row the sequencer gives up and
+sets CLOSE_FAILED, as a static phase offset beyond PHOK's window would make it do.
 
 ## Area
 

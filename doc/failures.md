@@ -554,6 +554,13 @@ Figures name the run or bench that showed them.
   moved the preset again until the third try (about 1.1 µs lost; logic bench, stand-in model,
   cold start). Fix: a count within half a level gap of the target (plus the tolerance) passes,
   since no other level is nearer; gusedge/cal.py has the same rule.
+- **Failed closes were retried without end** (review M4). With PHOK low throughout, as a static
+  offset beyond the detector's window gives with the fallback quarter-current pump, every close
+  timed out after 512 cycles and went back to a step, so CKEN never opened and no status bit said
+  why. Fix: the sequencer counts closes that end without lock, gives up after three in a row with
+  PRESET high and CKEN low, and sets CLOSE_FAILED (STATUS bit 5). A lock clears the count, and a
+  request for another ratio or mode, or a reset, clears both (logic bench record
+  `doc/runs/logic_tt.txt`, cases phok_low_in_fallback and close_retried_once).
 
 ## Loop model
 
