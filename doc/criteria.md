@@ -8,6 +8,25 @@ a new run.
 
 Criteria for the pump's revision (spice/cp.sp) and its bench records.
 
+We judge the revision of unit sinks and the fourfold reference by DC operating points over seeds
+1 to 50 (the pump bench's seeds run, `make record-pump-seeds-CORNER`), at tt, ss_hot and
+ff_cold. Each seed runs the pump alone with VI and VP held at the corner's VCTRL for 4 GHz and
+the codes of each mode at 4 GHz, in three states a mode: idle, DN alone and UP alone.
+
+- Each of the four currents (UP and DN of the integral and proportional pumps) in each mode has
+  |mean| + 3σ of its error against the same corner's part without mismatch of at most 12%, the
+  specification's limit.
+- Every seed's operating points run. A seed that fails with every node shunt is printed and
+  fails the record, and it is never left out of a figure.
+- In the idle state of each mode and seed both dummy nodes lie within 40 mV of VI and both
+  replica nodes within 50 mV of VI, so neither follower nor servo has run out of range.
+- The record gives, and does not judge, the integral pump's UP/DN difference times a 50 ps
+  overlap as an estimate of the static offset. The static offset row is judged by the seeds
+  bench.
+
+The pump bench's own checks keep their criteria. Its DN floor (at most 0.08 µA at code 0) and
+the fallback Ii·R at code 8 and 0.665 V (within 5%) are judged at ss_hot as at every corner.
+
 ## Seeds bench
 
 Criteria for the spur bench's seeded part (static_offset, pump_mismatch) and its cost.
