@@ -124,6 +124,17 @@ $(LOOP_RECORDS): record-loop-%:
 $(PUMP_RECORDS): record-pump-%:
 	$(call record,pump,$*,$(PYTHON) benches/pump.py --corner $*)
 
+# The pump's four currents over seeds 1 to 50 from DC operating points at the 4 GHz codes, both
+# modes; about 15 CPU-minutes a corner, two ngspice processes.
+PUMP_SEEDS_RECORDS := $(CORNERS:%=record-pump-seeds-%)
+.PHONY: pump-seeds-record $(PUMP_SEEDS_RECORDS)
+
+pump-seeds-record:
+	$(MAKE) -k $(PUMP_SEEDS_RECORDS)
+
+$(PUMP_SEEDS_RECORDS): record-pump-seeds-%:
+	$(call record,pump_seeds,$*,$(PYTHON) benches/pump.py --corner $* --seeds)
+
 # CROSSINGS: every block's shortest bench once at each crossing of benches/crossings.toml,
 # outside CI; -k records every one, failures too (about two hours on two cores).
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high

@@ -8,11 +8,14 @@ import resource
 import sys
 import time
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import spicerun, vco  # noqa: E402
 from gusedge import codes  # noqa: E402
+from measure import spur as spurs  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
 FOLDER = ROOT / "build" / "pump"
@@ -61,6 +64,22 @@ LEAK_MAX = 1e-9
 # of the move, the clamp letting go as DN stops) and is not judged.
 RELEASE_SHARE = 0.5
 RING_MIN_HZ = 0.2e9
+
+# SEEDS
+# VCTRL for 4 GHz and the codes (ICPI, ICPP) of each mode there, as the spur bench's operating
+# point found them at commit fcee376 (seeds records).
+SEED_POINTS = {
+    "tt": (0.2470, {1: (17, 19), 0: (16, 20)}),
+    "ss_hot": (0.2414, {1: (26, 29), 0: (24, 30)}),
+    "ff_cold": (0.3000, {1: (12, 13), 0: (11, 13)}),
+}
+SEEDS = range(1, 51)
+SEED_SHUNTS = (1e10, 1e9, 1e11)  # ohms on every node, tried in turn
+SEED_CURRENTS = ("up_int", "dn_int", "up_prop", "dn_prop")
+SEED_ERROR_MAX_PCT = 12.0  # the specification's limit on each pump current, |mean| + 3 sigma
+SEED_DUMMY_MAX = 0.040  # V between a dummy node and VI in the idle state
+SEED_REPLICA_MAX = 0.050  # V between a replica node and VI in the idle state
+OVERLAP = 50e-12  # the detector's reset overlap, for the printed offset estimate
 
 
 def deck(name, corner, params=None, supply=None):
@@ -360,15 +379,145 @@ def figures(corner):
     return out, checks
 
 
+# SEEDS: DC OPERATING POINTS OVER MISMATCH
+def seeds_deck(corner, seed, shunt):
+    """pump_seeds.sp at this corner's 4 GHz point, with one seed's draws (mm=1), or none for seed None."""
+    vctrl, points = SEED_POINTS[corner]
+    params = {"vctrl": f"{vctrl:.5f}", "de_icpi": points[1][0], "de_icpp": points[1][1],
+              "fb_icpi": points[0][0], "fb_icpp": points[0][1]}
+    text = deck("seeds", corner, params)
+    text, count = re.subn(r"^\.option rshunt=\S+", f".option rshunt={shunt:g}", text, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise spicerun.SimulationError("pump_seeds.sp has no rshunt option")
+    # ngspice takes the first seed option it reads, so the header's own goes
+    text = re.sub(r"^\.option seed=\S+\n", "", text, flags=re.MULTILINE)
+    if seed is None:
+        return text
+    title, body = text.split("\n", 1)
+    body, count = re.subn(r"^\.param mm=0$", ".param mm=1", body, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise spicerun.SimulationError("pump_seeds deck has no '.param mm=0' line")
+    return f"{title}\n.option seed={seed}\n{body}"
+
+
+def seeds_states(log):
+    """(mode, state) -> (into VI, into VP, dummy_i, dummy_p, rep_i, rep_p); states 0 idle, 1 DN, 2 UP."""
+    if "pump_seeds done" not in log:
+        raise spicerun.SimulationError("pump_seeds did not finish")
+    states = {}
+    for mode in MODES:
+        for state in range(3):
+            match = re.search(rf"^seeds_m{mode}_{state} = (.*)$", log, re.MULTILINE)
+            words = match.group(1).split() if match else []
+            try:
+                values = tuple(float(word) for word in words)
+            except ValueError:
+                values = ()
+            if len(values) != 6 or not all(abs(value) < 10 for value in values):
+                raise spicerun.SimulationError(f"pump_seeds: mode {mode} state {state} missing or garbled")
+            states[mode, state] = values
+    return states
+
+
+def seeds_currents(states):
+    """The four pump currents of each mode, positive: DN from the DN state, UP from the UP state."""
+    out = {}
+    for mode in MODES:
+        dn, up = states[mode, 1], states[mode, 2]
+        out[mode] = {"dn_int": dn[0], "dn_prop": dn[1], "up_int": -up[0], "up_prop": -up[1]}
+    return out
+
+
+def run_seed(corner, seed):
+    """One part's states and the shunt that ran it; a part that no shunt runs raises."""
+    name = "pump_seeds_nominal" if seed is None else f"pump_seeds_{seed}"
+    errors = []
+    for shunt in SEED_SHUNTS:
+        try:
+            log = spicerun.run(seeds_deck(corner, seed, shunt), FOLDER / corner / "seeds", name)
+            return seeds_states(log), shunt
+        except spicerun.SimulationError as error:
+            errors.append(f"{shunt:g} ohm: {str(error)[-160:]}")
+    raise spicerun.SimulationError(f"seed {seed}: " + "; ".join(errors))
+
+
+def seeds_figures(corner, nominal, parts, failed):
+    """Figures and checks over the seeds. parts maps seed -> states; failed lists seeds that did not run."""
+    vctrl = SEED_POINTS[corner][0]
+    out, checks = {}, []
+    reference = seeds_currents(nominal)
+    seeds = sorted(parts)
+    currents = {seed: seeds_currents(parts[seed]) for seed in seeds}
+    out["seeds_run"] = f"{len(seeds)} of {len(seeds) + len(failed)}"
+    if failed:
+        out["seeds_failed"] = " ".join(str(seed) for seed in sorted(failed))
+    checks.append(("every seed's operating points run", not failed))
+    worst = None
+    for mode, mode_name in MODES.items():
+        for key in SEED_CURRENTS:
+            out[f"nominal_{mode_name}_{key}_ua"] = reference[mode][key] * 1e6
+            if len(seeds) < 2:
+                checks.append((f"{mode_name} {key} within {SEED_ERROR_MAX_PCT:g}% at 3 sigma", False))
+                continue
+            errors = spurs.relative_error_pct([currents[seed][mode][key] for seed in seeds], reference[mode][key])
+            figure = spurs.three_sigma(errors)
+            out[f"{mode_name}_{key}_mean_pct"] = float(np.mean(errors))
+            out[f"{mode_name}_{key}_sigma_pct"] = float(np.std(errors, ddof=1))
+            out[f"{mode_name}_{key}_pct"] = figure
+            ok = figure <= SEED_ERROR_MAX_PCT and not failed
+            checks.append((f"{mode_name} {key} within {SEED_ERROR_MAX_PCT:g}% at 3 sigma over seeds 1-{max(SEEDS)}", ok))
+            if worst is None or figure > worst[0]:
+                worst = (figure, f"{mode_name} {key}")
+        if len(seeds) >= 2:
+            offsets = [OVERLAP * (currents[seed][mode]["up_int"] - currents[seed][mode]["dn_int"])
+                       / currents[seed][mode]["dn_int"] * 1e12 for seed in seeds]
+            out[f"{mode_name}_offset_estimate_ps"] = spurs.three_sigma(offsets)
+        for index, node in ((2, "dummy_i"), (3, "dummy_p"), (4, "rep_i"), (5, "rep_p")):
+            moves = [parts[seed][mode, 0][index] - vctrl for seed in seeds]
+            bound = SEED_DUMMY_MAX if node.startswith("dummy") else SEED_REPLICA_MAX
+            far = max(moves, key=abs) if moves else float("nan")
+            out[f"{mode_name}_idle_{node}_worst_mv"] = far * 1e3
+            checks.append((f"{mode_name} idle {node} within {bound * 1e3:g} mV of VI", bool(moves) and abs(far) <= bound))
+    if worst is not None:
+        out["worst_pct"] = f"{worst[0]:.2f} ({worst[1]})"
+    return out, checks
+
+
+def seeds_run(corner, seeds=SEEDS):
+    if corner not in SEED_POINTS:
+        raise spicerun.SimulationError(f"no 4 GHz operating point for {corner} in SEED_POINTS")
+    jobs = [None] + list(seeds)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {seed: pool.submit(run_seed, corner, seed) for seed in jobs}
+        done = {}
+        for seed, future in futures.items():
+            try:
+                done[seed] = future.result()
+            except spicerun.SimulationError as error:
+                done[seed] = error
+    if isinstance(done[None], Exception):
+        raise done[None]
+    failed = [seed for seed in seeds if isinstance(done[seed], Exception)]
+    for seed in failed:
+        print(f"pump seeds: seed {seed} failed: {done[seed]}")
+    retried = [seed for seed in seeds if seed not in failed and done[seed][1] != SEED_SHUNTS[0]]
+    parts = {seed: done[seed][0] for seed in seeds if seed not in failed}
+    out, checks = seeds_figures(corner, done[None][0], parts, failed)
+    if retried:
+        out["seeds_other_shunt"] = " ".join(f"{seed} ({done[seed][1]:g})" for seed in retried)
+    return out, checks
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spicerun.corner_name(), choices=sorted(spicerun.corners()))
+    parser.add_argument("--seeds", action="store_true", help="the four currents over seeds 1-50 at the 4 GHz codes")
     args = parser.parse_args()
     start = time.time()
     lines = []
     status = 0
     try:
-        out, checks = figures(args.corner)
+        out, checks = seeds_run(args.corner) if args.seeds else figures(args.corner)
     except (spicerun.SimulationError, vco.MeasureError) as error:
         lines.append(f"pump: FAIL, the bench could not run: {error}")
         out, checks, status = {}, [], 1
