@@ -126,13 +126,13 @@ $(PUMP_RECORDS): record-pump-%:
 
 # The pump's four currents over seeds 1 to 50 from DC operating points at the 4 GHz codes, both
 # modes; about 15 CPU-minutes a corner, two ngspice processes.
-PUMP_SEEDS_RECORDS := $(CORNERS:%=record-pump-seeds-%)
-.PHONY: pump-seeds-record $(PUMP_SEEDS_RECORDS)
+PUMP_SEEDS_RECORDS := $(CORNERS:%=record-pump_seeds-%)
+.PHONY: pump_seeds-record $(PUMP_SEEDS_RECORDS)
 
-pump-seeds-record:
+pump_seeds-record:
 	$(MAKE) -k $(PUMP_SEEDS_RECORDS)
 
-$(PUMP_SEEDS_RECORDS): record-pump-seeds-%:
+$(PUMP_SEEDS_RECORDS): record-pump_seeds-%:
 	$(call record,pump_seeds,$*,$(PYTHON) benches/pump.py --corner $* --seeds)
 
 # CROSSINGS: every block's shortest bench once at each crossing of benches/crossings.toml,

@@ -9,7 +9,7 @@ a new run.
 Criteria for the pump's revision (spice/cp.sp) and its bench records.
 
 We judge the revision of unit sinks and the fourfold reference by DC operating points over seeds
-1 to 50 (the pump bench's seeds run, `make record-pump-seeds-CORNER`), at tt, ss_hot and
+1 to 50 (the pump bench's seeds run, `make record-pump_seeds-CORNER`), at tt, ss_hot and
 ff_cold. Each seed runs the pump alone with VI and VP held at the corner's VCTRL for 4 GHz and
 the codes of each mode at 4 GHz, in three states a mode: idle, DN alone and UP alone.
 
