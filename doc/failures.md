@@ -250,6 +250,27 @@ Figures name the run or bench that showed them.
   165.3, 125.6 and 145.1%. The other seeds' operating points failed with every shunt (10 at tt,
   seed 23 at ss_hot, 46 at ff_cold), and the proportional dummy node moved more than 1 mV over
   the windows in 40, 46 and 4 of the seeds that ran (1.04 mV without mismatch at ss_hot).
+- **The unit-sink revision's first dummy followers held the dummy nodes only to 23 and 17 mV
+  (1σ)** (trial DC runs of seeds 1 to 20 at tt). The idle UP/DN difference was small once the
+  currents matched within 3%, but each follower's one-device pair and mirror carried their own
+  draws, and a pump balance run with the draws on moved about 0.5 ps of a pump's balance a mV of
+  its dummy's offset (trial runs, seeds 1, 2, 5, 8 and 19). Fix: eight units a side in each pair
+  and a mirror of eight units on 0.04 V of shared degeneration, 5.5 and 7.2 mV (1σ) in the
+  same trial, within 12.9 and 18.7 mV of VI over seeds 1 to 50 (tt seeds record).
+- **A servo with a one-fin tail left the replica 22 mV above VI at ss_hot's 4 GHz point**
+  (trial DC run, nominal part). The sixteen degenerated diode units took most of the servo's
+  output current, so its loop gain was low, and UP read 1% under DN. Fix: a four-fin tail and
+  four units a side, 9 mV and 0.5% in the same run.
+- **At VI 0.165 V at ss_hot the replica sits 35 mV above VI** (VDD - VCTRL 0.50 V at 0.665 V,
+  trial DC run of the nominal part), and UP is 3.5% under DN in double-edge mode: the 0.08 V of
+  degeneration leaves a sink unit 85 mV of drain voltage, near triode. In fallback the replica
+  reaches VI (0.166 V), where the old servo latched. Not mended. The 4 GHz point at ss_hot has
+  VI at 0.241 V, and the pump bench judges the balance at 0.50 V.
+- **The first ff_cold operating point of the unit-sink revision failed with 10 GΩ node shunts**
+  (trial DC run of the nominal part, UP alone): gmin stepping met a singular matrix inside the
+  preset amplifier's pair, whose tail node floats while the tail is off at -40 °C, and the run
+  ended at presetb. It ran with 1 GΩ. The revision with rvt units runs with 10 GΩ, and the seeds
+  run tries 1 and 100 GΩ after a failure. The floating tail node is not mended.
 
 ## Divider and converters
 
