@@ -216,7 +216,12 @@ Figures name the run or bench that showed them.
   +1.6%) and tt 50 of 50, but at ff_cold the balance deck's starting point ended in NaN on every
   node at 0.50 and 0.435 V whenever a switch was off, with the drain parked at VDD, slvt or l=40n
   switches alike. Since the loop bench starts the pump from the same kind of operating point,
-  the variant was not taken. Not mended yet.
+  the variant was not taken. Fix: the DN units, the references' pass units and feeds and the
+  servos' replica units are rvt, whose off unit leaks about 0.4 nA at VSG 0 and 125 °C
+  (single-device run). The ss_hot record of the unit-sink revision reads DN floors of 0.026 to
+  0.046 µA and fallback Ii·R of -0.8 to +2.2% at 0.665 V. The rvt units leave the reference
+  amplifier's lvt loads 0.1 V above pbias_p, which moves every current about 1% down, so
+  double-edge Ii·R at 0.665 V reads -4.4% there against the 5% limit.
 - **The pump bench's preset deck does not run at ff_cold on the present circuit** (the bench's
   own pump_levels deck run alone, trial run): the operating point at 0.735 V fails every
   stepping method at PSEL 1 and 2, and the failing level moves with small changes to the pump.
@@ -226,8 +231,10 @@ Figures name the run or bench that showed them.
   recorded). The replica sits at 0.058 V instead of VI = 0.165 V, UP exceeds DN by 0.34 µA of
   1.6 µA with both held on, and the balance run gives -11.5 ps. The servo amplifier's PMOS pair
   has no input range left above its lvt mirror diode there. An slvt mirror removed the latch
-  but left the replica 21 mV above VI in double-edge mode (+14 ps), so it was not kept. Not
-  mended yet: the bench judges fallback at 0.435 V only, where the difference is 18 nA.
+  but left the replica 21 mV above VI in double-edge mode (+14 ps), so it was not kept. Fix, in
+  the unit-sink revision: four lvt mirror units of 2 fins a side and a four-fin tail. In a trial
+  DC run of the nominal part in fallback at VI 0.165 V the replica sits at 0.166 V. The bench
+  still judges fallback at 0.435 V only.
 - **Mismatch moves the pumps' currents and the static offset far past their rows** (spur bench,
   open-loop charge balance at the 4 GHz codes in double-edge mode). Over the 26 seeds that ran
   before the ss_hot record of commit 7ab20ba stopped (read from its run folder), the offset has
@@ -250,6 +257,14 @@ Figures name the run or bench that showed them.
   165.3, 125.6 and 145.1%. The other seeds' operating points failed with every shunt (10 at tt,
   seed 23 at ss_hot, 46 at ff_cold), and the proportional dummy node moved more than 1 mV over
   the windows in 40, 46 and 4 of the seeds that ran (1.04 mV without mismatch at ss_hot).
+  Mended in the unit-sink revision for the currents: UP sinks of one-fin units at 0.2 µA on a
+  shared 0.08 V resistor a bit, a replica of 32 DN units into 64 sink units, a diode of 16 and
+  four times the devices in every reference group. Over seeds 1 to 50 at the 4 GHz codes of both
+  modes, from DC operating points (pump seeds records, make record-pump_seeds-CORNER), the
+  worst current reads 9.35% at tt (double-edge proportional UP) and 11.36% at ss_hot (fallback
+  integral UP), every seed runs, and the dummy and replica nodes stay within 20 and 36 mV of VI
+  in the idle state. The static offset has not been measured on the revision with the
+  detector: it is for the seeds bench.
 - **The unit-sink revision's first dummy followers held the dummy nodes only to 23 and 17 mV
   (1σ)** (trial DC runs of seeds 1 to 20 at tt). The idle UP/DN difference was small once the
   currents matched within 3%, but each follower's one-device pair and mirror carried their own
