@@ -226,14 +226,17 @@ Figures name the run or bench that showed them.
   own pump_levels deck run alone, trial run): the operating point at 0.735 V fails every
   stepping method at PSEL 1 and 2, and the failing level moves with small changes to the pump.
   The ff_cold record on commit 7fad9a4 came before the reference's start-up pull-down. The
-  preset, levels and balance decks retry no failed point, unlike the DC sweep. Not mended yet.
+  preset, levels and balance decks retry no failed point, unlike the DC sweep. In the ff_cold
+  record of the unit-sink revision every deck runs, the levels at 0.735 V included (46 of 46
+  checks). The cause was not found, and those decks still retry no failed point.
 - **The integral servo latches at VDD - VCTRL 0.50 V in fallback at ss_hot** (trial runs, not
   recorded). The replica sits at 0.058 V instead of VI = 0.165 V, UP exceeds DN by 0.34 µA of
   1.6 µA with both held on, and the balance run gives -11.5 ps. The servo amplifier's PMOS pair
   has no input range left above its lvt mirror diode there. An slvt mirror removed the latch
   but left the replica 21 mV above VI in double-edge mode (+14 ps), so it was not kept. Fix, in
   the unit-sink revision: four lvt mirror units of 2 fins a side and a four-fin tail. In a trial
-  DC run of the nominal part in fallback at VI 0.165 V the replica sits at 0.166 V. The bench
+  DC run of the nominal part in fallback at VI 0.165 V, before the DN units became rvt, the
+  replica sits at 0.166 V. The bench
   still judges fallback at 0.435 V only.
 - **Mismatch moves the pumps' currents and the static offset far past their rows** (spur bench,
   open-loop charge balance at the 4 GHz codes in double-edge mode). Over the 26 seeds that ran
