@@ -216,18 +216,28 @@ Figures name the run or bench that showed them.
   +1.6%) and tt 50 of 50, but at ff_cold the balance deck's starting point ended in NaN on every
   node at 0.50 and 0.435 V whenever a switch was off, with the drain parked at VDD, slvt or l=40n
   switches alike. Since the loop bench starts the pump from the same kind of operating point,
-  the variant was not taken. Not mended yet.
+  the variant was not taken. Fix: the DN units, the references' pass units and feeds and the
+  servos' replica units are rvt, whose off unit leaks about 0.4 nA at VSG 0 and 125 °C
+  (single-device run). The ss_hot record of the unit-sink revision reads DN floors of 0.026 to
+  0.046 µA and fallback Ii·R of -0.8 to +2.2% at 0.665 V. The rvt units leave the reference
+  amplifier's lvt loads 0.1 V above pbias_p, which moves every current about 1% down, so
+  double-edge Ii·R at 0.665 V reads -4.4% there against the 5% limit.
 - **The pump bench's preset deck does not run at ff_cold on the present circuit** (the bench's
   own pump_levels deck run alone, trial run): the operating point at 0.735 V fails every
   stepping method at PSEL 1 and 2, and the failing level moves with small changes to the pump.
   The ff_cold record on commit 7fad9a4 came before the reference's start-up pull-down. The
-  preset, levels and balance decks retry no failed point, unlike the DC sweep. Not mended yet.
+  preset, levels and balance decks retry no failed point, unlike the DC sweep. In the ff_cold
+  record of the unit-sink revision every deck runs, the levels at 0.735 V included (46 of 46
+  checks). The cause was not found, and those decks still retry no failed point.
 - **The integral servo latches at VDD - VCTRL 0.50 V in fallback at ss_hot** (trial runs, not
   recorded). The replica sits at 0.058 V instead of VI = 0.165 V, UP exceeds DN by 0.34 µA of
   1.6 µA with both held on, and the balance run gives -11.5 ps. The servo amplifier's PMOS pair
   has no input range left above its lvt mirror diode there. An slvt mirror removed the latch
-  but left the replica 21 mV above VI in double-edge mode (+14 ps), so it was not kept. Not
-  mended yet: the bench judges fallback at 0.435 V only, where the difference is 18 nA.
+  but left the replica 21 mV above VI in double-edge mode (+14 ps), so it was not kept. Fix, in
+  the unit-sink revision: four lvt mirror units of 2 fins a side and a four-fin tail. In a trial
+  DC run of the nominal part in fallback at VI 0.165 V, before the DN units became rvt, the
+  replica sits at 0.166 V. The bench
+  still judges fallback at 0.435 V only.
 - **Mismatch moves the pumps' currents and the static offset far past their rows** (spur bench,
   open-loop charge balance at the 4 GHz codes in double-edge mode). Over the 26 seeds that ran
   before the ss_hot record of commit 7ab20ba stopped (read from its run folder), the offset has
@@ -250,6 +260,35 @@ Figures name the run or bench that showed them.
   165.3, 125.6 and 145.1%. The other seeds' operating points failed with every shunt (10 at tt,
   seed 23 at ss_hot, 46 at ff_cold), and the proportional dummy node moved more than 1 mV over
   the windows in 40, 46 and 4 of the seeds that ran (1.04 mV without mismatch at ss_hot).
+  Mended in the unit-sink revision for the currents: UP sinks of one-fin units at 0.2 µA on a
+  shared 0.08 V resistor a bit, a replica of 32 DN units into 64 sink units, a diode of 16 and
+  four times the devices in every reference group. Over seeds 1 to 50 at the 4 GHz codes of both
+  modes, from DC operating points (pump seeds records, make record-pump_seeds-CORNER), the
+  worst current reads 9.35% at tt (double-edge proportional UP) and 11.36% at ss_hot (fallback
+  integral UP), every seed runs, and the dummy and replica nodes stay within 20 and 36 mV of VI
+  in the idle state. The static offset has not been measured on the revision with the
+  detector: it is for the seeds bench.
+- **The unit-sink revision's first dummy followers held the dummy nodes only to 23 and 17 mV
+  (1σ)** (trial DC runs of seeds 1 to 20 at tt). The idle UP/DN difference was small once the
+  currents matched within 3%, but each follower's one-device pair and mirror carried their own
+  draws, and a pump balance run with the draws on moved about 0.5 ps of a pump's balance a mV of
+  its dummy's offset (trial runs, seeds 1, 2, 5, 8 and 19). Fix: eight units a side in each pair
+  and a mirror of eight units on 0.04 V of shared degeneration, 5.5 and 7.2 mV (1σ) in the
+  same trial, within 12.9 and 18.7 mV of VI over seeds 1 to 50 (tt seeds record).
+- **A servo with a one-fin tail left the replica 22 mV above VI at ss_hot's 4 GHz point**
+  (trial DC run, nominal part). The sixteen degenerated diode units took most of the servo's
+  output current, so its loop gain was low, and UP read 1% under DN. Fix: a four-fin tail and
+  four units a side, 9 mV and 0.5% in the same run.
+- **At VI 0.165 V at ss_hot the replica sits 35 mV above VI** (VDD - VCTRL 0.50 V at 0.665 V,
+  trial DC run of the nominal part), and UP is 3.5% under DN in double-edge mode: the 0.08 V of
+  degeneration leaves a sink unit 85 mV of drain voltage, near triode. In fallback the replica
+  reaches VI (0.166 V), where the old servo latched. Not mended. The 4 GHz point at ss_hot has
+  VI at 0.241 V, and the pump bench judges the balance at 0.50 V.
+- **The first ff_cold operating point of the unit-sink revision failed with 10 GΩ node shunts**
+  (trial DC run of the nominal part, UP alone): gmin stepping met a singular matrix inside the
+  preset amplifier's pair, whose tail node floats while the tail is off at -40 °C, and the run
+  ended at presetb. It ran with 1 GΩ. The revision with rvt units runs with 10 GΩ, and the seeds
+  run tries 1 and 100 GΩ after a failure. The floating tail node is not mended.
 
 ## Divider and converters
 
