@@ -51,11 +51,28 @@ SPUR_DUTIES = (0.48, 0.50, 0.52)
 
 # OPEN-LOOP CHARGE BALANCE OVER SEEDS
 SEEDS = range(1, 51)
-BALANCE_STEP = 15e-12  # divider phase either side of the reference
+MODES = (True, False)  # double-edge, fallback
+PUMPS = ("int", "prop")
+# A 15 ps step lies inside the detector's edges and reset, where its output pulses do not follow
+# the inputs one for one: on the part without mismatch at tt its charge differences read the
+# integral pump's UP at 8.3 uA and DN at 6.6 uA against 6.78 uA from DC.
+BALANCE_STEP = 100e-12  # divider phase either side of the reference
 BALANCE_WIDTH = 60e-12  # pulses as the pulse generators make them (refpath bench: 56 to 59 ps)
-BALANCE_GAP = 2e-9  # double-edge comparison period
-SHUNTS = (1e10, 1e9, 1e11)  # ohms on every node, tried in turn
+BALANCE_GAP = 1e-9  # window of one comparison; the idle current fills the rest of the mode's period
+BALANCE_START = 0.5e-9  # first window, after the reset pulse and the release of the detector's outputs
+COMPARISON_PERIOD = {True: PERIOD / 2, False: PERIOD}
+# Operating-point methods as the deck's optran line takes them. The part without mismatch
+# converges by gmin stepping, and its transient operating point stops with 'timestep too small'.
+# A mismatched part's dummy nodes rest near a rail, where gmin stepping fails after up to 30 s
+# of CPU, and source stepping or 1 us of transient finds the same point (seed 1 at tt: currents
+# within 0.01%, dummy nodes within 0.02 mV).
+OPTRAN = {"gmin": "optran 0 1 1 100n 10u 0", "transient": "optran 1 0 1 10n 1u 0"}
+# Shunt (ohms on every node) and method of each attempt, tried in turn, for the part without
+# mismatch and for the seeds
+ATTEMPTS = {True: ((1e10, "gmin"), (1e10, "transient"), (1e9, "gmin"), (1e11, "gmin")),
+            False: ((1e10, "transient"), (1e10, "gmin"), (1e9, "transient"), (1e11, "transient"))}
 DUMMY_BOUND = 1e-3  # volts: the proportional dummy node's move from the first window's start to the last one's end
+AGREEMENT_PCT = 10.0  # the part without mismatch: each current from charge differences against DC
 # Largest time step of the comparison runs, as for the ripple runs (5 ps stopped at ff_cold)
 BALANCE_MAX_STEP = RIPPLE_MAX_STEP
 
@@ -377,16 +394,16 @@ def balance_deck(corner, settings, seed):
     """benches/decks/spur_balance.sp at this corner, with one seed's draws (mm=1), or none for seed None."""
     text = (DECKS / "spur_balance.sp").read_text()
     title, body = text.split("\n", 1)
-    icpi, icpp = settings["codes"][True]
-    params = {"vctrl": f"{settings['vctrl']:.5f}", "icpi": icpi, "icpp": icpp, "step": f"{BALANCE_STEP * 1e12:g}p",
-              "width": f"{BALANCE_WIDTH * 1e12:g}p", "gap": f"{BALANCE_GAP * 1e9:g}n",
-              "mm": 0 if seed is None else 1}
+    (icpi_de, icpp_de), (icpi_fb, icpp_fb) = settings["codes"][True], settings["codes"][False]
+    params = {"vctrl": f"{settings['vctrl']:.5f}", "icpi_de": icpi_de, "icpp_de": icpp_de, "icpi_fb": icpi_fb,
+              "icpp_fb": icpp_fb, "step": f"{BALANCE_STEP * 1e12:g}p", "width": f"{BALANCE_WIDTH * 1e12:g}p",
+              "gap": f"{BALANCE_GAP * 1e9:g}n", "start": f"{BALANCE_START * 1e9:g}n", "mm": 0 if seed is None else 1}
     for key, value in params.items():
         body, count = re.subn(rf"(^\.param .*\b{key}=)\S+", rf"\g<1>{value}", body, count=1, flags=re.MULTILINE)
         if count != 1:
             raise BenchError(f"spur_balance.sp has no parameter {key}")
     step = BALANCE_MAX_STEP[spicerun.corners()[corner]["process"]]
-    body, count = re.subn(r"^tran .*$", f"tran 1p $&d 0 {step * 1e12:g}p", body, count=1, flags=re.MULTILINE)
+    body, count = re.subn(r"^(\s*)tran .*$", rf"\g<1>tran 1p $&d 0 {step * 1e12:g}p", body, count=1, flags=re.MULTILINE)
     if count != 1:
         raise BenchError("spur_balance.sp has no tran line")
     # ngspice takes the first seed option it reads, so the header's own is taken out
@@ -396,98 +413,200 @@ def balance_deck(corner, settings, seed):
     return f"{title}\n{seeded}{header}.include {settings['detector_cells']}\n{body}"
 
 
-BALANCE_KEYS = tuple(f"q_{pump}_{when}" for pump in ("int", "prop") for when in ("lead", "zero", "lag"))
+def echoed(log, key, count):
+    """The numbers of one 'key = a b ...' line that the deck echoes; a missing or short line raises."""
+    match = re.search(rf"^{re.escape(key)} = (.*)$", log, re.MULTILINE)
+    values = []
+    for item in (match.group(1).split() if match else []):
+        try:
+            values.append(float(item))
+        except ValueError:
+            break
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise BenchError(f"line {key} missing or not {count} finite numbers")
+    return values
 
 
 def balance_run(corner, folder, settings, seed, name):
-    """Charges of one seed's comparisons (or the nominal part's), in coulombs taken out of VI and VP, and CPU seconds.
+    """One part's DC currents, comparison charges and start, in both modes, and the run's CPU seconds.
 
-    A mismatched part's operating point can fail every stepping method and then pass with the
-    node shunts one decade away (seed 3 at tt failed with VCTRL 10 uV from a run that passed),
-    so a failed run is tried again with each of SHUNTS; the shunts carry at most 0.3 nA.
+    Currents and charges are those taken out of VI and VP. A mismatched part's operating point can
+    fail every stepping method and then pass with the node shunts one decade away (seed 3 at tt
+    failed with VCTRL 10 uV from a run that passed), so a failed run is tried again as ATTEMPTS
+    lists; the shunts carry at most 0.3 nA.
     """
-    for attempt, shunt in enumerate(SHUNTS):
-        deck = balance_deck(corner, settings, seed).replace(".option rshunt=1e10 ", f".option rshunt={shunt:g} ", 1)
+    attempts = ATTEMPTS[seed is None]
+    for attempt, (shunt, method) in enumerate(attempts):
+        deck = balance_deck(corner, settings, seed)
+        for old, new in ((".option rshunt=1e10 ", f".option rshunt={shunt:g} "), (OPTRAN["gmin"], OPTRAN[method])):
+            if old not in deck:
+                raise BenchError(f"spur_balance.sp has no line with {old}")
+            deck = deck.replace(old, new, 1)
+        run_folder = pathlib.Path(folder) / f"{name}_{attempt}"
         try:
-            log = spicerun.run(deck, pathlib.Path(folder) / f"{name}_{attempt}", name)
+            log = spicerun.run(deck, run_folder, name)
+            if "spur_balance done" not in log:
+                raise spicerun.SimulationError(f"{run_folder / name}.sp: the control block did not finish")
         except spicerun.SimulationError:
-            if attempt == len(SHUNTS) - 1:
+            if attempt == len(attempts) - 1:
                 raise
             continue
         break
     cpu = spicerun.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
-    state = spicerun.measures(log, ["up_start", "dn_start", "dummy_start", "dummy_end"])
-    if max(state["up_start"], state["dn_start"]) > corner_vdd(corner) / 2:
-        raise BenchError(f"run {name}: UP {state['up_start']:.3f} V, DN {state['dn_start']:.3f} V at the first window;"
-                         " the detector did not leave its operating point reset")
-    charges = spicerun.measures(log, BALANCE_KEYS)
-    charges["dummy_move"] = state["dummy_end"] - state["dummy_start"]
-    charges["attempts"] = attempt + 1
-    return charges, cpu
+    part = {"attempts": attempt + 1}
+    for double_edge in MODES:
+        flag = int(double_edge)
+        states = [echoed(log, f"dc_m{flag}_s{state}", 2) for state in (1, 2)]
+        up_start, dn_start, dummy_start, dummy_end = echoed(log, f"state_m{flag}", 4)
+        if max(up_start, dn_start) > corner_vdd(corner) / 2:
+            raise BenchError(f"run {name}: UP {up_start:.3f} V, DN {dn_start:.3f} V at the first window;"
+                             " the detector did not leave its reset")
+        wave = waveform.read_raw(run_folder / f"balance_m{flag}.raw")
+        edges = [BALANCE_START + index * BALANCE_GAP for index in range(4)]
+        mode = {"dc": {}, "charges": {}, "dummy_move": dummy_end - dummy_start}
+        for column, (pump, vector) in enumerate((("int", "i(vvi)"), ("prop", "i(vvp)"))):
+            trace = wave[vector]
+            mode["dc"][pump] = tuple(state[column] for state in states) + (float(trace.value[0]),)
+            mode["charges"][pump] = tuple(spurs.window_charges(trace.time, trace.value, edges))
+        part[double_edge] = mode
+    return part, cpu
 
 
-def balance_figures(charges):
-    """Static offset (s) and each pump's DN and UP current of one part, from its comparisons' charges."""
-    total = [charges[f"q_int_{when}"] + charges[f"q_prop_{when}"] for when in ("lead", "zero", "lag")]
-    figures = {"offset": spurs.zero_charge_phase(*total, BALANCE_STEP)}
-    for pump in ("int", "prop"):
-        dn, up = spurs.pump_currents(*(charges[f"q_{pump}_{when}"] for when in ("lead", "zero", "lag")), BALANCE_STEP)
-        figures[f"i_dn_{pump}"], figures[f"i_up_{pump}"] = dn, up
+def balance_figures(part, double_edge):
+    """One part's DC currents, currents from charge differences and static offset (s), in one mode."""
+    mode = part[double_edge]
+    figures = {}
+    totals = np.zeros(3)
+    for pump in PUMPS:
+        figures[f"i_up_{pump}"], figures[f"i_dn_{pump}"] = spurs.held_currents(*mode["dc"][pump])
+        zero, lead, lag = mode["charges"][pump]
+        figures[f"q_dn_{pump}"], figures[f"q_up_{pump}"] = spurs.pump_currents(lead, zero, lag, BALANCE_STEP)
+        idle = mode["dc"][pump][2]
+        totals += [spurs.period_charge(charge, idle, BALANCE_GAP, COMPARISON_PERIOD[double_edge])
+                   for charge in (lead, zero, lag)]
+    figures["offset"] = spurs.zero_charge_phase(*totals, BALANCE_STEP)
+    figures["dummy_move"] = mode["dummy_move"]
     return figures
 
 
-CURRENTS = ("i_dn_int", "i_up_int", "i_dn_prop", "i_up_prop")
+CURRENTS = ("i_up_int", "i_dn_int", "i_up_prop", "i_dn_prop")
+
+
+def agreement(reference):
+    """{(mode, current): percent} of each current from charge differences against its DC value."""
+    return {(double_edge, key): float(spurs.relative_error_pct([reference[double_edge]["q" + key[1:]]],
+                                                               reference[double_edge][key])[0])
+            for double_edge in MODES for key in CURRENTS}
 
 
 def mismatch(corner, folder, settings, seeds=SEEDS):
-    """Static offset and pump current errors over the seeds, against the corner's part without mismatch.
+    """Static offset and pump current errors over the seeds, both modes, against the corner's part without mismatch.
 
-    The first seed runs twice and must repeat exactly; the first two seeds must differ.
+    The first seed runs twice and must repeat exactly; the first two seeds must differ. A seed
+    whose run or figures fail is kept in failed with its reason.
     """
     seeds = list(seeds)
     # the shared files are written once, before the runs that read them start side by side
     settings = dict(settings, detector_cells=spicerun.cells(
         folder, drop=tuple(cell for cell in spicerun.leaf_cells() if cell not in ("pfd", "cp"))))
     jobs = [(None, "balance_nominal"), (seeds[0], "balance_repeat")] + [(seed, f"balance_seed{seed}") for seed in seeds]
+
     def attempt(job):
         try:
-            return balance_run(corner, folder, settings, job[0], job[1])
-        except spicerun.SimulationError as error:
-            return error, 0.0
+            part, cpu = balance_run(corner, folder, settings, job[0], job[1])
+            return part, {mode: balance_figures(part, mode) for mode in MODES}, cpu
+        except (spicerun.SimulationError, BenchError, spurs.SpurError, waveform.WaveformError) as error:
+            return error, None, 0.0
 
     with ThreadPoolExecutor(2) as pool:
         done = list(pool.map(attempt, jobs))
-    cpu = sum(cost for _, cost in done)
-    nominal, repeat = done[0][0], done[1][0]
+    cpu = sum(cost for *_, cost in done)
+    (nominal, reference, _), (repeat, _, _) = done[0], done[1]
     if isinstance(nominal, Exception):
         raise BenchError(f"run balance_nominal: {nominal}")
-    # A seed that no shunt lets run is left out of the statistics, printed, and fails the bench.
-    failed = [seed for seed, (found, _) in zip(seeds, done[2:]) if isinstance(found, Exception)]
-    charges = {seed: found for seed, (found, _) in zip(seeds, done[2:]) if seed not in failed}
-    first = jobs[1][0]
+    failed = {seed: str(part) for seed, (part, _, _) in zip(seeds, done[2:]) if isinstance(part, Exception)}
+    parts = {seed: part for seed, (part, _, _) in zip(seeds, done[2:]) if seed not in failed}
+    figures = {seed: found for seed, (_, found, _) in zip(seeds, done[2:]) if seed not in failed}
+    first = seeds[0]
     if isinstance(repeat, Exception) != (first in failed):
         raise BenchError(f"seed {first} ran once and failed once: "
-                         + (str(repeat) if isinstance(repeat, Exception) else "its repeat ran"))
-    if first not in failed and charges[first] != repeat:
-        raise BenchError(f"seed {first} did not repeat: {repeat} against {charges[first]}")
-    seeds = [seed for seed in seeds if seed not in failed]
-    if len(seeds) < 2:
-        raise BenchError(f"seeds {failed} did not run")
-    if charges[seeds[0]] == charges[seeds[1]]:
-        raise BenchError(f"seeds {seeds[0]} and {seeds[1]} gave equal charges: the draws did not change")
-    reference = balance_figures(nominal)
-    parts = {seed: balance_figures(found) for seed, found in charges.items()}
-    offsets = np.array([parts[seed]["offset"] for seed in seeds])
-    errors = {key: spurs.three_sigma(spurs.relative_error_pct([parts[seed][key] for seed in seeds], reference[key]))
-              for key in CURRENTS}
-    # A part whose dummy node runs off while the pumps are idle keeps its figures: its charges are
-    # what the loop would see, and the count is printed.
-    drifting = [seed for seed in seeds if abs(charges[seed]["dummy_move"]) > DUMMY_BOUND]
-    retried = [seed for seed in seeds if charges[seed]["attempts"] > 1]
-    return {"offset_3sigma_ps": spurs.three_sigma(offsets * 1e12), "offsets_ps": offsets * 1e12, "drifting": drifting,
-            "repeat_checked": first not in failed, "retried": retried, "failed": failed,
-            "nominal_dummy_move": nominal["dummy_move"],
-            "nominal": reference, "errors": errors, "parts": parts, "cpu_s": cpu, "runs": len(jobs)}
+                         + (str(repeat) if isinstance(repeat, Exception) else failed[first]))
+    if first not in failed and parts[first] != repeat:
+        raise BenchError(f"seed {first} did not repeat: {repeat} against {parts[first]}")
+    ran = [seed for seed in seeds if seed not in failed]
+    if len(ran) >= 2 and parts[ran[0]] == parts[ran[1]]:
+        raise BenchError(f"seeds {ran[0]} and {ran[1]} gave equal results: the draws did not change")
+
+    stats = {"nominal": reference, "agreement": agreement(reference), "failed": failed, "ran": ran,
+             "repeat_checked": first not in failed, "cpu_s": cpu, "runs": len(jobs),
+             "retried": [seed for seed in ran if parts[seed]["attempts"] > 1],
+             "drifting": {mode: [seed for seed in ran if abs(figures[seed][mode]["dummy_move"]) > DUMMY_BOUND]
+                          for mode in MODES},
+             "offsets_ps": {}, "offset_3sigma_ps": {}, "errors": {}}
+    if len(ran) < 2:
+        return stats
+    for mode in MODES:
+        offsets = spurs.seed_values({seed: figures[seed][mode]["offset"] for seed in ran}, ran) * 1e12
+        stats["offsets_ps"][mode] = offsets
+        stats["offset_3sigma_ps"][mode] = spurs.three_sigma(offsets)
+        for key in CURRENTS:
+            values = spurs.seed_values({seed: figures[seed][mode][key] for seed in ran}, ran)
+            stats["errors"][mode, key] = spurs.three_sigma(spurs.relative_error_pct(values, reference[mode][key]))
+    return stats
+
+
+def report_seeds(corner, stats):
+    """Print the seeds' runs and figures; 0 when every seed ran and the bench's checks held, else 1."""
+    for mode in MODES:
+        name = "double-edge" if mode else "fallback"
+        nominal = stats["nominal"][mode]
+        line = (f"run balance {name}: without mismatch DC currents (uA) "
+                + ", ".join(f"{key} {nominal[key] * 1e6:.3f}" for key in CURRENTS)
+                + "; from charge differences " + ", ".join(f"{key} {nominal['q' + key[1:]] * 1e6:.3f}"
+                                                           f" ({stats['agreement'][mode, key]:+.1f}%)" for key in CURRENTS)
+                + f"; offset {nominal['offset'] * 1e12:+.2f} ps")
+        if mode in stats["offsets_ps"]:
+            offsets = stats["offsets_ps"][mode]
+            line += (f"; over the {len(offsets)} of seeds {SEEDS.start}..{SEEDS.stop - 1} that ran, offset mean"
+                     f" {np.mean(offsets):+.2f} ps, sigma {np.std(offsets, ddof=1):.2f} ps, |mean| + 3 sigma"
+                     f" {stats['offset_3sigma_ps'][mode]:.2f} ps; current errors |mean| + 3 sigma (%) "
+                     + ", ".join(f"{key} {stats['errors'][mode, key]:.1f}" for key in CURRENTS))
+        seeds = stats["drifting"][mode]
+        line += (f"; dummy node moved over {DUMMY_BOUND * 1e3:g} mV in {len(seeds)} seeds"
+                 + (f" ({', '.join(map(str, seeds))})" if seeds else ""))
+        print(line, flush=True)
+    print(f"run balance: operating points tried again by another method or shunt in {len(stats['retried'])} seeds"
+          + (f" ({', '.join(map(str, stats['retried']))})" if stats["retried"] else "")
+          + f"; {stats['runs']} runs, {stats['cpu_s']:.0f} s CPU", flush=True)
+
+    faults = []
+    for seed, reason in stats["failed"].items():
+        print(f"seed {seed} failed: {reason}", flush=True)
+    if stats["failed"]:
+        faults.append(f"the runs of seeds {', '.join(map(str, stats['failed']))} failed"
+                      + ("" if stats["repeat_checked"] else ", the first among them, so its repeat was not compared"))
+    if len(stats["ran"]) < 2 and not stats["failed"]:
+        faults.append("the figures need two seeds or more")
+    missed = {key: value for key, value in stats["agreement"].items() if not abs(value) <= AGREEMENT_PCT}
+    if missed:
+        faults.append("without mismatch the currents from charge differences leave their DC values by more than"
+                      f" {AGREEMENT_PCT:g}%: " + ", ".join(f"{key} {'double-edge' if mode else 'fallback'}"
+                                                           f" {value:+.1f}%" for (mode, key), value in missed.items()))
+    if stats["offset_3sigma_ps"]:
+        worst_mode, offset = spurs.worst({("double-edge" if mode else "fallback"): value
+                                          for mode, value in stats["offset_3sigma_ps"].items()})
+        worst_error, error = spurs.worst({f"{key} {'double-edge' if mode else 'fallback'}": value
+                                          for (mode, key), value in stats["errors"].items()})
+    if faults:
+        print(f"spur bench failed at {corner}: " + "; ".join(faults)
+              + (f"; over the {len(stats['ran'])} seeds that ran the offset's |mean| + 3 sigma is {offset:.3f} ps"
+                 f" ({worst_mode}) and the largest pump error's {error:.3f}% ({worst_error})"
+                 if stats["offset_3sigma_ps"] else ""), flush=True)
+        return 1
+    print(f"worst: offset in {worst_mode}, pump error {worst_error}", flush=True)
+    print(f"offset_3sigma_ps = {offset:.3f}", flush=True)
+    print(f"pump_error_3sigma_pct = {error:.3f}", flush=True)
+    return 0
 
 
 # MAIN
@@ -514,6 +633,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=None)
     parser.add_argument("--skip-seeds", action="store_true", help="spurs only")
     parser.add_argument("--skip-spurs", action="store_true", help="seeds only")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first N seeds, for timing")
     args = parser.parse_args(argv)
     corner = args.corner
     folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "spur" / corner).resolve()
@@ -553,30 +673,8 @@ def main(argv=None):
             print("worst over duties " + ", ".join(f"{duty:.2f}" for duty in judged) + ": "
                   + ", ".join(f"{name} {value:.3f}" for name, value in worst.items()), flush=True)
         if seeds_wanted(args.skip_seeds):
-            stats = mismatch(corner, folder, settings)
-            offsets = stats["offsets_ps"]
-            print(f"run balance: nominal offset {stats['nominal']['offset'] * 1e12:+.2f} ps, currents (uA) "
-                  + ", ".join(f"{key} {stats['nominal'][key] * 1e6:.2f}" for key in CURRENTS)
-                  + f"; over the {len(offsets)} of seeds {SEEDS.start}..{SEEDS.stop - 1} that ran, offset mean"
-                  f" {np.mean(offsets):+.2f} ps, sigma"
-                  f" {np.std(offsets, ddof=1):.2f} ps; current errors |mean| + 3 sigma (%) "
-                  + ", ".join(f"{key} {value:.1f}" for key, value in stats["errors"].items())
-                  + f"; dummy node moved {stats['nominal_dummy_move'] * 1e3:+.2f} mV over the windows without mismatch,"
-                  f" over {DUMMY_BOUND * 1e3:g} mV in {len(stats['drifting'])} seeds"
-                  + (f" ({', '.join(map(str, stats['drifting']))})" if stats["drifting"] else "")
-                  + f"; operating point tried again with other shunts in {len(stats['retried'])} seeds"
-                  + (f" ({', '.join(map(str, stats['retried']))})" if stats["retried"] else "")
-                  + f"; {stats['runs']} runs, {stats['cpu_s']:.0f} s CPU", flush=True)
-            _, value = spurs.worst(stats["errors"])
-            if stats["failed"]:
-                print(f"spur bench failed at {corner}: the runs of seeds {', '.join(map(str, stats['failed']))} failed"
-                      + ("" if stats["repeat_checked"] else ", the first among them, so its repeat was not compared")
-                      + f"; over the other {len(offsets)} seeds the offset's |mean| + 3 sigma is"
-                      f" {stats['offset_3sigma_ps']:.3f} ps and the larger pump error's {value:.3f}%, over fewer"
-                      f" seeds than the rows' {len(SEEDS)}", flush=True)
+            if report_seeds(corner, mismatch(corner, folder, settings, SEEDS[:args.seeds])):
                 return 1
-            print(f"offset_3sigma_ps = {stats['offset_3sigma_ps']:.3f}", flush=True)
-            print(f"pump_error_3sigma_pct = {value:.3f}", flush=True)
     except (BenchError, spicerun.SimulationError, vco.spicerun.SimulationError, vco.MeasureError,
             waveform.WaveformError, spurs.SpurError, ValueError) as error:
         print(f"spur bench failed at {corner}: {error}", flush=True)

@@ -150,6 +150,67 @@ def zero_charge_phase(lead, zero, lag, step):
     return -zero / slope
 
 
+def window_charges(time, current, edges):
+    """Charge that a current carries in each window between consecutive edges (C, trapezoid rule).
+
+    The current through a source that holds a node alternates in sign from one trapezoidal step to
+    the next, and over whole steps that ringing cancels. Each edge is therefore moved to the
+    nearest time point, and no current is read between points.
+    """
+    time, current = _trace(time, current)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise SpurError("the windows need two or more rising, finite edges")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise SpurError(f"windows {edges[0]:.4g} to {edges[-1]:.4g} s lie outside the trace ({time[0]:.4g} to {time[-1]:.4g} s)")
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    points = np.array([int(np.argmin(np.abs(time - edge))) for edge in edges])
+    if np.any(np.diff(points) <= 0):
+        raise SpurError("two edges fall on one time point")
+    return np.diff(cumulative[points])
+
+
+def period_charge(window_charge, idle_current, window, period):
+    """A comparison's charge over a whole reference period, from its window and the idle current.
+
+    The window holds the comparison and its settling, and the rest of the period carries the
+    pump's idle current alone.
+    """
+    values = (window_charge, idle_current, window, period)
+    if not all(math.isfinite(item) for item in values):
+        raise SpurError("a charge, current or time is not finite")
+    if window <= 0 or period < window:
+        raise SpurError(f"window {window} s must be positive and within the period {period} s")
+    return window_charge + idle_current * (period - window)
+
+
+def held_currents(up_state, down_state, idle_state):
+    """(UP, DN) current of one pump from the current it takes out of its held node in three DC states.
+
+    UP held sinks the UP current and DN held sources the DN current, each beside the idle
+    state's leakage, which is taken out. A pump that works gives two positive currents.
+    """
+    values = (up_state, down_state, idle_state)
+    if not all(math.isfinite(item) for item in values):
+        raise SpurError("three finite currents are needed")
+    up, down = up_state - idle_state, idle_state - down_state
+    if up <= 0 or down <= 0:
+        raise SpurError(f"UP {up:.4g} A and DN {down:.4g} A: a held state gives no current of its sign")
+    return up, down
+
+
+def seed_values(found, seeds):
+    """One figure's values in the order of seeds, from {seed: value}; a seed missing or not finite fails."""
+    seeds = list(seeds)
+    missing = [seed for seed in seeds if seed not in found]
+    if missing:
+        raise SpurError(f"seeds {', '.join(map(str, missing))} have no result")
+    bad = [seed for seed in seeds if not isinstance(found[seed], (int, float)) or not math.isfinite(found[seed])]
+    if bad:
+        raise SpurError(f"seeds {', '.join(map(str, bad))} have a result that is not a finite number")
+    return np.array([float(found[seed]) for seed in seeds])
+
+
 def three_sigma(values):
     """|mean| + 3 sigma (sample standard deviation) of one figure over seeds."""
     values = np.asarray(values, dtype=float)

@@ -213,3 +213,83 @@ def test_settled_spur_stops_on_a_narrow_sign_change(monkeypatch):
     found = bench.settled_spur("tt", None, {"kvco": 17e9}, 0.52, True)
     assert found["runs"] <= bench.SEARCH_RUNS
     assert abs(found["phase"] - 21.6e-12) <= bench.SETTLE_PHASE_PS * 1e-12
+
+
+# WINDOW CHARGES AND HELD CURRENTS
+def ringing_trace(level=2e-9, ring=2.4e-6, step=5e-12, stop=3e-9):
+    """A held node's current: a level plus a pulse of 7 uA for 100 ps at 1 ns, ringing from step to step."""
+    time = np.arange(0.0, stop + step / 2, step)
+    current = np.full(len(time), level) + ring * (-1.0) ** np.arange(len(time))
+    first = int(round(1.0e-9 / step))
+    current[first:first + int(round(100e-12 / step))] += 7e-6
+    return time, current
+
+
+def test_window_charges_known_answer():
+    # The ringing's pairs cancel over whole steps; the 100 ps pulse carries 700 aC. The trapezoid
+    # puts half of the pulse's first and last steps at its edges (7 uA over 5 ps, 35 aC).
+    time, current = ringing_trace()
+    charges = spur.window_charges(time, current, [0.5e-9, 1.5e-9, 2.5e-9])
+    np.testing.assert_allclose(charges, [700e-18 + 2e-9 * 1e-9, 2e-9 * 1e-9], atol=2.4e-6 * 5e-12 + 1e-21)
+    assert charges[0] > 0
+
+
+def test_window_charges_edge_between_points_reads_no_ringing():
+    # an edge 2 ps after a point is taken at that point, so no half step of ringing is added
+    time, current = ringing_trace(level=0.0)
+    charges = spur.window_charges(time, current, [0.502e-9, 1.502e-9])
+    assert abs(charges[0] - 700e-18) <= 2.4e-6 * 5e-12
+
+
+def test_window_charges_refuses():
+    time, current = ringing_trace()
+    for edges in ([0.5e-9], [1.5e-9, 0.5e-9], [0.5e-9, 3.5e-9], [0.5e-9, math.nan], [1.0e-9, 1.001e-9]):
+        with pytest.raises(SpurError):
+            spur.window_charges(time, current, edges)
+    with pytest.raises(SpurError):
+        spur.window_charges(time[::-1], current, [0.5e-9, 1.5e-9])
+    bad = current.copy()
+    bad[10] = math.nan
+    with pytest.raises(SpurError):
+        spur.window_charges(time, bad, [0.5e-9, 1.5e-9])
+
+
+def test_period_charge_adds_the_idle_current():
+    # 0.2 nA of idle current over the 3 ns of a 4 ns period outside a 1 ns window: 0.6 aC
+    assert spur.period_charge(5e-18, 0.2e-9, 1e-9, 4e-9) == pytest.approx(5.6e-18, rel=1e-12)
+    assert spur.period_charge(5e-18, -0.2e-9, 1e-9, 2e-9) == pytest.approx(4.8e-18, rel=1e-12)
+    for args in ((5e-18, 0.2e-9, 1e-9, 0.5e-9), (5e-18, 0.2e-9, 0.0, 2e-9), (math.nan, 0.2e-9, 1e-9, 2e-9)):
+        with pytest.raises(SpurError):
+            spur.period_charge(*args)
+
+
+def test_held_currents_known_answer():
+    # the tt part without mismatch, integral pump: 6.780 uA UP, 6.781 uA DN, 0.226 nA of leakage
+    up, down = spur.held_currents(6.77989e-6, -6.78096e-6, 0.226e-9)
+    assert up == pytest.approx(6.77989e-6 - 0.226e-9, rel=1e-12)
+    assert down == pytest.approx(6.78096e-6 + 0.226e-9, rel=1e-12)
+    # unequal currents come back in UP, DN order
+    up, down = spur.held_currents(9e-6, -4.5e-6, 0.0)
+    assert (up, down) == (pytest.approx(9e-6), pytest.approx(4.5e-6))
+
+
+def test_held_currents_refuse_swapped_or_garbled_states():
+    with pytest.raises(SpurError):
+        spur.held_currents(-6.78e-6, 6.78e-6, 0.0)  # UP and DN states swapped
+    with pytest.raises(SpurError):
+        spur.held_currents(6.78e-6, 6.78e-6, 0.0)  # DN state read twice as UP
+    with pytest.raises(SpurError):
+        spur.held_currents(6.78e-6, math.nan, 0.0)
+
+
+def test_seed_values_in_seed_order():
+    np.testing.assert_array_equal(spur.seed_values({2: 4.0, 1: -3.0, 3: 1.5}, [1, 2, 3]), [-3.0, 4.0, 1.5])
+
+
+def test_seed_values_missing_or_garbled_seed_fails():
+    with pytest.raises(SpurError, match="seeds 2 have no result"):
+        spur.seed_values({1: 1.0, 3: 2.0}, [1, 2, 3])
+    with pytest.raises(SpurError, match="not a finite number"):
+        spur.seed_values({1: 1.0, 2: math.inf}, [1, 2])
+    with pytest.raises(SpurError, match="not a finite number"):
+        spur.seed_values({1: 1.0, 2: "1.0e-12"}, [1, 2])

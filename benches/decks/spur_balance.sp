@@ -1,8 +1,14 @@
-* spur_balance: charge of each comparison into the held filter nodes, detector and pumps open loop, over seeds
-.param vctrl=0.25 icpi=16 icpp=16 step=15p width=60p gap=1n mm=0
+* spur_balance: pump currents at set detector states and the charge of each comparison into the held filter nodes, both modes
+.param vctrl=0.25 icpi_de=16 icpp_de=16 icpi_fb=16 icpp_fb=16 step=100p width=60p gap=1n mm=0
+.param start=0.5n release=0.4n
 .csparam vddc={vdd}
 .csparam gap={gap}
-* 10 Gohm on every node keeps the operating point's matrix regular; 30 pA at 0.3 V
+.csparam start={start}
+.csparam icpi_de={icpi_de}
+.csparam icpp_de={icpp_de}
+.csparam icpi_fb={icpi_fb}
+.csparam icpp_fb={icpp_fb}
+* 10 Gohm on every node keeps the operating point's matrix regular (30 pA at 0.3 V)
 .option rshunt=1e10 method=trap
 
 * Bench drivers, with no mismatch of their own: the detector's inputs see pmerge's 3-fin output
@@ -16,28 +22,32 @@ Cw2 out vss {cwire_layout}
 .ends edgedrive
 
 * SUPPLY, MODE AND CODES
+* the control block sets the mode and both pumps' code bits before each analysis
 vdd vdd 0 {vdd}
 vmode mode 0 {vdd}
-vi0 ci0 0 {vdd*(icpi - 2*floor(icpi/2))}
-vi1 ci1 0 {vdd*(floor(icpi/2) - 2*floor(icpi/4))}
-vi2 ci2 0 {vdd*(floor(icpi/4) - 2*floor(icpi/8))}
-vi3 ci3 0 {vdd*(floor(icpi/8) - 2*floor(icpi/16))}
-vi4 ci4 0 {vdd*(floor(icpi/16) - 2*floor(icpi/32))}
-vp0 cp0 0 {vdd*(icpp - 2*floor(icpp/2))}
-vp1 cp1 0 {vdd*(floor(icpp/2) - 2*floor(icpp/4))}
-vp2 cp2 0 {vdd*(floor(icpp/4) - 2*floor(icpp/8))}
-vp3 cp3 0 {vdd*(floor(icpp/8) - 2*floor(icpp/16))}
-vp4 cp4 0 {vdd*(floor(icpp/16) - 2*floor(icpp/32))}
+vi0 ci0 0 0
+vi1 ci1 0 0
+vi2 ci2 0 0
+vi3 ci3 0 0
+vi4 ci4 0 0
+vp0 cp0 0 0
+vp1 cp1 0 0
+vp2 cp2 0 0
+vp3 cp3 0 0
+vp4 cp4 0 0
 
 * REFERENCE AND DIVIDER PULSES
-* Three comparisons a gap apart from gap/2: the divider pulse comes a step early, on time and a
-* step late.
-vref sref 0 pwl(0 0 90p 0 110p {vdd} {90p+width} {vdd} {110p+width} 0 {0.5*gap-10p} 0 {0.5*gap+10p} {vdd} {0.5*gap+width-10p} {vdd} {0.5*gap+width+10p} 0
-+ {1.5*gap-10p} 0 {1.5*gap+10p} {vdd} {1.5*gap+width-10p} {vdd} {1.5*gap+width+10p} 0
-+ {2.5*gap-10p} 0 {2.5*gap+10p} {vdd} {2.5*gap+width-10p} {vdd} {2.5*gap+width+10p} 0)
-vdiv sdiv 0 pwl(0 0 90p 0 110p {vdd} {90p+width} {vdd} {110p+width} 0 {0.5*gap-step-10p} 0 {0.5*gap-step+10p} {vdd} {0.5*gap-step+width-10p} {vdd} {0.5*gap-step+width+10p} 0
-+ {1.5*gap-10p} 0 {1.5*gap+10p} {vdd} {1.5*gap+width-10p} {vdd} {1.5*gap+width+10p} 0
-+ {2.5*gap+step-10p} 0 {2.5*gap+step+10p} {vdd} {2.5*gap+step+width-10p} {vdd} {2.5*gap+step+width+10p} 0)
+* A pulse on both inputs at 0.1 ns resets the detector. Three comparisons follow a gap apart,
+* each in the middle of its window: the divider pulse comes on time, a step early and a step
+* late. The on-time comparison goes first, so that it starts from the idle state itself.
+vref sref 0 pwl(0 0 90p 0 110p {vdd} {90p+width} {vdd} {110p+width} 0
++ {start+0.5*gap-10p} 0 {start+0.5*gap+10p} {vdd} {start+0.5*gap+width-10p} {vdd} {start+0.5*gap+width+10p} 0
++ {start+1.5*gap-10p} 0 {start+1.5*gap+10p} {vdd} {start+1.5*gap+width-10p} {vdd} {start+1.5*gap+width+10p} 0
++ {start+2.5*gap-10p} 0 {start+2.5*gap+10p} {vdd} {start+2.5*gap+width-10p} {vdd} {start+2.5*gap+width+10p} 0)
+vdiv sdiv 0 pwl(0 0 90p 0 110p {vdd} {90p+width} {vdd} {110p+width} 0
++ {start+0.5*gap-10p} 0 {start+0.5*gap+10p} {vdd} {start+0.5*gap+width-10p} {vdd} {start+0.5*gap+width+10p} 0
++ {start+1.5*gap-step-10p} 0 {start+1.5*gap-step+10p} {vdd} {start+1.5*gap-step+width-10p} {vdd} {start+1.5*gap-step+width+10p} 0
++ {start+2.5*gap+step-10p} 0 {start+2.5*gap+step+10p} {vdd} {start+2.5*gap+step+width-10p} {vdd} {start+2.5*gap+step+width+10p} 0)
 xdref sref ref vdd 0 edgedrive
 xddiv sdiv div vdd 0 edgedrive
 
@@ -49,34 +59,81 @@ vvi vctrl vi 0
 vvp vctrl vp 0
 vhold vctrl 0 {vctrl}
 
-* The detector's flip-flops have DC solutions with either output set, and with DN alone set the
-* dummy nodes fall to ground, where their followers take 20 ns to bring them back. The dummy
-* nodes are held at VCTRL for the operating point, and a pulse on both inputs at 0.1 ns resets
-* the detector before the first comparison's window.
-.ic v(xcp.dummy_p)={vctrl} v(xcp.dummy_i)={vctrl}
+* DETECTOR STATE
+* The detector's flip-flops have DC solutions with either output set, and a set DN drains the
+* dummy nodes, so every operating point is taken with the detector's outputs held by these
+* sources through 1 ohm. In the transient the switches open at release, after the reset pulse,
+* and then load the outputs with 1 Tohm.
+vfup fup 0 0
+vfupb fupb 0 {vdd}
+vfdn fdn 0 0
+vfdnb fdnb 0 {vdd}
+vrelease held 0 pwl(0 1 {release} 1 {release+10p} 0)
+sup up fup held 0 hold on
+supb upb fupb held 0 hold on
+sdn dn fdn held 0 hold on
+sdnb dnb fdnb held 0 hold on
+.model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control
-* i(vvi) is the current that the pumps take out of VI; each comparison's window starts a
-* quarter gap before it
-let tq = gap/4
-let a = gap/2 - tq
+* Operating points by gmin stepping, then source stepping, then 10 us of transient. The direct
+* Newton iteration is left out: it starts from the last analysis' solution, and after the
+* double-edge transient the fallback operating points then failed. The bench writes this line
+* for the mismatched parts, whose gmin stepping fails.
+optran 0 1 1 100n 10u 0
+* i(vvi) and i(vvp) are the currents that the pumps take out of VI and VP; mode 1 is double-edge
+* mode, and state 1 holds UP and 2 DN. The transient's operating point, its first point, is the
+* idle state's.
+let a = start
 let b = a + gap
 let c = b + gap
 let d = c + gap
-* largest step: the bench writes it by process (5 ps, 3.33 ps at ff)
-tran 1p $&d 0 5p
-meas tran up_start find v(up) at=$&a
-meas tran dn_start find v(dn) at=$&a
-meas tran dummy_start find v(xcp.dummy_p) at=$&a
-meas tran dummy_end find v(xcp.dummy_p) at=$&d
-meas tran q_int_lead integ i(vvi) from=$&a to=$&b
-meas tran q_int_zero integ i(vvi) from=$&b to=$&c
-meas tran q_int_lag integ i(vvi) from=$&c to=$&d
-meas tran q_prop_lead integ i(vvp) from=$&a to=$&b
-meas tran q_prop_zero integ i(vvp) from=$&b to=$&c
-meas tran q_prop_lag integ i(vvp) from=$&c to=$&d
-let points = length(time)
-print points
+foreach mode 1 0
+  let de = $mode
+  alter vmode dc=de*$&vddc
+  let ci = de*icpi_de + (1 - de)*icpi_fb
+  let cp = de*icpp_de + (1 - de)*icpp_fb
+  alter vi0 dc=(ci - 2*floor(ci/2))*$&vddc
+  alter vi1 dc=(floor(ci/2) - 2*floor(ci/4))*$&vddc
+  alter vi2 dc=(floor(ci/4) - 2*floor(ci/8))*$&vddc
+  alter vi3 dc=(floor(ci/8) - 2*floor(ci/16))*$&vddc
+  alter vi4 dc=(floor(ci/16) - 2*floor(ci/32))*$&vddc
+  alter vp0 dc=(cp - 2*floor(cp/2))*$&vddc
+  alter vp1 dc=(floor(cp/2) - 2*floor(cp/4))*$&vddc
+  alter vp2 dc=(floor(cp/4) - 2*floor(cp/8))*$&vddc
+  alter vp3 dc=(floor(cp/8) - 2*floor(cp/16))*$&vddc
+  alter vp4 dc=(floor(cp/16) - 2*floor(cp/32))*$&vddc
+
+  * DC CURRENTS AT EACH DETECTOR STATE
+  foreach state 1 2
+    let upon = ($state eq 1)
+    let dnon = ($state eq 2)
+    alter vfup dc=upon*$&vddc
+    alter vfupb dc=(1 - upon)*$&vddc
+    alter vfdn dc=dnon*$&vddc
+    alter vfdnb dc=(1 - dnon)*$&vddc
+    op
+    let out_vi = i(vvi)
+    let out_vp = i(vvp)
+    echo "dc_m{$mode}_s{$state} = $&out_vi $&out_vp"
+    destroy all
+  end
+
+  * COMPARISONS FROM THE IDLE STATE
+  alter vfdn dc=0
+  alter vfdnb dc=$&vddc
+  * largest step: the bench writes it by process (5 ps, 3.33 ps at ff)
+  tran 1p $&d 0 5p
+  meas tran up_start find v(up) at=$&a
+  meas tran dn_start find v(dn) at=$&a
+  meas tran dummy_start find v(xcp.dummy_p) at=$&a
+  meas tran dummy_end find v(xcp.dummy_p) at=$&d
+  echo "state_m{$mode} = $&up_start $&dn_start $&dummy_start $&dummy_end"
+  write balance_m{$mode}.raw i(vvi) i(vvp)
+  let points = length(time)
+  echo "points_m{$mode} = $&points"
+  destroy all
+end
 rusage time
 echo "spur_balance done"
 .endc

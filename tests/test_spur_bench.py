@@ -1,0 +1,137 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import spur
+
+UA = 1e-6
+AC = 1e-18
+STEP = spur.BALANCE_STEP
+
+
+def mode(up=(7 * UA, 8 * UA), down=(6 * UA, 8 * UA), zero=(20 * AC, 10 * AC), idle=(0.0, 0.0)):
+    """One mode of a part: held currents and the three comparisons' charges of the integral and proportional pumps."""
+    found = {"dc": {}, "charges": {}, "dummy_move": 0.0}
+    for index, pump in enumerate(spur.PUMPS):
+        found["dc"][pump] = (up[index] + idle[index], idle[index] - down[index], idle[index])
+        found["charges"][pump] = (zero[index], zero[index] - down[index] * STEP, zero[index] + up[index] * STEP)
+    return found
+
+
+# ONE PART
+def test_balance_figures_known_answer():
+    figures = spur.balance_figures({True: mode(), False: mode()}, True)
+    assert figures["i_up_int"] == pytest.approx(7 * UA) and figures["i_dn_int"] == pytest.approx(6 * UA)
+    assert figures["q_up_int"] == pytest.approx(7 * UA) and figures["q_dn_int"] == pytest.approx(6 * UA)
+    assert figures["i_up_prop"] == pytest.approx(8 * UA) and figures["q_dn_prop"] == pytest.approx(8 * UA)
+    # 30 aC taken out on time lies early, on the two DN currents' 14 uA
+    assert figures["offset"] == pytest.approx(-30 * AC / (14 * UA), rel=1e-9)
+
+
+def test_balance_figures_put_in_lies_late():
+    # 30 aC put in on time lies late, on the two UP currents' 15 uA
+    figures = spur.balance_figures({True: mode(zero=(-20 * AC, -10 * AC))}, True)
+    assert figures["offset"] == pytest.approx(30 * AC / (15 * UA), rel=1e-9)
+
+
+def test_balance_figures_idle_current_over_the_mode_period():
+    # 1 nA of idle current into VI over 3 ns of fallback's 4 ns, 1 ns of double-edge's 2 ns
+    part = {True: mode(zero=(0.0, 0.0), idle=(-1e-9, 0.0)), False: mode(zero=(0.0, 0.0), idle=(-1e-9, 0.0))}
+    fallback, double_edge = spur.balance_figures(part, False), spur.balance_figures(part, True)
+    assert fallback["offset"] == pytest.approx(3 * AC / (15 * UA), rel=1e-6)
+    assert double_edge["offset"] == pytest.approx(1 * AC / (15 * UA), rel=1e-6)
+    assert fallback["i_up_int"] == pytest.approx(7 * UA) and fallback["i_dn_int"] == pytest.approx(6 * UA)
+
+
+def test_balance_figures_refuse_swapped_states():
+    part = mode()
+    part["dc"]["int"] = (part["dc"]["int"][1], part["dc"]["int"][0], 0.0)
+    with pytest.raises(spur.spurs.SpurError):
+        spur.balance_figures({True: part}, True)
+
+
+def test_agreement_sign_and_scale():
+    figures = spur.balance_figures({True: mode(), False: mode()}, True)
+    reference = {True: figures, False: dict(figures, q_up_int=7.7 * UA, q_dn_prop=4 * UA)}
+    found = spur.agreement(reference)
+    assert found[True, "i_up_int"] == pytest.approx(0.0, abs=1e-9)
+    assert found[False, "i_up_int"] == pytest.approx(10.0)
+    assert found[False, "i_dn_prop"] == pytest.approx(-50.0)
+
+
+# LOG LINES
+def test_echoed_reads_the_numbers():
+    log = "dc_m1_s1 = 6.77989E-06 7.64111E-06\nstate_m1 = 9.6E-07 9.7E-07 0.246 0.2466\n"
+    assert spur.echoed(log, "dc_m1_s1", 2) == [6.77989e-6, 7.64111e-6]
+    assert spur.echoed(log, "state_m1", 4)[2] == 0.246
+
+
+@pytest.mark.parametrize("log", ["dc_m1_s1 =  \n", "dc_m1_s1 = 6.7E-06\n", "dc_m1_s1 = 6.7E-06 nan\n",
+                                 "dc_m0_s1 = 6.7E-06 7.6E-06\n", "dc_m1_s1 = 6.7E-06 7.6E-0x6\n"])
+def test_echoed_missing_or_garbled_line_fails(log):
+    with pytest.raises(spur.BenchError):
+        spur.echoed(log, "dc_m1_s1", 2)
+
+
+# DECK
+def test_balance_deck_sets_both_modes_and_the_seed():
+    settings = {"vctrl": 0.247, "codes": {True: (17, 19), False: (16, 20)}, "detector_cells": "cells.spice"}
+    deck = spur.balance_deck("tt", settings, 7)
+    lines = deck.splitlines()
+    assert lines[1] == ".option seed=7" and deck.count("seed=") == 1
+    assert "icpi_de=17 icpp_de=19 icpi_fb=16 icpp_fb=20" in deck and "vctrl=0.24700" in deck
+    assert f"step={STEP * 1e12:g}p" in deck and "mm=1" in deck
+    assert "tran 1p $&d 0 5p" in deck
+    assert ".param vctrl=0.24700" in spur.balance_deck("ff_cold", settings, None).replace("mm=0", "")
+    assert "tran 1p $&d 0 3.33p" in spur.balance_deck("ff_cold", settings, None)
+
+
+# SEEDS
+def stats(offsets=None, errors=None, failed=None, agreement=2.0):
+    offsets = offsets or {True: 30.0, False: 45.0}
+    errors = {**{(flag, key): 10.0 for flag in spur.MODES for key in spur.CURRENTS},
+              **(errors or {(True, "i_up_int"): 40.0, (False, "i_dn_prop"): 90.0})}
+    nominal = spur.balance_figures({True: mode(), False: mode()}, True)
+    return {"nominal": {True: nominal, False: nominal},
+            "agreement": {(flag, key): agreement for flag in spur.MODES for key in spur.CURRENTS},
+            "failed": failed or {}, "ran": list(range(1, 51)), "repeat_checked": True, "cpu_s": 1.0, "runs": 52,
+            "retried": [], "drifting": {True: [], False: [4]},
+            "offsets_ps": {flag: np.array([offsets[flag] / 3, -offsets[flag] / 3]) for flag in spur.MODES},
+            "offset_3sigma_ps": offsets, "errors": errors}
+
+
+def figure_lines(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+@pytest.mark.parametrize("offsets", [{True: 30.0, False: 45.0}, {True: 45.0, False: 30.0}])
+def test_report_takes_the_worse_mode_either_order(capsys, offsets):
+    assert spur.report_seeds("tt", stats(offsets=offsets)) == 0
+    assert figure_lines(capsys.readouterr().out)["offset_3sigma_ps"] == "45.000"
+
+
+@pytest.mark.parametrize("errors", [{(True, "i_up_int"): 40.0, (False, "i_dn_prop"): 90.0},
+                                    {(False, "i_dn_prop"): 40.0, (True, "i_up_int"): 90.0}])
+def test_report_takes_the_largest_pump_error_either_order(capsys, errors):
+    assert spur.report_seeds("tt", stats(errors=errors)) == 0
+    assert figure_lines(capsys.readouterr().out)["pump_error_3sigma_pct"] == "90.000"
+
+
+def test_report_failed_seed_prints_it_and_no_figure(capsys):
+    assert spur.report_seeds("tt", stats(failed={8: "Transient op failed"})) == 1
+    text = capsys.readouterr().out
+    assert "seed 8 failed: Transient op failed" in text and "seeds 8 failed" in text
+    assert "offset_3sigma_ps =" not in text and "pump_error_3sigma_pct =" not in text
+
+
+@pytest.mark.parametrize("value", [10.5, -10.5, math.nan])
+def test_report_agreement_miss_fails_the_bench(capsys, value):
+    found = stats()
+    found["agreement"][False, "i_up_int"] = value
+    assert spur.report_seeds("tt", found) == 1
+    assert "offset_3sigma_ps =" not in capsys.readouterr().out
+
+
+def test_report_agreement_within_bound_passes(capsys):
+    assert spur.report_seeds("tt", stats(agreement=-spur.AGREEMENT_PCT + 0.1)) == 0
