@@ -151,8 +151,8 @@ SPUR_RECORDS := $(CORNERS:%=record-spur-%)
 $(SPUR_RECORDS): record-spur-%:
 	$(call record,spur,$*,$(PYTHON) benches/spur.py --corner $* --folder build/spur/$*)
 
-# The spur bench's seeds alone at one corner (static_offset and pump_mismatch, which the signoff
-# runs leave out): the ring runs for the codes, then the 52 balance runs on two ngspice processes.
+# The spur bench's seeds alone at one corner (static_offset and pump_mismatch): the ring runs for
+# the codes, then the 52 balance decks, both modes each, on two ngspice processes.
 SEEDS_RECORDS := $(CORNERS:%=record-seeds-%)
 .PHONY: $(SEEDS_RECORDS)
 $(SEEDS_RECORDS): record-seeds-%:

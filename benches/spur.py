@@ -63,14 +63,14 @@ BALANCE_START = 0.5e-9  # first window, after the reset pulse and the release of
 COMPARISON_PERIOD = {True: PERIOD / 2, False: PERIOD}
 # Operating-point methods as the deck's optran line takes them. The part without mismatch
 # converges by gmin stepping, and its transient operating point stops with 'timestep too small'.
-# A mismatched part's dummy nodes rest near a rail, where gmin stepping fails after up to 30 s
-# of CPU, and source stepping or 1 us of transient finds the same point (seed 1 at tt: currents
-# within 0.01%, dummy nodes within 0.02 mV).
+# A mismatched part's dummy nodes rest far from VI (seed 1 at tt: 0.11 V against 0.247 V), where
+# gmin stepping fails after up to 30 s of CPU, and source stepping or 1 us of transient finds the
+# same point (seed 1 at tt: currents within 0.01%, dummy nodes within 0.02 mV).
 OPTRAN = {"gmin": "optran 0 1 1 100n 10u 0", "transient": "optran 1 0 1 10n 1u 0"}
 # Shunt (ohms on every node) and method of each attempt, tried in turn, for the part without
 # mismatch and for the seeds
-ATTEMPTS = {True: ((1e10, "gmin"), (1e10, "transient"), (1e9, "gmin"), (1e11, "gmin")),
-            False: ((1e10, "transient"), (1e10, "gmin"), (1e9, "transient"), (1e11, "transient"))}
+ATTEMPTS = {True: ((1e10, "gmin"), (1e10, "transient"), (1e11, "gmin")),
+            False: ((1e10, "transient"), (1e10, "gmin"), (1e11, "transient"))}
 DUMMY_BOUND = 1e-3  # volts: the proportional dummy node's move from the first window's start to the last one's end
 AGREEMENT_PCT = 10.0  # the part without mismatch: each current from charge differences against DC
 # Largest time step of the comparison runs, as for the ripple runs (5 ps stopped at ff_cold)
@@ -427,6 +427,13 @@ def echoed(log, key, count):
     return values
 
 
+def attempt_cpu(path):
+    """CPU seconds that a failed run printed, or 0 where it printed none."""
+    text = path.read_text() if path.is_file() else ""
+    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", text, re.MULTILINE)
+    return float(found[-1]) if found else 0.0
+
+
 def balance_run(corner, folder, settings, seed, name):
     """One part's DC currents, comparison charges and start, in both modes, and the run's CPU seconds.
 
@@ -436,6 +443,7 @@ def balance_run(corner, folder, settings, seed, name):
     lists; the shunts carry at most 0.3 nA.
     """
     attempts = ATTEMPTS[seed is None]
+    cpu = 0.0
     for attempt, (shunt, method) in enumerate(attempts):
         deck = balance_deck(corner, settings, seed)
         for old, new in ((".option rshunt=1e10 ", f".option rshunt={shunt:g} "), (OPTRAN["gmin"], OPTRAN[method])):
@@ -447,12 +455,14 @@ def balance_run(corner, folder, settings, seed, name):
             log = spicerun.run(deck, run_folder, name)
             if "spur_balance done" not in log:
                 raise spicerun.SimulationError(f"{run_folder / name}.sp: the control block did not finish")
-        except spicerun.SimulationError:
+        except spicerun.SimulationError as error:
+            cpu += attempt_cpu(run_folder / f"{name}.log")
             if attempt == len(attempts) - 1:
+                error.cpu_s = cpu
                 raise
             continue
         break
-    cpu = spicerun.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
+    cpu += spicerun.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
     part = {"attempts": attempt + 1}
     for double_edge in MODES:
         flag = int(double_edge)
@@ -516,7 +526,7 @@ def mismatch(corner, folder, settings, seeds=SEEDS):
             part, cpu = balance_run(corner, folder, settings, job[0], job[1])
             return part, {mode: balance_figures(part, mode) for mode in MODES}, cpu
         except (spicerun.SimulationError, BenchError, spurs.SpurError, waveform.WaveformError) as error:
-            return error, None, 0.0
+            return error, None, getattr(error, "cpu_s", 0.0)
 
     with ThreadPoolExecutor(2) as pool:
         done = list(pool.map(attempt, jobs))

@@ -112,9 +112,18 @@ foreach mode 1 0
     alter vfupb dc=(1 - upon)*$&vddc
     alter vfdn dc=dnon*$&vddc
     alter vfdnb dc=(1 - dnon)*$&vddc
+    * A failed operating point leaves the 1 A placeholder, and the run stops there rather than
+    * spend its CPU on the rest.
+    let out_vi = 1
+    let out_vp = 1
     op
     let out_vi = i(vvi)
     let out_vp = i(vvp)
+    if abs(out_vi) > 0.5
+      echo "Error: operating point failed, run stopped"
+      rusage time
+      quit
+    end
     echo "dc_m{$mode}_s{$state} = $&out_vi $&out_vp"
     destroy all
   end
@@ -123,14 +132,20 @@ foreach mode 1 0
   alter vfdn dc=0
   alter vfdnb dc=$&vddc
   * largest step: the bench writes it by process (5 ps, 3.33 ps at ff)
+  let points = 0
   tran 1p $&d 0 5p
+  let points = length(time)
+  if points < 2
+    echo "Error: transient failed, run stopped"
+    rusage time
+    quit
+  end
   meas tran up_start find v(up) at=$&a
   meas tran dn_start find v(dn) at=$&a
   meas tran dummy_start find v(xcp.dummy_p) at=$&a
   meas tran dummy_end find v(xcp.dummy_p) at=$&d
   echo "state_m{$mode} = $&up_start $&dn_start $&dummy_start $&dummy_end"
   write balance_m{$mode}.raw i(vvi) i(vvp)
-  let points = length(time)
   echo "points_m{$mode} = $&points"
   destroy all
 end

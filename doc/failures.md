@@ -532,6 +532,45 @@ Figures name the run or bench that showed them.
     1093 s of CPU. The CI of the commit before it (9345185) took 39.6 minutes and failed on
     the spur search (Loop and benches). CPU seconds grow with the machine's load: the same tt
     settling deck took 1747 s of CPU beside ten other runs and 897 s in that CI.
+- **The seeds bench's currents were not the pumps' currents** (Design review, M3). On the part
+  without mismatch at tt the balance deck's 15 ps step read UP 8.52/9.51 µA and DN 6.68/7.57 µA
+  (integral/proportional), where DC operating points give 6.78/7.64 µA both ways, and on the
+  cells of commit 7ba92b5 it read DN 4.83/5.76 µA. We found two causes in trial runs at tt (not
+  recorded).
+  - The detector's DC state. Its flip-flops are free in the operating point, so the first
+    comparison started from whatever state Newton found. Holding the detector's outputs for the
+    operating point moved that DN reading from 4.83 to 6.58 µA with nothing else changed.
+  - The step. 15 ps lies inside the detector's edges and its reset, where the width difference
+    of UP and DN moved by 15.8 and 16.8 ps for a 15 ps step, and about 10 aC a comparison does
+    not grow with the step. The integral pump's DN and UP read as follows.
+
+    | Step | DN (µA) | UP (µA) |
+    |---|---|---|
+    | 15 ps | 6.58 | 8.29 |
+    | 30 ps | 7.42 | 7.63 |
+    | 60 ps | 7.02 | 7.13 |
+    | 100 ps | 6.93 | 6.97 |
+
+  Fix: every operating point is taken with the detector's outputs held by sources through 1 Ω
+  switches, which open after a reset pulse, and the transient starts from the idle state's
+  operating point. The step is 100 ps, and the on-time comparison comes first so that it starts
+  from the idle state. The window charges are summed over whole solver steps, since the held
+  node's current rings by up to 2.4 µA from one trapezoidal step to the next. The four currents
+  then agreed with DC within +1.4 to +3.6% in both modes at tt, and the agreement became a check
+  of the bench (Acceptance criteria, Seeds bench).
+- **The on-time charge depends on the largest time step.** On the part without mismatch at tt it
+  read +5.4 aC at 5 ps, -3.2 aC at 2.5 ps (0.8 ps of offset apart) and -57.8 aC at 10 ps, and the
+  gear method read -16.1 aC at 5 ps (trial runs, not recorded). Fix: none; the step stays at 5 ps
+  (3.33 ps at ff), so each offset carries about a picosecond of solver error.
+- **Fallback's operating points failed after the double-edge transient** (trial runs at tt). With
+  the direct Newton iteration, which starts from the last analysis' solution, the fallback idle
+  point failed every method in 75 s of CPU. Without it (`noopiter`) it converged by gmin stepping.
+- **Gmin stepping fails slowly on a mismatched part.** Seed 1 at tt took 54 s of CPU, as every one
+  of its operating points failed gmin stepping before source stepping or the transient operating
+  point found it; with gmin stepping left out it took 20 s, with the currents within 0.01% and the
+  dummy nodes within 0.02 mV. The part without mismatch fails the other way: its transient
+  operating point stopped with 'timestep too small' after 80 s. Fix: each kind of part starts
+  with the method that serves it and falls back to the other, then to other node shunts.
 
 ## Loop calculation
 
