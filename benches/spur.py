@@ -451,6 +451,9 @@ def balance_run(corner, folder, settings, seed, name):
                 raise BenchError(f"spur_balance.sp has no line with {old}")
             deck = deck.replace(old, new, 1)
         run_folder = pathlib.Path(folder) / f"{name}_{attempt}"
+        # a waveform left by an earlier bench run in this folder must never be read as this run's
+        for old_wave in run_folder.glob("balance_m*.raw"):
+            old_wave.unlink()
         try:
             log = spicerun.run(deck, run_folder, name)
             if "spur_balance done" not in log:

@@ -571,6 +571,17 @@ Figures name the run or bench that showed them.
   dummy nodes within 0.02 mV. The part without mismatch fails the other way: its transient
   operating point stopped with 'timestep too small' after 80 s. Fix: each kind of part starts
   with the method that serves it and falls back to the other, then to other node shunts.
+- **The first seeds record at tt was stopped** (commit 76ff3f5, after 18 of its 52 decks, 948 s of
+  wall time and 1639 s of CPU). Seeds 8 and 11 failed every attempt, at up to 332 s of CPU an
+  attempt, since a deck went on through its other analyses after an operating point had failed.
+  Fix: the deck stops at its first failed operating point or transient, and a part gets three
+  attempts.
+- **Seed 8's operating point at tt is not found by any start we tried** (trial runs, not recorded):
+  source stepping in 100 steps, gmin stepping in 100 steps, a transient operating point of 200 ns
+  in 1 ns steps or of 10 µs with reltol 1e-2, the detector's nodes set by `.nodeset` to its reset
+  state, and the same seed with the detector's draws at zero. Each stopped in the transient
+  operating point with 'timestep too small', so the pump's own draws are the cause. Not mended
+  here: such a seed is printed and fails the figures.
 
 ## Loop calculation
 
