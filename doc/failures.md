@@ -582,6 +582,16 @@ Figures name the run or bench that showed them.
   state, and the same seed with the detector's draws at zero. Each stopped in the transient
   operating point with 'timestep too small', so the pump's own draws are the cause. Not mended
   here: such a seed is printed and fails the figures.
+- **The seeds record at tt missed the seeds bench's criteria** (record of commit cfa36c7). Seeds
+  8, 11, 13, 18, 23, 29, 33, 39, 41, 45, 46, 47 and 50 failed all three attempts, each stopping
+  in the transient operating point with 'timestep too small', and seeds 2, 10, 17, 21, 27, 34,
+  36, 40 and 44 ran at their second or third. The run took 5573 s of CPU and 47.5 minutes of
+  wall time against 1500 s and 15 minutes: the 30 parts that ran at the first attempt took 19 s
+  each (14 to 31 s), and the 53 failed attempts 4602 s (87 s each). The part without mismatch met
+  the agreement criterion (+1.5 to +3.5%) and seed 1 repeated exactly. Cause: the pump's
+  operating point under mismatch, since ten of these seeds (8, 13, 23, 29, 33, 39, 45, 46, 47,
+  50) also failed in the record of commit fcee376 with the detector left free. Not mended here:
+  the pump's revision comes first, and the seeds stay out of the signoff runs until then.
 
 ## Loop calculation
 
