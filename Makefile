@@ -115,11 +115,14 @@ PUMP_RECORDS := $(CORNERS:%=record-pump-%)
 pump-record:
 	$(MAKE) -k $(PUMP_RECORDS)
 
-# The loop bench at one corner, about 40 minutes on three cores; tt also draws the lock plot.
+# The loop bench at one corner, about 35 minutes on two or three cores; tt also draws the lock plot.
+# LOOP_JOBS=2 keeps at most two ngspice runs going at once.
+LOOP_JOBS ?=
 LOOP_RECORDS := $(CORNERS:%=record-loop-%)
 .PHONY: $(LOOP_RECORDS)
 $(LOOP_RECORDS): record-loop-%:
-	$(call record,loop,$*,$(PYTHON) benches/loop.py --corner $* $(if $(filter tt,$*),--plot doc/plots/lock_tt.png))
+	$(call record,loop,$*,$(PYTHON) benches/loop.py --corner $* $(if $(LOOP_JOBS),--jobs $(LOOP_JOBS)) \
+	  $(if $(filter tt,$*),--plot doc/plots/lock_tt.png))
 
 $(PUMP_RECORDS): record-pump-%:
 	$(call record,pump,$*,$(PYTHON) benches/pump.py --corner $*)

@@ -1,10 +1,13 @@
 import argparse
+import contextlib
 import json
 import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -25,7 +28,6 @@ N = codes.codes(OUTPUT_HZ)["n"]
 PERIOD = 1 / codes.REFERENCE_HZ
 RAMP = 50e-12 / 0.6  # 50 ps from 20 to 80%
 LOCK_COMPARISONS = 32
-SETTLE_BOUND = 20e-12
 STEP = 50e-12
 TWIN_BOUND = 20e-12
 FIRST_EDGE = 0.3e-9
@@ -35,11 +37,14 @@ KICK = {"xtop.outp": 0.02, "xtop.outm": 0.0}
 # Levels of the loop filter's clamps at tt (pump bench)
 CLAMPS_V = (0.092, 0.557)
 SETTLE_OPTIONS = "method=trap"
-# After the release and the slew the error decays on the loop's zero, whose time constant is R1*C1
-# at the corner (238 ns at tt, 343 ns at ss, 153 ns at ff). In the signoff run of commit 59fab1f the
-# error entered the 20 ps bound 1.18 to 1.20 R1*C1 after the slew at all three corners, and the
-# last 32 comparisons take 64 ns more; 1.5 R1*C1 leaves about 5 ps of the bound at the end.
-SETTLE_TAUS = 1.5
+# After the release and the slew the error decays on the filter's zero (zero_time). The run ends at
+# the first window of the last 32 comparisons whose drift leaves at most SETTLE_TAIL of the tail, or
+# fails SETTLE_TAUS R1*C1 after the slew (Acceptance criteria, Settled lock).
+SETTLE_TAUS = 3
+SETTLE_TAIL = 1e-12
+# The run halts every 16 ns (eight comparisons) for the criterion's check.
+SETTLE_SEGMENT = 16e-9
+SETTLE_SAVED = ["v(xtop.refp)", "v(xtop.pr)", "v(xtop.pf)", "v(xtop.divp)"]
 # Once ngspice rejects a step in this loop no shorter one is accepted, and the run ends with
 # 'timestep too small'; at ff_cold 4.99 ps steps ended it within 50 ns.
 SETTLE_MAX_STEP = {"tt": 4.99e-12, "ss": 4.99e-12, "ff": 3.33e-12}
@@ -53,6 +58,24 @@ MODEL_OPENING_BAND = 7
 
 class BenchError(RuntimeError):
     pass
+
+
+# At most this many ngspice runs of the bench at once (None: no limit), set by --jobs
+RUN_SLOTS = None
+
+
+@contextlib.contextmanager
+def slot():
+    if RUN_SLOTS is None:
+        yield
+    else:
+        with RUN_SLOTS:
+            yield
+
+
+def limited(function, *args):
+    with slot():
+        return function(*args)
 
 
 # OPERATING POINT
@@ -186,7 +209,8 @@ def pump_state(corner, folder, settings, name, vctrl=None):
         ".option rshunt=1e10", f".include {spicerun.cells(folder)}", f"Vdd VDD 0 {vdd}", *sources, *held,
         "xcp " + " ".join("0" if port == "VSS" else port for port in ports) + " cp",
         ".control", "op", "print v(VI) v(VP)"] + [f"print v(xcp.{node})" for node in nodes] + [".endc", ".end"]) + "\n"
-    log = spicerun.run(deck, pathlib.Path(folder) / name, name)
+    with slot():
+        log = spicerun.run(deck, pathlib.Path(folder) / name, name)
     volts = {"VDD": vdd, "VSS": 0.0}
     for node in ["VI", "VP"] + [f"xcp.{node}" for node in nodes]:
         match = re.search(rf"^v\({re.escape(node.lower())}\) = (\S+)", log, re.MULTILINE | re.IGNORECASE)
@@ -360,8 +384,18 @@ def controls(settings, vdd):
     return values
 
 
-def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initial, max_step, options="method=trap"):
-    """Deck of the whole loop: transistors, or with the oscillator and dividers behavioural (settle)."""
+def saved_vectors(settle):
+    saved = ["v(xtop.refp)", "v(xtop.pr)", "v(xtop.pf)", "v(xtop.divp)", "v(xtop.vctrl)", "v(xtop.vi)",
+             "v(xtop.vp)", "v(divpre)", "v(phok)", "i(vdd)"]
+    return saved if settle else saved + ["v(xtop.ckdiv)"]
+
+
+def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initial, max_step, options="method=trap",
+              halt=None):
+    """Deck of the whole loop: transistors, or with the oscillator and dividers behavioural (settle).
+
+    With halt the run stops at that time and waits for commands on its input (run_segments).
+    """
     vdd = spicerun.corners()[corner]["vdd"]
     lines = [title, spicerun.header(None if spicerun.under_signoff() else corner), ".param mm=0",
              f".option {options}" + (" minbreak=1e-15" if settle else "")]
@@ -398,16 +432,16 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
     nodes = {node: value for node, value in initial.items() if not node.startswith("@")}
     if nodes:
         lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
-    saved = ["v(xtop.refp)", "v(xtop.pr)", "v(xtop.pf)", "v(xtop.divp)", "v(xtop.vctrl)", "v(xtop.vi)",
-             "v(xtop.vp)", "v(divpre)", "v(phok)", "i(vdd)"]
-    if not settle:
-        saved.append("v(xtop.ckdiv)")
+    saved = saved_vectors(settle)
     # uic: every node starts at zero but those given, and the bias generator starts itself
     lines += [f".tran 1p {stop * 1e9:.4f}n 0 {max_step * 1e12:.3f}p uic", ".control"]
     # With uic a capacitor starts from its own ic, never from .ic: the filter state is set here,
     # as VI - VDD, which holds as the supply ramps.
     lines += [f"alter {name}={value:.5f}" for name, value in initial.items() if name.startswith("@")]
-    lines += spicerun.run_and_write("loop.raw", saved)
+    if halt is None:
+        lines += spicerun.run_and_write("loop.raw", saved)
+    else:
+        lines += [f"save {' '.join(saved)}", f"stop when time > {halt * 1e9:.4f}n", "run", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -415,7 +449,8 @@ def simulate(name, deck, folder):
     """Run one deck; its cost is the time points, ngspice's own CPU seconds and the wall time."""
     folder = pathlib.Path(folder) / name
     wall = time.time()
-    log = spicerun.run(deck, folder, name)
+    with slot():
+        log = spicerun.run(deck, folder, name)
     points = int(spicerun.measures(log, ["points"])["points"])
     cpu = spicerun.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
     wave = waveform.read_raw(folder / "loop.raw")
@@ -466,48 +501,163 @@ def settle_step(corner):
     return SETTLE_MAX_STEP[spicerun.corners()[corner]["process"]]
 
 
-def settle_stop(release, start, lock, current, c1, r1):
-    """End of the settling run: the release, twice the integral pump's slew from the level to the
-    lock VCTRL, and SETTLE_TAUS times the zero's time constant R1*C1 for the tail and the
-    comparisons judged."""
+def settle_times(release, start, lock, current, c1, r1):
+    """Start of the settling run's tail and its latest end: the release and twice the integral pump's
+    slew from the level to the lock VCTRL, then SETTLE_TAUS times the zero's time constant R1*C1."""
     if current <= 0 or c1 <= 0 or r1 <= 0:
         raise ValueError("the integral current, C1 and R1 must be positive")
-    return release + 2 * c1 * abs(start - lock) / current + SETTLE_TAUS * r1 * c1
+    tail = release + 2 * c1 * abs(start - lock) / current
+    return tail, tail + SETTLE_TAUS * r1 * c1
+
+
+def zero_time(r1, c1, icpi, icpp):
+    """Time constant of the filter's zero in double-edge mode: the proportional pump's current also
+    charges C1 through R1, so it is R1*C1*Ip/(Ip + Ii)."""
+    if c1 <= 0 or r1 <= 0 or icpi < 1 or icpp < 1:
+        raise ValueError("R1, C1 and both pump codes must be positive")
+    lsb = codes.PUMP_LSB["double_edge"]
+    proportional, integral = icpp * lsb["prop"], icpi * lsb["int"]
+    return r1 * c1 * proportional / (proportional + integral)
+
+
+def settle_bound(tau, comparisons=LOCK_COMPARISONS):
+    """Largest drift of the pair-mean error over the last comparisons for the run to count as settled.
+
+    A tail exp(-t / tau) moves across a window of span W by what is left of it at the window's end
+    times exp(W / tau) - 1, so the bound leaves at most SETTLE_TAIL of it.
+    """
+    if not tau > 0:
+        raise ValueError("the tail's time constant must be positive")
+    span = (comparisons // 2 - 1) * PERIOD
+    return SETTLE_TAIL * math.expm1(span / tau)
+
+
+def judged_errors(wave, vdd):
+    """Pair-mean errors of a run, less the pairs in its last quarter period, whose divider edge may not
+    have come yet when the run halted."""
+    errors, *_ = pair_errors(wave, vdd)
+    end = wave["v(xtop.refp)"].time[-1]
+    keep = errors.time <= end - PERIOD / 4
+    return phase.Errors(errors.time[keep], errors.error[keep])
+
+
+def settled_window(wave, vdd, bound, tail):
+    """The first window of the last 32 comparisons after tail whose drift is within bound, or None."""
+    errors = judged_errors(wave, vdd)
+    return phase.first_settled(errors.time, errors.error, LOCK_COMPARISONS // 2, bound, start=tail)
+
+
+HALTED = "@@ halted"
+
+
+def run_segments(name, deck, folder, saved, first, end, check, segment=SETTLE_SEGMENT):
+    """Run a deck that halts at first (loop_deck's halt) in ngspice's pipe mode, and check it at every
+    halt, then every segment, until check gives a result or the run reaches end.
+
+    A halt keeps ngspice's own state, so the run is the one that would run straight through. Each
+    check reads SETTLE_SAVED from a raw file written at the halt. The cost carries the CPU at each halt.
+    """
+    folder = pathlib.Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    spicerun.write_atomic(folder / ".spiceinit", f"osdi {spicerun.OSDI}\nset num_threads=1\n")
+    (folder / f"{name}.sp").write_text(deck)
+    wall = time.time()
+    log, halts, found = [], [], None
+    with slot(), open(folder / f"{name}.log", "w") as kept, subprocess.Popen(
+            ["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True) as process:
+
+        def halted():
+            for line in process.stdout:
+                kept.write(line)
+                log.append(line)
+                if spicerun.FATAL.search(line) and not spicerun.BENIGN.search(line):
+                    process.kill()
+                    raise spicerun.SimulationError(f"{folder / name}.sp: {line.strip()}")
+                if line.strip() == HALTED:
+                    kept.flush()
+                    return
+            raise spicerun.SimulationError(f"{folder / name}.sp: ngspice ended (exit {process.wait()})")
+
+        def send(*commands):
+            process.stdin.write("\n".join(commands + (f"echo {HALTED}",)) + "\n")
+            process.stdin.flush()
+            halted()
+
+        try:
+            # ngspice reads its input once the deck's own control lines have run to the first halt
+            send()
+            halt = first
+            while True:
+                mark = len(log)
+                send("rusage time", f"write check.raw {' '.join(SETTLE_SAVED)}")
+                cpu = spicerun.measures("".join(log[mark:]), ["Total analysis time (seconds)"])
+                wave = waveform.read_raw(folder / "check.raw")
+                reached = float(wave[SETTLE_SAVED[0]].time[-1])
+                halts.append((reached, cpu["Total analysis time (seconds)"]))
+                found = check(wave)
+                if found is not None or reached >= end - 1e-12:
+                    break
+                halt += segment
+                send("delete all", f"stop when time > {halt * 1e9:.4f}n", "resume")
+            mark = len(log)
+            send(f"write loop.raw {' '.join(saved)}", "let points = length(time)", "print points", "rusage time")
+            process.stdin.write("quit\n")
+            process.stdin.close()
+            for line in process.stdout:
+                kept.write(line)
+        except BaseException:
+            process.kill()
+            raise
+        if process.wait() != 0:
+            raise spicerun.SimulationError(f"{folder / name}.sp: exit {process.returncode}")
+    tail = "".join(log[mark:])
+    values = spicerun.measures(tail, ["points", "Total analysis time (seconds)"])
+    wave = waveform.read_raw(folder / "loop.raw")
+    cost = {"name": name, "points": int(values["points"]), "cpu_s": values["Total analysis time (seconds)"],
+            "wall_s": time.time() - wall, "halts": halts}
+    return wave, found, cost
 
 
 def settling_run(corner, folder, settings, stop=None, behavioural=True, options=SETTLE_OPTIONS, name=None):
     """From PRESET at the logic's level, released after the confirming count, with the reference's
-    own phase error, until settled (stop, or settle_stop's end when None); the ring and dividers are
-    the behavioural oscdiv fitted at this corner, or transistors for the whole run (hours)."""
+    own phase error, until the settled criterion holds (settle_bound after settle_times' tail) or
+    the run reaches its latest end (settle_times', or stop); the ring and dividers are the
+    behavioural oscdiv fitted at this corner, or transistors for the whole run (hours).
+
+    A run that ends unsettled returns settled None and no lock figure.
+    """
     vdd = spicerun.corners()[corner]["vdd"]
     pump, start, held = pump_state(corner, folder, settings, f"pump_{name or 'settle'}")
-    if stop is None:
-        passives = filter_values(corner)
-        stop = settle_stop(settings["release"], start, settings["lock_vctrl"],
-                           integral_current(settings["icpi"], corner), passives["c1"], passives["r"])
-    clock_edges = reference_edges(FIRST_EDGE, stop)
+    passives = filter_values(corner)
+    tail, end = settle_times(settings["release"], start, settings["lock_vctrl"],
+                             integral_current(settings["icpi"], corner), passives["c1"], passives["r"])
+    end = stop or end
+    bound = settle_bound(zero_time(passives["r"], passives["c1"], settings["icpi"], settings["icpp"]))
+    clock_edges = reference_edges(FIRST_EDGE, end)
     initial = dict(filter_state(start, held, vdd), **pump)
+    # the first check needs a whole window after the tail's start
+    first = min(tail + LOCK_COMPARISONS // 2 * PERIOD, end)
     if behavioural:
         deck = loop_deck("Gusedge loop settling, behavioural oscillator and dividers", corner, folder, settings,
-                         clock_edges, stop, True, initial, settle_step(corner), options)
+                         clock_edges, end, True, initial, settle_step(corner), options, halt=first)
     else:
         initial.update(KICK)
-        deck = loop_deck("Gusedge loop settling on transistors", corner, folder, settings, clock_edges, stop, False,
-                         initial, TRANSISTOR_MAX_STEP, options)
+        deck = loop_deck("Gusedge loop settling on transistors", corner, folder, settings, clock_edges, end, False,
+                         initial, TRANSISTOR_MAX_STEP, options, halt=first)
     name = name or ("settle" if behavioural else "whole")
-    wave, cost = simulate(name, deck, folder)
-    errors, *_ = pair_errors(wave, vdd)
-    lock = phase.lock_error(errors.error, LOCK_COMPARISONS, double_edge_mode=True)
-    try:
-        settle = phase.settling_time(errors.time, errors.error, SETTLE_BOUND, start=settings["release"],
-                                     hold=LOCK_COMPARISONS // 2)
-    except phase.PhaseError:
-        settle = math.nan
-    vctrl = wave["v(xtop.vctrl)"]
-    tail = vctrl.time > stop - 50e-9
-    offset = float(np.mean(errors.error[-LOCK_COMPARISONS // 2:]))
-    return {"lock_error_ps": lock * 1e12, "settle_ns": settle * 1e9, "vctrl_lock": float(vctrl.value[tail].mean()), "stop": stop,
-            "offset": offset, "errors": errors, "wave": wave, "cost": cost, "start": start}
+    wave, _, cost = run_segments(name, deck, folder, saved_vectors(behavioural), first, end,
+                                 lambda seen: settled_window(seen, vdd, bound, tail))
+    # judged again on the whole run's trace, which repeats the checked one
+    settled = settled_window(wave, vdd, bound, tail)
+    errors = judged_errors(wave, vdd)
+    result = {"settled": settled, "bound": bound, "tail": tail, "end": end, "stop": cost["halts"][-1][0],
+              "errors": errors, "wave": wave, "cost": cost, "start": start, "lock_error_ps": None,
+              "offset": None, "settle_ns": None}
+    if settled is not None:
+        result.update(lock_error_ps=settled.lock * 1e12, offset=settled.offset,
+                      settle_ns=(settled.time - settings["release"]) * 1e9)
+    return result
 
 
 # RUN ALIGN
@@ -729,30 +879,63 @@ def limits_table(figures, runs, corner, path=None):
     return lines
 
 
+def halt_costs(settle, taus=(1.0, 1.5, 2.0, 2.5)):
+    """CPU of the settling run at the first halt past each number of R1*C1 after the slew's end."""
+    rc = (settle["end"] - settle["tail"]) / SETTLE_TAUS
+    seen = []
+    for count in taus:
+        mark = settle["tail"] + count * rc
+        later = [(reached, cpu) for reached, cpu in settle["cost"]["halts"] if reached >= mark]
+        if later:
+            seen.append(f"{later[0][1]:.0f} s at {later[0][0] * 1e9:.0f} ns ({count:g} R1*C1)")
+    return "CPU " + (", ".join(seen) if seen else "at no halt past 1 R1*C1") + " after the slew"
+
+
+def settle_summary(settle, release):
+    """The settling run's line: release, criterion, where it was met, settled offset and lock window."""
+    head = (f"released at {release * 1e9:.1f} ns, tail from {settle['tail'] * 1e9:.0f} ns, latest end"
+            f" {settle['end'] * 1e9:.0f} ns, drift bound {settle['bound'] * 1e12:.3f} ps over the last"
+            f" {LOCK_COMPARISONS} comparisons; ")
+    found = settle["settled"]
+    if found is None:
+        return head + f"not settled when the run ended at {settle['stop'] * 1e9:.0f} ns"
+    return head + (f"settled at {found.time * 1e9:.0f} ns ({settle['settle_ns']:.0f} ns after release, drift"
+                   f" {found.drift * 1e12:+.3f} ps), run to {settle['stop'] * 1e9:.0f} ns; settled offset"
+                   f" {found.offset * 1e12:+.2f} ps, lock_error_ps {found.lock * 1e12:.3f}"
+                   f" over those {LOCK_COMPARISONS} comparisons")
+
+
 def plot(path, settle, corner):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    wave, errors = settle["wave"], settle["errors"]
+    wave, errors, found = settle["wave"], settle["errors"], settle["settled"]
     vctrl = wave["v(xtop.vctrl)"]
     # past the supply's ramp, thinned to about 20000 points
     keep = np.flatnonzero(vctrl.time > 1e-9)[::max(1, len(vctrl.time) // 20000)]
-    fig, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
+    fig, (upper, middle, lower) = plt.subplots(3, 1, sharex=True, figsize=(7, 6.5))
     upper.plot(vctrl.time[keep] * 1e6, vctrl.value[keep], lw=0.7, label="VCTRL")
     upper.plot(wave["v(xtop.vi)"].time[keep] * 1e6, wave["v(xtop.vi)"].value[keep], lw=0.9, label="VI")
-    upper.axvline(settle["release"] * 1e6, color="0.5", ls=":", lw=0.8)
     upper.set_ylabel("V")
     upper.legend(loc="best")
-    upper.grid(True, alpha=0.3)
-    lower.plot(errors.time * 1e6, errors.error * 1e12, lw=0.8)
-    lower.axhline(20, color="0.5", ls="--", lw=0.7)
-    lower.axhline(-20, color="0.5", ls="--", lw=0.7)
-    lower.set_ylim(-1000, 1000)
-    lower.set_ylabel("pair-mean phase error (ps)")
-    lower.set_xlabel("time (us)")
-    lower.grid(True, alpha=0.3)
+    for axis, limit in ((middle, 1000), (lower, 40)):
+        axis.plot(errors.time * 1e6, errors.error * 1e12, lw=0.8, marker="." if limit < 100 else None, ms=2)
+        axis.axhline(20, color="0.5", ls="--", lw=0.7)
+        axis.axhline(-20, color="0.5", ls="--", lw=0.7)
+        axis.set_ylim(-limit, limit)
+        axis.set_ylabel("pair-mean error (ps)")
+    if found is not None:
+        first = errors.time[found.index - LOCK_COMPARISONS // 2 + 1]
+        lower.axvspan(first * 1e6, found.time * 1e6, color="tab:green", alpha=0.2, lw=0,
+                      label=f"settled window, offset {found.offset * 1e12:+.1f} ps")
+        lower.legend(loc="best", fontsize=7)
+    for axis in (upper, middle, lower):
+        axis.axvline(settle["release"] * 1e6, color="0.5", ls=":", lw=0.8)
+        axis.axvline(settle["tail"] * 1e6, color="0.5", ls="-.", lw=0.8)
+        axis.grid(True, alpha=0.3)
+    lower.set_xlabel("time (us); release dotted, tail from the dash-dot line")
     fig.suptitle(f"Gusedge lock at {corner}, double-edge mode, 4 GHz, from PRESET at level {settle['psel']}"
                  " (run settle: behavioural ring and dividers)", fontsize=8)
     fig.tight_layout()
@@ -764,14 +947,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spicerun.corner_name())
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--settle-us", type=float, default=None, help="settling run's length (default: from the slew)")
+    parser.add_argument("--settle-us", type=float, default=None,
+                        help="settling run's latest end (default: SETTLE_TAUS R1*C1 after the slew)")
     parser.add_argument("--cycles", type=int, default=10, help="reference cycles after the step on transistors")
     parser.add_argument("--plot", default=None)
     parser.add_argument("--record", default=None, help="also write the printed lines to this file")
     parser.add_argument("--options", default=SETTLE_OPTIONS, help="simulator options of the settling run")
     parser.add_argument("--full", action="store_true", help="whole transistor loop from preset (hours)")
     parser.add_argument("--release", action="store_true", help="release from each VCTRL clamp (design review R5)")
+    parser.add_argument("--jobs", type=int, default=None, help="most ngspice runs at once (default: no limit)")
     args = parser.parse_args(argv)
+    if args.jobs is not None:
+        global RUN_SLOTS, OPERATING_POINT_JOBS
+        if args.jobs < 1:
+            parser.error("--jobs must be at least 1")
+        RUN_SLOTS = threading.BoundedSemaphore(args.jobs)
+        OPERATING_POINT_JOBS = min(OPERATING_POINT_JOBS, args.jobs)
     corner = args.corner
     folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -815,11 +1006,10 @@ def main(argv=None):
         if args.full:
             length = args.settle_us and args.settle_us * 1e-6
             whole = settling_run(corner, folder, dict(settings, release=release), length, behavioural=False)
-            say(f"run whole (every block on transistors, {corner}, to {whole['stop'] * 1e9:.0f} ns): "
-                f"{whole['cost']['points']} points, {whole['cost']['cpu_s'] / 60:.1f} min CPU; "
-                f"lock_error_ps {whole['lock_error_ps']:.2f}, settled {whole['settle_ns']:.0f} ns after release")
+            say(f"run whole (every block on transistors, {corner}): {whole['cost']['points']} points,"
+                f" {whole['cost']['cpu_s'] / 60:.1f} min CPU; " + settle_summary(whole, release))
             record(" --full")
-            return 0
+            return 0 if whole["settled"] is not None else 1
 
         # RUNS
         # The settling run is the longest; the transistor runs and the model's block runs go beside it.
@@ -827,7 +1017,7 @@ def main(argv=None):
             settling = pool.submit(settling_run, corner, folder, dict(settings, release=release),
                                    args.settle_us and args.settle_us * 1e-6, True, args.options)
             aligned = align(corner, folder, settings, best["vctrl"], best["kvco"])
-            modelled = pool.submit(model_parameters, corner, folder, best["band"])
+            modelled = pool.submit(limited, model_parameters, corner, folder, best["band"])
             check = transistor_runs(corner, folder, settings, aligned, cycles=args.cycles)
             measured = modelled.result()
             settle = settling.result()
@@ -842,10 +1032,10 @@ def main(argv=None):
     runs = {}
     for cost in [settle["cost"]] + aligned["cost"] + check["cost"]:
         say(f"run {cost['name']}: {cost['points']} points, {cost['cpu_s']:.0f} s CPU, {cost['wall_s']:.0f} s wall")
-    say(f"run settle: from PRESET at level {choice['psel']} ({settle['start']:.3f} V), released at"
-        f" {release * 1e9:.1f} ns, run to {settle['stop'] * 1e9:.0f} ns; settled {settle['settle_ns']:.0f} ns after release, static offset"
-        f" {settle['offset'] * 1e12:+.1f} ps; lock error over the last {LOCK_COMPARISONS} comparisons")
-    say(f"lock_error_ps = {settle['lock_error_ps']:.3f}")
+    say("run settle: " + halt_costs(settle))
+    say(f"run settle: from PRESET at level {choice['psel']} ({settle['start']:.3f} V); " + settle_summary(settle, release))
+    if settle["settled"] is not None:
+        say(f"lock_error_ps = {settle['lock_error_ps']:.3f}")
     runs["lock_error_ps"] = "settle"
     say(f"run transistor: ring cycles per divider cycle {check['counts']} against N = {N}")
     say(f"count_error = {check['count_error']}")
@@ -865,6 +1055,11 @@ def main(argv=None):
     figures = {"lock_error_ps": settle["lock_error_ps"], "count_error": check["count_error"],
                "correction_ok": int(judged.ok), "power_mw": check["power_mw"], "model_error_pct": None}
     runs["model_error_pct"] = "model and transistor"
+    if settle["settled"] is None:
+        say(f"loop bench failed at {corner}: run settle ended at {settle['stop'] * 1e9:.0f} ns without meeting the"
+            f" settled criterion, so lock has no figure")
+        record("")
+        return 1
     if check["twin_drift_ps"] > TWIN_BOUND * 1e12:
         say(f"loop bench failed at {corner}: run transistor_nostep left {TWIN_BOUND * 1e12:.0f} ps"
             f" ({check['twin_drift_ps']:.1f} ps), so the transistor runs did not start in lock")
@@ -885,6 +1080,7 @@ def main(argv=None):
 
     summary = {"corner": corner, "band": best["band"], "vctrl": best["vctrl"], "kvco": best["kvco"],
                "choice": choice, "figures": figures, "aligned_vctrl": aligned["vctrl"], "settle_ns": settle["settle_ns"],
+               "settled_offset_ps": settle["offset"] * 1e12, "settle_halts": settle["cost"]["halts"],
                "extra_error_ps": [float(e) * 1e12 for e in check["extra"].error],
                "cost": [settle["cost"]] + aligned["cost"] + check["cost"], "wall_s": time.time() - started}
     (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))

@@ -114,3 +114,66 @@ def settling_time(time, error, bound, start=0.0, hold=1):
         raise PhaseError(f"not settled within {bound:g}: last |error| {abs(error[-1]):g},"
                          f" {len(error) - first} in-bound values at the end, {hold} needed")
     return float(time[first] - start)
+
+
+# SETTLED LOCK
+class Settled(NamedTuple):
+    index: int       # last error of the first settled window
+    time: float
+    drift: float     # change of the window's least-squares line, first to last error
+    offset: float    # mean error over the window
+    lock: float      # largest |error| over the window
+
+
+def _series(time, error):
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if time.ndim != 1 or time.shape != error.shape:
+        raise PhaseError("time and error must be equal 1-D arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(error))):
+        raise PhaseError("times and errors must be finite")
+    if np.any(np.diff(time) <= 0):
+        raise PhaseError("times must rise strictly")
+    return time, error
+
+
+def drift(time, error):
+    """Change of the least-squares line through the errors, from the first time to the last."""
+    time, error = _series(time, error)
+    if len(error) < 2:
+        raise PhaseError("drift needs at least two errors")
+    centred = time - time.mean()
+    slope = float(np.sum(centred * (error - error.mean())) / np.sum(centred ** 2))
+    return slope * float(time[-1] - time[0])
+
+
+def first_settled(time, error, count, bound, start=-np.inf):
+    """The first window of count successive errors, all at or after start, whose drift is within bound.
+
+    None while no window has settled, so a run can be checked as it goes.
+    """
+    time, error = _series(time, error)
+    if count < 2:
+        raise PhaseError("a window needs at least two errors")
+    if not bound > 0:
+        raise PhaseError("bound must be positive")
+    first = int(np.searchsorted(time, start, side="left"))
+    for last in range(first + count - 1, len(error)):
+        window = slice(last - count + 1, last + 1)
+        moved = drift(time[window], error[window])
+        if abs(moved) <= bound:
+            return Settled(last, float(time[last]), moved, float(np.mean(error[window])),
+                           float(np.max(np.abs(error[window]))))
+    return None
+
+
+def settled_lock(time, error, count, bound, start=-np.inf):
+    """As first_settled, but a trace that never settles raises."""
+    found = first_settled(time, error, count, bound, start)
+    if found is None:
+        time, error = _series(time, error)
+        seen = [abs(drift(time[index - count + 1:index + 1], error[index - count + 1:index + 1]))
+                for index in range(max(int(np.searchsorted(time, start)) + count - 1, count - 1), len(error))]
+        least = f"least drift {min(seen):g}" if seen else f"fewer than {count} errors after {start:g}"
+        raise PhaseError(f"not settled: no {count} successive errors drift within {bound:g} ({least})")
+    return found

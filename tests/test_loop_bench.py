@@ -6,9 +6,10 @@ import tomllib
 import numpy as np
 import pytest
 
-from benches import loop
+from benches import loop, spicerun
 from conftest import ROOT
 from measure import waveform
+from measure.phase import PhaseError
 from measure.waveform import Trace
 
 PS = 1e-12
@@ -394,26 +395,148 @@ def test_ring_frequency_refuses_stopped_ring():
         loop.ring_frequency(wave, 0.7, 4e-9)
 
 
-# SETTLING RUN'S LENGTH
-def test_settle_stop_adds_twice_the_slew_and_the_tail():
+# SETTLING RUN'S TAIL, END AND BOUND
+def test_settle_times_add_twice_the_slew_then_the_tails():
     # 50 pF across 10 mV at 5 uA is 100 ns of slew; 4.77 kohm with 50 pF is 238.5 ns
-    stop = loop.settle_stop(64e-9, 0.26, 0.27, 5e-6, 50e-12, 4.77e3)
-    assert stop == pytest.approx(64e-9 + 200e-9 + loop.SETTLE_TAUS * 238.5e-9)
-    assert loop.settle_stop(64e-9, 0.28, 0.27, 5e-6, 50e-12, 4.77e3) == pytest.approx(stop)
+    tail, end = loop.settle_times(64e-9, 0.26, 0.27, 5e-6, 50e-12, 4.77e3)
+    assert tail == pytest.approx(64e-9 + 200e-9)
+    assert end == pytest.approx(tail + loop.SETTLE_TAUS * 238.5e-9)
+    assert loop.settle_times(64e-9, 0.28, 0.27, 5e-6, 50e-12, 4.77e3) == pytest.approx((tail, end))
 
 
-def test_settle_stop_follows_the_corner_passives():
+def test_settle_times_follow_the_corner_passives():
     # R and C both 20% up lengthen the tail by 1.44; the slew grows with C alone
-    tt = loop.settle_stop(0.0, 0.26, 0.27, 5e-6, 50e-12, 4.77e3)
-    ss = loop.settle_stop(0.0, 0.26, 0.27, 5e-6, 60e-12, 5.724e3)
-    assert ss - tt == pytest.approx(40e-9 + loop.SETTLE_TAUS * 0.44 * 238.5e-9)
+    tt = loop.settle_times(0.0, 0.26, 0.27, 5e-6, 50e-12, 4.77e3)
+    ss = loop.settle_times(0.0, 0.26, 0.27, 5e-6, 60e-12, 5.724e3)
+    assert ss[0] - tt[0] == pytest.approx(40e-9)
+    assert ss[1] - tt[1] == pytest.approx(40e-9 + loop.SETTLE_TAUS * 0.44 * 238.5e-9)
 
 
 @pytest.mark.parametrize("current, c1, r1", [(0.0, 50e-12, 4.77e3), (5e-6, 0.0, 4.77e3), (5e-6, 50e-12, 0.0),
                                              (-5e-6, 50e-12, 4.77e3)])
-def test_settle_stop_refuses_no_current_or_passive(current, c1, r1):
+def test_settle_times_refuse_no_current_or_passive(current, c1, r1):
     with pytest.raises(ValueError):
-        loop.settle_stop(64e-9, 0.26, 0.27, current, c1, r1)
+        loop.settle_times(64e-9, 0.26, 0.27, current, c1, r1)
+
+
+def test_zero_time_counts_the_proportional_current_into_c1():
+    # tt: 4.77 kohm, 50 pF, ICPI 17 and ICPP 19 on equal steps
+    assert loop.zero_time(4.77e3, 50e-12, 17, 19) == pytest.approx(238.5e-9 * 19 / 36)
+    # the proportional pump alone would leave R1*C1; swapped codes move the zero
+    assert loop.zero_time(4.77e3, 50e-12, 17, 19) > loop.zero_time(4.77e3, 50e-12, 19, 17)
+    with pytest.raises(ValueError):
+        loop.zero_time(4.77e3, 50e-12, 0, 19)
+
+
+def test_settle_bound_leaves_the_stated_tail():
+    # 16 pairs span 60 ns; at tt exp(60 / 125.9) - 1 = 0.6107
+    tau = loop.zero_time(4.77e3, 50e-12, 17, 19)
+    assert loop.settle_bound(tau) == pytest.approx(0.6107 * loop.SETTLE_TAIL, rel=1e-3)
+    assert loop.settle_bound(tau) / math.expm1(60e-9 / tau) == pytest.approx(loop.SETTLE_TAIL)
+
+
+def test_settle_bound_narrows_with_a_slower_zero():
+    tt = loop.settle_bound(125.9e-9)
+    assert loop.settle_bound(1.44 * 125.9e-9) < tt < loop.settle_bound(0.64 * 125.9e-9)
+    assert loop.settle_bound(2 * 238.5e-9) == pytest.approx(loop.settle_bound(238.5e-9) / 2, rel=0.15)
+    with pytest.raises(ValueError):
+        loop.settle_bound(0.0)
+
+
+# SETTLED CRITERION ON A RUN'S TRACES
+def cut(wave, end):
+    return {name: Trace(trace.time[trace.time <= end], trace.value[trace.time <= end]) for name, trace in wave.items()}
+
+
+def test_judged_errors_drop_the_pairs_near_a_halt(case):
+    wave = wave_with(case, "v(divp_late)")
+    falls = 1e-9 + PERIOD * np.arange(10) + 0.52 * PERIOD + 25 * PS
+    early = cut(wave, falls[7] + 0.5e-9)
+    assert len(loop.pair_errors(early, 0.7)[0].time) == 8
+    kept = loop.judged_errors(early, 0.7)
+    np.testing.assert_allclose(kept.time, falls[:7], atol=0.1 * PS, rtol=0)
+    np.testing.assert_allclose(kept.error / PS, 30.0, atol=0.1)
+    assert len(loop.judged_errors(cut(wave, falls[7] + 1.5e-9), 0.7).time) == 8
+
+
+def test_settled_window_needs_the_whole_window(case):
+    wave = wave_with(case, "v(divp_late)")
+    # ten flat pairs: a window of 16 is not there yet
+    assert loop.settled_window(wave, 0.7, 1 * PS, 0.0) is None
+
+
+def test_settled_window_refuses_a_missing_or_dead_divider(case):
+    wave = wave_with(case, "v(divp_late)")
+    divp = wave.pop("v(xtop.divp)")
+    with pytest.raises(KeyError):
+        loop.settled_window(wave, 0.7, 1 * PS, 0.0)
+    wave["v(xtop.divp)"] = Trace(divp.time, np.zeros_like(divp.value))
+    with pytest.raises(PhaseError, match="no divider"):
+        loop.settled_window(wave, 0.7, 1 * PS, 0.0)
+
+
+@pytest.mark.parametrize("name", ["raw_garbled.bin", "raw_truncated.bin", "missing.raw"])
+def test_settled_window_refuses_a_garbled_raw_file(case, name):
+    path = case(name) if name != "missing.raw" else ROOT / "tests" / "cases" / name
+    with pytest.raises(waveform.WaveformError):
+        loop.settled_window(waveform.read_raw(path), 0.7, 1 * PS, 0.0)
+
+
+# RUN IN SEGMENTS
+SEGMENT_DECK = """Segments
+.subckt top vdd
+Vrefp refp 0 pulse(0 0.7 1n 20p 20p 100p 2n)
+Vpr pr 0 pulse(0 0.7 0.99n 20p 20p 100p 4n)
+Vpf pf 0 pulse(0 0.7 2.99n 20p 20p 100p 4n)
+Vdivp divp 0 pulse(0 0.7 1.01n 20p 20p 100p 2n)
+Rload vdd 0 1k
+.ends
+Vdd vdd 0 0.7
+Xtop vdd top
+.tran 10p 40n 0 20p
+.control
+save v(xtop.refp) v(xtop.pr) v(xtop.pf) v(xtop.divp)
+stop when time > 10n
+run
+.endc
+.end
+"""
+
+
+def test_run_segments_halts_until_the_check_answers(tmp_path):
+    seen = []
+
+    def check(wave):
+        seen.append(float(wave["v(xtop.refp)"].time[-1]))
+        return "settled" if len(seen) == 3 else None
+
+    wave, found, cost = loop.run_segments("segments", SEGMENT_DECK, tmp_path, loop.SETTLE_SAVED, 10e-9, 40e-9, check,
+                                          segment=5e-9)
+    assert found == "settled"
+    np.testing.assert_allclose(seen, [10e-9, 15e-9, 20e-9], atol=25 * PS, rtol=0)
+    assert wave["v(xtop.divp)"].time[-1] == pytest.approx(20e-9, abs=25 * PS)
+    assert [reached for reached, _ in cost["halts"]] == seen
+    assert cost["points"] == len(wave["v(xtop.divp)"].time)
+
+
+def test_run_segments_runs_to_the_end_without_an_answer(tmp_path):
+    wave, found, cost = loop.run_segments("segments", SEGMENT_DECK, tmp_path, loop.SETTLE_SAVED, 10e-9, 40e-9,
+                                          lambda wave: None, segment=12e-9)
+    assert found is None
+    assert wave["v(xtop.refp)"].time[-1] == pytest.approx(40e-9)
+    assert len(cost["halts"]) == 4
+
+
+def test_run_segments_refuses_a_failed_run(tmp_path):
+    deck = SEGMENT_DECK.replace("Rload vdd 0 1k", "Rload vdd 0 1k\nNbad vdd 0 0 0 nomodel")
+    with pytest.raises(spicerun.SimulationError):
+        loop.run_segments("segments", deck, tmp_path, loop.SETTLE_SAVED, 10e-9, 40e-9, lambda wave: None)
+
+
+def test_run_segments_refuses_a_run_that_quits(tmp_path):
+    deck = SEGMENT_DECK.replace("run\n.endc", "run\nquit\n.endc")
+    with pytest.raises(spicerun.SimulationError, match="ended"):
+        loop.run_segments("segments", deck, tmp_path, loop.SETTLE_SAVED, 10e-9, 40e-9, lambda wave: None)
 
 
 # MODEL PARAMETERS FOR THE STEP COMPARISON

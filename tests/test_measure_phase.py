@@ -89,3 +89,77 @@ def test_missing_edges_raise():
         phase.comparisons([1.0, 2.0], [])
     with pytest.raises(PhaseError, match="order"):
         phase.comparisons([2.0, 1.0], [1.0])
+
+
+# SETTLED LOCK
+TAU = 238.5e-9
+
+
+def window_mean(sign, first, last):
+    index = np.arange(first, last + 1)
+    return float(np.mean(-3 * PS + sign * 40 * PS * np.exp(-4e-9 * index / TAU)))
+
+
+@pytest.mark.parametrize("vector, sign, lock_ps", [("v(falling)", 1, 3.651), ("v(rising)", -1, 9.651)])
+def test_tail_settles_at_the_known_pair(case, vector, sign, lock_ps):
+    trace = waveform.read(case("tail.txt"))[vector]
+    found = phase.first_settled(trace.time, trace.value, 16, 1.5 * PS)
+    assert found.index == 122
+    assert found.time == pytest.approx(488e-9)
+    assert abs(found.drift) <= 1.5 * PS
+    assert found.drift * sign < 0
+    assert found.offset == pytest.approx(window_mean(sign, 107, 122), abs=1e-4 * PS)
+    assert found.lock == pytest.approx(lock_ps * PS, abs=0.01 * PS)
+    assert phase.settled_lock(trace.time, trace.value, 16, 1.5 * PS) == found
+
+
+def test_tail_drift_is_the_least_squares_change():
+    time = 4e-9 * np.arange(16)
+    error = 1e-12 * (0.25 * np.arange(16) + np.where(np.arange(16) % 2, 0.5, -0.5))
+    line = np.polyfit(time, error, 1)[0] * 60e-9
+    assert phase.drift(time, error) == pytest.approx(line, rel=1e-9)
+    assert phase.drift(time, -error) == pytest.approx(-line, rel=1e-9)
+    assert phase.drift(time, error + 7e-12) == pytest.approx(line, rel=1e-9)
+
+
+def test_tail_before_start_is_not_judged(case):
+    trace = waveform.read(case("tail.txt"))["v(falling)"]
+    found = phase.first_settled(trace.time, trace.value, 16, 1.5 * PS, start=600e-9)
+    assert found.index == 150 + 15
+    assert phase.first_settled(trace.time, trace.value, 16, 1.5 * PS, start=750e-9) is None
+
+
+def test_slow_tail_never_settles(case):
+    trace = waveform.read(case("tail_slow.txt"))["v1"]
+    assert phase.first_settled(trace.time, trace.value, 16, 1.5 * PS) is None
+    with pytest.raises(PhaseError, match="not settled"):
+        phase.settled_lock(trace.time, trace.value, 16, 1.5 * PS)
+    with pytest.raises(PhaseError, match="fewer than 16"):
+        phase.settled_lock(trace.time[:10], trace.value[:10], 16, 1.5 * PS)
+
+
+@pytest.mark.parametrize("late, early", [(5, -7), (-7, 5), (7, -5), (-5, 7)])
+def test_settled_lock_is_the_largest_size_either_order(late, early):
+    error = np.full(16, 1.0)
+    error[3], error[12] = late, early
+    found = phase.first_settled(4e-9 * np.arange(16), error * PS, 16, 10 * PS)
+    assert found.lock == pytest.approx(7 * PS)
+    assert found.offset == pytest.approx((14 + late + early) / 16 * PS)
+
+
+@pytest.mark.parametrize("time, error, match", [
+    ([0.0, 4e-9, 8e-9], [1e-12, np.nan, 1e-12], "finite"),
+    ([0.0, 4e-9, 4e-9], [1e-12, 1e-12, 1e-12], "rise"),
+    ([0.0, 4e-9], [1e-12, 1e-12, 1e-12], "equal"),
+    ([], [], "fewer than"),
+])
+def test_garbled_errors_raise(time, error, match):
+    with pytest.raises(PhaseError, match=match):
+        phase.settled_lock(time, error, 2, 1 * PS)
+
+
+def test_settled_window_needs_a_window_and_a_bound():
+    with pytest.raises(PhaseError, match="two errors"):
+        phase.first_settled([0.0, 1.0], [0.0, 0.0], 1, 1 * PS)
+    with pytest.raises(PhaseError, match="positive"):
+        phase.first_settled([0.0, 1.0], [0.0, 0.0], 2, 0.0)

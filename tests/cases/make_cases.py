@@ -142,6 +142,16 @@ def sequence_cases():
           pairs(time[:6], first, second), header=["time", "v(a)", "time", "v(b)"])
 
 
+def tail_cases():
+    time = 4e-9 * np.arange(201)
+    tail = 40e-12 * np.exp(-time / 238.5e-9)
+    write("tail.txt", "pair means every 4 ns from 0, -3 ps + 40 ps exp(-t / 238.5 ns) and -3 ps - 40 ps exp(-t / 238.5 ns):"
+          " the least-squares drift over 16 pairs is first within 1.5 ps in the window ending at pair 122 (488 ns)",
+          pairs(time, -3e-12 + tail, -3e-12 - tail), header=["time", "v(falling)", "time", "v(rising)"])
+    write("tail_slow.txt", "pair means every 4 ns from 0, 400 ps exp(-t / 2 us): about 12 ps of drift over 16 pairs",
+          pairs(time, 400e-12 * np.exp(-time / 2e-6)))
+
+
 def raw_header(about, variables, points, flags="real", plot="Transient Analysis", count=None, end="Binary:",
                padded=False):
     """Header as ngspice's write (or -b -r, which pads No. Points for its rewrite) gives it."""
@@ -245,6 +255,7 @@ if __name__ == "__main__":
     clock_cases()
     phase_cases()
     sequence_cases()
+    tail_cases()
     raw_cases()
     loop_cases()
     vco_cases()
