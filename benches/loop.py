@@ -554,8 +554,9 @@ def run_segments(name, deck, folder, saved, first, end, check, segment=SETTLE_SE
     """Run a deck that halts at first (loop_deck's halt) in ngspice's pipe mode, and check it at every
     halt, then every segment, until check gives a result or the run reaches end.
 
-    A halt keeps ngspice's own state, so the run is the one that would run straight through. Each
-    check reads SETTLE_SAVED from a raw file written at the halt. The cost carries the CPU at each halt.
+    A halt keeps ngspice's state, so the run follows the one that would run straight through (a few
+    more time points a halt). Each check reads SETTLE_SAVED from a raw file written at the halt. The
+    cost carries the CPU at each halt.
     """
     folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)

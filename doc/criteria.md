@@ -45,7 +45,7 @@ are its last 16 values (60 ns from the first to the last).
   moved by less than 0.0001 ps.
 
 Cost. Measured before the change (run `settle` to today's stop, 1.5 R1·C1 after the slew, tt,
-commit 7ba92b5, on a quiet machine): 510 ns, 105448 points, 583 s of CPU, lock_error_ps 18.31
+commit 7ba92b5, on the shared machine at a load of 3 to 5 on 8 cores): 510 ns, 105448 points, 583 s of CPU, lock_error_ps 18.31
 with -15.0 ps at the end. In that run the drift over the last window was 6.7 ps, and the error
 was still moving by 0.3 ps a reference cycle. The run with the criterion must keep the loop
 bench under about 35 minutes of wall time at every corner in CI, and CI under 60 minutes. We

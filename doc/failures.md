@@ -532,6 +532,39 @@ Figures name the run or bench that showed them.
     1093 s of CPU. The CI of the commit before it (9345185) took 39.6 minutes and failed on
     the spur search (Loop and benches). CPU seconds grow with the machine's load: the same tt
     settling deck took 1747 s of CPU beside ten other runs and 897 s in that CI.
+- **The settling run stopped on its tail at a time set in advance.** At tt the run to 1.5 R1·C1
+  after the slew (510 ns, commit 7ba92b5, trial run, not recorded) ended with lock_error_ps 18.31
+  and -15.0 ps at its end, while the error still rose by 0.3 ps a reference cycle (6.7 ps of
+  drift over the last 32 comparisons). Cause: the tail decays on the filter's zero,
+  R1·C1·Ip/(Ip + Ii) (126 ns at tt), and about 9 ps of it was left at the stop, so the lock
+  figure and the "static offset" were set by the stop time. Fix: the run halts every 16 ns in
+  ngspice's pipe mode and ends on the settled criterion (Acceptance criteria, Settled lock), or
+  fails at 3 R1·C1 after the slew. Loop records of commits 2331d10, 5fb93b9 and bc93d09,
+  which hold the same bench (make record-loop-CORNER LOOP_JOBS=2):
+
+  | Corner | Bound | Settled at | Settled offset | lock_error_ps | Settling CPU | CPU at 1.5 R1·C1 |
+  |---|---|---|---|---|---|---|
+  | tt | 0.611 ps | 730 ns | -3.46 ps | 3.789 | 902 s | 642 s |
+  | ss_hot | 0.393 ps | 878 ns | -2.84 ps | 3.040 | 1105 s | 863 s |
+  | ff_cold | 1.130 ps | 418 ns | +3.02 ps | 3.889 | 900 s | 900 s |
+
+  The last column is the same run's CPU at its first halt past the former stop, so the
+  criterion costs 1.41, 1.28 and 1.00 times the former settling CPU. Scaled to the settling
+  runs of the clean-clone CI of commit ba35b18 (1051, 1339 and 1093 s), that is about 1480, 1710
+  and 1090 s, and the loop bench about 27, 31 and 21 minutes of wall time there. CI's longest
+  chain, the loop bench at ss_hot, would then grow by about 6 minutes, so the 42.0 minutes of
+  that CI become about 48 before the spur bench's seeds join (an estimate, CI was not run). The
+  loop bench took 991, 1207 and 1320 s of wall time in the records, on two cores. The settled
+  offset at tt, -3.46 ps, lies 0.8 ps from the -2.7 ps of the open-loop charge balance.
+  - The halts barely move the run. Against the unhalted tt run of commit 7ba92b5, the pair means
+    of the tail up to 510 ns agree to 0.0014 ps in the median and to 0.56 ps on the worst single
+    pair (270 ns, where the error was -81 ps).
+  - The pair means carry single steps of that size (+0.5 ps at 734 ns at tt), and the tail is
+    not exactly one exponential. Exponentials fitted to tt's pair means after 250 and after
+    350 ns (trial fits, not recorded) end at -2.2 and -1.1 ps with 110 and 125 ns, so 1.2 to
+    1.8 ps of tail may be left at the settled window where the criterion assumes 1 ps. At
+    ff_cold a step of 2 ps at 360 ns was followed by a flat stretch, and the window settled with
+    the error still falling by about 0.05 ps a reference cycle.
 
 ## Loop calculation
 
