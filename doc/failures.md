@@ -592,6 +592,13 @@ Figures name the run or bench that showed them.
   operating point under mismatch, since ten of these seeds (8, 13, 23, 29, 33, 39, 45, 46, 47,
   50) also failed in the record of commit fcee376 with the detector left free. Not mended here:
   the pump's revision comes first, and the seeds stay out of the signoff runs until then.
+- **The seeds record at ss_hot missed the every-seed criterion** (record of commit 940cd8b). Seed
+  23 failed all three attempts, as at tt, and seeds 6 and 18 ran at a later attempt. The run took
+  1711 s of CPU and 14.5 minutes of wall time. The part without mismatch met the agreement
+  criterion (-1.8 to +4.6%). At ff_cold a trial with seed 1 alone (not recorded) failed all three
+  attempts of seed 1 in 641 s of CPU, and its part without mismatch read the fallback integral
+  pump's UP 9.9% above DC, against the 10% bound, so ff_cold was not recorded. Not mended here:
+  the pump's revision comes first.
 
 ## Loop calculation
 
