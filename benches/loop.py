@@ -278,43 +278,6 @@ def settling_top(folder):
     return path
 
 
-def merged_parallel(text):
-    """The cells with every set of parallel copies of one device (same nets, model and sizes within a
-    subcircuit) written as its first copy with m = the copies' total.
-
-    Exact only with the mismatch off: each copy draws its own delvtrand, which mm = 0 (the loop
-    decks' own setting) zeroes. A copy that differs in any net or size stays apart, so a slip in
-    one unit is still simulated as drawn.
-    """
-    lines, joined = [], []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    first, total = {}, {}
-    for line in joined:
-        words = line.split("$")[0].split()
-        low = words[0].lower() if words else ""
-        if low == ".subckt":
-            first = {}
-        if not low.startswith("n") or len(words) < 6:
-            lines.append(line)
-            continue
-        params = [word for word in words[6:] if not word.lower().startswith("m=")]
-        count = [float(word[2:]) for word in words[6:] if word.lower().startswith("m=")] or [1.0]
-        key = (tuple(word.lower() for word in words[1:6]), tuple(sorted(params)))
-        if key in first:
-            total[first[key]] += count[0]
-            continue
-        first[key] = len(lines)
-        total[len(lines)] = count[0]
-        lines.append(" ".join([words[0], *words[1:6], *params]))
-    for index, copies in total.items():
-        lines[index] += f" m={copies:g}"
-    return "\n".join(lines) + "\n"
-
-
 def write_oscdiv_table(curve, n, path):
     """d_osc table: the chosen band's ring frequency over N against VBP, flat beyond its ends."""
     points = sorted(curve)
@@ -399,10 +362,9 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
     vdd = spicerun.corners()[corner]["vdd"]
     lines = [title, spicerun.header(None if spicerun.under_signoff() else corner), ".param mm=0",
              f".option {options}" + (" minbreak=1e-15" if settle else "")]
-    cells = spicerun.cells(folder)
+    # parallel copies merged in the settling run: its CPU is device evaluation (Design failures, Loop and benches)
+    cells = spicerun.cells(folder, merged=settle)
     if settle:
-        # parallel copies merged: the settling run's CPU is device evaluation (Design failures, Loop and benches)
-        cells = spicerun.write_atomic(pathlib.Path(folder) / "cells_merged.spice", merged_parallel(cells.read_text()))
         lines += [f".include {cells}", f".include {BEHAV / 'oscdiv.sp'}", f".include {settings['oscdiv_table']}",
                   f".include {settling_top(folder)}"]
     else:

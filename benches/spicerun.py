@@ -108,8 +108,9 @@ def header(corner=None, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def cells(folder, drop=()):
-    """Path of a file holding every leaf cell (signoff's copy, or one made from spice/), less those in drop."""
+def cells(folder, drop=(), merged=False):
+    """Path of a file holding every leaf cell (signoff's copy, or one made from spice/), less those in drop,
+    with parallel copies merged (merged_parallel) for decks that run without mismatch."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if under_signoff():
@@ -117,15 +118,52 @@ def cells(folder, drop=()):
     else:
         parts = [(ROOT / "spice" / f"{cell}.sp").read_text() for cell in leaf_cells()]
         text = "* leaf cells, copied from spice/\n" + "\n".join(parts)
-    if not drop and under_signoff():
+    if not drop and not merged and under_signoff():
         return pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     for name in drop:
         text, count = re.subn(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text,
                               flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
         if count != 1 and name in leaf_cells():
             raise SimulationError(f"cell {name} found {count} times in the netlist")
-    path = folder / ("cells.spice" if not drop else "cells_" + "_".join(drop) + ".spice")
-    return write_atomic(path, text)
+    name = "cells" + "".join("_" + cell for cell in drop) + ("_merged" if merged else "")
+    return write_atomic(folder / f"{name}.spice", merged_parallel(text) if merged else text)
+
+
+def merged_parallel(text):
+    """The cells with every set of parallel copies of one device (same nets, model and sizes within a
+    subcircuit) written as its first copy with m = the copies' total.
+
+    Exact only with the mismatch off: each copy draws its own delvtrand, which mm = 0 (every deck
+    without mismatch) zeroes. A copy that differs in any net or size stays apart, so a slip in
+    one unit is still simulated as drawn.
+    """
+    lines, joined = [], []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    first, total = {}, {}
+    for line in joined:
+        words = line.split("$")[0].split()
+        low = words[0].lower() if words else ""
+        if low == ".subckt":
+            first = {}
+        if not low.startswith("n") or len(words) < 6:
+            lines.append(line)
+            continue
+        params = [word for word in words[6:] if not word.lower().startswith("m=")]
+        count = [float(word[2:]) for word in words[6:] if word.lower().startswith("m=")] or [1.0]
+        key = (tuple(word.lower() for word in words[1:6]), tuple(sorted(params)))
+        if key in first:
+            total[first[key]] += count[0]
+            continue
+        first[key] = len(lines)
+        total[len(lines)] = count[0]
+        lines.append(" ".join([words[0], *words[1:6], *params]))
+    for index, copies in total.items():
+        lines[index] += f" m={copies:g}"
+    return "\n".join(lines) + "\n"
 
 
 def parent(name):

@@ -660,7 +660,8 @@ def main(argv=None):
     try:
         settings = operating_point(corner, folder)
         # the shared files are written once, before the runs that read them start side by side
-        settings.update(cells=spicerun.cells(folder), top=spur_top(folder))
+        # mismatch off in every spur run, so the parallel copies are merged
+        settings.update(cells=spicerun.cells(folder, merged=True), top=spur_top(folder))
         print(f"run vco: band {settings['band']}, counts at PSEL 0 and 7 {settings['counts'][0]} and"
               f" {settings['counts'][1]}; codes ICPI, ICPP double-edge {settings['codes'][True]}, fallback"
               f" {settings['codes'][False]}; VCTRL for 4 GHz {settings['vctrl']:.4f} V, Kvco"

@@ -611,7 +611,7 @@ def devices(text):
 
 
 def test_parallel_copies_become_one_device_with_their_total():
-    merged = loop.merged_parallel(CELLS)
+    merged = spicerun.merged_parallel(CELLS)
     found = devices(merged)
     assert found[0] == "Nn1 X Y VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} m=4"
     assert found[1].startswith("Nn3 ") and found[1].endswith(" m=1")
@@ -620,9 +620,9 @@ def test_parallel_copies_become_one_device_with_their_total():
 
 
 def test_copies_in_other_subcircuits_stay_apart():
-    found = devices(loop.merged_parallel(CELLS))
+    found = devices(spicerun.merged_parallel(CELLS))
     assert found[3] == "Nn1 X Y VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} m=1"
-    assert "C1 X VSS 1f" in loop.merged_parallel(CELLS)
+    assert "C1 X VSS 1f" in spicerun.merged_parallel(CELLS)
 
 
 def test_merging_keeps_the_total_fins():
@@ -636,4 +636,4 @@ def test_merging_keeps_the_total_fins():
         return total
 
     joined = CELLS.replace("l=20n\n+ nfin=1", "l=20n nfin=1")
-    assert fins(loop.merged_parallel(CELLS)) == fins(joined) == 8
+    assert fins(spicerun.merged_parallel(CELLS)) == fins(joined) == 8

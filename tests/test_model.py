@@ -131,7 +131,7 @@ PATH_MEASURES = {"ref_rise": 44, "ref_fall": 45, "div_rise": 46, "ref_to_up": 33
 def cells_from(monkeypatch, tmp_path, text):
     path = tmp_path / "cells.spice"
     path.write_text(text)
-    monkeypatch.setattr(params.spicerun, "cells", lambda folder, drop=(): path)
+    monkeypatch.setattr(params.spicerun, "cells", lambda folder, drop=(), merged=False: path)
 
 
 def test_steering_load_from_the_cells_file(monkeypatch, tmp_path, case):
