@@ -735,6 +735,14 @@ Figures name the run or bench that showed them.
   ff_hot_low and ss_passives_low pass 29 and 27 of 46 checks as before, and at ff_passives_high
   (ff with R and C +20%) the DC deck's operating point fails at 0.735 V with the integral pump at
   code 8, so the pump fails at all four crossings.
+  On the unit-sink revision (records of commit 40a9db7) the floors hold at every crossing that
+  runs, and ff_passives_high runs. ff_hot_low passes 41 of 46 checks (Ii·R -11.4% at 0.665 V,
+  PSEL 7 short of 0.50 V by its 3σ, the low clamp's leakage 1.6 nA), ss_passives_low 38 of 46
+  (Ii·R +17.7% in fallback at 0.735 V, PSEL 0 and the preset steps, the low clamp) and
+  ff_passives_high 42 of 46 (Ip·R and Ii·R 11.0%, PSEL 7). At ss_cold the DC deck's operating
+  point at 0.735 V, double-edge code 31 and VDD - VCTRL 0.365 V, fails every stepping method
+  at xcp.presetb, alone as well; a 10 MΩ resistor that holds the preset amplifier's tail node
+  at VDD outside preset did not help (trial run).
 - **The rising pulse generator's output stirs in its quiet window at ss_passives_low** (refpath
   crossing records of commit 6c7a547). PR reaches 0.23 V between 0.55 and 0.95 ns after its
   pulse, against 0.0014 V at ss_hot and at most 0.0047 V at the other three crossings. It stays
