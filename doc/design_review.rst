@@ -5,7 +5,8 @@ The plan was reviewed twice by reading, by reviewers who had no part in it. Each
 gives its failing case, how severe it is, the fix, and the run or test that now covers it. R1 to
 R10 come from the first review of the plan; C1 to C6 from the second, which worked cases through
 the revised plan; D, V and L findings from the review of the first transistor loop; P findings
-from the review of the plan's third revision. Figures name the run or record that made them
+from the review of the plan's third revision; M findings from the review of the layout step, with
+every wire load doubled. Figures name the run or record that made them
 (records are in ``doc/runs/``, each naming its command and commit). A finding whose part is not built yet is
 listed as open, and its rule stands in ``signoff/pending``.
 
@@ -361,3 +362,60 @@ listed as open, and its rule stands in ``signoff/pending``.
        its open-loop charge balance takes 25 to 47 s a seed, about 3000 s a corner with the
        spurs against 1800, and its operating points fail on some seeds (``doc/runs/spur_*.txt``),
        so the signoff runs leave the seeds out while static_offset and pump_mismatch are open.
+   * - M1
+     - Each UP sink bit was one device, so bit 4 moved UP 25% at tt like the one-fin servo replica;
+       DC over 30 to 40 seeds gave UP errors of 65 to 123% at 3σ and 26 to 33 ps of offset.
+     - High
+     - UP sinks of one-fin units at 0.2 µA, two a LSB, each bit's units on one shared resistor
+       of 0.08 V, the integral pump's fallback quarter current on a series resistor that a
+       MODE_DE switch shorts; servo replica of 32 DN units into 64 sink units, diode of 16.
+     - Pump bench's DC currents over seeds 1 to 50 at the 4 GHz codes of both modes
+       (``make record-pump_seeds-CORNER``, ``doc/runs/pump_seeds_*.txt``): every seed ran, and
+       the worst |mean| + 3σ of the four currents is 9.35% at tt (double-edge proportional UP),
+       11.36% at ss_hot (fallback integral UP) and 10.22% at ff_cold, against 12%. The pump
+       bench passes every check at the three corners (``doc/runs/pump_*.txt``). Fixed on the
+       pump's own bench; the signoff figure waits for the seeds bench (M3).
+   * - M2
+     - The V/R reference alone gave DN 12.2 to 16.6% at 3σ.
+     - High
+     - Four times the devices in every reference group (vref diodes and feeds, amplifier pairs
+       and loads, pass units); DN units, pass units, feeds and replicas rvt, so that off units
+       leak a sixth of what lvt units leak at 125 °C.
+     - Same records as M1: the DN currents read 6.1 to 7.2% at tt. DN floors at ss_hot 0.026
+       to 0.046 µA (0.079 to 0.103 before, limit 0.08) and fallback Ii·R within +2.2% (+8.7%
+       before, limit 5%), pump record at ss_hot. Fixed on the pump's own bench.
+   * - M3
+     - The seeds bench's currents were not the pump currents (8.52 against 6.78 µA on the
+       nominal part), a rerun with another header read 4.83 µA, and seeds failed their
+       operating point with only the detector mismatched.
+     - High
+     - Currents from DC operating points with the detector's outputs held, the offset from
+       three comparisons (100 ps step, on time first) started from a reset with the outputs
+       held, both modes in one deck a seed, every seed counted, and a check that the
+       charge-difference currents agree with DC within 10% on the part without mismatch.
+     - Seeds records on the first pump: the agreement check met at tt and ss_hot (+1.5 to +4.6%),
+       seed 1 repeats exactly; 13 of 50 seeds failed their operating point at tt and 1 at
+       ss_hot (``doc/runs/seeds_tt.txt``, ``seeds_ss_hot.txt``). Open: every seed on the
+       revised pump, the cost inside the spur bench's minutes, and the seeds in the signoff
+       runs (``signoff/pending``).
+   * - M4
+     - With PHOK held low the sequencer cycled from CLOSE to STEP every 512 cycles without end,
+       CKEN shut and no status bit set.
+     - High
+     - Three failed closes in a row stop the retries with PRESET held and CKEN low, and set
+       STATUS bit 5 (CLOSE_FAILED); a lock clears the count, a new request the flag. The
+       quarter-current integral sinks are part of M1.
+     - Logic bench cases ``phok_low_in_fallback`` (flag after exactly three closes, nothing moves
+       for 6 µs after) and ``close_retried_once`` (lock on the second close, no flag), record
+       ``doc/runs/logic_tt.txt``: 15 cases, failures 0, no unknown output after reset. Fixed.
+   * - M5
+     - The settling run stopped at a time set in advance while the error still decayed, so the
+       tt lock figure (18.3 ps) and its -15.0 ps "offset" were the tail.
+     - High
+     - The run halts every 16 ns and ends when the pair-mean error's drift over the last 32
+       comparisons leaves at most 1 ps of tail on the filter's zero, R1·C1·Ip/(Ip + Ii); a run
+       that reaches 3 R1·C1 after the slew without it fails the bench.
+     - Loop records on the first pump (``doc/runs/loop_*.txt``): settled offset -3.46, -2.84 and
+       +3.02 ps and lock_error_ps 3.79, 3.04 and 3.89 at tt, ss_hot and ff_cold; the settling
+       run costs 1.41, 1.28 and 1.00 times its former CPU. The signoff run of this revision
+       judges lock at every corner on the criterion. Fixed.
