@@ -180,7 +180,10 @@ listed as open, and its rule stands in ``signoff/pending``.
        the part without mismatch moved a seed's comparison charges by up to 47 aC at ss_hot (Design
        failures, Loop and benches). The UP sinks follow
        one replica fin, and the dummy nodes' followers do not hold the idle UP/DN difference.
-       Open: the pump's next revision needs one DC state under mismatch.
+       The unit-sink revision (M1, M2) gives every seed one DC state in the pump bench's own
+       deck, with the dummy nodes within 20 mV of VI and an offset estimate of 2.3 to 4.0 ps
+       from the UP/DN difference over a 50 ps overlap (``doc/runs/pump_seeds_*.txt``). Open:
+       the seeded charge balance with the detector on the revised pump (M3).
    * - D2
      - The VBP buffer's replica against the amplifier's moves the ring 12 to 17% at fixed VCTRL.
      - High
@@ -344,7 +347,9 @@ listed as open, and its rule stands in ``signoff/pending``.
        devices in ``spice/cp.sp``. The spur bench's seeds (records of commit fcee376, the
        seeds that ran, D1): the larger pump error's |mean| + 3σ is 165.3% at tt, 125.6% at
        ss_hot and 145.1% at ff_cold against 12%, with the dummy nodes running off in most
-       seeds. Open.
+       seeds. With the unit sinks (M1) the pump bench's DC currents over seeds 1 to 50 give
+       9.35, 11.36 and 10.22% at tt, ss_hot and ff_cold. Open until the spur bench's seeds
+       judge pump_mismatch in the signoff runs (M3).
    * - P4
      - At ss_hot a legal 4 GHz request can fall outside the outer levels' bracket.
      - High

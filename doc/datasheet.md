@@ -2,9 +2,9 @@
 
 Gusedge is a self-biased ring PLL for ASAP7 that makes a per-tile clock of 2.0 to 4.0 GHz in
 steps of 0.5 GHz from a 250 MHz differential reference. Every figure here is from the schematic
-(pre-layout, ideal R and C, 0.15 fF on every net) or from the edge-by-edge model, and names the
-run that made it. The spur and mismatch benches, the logic's flow and the jitter estimate are not
-built yet; their rows stand open in `signoff/pending`.
+(pre-layout, ideal R and C, a wire load on every net) or from the edge-by-edge model, and names
+the run that made it. The seeded static offset and pump error in the signoff runs, the logic's
+flow and the jitter estimate are not done yet; their rows stand open in `signoff/pending`.
 
 ## Ports
 
@@ -107,12 +107,36 @@ other runs are transistors throughout). The codes and the preset level are the l
 | Supply power | 1.41 mW | transistor_nostep |
 | Model against transistors after the step | 3.85% of the step | model and transistor |
 
-The settling run lasts twice the integral pump's slew from the preset level to lock plus 1.5
-times R1*C1 after the release. In the loop records of commit fcee376 it ran to 510 ns at tt, 678
-ns at ss_hot and 417 ns at ff_cold, and held 18.3, 6.58 and 4.44 ps over the last 32
-comparisons. The lock plot below is from the tt record.
+The settling run halts every 16 ns and ends once the pair-mean error has stopped drifting: the
+drift over the last 32 comparisons must leave at most 1 ps of tail on the filter's zero,
+R1·C1·Ip/(Ip + Ii) (126 ns at tt). A run that has not settled 3 R1·C1 after the slew fails. Lock
+is the largest pair mean of that settled window, and the settled offset is its mean. With the
+first pump (loop records of commits 5fb93b9, bc93d09 and 963c395) the runs settled at 730, 878
+and 418 ns at tt, ss_hot and ff_cold, with a settled offset of -3.46, -2.84 and +3.02 ps and
+lock at 3.79, 3.04 and 3.89 ps. The run stopped at a fixed time before, and its 18.3 ps at tt was
+the tail (Design failures, Loop and benches). The lock plot below is from the tt record.
 
 ![Lock at tt](plots/lock_tt.png)
+
+## Charge pump under mismatch
+
+Each pump's UP sinks are one-fin units at 0.2 µA, two a code step, with every bit's units on one
+shared resistor of 0.08 V. In fallback the integral sinks run at a quarter of that current on a
+series resistor three times larger, which keeps their 0.08 V. A servo holds a replica of 32 DN
+units into 64 sink units at VI, so UP matches DN at the operating VCTRL. The V/R references use
+four times the devices of the first revision in every group. The pump bench's DC currents over
+seeds 1 to 50 at the 4 GHz codes (records `doc/runs/pump_seeds_CORNER.txt`,
+`make record-pump_seeds-CORNER`, every seed run) give, as |mean| + 3σ of each current's error
+against the part without mismatch:
+
+| Current | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Worst of the four, both modes (limit 12%) | 9.35% (double-edge proportional UP) | 11.36% (fallback integral UP) | 10.22% (double-edge proportional UP) |
+| Nominal, double-edge integral / proportional (tt) | 6.72 / 7.57 µA | | |
+| Nominal, fallback integral / proportional (tt) | 1.62 / 7.97 µA | | |
+
+These are the pump's own bench. The specification's pump_mismatch and static_offset rows are
+judged by the spur bench's seeds, which are not yet part of the signoff runs (`signoff/pending`).
 
 ## Register map
 
