@@ -206,7 +206,7 @@ def pump_state(corner, folder, settings, name, vctrl=None):
     deck = "\n".join([
         "Gusedge pump at its operating point", spicerun.header(None if spicerun.under_signoff() else corner),
         ".param mm=0", "* 10 Gohm on every node: 30 pA at 0.3 V, and ff_cold's operating point converges",
-        ".option rshunt=1e10", f".include {spicerun.cells(folder, merged=True)}", f"Vdd VDD 0 {vdd}", *sources, *held,
+        ".option rshunt=1e10", f".include {spicerun.cells(folder)}", f"Vdd VDD 0 {vdd}", *sources, *held,
         "xcp " + " ".join("0" if port == "VSS" else port for port in ports) + " cp",
         ".control", "op", "print v(VI) v(VP)"] + [f"print v(xcp.{node})" for node in nodes] + [".endc", ".end"]) + "\n"
     with slot():
@@ -362,7 +362,9 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
     vdd = spicerun.corners()[corner]["vdd"]
     lines = [title, spicerun.header(None if spicerun.under_signoff() else corner), ".param mm=0",
              f".option {options}" + (" minbreak=1e-15" if settle else "")]
-    # parallel copies merged: every loop deck runs without mismatch (Design failures, Loop and benches)
+    # Parallel copies merged, since no loop deck runs with mismatch. The operating-point decks keep
+    # the cells as drawn: merged, the pump's operating point failed at ff_cold (Design failures,
+    # Loop and benches), and these decks start from uic instead.
     cells = spicerun.cells(folder, merged=True)
     if settle:
         lines += [f".include {cells}", f".include {BEHAV / 'oscdiv.sp'}", f".include {settings['oscdiv_table']}",

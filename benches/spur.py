@@ -286,7 +286,7 @@ def spur_deck(corner, folder, settings, duty, double_edge, phase, stop, state):
         "Gusedge reference path, detector, pumps, filter and bias at a divider phase",
         head(corner), ".param mm=0",
         ".option method=trap minbreak=1e-15",
-        f".include {settings['cells']}",
+        f".include {settings['cells_merged']}",
         f".include {settings['top']}",
         "",
         "* SUPPLY AND CONTROLS",
@@ -660,8 +660,10 @@ def main(argv=None):
     try:
         settings = operating_point(corner, folder)
         # the shared files are written once, before the runs that read them start side by side
-        # mismatch off in every spur run, so the parallel copies are merged
-        settings.update(cells=spicerun.cells(folder, merged=True), top=spur_top(folder))
+        # The spur runs start from uic without mismatch, so their cells have parallel copies merged; the
+        # pump's operating point keeps them as drawn (Design failures, Loop and benches).
+        settings.update(cells=spicerun.cells(folder), cells_merged=spicerun.cells(folder, merged=True),
+                        top=spur_top(folder))
         print(f"run vco: band {settings['band']}, counts at PSEL 0 and 7 {settings['counts'][0]} and"
               f" {settings['counts'][1]}; codes ICPI, ICPP double-edge {settings['codes'][True]}, fallback"
               f" {settings['codes'][False]}; VCTRL for 4 GHz {settings['vctrl']:.4f} V, Kvco"

@@ -82,7 +82,7 @@ def plain_deck(name, corner, folder, params=None, extra=""):
             raise ParameterError(f"{name}.sp has no parameter {key}")
     title, body = text.split("\n", 1)
     head = spicerun.header() if spicerun.under_signoff() else spicerun.header(corner)
-    return f"{title}\n{head}.param mm=0\n.include {spicerun.cells(folder, merged=True)}\n{extra}{body}"
+    return f"{title}\n{head}.param mm=0\n.include {spicerun.cells(folder)}\n{extra}{body}"
 
 
 def read_columns(path, columns):

@@ -571,6 +571,16 @@ Figures name the run or bench that showed them.
     1093 s of CPU. The CI of the commit before it (9345185) took 39.6 minutes and failed on
     the spur search (Loop and benches). CPU seconds grow with the machine's load: the same tt
     settling deck took 1747 s of CPU beside ten other runs and 897 s in that CI.
+  - **Merged cells in every deck without mismatch failed the model's pump deck at ff_cold.** The
+    unit-sink pump has 1075 devices against 410, and at tt and duty 0.50 its spur runs took 114
+    and 159 s of CPU as drawn against 41 and 36 s merged (spur_de_dbc -67.486 against -67.474
+    dBc), so we merged the parallel copies in the spur runs, the model's block decks and every
+    loop deck (commits 382eac5 and the one after it). A trial of the model's pump and preset decks
+    at ff_cold then stopped on the pump's operating point ('trouble with node xcp.presetb'), as
+    the m=N netlist did above, while ss_hot ran. The clean-clone CI started on those commits was
+    stopped. Fix: only decks that start from uic take the merged cells (the spur runs, the
+    settling run and the transistor runs); every operating-point deck, and the model's block
+    decks, keep the cells as drawn.
 - **The seeds bench's currents were not the pumps' currents** (Design review, M3). On the part
   without mismatch at tt the balance deck's 15 ps step read UP 8.52/9.51 µA and DN 6.68/7.57 µA
   (integral/proportional), where DC operating points give 6.78/7.64 µA both ways, and on the
