@@ -69,8 +69,9 @@ Run `settle` holds every block on transistors except the ring and the dividers, 
 behavioural oscillator fitted to the oscillator bench at that corner. It starts in PRESET at the
 level and codes that the logic's functions choose after their confirming counts, with the pump
 at its own PRESET operating point, holds PRESET for the 16-cycle confirming count, releases it
-and runs until the release plus twice the integral pump's slew from the level to lock plus 1.5
-times the filter's R1*C1 at that corner, since the last of the error decays on the loop's zero. Runs `transistor` and `transistor_nostep` are every block on transistors, with the
+and runs until it has settled: it halts every 16 ns, and ends once the pair-mean error's drift
+over the last 32 comparisons leaves at most 1 ps of tail on the filter's zero (Acceptance
+criteria, Settled lock). A run that has not settled 3 R1*C1 after the slew fails the bench. Runs `transistor` and `transistor_nostep` are every block on transistors, with the
 pump started at its idle operating point: after two short runs that put the ring on 4 GHz and
 the reference on the divider's predicted edges, the loop closes and ten reference cycles follow,
 one run with a 50 ps reference step and its twin without. They run beside the settling run. The
@@ -112,12 +113,13 @@ wrote it:
 | `make records` | every `record-divider-CORNER`, `record-refpath-CORNER` and `record-model-CORNER` below | |
 | `make record-divider-CORNER` | `divider_CORNER.txt` | about 11 CPU-minutes a corner |
 | `make record-refpath-CORNER` | `refpath_CORNER.txt` | 8 to 12 CPU-minutes a corner with one job (`REFPATH_JOBS=1`) |
-| `make record-pump-CORNER` | `pump_CORNER.txt` | 9 to 13 CPU-minutes a corner |
+| `make record-pump-CORNER` | `pump_CORNER.txt` | 14 to 17 CPU-minutes a corner on the unit-sink pump (records of commits ee3b863, 8da41f7 and 40a9db7) |
+| `make record-pump_seeds-CORNER` | `pump_seeds_CORNER.txt`, the four pump currents of both modes over seeds 1 to 50 from DC operating points | 7 to 17 CPU-minutes a corner, one process |
 | `make record-model-CORNER` | `model_CORNER.txt` | 12 to 18 CPU-minutes a corner, 6.5 to 11.5 minutes |
-| `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 64 to 74 CPU-minutes a corner, 26 to 35 minutes on up to four cores, with 0.3 µs settling runs (records of commits 994cccd, 9ecf43e and 0b16f44); in the signoff run of dc71620, with the present settling length, 45 to 63 minutes |
+| `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 17 to 22 minutes of wall time on two cores with `LOOP_JOBS=2`, the settling run 900 to 1105 s of CPU (records of commits 5fb93b9, bc93d09 and 963c395, first pump) |
 | `make record-refskew-CORNER` | `refskew_CORNER.txt`, skew over seeds 1 to 200 | 6 to 9 CPU-minutes a corner, 3 to 5 minutes on two cores |
 | `make record-spur-CORNER` | `spur_CORNER.txt`, spurs at three duties and both modes, then the 50 seeds' charge balance | 19 to 55 CPU-minutes a corner in the records; at tt and ss_hot they stopped at a seed whose operating point failed, and the ff_cold run was stopped at 30 minutes among failing seeds |
-| `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds' charge balance alone | 20 to 45 CPU-minutes a corner, 23 to 48 minutes on two cores (records of commit fcee376, on a loaded machine) |
+| `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds alone: both modes' DC currents at held detector states and the charge balance | 1711 s of CPU at ss_hot and 5573 s at tt on the first pump, where seeds failed their operating points (records of commits 940cd8b and cfa36c7) |
 | `make crossings` | `BENCH_CROSSING.txt` for the vco, divider, refpath and pump benches at the four crossings of `benches/crossings.toml` (slow and cold, fast and hot at 0.665 V, passives -20% at ss and +20% at ff) | about two hours on two cores |
 | `make record-logic` | `logic_tt.txt` | about 2 CPU-minutes |
 | `make signoff-table` | `signoff_table.md` and `signoff_values.csv`, the table and values of the last `make signoff` (`SIGNOFF_RECORD=NAME` for another name) | none |
