@@ -31,18 +31,24 @@ the fallback Ii·R at code 8 and 0.665 V (within 5%) are judged at ss_hot as at 
 
 Criteria for the spur bench's seeded part (static_offset, pump_mismatch) and its cost.
 
-The seeded part runs one deck a part (the part without mismatch, seed 1 twice, then seeds 1 to
-50), and each deck holds both modes' DC currents and comparisons. We judge these criteria on the
+The seeded part runs one deck a mode for each part (the part without mismatch, seed 1 twice,
+then seeds 1 to 50), so every mode's operating points start from a fresh analysis state. Each
+deck holds the mode's two DC currents and its three comparisons. We judge these criteria on the
 records of `make record-seeds-CORNER`, tt first, then ss_hot and ff_cold.
 
 - Every seed of 1 to 50 runs in both modes. A seed whose run or figures fail is printed, and the
   bench then prints neither figure and fails.
+- Every part's two decks run at their first attempt (the record prints the parts that needed
+  another).
 - Seed 1 run twice repeats every number exactly, and seeds 1 and 2 differ.
 - On the part without mismatch, each of the four pump currents read from the charge differences
   of the three comparisons (100 ps step) lies within 10% of its DC value, in both modes. The
   bench fails when one does not.
-- Cost at tt, the ring runs for the operating point left out: the whole seeded run (52 decks on
-  two threads) takes at most 1500 s of CPU and 15 minutes of wall time.
+- On the part without mismatch at tt, each mode's offset lies within 0.5 ps of the former deck,
+  which took both modes in one session (-0.53 ps double-edge, -1.24 ps fallback, in a run of
+  that deck on this pump that was not recorded).
+- Cost at every corner, the ring runs for the operating point left out: the 52 parts (104 decks
+  on two threads) take at most 1500 s of CPU.
 
 ## Settled lock
 
