@@ -163,7 +163,7 @@ $(SPUR_RECORDS): record-spur-%:
 	$(call record,spur,$*,$(PYTHON) benches/spur.py --corner $* --folder build/spur/$*)
 
 # The spur bench's seeds alone at one corner (static_offset and pump_mismatch): the ring runs for
-# the codes, then the 52 balance decks, both modes each, on two ngspice processes.
+# the codes, then the 52 parts' balance decks, one a mode, on two ngspice processes.
 SEEDS_RECORDS := $(CORNERS:%=record-seeds-%)
 .PHONY: $(SEEDS_RECORDS)
 $(SEEDS_RECORDS): record-seeds-%:

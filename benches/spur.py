@@ -67,10 +67,11 @@ COMPARISON_PERIOD = {True: PERIOD / 2, False: PERIOD}
 # gmin stepping fails after up to 30 s of CPU, and source stepping or 1 us of transient finds the
 # same point (seed 1 at tt: currents within 0.01%, dummy nodes within 0.02 mV).
 OPTRAN = {"gmin": "optran 0 1 1 100n 10u 0", "transient": "optran 1 0 1 10n 1u 0"}
-# Shunt (ohms on every node) and method of each attempt, tried in turn, for the part without
-# mismatch and for the seeds
+# Shunt (ohms on every node) and method of each attempt of one mode's deck, tried in turn, for the
+# part without mismatch and for the seeds. A seed's deck that failed both methods at tt (seed 8)
+# failed every other shunt and start too, at about 230 s of CPU an attempt, so it gets no third.
 ATTEMPTS = {True: ((1e10, "gmin"), (1e10, "transient"), (1e11, "gmin")),
-            False: ((1e10, "transient"), (1e10, "gmin"), (1e11, "transient"))}
+            False: ((1e10, "transient"), (1e10, "gmin"))}
 DUMMY_BOUND = 1e-3  # volts: the proportional dummy node's move from the first window's start to the last one's end
 AGREEMENT_PCT = 10.0  # the part without mismatch: each current from charge differences against DC
 # Largest time step of the comparison runs, as for the ripple runs (5 ps stopped at ff_cold)
@@ -390,13 +391,13 @@ def settled_spur(corner, folder, settings, duty, double_edge):
 
 
 # CHARGE BALANCE DECK
-def balance_deck(corner, settings, seed):
-    """benches/decks/spur_balance.sp at this corner, with one seed's draws (mm=1), or none for seed None."""
+def balance_deck(corner, settings, seed, double_edge):
+    """benches/decks/spur_balance.sp at this corner in one mode, with one seed's draws (mm=1), or none for seed None."""
     text = (DECKS / "spur_balance.sp").read_text()
     title, body = text.split("\n", 1)
-    (icpi_de, icpp_de), (icpi_fb, icpp_fb) = settings["codes"][True], settings["codes"][False]
-    params = {"vctrl": f"{settings['vctrl']:.5f}", "icpi_de": icpi_de, "icpp_de": icpp_de, "icpi_fb": icpi_fb,
-              "icpp_fb": icpp_fb, "step": f"{BALANCE_STEP * 1e12:g}p", "width": f"{BALANCE_WIDTH * 1e12:g}p",
+    icpi, icpp = settings["codes"][double_edge]
+    params = {"vctrl": f"{settings['vctrl']:.5f}", "de": int(double_edge), "icpi": icpi, "icpp": icpp,
+              "step": f"{BALANCE_STEP * 1e12:g}p", "width": f"{BALANCE_WIDTH * 1e12:g}p",
               "gap": f"{BALANCE_GAP * 1e9:g}n", "start": f"{BALANCE_START * 1e9:g}n", "mm": 0 if seed is None else 1}
     for key, value in params.items():
         body, count = re.subn(rf"(^\.param .*\b{key}=)\S+", rf"\g<1>{value}", body, count=1, flags=re.MULTILINE)
@@ -434,25 +435,25 @@ def attempt_cpu(path):
     return float(found[-1]) if found else 0.0
 
 
-def balance_run(corner, folder, settings, seed, name):
-    """One part's DC currents, comparison charges and start, in both modes, and the run's CPU seconds.
+def mode_run(corner, folder, settings, seed, name, double_edge):
+    """One mode's deck of one part, tried as ATTEMPTS lists: (log, run folder, attempts, CPU seconds).
 
-    Currents and charges are those taken out of VI and VP. A mismatched part's operating point can
-    fail every stepping method and then pass with the node shunts one decade away (seed 3 at tt
-    failed with VCTRL 10 uV from a run that passed), so a failed run is tried again as ATTEMPTS
-    lists; the shunts carry at most 0.3 nA.
+    A mismatched part's operating point can fail one stepping method and pass by the other, and
+    the part without mismatch once passed only with the node shunts one decade away (seed 3 at tt,
+    old pump); the shunts carry at most 0.3 nA.
     """
     attempts = ATTEMPTS[seed is None]
     cpu = 0.0
+    tag = "de" if double_edge else "fb"
     for attempt, (shunt, method) in enumerate(attempts):
-        deck = balance_deck(corner, settings, seed)
+        deck = balance_deck(corner, settings, seed, double_edge)
         for old, new in ((".option rshunt=1e10 ", f".option rshunt={shunt:g} "), (OPTRAN["gmin"], OPTRAN[method])):
             if old not in deck:
                 raise BenchError(f"spur_balance.sp has no line with {old}")
             deck = deck.replace(old, new, 1)
-        run_folder = pathlib.Path(folder) / f"{name}_{attempt}"
+        run_folder = pathlib.Path(folder) / f"{name}_{tag}_{attempt}"
         # a waveform left by an earlier bench run in this folder must never be read as this run's
-        for old_wave in run_folder.glob("balance_m*.raw"):
+        for old_wave in run_folder.glob("balance*.raw"):
             old_wave.unlink()
         try:
             log = spicerun.run(deck, run_folder, name)
@@ -464,17 +465,31 @@ def balance_run(corner, folder, settings, seed, name):
                 error.cpu_s = cpu
                 raise
             continue
-        break
-    cpu += spicerun.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
-    part = {"attempts": attempt + 1}
+        cpu += spicerun.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
+        return log, run_folder, attempt + 1, cpu
+
+
+def balance_run(corner, folder, settings, seed, name):
+    """One part's DC currents, comparison charges and start, in both modes, and the runs' CPU seconds.
+
+    Currents and charges are those taken out of VI and VP. Each mode is its own deck, double-edge
+    first; a part whose double-edge deck fails every attempt does not run its fallback deck.
+    """
+    part, cpu = {"attempts": 0}, 0.0
     for double_edge in MODES:
-        flag = int(double_edge)
-        states = [echoed(log, f"dc_m{flag}_s{state}", 2) for state in (1, 2)]
-        up_start, dn_start, dummy_start, dummy_end = echoed(log, f"state_m{flag}", 4)
+        try:
+            log, run_folder, attempts, cost = mode_run(corner, folder, settings, seed, name, double_edge)
+        except spicerun.SimulationError as error:
+            error.cpu_s = cpu + getattr(error, "cpu_s", 0.0)
+            raise
+        cpu += cost
+        part["attempts"] = max(part["attempts"], attempts)
+        states = [echoed(log, f"dc_s{state}", 2) for state in (1, 2)]
+        up_start, dn_start, dummy_start, dummy_end = echoed(log, "state", 4)
         if max(up_start, dn_start) > corner_vdd(corner) / 2:
             raise BenchError(f"run {name}: UP {up_start:.3f} V, DN {dn_start:.3f} V at the first window;"
                              " the detector did not leave its reset")
-        wave = waveform.read_raw(run_folder / f"balance_m{flag}.raw")
+        wave = waveform.read_raw(run_folder / "balance.raw")
         edges = [BALANCE_START + index * BALANCE_GAP for index in range(4)]
         mode = {"dc": {}, "charges": {}, "dummy_move": dummy_end - dummy_start}
         for column, (pump, vector) in enumerate((("int", "i(vvi)"), ("prop", "i(vvp)"))):

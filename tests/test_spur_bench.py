@@ -75,16 +75,29 @@ def test_echoed_missing_or_garbled_line_fails(log):
 
 
 # DECK
-def test_balance_deck_sets_both_modes_and_the_seed():
+def test_balance_deck_sets_one_mode_and_the_seed():
     settings = {"vctrl": 0.247, "codes": {True: (17, 19), False: (16, 20)}, "detector_cells": "cells.spice"}
-    deck = spur.balance_deck("tt", settings, 7)
+    deck = spur.balance_deck("tt", settings, 7, True)
     lines = deck.splitlines()
     assert lines[1] == ".option seed=7" and deck.count("seed=") == 1
-    assert "icpi_de=17 icpp_de=19 icpi_fb=16 icpp_fb=20" in deck and "vctrl=0.24700" in deck
+    assert "de=1 icpi=17 icpp=19" in deck and "vctrl=0.24700" in deck
     assert f"step={STEP * 1e12:g}p" in deck and "mm=1" in deck
     assert "tran 1p $&d 0 5p" in deck
-    assert ".param vctrl=0.24700" in spur.balance_deck("ff_cold", settings, None).replace("mm=0", "")
-    assert "tran 1p $&d 0 3.33p" in spur.balance_deck("ff_cold", settings, None)
+    fallback = spur.balance_deck("ff_cold", settings, None, False)
+    assert "de=0 icpi=16 icpp=20" in fallback and "mm=0" in fallback and "seed=" not in fallback
+    assert "tran 1p $&d 0 3.33p" in fallback
+
+
+def test_balance_deck_code_bits():
+    # the deck's own bit expressions, evaluated as ngspice's floor() does
+    text = (spur.DECKS / "spur_balance.sp").read_text()
+    for code in (1, 16, 17, 19, 30, 31):
+        bits = []
+        for bit in range(5):
+            line = next(line for line in text.splitlines() if line.startswith(f"vi{bit} "))
+            expression = line.split("{", 1)[1].rsplit("}", 1)[0].replace("icpi", str(code)).replace("vdd", "1")
+            bits.append(int(eval(expression, {"floor": lambda value: value // 1})))
+        assert sum(bit << index for index, bit in enumerate(bits)) == code
 
 
 # SEEDS

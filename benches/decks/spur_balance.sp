@@ -1,13 +1,9 @@
-* spur_balance: pump currents at set detector states and the charge of each comparison into the held filter nodes, both modes
-.param vctrl=0.25 icpi_de=16 icpp_de=16 icpi_fb=16 icpp_fb=16 step=100p width=60p gap=1n mm=0
+* spur_balance: pump currents at set detector states and the charge of each comparison into the held filter nodes, one mode
+.param vctrl=0.25 de=1 icpi=16 icpp=16 step=100p width=60p gap=1n mm=0
 .param start=0.5n release=0.4n
 .csparam vddc={vdd}
 .csparam gap={gap}
 .csparam start={start}
-.csparam icpi_de={icpi_de}
-.csparam icpp_de={icpp_de}
-.csparam icpi_fb={icpi_fb}
-.csparam icpp_fb={icpp_fb}
 * 10 Gohm on every node keeps the operating point's matrix regular (30 pA at 0.3 V)
 .option rshunt=1e10 method=trap
 
@@ -22,19 +18,19 @@ Cw2 out vss {cwire_layout}
 .ends edgedrive
 
 * SUPPLY, MODE AND CODES
-* the control block sets the mode and both pumps' code bits before each analysis
+* one mode a deck: de is 1 in double-edge mode, and the code bits come from icpi and icpp
 vdd vdd 0 {vdd}
-vmode mode 0 {vdd}
-vi0 ci0 0 0
-vi1 ci1 0 0
-vi2 ci2 0 0
-vi3 ci3 0 0
-vi4 ci4 0 0
-vp0 cp0 0 0
-vp1 cp1 0 0
-vp2 cp2 0 0
-vp3 cp3 0 0
-vp4 cp4 0 0
+vmode mode 0 {de*vdd}
+vi0 ci0 0 {(floor(icpi/1) - 2*floor(icpi/2))*vdd}
+vi1 ci1 0 {(floor(icpi/2) - 2*floor(icpi/4))*vdd}
+vi2 ci2 0 {(floor(icpi/4) - 2*floor(icpi/8))*vdd}
+vi3 ci3 0 {(floor(icpi/8) - 2*floor(icpi/16))*vdd}
+vi4 ci4 0 {(floor(icpi/16) - 2*floor(icpi/32))*vdd}
+vp0 cp0 0 {(floor(icpp/1) - 2*floor(icpp/2))*vdd}
+vp1 cp1 0 {(floor(icpp/2) - 2*floor(icpp/4))*vdd}
+vp2 cp2 0 {(floor(icpp/4) - 2*floor(icpp/8))*vdd}
+vp3 cp3 0 {(floor(icpp/8) - 2*floor(icpp/16))*vdd}
+vp4 cp4 0 {(floor(icpp/16) - 2*floor(icpp/32))*vdd}
 
 * REFERENCE AND DIVIDER PULSES
 * A pulse on both inputs at 0.1 ns resets the detector. Three comparisons follow a gap apart,
@@ -76,79 +72,62 @@ sdnb dnb fdnb held 0 hold on
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control
-* Operating points by gmin stepping, then source stepping, then 10 us of transient. The direct
-* Newton iteration is left out: it starts from the last analysis' solution, and after the
-* double-edge transient the fallback operating points then failed. The bench writes this line
-* for the mismatched parts, whose gmin stepping fails.
+* Operating points by gmin stepping, then source stepping, then 10 us of transient. The bench
+* writes this line by kind of part. One deck takes one mode, since in one session the direct
+* Newton iteration starts from the last analysis' solution, and after the double-edge transient
+* the fallback operating points failed every method.
 optran 0 1 1 100n 10u 0
-* i(vvi) and i(vvp) are the currents that the pumps take out of VI and VP; mode 1 is double-edge
-* mode, and state 1 holds UP and 2 DN. The transient's operating point, its first point, is the
-* idle state's.
+* i(vvi) and i(vvp) are the currents that the pumps take out of VI and VP. State 1 holds UP and
+* 2 DN. The transient's operating point, its first point, is the idle state's.
 let a = start
 let b = a + gap
 let c = b + gap
 let d = c + gap
-foreach mode 1 0
-  let de = $mode
-  alter vmode dc=de*$&vddc
-  let ci = de*icpi_de + (1 - de)*icpi_fb
-  let cp = de*icpp_de + (1 - de)*icpp_fb
-  alter vi0 dc=(ci - 2*floor(ci/2))*$&vddc
-  alter vi1 dc=(floor(ci/2) - 2*floor(ci/4))*$&vddc
-  alter vi2 dc=(floor(ci/4) - 2*floor(ci/8))*$&vddc
-  alter vi3 dc=(floor(ci/8) - 2*floor(ci/16))*$&vddc
-  alter vi4 dc=(floor(ci/16) - 2*floor(ci/32))*$&vddc
-  alter vp0 dc=(cp - 2*floor(cp/2))*$&vddc
-  alter vp1 dc=(floor(cp/2) - 2*floor(cp/4))*$&vddc
-  alter vp2 dc=(floor(cp/4) - 2*floor(cp/8))*$&vddc
-  alter vp3 dc=(floor(cp/8) - 2*floor(cp/16))*$&vddc
-  alter vp4 dc=(floor(cp/16) - 2*floor(cp/32))*$&vddc
 
-  * DC CURRENTS AT EACH DETECTOR STATE
-  foreach state 1 2
-    let upon = ($state eq 1)
-    let dnon = ($state eq 2)
-    alter vfup dc=upon*$&vddc
-    alter vfupb dc=(1 - upon)*$&vddc
-    alter vfdn dc=dnon*$&vddc
-    alter vfdnb dc=(1 - dnon)*$&vddc
-    * A failed operating point leaves the 1 A placeholder, and the run stops there rather than
-    * spend its CPU on the rest.
-    let out_vi = 1
-    let out_vp = 1
-    op
-    let out_vi = i(vvi)
-    let out_vp = i(vvp)
-    if abs(out_vi) > 0.5
-      echo "Error: operating point failed, run stopped"
-      rusage time
-      quit
-    end
-    echo "dc_m{$mode}_s{$state} = $&out_vi $&out_vp"
-    destroy all
-  end
-
-  * COMPARISONS FROM THE IDLE STATE
-  alter vfdn dc=0
-  alter vfdnb dc=$&vddc
-  * largest step: the bench writes it by process (5 ps, 3.33 ps at ff)
-  let points = 0
-  tran 1p $&d 0 5p
-  let points = length(time)
-  if points < 2
-    echo "Error: transient failed, run stopped"
+* DC CURRENTS AT EACH DETECTOR STATE
+foreach state 1 2
+  let upon = ($state eq 1)
+  let dnon = ($state eq 2)
+  alter vfup dc=upon*$&vddc
+  alter vfupb dc=(1 - upon)*$&vddc
+  alter vfdn dc=dnon*$&vddc
+  alter vfdnb dc=(1 - dnon)*$&vddc
+  * A failed operating point leaves the 1 A placeholder, and the run stops there rather than
+  * spend its CPU on the rest.
+  let out_vi = 1
+  let out_vp = 1
+  op
+  let out_vi = i(vvi)
+  let out_vp = i(vvp)
+  if abs(out_vi) > 0.5
+    echo "Error: operating point failed, run stopped"
     rusage time
     quit
   end
-  meas tran up_start find v(up) at=$&a
-  meas tran dn_start find v(dn) at=$&a
-  meas tran dummy_start find v(xcp.dummy_p) at=$&a
-  meas tran dummy_end find v(xcp.dummy_p) at=$&d
-  echo "state_m{$mode} = $&up_start $&dn_start $&dummy_start $&dummy_end"
-  write balance_m{$mode}.raw i(vvi) i(vvp)
-  echo "points_m{$mode} = $&points"
+  echo "dc_s{$state} = $&out_vi $&out_vp"
   destroy all
 end
+
+* COMPARISONS FROM THE IDLE STATE
+alter vfdn dc=0
+alter vfdnb dc=$&vddc
+* largest step: the bench writes it by process (5 ps, 3.33 ps at ff)
+let points = 0
+tran 1p $&d 0 5p
+let points = length(time)
+if points < 2
+  echo "Error: transient failed, run stopped"
+  rusage time
+  quit
+end
+meas tran up_start find v(up) at=$&a
+meas tran dn_start find v(dn) at=$&a
+meas tran dummy_start find v(xcp.dummy_p) at=$&a
+meas tran dummy_end find v(xcp.dummy_p) at=$&d
+echo "state = $&up_start $&dn_start $&dummy_start $&dummy_end"
+write balance.raw i(vvi) i(vvp)
+echo "points = $&points"
+destroy all
 rusage time
 echo "spur_balance done"
 .endc
