@@ -148,3 +148,53 @@ def test_report_agreement_miss_fails_the_bench(capsys, value):
 
 def test_report_agreement_within_bound_passes(capsys):
     assert spur.report_seeds("tt", stats(agreement=-spur.AGREEMENT_PCT + 0.1)) == 0
+
+
+# ONE PART'S DECKS
+LOG = ("dc_s1 = 7E-06 8E-06\ndc_s2 = -6E-06 -8E-06\nstate = 1E-06 1E-06 0.247 0.2471\n"
+       "Total analysis time (seconds) = 20\nspur_balance done\n")
+
+
+def fake_wave(path):
+    time = np.linspace(0, 4e-9, 401)
+    return {name: spur.waveform.Trace(time, np.zeros_like(time)) for name in ("i(vvi)", "i(vvp)")}
+
+
+def fake_modes(monkeypatch, logs):
+    ran = []
+
+    def fake(corner, folder, settings, seed, name, double_edge):
+        ran.append(double_edge)
+        found = logs[double_edge]
+        if isinstance(found, Exception):
+            found.cpu_s = 30.0
+            raise found
+        return found, folder, 1, 20.0
+
+    monkeypatch.setattr(spur, "mode_run", fake)
+    monkeypatch.setattr(spur.waveform, "read_raw", fake_wave)
+    monkeypatch.setattr(spur, "corner_vdd", lambda corner: 0.7)
+    return ran
+
+
+def test_balance_run_reads_each_mode(monkeypatch, tmp_path):
+    fake_modes(monkeypatch, {True: LOG, False: LOG.replace("7E-06", "2E-06")})
+    part, cpu = spur.balance_run("tt", tmp_path, {}, 3, "balance_seed3")
+    assert cpu == 40.0 and part["attempts"] == 1
+    assert part[True]["dc"]["int"][:2] == (7e-6, -6e-6) and part[False]["dc"]["int"][0] == 2e-6
+    assert part[True]["dc"]["prop"][:2] == (8e-6, -8e-6)
+
+
+def test_balance_run_skips_fallback_after_a_failed_double_edge_deck(monkeypatch, tmp_path):
+    ran = fake_modes(monkeypatch, {True: spur.spicerun.SimulationError("op failed"), False: LOG})
+    with pytest.raises(spur.spicerun.SimulationError) as error:
+        spur.balance_run("tt", tmp_path, {}, 8, "balance_seed8")
+    assert ran == [True] and error.value.cpu_s == 30.0
+
+
+@pytest.mark.parametrize("log", [LOG.replace("dc_s2 = -6E-06 -8E-06\n", ""), LOG.replace("-6E-06", "-6E-0x6"),
+                                 LOG.replace("state = ", "state_m1 = ")])
+def test_balance_run_missing_or_garbled_line_fails(monkeypatch, tmp_path, log):
+    fake_modes(monkeypatch, {True: LOG, False: log})
+    with pytest.raises(spur.BenchError):
+        spur.balance_run("tt", tmp_path, {}, 3, "balance_seed3")
