@@ -638,6 +638,24 @@ Figures name the run or bench that showed them.
   attempts of seed 1 in 641 s of CPU, and its part without mismatch read the fallback integral
   pump's UP 9.9% above DC, against the 10% bound, so ff_cold was not recorded. Not mended here:
   the pump's revision comes first.
+- **On the revised pump the fallback operating points still failed after the double-edge
+  transient** (runs of the two-mode deck at tt, not recorded). The part without mismatch failed
+  its fallback held state twice ('timestep too small' in the transient operating point, 325 and
+  265 s of CPU) and ran at its third attempt, 100 Gohm shunts. Fix: one deck a mode, with the mode
+  and codes as parameters, so each mode starts from a fresh analysis state. In trials at tt the
+  part without mismatch then ran at its first attempt in both modes (60 and 69 s of CPU), and
+  seed 2, which had failed its first attempt, ran first time (35 s for double-edge).
+- **Seed 8's operating point at tt fails through the detector's draws** (trials of the one-mode
+  deck on the revised pump, not recorded). Every start we tried stopped in the transient operating
+  point with every detector node at NaN, after 217 to 269 s of CPU: gmin stepping first, direct
+  Newton with source stepping first, DC sources in place of the pulses and the release, the
+  detector and driver nodes set by `.nodeset` to the part without mismatch's idle state, and a
+  ramped transient operating point alone (20 and 200 ns). With the detector's draws at zero and
+  the pump's kept, both held states ran in 15 s. Not mended: such a seed is printed and fails the
+  figures, and a seed's deck now gets two attempts, not three.
+- **The part without mismatch's voltages as `.nodeset` broke seed 2** (trial at tt, not recorded).
+  With the 277 nodes that move less than 20 mV between its three detector states set, seed 2's
+  DN state failed, where it ran without them. Not taken.
 
 ## Loop calculation
 
