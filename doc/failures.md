@@ -642,9 +642,9 @@ Figures name the run or bench that showed them.
   transient** (runs of the two-mode deck at tt, not recorded). The part without mismatch failed
   its fallback held state twice ('timestep too small' in the transient operating point, 325 and
   265 s of CPU) and ran at its third attempt, 100 Gohm shunts. Fix: one deck a mode, with the mode
-  and codes as parameters, so each mode starts from a fresh analysis state. In trials at tt the
-  part without mismatch then ran at its first attempt in both modes (60 and 69 s of CPU), and
-  seed 2, which had failed its first attempt, ran first time (35 s for double-edge).
+  and codes as parameters, so each mode starts from a fresh analysis state. In the stopped tt run
+  below the part without mismatch ran at its first attempt in both modes (42 and 76 s of CPU), and
+  so did seed 2, which had failed its first attempt.
 - **Seed 8's operating point at tt fails through the detector's draws** (trials of the one-mode
   deck on the revised pump, not recorded). Every start we tried stopped in the transient operating
   point with every detector node at NaN, after 217 to 269 s of CPU: gmin stepping first, direct
@@ -653,6 +653,17 @@ Figures name the run or bench that showed them.
   ramped transient operating point alone (20 and 200 ns). With the detector's draws at zero and
   the pump's kept, both held states ran in 15 s. Not mended: such a seed is printed and fails the
   figures, and a seed's deck now gets two attempts, not three.
+- **The seeds run at tt on one deck a mode was stopped** (make record-seeds-tt on commit 988f467,
+  stopped after 60 of its 104 decks and 5109 s of CPU, so no record). Of seeds 1 to 29, seeds 8,
+  11, 13, 21 and 23 failed both attempts of their double-edge deck, each in the transient
+  operating point, and seeds 27 and 29 failed their first. A failed attempt took 198 to 915 s of
+  CPU, and a deck that ran first time took 37 s on average (16 to 433 s, on a loaded machine).
+  Seed 1 repeated exactly, seeds 1 and 2 differed, and the part without mismatch met the agreement
+  criterion (-0.7 to +3.9%). Its offsets were -0.69 ps double-edge and -0.61 ps fallback, so the
+  fallback one lay 0.63 ps from the former deck's, against 0.5 ps. Over the 22 seeds that ran,
+  the offset's |mean| + 3 sigma was 10.7 ps double-edge and 27.7 ps fallback, and the largest pump
+  error 10.7% (fallback integral DN). These partial figures judge nothing. Not mended: the cost and
+  first-attempt criteria need a start for the detector's mismatched flip-flops.
 - **The part without mismatch's voltages as `.nodeset` broke seed 2** (trial at tt, not recorded).
   With the 277 nodes that move less than 20 mV between its three detector states set, seed 2's
   DN state failed, where it ran without them. Not taken.
