@@ -75,16 +75,29 @@ def test_echoed_missing_or_garbled_line_fails(log):
 
 
 # DECK
-def test_balance_deck_sets_both_modes_and_the_seed():
+def test_balance_deck_sets_one_mode_and_the_seed():
     settings = {"vctrl": 0.247, "codes": {True: (17, 19), False: (16, 20)}, "detector_cells": "cells.spice"}
-    deck = spur.balance_deck("tt", settings, 7)
+    deck = spur.balance_deck("tt", settings, 7, True)
     lines = deck.splitlines()
     assert lines[1] == ".option seed=7" and deck.count("seed=") == 1
-    assert "icpi_de=17 icpp_de=19 icpi_fb=16 icpp_fb=20" in deck and "vctrl=0.24700" in deck
+    assert "de=1 icpi=17 icpp=19" in deck and "vctrl=0.24700" in deck
     assert f"step={STEP * 1e12:g}p" in deck and "mm=1" in deck
     assert "tran 1p $&d 0 5p" in deck
-    assert ".param vctrl=0.24700" in spur.balance_deck("ff_cold", settings, None).replace("mm=0", "")
-    assert "tran 1p $&d 0 3.33p" in spur.balance_deck("ff_cold", settings, None)
+    fallback = spur.balance_deck("ff_cold", settings, None, False)
+    assert "de=0 icpi=16 icpp=20" in fallback and "mm=0" in fallback and "seed=" not in fallback
+    assert "tran 1p $&d 0 3.33p" in fallback
+
+
+def test_balance_deck_code_bits():
+    # the deck's own bit expressions, evaluated as ngspice's floor() does
+    text = (spur.DECKS / "spur_balance.sp").read_text()
+    for code in (1, 16, 17, 19, 30, 31):
+        bits = []
+        for bit in range(5):
+            line = next(line for line in text.splitlines() if line.startswith(f"vi{bit} "))
+            expression = line.split("{", 1)[1].rsplit("}", 1)[0].replace("icpi", str(code)).replace("vdd", "1")
+            bits.append(int(eval(expression, {"floor": lambda value: value // 1})))
+        assert sum(bit << index for index, bit in enumerate(bits)) == code
 
 
 # SEEDS
@@ -135,3 +148,53 @@ def test_report_agreement_miss_fails_the_bench(capsys, value):
 
 def test_report_agreement_within_bound_passes(capsys):
     assert spur.report_seeds("tt", stats(agreement=-spur.AGREEMENT_PCT + 0.1)) == 0
+
+
+# ONE PART'S DECKS
+LOG = ("dc_s1 = 7E-06 8E-06\ndc_s2 = -6E-06 -8E-06\nstate = 1E-06 1E-06 0.247 0.2471\n"
+       "Total analysis time (seconds) = 20\nspur_balance done\n")
+
+
+def fake_wave(path):
+    time = np.linspace(0, 4e-9, 401)
+    return {name: spur.waveform.Trace(time, np.zeros_like(time)) for name in ("i(vvi)", "i(vvp)")}
+
+
+def fake_modes(monkeypatch, logs):
+    ran = []
+
+    def fake(corner, folder, settings, seed, name, double_edge):
+        ran.append(double_edge)
+        found = logs[double_edge]
+        if isinstance(found, Exception):
+            found.cpu_s = 30.0
+            raise found
+        return found, folder, 1, 20.0
+
+    monkeypatch.setattr(spur, "mode_run", fake)
+    monkeypatch.setattr(spur.waveform, "read_raw", fake_wave)
+    monkeypatch.setattr(spur, "corner_vdd", lambda corner: 0.7)
+    return ran
+
+
+def test_balance_run_reads_each_mode(monkeypatch, tmp_path):
+    fake_modes(monkeypatch, {True: LOG, False: LOG.replace("7E-06", "2E-06")})
+    part, cpu = spur.balance_run("tt", tmp_path, {}, 3, "balance_seed3")
+    assert cpu == 40.0 and part["attempts"] == 1
+    assert part[True]["dc"]["int"][:2] == (7e-6, -6e-6) and part[False]["dc"]["int"][0] == 2e-6
+    assert part[True]["dc"]["prop"][:2] == (8e-6, -8e-6)
+
+
+def test_balance_run_skips_fallback_after_a_failed_double_edge_deck(monkeypatch, tmp_path):
+    ran = fake_modes(monkeypatch, {True: spur.spicerun.SimulationError("op failed"), False: LOG})
+    with pytest.raises(spur.spicerun.SimulationError) as error:
+        spur.balance_run("tt", tmp_path, {}, 8, "balance_seed8")
+    assert ran == [True] and error.value.cpu_s == 30.0
+
+
+@pytest.mark.parametrize("log", [LOG.replace("dc_s2 = -6E-06 -8E-06\n", ""), LOG.replace("-6E-06", "-6E-0x6"),
+                                 LOG.replace("state = ", "state_m1 = ")])
+def test_balance_run_missing_or_garbled_line_fails(monkeypatch, tmp_path, log):
+    fake_modes(monkeypatch, {True: LOG, False: log})
+    with pytest.raises(spur.BenchError):
+        spur.balance_run("tt", tmp_path, {}, 3, "balance_seed3")
