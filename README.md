@@ -32,37 +32,39 @@ Figures are from the schematic (pre-layout) or the model, as the table says, wit
 at the layout step's 0.30 fF. "Signoff run" is `signoff run signoff/gusedge.toml`, CI's own
 command; its table for a commit is recorded by `make signoff-table` in `doc/runs/signoff_table.md`.
 Rows not met or not built stand in `signoff/pending`, which CI prints. All figures below are from
-the signoff run of commit ba35b18 (a clean clone, `bash .ci/run`, SIGNOFF OPEN, 42.0 minutes), but
-static_offset and pump_mismatch, whose records the table names.
-`doc/wires.md` (`make wires`) gives every row's figure and margin at 0.15 and 0.30 fF, from that
-run and the signoff run of commit e316dee (`doc/runs/wires_015ff_table.md`), and names what else
-changed between them.
+the signoff run of commit 057b527 (a clean clone, `bash .ci/run`, SIGNOFF OPEN, 59.4 minutes), on
+the unit-sink pump, but the seeded rows, whose records the table names.
+`doc/wires.md` (`make wires`) gives every row's figure and margin at 0.15 and 0.30 fF from the
+signoff runs of commits e316dee and ba35b18 (the first pump), and names what else changed between
+them.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
 | band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 32.02% | 27.42% | 21.91% | vco bench |
 | supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.068 | 0.133 | 0.044 | vco bench |
-| lock (pair-mean error, last 32 comparisons) | ≤ 20 ps | 18.3 ps | 6.58 ps | 4.99 ps | loop bench, run settle |
+| lock (largest pair-mean error of the settled window) | ≤ 20 ps | 3.26 ps | 3.02 ps | 4.23 ps | loop bench, run settle |
+| settled offset (mean of that window) | | -2.77 ps | -2.81 ps | +3.16 ps | loop bench, run settle |
 | loop_count | 0 | 0 | 0 | 0 | loop bench, run transistor |
 | loop_correction | 1 | 1 | 1 | 1 | loop bench, runs transistor and transistor_nostep |
-| power at 4 GHz | ≤ 12 mW | 1.41 mW | | | loop bench, run transistor_nostep |
-| model_agreement (50 ps step, ten cycles) | ≤ 20% | 3.85% | 2.93% | 1.22% | loop bench, model against the transistor runs |
-| peaking, double-edge / fallback | ≤ 1.5 dB | 1.28 / 1.35 | 1.26 / 1.33 | 1.32 / 1.38 | model bench |
-| bandwidth, double-edge | 12 to 25 MHz | 14.1 to 20.4 | 14.7 to 24.2 | 13.6 to 20.3 | model bench |
-| bandwidth, fallback | 6 to 12.5 MHz | 6.97 to 10.1 | 7.11 to 12.0 | 6.80 to 9.68 | model bench |
-| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.17 / 1.71 | 1.28 / 1.75 | 1.23 / 1.76 | model bench, cocotb driving the RTL around the model |
+| power at 4 GHz | ≤ 12 mW | 1.48 mW | | | loop bench, run transistor_nostep |
+| model_agreement (50 ps step, ten cycles) | ≤ 20% | 3.98% | 3.08% | 2.10% | loop bench, model against the transistor runs |
+| peaking, double-edge / fallback | ≤ 1.5 dB | 1.29 / 1.36 | 1.26 / 1.31 | 1.33 / 1.38 | model bench |
+| bandwidth, double-edge | 12 to 25 MHz | 13.9 to 20.2 | 14.7 to 24.0 | 13.5 to 20.2 | model bench |
+| bandwidth, fallback | 6 to 12.5 MHz | 6.90 to 10.0 | 7.27 to 12.3 | 6.77 to 9.62 | model bench |
+| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.20 / 1.71 | 1.20 / 1.73 | 1.23 / 1.76 | model bench, cocotb driving the RTL around the model |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
 | ref_skew (\|mean\| + 3σ over 200 seeds) | ≤ 8 ps | 4.64 ps | 5.34 ps | 4.25 ps | refskew bench |
-| spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -41.6 / -67.3 | -43.9 / -70.7 | -38.3 / -76.4 | spur bench |
-| static_offset (\|mean\| + 3σ, seeds that ran of 1 to 50) | ≤ 20 ps | **72.0** (40 seeds) | **77.1** (49) | **63.5** (4) | spur bench's seeds, records `doc/runs/seeds_*.txt` of commit fcee376, left out of the signoff runs (`signoff/pending`) |
-| pump_mismatch (larger pump, same seeds) | ≤ 12% | **165%** | **126%** | **145%** | as static_offset |
+| spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -41.2 / -66.0 | -44.1 / -67.6 | -38.2 / -67.2 | spur bench |
+| static_offset (\|mean\| + 3σ, worse mode) | ≤ 20 ps | not measured | not measured | not measured | spur bench's seeds, left out of the signoff runs (`signoff/pending`); on the first pump **193.8 ps** at tt over 37 of 50 seeds and **197.3 ps** at ss_hot over 49 (`doc/runs/seeds_*.txt`) |
+| pump_mismatch (worst current of both modes) | ≤ 12% | not measured | not measured | not measured | as static_offset; the pump bench's DC currents over seeds 1 to 50 on the unit-sink pump give 9.35, 11.36 and 10.22% (`doc/runs/pump_seeds_*.txt`), the pump's own bench |
 | jitter, flow rows | | open | | | not built yet (`signoff/pending`) |
 
 The three planted faults were caught in that run. The crossover targets sit at 11.4 and 6.0 MHz,
 below the middle of the bandwidth ranges, since at ss_hot the loaded ring's band lands its codes
-high (Design failures, Loop model). The mismatched pump misses static_offset and pump_mismatch by
-far, and most seeds' operating points fail at ff_cold; its next revision is open (`signoff/pending`,
-pump-repairs).
+high (Design failures, Loop model). The unit-sink pump meets the 12% on its own bench at every
+corner, but the spur bench's seeded charge balance does not yet run every seed: some parts'
+detector flip-flops find no operating point (Design failures, Loop and benches), and a corner's
+seeded run costs more than the bench's minutes, so the two seeded rows stay open.
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one
@@ -94,10 +96,12 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
     make test
 
 CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
-time. The clean-clone run of commit ba35b18 took 42.0 minutes on 8 cores (2522 s: signoff's
-rows 2090 s, its planted faults 414 s), within the 60-minute bound and over the 30-minute aim;
-the loop bench's settling runs took 1051 to 1339 s of CPU there. Earlier clean-clone runs, before
-the settling deck merged parallel device copies, took 77.3 to 113.4 minutes (Design failures, Loop and benches).
+time. The clean-clone run of commit 057b527 took 59.4 minutes on 8 cores (3565 s: signoff's rows
+2964 s, its planted faults 575 s), just within the 60-minute bound and over the 30-minute aim. Two
+other mismatch runs shared the machine for its first 18 minutes. The longest chain is the loop bench
+at ss_hot (2149 s, its settling run 1907 s of CPU, settled 1018 ns after the release). The run of
+commit ba35b18, on the first pump and with the settling run stopped at a fixed time, took 42.0
+minutes.
 
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump`, `make refskew`,
 `make spur` (one bench at `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables
