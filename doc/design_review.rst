@@ -327,7 +327,11 @@ listed as open, and its rule stands in ``signoff/pending``.
        merges parallel copies of a device (about 25% less CPU, figures within the step's own
        noise; Design failures, Loop and benches). The clean-clone CI of commit ba35b18 took 42.0
        minutes (2522 s), SIGNOFF OPEN, with the loop bench's settling runs at 1051 to 1339 s of
-       CPU. Fixed against the bound; the 30-minute aim is not met.
+       CPU. With the unit-sink pump (2.6 times the pump's devices), the settled criterion (M5) and
+       parallel copies merged in every deck that starts from uic, that of commit 057b527 took
+       59.4 minutes (3565 s), two other mismatch runs sharing the machine; its longest chain was
+       the loop bench at ss_hot, 2149 s. Within the bound by 0.6 minutes, so the seeded rows
+       cannot join without cheaper decks; the 30-minute aim is not met.
    * - P1
      - The watchdog stops its own clock when it takes EN low.
      - High
@@ -422,5 +426,7 @@ listed as open, and its rule stands in ``signoff/pending``.
        that reaches 3 R1·C1 after the slew without it fails the bench.
      - Loop records on the first pump (``doc/runs/loop_*.txt``): settled offset -3.46, -2.84 and
        +3.02 ps and lock_error_ps 3.79, 3.04 and 3.89 at tt, ss_hot and ff_cold; the settling
-       run costs 1.41, 1.28 and 1.00 times its former CPU. The signoff run of this revision
-       judges lock at every corner on the criterion. Fixed.
+       run costs 1.41, 1.28 and 1.00 times its former CPU. On the unit-sink pump the signoff run
+       of commit 057b527 judged lock at every corner on the criterion: 3.26, 3.02 and 4.23 ps,
+       settled offsets -2.77, -2.81 and +3.16 ps, settled 694, 1018 and 362 ns after the release.
+       Fixed.

@@ -96,16 +96,19 @@ Closed loop on transistors at 4 GHz, double-edge mode (loop bench; the settling 
 and dividers as one behavioural oscillator fitted to the oscillator bench at its corner, the
 other runs are transistors throughout). The codes and the preset level are the logic's:
 
-| Figure | tt (`doc/runs/loop_tt.txt`, commit fcee376, wire loads 0.30 fF) | Run |
+| Figure | tt (signoff run of commit 057b527, `doc/runs/signoff_table.md`) | Run |
 |---|---|---|
 | Band, VCTRL for 4 GHz, Kvco | 2, 0.247 V, 17.3 GHz/V | oscillator bench inside the loop bench |
 | Preset level, codes ICPI / ICPP | 4, 17 / 19 | the logic's functions |
-| Settled, lock error, static offset | 374 ns after the release, 18.3 ps, -15.0 ps | settle |
+| Settled, lock error, settled offset | 694 ns after the release, 3.26 ps, -2.77 ps | settle |
 | Ring cycles per divider cycle | 8, over 21 cycles | transistor |
-| Answer to a 50 ps reference step, 10 cycles later | 48.6 to -3.4 ps, VI -79.8 µV | transistor against transistor_nostep |
-| Twin without the step | +6.1 to +8.9 ps, largest 10.0 ps (bench bound 20 ps) | transistor_nostep |
-| Supply power | 1.41 mW | transistor_nostep |
-| Model against transistors after the step | 3.85% of the step | model and transistor |
+| Answer to a 50 ps reference step, 10 cycles later | 48.6 to -3.6 ps, VI -80.4 µV | transistor against transistor_nostep |
+| Twin without the step | +5.6 to +9.1 ps, largest 10.3 ps (bench bound 20 ps) | transistor_nostep |
+| Supply power | 1.48 mW | transistor_nostep |
+| Model against transistors after the step | 3.98% of the step | model and transistor |
+
+At ss_hot and ff_cold the same run gives lock at 3.02 and 4.23 ps, settled offsets of -2.81 and
++3.16 ps, settling at 1018 and 362 ns after the release, and 3.08 and 2.10% of model agreement.
 
 The settling run halts every 16 ns and ends once the pair-mean error has stopped drifting: the
 drift over the last 32 comparisons must leave at most 1 ps of tail on the filter's zero,
@@ -114,7 +117,8 @@ is the largest pair mean of that settled window, and the settled offset is its m
 first pump (loop records of commits 5fb93b9, bc93d09 and 963c395) the runs settled at 730, 878
 and 418 ns at tt, ss_hot and ff_cold, with a settled offset of -3.46, -2.84 and +3.02 ps and
 lock at 3.79, 3.04 and 3.89 ps. The run stopped at a fixed time before, and its 18.3 ps at tt was
-the tail (Design failures, Loop and benches). The lock plot below is from the tt record.
+the tail (Design failures, Loop and benches). The lock plot below is from the tt record of commit
+5fb93b9, on the first pump.
 
 ![Lock at tt](plots/lock_tt.png)
 
