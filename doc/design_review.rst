@@ -404,9 +404,12 @@ listed as open, and its rule stands in ``signoff/pending``.
        charge-difference currents agree with DC within 10% on the part without mismatch.
      - Seeds records on the first pump: the agreement check met at tt and ss_hot (+1.5 to +4.6%),
        seed 1 repeats exactly; 13 of 50 seeds failed their operating point at tt and 1 at
-       ss_hot (``doc/runs/seeds_tt.txt``, ``seeds_ss_hot.txt``). Open: every seed on the
-       revised pump, the cost inside the spur bench's minutes, and the seeds in the signoff
-       runs (``signoff/pending``).
+       ss_hot (``doc/runs/seeds_tt.txt``, ``seeds_ss_hot.txt``). On the revised pump one deck a
+       mode lets the part without mismatch run first time, but seeds 8, 11, 13, 21 and 23 at tt
+       find no operating point through the detector's own draws, and a stopped tt run (not a
+       record) gave 27.7 ps of fallback offset over the 22 parts that ran (Design failures, Loop
+       and benches). Open: a start for the mismatched detector, the fallback offset, the cost
+       inside the spur bench's minutes, and the seeds in the signoff runs (``signoff/pending``).
    * - M4
      - With PHOK held low the sequencer cycled from CLOSE to STEP every 512 cycles without end,
        CKEN shut and no status bit set.
