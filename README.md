@@ -98,7 +98,7 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
 CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
 time. The clean-clone run of commit 057b527 took 59.4 minutes on 8 cores (3565 s: signoff's rows
 2964 s, its planted faults 575 s), just within the 60-minute bound and over the 30-minute aim. Two
-other mismatch runs shared the machine for its first 18 minutes. The longest chain is the loop bench
+other mismatch runs shared the machine, at full priority for its first 18 minutes and at the lowest after that. The longest chain is the loop bench
 at ss_hot (2149 s, its settling run 1907 s of CPU, settled 1018 ns after the release). The run of
 commit ba35b18, on the first pump and with the settling run stopped at a fixed time, took 42.0
 minutes.
