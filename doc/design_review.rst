@@ -329,9 +329,10 @@ listed as open, and its rule stands in ``signoff/pending``.
        minutes (2522 s), SIGNOFF OPEN, with the loop bench's settling runs at 1051 to 1339 s of
        CPU. With the unit-sink pump (2.6 times the pump's devices), the settled criterion (M5) and
        parallel copies merged in every deck that starts from uic, that of commit 057b527 took
-       59.4 minutes (3565 s), two other mismatch runs sharing the machine; its longest chain was
-       the loop bench at ss_hot, 2149 s. Within the bound by 0.6 minutes, so the seeded rows
-       cannot join without cheaper decks; the 30-minute aim is not met.
+       59.4 minutes (3565 s), two other mismatch runs sharing the machine, and that of commit
+       0199b93, alone, 60.6 minutes (3634 s, about 18,000 s of CPU); the longest chain is the
+       loop bench at ss_hot, 2149 s. Open: 0.6 minutes over the bound (``signoff/pending``,
+       ci-time), and the seeded rows cannot join without cheaper decks.
    * - P1
      - The watchdog stops its own clock when it takes EN low.
      - High

@@ -32,8 +32,8 @@ Figures are from the schematic (pre-layout) or the model, as the table says, wit
 at the layout step's 0.30 fF. "Signoff run" is `signoff run signoff/gusedge.toml`, CI's own
 command; its table for a commit is recorded by `make signoff-table` in `doc/runs/signoff_table.md`.
 Rows not met or not built stand in `signoff/pending`, which CI prints. All figures below are from
-the signoff run of commit 057b527 (a clean clone, `bash .ci/run`, SIGNOFF OPEN, 59.4 minutes), on
-the unit-sink pump, but the seeded rows, whose records the table names.
+the signoff runs of commits 057b527 and 0199b93 (clean clones, `bash .ci/run`, SIGNOFF OPEN, equal
+figures), on the unit-sink pump, but the seeded rows, whose records the table names.
 `doc/wires.md` (`make wires`) gives every row's figure and margin at 0.15 and 0.30 fF from the
 signoff runs of commits e316dee and ba35b18 (the first pump), and names what else changed between
 them.
@@ -96,12 +96,12 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
     make test
 
 CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
-time. The clean-clone run of commit 057b527 took 59.4 minutes on 8 cores (3565 s: signoff's rows
-2964 s, its planted faults 575 s), just within the 60-minute bound and over the 30-minute aim. Two
-other mismatch runs shared the machine, at full priority for its first 18 minutes and at the lowest after that. The longest chain is the loop bench
-at ss_hot (2149 s, its settling run 1907 s of CPU, settled 1018 ns after the release). The run of
-commit ba35b18, on the first pump and with the settling run stopped at a fixed time, took 42.0
-minutes.
+time. The clean-clone run of commit 0199b93, alone on 8 cores, took 60.6 minutes (3634 s:
+signoff's rows 2965 s, its planted faults 645 s) and about 18,000 s of CPU, over the 60-minute
+bound by 0.6 minutes and over the 30-minute aim (`signoff/pending`, ci-time). That of commit
+057b527 took 59.4 minutes. The longest chain is the loop bench at ss_hot (2149 s, its settling run
+1907 s of CPU, settled 1018 ns after the release). The run of commit ba35b18, on the first pump
+and with the settling run stopped at a fixed time, took 42.0 minutes.
 
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump`, `make refskew`,
 `make spur` (one bench at `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables

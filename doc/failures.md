@@ -711,6 +711,15 @@ Figures name the run or bench that showed them.
     ff_cold a step of 2 ps at 360 ns was followed by a flat stretch, and the window settled with
     the error still falling by about 0.05 ps a reference cycle.
 
+- **CI went over its 60 minutes on the unit-sink pump.** The clean-clone CI of commit 0199b93,
+  alone on 8 cores, took 60.6 minutes (3634 s: rows 2965 s, planted faults 645 s), against 42.0
+  minutes for commit ba35b18. Cause: the settled criterion lengthens the settling run (1907 s of
+  CPU at ss_hot, settled 1018 ns after the release on the unit-sink pump, against 1339 s at the
+  fixed stop), and the loop bench at ss_hot, CI's longest chain at 2149 s, starts about 8
+  minutes into the run. The merged cells in the spur and transistor runs took back part of the
+  pump's larger device count. Not mended yet: starting the loop bench first, or a cheaper
+  settling deck, comes next (`signoff/pending`, ci-time).
+
 ## Loop calculation
 
 - **Phase margin wrapped past -180°.** The margin was taken from `np.angle` at crossover, so a

@@ -1,4 +1,4 @@
-# written by make signoff-table from signoff run signoff/gusedge.toml, started on commit 057b527, verdict SIGNOFF OPEN
+# written by make signoff-table from signoff run signoff/gusedge.toml, started on commit 0199b93, verdict SIGNOFF OPEN
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
