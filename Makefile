@@ -166,11 +166,12 @@ $(SPUR_RECORDS): record-spur-%:
 	$(call record,spur,$*,$(PYTHON) benches/spur.py --corner $* --folder build/spur/$*)
 
 # The spur bench's seeds alone at one corner (static_offset and pump_mismatch): the ring runs for
-# the codes, then the 52 parts' balance decks, one a mode, on two ngspice processes.
+# the codes, then the 52 parts' balance decks, one a mode, on SEED_JOBS ngspice processes (2).
+SEED_JOBS ?= 2
 SEEDS_RECORDS := $(CORNERS:%=record-seeds-%)
 .PHONY: $(SEEDS_RECORDS)
 $(SEEDS_RECORDS): record-seeds-%:
-	$(call record,seeds,$*,$(PYTHON) benches/spur.py --corner $* --skip-spurs --folder build/seeds/$*)
+	$(call record,seeds,$*,$(PYTHON) benches/spur.py --corner $* --skip-spurs --jobs $(SEED_JOBS) --folder build/seeds/$*)
 
 # The bench's own exit status ends the record and then the target.
 define record

@@ -58,24 +58,33 @@ PUMPS = ("int", "prop")
 # integral pump's UP at 8.3 uA and DN at 6.6 uA against 6.78 uA from DC.
 BALANCE_STEP = 100e-12  # divider phase either side of the reference
 BALANCE_WIDTH = 60e-12  # pulses as the pulse generators make them (refpath bench: 56 to 59 ps)
-BALANCE_GAP = 1e-9  # window of one comparison; the idle current fills the rest of the mode's period
+# Window of one comparison, which sits in its middle: at tt a comparison's current settles within
+# 0.25 ns of its pulse's end, and the late comparison's pulse ends 0.16 ns after the middle. The
+# idle current fills the rest of the mode's period. Seed 1 at tt: offset -0.161 ps at 0.7 ns
+# against -0.160 ps at 1 ns.
+BALANCE_GAP = 0.7e-9
 BALANCE_START = 0.5e-9  # first window, after the reset pulse and the release of the detector's outputs
 COMPARISON_PERIOD = {True: PERIOD / 2, False: PERIOD}
-# Operating-point methods as the deck's optran line takes them. The part without mismatch
-# converges by gmin stepping, and its transient operating point stops with 'timestep too small'.
-# A mismatched part's dummy nodes rest far from VI (seed 1 at tt: 0.11 V against 0.247 V), where
-# gmin stepping fails after up to 30 s of CPU, and source stepping or 1 us of transient finds the
-# same point (seed 1 at tt: currents within 0.01%, dummy nodes within 0.02 mV).
-OPTRAN = {"gmin": "optran 0 1 1 100n 10u 0", "transient": "optran 1 0 1 10n 1u 0"}
-# Shunt (ohms on every node) and method of each attempt of one mode's deck, tried in turn, for the
-# part without mismatch and for the seeds. A seed's deck that failed both methods at tt (seed 8)
-# failed every other shunt and start too, at about 230 s of CPU an attempt, so it gets no third.
-ATTEMPTS = {True: ((1e10, "gmin"), (1e10, "transient"), (1e11, "gmin")),
-            False: ((1e10, "transient"), (1e10, "gmin"))}
+# The part without mismatch runs three comparisons (on time, a step early, a step late), whose
+# charge differences check the DC currents (AGREEMENT_PCT) and whose zero-charge phase checks the
+# offset that a seed gets from its on-time comparison alone over the DC current of the side that
+# the charge points to (METHOD_BOUND). At tt the two agreed to 0.08 ps on seeds 1 and 8 and the
+# part without mismatch, and a seed's transient is 1.2 ns instead of 2.6.
+NOMINAL_COMPARISONS = 3
+SEED_COMPARISONS = 1
+METHOD_BOUND = 0.25e-12
+# Node shunts (ohms) of each attempt of one mode's deck, tried in turn; the operating points are
+# the pump's, with the detector unpowered (benches/decks/spur_balance.sp).
+ATTEMPTS = (1e10, 1e11)
 DUMMY_BOUND = 1e-3  # volts: the proportional dummy node's move from the first window's start to the last one's end
 AGREEMENT_PCT = 10.0  # the part without mismatch: each current from charge differences against DC
-# Largest time step of the comparison runs, as for the ripple runs (5 ps stopped at ff_cold)
-BALANCE_MAX_STEP = RIPPLE_MAX_STEP
+# Largest time step of the comparison runs. The on-time charge is the difference of two pulses of
+# about 50 ps, so a step that misplaces their edges moves it: seed 1 at tt read +6.76 ps at 10 ps,
+# +1.92 ps at 5 ps, -0.160 ps at 2.5 ps and -0.138 ps at 1.25 ps; at ss_hot 2.5 and 1.25 ps agree
+# to 0.05 ps. ff's edges are faster: at ff_cold seed 1's fallback offset read -1.120 ps at
+# 1.67 ps, -1.879 ps at 1.25 ps and -1.812 ps at 0.833 ps (Design failures, Loop and benches).
+BALANCE_MAX_STEP = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
+SEEDS_NICE = 19  # scheduling priority of a run that holds the seeds alone, and of its ngspice processes
 
 
 class BenchError(RuntimeError):
@@ -391,6 +400,11 @@ def settled_spur(corner, folder, settings, duty, double_edge):
 
 
 # CHARGE BALANCE DECK
+def comparisons(seed):
+    """Comparisons of one part's deck: three for the part without mismatch (seed None), the on-time one for a seed."""
+    return NOMINAL_COMPARISONS if seed is None else SEED_COMPARISONS
+
+
 def balance_deck(corner, settings, seed, double_edge):
     """benches/decks/spur_balance.sp at this corner in one mode, with one seed's draws (mm=1), or none for seed None."""
     text = (DECKS / "spur_balance.sp").read_text()
@@ -398,13 +412,15 @@ def balance_deck(corner, settings, seed, double_edge):
     icpi, icpp = settings["codes"][double_edge]
     params = {"vctrl": f"{settings['vctrl']:.5f}", "de": int(double_edge), "icpi": icpi, "icpp": icpp,
               "step": f"{BALANCE_STEP * 1e12:g}p", "width": f"{BALANCE_WIDTH * 1e12:g}p",
-              "gap": f"{BALANCE_GAP * 1e9:g}n", "start": f"{BALANCE_START * 1e9:g}n", "mm": 0 if seed is None else 1}
+              "gap": f"{BALANCE_GAP * 1e9:g}n", "start": f"{BALANCE_START * 1e9:g}n", "mm": 0 if seed is None else 1,
+              "comparisons": comparisons(seed)}
     for key, value in params.items():
         body, count = re.subn(rf"(^\.param .*\b{key}=)\S+", rf"\g<1>{value}", body, count=1, flags=re.MULTILINE)
         if count != 1:
             raise BenchError(f"spur_balance.sp has no parameter {key}")
     step = BALANCE_MAX_STEP[spicerun.corners()[corner]["process"]]
-    body, count = re.subn(r"^(\s*)tran .*$", rf"\g<1>tran 1p $&d 0 {step * 1e12:g}p", body, count=1, flags=re.MULTILINE)
+    body, count = re.subn(r"^(\s*)tran .*$", rf"\g<1>tran 1p $&stop 0 {step * 1e12:g}p", body, count=1,
+                          flags=re.MULTILINE)
     if count != 1:
         raise BenchError("spur_balance.sp has no tran line")
     # ngspice takes the first seed option it reads, so the header's own is taken out
@@ -436,21 +452,17 @@ def attempt_cpu(path):
 
 
 def mode_run(corner, folder, settings, seed, name, double_edge):
-    """One mode's deck of one part, tried as ATTEMPTS lists: (log, run folder, attempts, CPU seconds).
+    """One mode's deck of one part, tried with each of ATTEMPTS' node shunts: (log, run folder, attempts, CPU seconds).
 
-    A mismatched part's operating point can fail one stepping method and pass by the other, and
-    the part without mismatch once passed only with the node shunts one decade away (seed 3 at tt,
-    old pump); the shunts carry at most 0.3 nA.
+    The shunts carry at most 0.3 nA.
     """
-    attempts = ATTEMPTS[seed is None]
     cpu = 0.0
     tag = "de" if double_edge else "fb"
-    for attempt, (shunt, method) in enumerate(attempts):
+    for attempt, shunt in enumerate(ATTEMPTS):
         deck = balance_deck(corner, settings, seed, double_edge)
-        for old, new in ((".option rshunt=1e10 ", f".option rshunt={shunt:g} "), (OPTRAN["gmin"], OPTRAN[method])):
-            if old not in deck:
-                raise BenchError(f"spur_balance.sp has no line with {old}")
-            deck = deck.replace(old, new, 1)
+        if ".option rshunt=1e10 " not in deck:
+            raise BenchError("spur_balance.sp has no line with .option rshunt=1e10")
+        deck = deck.replace(".option rshunt=1e10 ", f".option rshunt={shunt:g} ", 1)
         run_folder = pathlib.Path(folder) / f"{name}_{tag}_{attempt}"
         # a waveform left by an earlier bench run in this folder must never be read as this run's
         for old_wave in run_folder.glob("balance*.raw"):
@@ -461,7 +473,7 @@ def mode_run(corner, folder, settings, seed, name, double_edge):
                 raise spicerun.SimulationError(f"{run_folder / name}.sp: the control block did not finish")
         except spicerun.SimulationError as error:
             cpu += attempt_cpu(run_folder / f"{name}.log")
-            if attempt == len(attempts) - 1:
+            if attempt == len(ATTEMPTS) - 1:
                 error.cpu_s = cpu
                 raise
             continue
@@ -490,7 +502,7 @@ def balance_run(corner, folder, settings, seed, name):
             raise BenchError(f"run {name}: UP {up_start:.3f} V, DN {dn_start:.3f} V at the first window;"
                              " the detector did not leave its reset")
         wave = waveform.read_raw(run_folder / "balance.raw")
-        edges = [BALANCE_START + index * BALANCE_GAP for index in range(4)]
+        edges = [BALANCE_START + index * BALANCE_GAP for index in range(comparisons(seed) + 1)]
         mode = {"dc": {}, "charges": {}, "dummy_move": dummy_end - dummy_start}
         for column, (pump, vector) in enumerate((("int", "i(vvi)"), ("prop", "i(vvp)"))):
             trace = wave[vector]
@@ -501,18 +513,33 @@ def balance_run(corner, folder, settings, seed, name):
 
 
 def balance_figures(part, double_edge):
-    """One part's DC currents, currents from charge differences and static offset (s), in one mode."""
+    """One part's DC currents and static offset (s) in one mode, and, from three comparisons, the
+    currents from charge differences and the three comparisons' own zero-charge phase (offset_three).
+
+    The offset is the on-time comparison's charge over a whole comparison period against the DC
+    current of the side that it points to, summed over both pumps.
+    """
     mode = part[double_edge]
     figures = {}
+    zero_total, ups, downs = 0.0, 0.0, 0.0
     totals = np.zeros(3)
+    three = all(len(mode["charges"][pump]) == 3 for pump in PUMPS)
     for pump in PUMPS:
         figures[f"i_up_{pump}"], figures[f"i_dn_{pump}"] = spurs.held_currents(*mode["dc"][pump])
-        zero, lead, lag = mode["charges"][pump]
-        figures[f"q_dn_{pump}"], figures[f"q_up_{pump}"] = spurs.pump_currents(lead, zero, lag, BALANCE_STEP)
+        ups, downs = ups + figures[f"i_up_{pump}"], downs + figures[f"i_dn_{pump}"]
+        charges = mode["charges"][pump]
+        if len(charges) not in (1, 3):
+            raise BenchError(f"{len(charges)} comparison charges for pump {pump}: one or three are read")
         idle = mode["dc"][pump][2]
-        totals += [spurs.period_charge(charge, idle, BALANCE_GAP, COMPARISON_PERIOD[double_edge])
-                   for charge in (lead, zero, lag)]
-    figures["offset"] = spurs.zero_charge_phase(*totals, BALANCE_STEP)
+        period = [spurs.period_charge(charge, idle, BALANCE_GAP, COMPARISON_PERIOD[double_edge]) for charge in charges]
+        zero_total += period[0]
+        if three:
+            zero, lead, lag = charges
+            figures[f"q_dn_{pump}"], figures[f"q_up_{pump}"] = spurs.pump_currents(lead, zero, lag, BALANCE_STEP)
+            totals += [period[1], period[0], period[2]]
+    figures["offset"] = spurs.dc_slope_phase(zero_total, ups, downs)
+    if three:
+        figures["offset_three"] = spurs.zero_charge_phase(*totals, BALANCE_STEP)
     figures["dummy_move"] = mode["dummy_move"]
     return figures
 
@@ -527,7 +554,7 @@ def agreement(reference):
             for double_edge in MODES for key in CURRENTS}
 
 
-def mismatch(corner, folder, settings, seeds=SEEDS):
+def mismatch(corner, folder, settings, seeds=SEEDS, jobs=2):
     """Static offset and pump current errors over the seeds, both modes, against the corner's part without mismatch.
 
     The first seed runs twice and must repeat exactly; the first two seeds must differ. A seed
@@ -537,7 +564,7 @@ def mismatch(corner, folder, settings, seeds=SEEDS):
     # the shared files are written once, before the runs that read them start side by side
     settings = dict(settings, detector_cells=spicerun.cells(
         folder, drop=tuple(cell for cell in spicerun.leaf_cells() if cell not in ("pfd", "cp"))))
-    jobs = [(None, "balance_nominal"), (seeds[0], "balance_repeat")] + [(seed, f"balance_seed{seed}") for seed in seeds]
+    decks = [(None, "balance_nominal"), (seeds[0], "balance_repeat")] + [(seed, f"balance_seed{seed}") for seed in seeds]
 
     def attempt(job):
         try:
@@ -546,8 +573,8 @@ def mismatch(corner, folder, settings, seeds=SEEDS):
         except (spicerun.SimulationError, BenchError, spurs.SpurError, waveform.WaveformError) as error:
             return error, None, getattr(error, "cpu_s", 0.0)
 
-    with ThreadPoolExecutor(2) as pool:
-        done = list(pool.map(attempt, jobs))
+    with ThreadPoolExecutor(jobs) as pool:
+        done = list(pool.map(attempt, decks))
     cpu = sum(cost for *_, cost in done)
     (nominal, reference, _), (repeat, _, _) = done[0], done[1]
     if isinstance(nominal, Exception):
@@ -566,7 +593,8 @@ def mismatch(corner, folder, settings, seeds=SEEDS):
         raise BenchError(f"seeds {ran[0]} and {ran[1]} gave equal results: the draws did not change")
 
     stats = {"nominal": reference, "agreement": agreement(reference), "failed": failed, "ran": ran,
-             "repeat_checked": first not in failed, "cpu_s": cpu, "runs": len(jobs),
+             "method": {mode: reference[mode]["offset"] - reference[mode]["offset_three"] for mode in MODES},
+             "repeat_checked": first not in failed, "cpu_s": cpu, "runs": len(decks),
              "retried": [seed for seed in ran if parts[seed]["attempts"] > 1],
              "drifting": {mode: [seed for seed in ran if abs(figures[seed][mode]["dummy_move"]) > DUMMY_BOUND]
                           for mode in MODES},
@@ -592,7 +620,8 @@ def report_seeds(corner, stats):
                 + ", ".join(f"{key} {nominal[key] * 1e6:.3f}" for key in CURRENTS)
                 + "; from charge differences " + ", ".join(f"{key} {nominal['q' + key[1:]] * 1e6:.3f}"
                                                            f" ({stats['agreement'][mode, key]:+.1f}%)" for key in CURRENTS)
-                + f"; offset {nominal['offset'] * 1e12:+.2f} ps")
+                + f"; offset {nominal['offset'] * 1e12:+.3f} ps from the on-time comparison and DC currents,"
+                f" {nominal['offset_three'] * 1e12:+.3f} ps from the three comparisons")
         if mode in stats["offsets_ps"]:
             offsets = stats["offsets_ps"][mode]
             line += (f"; over the {len(offsets)} of seeds {SEEDS.start}..{SEEDS.stop - 1} that ran, offset mean"
@@ -620,6 +649,12 @@ def report_seeds(corner, stats):
         faults.append("without mismatch the currents from charge differences leave their DC values by more than"
                       f" {AGREEMENT_PCT:g}%: " + ", ".join(f"{key} {'double-edge' if mode else 'fallback'}"
                                                            f" {value:+.1f}%" for (mode, key), value in missed.items()))
+    apart = {mode: value for mode, value in stats["method"].items() if not abs(value) <= METHOD_BOUND}
+    if apart:
+        faults.append("without mismatch the offset from the on-time comparison and DC currents leaves the three"
+                      f" comparisons' by more than {METHOD_BOUND * 1e12:g} ps: "
+                      + ", ".join(f"{'double-edge' if mode else 'fallback'} {value * 1e12:+.3f} ps"
+                                  for mode, value in apart.items()))
     if stats["offset_3sigma_ps"]:
         worst_mode, offset = spurs.worst({("double-edge" if mode else "fallback"): value
                                           for mode, value in stats["offset_3sigma_ps"].items()})
@@ -662,6 +697,7 @@ def main(argv=None):
     parser.add_argument("--skip-seeds", action="store_true", help="spurs only")
     parser.add_argument("--skip-spurs", action="store_true", help="seeds only")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first N seeds, for timing")
+    parser.add_argument("--jobs", type=int, default=2, help="seeds' decks at once")
     args = parser.parse_args(argv)
     corner = args.corner
     folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "spur" / corner).resolve()
@@ -672,6 +708,10 @@ def main(argv=None):
         print(f"spur bench at {corner}: no duty and no seeds asked for, so nothing runs and no figure is printed",
               flush=True)
         return 0
+    if not judged:
+        # The seeds alone gate nothing on time but the bench's minutes; in the signoff run they take
+        # the cores that the loop bench's settling runs, CI's longest chain, leave idle.
+        os.nice(SEEDS_NICE)
     try:
         settings = operating_point(corner, folder)
         # the shared files are written once, before the runs that read them start side by side
@@ -704,7 +744,7 @@ def main(argv=None):
             print("worst over duties " + ", ".join(f"{duty:.2f}" for duty in judged) + ": "
                   + ", ".join(f"{name} {value:.3f}" for name, value in worst.items()), flush=True)
         if seeds_wanted(args.skip_seeds):
-            if report_seeds(corner, mismatch(corner, folder, settings, SEEDS[:args.seeds])):
+            if report_seeds(corner, mismatch(corner, folder, settings, SEEDS[:args.seeds], args.jobs)):
                 return 1
     except (BenchError, spicerun.SimulationError, vco.spicerun.SimulationError, vco.MeasureError,
             waveform.WaveformError, spurs.SpurError, ValueError) as error:

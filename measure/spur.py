@@ -150,6 +150,23 @@ def zero_charge_phase(lead, zero, lag, step):
     return -zero / slope
 
 
+def dc_slope_phase(zero, up, down):
+    """Divider phase (positive late) at which the net charge taken out over a comparison is zero,
+    from the on-time comparison's charge and the DC currents.
+
+    A step early lengthens DN, a step late UP, so the charge falls with phase at the DN current
+    on the early side and at the UP current on the late side; the side that the on-time charge
+    points to is used.
+    """
+    if not all(math.isfinite(item) for item in (zero, up, down)):
+        raise SpurError("a finite charge and two finite currents are needed")
+    if up <= 0 or down <= 0:
+        raise SpurError(f"UP {up:.4g} A and DN {down:.4g} A: both currents must be positive")
+    if zero == 0:
+        return 0.0
+    return -zero / (down if zero > 0 else up)
+
+
 def window_charges(time, current, edges):
     """Charge that a current carries in each window between consecutive edges (C, trapezoid rule).
 

@@ -293,3 +293,18 @@ def test_seed_values_missing_or_garbled_seed_fails():
         spur.seed_values({1: 1.0, 2: math.inf}, [1, 2])
     with pytest.raises(SpurError, match="not a finite number"):
         spur.seed_values({1: 1.0, 2: "1.0e-12"}, [1, 2])
+
+
+# ZERO-CHARGE PHASE FROM DC CURRENTS
+def test_dc_slope_phase_takes_the_side_the_charge_points_to():
+    # 30 aC taken out lies early on 14 uA of DN; 30 aC put in lies late on 15 uA of UP
+    assert spur.dc_slope_phase(30e-18, 15e-6, 14e-6) == pytest.approx(-30e-18 / 14e-6)
+    assert spur.dc_slope_phase(-30e-18, 15e-6, 14e-6) == pytest.approx(30e-18 / 15e-6)
+    assert spur.dc_slope_phase(0.0, 15e-6, 14e-6) == 0.0
+
+
+@pytest.mark.parametrize("args", [(1e-18, -1e-6, 1e-6), (1e-18, 1e-6, 0.0), (math.nan, 1e-6, 1e-6),
+                                  (1e-18, math.inf, 1e-6)])
+def test_dc_slope_phase_refuses_bad_currents(args):
+    with pytest.raises(SpurError):
+        spur.dc_slope_phase(*args)

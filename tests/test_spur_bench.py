@@ -10,12 +10,13 @@ AC = 1e-18
 STEP = spur.BALANCE_STEP
 
 
-def mode(up=(7 * UA, 8 * UA), down=(6 * UA, 8 * UA), zero=(20 * AC, 10 * AC), idle=(0.0, 0.0)):
-    """One mode of a part: held currents and the three comparisons' charges of the integral and proportional pumps."""
+def mode(up=(7 * UA, 8 * UA), down=(6 * UA, 8 * UA), zero=(20 * AC, 10 * AC), idle=(0.0, 0.0), count=3):
+    """One mode of a part: held currents and the comparisons' charges (on time, early, late, in the
+    deck's order) of the integral and proportional pumps; count 1 keeps the on-time one, as a seed's deck."""
     found = {"dc": {}, "charges": {}, "dummy_move": 0.0}
     for index, pump in enumerate(spur.PUMPS):
         found["dc"][pump] = (up[index] + idle[index], idle[index] - down[index], idle[index])
-        found["charges"][pump] = (zero[index], zero[index] - down[index] * STEP, zero[index] + up[index] * STEP)
+        found["charges"][pump] = (zero[index], zero[index] - down[index] * STEP, zero[index] + up[index] * STEP)[:count]
     return found
 
 
@@ -27,6 +28,30 @@ def test_balance_figures_known_answer():
     assert figures["i_up_prop"] == pytest.approx(8 * UA) and figures["q_dn_prop"] == pytest.approx(8 * UA)
     # 30 aC taken out on time lies early, on the two DN currents' 14 uA
     assert figures["offset"] == pytest.approx(-30 * AC / (14 * UA), rel=1e-9)
+    assert figures["offset_three"] == pytest.approx(figures["offset"], rel=1e-9)
+
+
+def test_seed_figures_from_the_on_time_comparison_and_dc_currents():
+    figures = spur.balance_figures({True: mode(count=1)}, True)
+    assert figures["offset"] == pytest.approx(-30 * AC / (14 * UA), rel=1e-9)
+    assert figures["i_dn_prop"] == pytest.approx(8 * UA)
+    assert "offset_three" not in figures and "q_up_int" not in figures
+    # put in on time lies late, on the two UP currents' 15 uA
+    late = spur.balance_figures({True: mode(zero=(-20 * AC, -10 * AC), count=1)}, True)
+    assert late["offset"] == pytest.approx(30 * AC / (15 * UA), rel=1e-9)
+
+
+def test_seed_figures_catch_a_factor_of_two_in_the_dc_currents():
+    # DN currents twice as large halve the early offset
+    figures = spur.balance_figures({True: mode(down=(12 * UA, 16 * UA), count=1)}, True)
+    assert figures["offset"] == pytest.approx(-30 * AC / (28 * UA), rel=1e-9)
+
+
+def test_balance_figures_refuse_two_charges():
+    part = mode()
+    part["charges"]["int"] = part["charges"]["int"][:2]
+    with pytest.raises(spur.BenchError):
+        spur.balance_figures({True: part}, True)
 
 
 def test_balance_figures_put_in_lies_late():
@@ -81,11 +106,18 @@ def test_balance_deck_sets_one_mode_and_the_seed():
     lines = deck.splitlines()
     assert lines[1] == ".option seed=7" and deck.count("seed=") == 1
     assert "de=1 icpi=17 icpp=19" in deck and "vctrl=0.24700" in deck
-    assert f"step={STEP * 1e12:g}p" in deck and "mm=1" in deck
-    assert "tran 1p $&d 0 5p" in deck
+    assert f"step={STEP * 1e12:g}p" in deck and "mm=1" in deck and "comparisons=1" in deck
+    assert "tran 1p $&stop 0 2.5p" in deck
     fallback = spur.balance_deck("ff_cold", settings, None, False)
     assert "de=0 icpi=16 icpp=20" in fallback and "mm=0" in fallback and "seed=" not in fallback
-    assert "tran 1p $&d 0 3.33p" in fallback
+    assert "comparisons=3" in fallback and "tran 1p $&stop 0 1.25p" in fallback
+
+
+def test_balance_deck_powers_the_detector_from_its_own_ramp():
+    settings = {"vctrl": 0.247, "codes": {True: (17, 19), False: (16, 20)}, "detector_cells": "cells.spice"}
+    deck = spur.balance_deck("tt", settings, 3, True)
+    assert "xpfd ref div up upb dn dnb phok vddpfd 0 pfd" in deck
+    assert "vpfd vddpfd 0 pwl(0 0 20p 0 60p {vdd})" in deck
 
 
 def test_balance_deck_code_bits():
@@ -106,7 +138,7 @@ def stats(offsets=None, errors=None, failed=None, agreement=2.0):
     errors = {**{(flag, key): 10.0 for flag in spur.MODES for key in spur.CURRENTS},
               **(errors or {(True, "i_up_int"): 40.0, (False, "i_dn_prop"): 90.0})}
     nominal = spur.balance_figures({True: mode(), False: mode()}, True)
-    return {"nominal": {True: nominal, False: nominal},
+    return {"nominal": {True: nominal, False: nominal}, "method": {flag: 0.0 for flag in spur.MODES},
             "agreement": {(flag, key): agreement for flag in spur.MODES for key in spur.CURRENTS},
             "failed": failed or {}, "ran": list(range(1, 51)), "repeat_checked": True, "cpu_s": 1.0, "runs": 52,
             "retried": [], "drifting": {True: [], False: [4]},
@@ -144,6 +176,15 @@ def test_report_agreement_miss_fails_the_bench(capsys, value):
     found["agreement"][False, "i_up_int"] = value
     assert spur.report_seeds("tt", found) == 1
     assert "offset_3sigma_ps =" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("value", [0.3e-12, -0.3e-12, math.nan])
+def test_report_method_miss_fails_the_bench(capsys, value):
+    found = stats()
+    found["method"][True] = value
+    assert spur.report_seeds("tt", found) == 1
+    text = capsys.readouterr().out
+    assert "offset_3sigma_ps =" not in text and "three comparisons' by more than" in text
 
 
 def test_report_agreement_within_bound_passes(capsys):

@@ -1,11 +1,13 @@
 * spur_balance: pump currents at set detector states and the charge of each comparison into the held filter nodes, one mode
-.param vctrl=0.25 de=1 icpi=16 icpp=16 step=100p width=60p gap=1n mm=0
+.param vctrl=0.25 de=1 icpi=16 icpp=16 step=100p width=60p gap=0.7n mm=0 comparisons=3
 .param start=0.5n release=0.4n
 .csparam vddc={vdd}
 .csparam gap={gap}
 .csparam start={start}
-* 10 Gohm on every node keeps the operating point's matrix regular (30 pA at 0.3 V)
-.option rshunt=1e10 method=trap
+.csparam comparisons={comparisons}
+* 10 Gohm on every node keeps the operating point's matrix regular (30 pA at 0.3 V); KLU takes
+* a fifth off this deck's CPU with equal figures (seed 1 at tt)
+.option rshunt=1e10 method=trap klu
 
 * Bench drivers, with no mismatch of their own: the detector's inputs see pmerge's 3-fin output
 .subckt edgedrive in out vdd vss
@@ -48,7 +50,13 @@ xdref sref ref vdd 0 edgedrive
 xddiv sdiv div vdd 0 edgedrive
 
 * DETECTOR AND PUMPS, FILTER NODES HELD AT VCTRL
-xpfd ref div up upb dn dnb phok vdd 0 pfd
+* The detector has its own supply, off in every operating point and up by 60 ps of the
+* transient, before the reset pulse. Powered, its dynamic and keeper nodes gave DC solutions that
+* gmin and source stepping could not find for some seeds (8, 11, 13, 21 and 23 at tt), and the
+* pseudo-transient that found them left the pump's idle current 45 nA off its DC value (seed 1
+* at tt); off, every operating point is the pump's, as in the pump bench.
+vpfd vddpfd 0 pwl(0 0 20p 0 60p {vdd})
+xpfd ref div up upb dn dnb phok vddpfd 0 pfd
 Cphok phok 0 {cwire_layout}
 xcp up upb dn dnb mode ci0 ci1 ci2 ci3 ci4 cp0 cp1 cp2 cp3 cp4 0 0 0 0 vi vp vdd 0 cp
 vvi vctrl vi 0
@@ -56,10 +64,9 @@ vvp vctrl vp 0
 vhold vctrl 0 {vctrl}
 
 * DETECTOR STATE
-* The detector's flip-flops have DC solutions with either output set, and a set DN drains the
-* dummy nodes, so every operating point is taken with the detector's outputs held by these
-* sources through 1 ohm. In the transient the switches open at release, after the reset pulse,
-* and then load the outputs with 1 Tohm.
+* The detector's outputs are held by these sources through 1 ohm in every operating point. In the
+* transient the switches open at release, after the reset pulse, and then load the outputs with
+* 1 Tohm.
 vfup fup 0 0
 vfupb fupb 0 {vdd}
 vfdn fdn 0 0
@@ -72,17 +79,16 @@ sdnb dnb fdnb held 0 hold on
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control
-* Operating points by gmin stepping, then source stepping, then 10 us of transient. The bench
-* writes this line by kind of part. One deck takes one mode, since in one session the direct
-* Newton iteration starts from the last analysis' solution, and after the double-edge transient
-* the fallback operating points failed every method.
-optran 0 1 1 100n 10u 0
+* One deck takes one mode. Operating points by ngspice's own sequence (Newton, then gmin and
+* source stepping); an attempt after a failed one changes only the node shunts.
 * i(vvi) and i(vvp) are the currents that the pumps take out of VI and VP. State 1 holds UP and
 * 2 DN. The transient's operating point, its first point, is the idle state's.
 let a = start
 let b = a + gap
 let c = b + gap
 let d = c + gap
+* the transient's end: three comparisons for the part without mismatch, the on-time one for a seed
+let stop = a + comparisons*gap
 
 * DC CURRENTS AT EACH DETECTOR STATE
 foreach state 1 2
@@ -111,9 +117,9 @@ end
 * COMPARISONS FROM THE IDLE STATE
 alter vfdn dc=0
 alter vfdnb dc=$&vddc
-* largest step: the bench writes it by process (5 ps, 3.33 ps at ff)
+* largest step: the bench writes it by process (2.5 ps, 1.25 ps at ff)
 let points = 0
-tran 1p $&d 0 5p
+tran 1p $&stop 0 2.5p
 let points = length(time)
 if points < 2
   echo "Error: transient failed, run stopped"
@@ -123,7 +129,7 @@ end
 meas tran up_start find v(up) at=$&a
 meas tran dn_start find v(dn) at=$&a
 meas tran dummy_start find v(xcp.dummy_p) at=$&a
-meas tran dummy_end find v(xcp.dummy_p) at=$&d
+meas tran dummy_end find v(xcp.dummy_p) at=$&stop
 echo "state = $&up_start $&dn_start $&dummy_start $&dummy_end"
 write balance.raw i(vvi) i(vvp)
 echo "points = $&points"

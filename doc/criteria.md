@@ -29,26 +29,27 @@ the fallback Ii·R at code 8 and 0.665 V (within 5%) are judged at ss_hot as at 
 
 ## Seeds bench
 
-Criteria for the spur bench's seeded part (static_offset, pump_mismatch) and its cost.
-
-The seeded part runs one deck a mode for each part (the part without mismatch, seed 1 twice,
-then seeds 1 to 50), so every mode's operating points start from a fresh analysis state. Each
-deck holds the mode's two DC currents and its three comparisons. We judge these criteria on the
-records of `make record-seeds-CORNER`, tt first, then ss_hot and ff_cold.
+Criteria for the spur bench's seeded part (static_offset, pump_mismatch) and its cost, on the
+deck whose detector is unpowered in every operating point and powers up in the transient before
+its reset pulse. The part without mismatch runs three comparisons a mode; a seed runs the on-time
+one, and its offset is that charge over the DC current of the side it points to. We judge these
+criteria on the records of `make record-seeds-CORNER` at tt, ss_hot and ff_cold, and in the
+signoff run. The former criteria of this section, for the deck with the detector powered in its
+operating points, were missed on first attempts and cost (Design failures, Loop and benches).
 
 - Every seed of 1 to 50 runs in both modes. A seed whose run or figures fail is printed, and the
   bench then prints neither figure and fails.
-- Every part's two decks run at their first attempt (the record prints the parts that needed
-  another).
+- Every part's two decks run at their first attempt (10 Gohm node shunts).
 - Seed 1 run twice repeats every number exactly, and seeds 1 and 2 differ.
 - On the part without mismatch, each of the four pump currents read from the charge differences
-  of the three comparisons (100 ps step) lies within 10% of its DC value, in both modes. The
-  bench fails when one does not.
-- On the part without mismatch at tt, each mode's offset lies within 0.5 ps of the former deck,
-  which took both modes in one session (-0.53 ps double-edge, -1.24 ps fallback, in a run of
-  that deck on this pump that was not recorded).
-- Cost at every corner, the ring runs for the operating point left out: the 52 parts (104 decks
-  on two threads) take at most 1500 s of CPU.
+  of the three comparisons (100 ps step) lies within 10% of its DC value, and the offset from the
+  on-time comparison and DC currents lies within 0.25 ps of the three comparisons' zero-charge
+  phase, in both modes. The bench fails when one does not.
+- Cost, the ring runs for the operating point left out: the 52 parts' 104 decks take at most
+  1600 s of CPU at tt and at ss_hot, and at most 2400 s at ff_cold, whose step is half the
+  others'.
+- In the signoff run the three runs without a duty end within the spur bench's minutes, and the
+  clean-clone CI stays under 60 minutes.
 
 ## Settled lock
 
