@@ -44,6 +44,11 @@ SETTLE_TAUS = 3
 SETTLE_TAIL = 1e-12
 # The run halts every 16 ns (eight comparisons) for the criterion's check.
 SETTLE_SEGMENT = 16e-9
+# The settling run is the bench's longest and, at ss_hot, the signoff run's longest chain, so its
+# devices load on four threads, which sleep while they wait: 30 ns of the tt run took 40 s of wall
+# time and 77 s of CPU so, against 65 s on one thread (28 s and 110 s with the threads spinning,
+# which a loaded machine slows), with every time point equal (Design failures, Loop and benches).
+SETTLE_THREADS = 4
 SETTLE_SAVED = ["v(xtop.refp)", "v(xtop.pr)", "v(xtop.pf)", "v(xtop.divp)"]
 # Once ngspice rejects a step in this loop no shorter one is accepted, and the run ends with
 # 'timestep too small'; at ff_cold 4.99 ps steps ended it within 50 ns.
@@ -514,23 +519,24 @@ def settled_window(wave, vdd, bound, tail):
 HALTED = "@@ halted"
 
 
-def run_segments(name, deck, folder, saved, first, end, check, segment=SETTLE_SEGMENT):
+def run_segments(name, deck, folder, saved, first, end, check, segment=SETTLE_SEGMENT, threads=1):
     """Run a deck that halts at first (loop_deck's halt) in ngspice's pipe mode, and check it at every
     halt, then every segment, until check gives a result or the run reaches end.
 
     A halt keeps ngspice's state, so the run follows the one that would run straight through (a few
     more time points a halt). Each check reads SETTLE_SAVED from a raw file written at the halt. The
-    cost carries the CPU at each halt.
+    cost carries the CPU at each halt, of every thread that loads the devices (threads).
     """
     folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    spicerun.write_atomic(folder / ".spiceinit", f"osdi {spicerun.OSDI}\nset num_threads=1\n")
+    spicerun.write_atomic(folder / ".spiceinit", f"osdi {spicerun.OSDI}\nset num_threads={threads}\n")
     (folder / f"{name}.sp").write_text(deck)
     wall = time.time()
     log, halts, found = [], [], None
+    environment = dict(os.environ, OMP_WAIT_POLICY="passive")
     with slot(), open(folder / f"{name}.log", "w") as kept, subprocess.Popen(
             ["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT, text=True) as process:
+            stderr=subprocess.STDOUT, text=True, env=environment) as process:
 
         def halted():
             for line in process.stdout:
@@ -612,7 +618,7 @@ def settling_run(corner, folder, settings, stop=None, behavioural=True, options=
                          initial, TRANSISTOR_MAX_STEP, options, halt=first)
     name = name or ("settle" if behavioural else "whole")
     wave, _, cost = run_segments(name, deck, folder, saved_vectors(behavioural), first, end,
-                                 lambda seen: settled_window(seen, vdd, bound, tail))
+                                 lambda seen: settled_window(seen, vdd, bound, tail), threads=SETTLE_THREADS)
     # judged again on the whole run's trace, which repeats the checked one
     settled = settled_window(wave, vdd, bound, tail)
     errors = judged_errors(wave, vdd)

@@ -527,6 +527,13 @@ def test_run_segments_runs_to_the_end_without_an_answer(tmp_path):
     assert len(cost["halts"]) == 4
 
 
+def test_run_segments_loads_on_the_threads_asked_for(tmp_path):
+    wave, found, cost = loop.run_segments("segments", SEGMENT_DECK, tmp_path, loop.SETTLE_SAVED, 10e-9, 20e-9,
+                                          lambda wave: None, segment=10e-9, threads=2)
+    assert "set num_threads=2" in (tmp_path / "segments" / ".spiceinit").read_text()
+    assert wave["v(xtop.refp)"].time[-1] == pytest.approx(20e-9, abs=25 * PS)
+
+
 def test_run_segments_refuses_a_failed_run(tmp_path):
     deck = SEGMENT_DECK.replace("Rload vdd 0 1k", "Rload vdd 0 1k\nNbad vdd 0 0 0 nomodel")
     with pytest.raises(spicerun.SimulationError):

@@ -677,6 +677,50 @@ Figures name the run or bench that showed them.
 - **The part without mismatch's voltages as `.nodeset` broke seed 2** (trial at tt, not recorded).
   With the 277 nodes that move less than 20 mV between its three detector states set, seed 2's
   DN state failed, where it ran without them. Not taken.
+- **The detector's own DC states failed the seeds, and a pseudo-transient gave a wrong idle
+  current** (trial runs at tt on commit 0199b93's deck, not recorded). With the detector powered
+  in the operating points, seeds 8, 11, 13, 21 and 23 failed every method (above). Where the
+  pseudo-transient operating point ran, it left seed 1's integral pump taking 44.6 nA out of VI
+  in the idle state; a Newton operating point of the same deck in the same state gave 0.22 nA,
+  and the comparison charges agreed to 0.1 aC, so the idle current alone moved the offset
+  (+5.20 against +1.92 ps double-edge, both at 5 ps steps). Fix: the detector gets its own
+  supply, off in every operating point and up 60 ps into the transient, before its reset
+  pulse; every operating point is then the pump's. Seed 8 ran, every operating point took 1 to
+  3 s by Newton and dynamic gmin stepping, and seed 1's DC currents agree to the fifth digit
+  with the powered deck's.
+- **At 5 ps steps the comparison charges were off by 15 aC** (trial runs on seed 1 and the part
+  without mismatch, not recorded). Seed 1's double-edge offset at tt read +6.76, +1.92, -0.160
+  and -0.138 ps at 10, 5, 2.5 and 1.25 ps steps; at ss_hot 2.5 and 1.25 ps agreed to 0.05 ps;
+  at ff_cold seed 1's fallback offset read -1.120, -1.879 and -1.812 ps at 1.67, 1.25 and 0.833
+  ps, and the part without mismatch's +0.418, +0.725, +0.632 and +0.606 ps at 1.67, 1.25, 0.833
+  and 0.625 ps. Cause: the on-time charge is the difference of two pulses of about 50 ps, and
+  ngspice held every step at the largest (797 points in 3.5 ns at 5 ps, unchanged with trtol 1
+  or reltol 1e-4), so the step alone placed the edges. Fix: 2.5 ps at tt and ss, 1.25 ps at ff
+  (about 0.1 ps from the finest run). Not measured: the spur bench's ripple runs (5 ps, 3.33 ps
+  at ff) and the loop bench's settling run (4.99 ps, 3.33 ps at ff) take steps of that size, and
+  how their figures move with a finer step is not known (Open).
+- **A seed's deck cost about 60 s of CPU** (the stopped tt run above). Of the transient's 3.5 ns
+  only the on-time window sets the offset, since the other two check the slopes, which the DC
+  currents give. Trials at tt (not recorded): the offset from the on-time comparison over the DC
+  current of the side it points to lay within 0.08 ps of the three comparisons' zero-charge
+  phase on the part without mismatch and seeds 1 and 8, and a 0.7 ns window gave seed 1 -0.161
+  ps against -0.160 ps at 1 ns (a comparison's current settles 0.25 ns after its pulse). Fix: the
+  part without mismatch runs three comparisons, which check the slopes and this method
+  (Acceptance criteria, Seeds bench), and a seed runs the on-time one; with KLU, which left every
+  figure of seed 1 unchanged and took a fifth off its CPU, a seed took about 26 s for both modes
+  at tt.
+- **The seeds in the signoff run would hold three of its eight run slots.** signoff starts the
+  benches' runs in the limits file's order, eight at once: the spur bench's runs without a duty
+  come before the model and loop benches, so while the seeds run, the loop bench at ss_hot, the
+  longest chain, starts only when the spur runs at ff_cold end, about 12.5 minutes in against
+  8.2 (clean-clone CI of commit 0199b93, whose runs without a duty ended at once). The settling
+  run's device loads run on OpenMP threads in this ngspice, also for the kit's OSDI models:
+  30 ns of the tt settling deck took 65 s of wall time on one thread, 39 s (78 s of CPU) on two,
+  28 s (110 s) on four spinning and 40 s (77 s) on four that sleep while they wait (trial runs
+  beside other work, not recorded), and four threads gave every time point of 30 ns equal to
+  one thread's. KLU took 4% off the same deck and 7% off the transistor deck. Fix: the settling
+  run loads on four sleeping threads, the run without a duty lowers its own priority so that the
+  seeds take what the loop bench leaves, and the model bench's block runs go four at once.
 - **The settling run stopped on its tail at a time set in advance.** At tt the run to 1.5 R1·C1
   after the slew (510 ns, commit 7ba92b5, trial run, not recorded) ended with lock_error_ps 18.31
   and -15.0 ps at its end, while the error still rose by 0.3 ps a reference cycle (6.7 ps of
@@ -872,6 +916,12 @@ Figures name the run or bench that showed them.
   turns the same pump imbalance into a larger offset, so tt keeps 1.7 ps of the 20 ps bound.
 
 ## Open
+
+- **The step of the spur and settling runs is not checked against a finer one.** The seeds'
+  comparison charges needed 2.5 ps (1.25 ps at ff) where 5 ps moved an offset by 2 ps (Loop and
+  benches). The spur bench's ripple runs and the loop bench's settling run keep 5 and 4.99 ps
+  (3.33 ps at ff); the spur rows hold by 8 dB or more and lock by 16 ps, but how far their
+  figures move with a finer step is not measured.
 
 - **Two runs side by side in one folder started ngspice without the kit.** vco.run_points with
   two jobs writes the folder's `.spiceinit` for each run, and one ss_hot ring run of the spur bench
