@@ -20,6 +20,10 @@ the codes of each mode at 4 GHz, in three states a mode: idle, DN alone and UP a
   fails the record, and it is never left out of a figure.
 - In the idle state of each mode and seed both dummy nodes lie within 40 mV of VI and both
   replica nodes within 50 mV of VI, so neither follower nor servo has run out of range.
+- The revision with the integral servo's replica doubled (64 DN units into 128 sink units) is
+  kept only if the fallback integral UP current at ss_hot reads at most 10.5% (from 11.36%),
+  every current of both modes stays at or under 12% at tt, ss_hot and ff_cold, and the pump
+  bench passes every check at the three corners.
 - The record gives, and does not judge, the integral pump's UP/DN difference times a 50 ps
   overlap as an estimate of the static offset. The static offset row is judged by the seeds
   bench.
