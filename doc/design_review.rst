@@ -378,7 +378,8 @@ listed as open, and its rule stands in ``signoff/pending``.
      - High
      - UP sinks of one-fin units at 0.2 µA, two a LSB, each bit's units on one shared resistor
        of 0.08 V, the integral pump's fallback quarter current on a series resistor that a
-       MODE_DE switch shorts; servo replica of 32 DN units into 64 sink units, diode of 16.
+       MODE_DE switch shorts; servo replica of 32 DN units into 64 sink units, diode of 16;
+       the integral servo's replica later doubled (64 into 128).
      - Pump bench's DC currents over seeds 1 to 50 at the 4 GHz codes of both modes
        (``make record-pump_seeds-CORNER``, ``doc/runs/pump_seeds_*.txt``): every seed ran, and
        the worst |mean| + 3σ of the four currents is 9.35% at tt (double-edge proportional UP),

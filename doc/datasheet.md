@@ -126,8 +126,8 @@ the tail (Design failures, Loop and benches). The lock plot below is from the tt
 
 Each pump's UP sinks are one-fin units at 0.2 µA, two a code step, with every bit's units on one
 shared resistor of 0.08 V. In fallback the integral sinks run at a quarter of that current on a
-series resistor three times larger, which keeps their 0.08 V. A servo holds a replica of 32 DN
-units into 64 sink units at VI, so UP matches DN at the operating VCTRL. The V/R references use
+series resistor three times larger, which keeps their 0.08 V. A servo holds a replica of 64 DN
+units into 128 sink units at VI, so UP matches DN at the operating VCTRL. The V/R references use
 four times the devices of the first revision in every group. The pump bench's DC currents over
 seeds 1 to 50 at the 4 GHz codes (records `doc/runs/pump_seeds_CORNER.txt`,
 `make record-pump_seeds-CORNER`, every seed run) give, as |mean| + 3σ of each current's error

@@ -289,6 +289,19 @@ Figures name the run or bench that showed them.
   preset amplifier's pair, whose tail node floats while the tail is off at -40 °C, and the run
   ended at presetb. It ran with 1 GΩ. The revision with rvt units runs with 10 GΩ, and the seeds
   run tries 1 and 100 GΩ after a failure. The floating tail node is not mended.
+- **The fallback integral UP current read 12.58% at ss_hot on the spur bench's seeds** (11.36%
+  on the pump bench's own seeds, other draws), against 12%. Trial DC runs of seeds 1 to 50 at
+  ss_hot with one group's draws on at a time split its 3.39% (1σ) into the servo replica's 32 DN
+  units 1.80%, the quarter reference 1.56% (common to DN), the UP units 1.21%, the replica's 64
+  sink units 1.18%, the other references 1.26% and the servo amplifier and feed 0.36%. The
+  replica's DN units gave 0.84% in double-edge mode and 1.33% in fallback over the same 25
+  seeds, where 32 units at the DN units' own 4.3% (fallback, same trial) would give 0.8%; the
+  cause of the difference is not found. Fix: a replica of 64 DN units into 128 sink units on
+  halved resistors, with 640 fF on rep_i to keep the servo's crossover. The pump seeds record at
+  ss_hot reads 10.30% for fallback integral UP and 7.48% for double-edge integral UP, and the
+  pump bench passes every check at tt. The pump records at ss_hot and ff_cold and the seeds
+  records at tt and ff_cold are not yet run on this revision; a trial of seeds 1 to 20 at tt
+  gives at most 8.6% for any current of either mode.
 
 ## Divider and converters
 
