@@ -734,6 +734,24 @@ Figures name the run or bench that showed them.
   one thread's. KLU took 4% off the same deck and 7% off the transistor deck. Fix: the settling
   run loads on four sleeping threads, the run without a duty lowers its own priority so that the
   seeds take what the loop bench leaves, and the model bench's block runs go four at once.
+- **The first seeds records on the unpowered detector missed pump_mismatch and the cost
+  criteria** (records of commit 25507bc, `make record-seeds-CORNER`, two ngspice processes each,
+  the three corners side by side with trial runs beside them). Every seed of 1 to 50 ran in both
+  modes, seed 1 repeated, and the part without mismatch met the agreement (-0.3 to +3.1%) and
+  method (at most 0.025 ps) criteria. Figures, |mean| + 3σ:
+
+  | Corner | Offset, double-edge | Offset, fallback | Largest pump error | CPU |
+  |---|---|---|---|---|
+  | tt | 9.93 ps | 11.33 ps | 10.33% (double-edge integral UP) | 1991 s |
+  | ss_hot | 13.00 ps | 14.50 ps | 12.58% (fallback integral UP) | 1755 s |
+  | ff_cold | 7.84 ps | 10.01 ps | 12.27% (fallback integral UP) | 2968 s |
+
+  static_offset holds at every corner. pump_mismatch misses at ss_hot and ff_cold, on the
+  fallback integral UP current (Pump and loop filter, the integral servo's replica). The cost
+  criterion (1600 s at tt and ss_hot, 2400 s at ff_cold) missed at tt and ff_cold, on a machine
+  that also ran the other two records and trials, and at ff_cold seed 18's double-edge deck ran
+  at its second attempt (the DN state's source stepping failed at 10 Gohm), so the
+  first-attempt criterion missed there.
 - **The settling run stopped on its tail at a time set in advance.** At tt the run to 1.5 R1·C1
   after the slew (510 ns, commit 7ba92b5, trial run, not recorded) ended with lock_error_ps 18.31
   and -15.0 ps at its end, while the error still rose by 0.3 ps a reference cycle (6.7 ps of
