@@ -80,6 +80,16 @@ def leaf_cells():
     return list(data["library"]["cells"])
 
 
+def bench_cells(bench):
+    """Cells that a bench of the signoff configuration names, which its netlist holds under signoff."""
+    with open(CONFIG, "rb") as handle:
+        data = tomllib.load(handle)
+    for entry in data.get("bench", []):
+        if entry.get("name") == bench:
+            return list(entry["cell"])
+    raise SimulationError(f"no bench {bench} in the signoff configuration")
+
+
 def under_signoff():
     return "SIGNOFF_HEADER" in os.environ and "SIGNOFF_NETLIST" in os.environ
 

@@ -563,7 +563,7 @@ def mismatch(corner, folder, settings, seeds=SEEDS, jobs=2):
     seeds = list(seeds)
     # the shared files are written once, before the runs that read them start side by side
     settings = dict(settings, detector_cells=spicerun.cells(
-        folder, drop=tuple(cell for cell in spicerun.leaf_cells() if cell not in ("pfd", "cp"))))
+        folder, drop=tuple(cell for cell in spicerun.bench_cells("spur") if cell not in ("pfd", "cp"))))
     decks = [(None, "balance_nominal"), (seeds[0], "balance_repeat")] + [(seed, f"balance_seed{seed}") for seed in seeds]
 
     def attempt(job):

@@ -182,8 +182,10 @@ listed as open, and its rule stands in ``signoff/pending``.
        one replica fin, and the dummy nodes' followers do not hold the idle UP/DN difference.
        The unit-sink revision (M1, M2) gives every seed one DC state in the pump bench's own
        deck, with the dummy nodes within 20 mV of VI and an offset estimate of 2.3 to 4.0 ps
-       from the UP/DN difference over a 50 ps overlap (``doc/runs/pump_seeds_*.txt``). Open:
-       the seeded charge balance with the detector on the revised pump (M3).
+       from the UP/DN difference over a 50 ps overlap (``doc/runs/pump_seeds_*.txt``). The
+       spur bench's seeded charge balance (M3) gives static_offset 11.37, 14.11 and 10.73 ps at
+       tt, ss_hot and ff_cold over all 50 seeds, the fallback mode the worse, against 20 ps
+       (seeds records of commit 25dfc96; the signoff run of commit a5514e2). Fixed.
    * - D2
      - The VBP buffer's replica against the amplifier's moves the ring 12 to 17% at fixed VCTRL.
      - High
@@ -353,8 +355,11 @@ listed as open, and its rule stands in ``signoff/pending``.
        seeds that ran, D1): the larger pump error's |mean| + 3σ is 165.3% at tt, 125.6% at
        ss_hot and 145.1% at ff_cold against 12%, with the dummy nodes running off in most
        seeds. With the unit sinks (M1) the pump bench's DC currents over seeds 1 to 50 give
-       9.35, 11.36 and 10.22% at tt, ss_hot and ff_cold. Open until the spur bench's seeds
-       judge pump_mismatch in the signoff runs (M3).
+       9.35, 11.36 and 10.22% at tt, ss_hot and ff_cold. The spur bench's seeds read 12.58% at
+       ss_hot and 12.27% at ff_cold on the fallback integral UP current; with the integral
+       servo's replica doubled they give pump_mismatch 9.63, 11.79 and 11.27% over all 50 seeds
+       (seeds records of commit 25dfc96; the signoff run of commit a5514e2). Fixed, by 0.2% at
+       ss_hot.
    * - P4
      - At ss_hot a legal 4 GHz request can fall outside the outer levels' bracket.
      - High
@@ -369,9 +374,9 @@ listed as open, and its rule stands in ``signoff/pending``.
        at 1.8 to 2.8 s of CPU a seed, 365 to 555 s a corner on two workers (records
        ``doc/runs/refskew_*.txt``), against 6 s and a budget of 20 minutes a corner. The spur
        bench's spur runs take 650 to 1010 s of CPU a corner over the three duties, and joined;
-       its open-loop charge balance takes 25 to 47 s a seed, about 3000 s a corner with the
-       spurs against 1800, and its operating points fail on some seeds (``doc/runs/spur_*.txt``),
-       so the signoff runs leave the seeds out while static_offset and pump_mismatch are open.
+       its open-loop charge balance now takes about 50 s of CPU a seed on the on-time comparison
+       (80 s at ff_cold), and in the signoff run the seeds run at low priority beside the loop
+       bench, whose settling run loads on four threads (the signoff run of commit a5514e2).
    * - M1
      - Each UP sink bit was one device, so bit 4 moved UP 25% at tt like the one-fin servo replica;
        DC over 30 to 40 seeds gave UP errors of 65 to 123% at 3σ and 26 to 33 ps of offset.
@@ -410,8 +415,13 @@ listed as open, and its rule stands in ``signoff/pending``.
        mode lets the part without mismatch run first time, but seeds 8, 11, 13, 21 and 23 at tt
        find no operating point through the detector's own draws, and a stopped tt run (not a
        record) gave 27.7 ps of fallback offset over the 22 parts that ran (Design failures, Loop
-       and benches). Open: a start for the mismatched detector, the fallback offset, the cost
-       inside the spur bench's minutes, and the seeds in the signoff runs (``signoff/pending``).
+       and benches). The detector is now unpowered in every operating point and powers up in
+       the transient before its reset pulse, so every operating point is the pump's; a seed runs
+       the on-time comparison at 2.5 ps steps (1.25 ps at ff, where 5 ps moved an offset by
+       2 ps), and its offset is that charge over the DC current of the side it points to, checked
+       against the three comparisons on the part without mismatch (within 0.025 ps). Every seed
+       ran at every corner, and the seeds are back in the signoff runs (records
+       ``doc/runs/seeds_*.txt`` of commit 25dfc96; the signoff run of commit a5514e2). Fixed.
    * - M4
      - With PHOK held low the sequencer cycled from CLOSE to STEP every 512 cycles without end,
        CKEN shut and no status bit set.

@@ -299,9 +299,10 @@ Figures name the run or bench that showed them.
   cause of the difference is not found. Fix: a replica of 64 DN units into 128 sink units on
   halved resistors, with 640 fF on rep_i to keep the servo's crossover. The pump seeds record at
   ss_hot reads 10.30% for fallback integral UP and 7.48% for double-edge integral UP, and the
-  pump bench passes every check at tt. The pump records at ss_hot and ff_cold and the seeds
-  records at tt and ff_cold are not yet run on this revision; a trial of seeds 1 to 20 at tt
-  gives at most 8.6% for any current of either mode.
+  pump bench passes every check at tt, ss_hot and ff_cold (50, 46 and 46 checks), and the pump
+  seeds give at most 9.35% at tt and 10.21% at ff_cold (records of commit 25dfc96). The spur
+  bench's seeds on this revision read 9.63, 11.79 and 11.27% at tt, ss_hot and ff_cold (Loop and
+  benches).
 
 ## Divider and converters
 
@@ -752,6 +753,13 @@ Figures name the run or bench that showed them.
   that also ran the other two records and trials, and at ff_cold seed 18's double-edge deck ran
   at its second attempt (the DN state's source stepping failed at 10 Gohm), so the
   first-attempt criterion missed there.
+  On the integral servo's doubled replica (Pump and loop filter; records of commit 25dfc96, the
+  three corners side by side with the pump records beside them) every seed ran at its first
+  attempt at every corner, and the part without mismatch met the agreement and method criteria.
+  static_offset reads 11.37, 14.11 and 10.73 ps and pump_mismatch 9.63, 11.79 and 11.27% at tt,
+  ss_hot and ff_cold (fallback offset and fallback integral UP the worst but at tt, where
+  double-edge integral UP is). The CPU, 2614, 2539 and 4029 s, missed the cost criterion again on
+  the loaded machine; the signoff run's time is in its own record.
 - **The settling run stopped on its tail at a time set in advance.** At tt the run to 1.5 R1·C1
   after the slew (510 ns, commit 7ba92b5, trial run, not recorded) ended with lock_error_ps 18.31
   and -15.0 ps at its end, while the error still rose by 0.3 ps a reference cycle (6.7 ps of
