@@ -803,6 +803,13 @@ Figures name the run or bench that showed them.
   pump's larger device count. Not mended yet: starting the loop bench first, or a cheaper
   settling deck, comes next (`signoff/pending`, ci-time).
 
+- **The seeds stopped in the signoff run on the cell list** (clean-clone CI of commit a5514e2,
+  2465 s, SIGNOFF FAIL). The seeds' detector netlist dropped every leaf cell but the detector
+  and pump, and signoff's netlist for the spur bench holds only the bench's own cells, so
+  outbuf was found 0 times and all three runs without a duty failed; every other row and the
+  three planted faults ran (faults 365 s). Fix: the drop list comes from the spur bench's own
+  cells. Not yet run under signoff.
+
 ## Loop calculation
 
 - **Phase margin wrapped past -180°.** The margin was taken from `np.angle` at crossover, so a
