@@ -55,16 +55,15 @@ them.
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
 | ref_skew (\|mean\| + 3σ over 200 seeds) | ≤ 8 ps | 4.64 ps | 5.34 ps | 4.25 ps | refskew bench |
 | spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -41.2 / -66.0 | -44.1 / -67.6 | -38.2 / -67.2 | spur bench |
-| static_offset (\|mean\| + 3σ, worse mode) | ≤ 20 ps | not measured | not measured | not measured | spur bench's seeds, left out of the signoff runs (`signoff/pending`); on the first pump **193.8 ps** at tt over 37 of 50 seeds and **197.3 ps** at ss_hot over 49 (`doc/runs/seeds_*.txt`) |
-| pump_mismatch (worst current of both modes) | ≤ 12% | not measured | not measured | not measured | as static_offset; the pump bench's DC currents over seeds 1 to 50 on the unit-sink pump give 9.35, 11.36 and 10.22% (`doc/runs/pump_seeds_*.txt`), the pump's own bench |
+| static_offset (\|mean\| + 3σ, worse mode) | ≤ 20 ps | 11.37 ps | 14.11 ps | 10.73 ps | spur bench's seeds, records `doc/runs/seeds_*.txt` of commit 25dfc96 |
+| pump_mismatch (worst current of both modes) | ≤ 12% | 9.63% | 11.79% | 11.27% | as static_offset |
 | jitter, flow rows | | open | | | not built yet (`signoff/pending`) |
 
 The three planted faults were caught in that run. The crossover targets sit at 11.4 and 6.0 MHz,
 below the middle of the bandwidth ranges, since at ss_hot the loaded ring's band lands its codes
-high (Design failures, Loop model). The unit-sink pump meets the 12% on its own bench at every
-corner, but the spur bench's seeded charge balance does not yet run every seed: some parts'
-detector flip-flops find no operating point (Design failures, Loop and benches), and a corner's
-seeded run costs more than the bench's minutes, so the two seeded rows stay open.
+high (Design failures, Loop model). The seeded rows come from the spur bench's records, since the
+signoff run of commit a5514e2, the first with the seeds back in, stopped on the seeds' cell list
+(Design failures, Loop and benches).
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one
@@ -123,7 +122,7 @@ wrote it:
 | `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 17 to 22 minutes of wall time on two cores with `LOOP_JOBS=2`, the settling run 900 to 1105 s of CPU (records of commits 5fb93b9, bc93d09 and 963c395, first pump) |
 | `make record-refskew-CORNER` | `refskew_CORNER.txt`, skew over seeds 1 to 200 | 6 to 9 CPU-minutes a corner, 3 to 5 minutes on two cores |
 | `make record-spur-CORNER` | `spur_CORNER.txt`, spurs at three duties and both modes, then the 50 seeds' charge balance | 19 to 55 CPU-minutes a corner in the records; at tt and ss_hot they stopped at a seed whose operating point failed, and the ff_cold run was stopped at 30 minutes among failing seeds |
-| `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds alone: both modes' DC currents at held detector states and the charge balance | 1711 s of CPU at ss_hot and 5573 s at tt on the first pump, where seeds failed their operating points (records of commits 940cd8b and cfa36c7) |
+| `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds alone: both modes' DC currents at held detector states and the on-time charge balance | 2539 to 4029 s of CPU a corner on a loaded machine (records of commit 25dfc96) |
 | `make crossings` | `BENCH_CROSSING.txt` for the vco, divider, refpath and pump benches at the four crossings of `benches/crossings.toml` (slow and cold, fast and hot at 0.665 V, passives -20% at ss and +20% at ff) | about two hours on two cores |
 | `make record-logic` | `logic_tt.txt` | about 2 CPU-minutes |
 | `make signoff-table` | `signoff_table.md` and `signoff_values.csv`, the table and values of the last `make signoff` (`SIGNOFF_RECORD=NAME` for another name) | none |

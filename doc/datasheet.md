@@ -3,8 +3,8 @@
 Gusedge is a self-biased ring PLL for ASAP7 that makes a per-tile clock of 2.0 to 4.0 GHz in
 steps of 0.5 GHz from a 250 MHz differential reference. Every figure here is from the schematic
 (pre-layout, ideal R and C, a wire load on every net) or from the edge-by-edge model, and names
-the run that made it. The seeded static offset and pump error in the signoff runs, the logic's
-flow and the jitter estimate are not done yet; their rows stand open in `signoff/pending`.
+the run that made it. The logic's flow and the jitter estimate are not done yet; their rows stand open
+in `signoff/pending`.
 
 ## Ports
 
@@ -135,12 +135,19 @@ against the part without mismatch:
 
 | Current | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Worst of the four, both modes (limit 12%) | 9.35% (double-edge proportional UP) | 11.36% (fallback integral UP) | 10.22% (double-edge proportional UP) |
+| Worst of the four, both modes (limit 12%) | 9.35% (double-edge proportional UP) | 10.30% (fallback integral UP) | 10.21% (double-edge proportional UP) |
 | Nominal, double-edge integral / proportional (tt) | 6.72 / 7.57 µA | | |
 | Nominal, fallback integral / proportional (tt) | 1.62 / 7.97 µA | | |
 
-These are the pump's own bench. The specification's pump_mismatch and static_offset rows are
-judged by the spur bench's seeds, which are not yet part of the signoff runs (`signoff/pending`).
+These are the pump's own bench (records of commits b64a1b5 and 25dfc96). The specification's
+pump_mismatch and static_offset rows are judged by the spur bench's seeds, which hold the detector
+and pumps with their draws over seeds 1 to 50 in both modes. Their records of commit 25dfc96
+(`make record-seeds-CORNER`, every seed run) give:
+
+| Figure, \|mean\| + 3σ | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Static offset, worse mode (limit 20 ps) | 11.37 ps | 14.11 ps | 10.73 ps |
+| Largest pump error, both modes (limit 12%) | 9.63% | 11.79% | 11.27% |
 
 ## Register map
 
