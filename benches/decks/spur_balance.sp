@@ -84,9 +84,6 @@ sdnb dnb fdnb held 0 hold on
 * i(vvi) and i(vvp) are the currents that the pumps take out of VI and VP. State 1 holds UP and
 * 2 DN. The transient's operating point, its first point, is the idle state's.
 let a = start
-let b = a + gap
-let c = b + gap
-let d = c + gap
 * the transient's end: three comparisons for the part without mismatch, the on-time one for a seed
 let stop = a + comparisons*gap
 
