@@ -808,7 +808,10 @@ Figures name the run or bench that showed them.
   and pump, and signoff's netlist for the spur bench holds only the bench's own cells, so
   outbuf was found 0 times and all three runs without a duty failed; every other row and the
   three planted faults ran (faults 365 s). Fix: the drop list comes from the spur bench's own
-  cells. Not yet run under signoff.
+  cells. The clean-clone CI of commit 2611481 then ended SIGNOFF OPEN in 3356 s (55.9 minutes,
+  rows 2956 s, faults 381 s, about 24,800 s of CPU), with the seeded figures equal to the records'.
+  The seeds' own ring runs took 448 to 818 s at the lowered priority, and the runs without a
+  duty 2092 to 2403 s, inside the bench's 60 minutes.
 
 ## Loop calculation
 

@@ -1,32 +1,32 @@
-# written by make signoff-table from signoff run signoff/gusedge.toml, started on commit 0199b93, verdict SIGNOFF OPEN
+# written by make signoff-table from signoff run signoff/gusedge.toml, started on commit 2611481, verdict SIGNOFF OPEN
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Each output's distance from the nearer edge of its best band, as a share of that band's span; the worst output | at least 10 | 21.91 | % | ff_cold temp=125 | 21.91 | 38.88 | met on the schematic |
 | Ring frequency at 4 GHz, change per 1% of supply, control held as the loop filter holds it; the worse of +1% and -1% | at least 0, at most 0.3 | 0.0048 | %/% | tt temp=25 | 0.0048 | 0.1327 | met on the schematic |
 | Skew between the rising-edge and falling-edge reference pulses, \|mean\| + 3 sigma over 200 seeds | at least 0, at most 8 | 5.339 | ps | ss_hot | 4.247 | 5.339 | met on the schematic |
-| Largest spur at a multiple of 250 MHz offset, double-edge mode, 4 GHz | at most -30 | -38.236 | dBc | ff_cold duty=0.52 | -79.66 | -38.236 | met on the schematic |
-| Largest spur at a multiple of 250 MHz offset, fallback mode, 4 GHz | at most -35 | -65.957 | dBc | tt duty=0.52 | -67.646 | -65.957 | met on the schematic |
-| Static phase offset of the detector and pumps at the 4 GHz operating point, \|mean\| + 3 sigma over 50 fixed seeds in each mode, the worse of double-edge and fallback, so that a mismatched part still holds lock within the lock row's 20 ps and inside the lock detector's window; a seed that fails fails the figure | at least 0, at most 20 |  | ps |  |  |  | not measured |
-| Mismatch error of each pump current (UP and DN of the proportional and of the integral pump) at the 4 GHz codes of each mode, from DC operating points, each against the same corner's value without mismatch, \|mean\| + 3 sigma over the static offset's 50 fixed seeds; the largest over both modes | at least 0, at most 12 |  | % |  |  |  | not measured |
-| Closed-loop peaking, double-edge mode, worst ratio | at most 1.5 | 1.3262 | dB | ff_cold | 1.2642 | 1.3262 | met on the schematic |
-| Closed-loop peaking, fallback mode, worst ratio | at most 1.5 | 1.383 | dB | ff_cold | 1.3115 | 1.383 | met on the schematic |
-| Lowest -3 dB bandwidth over ratios, double-edge mode | at least 12 | 13.527 | MHz | ff_cold | 13.527 | 14.657 | met on the schematic |
-| Highest -3 dB bandwidth over ratios, double-edge mode | at most 25 | 23.99 | MHz | ss_hot | 20.16 | 23.99 | met on the schematic |
-| Lowest -3 dB bandwidth over ratios, fallback mode | at least 6 | 6.7721 | MHz | ff_cold | 6.7721 | 7.2716 | met on the schematic |
-| Highest -3 dB bandwidth over ratios, fallback mode | at most 12.5 | 12.298 | MHz | ss_hot | 9.6232 | 12.298 | met on the schematic |
+| Largest spur at a multiple of 250 MHz offset, double-edge mode, 4 GHz | at most -30 | -38.238 | dBc | ff_cold duty=0.52 | -79.574 | -38.238 | met on the schematic |
+| Largest spur at a multiple of 250 MHz offset, fallback mode, 4 GHz | at most -35 | -65.948 | dBc | tt duty=0.52 | -68.231 | -65.948 | met on the schematic |
+| Static phase offset of the detector and pumps at the 4 GHz operating point, \|mean\| + 3 sigma over 50 fixed seeds in each mode, the worse of double-edge and fallback, so that a mismatched part still holds lock within the lock row's 20 ps and inside the lock detector's window; a seed that fails fails the figure | at least 0, at most 20 | 14.113 | ps | ss_hot | 10.733 | 14.113 | met on the schematic |
+| Mismatch error of each pump current (UP and DN of the proportional and of the integral pump) at the 4 GHz codes of each mode, from DC operating points, each against the same corner's value without mismatch, \|mean\| + 3 sigma over the static offset's 50 fixed seeds; the largest over both modes | at least 0, at most 12 | 11.786 | % | ss_hot | 9.63 | 11.786 | met on the schematic |
+| Closed-loop peaking, double-edge mode, worst ratio | at most 1.5 | 1.3265 | dB | ff_cold | 1.2637 | 1.3265 | met on the schematic |
+| Closed-loop peaking, fallback mode, worst ratio | at most 1.5 | 1.383 | dB | ff_cold | 1.311 | 1.383 | met on the schematic |
+| Lowest -3 dB bandwidth over ratios, double-edge mode | at least 12 | 13.511 | MHz | ff_cold | 13.511 | 14.644 | met on the schematic |
+| Highest -3 dB bandwidth over ratios, double-edge mode | at most 25 | 23.98 | MHz | ss_hot | 20.154 | 23.98 | met on the schematic |
+| Lowest -3 dB bandwidth over ratios, fallback mode | at least 6 | 6.7724 | MHz | ff_cold | 6.7724 | 7.2721 | met on the schematic |
+| Highest -3 dB bandwidth over ratios, fallback mode | at most 12.5 | 12.297 | MHz | ss_hot | 9.6232 | 12.297 | met on the schematic |
 | From a request for an adjacent output, band search included, until the phase error (mean of each rising/falling comparison pair) stays within 20 ps; worst step, duty 48 to 52% | at least 0, at most 1.5 | 1.2282 | us | ff_cold | 1.1962 | 1.2282 | met on the schematic |
 | As settling_double_edge, in fallback mode | at least 0, at most 2.5 | 1.7581 | us | ff_cold | 1.7082 | 1.7581 | met on the schematic |
 | Integrated jitter at 4 GHz, 10 kHz to 100 MHz, double-edge mode, from simulated sensitivities and device noise | at least 0, at most 5 |  | ps |  |  |  | not measured |
 | Stretch: integrated jitter as in the jitter row | at most 4 |  | ps |  |  |  | not measured (stretch) |
-| Largest phase error (mean of each rising/falling comparison pair) over the last 32 comparisons after settling | at least 0, at most 20 | 3.015 | ps | ss_hot | 3.015 | 4.233 | met on the schematic |
+| Largest phase error (mean of each rising/falling comparison pair) over the last 32 comparisons after settling | at least 0, at most 20 | 3.016 | ps | ss_hot | 3.016 | 4.388 | met on the schematic |
 | Largest difference between ring cycles per divider cycle and N over ten reference cycles on transistors | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | 1 when, after a phase step on transistors, the pumps move VCTRL the way that reduces the error | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| As lock, at the typical corner | at least 0, at most 20 | 3.257 | ps | tt | 3.257 | 3.257 | met on the schematic |
+| As lock, at the typical corner | at least 0, at most 20 | 3.256 | ps | tt | 3.256 | 3.256 | met on the schematic |
 | As loop_count, at the typical corner | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | As loop_correction, at the typical corner | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Supply power of every analog block in lock at 4 GHz, double-edge mode | at least 0, at most 12 | 1.4761 | mW | tt | 1.4761 | 1.4761 | met on the schematic |
-| Largest difference of the model's and the transistors' response to a reference phase step, as a share of the step | at least 0, at most 20 | 2.1 | % | ff_cold | 2.1 | 3.98 | met on the schematic |
+| Supply power of every analog block in lock at 4 GHz, double-edge mode | at least 0, at most 12 | 1.4849 | mW | tt | 1.4849 | 1.4849 | met on the schematic |
+| Largest difference of the model's and the transistors' response to a reference phase step, as a share of the step | at least 0, at most 20 | 2.09 | % | ff_cold | 2.09 | 3.98 | met on the schematic |
 | Failed checks of the self-checking bench, the case where calibration can't succeed among them | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC violations left by the stock OpenROAD flow's router | at most 0 |  |  |  |  |  | not measured |
