@@ -185,7 +185,7 @@ listed as open, and its rule stands in ``signoff/pending``.
        from the UP/DN difference over a 50 ps overlap (``doc/runs/pump_seeds_*.txt``). The
        spur bench's seeded charge balance (M3) gives static_offset 11.37, 14.11 and 10.73 ps at
        tt, ss_hot and ff_cold over all 50 seeds, the fallback mode the worse, against 20 ps
-       (seeds records of commit 25dfc96; the signoff run of commit a5514e2). Fixed.
+       (seeds records of commit 25dfc96; the signoff run of commit 2611481). Fixed.
    * - D2
      - The VBP buffer's replica against the amplifier's moves the ring 12 to 17% at fixed VCTRL.
      - High
@@ -358,7 +358,7 @@ listed as open, and its rule stands in ``signoff/pending``.
        9.35, 11.36 and 10.22% at tt, ss_hot and ff_cold. The spur bench's seeds read 12.58% at
        ss_hot and 12.27% at ff_cold on the fallback integral UP current; with the integral
        servo's replica doubled they give pump_mismatch 9.63, 11.79 and 11.27% over all 50 seeds
-       (seeds records of commit 25dfc96; the signoff run of commit a5514e2). Fixed, by 0.2% at
+       (seeds records of commit 25dfc96; the signoff run of commit 2611481). Fixed, by 0.2% at
        ss_hot.
    * - P4
      - At ss_hot a legal 4 GHz request can fall outside the outer levels' bracket.
@@ -376,7 +376,7 @@ listed as open, and its rule stands in ``signoff/pending``.
        bench's spur runs take 650 to 1010 s of CPU a corner over the three duties, and joined;
        its open-loop charge balance now takes about 50 s of CPU a seed on the on-time comparison
        (80 s at ff_cold), and in the signoff run the seeds run at low priority beside the loop
-       bench, whose settling run loads on four threads (the signoff run of commit a5514e2).
+       bench, whose settling run loads on four threads (the signoff run of commit 2611481).
    * - M1
      - Each UP sink bit was one device, so bit 4 moved UP 25% at tt like the one-fin servo replica;
        DC over 30 to 40 seeds gave UP errors of 65 to 123% at 3σ and 26 to 33 ps of offset.
@@ -421,7 +421,7 @@ listed as open, and its rule stands in ``signoff/pending``.
        2 ps), and its offset is that charge over the DC current of the side it points to, checked
        against the three comparisons on the part without mismatch (within 0.025 ps). Every seed
        ran at every corner, and the seeds are back in the signoff runs (records
-       ``doc/runs/seeds_*.txt`` of commit 25dfc96; the signoff run of commit a5514e2). Fixed.
+       ``doc/runs/seeds_*.txt`` of commit 25dfc96; the signoff run of commit 2611481). Fixed.
    * - M4
      - With PHOK held low the sequencer cycled from CLOSE to STEP every 512 cycles without end,
        CKEN shut and no status bit set.

@@ -61,9 +61,9 @@ them.
 
 The three planted faults were caught in that run. The crossover targets sit at 11.4 and 6.0 MHz,
 below the middle of the bandwidth ranges, since at ss_hot the loaded ring's band lands its codes
-high (Design failures, Loop model). The seeded rows come from the spur bench's records, since the
-signoff run of commit a5514e2, the first with the seeds back in, stopped on the seeds' cell list
-(Design failures, Loop and benches).
+high (Design failures, Loop model). The seeded rows are from the spur bench's seeds records of commit
+25dfc96; the signoff run of commit 2611481 (clean clone, SIGNOFF OPEN, 55.9 minutes) printed the
+same figures at every corner.
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one
