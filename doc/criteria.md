@@ -120,3 +120,21 @@ in a row (3, set in gusedge/cal.py with its reason). We judge the revision by on
 - The planted fault (CKEN opened before lock), applied to a copy of the revised RTL, makes the
   logic bench report `failures` above 0.
 - `python3 -m pytest -q tests` passes.
+
+## Pulse generator width
+
+Criteria for pgen's revision (spice/pgen.sp) with every wire at its layout load. The plan asks for
+a pulse of 40 to 80 ps at every corner with doubled wires, and before the revision pgen gave
+102.3 ps at ss_hot and at ss_passives_low. Its falling edge then lay on the opening of the
+refpath bench's quiet window, 0.55 ns after t_b, which is the 0.23 V of the ss_passives_low
+record. We judge the revision by the refpath records (`make record-refpath-CORNER`) at tt,
+ss_hot, ff_cold and ss_passives_low and by the refskew record at ss_hot.
+
+- pgen_width_rise_ps and pgen_width_fall_ps lie between 40 and 80 ps at all four corners.
+- pgen_quiet_peak_v is at most 0.01 V at all four. An idle PR sits within a few millivolts of
+  ground, so a higher reading means that the pulse or a second one reaches into the window.
+- refp_skew_ps is at most 0.02 ps in magnitude at all four, and refp_width_ps and divp_width_ps
+  agree within 1 ps, so the divider path stays matched to the reference path.
+- phok_lock48 and phok_lock52 read 1, and fallback_refp_peak_v is at most 0.01 V.
+- skew_3sigma_ps at ss_hot is at most 5.34 ps, the value with doubled wires before the revision
+  (refskew record of commit 262ffda, ss_hot_layout).
