@@ -85,9 +85,10 @@ listed as open, and its rule stands in ``signoff/pending``.
      - High
      - PHOK joins the count in the lock detector.
      - Refpath bench (``pfd`` runs): PHOK low for a steady +60 and -60 ps error and for the
-       divider leading by 300 ps, high in lock, at tt, ss_hot and ff_cold
-       (``doc/runs/refpath_*.txt``). Logic bench case ``lock_needs_phok``: with the counts right
-       and PHOK held low, CKEN stays low. Fixed.
+       divider leading by 300 ps, high in lock, at tt, ss_hot and ff_cold (refpath records of
+       commit b0cd31b). With the layout wires (records of commit 3c6d701) the window is 65 ps at
+       ss_hot, so PHOK stays high there for a steady ±60 ps (Design failures, Open). Logic bench
+       case ``lock_needs_phok``: with the counts right and PHOK held low, CKEN stays low. Fixed.
    * - R8
      - The whole transistor loop may not fit CI.
      - Medium

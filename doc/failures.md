@@ -81,6 +81,21 @@ Figures name the run or bench that showed them.
   by up to 0.85 ps (trial runs on seeds 1 to 4 at tt). Fix: chgtol 1e-18 lets the wire capacitors' charge set the step (0.3 ps on the edges,
   20 ps between them), within 0.012 ps of 0.25 ps fixed steps on seeds 1 to 4 at every corner.
 
+- **pgen's pulse outgrew 40 to 80 ps with the layout wires and reached into the quiet window.**
+  The layout step's 0.30 fF on every net slowed the five feedback stages, so the pulse grew to
+  58.4, 75.3 and 102.3 ps at ff_cold, tt and ss_hot (trial runs of the chain deck, not recorded)
+  and to 102.3 ps at ss_passives_low (refpath crossing record of commit 6c7a547). PR then fell
+  through half supply 0.549 ns after t_b, under 1 ps before the refpath bench's quiet window
+  opens, and the window's first point read that falling edge at 0.23 V. Ten picoseconds later PR was
+  under 9 mV, arm stayed under 9 mV and pres above 0.639 V for the rest of the window, so pgen
+  did not fire again. The ss_hot record that showed 0.0014 V was of commit b0cd31b, before the
+  layout step, and the same chain deck on the layout wires gave 0.233 V at ss_hot too. Fix:
+  three feedback stages, and a third fin on the PMOS that ends the pulse, which centres the
+  width in its range. The pulse is now 42.96, 54.48 and 72.92 ps at ff_cold, tt and ss_hot and
+  72.93 ps at ss_passives_low, the quiet peak at most 2.6 mV, the reference delay 0.1 to 0.2 ps
+  longer on both edges and in the divider path alike, and the skew at ss_hot 5.08 ps against
+  5.34 ps (refpath and refskew records of commit 3c6d701).
+
 ## Pump and loop filter
 
 - **Tap switches wired as d s g.** BSIM-CMG's pin order is d g s b. Fix: every transmission gate
@@ -997,13 +1012,16 @@ Figures name the run or bench that showed them.
   point at 0.735 V, double-edge code 31 and VDD - VCTRL 0.365 V, fails every stepping method
   at xcp.presetb, alone as well; a 10 MΩ resistor that holds the preset amplifier's tail node
   at VDD outside preset did not help (trial run).
-- **The rising pulse generator's output stirs in its quiet window at ss_passives_low** (refpath
-  crossing records of commit 6c7a547). PR reaches 0.23 V between 0.55 and 0.95 ns after its
-  pulse, against 0.0014 V at ss_hot and at most 0.0047 V at the other three crossings. It stays
-  under the next gate's threshold, and the bench's other figures there hold, but the cause is not
-  found. The oscillator at the four crossings keeps a band margin of 22.94 to 35.71% and a supply
-  sensitivity of at most 0.133 %/% (vco crossing records of the same commit). Not mended:
-  `signoff/pending`, crossings.
+  The oscillator at the four crossings keeps a band margin of 22.94 to 35.71% and a supply
+  sensitivity of at most 0.133 %/% (vco crossing records of commit 6c7a547).
+- **The detector's PHOK window grew with the layout wires.** In the refpath records of commit
+  3c6d701, the first at tt, ss_hot and ff_cold since the layout step, the window reads 49.75,
+  65.25 and 36.75 ps on the UP side (51.25, 65.75 and 37.25 ps on the DN side), against 37.75,
+  48.75 and 28.25 ps in the records of commit b0cd31b. At ss_hot and ss_passives_low PHOK
+  therefore stays high for a steady error of +60 or -60 ps, where the review's R7 row has it
+  falling at every corner. These figures come from the detector deck, which drives REFP from
+  inverter pulses, so pgen's revision does not move them (the ss_passives_low record reads the
+  same window before and after it). Not mended: the detector lies outside that revision.
 - **Two refskew runs timed out in a whole signoff run.** In the signoff run of commit 341f64f
   the tt and ff_cold runs of the skew bench had not finished after the bench's 10 minutes, while
   every bench's workers shared the eight cores (ss_hot took 495 s of wall time for 615 s of
