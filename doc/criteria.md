@@ -138,3 +138,39 @@ ss_hot, ff_cold and ss_passives_low and by the refskew record at ss_hot.
 - phok_lock48 and phok_lock52 read 1, and fallback_refp_peak_v is at most 0.01 V.
 - skew_3sigma_ps at ss_hot is at most 5.34 ps, the value with doubled wires before the revision
   (refskew record of commit 262ffda, ss_hot_layout).
+
+## Bias under mismatch
+
+Criteria for the bias revision (spice/bias.sp), in which the amplifier compares VCTRL with VBP
+itself and the ring's, buffer's and amplifier's devices are drawn as units, and for the ring
+over seeds. We judge the bias by the bias bench's records (`make record-bias-CORNER`) at tt,
+ss_hot and ff_cold, and by the vco bench at every corner and temperature of the signoff run,
+each at VDD - VCTRL = 0.37 and 0.50 V, on the part without mismatch, with the ring's load gates
+on VBP and its tails on VBN.
+
+- VBP lies within 3 mV of VCTRL.
+- The regulation loop, opened at the amplifier's VBP input, has at least 30 dB of gain at
+  100 kHz, a unity-gain frequency of at least 100 MHz (eight times the loop's crossover, so the
+  bias adds under 7° there) and a phase margin of at least 60°.
+- The amplifier's and the VBN driver's devices (Ntail, Nap, Nam, Nmo, Nsink, Npm) have VDS at
+  or above their VDSSAT at both ends. The buffer's tail and input devices are reported beside
+  a ring stage's, which they copy, and are not judged.
+- From zero current, with the supply up and EN rising, VBN reaches 90% of its final value
+  within 5 ns, VBP lies within 3 mV of VCTRL over the enabled part's last 2 ns, and with EN
+  low again the bias draws under 1 µA.
+
+We judge the ring over seeds by the records of `make record-ring_seeds-CORNER` (tt, ss and ff
+at -40, 25 and 125 °C). Each record runs the oscillator (ring, bias, both d2s loads) over
+seeds 1 to 30 at 2.0 and 4.0 GHz, each at the band and VCTRL that the logic's functions choose
+from the same corner's band table without mismatch, with VCTRL held.
+
+- A seed whose run or reading fails is printed and fails the record. No figure leaves it out.
+- The shift of each output, |mean| + 3σ of the frequency error against the part without
+  mismatch, is at most 5% at every corner and temperature.
+- The record gives each output's band margin under mismatch: its band's edges moved by that
+  shift either way. The shift counts as uniform over VCTRL when the three seeds farthest from
+  the mean, run at both ends of the usable range, keep their error within 1% (of frequency)
+  of their error at the output's VCTRL. Where it is not uniform, the margin comes from those
+  seeds' band ends.
+- Where a margin under mismatch falls under 10%, the band ends are widened by the measured
+  shift and the vco bench's band_margin row is run again at every corner.
