@@ -138,6 +138,29 @@ pump_seeds-record:
 $(PUMP_SEEDS_RECORDS): record-pump_seeds-%:
 	$(call record,pump_seeds,$*,$(PYTHON) benches/pump.py --corner $* --seeds)
 
+# The bias with the ring as its load at one corner: VBP against VCTRL, the regulation loop opened at
+# the amplifier's VBP input, each device's headroom at both ends of the usable range, and start-up;
+# about 30 s on one core.
+BIAS_RECORDS := $(CORNERS:%=record-bias-%)
+.PHONY: bias $(BIAS_RECORDS)
+bias:
+	$(PYTHON) benches/bias.py --corner $(CORNER)
+
+$(BIAS_RECORDS): record-bias-%:
+	$(call record,bias,$*,$(PYTHON) benches/bias.py --corner $* --folder build/bias/$*)
+
+# The oscillator (ring, bias, both d2s loads) over seeds 1 to 30 at 2.0 and 4.0 GHz, at the corner's
+# process and supply at -40, 25 and 125 C, VCTRL held where the logic's counts put each output;
+# about 90 CPU-minutes a corner on RING_SEEDS_JOBS ngspice processes.
+RING_SEEDS_JOBS ?= 2
+RING_SEEDS_RECORDS := $(CORNERS:%=record-ring_seeds-%)
+.PHONY: ring-seeds $(RING_SEEDS_RECORDS)
+ring-seeds:
+	$(MAKE) -k $(RING_SEEDS_RECORDS)
+
+$(RING_SEEDS_RECORDS): record-ring_seeds-%:
+	$(call record,ring_seeds,$*,$(PYTHON) benches/ring_seeds.py --corner $* --jobs $(RING_SEEDS_JOBS) --folder build/ring_seeds/$*)
+
 # CROSSINGS: every block's shortest bench once at each crossing of benches/crossings.toml,
 # outside CI; -k records every one, failures too (about two hours on two cores).
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high

@@ -56,6 +56,8 @@ SUPPLY_SETTLE_S = 1.5e-9
 SUPPLY_PERIODS = 10
 SUPPLY_STEP_S = 1.0e-12
 MIN_SWING_V = 0.1
+STARTUP_ENABLED_S = 20.0e-9
+STARTUP_DISABLED_S = 10.0e-9
 MAX_PERIOD_SPREAD = 0.01
 
 COLUMNS = ["diff", "vbp", "vbn", "vctrl", "iring", "ibias", "iref", "iload"]
@@ -445,14 +447,14 @@ def startup(corner="tt", temp=None, folder=None, vctrl=None):
 
     Everything starts at zero (uic) and EN rises only after the supply is up, so the bias starts
     from zero current. Returns the time from EN to 90% of VBN's final value, VBN, the ring's and
-    bias's currents and the ring's frequency at the end of the enabled part, and every current
-    after EN falls. The frequency is NaN when the enabled part holds fewer than two periods.
+    bias's currents, the ring's frequency and VBP's largest distance from VCTRL at the end of the
+    enabled part, and every current after EN falls. The frequency is NaN when the enabled part holds fewer than two periods.
     """
     folder = pathlib.Path(folder or default_folder("startup")).resolve()
     vdd = vdd_of(corner)
     vctrl = vdd - (VSG_LOW + VSG_HIGH) / 2 if vctrl is None else vctrl
     header = spicerun.header() if spicerun.under_signoff() else spicerun.header(corner, temp)
-    ramp, rise, fall, stop = 1.0e-9, 2.0e-9, 8.0e-9, 11.0e-9
+    ramp, rise, fall, stop = 1.0e-9, 2.0e-9, 2.0e-9 + STARTUP_ENABLED_S, 2.0e-9 + STARTUP_ENABLED_S + STARTUP_DISABLED_S
     text = "\n".join([
         "* bias and ring from power-up and enable, then disabled",
         header,
@@ -520,6 +522,7 @@ def startup(corner="tt", temp=None, folder=None, vctrl=None):
         "disabled_iref_a": float(np.mean(traces["iref"].value[off])),
         "disabled_vbn_v": float(np.mean(vbn[off])),
         "disabled_vbp_v": float(np.mean(traces["vbp"].value[off])),
+        "vbp_error_max_v": float(np.max(np.abs(traces["vbp"].value[on] - traces["vctrl"].value[on]))),
     }
 
 
@@ -530,7 +533,6 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--folder", default=None)
     parser.add_argument("--plot", default=None, help="write the tuning curves to this PNG")
-    parser.add_argument("--startup", action="store_true", help="also run the power-up transient")
     parser.add_argument("--points", type=int, default=len(VSG_SWEEP), help="VCTRL points a band")
     args = parser.parse_args(argv)
     if spicerun.under_signoff():
@@ -544,6 +546,8 @@ def main(argv=None):
         label = f"{corner} {shown:g} C"
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    # imported here: the bias bench imports this module
+    from benches import bias
     start = time.time()
     try:
         results = band_table(corner, temp, folder, sweep_points(max(2, args.points)))
@@ -554,8 +558,8 @@ def main(argv=None):
         slope = kvco([result for result in results if result.point.band == supply[0].point.band], supply[0].vctrl)
         if args.plot:
             plot_tuning(results, args.plot, f"Ring tuning, {label}, schematic")
-        extra = startup(corner or "tt", temp, folder / "startup") if args.startup else None
-    except (spicerun.SimulationError, MeasureError) as error:
+        shown, missed = bias.run(corner, temp, folder / "bias")
+    except (spicerun.SimulationError, MeasureError, bias.BenchError, bias.vco.MeasureError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
     with open(folder / "summary.txt", "w") as handle:
@@ -573,9 +577,17 @@ def main(argv=None):
         handle.write(f"ring power {nominal.ring_w * 1e3:.3f} mW, bias power {nominal.bias_w * 1e3:.3f} mW,"
                      f" iref {nominal.iref * 1e6:.2f} uA, VBP - VCTRL {nominal.vbp_error * 1e3:.2f} mV\n")
         handle.write(f"band 0 top: {bands[0].high / 1e9:.3f} GHz\n")
-        if extra:
-            for key, value in extra.items():
-                handle.write(f"startup {key} {value:.4g}\n")
+        for key, value in shown.items():
+            handle.write(f"bias {key} {value:.4g}\n")
+        for line in missed:
+            handle.write(f"bias missed: {line}\n")
+    # The bias's regulation, loop and start-up are shown here at every corner and judged in the
+    # bias bench's records; the rows of this bench are the band margin and supply sensitivity.
+    for key, value in shown.items():
+        print(f"bias_{key} = {value:.4g}")
+    for line in missed:
+        print(f"bias missed: {line}")
+    print(f"bias_criteria_missed = {len(missed)}")
     print(f"band_margin_pct = {100 * worst:.2f}")
     print(f"supply_sens_pct_per_pct = {sensitivity:.4f}")
     return 0

@@ -1,58 +1,75 @@
 .subckt bias VCTRL EN VBP VBN IREF VDD VSS
+* Parallel units are one instance with m=N, whose threshold draw has sigma vt_sigma/sqrt(N), the
+* mean of the N units' own draws.
+
 * ENABLE
 Nenp enb EN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ static logic, minimum
 Nenn enb EN VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ static logic, minimum
 
 * AMPLIFIER
-* The pair's current comes from VCTRL itself, not from VBN, so it has no zero-current state.
-Nhead amptail enb VDD VDD pmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ enable switch: 18-47 mV drop, common to both inputs
-Nap VBN VCTRL amptail VDD pmos_lvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ 5-13 uA over the usable range, gm/ID 10-13 (tables/gmid_pmos_lvt_l40n.csv)
-Nam mirror replica amptail VDD pmos_lvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nap
-Nmd mirror mirror VSS VSS nmos_lvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ l=40n: amplifier gain 22 at VDD-VCTRL 0.37 V, 4 at 0.50 V where Nap nears triode
-Nmo VBN mirror VSS VSS nmos_lvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ as Nmd
+* It compares VCTRL with VBP itself, so the buffer that drives the ring's load gates is inside its
+* loop and only the amplifier's own offset stands between them. The offset moves the ring as VCTRL
+* does, about 0.85% a millivolt at ff_cold and 2 GHz, so the pair and mirror take 512 units each,
+* 0.9 mV sigma together.
+Nhead amptail enb VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ enable switch
+Rtail amptail pairsrc {20k*rscale} $ 8-16 uA: a PMOS tail at VCTRL spanned 5:1 over the range and the loop's bandwidth with it
+Nap ampout VCTRL pairsrc VDD pmos_rvt l=40n nfin=1 m=512 delvtrand={mm*agauss(0,vt_sigma/sqrt(512),1)} $ rvt: weak inversion at hot still leaves 0.1 V over its drain at ss_hot
+Nam mirror VBP pairsrc VDD pmos_rvt l=40n nfin=1 m=512 delvtrand={mm*agauss(0,vt_sigma/sqrt(512),1)} $ as Nap
+Nmd mirror mirror VSS VSS nmos_rvt l=40n nfin=1 m=512 delvtrand={mm*agauss(0,vt_sigma/sqrt(512),1)} $ weak inversion like the pair, so its offset counts in full
+Nmo ampout mirror VSS VSS nmos_rvt l=40n nfin=1 m=512 delvtrand={mm*agauss(0,vt_sigma/sqrt(512),1)} $ as Nmd
+Cc ampout ccz {500f*cscale} $ dominant pole
+Rz ccz VSS {300*rscale} $ zero near 1 GHz, below the VBN and mirror poles
 
-* REPLICA HALF STAGE
-* One eighth of a stage's conducting side; its load gate sits at VCTRL and the amplifier
-* moves VBN until its output also sits at VCTRL.
-Nri replica VDD reptail VSS nmos_slvt l=40n nfin=6 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1/8 of vcocell Nip
-Nrt reptail VBN VSS VSS nmos_lvt l=40n nfin=8 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1/8 of vcocell Nt
-Nrd replica replica VDD VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1/8 of vcocell Ndp
-Nrb replica VCTRL VDD VDD pmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1/8 of vcocell Nbp
+* VBN DRIVER
+* The amplifier's output sets a current, mirrored into a diode of the ring's tail units, so VBN is
+* a low-impedance node and the output sits one NMOS gate above VSS, where the pair has headroom at
+* every corner. Zero current is a stable state of this loop, which the start-up leaves.
+Nsink pd ampout VSS VSS nmos_slvt l=40n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ weak inversion, so the output moves 60 mV over the range and stays inside the pair's headroom
+Npd pd pd VDD VDD pmos_lvt l=40n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ inside the loop, so these draws are divided by the amplifier's gain
+Npm VBN pd VDD VDD pmos_lvt l=40n nfin=32 delvtrand={mm*agauss(0,vt_sigma,1)} $ twice Npd; its VSD is VDD - VBN, 0.18 V at ss_hot and VDD - VCTRL 0.50 V
+Noff ampout enb VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ disabled, holds Nsink off
+Npdoff pd EN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ disabled, holds the mirror off against Nsink's leakage
+Ndiode VBN VBN VSS VSS nmos_lvt l=40n nfin=1 m=2 delvtrand={mm*agauss(0,vt_sigma/sqrt(2),1)} $ 1/32 of a stage's tail: its pole lies near 1.5 GHz
 
 * VBP BUFFER
-* A second replica, one quarter of a stage, with both loads diode-connected: its output settles
-* where the first replica's does, at VCTRL, and drives the 128 load gates of the ring.
-Nbi VBP VDD buftail VSS nmos_slvt l=40n nfin=12 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1/4 of vcocell Nip
-Nbt buftail VBN VSS VSS nmos_lvt l=40n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1/4 of vcocell Nt
-Nbd VBP VBP VDD VDD pmos_slvt l=40n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1/4 of vcocell Ndp; 1.6 kOhm into 10 fF of gates
-Nbb VBP VBP VDD VDD pmos_slvt l=40n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1/4 of vcocell Nbp
+* Two stages' conducting side with both loads diode-connected: with VBP held at VCTRL its tail
+* current is what a stage's loads carry at the low end of the swing. The ring's current follows
+* this copy's draws, so it is twice a stage: one stage's tail alone moved the ring 3.2% at 3 sigma
+* (ff_cold, 2 GHz).
+Nbi VBP VDD buftail VSS nmos_slvt l=40n nfin=1 m=96 delvtrand={mm*agauss(0,vt_sigma/sqrt(96),1)} $ twice vcocell Nip
+Nbt buftail VBN VSS VSS nmos_lvt l=40n nfin=1 m=128 delvtrand={mm*agauss(0,vt_sigma/sqrt(128),1)} $ twice vcocell Nt
+Nbd VBP VBP VDD VDD pmos_slvt l=40n nfin=1 m=32 delvtrand={mm*agauss(0,vt_sigma/sqrt(32),1)} $ twice vcocell Ndp
+Nbb VBP VBP VDD VDD pmos_slvt l=40n nfin=1 m=32 delvtrand={mm*agauss(0,vt_sigma/sqrt(32),1)} $ twice vcocell Nbp
 
 * START-UP
-* With VBN below about 0.25 V the skewed inverter lifts start and Nsinject pulls VBN up;
-* in operation VBN is 0.32 V or more and start sits near VSS.
+* With VBN below about 0.25 V the skewed inverter lifts start, Nsinject pulls VBN up and Nsout
+* lifts the amplifier's output; in operation VBN is 0.32 V or more and start sits near VSS.
 Nsupply startsupply enb VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ no current when disabled
 Nspull start VBN startsupply VDD pmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ weak: 0.1-1.1 uA in operation (tables/gmid_pmos_rvt_l40n.csv)
 Nssense start VBN VSS VSS nmos_slvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ holds start under 10 mV in operation; equal to Nspull near VBN 0.25 V
 Nsoff start enb VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ holds start low when disabled
 Nsinject VDD start VBN VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ 30 uA kick from zero current
+Nsout VDD start ampout VSS nmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ Cc would otherwise slew from the pair's current alone
 
 * POWER-DOWN
 Npdown VBN enb VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ tails off
 Npup VBP EN VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ loads off
 
 * PUMP REFERENCE
-Niref IREF VBN VSS VSS nmos_lvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ 1/32 of a stage's tail: 6-19 uA over the usable range, 10.5 uA at 4 GHz (tt)
+Niref IREF VBN VSS VSS nmos_lvt l=40n nfin=1 m=2 delvtrand={mm*agauss(0,vt_sigma/sqrt(2),1)} $ 1/32 of a stage's tail: 6-19 uA over the usable range, 10.5 uA at 4 GHz (tt)
 
 * WIRE LOAD
 Cw1 enb VSS {cwire_layout}
 Cw2 amptail VSS {cwire_layout}
 Cw3 mirror VSS {cwire_layout}
-Cw4 replica VSS {cwire_layout}
-Cw5 reptail VSS {cwire_layout}
+Cw4 pairsrc VSS {cwire_layout}
+Cw5 ampout VSS {cwire_layout}
 Cw6 buftail VSS {cwire_layout}
 Cw7 startsupply VSS {cwire_layout}
 Cw8 start VSS {cwire_layout}
 Cw9 VBP VSS {cwire_layout}
 Cw10 VBN VSS {cwire_layout}
 Cw11 IREF VSS {cwire_layout}
+Cw12 pd VSS {cwire_layout}
+Cw13 ccz VSS {cwire_layout}
 .ends bias
