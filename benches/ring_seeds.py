@@ -21,6 +21,7 @@ ENDS = (vco.VSG_LOW, vco.VSG_HIGH)
 # A seed's window is sized from the part without mismatch; a draw moves the ring a few percent.
 TOLERANCE = 0.15
 SPREAD_SEEDS = 3
+KICK_S = 0.2e-9
 
 # CRITERIA
 MAX_SHIFT = 0.05
@@ -74,6 +75,12 @@ def seeded(corner, temp, folder, point, expected_hz, seed):
     errors = []
     for attempt, span in enumerate(attempts):
         text = vco.deck([point], [span], corner, temp, run_folder.resolve(), f"a{attempt}_")
+        # The loop holds VCTRL near the ring's operating point, so the operating point is started there.
+        # At ss and VDD - VCTRL 0.50 V some seeds keep a balanced state that the deck's 2 fC kick does
+        # not leave (and 24 fC does), so a second kick stands for the ring arriving there running.
+        vctrl = vco.vdd_of(corner) - point.vsg
+        text = text.replace(".option method=trap", f".nodeset v(vbp)={vctrl:.6g} v(VCTRL)={vctrl:.6g}\n"
+                            f"Ikickrun 0 outp pulse(0 400u {KICK_S:g} 5p 5p 60p 1)\n.option method=trap", 1)
         if seed:
             text, count = re.subn(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.MULTILINE)
             if count != 1:
@@ -127,10 +134,12 @@ def temperature(corner, temp, folder, jobs, seeds=SEEDS):
         spread = [seeds[index] for index in np.argsort(-np.abs(error - np.mean(error)))[:SPREAD_SEEDS]]
         ends = run_all([(seeded, (corner, temp, where, vco.Point(band, end), nominal_hz, seed))
                         for seed in spread for end, nominal_hz in zip(ENDS, (low_hz, high_hz))], jobs)
+        entry.update({"mean": float(np.mean(error)), "sigma": float(np.std(error, ddof=1)), "shift": shift,
+                      "spread_seeds": spread})
         if any(isinstance(value, BenchError) for value in ends):
             failed += [f"{temp:g} C, {output_hz / 1e9:g} GHz, band ends: {value}" for value in ends
                        if isinstance(value, BenchError)]
-            entry["failed"] = 1
+            entry["ends_failed"] = True
             report.append(entry)
             continue
         worst_seed = 0.0
@@ -142,11 +151,9 @@ def temperature(corner, temp, folder, jobs, seeds=SEEDS):
             seed_margins.append(margin(output_hz, low_seed, high_seed))
         uniform = worst_seed <= MAX_NONUNIFORM
         shifted = shifted_margin(output_hz, low_hz, high_hz, shift)
-        entry.update({"mean": float(np.mean(error)), "sigma": float(np.std(error, ddof=1)), "shift": shift,
-                      "nonuniform": worst_seed, "uniform": uniform, "shifted_margin": shifted,
+        entry.update({"nonuniform": worst_seed, "uniform": uniform, "shifted_margin": shifted,
                       "seed_margin": min(seed_margins),
-                      "margin_mismatch": shifted if uniform else min(shifted, min(seed_margins)),
-                      "spread_seeds": spread})
+                      "margin_mismatch": shifted if uniform else min(shifted, min(seed_margins))})
         report.append(entry)
     return report, failed
 
@@ -183,6 +190,14 @@ def main(argv=None):
             if entry["failed"]:
                 print(f"{head}; {entry['failed']} failed runs, no figure")
                 continue
+            if entry.get("ends_failed"):
+                print(f"{head}; mean {100 * entry['mean']:+.2f}%, sigma {100 * entry['sigma']:.2f}%,"
+                      f" shift {100 * entry['shift']:.2f}%; seeds {entry['spread_seeds']} at the range's ends failed,"
+                      " so no margin under mismatch")
+                shifts.append(entry["shift"])
+                if entry["shift"] > MAX_SHIFT:
+                    missed.append(f"shift {100 * entry['shift']:.2f}% at {temp:g} C, {entry['output_hz'] / 1e9:g} GHz")
+                continue
             print(f"{head}; mean {100 * entry['mean']:+.2f}%, sigma {100 * entry['sigma']:.2f}%,"
                   f" shift {100 * entry['shift']:.2f}%; seeds {entry['spread_seeds']} at the range's ends move"
                   f" {100 * entry['nonuniform']:.2f}% from their shift ({'uniform' if entry['uniform'] else 'not uniform'});"
@@ -203,6 +218,8 @@ def main(argv=None):
     print(f"failed_runs = {len(failed)}")
     if failed:
         print("ring_shift_3sigma_pct_max and band_margin_mismatch_pct_min: not given, a run failed")
+        if shifts:
+            print(f"shift of the outputs whose seeds all ran, largest: {100 * max(shifts):.2f}%")
         return 1
     print(f"ring_shift_3sigma_pct_max = {100 * max(shifts):.2f}")
     print(f"band_margin_mismatch_pct_min = {100 * min(margins):.2f}")

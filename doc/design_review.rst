@@ -199,7 +199,7 @@ listed as open, and its rule stands in ``signoff/pending``.
      - ced's pair, mirror and output as unit devices, the mirror eight units a side and the tail
        eight times larger, so that the slewing devices' offsets average out; refskew bench at
        every corner.
-     - refskew bench, |mean| + 3σ over seeds 1 to 200 (``doc/runs/refskew_*.txt``). The first ced
+     - refskew bench, \|mean\| + 3σ over seeds 1 to 200 (``doc/runs/refskew_*.txt``). The first ced
        gave 7.33, 7.96 and 6.84 ps at tt, ss_hot and ff_cold, and 9.22 ps at ss_hot with every
        wire load doubled (commit 294f478). The repaired ced gives 4.19, 4.70 and 3.90 ps, and
        5.34 ps with doubled wires (commit 262ffda). In the signoff run of commit a3fa402, with
@@ -353,7 +353,7 @@ listed as open, and its rule stands in ``signoff/pending``.
      - pump_mismatch row; unit code bits; model rows held with ±12% pump error.
      - Model rows include each pump at ±12%. Unit sources estimated at 8.8% (3σ) beside the
        devices in ``spice/cp.sp``. The spur bench's seeds (records of commit fcee376, the
-       seeds that ran, D1): the larger pump error's |mean| + 3σ is 165.3% at tt, 125.6% at
+       seeds that ran, D1): the larger pump error's \|mean\| + 3σ is 165.3% at tt, 125.6% at
        ss_hot and 145.1% at ff_cold against 12%, with the dummy nodes running off in most
        seeds. With the unit sinks (M1) the pump bench's DC currents over seeds 1 to 50 give
        9.35, 11.36 and 10.22% at tt, ss_hot and ff_cold. The spur bench's seeds read 12.58% at
@@ -388,7 +388,7 @@ listed as open, and its rule stands in ``signoff/pending``.
        the integral servo's replica later doubled (64 into 128).
      - Pump bench's DC currents over seeds 1 to 50 at the 4 GHz codes of both modes
        (``make record-pump_seeds-CORNER``, ``doc/runs/pump_seeds_*.txt``): every seed ran, and
-       the worst |mean| + 3σ of the four currents is 9.35% at tt (double-edge proportional UP),
+       the worst \|mean\| + 3σ of the four currents is 9.35% at tt (double-edge proportional UP),
        11.36% at ss_hot (fallback integral UP) and 10.22% at ff_cold, against 12%. The pump
        bench passes every check at the three corners (``doc/runs/pump_*.txt``). Fixed on the
        pump's own bench; the signoff figure waits for the seeds bench (M3).

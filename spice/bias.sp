@@ -9,16 +9,16 @@ Nenn enb EN VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ 
 * AMPLIFIER
 * It compares VCTRL with VBP itself, so the buffer that drives the ring's load gates is inside its
 * loop and only the amplifier's own offset stands between them. The offset moves the ring as VCTRL
-* does, about 0.85% a millivolt at ff_cold and 2 GHz, so the pair and mirror take 512 units each,
-* 0.9 mV sigma together.
+* does, about 0.85% a millivolt at ff_cold and 2 GHz, so the pair takes 512 units and the mirror
+* 1024, 0.76 mV sigma together.
 Nhead amptail enb VDD VDD pmos_lvt l=20n nfin=16 delvtrand={mm*agauss(0,vt_sigma,1)} $ enable switch
 Rtail amptail pairsrc {20k*rscale} $ 8-16 uA: a PMOS tail at VCTRL spanned 5:1 over the range and the loop's bandwidth with it
 Nap ampout VCTRL pairsrc VDD pmos_rvt l=40n nfin=1 m=512 delvtrand={mm*agauss(0,vt_sigma/sqrt(512),1)} $ rvt: weak inversion at hot still leaves 0.1 V over its drain at ss_hot
 Nam mirror VBP pairsrc VDD pmos_rvt l=40n nfin=1 m=512 delvtrand={mm*agauss(0,vt_sigma/sqrt(512),1)} $ as Nap
-Nmd mirror mirror VSS VSS nmos_rvt l=40n nfin=1 m=512 delvtrand={mm*agauss(0,vt_sigma/sqrt(512),1)} $ weak inversion like the pair, so its offset counts in full
-Nmo ampout mirror VSS VSS nmos_rvt l=40n nfin=1 m=512 delvtrand={mm*agauss(0,vt_sigma/sqrt(512),1)} $ as Nmd
+Nmd mirror mirror VSS VSS nmos_rvt l=40n nfin=1 m=1024 delvtrand={mm*agauss(0,vt_sigma/sqrt(1024),1)} $ weak inversion like the pair, so its offset counts in full; 1024 units keep its pole above 1 GHz
+Nmo ampout mirror VSS VSS nmos_rvt l=40n nfin=1 m=1024 delvtrand={mm*agauss(0,vt_sigma/sqrt(1024),1)} $ as Nmd
 Cc ampout ccz {500f*cscale} $ dominant pole
-Rz ccz VSS {300*rscale} $ zero near 1 GHz, below the VBN and mirror poles
+Rz ccz VSS {450*rscale} $ zero near 0.7 GHz, below the VBN and mirror poles
 
 * VBN DRIVER
 * The amplifier's output sets a current, mirrored into a diode of the ring's tail units, so VBN is
@@ -32,14 +32,14 @@ Npdoff pd EN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $
 Ndiode VBN VBN VSS VSS nmos_lvt l=40n nfin=1 m=2 delvtrand={mm*agauss(0,vt_sigma/sqrt(2),1)} $ 1/32 of a stage's tail: its pole lies near 1.5 GHz
 
 * VBP BUFFER
-* Two stages' conducting side with both loads diode-connected: with VBP held at VCTRL its tail
-* current is what a stage's loads carry at the low end of the swing. The ring's current follows
-* this copy's draws, so it is twice a stage: one stage's tail alone moved the ring 3.2% at 3 sigma
-* (ff_cold, 2 GHz).
-Nbi VBP VDD buftail VSS nmos_slvt l=40n nfin=1 m=96 delvtrand={mm*agauss(0,vt_sigma/sqrt(96),1)} $ twice vcocell Nip
-Nbt buftail VBN VSS VSS nmos_lvt l=40n nfin=1 m=128 delvtrand={mm*agauss(0,vt_sigma/sqrt(128),1)} $ twice vcocell Nt
-Nbd VBP VBP VDD VDD pmos_slvt l=40n nfin=1 m=32 delvtrand={mm*agauss(0,vt_sigma/sqrt(32),1)} $ twice vcocell Ndp
-Nbb VBP VBP VDD VDD pmos_slvt l=40n nfin=1 m=32 delvtrand={mm*agauss(0,vt_sigma/sqrt(32),1)} $ twice vcocell Nbp
+* Four stages' conducting side with both loads diode-connected: with VBP held at VCTRL its tail
+* current is what the stages' loads carry at the low end of the swing. The ring's current follows
+* this copy's draws, so it is as large as the ring: one stage's worth moved the ring 5.2% at 3 sigma
+* and two stages' 5.1% (ff_cold -40 C, 2 GHz).
+Nbi VBP VDD buftail VSS nmos_slvt l=40n nfin=1 m=192 delvtrand={mm*agauss(0,vt_sigma/sqrt(192),1)} $ four times vcocell Nip
+Nbt buftail VBN VSS VSS nmos_lvt l=40n nfin=1 m=256 delvtrand={mm*agauss(0,vt_sigma/sqrt(256),1)} $ four times vcocell Nt
+Nbd VBP VBP VDD VDD pmos_slvt l=40n nfin=1 m=64 delvtrand={mm*agauss(0,vt_sigma/sqrt(64),1)} $ four times vcocell Ndp
+Nbb VBP VBP VDD VDD pmos_slvt l=40n nfin=1 m=64 delvtrand={mm*agauss(0,vt_sigma/sqrt(64),1)} $ four times vcocell Nbp
 
 * START-UP
 * With VBN below about 0.25 V the skewed inverter lifts start, Nsinject pulls VBN up and Nsout

@@ -24,6 +24,51 @@ Figures name the run or bench that showed them.
 - **Transient aborts at large steps and at the stop time.** Steps above about 4 ps stopped with
   'timestep too small' where the d2s loads switch, and a stop time off the step grid stopped at
   the last point. Fix: 2 ps steps, with settle and stop times on the step grid.
+- **The first bias's VBP buffer was a second replica outside the amplifier's loop.** Its draws
+  against the amplifier's replica moved the ring 12 to 17% at fixed VCTRL (Design review, D2). In
+  trial runs over 20 seeds at tt the bias alone moved the ring 23% at 3σ, with VBP up to 37 mV
+  from VCTRL, and the ring's own devices, one draw each whatever their fins, added 7%. Fix: the
+  amplifier compares VCTRL with the buffer's own output, and the ring, buffer, pair and mirror
+  are drawn as one-fin units.
+- **A PMOS pair driving VBN ran out of headroom.** The pair's sources sit about 0.15 V above
+  VCTRL (0.17 to 0.33 V), while VBN reaches 0.44 V at VDD - VCTRL 0.50 V, so the output device
+  had almost no drain voltage and VBP stood 20 to 37 mV off VCTRL over seeds (trial runs at tt).
+  A PMOS follower that lifted the output to VBN left the output a 0.1 V window at ss_hot, which
+  the follower's own swing overran. Fix: the output drives an NMOS sink whose current is mirrored
+  into a diode of tail units, so it sits one NMOS gate above VSS.
+- **512 lvt units a side carried the tail's current with no gate drive at ss_hot.** At 125 °C
+  the pair's sources fell to VCTRL and VBP stood 14 to 33 mV off it (trial runs). Fix: rvt
+  units.
+- **A PMOS tail at VCTRL spread the bias loop's bandwidth 5:1.** Its current rose steeply with
+  VDD - VCTRL, and at ff_cold and 0.50 V the loop crossed unity at 1.4 GHz with 37° of phase
+  margin (bias bench, trial run). Fix: a 20 kΩ tail resistor, and 500 fF with a 300 Ω zero on
+  the amplifier's output.
+- **One stage's worth of buffer left 5.2% at ff_cold.** With the buffer one stage's conducting
+  side, 30 seeds at ff_cold in band 7 at VDD - VCTRL 0.40 V moved the ring 5.23% at 3σ, of
+  which the buffer's tail alone gave 3.2% and its loads 2.6% (trial runs), since the ring's
+  current follows the buffer's draws. Fix: two stages' worth, 4.1% there.
+- **Two stages' worth of buffer left 5.13% at ff_cold -40 °C.** The first ring seeds record
+  (ring seeds record of commit 6c854b3, ff_cold) moved 2 GHz in band 6 at VDD - VCTRL 0.398 V by
+  |mean| + 3σ = 5.13%, against 5%. The three seeds farthest out were slow by about 1% each from
+  the amplifier, the buffer's tail, the buffer's loads and the ring alike (trial runs). Fix: a
+  buffer of four stages' worth and a mirror of 1024 units, with the compensation zero moved to
+  0.7 GHz to keep 60° at ff_cold.
+- **At ss_hot and VDD - VCTRL 0.50 V the bias loop has 20 dB of gain and 37 MHz of bandwidth.**
+  The buffer copies a stage at the low end of its swing, whose tail and input devices are in
+  triode there (VDS 0.13 V against VDSSAT 0.29 V), so the gain from VBN to VBP falls and the
+  criterion of 30 dB and 100 MHz is missed at that end (bias record of commit 6c854b3, ss_hot;
+  the other corners and ends meet it). At 4 GHz the ss_hot loop sits at 0.418 V, between the
+  two ends. Not mended; the miss stands in `signoff/pending`.
+- **The ring seeds' operating points failed, and some rings did not start, at ss.** In the first
+  ring seeds record (commit 6c854b3, ss_hot) three seeds' operating points at 4 GHz and -40 °C
+  ended with 'timestep too small' at VCTRL, and at VDD - VCTRL 0.50 V seeds 4, 8, 15 and 29 sat
+  balanced after the deck's 2 fC kick. A .nodeset of VBP and VCTRL at the held VCTRL finds the
+  operating point, and a 24 fC kick at 0.2 ns starts those rings (trial runs), so the bench adds
+  both. A ring that sits balanced at the top of the usable range at ss is left open (Open).
+- **Start-up slewed on a large compensation capacitor.** With 1.2 pF the amplifier's output
+  charged from the pair's current alone, and VBP was still 130 to 215 mV off VCTRL 6 ns after EN
+  (bias bench, trial runs). Fix: 500 fF, and the start-up lifts the amplifier's output while it
+  lifts VBN.
 
 ## Reference path and detector
 
@@ -980,6 +1025,13 @@ Figures name the run or bench that showed them.
   turns the same pump imbalance into a larger offset, so tt keeps 1.7 ps of the 20 ps bound.
 
 ## Open
+
+- **At ss and VDD - VCTRL 0.50 V some mismatched rings hold a balanced state.** Seeds 4, 8, 15
+  and 29 of the ring seeds record of commit 6c854b3 (ss_hot, -40 and 125 °C) stayed balanced
+  after a 2 fC kick and oscillate after 24 fC, so there the ring's small-signal gain around
+  the balanced state is under one while a full swing holds itself. The logic starts the ring at
+  the slow preset level and moves VCTRL with the ring running, so the calibration meets this
+  state only if the ring stops at the top of the range. The start margin there is not measured.
 
 - **The step of the spur and settling runs is not checked against a finer one.** The seeds'
   comparison charges needed 2.5 ps (1.25 ps at ff) where 5 ps moved an offset by 2 ps (Loop and
