@@ -68,18 +68,20 @@ def shifted_margin(output_hz, low_hz, high_hz, shift):
 
 
 # SEEDED RUNS
-def seeded(corner, temp, folder, point, expected_hz, seed):
-    """Frequency of one point with one seed's draws (mm=1), or the part without mismatch for seed 0."""
+def seeded(corner, temp, folder, point, expected_hz, seed, vbn=None):
+    """Frequency and mean VBN of one point with one seed's draws (mm=1), or without mismatch for seed 0."""
     run_folder = folder / f"seed{seed}_b{point.band}_{point.vsg:.4f}"
     attempts = [vco.window_for(point, expected_hz, 1 - TOLERANCE, 1 + TOLERANCE), vco.pilot_window(point, widen=1.5)]
     errors = []
     for attempt, span in enumerate(attempts):
         text = vco.deck([point], [span], corner, temp, run_folder.resolve(), f"a{attempt}_")
-        # The loop holds VCTRL near the ring's operating point, so the operating point is started there.
-        # At ss and VDD - VCTRL 0.50 V some seeds keep a balanced state that the deck's 2 fC kick does
-        # not leave (and 24 fC does), so a second kick stands for the ring arriving there running.
+        # The operating point starts from the part without mismatch (VBN) and the held VCTRL: a few
+        # seeds' solver failed from its own start. At ss and VDD - VCTRL 0.50 V some seeds keep a
+        # balanced state that the deck's 2 fC kick does not leave (and 24 fC does), so a second kick
+        # stands for the ring arriving there running.
         vctrl = vco.vdd_of(corner) - point.vsg
-        text = text.replace(".option method=trap", f".nodeset v(vbp)={vctrl:.6g} v(VCTRL)={vctrl:.6g}\n"
+        start = f".nodeset v(vbp)={vctrl:.6g} v(VCTRL)={vctrl:.6g}" + (f" v(vbn)={vbn:.6g}" if vbn else "")
+        text = text.replace(".option method=trap", f"{start}\n"
                             f"Ikickrun 0 outp pulse(0 400u {KICK_S:g} 5p 5p 60p 1)\n.option method=trap", 1)
         if seed:
             text, count = re.subn(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.MULTILINE)
@@ -88,7 +90,8 @@ def seeded(corner, temp, folder, point, expected_hz, seed):
             text = text.replace(".param mm=0", ".param mm=1", 1)
         try:
             spicerun.run(text, run_folder, f"a{attempt}")
-            return vco.measure(run_folder / f"a{attempt}_0.txt", point, vco.vdd_of(corner), span).frequency
+            frequency = vco.measure(run_folder / f"a{attempt}_0.txt", point, vco.vdd_of(corner), span).frequency
+            return frequency, float(np.mean(np.loadtxt(run_folder / f"a{attempt}_0.txt")[:, 3]))
         except (spicerun.SimulationError, vco.MeasureError) as error:
             errors.append(str(error))
     raise BenchError(f"seed {seed}, band {point.band}, VDD - VCTRL {point.vsg} V: " + "; ".join(errors))
@@ -115,11 +118,11 @@ def temperature(corner, temp, folder, jobs, seeds=SEEDS):
         low_hz, high_hz = (table[(band, round(end, 6))] for end in ENDS)
         where = folder / f"out{output_hz / 1e9:g}"
         # the secant between the outer levels, then one step on the band's slope over the usable range
-        guess = seeded(corner, temp, where, vco.Point(band, vsg), output_hz, 0)
+        guess, _ = seeded(corner, temp, where, vco.Point(band, vsg), output_hz, 0)
         vsg = round(vsg + (output_hz - guess) * (ENDS[1] - ENDS[0]) / (high_hz - low_hz), 6)
         point = vco.Point(band, vsg)
-        base = seeded(corner, temp, where, point, output_hz, 0)
-        found = run_all([(seeded, (corner, temp, where, point, base, seed)) for seed in seeds], jobs)
+        base, vbn = seeded(corner, temp, where, point, output_hz, 0)
+        found = run_all([(seeded, (corner, temp, where, point, base, seed, vbn)) for seed in seeds], jobs)
         bad = {seed: value for seed, value in zip(seeds, found) if isinstance(value, BenchError)}
         for seed, error in bad.items():
             failed.append(f"{temp:g} C, {output_hz / 1e9:g} GHz, seed {seed}: {error}")
@@ -128,12 +131,14 @@ def temperature(corner, temp, folder, jobs, seeds=SEEDS):
         if bad:
             report.append(entry)
             continue
-        error = np.array([value / base - 1 for value in found])
+        error = np.array([value[0] / base - 1 for value in found])
         shift = abs(float(np.mean(error))) + 3 * float(np.std(error, ddof=1))
         # the seeds farthest from the mean, at both ends of the usable range
         spread = [seeds[index] for index in np.argsort(-np.abs(error - np.mean(error)))[:SPREAD_SEEDS]]
-        ends = run_all([(seeded, (corner, temp, where, vco.Point(band, end), nominal_hz, seed))
-                        for seed in spread for end, nominal_hz in zip(ENDS, (low_hz, high_hz))], jobs)
+        starts = [seeded(corner, temp, where, vco.Point(band, end), nominal_hz, 0)[1]
+                  for end, nominal_hz in zip(ENDS, (low_hz, high_hz))]
+        ends = run_all([(seeded, (corner, temp, where, vco.Point(band, end), nominal_hz, seed, start))
+                        for seed in spread for end, nominal_hz, start in zip(ENDS, (low_hz, high_hz), starts)], jobs)
         entry.update({"mean": float(np.mean(error)), "sigma": float(np.std(error, ddof=1)), "shift": shift,
                       "spread_seeds": spread})
         if any(isinstance(value, BenchError) for value in ends):
@@ -146,7 +151,7 @@ def temperature(corner, temp, folder, jobs, seeds=SEEDS):
         seed_margins = []
         for index, seed in enumerate(spread):
             at = error[seeds.index(seed)]
-            low_seed, high_seed = ends[2 * index], ends[2 * index + 1]
+            low_seed, high_seed = ends[2 * index][0], ends[2 * index + 1][0]
             worst_seed = max(worst_seed, abs(low_seed / low_hz - 1 - at), abs(high_seed / high_hz - 1 - at))
             seed_margins.append(margin(output_hz, low_seed, high_seed))
         uniform = worst_seed <= MAX_NONUNIFORM

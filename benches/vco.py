@@ -448,7 +448,8 @@ def startup(corner="tt", temp=None, folder=None, vctrl=None):
     Everything starts at zero (uic) and EN rises only after the supply is up, so the bias starts
     from zero current. Returns the time from EN to 90% of VBN's final value, VBN, the ring's and
     bias's currents, the ring's frequency and VBP's largest distance from VCTRL at the end of the
-    enabled part, and every current after EN falls. The frequency is NaN when the enabled part holds fewer than two periods.
+    enabled part, and every current after EN falls. The frequency is NaN when the enabled part
+    holds fewer than two periods.
     """
     folder = pathlib.Path(folder or default_folder("startup")).resolve()
     vdd = vdd_of(corner)
