@@ -71,10 +71,15 @@ def shifted_margin(output_hz, low_hz, high_hz, shift):
 def seeded(corner, temp, folder, point, expected_hz, seed, vbn=None):
     """Frequency and mean VBN of one point with one seed's draws (mm=1), or without mismatch for seed 0."""
     run_folder = folder / f"seed{seed}_b{point.band}_{point.vsg:.4f}"
-    attempts = [vco.window_for(point, expected_hz, 1 - TOLERANCE, 1 + TOLERANCE), vco.pilot_window(point, widen=1.5)]
+    window = vco.window_for(point, expected_hz, 1 - TOLERANCE, 1 + TOLERANCE)
+    # (window, node shunt): a few seeds' operating points need the shunts that the spur bench's
+    # seeds use, 100 Gohm on every node, which move no frequency that this bench reads
+    attempts = [(window, None), (window, "1e11"), (vco.pilot_window(point, widen=1.5), "1e11")]
     errors = []
-    for attempt, span in enumerate(attempts):
+    for attempt, (span, shunt) in enumerate(attempts):
         text = vco.deck([point], [span], corner, temp, run_folder.resolve(), f"a{attempt}_")
+        if shunt:
+            text = text.replace(".option method=trap", f".option method=trap rshunt={shunt}", 1)
         # The operating point starts from the part without mismatch (VBN) and the held VCTRL: a few
         # seeds' solver failed from its own start. At ss and VDD - VCTRL 0.50 V some seeds keep a
         # balanced state that the deck's 2 fC kick does not leave (and 24 fC does), so a second kick
