@@ -57,6 +57,29 @@ These are from the signoff run of commit dc71620 (`doc/runs/signoff_table.md`), 
 each band bank's node to VSS. The tuning plot above is from an earlier run, before those
 resistors.
 
+## Bias
+
+The bias holds VBP, which drives the ring's load gates, at VCTRL, and sets VBN so that a copy of
+the ring's stages (four stages' conducting side, loads diode-connected) carries at VBP = VCTRL
+the current that the stages' loads carry at the low end of their swing. Its amplifier compares
+VCTRL with that copy's own output, so the only error between them is the amplifier's offset
+(512 pair units and 1024 mirror units, 0.76 mV sigma). The output sets a current that a mirror
+feeds into a diode of tail units, which makes VBN a low-impedance node. The ring, the copy and
+the amplifier are drawn as one-fin units.
+
+| Figure (bias records of commit 812a8b6) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| VBP - VCTRL at VDD - VCTRL 0.37 / 0.50 V | -0.85 / -0.10 mV | -0.80 / 2.11 mV | -0.98 / -0.51 mV |
+| Loop gain at 100 kHz, 0.37 / 0.50 V | 41.1 / 36.9 dB | 34.1 / 21.0 dB | 43.3 / 42.7 dB |
+| Unity-gain frequency, 0.37 / 0.50 V | 148 / 144 MHz | 107 / 39 MHz | 204 / 339 MHz |
+| Phase margin, 0.37 / 0.50 V | 68.9 / 79.6° | 74.7 / 92.8° | 62.0 / 64.4° |
+| VBN at 90% after EN, from zero current | 3.68 ns | 4.68 ns | 2.43 ns |
+| Current with EN low | 0.05 µA | 0.51 µA | 0.03 µA |
+
+At ss_hot and VDD - VCTRL 0.50 V the copy's tail and input devices are in triode, as the
+ring's are there, so the loop's gain and bandwidth fall short of the 30 dB and 100 MHz that we
+set for it. The 4 GHz output sits at 0.418 V at ss_hot, between the two ends.
+
 ## Loop
 
 The loop is type II, third order, with two pumps. The integral pump charges C1 at VI, the

@@ -1026,6 +1026,14 @@ Figures name the run or bench that showed them.
 
 ## Open
 
+- **The bias loop misses its criteria at the crossings' high-current end.** The vco bench's
+  records at the crossings (commit 812a8b6) show the bias loop with 11.9 dB of gain, 34 MHz of
+  bandwidth, VBP 3.98 mV from VCTRL, Npm 27 mV out of saturation and 1.02 µA with EN low at
+  ff_hot_low (ff, 125 °C, 0.665 V) and VDD - VCTRL 0.50 V. ss_cold and ss_passives_low keep 79
+  and 78 MHz there, ss_passives_low has 56.4° at 0.37 V, and VBN takes 7.88 ns (ss_cold) and
+  5.22 ns (ff_passives_high) to reach 90% after EN. At 0.665 V and 125 °C VBN reaches 0.49 V,
+  which leaves the VBN mirror's output 0.18 V. Not mended.
+
 - **At ss and VDD - VCTRL 0.50 V some mismatched rings hold a balanced state.** Seeds 4, 8, 15
   and 29 of the ring seeds record of commit 6c854b3 (ss_hot, -40 and 125 °C) stayed balanced
   after a 2 fC kick and oscillate after 24 fC, so there the ring's small-signal gain around
