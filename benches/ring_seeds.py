@@ -83,11 +83,13 @@ def seeded(corner, temp, folder, point, expected_hz, seed, vbn=None):
         # The operating point starts from the part without mismatch (VBN) and the held VCTRL: a few
         # seeds' solver failed from its own start. At ss and VDD - VCTRL 0.50 V some seeds keep a
         # balanced state that the deck's 2 fC kick does not leave (and 24 fC does), so a second kick
-        # stands for the ring arriving there running.
+        # stands for the ring arriving there running. It is a PWL source: as a one-shot pulse it
+        # ended some runs with 'timestep too small' at the stop time.
         vctrl = vco.vdd_of(corner) - point.vsg
         start = f".nodeset v(vbp)={vctrl:.6g} v(VCTRL)={vctrl:.6g}" + (f" v(vbn)={vbn:.6g}" if vbn else "")
         text = text.replace(".option method=trap", f"{start}\n"
-                            f"Ikickrun 0 outp pulse(0 400u {KICK_S:g} 5p 5p 60p 1)\n.option method=trap", 1)
+                            f"Ikickrun 0 outp pwl(0 0 {KICK_S:g} 0 {KICK_S + 5e-12:g} 400u {KICK_S + 65e-12:g} 400u"
+                            f" {KICK_S + 70e-12:g} 0)\n.option method=trap", 1)
         if seed:
             text, count = re.subn(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.MULTILINE)
             if count != 1:
