@@ -192,7 +192,17 @@ listed as open, and its rule stands in ``signoff/pending``.
      - High
      - VBP buffer inside the amplifier's loop, unit devices, band ends widened by the measured
        3σ shift.
-     - Open: the bias repair and the oscillator's seeded run come with the mismatch benches.
+     - The amplifier now compares VCTRL with the buffer's own output, and the ring, the buffer
+       (four stages' conducting side), the pair (512 units) and the mirror (1024 units) are
+       drawn as units. Over seeds 1 to 30 at 2.0 and 4.0 GHz, at -40, 25 and 125 °C and VCTRL
+       held, the ring's \|mean\| + 3σ shift is at most 3.04% at tt, 3.03% at ss_hot and
+       4.16% at ff_cold against 5% (ring seeds records; tt and ss_hot of commit 613640a,
+       ff_cold of commit 65f3044). Each output's band margin under that shift is at least
+       18.00% at tt and 15.92% at ff_cold, so no band end needed widening. At ss the
+       band-end runs of the seeds farthest out failed: seeds 8, 15 and 29 hold a balanced ring
+       at VDD - VCTRL 0.50 V after the bench's kicks, so the ss margin under mismatch is not
+       recorded (Design failures, Open). The bias loop misses its own gain and bandwidth at
+       ss_hot's high-current end (bias record of commit 812a8b6). Open: ss margin and those two.
    * - D3
      - Reference skew is estimated at 7.9 ps (3σ) at ss_hot and 9.1 ps with doubled wires.
      - High
@@ -366,7 +376,10 @@ listed as open, and its rule stands in ``signoff/pending``.
      - High
      - Outer levels beyond the range's ends by their 3σ error; bias amplifier of unit devices.
      - Levels widened to 0.345 and 0.545 V against a 3σ estimate of 17 and 26 mV (pump bench at
-       ss_hot). The seeded level error and the bias repair are open.
+       ss_hot). With the repaired bias, 4 GHz at ss_hot 125 °C sits in band 0 at VDD - VCTRL
+       0.422 V with 37.47% of the band's span to its nearer edge, and the ring over seeds moves
+       it by 1.86% at 3σ (ring seeds record of commit 613640a, ss_hot), so the request no longer
+       sits near the range's end. The seeded level error stays open.
    * - P5
      - The mismatch benches would break the CI cap.
      - Medium

@@ -80,6 +80,12 @@ At ss_hot and VDD - VCTRL 0.50 V the copy's tail and input devices are in triode
 ring's are there, so the loop's gain and bandwidth fall short of the 30 dB and 100 MHz that we
 set for it. The 4 GHz output sits at 0.418 V at ss_hot, between the two ends.
 
+Over seeds 1 to 30, with VCTRL held where the logic's counts put each output, the ring moves
+by at most 3.04%, 3.03% and 4.16% (|mean| + 3σ) at tt, ss and ff over -40, 25 and 125 °C, and
+each output keeps at least 18.00% (tt) and 15.92% (ff) of its band's span under that shift
+(ring seeds records of commits 613640a and 65f3044). At ss some seeds' rings hold a balanced
+state at VDD - VCTRL 0.50 V, so the ss margin under mismatch is not recorded.
+
 ## Loop
 
 The loop is type II, third order, with two pumps. The integral pump charges C1 at VI, the
