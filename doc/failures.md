@@ -65,6 +65,11 @@ Figures name the run or bench that showed them.
   balanced after the deck's 2 fC kick. A .nodeset of VBP and VCTRL at the held VCTRL finds the
   operating point, and a 24 fC kick at 0.2 ns starts those rings (trial runs), so the bench adds
   both. A ring that sits balanced at the top of the usable range at ss is left open (Open).
+  On the second bias some operating points still failed with that start, at other seeds
+  (seed 19 at tt -40 °C in a trial run), and a 100 GΩ node shunt, as in the spur bench's
+  seeds, finds them; the bench retries with it. Written as a one-shot pulse, the second kick
+  ended every ff_cold -40 °C seed at 2 GHz with 'timestep too small' at the stop time, and as a
+  PWL source it does not (ring seeds bench, commit 65f3044).
 - **Start-up slewed on a large compensation capacitor.** With 1.2 pF the amplifier's output
   charged from the pair's current alone, and VBP was still 130 to 215 mV off VCTRL 6 ns after EN
   (bias bench, trial runs). Fix: 500 fF, and the start-up lifts the amplifier's output while it
@@ -1040,6 +1045,9 @@ Figures name the run or bench that showed them.
   the balanced state is under one while a full swing holds itself. The logic starts the ring at
   the slow preset level and moves VCTRL with the ring running, so the calibration meets this
   state only if the ring stops at the top of the range. The start margin there is not measured.
+  On the second bias (ring seeds record of commit 613640a, ss_hot) seed 29 at -40 and 25 °C and
+  seeds 8 and 15 at 125 °C still sit balanced at VDD - VCTRL 0.50 V after the 24 fC kick, so
+  that record fails and gives no ss margin under mismatch.
 
 - **The step of the spur and settling runs is not checked against a finer one.** The seeds'
   comparison charges needed 2.5 ps (1.25 ps at ff) where 5 ps moved an offset by 2 ps (Loop and
