@@ -34,6 +34,10 @@ command; its table for a commit is recorded by `make signoff-table` in `doc/runs
 Rows not met or not built stand in `signoff/pending`, which CI prints. All figures below are from
 the signoff runs of commits 057b527 and 0199b93 (clean clones, `bash .ci/run`, SIGNOFF OPEN, equal
 figures), on the unit-sink pump, but the seeded rows, whose records the table names.
+These figures are from the first bias. The signoff run of commit 90f498e, the first on the
+repaired bias (the VBP buffer inside the amplifier's loop), ended SIGNOFF FAIL: its table is
+`doc/runs/signoff_bias_table.md`, and its failing rows stand in `signoff/pending` (Design
+failures, Open).
 `doc/wires.md` (`make wires`) gives every row's figure and margin at 0.15 and 0.30 fF from the
 signoff runs of commits e316dee and ba35b18 (the first pump), and names what else changed between
 them.

@@ -58,7 +58,10 @@ Figures name the run or bench that showed them.
   triode there (VDS 0.13 V against VDSSAT 0.29 V), so the gain from VBN to VBP falls and the
   criterion of 30 dB and 100 MHz is missed at that end (bias record of commit 6c854b3, ss_hot;
   the other corners and ends meet it). At 4 GHz the ss_hot loop sits at 0.418 V, between the
-  two ends. Not mended; the miss stands in `signoff/pending`.
+  two ends. Not mended; the miss stands in `signoff/pending`. On the second bias the vco bench
+  in the signoff run of commit 90f498e shows the same end at every ss temperature (79, 61 and
+  39 MHz at -40, 25 and 125 °C) and at tt 125 °C (28.3 dB, 97 MHz), VBN 7.88 and 6.18 ns from EN
+  to 90% at ss -40 and 25 °C, and at ff 125 °C 59.9° at 0.37 V and 1.03 µA with EN low.
 - **The ring seeds' operating points failed, and some rings did not start, at ss.** In the first
   ring seeds record (commit 6c854b3, ss_hot) three seeds' operating points at 4 GHz and -40 °C
   ended with 'timestep too small' at VCTRL, and at VDD - VCTRL 0.50 V seeds 4, 8, 15 and 29 sat
@@ -1030,6 +1033,21 @@ Figures name the run or bench that showed them.
   turns the same pump imbalance into a larger offset, so tt keeps 1.7 ps of the 20 ps bound.
 
 ## Open
+
+- **The repaired bias fails three benches in the signoff run.** The clean-clone CI of commit
+  90f498e ended SIGNOFF FAIL in 3288 s (table in `doc/runs/signoff_bias_table.md`).
+  - The loop bench's transistor runs do not start in lock. The twin without a step drifts
+    157.5, 922.7 and 189.5 ps over ten cycles at tt, ss_hot and ff_cold, against 20 ps. The
+    settled lock held (2.93, 2.24 and 2.22 ps) and the align runs put the ring within 0.2% of
+    4 GHz. A drift of 0.5 to 4.6% of frequency in the ten cycles points at the bias in the whole
+    transistor loop (its 500 fF node settling after the runs' operating point, or the pump
+    reference that VBN now sets), but the cause is not found.
+  - The model bench at ff_cold stops on its ring sweep at band 4 and VDD - VCTRL 0.345 V, the
+    outer preset level below the usable range, whose periods spread 1.55% in the window.
+  - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias). IREF comes
+    from VBN, which the bias now sets through a different loop.
+  - The planted filter fault cannot be judged while peaking_double_edge has no ff_cold value.
+  Every failing row stands in `signoff/pending` with this cause. Not mended.
 
 - **The bias loop misses its criteria at the crossings' high-current end.** The vco bench's
   records at the crossings (commit 812a8b6) show the bias loop with 11.9 dB of gain, 34 MHz of

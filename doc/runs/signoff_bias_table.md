@@ -1,0 +1,34 @@
+# written by make signoff-table from signoff run signoff/gusedge.toml, started on commit 90f498e, verdict SIGNOFF FAIL
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Each output's distance from the nearer edge of its best band, as a share of that band's span; the worst output | at least 10 | 20.35 | % | ff_cold temp=125 | 20.35 | 40.9 | met on the schematic |
+| Ring frequency at 4 GHz, change per 1% of supply, control held as the loop filter holds it; the worse of +1% and -1% | at least 0, at most 0.3 | 0.0041 | %/% | ff_cold temp=-40 | 0.0041 | 0.1364 | met on the schematic |
+| Skew between the rising-edge and falling-edge reference pulses, \|mean\| + 3 sigma over 200 seeds | at least 0, at most 8 | 5.081 | ps | ss_hot | 4.103 | 5.081 | met on the schematic |
+| Largest spur at a multiple of 250 MHz offset, double-edge mode, 4 GHz | at most -30 | -39.217 | dBc | ff_cold duty=0.52 | -84.696 | -39.217 | met on the schematic |
+| Largest spur at a multiple of 250 MHz offset, fallback mode, 4 GHz | at most -35 | -59.019 | dBc | ff_cold duty=0.5 | -67.316 | -59.019 | met on the schematic |
+| Static phase offset of the detector and pumps at the 4 GHz operating point, \|mean\| + 3 sigma over 50 fixed seeds in each mode, the worse of double-edge and fallback, so that a mismatched part still holds lock within the lock row's 20 ps and inside the lock detector's window; a seed that fails fails the figure | at least 0, at most 20 | 14.674 | ps | ss_hot | 10.884 | 14.674 | met on the schematic |
+| Mismatch error of each pump current (UP and DN of the proportional and of the integral pump) at the 4 GHz codes of each mode, from DC operating points, each against the same corner's value without mismatch, \|mean\| + 3 sigma over the static offset's 50 fixed seeds; the largest over both modes | at least 0, at most 12 | 12.075 | % | ss_hot | 10.007 | 12.075 | missed on the schematic |
+| Closed-loop peaking, double-edge mode, worst ratio | at most 1.5 |  | dB |  |  |  | not measured |
+| Closed-loop peaking, fallback mode, worst ratio | at most 1.5 |  | dB |  |  |  | not measured |
+| Lowest -3 dB bandwidth over ratios, double-edge mode | at least 12 |  | MHz |  |  |  | not measured |
+| Highest -3 dB bandwidth over ratios, double-edge mode | at most 25 |  | MHz |  |  |  | not measured |
+| Lowest -3 dB bandwidth over ratios, fallback mode | at least 6 |  | MHz |  |  |  | not measured |
+| Highest -3 dB bandwidth over ratios, fallback mode | at most 12.5 |  | MHz |  |  |  | not measured |
+| From a request for an adjacent output, band search included, until the phase error (mean of each rising/falling comparison pair) stays within 20 ps; worst step, duty 48 to 52% | at least 0, at most 1.5 |  | us |  |  |  | not measured |
+| As settling_double_edge, in fallback mode | at least 0, at most 2.5 |  | us |  |  |  | not measured |
+| Integrated jitter at 4 GHz, 10 kHz to 100 MHz, double-edge mode, from simulated sensitivities and device noise | at least 0, at most 5 |  | ps |  |  |  | not measured |
+| Stretch: integrated jitter as in the jitter row | at most 4 |  | ps |  |  |  | not measured (stretch) |
+| Largest phase error (mean of each rising/falling comparison pair) over the last 32 comparisons after settling | at least 0, at most 20 |  | ps |  |  |  | not measured |
+| Largest difference between ring cycles per divider cycle and N over ten reference cycles on transistors | at least 0, at most 0 |  |  |  |  |  | not measured |
+| 1 when, after a phase step on transistors, the pumps move VCTRL the way that reduces the error | at least 1, at most 1 |  |  |  |  |  | not measured |
+| As lock, at the typical corner | at least 0, at most 20 |  | ps |  |  |  | not measured |
+| As loop_count, at the typical corner | at least 0, at most 0 |  |  |  |  |  | not measured |
+| As loop_correction, at the typical corner | at least 1, at most 1 |  |  |  |  |  | not measured |
+| Supply power of every analog block in lock at 4 GHz, double-edge mode | at least 0, at most 12 |  | mW |  |  |  | not measured |
+| Largest difference of the model's and the transistors' response to a reference phase step, as a share of the step | at least 0, at most 20 |  | % |  |  |  | not measured |
+| Failed checks of the self-checking bench, the case where calibration can't succeed among them | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| DRC violations left by the stock OpenROAD flow's router | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow corner with a 5% derate | at least 0 |  | ps |  |  |  | not measured |
+| Worst hold slack at the fast corner with a 5% derate | at least 0 |  | ps |  |  |  | not measured |
