@@ -1041,11 +1041,12 @@ Figures name the run or bench that showed them.
     settled lock held (2.93, 2.24 and 2.22 ps) and the align runs put the ring within 0.2% of
     4 GHz. A drift of 0.5 to 4.6% of frequency in the ten cycles points at the bias in the whole
     transistor loop (its 500 fF node settling after the runs' operating point, or the pump
-    reference that VBN now sets), but the cause is not found. A lead, read from the run's deck
-    and not tested: the transistor runs start with `uic`, setting only the filter's and pump's
-    capacitors, so the bias starts from zero current in every run, and the new bias's 500 fF
-    node takes several nanoseconds (VBN 90% after 2.4 to 7.9 ns in the vco bench) where the first
-    bias took under one. Its capacitor's starting voltage from the align runs is the next try.
+    reference that VBN now sets), but the cause is not found. The transistor runs start with
+    `uic`, setting only the filter's and pump's capacitors, so the bias starts from zero
+    current in every run. Starting the bias's 500 fF capacitor at 0.145 V did not help: in a
+    trial run of the ss_hot twin deck the error still ran from +544 to -891 ps (against +2675
+    to -923 ps), so the slow node alone is not the cause. The twin's errors swing by hundreds of
+    picoseconds and return, which looks like a loop reacquiring rather than a steady offset.
   - The model bench at ff_cold stops on its ring sweep at band 4 and VDD - VCTRL 0.345 V, the
     outer preset level below the usable range, whose periods spread 1.55% in the window.
   - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias). IREF comes
