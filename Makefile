@@ -151,7 +151,7 @@ $(BIAS_RECORDS): record-bias-%:
 
 # The oscillator (ring, bias, both d2s loads) over seeds 1 to 30 at 2.0 and 4.0 GHz, at the corner's
 # process and supply at -40, 25 and 125 C, VCTRL held where the logic's counts put each output;
-# about 90 CPU-minutes a corner on RING_SEEDS_JOBS ngspice processes.
+# 2025 to 2725 s of CPU a corner in the ring seeds records, on RING_SEEDS_JOBS ngspice processes.
 RING_SEEDS_JOBS ?= 2
 RING_SEEDS_RECORDS := $(CORNERS:%=record-ring_seeds-%)
 .PHONY: ring-seeds $(RING_SEEDS_RECORDS)

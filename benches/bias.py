@@ -116,7 +116,7 @@ def deck(corner, temp, folder):
     ]
     for index, vsg in enumerate(ENDS):
         lines += [
-            f"alter Vcontrol dc = {vdd_value(corner)} - {vsg}",
+            f"alter Vcontrol dc = {vco.vdd_of(corner)} - {vsg}",
             "op",
             f"echo end {index}",
             "print v(vbp)-v(VCTRL) v(vbn) v(VCTRL)",
@@ -132,10 +132,6 @@ def deck(corner, temp, folder):
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", probes
-
-
-def vdd_value(corner):
-    return vco.vdd_of(corner)
 
 
 # MEASURE
