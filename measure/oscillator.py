@@ -108,6 +108,48 @@ def vctrl_at(vctrl, frequency, target):
     return float(roots[0])
 
 
+# SETTLED RING
+class Settled(NamedTuple):
+    index: int        # first rising edge of the settled stretch
+    time: float       # that edge's time, seconds
+    frequency: float  # mean over every whole period from that edge to the run's last edge, Hz
+    periods: int      # whole periods in the stretch
+
+
+def settled(edges, bound, group, least):
+    """The earliest stretch to the run's end over which the ring holds its final frequency.
+
+    Every mean of `group` successive periods from the stretch's first edge on lies within
+    `bound` (a share) of the mean of the run's last `group` periods, and the stretch holds at
+    least `least` periods. A ring still drifting by more than `bound` over its last `least`
+    periods has no such stretch, and raises OscillatorError with its largest departure there.
+    """
+    edges = np.asarray(edges, dtype=float)
+    group, least = int(group), int(least)
+    if not 0.0 < _finite("bound", bound) < 0.5:
+        raise OscillatorError(f"bound {bound} is not a share between 0 and 0.5")
+    if group < 1 or least < group:
+        raise OscillatorError(f"group {group} and least {least} must satisfy 1 <= group <= least")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise OscillatorError("edges must be a 1-D array of finite times")
+    if len(edges) < least + 1:
+        raise OscillatorError(f"{max(len(edges) - 1, 0)} periods in the run, need {least}")
+    steps = np.diff(edges)
+    if np.any(steps <= 0):
+        raise OscillatorError("edges are not in rising time order")
+    means = np.convolve(steps, np.ones(group) / group, mode="valid")
+    final = means[-1]
+    off = np.abs(means / final - 1.0)
+    outside = np.flatnonzero(off > bound)
+    first = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    count = len(steps) - first
+    if count < least:
+        tail = off[max(0, len(means) - (least - group + 1)):]
+        raise OscillatorError(f"not settled: the last {least} periods' {group}-period means depart "
+                              f"{np.max(tail):.3%} from the final one, bound {bound:.3%}")
+    return Settled(first, float(edges[first]), float(count / (edges[-1] - edges[first])), count)
+
+
 # SUPPLY
 def supply_sensitivity(nominal, raised, lowered, delta):
     """Worse of the raised and lowered supply, as % change of frequency per % of supply."""

@@ -159,3 +159,67 @@ def test_supply_sensitivity_scales_with_step():
 def test_supply_sensitivity_refuses_garbled_input(nominal, raised, lowered, delta):
     with pytest.raises(OscillatorError):
         oscillator.supply_sensitivity(nominal, raised, lowered, delta)
+
+
+# SETTLED RING
+def ring_edges(final_period, start_error, tau, count):
+    """Rising edges of a ring whose period starts start_error (a share) off and decays with tau."""
+    time, found = 0.0, [0.0]
+    for _ in range(count):
+        time += final_period * (1.0 + start_error * math.exp(-time / tau))
+        found.append(time)
+    return np.array(found)
+
+
+def test_settled_opens_where_the_decay_enters_the_bound():
+    edges = ring_edges(250e-12, 0.02, 1.0e-9, 100)
+    found = oscillator.settled(edges, 1e-3, 4, 16)
+    # the 4-period mean enters 0.1% about tau * ln(20) = 3.0 ns in
+    assert 2.5e-9 < found.time < 3.4e-9
+    assert found.frequency == pytest.approx(4.0 * GHZ, rel=2e-4)
+    assert found.periods == 100 - found.index
+
+
+def test_settled_bound_moves_the_opening():
+    edges = ring_edges(250e-12, 0.02, 1.0e-9, 100)
+    loose = oscillator.settled(edges, 1e-2, 4, 16)
+    tight = oscillator.settled(edges, 1e-3, 4, 16)
+    assert loose.time < tight.time
+    assert tight.time - loose.time == pytest.approx(1.0e-9 * math.log(10), rel=0.2)
+
+
+def test_settled_from_the_start_when_steady():
+    edges = np.arange(41) * 500e-12
+    found = oscillator.settled(edges, 1e-3, 4, 16)
+    assert found.index == 0
+    assert found.frequency == pytest.approx(2.0 * GHZ)
+    assert found.periods == 40
+
+
+def test_settled_sees_a_fast_start_as_well_as_a_slow_one():
+    slow = oscillator.settled(ring_edges(250e-12, 0.05, 1.0e-9, 100), 1e-3, 4, 16)
+    fast = oscillator.settled(ring_edges(250e-12, -0.05, 1.0e-9, 100), 1e-3, 4, 16)
+    assert slow.time == pytest.approx(fast.time, rel=0.1)
+
+
+def test_settled_refuses_a_ring_still_drifting():
+    edges = ring_edges(250e-12, 0.05, 20e-9, 60)
+    with pytest.raises(OscillatorError, match="not settled"):
+        oscillator.settled(edges, 1e-3, 4, 16)
+
+
+@pytest.mark.parametrize("edges", [
+    np.arange(10) * 250e-12,
+    np.array([0.0, 1e-9, 0.5e-9] + [2e-9 + i * 250e-12 for i in range(30)]),
+    np.array([0.0, NAN] + [1e-9 + i * 250e-12 for i in range(30)]),
+    np.ones((2, 20)),
+])
+def test_settled_refuses_garbled_edges(edges):
+    with pytest.raises(OscillatorError):
+        oscillator.settled(edges, 1e-3, 4, 16)
+
+
+@pytest.mark.parametrize("bound, group, least", [(0.0, 4, 16), (NAN, 4, 16), (1e-3, 0, 16), (1e-3, 8, 4)])
+def test_settled_refuses_garbled_settings(bound, group, least):
+    with pytest.raises(OscillatorError):
+        oscillator.settled(np.arange(41) * 250e-12, bound, group, least)

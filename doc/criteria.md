@@ -174,3 +174,21 @@ from the same corner's band table without mismatch, with VCTRL held.
   seeds' band ends.
 - Where a margin under mismatch falls under 10%, the band ends are widened by the measured
   shift and the vco bench's band_margin row is run again at every corner.
+
+## Repaired bias in the loop
+
+Criteria for the loop on the repaired bias (design review, B1 to B5). Each bench's own numbers
+are added here in a commit of their own before the run that judges them.
+
+- A ring counted or timed by any bench (the loop bench's align runs and its closed runs' closing
+  and step, the model's, vco bench's and spur bench's ring runs at every level, the ring seeds)
+  is read from its settled stretch alone, as `measure.oscillator.settled` finds it: every mean of
+  4 successive periods from the stretch's first edge to the run's end lies within 0.1% of the
+  run's last such mean. A run whose ring has no such stretch of the bench's stated length fails
+  and prints its largest departure.
+- The bias's start is the time from EN's rise to the first edge of that stretch (the ring within
+  0.1% of its settled frequency), recorded at tt, ss_hot and ff_cold at -40 and 125 °C.
+- The loop bench's twin without a step stays within 20 ps over its ten cycles at tt, ss_hot and
+  ff_cold; the count, correction, power and model agreement rows are judged as before.
+- pump_mismatch is at most 12% at every corner in the signoff run, with the integral UP current
+  at ss_hot, the worst current, moved by a change to the pump's own units.
