@@ -172,7 +172,7 @@ def deck(args):
             "Xlpf vi vp vctrl VDD VSS lpf",
             "",
             "* OSCILLATOR",
-            "Xbias vctrl EN vbp vbn iref VDD VSS bias",
+            "Xbias vctrl EN vbp vbn VDD VSS bias",
             "Xring vbp vbn BAND0 BAND1 BAND2 outp outm VDD VSS ring",
             "",
             "* DIVIDER",

@@ -77,8 +77,8 @@ def deck(corner, temp, folder):
     cells_text = cells_path.read_text()
     bias_open = open_loop(cells_text)
     (folder / "bias_open.spice").write_text(bias_open)
-    ports = {"VCTRL": "VCTRL", "EN": "EN", "VBP": "vbp", "VBN": "vbn", "IREF": "iref", "VDD": "VDD",
-             "VSS": "0", "VBPIN": "vbpin"}
+    ports = {"VCTRL": "VCTRL", "EN": "EN", "VBP": "vbp", "VBN": "vbn", "VDD": "VDD", "VSS": "0",
+             "VBPIN": "vbpin"}
     owned = devices(subckt(cells_text, "bias"))
 
     def net(node):
@@ -102,10 +102,8 @@ def deck(corner, temp, folder):
         "Vsupply VDD 0 {vdd}",
         "Venable EN 0 {vdd}",
         f"Vcontrol VCTRL 0 {{vdd-{ENDS[0]}}}",
-        "Xbias VCTRL EN vbp vbn iref VDD 0 vbpin bias_open",
+        "Xbias VCTRL EN vbp vbn VDD 0 vbpin bias_open",
         "Xring vbp vbn 0 0 0 outp outm VDD 0 ring",
-        "* PUMP REFERENCE LOAD",
-        "Npumpref iref iref VDD VDD pmos_lvt l=40n nfin=4",
         "* LOOP BREAK",
         f"Lbreak vbp vbpin {BREAK_L}",
         f"Cinject vbpin inject {BREAK_C}",

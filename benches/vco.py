@@ -60,7 +60,7 @@ STARTUP_ENABLED_S = 20.0e-9
 STARTUP_DISABLED_S = 10.0e-9
 MAX_PERIOD_SPREAD = 0.01
 
-COLUMNS = ["diff", "vbp", "vbn", "vctrl", "iring", "ibias", "iref", "iload"]
+COLUMNS = ["diff", "vbp", "vbn", "vctrl", "iring", "ibias", "iload"]
 
 
 class MeasureError(RuntimeError):
@@ -85,7 +85,6 @@ class Result(NamedTuple):
     frequency: float
     ring_w: float
     bias_w: float
-    iref: float
     vbp_error: float
 
 
@@ -152,7 +151,6 @@ def deck(points, windows, corner, temp, folder, prefix):
         "Vring VDD vdd_ring 0",
         "Vbias VDD vdd_bias 0",
         "Vload VDD vdd_load 0",
-        "Viref VDD vdd_iref 0",
         "* CONTROL, HELD AS VDD - VCTRL",
         "Vcontrol VDD control 0.435",
         f"Rcontrol control VCTRL {{{FILTER_R}*rscale}}",
@@ -162,10 +160,8 @@ def deck(points, windows, corner, temp, folder, prefix):
         "Vband1 B1 0 0",
         "Vband2 B2 0 0",
         "* OSCILLATOR",
-        "Xbias VCTRL EN vbp vbn iref vdd_bias 0 bias",
+        "Xbias VCTRL EN vbp vbn vdd_bias 0 bias",
         "Xring vbp vbn B0 B1 B2 outp outm vdd_ring 0 ring",
-        "* PUMP REFERENCE LOAD",
-        "Npumpref iref iref vdd_iref vdd_iref pmos_lvt l=40n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}",
         "* TWO D2S, EACH DRIVING AN INVERTER",
         "Xd2sdivider outp outm divider vdd_load 0 d2s",
         "Xd2soutput outp outm output vdd_load 0 d2s",
@@ -195,7 +191,7 @@ def deck(points, windows, corner, temp, folder, prefix):
         step, stop, settle = (f"{round(value * 1e14) / 100:.2f}p" for value in (span.step, span.stop, span.settle))
         lines += [f"tran {step} {stop} {settle} {step}",
                   f"wrdata {prefix}{index}.txt v(outp)-v(outm) v(vbp) v(vbn) v(VCTRL)"
-                  " i(Vring) i(Vbias) i(Viref) i(Vload)",
+                  " i(Vring) i(Vbias) i(Vload)",
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -225,7 +221,7 @@ def measure(path, point, vdd, span, periods=COUNTED_PERIODS):
     supply = vdd * point.supply
     mean = {name: float(np.mean(traces[name].value)) for name in COLUMNS[1:]}
     return Result(point, supply - point.vsg, 1.0 / period, supply * mean["iring"],
-                  supply * mean["ibias"], mean["iref"], mean["vbp"] - mean["vctrl"])
+                  supply * mean["ibias"], mean["vbp"] - mean["vctrl"])
 
 
 def run_points(points, windows, folder, name, corner=None, temp=None, periods=COUNTED_PERIODS, jobs=1):
@@ -341,11 +337,11 @@ def write_table(results, path):
         own = [result for result in results if result.point.band == band]
         for result, gain in zip(own, kvco(own)):
             rows.append([band, f"{result.vctrl:.4f}", f"{result.point.vsg:.4f}", f"{result.frequency:.6e}",
-                         f"{gain:.4e}", f"{result.ring_w:.4e}", f"{result.bias_w:.4e}", f"{result.iref:.4e}"])
+                         f"{gain:.4e}", f"{result.ring_w:.4e}", f"{result.bias_w:.4e}"])
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "vdd_minus_vctrl_v", "frequency_hz", "kvco_hz_per_v",
-                         "ring_power_w", "bias_power_w", "iref_a"])
+                         "ring_power_w", "bias_power_w"])
         writer.writerows(rows)
 
 
@@ -465,15 +461,13 @@ def startup(corner="tt", temp=None, folder=None, vctrl=None):
         f"Vsupply VDD 0 pwl(0 0 {ramp:g} {{vdd}})",
         "Vring VDD vdd_ring 0",
         "Vbias VDD vdd_bias 0",
-        "Viref VDD vdd_iref 0",
         "* a preset tap holds VCTRL from ground while the supply comes up",
         f"Vcontrol control 0 {vctrl:.4f}",
         "Rcontrol control VCTRL {1k*rscale}",
         f"Ccontrol VCTRL VDD {{{FILTER_C}*cscale}}",
         f"Venable EN 0 pwl(0 0 {rise:g} 0 {rise + 50e-12:g} {{vdd}} {fall:g} {{vdd}} {fall + 50e-12:g} 0)",
-        "Xbias VCTRL EN vbp vbn iref vdd_bias 0 bias",
+        "Xbias VCTRL EN vbp vbn vdd_bias 0 bias",
         "Xring vbp vbn 0 0 0 outp outm vdd_ring 0 ring",
-        "Npumpref iref iref vdd_iref vdd_iref pmos_lvt l=40n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)}",
         "Xd2sdivider outp outm divider VDD 0 d2s",
         "Xd2soutput outp outm output VDD 0 d2s",
         "Cw1 divider 0 {cwire_layout}",
@@ -486,14 +480,14 @@ def startup(corner="tt", temp=None, folder=None, vctrl=None):
         ".control",
         "set wr_singlescale",
         f"tran 1p {stop:g} 0 2p uic",
-        "wrdata startup.txt v(outp)-v(outm) v(vbn) v(vbp) v(VCTRL) i(Vring) i(Vbias) i(Viref)",
+        "wrdata startup.txt v(outp)-v(outm) v(vbn) v(vbp) v(VCTRL) i(Vring) i(Vbias)",
         ".endc",
         ".end",
     ]) + "\n"
     spicerun.run(text, folder, "startup")
     try:
         traces = waveform.read(folder / "startup.txt", single_scale=True,
-                               names=["diff", "vbn", "vbp", "vctrl", "iring", "ibias", "iref"])
+                               names=["diff", "vbn", "vbp", "vctrl", "iring", "ibias"])
     except waveform.WaveformError as error:
         raise MeasureError(str(error)) from None
     clock = traces["diff"].time
@@ -514,13 +508,11 @@ def startup(corner="tt", temp=None, folder=None, vctrl=None):
         "vbn_90pct_after_enable_s": float(clock[reached[0]] - rise),
         "ring_current_a": float(np.mean(traces["iring"].value[on])),
         "bias_current_a": float(np.mean(traces["ibias"].value[on])),
-        "iref_a": float(np.mean(traces["iref"].value[on])),
         # below about 0.5 GHz (VCTRL near the upper clamp) the window holds too few periods
         "ring_periods": max(len(found) - 1, 0),
         "frequency_hz": edges.frequency(found) if len(found) >= 3 else float("nan"),
         "disabled_ring_a": float(np.mean(traces["iring"].value[off])),
         "disabled_bias_a": float(np.mean(traces["ibias"].value[off])),
-        "disabled_iref_a": float(np.mean(traces["iref"].value[off])),
         "disabled_vbn_v": float(np.mean(vbn[off])),
         "disabled_vbp_v": float(np.mean(traces["vbp"].value[off])),
         "vbp_error_max_v": float(np.max(np.abs(traces["vbp"].value[on] - traces["vctrl"].value[on]))),
@@ -576,7 +568,7 @@ def main(argv=None):
                      f" -1% {supply[2].frequency / 1e9:.4f} GHz\n")
         handle.write(f"kvco at supply point: {slope / 1e9:.2f} GHz/V (df/dVCTRL)\n")
         handle.write(f"ring power {nominal.ring_w * 1e3:.3f} mW, bias power {nominal.bias_w * 1e3:.3f} mW,"
-                     f" iref {nominal.iref * 1e6:.2f} uA, VBP - VCTRL {nominal.vbp_error * 1e3:.2f} mV\n")
+                     f" VBP - VCTRL {nominal.vbp_error * 1e3:.2f} mV\n")
         handle.write(f"band 0 top: {bands[0].high / 1e9:.3f} GHz\n")
         for key, value in shown.items():
             handle.write(f"bias {key} {value:.4g}\n")

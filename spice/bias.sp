@@ -1,4 +1,4 @@
-.subckt bias VCTRL EN VBP VBN IREF VDD VSS
+.subckt bias VCTRL EN VBP VBN VDD VSS
 * Parallel units are one instance with m=N, whose threshold draw has sigma vt_sigma/sqrt(N), the
 * mean of the N units' own draws.
 
@@ -55,9 +55,6 @@ Nsout VDD start ampout VSS nmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma
 Npdown VBN enb VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ tails off
 Npup VBP EN VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ loads off
 
-* PUMP REFERENCE
-Niref IREF VBN VSS VSS nmos_lvt l=40n nfin=1 m=2 delvtrand={mm*agauss(0,vt_sigma/sqrt(2),1)} $ 1/32 of a stage's tail: 6-19 uA over the usable range, 10.5 uA at 4 GHz (tt)
-
 * WIRE LOAD
 Cw1 enb VSS {cwire_layout}
 Cw2 amptail VSS {cwire_layout}
@@ -69,7 +66,6 @@ Cw7 startsupply VSS {cwire_layout}
 Cw8 start VSS {cwire_layout}
 Cw9 VBP VSS {cwire_layout}
 Cw10 VBN VSS {cwire_layout}
-Cw11 IREF VSS {cwire_layout}
-Cw12 pd VSS {cwire_layout}
-Cw13 ccz VSS {cwire_layout}
+Cw11 pd VSS {cwire_layout}
+Cw12 ccz VSS {cwire_layout}
 .ends bias

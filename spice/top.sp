@@ -22,7 +22,7 @@ xcp up upb dn dnb MODE_DE ICPI0 ICPI1 ICPI2 ICPI3 ICPI4 ICPP0 ICPP1 ICPP2 ICPP3 
 xlpf vi vp vctrl VDD VSS lpf
 
 * OSCILLATOR
-xbias vctrl EN vbp vbn iref VDD VSS bias
+xbias vctrl EN vbp vbn VDD VSS bias
 xring vbp vbn BAND0 BAND1 BAND2 outp outm VDD VSS ring
 
 * DIVIDER

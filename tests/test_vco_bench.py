@@ -30,7 +30,7 @@ def test_band_margin_refuses_no_bands():
 
 # BANDS FROM RESULTS
 def result(band, vsg, frequency, supply=1.0):
-    return Result(Point(band, vsg, supply), 0.7 - vsg, frequency, 0.0, 0.0, 0.0, 0.0)
+    return Result(Point(band, vsg, supply), 0.7 - vsg, frequency, 0.0, 0.0, 0.0)
 
 
 def full_table():
@@ -76,7 +76,6 @@ def test_measure_reads_frequency_power_and_bias(case):
     assert found.vctrl == pytest.approx(0.26)
     assert found.ring_w == pytest.approx(0.7 * 100e-6)
     assert found.bias_w == pytest.approx(0.7 * 20e-6)
-    assert found.iref == pytest.approx(15e-6)
     assert found.vbp_error == pytest.approx(0.002)
 
 

@@ -1049,8 +1049,9 @@ Figures name the run or bench that showed them.
     picoseconds and return, which looks like a loop reacquiring rather than a steady offset.
   - The model bench at ff_cold stops on its ring sweep at band 4 and VDD - VCTRL 0.345 V, the
     outer preset level below the usable range, whose periods spread 1.55% in the window.
-  - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias). IREF comes
-    from VBN, which the bias now sets through a different loop.
+  - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias). The pump has
+    no IREF input (the net reached only the bias's unloaded Niref, since removed), so the shift
+    comes from elsewhere, most likely the moved 4 GHz operating point.
   - The planted filter fault cannot be judged while peaking_double_edge has no ff_cold value.
   Every failing row stands in `signoff/pending` with this cause. Not mended.
 
