@@ -192,3 +192,12 @@ are added here in a commit of their own before the run that judges them.
   ff_cold; the count, correction, power and model agreement rows are judged as before.
 - pump_mismatch is at most 12% at every corner in the signoff run, with the integral UP current
   at ss_hot, the worst current, moved by a change to the pump's own units.
+- The bias bench times the start from zero current with VCTRL held at mid-range (VDD - VCTRL
+  0.435 V), band 0 and EN high for 30 ns. The ring must hold a settled stretch of at least 32
+  periods (bound 0.1%, means of 4 periods) whose first edge lies no later than 6 ns after EN's
+  rise. This holds at tt (-40, 25 and 125 °C), ss_hot and ff_cold (-40 and 125 °C each) in the
+  records of `make record-bias-CORNER`, and a run whose ring has no such stretch fails with its
+  largest departure printed. The 6 ns is about twice the previous bias's start (3.1 ns at ss_hot)
+  and lies below every start of the slew-limited bias (8.3 to 11.3 ns, design review, B2). It
+  replaces the bias bench's VBN-at-90% criterion (Bias under mismatch), whose time is still
+  printed.
