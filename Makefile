@@ -140,14 +140,16 @@ $(PUMP_SEEDS_RECORDS): record-pump_seeds-%:
 
 # The bias with the ring as its load at one corner: VBP against VCTRL, the regulation loop opened at
 # the amplifier's VBP input, each device's headroom at both ends of the usable range, and start-up;
-# about 30 s on one core.
+# about 40 s a temperature on one core. The record runs the corner at both ends of the temperature
+# range and, at tt, at 25 C.
 BIAS_RECORDS := $(CORNERS:%=record-bias-%)
 .PHONY: bias $(BIAS_RECORDS)
 bias:
 	$(PYTHON) benches/bias.py --corner $(CORNER)
 
 $(BIAS_RECORDS): record-bias-%:
-	$(call record,bias,$*,$(PYTHON) benches/bias.py --corner $* --folder build/bias/$*)
+	$(call record,bias,$*,$(PYTHON) benches/bias.py --corner $* --temp $(if $(filter tt,$*),-40 25 125,-40 125) \
+	  --folder build/bias/$*)
 
 # The oscillator (ring, bias, both d2s loads) over seeds 1 to 30 at 2.0 and 4.0 GHz, at the corner's
 # process and supply at -40, 25 and 125 C, VCTRL held where the logic's counts put each output;

@@ -31,7 +31,7 @@ MIN_PHASE_MARGIN_DEG = 60.0
 JUDGED = ("Nap", "Nam", "Nmo", "Nsink", "Npm")
 REPORTED = ("Nbt", "Nbi")
 RING_REPORTED = ("xstage1.nt", "xstage1.nip")
-MAX_STARTUP_S = 5.0e-9
+MAX_STARTUP_S = 6.0e-9  # EN to the ring's settled stretch
 MAX_DISABLED_A = 1.0e-6
 
 
@@ -218,11 +218,16 @@ def run(corner=None, temp=None, folder=None, startup=True):
         figures[f"ring_tail_vds_mv_{round(ENDS[index] * 100):d}"] = 1e3 * value
     if startup:
         found = vco.startup(corner or "tt", temp, folder / "startup")
+        settled = found["ring_settled_after_enable_s"]
+        figures["startup_ring_settled_ns"] = 1e9 * settled
+        figures["startup_ring_ghz"] = 1e-9 * found["frequency_hz"]
         figures["startup_vbn_90pct_ns"] = 1e9 * found["vbn_90pct_after_enable_s"]
         figures["startup_vbp_error_max_mv"] = 1e3 * found["vbp_error_max_v"]
         figures["disabled_bias_ua"] = 1e6 * found["disabled_bias_a"]
-        if found["vbn_90pct_after_enable_s"] > MAX_STARTUP_S:
-            missed.append(f"VBN reached 90% {1e9 * found['vbn_90pct_after_enable_s']:.2f} ns after EN")
+        if found["unsettled"]:
+            missed.append(f"ring not settled in the {1e9 * vco.STARTUP_ENABLED_S:.0f} ns after EN: {found['unsettled']}")
+        elif settled > MAX_STARTUP_S:
+            missed.append(f"ring settled within {vco.STARTUP_BOUND:.1%} {1e9 * settled:.2f} ns after EN")
         if found["vbp_error_max_v"] > MAX_VBP_ERROR_V:
             missed.append(f"VBP within {1e3 * found['vbp_error_max_v']:.2f} mV of VCTRL after start-up")
         if abs(found["disabled_bias_a"]) > MAX_DISABLED_A:
@@ -234,23 +239,31 @@ def run(corner=None, temp=None, folder=None, startup=True):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bias bench: regulation, loop gain, headroom and start-up.")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--temp", type=float, nargs="+", default=[None],
+                        help="one or more temperatures (C), run in turn; the corner's own by default")
     parser.add_argument("--folder", default=None)
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder or ROOT / "build" / "bias" / args.corner)
-    start = time.time()
-    try:
-        figures, missed = run(args.corner, args.temp, folder)
-    except (spicerun.SimulationError, vco.MeasureError, BenchError) as error:
-        print(f"bias bench failed: {error}", file=sys.stderr)
-        return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.4g}")
-    print(f"seconds = {time.time() - start:.0f}")
-    for line in missed:
-        print(f"missed: {line}")
-    print(f"criteria_missed = {len(missed)}")
-    return 1 if missed else 0
+    total, failed = 0, False
+    for temp in args.temp:
+        own = folder if len(args.temp) == 1 else folder / f"{temp:g}"
+        if len(args.temp) > 1:
+            print(f"temp = {temp:g}")
+        start = time.time()
+        try:
+            figures, missed = run(args.corner, temp, own)
+        except (spicerun.SimulationError, vco.MeasureError, BenchError) as error:
+            print(f"bias bench failed: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for key, value in figures.items():
+            print(f"{key} = {value:.4g}")
+        print(f"seconds = {time.time() - start:.0f}")
+        for line in missed:
+            print(f"missed: {line}")
+        total += len(missed)
+    print(f"criteria_missed = {total}")
+    return 1 if total or failed else 0
 
 
 if __name__ == "__main__":

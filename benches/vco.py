@@ -56,8 +56,14 @@ SUPPLY_SETTLE_S = 1.5e-9
 SUPPLY_PERIODS = 10
 SUPPLY_STEP_S = 1.0e-12
 MIN_SWING_V = 0.1
-STARTUP_ENABLED_S = 20.0e-9
+# The start ends where the ring holds its final frequency: every mean of STARTUP_GROUP periods
+# from there to EN's fall lies within STARTUP_BOUND of the last, over at least STARTUP_PERIODS
+# periods. 30 ns enabled leaves that stretch room after a start as slow as about 20 ns.
+STARTUP_ENABLED_S = 30.0e-9
 STARTUP_DISABLED_S = 10.0e-9
+STARTUP_BOUND = 1.0e-3
+STARTUP_GROUP = 4
+STARTUP_PERIODS = 32
 MAX_PERIOD_SPREAD = 0.01
 
 COLUMNS = ["diff", "vbp", "vbn", "vctrl", "iring", "ibias", "iload"]
@@ -442,10 +448,10 @@ def startup(corner="tt", temp=None, folder=None, vctrl=None):
     """Power-up, then EN from low to high with VCTRL held at mid-range, then EN low again.
 
     Everything starts at zero (uic) and EN rises only after the supply is up, so the bias starts
-    from zero current. Returns the time from EN to 90% of VBN's final value, VBN, the ring's and
-    bias's currents, the ring's frequency and VBP's largest distance from VCTRL at the end of the
-    enabled part, and every current after EN falls. The frequency is NaN when the enabled part
-    holds fewer than two periods.
+    from zero current. Returns the time from EN to the first edge of the ring's settled stretch
+    (NaN, with the reason in "unsettled", when the ring has none), the stretch's frequency, the
+    time from EN to 90% of VBN's final value, VBN, the ring's and bias's currents and VBP's
+    largest distance from VCTRL at the end of the enabled part, and every current after EN falls.
     """
     folder = pathlib.Path(folder or default_folder("startup")).resolve()
     vdd = vdd_of(corner)
@@ -499,18 +505,27 @@ def startup(corner="tt", temp=None, folder=None, vctrl=None):
     if not len(reached):
         raise MeasureError(f"start-up: VBN never reached 90% of {final:.3f} V")
     diff = traces["diff"]
-    running = (clock > rise + 1.5e-9) & (clock < fall)
-    found = edges.rising(clock[running], diff.value[running], 0.0,
-                         hysteresis=0.25 * float(np.ptp(diff.value[running])))
+    enabled = (clock > rise) & (clock < fall)
+    try:
+        found = edges.rising(clock[enabled], diff.value[enabled], 0.0,
+                             hysteresis=0.25 * float(np.ptp(diff.value[enabled])))
+    except edges.EdgeError as error:
+        raise MeasureError(f"start-up: {error}") from None
+    try:
+        stretch = oscillator.settled(found, STARTUP_BOUND, STARTUP_GROUP, STARTUP_PERIODS)
+        settled_s, frequency, unsettled = stretch.time - rise, stretch.frequency, ""
+    except oscillator.OscillatorError as error:
+        settled_s, frequency, unsettled = float("nan"), float("nan"), str(error)
     return {
         "vctrl_v": vctrl,
+        "ring_settled_after_enable_s": settled_s,
+        "unsettled": unsettled,
+        "frequency_hz": frequency,
+        "ring_periods": max(len(found) - 1, 0),
         "vbn_final_v": final,
         "vbn_90pct_after_enable_s": float(clock[reached[0]] - rise),
         "ring_current_a": float(np.mean(traces["iring"].value[on])),
         "bias_current_a": float(np.mean(traces["ibias"].value[on])),
-        # below about 0.5 GHz (VCTRL near the upper clamp) the window holds too few periods
-        "ring_periods": max(len(found) - 1, 0),
-        "frequency_hz": edges.frequency(found) if len(found) >= 3 else float("nan"),
         "disabled_ring_a": float(np.mean(traces["iring"].value[off])),
         "disabled_bias_a": float(np.mean(traces["ibias"].value[off])),
         "disabled_vbn_v": float(np.mean(vbn[off])),
