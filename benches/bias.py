@@ -96,6 +96,8 @@ def deck(corner, temp, folder):
         "* bias: operating point and regulation loop, ring as its load",
         header,
         ".param mm=0",
+        "* Without node shunts of 100 Gohm the operating point at ss -40 C fails in gmin and source stepping.",
+        ".option rshunt=1e11",
         f".include {cells_path}",
         f".include {folder / 'bias_open.spice'}",
         spicerun.parent("ring"),
