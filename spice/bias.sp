@@ -51,6 +51,23 @@ Nsoff start enb VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)
 Nsinject VDD start VBN VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ 30 uA kick from zero current
 Nsout VDD start ampout VSS nmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,vt_sigma,1)} $ Cc would otherwise slew from the pair's current alone
 
+* HOLD
+* The pair's tail alone slews Cc at under 20 mV/ns, and while VBP is above VCTRL Nam is cut off
+* and the mirror's 2048 gates sag, so the loop overshoots once VBP arrives. Until VBP comes
+* within about nVt ln 8 of VCTRL, hold feeds the output through Nspush and keeps the mirror near
+* its level through Nkeep.
+Rhold amptail holdsrc {75k*rscale} $ 2 to 4.5 uA over the range and temperature (tt)
+Nhc hold VCTRL holdsrc VDD pmos_slvt l=40n nfin=1 m=4 delvtrand={mm*agauss(0,vt_sigma/sqrt(4),1)} $ 0.25 uA a fin, gm/ID near 24 (tables/gmid_pmos_slvt_l40n.csv): weak inversion
+Nhp holdd VBP holdsrc VDD pmos_slvt l=40n nfin=1 m=4 delvtrand={mm*agauss(0,vt_sigma/sqrt(4),1)} $ as Nhc
+Nhd holdd holdd VSS VSS nmos_lvt l=40n nfin=1 m=2 delvtrand={mm*agauss(0,vt_sigma/sqrt(2),1)}
+Nhm hold holdd VSS VSS nmos_lvt l=40n nfin=1 m=16 delvtrand={mm*agauss(0,vt_sigma/sqrt(16),1)} $ eight times Nhd: 53 to 93 mV of threshold over temperature, against about 30 mV of offset at 3 sigma
+Nhoff hold enb VSS VSS nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ disabled, holds hold low
+Nhip holdb hold VDD VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)}
+Nhin holdb hold VSS VSS nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ rvt: its leakage is the disabled current's share
+Nspush ampout holdb VDD VDD pmos_lvt l=40n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ 44 uA fully on at tt (tables/gmid_pmos_lvt_l40n.csv), three to seven times the tail
+Nkeep keep holdb amptail VDD pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,vt_sigma,1)} $ switch
+Rkeep keep mirror {80k*rscale} $ 5.5 to 7 uA (tt), near the half tail of 3 to 9 uA that Nmd carries in balance
+
 * POWER-DOWN
 Npdown VBN enb VSS VSS nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ tails off
 Npup VBP EN VDD VDD pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,vt_sigma,1)} $ loads off
@@ -68,4 +85,9 @@ Cw9 VBP VSS {cwire_layout}
 Cw10 VBN VSS {cwire_layout}
 Cw11 pd VSS {cwire_layout}
 Cw12 ccz VSS {cwire_layout}
+Cw13 holdsrc VSS {cwire_layout}
+Cw14 hold VSS {cwire_layout}
+Cw15 holdb VSS {cwire_layout}
+Cw16 holdd VSS {cwire_layout}
+Cw17 keep VSS {cwire_layout}
 .ends bias
