@@ -67,14 +67,27 @@ VCTRL with that copy's own output, so the only error between them is the amplifi
 feeds into a diode of tail units, which makes VBN a low-impedance node. The ring, the copy and
 the amplifier are drawn as one-fin units.
 
-| Figure (bias records of commit 812a8b6) | tt | ss_hot | ff_cold |
+| Figure (bias records of commit 6f5028a, the corner's own temperature) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| VBP - VCTRL at VDD - VCTRL 0.37 / 0.50 V | -0.85 / -0.10 mV | -0.80 / 2.11 mV | -0.98 / -0.51 mV |
-| Loop gain at 100 kHz, 0.37 / 0.50 V | 41.1 / 36.9 dB | 34.1 / 21.0 dB | 43.3 / 42.7 dB |
-| Unity-gain frequency, 0.37 / 0.50 V | 148 / 144 MHz | 107 / 39 MHz | 204 / 339 MHz |
-| Phase margin, 0.37 / 0.50 V | 68.9 / 79.6° | 74.7 / 92.8° | 62.0 / 64.4° |
-| VBN at 90% after EN, from zero current | 3.68 ns | 4.68 ns | 2.43 ns |
-| Current with EN low | 0.05 µA | 0.51 µA | 0.03 µA |
+| VBP - VCTRL at VDD - VCTRL 0.37 / 0.50 V | -0.85 / -0.10 mV | -0.79 / 2.12 mV | -0.98 / -0.50 mV |
+| Loop gain at 100 kHz, 0.37 / 0.50 V | 41.1 / 36.8 dB | 34.1 / 21.0 dB | 43.3 / 42.7 dB |
+| Unity-gain frequency, 0.37 / 0.50 V | 147 / 143 MHz | 106 / 39 MHz | 203 / 338 MHz |
+| Phase margin, 0.37 / 0.50 V | 68.9 / 79.6° | 74.8 / 92.8° | 62.1 / 64.5° |
+| Current with EN low | 0.05 µA | 0.52 µA | 0.03 µA |
+
+From zero current, with EN rising and VCTRL at mid-range in band 0, the ring holds its final
+frequency within 0.1% from the time below after EN (the same records, each corner at both ends
+of the temperature range).
+
+| Ring within 0.1% after EN | -40 °C | 25 °C | 125 °C |
+|---|---|---|---|
+| tt | 3.93 ns | 3.59 ns | 4.41 ns |
+| ss_hot | 4.43 ns | | 4.84 ns |
+| ff_cold | 4.15 ns | | 3.92 ns |
+
+During start a comparator holds a push on the amplifier's output and a feed into its mirror
+diode until VBP is within about 50 to 90 mV of VCTRL, so the output does not slew Cc on the
+pair's tail current alone and the mirror does not sag while VBP is high.
 
 At ss_hot and VDD - VCTRL 0.50 V the copy's tail and input devices are in triode, as the
 ring's are there, so the loop's gain and bandwidth fall short of the 30 dB and 100 MHz that we

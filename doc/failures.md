@@ -77,6 +77,33 @@ Figures name the run or bench that showed them.
   charged from the pair's current alone, and VBP was still 130 to 215 mV off VCTRL 6 ns after EN
   (bias bench, trial runs). Fix: 500 fF, and the start-up lifts the amplifier's output while it
   lifts VBN.
+- **The repaired bias's start was slew-limited, and VBN's 90% time hid it.** The start-up
+  released its push when VBN passed about 0.25 V, 1 to 1.5 ns after EN, with the amplifier's
+  output still 30 to 75 mV low, and the pair's tail then charged Cc at under 20 mV/ns (trial
+  runs at tt, ss_hot and ff_cold at their own temperatures). While VBP stood above VCTRL, Nam
+  was cut off and the mirror's 2048 gates sagged to about 0.1 V, so the mirror came back about
+  1.5 ns late and the output ran past its level once VBP arrived, which left VBP 15 mV under
+  VCTRL at tt (trial run) and 22 mV under at ss -40 °C even with the output pushed. VBN reached
+  90% in 2.4 to 4.7 ns while the ring stood 2 to 30% off (design review, B2). Timed by the ring (bias records
+  of commits f2e79da and e96e825), the start took 8.69, 7.78 and 5.88 ns at tt -40, 25 and
+  125 °C, 13.03 and 8.97 ns at ss_hot -40 and 125 °C, and 6.56 and 4.96 ns at ff_cold -40 and
+  125 °C, against 6 ns. Fix: a comparator with a built-in offset of nVt ln 8 holds a push on
+  the output (Nspush) and a feed of about the half tail into the mirror diode (Nkeep, Rkeep)
+  until VBP is within 50 to 90 mV of VCTRL. The start then takes 3.59 to 4.84 ns at every
+  corner and temperature end (bias records of commit 6f5028a). The comparator's tail comes from
+  the amplifier's, which lowers the unity-gain frequency by 0.2 to 1.7 MHz and raises the
+  current with EN low by 2 to 9 nA, so the misses that stood before move by that much (tt
+  125 °C 96.3 MHz, ss -40 °C 78.4 MHz and ss 125 °C 39.3 MHz at VDD - VCTRL 0.50 V, ff 125 °C
+  1.043 µA). Fed from the start-up's own supply instead, it kept those figures but left 59.97°
+  of phase margin at ff 125 °C and 0.37 V, where the bias had 60.01° (trial run), so we kept
+  the tail shared.
+- **Without Niref the bias bench's operating point failed at ss -40 °C.** Once IREF and its
+  device were taken out (the pump has no IREF input, design review, B5), the second operating
+  point of the bias bench (VDD - VCTRL 0.50 V) ended in gmin and source stepping with 'timestep
+  too small' at ss_hot -40 °C (bias record of commit f2e79da, ss_hot), since the bias has a
+  zero-current state as well. With the device back the same deck converged (trial run). Fix: the
+  bias bench's deck carries 100 GΩ node shunts (`.option rshunt=1e11`), which move its figures
+  by under 0.01 mV and 0.1 MHz.
 
 ## Reference path and detector
 
