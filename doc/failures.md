@@ -1145,3 +1145,7 @@ Figures name the run or bench that showed them.
   the tt and ff_cold runs of the skew bench had not finished after the bench's 10 minutes, while
   every bench's workers shared the eight cores (ss_hot took 495 s of wall time for 615 s of
   CPU); ref_skew had no value at those corners. Fix: the bench gets 30 minutes.
+- **The behavioural loop bench does not settle.** `make behav` ends with 'not settled within
+  2e-11' (last pair-mean error 76.7 ps) on commit 9e484b0 and again once IREF was taken out of
+  the behavioural bias (trial runs, the same error in both), so the removal is not its cause.
+  Not looked into further.
