@@ -96,7 +96,9 @@ Figures name the run or bench that showed them.
   125 °C 96.3 MHz, ss -40 °C 78.4 MHz and ss 125 °C 39.3 MHz at VDD - VCTRL 0.50 V, ff 125 °C
   1.043 µA). Fed from the start-up's own supply instead, it kept those figures but left 59.97°
   of phase margin at ff 125 °C and 0.37 V, where the bias had 60.01° (trial run), so we kept
-  the tail shared.
+  the tail shared. The bench starts the ring at mid-range only. At the range's ends the start
+  is slower where the loop is slow: at ss -40 °C it takes 7.5 ns at VDD - VCTRL 0.37 V and
+  10.2 ns at 0.50 V (13.7 ns before the mend), and at ff 125 °C 5.3 and 3.5 ns (trial runs).
 - **Without Niref the bias bench's operating point failed at ss -40 °C.** Once IREF and its
   device were taken out (the pump has no IREF input, design review, B5), the second operating
   point of the bias bench (VDD - VCTRL 0.50 V) ended in gmin and source stepping with 'timestep
