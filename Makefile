@@ -161,6 +161,18 @@ ring-seeds:
 $(RING_SEEDS_RECORDS): record-ring_seeds-%:
 	$(call record,ring_seeds,$*,$(PYTHON) benches/ring_seeds.py --corner $* --jobs $(RING_SEEDS_JOBS) --folder build/ring_seeds/$*)
 
+# The vco bench at one corner (band table, margins, supply sensitivity and the bias's figures).
+VCO_RECORDS := $(CORNERS:%=record-vco-%)
+.PHONY: $(VCO_RECORDS)
+$(VCO_RECORDS): record-vco-%:
+	$(call record,vco,$*,$(PYTHON) benches/vco.py --corner $* --folder build/vco/$*)
+
+# The model's ring sweep alone at one corner and its own capacitor scale.
+RING_CURVES_RECORDS := $(CORNERS:%=record-ring_curves-%)
+.PHONY: $(RING_CURVES_RECORDS)
+$(RING_CURVES_RECORDS): record-ring_curves-%:
+	$(call record,ring_curves,$*,$(PYTHON) tools/ring_curves.py --corner $* --folder build/ring_curves/$*)
+
 # CROSSINGS: every block's shortest bench once at each crossing of benches/crossings.toml,
 # outside CI; -k records every one, failures too (about two hours on two cores).
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
