@@ -167,11 +167,16 @@ VCO_RECORDS := $(CORNERS:%=record-vco-%)
 $(VCO_RECORDS): record-vco-%:
 	$(call record,vco,$*,$(PYTHON) benches/vco.py --corner $* --folder build/vco/$*)
 
-# The model's ring sweep alone at one corner and its own capacitor scale.
+# The model's ring sweep alone at one corner and its own capacitor scale, and the spur bench's ring
+# runs for its operating point; one ngspice process each (two for the spur bench).
 RING_CURVES_RECORDS := $(CORNERS:%=record-ring_curves-%)
-.PHONY: $(RING_CURVES_RECORDS)
+SPUR_RING_RECORDS := $(CORNERS:%=record-spur_ring-%)
+.PHONY: $(RING_CURVES_RECORDS) $(SPUR_RING_RECORDS)
 $(RING_CURVES_RECORDS): record-ring_curves-%:
-	$(call record,ring_curves,$*,$(PYTHON) tools/ring_curves.py --corner $* --folder build/ring_curves/$*)
+	$(call record,ring_curves,$*,$(PYTHON) tools/ring_runs.py model --corner $* --folder build/ring_runs/model_$*)
+
+$(SPUR_RING_RECORDS): record-spur_ring-%:
+	$(call record,spur_ring,$*,$(PYTHON) tools/ring_runs.py spur --corner $* --folder build/ring_runs/spur_$*)
 
 # CROSSINGS: every block's shortest bench once at each crossing of benches/crossings.toml,
 # outside CI; -k records every one, failures too (about two hours on two cores).

@@ -49,16 +49,29 @@ PILOT_STEPS_PER_PERIOD = 75
 MIN_STEPS_PER_PERIOD = 80
 # Steps above 2 ps stall the solver (timestep too small) on the d2s loads' fast internal nodes.
 MAX_STEP_S = 2.0e-12
-SETTLE_PERIODS = 3
-MIN_SETTLE_S = 0.6e-9
-COUNTED_PERIODS = 6
-SUPPLY_SETTLE_S = 1.5e-9
-SUPPLY_PERIODS = 10
 SUPPLY_STEP_S = 1.0e-12
 MIN_SWING_V = 0.1
 STARTUP_ENABLED_S = 20.0e-9
 STARTUP_DISABLED_S = 10.0e-9
-MAX_PERIOD_SPREAD = 0.01
+
+# SETTLED RING
+# The ring leaves its balanced operating point at the kick and the bias recovers from the
+# ring's change of load over several nanoseconds, so every run is written from its start and
+# read from its settled stretch alone: every mean of SETTLED_GROUP periods to the run's end
+# within SETTLED_BOUND of the last one, over at least SETTLED_PERIODS periods.
+SETTLED_BOUND = 1e-3
+SETTLED_GROUP = 4
+SETTLED_PERIODS = 8
+SUPPLY_PERIODS = 12
+# A run's stop is the bias's allowance, then the settled periods and two spare at the slowest
+# frequency expected. The pilot's allowance covers every corner; the other points take the
+# pilot's latest settled time times SETTLE_MARGIN, and a miss runs once more with RETRY_SETTLE
+# times its allowance.
+PILOT_SETTLE_S = 9.0e-9
+MIN_SETTLE_S = 3.0e-9
+SETTLE_MARGIN = 1.5
+RETRY_SETTLE = 2.0
+SPARE_PERIODS = 2
 
 COLUMNS = ["diff", "vbp", "vbn", "vctrl", "iring", "ibias", "iref", "iload"]
 
@@ -74,7 +87,7 @@ class Point(NamedTuple):
 
 
 class Window(NamedTuple):
-    settle: float
+    start: float   # data written from here on
     stop: float
     step: float
 
@@ -87,6 +100,7 @@ class Result(NamedTuple):
     bias_w: float
     iref: float
     vbp_error: float
+    settled: float = math.nan  # first edge of the settled stretch, seconds
 
 
 Band = oscillator.Band
@@ -112,28 +126,40 @@ def guess_hz(point):
     return GUESS_TOP_HZ[point.band] * max(point.vsg - 0.23, 0.03) / (VSG_HIGH - 0.23)
 
 
-def aligned(settle, stop, step):
+def aligned(start, stop, step):
     """A window on a grid of its step, in hundredths of a picosecond.
 
     A stop time off the step grid ends the run with a sliver of a step, which ngspice rejects
     as 'timestep too small'.
     """
     grid = max(1, round(step * 1e14))
-    return Window(math.floor(settle * 1e14 / grid) * grid * 1e-14,
+    return Window(math.floor(start * 1e14 / grid) * grid * 1e-14,
                   math.ceil(stop * 1e14 / grid) * grid * 1e-14, grid * 1e-14)
 
 
-def window_for(point, expected, slowest, fastest, steps=STEPS_PER_PERIOD):
-    """Settle, stop and step for a point expected near a frequency, within a factor either way."""
+def window_for(point, expected, slowest, fastest, steps=STEPS_PER_PERIOD, settle=PILOT_SETTLE_S):
+    """Stop and step for a point expected near a frequency, within a factor either way, whose
+    ring is allowed settle seconds to settle."""
     slow, fast = expected * slowest, expected * fastest
-    settle = max(MIN_SETTLE_S, SETTLE_PERIODS / slow)
-    # one and a half periods spare: the first edge in the window may fall before the hysteresis
-    return aligned(settle, settle + (COUNTED_PERIODS + 1.5) / slow, min(MAX_STEP_S, 1.0 / (fast * steps)))
+    return aligned(0.0, settle + (SETTLED_PERIODS + SPARE_PERIODS) / slow, min(MAX_STEP_S, 1.0 / (fast * steps)))
 
 
-def pilot_window(point, widen=1.0):
+def pilot_window(point, widen=1.0, settle=PILOT_SETTLE_S):
     return window_for(point, guess_hz(point), PILOT_SLOWEST / widen, PILOT_FASTEST * widen,
-                      PILOT_STEPS_PER_PERIOD)
+                      PILOT_STEPS_PER_PERIOD, settle)
+
+
+def latest_settled(results):
+    """The result whose ring settled last."""
+    return max(results, key=lambda result: result.settled)
+
+
+def settle_after(results):
+    """The allowance for points sized from these measured ones: their latest settled time with margin."""
+    times = [result.settled for result in results]
+    if not times or not all(math.isfinite(time) for time in times):
+        raise MeasureError("a measured point has no settled time")
+    return max(MIN_SETTLE_S, SETTLE_MARGIN * max(times))
 
 
 # DECK
@@ -192,8 +218,8 @@ def deck(points, windows, corner, temp, folder, prefix):
                   f"alter Vcontrol dc={point.vsg:.6g}"]
         for bit in range(3):
             lines.append(f"alter Vband{bit} dc={supply if (point.band >> bit) & 1 else 0:.6g}")
-        step, stop, settle = (f"{round(value * 1e14) / 100:.2f}p" for value in (span.step, span.stop, span.settle))
-        lines += [f"tran {step} {stop} {settle} {step}",
+        step, stop, start = (f"{round(value * 1e14) / 100:.2f}p" for value in (span.step, span.stop, span.start))
+        lines += [f"tran {step} {stop} {start} {step}",
                   f"wrdata {prefix}{index}.txt v(outp)-v(outm) v(vbp) v(vbn) v(VCTRL)"
                   " i(Vring) i(Vbias) i(Viref) i(Vload)",
                   "destroy all"]
@@ -202,8 +228,11 @@ def deck(points, windows, corner, temp, folder, prefix):
 
 
 # MEASURE
-def measure(path, point, vdd, span, periods=COUNTED_PERIODS):
-    """Frequency, power and bias error of one point. Raises MeasureError on a doubtful reading."""
+def measure(path, point, vdd, span, periods=SETTLED_PERIODS):
+    """Frequency, power and bias error of one point over its settled stretch.
+
+    Raises MeasureError on a doubtful reading or a ring without a settled stretch of periods.
+    """
     try:
         traces = waveform.read(path, names=COLUMNS, single_scale=True)
     except waveform.WaveformError as error:
@@ -214,21 +243,21 @@ def measure(path, point, vdd, span, periods=COUNTED_PERIODS):
     if swing < MIN_SWING_V:
         raise MeasureError(f"{where}: no oscillation, {swing * 1e3:.1f} mV peak to peak")
     found = edges.rising(diff.time, diff.value, 0.0, hysteresis=0.25 * swing)
-    if len(found) < periods + 1:
-        raise MeasureError(f"{where}: {max(len(found) - 1, 0)} periods in the window, need {periods}")
-    steps = edges.periods(found)
-    period = edges.period(found)
-    if np.ptp(steps) > MAX_PERIOD_SPREAD * period:
-        raise MeasureError(f"{where}: periods spread {np.ptp(steps) / period:.2%}, not settled")
+    try:
+        stretch = oscillator.settled(found, SETTLED_BOUND, SETTLED_GROUP, periods)
+    except oscillator.OscillatorError as error:
+        raise MeasureError(f"{where}: {error}") from None
+    period = 1.0 / stretch.frequency
     if period < MIN_STEPS_PER_PERIOD * span.step:
         raise MeasureError(f"{where}: {period / span.step:.0f} steps a period, too coarse")
     supply = vdd * point.supply
-    mean = {name: float(np.mean(traces[name].value)) for name in COLUMNS[1:]}
-    return Result(point, supply - point.vsg, 1.0 / period, supply * mean["iring"],
-                  supply * mean["ibias"], mean["iref"], mean["vbp"] - mean["vctrl"])
+    inside = diff.time >= stretch.time
+    mean = {name: float(np.mean(traces[name].value[inside])) for name in COLUMNS[1:]}
+    return Result(point, supply - point.vsg, stretch.frequency, supply * mean["iring"],
+                  supply * mean["ibias"], mean["iref"], mean["vbp"] - mean["vctrl"], stretch.time)
 
 
-def run_points(points, windows, folder, name, corner=None, temp=None, periods=COUNTED_PERIODS, jobs=1):
+def run_points(points, windows, folder, name, corner=None, temp=None, periods=SETTLED_PERIODS, jobs=1):
     """Results (or the MeasureError) of every point, from one ngspice run, or jobs runs side by side."""
     folder = pathlib.Path(folder).resolve()
     if jobs > 1 and len(points) > 1:
@@ -252,12 +281,13 @@ def run_points(points, windows, folder, name, corner=None, temp=None, periods=CO
     return results
 
 
-def checked(results, points, folder, name, corner, temp):
-    """Points that missed are run once more in wide pilot windows; any miss left raises."""
+def checked(results, points, folder, name, corner, temp, settle=PILOT_SETTLE_S):
+    """Points that missed run once more in wide pilot windows with RETRY_SETTLE times the allowance
+    settle; any miss left raises."""
     missed = [index for index, result in enumerate(results) if isinstance(result, MeasureError)]
     if missed:
         retry = [points[index] for index in missed]
-        again = run_points(retry, [pilot_window(point, widen=1.5) for point in retry],
+        again = run_points(retry, [pilot_window(point, 1.5, RETRY_SETTLE * settle) for point in retry],
                            folder, name + "_wide", corner, temp)
         for index, result in zip(missed, again):
             results[index] = result
@@ -280,6 +310,7 @@ def sweep(points, folder, name, corner=None, temp=None, jobs=1):
     # corner factor over the guess, linear in VDD - VCTRL between the two pilot points
     factors = [result.frequency / guess_hz(point) for result, point in zip(found, pilot)]
     spread = [point.vsg for point in pilot]
+    settle = settle_after(found)
 
     def factor(point):
         if len(pilot) == 1 or spread[0] == spread[1]:
@@ -292,12 +323,16 @@ def sweep(points, folder, name, corner=None, temp=None, jobs=1):
         results[index] = result
     if rest:
         others = [points[index] for index in rest]
-        windows = [window_for(point, guess_hz(point) * factor(point), 1 - TOLERANCE, 1 + TOLERANCE)
+        windows = [window_for(point, guess_hz(point) * factor(point), 1 - TOLERANCE, 1 + TOLERANCE, settle=settle)
                    for point in others]
         measured = checked(run_points(others, windows, folder, name, corner, temp, jobs=jobs),
-                           others, folder, name, corner, temp)
+                           others, folder, name, corner, temp, settle)
         for index, result in zip(rest, measured):
             results[index] = result
+    latest = latest_settled(results)
+    print(f"ring runs {name}: {len(points)} points, allowance {settle * 1e9:.2f} ns after the pilot's; latest"
+          f" settled {latest.settled * 1e9:.3f} ns (band {latest.point.band}, VDD - VCTRL {latest.point.vsg:.4f} V)",
+          flush=True)
     return results
 
 
@@ -406,9 +441,13 @@ def supply_sensitivity(results, corner=None, temp=None, folder=None, frequency=S
     vsg = round(vdd_of(corner) - vctrl, 6)
     points = [Point(band, vsg, 1.0), Point(band, vsg, 1.0 + SUPPLY_DELTA),
               Point(band, vsg, 1.0 - SUPPLY_DELTA)]
-    length = SUPPLY_SETTLE_S + (SUPPLY_PERIODS + 1.5) / (0.95 * frequency)
-    span = aligned(SUPPLY_SETTLE_S, length, SUPPLY_STEP_S)
-    found = run_points(points, [span] * 3, folder, "supply", corner, temp, SUPPLY_PERIODS)
+    settle = settle_after([result for result in results if result.point.band == band])
+    found = None
+    for attempt, allowance in enumerate((settle, RETRY_SETTLE * settle)):
+        span = aligned(0.0, allowance + (SUPPLY_PERIODS + SPARE_PERIODS) / (0.95 * frequency), SUPPLY_STEP_S)
+        found = run_points(points, [span] * 3, folder, "supply" + "_again" * attempt, corner, temp, SUPPLY_PERIODS)
+        if not any(isinstance(result, MeasureError) for result in found):
+            break
     failed = [result for result in found if isinstance(result, MeasureError)]
     if failed:
         raise MeasureError("; ".join(str(error) for error in failed))
@@ -578,6 +617,9 @@ def main(argv=None):
         handle.write(f"ring power {nominal.ring_w * 1e3:.3f} mW, bias power {nominal.bias_w * 1e3:.3f} mW,"
                      f" iref {nominal.iref * 1e6:.2f} uA, VBP - VCTRL {nominal.vbp_error * 1e3:.2f} mV\n")
         handle.write(f"band 0 top: {bands[0].high / 1e9:.3f} GHz\n")
+        latest = latest_settled(results + list(supply))
+        handle.write(f"latest settled ring: {latest.settled * 1e9:.3f} ns (band {latest.point.band},"
+                     f" VDD - VCTRL {latest.point.vsg:.4f} V, supply x{latest.point.supply})\n")
         for key, value in shown.items():
             handle.write(f"bias {key} {value:.4g}\n")
         for line in missed:
@@ -589,6 +631,7 @@ def main(argv=None):
     for line in missed:
         print(f"bias missed: {line}")
     print(f"bias_criteria_missed = {len(missed)}")
+    print(f"ring_settled_latest_ns = {1e9 * latest_settled(results + list(supply)).settled:.3f}")
     print(f"band_margin_pct = {100 * worst:.2f}")
     print(f"supply_sens_pct_per_pct = {sensitivity:.4f}")
     return 0

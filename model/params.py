@@ -28,10 +28,7 @@ COMBINATION_SCALES = (0.8, 1.2)
 OUTER_VSG = (codes.PRESET_VSG[0], codes.PRESET_VSG[-1])
 MIDDLE_VSG = round((OUTER_VSG[0] + OUTER_VSG[1]) / 2, 6)
 BRACKET_MARGIN = 0.03
-SETTLE_PERIODS = 2
-COUNTED_PERIODS = 3
 STEPS_PER_PERIOD = 90
-MIN_SETTLE_S = 0.4e-9
 TOLERANCE = 0.15
 
 # PUMP
@@ -104,17 +101,17 @@ def read_columns(path, columns):
 
 
 # RING
-def ring_window(expected, slowest, fastest):
+def ring_window(expected, slowest, fastest, settle):
+    """Stop and step of a ring run read from its settled stretch, the bias allowed settle seconds."""
     slow, fast = expected * slowest, expected * fastest
-    settle = max(MIN_SETTLE_S, SETTLE_PERIODS / slow)
-    return vco.aligned(settle, settle + (COUNTED_PERIODS + 1.5) / slow,
+    return vco.aligned(0.0, settle + (vco.SETTLED_PERIODS + vco.SPARE_PERIODS) / slow,
                        min(vco.MAX_STEP_S, 1.0 / (fast * STEPS_PER_PERIOD)))
 
 
-def ring_run(points, expected, cscale, corner, folder, name, slowest=1 - TOLERANCE, fastest=1 + TOLERANCE):
+def ring_run(points, expected, cscale, corner, folder, name, settle, slowest=1 - TOLERANCE, fastest=1 + TOLERANCE):
     """Frequency of each point (or its MeasureError), from one ngspice run at capacitor scale cscale."""
     folder = pathlib.Path(folder).resolve()
-    windows = [ring_window(hz, slowest, fastest) for hz in expected]
+    windows = [ring_window(hz, slowest, fastest, settle) for hz in expected]
     text = with_cscale(vco.deck(points, windows, None if spicerun.under_signoff() else corner, None, folder,
                                 name + "_"), cscale)
     spicerun.run(text, folder, name)
@@ -122,24 +119,28 @@ def ring_run(points, expected, cscale, corner, folder, name, slowest=1 - TOLERAN
     found = []
     for index, (point, span) in enumerate(zip(points, windows)):
         try:
-            found.append(vco.measure(folder / f"{name}_{index}.txt", point, vdd, span, COUNTED_PERIODS))
+            found.append(vco.measure(folder / f"{name}_{index}.txt", point, vdd, span))
         except vco.MeasureError as error:
             found.append(error)
     return found
 
 
-def ring_checked(points, expected, cscale, corner, folder, name):
-    """As ring_run; points that missed run once more in windows twice as wide, and a miss left raises."""
-    found = ring_run(points, expected, cscale, corner, folder, name)
+def ring_checked(points, expected, cscale, corner, folder, name, settle):
+    """As ring_run; points that missed run once more in windows twice as wide with the retry's
+    longer allowance, and a miss left raises."""
+    found = ring_run(points, expected, cscale, corner, folder, name, settle)
     missed = [i for i, result in enumerate(found) if isinstance(result, vco.MeasureError)]
     if missed:
         again = ring_run([points[i] for i in missed], [expected[i] for i in missed], cscale, corner, folder,
-                         name + "_wide", slowest=0.6, fastest=1.6)
+                         name + "_wide", vco.RETRY_SETTLE * settle, slowest=0.6, fastest=1.6)
         for i, result in zip(missed, again):
             found[i] = result
     failed = [str(result) for result in found if isinstance(result, vco.MeasureError)]
     if failed:
         raise ParameterError("; ".join(failed))
+    latest = vco.latest_settled(found)
+    print(f"ring runs c{cscale:g} {name}: {len(points)} points, allowance {settle * 1e9:.2f} ns; latest settled"
+          f" {latest.settled * 1e9:.3f} ns (band {latest.point.band}, VDD - VCTRL {latest.point.vsg:.4f} V)", flush=True)
     return found
 
 
@@ -152,15 +153,17 @@ def ring_curves(cscale, corner, folder, bands=None):
 
     # pilot: the fastest band's ends in wide windows give the corner's factor over the guess
     pilot = [vco.Point(0, vsg) for vsg in OUTER_VSG]
-    found = ring_checked(pilot, [vco.guess_hz(p) for p in pilot], cscale, corner, folder, "pilot")
+    found = ring_checked(pilot, [vco.guess_hz(p) for p in pilot], cscale, corner, folder, "pilot",
+                         vco.PILOT_SETTLE_S)
     factor = {p.vsg: r.frequency / vco.guess_hz(p) for p, r in zip(pilot, found)}
+    settle = vco.settle_after(found)
     curves = {0: [(r.vctrl, r.frequency) for r in found]}
 
     # outer levels of the other bands
     outer = [vco.Point(band, vsg) for band in wanted if band != 0 for vsg in OUTER_VSG]
     if outer:
         found = ring_checked(outer, [vco.guess_hz(p) * factor[p.vsg] for p in outer], cscale, corner, folder,
-                             "outer")
+                             "outer", settle)
         for point, result in zip(outer, found):
             curves.setdefault(point.band, []).append((result.vctrl, result.frequency))
     curves = {band: rows for band, rows in curves.items() if band in wanted}
@@ -173,7 +176,7 @@ def ring_curves(cscale, corner, folder, bands=None):
             middle.append(vco.Point(band, MIDDLE_VSG))
     if middle:
         guess = [math.sqrt(math.prod(f for _, f in curves[p.band])) for p in middle]
-        found = ring_checked(middle, guess, cscale, corner, folder, "middle")
+        found = ring_checked(middle, guess, cscale, corner, folder, "middle", settle)
         for point, result in zip(middle, found):
             curves[point.band].append((result.vctrl, result.frequency))
     if sorted(curves) != wanted:

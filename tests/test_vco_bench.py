@@ -66,7 +66,7 @@ def test_bands_of_refuses_missing_end():
 
 # MEASURE
 POINT = Point(1, 0.44)
-SPAN = Window(0.0, 4e-9, 1e-12)
+SPAN = Window(0.0, 8e-9, 1e-12)
 
 
 def test_measure_reads_frequency_power_and_bias(case):
@@ -78,6 +78,16 @@ def test_measure_reads_frequency_power_and_bias(case):
     assert found.bias_w == pytest.approx(0.7 * 20e-6)
     assert found.iref == pytest.approx(15e-6)
     assert found.vbp_error == pytest.approx(0.002)
+    assert found.settled < 1e-9
+
+
+def test_measure_reads_the_settled_stretch_alone(case):
+    found = vco.measure(case("vco_settling.txt"), POINT, 0.7, SPAN)
+    # the 2% fast start ends at 3 ns; the period that spans it is 0.2% fast, its mean in the bound
+    assert 2.8e-9 <= found.settled < 3.6e-9
+    assert found.frequency == pytest.approx(2.0 * GHZ, rel=5e-4)
+    assert found.ring_w == pytest.approx(0.7 * 100e-6, rel=0.01)
+    assert found.vbp_error == pytest.approx(0.002, rel=0.05)
 
 
 def test_measure_at_raised_supply(case):
@@ -87,11 +97,12 @@ def test_measure_at_raised_supply(case):
 
 
 @pytest.mark.parametrize("name, span, periods, message", [
-    ("vco_flat.txt", SPAN, 6, "no oscillation"),
-    ("vco_chirp.txt", SPAN, 6, "not settled"),
-    ("vco_ring.txt", SPAN, 20, "periods in the window"),
-    ("vco_ring.txt", Window(0.0, 4e-9, 10e-12), 6, "too coarse"),
-    ("loop_pairs.txt", SPAN, 6, "names given"),
+    ("vco_flat.txt", SPAN, 8, "no oscillation"),
+    ("vco_chirp.txt", SPAN, 8, "not settled"),
+    ("vco_settling.txt", SPAN, 12, "not settled"),
+    ("vco_ring.txt", SPAN, 20, "periods in the run"),
+    ("vco_ring.txt", Window(0.0, 8e-9, 10e-12), 8, "too coarse"),
+    ("loop_pairs.txt", SPAN, 8, "names given"),
 ])
 def test_measure_refuses_doubtful_reading(case, name, span, periods, message):
     with pytest.raises(MeasureError, match=message):
@@ -101,3 +112,30 @@ def test_measure_refuses_doubtful_reading(case, name, span, periods, message):
 def test_measure_refuses_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         vco.measure(tmp_path / "missing.txt", POINT, 0.7, SPAN)
+
+
+# WINDOWS
+def test_window_holds_the_allowance_and_the_settled_periods():
+    span = vco.window_for(POINT, 2.0 * GHZ, 0.8, 1.25, settle=4e-9)
+    assert span.start == 0.0
+    periods = (vco.SETTLED_PERIODS + vco.SPARE_PERIODS) / (0.8 * 2.0 * GHZ)
+    assert span.stop == pytest.approx(4e-9 + periods, abs=span.step)
+    assert span.step <= 1.0 / (1.25 * 2.0 * GHZ * vco.STEPS_PER_PERIOD)
+
+
+def settled_at(time):
+    return Result(POINT, 0.26, 2.0 * GHZ, 0.0, 0.0, 0.0, 0.0, time)
+
+
+@pytest.mark.parametrize("times", [(2e-9, 4e-9), (4e-9, 2e-9)])
+def test_settle_after_takes_the_latest_with_margin(times):
+    assert vco.settle_after([settled_at(time) for time in times]) == pytest.approx(vco.SETTLE_MARGIN * 4e-9)
+
+
+def test_settle_after_keeps_its_floor():
+    assert vco.settle_after([settled_at(0.1e-9)]) == vco.MIN_SETTLE_S
+
+
+def test_settle_after_refuses_a_result_without_a_settled_time():
+    with pytest.raises(MeasureError):
+        vco.settle_after([settled_at(2e-9), Result(POINT, 0.26, 2.0 * GHZ, 0.0, 0.0, 0.0, 0.0)])

@@ -237,15 +237,21 @@ def loop_cases():
 def vco_cases():
     """Oscillator bench wrdata files (wr_singlescale, no names): time, diff, vbp, vbn, vctrl, iring,
     ibias, iref, iload."""
-    time = np.arange(201) * 20e-12
+    time = np.arange(401) * 20e-12
     flat = np.ones_like(time)
     levels = [0.262 * flat, 0.35 * flat, 0.26 * flat, 100e-6 * flat, 20e-6 * flat, 15e-6 * flat, 30e-6 * flat]
-    write("vco_ring.txt", "4 ns every 20 ps: diff 0.3 V sin(2 pi 2 GHz t); vbp 0.262, vbn 0.35, vctrl 0.26 V;"
+    write("vco_ring.txt", "8 ns every 20 ps: diff 0.3 V sin(2 pi 2 GHz t); vbp 0.262, vbn 0.35, vctrl 0.26 V;"
           " iring 100, ibias 20, iref 15, iload 30 uA",
           np.column_stack([time, 0.3 * np.sin(2 * np.pi * 2e9 * time)] + levels))
-    chirp = 2 * np.pi * (2e9 * time + 0.5 * 0.1e9 / 4e-9 * time ** 2)
-    write("vco_chirp.txt", "bad: as vco_ring.txt, but the frequency rises from 2.0 to 2.1 GHz over the 4 ns",
+    chirp = 2 * np.pi * (2e9 * time + 0.5 * 0.1e9 / 8e-9 * time ** 2)
+    write("vco_chirp.txt", "bad: as vco_ring.txt, but the frequency rises from 2.0 to 2.1 GHz over the 8 ns",
           np.column_stack([time, 0.3 * np.sin(chirp)] + levels))
+    # the first 3 ns run 2% fast and draw 150 uA with VBP 5 mV off, then the ring holds 2 GHz
+    start = np.where(time < 3e-9, 1.02 * time, time + 0.02 * 3e-9)
+    settling = [np.where(time < 3e-9, 0.267, 0.262), 0.35 * flat, 0.26 * flat,
+                np.where(time < 3e-9, 150e-6, 100e-6)] + levels[4:]
+    write("vco_settling.txt", "as vco_ring.txt, but 2% fast with iring 150 uA and vbp 0.267 V for the first 3 ns",
+          np.column_stack([time, 0.3 * np.sin(2 * np.pi * 2e9 * start)] + settling))
     write("vco_flat.txt", "bad: as vco_ring.txt, but diff only 50 mV peak to peak",
           np.column_stack([time, 0.025 * np.sin(2 * np.pi * 2e9 * time)] + levels))
 
