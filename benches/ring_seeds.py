@@ -74,7 +74,8 @@ def seeded(corner, temp, folder, point, expected_hz, seed, vbn=None):
     window = vco.window_for(point, expected_hz, 1 - TOLERANCE, 1 + TOLERANCE)
     # (window, node shunt): a few seeds' operating points need the shunts that the spur bench's
     # seeds use, 100 Gohm on every node, which move no frequency that this bench reads
-    attempts = [(window, None), (window, "1e11"), (vco.pilot_window(point, widen=1.5), "1e11")]
+    wide = vco.pilot_window(point, 1.5, vco.RETRY_SETTLE * vco.PILOT_SETTLE_S)
+    attempts = [(window, None), (window, "1e11"), (wide, "1e11")]
     errors = []
     for attempt, (span, shunt) in enumerate(attempts):
         text = vco.deck([point], [span], corner, temp, run_folder.resolve(), f"a{attempt}_")

@@ -125,14 +125,15 @@ def ring_run(points, expected, cscale, corner, folder, name, settle, slowest=1 -
     return found
 
 
-def ring_checked(points, expected, cscale, corner, folder, name, settle):
+def ring_checked(points, expected, cscale, corner, folder, name, settle, slowest=1 - TOLERANCE,
+                 fastest=1 + TOLERANCE):
     """As ring_run; points that missed run once more in windows twice as wide with the retry's
     longer allowance, and a miss left raises."""
-    found = ring_run(points, expected, cscale, corner, folder, name, settle)
+    found = ring_run(points, expected, cscale, corner, folder, name, settle, slowest, fastest)
     missed = [i for i, result in enumerate(found) if isinstance(result, vco.MeasureError)]
     if missed:
         again = ring_run([points[i] for i in missed], [expected[i] for i in missed], cscale, corner, folder,
-                         name + "_wide", vco.RETRY_SETTLE * settle, slowest=0.6, fastest=1.6)
+                         name + "_wide", vco.RETRY_SETTLE * settle, min(slowest, 0.6), max(fastest, 1.6))
         for i, result in zip(missed, again):
             found[i] = result
     failed = [str(result) for result in found if isinstance(result, vco.MeasureError)]
@@ -151,10 +152,11 @@ def ring_curves(cscale, corner, folder, bands=None):
     folder = pathlib.Path(folder) / f"ring_c{cscale:g}"
     vdd = vco.vdd_of(None if spicerun.under_signoff() else corner)
 
-    # pilot: the fastest band's ends in wide windows give the corner's factor over the guess
+    # pilot: the fastest band's ends in the vco bench's wide pilot windows give the corner's factor
+    # over the guess
     pilot = [vco.Point(0, vsg) for vsg in OUTER_VSG]
     found = ring_checked(pilot, [vco.guess_hz(p) for p in pilot], cscale, corner, folder, "pilot",
-                         vco.PILOT_SETTLE_S)
+                         vco.PILOT_SETTLE_S, vco.PILOT_SLOWEST, vco.PILOT_FASTEST)
     factor = {p.vsg: r.frequency / vco.guess_hz(p) for p, r in zip(pilot, found)}
     settle = vco.settle_after(found)
     curves = {0: [(r.vctrl, r.frequency) for r in found]}
