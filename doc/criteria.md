@@ -188,16 +188,21 @@ are added here in a commit of their own before the run that judges them.
   and prints its largest departure.
 - The ring runs at a fixed VCTRL (the vco bench's band table and supply points, the model's ring
   sweep, the spur bench's band ends and Kvco pair, the ring seeds) are written from time zero and
-  read from a settled stretch of at least 8 periods (12 for the supply points). The frequency is
+  read from a settled stretch of at least 6 periods (12 for the supply points). The frequency is
   the mean over the stretch, and the powers and VBP - VCTRL are averaged over it.
-  - A run stops after its bias allowance plus 10 periods at the slowest frequency it expects.
-    The allowance is 9 ns for a pilot point, a ring seeds run and a point run without a pilot.
-    The other points take 1.5 times the latest settled time among the pilot points, and the
-    supply points 1.5 times the latest among their band's points, at least 3 ns either way.
+  - A run stops after its bias allowance plus 7 periods at the slowest frequency it expects.
+    The allowance is 6 ns for a pilot point, a ring seeds run and a point run without a pilot.
+    The other points take 1.5 times the pilot points' settled time at their VDD - VCTRL (the
+    latest at each pilot level, linear between the levels and held outside them), and the supply
+    points 1.5 times that of their band's points, at least 1 ns either way.
   - A point without such a stretch runs once more with twice its allowance (the pilot's wide
     frequency window where it has one). A miss after that fails the bench with the point's
     largest departure.
   - The latest settled time of each sweep is printed, and the vco bench prints the corner's.
+  - These numbers replace a first set (8 periods, 10 periods after a 9 ns pilot allowance, 1.5
+    times the pilots' latest settled time and at least 3 ns), which the ring sweep and the vco
+    bench at ff_cold met (records of commit 4afa912) at 3.2 and 1.4 times the cost of the fixed
+    windows.
 - The bias's start is the time from EN's rise to the first edge of that stretch (the ring within
   0.1% of its settled frequency), recorded at tt, ss_hot and ff_cold at -40 and 125 °C.
 - The loop bench's twin without a step stays within 20 ps over its ten cycles at tt, ss_hot and
