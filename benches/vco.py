@@ -61,17 +61,17 @@ STARTUP_DISABLED_S = 10.0e-9
 # within SETTLED_BOUND of the last one, over at least SETTLED_PERIODS periods.
 SETTLED_BOUND = 1e-3
 SETTLED_GROUP = 4
-SETTLED_PERIODS = 8
+SETTLED_PERIODS = 6
 SUPPLY_PERIODS = 12
-# A run's stop is the bias's allowance, then the settled periods and two spare at the slowest
+# A run's stop is the bias's allowance, then the settled periods and one spare at the slowest
 # frequency expected. The pilot's allowance covers every corner; the other points take the
-# pilot's latest settled time times SETTLE_MARGIN, and a miss runs once more with RETRY_SETTLE
-# times its allowance.
-PILOT_SETTLE_S = 9.0e-9
-MIN_SETTLE_S = 3.0e-9
+# pilots' settled time at their VDD - VCTRL times SETTLE_MARGIN, since the ring settles at once
+# at the high-current end, and a miss runs once more with RETRY_SETTLE times its allowance.
+PILOT_SETTLE_S = 6.0e-9
+MIN_SETTLE_S = 1.0e-9
 SETTLE_MARGIN = 1.5
 RETRY_SETTLE = 2.0
-SPARE_PERIODS = 2
+SPARE_PERIODS = 1
 
 COLUMNS = ["diff", "vbp", "vbn", "vctrl", "iring", "ibias", "iref", "iload"]
 
@@ -154,12 +154,20 @@ def latest_settled(results):
     return max(results, key=lambda result: result.settled)
 
 
-def settle_after(results):
-    """The allowance for points sized from these measured ones: their latest settled time with margin."""
+def settle_after(results, vsg=None):
+    """The allowance for points sized from these measured ones, with margin: their latest settled
+    time, or at vsg their latest at each VDD - VCTRL interpolated between those levels."""
     times = [result.settled for result in results]
     if not times or not all(math.isfinite(time) for time in times):
         raise MeasureError("a measured point has no settled time")
-    return max(MIN_SETTLE_S, SETTLE_MARGIN * max(times))
+    if vsg is None:
+        return max(MIN_SETTLE_S, SETTLE_MARGIN * max(times))
+    levels = {}
+    for result in results:
+        level = round(result.point.vsg, 6)
+        levels[level] = max(levels.get(level, 0.0), result.settled)
+    order = sorted(levels)
+    return max(MIN_SETTLE_S, SETTLE_MARGIN * float(np.interp(vsg, order, [levels[level] for level in order])))
 
 
 # DECK
@@ -281,13 +289,15 @@ def run_points(points, windows, folder, name, corner=None, temp=None, periods=SE
     return results
 
 
-def checked(results, points, folder, name, corner, temp, settle=PILOT_SETTLE_S):
-    """Points that missed run once more in wide pilot windows with RETRY_SETTLE times the allowance
-    settle; any miss left raises."""
+def checked(results, points, folder, name, corner, temp, allowances=None):
+    """Points that missed run once more in wide pilot windows with RETRY_SETTLE times their
+    allowance (the pilot's by default); any miss left raises."""
+    allowances = allowances or [PILOT_SETTLE_S] * len(points)
     missed = [index for index, result in enumerate(results) if isinstance(result, MeasureError)]
     if missed:
         retry = [points[index] for index in missed]
-        again = run_points(retry, [pilot_window(point, 1.5, RETRY_SETTLE * settle) for point in retry],
+        again = run_points(retry, [pilot_window(points[index], 1.5, RETRY_SETTLE * allowances[index])
+                                   for index in missed],
                            folder, name + "_wide", corner, temp)
         for index, result in zip(missed, again):
             results[index] = result
@@ -310,7 +320,6 @@ def sweep(points, folder, name, corner=None, temp=None, jobs=1):
     # corner factor over the guess, linear in VDD - VCTRL between the two pilot points
     factors = [result.frequency / guess_hz(point) for result, point in zip(found, pilot)]
     spread = [point.vsg for point in pilot]
-    settle = settle_after(found)
 
     def factor(point):
         if len(pilot) == 1 or spread[0] == spread[1]:
@@ -321,18 +330,19 @@ def sweep(points, folder, name, corner=None, temp=None, jobs=1):
     results = [None] * len(points)
     for index, result in zip(ends, found):
         results[index] = result
+    allowances = [settle_after(found, points[index].vsg) for index in rest]
     if rest:
         others = [points[index] for index in rest]
         windows = [window_for(point, guess_hz(point) * factor(point), 1 - TOLERANCE, 1 + TOLERANCE, settle=settle)
-                   for point in others]
+                   for point, settle in zip(others, allowances)]
         measured = checked(run_points(others, windows, folder, name, corner, temp, jobs=jobs),
-                           others, folder, name, corner, temp, settle)
+                           others, folder, name, corner, temp, allowances)
         for index, result in zip(rest, measured):
             results[index] = result
     latest = latest_settled(results)
-    print(f"ring runs {name}: {len(points)} points, allowance {settle * 1e9:.2f} ns after the pilot's; latest"
-          f" settled {latest.settled * 1e9:.3f} ns (band {latest.point.band}, VDD - VCTRL {latest.point.vsg:.4f} V)",
-          flush=True)
+    shown = f"{min(allowances) * 1e9:.2f} to {max(allowances) * 1e9:.2f} ns" if allowances else "none"
+    print(f"ring runs {name}: {len(points)} points, allowance {shown} after the pilot's; latest settled"
+          f" {latest.settled * 1e9:.3f} ns (band {latest.point.band}, VDD - VCTRL {latest.point.vsg:.4f} V)", flush=True)
     return results
 
 
@@ -441,7 +451,7 @@ def supply_sensitivity(results, corner=None, temp=None, folder=None, frequency=S
     vsg = round(vdd_of(corner) - vctrl, 6)
     points = [Point(band, vsg, 1.0), Point(band, vsg, 1.0 + SUPPLY_DELTA),
               Point(band, vsg, 1.0 - SUPPLY_DELTA)]
-    settle = settle_after([result for result in results if result.point.band == band])
+    settle = settle_after([result for result in results if result.point.band == band], vsg)
     found = None
     for attempt, allowance in enumerate((settle, RETRY_SETTLE * settle)):
         span = aligned(0.0, allowance + (SUPPLY_PERIODS + SPARE_PERIODS) / (0.95 * frequency), SUPPLY_STEP_S)

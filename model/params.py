@@ -108,10 +108,11 @@ def ring_window(expected, slowest, fastest, settle):
                        min(vco.MAX_STEP_S, 1.0 / (fast * STEPS_PER_PERIOD)))
 
 
-def ring_run(points, expected, cscale, corner, folder, name, settle, slowest=1 - TOLERANCE, fastest=1 + TOLERANCE):
+def ring_run(points, expected, cscale, corner, folder, name, allowances, slowest=1 - TOLERANCE,
+             fastest=1 + TOLERANCE):
     """Frequency of each point (or its MeasureError), from one ngspice run at capacitor scale cscale."""
     folder = pathlib.Path(folder).resolve()
-    windows = [ring_window(hz, slowest, fastest, settle) for hz in expected]
+    windows = [ring_window(hz, slowest, fastest, settle) for hz, settle in zip(expected, allowances)]
     text = with_cscale(vco.deck(points, windows, None if spicerun.under_signoff() else corner, None, folder,
                                 name + "_"), cscale)
     spicerun.run(text, folder, name)
@@ -125,23 +126,25 @@ def ring_run(points, expected, cscale, corner, folder, name, settle, slowest=1 -
     return found
 
 
-def ring_checked(points, expected, cscale, corner, folder, name, settle, slowest=1 - TOLERANCE,
+def ring_checked(points, expected, cscale, corner, folder, name, allowances, slowest=1 - TOLERANCE,
                  fastest=1 + TOLERANCE):
-    """As ring_run; points that missed run once more in windows twice as wide with the retry's
-    longer allowance, and a miss left raises."""
-    found = ring_run(points, expected, cscale, corner, folder, name, settle, slowest, fastest)
+    """As ring_run, each point allowed its own settling time; points that missed run once more in
+    windows twice as wide with the retry's longer allowance, and a miss left raises."""
+    found = ring_run(points, expected, cscale, corner, folder, name, allowances, slowest, fastest)
     missed = [i for i, result in enumerate(found) if isinstance(result, vco.MeasureError)]
     if missed:
         again = ring_run([points[i] for i in missed], [expected[i] for i in missed], cscale, corner, folder,
-                         name + "_wide", vco.RETRY_SETTLE * settle, min(slowest, 0.6), max(fastest, 1.6))
+                         name + "_wide", [vco.RETRY_SETTLE * allowances[i] for i in missed],
+                         min(slowest, 0.6), max(fastest, 1.6))
         for i, result in zip(missed, again):
             found[i] = result
     failed = [str(result) for result in found if isinstance(result, vco.MeasureError)]
     if failed:
         raise ParameterError("; ".join(failed))
     latest = vco.latest_settled(found)
-    print(f"ring runs c{cscale:g} {name}: {len(points)} points, allowance {settle * 1e9:.2f} ns; latest settled"
-          f" {latest.settled * 1e9:.3f} ns (band {latest.point.band}, VDD - VCTRL {latest.point.vsg:.4f} V)", flush=True)
+    print(f"ring runs c{cscale:g} {name}: {len(points)} points, allowance {min(allowances) * 1e9:.2f} to"
+          f" {max(allowances) * 1e9:.2f} ns; latest settled {latest.settled * 1e9:.3f} ns (band {latest.point.band},"
+          f" VDD - VCTRL {latest.point.vsg:.4f} V)", flush=True)
     return found
 
 
@@ -156,16 +159,16 @@ def ring_curves(cscale, corner, folder, bands=None):
     # over the guess
     pilot = [vco.Point(0, vsg) for vsg in OUTER_VSG]
     found = ring_checked(pilot, [vco.guess_hz(p) for p in pilot], cscale, corner, folder, "pilot",
-                         vco.PILOT_SETTLE_S, vco.PILOT_SLOWEST, vco.PILOT_FASTEST)
+                         [vco.PILOT_SETTLE_S] * len(pilot), vco.PILOT_SLOWEST, vco.PILOT_FASTEST)
     factor = {p.vsg: r.frequency / vco.guess_hz(p) for p, r in zip(pilot, found)}
-    settle = vco.settle_after(found)
+    piloted = found
     curves = {0: [(r.vctrl, r.frequency) for r in found]}
 
     # outer levels of the other bands
     outer = [vco.Point(band, vsg) for band in wanted if band != 0 for vsg in OUTER_VSG]
     if outer:
         found = ring_checked(outer, [vco.guess_hz(p) * factor[p.vsg] for p in outer], cscale, corner, folder,
-                             "outer", settle)
+                             "outer", [vco.settle_after(piloted, p.vsg) for p in outer])
         for point, result in zip(outer, found):
             curves.setdefault(point.band, []).append((result.vctrl, result.frequency))
     curves = {band: rows for band, rows in curves.items() if band in wanted}
@@ -178,7 +181,8 @@ def ring_curves(cscale, corner, folder, bands=None):
             middle.append(vco.Point(band, MIDDLE_VSG))
     if middle:
         guess = [math.sqrt(math.prod(f for _, f in curves[p.band])) for p in middle]
-        found = ring_checked(middle, guess, cscale, corner, folder, "middle", settle)
+        found = ring_checked(middle, guess, cscale, corner, folder, "middle",
+                             [vco.settle_after(piloted, p.vsg) for p in middle])
         for point, result in zip(middle, found):
             curves[point.band].append((result.vctrl, result.frequency))
     if sorted(curves) != wanted:

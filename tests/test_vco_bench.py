@@ -123,8 +123,8 @@ def test_window_holds_the_allowance_and_the_settled_periods():
     assert span.step <= 1.0 / (1.25 * 2.0 * GHZ * vco.STEPS_PER_PERIOD)
 
 
-def settled_at(time):
-    return Result(POINT, 0.26, 2.0 * GHZ, 0.0, 0.0, 0.0, 0.0, time)
+def settled_at(time, vsg=0.44):
+    return Result(Point(1, vsg), 0.7 - vsg, 2.0 * GHZ, 0.0, 0.0, 0.0, 0.0, time)
 
 
 @pytest.mark.parametrize("times", [(2e-9, 4e-9), (4e-9, 2e-9)])
@@ -139,3 +139,17 @@ def test_settle_after_keeps_its_floor():
 def test_settle_after_refuses_a_result_without_a_settled_time():
     with pytest.raises(MeasureError):
         vco.settle_after([settled_at(2e-9), Result(POINT, 0.26, 2.0 * GHZ, 0.0, 0.0, 0.0, 0.0)])
+
+
+@pytest.mark.parametrize("levels", [((0.37, 4e-9), (0.50, 1e-9)), ((0.50, 1e-9), (0.37, 4e-9))])
+def test_settle_after_interpolates_between_levels(levels):
+    found = [settled_at(time, vsg) for vsg, time in levels]
+    assert vco.settle_after(found, 0.37) == pytest.approx(vco.SETTLE_MARGIN * 4e-9)
+    assert vco.settle_after(found, 0.435) == pytest.approx(vco.SETTLE_MARGIN * 2.5e-9)
+    # held at the nearer level outside them
+    assert vco.settle_after(found, 0.345) == pytest.approx(vco.SETTLE_MARGIN * 4e-9)
+
+
+def test_settle_after_takes_the_latest_at_a_level():
+    found = [settled_at(2e-9, 0.37), settled_at(3e-9, 0.37), settled_at(0.5e-9, 0.50)]
+    assert vco.settle_after(found, 0.37) == pytest.approx(vco.SETTLE_MARGIN * 3e-9)
