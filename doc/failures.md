@@ -1048,7 +1048,15 @@ Figures name the run or bench that showed them.
     to -923 ps), so the slow node alone is not the cause. The twin's errors swing by hundreds of
     picoseconds and return, which looks like a loop reacquiring rather than a steady offset.
   - The model bench at ff_cold stops on its ring sweep at band 4 and VDD - VCTRL 0.345 V, the
-    outer preset level below the usable range, whose periods spread 1.55% in the window.
+    outer preset level below the usable range, whose periods spread 1.55% in the window. The
+    window counted the bias's recovery (design review, B3): the ring leaves its balanced
+    operating point at the kick, and the bias follows the ring's change of load over about 3 ns
+    at the low-current end, while the window opened at a fixed time (two periods, at least
+    0.4 ns). Fix: every ring run at a fixed VCTRL is read from its settled stretch, with its
+    stop sized from the pilot points' settled times (criteria, Repaired bias in the loop). The
+    sweep alone now measures every band at ff_cold, band 4 at 0.345 V at 1.8306 GHz, and its
+    latest ring settles at 3.13 ns (band 7, 0.345 V; record `ring_curves_ff_cold` of commit
+    e3998f6).
   - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias). IREF comes
     from VBN, which the bias now sets through a different loop.
   - The planted filter fault cannot be judged while peaking_double_edge has no ff_cold value.
