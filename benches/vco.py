@@ -236,8 +236,9 @@ def deck(points, windows, corner, temp, folder, prefix):
 
 
 # MEASURE
-def measure(path, point, vdd, span, periods=SETTLED_PERIODS):
-    """Frequency, power and bias error of one point over its settled stretch.
+def measure(path, point, vdd, span, periods=SETTLED_PERIODS, since=0.0):
+    """Frequency, power and bias error of one point over its settled stretch, the edges before
+    since left out.
 
     Raises MeasureError on a doubtful reading or a ring without a settled stretch of periods.
     """
@@ -251,6 +252,7 @@ def measure(path, point, vdd, span, periods=SETTLED_PERIODS):
     if swing < MIN_SWING_V:
         raise MeasureError(f"{where}: no oscillation, {swing * 1e3:.1f} mV peak to peak")
     found = edges.rising(diff.time, diff.value, 0.0, hysteresis=0.25 * swing)
+    found = found[found >= since]
     try:
         stretch = oscillator.settled(found, SETTLED_BOUND, SETTLED_GROUP, periods)
     except oscillator.OscillatorError as error:
@@ -442,6 +444,14 @@ def preset(results, frequency):
 
 
 # SUPPLY
+def common(path, point, vdd, span, since):
+    """A supply point read from since on, or the MeasureError."""
+    try:
+        return measure(path, point, vdd, span, SUPPLY_PERIODS, since)
+    except MeasureError as error:
+        return error
+
+
 def supply_sensitivity(results, corner=None, temp=None, folder=None, frequency=SUPPLY_POINT_HZ):
     """Worse of +-1% supply, as % change of frequency per % of supply, with VDD - VCTRL held.
 
@@ -455,7 +465,14 @@ def supply_sensitivity(results, corner=None, temp=None, folder=None, frequency=S
     found = None
     for attempt, allowance in enumerate((settle, RETRY_SETTLE * settle)):
         span = aligned(0.0, allowance + (SUPPLY_PERIODS + SPARE_PERIODS) / (0.95 * frequency), SUPPLY_STEP_S)
-        found = run_points(points, [span] * 3, folder, "supply" + "_again" * attempt, corner, temp, SUPPLY_PERIODS)
+        name = "supply" + "_again" * attempt
+        found = run_points(points, [span] * 3, folder, name, corner, temp, SUPPLY_PERIODS)
+        if any(isinstance(result, MeasureError) for result in found):
+            continue
+        # one span for the three: each from its own settled time would average its own part of the tail
+        since = latest_settled(found).settled
+        found = [common(pathlib.Path(folder) / f"{name}_{index}.txt", point, vdd_of(corner), span, since)
+                 for index, point in enumerate(points)]
         if not any(isinstance(result, MeasureError) for result in found):
             break
     failed = [result for result in found if isinstance(result, MeasureError)]

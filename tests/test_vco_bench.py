@@ -90,6 +90,14 @@ def test_measure_reads_the_settled_stretch_alone(case):
     assert found.vbp_error == pytest.approx(0.002, rel=0.05)
 
 
+def test_measure_from_a_later_time(case):
+    found = vco.measure(case("vco_settling.txt"), POINT, 0.7, SPAN, 8, since=3.5e-9)
+    assert 3.5e-9 <= found.settled < 4.0e-9
+    assert found.frequency == pytest.approx(2.0 * GHZ, rel=1e-4)
+    with pytest.raises(MeasureError, match="periods in the run"):
+        vco.measure(case("vco_ring.txt"), POINT, 0.7, SPAN, 8, since=5e-9)
+
+
 def test_measure_at_raised_supply(case):
     found = vco.measure(case("vco_ring.txt"), Point(1, 0.44, 1.01), 0.7, SPAN)
     assert found.vctrl == pytest.approx(0.707 - 0.44)
