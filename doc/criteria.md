@@ -199,11 +199,14 @@ are added here in a commit of their own before the run that judges them.
     frequency window where it has one). A miss after that fails the bench with the point's
     largest departure.
   - The latest settled time of each sweep is printed, and the vco bench prints the corner's.
-  - The three supply points are read over one span, from the latest of their three settled
-    times to each run's end, and that span must hold 12 periods in each run. A point read from
-    its own settled time averages a different part of the bias's tail than the other two, and
-    the figure is a difference of a few hundredths of a percent (0.0714 %/% at ss_hot in the
-    record `vco_ss_hot` of commit 7193d1d, read that way).
+  - The three supply points are read over one span, each run from its edge nearest the latest
+    of their three settled times to its end, and that span must hold 12 periods in each run. A
+    point read from its own settled time averages a different part of the bias's tail than the
+    other two, and the figure is a difference of a few hundredths of a percent (0.0714 %/% at
+    ss_hot in the record `vco_ss_hot` of commit 7193d1d, read that way). A span that began at
+    that time exactly left out the first period of the runs whose edge fell a fraction of a
+    picosecond before it, which moved the ff_cold figure from 0.0042 to 0.0221 %/% (record
+    `vco_ff_cold` of commit db7cab5).
   - These numbers replace a first set (8 periods, 10 periods after a 9 ns pilot allowance, 1.5
     times the pilots' latest settled time and at least 3 ns), which the ring sweep and the vco
     bench at ff_cold met (records of commit 4afa912) at 3.2 and 1.4 times the cost of the fixed
