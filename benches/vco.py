@@ -469,8 +469,10 @@ def supply_sensitivity(results, corner=None, temp=None, folder=None, frequency=S
         found = run_points(points, [span] * 3, folder, name, corner, temp, SUPPLY_PERIODS)
         if any(isinstance(result, MeasureError) for result in found):
             continue
-        # one span for the three: each from its own settled time would average its own part of the tail
-        since = latest_settled(found).settled
+        # One span for the three: each from its own settled time would average its own part of
+        # the tail. Half a period early, so that each run starts at its edge nearest that time.
+        latest = latest_settled(found)
+        since = latest.settled - 0.5 / latest.frequency
         found = [common(pathlib.Path(folder) / f"{name}_{index}.txt", point, vdd_of(corner), span, since)
                  for index, point in enumerate(points)]
         if not any(isinstance(result, MeasureError) for result in found):
