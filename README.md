@@ -127,7 +127,7 @@ wrote it:
 | `make record-refskew-CORNER` | `refskew_CORNER.txt`, skew over seeds 1 to 200 | 6 to 9 CPU-minutes a corner, 3 to 5 minutes on two cores |
 | `make record-spur-CORNER` | `spur_CORNER.txt`, spurs at three duties and both modes, then the 50 seeds' charge balance | 19 to 55 CPU-minutes a corner in the records; at tt and ss_hot they stopped at a seed whose operating point failed, and the ff_cold run was stopped at 30 minutes among failing seeds |
 | `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds alone: both modes' DC currents at held detector states and the on-time charge balance | 2539 to 4029 s of CPU a corner on a loaded machine (records of commit 25dfc96) |
-| `make record-vco-CORNER` | `vco_CORNER.txt`, the vco bench at tt, ss_hot or ff_cold: band margin, supply sensitivity, the bias's figures and the latest settled ring | 190 to 200 s of CPU a corner, one process (records of commits db7cab5 and 793639f) |
+| `make record-vco-CORNER` | `vco_CORNER.txt`, the vco bench at tt, ss_hot or ff_cold: band margin, supply sensitivity, the bias's figures and the latest settled ring | 188 to 206 s of CPU a corner, one process (records of commits 793639f and f7bd7e2) |
 | `make record-ring_curves-CORNER` | `ring_curves_CORNER.txt`, the model's ring sweep alone at the corner's capacitor scale, with each run's latest settled ring | 170 to 190 s of CPU, one process (records of commits e3998f6 and 7193d1d) |
 | `make record-spur_ring-CORNER` | `spur_ring_CORNER.txt`, the spur bench's ring runs alone: band, counts, VCTRL for 4 GHz and Kvco | 169 s of CPU and 99 s of wall time at ff_cold on two processes (record of commit ac252da) |
 | `make record-bias-CORNER` | `bias_CORNER.txt`, the bias with the ring as its load: VBP against VCTRL, the regulation loop's gain, unity-gain frequency and phase margin, each device's headroom at both ends of the usable range, and start-up | about 30 s of CPU a corner |
