@@ -1056,7 +1056,10 @@ Figures name the run or bench that showed them.
     stop sized from the pilot points' settled times (criteria, Repaired bias in the loop). The
     sweep alone now measures every band at ff_cold, band 4 at 0.345 V at 1.8306 GHz, and its
     latest ring settles at 3.13 ns (band 7, 0.345 V; record `ring_curves_ff_cold` of commit
-    e3998f6).
+    e3998f6). The model bench at ff_cold then gives every row (record `model_ff_cold` of commit
+    8037d9e): peaking 1.33 and 1.44 dB, bandwidth 13.2 to 20.1 and 6.3 to 9.6 MHz, settling
+    1.49 and 2.00 µs, with the latest ring settled at 4.16 ns (C x1.2, band 5, 0.345 V). Its
+    rows stay in `signoff/pending` until a signoff run gives them.
   - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias). IREF comes
     from VBN, which the bias now sets through a different loop.
   - The planted filter fault cannot be judged while peaking_double_edge has no ff_cold value.
