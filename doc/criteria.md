@@ -209,8 +209,9 @@ are added here in a commit of their own before the run that judges them.
     `vco_ff_cold` of commit db7cab5).
   - These numbers replace a first set (8 periods, 10 periods after a 9 ns pilot allowance, 1.5
     times the pilots' latest settled time and at least 3 ns), which the ring sweep and the vco
-    bench at ff_cold met (records of commit 4afa912) at 3.2 and 1.4 times the cost of the fixed
-    windows.
+    bench at ff_cold met in 284 and 286 s of CPU (the records committed in b4f1ef5 and
+    04ae191), against 89 s for the ring sweep at tt and 204 s for the vco bench at ff_cold on
+    the fixed windows.
 - The bias's start is the time from EN's rise to the first edge of that stretch (the ring within
   0.1% of its settled frequency), recorded at tt, ss_hot and ff_cold at -40 and 125 °C.
 - The loop bench's twin without a step stays within 20 ps over its ten cycles at tt, ss_hot and
