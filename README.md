@@ -129,7 +129,7 @@ wrote it:
 | `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds alone: both modes' DC currents at held detector states and the on-time charge balance | 2539 to 4029 s of CPU a corner on a loaded machine (records of commit 25dfc96) |
 | `make record-vco-CORNER` | `vco_CORNER.txt`, the vco bench at tt, ss_hot or ff_cold: band margin, supply sensitivity, the bias's figures and the latest settled ring | 188 to 206 s of CPU a corner, one process (records of commits 793639f and f7bd7e2) |
 | `make record-ring_curves-CORNER` | `ring_curves_CORNER.txt`, the model's ring sweep alone at the corner's capacitor scale, with each run's latest settled ring | 170 to 190 s of CPU, one process (records of commits e3998f6 and 7193d1d) |
-| `make record-spur_ring-CORNER` | `spur_ring_CORNER.txt`, the spur bench's ring runs alone: band, counts, VCTRL for 4 GHz and Kvco | 169 s of CPU and 99 s of wall time at ff_cold on two processes (record of commit ac252da) |
+| `make record-spur_ring-CORNER` | `spur_ring_CORNER.txt`, the spur bench's ring runs alone: band, counts, VCTRL for 4 GHz and Kvco | 103 to 170 s of CPU and 57 to 99 s of wall time a corner on two processes (records of commits ac252da, 2d41ae0 and 794bb2d) |
 | `make record-bias-CORNER` | `bias_CORNER.txt`, the bias with the ring as its load: VBP against VCTRL, the regulation loop's gain, unity-gain frequency and phase margin, each device's headroom at both ends of the usable range, and start-up | about 30 s of CPU a corner |
 | `make ring-seeds` | `ring_seeds_CORNER.txt`, the oscillator over seeds 1 to 30 at 2.0 and 4.0 GHz at -40, 25 and 125 °C: each output's 3σ shift and band margin under mismatch | 2025 to 2725 s of CPU a corner, 14 to 29 minutes of wall time (ring seeds records of commits 613640a and 65f3044) |
 | `make crossings` | `BENCH_CROSSING.txt` for the vco, divider, refpath and pump benches at the four crossings of `benches/crossings.toml` (slow and cold, fast and hot at 0.665 V, passives -20% at ss and +20% at ff) | about two hours on two cores |
