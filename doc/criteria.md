@@ -186,6 +186,32 @@ are added here in a commit of their own before the run that judges them.
   4 successive periods from the stretch's first edge to the run's end lies within 0.1% of the
   run's last such mean. A run whose ring has no such stretch of the bench's stated length fails
   and prints its largest departure.
+- The ring runs at a fixed VCTRL (the vco bench's band table and supply points, the model's ring
+  sweep, the spur bench's band ends and Kvco pair, the ring seeds) are written from time zero and
+  read from a settled stretch of at least 6 periods (12 for the supply points). The frequency is
+  the mean over the stretch, and the powers and VBP - VCTRL are averaged over it.
+  - A run stops after its bias allowance plus 7 periods at the slowest frequency it expects.
+    The allowance is 6 ns for a pilot point, a ring seeds run and a point run without a pilot.
+    The other points take 1.5 times the pilot points' settled time at their VDD - VCTRL (the
+    latest at each pilot level, linear between the levels and held outside them), and the supply
+    points 1.5 times that of their band's points, at least 1 ns either way.
+  - A point without such a stretch runs once more with twice its allowance (the pilot's wide
+    frequency window where it has one). A miss after that fails the bench with the point's
+    largest departure.
+  - The latest settled time of each sweep is printed, and the vco bench prints the corner's.
+  - The three supply points are read over one span, each run from its edge nearest the latest
+    of their three settled times to its end, and that span must hold 12 periods in each run. A
+    point read from its own settled time averages a different part of the bias's tail than the
+    other two, and the figure is a difference of a few hundredths of a percent (0.0714 %/% at
+    ss_hot in the record `vco_ss_hot` of commit 7193d1d, read that way). A span that began at
+    that time exactly left out the first period of the runs whose edge fell a fraction of a
+    picosecond before it, which moved the ff_cold figure from 0.0042 to 0.0221 %/% (record
+    `vco_ff_cold` of commit db7cab5).
+  - These numbers replace a first set (8 periods, 10 periods after a 9 ns pilot allowance, 1.5
+    times the pilots' latest settled time and at least 3 ns), which the ring sweep and the vco
+    bench at ff_cold met in 284 and 286 s of CPU (the records committed in b4f1ef5 and
+    04ae191), against 89 s for the ring sweep at tt and 204 s for the vco bench at ff_cold on
+    the fixed windows.
 - The bias's start is the time from EN's rise to the first edge of that stretch (the ring within
   0.1% of its settled frequency), recorded at tt, ss_hot and ff_cold at -40 and 125 °C.
 - The loop bench's twin without a step stays within 20 ps over its ten cycles at tt, ss_hot and
