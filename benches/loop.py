@@ -18,7 +18,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import spicerun, vco  # noqa: E402
 from gusedge import cal, codes  # noqa: E402
-from measure import edges, phase, waveform  # noqa: E402
+from measure import edges, oscillator, phase, waveform  # noqa: E402
 from measure import loop as closed  # noqa: E402
 
 ROOT = spicerun.ROOT
@@ -32,6 +32,21 @@ STEP = 50e-12
 TWIN_BOUND = 20e-12
 FIRST_EDGE = 0.3e-9
 SUPPLY_RAMP = 100e-12
+# The transistor runs start the bias from zero current, and the ring holds within 0.1% of its
+# settled frequency only 9.0, 11.3 and 8.3 ns after EN at tt, ss_hot and ff_cold, so their
+# reference starts later (Design failures, Loop and benches).
+TRANSISTOR_FIRST_EDGE = 13e-9
+# Reference cycles of the align runs, and of the transistor runs before their step
+BEFORE_STEP = 3
+# Settled ring: every 4-period mean within 0.1% of the run's last one over at least 24 periods
+RING_BOUND = 1e-3
+RING_GROUP = 4
+RING_LEAST = 24
+# The pumps close no earlier than this after the align runs' latest settled time
+CLOSE_MARGIN = 2e-9
+# The closed runs start at the VCTRL of the first align run whose settled ring lies this close to 4 GHz
+ALIGN_SHARE = 5e-4
+ALIGN_RUNS = 3
 # A 20 mV difference on the ring's outputs at t = 0: a ring started exactly balanced stays there
 KICK = {"xtop.outp": 0.02, "xtop.outm": 0.0}
 # Levels of the loop filter's clamps at tt (pump bench)
@@ -452,16 +467,24 @@ def pair_errors(wave, vdd):
     return phase.double_edge(refp[~labelled], refp[labelled], div), refp[~labelled], refp[labelled], div
 
 
-def ring_frequency(wave, vdd, start):
-    """Ring frequency from DIVPRE's rising edges after start, and the mean VCTRL over the same span."""
-    divpre = pulse_edges(wave, "divpre", vdd)
-    steady = divpre[divpre > start]
-    if len(steady) < 3:
-        raise BenchError(f"{len(divpre)} divider edges, the ring did not start")
+def settled_ring(wave, vdd):
+    """The ring's settled stretch, read from its own edges at the d2s output, and the mean VCTRL over it.
+
+    A ring without RING_LEAST periods within RING_BOUND of its final frequency fails the run.
+    """
+    ring = pulse_edges(wave, "xtop.ckdiv", vdd)
+    if len(ring) < RING_LEAST + 1:
+        raise BenchError(f"{len(ring)} ring edges, the ring did not start")
+    try:
+        found = oscillator.settled(ring, RING_BOUND, RING_GROUP, RING_LEAST)
+    except oscillator.OscillatorError as error:
+        raise BenchError(f"the ring did not settle: {error}") from error
     vctrl = wave["v(xtop.vctrl)"]
-    span = (vctrl.time >= steady[0]) & (vctrl.time <= steady[-1])
+    span = (vctrl.time >= found.time) & (vctrl.time <= ring[-1])
+    if np.count_nonzero(span) < 2:
+        raise BenchError("no VCTRL points over the ring's settled stretch")
     mean = float(np.trapezoid(vctrl.value[span], vctrl.time[span]) / (vctrl.time[span][-1] - vctrl.time[span][0]))
-    return N / edges.period(steady), mean
+    return found, mean
 
 
 # RUN SETTLE
@@ -644,54 +667,79 @@ def divider_offset(refp, divp, count=2):
     return float(np.angle(np.mean(np.exp(2j * np.pi * single / spacing)))) * spacing / (2 * np.pi)
 
 
-def align(corner, folder, settings, vctrl, kvco, cycles=3):
+def align(corner, folder, settings, vctrl, kvco, cycles=BEFORE_STEP):
     """VCTRL and reference phase that put the transistor loop in lock.
 
-    Each run holds the pumps at code 0 and counts the ring. Its frequency is set against the mean
-    VCTRL seen while counting, not the start value, since the ring's start-up and the pumps'
-    floor current move VP through R. Each run then places the next run's reference where the
-    divider's edges will fall: the next run repeats this one shifted by the change of start
-    VCTRL, so its edges are this run's stretched by the ring's change of frequency. The last run
-    starts at the VCTRL it asks for, so the closed runs see its own divider phase.
+    Each run holds the pumps at code 0 and reads the ring over its settled stretch alone. A run
+    whose ring lies within ALIGN_SHARE of 4 GHz ends the alignment: the closed runs start at its
+    VCTRL and repeat it, so its reference moves onto its own divider's edges. Otherwise the next
+    run starts at the VCTRL that the gain asks for, with the reference where that run's divider
+    edges will fall (this run's, stretched to 4 GHz). The gain is taken against the mean VCTRL
+    over the stretch, which is what the ring sees.
+
+    A run repeats the one before it shifted by the change of start VCTRL, the bias's start-up
+    charge on the filter included, so the target is set on the start value. The first run is the
+    exception: its reference falls anywhere on the divider's edges, and the pumps' floor current
+    pulls VCTRL over its count by an amount that a run with the reference on those edges does not
+    repeat, so its target leaves that pull (the mean over the stretch against VCTRL just before
+    the reference's first edge) out.
     """
     vdd = spicerun.corners()[corner]["vdd"]
-    stop = FIRST_EDGE + cycles * PERIOD - 0.1e-9
+    stop = TRANSISTOR_FIRST_EDGE + cycles * PERIOD - 0.1e-9
     open_loop = dict(settings, icpi=0, icpp=0)
-    first, measured, history = FIRST_EDGE, [], []
-    for attempt in range(2):
+    first, runs, history = TRANSISTOR_FIRST_EDGE, [], []
+    for attempt in range(ALIGN_RUNS):
+        name = f"align{attempt}"
         initial = dict(filter_state(vctrl, vctrl, vdd), **KICK)
-        initial.update(pump_state(corner, folder, open_loop, f"pump_align{attempt}", vctrl)[0])
+        initial.update(pump_state(corner, folder, open_loop, f"pump_{name}", vctrl)[0])
         deck = loop_deck("Gusedge loop on transistors, pumps at code 0", corner, folder, open_loop,
                          reference_edges(first, stop), stop, False, initial, TRANSISTOR_MAX_STEP)
-        wave, cost = simulate(f"align{attempt}", deck, folder)
+        wave, cost = simulate(name, deck, folder)
         history.append(cost)
-        ring_hz, seen = ring_frequency(wave, vdd, 4e-9)
-        measured.append((seen, ring_hz))
-        # The ring slows as VCTRL rises; the second run's gain is the one just seen.
-        if len(measured) == 2 and abs(measured[1][0] - measured[0][0]) > 0.2e-3:
-            kvco = abs((measured[0][1] - measured[1][1]) / (measured[1][0] - measured[0][0]))
-        target = seen + (ring_hz - OUTPUT_HZ) / kvco
+        try:
+            ring, seen = settled_ring(wave, vdd)
+        except BenchError as error:
+            raise BenchError(f"run {name}: {error}") from error
+        runs.append({"name": name, "vctrl": vctrl, "hz": ring.frequency, "settled": ring.time,
+                     "periods": ring.periods, "mean": seen, "first": first})
+
+        # The ring slows as VCTRL rises; from the second run on the gain is the one just seen.
+        if len(runs) >= 2 and abs(runs[-1]["mean"] - runs[-2]["mean"]) > 0.1e-3:
+            seen_gain = (runs[-2]["hz"] - runs[-1]["hz"]) / (runs[-1]["mean"] - runs[-2]["mean"])
+            if kvco / 2 <= seen_gain <= 2 * kvco:
+                kvco = seen_gain
         refp = pulse_edges(wave, "xtop.refp", vdd)
         divp = pulse_edges(wave, "xtop.divp", vdd)
         if len(divp) < 3:
-            raise BenchError(f"run align{attempt}: {len(divp)} DIVP pulses, the divider did not start")
-        # The next run starts at target, so it repeats this run's VCTRL moved by target - vctrl,
-        # start-up kick included, and its ring runs at next_hz rather than at 4 GHz.
-        next_hz = ring_hz - kvco * (target - vctrl)
-        stretched = divp[0] + (divp - divp[0]) * ring_hz / next_hz
+            raise BenchError(f"run {name}: {len(divp)} DIVP pulses, the divider did not start")
+        error = ring.frequency / OUTPUT_HZ - 1
+        done = abs(error) <= ALIGN_SHARE
+        pull = 0.0
+        if attempt == 0:
+            trace = wave["v(xtop.vctrl)"]
+            before = (trace.time >= first - 1e-9) & (trace.time <= first)
+            pull = seen - float(np.mean(trace.value[before]))
+        target = vctrl if done else vctrl + (ring.frequency - OUTPUT_HZ) / kvco + pull
+        stretched = divp if done else divp[0] + (divp - divp[0]) * ring.frequency / OUTPUT_HZ
         offset = divider_offset(refp, stretched)
-        print(f"run align{attempt}: ring {ring_hz / 1e9:.5f} GHz at mean VCTRL {seen:.5f} V (start {vctrl:.5f} V),"
-              f" Kvco {kvco / 1e9:.2f} GHz/V; VCTRL for 4 GHz {target:.5f} V, reference moved {offset * 1e12:+.1f} ps",
-              flush=True)
+        print(f"run {name}: ring settled from {ring.time * 1e9:.2f} ns, {ring.frequency / 1e9:.5f} GHz ({error:+.3%})"
+              f" over {ring.periods} periods, start VCTRL {vctrl:.5f} V, mean {seen:.5f} V"
+              + (f" (floor's pull {pull * 1e3:+.3f} mV)" if attempt == 0 else "")
+              + (f"; within {ALIGN_SHARE:.2%} of 4 GHz" if done
+                 else f"; Kvco {kvco / 1e9:.2f} GHz/V, next start VCTRL {target:.5f} V")
+              + f"; reference moved {offset * 1e12:+.1f} ps", flush=True)
         vctrl = target
         first += offset
-        if first < FIRST_EDGE:
+        if first < TRANSISTOR_FIRST_EDGE:
             first += PERIOD / 2
-    return {"vctrl": vctrl, "first": first, "kvco": kvco, "cost": history}
+        if done:
+            return {"vctrl": vctrl, "first": first, "kvco": kvco, "cost": history, "runs": runs}
+    raise BenchError(f"the align runs left the ring {error:+.3%} from 4 GHz after {ALIGN_RUNS} runs,"
+                     f" bound {ALIGN_SHARE:.2%}")
 
 
 # RUNS TRANSISTOR AND TRANSISTOR_NOSTEP
-def transistor_runs(corner, folder, settings, aligned, cycles=10, before=3):
+def transistor_runs(corner, folder, settings, aligned, cycles=10, before=BEFORE_STEP):
     """The loop closed on transistors from lock, with a 50 ps reference step and a twin without it.
 
     The reference starts on the divider's edges that the alignment predicts, and the loop then
@@ -704,11 +752,10 @@ def transistor_runs(corner, folder, settings, aligned, cycles=10, before=3):
     first = aligned["first"]
     step_time = first + before * PERIOD - 0.1e-9
     stop = step_time + cycles * PERIOD
+    close = closing_time(aligned, step_time)
     initial = dict(filter_state(aligned["vctrl"], aligned["vctrl"], vdd), **KICK)
     initial.update(pump_state(corner, folder, settings, "pump_transistor", aligned["vctrl"])[0])
-    # The pumps take their codes one reference cycle before the step, midway between comparisons:
-    # closed from the start, the ring's own start-up kicked the loop 30 ps off before the step.
-    closing = dict(settings, close=step_time - PERIOD - 0.9e-9)
+    closing = dict(settings, close=close)
     decks = {}
     for name, size in (("transistor", -STEP), ("transistor_nostep", 0.0)):
         decks[name] = loop_deck("Gusedge loop on transistors from lock", corner, folder, closing,
@@ -717,7 +764,28 @@ def transistor_runs(corner, folder, settings, aligned, cycles=10, before=3):
     with ThreadPoolExecutor(2) as pool:
         done = dict(zip(decks, pool.map(lambda name: simulate(name, decks[name], folder), decks)))
     (wave, cost), (twin, twin_cost) = done["transistor"], done["transistor_nostep"]
-    return dict(judge(corner, settings, wave, twin, step_time, cycles), cost=[cost, twin_cost])
+    return dict(judge(corner, settings, wave, twin, step_time, cycles), cost=[cost, twin_cost], first=first,
+                close=close, settled=max(run["settled"] for run in aligned["runs"]))
+
+
+def closing_time(aligned, step_time):
+    """When the pumps take their codes: one reference cycle before the step, midway between
+    comparisons. The closed runs repeat the last align run, so the reference's first edge must
+    come after that run's settled time, and the closing at least CLOSE_MARGIN after the latest
+    settled time of every align run.
+
+    Closed from the start, the ring's own start-up kicked the loop 30 ps off before the step.
+    """
+    close = step_time - PERIOD - 0.9e-9
+    latest = max(run["settled"] for run in aligned["runs"])
+    last = aligned["runs"][-1]["settled"]
+    if aligned["first"] < last:
+        raise BenchError(f"the reference's first edge at {aligned['first'] * 1e9:.2f} ns comes before the last"
+                         f" align run's ring settled ({last * 1e9:.2f} ns)")
+    if close < latest + CLOSE_MARGIN:
+        raise BenchError(f"the pumps would close at {close * 1e9:.2f} ns, under {CLOSE_MARGIN * 1e9:g} ns after the"
+                         f" align runs' ring settled ({latest * 1e9:.2f} ns)")
+    return close
 
 
 def judge(corner, settings, wave, twin, step_time, cycles):
@@ -1008,6 +1076,9 @@ def main(argv=None):
     if settle["settled"] is not None:
         say(f"lock_error_ps = {settle['lock_error_ps']:.3f}")
     runs["lock_error_ps"] = "settle"
+    say(f"run transistor: reference from {check['first'] * 1e9:.2f} ns, pumps closed at {check['close'] * 1e9:.2f} ns,"
+        f" step at {check['step_time'] * 1e9:.2f} ns; the align runs' ring settled by {check['settled'] * 1e9:.2f} ns"
+        f" (closing at least {CLOSE_MARGIN * 1e9:g} ns after it)")
     say(f"run transistor: ring cycles per divider cycle {check['counts']} against N = {N}")
     say(f"count_error = {check['count_error']}")
     runs["count_error"] = "transistor"
@@ -1050,7 +1121,7 @@ def main(argv=None):
             figures["model_error_pct"] = difference
 
     summary = {"corner": corner, "band": best["band"], "vctrl": best["vctrl"], "kvco": best["kvco"],
-               "choice": choice, "figures": figures, "aligned_vctrl": aligned["vctrl"], "settle_ns": settle["settle_ns"],
+               "choice": choice, "figures": figures, "aligned_vctrl": aligned["vctrl"], "align_runs": aligned["runs"], "settle_ns": settle["settle_ns"],
                "settled_offset_ps": settle["offset"] * 1e12, "settle_halts": settle["cost"]["halts"],
                "extra_error_ps": [float(e) * 1e12 for e in check["extra"].error],
                "cost": [settle["cost"]] + aligned["cost"] + check["cost"], "wall_s": time.time() - started}

@@ -371,28 +371,86 @@ def test_divider_offset_known_and_wrapped():
     assert loop.divider_offset(refp, refp + 1.95e-9) == pytest.approx(-50 * PS, abs=0.01 * PS)
 
 
-def pulses_wave(divpre_edges, vctrl, stop=14e-9):
-    time = np.arange(0, stop, 1e-12)
-    value = np.zeros_like(time)
-    for edge in divpre_edges:
-        value[(time >= edge) & (time < edge + 100 * PS)] = 0.7
-    return {"v(divpre)": Trace(time, value), "v(xtop.vctrl)": Trace(time, vctrl(time))}
+def ring_wave(ring_edges, vctrl):
+    """A wave with the ring's d2s output pulsing from each edge through 20 ps ramps, and VCTRL from a function of time."""
+    points = [(0.0, 0.0)]
+    for edge in ring_edges:
+        points += [(edge - 10 * PS, 0.0), (edge + 10 * PS, 0.7), (edge + 90 * PS, 0.7), (edge + 110 * PS, 0.0)]
+    time, value = map(np.array, zip(*points))
+    fine = np.arange(0, ring_edges[-1] + 200 * PS, 1 * PS)
+    return {"v(xtop.ckdiv)": Trace(time, value), "v(xtop.vctrl)": Trace(fine, vctrl(fine))}
 
 
-def test_ring_frequency_from_divider_edges_and_mean_vctrl():
-    # DIVPRE every 2 ns is 4 GHz at N = 8; VCTRL falls linearly, so its mean is the middle value
-    wave = pulses_wave(1e-9 + 2e-9 * np.arange(7), lambda t: 0.28 - 1e6 * t * 1e-3)
-    hz, mean = loop.ring_frequency(wave, 0.7, 4e-9)
-    assert hz == pytest.approx(4e9, rel=5e-4)
-    assert mean == pytest.approx(0.28 - 1e3 * 8e-9, abs=1e-5)
-    slow = pulses_wave(1e-9 + 2.02e-9 * np.arange(7), lambda t: np.full_like(t, 0.27))
-    assert loop.ring_frequency(slow, 0.7, 4e-9)[0] == pytest.approx(8 / 2.02e-9, rel=5e-4)
+def starting_ring(final, start_error, tau, start, stop):
+    """Edges of a ring that starts at start, start_error (a share of period) off, and settles with tau."""
+    found, when = [start], start
+    while when < stop:
+        when += (1 / final) * (1 + start_error * math.exp(-(when - start) / tau))
+        found.append(when)
+    return np.array(found[:-1])
 
 
-def test_ring_frequency_refuses_stopped_ring():
-    wave = pulses_wave([1e-9, 3e-9], lambda t: np.full_like(t, 0.27))
+def test_settled_ring_skips_the_start_up():
+    # 5% short periods from 5 ns decaying with 1 ns enter 0.1% about ln(50) = 3.9 ns later
+    wave = ring_wave(starting_ring(4e9, -0.05, 1e-9, 5e-9, 20e-9), lambda t: np.full_like(t, 0.25))
+    found, mean = loop.settled_ring(wave, 0.7)
+    assert 8e-9 < found.time < 9.5e-9
+    assert found.frequency == pytest.approx(4e9, rel=2e-4)
+    assert mean == pytest.approx(0.25, abs=1e-6)
+
+
+def test_settled_ring_mean_vctrl_over_the_stretch_alone():
+    steady = 5e-9 + 250 * PS * np.arange(61)
+    # VCTRL 0.30 V until 10 ns, then 0.25 V: the stretch opens at 5 ns, so the mean weighs both
+    wave = ring_wave(steady, lambda t: np.where(t < 10e-9, 0.30, 0.25))
+    found, mean = loop.settled_ring(wave, 0.7)
+    assert found.time == pytest.approx(5e-9, abs=1 * PS)
+    assert found.frequency == pytest.approx(4e9, rel=1e-4)
+    assert mean == pytest.approx((0.30 * 5 + 0.25 * 10) / 15, abs=2e-4)
+
+
+def test_settled_ring_slow_and_fast_alike():
+    slow, _ = loop.settled_ring(ring_wave(starting_ring(4e9, 0.05, 1e-9, 5e-9, 20e-9), np.zeros_like), 0.7)
+    fast, _ = loop.settled_ring(ring_wave(starting_ring(4e9, -0.05, 1e-9, 5e-9, 20e-9), np.zeros_like), 0.7)
+    assert slow.time == pytest.approx(fast.time, abs=0.3e-9)
+    assert slow.frequency == pytest.approx(4e9, rel=2e-4)
+
+
+def test_settled_ring_refuses_a_ring_still_drifting():
+    wave = ring_wave(starting_ring(4e9, 0.05, 10e-9, 5e-9, 20e-9), lambda t: np.full_like(t, 0.25))
+    with pytest.raises(loop.BenchError, match="did not settle"):
+        loop.settled_ring(wave, 0.7)
+
+
+def test_settled_ring_refuses_a_stopped_ring():
+    wave = ring_wave(5e-9 + 250 * PS * np.arange(10), lambda t: np.full_like(t, 0.25))
     with pytest.raises(loop.BenchError, match="did not start"):
-        loop.ring_frequency(wave, 0.7, 4e-9)
+        loop.settled_ring(wave, 0.7)
+
+
+# CLOSING
+def aligned_with(first, *settled):
+    return {"first": first, "runs": [{"settled": when} for when in settled]}
+
+
+def test_closing_one_cycle_before_the_step_midway_between_comparisons():
+    step_time = 13e-9 + 3 * PERIOD - 0.1e-9
+    assert loop.closing_time(aligned_with(13e-9, 15e-9, 11e-9), step_time) == pytest.approx(20e-9, abs=1e-3 * PS)
+
+
+def test_closing_refuses_a_last_run_settled_after_the_first_edge():
+    # an earlier run may settle after the first edge, the last one may not
+    step_time = 13e-9 + 3 * PERIOD - 0.1e-9
+    with pytest.raises(loop.BenchError, match="first edge"):
+        loop.closing_time(aligned_with(13e-9, 11e-9, 13.5e-9), step_time)
+
+
+@pytest.mark.parametrize("settled", [(18.5e-9, 11e-9, 12e-9), (11e-9, 18.5e-9, 12e-9)])
+def test_closing_refuses_any_run_settled_within_the_margin(settled):
+    # the pumps close at 20 ns, so 18.5 ns leaves 1.5 ns; the latest run counts in either place
+    step_time = 13e-9 + 3 * PERIOD - 0.1e-9
+    with pytest.raises(loop.BenchError, match="would close"):
+        loop.closing_time(aligned_with(13e-9, *settled), step_time)
 
 
 # SETTLING RUN'S TAIL, END AND BOUND
