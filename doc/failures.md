@@ -881,6 +881,31 @@ Figures name the run or bench that showed them.
   The seeds' own ring runs took 448 to 818 s at the lowered priority, and the runs without a
   duty 2092 to 2403 s, inside the bench's 60 minutes.
 
+- **The align runs counted the ring's start-up on the repaired bias.** They read DIVPRE from 4 ns,
+  but every transistor run starts the bias from zero current, and the ring comes within 0.1% of
+  its settled frequency only 9.0, 11.3 and 8.3 ns after EN at tt, ss_hot and ff_cold, after
+  running up to 5% fast at tt and 13% fast at ff_cold. The alignment set VCTRL on that start-up,
+  the closed runs began up to 7% off 4 GHz, and the twin without a step drifted 157.5, 922.7 and
+  189.5 ps (signoff run of commit 90f498e). Fix: the align runs read the ring at CKDIV over its
+  settled stretch alone (`measure.oscillator.settled`, 0.1%, 4-period means, at least 24
+  periods), their reference starts at 13 ns, the alignment runs again until a run lies within
+  0.05% of 4 GHz, and the pumps close at least 2 ns after the latest settled time.
+
+- **The pump and the filter push VP for 20 ns after their start.** The transistor runs start the
+  pump's and the filter's capacitors at their operating point, but their devices (the pump's
+  and the clamps') start from zero and push VP 2.2 mV above VI at 0.5 ns at tt, 0.3 mV at 12 ns
+  and 0.03 mV at 24 ns (second align run of the loop record at tt of commit 4c24a37). The pump and
+  filter alone, started the same way, push 4.6 mV and the filter alone 1.1 mV (trial runs, not
+  recorded). The ring follows VP, so its 4-period mean still rose 0.13% from 11 to 24 ns and the
+  settled stretch opened at 15.86 and 14.87 ns in the second and third align runs. That run was
+  stopped after its third align run: the closed runs' reference would have started at 13.95 ns,
+  before that run's ring settled, which the criterion forbids. The first run's target also took
+  the push for the pumps' floor current (the mean VCTRL over its stretch against VCTRL just
+  before the reference) and left the second run at +0.083% after -0.127%, so a third was needed.
+  Fix: the closed runs' reference starts on the last align run's edges a whole number of
+  reference cycles later, after its ring settled, and the align runs take target and gain
+  against start VCTRL, with which the push repeats. The push itself stays (Open).
+
 ## Loop calculation
 
 - **Phase margin wrapped past -180°.** The margin was taken from `np.angle` at crossover, so a
