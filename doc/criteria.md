@@ -195,7 +195,7 @@ are added here in a commit of their own before the run that judges them.
 
 The loop bench's transistor runs (the align runs and the closed pair) are judged by these numbers.
 
-- The reference's first edge comes at 13 ns, after the bias's start (9.0, 11.3 and 8.3 ns at tt,
+- The align runs' reference starts at 13 ns, after the bias's start (9.0, 11.3 and 8.3 ns at tt,
   ss_hot and ff_cold in the design review, B1).
 - Each align run reads the ring from the rising edges of its d2s output to the prescaler (CKDIV)
   over the settled stretch alone, as `measure.oscillator.settled` finds it with a bound of 0.1%,
@@ -205,9 +205,10 @@ The loop bench's transistor runs (the align runs and the closed pair) are judged
   4 GHz. The closed runs start at that run's VCTRL with the reference moved onto its divider's
   edges. After three align runs without one the bench fails.
 - The closed runs' reference starts after the settled time of the align run that they repeat
-  (the last one). The pumps take their codes at least 2 ns after the latest settled time of
-  every align run, and the step comes one reference cycle after the closing. Otherwise the bench
-  fails.
+  (the last one), on that run's edges moved by a whole number of reference cycles, and at least
+  one comparison (2 ns) before the pumps take their codes. The pumps take their codes at least
+  2 ns after the latest settled time of every align run, and the step comes one reference cycle
+  after the closing. Otherwise the bench fails.
 - The twin without a step stays within 20 ps over its ten cycles. count_error is 0,
   correction_ok is 1, power is at most 12 mW and model agreement at most 20%, each judged as
   before, and lock (the settling run's settled window) is at most 20 ps, at tt, ss_hot and
