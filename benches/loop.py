@@ -33,8 +33,9 @@ TWIN_BOUND = 20e-12
 FIRST_EDGE = 0.3e-9
 SUPPLY_RAMP = 100e-12
 # The transistor runs start the bias from zero current, and the ring holds within 0.1% of its
-# settled frequency only 9.0, 11.3 and 8.3 ns after EN at tt, ss_hot and ff_cold, so their
-# reference starts later (Design failures, Loop and benches).
+# settled frequency only 9.0, 11.3 and 8.3 ns after EN at tt, ss_hot and ff_cold, so the align
+# runs' reference starts later; the closed runs' starts whole cycles later again if their ring
+# settled after it (Design failures, Loop and benches).
 TRANSISTOR_FIRST_EDGE = 13e-9
 # Reference cycles of the align runs, and of the transistor runs before their step
 BEFORE_STEP = 3
@@ -674,15 +675,12 @@ def align(corner, folder, settings, vctrl, kvco, cycles=BEFORE_STEP):
     whose ring lies within ALIGN_SHARE of 4 GHz ends the alignment: the closed runs start at its
     VCTRL and repeat it, so its reference moves onto its own divider's edges. Otherwise the next
     run starts at the VCTRL that the gain asks for, with the reference where that run's divider
-    edges will fall (this run's, stretched to 4 GHz). The gain is taken against the mean VCTRL
-    over the stretch, which is what the ring sees.
+    edges will fall (this run's, stretched to 4 GHz).
 
-    A run repeats the one before it shifted by the change of start VCTRL, the bias's start-up
-    charge on the filter included, so the target is set on the start value. The first run is the
-    exception: its reference falls anywhere on the divider's edges, and the pumps' floor current
-    pulls VCTRL over its count by an amount that a run with the reference on those edges does not
-    repeat, so its target leaves that pull (the mean over the stretch against VCTRL just before
-    the reference's first edge) out.
+    The next run repeats this one shifted by the change of start VCTRL, and the pump's and the
+    filter's start-up push on VP repeats with it, so both the target and the gain are taken
+    against start values. The mean VCTRL over the stretch is only reported: it depends on where
+    the stretch opens, which moves from run to run.
     """
     vdd = spicerun.corners()[corner]["vdd"]
     stop = TRANSISTOR_FIRST_EDGE + cycles * PERIOD - 0.1e-9
@@ -704,8 +702,8 @@ def align(corner, folder, settings, vctrl, kvco, cycles=BEFORE_STEP):
                      "periods": ring.periods, "mean": seen, "first": first})
 
         # The ring slows as VCTRL rises; from the second run on the gain is the one just seen.
-        if len(runs) >= 2 and abs(runs[-1]["mean"] - runs[-2]["mean"]) > 0.1e-3:
-            seen_gain = (runs[-2]["hz"] - runs[-1]["hz"]) / (runs[-1]["mean"] - runs[-2]["mean"])
+        if len(runs) >= 2 and abs(runs[-1]["vctrl"] - runs[-2]["vctrl"]) > 0.1e-3:
+            seen_gain = (runs[-2]["hz"] - runs[-1]["hz"]) / (runs[-1]["vctrl"] - runs[-2]["vctrl"])
             if kvco / 2 <= seen_gain <= 2 * kvco:
                 kvco = seen_gain
         refp = pulse_edges(wave, "xtop.refp", vdd)
@@ -714,17 +712,11 @@ def align(corner, folder, settings, vctrl, kvco, cycles=BEFORE_STEP):
             raise BenchError(f"run {name}: {len(divp)} DIVP pulses, the divider did not start")
         error = ring.frequency / OUTPUT_HZ - 1
         done = abs(error) <= ALIGN_SHARE
-        pull = 0.0
-        if attempt == 0:
-            trace = wave["v(xtop.vctrl)"]
-            before = (trace.time >= first - 1e-9) & (trace.time <= first)
-            pull = seen - float(np.mean(trace.value[before]))
-        target = vctrl if done else vctrl + (ring.frequency - OUTPUT_HZ) / kvco + pull
+        target = vctrl if done else vctrl + (ring.frequency - OUTPUT_HZ) / kvco
         stretched = divp if done else divp[0] + (divp - divp[0]) * ring.frequency / OUTPUT_HZ
         offset = divider_offset(refp, stretched)
         print(f"run {name}: ring settled from {ring.time * 1e9:.2f} ns, {ring.frequency / 1e9:.5f} GHz ({error:+.3%})"
               f" over {ring.periods} periods, start VCTRL {vctrl:.5f} V, mean {seen:.5f} V"
-              + (f" (floor's pull {pull * 1e3:+.3f} mV)" if attempt == 0 else "")
               + (f"; within {ALIGN_SHARE:.2%} of 4 GHz" if done
                  else f"; Kvco {kvco / 1e9:.2f} GHz/V, next start VCTRL {target:.5f} V")
               + f"; reference moved {offset * 1e12:+.1f} ps", flush=True)
@@ -752,40 +744,42 @@ def transistor_runs(corner, folder, settings, aligned, cycles=10, before=BEFORE_
     first = aligned["first"]
     step_time = first + before * PERIOD - 0.1e-9
     stop = step_time + cycles * PERIOD
-    close = closing_time(aligned, step_time)
+    start, close = closed_timing(aligned, step_time)
     initial = dict(filter_state(aligned["vctrl"], aligned["vctrl"], vdd), **KICK)
     initial.update(pump_state(corner, folder, settings, "pump_transistor", aligned["vctrl"])[0])
     closing = dict(settings, close=close)
     decks = {}
     for name, size in (("transistor", -STEP), ("transistor_nostep", 0.0)):
         decks[name] = loop_deck("Gusedge loop on transistors from lock", corner, folder, closing,
-                                reference_edges(first, stop, step_time=step_time, step=size), stop, False,
+                                reference_edges(start, stop, step_time=step_time, step=size), stop, False,
                                 initial, TRANSISTOR_MAX_STEP)
     with ThreadPoolExecutor(2) as pool:
         done = dict(zip(decks, pool.map(lambda name: simulate(name, decks[name], folder), decks)))
     (wave, cost), (twin, twin_cost) = done["transistor"], done["transistor_nostep"]
-    return dict(judge(corner, settings, wave, twin, step_time, cycles), cost=[cost, twin_cost], first=first,
+    return dict(judge(corner, settings, wave, twin, step_time, cycles), cost=[cost, twin_cost], first=start,
                 close=close, settled=max(run["settled"] for run in aligned["runs"]))
 
 
-def closing_time(aligned, step_time):
-    """When the pumps take their codes: one reference cycle before the step, midway between
-    comparisons. The closed runs repeat the last align run, so the reference's first edge must
-    come after that run's settled time, and the closing at least CLOSE_MARGIN after the latest
-    settled time of every align run.
+def closed_timing(aligned, step_time):
+    """The closed runs' first reference edge and the time the pumps take their codes.
 
+    The closed runs repeat the last align run, and their reference lies on its edges from the
+    first rising one after that run's ring settled. The pumps take their codes one reference cycle
+    before the step, midway between comparisons, which must come at least CLOSE_MARGIN after the
+    latest settled time of every align run and a comparison after the reference's first edge.
     Closed from the start, the ring's own start-up kicked the loop 30 ps off before the step.
     """
     close = step_time - PERIOD - 0.9e-9
-    latest = max(run["settled"] for run in aligned["runs"])
     last = aligned["runs"][-1]["settled"]
-    if aligned["first"] < last:
-        raise BenchError(f"the reference's first edge at {aligned['first'] * 1e9:.2f} ns comes before the last"
-                         f" align run's ring settled ({last * 1e9:.2f} ns)")
+    latest = max(run["settled"] for run in aligned["runs"])
+    start = aligned["first"] + max(0, math.ceil((last - aligned["first"]) / PERIOD)) * PERIOD
     if close < latest + CLOSE_MARGIN:
         raise BenchError(f"the pumps would close at {close * 1e9:.2f} ns, under {CLOSE_MARGIN * 1e9:g} ns after the"
                          f" align runs' ring settled ({latest * 1e9:.2f} ns)")
-    return close
+    if start + PERIOD / 2 > close:
+        raise BenchError(f"the reference would start at {start * 1e9:.2f} ns, after the last align run's ring settled"
+                         f" ({last * 1e9:.2f} ns), under a comparison before the pumps close at {close * 1e9:.2f} ns")
+    return start, close
 
 
 def judge(corner, settings, wave, twin, step_time, cycles):

@@ -428,29 +428,41 @@ def test_settled_ring_refuses_a_stopped_ring():
         loop.settled_ring(wave, 0.7)
 
 
-# CLOSING
+# CLOSED RUNS' TIMING
 def aligned_with(first, *settled):
     return {"first": first, "runs": [{"settled": when} for when in settled]}
 
 
-def test_closing_one_cycle_before_the_step_midway_between_comparisons():
-    step_time = 13e-9 + 3 * PERIOD - 0.1e-9
-    assert loop.closing_time(aligned_with(13e-9, 15e-9, 11e-9), step_time) == pytest.approx(20e-9, abs=1e-3 * PS)
+STEP_TIME = 13.2e-9 + 3 * PERIOD - 0.1e-9
 
 
-def test_closing_refuses_a_last_run_settled_after_the_first_edge():
-    # an earlier run may settle after the first edge, the last one may not
-    step_time = 13e-9 + 3 * PERIOD - 0.1e-9
-    with pytest.raises(loop.BenchError, match="first edge"):
-        loop.closing_time(aligned_with(13e-9, 11e-9, 13.5e-9), step_time)
+def test_closed_runs_keep_the_reference_of_a_ring_settled_before_it():
+    start, close = loop.closed_timing(aligned_with(13.2e-9, 15e-9, 11e-9), STEP_TIME)
+    assert start == pytest.approx(13.2e-9, abs=1e-3 * PS)
+    # one reference cycle before the step, midway between comparisons
+    assert close == pytest.approx(20.2e-9, abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("settled, start", [(13.3e-9, 17.2e-9), (17.1e-9, 17.2e-9), (17.3e-9, 21.2e-9)])
+def test_closed_runs_start_the_reference_whole_cycles_later(settled, start):
+    step_time = 13.2e-9 + 5 * PERIOD - 0.1e-9
+    found, _ = loop.closed_timing(aligned_with(13.2e-9, 11e-9, settled), step_time)
+    assert found == pytest.approx(start, abs=1e-3 * PS)
+
+
+def test_closed_runs_refuse_a_reference_under_a_comparison_before_closing():
+    # settled at 16.5 ns: the reference would start at 17.2 ns, 3 ns before the pumps close at 20.2 ns
+    assert loop.closed_timing(aligned_with(13.2e-9, 16.5e-9), STEP_TIME)[0] == pytest.approx(17.2e-9, abs=1e-3 * PS)
+    step_time = 13.2e-9 + 2 * PERIOD - 0.1e-9
+    with pytest.raises(loop.BenchError, match="under a comparison"):
+        loop.closed_timing(aligned_with(13.2e-9, 13.5e-9), step_time)
 
 
 @pytest.mark.parametrize("settled", [(18.5e-9, 11e-9, 12e-9), (11e-9, 18.5e-9, 12e-9)])
-def test_closing_refuses_any_run_settled_within_the_margin(settled):
-    # the pumps close at 20 ns, so 18.5 ns leaves 1.5 ns; the latest run counts in either place
-    step_time = 13e-9 + 3 * PERIOD - 0.1e-9
+def test_closed_runs_refuse_any_align_run_settled_within_the_margin(settled):
+    # the pumps close at 20.2 ns, so 18.5 ns leaves 1.7 ns; the latest run counts in either place
     with pytest.raises(loop.BenchError, match="would close"):
-        loop.closing_time(aligned_with(13e-9, *settled), step_time)
+        loop.closed_timing(aligned_with(13.2e-9, *settled), STEP_TIME)
 
 
 # SETTLING RUN'S TAIL, END AND BOUND
