@@ -115,7 +115,7 @@ PUMP_RECORDS := $(CORNERS:%=record-pump-%)
 pump-record:
 	$(MAKE) -k $(PUMP_RECORDS)
 
-# The loop bench at one corner, 16 to 22 minutes on two cores with LOOP_JOBS=2, which keeps at most
+# The loop bench at one corner, 19 to 27 minutes on two cores with LOOP_JOBS=2, which keeps at most
 # two ngspice runs going at once; tt also draws the lock plot.
 LOOP_JOBS ?=
 LOOP_RECORDS := $(CORNERS:%=record-loop-%)

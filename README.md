@@ -77,10 +77,13 @@ at its own PRESET operating point, holds PRESET for the 16-cycle confirming coun
 and runs until it has settled: it halts every 16 ns, and ends once the pair-mean error's drift
 over the last 32 comparisons leaves at most 1 ps of tail on the filter's zero (Acceptance
 criteria, Settled lock). A run that has not settled 3 R1*C1 after the slew fails the bench. Runs `transistor` and `transistor_nostep` are every block on transistors, with the
-pump started at its idle operating point: after two short runs that put the ring on 4 GHz and
-the reference on the divider's predicted edges, the loop closes and ten reference cycles follow,
-one run with a 50 ps reference step and its twin without. They run beside the settling run. The
-bench fails a corner whose twin leaves 20 ps.
+pump started at its idle operating point. Short align runs with the pumps at code 0 come first.
+Each reads the ring only over its settled stretch, after the bias's start from zero current,
+and they repeat until one puts the ring within 0.05% of 4 GHz (two or three runs, 25 ns each).
+The closed runs repeat that run with the reference on its divider's edges, close the loop and
+follow ten reference cycles, one run with a 50 ps reference step and its twin without. They run
+beside the settling run. The bench fails a corner whose ring does not settle, or whose twin
+leaves 20 ps.
 
 ## Use
 

@@ -145,7 +145,11 @@ R1·C1·Ip/(Ip + Ii) (126 ns at tt). A run that has not settled 3 R1·C1 after t
 is the largest pair mean of that settled window, and the settled offset is its mean. With the
 first pump (loop records of commits 5fb93b9, bc93d09 and 963c395) the runs settled at 730, 878
 and 418 ns at tt, ss_hot and ff_cold, with a settled offset of -3.46, -2.84 and +3.02 ps and
-lock at 3.79, 3.04 and 3.89 ps. The run stopped at a fixed time before, and its 18.3 ps at tt was
+lock at 3.79, 3.04 and 3.89 ps. On the repaired bias (loop records of commits 95d0154, 22efa16
+and 4c74287) they settled at 606, 934 and 454 ns after the release, with settled offsets of
+-2.43, -2.04 and +0.90 ps and lock at 2.93, 2.24 and 1.73 ps. Those records' transistor runs
+held the twin within 9.2, 12.0 and 6.5 ps, drew 2.43, 1.51 and 3.13 mW and met the model within
+3.59, 7.14 and 3.32% of the step. The run stopped at a fixed time before, and its 18.3 ps at tt was
 the tail (Design failures, Loop and benches). The lock plot below is from the tt record of commit
 5fb93b9, on the first pump.
 

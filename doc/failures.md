@@ -1061,17 +1061,18 @@ Figures name the run or bench that showed them.
 
 - **The repaired bias fails three benches in the signoff run.** The clean-clone CI of commit
   90f498e ended SIGNOFF FAIL in 3288 s (table in `doc/runs/signoff_bias_table.md`).
-  - The loop bench's transistor runs do not start in lock. The twin without a step drifts
-    157.5, 922.7 and 189.5 ps over ten cycles at tt, ss_hot and ff_cold, against 20 ps. The
-    settled lock held (2.93, 2.24 and 2.22 ps) and the align runs put the ring within 0.2% of
-    4 GHz. A drift of 0.5 to 4.6% of frequency in the ten cycles points at the bias in the whole
-    transistor loop (its 500 fF node settling after the runs' operating point, or the pump
-    reference that VBN now sets), but the cause is not found. The transistor runs start with
-    `uic`, setting only the filter's and pump's capacitors, so the bias starts from zero
-    current in every run. Starting the bias's 500 fF capacitor at 0.145 V did not help: in a
-    trial run of the ss_hot twin deck the error still ran from +544 to -891 ps (against +2675
-    to -923 ps), so the slow node alone is not the cause. The twin's errors swing by hundreds of
-    picoseconds and return, which looks like a loop reacquiring rather than a steady offset.
+  - The loop bench's transistor runs did not start in lock (the twin drifted 157.5, 922.7 and
+    189.5 ps). Cause: the align runs counted the ring's start-up, since the bias starts from
+    zero current in every transistor run and the ring settles only 8 to 11 ns after EN (design
+    review, B1). Mended (Loop and benches): the align runs read the settled ring and repeat
+    until it lies within 0.05% of 4 GHz, and the closed runs close after it. The twin then held
+    within 9.2 ps at tt and 12.0 ps at ss_hot (loop records of commits 95d0154 and 22efa16),
+    and 6.5 ps at ff_cold (loop record of commit 4c74287, with the settled ring windows of the
+    oscillator and model runs merged), with count error 0, correction 1 and model agreement of
+    3.59, 7.14 and 3.32% at the three corners. Still open: the pump's and the filter's devices start from zero and push VP
+    for about 20 ns, so the align runs' ring settles only at 14.6 to 15.9 ns and every
+    transistor run is 12.7 ns longer than on the first bias. Starting those devices at their
+    operating point would shorten the runs.
   - The model bench at ff_cold stops on its ring sweep at band 4 and VDD - VCTRL 0.345 V, the
     outer preset level below the usable range, whose periods spread 1.55% in the window. The
     window counted the bias's recovery (design review, B3): the ring leaves its balanced
