@@ -910,6 +910,31 @@ Figures name the run or bench that showed them.
   The seeds' own ring runs took 448 to 818 s at the lowered priority, and the runs without a
   duty 2092 to 2403 s, inside the bench's 60 minutes.
 
+- **The align runs counted the ring's start-up on the repaired bias.** They read DIVPRE from 4 ns,
+  but every transistor run starts the bias from zero current, and the ring comes within 0.1% of
+  its settled frequency only 9.0, 11.3 and 8.3 ns after EN at tt, ss_hot and ff_cold, after
+  running up to 5% fast at tt and 13% fast at ff_cold. The alignment set VCTRL on that start-up,
+  the closed runs began up to 7% off 4 GHz, and the twin without a step drifted 157.5, 922.7 and
+  189.5 ps (signoff run of commit 90f498e). Fix: the align runs read the ring at CKDIV over its
+  settled stretch alone (`measure.oscillator.settled`, 0.1%, 4-period means, at least 24
+  periods), their reference starts at 13 ns, the alignment runs again until a run lies within
+  0.05% of 4 GHz, and the pumps close at least 2 ns after the latest settled time.
+
+- **The pump and the filter push VP for 20 ns after their start.** The transistor runs start the
+  pump's and the filter's capacitors at their operating point, but their devices (the pump's
+  and the clamps') start from zero and push VP 2.2 mV above VI at 0.5 ns at tt, 0.3 mV at 12 ns
+  and 0.03 mV at 24 ns (second align run of the loop record at tt of commit 4c24a37). The pump and
+  filter alone, started the same way, push 4.6 mV and the filter alone 1.1 mV (trial runs, not
+  recorded). The ring follows VP, so its 4-period mean still rose 0.13% from 11 to 24 ns and the
+  settled stretch opened at 15.86 and 14.87 ns in the second and third align runs. That run was
+  stopped after its third align run: the closed runs' reference would have started at 13.95 ns,
+  before that run's ring settled, which the criterion forbids. The first run's target also took
+  the push for the pumps' floor current (the mean VCTRL over its stretch against VCTRL just
+  before the reference) and left the second run at +0.083% after -0.127%, so a third was needed.
+  Fix: the closed runs' reference starts on the last align run's edges a whole number of
+  reference cycles later, after its ring settled, and the align runs take target and gain
+  against start VCTRL, with which the push repeats. The push itself stays (Open).
+
 ## Loop calculation
 
 - **Phase margin wrapped past -180°.** The margin was taken from `np.angle` at crossover, so a
@@ -1065,17 +1090,18 @@ Figures name the run or bench that showed them.
 
 - **The repaired bias fails three benches in the signoff run.** The clean-clone CI of commit
   90f498e ended SIGNOFF FAIL in 3288 s (table in `doc/runs/signoff_bias_table.md`).
-  - The loop bench's transistor runs do not start in lock. The twin without a step drifts
-    157.5, 922.7 and 189.5 ps over ten cycles at tt, ss_hot and ff_cold, against 20 ps. The
-    settled lock held (2.93, 2.24 and 2.22 ps) and the align runs put the ring within 0.2% of
-    4 GHz. A drift of 0.5 to 4.6% of frequency in the ten cycles points at the bias in the whole
-    transistor loop (its 500 fF node settling after the runs' operating point, or the pump
-    reference that VBN now sets), but the cause is not found. The transistor runs start with
-    `uic`, setting only the filter's and pump's capacitors, so the bias starts from zero
-    current in every run. Starting the bias's 500 fF capacitor at 0.145 V did not help: in a
-    trial run of the ss_hot twin deck the error still ran from +544 to -891 ps (against +2675
-    to -923 ps), so the slow node alone is not the cause. The twin's errors swing by hundreds of
-    picoseconds and return, which looks like a loop reacquiring rather than a steady offset.
+  - The loop bench's transistor runs did not start in lock (the twin drifted 157.5, 922.7 and
+    189.5 ps). Cause: the align runs counted the ring's start-up, since the bias starts from
+    zero current in every transistor run and the ring settles only 8 to 11 ns after EN (design
+    review, B1). Mended (Loop and benches): the align runs read the settled ring and repeat
+    until it lies within 0.05% of 4 GHz, and the closed runs close after it. The twin then held
+    within 9.2 ps at tt and 12.0 ps at ss_hot (loop records of commits 95d0154 and 22efa16),
+    and 6.5 ps at ff_cold (loop record of commit 4c74287, with the settled ring windows of the
+    oscillator and model runs merged), with count error 0, correction 1 and model agreement of
+    3.59, 7.14 and 3.32% at the three corners. Still open: the pump's and the filter's devices start from zero and push VP
+    for about 20 ns, so the align runs' ring settles only at 14.6 to 15.9 ns and every
+    transistor run is 12.7 ns longer than on the first bias. Starting those devices at their
+    operating point would shorten the runs.
   - The model bench at ff_cold stops on its ring sweep at band 4 and VDD - VCTRL 0.345 V, the
     outer preset level below the usable range, whose periods spread 1.55% in the window.
   - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias). The pump has
