@@ -371,7 +371,54 @@ def controls(settings, vdd):
 def saved_vectors(settle):
     saved = ["v(xtop.refp)", "v(xtop.pr)", "v(xtop.pf)", "v(xtop.divp)", "v(xtop.vctrl)", "v(xtop.vi)",
              "v(xtop.vp)", "v(divpre)", "v(phok)", "i(vdd)"]
-    return saved if settle else saved + ["v(xtop.ckdiv)"]
+    if settle:
+        return saved
+    return saved + ["v(xtop.ckdiv)"] + [f"i(v.xtop.vsupply_{group})" for group in SUPPLY_GROUPS]
+
+
+# SUPPLY BY BLOCK
+# The transistor runs give each group of top's instances its own 0 V source from VDD, so the twin
+# reads the power of every block as well as the total.
+SUPPLY_GROUPS = {
+    "refpath": ("xced_r", "xced_f", "xpgen_r", "xpgen_f", "xpmerge"),
+    "divpath": ("xdivinv", "xced_d", "xpgen_d", "xpmerge_d"),
+    "pfd": ("xpfd",),
+    "cp": ("xcp",),
+    "lpf": ("xlpf",),
+    "bias": ("xbias",),
+    "ring": ("xring",),
+    "divider": ("xd2s_div", "xpresc", "xswallow", "xmodeinv", "xtoggle"),
+    "output": ("xd2s_out", "xoutbuf"),
+}
+
+
+def supplied_top(folder, path=None):
+    """spice/top.sp with every instance's VDD on its group's own source; an instance in no group raises."""
+    text = pathlib.Path(path or ROOT / "spice" / "top.sp").read_text()
+    group_of = {name: group for group, names in SUPPLY_GROUPS.items() for name in names}
+    lines, seen, current = [], set(), None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            current = fields[0].lower()
+            if current not in group_of:
+                raise BenchError(f"spice/top.sp: instance {current} belongs to no supply group")
+            seen.add(current)
+        elif not line.startswith("+"):
+            current = None
+        if current is not None:
+            line = " ".join(fields[:1] + [f"vdd_{group_of[current]}" if node == "VDD" else node
+                                          for node in fields[1:]])
+        lines.append(line)
+    missing = set(group_of) - seen
+    if missing:
+        raise BenchError(f"spice/top.sp: instances {sorted(missing)} not found")
+    end = max(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    lines[end:end] = [f"vsupply_{group} VDD vdd_{group} 0" for group in SUPPLY_GROUPS]
+    target = pathlib.Path(folder) / "top_supplied.sp"
+    target.write_text("* spice/top.sp with a supply source for each group of blocks (benches/loop.py)\n"
+                      + "\n".join(lines) + "\n")
+    return target
 
 
 def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initial, max_step, options="method=trap",
@@ -391,7 +438,7 @@ def loop_deck(title, corner, folder, settings, clock_edges, stop, settle, initia
         lines += [f".include {cells}", f".include {BEHAV / 'oscdiv.sp'}", f".include {settings['oscdiv_table']}",
                   f".include {settling_top(folder)}"]
     else:
-        lines += [f".include {cells}", spicerun.parent("ring").strip(), spicerun.parent("top").strip()]
+        lines += [f".include {cells}", spicerun.parent("ring").strip(), f".include {supplied_top(folder)}"]
     # Every node starts at 0 V (uic) and the supply ramps from 0 in 100 ps: a start at full supply
     # stopped ff_cold's first steps with 'timestep too small'.
     lines += ["", "* SUPPLY AND CONTROLS", f"Vdd VDD 0 pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {{vdd}})"]
@@ -811,9 +858,15 @@ def judge(corner, settings, wave, twin, step_time, cycles):
     judged = closed.correction(extra, moved, predicted)
 
     power = closed.power(twin["i(vdd)"], vdd, stop - 2 * PERIOD, stop)
+    # each group's source takes its current in, so its power is the negative of the reading
+    blocks = {}
+    for group in SUPPLY_GROUPS:
+        trace = twin[f"i(v.xtop.vsupply_{group})"]
+        blocks[group] = closed.power(waveform.Trace(trace.time, -trace.value), vdd, stop - 2 * PERIOD, stop)
     after = quiet.time > step_time
     return {"count_error": count_error, "counts": counts, "correction": judged, "extra": extra,
-            "power_mw": power * 1e3, "twin_drift_ps": drift * 1e12, "twin_start_ps": float(quiet.error[after][0]) * 1e12,
+            "power_mw": power * 1e3, "block_mw": {group: value * 1e3 for group, value in blocks.items()},
+            "twin_drift_ps": drift * 1e12, "twin_start_ps": float(quiet.error[after][0]) * 1e12,
             "twin_end_ps": float(quiet.error[after][-1]) * 1e12, "i_int": i_int, "c1": c1,
             "errors": errors, "twin_errors": quiet, "step_time": step_time, "stop": stop}
 
@@ -1087,6 +1140,9 @@ def main(argv=None):
     runs["correction_ok"] = "transistor and transistor_nostep"
     say("run transistor_nostep: supply power over the last two reference cycles")
     say(f"power_mw = {check['power_mw']:.4f}")
+    say("run transistor_nostep: power by block, mW: " + ", ".join(f"{group} {value:.4f}"
+                                                               for group, value in check["block_mw"].items())
+        + f"; sum {sum(check['block_mw'].values()):.4f}")
     runs["power_mw"] = "transistor_nostep"
     figures = {"lock_error_ps": settle["lock_error_ps"], "count_error": check["count_error"],
                "correction_ok": int(judged.ok), "power_mw": check["power_mw"], "model_error_pct": None}

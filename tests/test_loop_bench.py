@@ -714,3 +714,31 @@ def test_merging_keeps_the_total_fins():
 
     joined = CELLS.replace("l=20n\n+ nfin=1", "l=20n nfin=1")
     assert fins(spicerun.merged_parallel(CELLS)) == fins(joined) == 8
+
+
+# SUPPLY BY BLOCK
+def test_supplied_top_puts_every_instance_on_its_group_source(tmp_path):
+    text = loop.supplied_top(tmp_path).read_text()
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert instances and all("VDD" not in fields for fields in instances)
+    assert "xbias vctrl EN vbp vbn vdd_bias VSS bias" in text
+    assert "+ PRESET PSEL0 PSEL1 PSEL2 vi vp vdd_cp VSS cp" in text
+    for group in loop.SUPPLY_GROUPS:
+        assert f"vsupply_{group} VDD vdd_{group} 0" in text
+    assert text.index("vsupply_output") < text.index(".ends top")
+
+
+def test_supplied_top_refuses_an_instance_in_no_group(tmp_path):
+    top = tmp_path / "top.sp"
+    original = (loop.ROOT / "spice" / "top.sp").read_text()
+    top.write_text(original.replace(".ends top", "xspare a b VDD VSS inverter\n.ends top"))
+    with pytest.raises(loop.BenchError, match="xspare"):
+        loop.supplied_top(tmp_path, top)
+
+
+def test_supplied_top_refuses_a_missing_instance(tmp_path):
+    top = tmp_path / "top.sp"
+    original = (loop.ROOT / "spice" / "top.sp").read_text()
+    top.write_text("\n".join(line for line in original.splitlines() if not line.startswith("xoutbuf")))
+    with pytest.raises(loop.BenchError, match="xoutbuf"):
+        loop.supplied_top(tmp_path, top)
