@@ -118,15 +118,25 @@ def filter_values(corner):
 def operating_point(corner, folder):
     """Band, VCTRL, Kvco and the band's curve for 4 GHz from the oscillator bench at this corner.
 
-    The band table picks the band; the eight preset levels in that band then give the curve
-    near 4 GHz and the two outer counts that the logic's calibration would see.
+    Every band is run at the two outer preset levels, and the band is the one that the logic's
+    calibration chooses from those counts. The eight preset levels in that band then give the
+    curve near 4 GHz.
     """
     where = None if spicerun.under_signoff() else corner
+    outer = (codes.PRESET_VSG[codes.PSEL_SLOWEST], codes.PRESET_VSG[codes.PSEL_FASTEST])
     # Four ring runs at once: these runs start the longest chain of a signoff run, so they take
     # more than the bench's own core for their few minutes.
-    results = vco.band_table(corner=where, folder=folder / "vco", jobs=OPERATING_POINT_JOBS)
-    band, margin = vco.best_band(vco.bands_of(results), OUTPUT_HZ)
-    points = [vco.Point(band.band, vsg) for vsg in codes.PRESET_VSG]
+    ends = vco.sweep([vco.Point(band, vsg) for band in range(vco.BANDS) for vsg in outer], folder / "vco", "ends",
+                     where, None, jobs=OPERATING_POINT_JOBS)
+    counts = {}
+    for band in range(vco.BANDS):
+        own = {round(result.point.vsg, 6): result.frequency for result in ends if result.point.band == band}
+        counts[band] = tuple(cal.count(own[round(vsg, 6)], N, cal.COLD_WINDOW) for vsg in outer)
+    chosen = cal.choose(counts, cal.target_count(cal.COLD_WINDOW))
+    if chosen is None:
+        raise BenchError(f"no band's outer counts bracket {cal.target_count(cal.COLD_WINDOW)}: {counts}")
+    band = chosen[0]
+    points = [vco.Point(band, vsg) for vsg in codes.PRESET_VSG]
     own = sorted(vco.sweep(points, folder / "vco", "lockband", where, None, jobs=OPERATING_POINT_JOBS),
                  key=lambda r: r.vctrl)
     vctrl = np.array([r.vctrl for r in own])
@@ -137,14 +147,14 @@ def operating_point(corner, folder):
     roots = [root.real for root in (np.poly1d(fit) - OUTPUT_HZ).roots
              if abs(root.imag) < 1e-12 and vctrl.min() <= root.real <= vctrl.max()]
     if len(roots) != 1:
-        raise BenchError(f"band {band.band}: {len(roots)} VCTRL values give 4 GHz")
+        raise BenchError(f"band {band}: {len(roots)} VCTRL values give 4 GHz")
     lock = float(roots[0])
     kvco = abs(float(np.polyval(np.polyder(fit), lock)))
     # The behavioural oscillator reads VBP, which the bias generator holds a few mV off VCTRL.
     curve = [(r.vctrl + r.vbp_error, r.frequency) for r in own]
     # slowest level first, as PRESET_VSG
     level_hz = [r.frequency for r in sorted(own, key=lambda r: r.point.vsg)]
-    return {"band": band.band, "margin": margin, "vctrl": lock, "kvco": kvco, "curve": curve, "level_hz": level_hz}
+    return {"band": band, "counts": counts[band], "vctrl": lock, "kvco": kvco, "curve": curve, "level_hz": level_hz}
 
 
 def logic_choice(level_hz):
@@ -1069,7 +1079,8 @@ def main(argv=None):
         started = time.time()
         best = operating_point(corner, folder)
         choice = logic_choice(best["level_hz"])
-        say(f"run vco: band {best['band']} (margin {best['margin']:.1%}), VCTRL for 4 GHz {best['vctrl']:.4f} V,"
+        say(f"run vco: band {best['band']} as the logic chooses it from every band's outer counts"
+            f" {best['counts'][0]} and {best['counts'][1]}, VCTRL for 4 GHz {best['vctrl']:.4f} V,"
             f" Kvco {best['kvco'] / 1e9:.2f} GHz/V; counts at PSEL 0 and 7 over {cal.COLD_WINDOW} cycles"
             f" {choice['counts'][0]} and {choice['counts'][1]}: PSEL {choice['psel']} (confirmed at"
             f" {', '.join(map(str, choice['tried']))}), ICPI {choice['icpi']},"
