@@ -101,6 +101,12 @@ $(filter record-refpath-%,$(BENCH_RECORDS)): record-refpath-%:
 $(filter record-model-%,$(BENCH_RECORDS)): record-model-%:
 	$(call record,model,$*,$(PYTHON) benches/model.py --corner $* --folder build/model/$*)
 
+# The transient check of the model's bias lag at the top of the usable range, about 4 minutes.
+LAGCHECK_RECORDS := $(CORNERS:%=record-lagcheck-%)
+.PHONY: $(LAGCHECK_RECORDS)
+$(LAGCHECK_RECORDS): record-lagcheck-%:
+	$(call record,lagcheck,$*,$(PYTHON) benches/model.py --corner $* --folder build/model/$* --lag-check 0.50)
+
 # Each refskew run keeps two ngspice processes busy.
 REFSKEW_RECORDS := $(CORNERS:%=record-refskew-%)
 .PHONY: $(REFSKEW_RECORDS)

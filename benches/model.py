@@ -1,4 +1,5 @@
 import argparse
+import cmath
 import concurrent.futures
 import json
 import math
@@ -39,6 +40,37 @@ CONFIRM_S = cal.CONFIRM_WINDOW * loop.REFERENCE_PERIOD
 SETTLE_BOUND_S = 20e-12
 RUN_S = {True: 3e-6, False: 5e-6}
 HOLD = 32  # comparison pairs in bound at the end of the run
+
+# BIAS LAG CHECK
+# The transient's ring must agree with the one pole fitted to the AC response at the same level.
+CHECK_PHASE_DEG = 3.0
+CHECK_GAIN_DB = 0.3
+
+
+def lag_check(corner, folder, vsg, band):
+    """Printed lines and misses of the transient check against the AC fit at VDD - VCTRL vsg."""
+    table = measured.bias_lag(corner, folder)
+    vctrl = measured.corner_values(corner)["vdd"] - vsg
+    tau = float(np.interp(vctrl, table["vctrl"], table["tau_s"]))
+    found = measured.lag_check(corner, folder, vsg, band)
+    lines, missed = [], []
+    poles = [1 / (1 + 2j * math.pi * hz * tau) for hz in measured.CHECK_HZ]
+    for hz, ring, bias, pole in zip(measured.CHECK_HZ, found["ring"], found["bias"], poles):
+        lines.append(f"{hz / 1e6:g} MHz: ring {abs(ring) / 1e9:.3f} GHz/V at {math.degrees(cmath.phase(ring)):.2f} deg,"
+                     f" VBP {abs(bias):.4f} at {math.degrees(cmath.phase(bias)):.2f} deg;"
+                     f" the AC fit's pole ({tau * 1e9:.2f} ns) {math.degrees(cmath.phase(pole)):.2f} deg")
+        error = math.degrees(cmath.phase(ring / pole))
+        if abs(error) > CHECK_PHASE_DEG:
+            missed.append(f"ring phase at {hz / 1e6:g} MHz {error:+.2f} deg off the AC fit")
+    gain = 20 * math.log10(abs(found["ring"][1] / found["ring"][0]))
+    expected = 20 * math.log10(abs(poles[1] / poles[0]))
+    lines.append(f"ring gain at {measured.CHECK_HZ[1] / 1e6:g} MHz over {measured.CHECK_HZ[0] / 1e6:g} MHz"
+                 f" {gain:.3f} dB, the AC fit's {expected:.3f} dB")
+    if abs(gain - expected) > CHECK_GAIN_DB:
+        missed.append(f"ring gain ratio {gain - expected:+.3f} dB off the AC fit")
+    lines.append(f"mean ring frequency {found['mean_hz'] / 1e9:.4f} GHz, band {band}")
+    return lines, missed
+
 
 # RTL SETTLING
 LOGIC_BENCH = ROOT / "tests" / "logic"
@@ -94,9 +126,13 @@ def lock_point(curve, n):
 NO_LOCK = (99.0, 0.0, 999e6)
 
 
-def closed_cases(parameters, mode_de, log):
-    """Worst peaking, lowest and highest bandwidth over ratios, duty, R/C and pump error."""
+def closed_cases(parameters, mode_de, log, bias_lag=True):
+    """Worst peaking, lowest and highest bandwidth over ratios, duty, R/C and pump error.
+
+    bias_lag=False drops the bias's lag from the ring, for comparison only.
+    """
     worst = {"peaking": (-1.0, None), "low": (math.inf, None), "high": (-math.inf, None)}
+    lagged = "" if bias_lag else ", without the bias's lag"
     for r_abs, c_abs in COMBINATIONS:
         r_scale, c_scale = r_abs / parameters["rscale"], c_abs / parameters["cscale"]
         curves = loop.ring_table(parameters, c_scale)
@@ -107,14 +143,15 @@ def closed_cases(parameters, mode_de, log):
                     raise BenchError(f"no band brackets N {n} at R x{r_abs} C x{c_abs}")
                 band, _, icpi, icpp = choice
                 vctrl = lock_point(curves[band], n)
+                place = f"VDD - VCTRL {parameters['vdd'] - vctrl:.3f} V, lag {response.lag_at(parameters, vctrl) * 1e9:.2f} ns"
                 for duty in DUTIES:
                     for pump_scale in PUMP_ERRORS:
                         case = (f"N {n}, band {band}, ICPI {icpi}, ICPP {icpp}, duty {duty:.2f}, R x{r_abs}, "
-                                f"C x{c_abs}, pumps x{pump_scale}")
+                                f"C x{c_abs}, pumps x{pump_scale}, {place}{lagged}")
                         try:
                             peaking, bandwidth = response.closed_loop(
                                 parameters, band, vctrl, icpi, icpp, n, mode_de, duty=duty, r_scale=r_scale,
-                                c_scale=c_scale, pump_scale=pump_scale)
+                                c_scale=c_scale, pump_scale=pump_scale, bias_lag=bias_lag)
                             log.append(f"{case}: {peaking:.3f} dB, {bandwidth / 1e6:.2f} MHz")
                             keep_worst(worst, "peaking", peaking, case, larger=True)
                             keep_worst(worst, "low", bandwidth, case, larger=False)
@@ -139,8 +176,25 @@ def continuous_check(parameters, mode_de, n=8):
     kvco = (loop.ring_hz(vctrl - 1e-3, curve) - loop.ring_hz(vctrl + 1e-3, curve)) / 2e-3
     ct = dict(parameters["filter"], i_int=(mean[0] + mean[1]) / 2, i_prop=(mean[2] + mean[3]) / 2, kvco=kvco,
               n=n if mode_de else 2 * n)
-    return (f"N {n}, band {band}, ICPI {icpi}, ICPP {icpp}: edge by edge {bandwidth / 1e6:.2f} MHz, {peaking:.3f} dB;"
-            f" continuous time {loopfilter.bandwidth_hz(ct) / 1e6:.2f} MHz, {loopfilter.peaking_db(ct):.3f} dB")
+    tau = response.lag_at(parameters, vctrl)
+    ct_peaking, ct_bandwidth = response.continuous(ct, tau)
+    return (f"N {n}, band {band}, ICPI {icpi}, ICPP {icpp}, VDD - VCTRL {parameters['vdd'] - vctrl:.3f} V:"
+            f" edge by edge {bandwidth / 1e6:.2f} MHz, {peaking:.3f} dB; continuous time with the bias's pole"
+            f" ({tau * 1e9:.2f} ns) {ct_bandwidth / 1e6:.2f} MHz, {ct_peaking:.3f} dB; without it"
+            f" {loopfilter.bandwidth_hz(ct) / 1e6:.2f} MHz, {loopfilter.peaking_db(ct):.3f} dB")
+
+
+def lag_lines(parameters):
+    """The bias's measured lag at each level, as the bench prints it."""
+    table = parameters["lag"]
+    lines = []
+    for k in range(len(table["vctrl"])):
+        lines.append(f"VDD - VCTRL {table['vsg'][k]:.3f} V: {table['phase_12_deg'][k]:.2f} deg at 12 MHz,"
+                     f" {table['phase_25_deg'][k]:.2f} deg at 25 MHz, -3 dB at {table['corner_hz'][k] / 1e6:.0f} MHz,"
+                     f" static {table['static'][k]:.4f}; pole {table['tau_s'][k] * 1e9:.2f} ns, within"
+                     f" {table['phase_error_deg'][k]:.2f} deg and {table['gain_error_db'][k]:.2f} dB up to"
+                     f" {measured.LAG_FIT_HZ[1] / 1e6:.0f} MHz")
+    return lines
 
 
 # SETTLING
@@ -343,6 +397,9 @@ def main(argv=None):
     parser.add_argument("--folder", default=None)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--params", default=None, help="read parameters from this JSON in place of the block runs")
+    parser.add_argument("--lag-check", type=float, default=None, metavar="VSG",
+                        help="only the transient check of the bias's lag at VDD - VCTRL VSG")
+    parser.add_argument("--band", type=int, default=0, help="band of the lag check")
     parser.add_argument("--walk", default=None, help=argparse.SUPPRESS)
     parser.add_argument("--walk-index", type=int, default=0, help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
@@ -353,6 +410,21 @@ def main(argv=None):
         return 0
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
+    if args.lag_check is not None:
+        try:
+            lines, missed = lag_check(args.corner, folder / "blocks", args.lag_check, args.band)
+        except (spicerun.SimulationError, measured.ParameterError) as error:
+            print(f"lag check failed: {error}", file=sys.stderr)
+            return 1
+        print(f"# lag check at {args.corner}, VDD - VCTRL {args.lag_check} V: VCTRL moved by two"
+              f" {measured.CHECK_AMPLITUDE_V * 1e3:g} mV sines from {measured.CHECK_START_S * 1e9:g} ns, the ring read"
+              f" from its edges after {measured.CHECK_FIT_FROM_S * 1e9:g} ns")
+        for line in lines:
+            print(f"# {line}")
+        for line in missed:
+            print(f"missed: {line}")
+        print(f"lag_check_missed = {len(missed)}")
+        return 1 if missed else 0
     try:
         if args.params:
             parameters = json.loads(pathlib.Path(args.params).read_text())
@@ -361,11 +433,17 @@ def main(argv=None):
         (folder / "params.json").write_text(json.dumps(parameters, indent=1))
         blocks_s = time.time() - start
         log, figures = [], {}
+        loop.lag_table(parameters)
+        plain = {}
         for key, mode_de in MODES.items():
             worst = closed_cases(parameters, mode_de, log)
             figures[f"peaking_{key}_db"] = worst["peaking"]
             figures[f"bw_{key}_min_mhz"] = (worst["low"][0] / 1e6, worst["low"][1])
             figures[f"bw_{key}_max_mhz"] = (worst["high"][0] / 1e6, worst["high"][1])
+            worst = closed_cases(parameters, mode_de, log, bias_lag=False)
+            plain[f"peaking_{key}_db"] = worst["peaking"]
+            plain[f"bw_{key}_min_mhz"] = (worst["low"][0] / 1e6, worst["low"][1])
+            plain[f"bw_{key}_max_mhz"] = (worst["high"][0] / 1e6, worst["high"][1])
         checks = {key: continuous_check(parameters, mode_de) for key, mode_de in MODES.items()}
         closed_s = time.time() - start - blocks_s
         mirror, worst_steps = {}, {}
@@ -416,7 +494,10 @@ def main(argv=None):
           f" closed-loop figures {closed_s:.0f} s, total CPU {children.ru_utime + children.ru_stime - rtl_cpu_s:.0f} s"
           f" ngspice + {rtl_cpu_s:.0f} s RTL walks + {own.ru_utime + own.ru_stime:.0f} s model")
     print("# peaking and bandwidth: the edge-by-edge loop's answer to a 2 ps reference step, locked at the"
-          " band and codes that gusedge/cal.py chooses from the model ring's counts")
+          " band and codes that gusedge/cal.py chooses from the model ring's counts, the ring following VCTRL"
+          " through the bias's lag")
+    for line in lag_lines(parameters):
+        print(f"# bias lag, VCTRL to VBP with the ring and d2s loads (AC): {line}")
     print(f"# settling: the RTL under cocotb around the model, {walks} walks over every adjacent step both ways,"
           f" each walk at the worst duty, R, C, pump scale and count phase of one step in the sweep with"
           f" gusedge/cal.py and the fixed sequence; mirror sweep {mirror_s:.0f} s, RTL walks {rtl_s:.0f} s wall"
@@ -426,6 +507,8 @@ def main(argv=None):
               f" ({case})")
     for key, text in checks.items():
         print(f"# check, {key} mode at the corner's own filter: {text}")
+    for name, (value, case) in plain.items():
+        print(f"# information, {name} without the bias's lag: {value:.4f} ({case})")
     for name, (value, case) in figures.items():
         print(f"# worst {name}: {case}")
     for key, reason in unmeasured.items():

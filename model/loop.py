@@ -20,8 +20,9 @@ RING_FLOOR_HZ = 1e8
 PHASE_STRIDE_S = 250e-12
 
 # STATE SLOTS
-T, VI, VP, REMAINING, UP_AT, UP_REFP, DN_AT, DN_DIVP, RESET_AT, UP_EDGE, DN_EDGE = range(11)
-FLOATS = 11
+# VB is VCTRL as the ring follows it, through the bias's lag (VBP in the transistors).
+T, VI, VP, REMAINING, UP_AT, UP_REFP, DN_AT, DN_DIVP, RESET_AT, UP_EDGE, DN_EDGE, VB = range(12)
+FLOATS = 12
 UP, DN, UP_PENDING_KIND, UP_KIND, TOGGLE, REF_INDEX = range(6)
 INTEGERS = 6
 
@@ -49,8 +50,46 @@ def ring_hz(vctrl, curve):
 
 @numba.njit
 def vctrl_at(s, path):
-    """VP along a segment: a0 + a1 s + a2 exp(-s / tau)."""
-    return path[0] + path[1] * s + path[2] * math.exp(-s / path[3])
+    """A voltage along a segment: a0 + a1 s + a2 exp(-s / tau) + a3 exp(-s / tau_lag).
+
+    path = (a0, a1, a2, tau, a3, tau_lag); VP's own path has a3 = 0.
+    """
+    value = path[0] + path[1] * s + path[2] * math.exp(-s / path[3])
+    if path[4] != 0.0:
+        value += path[4] * math.exp(-s / path[5])
+    return value
+
+
+# BIAS LAG
+@numba.njit
+def lag_tau(vctrl, lag_vctrl, lag_taus):
+    """The bias's time constant at VCTRL, between the measured levels (the end values outside them)."""
+    return np.interp(vctrl, lag_vctrl, lag_taus)
+
+
+@numba.njit
+def lagged_path(vp_path, vb, tau_lag):
+    """VB along a segment, where tau_lag dVB/ds = VP - VB and VP follows vp_path.
+
+    With VP = a0 + a1 s + a2 exp(-s/tau), VB = a0 + a1 (s - tau_lag) + a2 tau / (tau - tau_lag) exp(-s/tau)
+    + a3 exp(-s/tau_lag), a3 set by VB at the segment's start.
+    """
+    path = np.zeros(6)
+    path[3] = vp_path[3]
+    path[5] = 1.0
+    if tau_lag <= 0.0:
+        path[:4] = vp_path[:4]
+        return path
+    tau = vp_path[3]
+    # Equal time constants make the closed form 0/0, so the lag is moved by a part in 10^4.
+    if abs(tau - tau_lag) < 1e-4 * tau:
+        tau_lag = tau * (1 + 1e-4)
+    path[0] = vp_path[0] - vp_path[1] * tau_lag
+    path[1] = vp_path[1]
+    path[2] = vp_path[2] * tau / (tau - tau_lag)
+    path[4] = vb - path[0] - path[2]
+    path[5] = tau_lag
+    return path
 
 
 @numba.njit
@@ -111,11 +150,12 @@ def filter_path(vi, vp, into_vi, into_vp, r, c1, c2):
     charge = c1 * vi + c2 * vp
     d0 = vp - vi
     d_end = tau * (into_vp / c2 - into_vi / c1)
-    path = np.empty(4)
+    path = np.zeros(6)
     path[0] = (charge + c1 * d_end) / total
     path[1] = (into_vi + into_vp) / total
     path[2] = c1 * (d0 - d_end) / total
     path[3] = tau
+    path[5] = 1.0
     return path
 
 
@@ -150,7 +190,7 @@ def pump_into(vi, vp, up, dn, grid, currents):
 
 # EDGE BY EDGE
 @numba.njit
-def run_kernel(state, flags, control, curve, grid, currents, ref_times, ref_kinds, t_end,
+def run_kernel(state, flags, control, curve, grid, currents, lag_vctrl, lag_taus, ref_times, ref_kinds, t_end,
                divpre_out, compare_out):
     """Advance the loop from state to t_end, edge by edge.
 
@@ -173,15 +213,17 @@ def run_kernel(state, flags, control, curve, grid, currents, ref_times, ref_kind
         if control[C_PRESET] > 0.5:
             level = control[C_PRESET_LEVEL]
             tau = control[C_PRESET_TAU]
-            path = np.array([level, 0.0, state[VP] - level, tau])
+            path = np.array([level, 0.0, state[VP] - level, tau, 0.0, 1.0])
         else:
             into_vi, into_vp = pump_into(state[VI], state[VP], flags[UP], flags[DN], grid, currents)
             path = filter_path(state[VI], state[VP], into_vi, into_vp, r, c1, c2)
+        ring_path = lagged_path(path, state[VB], lag_tau(state[VB], lag_vctrl, lag_taus))
         hit = False
         if control[C_EN] > 0.5 and span > 0:
-            hit, span, cycles = ring_advance(span, state[REMAINING], path, curve)
+            hit, span, cycles = ring_advance(span, state[REMAINING], ring_path, curve)
             state[REMAINING] -= cycles
         if span > 0:
+            state[VB] = vctrl_at(span, ring_path)
             if control[C_PRESET] > 0.5:
                 decay = math.exp(-span / control[C_PRESET_TAU])
                 state[VI] = control[C_PRESET_LEVEL] + (state[VI] - control[C_PRESET_LEVEL]) * decay
@@ -296,6 +338,25 @@ def pump_table(params, mode_de, icpi, icpp, r_scale, pump_scale, mismatch):
     return np.array(pump["vctrl"], dtype=float), np.array(rows)
 
 
+def lag_table(params):
+    """(VCTRL, tau) of the bias's lag in rising VCTRL; a missing, short or garbled table raises."""
+    table = params.get("lag")
+    if not isinstance(table, dict) or "vctrl" not in table or "tau_s" not in table:
+        raise ValueError("the parameters hold no bias lag table (vctrl, tau_s)")
+    try:
+        vctrl = np.array(table["vctrl"], dtype=float)
+        taus = np.array(table["tau_s"], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"bias lag table unreadable ({error})") from None
+    if vctrl.ndim != 1 or vctrl.shape != taus.shape or len(vctrl) < 2:
+        raise ValueError(f"bias lag table of {vctrl.shape} levels and {taus.shape} time constants")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(taus))) or np.any(np.diff(vctrl) <= 0):
+        raise ValueError("bias lag table: VCTRL must rise and every value be finite")
+    if np.any(taus < 0) or np.any(taus > 1e-6):
+        raise ValueError(f"bias lag table: time constants {taus} outside 0 to 1 us")
+    return vctrl, taus
+
+
 def lock_vctrl(curve, hz):
     """VCTRL where a band's curve gives hz, by bisection over a wide span (the curve falls with VCTRL)."""
     low, high = curve[3] - 0.2, curve[4] + 0.2
@@ -316,10 +377,11 @@ class Loop:
 
     r_scale and c_scale multiply the corner's own filter (and the ring's band capacitors);
     pump_scale is (integral, proportional); mismatch is DN's share over UP beyond the measured one.
+    The ring follows VCTRL through the bias's measured lag; bias_lag=False drops it.
     """
 
     def __init__(self, params, mode_de=True, duty=0.5, r_scale=1.0, c_scale=1.0, pump_scale=(1.0, 1.0), seed=1,
-                 jitter=0.0, mismatch=0.0, phok_window=PHOK_WINDOW_S):
+                 jitter=0.0, mismatch=0.0, phok_window=PHOK_WINDOW_S, bias_lag=True):
         self.params = params
         self.duty = duty
         self.r_scale, self.c_scale = r_scale, c_scale
@@ -331,6 +393,9 @@ class Loop:
         self.offsets = np.zeros(0)
         self.shifts = []
         self.curves = ring_table(params, c_scale)
+        self.lag_vctrl, self.lag_taus = lag_table(params)
+        if not bias_lag:
+            self.lag_taus = np.zeros_like(self.lag_taus)
         self.state = np.full(FLOATS, INF)
         self.flags = np.zeros(INTEGERS, dtype=np.int64)
         self.state[T] = 0.0
@@ -349,7 +414,7 @@ class Loop:
         self.control[C_RESET] = path["reset_s"]
         self.en, self.band, self.psel, self.preset = 1, 7, 0, 0
         self.icpi, self.icpp, self.n, self.mode_de, self.cken = 16, 16, 8, bool(mode_de), 0
-        self.state[VI] = self.state[VP] = params["preset"]["levels_v"][0]
+        self.state[VI] = self.state[VP] = self.state[VB] = params["preset"]["levels_v"][0]
         self.state[REMAINING] = self.n
         self.ref_index = 0
         self.events = []
@@ -385,13 +450,16 @@ class Loop:
         self.control[C_PRESET_LEVEL] = self.params["preset"]["levels_v"][self.psel]
 
     def set_state(self, vi=None, vp=None, divider_in=None):
-        """Filter voltages, and the time until the next DIVPRE edge at the present ring frequency."""
+        """Filter voltages, and the time until the next DIVPRE edge at the present ring frequency.
+
+        A new VP leaves the bias settled on it.
+        """
         if vi is not None:
             self.state[VI] = vi
         if vp is not None:
-            self.state[VP] = vp
+            self.state[VP] = self.state[VB] = vp
         if divider_in is not None:
-            self.state[REMAINING] = divider_in * ring_hz(self.state[VP], self.curve)
+            self.state[REMAINING] = divider_in * ring_hz(self.state[VB], self.curve)
 
     def shift_reference(self, time, amount):
         """Every reference edge from time on comes amount seconds earlier."""
@@ -434,7 +502,7 @@ class Loop:
         divpre = np.zeros(capacity)
         compare = np.zeros((capacity, 4))
         divpres, compares = run_kernel(self.state, self.flags, self.control, self.curve, self.grid, self.currents,
-                                       times, kinds, t_end, divpre, compare)
+                                       self.lag_vctrl, self.lag_taus, times, kinds, t_end, divpre, compare)
         if divpres > capacity or compares > capacity:
             raise RuntimeError("event buffers overflowed")
         used = int(self.flags[REF_INDEX])
@@ -488,5 +556,10 @@ class Loop:
     def vctrl(self):
         return float(self.state[VP])
 
+    @property
+    def vbias(self):
+        """VCTRL as the ring follows it, after the bias's lag."""
+        return float(self.state[VB])
+
     def ring_hz(self):
-        return float(ring_hz(self.state[VP], self.curve)) if self.en else 0.0
+        return float(ring_hz(self.state[VB], self.curve)) if self.en else 0.0

@@ -8,6 +8,7 @@ import sys
 import time
 
 import numpy as np
+from scipy import optimize
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
@@ -42,6 +43,27 @@ MODES = {"double_edge": 1, "fallback": 0}
 
 # PRESET
 PRESET_DRIFT_V = 0.3e-3
+
+# BIAS LAG
+# The ring follows VCTRL through the bias's own loop. Its response is taken at every preset level
+# and both ends of the usable range, and fitted by one pole over the span that the PLL's crossover
+# and closed-loop bandwidth reach.
+LAG_VSG = tuple(sorted({*codes.PRESET_VSG, 0.37, 0.50}))
+LAG_FIT_HZ = (1e6, 40e6)
+LAG_AC = (1e5, 1e9, 40)  # start, stop, points a decade
+LAG_MAX_PHASE_ERROR_DEG = 2.0
+LAG_MAX_GAIN_ERROR_DB = 0.5
+
+# The transient check: VCTRL moved by two sines once the ring has settled, the ring's frequency
+# read from its edges.
+CHECK_HZ = (12.5e6, 25e6)
+CHECK_AMPLITUDE_V = 3e-3
+CHECK_START_S = 20e-9
+CHECK_SETTLED_FROM_S = 12e-9
+CHECK_FIT_FROM_S = 24e-9
+CHECK_STOP_S = CHECK_FIT_FROM_S + 2 / CHECK_HZ[0]
+CHECK_STEP_S = 2e-12
+CHECK_SETTLED_BOUND = 1e-3
 
 
 class ParameterError(RuntimeError):
@@ -239,6 +261,155 @@ def preset_levels(corner, folder):
     return {"levels_v": [levels[f"level{p}"] for p in range(len(codes.PRESET_VSG))], "tau_s": tau}
 
 
+# BIAS LAG
+def lag_deck(corner, folder):
+    """The vco bench's ring deck (bias, ring, both d2s loads) with VCTRL driven for AC at each level."""
+    values = corner_values(corner)
+    text = vco.deck([], [], None if spicerun.under_signoff() else corner, None, folder, "lag_")
+    held = "Vcontrol VDD control 0.435"
+    if text.count(held) != 1 or text.count(".endc") != 1:
+        raise ParameterError("the vco bench's deck has changed: no single held VCTRL source")
+    text = text.replace(held, "Vcontrol VDD control dc 0.435 ac 1").split(".endc")[0]
+    start, stop, points = LAG_AC
+    lines = []
+    for index, vsg in enumerate(LAG_VSG):
+        lines += [f"alter Vcontrol dc={vsg:.6g}", "op", f"ac dec {points} {start:g} {stop:g}",
+                  f"wrdata lag_{index}.dat v(vbp) v(VCTRL)", "destroy all"]
+    lines += ["echo lag done", ".endc", ".end"]
+    return text + "\n".join(lines) + "\n", values["vdd"]
+
+
+def fit_lag(frequency, response):
+    """(tau, static, worst phase error in degrees, worst gain error in dB) of the pole static / (1 + s tau)
+    that fits response over LAG_FIT_HZ by least squares."""
+    frequency, response = np.asarray(frequency, dtype=float), np.asarray(response, dtype=complex)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(response)):
+        raise ParameterError("bias lag: the response is not a rising frequency sweep of finite values")
+    if frequency[0] > LAG_FIT_HZ[0] / 5 or frequency[-1] < LAG_FIT_HZ[1]:
+        raise ParameterError(f"bias lag: sweep {frequency[0]:g} to {frequency[-1]:g} Hz misses the fit span")
+    if not abs(response[0]) > 0 or abs(np.angle(response[0])) > math.radians(1.0):
+        raise ParameterError(f"bias lag: VBP does not follow VCTRL at {frequency[0]:g} Hz ({response[0]:.3g})")
+    span = (frequency >= LAG_FIT_HZ[0]) & (frequency <= LAG_FIT_HZ[1])
+    s = 2j * np.pi * frequency[span]
+    measured = response[span]
+
+    def misfit(tau):
+        shape = 1 / (1 + s * tau)
+        static = float(np.real(np.vdot(shape, measured)) / np.vdot(shape, shape).real)
+        return float(np.sum(np.abs(measured - static * shape) ** 2)), static
+
+    step = 10e-12
+    coarse = np.arange(0.0, 30e-9, step)
+    best = float(coarse[int(np.argmin([misfit(tau)[0] for tau in coarse]))])
+    tau = optimize.minimize_scalar(lambda value: misfit(value)[0], bounds=(max(0.0, best - step), best + step),
+                                   method="bounded", options={"xatol": 1e-14}).x
+    tau = float(tau)
+    static = misfit(tau)[1]
+    ratio = measured / (static / (1 + s * tau))
+    phase_error = float(np.max(np.abs(np.degrees(np.angle(ratio)))))
+    gain_error = float(np.max(np.abs(20 * np.log10(np.abs(ratio)))))
+    return tau, static, phase_error, gain_error
+
+
+def lag_figures(frequency, response, static):
+    """Phase at 12 and 25 MHz (degrees) and the -3 dB frequency (Hz) of response / static."""
+    frequency = np.asarray(frequency, dtype=float)
+    normal = np.asarray(response) / static
+    phase = np.degrees(np.unwrap(np.angle(normal)))
+    at = [float(np.interp(math.log(hz), np.log(frequency), phase)) for hz in (12e6, 25e6)]
+    db = 20 * np.log10(np.abs(normal))
+    below = np.flatnonzero(db < -3.0)
+    corner_hz = math.inf
+    if len(below) and below[0] > 0:
+        i = below[0]
+        corner_hz = float(np.exp(np.interp(-3.0, [db[i], db[i - 1]], np.log([frequency[i], frequency[i - 1]]))))
+    return at[0], at[1], corner_hz
+
+
+def bias_lag(corner, folder):
+    """{vctrl, tau_s, ...}: the one-pole lag from VCTRL to VBP at each level of LAG_VSG, in rising VCTRL."""
+    folder = pathlib.Path(folder).resolve() / "lag"
+    for stale in folder.glob("lag_*.dat"):
+        stale.unlink()
+    deck, vdd = lag_deck(corner, folder)
+    log = spicerun.run(deck, folder, "bias_lag")
+    if "lag done" not in log:
+        raise ParameterError("bias_lag did not finish")
+    rows = []
+    for index, vsg in enumerate(LAG_VSG):
+        data = read_columns(folder / f"lag_{index}.dat", 4)
+        response = (data[:, 1] + 1j * data[:, 2]) / (data[:, 3] + 1j * data[:, 4])
+        tau, static, phase_error, gain_error = fit_lag(data[:, 0], response)
+        if phase_error > LAG_MAX_PHASE_ERROR_DEG or gain_error > LAG_MAX_GAIN_ERROR_DB:
+            raise ParameterError(f"bias lag at VDD - VCTRL {vsg} V: one pole of {tau * 1e9:.2f} ns misses the"
+                                 f" response by {phase_error:.2f} degrees and {gain_error:.2f} dB")
+        phase_12, phase_25, corner_hz = lag_figures(data[:, 0], response, static)
+        rows.append({"vsg": vsg, "vctrl": vdd - vsg, "tau_s": tau, "static": static,
+                     "phase_12_deg": phase_12, "phase_25_deg": phase_25, "corner_hz": corner_hz,
+                     "phase_error_deg": phase_error, "gain_error_db": gain_error})
+    rows.sort(key=lambda row: row["vctrl"])
+    return {key: [row[key] for row in rows] for key in rows[0]}
+
+
+def sines(time, value):
+    """Complex amplitude of value at each CHECK_HZ, fitted with a mean and a slope by least squares."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    columns = [np.ones_like(time), time - time.mean()]
+    for hz in CHECK_HZ:
+        columns += [np.cos(2 * np.pi * hz * time), np.sin(2 * np.pi * hz * time)]
+    fit, *_ = np.linalg.lstsq(np.array(columns).T, value, rcond=None)
+    return [complex(fit[2 + 2 * k], -fit[3 + 2 * k]) for k in range(len(CHECK_HZ))]
+
+
+def ring_response(time, diff, vctrl, vbp):
+    """Ring frequency per VCTRL (Hz/V, signed so that a ring that slows as VCTRL rises reads positive) and
+    VBP per VCTRL at each CHECK_HZ, from the ring's edges over the fit window; the ring must hold its
+    frequency before the sines start."""
+    swing = float(np.ptp(diff[time > CHECK_SETTLED_FROM_S]))
+    if swing < vco.MIN_SWING_V:
+        raise ParameterError(f"lag check: no oscillation ({swing * 1e3:.1f} mV)")
+    found = vco.edges.rising(time, diff, 0.0, hysteresis=0.25 * swing)
+    # settled over the last half of the stretch before the sines at least
+    before = found[(found > CHECK_SETTLED_FROM_S) & (found < CHECK_START_S)]
+    try:
+        vco.oscillator.settled(before, CHECK_SETTLED_BOUND, 4, max(4, (len(before) - 1) // 2))
+    except vco.oscillator.OscillatorError as error:
+        raise ParameterError(f"lag check: ring not settled before the sines ({error})") from None
+    middle = 0.5 * (found[1:] + found[:-1])
+    frequency = 1 / np.diff(found)
+    keep = middle > CHECK_FIT_FROM_S
+    window = time > CHECK_FIT_FROM_S
+    ring = sines(middle[keep], frequency[keep])
+    control = sines(time[window], vctrl[window])
+    bias = sines(time[window], vbp[window])
+    return [-r / c for r, c in zip(ring, control)], [b / c for b, c in zip(bias, control)], float(frequency[keep].mean())
+
+
+def lag_check(corner, folder, vsg, band=0):
+    """The ring's frequency and VBP against VCTRL at CHECK_HZ in one transient at VDD - VCTRL vsg."""
+    folder = pathlib.Path(folder).resolve() / "lag_check"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = vco.vdd_of(None if spicerun.under_signoff() else corner)
+    text = vco.deck([], [], None if spicerun.under_signoff() else corner, None, folder, "check_")
+    held = "Vcontrol VDD control 0.435"
+    if text.count(held) != 1 or text.count(".endc") != 1:
+        raise ParameterError("the vco bench's deck has changed: no single held VCTRL source")
+    slow, fast = CHECK_HZ
+    text = text.replace(held, f"Vcontrol VDD control2 sin({vsg:.6g} {CHECK_AMPLITUDE_V:g} {fast:g} {CHECK_START_S:g})\n"
+                              f"Vmodulate control2 control sin(0 {CHECK_AMPLITUDE_V:g} {slow:g} {CHECK_START_S:g})")
+    for bit in range(3):
+        text = text.replace(f"Vband{bit} B{bit} 0 0", f"Vband{bit} B{bit} 0 {vdd if (band >> bit) & 1 else 0:.6g}")
+    text = text.split(".endc")[0] + "\n".join([
+        f"tran {CHECK_STEP_S:g} {CHECK_STOP_S:g} 0 {CHECK_STEP_S:g}",
+        "wrdata lag_check.txt v(outp)-v(outm) v(VCTRL) v(vbp)", "rusage time", "echo check done", ".endc", ".end"]) + "\n"
+    log = spicerun.run(text, folder, "lag_check")
+    if "check done" not in log:
+        raise ParameterError("lag check did not finish")
+    data = read_columns(folder / "lag_check.txt", 3)
+    ring, bias, mean_hz = ring_response(data[:, 0], data[:, 1], data[:, 2], data[:, 3])
+    return {"vsg": vsg, "band": band, "mean_hz": mean_hz, "ring": ring, "bias": bias}
+
+
 # PULSE PATHS AND DETECTOR
 def steering_load(folder):
     """The pump's steering switches from the cells file as refpath's cp_steering, with that bench's bias."""
@@ -327,7 +498,8 @@ def measure(corner, folder, jobs=2, scales=None, bands=None):
     scales = ring_scales(values["cscale"]) if scales is None else sorted(scales)
     jobs_list = {f"ring_c{scale:g}": (ring_curves, scale, corner, folder, bands) for scale in scales}
     jobs_list.update({"pump": (pump_currents, corner, folder), "preset": (preset_levels, corner, folder),
-                      "path": (pulse_paths, corner, folder), "filter": (loop_filter, corner, folder)})
+                      "path": (pulse_paths, corner, folder), "filter": (loop_filter, corner, folder),
+                      "lag": (bias_lag, corner, folder)})
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs_list.items()}
         done = {name: future.result() for name, future in futures.items()}
@@ -340,7 +512,7 @@ def measure(corner, folder, jobs=2, scales=None, bands=None):
         "corner": values["name"], "vdd": values["vdd"], "temp": values["temp"],
         "rscale": values["rscale"], "cscale": values["cscale"],
         "ring": ring, "pump": done["pump"], "preset": done["preset"], "path": done["path"],
-        "filter": done["filter"],
+        "filter": done["filter"], "lag": done["lag"],
         "cost": {"cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
                  "wall_s": time.time() - start},
     }

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from gusedge import loopfilter
 from model import loop
 
 SETTLE_S = {True: 2e-6, False: 4e-6}
@@ -14,10 +15,10 @@ class ResponseError(RuntimeError):
 
 
 def locked_loop(params, band, vctrl, icpi, icpp, n, mode_de, duty=0.5, r_scale=1.0, c_scale=1.0,
-                pump_scale=(1.0, 1.0), mismatch=0.0):
+                pump_scale=(1.0, 1.0), mismatch=0.0, bias_lag=True):
     """A loop closed at band, started at VCTRL with the divider on the reference, run until locked."""
     model = loop.Loop(params, mode_de=mode_de, duty=duty, r_scale=r_scale, c_scale=c_scale, pump_scale=pump_scale,
-                      mismatch=mismatch)
+                      mismatch=mismatch, bias_lag=bias_lag)
     model.set_controls(en=1, band=band, psel=0, preset=0, icpi=icpi, icpp=icpp, n=n, mode_de=mode_de)
     path = params["path"]
     model.set_state(vi=vctrl, vp=vctrl, divider_in=(path["ref_rise_s"] - path["div_s"]) % (0.5 * loop.REFERENCE_PERIOD))
@@ -61,8 +62,8 @@ def step_response(params, band, vctrl, icpi, icpp, n=8, mode_de=True, step=50e-1
 # CLOSED-LOOP FIGURES
 # From the edge-by-edge loop's answer to a small reference step: the divider's phase is
 # y[k] = 1 - e[k] / step at each comparison pair, and H(z) = (1 - 1/z) Y(z) over the pair period.
-# The continuous-time loop of gusedge/loopfilter.py, fed the same measured gain and currents, is
-# the check (tests).
+# The continuous-time loop of gusedge/loopfilter.py with the bias's pole, fed the same measured
+# gain and currents, is the check (continuous below, and the tests).
 SMALL_STEP = 2e-12
 RESPONSE_S = {True: 3e-6, False: 6e-6}
 FREQUENCIES = np.logspace(5, math.log10(120e6), 600)
@@ -99,3 +100,26 @@ def closed_loop(params, band, vctrl, icpi, icpp, n, mode_de, **options):
     cycles = int(RESPONSE_S[bool(mode_de)] / period)
     errors = stepped(model, SMALL_STEP, cycles)
     return peaking_bandwidth(errors, SMALL_STEP, period)
+
+
+# CONTINUOUS TIME
+def lag_at(params, vctrl):
+    """The bias's time constant at VCTRL, as the edge-by-edge loop takes it."""
+    lag_vctrl, lag_taus = loop.lag_table(params)
+    return float(np.interp(vctrl, lag_vctrl, lag_taus))
+
+
+def continuous(values, tau_lag, frequencies=np.logspace(4, 9, 4000)):
+    """(peaking dB, bandwidth Hz) of the continuous-time loop whose ring follows VCTRL through a pole.
+
+    G(s) = Z(s) Kvco / (s N (1 + s tau_lag)), with Z(s) the dual pump's filter (gusedge/loopfilter.py).
+    """
+    s = 2j * np.pi * frequencies
+    gain = loopfilter.open_loop(frequencies, values) / (1 + s * tau_lag)
+    db = 20 * np.log10(np.abs(gain / (1 + gain)))
+    below = np.flatnonzero(db < -3.0)
+    if len(below) == 0 or below[0] == 0:
+        raise ResponseError("continuous-time loop does not cross -3 dB inside the frequency grid")
+    i = below[0]
+    bandwidth = float(np.interp(-3.0, [db[i], db[i - 1]], [frequencies[i], frequencies[i - 1]]))
+    return max(0.0, float(db[:i].max())), bandwidth

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -12,8 +13,9 @@ FLOOR = 1e-6
 FILTER = {"r": 4.77e3, "c1": 50e-12, "c2": 0.81e-12}
 
 
-def synthetic(kvco=20e9, dn_ratio=1.0, reset=50e-12):
-    """Parameters of a loop with a straight ring curve and flat pump currents: 4 GHz at 0.3 V in band 1."""
+def synthetic(kvco=20e9, dn_ratio=1.0, reset=50e-12, lag=0.0):
+    """Parameters of a loop with a straight ring curve and flat pump currents: 4 GHz at 0.3 V in band 1,
+    the ring following VCTRL through a bias pole of time constant lag."""
     grid = np.linspace(0.1, 0.45, 36)
 
     def flat(share, ratio):
@@ -30,7 +32,7 @@ def synthetic(kvco=20e9, dn_ratio=1.0, reset=50e-12):
             "preset": {"levels_v": [0.345 - 0.023 * p for p in range(8)], "tau_s": 50e-9},
             "path": {"ref_rise_s": 44e-12, "ref_fall_s": 44e-12, "div_s": 44e-12, "ref_to_up_s": 33e-12,
                      "div_to_dn_s": 33e-12, "reset_s": reset},
-            "filter": dict(FILTER)}
+            "filter": dict(FILTER), "lag": {"vctrl": [0.1, 0.45], "tau_s": [lag, lag]}}
 
 
 def locked(parameters, **options):
@@ -316,3 +318,209 @@ def test_short_calls_match_one_long_call():
     first = np.array([e[0] for e in whole.events if e[1] == "divpre"])
     second = np.array([e[0] for e in parts.events if e[1] == "divpre"])
     assert len(first) == len(second) and np.allclose(first, second, rtol=0, atol=1e-15)
+
+
+# BIAS LAG
+@pytest.mark.parametrize("tau_lag", [0.0, 1.5e-9, 3.3e-9])
+def test_lagged_path_follows_its_equation(tau_lag):
+    r, c1, c2 = FILTER["r"], FILTER["c1"], FILTER["c2"]
+    vp_path = loop.filter_path(0.30, 0.28, 2e-6, -1e-6, r, c1, c2)
+    # a lag equal to the filter's own time constant takes the nudged closed form
+    for lag in (tau_lag, vp_path[3]):
+        path = loop.lagged_path(vp_path, 0.29, lag)
+        if lag == 0.0:
+            assert [loop.vctrl_at(s, path) for s in (0.0, 2e-9)] == pytest.approx(
+                [loop.vctrl_at(s, vp_path) for s in (0.0, 2e-9)], abs=1e-12)
+            continue
+        exact = solve_ivp(lambda s, v: [(loop.vctrl_at(s, vp_path) - v[0]) / lag], (0, 10e-9), [0.29],
+                          t_eval=[0.0, 1e-9, 4e-9, 10e-9], rtol=1e-10, atol=1e-13).y[0]
+        found = [loop.vctrl_at(s, path) for s in (0.0, 1e-9, 4e-9, 10e-9)]
+        assert found == pytest.approx(list(exact), abs=2e-7)
+
+
+def test_ring_follows_the_preset_step_through_the_lag():
+    lag, level, start = 4e-9, 0.30, 0.25
+    parameters = synthetic(lag=lag)
+    model = loop.Loop(parameters)
+    model.set_controls(en=1, band=1, n=8, preset=1, psel=2)
+    level = parameters["preset"]["levels_v"][2]
+    model.set_state(vi=start, vp=start, divider_in=0.1e-9)
+    tau = parameters["preset"]["tau_s"]
+    for t in (3e-9, 10e-9, 40e-9):
+        model.run_until(t)
+        expected = level + (start - level) * (tau * math.exp(-t / tau) - lag * math.exp(-t / lag)) / (tau - lag)
+        assert model.vbias == pytest.approx(expected, abs=1e-7)
+        assert model.vp == pytest.approx(level + (start - level) * math.exp(-t / tau), abs=1e-7)
+        assert model.ring_hz() == pytest.approx(loop.ring_hz(expected, model.curve), rel=1e-6)
+    # without the lag the ring takes VP itself
+    plain = loop.Loop(parameters, bias_lag=False)
+    plain.set_controls(en=1, band=1, n=8, preset=1, psel=2)
+    plain.set_state(vi=start, vp=start, divider_in=0.1e-9)
+    plain.run_until(10e-9)
+    assert plain.vbias == pytest.approx(plain.vp, abs=1e-12)
+
+
+def test_lag_is_read_at_vctrl_between_levels():
+    parameters = synthetic()
+    parameters["lag"] = {"vctrl": [0.2, 0.4], "tau_s": [1e-9, 3e-9]}
+    assert response.lag_at(parameters, 0.25) == pytest.approx(1.5e-9)
+    assert response.lag_at(parameters, 0.1) == pytest.approx(1e-9)
+    assert response.lag_at(parameters, 0.5) == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize("table", [None, {"vctrl": [0.1, 0.45]}, {"vctrl": [0.1, 0.45], "tau_s": [1e-9]},
+                                   {"vctrl": [0.45, 0.1], "tau_s": [1e-9, 1e-9]},
+                                   {"vctrl": [0.1, 0.45], "tau_s": [1e-9, math.nan]},
+                                   {"vctrl": [0.1, 0.45], "tau_s": [1e-9, -1e-9]},
+                                   {"vctrl": [0.1, 0.45], "tau_s": ["fast", 1e-9]}, "garbled"])
+def test_missing_or_garbled_lag_table_refused(table):
+    parameters = synthetic()
+    if table is None:
+        del parameters["lag"]
+    else:
+        parameters["lag"] = table
+    with pytest.raises(ValueError, match="bias lag table"):
+        loop.Loop(parameters)
+
+
+def polynomial_peaking(values, tau_lag):
+    """Peaking of the same loop from its transfer polynomials, N(s) / (N(s) + D(s))."""
+    from scipy import signal
+
+    r, c1, c2 = values["r"], values["c1"], values["c2"]
+    cs = c1 * c2 / (c1 + c2)
+    k = values["kvco"] / values["n"]
+    numerator = np.array([k * values["i_prop"] * r * c1, k * (values["i_prop"] + values["i_int"])])
+    denominator = np.polymul(np.polymul([(c1 + c2), 0, 0], [r * cs, 1]), [tau_lag, 1])
+    _, answer = signal.freqs(numerator, np.polyadd(denominator, numerator), worN=2 * np.pi * np.logspace(4, 9, 4000))
+    return float(20 * np.log10(np.abs(answer)).max())
+
+
+@pytest.mark.parametrize("tau_lag", [0.0, 1.5e-9, 4e-9])
+def test_continuous_time_lag_known_answer(tau_lag):
+    values = dict(FILTER, i_int=FLOOR + 16 * LSB, i_prop=FLOOR + 16 * LSB, kvco=20e9, n=8)
+    peaking, bandwidth = response.continuous(values, tau_lag)
+    assert peaking == pytest.approx(polynomial_peaking(values, tau_lag), abs=0.01)
+    if tau_lag == 0.0:
+        assert peaking == pytest.approx(loopfilter.peaking_db(values), abs=0.01)
+        assert bandwidth == pytest.approx(loopfilter.bandwidth_hz(values), rel=0.002)
+    # the pole takes exactly atan(w tau) off the phase margin at the crossover, where it leaves the gain at one
+    f = np.array([loopfilter.crossover(values)])
+    lagged = loopfilter.open_loop(f, values) / (1 + 2j * np.pi * f * tau_lag)
+    extra = np.degrees(np.angle(lagged / loopfilter.open_loop(f, values)))[0]
+    assert extra == pytest.approx(-math.degrees(math.atan(2 * math.pi * f[0] * tau_lag)), abs=1e-9)
+
+
+@pytest.mark.parametrize("mode_de, n", [(True, 8), (False, 4)])
+def test_edge_by_edge_peaking_rises_with_the_lag_as_continuous_time_says(mode_de, n):
+    share = 1.0 if mode_de else 0.25
+    values = dict(FILTER, i_int=FLOOR + 16 * LSB * share, i_prop=FLOOR + 16 * LSB, kvco=20e9, n=8)
+    plain, _ = response.closed_loop(synthetic(), 1, 0.30, 16, 16, n, mode_de)
+    lagged, bandwidth = response.closed_loop(synthetic(lag=4e-9), 1, 0.30, 16, 16, n, mode_de)
+    expected, expected_bandwidth = response.continuous(values, 4e-9)
+    rise = expected - response.continuous(values, 0.0)[0]
+    assert rise > 0.5
+    assert lagged - plain == pytest.approx(rise, abs=0.1)
+    assert lagged == pytest.approx(expected, abs=0.1)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.03)
+    # the same loop run without its lag gives the old answer
+    assert response.closed_loop(synthetic(lag=4e-9), 1, 0.30, 16, 16, n, mode_de, bias_lag=False)[0] == \
+        pytest.approx(plain, abs=1e-6)
+
+
+# BIAS LAG MEASUREMENT
+def one_pole(frequency, tau, static=0.98):
+    return static / (1 + 2j * np.pi * np.asarray(frequency) * tau)
+
+
+def test_fit_lag_known_answer_and_refusals():
+    f = np.logspace(5, 9, 161)
+    tau, static, phase_error, gain_error = params.fit_lag(f, one_pole(f, 2.0e-9))
+    assert tau == pytest.approx(2.0e-9, rel=1e-4) and static == pytest.approx(0.98, rel=1e-6)
+    assert phase_error < 0.1 and gain_error < 0.01
+    phase_12, phase_25, corner = params.lag_figures(f, one_pole(f, 1e-9), 0.98)
+    assert phase_12 == pytest.approx(-math.degrees(math.atan(2 * math.pi * 12e6 * 1e-9)), abs=0.01)
+    assert phase_25 == pytest.approx(-math.degrees(math.atan(2 * math.pi * 25e6 * 1e-9)), abs=0.01)
+    assert corner == pytest.approx(1 / (2 * math.pi * 1e-9), rel=0.01)
+    # two poles at 20 MHz are no single pole
+    _, _, phase_error, _ = params.fit_lag(f, one_pole(f, 8e-9) / (1 + 2j * np.pi * f * 8e-9))
+    assert phase_error > params.LAG_MAX_PHASE_ERROR_DEG
+    # inverted, short or out of span
+    with pytest.raises(params.ParameterError, match="does not follow"):
+        params.fit_lag(f, -one_pole(f, 2e-9))
+    with pytest.raises(params.ParameterError):
+        params.fit_lag(f[:2], one_pole(f[:2], 2e-9))
+    with pytest.raises(params.ParameterError, match="misses the fit span"):
+        params.fit_lag(f[f < 20e6], one_pole(f[f < 20e6], 2e-9))
+
+
+def lag_run(monkeypatch, response_of, finish=True, garble=None):
+    def run(deck, folder, name):
+        assert deck.count(" ac 1") == 1 and deck.count("\nac dec ") == len(params.LAG_VSG)
+        f = np.logspace(5, 9, 161)
+        pathlib.Path(folder).mkdir(parents=True, exist_ok=True)
+        for index, vsg in enumerate(params.LAG_VSG):
+            answer = response_of(f, vsg)
+            lines = [f"{x:.8e} {a.real:.8e} {a.imag:.8e} 1.0 0.0" for x, a in zip(f, answer)]
+            if garble == index:
+                lines[40] = lines[40].rsplit(" ", 1)[0]
+            if garble != ("missing", index):
+                (pathlib.Path(folder) / f"lag_{index}.dat").write_text("\n".join(lines) + "\n")
+        return "lag done\n" if finish else ""
+    monkeypatch.setattr(params.spicerun, "run", run)
+    monkeypatch.setattr(params, "corner_values", lambda corner: {"vdd": 0.7})
+    monkeypatch.setattr(params.vco, "deck", lambda *args: "* ring\nVcontrol VDD control 0.435\n.control\n.endc\n.end\n")
+
+
+def test_bias_lag_known_answer(monkeypatch, tmp_path):
+    lag_run(monkeypatch, lambda f, vsg: one_pole(f, 10e-9 * (vsg - 0.2)))
+    found = params.bias_lag("tt", tmp_path)
+    assert found["vctrl"] == sorted(found["vctrl"]) and len(found["vctrl"]) == len(params.LAG_VSG)
+    assert found["vsg"][0] == max(params.LAG_VSG) and found["vctrl"][0] == pytest.approx(0.7 - found["vsg"][0])
+    for vsg, tau in zip(found["vsg"], found["tau_s"]):
+        assert tau == pytest.approx(10e-9 * (vsg - 0.2), rel=1e-4)
+
+
+@pytest.mark.parametrize("fault", ["unfinished", "garbled", "missing", "two poles"])
+def test_bias_lag_refusals(monkeypatch, tmp_path, fault):
+    response_of = (lambda f, vsg: one_pole(f, 8e-9) / (1 + 2j * np.pi * f * 8e-9)) if fault == "two poles" else \
+        (lambda f, vsg: one_pole(f, 1e-9))
+    garble = {"garbled": 3, "missing": ("missing", 5)}.get(fault)
+    lag_run(monkeypatch, response_of, finish=fault != "unfinished", garble=garble)
+    with pytest.raises(params.ParameterError):
+        params.bias_lag("tt", tmp_path)
+
+
+def modulated_ring(tau, drift=0.0):
+    """A 5 GHz ring that slows by 14 GHz/V of VCTRL seen through a pole tau, VCTRL moved by the check's sines."""
+    time = np.arange(0.0, params.CHECK_STOP_S, 0.5e-12)
+    on = time >= params.CHECK_START_S
+    vctrl = np.full_like(time, 0.165)
+    seen = np.zeros_like(time)
+    for hz in params.CHECK_HZ:
+        w = 2 * np.pi * hz
+        late = time[on] - params.CHECK_START_S
+        vctrl[on] += params.CHECK_AMPLITUDE_V * np.sin(w * late)
+        pole = 1 / (1 + 1j * w * tau)
+        seen[on] += params.CHECK_AMPLITUDE_V * abs(pole) * np.sin(w * late + np.angle(pole))
+    frequency = 5e9 - 14e9 * seen - 5e9 * drift * np.clip((params.CHECK_START_S - time) / 8e-9, 0, 1)
+    phase = np.cumsum(frequency) * 0.5e-12
+    return time, 0.3 * np.sin(2 * np.pi * phase), vctrl, vctrl - 0.01
+
+
+def test_lag_check_reads_a_known_ring():
+    ring, bias, mean = params.ring_response(*modulated_ring(1.5e-9))
+    for hz, found in zip(params.CHECK_HZ, ring):
+        assert abs(found) == pytest.approx(14e9 / math.hypot(1, 2 * math.pi * hz * 1.5e-9), rel=0.01)
+        assert math.degrees(np.angle(found)) == pytest.approx(-math.degrees(math.atan(2 * math.pi * hz * 1.5e-9)),
+                                                              abs=0.3)
+    assert all(abs(b - 1) < 1e-6 for b in bias)
+    assert mean == pytest.approx(5e9, rel=1e-3)
+
+
+def test_lag_check_refuses_an_unsettled_or_stopped_ring():
+    with pytest.raises(params.ParameterError, match="not settled"):
+        params.ring_response(*modulated_ring(1.5e-9, drift=0.01))
+    time, diff, vctrl, vbp = modulated_ring(1.5e-9)
+    with pytest.raises(params.ParameterError, match="no oscillation"):
+        params.ring_response(time, diff * 0.1, vctrl, vbp)

@@ -1,3 +1,4 @@
+import json
 import math
 
 import pytest
@@ -168,12 +169,17 @@ def test_walk_that_crashes(tmp_path):
 
 
 # BENCH'S MAIN, WITH THE SWEEPS STUBBED
+LAG = {"vsg": [0.5, 0.37], "vctrl": [0.2, 0.33], "tau_s": [1.05e-9, 0.95e-9], "static": [0.988, 0.995],
+       "phase_12_deg": [-4.5, -4.1], "phase_25_deg": [-9.4, -8.6], "corner_hz": [184e6, 232e6],
+       "phase_error_deg": [0.2, 0.4], "gain_error_db": [0.1, 0.2]}
+
+
 def stub_sweeps(monkeypatch, tmp_path):
     """Parameters file and stand-ins for the closed-loop and settling sweeps; main then runs in a moment."""
     params = tmp_path / "given.json"
-    params.write_text('{"corner": "tt", "rscale": 1.0, "cscale": 1.0}')
+    params.write_text(json.dumps({"corner": "tt", "vdd": 0.7, "rscale": 1.0, "cscale": 1.0, "lag": LAG}))
     worst = {"peaking": (1.25, "case p"), "low": (14.0e6, "case l"), "high": (22.0e6, "case h")}
-    monkeypatch.setattr(bench, "closed_cases", lambda parameters, mode_de, log: worst)
+    monkeypatch.setattr(bench, "closed_cases", lambda parameters, mode_de, log, bias_lag=True: worst)
     monkeypatch.setattr(bench, "continuous_check", lambda parameters, mode_de: "agrees")
     steps = {step: (1e-6, "case s", corner(0.5)) for step in bench.WALK}
     monkeypatch.setattr(bench, "settle_cases", lambda parameters, mode_de, log: steps)
@@ -210,3 +216,18 @@ def test_walks_that_do_not_build_leave_both_settling_rows_out(monkeypatch, tmp_p
     assert "settle_de_us =" not in out and "settle_fb_us =" not in out
     assert "peaking_de_db = 1.2500" in out and "peaking_fb_db = 1.2500" in out
     assert out.count("not measured: Icarus") == 2
+
+
+@pytest.mark.parametrize("lag", [None, {"vctrl": [0.2, 0.33]}, dict(LAG, tau_s=[1e-9]), dict(LAG, vctrl=[0.33, 0.2]),
+                                 dict(LAG, tau_s=["x", 1e-9]), dict(LAG, tau_s=[-1e-9, 1e-9])])
+def test_missing_or_garbled_lag_table_fails_the_bench(monkeypatch, tmp_path, capsys, lag):
+    params = stub_sweeps(monkeypatch, tmp_path)
+    given = json.loads(params.read_text())
+    if lag is None:
+        del given["lag"]
+    else:
+        given["lag"] = lag
+    params.write_text(json.dumps(given))
+    monkeypatch.setattr(bench.shutil, "which", lambda tool: None)
+    assert bench.main(["--params", str(params), "--folder", str(tmp_path / "run")]) == 1
+    assert "bias lag table" in capsys.readouterr().err
