@@ -192,3 +192,31 @@ are added here in a commit of their own before the run that judges them.
   ff_cold; the count, correction, power and model agreement rows are judged as before.
 - pump_mismatch is at most 12% at every corner in the signoff run, with the integral UP current
   at ss_hot, the worst current, moved by a change to the pump's own units.
+
+### The bias's lag in the model
+
+The bias's own loop sits between VCTRL and the ring, so the model's ring follows VCTRL through
+it. The model bench measures it at its own corner, with no result taken from another bench.
+
+- The response is an AC analysis of the vco bench's ring deck (bias, the four-stage ring, both
+  d2s loads and the pump reference load), from VCTRL to VBP, at every preset level (VDD - VCTRL
+  0.345 to 0.545 V) and at both ends of the usable range (0.37 and 0.50 V).
+- Each level's response is fitted by one pole over 1 to 40 MHz, scaled by its own static gain,
+  since the ring's static gain comes from the model's ring runs. The fit must lie within 2° and
+  0.5 dB of the response over that span, and the response must follow VCTRL within 1° at
+  100 kHz. A level that misses, a missing or garbled response file, or a missing or garbled
+  table in the parameters fails the bench.
+- The model takes the time constant at its VCTRL, linear between levels and the end value
+  outside them, in the edge-by-edge loop and in the continuous-time check.
+- The peaking and bandwidth rows are judged with the lag at every ratio, both modes, every R/C
+  combination, pump error and duty, and at the band and lock VCTRL of every choice that the
+  calibration can make, so at every VCTRL where it can put the loop. Settling is judged with the
+  lag too. The limits are the specification's. The bench also prints the worst peaking and
+  bandwidth without the lag, for comparison only.
+- The records give the lag at each level: the phase at 12 and 25 MHz and the -3 dB frequency.
+- The fit is checked once by transient at ss_hot, VDD - VCTRL 0.50 V, band 0
+  (`make record-lagcheck-ss_hot`). VCTRL moves by two 3 mV sines at 12.5 and 25 MHz from 20 ns,
+  after the ring's 4-period means have held within 0.1% over at least the last half of 12 to
+  20 ns. The ring's frequency, read from its edges after 24 ns, must lie within 3° of the fitted
+  pole's phase at both frequencies, and its gain at 25 MHz over that at 12.5 MHz within 0.3 dB
+  of the pole's.
