@@ -107,15 +107,39 @@ land high (Design failures, Loop model).
 The logic sets the pump codes from the Kvco/N that its two outer-level counts give, so the loop
 gain holds as the band, ratio and corner change. The model bench gives the closed loop's worst
 case over the five ratios, duty 48, 50 and 52%, the four R and C combinations and each pump at
-±12%, every wire load at 0.30 fF (model bench records `doc/runs/model_tt.txt`, `model_ss_hot.txt`,
-`model_ff_cold.txt`, commit fcee376):
+±12%, every wire load at 0.30 fF, with the ring following VCTRL through the bias's measured lag
+(model bench records `doc/runs/model_tt.txt`, `model_ss_hot.txt`, `model_ff_cold.txt`, commit
+fc7da82):
 
 | Figure (model) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Peaking, double-edge / fallback | ≤ 1.5 dB | 1.28 / 1.35 | 1.26 / 1.33 | 1.32 / 1.38 |
-| Bandwidth, double-edge | 12 to 25 MHz | 14.1 to 20.4 | 14.7 to 24.2 | 13.6 to 20.3 |
-| Bandwidth, fallback | 6 to 12.5 MHz | 6.97 to 10.1 | 7.11 to 12.0 | 6.80 to 9.68 |
-| Settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.17 / 1.71 | 1.28 / 1.75 | 1.23 / 1.76 |
+| Peaking, double-edge / fallback | ≤ 1.5 dB | 1.38 / 1.40 | 1.51 / 1.48 | 1.37 / 1.45 |
+| Peaking without the bias's lag (for comparison) | | 1.33 / 1.38 | 1.35 / 1.41 | 1.33 / 1.44 |
+| Bandwidth, double-edge | 12 to 25 MHz | 14.3 to 20.8 | 15.1 to 22.1 | 13.6 to 20.6 |
+| Bandwidth, fallback | 6 to 12.5 MHz | 6.84 to 9.88 | 7.00 to 10.2 | 6.37 to 9.72 |
+| Settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.12 / 1.61 | 1.18 / 1.70 | 1.49 / 2.00 |
+
+Peaking in double-edge mode misses at ss_hot (Design failures, Open).
+
+The bias's lag from VCTRL to VBP, with the ring and both d2s loads, fitted by one pole at each
+level (model bench records above, AC):
+
+| VDD - VCTRL | tt: 12 MHz, 25 MHz, -3 dB | ss_hot: 12 MHz, 25 MHz, -3 dB | ff_cold: 12 MHz, 25 MHz, -3 dB |
+|---|---|---|---|
+| 0.345 V | -5.1°, -10.6°, 188 MHz | -6.7°, -14.0°, 134 MHz | -3.8°, -7.9°, 265 MHz |
+| 0.37 V | -4.1°, -8.6°, 231 MHz | -5.9°, -12.3°, 152 MHz | -2.8°, -5.9°, 346 MHz |
+| 0.431 V | -2.9°, -6.1°, 324 MHz | -5.4°, -11.3°, 158 MHz | -1.7°, -3.6°, 551 MHz |
+| 0.459 V | -2.9°, -6.0°, 323 MHz | -6.8°, -14.0°, 119 MHz | -1.5°, -3.1°, 619 MHz |
+| 0.488 V | -3.7°, -7.6°, 239 MHz | -11.4°, -23.0°, 64 MHz | -1.6°, -3.2°, 602 MHz |
+| 0.50 V | -4.6°, -9.5°, 183 MHz | -15.6°, -30.4°, 45 MHz | -1.7°, -3.6°, 542 MHz |
+| 0.516 V | -6.8°, -14.1°, 112 MHz | -27.2°, -47.1°, 23 MHz | -2.3°, -4.8°, 408 MHz |
+| 0.545 V | -52.9°, -69.8°, 9 MHz | -15.5°, -30.0°, 43 MHz | -6.5°, -13.3°, 120 MHz |
+
+Above 0.50 V the AC operating point (the ring balanced, not running) loses its regulation: VBP
+follows VCTRL with a static gain of 0.66 and 0.044 at ss_hot (0.516 and 0.545 V) and 0.46 at tt
+(0.545 V). The calibration's lock points lie between 0.398 and 0.468 V at the three corners. A
+transient with the ring running at ss_hot and 0.50 V read a lag of 14.9° at 12.5 MHz and 27.1°
+at 25 MHz, 1.3° and 3.0° less than the fitted pole (record `doc/runs/lagcheck_ss_hot.txt`).
 
 Settling is timed with cocotb driving the RTL around the model, over every adjacent step in both
 directions, at the worst duty, R/C combination, pump error and count phase that the model's own

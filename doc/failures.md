@@ -1031,6 +1031,24 @@ Figures name the run or bench that showed them.
   agreement 3.85, 2.93 and 1.22%. tt's lock was 16.69 ps in the signoff run of commit a3fa402;
   its settling run now ends with a static offset of -15.0 ps, and a smaller integral current
   turns the same pump imbalance into a larger offset, so tt keeps 1.7 ps of the 20 ps bound.
+- **The model took the ring's frequency from VCTRL with no lag** (design review, B4). The bias's
+  own loop lies between VCTRL and the ring, and at ss_hot near VDD - VCTRL 0.50 V its buffer's
+  copy of a stage leaves saturation, so VBP lags VCTRL by 30° at 25 MHz. Fix: the model bench
+  measures VCTRL to VBP by AC on the vco bench's ring deck at every preset level and at 0.37 and
+  0.50 V, fits one pole over 1 to 40 MHz at each (within 0.9° and 0.4 dB at every level and
+  corner), and the ring follows VP through that pole in the edge-by-edge loop and in the
+  continuous-time check (Acceptance criteria, Repaired bias in the loop). Records of commit
+  fc7da82: worst peaking with and without the lag 1.38 / 1.33 dB at tt, 1.51 / 1.35 dB at
+  ss_hot and 1.37 / 1.33 dB at ff_cold in double-edge mode, and 1.40 / 1.38, 1.48 / 1.41 and
+  1.45 / 1.44 dB in fallback. At the corner's own filter the edge-by-edge loop and the
+  continuous-time loop with the pole agree within 2% of bandwidth and 0.01 dB at every corner.
+- **The AC form of the lag reads the balanced ring.** In the lag's transient check at ss_hot and
+  0.50 V (record `lagcheck_ss_hot.txt`) the running ring lags 14.9° at 12.5 MHz and 27.1° at
+  25 MHz, against 16.2° and 30.1° for the fitted pole, and VBP in the same run follows within
+  0.6° of the ring. The criterion's 3° holds at 25 MHz by 0.02°. The AC form therefore errs on
+  the side of more lag there. Above 0.50 V the balanced ring's bias stops regulating (static gain
+  0.044 at ss_hot and 0.545 V) while the running ring's frequency still rises to 0.545 V, so the
+  AC lag at 0.516 and 0.545 V is not that of the running ring. No lock point lies there.
 
 ## Open
 
@@ -1062,6 +1080,28 @@ Figures name the run or bench that showed them.
   - The planted filter fault cannot be judged while peaking_double_edge has no ff_cold value.
   Every failing row stands in `signoff/pending` with this cause. Not mended.
 
+- **Peaking in double-edge mode misses at ss_hot with the bias's lag.** The model bench record
+  of commit fc7da82 gives peaking_de_db 1.5084 against 1.5 (1.3542 without the lag), at N 8,
+  band 2, ICPI 24, ICPP 26, R and C x0.8, pumps x(1.12, 0.88), VDD - VCTRL 0.468 V, where the
+  pole is 1.90 ns (8.2° at 12 MHz). Fallback holds at 1.4770 dB, bandwidth and settling hold.
+  Cause: above 0.46 V at ss_hot the lag grows fast (1.57 ns at 0.459 V, 2.67 ns at 0.488 V, 3.69
+  ns at 0.50 V), and at C x0.8 the calibration takes band 2 at level 4 for 4 GHz in 15 of 16
+  count phases, because level 4 lies as near the middle of the eight levels as level 3 and
+  band 1 would sit at level 2. The same loop gives 1.59 dB with the lag of 0.488 V and 1.72 dB
+  with that of 0.50 V; the calibration puts no lock point above 0.468 V at any corner.
+  Analysis, not applied: with the calibration's preferred level moved from the middle to level
+  3, a tie going to the faster band, lock stays within VDD - VCTRL 0.406 to 0.456 V at ss_hot,
+  and the worst cases become 1.380 / 1.415 dB and 15.30 to 22.19 / 7.07 to 10.22 MHz at ss_hot,
+  1.377 / 1.397 dB and 14.29 to 20.41 / 6.72 to 9.88 MHz at tt, and the recorded figures at
+  ff_cold (trial runs of the bench's closed-loop sweep on each record's parameters with the
+  choice replaced, not recorded). The bands do not move: on the model's ring curves every output
+  keeps at least 14.1% of band margin with the usable range cut to 0.37 to 0.46 V (ss_hot, C
+  x1.2), against 29.4% over 0.37 to 0.50 V. The change touches the choice in gusedge/cal.py and
+  rtl/gusedge_cal.sv, the logic bench and the settling walks. Not mended.
+- **settle_de_us at ff_cold holds by 12 ns.** The record of commit fc7da82 gives 1.4882 µs: RTL
+  walk 0's step from N 7 to 6 needed a second confirming count (band 4, level 4), where the
+  Python sequence without the RTL's confirm rule settles in 1.1502 µs. The same walk without the
+  lag was not run.
 - **The bias loop misses its criteria at the crossings' high-current end.** The vco bench's
   records at the crossings (commit 812a8b6) show the bias loop with 11.9 dB of gain, 34 MHz of
   bandwidth, VBP 3.98 mV from VCTRL, Npm 27 mV out of saturation and 1.02 µA with EN low at
