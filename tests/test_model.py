@@ -302,8 +302,9 @@ def test_peaking_bandwidth_refuses_unsettled():
         response.peaking_bandwidth(np.full(100, 1e-12), 2e-12, 4e-9)
 
 
-def test_short_calls_match_one_long_call():
-    parameters = synthetic()
+@pytest.mark.parametrize("lag", [0.0, 3e-9])
+def test_short_calls_match_one_long_call(lag):
+    parameters = synthetic(lag=lag)
     whole = loop.Loop(parameters, duty=0.52, jitter=2e-12, seed=3)
     parts = loop.Loop(parameters, duty=0.52, jitter=2e-12, seed=3)
     for model in (whole, parts):
