@@ -1074,7 +1074,8 @@ Figures name the run or bench that showed them.
     stop sized from the pilot points' settled times (criteria, Repaired bias in the loop). The
     sweep alone now measures every band at ff_cold, band 4 at 0.345 V at 1.8306 GHz, and its
     latest ring settles at 3.13 ns (band 7, 0.345 V; record `ring_curves_ff_cold` of commit
-    e3998f6).
+    e3998f6). The whole model bench then runs at ff_cold (record `model_ff_cold` of commit
+    fc7da82).
   - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias). IREF comes
     from VBN, which the bias now sets through a different loop.
   - The planted filter fault cannot be judged while peaking_double_edge has no ff_cold value.
