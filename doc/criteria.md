@@ -237,3 +237,19 @@ it. The model bench measures it at its own corner, with no result taken from ano
   20 ns. The ring's frequency, read from its edges after 24 ns, must lie within 3° of the fitted
   pole's phase at both frequencies, and its gain at 25 MHz over that at 12.5 MHz within 0.3 dB
   of the pole's.
+
+### The calibration's preferred level
+
+The calibration keeps the loop below the high-current end of the usable range, where the bias's
+lag grows fast at ss_hot. Among the bands whose outer counts bracket the target, it takes the one
+whose preset level lies nearest level 3 (distance |psel - 3|), the faster band on a tie, in
+gusedge/cal.py and in the RTL alike.
+
+- The model bench with the bias's lag meets peaking of at most 1.5 dB in both modes, bandwidth
+  of 12 to 25 MHz (6 to 12.5 MHz in fallback) and settling within 1.5 µs (2.5 µs in fallback) at
+  tt, ss_hot and ff_cold.
+- The logic bench passes with no failure and no unknown output after reset.
+- gusedge/cal.py and the RTL choose the same band and level in every case the tests and the
+  logic bench try, and the tests give known answers for the new preference, with both orders
+  of the table where a tie is picked.
+- The bands do not move, so the vco bench's band margin stands as recorded.
