@@ -15,6 +15,10 @@ CODE_MAX = 31
 CONFIRM_TOLERANCE = 1  # counts of the confirming window
 CONFIRM_TRIES = 3
 
+# Level the band choice aims for. The middle of the eight levels (3.5) let a tie put the loop at
+# level 4, up to 0.468 V of VDD - VCTRL at ss_hot, where the bias's lag took peaking past its limit.
+PREFERRED_LEVEL = 3
+
 # SEQUENCE TIMING, reference cycles
 BIAS_CYCLES = 64
 PRESET_CYCLES = 75  # C1 slews to a new level within 0.3 us
@@ -124,7 +128,7 @@ def level_of(offset, span_ring):
 
 
 def choose_fine(table, n_request):
-    """(band, psel) with the level nearest the middle of the range, fastest band on a tie."""
+    """(band, psel) with the level nearest PREFERRED_LEVEL, fastest band on a tie."""
     best = None
     for band in sorted(table):
         slow_fine, span_ring = table[band]
@@ -132,7 +136,7 @@ def choose_fine(table, n_request):
         if offset is None:
             continue
         psel = level_of(offset, span_ring)
-        distance = abs(2 * psel - (LEVELS - 1))
+        distance = abs(psel - PREFERRED_LEVEL)
         if best is None or distance < best[0]:
             best = (distance, band, psel)
     return None if best is None else best[1:]
@@ -207,7 +211,10 @@ def preset_level(count_slow, count_fast, target):
 
 
 def choose(table, target):
-    """(band, psel) for a target count, or None when no band brackets it; table {band: (slow, fast)}."""
+    """(band, psel) for a target count, or None when no band brackets it; table {band: (slow, fast)}.
+
+    The band whose level lies nearest PREFERRED_LEVEL wins, the fastest (lowest-numbered) on a tie.
+    """
     target = _exact(target)
     best = None
     for band in sorted(table):
@@ -216,7 +223,7 @@ def choose(table, target):
         if not _exact(count_slow) <= target <= _exact(count_fast) or count_fast <= count_slow:
             continue
         psel = preset_level(count_slow, count_fast, target)
-        distance = abs(2 * psel - (LEVELS - 1))
+        distance = abs(psel - PREFERRED_LEVEL)
         if best is None or distance < best[0]:
             best = (distance, band, psel)
     return None if best is None else best[1:]
@@ -231,6 +238,7 @@ def package():
     lines.append(f"  localparam int CONFIRM_WINDOW = {CONFIRM_WINDOW};")
     lines.append(f"  localparam int CONFIRM_TOLERANCE = {CONFIRM_TOLERANCE};")
     lines.append(f"  localparam int CONFIRM_TRIES = {CONFIRM_TRIES};")
+    lines.append(f"  localparam int PREFERRED_LEVEL = {PREFERRED_LEVEL};")
     for name in ("BIAS_CYCLES", "PRESET_CYCLES", "BAND_CYCLES", "LOCK_COMPARISONS", "LOCK_TIMEOUT", "LOSS_CYCLES",
                  "CLOSE_FAILURES"):
         lines.append(f"  localparam int {name} = {globals()[name]};")

@@ -5,6 +5,7 @@ package gusedge_constants;
   localparam int CONFIRM_WINDOW = 16;
   localparam int CONFIRM_TOLERANCE = 1;
   localparam int CONFIRM_TRIES = 3;
+  localparam int PREFERRED_LEVEL = 3;
   localparam int BIAS_CYCLES = 64;
   localparam int PRESET_CYCLES = 75;
   localparam int BAND_CYCLES = 8;

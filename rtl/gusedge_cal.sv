@@ -96,7 +96,8 @@ module gusedge_cal
   assign search_brackets = search_span != 0 && !search_offset[24]
                            && search_offset <= $signed({1'b0, 24'(SPAN_MV) * {11'd0, search_span}});
   assign search_psel     = level_shared;
-  assign search_distance = search_psel[2] ? {search_psel[1:0], 1'b1} : ~{search_psel[1:0], 1'b0};
+  assign search_distance = search_psel >= 3'(PREFERRED_LEVEL) ? search_psel - 3'(PREFERRED_LEVEL)
+                                                             : 3'(PREFERRED_LEVEL) - search_psel;
 
   // CONFIRM
   // A count within half a level gap of the target passes, so that a target between two levels

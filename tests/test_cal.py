@@ -143,13 +143,44 @@ def test_choose_brackets_target():
     assert psel == cal.preset_level(60, 100, 96)
 
 
-def test_choose_prefers_level_nearest_the_middle_in_either_order():
+def test_choose_prefers_level_nearest_three_in_either_order():
     near_edge = (90, 170)   # 96 sits 7.5% up: level 1
     centred = (60, 130)     # 96 sits 51% up: level 4
     for table in ({2: near_edge, 3: centred}, {2: centred, 3: near_edge}):
         expected = [band for band, counts in table.items() if counts == centred][0]
         assert cal.choose(table, 96)[0] == expected
     assert cal.choose(dict(reversed(list({2: near_edge, 3: centred}.items()))), 96)[0] == 3
+
+
+# 96 sits 30% up (level 2), 46% up (level 3) and 51% up (level 4)
+LEVEL_2 = (66, 166)
+LEVEL_3 = (50, 150)
+LEVEL_4 = (60, 130)
+
+
+def test_choose_levels_of_the_preference_cases():
+    assert [cal.preset_level(*counts, 96) for counts in (LEVEL_2, LEVEL_3, LEVEL_4)] == [2, 3, 4]
+
+
+@pytest.mark.parametrize("table, expected", [
+    ({1: LEVEL_3, 2: LEVEL_4}, (1, 3)),
+    ({1: LEVEL_4, 2: LEVEL_3}, (2, 3)),
+    ({1: LEVEL_2, 2: LEVEL_3}, (2, 3)),
+    ({1: LEVEL_3, 2: LEVEL_2}, (1, 3)),
+])
+def test_choose_level_three_beats_its_neighbours(table, expected):
+    assert cal.choose(table, 96) == expected
+    assert cal.choose(dict(reversed(list(table.items()))), 96) == expected
+
+
+@pytest.mark.parametrize("table, expected", [
+    ({1: LEVEL_2, 2: LEVEL_4}, (1, 2)),
+    ({1: LEVEL_4, 2: LEVEL_2}, (1, 4)),
+])
+def test_choose_levels_two_and_four_tie_to_the_faster_band(table, expected):
+    # the middle of the eight levels took level 4 here, up to 0.468 V of VDD - VCTRL at ss_hot
+    assert cal.choose(table, 96) == expected
+    assert cal.choose(dict(reversed(list(table.items()))), 96) == expected
 
 
 def test_choose_tie_goes_to_the_faster_band():
@@ -176,6 +207,16 @@ def test_fine_arithmetic_equals_the_count_functions_at_the_same_ratio(n_table):
     band = cal.choose(table, 96)[0]
     mode_codes = [cal.pump_codes(*table[band], mode_de) for mode_de in (True, False)]
     assert [cal.codes_fine(fine[band][1], n_table, mode_de) for mode_de in (True, False)] == mode_codes
+
+
+@pytest.mark.parametrize("table", [
+    {1: LEVEL_2, 2: LEVEL_4}, {1: LEVEL_4, 2: LEVEL_2}, {1: LEVEL_3, 2: LEVEL_4}, {1: LEVEL_4, 2: LEVEL_3},
+    {1: LEVEL_2, 2: LEVEL_3}, {1: LEVEL_3, 2: LEVEL_2}, {3: (90, 170), 6: (40, 120)}, {3: (40, 120), 6: (90, 170)},
+])
+@pytest.mark.parametrize("n_table", [4, 8])
+def test_fine_choice_prefers_level_three_as_the_counts_do(table, n_table):
+    fine = {band: cal.entry(slow, fast, n_table) for band, (slow, fast) in table.items()}
+    assert cal.choose_fine(fine, n_table) == cal.choose(table, 96)
 
 
 def test_fine_target_scales_with_the_requested_ratio():
