@@ -16,7 +16,8 @@ BENCH = ROOT / "tests" / "logic"
 PARAMS = ROOT / "tests" / "cases" / "logic_model_params.json"
 CASES = ("cold_start", "steps_double_edge", "steps_fallback", "no_band_covers", "refused_values", "reference_lost",
          "power_up_without_reference", "step_after_heating", "step_after_cooling", "loss_of_lock", "lock_needs_phok",
-         "mode_change", "codes_every_band_and_ratio", "phok_low_in_fallback", "close_retried_once")
+         "mode_change", "codes_every_band_and_ratio", "choice_prefers_level_three", "phok_low_in_fallback",
+         "close_retried_once")
 
 
 class BenchError(RuntimeError):

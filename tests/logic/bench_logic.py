@@ -97,6 +97,7 @@ class Bench:
         self.next_rising = None
         self.decisions = 0
         self.chosen_bands = []
+        self.choices = []  # (table, ratio, band and level chosen) at each search
         self.cycles = 0
         self.entered = []  # (reference cycle, time, sequencer state) at each state change
         self.running = True
@@ -249,6 +250,7 @@ class Bench:
                     self.decisions += 1
                     if got is not None:
                         self.chosen_bands.append((snapshot["ratio"], got[0], snapshot["mode_de"]))
+                    self.choices.append((snapshot["table"], snapshot["ratio"], got))
                     self.check(got == expected, f"{self.now() * 1e6:.3f} us: search chose {got}, gusedge/cal.py {expected} (ratio {snapshot['ratio']})")
                     if expected is not None:
                         codes_expected = cal.codes_fine(snapshot["table"][expected[0]][1], snapshot["ratio"], snapshot["mode_de"])
@@ -681,6 +683,40 @@ async def codes_every_band_and_ratio(dut):
     missing = [pair for pair in wanted if pair not in chosen]
     bench.check(not missing, f"band and ratio pairs never chosen: {sorted(set(missing))}")
     bench.finish("codes_every_band_and_ratio")
+
+
+@cocotb.test()
+async def choice_prefers_level_three(dut):
+    """Tables written into the RTL with two bands bracketing the target, each at a chosen level."""
+    bench = Bench(dut)
+    if await cold_lock(bench) is None:
+        bench.finish("choice_prefers_level_three")
+        return
+    level_pairs = ((2, 4), (4, 2), (3, 4), (4, 3), (2, 3), (3, 2), (1, 5), (5, 1), (0, 6), (6, 0))
+    trials = []
+    for faster, slower in ((1, 2), (4, 6)):
+        for levels in level_pairs:
+            # the ratio alternates from the cold start's 8, since a request for the ratio in use starts no search
+            ratio = 8 if len(trials) % 2 else 7
+            target = cal.fine_target(ratio)
+            table = {band: (target + 1000 * (band + 1), 1000) for band in range(8)}
+            for band, level, span in ((faster, levels[0], 1500), (slower, levels[1], 2100)):
+                table[band] = (target - cal.LEVEL_MV[level] * span, span)
+            expected = min(((abs(level - 3), band), (band, level)) for band, level in zip((faster, slower), levels))[1]
+            trials.append((table, ratio, expected, f"bands {faster} and {slower} at levels {levels[0]} and {levels[1]}"))
+
+            await bench.wait_for(lambda: bench.seq_state() in (SEQ["CLOSE"], SEQ["LOCKED"], SEQ["NO_BAND"]), 5e-6, step=4e-9)
+            bench.ctrl.cal.slow_fine.value = sum((table[b][0] & 0xFFFFFF) << (24 * b) for b in range(8))
+            bench.ctrl.cal.span_ring.value = sum(table[b][1] << (13 * b) for b in range(8))
+            await bench.request(ratio, True)
+            await bench.wait_for(lambda: bench.seq_state() == SEQ["STEP"], 1e-6, step=4e-9)
+    await bench.wait_for(lambda: bench.seq_state() in (SEQ["CLOSE"], SEQ["LOCKED"], SEQ["NO_BAND"]), 5e-6, step=4e-9)
+
+    # known answers: nearest level 3, the faster band on a tie
+    for table, ratio, expected, what in trials:
+        got = [chosen for seen, seen_ratio, chosen in bench.choices if seen == table and seen_ratio == ratio]
+        bench.check(got == [expected], f"ratio {ratio}, {what}: search chose {got}, expected {expected}")
+    bench.finish("choice_prefers_level_three")
 
 
 @cocotb.test()
