@@ -122,7 +122,7 @@ wrote it:
 | `make record-refpath-CORNER` | `refpath_CORNER.txt` | 8 to 12 CPU-minutes a corner with one job (`REFPATH_JOBS=1`) |
 | `make record-pump-CORNER` | `pump_CORNER.txt` | 14 to 17 CPU-minutes a corner on the unit-sink pump (records of commits ee3b863, 8da41f7 and 40a9db7) |
 | `make record-pump_seeds-CORNER` | `pump_seeds_CORNER.txt`, the four pump currents of both modes over seeds 1 to 50 from DC operating points | 7 to 17 CPU-minutes a corner, one process |
-| `make record-model-CORNER` | `model_CORNER.txt` | 13 to 15 CPU-minutes a corner, 8 to 9 minutes on two cores (records of commit fc7da82) |
+| `make record-model-CORNER` | `model_CORNER.txt` | 12 to 17 CPU-minutes a corner, 7 to 10 minutes on two cores (records of commits f3ed17f and a2cc860) |
 | `make record-lagcheck-CORNER` | `lagcheck_CORNER.txt`, the model's bias lag at VDD - VCTRL 0.50 V checked by a transient with the ring running | about 200 s of CPU |
 | `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 17 to 22 minutes of wall time on two cores with `LOOP_JOBS=2`, the settling run 900 to 1105 s of CPU (records of commits 5fb93b9, bc93d09 and 963c395, first pump) |
 | `make record-refskew-CORNER` | `refskew_CORNER.txt`, skew over seeds 1 to 200 | 6 to 9 CPU-minutes a corner, 3 to 5 minutes on two cores |

@@ -108,18 +108,20 @@ The logic sets the pump codes from the Kvco/N that its two outer-level counts gi
 gain holds as the band, ratio and corner change. The model bench gives the closed loop's worst
 case over the five ratios, duty 48, 50 and 52%, the four R and C combinations and each pump at
 ±12%, every wire load at 0.30 fF, with the ring following VCTRL through the bias's measured lag
-(model bench records `doc/runs/model_tt.txt`, `model_ss_hot.txt`, `model_ff_cold.txt`, commit
-fc7da82):
+(model bench records `doc/runs/model_tt.txt` and `model_ff_cold.txt` of commit a2cc860 and
+`model_ss_hot.txt` of commit f3ed17f):
 
 | Figure (model) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Peaking, double-edge / fallback | ≤ 1.5 dB | 1.38 / 1.40 | 1.51 / 1.48 | 1.37 / 1.45 |
-| Peaking without the bias's lag (for comparison) | | 1.33 / 1.38 | 1.35 / 1.41 | 1.33 / 1.44 |
-| Bandwidth, double-edge | 12 to 25 MHz | 14.3 to 20.8 | 15.1 to 22.1 | 13.6 to 20.6 |
-| Bandwidth, fallback | 6 to 12.5 MHz | 6.84 to 9.88 | 7.00 to 10.2 | 6.37 to 9.72 |
-| Settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.12 / 1.61 | 1.18 / 1.70 | 1.49 / 2.00 |
+| Peaking, double-edge / fallback | ≤ 1.5 dB | 1.38 / 1.40 | 1.38 / 1.41 | 1.37 / 1.45 |
+| Peaking without the bias's lag (for comparison) | | 1.33 / 1.38 | 1.28 / 1.37 | 1.33 / 1.44 |
+| Bandwidth, double-edge | 12 to 25 MHz | 14.3 to 20.4 | 15.3 to 22.2 | 13.6 to 20.2 |
+| Bandwidth, fallback | 6 to 12.5 MHz | 6.72 to 9.88 | 7.07 to 10.2 | 6.37 to 9.45 |
+| Settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.22 / 1.77 | 1.18 / 1.70 | 1.49 / 2.00 |
 
-Peaking in double-edge mode misses at ss_hot (Design failures, Open).
+Among the bands that bracket a target, the calibration takes the one whose preset level lies
+nearest level 3, the faster band on a tie. This keeps lock below the high-current end of the
+usable range, where the bias's lag grows fast at ss_hot (Design failures, Loop model).
 
 The bias's lag from VCTRL to VBP, with the ring and both d2s loads, fitted by one pole at each
 level (model bench records above, AC):
@@ -137,8 +139,9 @@ level (model bench records above, AC):
 
 Above 0.50 V the AC operating point (the ring balanced, not running) loses its regulation: VBP
 follows VCTRL with a static gain of 0.66 and 0.044 at ss_hot (0.516 and 0.545 V) and 0.46 at tt
-(0.545 V). The calibration's lock points lie between 0.398 and 0.468 V at the three corners. A
-transient with the ring running at ss_hot and 0.50 V read a lag of 14.9° at 12.5 MHz and 27.1°
+(0.545 V). The calibration's lock points lie between 0.387 and 0.456 V at the three corners
+(the model's choice over C x0.8 and x1.2 and every ratio, on the parameters of the records
+above). A transient with the ring running at ss_hot and 0.50 V read a lag of 14.9° at 12.5 MHz and 27.1°
 at 25 MHz, 1.3° and 3.0° less than the fitted pole (record `doc/runs/lagcheck_ss_hot.txt`).
 
 Settling is timed with cocotb driving the RTL around the model, over every adjacent step in both

@@ -1049,6 +1049,33 @@ Figures name the run or bench that showed them.
   the side of more lag there. Above 0.50 V the balanced ring's bias stops regulating (static gain
   0.044 at ss_hot and 0.545 V) while the running ring's frequency still rises to 0.545 V, so the
   AC lag at 0.516 and 0.545 V is not that of the running ring. No lock point lies there.
+- **Peaking in double-edge mode missed at ss_hot with the bias's lag.** The model bench record of
+  commit fc7da82 gave peaking_de_db 1.5084 against 1.5 (1.3542 without the lag), at N 8, band 2,
+  ICPI 24, ICPP 26, R and C x0.8, pumps x(1.12, 0.88), VDD - VCTRL 0.468 V, where the pole is 1.90
+  ns (8.2° at 12 MHz). Cause: above 0.46 V at ss_hot the lag grows fast (1.57 ns at 0.459 V, 2.67
+  ns at 0.488 V, 3.69 ns at 0.50 V), and at C x0.8 the calibration took band 2 at level 4 for 4
+  GHz in 15 of 16 count phases, because level 4 lies as near the middle of the eight levels as
+  level 3 and band 1 would sit at level 2. The same loop gives 1.59 dB with the lag of 0.488 V and
+  1.72 dB with that of 0.50 V. Fix: the calibration takes the band whose level lies nearest level
+  3, the faster band on a tie, in gusedge/cal.py and in the RTL (Acceptance criteria, The
+  calibration's preferred level), so band 1 at level 2 wins that tie. Model bench records at
+  ss_hot (commit f3ed17f) and at tt and ff_cold (commit a2cc860): peaking 1.38 / 1.41 dB at
+  ss_hot, 1.38 / 1.40 dB at tt and 1.37 / 1.45 dB at ff_cold; bandwidth 15.30 to 22.19 / 7.07 to
+  10.22, 14.29 to 20.41 / 6.72 to 9.88 and 13.57 to 20.22 / 6.37 to 9.45 MHz; settling 1.18 /
+  1.70, 1.22 / 1.77 and 1.49 / 2.00 µs. Over C x0.8 and x1.2 and every ratio, lock now lies within
+  VDD - VCTRL 0.406 to 0.456 V at ss_hot, 0.410 to 0.452 V at tt and 0.387 to 0.443 V at ff_cold,
+  against 0.408 to 0.468, 0.420 to 0.464 and 0.398 to 0.452 V with the middle preferred (the
+  model's choice on those records' parameters, not recorded). At tt settling grew from 1.12 / 1.61
+  µs, and its worst steps now end at level 2 where they ended at level 3; we have not traced the
+  extra 0.10 and 0.16 µs. The logic bench passes, with a case that writes tables with two bands
+  bracketing the target and checks the RTL's choice against known answers (record `logic_tt.txt`,
+  commit 124a108). The bands do not move. On the model's ring curves every output keeps at least
+  14.1% of band margin with the usable range cut to 0.37 to 0.46 V (ss_hot, C x1.2), against 29.4%
+  over 0.37 to 0.50 V (trial analysis, not recorded). The AC form likely overstates the lag at the
+  old point: a transient with the ring running at ss_hot and 0.468 V (the lag check at that level,
+  trial run, not recorded) read 6.96° at 12.5 MHz and 14.57° at 25 MHz against 8.55° and 16.73°
+  for the interpolated pole (1.91 ns), a
+  pole of 1.55 to 1.66 ns.
 
 ## Open
 
@@ -1081,33 +1108,25 @@ Figures name the run or bench that showed them.
   - The planted filter fault cannot be judged while peaking_double_edge has no ff_cold value.
   Every failing row stands in `signoff/pending` with this cause. Not mended.
 
-- **Peaking in double-edge mode misses at ss_hot with the bias's lag.** The model bench record
-  of commit fc7da82 gives peaking_de_db 1.5084 against 1.5 (1.3542 without the lag), at N 8,
-  band 2, ICPI 24, ICPP 26, R and C x0.8, pumps x(1.12, 0.88), VDD - VCTRL 0.468 V, where the
-  pole is 1.90 ns (8.2° at 12 MHz). Fallback holds at 1.4770 dB, bandwidth and settling hold.
-  Cause: above 0.46 V at ss_hot the lag grows fast (1.57 ns at 0.459 V, 2.67 ns at 0.488 V, 3.69
-  ns at 0.50 V), and at C x0.8 the calibration takes band 2 at level 4 for 4 GHz in 15 of 16
-  count phases, because level 4 lies as near the middle of the eight levels as level 3 and
-  band 1 would sit at level 2. The same loop gives 1.59 dB with the lag of 0.488 V and 1.72 dB
-  with that of 0.50 V; the calibration puts no lock point above 0.468 V at any corner.
-  Analysis, not applied: with the calibration's preferred level moved from the middle to level
-  3, a tie going to the faster band, lock stays within VDD - VCTRL 0.406 to 0.456 V at ss_hot,
-  and the worst cases become 1.380 / 1.415 dB and 15.30 to 22.19 / 7.07 to 10.22 MHz at ss_hot,
-  1.377 / 1.397 dB and 14.29 to 20.41 / 6.72 to 9.88 MHz at tt, and the recorded figures at
-  ff_cold (trial runs of the bench's closed-loop sweep on each record's parameters with the
-  choice replaced, not recorded). The bands do not move: on the model's ring curves every output
-  keeps at least 14.1% of band margin with the usable range cut to 0.37 to 0.46 V (ss_hot, C
-  x1.2), against 29.4% over 0.37 to 0.50 V. The change touches the choice in gusedge/cal.py and
-  rtl/gusedge_cal.sv, the logic bench and the settling walks. Not mended.
-  The AC form likely overstates the lag at this point. A transient with the ring running at
-  ss_hot and 0.468 V (the lag check at that level, trial run, not recorded) read 6.96° at 12.5
-  MHz and 14.57° at 25 MHz against 8.55° and 16.73° for the interpolated pole (1.91 ns), a pole
-  of 1.55 to 1.66 ns. With that pole the worst loop above gives 1.475 to 1.486 dB over the three
-  duties. The row is judged with the AC form, as the criterion says, so the miss stands.
-- **settle_de_us at ff_cold holds by 12 ns.** The record of commit fc7da82 gives 1.4882 µs: RTL
-  walk 0's step from N 7 to 6 needed a second confirming count (band 4, level 4), where the
-  Python sequence without the RTL's confirm rule settles in 1.1502 µs. The same walk without the
-  lag was not run.
+- **The 4 GHz operating point moved at tt with the calibration's preferred level.** With level 3
+  preferred (Loop model), the logic takes band 1 at level 2 for 4 GHz at tt in 15 of 16 count
+  phases (band 2 at level 3 in the other), where it took band 2 at level 4. The model bench record
+  at tt of commit a2cc860 checks its own filter at band 1, ICPI 13, ICPP 15 and VDD - VCTRL 0.410
+  V, against band 2, ICPI 15, ICPP 17 and 0.451 V in that of commit fc7da82. At ss_hot and ff_cold
+  the choice stays band 0 at level 3 and band 4 at level 3 under both rules (the checks of the
+  records at ss_hot of commit f3ed17f and at ff_cold of commit a2cc860), so those corners' records
+  stand. The spur bench's own ring runs at the outer levels agree (trial runs, not recorded): at
+  tt band 1 counts 64 and 167 and sits at level 2 and band 2 counts 51 and 139 and sits at level
+  4, at ss_hot band 0 counts 71 and 131 (level 3), and at ff_cold band 4 counts 43 and 166 (level
+  3). The spur bench and the ring seeds take their 4 GHz band from the same choice, and the pump
+  bench's seed points hold the spur bench's VCTRL and codes of commit fcee376, so their tt records
+  stand on band 2 and must be run again. The loop bench takes its band from the oscillator bench's
+  margin (band 2 at tt), so at tt its transistor runs no longer sit at the logic's choice. Not
+  mended.
+- **settle_de_us at ff_cold holds by 12 ns.** The records of commits fc7da82 and a2cc860 give
+  1.4882 µs: RTL walk 0's step from N 7 to 6 needed a second confirming count (band 4, level 4),
+  where the Python sequence without the RTL's confirm rule settles in 1.1502 µs (record of commit
+  fc7da82). The same walk without the lag was not run.
 - **The bias loop misses its criteria at the crossings' high-current end.** The vco bench's
   records at the crossings (commit 812a8b6) show the bias loop with 11.9 dB of gain, 34 MHz of
   bandwidth, VBP 3.98 mV from VCTRL, Npm 27 mV out of saturation and 1.02 µA with EN low at
