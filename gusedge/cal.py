@@ -15,8 +15,8 @@ CODE_MAX = 31
 CONFIRM_TOLERANCE = 1  # counts of the confirming window
 CONFIRM_TRIES = 3
 
-# Level the band choice aims for. The middle of the eight levels (3.5) let a tie put the loop at
-# level 4, up to 0.468 V of VDD - VCTRL at ss_hot, where the bias's lag took peaking past its limit.
+# Level the band choice aims for. Level 3 rather than the middle of the eight keeps lock below the
+# high-current end of the range, where the bias's lag at ss_hot raises peaking past its limit.
 PREFERRED_LEVEL = 3
 
 # SEQUENCE TIMING, reference cycles
