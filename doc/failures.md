@@ -1085,6 +1085,51 @@ Figures name the run or bench that showed them.
   agreement 3.85, 2.93 and 1.22%. tt's lock was 16.69 ps in the signoff run of commit a3fa402;
   its settling run now ends with a static offset of -15.0 ps, and a smaller integral current
   turns the same pump imbalance into a larger offset, so tt keeps 1.7 ps of the 20 ps bound.
+- **The model took the ring's frequency from VCTRL with no lag** (design review, B4). The bias's
+  own loop lies between VCTRL and the ring, and at ss_hot near VDD - VCTRL 0.50 V its buffer's
+  copy of a stage leaves saturation, so VBP lags VCTRL by 30° at 25 MHz. Fix: the model bench
+  measures VCTRL to VBP by AC on the vco bench's ring deck at every preset level and at 0.37 and
+  0.50 V, fits one pole over 1 to 40 MHz at each (within 0.9° and 0.4 dB at every level and
+  corner), and the ring follows VP through that pole in the edge-by-edge loop and in the
+  continuous-time check (Acceptance criteria, Repaired bias in the loop). Records of commit
+  fc7da82: worst peaking with and without the lag 1.38 / 1.33 dB at tt, 1.51 / 1.35 dB at
+  ss_hot and 1.37 / 1.33 dB at ff_cold in double-edge mode, and 1.40 / 1.38, 1.48 / 1.41 and
+  1.45 / 1.44 dB in fallback. At the corner's own filter the edge-by-edge loop and the
+  continuous-time loop with the pole agree within 2% of bandwidth and 0.01 dB at every corner.
+- **The AC form of the lag reads the balanced ring.** In the lag's transient check at ss_hot and
+  0.50 V (record `lagcheck_ss_hot.txt`) the running ring lags 14.9° at 12.5 MHz and 27.1° at
+  25 MHz, against 16.2° and 30.1° for the fitted pole, and VBP in the same run follows within
+  0.6° of the ring. The criterion's 3° holds at 25 MHz by 0.02°. The AC form therefore errs on
+  the side of more lag there. Above 0.50 V the balanced ring's bias stops regulating (static gain
+  0.044 at ss_hot and 0.545 V) while the running ring's frequency still rises to 0.545 V, so the
+  AC lag at 0.516 and 0.545 V is not that of the running ring. No lock point lies there.
+- **Peaking in double-edge mode missed at ss_hot with the bias's lag.** The model bench record of
+  commit fc7da82 gave peaking_de_db 1.5084 against 1.5 (1.3542 without the lag), at N 8, band 2,
+  ICPI 24, ICPP 26, R and C x0.8, pumps x(1.12, 0.88), VDD - VCTRL 0.468 V, where the pole is 1.90
+  ns (8.2° at 12 MHz). Cause: above 0.46 V at ss_hot the lag grows fast (1.57 ns at 0.459 V, 2.67
+  ns at 0.488 V, 3.69 ns at 0.50 V), and at C x0.8 the calibration took band 2 at level 4 for 4
+  GHz in 15 of 16 count phases, because level 4 lies as near the middle of the eight levels as
+  level 3 and band 1 would sit at level 2. The same loop gives 1.59 dB with the lag of 0.488 V and
+  1.72 dB with that of 0.50 V. Fix: the calibration takes the band whose level lies nearest level
+  3, the faster band on a tie, in gusedge/cal.py and in the RTL (Acceptance criteria, The
+  calibration's preferred level), so band 1 at level 2 wins that tie. Model bench records at
+  ss_hot (commit f3ed17f) and at tt and ff_cold (commit a2cc860): peaking 1.38 / 1.41 dB at
+  ss_hot, 1.38 / 1.40 dB at tt and 1.37 / 1.45 dB at ff_cold; bandwidth 15.30 to 22.19 / 7.07 to
+  10.22, 14.29 to 20.41 / 6.72 to 9.88 and 13.57 to 20.22 / 6.37 to 9.45 MHz; settling 1.18 /
+  1.70, 1.22 / 1.77 and 1.49 / 2.00 µs. Over C x0.8 and x1.2 and every ratio, lock now lies within
+  VDD - VCTRL 0.406 to 0.456 V at ss_hot, 0.410 to 0.452 V at tt and 0.387 to 0.443 V at ff_cold,
+  against 0.408 to 0.468, 0.420 to 0.464 and 0.398 to 0.452 V with the middle preferred (the
+  model's choice on those records' parameters, not recorded). At tt settling grew from 1.12 / 1.61
+  µs, and its worst steps now end at level 2 where they ended at level 3; we have not traced the
+  extra 0.10 and 0.16 µs. The logic bench passes, with a case that writes tables with two bands
+  bracketing the target and checks the RTL's choice against known answers (record `logic_tt.txt`,
+  commit 124a108). The bands do not move. On the model's ring curves every output keeps at least
+  14.1% of band margin with the usable range cut to 0.37 to 0.46 V (ss_hot, C x1.2), against 29.4%
+  over 0.37 to 0.50 V (trial analysis, not recorded). The AC form likely overstates the lag at the
+  old point: a transient with the ring running at ss_hot and 0.468 V (the lag check at that level,
+  trial run, not recorded) read 6.96° at 12.5 MHz and 14.57° at 25 MHz against 8.55° and 16.73°
+  for the interpolated pole (1.91 ns), a
+  pole of 1.55 to 1.66 ns.
 
 ## Open
 
@@ -1115,15 +1160,32 @@ Figures name the run or bench that showed them.
     stop sized from the pilot points' settled times (criteria, Repaired bias in the loop). The
     sweep alone now measures every band at ff_cold, band 4 at 0.345 V at 1.8306 GHz, and its
     latest ring settles at 3.13 ns (band 7, 0.345 V; record `ring_curves_ff_cold` of commit
-    e3998f6). The model bench at ff_cold then gives every row (record `model_ff_cold` of commit
-    8037d9e): peaking 1.33 and 1.44 dB, bandwidth 13.2 to 20.1 and 6.3 to 9.6 MHz, settling
-    1.49 and 2.00 µs, with the latest ring settled at 4.16 ns (C x1.2, band 5, 0.345 V). Its
-    rows stay in `signoff/pending` until a signoff run gives them.
+    e3998f6). The whole model bench then runs at ff_cold (record `model_ff_cold` of commit
+    a2cc860, with the bias's lag and the calibration's preferred level).
   - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias). IREF comes
     from VBN, which the bias now sets through a different loop.
   - The planted filter fault cannot be judged while peaking_double_edge has no ff_cold value.
   Every failing row stands in `signoff/pending` with this cause. Not mended.
 
+- **The 4 GHz operating point moved at tt with the calibration's preferred level.** With level 3
+  preferred (Loop model), the logic takes band 1 at level 2 for 4 GHz at tt in 15 of 16 count
+  phases (band 2 at level 3 in the other), where it took band 2 at level 4. The model bench record
+  at tt of commit a2cc860 checks its own filter at band 1, ICPI 13, ICPP 15 and VDD - VCTRL 0.410
+  V, against band 2, ICPI 15, ICPP 17 and 0.451 V in that of commit fc7da82. At ss_hot and ff_cold
+  the choice stays band 0 at level 3 and band 4 at level 3 under both rules (the checks of the
+  records at ss_hot of commit f3ed17f and at ff_cold of commit a2cc860), so those corners' records
+  stand. The spur bench's own ring runs at the outer levels agree (trial runs, not recorded): at
+  tt band 1 counts 64 and 167 and sits at level 2 and band 2 counts 51 and 139 and sits at level
+  4, at ss_hot band 0 counts 71 and 131 (level 3), and at ff_cold band 4 counts 43 and 166 (level
+  3). The spur bench and the ring seeds take their 4 GHz band from the same choice, and the pump
+  bench's seed points hold the spur bench's VCTRL and codes of commit fcee376, so their tt records
+  stand on band 2 and must be run again. The loop bench takes its band from the oscillator bench's
+  margin (band 2 at tt), so at tt its transistor runs no longer sit at the logic's choice. Not
+  mended.
+- **settle_de_us at ff_cold holds by 12 ns.** The records of commits fc7da82 and a2cc860 give
+  1.4882 µs: RTL walk 0's step from N 7 to 6 needed a second confirming count (band 4, level 4),
+  where the Python sequence without the RTL's confirm rule settles in 1.1502 µs (record of commit
+  fc7da82). The same walk without the lag was not run.
 - **The bias loop misses its criteria at the crossings' high-current end.** The vco bench's
   records at the crossings (commit 812a8b6) show the bias loop with 11.9 dB of gain, 34 MHz of
   bandwidth, VBP 3.98 mV from VCTRL, Npm 27 mV out of saturation and 1.02 µA with EN low at
