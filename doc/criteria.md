@@ -292,3 +292,9 @@ gusedge/cal.py and in the RTL alike.
   logic bench try, and the tests give known answers for the new preference, with both orders
   of the table where a tie is picked.
 - The bands do not move, so the vco bench's band margin stands as recorded.
+
+The loop bench runs every band at the two outer preset levels and takes the band that
+gusedge/cal.py chooses from those counts, as the logic does, in place of the band of largest
+margin. Its rows keep the numbers above, and the tt run on the calibration's band 1 judges them;
+the twin's power is also printed for each group of blocks (reference path, divider pulse path,
+detector, pump, filter, bias, ring, dividers, output), whose sum must lie within 1% of the total.
