@@ -192,3 +192,13 @@ are added here in a commit of their own before the run that judges them.
   ff_cold; the count, correction, power and model agreement rows are judged as before.
 - pump_mismatch is at most 12% at every corner in the signoff run, with the integral UP current
   at ss_hot, the worst current, moved by a change to the pump's own units.
+- The revision of the integral pump's fallback mode switches (the units' and the replica's upper
+  and lower resistor switches, the servo feed's and diode's, and the quarter reference's always-off
+  switch) from lvt to rvt is kept only if the pump seeds records on it
+  (`make record-pump_seeds-CORNER`) read at most 9.0% for fallback integral UP at ss_hot (from
+  10.30%), every current of both modes reads at most 11.5% at tt, ss_hot and ff_cold, and every
+  seed runs there. The pump bench (`make record-pump-CORNER`) must pass every check at tt,
+  ss_hot and ff_cold on the same revision.
+- On that revision the spur bench's seeds record at ss_hot (`make record-seeds-ss_hot`) reads
+  pump_mismatch at most 11.0% (from 12.075% in the signoff run of commit 90f498e) and
+  static_offset at most 20 ps.
