@@ -371,6 +371,26 @@ Figures name the run or bench that showed them.
   seeds give at most 9.35% at tt and 10.21% at ff_cold (records of commit 25dfc96). The spur
   bench's seeds on this revision read 9.63, 11.79 and 11.27% at tt, ss_hot and ff_cold (Loop and
   benches).
+- **The fallback integral currents followed the leak of single off switches at ss_hot.** On the
+  repaired bias the spur bench's seeds read pump_mismatch 12.075% at ss_hot (signoff run of
+  commit 90f498e), fallback integral UP again the worst current. Trial DC runs of seeds 1 to 30
+  at ss_hot's 4 GHz point in fallback, with one group's draws on at a time, split that current's
+  3.15% (1σ) into the quarter reference 1.66%, the replica's DN side 1.49%, the UP units and
+  their switches 1.29%, the V/R reference 1.25%, the replica's sink side 1.10% and the servo
+  0.36%. Within those groups three devices carry most of it: the quarter reference's always-off
+  128-fin switch 1.57%, the replica's 128-fin DN mode switch 1.32% and its sink mode switch
+  0.53%. An off lvt switch leaks 3.7 nA a fin at ss_hot (PMOS at 0.11 V, single-device run), so
+  0.5 µA for 128 fins against the replica's 6.4 µA in fallback, and a switch is one device, so
+  its one draw moves that leak by about a quarter. If the earlier split counted that switch with
+  the replica's DN units, as this one did, it explains why they gave more than their units' own
+  figure. Fix: every fallback mode switch of the integral pump (units, replica, feed and diode)
+  and the quarter reference's always-off switch are rvt, which leaks 0.66 nA a fin there for
+  16% more on-resistance. In the same trial the current reads 2.52% (1σ), its replica DN side
+  0.73% (64 units at 5.5% give 0.69%) and the quarter reference 0.93%. The pump seeds records of the revision read 7.98% for
+  fallback integral UP at ss_hot (from 10.30%) and 6.62% for fallback integral DN (from 8.90%),
+  and at tt and ff_cold every current within 0.05 points of before, since the leak is small
+  there. The worst current is then double-edge proportional UP at every corner: 9.35, 8.66 and
+  10.22% at tt, ss_hot and ff_cold, which the revision does not touch.
 
 ## Divider and converters
 
