@@ -64,6 +64,10 @@ LEAK_MAX = 1e-9
 # of the move, the clamp letting go as DN stops) and is not judged.
 RELEASE_SHARE = 0.5
 RING_MIN_HZ = 0.2e9
+# The repaired bias starts a slow ring late: at ss_hot's clamp (VDD - VCTRL 0.265 V) and -40 C the
+# period still fell 0.2% a period at 11 ns and read 1.04% of spread there, so the window opens at
+# 30 ns at the earliest, where it falls under 0.03% a period.
+RING_SETTLE_MIN_S = 30e-9
 
 # SEEDS
 # VCTRL for 4 GHz and the codes (ICPI, ICPP) of each mode there, as the spur bench's operating
@@ -205,6 +209,8 @@ def run_ring(corner, vsg):
     for temp in temps:
         point = vco.Point(0, round(vsg, 4))
         window = vco.window_for(point, vco.guess_hz(point), 0.3, 2.5, 60)
+        if window.settle < RING_SETTLE_MIN_S:
+            window = vco.aligned(RING_SETTLE_MIN_S, RING_SETTLE_MIN_S + window.stop - window.settle, window.step)
         folder = FOLDER / corner / f"ring_{temp}"
         where = None if spicerun.under_signoff() else corner
         result = vco.run_points([point], [window], folder, "ring", where, temp)[0]
