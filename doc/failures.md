@@ -392,7 +392,7 @@ Figures name the run or bench that showed them.
   there. The worst current is then double-edge proportional UP at every corner: 9.35, 8.66 and
   10.22% at tt, ss_hot and ff_cold, which the revision does not touch.
 - **The pump bench's ring check read no ring at ss_hot's high clamp at -40 °C** (pump record at
-  ss_hot of commit 1c515be, 45 of 46 checks; 0.518 GHz in the record of commit 25dfc96, on the
+  ss_hot of commit 9077cb1, 45 of 46 checks; 0.518 GHz in the record of commit 25dfc96, on the
   first bias). The ring runs at 0.569 GHz there, but on the repaired bias it starts late at this
   low current: its period was still falling from 1773 to 1755 ps over the window, which opened at
   11.3 ns, so the oscillator bench's reading refused it with 1.04% of period spread. The pump
