@@ -59,15 +59,16 @@ them.
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
 | ref_skew (\|mean\| + 3σ over 200 seeds) | ≤ 8 ps | 4.64 ps | 5.34 ps | 4.25 ps | refskew bench |
 | spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -41.2 / -66.0 | -44.1 / -67.6 | -38.2 / -67.2 | spur bench |
-| static_offset (\|mean\| + 3σ, worse mode) | ≤ 20 ps | 11.37 ps | 14.11 ps | 10.73 ps | spur bench's seeds, records `doc/runs/seeds_*.txt` of commit 25dfc96 |
-| pump_mismatch (worst current of both modes) | ≤ 12% | 9.63% | 11.79% | 11.27% | as static_offset |
+| static_offset (\|mean\| + 3σ, worse mode) | ≤ 20 ps | 11.37 ps | 14.59 ps | 10.73 ps | spur bench's seeds, records `doc/runs/seeds_*.txt` of commit 25dfc96 (ss_hot: commit 1c515be, repaired bias and rvt mode switches) |
+| pump_mismatch (worst current of both modes) | ≤ 12% | 9.63% | 8.86% | 11.27% | as static_offset |
 | jitter, flow rows | | open | | | not built yet (`signoff/pending`) |
 
 The three planted faults were caught in that run. The crossover targets sit at 11.4 and 6.0 MHz,
 below the middle of the bandwidth ranges, since at ss_hot the loaded ring's band lands its codes
 high (Design failures, Loop model). The seeded rows are from the spur bench's seeds records of commit
 25dfc96; the signoff run of commit 2611481 (clean clone, SIGNOFF OPEN, 55.9 minutes) printed the
-same figures at every corner.
+same figures at every corner. At ss_hot they are from the record of commit 1c515be, on the
+repaired bias with the integral pump's mode switches in rvt, which no signoff run has read yet.
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one

@@ -157,26 +157,30 @@ Each pump's UP sinks are one-fin units at 0.2 µA, two a code step, with every b
 shared resistor of 0.08 V. In fallback the integral sinks run at a quarter of that current on a
 series resistor three times larger, which keeps their 0.08 V. A servo holds a replica of 64 DN
 units into 128 sink units at VI, so UP matches DN at the operating VCTRL. The V/R references use
-four times the devices of the first revision in every group. The pump bench's DC currents over
+four times the devices of the first revision in every group. Every mode switch of the integral
+pump is rvt, since an off switch's leak at 125 °C, one draw a switch, moves the fallback currents
+as a whole. The pump bench's DC currents over
 seeds 1 to 50 at the 4 GHz codes (records `doc/runs/pump_seeds_CORNER.txt`,
 `make record-pump_seeds-CORNER`, every seed run) give, as |mean| + 3σ of each current's error
 against the part without mismatch:
 
 | Current | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Worst of the four, both modes (limit 12%) | 9.35% (double-edge proportional UP) | 10.30% (fallback integral UP) | 10.21% (double-edge proportional UP) |
+| Worst of the four, both modes (limit 12%) | 9.35% (double-edge proportional UP) | 8.66% (double-edge proportional UP) | 10.22% (double-edge proportional UP) |
+| Fallback integral UP (limit 12%) | 8.57% | 7.98% | 8.39% |
 | Nominal, double-edge integral / proportional (tt) | 6.72 / 7.57 µA | | |
 | Nominal, fallback integral / proportional (tt) | 1.62 / 7.97 µA | | |
 
-These are the pump's own bench (records of commits b64a1b5 and 25dfc96). The specification's
+These are the pump's own bench (records of commits 935c8b3 and 9077cb1). The specification's
 pump_mismatch and static_offset rows are judged by the spur bench's seeds, which hold the detector
-and pumps with their draws over seeds 1 to 50 in both modes. Their records of commit 25dfc96
-(`make record-seeds-CORNER`, every seed run) give:
+and pumps with their draws over seeds 1 to 50 in both modes. Their records (`make
+record-seeds-CORNER`, every seed run) of commit 25dfc96 at tt and ff_cold, on the first bias, and
+of commit 1c515be at ss_hot, on the repaired bias, give:
 
 | Figure, \|mean\| + 3σ | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Static offset, worse mode (limit 20 ps) | 11.37 ps | 14.11 ps | 10.73 ps |
-| Largest pump error, both modes (limit 12%) | 9.63% | 11.79% | 11.27% |
+| Static offset, worse mode (limit 20 ps) | 11.37 ps | 14.59 ps | 10.73 ps |
+| Largest pump error, both modes (limit 12%) | 9.63% | 8.86% | 11.27% |
 
 ## Register map
 

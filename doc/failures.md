@@ -1076,8 +1076,19 @@ Figures name the run or bench that showed them.
     picoseconds and return, which looks like a loop reacquiring rather than a steady offset.
   - The model bench at ff_cold stops on its ring sweep at band 4 and VDD - VCTRL 0.345 V, the
     outer preset level below the usable range, whose periods spread 1.55% in the window.
-  - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias). IREF comes
-    from VBN, which the bias now sets through a different loop.
+  - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias), fallback
+    integral UP the worst current. The pump takes no current from the bias. On the repaired bias
+    the spur bench finds 4 GHz at ss_hot at VCTRL 0.2429 V with codes (23, 25) in double-edge
+    mode and (20, 26) in fallback, against 0.2414 V, (26, 29) and (24, 30) on the first, so fewer
+    integral units carry each current. Most of that current's spread at ss_hot came from the leak
+    of single off lvt switches in the integral pump (Pump and loop filter). With those switches
+    rvt, the seeds record at ss_hot (commit 1c515be) reads pump_mismatch 8.86% (double-edge
+    integral UP; fallback integral UP 8.8%) and static_offset 14.59 ps, and the pump seeds records
+    read at most 9.35, 8.66 and 10.22% at tt, ss_hot and ff_cold. The row stays in
+    `signoff/pending` until a signoff run reads it. The seeds records at tt and ff_cold are still
+    those of the first bias (9.63 and 11.27%, commit 25dfc96), and ff_cold's worst current there,
+    fallback integral UP, does not come from the leak, so the revision is not expected to move
+    it. The pump seeds bench still holds the 4 GHz codes of commit fcee376.
   - The planted filter fault cannot be judged while peaking_double_edge has no ff_cold value.
   Every failing row stands in `signoff/pending` with this cause. Not mended.
 
