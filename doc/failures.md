@@ -390,14 +390,18 @@ Figures name the run or bench that showed them.
   fallback integral UP at ss_hot (from 10.30%) and 6.62% for fallback integral DN (from 8.90%),
   and at tt and ff_cold every current within 0.05 points of before, since the leak is small
   there. The worst current is then double-edge proportional UP at every corner: 9.35, 8.66 and
-  10.22% at tt, ss_hot and ff_cold, which the revision does not touch.
+  10.22% at tt, ss_hot and ff_cold, which the revision does not touch. The spur bench's seeds
+  record at ss_hot reads pump_mismatch 8.86% and static_offset 14.59 ps (commit 1c515be). The
+  cost is the switches' on-resistance in double-edge mode: the integral Ii·R at 0.665 V reads
+  -4.54% at ss_hot (from -4.40%, limit 5%) and -2.78% at tt (pump records at ss_hot and tt).
 - **The pump bench's ring check read no ring at ss_hot's high clamp at -40 °C** (pump record at
   ss_hot of commit 9077cb1, 45 of 46 checks; 0.518 GHz in the record of commit 25dfc96, on the
   first bias). The ring runs at 0.569 GHz there, but on the repaired bias it starts late at this
   low current: its period was still falling from 1773 to 1755 ps over the window, which opened at
   11.3 ns, so the oscillator bench's reading refused it with 1.04% of period spread. The pump
   revision does not reach this deck. Fix: the bench's ring window opens at 30 ns at the earliest,
-  where the period falls under 0.03% a period.
+  where the period falls under 0.03% a period. The pump record at ss_hot then reads 0.570 GHz
+  there and passes 46 of 46 checks.
 
 ## Divider and converters
 
