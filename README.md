@@ -121,13 +121,13 @@ wrote it:
 | `make records` | every `record-divider-CORNER`, `record-refpath-CORNER` and `record-model-CORNER` below | |
 | `make record-divider-CORNER` | `divider_CORNER.txt` | about 11 CPU-minutes a corner |
 | `make record-refpath-CORNER` | `refpath_CORNER.txt` | 8 to 12 CPU-minutes a corner with one job (`REFPATH_JOBS=1`) |
-| `make record-pump-CORNER` | `pump_CORNER.txt` | 14 to 17 CPU-minutes a corner on the unit-sink pump (records of commits ee3b863, 8da41f7 and 40a9db7) |
+| `make record-pump-CORNER` | `pump_CORNER.txt` | 20 to 33 CPU-minutes a corner, 20 to 33 minutes with `PUMP_WORKERS=1` (records of commits 1c515be, 1aacda4 and 28e3a8d) |
 | `make record-pump_seeds-CORNER` | `pump_seeds_CORNER.txt`, the four pump currents of both modes over seeds 1 to 50 from DC operating points | 7 to 17 CPU-minutes a corner, one process |
 | `make record-model-CORNER` | `model_CORNER.txt` | 12 to 18 CPU-minutes a corner, 6.5 to 11.5 minutes |
 | `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 17 to 22 minutes of wall time on two cores with `LOOP_JOBS=2`, the settling run 900 to 1105 s of CPU (records of commits 5fb93b9, bc93d09 and 963c395, first pump) |
 | `make record-refskew-CORNER` | `refskew_CORNER.txt`, skew over seeds 1 to 200 | 6 to 9 CPU-minutes a corner, 3 to 5 minutes on two cores |
 | `make record-spur-CORNER` | `spur_CORNER.txt`, spurs at three duties and both modes, then the 50 seeds' charge balance | 19 to 55 CPU-minutes a corner in the records; at tt and ss_hot they stopped at a seed whose operating point failed, and the ff_cold run was stopped at 30 minutes among failing seeds |
-| `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds alone: both modes' DC currents at held detector states and the on-time charge balance | 2539 to 4029 s of CPU a corner on a loaded machine (records of commit 25dfc96) |
+| `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds alone: both modes' DC currents at held detector states and the on-time charge balance | 2539 to 4029 s of CPU a corner on a loaded machine (records of commit 25dfc96); 1565 s at ss_hot with `SEED_JOBS=1`, 29 minutes (record of commit 1c515be) |
 | `make record-bias-CORNER` | `bias_CORNER.txt`, the bias with the ring as its load: VBP against VCTRL, the regulation loop's gain, unity-gain frequency and phase margin, each device's headroom at both ends of the usable range, and start-up | about 30 s of CPU a corner |
 | `make ring-seeds` | `ring_seeds_CORNER.txt`, the oscillator over seeds 1 to 30 at 2.0 and 4.0 GHz at -40, 25 and 125 °C: each output's 3σ shift and band margin under mismatch | 2025 to 2725 s of CPU a corner, 14 to 29 minutes of wall time (ring seeds records of commits 613640a and 65f3044) |
 | `make crossings` | `BENCH_CROSSING.txt` for the vco, divider, refpath and pump benches at the four crossings of `benches/crossings.toml` (slow and cold, fast and hot at 0.665 V, passives -20% at ss and +20% at ff) | about two hours on two cores |

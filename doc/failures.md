@@ -394,6 +394,7 @@ Figures name the run or bench that showed them.
   record at ss_hot reads pump_mismatch 8.86% and static_offset 14.59 ps (commit 1c515be). The
   cost is the switches' on-resistance in double-edge mode: the integral Ii·R at 0.665 V reads
   -4.54% at ss_hot (from -4.40%, limit 5%) and -2.78% at tt (pump records at ss_hot and tt).
+  The pump bench passes every check at tt, ss_hot and ff_cold on the revision (50, 46 and 46).
 - **The pump bench's ring check read no ring at ss_hot's high clamp at -40 °C** (pump record at
   ss_hot of commit 9077cb1, 45 of 46 checks; 0.518 GHz in the record of commit 25dfc96, on the
   first bias). The ring runs at 0.569 GHz there, but on the repaired bias it starts late at this
