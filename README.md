@@ -59,15 +59,16 @@ them.
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
 | ref_skew (\|mean\| + 3σ over 200 seeds) | ≤ 8 ps | 4.64 ps | 5.34 ps | 4.25 ps | refskew bench |
 | spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -41.2 / -66.0 | -44.1 / -67.6 | -38.2 / -67.2 | spur bench |
-| static_offset (\|mean\| + 3σ, worse mode) | ≤ 20 ps | 11.37 ps | 14.11 ps | 10.73 ps | spur bench's seeds, records `doc/runs/seeds_*.txt` of commit 25dfc96 |
-| pump_mismatch (worst current of both modes) | ≤ 12% | 9.63% | 11.79% | 11.27% | as static_offset |
+| static_offset (\|mean\| + 3σ, worse mode) | ≤ 20 ps | 11.37 ps | 14.59 ps | 10.73 ps | spur bench's seeds, records `doc/runs/seeds_*.txt` of commit 25dfc96 (ss_hot: commit 1c515be, repaired bias and rvt mode switches) |
+| pump_mismatch (worst current of both modes) | ≤ 12% | 9.63% | 8.86% | 11.27% | as static_offset |
 | jitter, flow rows | | open | | | not built yet (`signoff/pending`) |
 
 The three planted faults were caught in that run. The crossover targets sit at 11.4 and 6.0 MHz,
 below the middle of the bandwidth ranges, since at ss_hot the loaded ring's band lands its codes
 high (Design failures, Loop model). The seeded rows are from the spur bench's seeds records of commit
 25dfc96; the signoff run of commit 2611481 (clean clone, SIGNOFF OPEN, 55.9 minutes) printed the
-same figures at every corner.
+same figures at every corner. At ss_hot they are from the record of commit 1c515be, on the
+repaired bias with the integral pump's mode switches in rvt, which no signoff run has read yet.
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one
@@ -123,14 +124,14 @@ wrote it:
 | `make records` | every `record-divider-CORNER`, `record-refpath-CORNER` and `record-model-CORNER` below | |
 | `make record-divider-CORNER` | `divider_CORNER.txt` | about 11 CPU-minutes a corner |
 | `make record-refpath-CORNER` | `refpath_CORNER.txt` | 8 to 12 CPU-minutes a corner with one job (`REFPATH_JOBS=1`) |
-| `make record-pump-CORNER` | `pump_CORNER.txt` | 14 to 17 CPU-minutes a corner on the unit-sink pump (records of commits ee3b863, 8da41f7 and 40a9db7) |
+| `make record-pump-CORNER` | `pump_CORNER.txt` | 20 to 33 CPU-minutes a corner, 20 to 33 minutes with `PUMP_WORKERS=1` (records of commits 1c515be, 1aacda4 and 28e3a8d) |
 | `make record-pump_seeds-CORNER` | `pump_seeds_CORNER.txt`, the four pump currents of both modes over seeds 1 to 50 from DC operating points | 7 to 17 CPU-minutes a corner, one process |
 | `make record-model-CORNER` | `model_CORNER.txt` | 12 to 17 CPU-minutes a corner, 7 to 10 minutes on two cores (records of commits f3ed17f and a2cc860) |
 | `make record-lagcheck-CORNER` | `lagcheck_CORNER.txt`, the model's bias lag at VDD - VCTRL 0.50 V checked by a transient with the ring running | about 200 s of CPU |
 | `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 17 to 22 minutes of wall time on two cores with `LOOP_JOBS=2`, the settling run 900 to 1105 s of CPU (records of commits 5fb93b9, bc93d09 and 963c395, first pump) |
 | `make record-refskew-CORNER` | `refskew_CORNER.txt`, skew over seeds 1 to 200 | 6 to 9 CPU-minutes a corner, 3 to 5 minutes on two cores |
 | `make record-spur-CORNER` | `spur_CORNER.txt`, spurs at three duties and both modes, then the 50 seeds' charge balance | 19 to 55 CPU-minutes a corner in the records; at tt and ss_hot they stopped at a seed whose operating point failed, and the ff_cold run was stopped at 30 minutes among failing seeds |
-| `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds alone: both modes' DC currents at held detector states and the on-time charge balance | 2539 to 4029 s of CPU a corner on a loaded machine (records of commit 25dfc96) |
+| `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds alone: both modes' DC currents at held detector states and the on-time charge balance | 2539 to 4029 s of CPU a corner on a loaded machine (records of commit 25dfc96); 1565 s at ss_hot with `SEED_JOBS=1`, 29 minutes (record of commit 1c515be) |
 | `make record-vco-CORNER` | `vco_CORNER.txt`, the vco bench at tt, ss_hot or ff_cold: band margin, supply sensitivity, the bias's figures and the latest settled ring | 188 to 206 s of CPU a corner, one process (records of commits 793639f and f7bd7e2) |
 | `make record-ring_curves-CORNER` | `ring_curves_CORNER.txt`, the model's ring sweep alone at the corner's capacitor scale, with each run's latest settled ring | 170 to 190 s of CPU, one process (records of commits e3998f6 and 7193d1d) |
 | `make record-spur_ring-CORNER` | `spur_ring_CORNER.txt`, the spur bench's ring runs alone: band, counts, VCTRL for 4 GHz and Kvco | 103 to 170 s of CPU and 57 to 99 s of wall time a corner on two processes (records of commits ac252da, 2d41ae0 and 794bb2d) |

@@ -298,3 +298,13 @@ gusedge/cal.py chooses from those counts, as the logic does, in place of the ban
 margin. Its rows keep the numbers above, and the tt run on the calibration's band 1 judges them;
 the twin's power is also printed for each group of blocks (reference path, divider pulse path,
 detector, pump, filter, bias, ring, dividers, output), whose sum must lie within 1% of the total.
+- The revision of the integral pump's fallback mode switches (the units' and the replica's upper
+  and lower resistor switches, the servo feed's and diode's, and the quarter reference's always-off
+  switch) from lvt to rvt is kept only if the pump seeds records on it
+  (`make record-pump_seeds-CORNER`) read at most 9.0% for fallback integral UP at ss_hot (from
+  10.30%), every current of both modes reads at most 11.5% at tt, ss_hot and ff_cold, and every
+  seed runs there. The pump bench (`make record-pump-CORNER`) must pass every check at tt,
+  ss_hot and ff_cold on the same revision.
+- On that revision the spur bench's seeds record at ss_hot (`make record-seeds-ss_hot`) reads
+  pump_mismatch at most 11.0% (from 12.075% in the signoff run of commit 90f498e) and
+  static_offset at most 20 ps.

@@ -400,6 +400,38 @@ Figures name the run or bench that showed them.
   seeds give at most 9.35% at tt and 10.21% at ff_cold (records of commit 25dfc96). The spur
   bench's seeds on this revision read 9.63, 11.79 and 11.27% at tt, ss_hot and ff_cold (Loop and
   benches).
+- **The fallback integral currents followed the leak of single off switches at ss_hot.** On the
+  repaired bias the spur bench's seeds read pump_mismatch 12.075% at ss_hot (signoff run of
+  commit 90f498e), fallback integral UP again the worst current. Trial DC runs of seeds 1 to 30
+  at ss_hot's 4 GHz point in fallback, with one group's draws on at a time, split that current's
+  3.15% (1σ) into the quarter reference 1.66%, the replica's DN side 1.49%, the UP units and
+  their switches 1.29%, the V/R reference 1.25%, the replica's sink side 1.10% and the servo
+  0.36%. Within those groups three devices carry most of it: the quarter reference's always-off
+  128-fin switch 1.57%, the replica's 128-fin DN mode switch 1.32% and its sink mode switch
+  0.53%. An off lvt switch leaks 3.7 nA a fin at ss_hot (PMOS at 0.11 V, single-device run), so
+  0.5 µA for 128 fins against the replica's 6.4 µA in fallback, and a switch is one device, so
+  its one draw moves that leak by about a quarter. If the earlier split counted that switch with
+  the replica's DN units, as this one did, it explains why they gave more than their units' own
+  figure. Fix: every fallback mode switch of the integral pump (units, replica, feed and diode)
+  and the quarter reference's always-off switch are rvt, which leaks 0.66 nA a fin there for
+  16% more on-resistance. In the same trial the current reads 2.52% (1σ), its replica DN side
+  0.73% (64 units at 5.5% give 0.69%) and the quarter reference 0.93%. The pump seeds records of the revision read 7.98% for
+  fallback integral UP at ss_hot (from 10.30%) and 6.62% for fallback integral DN (from 8.90%),
+  and at tt and ff_cold every current within 0.05 points of before, since the leak is small
+  there. The worst current is then double-edge proportional UP at every corner: 9.35, 8.66 and
+  10.22% at tt, ss_hot and ff_cold, which the revision does not touch. The spur bench's seeds
+  record at ss_hot reads pump_mismatch 8.86% and static_offset 14.59 ps (commit 1c515be). The
+  cost is the switches' on-resistance in double-edge mode: the integral Ii·R at 0.665 V reads
+  -4.54% at ss_hot (from -4.40%, limit 5%) and -2.78% at tt (pump records at ss_hot and tt).
+  The pump bench passes every check at tt, ss_hot and ff_cold on the revision (50, 46 and 46).
+- **The pump bench's ring check read no ring at ss_hot's high clamp at -40 °C** (pump record at
+  ss_hot of commit 9077cb1, 45 of 46 checks; 0.518 GHz in the record of commit 25dfc96, on the
+  first bias). The ring runs at 0.569 GHz there, but on the repaired bias it starts late at this
+  low current: its period was still falling from 1773 to 1755 ps over the window, which opened at
+  11.3 ns, so the oscillator bench's reading refused it with 1.04% of period spread. The pump
+  revision does not reach this deck. Fix: the bench's ring window opens at 30 ns at the earliest,
+  where the period falls under 0.03% a period. The pump record at ss_hot then reads 0.570 GHz
+  there and passes 46 of 46 checks.
 
 ## Divider and converters
 
@@ -1133,39 +1165,26 @@ Figures name the run or bench that showed them.
 
 ## Open
 
-- **The repaired bias fails three benches in the signoff run.** The clean-clone CI of commit
-  90f498e ended SIGNOFF FAIL in 3288 s (table in `doc/runs/signoff_bias_table.md`).
-  - The loop bench's transistor runs did not start in lock (the twin drifted 157.5, 922.7 and
-    189.5 ps). Cause: the align runs counted the ring's start-up, since the bias starts from
-    zero current in every transistor run and the ring settles only 8 to 11 ns after EN (design
-    review, B1). Mended (Loop and benches): the align runs read the settled ring and repeat
-    until it lies within 0.05% of 4 GHz, and the closed runs close after it. The twin then held
-    within 9.2 ps at tt and 12.0 ps at ss_hot (loop records of commits 95d0154 and 22efa16),
-    and 6.5 ps at ff_cold (loop record of commit 4c74287, with the settled ring windows of the
-    oscillator and model runs merged), with count error 0, correction 1 and model agreement of
-    3.59, 7.14 and 3.32% at the three corners. Still open: the pump's and the filter's devices start from zero and push VP
-    for about 20 ns, so the align runs' ring settles only at 14.6 to 15.9 ns and every
-    transistor run is 12.7 ns longer than on the first bias. Starting those devices at their
-    operating point would shorten the runs.
-  - The model bench at ff_cold stops on its ring sweep at band 4 and VDD - VCTRL 0.345 V, the
-    outer preset level below the usable range, whose periods spread 1.55% in the window.
-  - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias). The pump has
-    no IREF input (the net reached only the bias's unloaded Niref, since removed), so the shift
-    comes from elsewhere, most likely the moved 4 GHz operating point.
-    outer preset level below the usable range, whose periods spread 1.55% in the window. The
-    window counted the bias's recovery (design review, B3): the ring leaves its balanced
-    operating point at the kick, and the bias follows the ring's change of load over about 3 ns
-    at the low-current end, while the window opened at a fixed time (two periods, at least
-    0.4 ns). Fix: every ring run at a fixed VCTRL is read from its settled stretch, with its
-    stop sized from the pilot points' settled times (criteria, Repaired bias in the loop). The
-    sweep alone now measures every band at ff_cold, band 4 at 0.345 V at 1.8306 GHz, and its
-    latest ring settles at 3.13 ns (band 7, 0.345 V; record `ring_curves_ff_cold` of commit
-    e3998f6). The whole model bench then runs at ff_cold (record `model_ff_cold` of commit
-    a2cc860, with the bias's lag and the calibration's preferred level).
-  - pump_mismatch reads 12.075% at ss_hot against 12% (11.79% on the first bias). IREF comes
-    from VBN, which the bias now sets through a different loop.
-  - The planted filter fault cannot be judged while peaking_double_edge has no ff_cold value.
-  Every failing row stands in `signoff/pending` with this cause. Not mended.
+- **The repaired bias failed three benches in the signoff run of commit 90f498e** (SIGNOFF FAIL,
+  3288 s, `doc/runs/signoff_bias_table.md`). Each cause is found and mended, and the records
+  below judge the mends; the signoff run that judges them together is named in the review table
+  (design review, B1 to B5).
+  - The loop bench's twin drifted 157.5, 922.7 and 189.5 ps, since the align runs counted the
+    ring's start-up (B1). The align runs now read the settled ring and the closed runs close after
+    it (Loop and benches). Loop records: twin within 7.4 ps at tt on the calibration's band 1
+    (commit 0a65562), 12.0 ps at ss_hot (commit 22efa16) and 6.5 ps at ff_cold (commit 4c74287).
+    Still open: the pump's and the filter's devices start from zero and push VP for about 20 ns,
+    so the align runs' ring settles only at 14.6 to 15.9 ns and every transistor run is 12.7 ns
+    longer than on the first bias.
+  - The model bench at ff_cold counted the bias's recovery in its ring sweep (B3). Every ring run
+    at a fixed VCTRL is now read from its settled stretch (Loop model); record `model_ff_cold` of
+    commit a2cc860 gives every row.
+  - pump_mismatch read 12.075% at ss_hot. Most of the fallback integral UP current's spread came
+    from the leak of single off lvt switches (Pump and loop filter). With those switches rvt, the
+    seeds record at ss_hot (commit 1c515be) reads 8.86% and static_offset 14.59 ps. The seeds
+    records at tt and ff_cold are still those of the first bias (9.63 and 11.27%), and ff_cold's
+    worst current there, fallback integral UP, does not come from the leak.
+  - The planted filter fault had no ff_cold peaking to act on; the model bench now gives one.
 
 - **The 4 GHz operating point moved at tt with the calibration's preferred level.** With level 3
   preferred (Loop model), the logic takes band 1 at level 2 for 4 GHz at tt in 15 of 16 count
@@ -1179,9 +1198,12 @@ Figures name the run or bench that showed them.
   4, at ss_hot band 0 counts 71 and 131 (level 3), and at ff_cold band 4 counts 43 and 166 (level
   3). The spur bench and the ring seeds take their 4 GHz band from the same choice, and the pump
   bench's seed points hold the spur bench's VCTRL and codes of commit fcee376, so their tt records
-  stand on band 2 and must be run again. The loop bench takes its band from the oscillator bench's
-  margin (band 2 at tt), so at tt its transistor runs no longer sit at the logic's choice. Not
-  mended.
+  stand on band 2. The loop bench took its band from the oscillator bench's margin (band 2 at
+  tt); it now runs every band at the outer levels and takes the calibration's choice, band 1 at
+  level 2 at tt (loop record of commit 0a65562). The spur bench and the ring seeds follow the
+  choice by themselves in any new run. Still open: the pump bench's seed points hold the codes
+  of commit fcee376, and the ring seeds records of commit dc2f98b were started before the
+  change, so their tt 4 GHz point at 25 °C sits at band 2 level 4.
 - **settle_de_us at ff_cold holds by 12 ns.** The records of commits fc7da82 and a2cc860 give
   1.4882 µs: RTL walk 0's step from N 7 to 6 needed a second confirming count (band 4, level 4),
   where the Python sequence without the RTL's confirm rule settles in 1.1502 µs (record of commit
