@@ -6,7 +6,7 @@ gives its failing case, how severe it is, the fix, and the run or test that now 
 R10 come from the first review of the plan; C1 to C6 from the second, which worked cases through
 the revised plan; D, V and L findings from the review of the first transistor loop; P findings
 from the review of the plan's third revision; M findings from the review of the layout step, with
-every wire load doubled. Figures name the run or record that made them
+every wire load doubled; B findings from the review of the repaired bias inside the loop. Figures name the run or record that made them
 (records are in ``doc/runs/``, each naming its command and commit). A finding whose part is not built yet is
 listed as open, and its rule stands in ``signoff/pending``.
 
@@ -459,3 +459,64 @@ listed as open, and its rule stands in ``signoff/pending``.
        of commit 057b527 judged lock at every corner on the criterion: 3.26, 3.02 and 4.23 ps,
        settled offsets -2.77, -2.81 and +3.16 ps, settled 694, 1018 and 362 ns after the release.
        Fixed.
+   * - B1
+     - The loop bench's align runs counted DIVPRE from 4 ns while the ring on the repaired bias
+       starts at 3.5 to 5.5 ns and settles near 8 ns, so the closed runs started up to 7% fast
+       and the twin without a step drifted 157.5, 922.7 and 189.5 ps.
+     - High
+     - Every window that counts or times a ring opens on the settled stretch that
+       ``measure.oscillator.settled`` finds (4-period means within 0.1% of the run's last one).
+       The align runs read it, repeat until the settled ring lies within 0.05% of 4 GHz, and
+       the closed runs' reference and closing come after it. The loop bench takes the band that
+       the calibration chooses.
+     - Loop records: twin within 7.4 ps at tt (commit 0a65562, the calibration's band 1),
+       12.0 ps at ss_hot (commit 22efa16) and 6.5 ps at ff_cold (commit 4c74287), count error 0
+       and correction 1 at each. Tests of the settled measure with known decays, a drifting
+       ring and garbled edges (``tests/test_measure_oscillator.py``).
+   * - B2
+     - The bias's start is slew-limited: the ring reaches 0.1% of its frequency 9.0, 11.3 and
+       8.3 ns after EN, while VBN at 90% passes at 3.9 to 6.7 ns.
+     - Medium
+     - The start is judged by the ring's settled stretch, at most 6 ns after EN. A comparator of
+       VBP against VCTRL holds a push on the amplifier's output and a feed into the mirror diode
+       until VBP is within about nVt ln 8 of VCTRL; IREF and its device are removed.
+     - Bias records of commit 6f5028a: the ring settles 3.93, 3.59 and 4.41 ns after EN at tt
+       (-40, 25, 125 °C), 4.43 and 4.84 ns at ss_hot and 4.15 and 3.92 ns at ff_cold (-40,
+       125 °C), against 8.69 to 13.03 ns before the mend. Open: the range ends, 7.5 and 10.2 ns
+       at ss -40 °C in trial runs (``signoff/pending``, bias-start-ends).
+   * - B3
+     - The model's ring sweep read the bias's recovery: at ff_cold, band 4 and VDD - VCTRL
+       0.345 V the period stood 1.1% off for 3 ns, and the model bench failed there.
+     - High
+     - As B1: every ring run at a fixed VCTRL (vco bench, model, spur bench, ring seeds) is read
+       from its settled stretch, its stop sized from the pilot points' settled times, and a run
+       that does not settle fails.
+     - Record ``ring_curves_ff_cold`` of commit e3998f6: every band measured, the latest ring
+       settled at 3.13 ns. The model bench gives every row at ff_cold (record of commit a2cc860).
+       vco records of commits 793639f and f7bd7e2: band margin 39.19, 29.31 and 33.19% at tt,
+       ss_hot and ff_cold, within 0.2 points of the fixed windows.
+   * - B4
+     - The bias loop's lag sits inside the PLL loop and the model left it out; a hand check gave
+       2.2 dB of peaking at ss_hot and VDD - VCTRL 0.50 V.
+     - High
+     - The model bench measures VCTRL to VBP by AC with the ring and d2s loads at every preset
+       level and fits one pole, which the edge-by-edge loop and the continuous-time check both
+       carry. With it ss_hot read 1.5084 dB at VDD - VCTRL 0.468 V, so the calibration now
+       prefers preset level 3 (the faster band on a tie) and keeps lock below the high-current
+       end.
+     - Model records of commits f3ed17f and a2cc860: peaking 1.377 / 1.397, 1.380 / 1.415 and
+       1.368 / 1.454 dB (double-edge / fallback) at tt, ss_hot and ff_cold, bandwidth and
+       settling met. A transient with the ring running at ss_hot and 0.50 V lags 14.9 and
+       27.1° at 12.5 and 25 MHz against the pole's 16.2 and 30.1° (record ``lagcheck_ss_hot``).
+       Logic bench case ``choice_prefers_level_three``, record ``logic_tt`` of commit 124a108.
+   * - B5
+     - pump_mismatch read 12.075% at ss_hot on the repaired bias, and the bias drove an unloaded
+       IREF device.
+     - High
+     - The integral pump's fallback mode switches and the quarter reference's off switch in rvt,
+       since each switch is one draw whose lvt leak moved every fallback integral current at
+       ss_hot. Niref and the IREF port removed from the bias, the top level and the benches.
+     - Pump seeds records: fallback integral UP at ss_hot 7.98% (from 10.30%), worst current
+       9.35, 8.66 and 10.22% at tt, ss_hot and ff_cold; the pump bench passes every check at the
+       three corners. Seeds record at ss_hot of commit 1c515be: pump_mismatch 8.86%,
+       static_offset 14.59 ps.
