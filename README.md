@@ -31,44 +31,39 @@ corner. Its ring follows VCTRL through the bias's own loop, a pole measured at e
 Figures are from the schematic (pre-layout) or the model, as the table says, with every wire load
 at the layout step's 0.30 fF. "Signoff run" is `signoff run signoff/gusedge.toml`, CI's own
 command; its table for a commit is recorded by `make signoff-table` in `doc/runs/signoff_table.md`.
-Rows not met or not built stand in `signoff/pending`, which CI prints. All figures below are from
-the signoff runs of commits 057b527 and 0199b93 (clean clones, `bash .ci/run`, SIGNOFF OPEN, equal
-figures), on the unit-sink pump, but the seeded rows, whose records the table names.
-These figures are from the first bias. The signoff run of commit 90f498e, the first on the
-repaired bias (the VBP buffer inside the amplifier's loop), ended SIGNOFF FAIL: its table is
-`doc/runs/signoff_bias_table.md`, and its failing rows stand in `signoff/pending` (Design
-failures, Open).
-`doc/wires.md` (`make wires`) gives every row's figure and margin at 0.15 and 0.30 fF from the
-signoff runs of commits e316dee and ba35b18 (the first pump), and names what else changed between
-them.
+Rows not met or not built stand in `signoff/pending`, which CI prints. Every figure below is from
+the signoff run of commit 20c682b (clean clone, `bash .ci/run`, SIGNOFF OPEN), the first with
+every row of the specification that is built met at every corner on the repaired bias (the VBP
+buffer inside the amplifier's loop). `doc/wires.md` (`make wires`) gives every row's figure and
+margin at 0.15 and 0.30 fF from the signoff runs of commits e316dee and ba35b18 (the first pump).
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
-| band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 32.02% | 27.42% | 21.91% | vco bench |
-| supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.068 | 0.133 | 0.044 | vco bench |
-| lock (largest pair-mean error of the settled window) | ≤ 20 ps | 3.26 ps | 3.02 ps | 4.23 ps | loop bench, run settle |
-| settled offset (mean of that window) | | -2.77 ps | -2.81 ps | +3.16 ps | loop bench, run settle |
+| band_margin (worst of -40, 25, 125 °C) | ≥ 10% | 33.77% | 29.32% | 20.34% | vco bench |
+| supply_sensitivity (worst of -40, 25, 125 °C) | ≤ 0.3 %/% | 0.137 | 0.095 | 0.064 | vco bench |
+| lock (largest pair-mean error of the settled window) | ≤ 20 ps | 6.27 ps | 2.27 ps | 1.84 ps | loop bench, run settle |
+| settled offset (mean of that window) | | +6.02 ps | -2.04 ps | +0.90 ps | loop bench, run settle |
 | loop_count | 0 | 0 | 0 | 0 | loop bench, run transistor |
 | loop_correction | 1 | 1 | 1 | 1 | loop bench, runs transistor and transistor_nostep |
-| power at 4 GHz | ≤ 12 mW | 1.48 mW | | | loop bench, run transistor_nostep |
-| model_agreement (50 ps step, ten cycles) | ≤ 20% | 3.98% | 3.08% | 2.10% | loop bench, model against the transistor runs |
-| peaking, double-edge / fallback | ≤ 1.5 dB | 1.29 / 1.36 | 1.26 / 1.31 | 1.33 / 1.38 | model bench |
-| bandwidth, double-edge | 12 to 25 MHz | 13.9 to 20.2 | 14.7 to 24.0 | 13.5 to 20.2 | model bench |
-| bandwidth, fallback | 6 to 12.5 MHz | 6.90 to 10.0 | 7.27 to 12.3 | 6.77 to 9.62 | model bench |
-| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.20 / 1.71 | 1.20 / 1.73 | 1.23 / 1.76 | model bench, cocotb driving the RTL around the model |
+| twin without the step (bench bound) | ≤ 20 ps | 7.4 ps | 9.4 ps | 6.9 ps | loop bench, run transistor_nostep |
+| power at 4 GHz | ≤ 12 mW | 1.89 mW | 1.51 mW | 3.13 mW | loop bench, run transistor_nostep (tt judged) |
+| model_agreement (50 ps step, ten cycles) | ≤ 20% | 1.22% | 5.34% | 3.13% | loop bench, model against the transistor runs |
+| peaking, double-edge / fallback | ≤ 1.5 dB | 1.38 / 1.40 | 1.38 / 1.41 | 1.37 / 1.45 | model bench, with the bias's lag |
+| bandwidth, double-edge | 12 to 25 MHz | 14.3 to 20.4 | 15.3 to 22.2 | 13.6 to 20.2 | model bench |
+| bandwidth, fallback | 6 to 12.5 MHz | 6.72 to 9.68 | 7.07 to 10.2 | 6.37 to 9.45 | model bench |
+| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.22 / 1.72 | 1.18 / 1.70 | 1.49 / 2.00 | model bench, cocotb driving the RTL around the model |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
-| ref_skew (\|mean\| + 3σ over 200 seeds) | ≤ 8 ps | 4.64 ps | 5.34 ps | 4.25 ps | refskew bench |
-| spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -41.2 / -66.0 | -44.1 / -67.6 | -38.2 / -67.2 | spur bench |
-| static_offset (\|mean\| + 3σ, worse mode) | ≤ 20 ps | 11.37 ps | 14.59 ps | 10.73 ps | spur bench's seeds, records `doc/runs/seeds_*.txt` of commit 25dfc96 (ss_hot: commit 1c515be, repaired bias and rvt mode switches) |
-| pump_mismatch (worst current of both modes) | ≤ 12% | 9.63% | 8.86% | 11.27% | as static_offset |
+| ref_skew (\|mean\| + 3σ over 200 seeds) | ≤ 8 ps | 4.48 ps | 5.08 ps | 4.10 ps | refskew bench |
+| spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -41.8 / -65.2 | -44.6 / -71.3 | -39.2 / -66.0 | spur bench |
+| static_offset (\|mean\| + 3σ, worse mode) | ≤ 20 ps | 12.19 ps | 14.59 ps | 10.88 ps | spur bench's 50 seeds |
+| pump_mismatch (worst current of both modes) | ≤ 12% | 10.21% | 8.86% | 11.43% | as static_offset |
 | jitter, flow rows | | open | | | not built yet (`signoff/pending`) |
 
-The three planted faults were caught in that run. The crossover targets sit at 11.4 and 6.0 MHz,
-below the middle of the bandwidth ranges, since at ss_hot the loaded ring's band lands its codes
-high (Design failures, Loop model). The seeded rows are from the spur bench's seeds records of commit
-25dfc96; the signoff run of commit 2611481 (clean clone, SIGNOFF OPEN, 55.9 minutes) printed the
-same figures at every corner. At ss_hot they are from the record of commit 1c515be, on the
-repaired bias with the integral pump's mode switches in rvt, which no signoff run has read yet.
+The crossover targets sit at 11.4 and 6.0 MHz, below the middle of the bandwidth ranges, since at
+ss_hot the loaded ring's band lands its codes high (Design failures, Loop model). The calibration
+prefers preset level 3, which keeps lock below the high-current end of the usable range, where
+the bias's own loop lags most at ss_hot (Design failures, Loop model). Power by block at 4 GHz is
+in the datasheet.
 
 The loop bench runs two forms, since the whole transistor loop takes over 30 minutes a corner.
 Run `settle` holds every block on transistors except the ring and the dividers, which are one
@@ -103,12 +98,12 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
     make test
 
 CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
-time. The clean-clone run of commit 0199b93, alone on 8 cores, took 60.6 minutes (3634 s:
-signoff's rows 2965 s, its planted faults 645 s) and about 18,000 s of CPU, over the 60-minute
-bound by 0.6 minutes and over the 30-minute aim (`signoff/pending`, ci-time). That of commit
-057b527 took 59.4 minutes. The longest chain is the loop bench at ss_hot (2149 s, its settling run
-1907 s of CPU, settled 1018 ns after the release). The run of commit ba35b18, on the first pump
-and with the settling run stopped at a fixed time, took 42.0 minutes.
+time. The clean-clone run of commit 20c682b, alone on 8 cores, took 65.7 minutes (3943 s:
+signoff's rows 3272 s, its three planted faults 648 s, all caught) and 28,237 s of CPU, over the
+60-minute bound and the 30-minute aim (`signoff/pending`, ci-time). The longest chain is the loop
+bench at ss_hot (1981 s, its settling run 1813 s of CPU, settled 966 ns after the release), which
+started about 23 minutes into the run, after the vco, refskew, spur and model benches had taken
+the cores. The clean-clone run of commit 0199b93, on the first bias, took 60.6 minutes.
 
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump`, `make refskew`,
 `make spur` (one bench at `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables

@@ -163,21 +163,41 @@ sweep finds.
 
 Closed loop on transistors at 4 GHz, double-edge mode (loop bench; the settling run has the ring
 and dividers as one behavioural oscillator fitted to the oscillator bench at its corner, the
-other runs are transistors throughout). The codes and the preset level are the logic's:
+other runs are transistors throughout). The band, codes and preset level are the logic's, from
+every band's counts at the two outer preset levels (signoff run of commit 20c682b):
 
-| Figure | tt (signoff run of commit 057b527, `doc/runs/signoff_table.md`) | Run |
-|---|---|---|
-| Band, VCTRL for 4 GHz, Kvco | 2, 0.247 V, 17.3 GHz/V | oscillator bench inside the loop bench |
-| Preset level, codes ICPI / ICPP | 4, 17 / 19 | the logic's functions |
-| Settled, lock error, settled offset | 694 ns after the release, 3.26 ps, -2.77 ps | settle |
-| Ring cycles per divider cycle | 8, over 21 cycles | transistor |
-| Answer to a 50 ps reference step, 10 cycles later | 48.6 to -3.6 ps, VI -80.4 µV | transistor against transistor_nostep |
-| Twin without the step | +5.6 to +9.1 ps, largest 10.3 ps (bench bound 20 ps) | transistor_nostep |
-| Supply power | 1.48 mW | transistor_nostep |
-| Model against transistors after the step | 3.98% of the step | model and transistor |
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Band, VCTRL for 4 GHz, Kvco | 1, 0.291 V, 20.5 GHz/V | 0, 0.243 V, 13.8 GHz/V | 4, 0.301 V, 24.9 GHz/V | oscillator bench inside the loop bench |
+| Preset level, codes ICPI / ICPP | 2, 13 / 15 | 3, 23 / 25 | 3, 11 / 12 | the logic's functions |
+| Settled after the release | 554 ns | 966 ns | 430 ns | settle |
+| Lock error, settled offset | 6.27 ps, +6.02 ps | 2.27 ps, -2.04 ps | 1.84 ps, +0.90 ps | settle |
+| Ring cycles per divider cycle | 8 over 21 cycles | 8 | 8 | transistor |
+| Twin without the step, largest | 7.4 ps | 9.4 ps | 6.9 ps | transistor_nostep |
+| Supply power | 1.89 mW | 1.51 mW | 3.13 mW | transistor_nostep |
+| Model against transistors after the step | 1.22% | 5.34% | 3.13% | model and transistor |
 
-At ss_hot and ff_cold the same run gives lock at 3.02 and 4.23 ps, settled offsets of -2.81 and
-+3.16 ps, settling at 1018 and 362 ns after the release, and 3.08 and 2.10% of model agreement.
+At tt the answer to a 50 ps reference step falls from 49.3 to -4.4 ps over ten cycles, with VI
+moving -67.7 µV. The transistor runs start from zero current: the bias starts itself and the
+ring settles by about 15 ns, and short align runs then read its settled frequency before the
+loop closes.
+
+Power by block in lock at 4 GHz, double-edge mode, from the twin's own supply source for each
+group of blocks over its last two reference cycles (same signoff run). The VBP buffer of the
+repaired bias copies four ring stages, so the bias draws about as much as the ring:
+
+| Block | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Reference path (ced, pgen, pmerge of both edges) | 0.064 mW | 0.040 mW | 0.103 mW |
+| Divider pulse path (inverter, ced, pgen, pmerge) | 0.018 mW | 0.012 mW | 0.028 mW |
+| Detector (pfd) | 0.008 mW | 0.007 mW | 0.010 mW |
+| Charge pump (cp) | 0.126 mW | 0.097 mW | 0.173 mW |
+| Loop filter clamps (lpf) | 0.002 mW | 0.002 mW | 0.003 mW |
+| Bias with its VBP buffer | 0.789 mW | 0.637 mW | 1.349 mW |
+| Ring | 0.772 mW | 0.631 mW | 1.328 mW |
+| Dividers (d2s, presc23, swallow, toggle) | 0.042 mW | 0.032 mW | 0.057 mW |
+| Output (d2s, outbuf, 10 fF load) | 0.066 mW | 0.053 mW | 0.085 mW |
+| Total | 1.885 mW | 1.510 mW | 3.135 mW |
 
 The settling run halts every 16 ns and ends once the pair-mean error has stopped drifting: the
 drift over the last 32 comparisons must leave at most 1 ps of tail on the filter's zero,
@@ -190,8 +210,8 @@ and 4c74287) they settled at 606, 934 and 454 ns after the release, with settled
 -2.43, -2.04 and +0.90 ps and lock at 2.93, 2.24 and 1.73 ps. Those records' transistor runs
 held the twin within 9.2, 12.0 and 6.5 ps, drew 2.43, 1.51 and 3.13 mW and met the model within
 3.59, 7.14 and 3.32% of the step. The run stopped at a fixed time before, and its 18.3 ps at tt was
-the tail (Design failures, Loop and benches). The lock plot below is from the tt record of commit
-5fb93b9, on the first pump.
+the tail (Design failures, Loop and benches). The lock plot below is from the loop record at tt of
+commit 0a65562, on the repaired bias and the calibration's band 1.
 
 ![Lock at tt](plots/lock_tt.png)
 

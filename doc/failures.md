@@ -967,6 +967,30 @@ Figures name the run or bench that showed them.
   reference cycles later, after its ring settled, and the align runs take target and gain
   against start VCTRL, with which the push repeats. The push itself stays (Open).
 
+- **The repaired bias failed three benches in the signoff run of commit 90f498e** (SIGNOFF FAIL,
+  `doc/runs/signoff_bias_table.md`). The loop bench's twin drifted 157.5, 922.7 and 189.5 ps,
+  since its align runs counted the ring's start-up (design review, B1); the model bench at
+  ff_cold read the bias's recovery in its ring sweep (B3); pump_mismatch read 12.075% at ss_hot
+  (B5); and the planted filter fault had no ff_cold peaking to act on. Fixes: every ring run is
+  read from its settled stretch, the align runs repeat until the settled ring is within 0.05% of
+  4 GHz and the loop closes after it, the integral pump's fallback mode switches are rvt, and the
+  model carries the bias's lag with the calibration preferring level 3. The signoff run of commit
+  20c682b meets every built row at every corner (twin within 7.4, 9.4 and 6.9 ps, pump_mismatch
+  10.21, 8.86 and 11.43%) and catches the three planted faults. Still open: the pump's and the
+  filter's devices start from zero and push VP for about 20 ns, so the align runs' ring settles
+  only at 14.6 to 15.9 ns.
+
+- **CI over its 60 minutes on the repaired bias.** The clean-clone CI of commit 20c682b met
+  every built row at every corner but took 3943 s (rows 3272 s, faults 648 s) and 28,237 s of
+  CPU on 8 cores, against 3634 s and about 18,000 s for commit 0199b93 on the first bias. The
+  loop bench at ss_hot is the longest chain: 1981 s, of which the settling run took 1813 s of CPU
+  (966 ns after the release), and it started about 23 minutes into the run, since signoff gave the
+  cores to the vco, refskew, spur and model benches first. The CPU grew with the settled ring
+  windows (the model's ring sweep about twice its cost), the transistor runs 12.7 ns longer and a
+  third align run where needed, and the model's lag runs. Not mended: a start of the pump's and
+  filter's devices at their operating point would shorten every transistor run, and the spur
+  bench's 52 balance runs a corner remain the largest share of CPU (`signoff/pending`, ci-time).
+
 ## Loop calculation
 
 - **Phase margin wrapped past -180°.** The margin was taken from `np.angle` at crossover, so a
@@ -1164,27 +1188,6 @@ Figures name the run or bench that showed them.
   pole of 1.55 to 1.66 ns.
 
 ## Open
-
-- **The repaired bias failed three benches in the signoff run of commit 90f498e** (SIGNOFF FAIL,
-  3288 s, `doc/runs/signoff_bias_table.md`). Each cause is found and mended, and the records
-  below judge the mends; the signoff run that judges them together is named in the review table
-  (design review, B1 to B5).
-  - The loop bench's twin drifted 157.5, 922.7 and 189.5 ps, since the align runs counted the
-    ring's start-up (B1). The align runs now read the settled ring and the closed runs close after
-    it (Loop and benches). Loop records: twin within 7.4 ps at tt on the calibration's band 1
-    (commit 0a65562), 12.0 ps at ss_hot (commit 22efa16) and 6.5 ps at ff_cold (commit 4c74287).
-    Still open: the pump's and the filter's devices start from zero and push VP for about 20 ns,
-    so the align runs' ring settles only at 14.6 to 15.9 ns and every transistor run is 12.7 ns
-    longer than on the first bias.
-  - The model bench at ff_cold counted the bias's recovery in its ring sweep (B3). Every ring run
-    at a fixed VCTRL is now read from its settled stretch (Loop model); record `model_ff_cold` of
-    commit a2cc860 gives every row.
-  - pump_mismatch read 12.075% at ss_hot. Most of the fallback integral UP current's spread came
-    from the leak of single off lvt switches (Pump and loop filter). With those switches rvt, the
-    seeds record at ss_hot (commit 1c515be) reads 8.86% and static_offset 14.59 ps. The seeds
-    records at tt and ff_cold are still those of the first bias (9.63 and 11.27%), and ff_cold's
-    worst current there, fallback integral UP, does not come from the leak.
-  - The planted filter fault had no ff_cold peaking to act on; the model bench now gives one.
 
 - **The 4 GHz operating point moved at tt with the calibration's preferred level.** With level 3
   preferred (Loop model), the logic takes band 1 at level 2 for 4 GHz at tt in 15 of 16 count
