@@ -472,7 +472,10 @@ listed as open, and its rule stands in ``signoff/pending``.
      - Loop records: twin within 7.4 ps at tt (commit 0a65562, the calibration's band 1),
        12.0 ps at ss_hot (commit 22efa16) and 6.5 ps at ff_cold (commit 4c74287), count error 0
        and correction 1 at each. Tests of the settled measure with known decays, a drifting
-       ring and garbled edges (``tests/test_measure_oscillator.py``).
+       ring and garbled edges (``tests/test_measure_oscillator.py``). The signoff run of commit
+       20c682b: twin within 7.4, 9.4 and 6.9 ps at tt, ss_hot and ff_cold, count error 0,
+       correction 1, lock 6.27, 2.27 and 1.84 ps, 1.89 mW at tt (``doc/runs/signoff_table.md``).
+       Fixed.
    * - B2
      - The bias's start is slew-limited: the ring reaches 0.1% of its frequency 9.0, 11.3 and
        8.3 ns after EN, while VBN at 90% passes at 3.9 to 6.7 ns.
@@ -494,7 +497,8 @@ listed as open, and its rule stands in ``signoff/pending``.
      - Record ``ring_curves_ff_cold`` of commit e3998f6: every band measured, the latest ring
        settled at 3.13 ns. The model bench gives every row at ff_cold (record of commit a2cc860).
        vco records of commits 793639f and f7bd7e2: band margin 39.19, 29.31 and 33.19% at tt,
-       ss_hot and ff_cold, within 0.2 points of the fixed windows.
+       ss_hot and ff_cold, within 0.2 points of the fixed windows. The signoff run of commit
+       20c682b gives every model row at every corner. Fixed.
    * - B4
      - The bias loop's lag sits inside the PLL loop and the model left it out; a hand check gave
        2.2 dB of peaking at ss_hot and VDD - VCTRL 0.50 V.
@@ -509,6 +513,8 @@ listed as open, and its rule stands in ``signoff/pending``.
        settling met. A transient with the ring running at ss_hot and 0.50 V lags 14.9 and
        27.1° at 12.5 and 25 MHz against the pole's 16.2 and 30.1° (record ``lagcheck_ss_hot``).
        Logic bench case ``choice_prefers_level_three``, record ``logic_tt`` of commit 124a108.
+       The signoff run of commit 20c682b: peaking 1.38 / 1.40, 1.38 / 1.41 and 1.37 / 1.45 dB,
+       and the planted filter fault caught. Fixed.
    * - B5
      - pump_mismatch read 12.075% at ss_hot on the repaired bias, and the bias drove an unloaded
        IREF device.
@@ -519,4 +525,8 @@ listed as open, and its rule stands in ``signoff/pending``.
      - Pump seeds records: fallback integral UP at ss_hot 7.98% (from 10.30%), worst current
        9.35, 8.66 and 10.22% at tt, ss_hot and ff_cold; the pump bench passes every check at the
        three corners. Seeds record at ss_hot of commit 1c515be: pump_mismatch 8.86%,
-       static_offset 14.59 ps.
+       static_offset 14.59 ps. The signoff run of commit 20c682b: pump_mismatch 10.21, 8.86 and
+       11.43% and static_offset 12.19, 14.59 and 10.88 ps at tt, ss_hot and ff_cold. Open:
+       ff_cold's worst current keeps 0.57 points of margin and does not come from the switches'
+       leak, and the pump bench's seed points hold old codes (``signoff/pending``,
+       pump-seed-points).
