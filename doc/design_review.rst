@@ -202,7 +202,11 @@ listed as open, and its rule stands in ``signoff/pending``.
        band-end runs of the seeds farthest out failed: seeds 8, 15 and 29 hold a balanced ring
        at VDD - VCTRL 0.50 V after the bench's kicks, so the ss margin under mismatch is not
        recorded (Design failures, Open). The bias loop misses its own gain and bandwidth at
-       ss_hot's high-current end (bias record of commit 812a8b6). Open: ss margin and those two.
+       ss_hot's high-current end (bias record of commit 812a8b6). On the bias with its start
+       mended (B2) the ring seeds records of commit dc2f98b give at most 3.07, 3.04 and 4.21%
+       and margins under mismatch of at least 18.12% (tt) and 15.93% (ff); at ss seeds 4, 16,
+       18 and 6 again hold a balanced ring at 0.50 V. Open: ss margin and the bias loop's
+       high-current end.
    * - D3
      - Reference skew is estimated at 7.9 ps (3σ) at ss_hot and 9.1 ps with doubled wires.
      - High

@@ -131,7 +131,7 @@ wrote it:
 | `make record-ring_curves-CORNER` | `ring_curves_CORNER.txt`, the model's ring sweep alone at the corner's capacitor scale, with each run's latest settled ring | 170 to 190 s of CPU, one process (records of commits e3998f6 and 7193d1d) |
 | `make record-spur_ring-CORNER` | `spur_ring_CORNER.txt`, the spur bench's ring runs alone: band, counts, VCTRL for 4 GHz and Kvco | 103 to 170 s of CPU and 57 to 99 s of wall time a corner on two processes (records of commits ac252da, 2d41ae0 and 794bb2d) |
 | `make record-bias-CORNER` | `bias_CORNER.txt`, the bias with the ring as its load: VBP against VCTRL, the regulation loop's gain, unity-gain frequency and phase margin, each device's headroom at both ends of the usable range, and the start (EN to the ring within 0.1%), at -40 and 125 °C and, at tt, 25 °C | 80 s of CPU at ss_hot and ff_cold, 140 s at tt |
-| `make ring-seeds` | `ring_seeds_CORNER.txt`, the oscillator over seeds 1 to 30 at 2.0 and 4.0 GHz at -40, 25 and 125 °C: each output's 3σ shift and band margin under mismatch | 2025 to 2725 s of CPU a corner, 14 to 29 minutes of wall time (ring seeds records of commits 613640a and 65f3044) |
+| `make ring-seeds` | `ring_seeds_CORNER.txt`, the oscillator over seeds 1 to 30 at 2.0 and 4.0 GHz at -40, 25 and 125 °C: each output's 3σ shift and band margin under mismatch | 3508 to 3856 s of CPU a corner on one job (ring seeds records of commit dc2f98b; their wall time of about 2 hours includes 66 minutes held stopped while a CI run had the machine) |
 | `make crossings` | `BENCH_CROSSING.txt` for the vco, divider, refpath and pump benches at the four crossings of `benches/crossings.toml` (slow and cold, fast and hot at 0.665 V, passives -20% at ss and +20% at ff) | about two hours on two cores |
 | `make record-logic` | `logic_tt.txt` | about 2 CPU-minutes |
 | `make signoff-table` | `signoff_table.md` and `signoff_values.csv`, the table and values of the last `make signoff` (`SIGNOFF_RECORD=NAME` for another name) | none |

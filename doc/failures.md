@@ -1227,7 +1227,9 @@ Figures name the run or bench that showed them.
   state only if the ring stops at the top of the range. The start margin there is not measured.
   On the second bias (ring seeds record of commit 613640a, ss_hot) seed 29 at -40 and 25 °C and
   seeds 8 and 15 at 125 °C still sit balanced at VDD - VCTRL 0.50 V after the 24 fC kick, so
-  that record fails and gives no ss margin under mismatch.
+  that record fails and gives no ss margin under mismatch. On the bias with its start mended
+  (ring seeds record of commit dc2f98b, ss_hot) seeds 4, 16 and 18 at -40 °C and 4 and 6 at 25 °C
+  run 0 periods at 0.50 V after both kicks, while every output's shift reads at most 3.04%.
 
 - **The step of the spur and settling runs is not checked against a finer one.** The seeds'
   comparison charges needed 2.5 ps (1.25 ps at ff) where 5 ps moved an offset by 2 ps (Loop and
