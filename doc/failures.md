@@ -107,6 +107,18 @@ Figures name the run or bench that showed them.
   bias bench's deck carries 100 GΩ node shunts (`.option rshunt=1e11`), which move its figures
   by under 0.01 mV and 0.1 MHz.
 
+- **The supply points' reading on the settled windows was changed twice after its records.**
+  Read from each point's own settled time, the vco bench gave 0.0714 %/% at ss_hot (record of
+  commit 7193d1d), since the three runs averaged different parts of the bias's tail; read from
+  the latest settled time exactly, a run whose edge fell a fraction of a picosecond before it
+  lost a period and ff_cold gave 0.0221 %/% (record of commit db7cab5), against 0.0525 and
+  0.0035 %/% from 20 ns probe runs. Both readings still met 0.3 %/%. Fix: the three runs are read
+  over one span from each run's edge nearest the latest settled time, a criterion written before
+  the records of commits 793639f and f7bd7e2 that judged it (0.0510, 0.0530 and 0.0042 %/%).
+  The first set of settled windows (8 periods after a 9 ns pilot allowance) met its criteria but
+  cost 284 and 286 s of CPU for the ring sweep and the vco bench at ff_cold, so it was replaced
+  for cost (Acceptance criteria, Repaired bias in the loop).
+
 ## Reference path and detector
 
 - **pgen fired again while IN stayed high.** The NAND with its feedback taken straight from two
