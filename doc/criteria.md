@@ -277,6 +277,38 @@ it. The model bench measures it at its own corner, with no result taken from ano
   pole's phase at both frequencies, and its gain at 25 MHz over that at 12.5 MHz within 0.3 dB
   of the pole's.
 
+### The model bench's cost
+
+The model bench runs six times in the clean-clone CI (three corners for the rows, three for the
+planted filter fault, which forms the CI's tail). A change that only cuts its cost must leave
+every figure it prints where it was. We judge it against a run at tt of the bench as it stood on
+commit de9bf4c (`python3 benches/model.py --corner tt --jobs 2`, trial run, not recorded): 921 s
+of CPU and 539 s of wall time, with these figures.
+
+| Figure | Before | Step |
+|---|---|---|
+| peaking_de_db, peaking_fb_db | 1.3782, 1.3971 | 0.02 dB |
+| bw_de_min_mhz, bw_de_max_mhz | 14.2902, 20.4186 | 1% |
+| bw_fb_min_mhz, bw_fb_max_mhz | 6.7174, 9.6828 | 1% |
+| settle_de_us, settle_fb_us | 1.2242, 1.7242 | 2% |
+
+- Every figure of the table, from the same bench at tt with `--jobs 2`, lies within its step of
+  the value before.
+- The figures printed as information lie within the same steps: peaking and bandwidth without
+  the lag (1.3283, 13.6247 to 19.3977 and 1.3766, 6.6064 to 9.4098), settling from gusedge/cal.py
+  and the fixed sequence (1.1582 and 1.7162 µs), and both modes' checks at the corner's own
+  filter (17.45 MHz and 0.776 dB edge by edge, 17.55 MHz and 0.775 dB in continuous time;
+  7.87 MHz and 0.870 dB, 7.79 MHz and 0.867 dB in fallback). The bias's lag table is unchanged.
+- The bench's own checks stay as they are: the settled ring windows and allowances (Repaired bias
+  in the loop), the lag's fit, the preset's drift, the pump's ramp and direction, the path's
+  delays, the filter's fit, and the RTL walks' checks of the logic's choices against
+  gusedge/cal.py, with every walk that fails leaving its mode's row without a figure.
+- The CPU and the wall time at tt both fall below the values before. The records at tt, ss_hot
+  and ff_cold are compared with the records of commits a2cc860 and f3ed17f.
+- Each block deck that takes cells with parallel copies merged runs at tt, ss_hot and ff_cold, and
+  its parameters agree with the same deck on the cells as drawn at each: pump currents at codes
+  16 and 31 within 0.1%, preset levels within 0.01 mV and the preset's time constant within 0.1%.
+
 ### The calibration's preferred level
 
 The calibration keeps the loop below the high-current end of the usable range, where the bias's
