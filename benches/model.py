@@ -121,6 +121,7 @@ def lock_point(curve, n):
 
 
 # CLOSED-LOOP FIGURES
+CHECK_RATIO = 8  # the continuous-time check's ratio, at the corner's own filter
 # A case that never locks has no peaking or bandwidth; it is printed as these values, which
 # fail every row, and named in the bench's output.
 NO_LOCK = (99.0, 0.0, 999e6)
@@ -163,7 +164,7 @@ def closed_cases(parameters, mode_de, log, bias_lag=True):
     return worst
 
 
-def continuous_check(parameters, mode_de, n=8):
+def continuous_check(parameters, mode_de, n=CHECK_RATIO):
     """Edge-by-edge and continuous-time figures of one case, at the corner's own filter and ring."""
     curves = loop.ring_table(parameters, 1.0)
     choice = sorted(choice for choice in calibrations(curves, parameters["preset"]["levels_v"], n, mode_de) if choice)[0]
@@ -264,12 +265,18 @@ def settle_cases(parameters, mode_de, log):
     return worst
 
 
-def walk_corners(worst_steps):
-    """The distinct corners of the steps' worst cases, in the walk's order of steps."""
-    corners = []
+def walk_corners(worst_steps, mode_de=True):
+    """The distinct corners of the steps' worst cases, in the walk's order of steps.
+
+    Fallback mode compares rising reference edges alone, so there corners that differ in duty
+    alone are one walk, at the duty of the first.
+    """
+    corners, kept = [], []
     for step in WALK:
         corner = worst_steps[step][2]
-        if corner not in corners:
+        key = corner if mode_de else {name: value for name, value in corner.items() if name != "duty"}
+        if key not in kept:
+            kept.append(key)
             corners.append(corner)
     return corners
 
@@ -368,16 +375,25 @@ def walk_main(case_path, folder, params_path, index):
         raise logic.BenchError(found["settle_walk"])
 
 
-def rtl_settling(folder, params_path, parameters, mode_de, worst_steps, log, first_index=0, jobs=1):
-    """Worst settling of every walk, each walk at one step's worst corner: (settled s, case text), walks run."""
+def rtl_settling(folder, params_path, parameters, mode_de, worst_steps, log, first_index=0, jobs=1, pool=None):
+    """Worst settling of every walk, each walk at one step's worst corner: (settled s, case text), walks run.
+
+    The walks go jobs at a time, or into pool, which the other mode's walks may share.
+    """
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("Icarus (iverilog, vvp) missing: no RTL settling")
     worst = (-1.0, None)
-    corners = walk_corners(worst_steps)
+    corners = walk_corners(worst_steps, mode_de)
     indices = range(first_index, first_index + len(corners))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        walks = list(pool.map(lambda index, corner: run_walk(folder, params_path, walk_case(parameters, mode_de, corner),
-                                                             index), indices, corners))
+
+    def walk(index, corner):
+        return run_walk(folder, params_path, walk_case(parameters, mode_de, corner), index)
+
+    if pool is None:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as own:
+            walks = list(own.map(walk, indices, corners))
+    else:
+        walks = list(pool.map(walk, indices, corners))
     for index, corner, walk in zip(indices, corners, walks):
         for step, (settled, record) in walk.items():
             text = (f"RTL walk {index}, N {step[0]} to {step[1]}, duty {corner['duty']:.2f}, R x{corner['r']}, "
@@ -429,57 +445,73 @@ def main(argv=None):
         if args.params:
             parameters = json.loads(pathlib.Path(args.params).read_text())
         else:
-            parameters = measured.measure(args.corner, folder / "blocks", jobs=args.jobs)
+            # The corner's own capacitor scale, where it is no combination's, serves the continuous-time
+            # check alone, so its middle level runs only for the bands that bracket the check's output.
+            own_scale = round(measured.corner_values(args.corner)["cscale"], 6)
+            outputs = {} if own_scale in measured.COMBINATION_SCALES else \
+                {own_scale: (CHECK_RATIO * 2 * cal.codes.REFERENCE_HZ,)}
+            parameters = measured.measure(args.corner, folder / "blocks", jobs=args.jobs, outputs=outputs)
         (folder / "params.json").write_text(json.dumps(parameters, indent=1))
         blocks_s = time.time() - start
         log, figures = [], {}
         loop.lag_table(parameters)
-        plain = {}
-        for key, mode_de in MODES.items():
-            worst = closed_cases(parameters, mode_de, log)
-            figures[f"peaking_{key}_db"] = worst["peaking"]
-            figures[f"bw_{key}_min_mhz"] = (worst["low"][0] / 1e6, worst["low"][1])
-            figures[f"bw_{key}_max_mhz"] = (worst["high"][0] / 1e6, worst["high"][1])
-            worst = closed_cases(parameters, mode_de, log, bias_lag=False)
-            plain[f"peaking_{key}_db"] = worst["peaking"]
-            plain[f"bw_{key}_min_mhz"] = (worst["low"][0] / 1e6, worst["low"][1])
-            plain[f"bw_{key}_max_mhz"] = (worst["high"][0] / 1e6, worst["high"][1])
-        checks = {key: continuous_check(parameters, mode_de) for key, mode_de in MODES.items()}
-        closed_s = time.time() - start - blocks_s
+
+        # settling from gusedge/cal.py and the fixed sequence, which picks the walks' corners
         mirror, worst_steps = {}, {}
         for key, mode_de in MODES.items():
             worst_steps[key] = settle_cases(parameters, mode_de, log)
             settled, case, _ = max(worst_steps[key].values(), key=lambda held: held[0])
             mirror[key] = (min(settled, RUN_S[mode_de]) * 1e6, case)
-        mirror_s = time.time() - start - blocks_s - closed_s
+        mirror_s = time.time() - start - blocks_s
+
+        # RTL walks of both modes, jobs at a time, while this process takes the closed-loop figures
         rtl = folder / "rtl"
         if rtl.exists():
             shutil.rmtree(rtl)
         rtl.mkdir()
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        walks, unmeasured = 0, {}
+        walks, unmeasured, walk_logs, pending = 0, {}, {key: [] for key in MODES}, {}
         # A walk that fails leaves its mode's settling row without a figure, which fails that row;
-        # peaking and bandwidth, measured before, are still printed.
+        # peaking and bandwidth are still printed.
         try:
             build_walks(rtl)
         except BenchError as error:
             unmeasured = {key: str(error) for key in MODES}
-        for key, mode_de in MODES.items():
-            if key in unmeasured:
-                continue
-            try:
-                (settled, case), count = rtl_settling(rtl, folder / "params.json", parameters, mode_de,
-                                                      worst_steps[key], log, first_index=walks, jobs=args.jobs)
-            except BenchError as error:
-                unmeasured[key] = str(error)
-                walks += len(walk_corners(worst_steps[key]))
-                continue
-            walks += count
-            figures[f"settle_{key}_us"] = (min(settled, RUN_S[mode_de]) * 1e6, case)
-            if not math.isfinite(settled):
-                log.append(f"settle_{key}_us: not settled within the {RUN_S[mode_de] * 1e6:g} us run ({case});"
-                           " the run's length is printed")
-        rtl_s = time.time() - start - blocks_s - closed_s - mirror_s
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as walk_pool, \
+                concurrent.futures.ThreadPoolExecutor(max_workers=len(MODES)) as modes:
+            for key, mode_de in MODES.items():
+                if key not in unmeasured:
+                    pending[key] = modes.submit(rtl_settling, rtl, folder / "params.json", parameters, mode_de,
+                                                worst_steps[key], walk_logs[key], first_index=walks, pool=walk_pool)
+                walks += len(walk_corners(worst_steps[key], mode_de))
+            closed_start = time.time()
+            plain = {}
+            for key, mode_de in MODES.items():
+                worst = closed_cases(parameters, mode_de, log)
+                figures[f"peaking_{key}_db"] = worst["peaking"]
+                figures[f"bw_{key}_min_mhz"] = (worst["low"][0] / 1e6, worst["low"][1])
+                figures[f"bw_{key}_max_mhz"] = (worst["high"][0] / 1e6, worst["high"][1])
+                worst = closed_cases(parameters, mode_de, log, bias_lag=False)
+                plain[f"peaking_{key}_db"] = worst["peaking"]
+                plain[f"bw_{key}_min_mhz"] = (worst["low"][0] / 1e6, worst["low"][1])
+                plain[f"bw_{key}_max_mhz"] = (worst["high"][0] / 1e6, worst["high"][1])
+            checks = {key: continuous_check(parameters, mode_de) for key, mode_de in MODES.items()}
+            closed_s = time.time() - closed_start
+            for key, mode_de in MODES.items():
+                if key not in pending:
+                    continue
+                try:
+                    (settled, case), _ = pending[key].result()
+                except BenchError as error:
+                    unmeasured[key] = str(error)
+                    continue
+                figures[f"settle_{key}_us"] = (min(settled, RUN_S[mode_de]) * 1e6, case)
+                if not math.isfinite(settled):
+                    walk_logs[key].append(f"settle_{key}_us: not settled within the {RUN_S[mode_de] * 1e6:g} us run"
+                                          f" ({case}); the run's length is printed")
+        for key in MODES:
+            log += walk_logs[key]
+        rtl_s = time.time() - start - blocks_s - mirror_s
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         rtl_cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     except (spicerun.SimulationError, measured.ParameterError, response.ResponseError, BenchError,
@@ -491,8 +523,8 @@ def main(argv=None):
     (folder / "cases.txt").write_text("\n".join(log) + "\n")
     cost = parameters.get("cost", {})
     print(f"# corner {parameters['corner']}: block runs {cost.get('cpu_s', 0):.0f} s CPU ({blocks_s:.0f} s wall),"
-          f" closed-loop figures {closed_s:.0f} s, total CPU {children.ru_utime + children.ru_stime - rtl_cpu_s:.0f} s"
-          f" ngspice + {rtl_cpu_s:.0f} s RTL walks + {own.ru_utime + own.ru_stime:.0f} s model")
+          f" closed-loop figures {closed_s:.0f} s beside the RTL walks,"
+          f" total CPU {children.ru_utime + children.ru_stime - rtl_cpu_s:.0f} s ngspice + {rtl_cpu_s:.0f} s RTL walks + {own.ru_utime + own.ru_stime:.0f} s model")
     print("# peaking and bandwidth: the edge-by-edge loop's answer to a 2 ps reference step, locked at the"
           " band and codes that gusedge/cal.py chooses from the model ring's counts, the ring following VCTRL"
           " through the bias's lag")
@@ -501,7 +533,7 @@ def main(argv=None):
     print(f"# settling: the RTL under cocotb around the model, {walks} walks over every adjacent step both ways,"
           f" each walk at the worst duty, R, C, pump scale and count phase of one step in the sweep with"
           f" gusedge/cal.py and the fixed sequence; mirror sweep {mirror_s:.0f} s, RTL walks {rtl_s:.0f} s wall"
-          f" on {args.jobs} cores")
+          f" on {args.jobs} cores, the closed-loop figures beside them")
     for key, (value, case) in mirror.items():
         print(f"# information, settling in {key} mode from gusedge/cal.py and the fixed sequence: {value:.4f} us"
               f" ({case})")

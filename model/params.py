@@ -5,6 +5,7 @@ import pathlib
 import re
 import resource
 import sys
+import threading
 import time
 
 import numpy as np
@@ -67,6 +68,18 @@ class ParameterError(RuntimeError):
     pass
 
 
+# JOB SLOTS
+# Every ngspice run of the block runs holds one of the bench's job slots, so that the parts of
+# the ring sweeps and the other blocks share the cores to the end. measure() sets the count.
+slots = threading.BoundedSemaphore(1)
+
+
+def simulate(deck, folder, name):
+    """spicerun.run in one job slot."""
+    with slots:
+        return spicerun.run(deck, folder, name)
+
+
 # CORNER
 def corner_values(corner):
     """VDD, rscale and cscale of the corner (signoff's environment when under signoff)."""
@@ -92,8 +105,9 @@ def with_cscale(text, cscale):
     return text
 
 
-def plain_deck(name, corner, folder, params=None, extra=""):
-    """Header, leaf cells, extra lines and a deck of benches/decks, its .param defaults replaced by params."""
+def plain_deck(name, corner, folder, params=None, extra="", merged=False):
+    """Header, leaf cells (parallel copies merged with merged), extra lines and a deck of benches/decks,
+    its .param defaults replaced by params."""
     text = (DECKS / f"{name}.sp").read_text()
     for key, value in (params or {}).items():
         text, count = re.subn(rf"(^\.param .*\b{key}=)\S+", rf"\g<1>{value}", text, count=1, flags=re.MULTILINE)
@@ -101,7 +115,7 @@ def plain_deck(name, corner, folder, params=None, extra=""):
             raise ParameterError(f"{name}.sp has no parameter {key}")
     title, body = text.split("\n", 1)
     head = spicerun.header() if spicerun.under_signoff() else spicerun.header(corner)
-    return f"{title}\n{head}.param mm=0\n.include {spicerun.cells(folder)}\n{extra}{body}"
+    return f"{title}\n{head}.param mm=0\n.include {spicerun.cells(folder, merged=merged)}\n{extra}{body}"
 
 
 def read_columns(path, columns):
@@ -130,34 +144,56 @@ def ring_window(expected, slowest, fastest, settle):
                        min(vco.MAX_STEP_S, 1.0 / (fast * STEPS_PER_PERIOD)))
 
 
+def split_points(windows, parts):
+    """Point indices in at most parts groups of about equal time points, each group in sweep order."""
+    loads = [0.0] * max(1, min(parts, len(windows)))
+    groups = [[] for _ in loads]
+    for index in sorted(range(len(windows)), key=lambda i: -windows[i].stop / windows[i].step):
+        least = loads.index(min(loads))
+        groups[least].append(index)
+        loads[least] += windows[index].stop / windows[index].step
+    return [sorted(group) for group in groups if group]
+
+
 def ring_run(points, expected, cscale, corner, folder, name, allowances, slowest=1 - TOLERANCE,
-             fastest=1 + TOLERANCE):
-    """Frequency of each point (or its MeasureError), from one ngspice run at capacitor scale cscale."""
+             fastest=1 + TOLERANCE, parts=1):
+    """Frequency of each point (or its MeasureError), from ngspice runs at capacitor scale cscale,
+    the points split over at most parts runs side by side."""
     folder = pathlib.Path(folder).resolve()
     windows = [ring_window(hz, slowest, fastest, settle) for hz, settle in zip(expected, allowances)]
-    text = with_cscale(vco.deck(points, windows, None if spicerun.under_signoff() else corner, None, folder,
-                                name + "_"), cscale)
-    spicerun.run(text, folder, name)
+    groups = split_points(windows, parts)
+
+    def run_part(number):
+        part = name if len(groups) == 1 else f"{name}_part{number}"
+        chosen = groups[number]
+        text = with_cscale(vco.deck([points[i] for i in chosen], [windows[i] for i in chosen],
+                                    None if spicerun.under_signoff() else corner, None, folder, part + "_"), cscale)
+        simulate(text, folder, part)
+        return [folder / f"{part}_{k}.txt" for k in range(len(chosen))]
+
+    with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
+        written = list(pool.map(run_part, range(len(groups))))
+    files = {index: path for group, paths in zip(groups, written) for index, path in zip(group, paths)}
     vdd = vco.vdd_of(None if spicerun.under_signoff() else corner)
     found = []
     for index, (point, span) in enumerate(zip(points, windows)):
         try:
-            found.append(vco.measure(folder / f"{name}_{index}.txt", point, vdd, span))
+            found.append(vco.measure(files[index], point, vdd, span))
         except vco.MeasureError as error:
             found.append(error)
     return found
 
 
 def ring_checked(points, expected, cscale, corner, folder, name, allowances, slowest=1 - TOLERANCE,
-                 fastest=1 + TOLERANCE):
+                 fastest=1 + TOLERANCE, parts=1):
     """As ring_run, each point allowed its own settling time; points that missed run once more in
     windows twice as wide with the retry's longer allowance, and a miss left raises."""
-    found = ring_run(points, expected, cscale, corner, folder, name, allowances, slowest, fastest)
+    found = ring_run(points, expected, cscale, corner, folder, name, allowances, slowest, fastest, parts)
     missed = [i for i, result in enumerate(found) if isinstance(result, vco.MeasureError)]
     if missed:
         again = ring_run([points[i] for i in missed], [expected[i] for i in missed], cscale, corner, folder,
                          name + "_wide", [vco.RETRY_SETTLE * allowances[i] for i in missed],
-                         min(slowest, 0.6), max(fastest, 1.6))
+                         min(slowest, 0.6), max(fastest, 1.6), parts)
         for i, result in zip(missed, again):
             found[i] = result
     failed = [str(result) for result in found if isinstance(result, vco.MeasureError)]
@@ -170,9 +206,10 @@ def ring_checked(points, expected, cscale, corner, folder, name, allowances, slo
     return found
 
 
-def ring_curves(cscale, corner, folder, bands=None):
+def ring_curves(cscale, corner, folder, bands=None, parts=1, outputs=OUTPUTS_HZ):
     """{band: [(vctrl, hz), ...]} at capacitor scale cscale: every band (or those in bands) at the
-    outer levels, and the middle level for each band whose outer points bracket an output."""
+    outer levels, and the middle level for each band whose outer points bracket one of outputs.
+    The outer and middle points go over at most parts runs side by side."""
     wanted = sorted(set(range(BANDS) if bands is None else bands))
     folder = pathlib.Path(folder) / f"ring_c{cscale:g}"
     vdd = vco.vdd_of(None if spicerun.under_signoff() else corner)
@@ -181,7 +218,7 @@ def ring_curves(cscale, corner, folder, bands=None):
     # over the guess
     pilot = [vco.Point(0, vsg) for vsg in OUTER_VSG]
     found = ring_checked(pilot, [vco.guess_hz(p) for p in pilot], cscale, corner, folder, "pilot",
-                         [vco.PILOT_SETTLE_S] * len(pilot), vco.PILOT_SLOWEST, vco.PILOT_FASTEST)
+                         [vco.PILOT_SETTLE_S] * len(pilot), vco.PILOT_SLOWEST, vco.PILOT_FASTEST, parts)
     factor = {p.vsg: r.frequency / vco.guess_hz(p) for p, r in zip(pilot, found)}
     piloted = found
     curves = {0: [(r.vctrl, r.frequency) for r in found]}
@@ -190,7 +227,7 @@ def ring_curves(cscale, corner, folder, bands=None):
     outer = [vco.Point(band, vsg) for band in wanted if band != 0 for vsg in OUTER_VSG]
     if outer:
         found = ring_checked(outer, [vco.guess_hz(p) * factor[p.vsg] for p in outer], cscale, corner, folder,
-                             "outer", [vco.settle_after(piloted, p.vsg) for p in outer])
+                             "outer", [vco.settle_after(piloted, p.vsg) for p in outer], parts=parts)
         for point, result in zip(outer, found):
             curves.setdefault(point.band, []).append((result.vctrl, result.frequency))
     curves = {band: rows for band, rows in curves.items() if band in wanted}
@@ -199,12 +236,12 @@ def ring_curves(cscale, corner, folder, bands=None):
     middle = []
     for band, rows in curves.items():
         low, high = min(f for _, f in rows), max(f for _, f in rows)
-        if any(low * (1 - BRACKET_MARGIN) <= hz <= high * (1 + BRACKET_MARGIN) for hz in OUTPUTS_HZ):
+        if any(low * (1 - BRACKET_MARGIN) <= hz <= high * (1 + BRACKET_MARGIN) for hz in outputs):
             middle.append(vco.Point(band, MIDDLE_VSG))
     if middle:
         guess = [math.sqrt(math.prod(f for _, f in curves[p.band])) for p in middle]
         found = ring_checked(middle, guess, cscale, corner, folder, "middle",
-                             [vco.settle_after(piloted, p.vsg) for p in middle])
+                             [vco.settle_after(piloted, p.vsg) for p in middle], parts=parts)
         for point, result in zip(middle, found):
             curves[point.band].append((result.vctrl, result.frequency))
     if sorted(curves) != wanted:
@@ -218,8 +255,9 @@ def pump_currents(corner, folder):
     folder = pathlib.Path(folder) / "pump"
     for stale in folder.glob("model_pump_*.dat"):
         stale.unlink()
-    deck = plain_deck("model_pump", corner, folder, {"vlow": PUMP_SWEEP_V[0], "vhigh": PUMP_SWEEP_V[1]})
-    log = spicerun.run(deck, folder, "model_pump")
+    deck = plain_deck("model_pump", corner, folder, {"vlow": PUMP_SWEEP_V[0], "vhigh": PUMP_SWEEP_V[1]},
+                      merged=True)
+    log = simulate(deck, folder, "model_pump")
     if "model_pump done" not in log:
         raise ParameterError("model_pump did not finish")
     grid = np.round(np.arange(PUMP_SWEEP_V[0], PUMP_SWEEP_V[1] + 1e-9, PUMP_GRID_V), 6)
@@ -253,7 +291,7 @@ def preset_levels(corner, folder):
     more than PRESET_DRIFT_V over the hold's last 100 ns raises.
     """
     folder = pathlib.Path(folder) / "preset"
-    log = spicerun.run(plain_deck("model_preset", corner, folder), folder, "model_preset")
+    log = simulate(plain_deck("model_preset", corner, folder, merged=True), folder, "model_preset")
     if "model_preset done" not in log:
         raise ParameterError("model_preset did not finish")
     count = len(codes.PRESET_VSG)
@@ -341,7 +379,7 @@ def bias_lag(corner, folder):
     for stale in folder.glob("lag_*.dat"):
         stale.unlink()
     deck, vdd = lag_deck(corner, folder)
-    log = spicerun.run(deck, folder, "bias_lag")
+    log = simulate(deck, folder, "bias_lag")
     if "lag done" not in log:
         raise ParameterError("bias_lag did not finish")
     rows = []
@@ -433,7 +471,7 @@ def steering_load(folder):
 def pulse_paths(corner, folder):
     folder = pathlib.Path(folder) / "path"
     deck = plain_deck("model_path", corner, folder, extra=steering_load(folder))
-    log = spicerun.run(deck, folder, "model_path")
+    log = simulate(deck, folder, "model_path")
     names = ["ref_rise", "ref_fall", "div_rise", "ref_to_up", "div_to_dn", "reset_up", "reset_dn",
              "div_to_dn_lead", "ref_to_up_lag"]
     values = spicerun.measures(log, names)
@@ -477,7 +515,7 @@ def loop_filter(corner, folder):
     folder = pathlib.Path(folder) / "filter"
     values = corner_values(corner)
     mid = values["vdd"] - (codes.PRESET_VSG[0] + codes.PRESET_VSG[-1]) / 2
-    log = spicerun.run(plain_deck("model_filter", corner, folder, {"vbias": f"{mid:.4f}"}), folder, "model_filter")
+    log = simulate(plain_deck("model_filter", corner, folder, {"vbias": f"{mid:.4f}"}), folder, "model_filter")
     if "model_filter done" not in log:
         raise ParameterError("model_filter did not finish")
     at_vp = read_columns(folder / "model_filter_vp.dat", 2)
@@ -493,23 +531,30 @@ def ring_scales(cscale):
     return sorted({round(cscale, 6), *COMBINATION_SCALES})
 
 
-def measure(corner, folder, jobs=2, scales=None, bands=None):
+def measure(corner, folder, jobs=2, scales=None, bands=None, outputs=None):
     """Every parameter of the model at this corner, from block runs made here (JSON-able dict).
 
     scales and bands narrow the ring's runs (capacitor scales, band codes) for a bench that needs
-    fewer, such as a step response at one output.
+    fewer, such as a step response at one output; outputs ({scale: output frequencies}) narrows a
+    scale's middle level to the bands that bracket those outputs. At most jobs ngspice runs go at
+    once.
     """
+    global slots
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     values = corner_values(corner)
     start = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     scales = ring_scales(values["cscale"]) if scales is None else sorted(scales)
-    jobs_list = {f"ring_c{scale:g}": (ring_curves, scale, corner, folder, bands) for scale in scales}
+    outputs = outputs or {}
+    slots = threading.BoundedSemaphore(max(1, jobs))
+    jobs_list = {f"ring_c{scale:g}": (ring_curves, scale, corner, folder, bands, jobs,
+                                      outputs.get(round(scale, 6), OUTPUTS_HZ)) for scale in scales}
     jobs_list.update({"pump": (pump_currents, corner, folder), "preset": (preset_levels, corner, folder),
                       "path": (pulse_paths, corner, folder), "filter": (loop_filter, corner, folder),
                       "lag": (bias_lag, corner, folder)})
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+    # every block in its own thread: the slots, not the threads, bound the runs at once
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs_list)) as pool:
         futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs_list.items()}
         done = {name: future.result() for name, future in futures.items()}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

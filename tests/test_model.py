@@ -117,6 +117,17 @@ def test_preset_levels_read_and_drift_refused(monkeypatch, tmp_path):
         params.preset_levels("tt", tmp_path)
 
 
+def test_ring_points_split_into_parts_of_equal_time_points():
+    windows = [params.vco.Window(0.0, stop * 1e-12, 1e-12) for stop in (9000, 3000, 8000, 2000, 7000, 1000)]
+    groups = params.split_points(windows, 2)
+    assert sorted(index for group in groups for index in group) == list(range(6))
+    assert all(group == sorted(group) for group in groups)
+    loads = [sum(windows[i].stop for i in group) for group in groups]
+    assert max(loads) - min(loads) <= 1000e-12
+    assert params.split_points(windows[:1], 4) == [[0]]
+    assert params.split_points(windows, 1) == [list(range(6))]
+
+
 def test_cscale_replaced_once():
     assert ".param cscale=0.8" in params.with_cscale("* x\n.param cscale=1.2\n", 0.8)
     with pytest.raises(params.ParameterError):

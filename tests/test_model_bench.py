@@ -77,6 +77,14 @@ def test_walk_corners_keep_each_distinct_one_once():
     assert bench.walk_corners(steps) == [corner(0.48), corner(0.52), corner(0.48, phase=0.5)]
 
 
+def test_fallback_walks_differing_in_duty_alone_are_one():
+    steps = {step: (1e-6, "", corner(0.48)) for step in bench.WALK}
+    steps[(5, 4)] = (1.2e-6, "", corner(0.52))
+    steps[(4, 5)] = (1.1e-6, "", corner(0.50, phase=0.5))
+    assert bench.walk_corners(steps, mode_de=False) == [corner(0.48), corner(0.50, phase=0.5)]
+    assert bench.walk_corners(steps, mode_de=True) == [corner(0.48), corner(0.52), corner(0.50, phase=0.5)]
+
+
 def test_walk_case_scales_from_the_corner_own_r_and_c():
     case = bench.walk_case({"rscale": 1.25, "cscale": 0.8}, False, corner(0.52))
     assert case["r_scale"] == pytest.approx(0.64)
@@ -191,7 +199,7 @@ def test_failed_walk_leaves_its_settling_row_out_and_keeps_the_others(monkeypatc
     params = stub_sweeps(monkeypatch, tmp_path)
     monkeypatch.setattr(bench, "build_walks", lambda folder: None)
 
-    def settling(folder, params_path, parameters, mode_de, worst_steps, log, first_index=0, jobs=1):
+    def settling(folder, params_path, parameters, mode_de, worst_steps, log, first_index=0, jobs=1, pool=None):
         if mode_de == bench.MODES[failing]:
             raise bench.BenchError("RTL walk 0 failed (exit 1): codes differ")
         return (1.5e-6, "walk case"), 1
