@@ -310,26 +310,74 @@ def parse_walk(path, mode_de):
     return found
 
 
-def run_walk(folder, params_path, case, index):
-    """One cocotb walk with the RTL around the model, in its own process group so that a time-out ends it."""
-    case_path, out_path = folder / f"walk_{index}_case.json", folder / f"walk_{index}.json"
-    case_path.write_text(json.dumps(case, indent=1) + "\n")
-    for stale in (out_path, folder / f"walk_{index}_results.xml"):
-        stale.unlink(missing_ok=True)
-    command = [sys.executable, str(pathlib.Path(__file__).resolve()), "--walk", str(case_path),
-               "--folder", str(folder), "--params", str(params_path), "--walk-index", str(index)]
+def run_walks(folder, params_path, walks):
+    """Walks [(index, case), ...] in one cocotb run with the RTL around the model, in its own process group so
+    that a time-out ends it: {index: the walk's steps (parse_walk), or the BenchError that fails it}.
+
+    The walks of one run share its process, which compiles the model once; each gets WALK_TIMEOUT_S.
+    """
+    name = "walks_" + "_".join(str(index) for index, _ in walks)
+    listing = []
+    for index, case in walks:
+        case_path, out_path = folder / f"walk_{index}_case.json", folder / f"walk_{index}.json"
+        case_path.write_text(json.dumps(case, indent=1) + "\n")
+        out_path.unlink(missing_ok=True)
+        listing.append([str(case_path), str(out_path)])
+    list_path = folder / f"{name}.json"
+    list_path.write_text(json.dumps(listing, indent=1) + "\n")
+    results = folder / f"{name}_results.xml"
+    results.unlink(missing_ok=True)
+    command = [sys.executable, str(pathlib.Path(__file__).resolve()), "--walk", str(list_path),
+               "--folder", str(folder), "--params", str(params_path)]
     process = subprocess.Popen(command, start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                text=True)
+    which = f"RTL walk{'s' if len(walks) > 1 else ''} {', '.join(str(index) for index, _ in walks)}"
+    timeout = WALK_TIMEOUT_S * len(walks)
     try:
-        output, _ = process.communicate(timeout=WALK_TIMEOUT_S)
+        output, _ = process.communicate(timeout=timeout)
     except subprocess.TimeoutExpired:
         os.killpg(process.pid, signal.SIGKILL)
         process.communicate()
-        raise BenchError(f"RTL walk {index} timed out after {WALK_TIMEOUT_S} s")
-    (folder / f"walk_{index}.log").write_text(output)
+        return {index: BenchError(f"{which} timed out after {timeout} s") for index, _ in walks}
+    (folder / f"{name}.log").write_text(output)
     if process.returncode:
-        raise BenchError(f"RTL walk {index} failed (exit {process.returncode}): {output.strip().splitlines()[-1:]}")
-    return parse_walk(out_path, bool(case["mode_de"]))
+        error = BenchError(f"{which} failed (exit {process.returncode}): {output.strip().splitlines()[-1:]}")
+        return {index: error for index, _ in walks}
+    from benches import logic
+
+    tests = [f"settle_walk/walk={number}" for number in range(len(walks))]
+    try:
+        found = logic.parse_results(results, tests)
+    except logic.BenchError as error:
+        return {index: BenchError(f"{which} failed: {error}") for index, _ in walks}
+    done = {}
+    for (index, case), test in zip(walks, tests):
+        try:
+            if found[test] is not None:
+                raise BenchError(f"RTL walk {index} failed: {found[test]}")
+            done[index] = parse_walk(folder / f"walk_{index}.json", bool(case["mode_de"]))
+        except BenchError as error:
+            done[index] = error
+    return done
+
+
+def run_walk(folder, params_path, case, index):
+    """One walk in a cocotb run of its own (run_walks); a walk that fails raises."""
+    found = run_walks(folder, params_path, [(index, case)])[index]
+    if isinstance(found, BenchError):
+        raise found
+    return found
+
+
+def walk_groups(walks, jobs):
+    """Walks [(index, mode_de, case), ...] in at most jobs groups of about equal model time, each in index order."""
+    loads = [0.0] * max(1, min(jobs, len(walks)))
+    groups = [[] for _ in loads]
+    for walk in sorted(walks, key=lambda walk: (-RUN_S[walk[1]], walk[0])):
+        least = loads.index(min(loads))
+        groups[least].append(walk)
+        loads[least] += RUN_S[walk[1]]
+    return [sorted(group) for group in groups if group]
 
 
 def build_walks(folder):
@@ -347,8 +395,8 @@ def build_walks(folder):
         raise BenchError(f"RTL and bench top do not compile ({error!r}), see {folder / 'build.log'}") from error
 
 
-def walk_main(case_path, folder, params_path, index):
-    """Runs the walk under cocotb: the child process of run_walk."""
+def walk_main(list_path, folder, params_path):
+    """Runs the listed walks under cocotb, each a test of its own: the child process of run_walks."""
     from benches import logic
     from cocotb_tools.runner import get_runner
 
@@ -359,26 +407,23 @@ def walk_main(case_path, folder, params_path, index):
         raise logic.BenchError(f"{build / 'sim.vvp'} missing: the walks were not built")
     # the runner keeps its sources from build(), which finds sim.vvp up to date and leaves it
     runner.build(sources=[*logic.rtl_sources(), LOGIC_BENCH / "bench_top.sv"], hdl_toplevel="bench_top",
-                 build_dir=build, timescale=("1ps", "1ps"), always=False, log_file=folder / f"walk_{index}_build.log")
-    results = folder / f"walk_{index}_results.xml"
-    environment = {"GUSEDGE_LOGIC_PARAMS": str(params_path), "GUSEDGE_SETTLE_CASE": str(case_path),
-                   "GUSEDGE_SETTLE_OUT": str(folder / f"walk_{index}.json"),
+                 build_dir=build, timescale=("1ps", "1ps"), always=False,
+                 log_file=folder / f"{list_path.stem}_build.log")
+    environment = {"GUSEDGE_LOGIC_PARAMS": str(params_path), "GUSEDGE_SETTLE_WALKS": str(list_path),
                    "PYTHONPATH": os.pathsep.join([str(ROOT), str(LOGIC_BENCH)])}
     try:
         runner.test(test_module="bench_settle", hdl_toplevel="bench_top", build_dir=build, test_dir=LOGIC_BENCH,
-                    testcase=["settle_walk"], results_xml=str(results), extra_env=environment,
-                    log_file=folder / f"walk_{index}_sim.log")
+                    results_xml=str(folder / f"{list_path.stem}_results.xml"), extra_env=environment,
+                    log_file=folder / f"{list_path.stem}_sim.log")
     except SystemExit:
-        pass  # the runner exits when the case fails; the results file says so
-    found = logic.parse_results(results, ("settle_walk",))
-    if found["settle_walk"] is not None:
-        raise logic.BenchError(found["settle_walk"])
+        pass  # the runner exits when a walk fails; the results file says which, and run_walks reads it
 
 
-def rtl_settling(folder, params_path, parameters, mode_de, worst_steps, log, first_index=0, jobs=1, pool=None):
+def rtl_settling(folder, params_path, parameters, mode_de, worst_steps, log, first_index=0, jobs=1, results=None):
     """Worst settling of every walk, each walk at one step's worst corner: (settled s, case text), walks run.
 
-    The walks go jobs at a time, or into pool, which the other mode's walks may share.
+    The walks run here, one a process and jobs at a time, unless results ({index: run_walks' answer}) holds
+    them already; a walk that failed raises its error.
     """
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("Icarus (iverilog, vvp) missing: no RTL settling")
@@ -389,11 +434,14 @@ def rtl_settling(folder, params_path, parameters, mode_de, worst_steps, log, fir
     def walk(index, corner):
         return run_walk(folder, params_path, walk_case(parameters, mode_de, corner), index)
 
-    if pool is None:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as own:
-            walks = list(own.map(walk, indices, corners))
+    if results is None:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            walks = list(pool.map(walk, indices, corners))
     else:
-        walks = list(pool.map(walk, indices, corners))
+        walks = [results[index] for index in indices]
+        for found in walks:
+            if isinstance(found, BenchError):
+                raise found
     for index, corner, walk in zip(indices, corners, walks):
         for step, (settled, record) in walk.items():
             text = (f"RTL walk {index}, N {step[0]} to {step[1]}, duty {corner['duty']:.2f}, R x{corner['r']}, "
@@ -417,12 +465,11 @@ def main(argv=None):
                         help="only the transient check of the bias's lag at VDD - VCTRL VSG")
     parser.add_argument("--band", type=int, default=0, help="band of the lag check")
     parser.add_argument("--walk", default=None, help=argparse.SUPPRESS)
-    parser.add_argument("--walk-index", type=int, default=0, help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / args.corner)
     folder = folder.resolve()
     if args.walk:
-        walk_main(pathlib.Path(args.walk).resolve(), folder, pathlib.Path(args.params).resolve(), args.walk_index)
+        walk_main(pathlib.Path(args.walk).resolve(), folder, pathlib.Path(args.params).resolve())
         return 0
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
@@ -464,26 +511,31 @@ def main(argv=None):
             mirror[key] = (min(settled, RUN_S[mode_de]) * 1e6, case)
         mirror_s = time.time() - start - blocks_s
 
-        # RTL walks of both modes, jobs at a time, while this process takes the closed-loop figures
+        # RTL walks of both modes in at most jobs runs side by side, while this process takes the
+        # closed-loop figures
         rtl = folder / "rtl"
         if rtl.exists():
             shutil.rmtree(rtl)
         rtl.mkdir()
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        walks, unmeasured, walk_logs, pending = 0, {}, {key: [] for key in MODES}, {}
+        walks, unmeasured = 0, {}
         # A walk that fails leaves its mode's settling row without a figure, which fails that row;
         # peaking and bandwidth are still printed.
         try:
             build_walks(rtl)
         except BenchError as error:
             unmeasured = {key: str(error) for key in MODES}
-        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as walk_pool, \
-                concurrent.futures.ThreadPoolExecutor(max_workers=len(MODES)) as modes:
-            for key, mode_de in MODES.items():
+        first, listed = {}, []
+        for key, mode_de in MODES.items():
+            first[key] = walks
+            for corner in walk_corners(worst_steps[key], mode_de):
                 if key not in unmeasured:
-                    pending[key] = modes.submit(rtl_settling, rtl, folder / "params.json", parameters, mode_de,
-                                                worst_steps[key], walk_logs[key], first_index=walks, pool=walk_pool)
-                walks += len(walk_corners(worst_steps[key], mode_de))
+                    listed.append((walks, mode_de, walk_case(parameters, mode_de, corner)))
+                walks += 1
+        groups = walk_groups(listed, args.jobs)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(groups))) as pool:
+            pending = [pool.submit(run_walks, rtl, folder / "params.json", [(index, case) for index, _, case in group])
+                       for group in groups]
             closed_start = time.time()
             plain = {}
             for key, mode_de in MODES.items():
@@ -497,20 +549,22 @@ def main(argv=None):
                 plain[f"bw_{key}_max_mhz"] = (worst["high"][0] / 1e6, worst["high"][1])
             checks = {key: continuous_check(parameters, mode_de) for key, mode_de in MODES.items()}
             closed_s = time.time() - closed_start
-            for key, mode_de in MODES.items():
-                if key not in pending:
-                    continue
-                try:
-                    (settled, case), _ = pending[key].result()
-                except BenchError as error:
-                    unmeasured[key] = str(error)
-                    continue
-                figures[f"settle_{key}_us"] = (min(settled, RUN_S[mode_de]) * 1e6, case)
-                if not math.isfinite(settled):
-                    walk_logs[key].append(f"settle_{key}_us: not settled within the {RUN_S[mode_de] * 1e6:g} us run"
-                                          f" ({case}); the run's length is printed")
-        for key in MODES:
-            log += walk_logs[key]
+            results = {}
+            for future in pending:
+                results.update(future.result())
+        for key, mode_de in MODES.items():
+            if key in unmeasured:
+                continue
+            try:
+                (settled, case), _ = rtl_settling(rtl, folder / "params.json", parameters, mode_de, worst_steps[key],
+                                                  log, first_index=first[key], results=results)
+            except BenchError as error:
+                unmeasured[key] = str(error)
+                continue
+            figures[f"settle_{key}_us"] = (min(settled, RUN_S[mode_de]) * 1e6, case)
+            if not math.isfinite(settled):
+                log.append(f"settle_{key}_us: not settled within the {RUN_S[mode_de] * 1e6:g} us run ({case});"
+                           " the run's length is printed")
         rtl_s = time.time() - start - blocks_s - mirror_s
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         rtl_cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime

@@ -507,16 +507,30 @@ class Loop:
             raise RuntimeError("event buffers overflowed")
         used = int(self.flags[REF_INDEX])
         self.ref_index += used
-        events = [(float(t), "ref", int(k)) for t, k in zip(times[:used], kinds[:used])]
-        events += [(float(t), "divpre", 1) for t in divpre[:divpres]]
-        for when, refp, divp, kind in compare[:compares]:
-            error = divp - refp
-            self.comparisons.append((float(when), float(error), int(kind)))
-            events.append((float(when), "phok", self._phok(error)))
-            self._pair(float(when), float(error), int(kind))
-        events.sort(key=lambda event: event[0])
+        when, refp, divp, kind = compare[:compares].T
+        error = divp - refp
+        when, error, kind = when.tolist(), error.tolist(), kind.astype(np.int64).tolist()
+        self.comparisons += zip(when, error, kind)
+        phok = self._phoks(error)
+        self._pairs(when, error, kind)
+        # every event in time order, those at one time in the order ref, divpre, phok
+        order = np.argsort(np.concatenate([times[:used], divpre[:divpres], compare[:compares, 0]]),
+                           kind="stable").tolist()
+        listed = [*zip(times[:used].tolist(), ["ref"] * used, kinds[:used].tolist()),
+                  *zip(divpre[:divpres].tolist(), ["divpre"] * divpres, [1] * divpres),
+                  *zip(when, ["phok"] * compares, phok)]
+        events = [listed[index] for index in order]
         self.events += events
         return events
+
+    def _phoks(self, errors):
+        """_phok of each comparison in turn."""
+        return [self._phok(error) for error in errors]
+
+    def _pairs(self, whens, errors, kinds):
+        """_pair of each comparison in turn."""
+        for when, error, kind in zip(whens, errors, kinds):
+            self._pair(when, error, kind)
 
     def _phok(self, error):
         """Low when this and the previous comparison both exceed the window on the same side."""

@@ -85,6 +85,17 @@ def test_fallback_walks_differing_in_duty_alone_are_one():
     assert bench.walk_corners(steps, mode_de=True) == [corner(0.48), corner(0.52), corner(0.50, phase=0.5)]
 
 
+def test_walk_groups_balance_the_model_time():
+    walks = [(0, True, "a"), (1, True, "b"), (2, False, "c"), (3, False, "d"), (4, False, "e")]
+    groups = bench.walk_groups(walks, 2)
+    assert sorted(walk for group in groups for walk in group) == walks
+    assert all(group == sorted(group) for group in groups)
+    loads = [sum(bench.RUN_S[mode_de] for _, mode_de, _ in group) for group in groups]
+    assert max(loads) - min(loads) <= bench.RUN_S[False]
+    assert bench.walk_groups(walks[:1], 4) == [walks[:1]]
+    assert bench.walk_groups([], 2) == []
+
+
 def test_walk_case_scales_from_the_corner_own_r_and_c():
     case = bench.walk_case({"rscale": 1.25, "cscale": 0.8}, False, corner(0.52))
     assert case["r_scale"] == pytest.approx(0.64)
@@ -198,13 +209,15 @@ def stub_sweeps(monkeypatch, tmp_path):
 def test_failed_walk_leaves_its_settling_row_out_and_keeps_the_others(monkeypatch, tmp_path, capsys, failing):
     params = stub_sweeps(monkeypatch, tmp_path)
     monkeypatch.setattr(bench, "build_walks", lambda folder: None)
+    monkeypatch.setattr(bench.shutil, "which", lambda tool: "/usr/bin/" + tool)
+    record = {"band": 1, "psel": 2, "icpi": 3, "icpp": 4}
 
-    def settling(folder, params_path, parameters, mode_de, worst_steps, log, first_index=0, jobs=1, pool=None):
-        if mode_de == bench.MODES[failing]:
-            raise bench.BenchError("RTL walk 0 failed (exit 1): codes differ")
-        return (1.5e-6, "walk case"), 1
+    def walks(folder, params_path, listed):
+        return {index: bench.BenchError(f"RTL walk {index} failed: codes differ")
+                if case["mode_de"] == bench.MODES[failing] else {step: (1.5e-6, record) for step in bench.WALK}
+                for index, case in listed}
 
-    monkeypatch.setattr(bench, "rtl_settling", settling)
+    monkeypatch.setattr(bench, "run_walks", walks)
     assert bench.main(["--params", str(params), "--folder", str(tmp_path / "run")]) == 0
     out = capsys.readouterr()
     figures = dict(line.split(" = ") for line in out.out.splitlines() if " = " in line and not line.startswith("#"))
@@ -212,7 +225,8 @@ def test_failed_walk_leaves_its_settling_row_out_and_keeps_the_others(monkeypatc
     assert figures[f"peaking_{failing}_db"] == "1.2500" and figures[f"bw_{failing}_min_mhz"] == "14.0000"
     assert figures[f"settle_{kept}_us"] == "1.5000"
     assert f"settle_{failing}_us" not in figures
-    assert f"settle_{failing}_us not measured: RTL walk 0 failed" in out.out
+    index = 0 if failing == "de" else 1
+    assert f"settle_{failing}_us not measured: RTL walk {index} failed" in out.out
     assert "not measured" in out.err
 
 

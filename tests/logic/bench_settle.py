@@ -66,10 +66,22 @@ def settled_after(pairs, asked, close):
         return math.inf
 
 
+def listed_walks():
+    """(case file, result file) of every walk that GUSEDGE_SETTLE_WALKS lists."""
+    listed = os.environ.get("GUSEDGE_SETTLE_WALKS")
+    return json.loads(pathlib.Path(listed).read_text()) if listed else []
+
+
+# Each listed walk is its own test in one simulation, so the model is compiled once a run.
+WALKS = listed_walks()
+
+
 @cocotb.test()
-async def settle_walk(dut):
+@cocotb.parametrize(walk=list(range(len(WALKS))))
+async def settle_walk(dut, walk):
     """Every adjacent step both ways at one case of duty, R, C, pump scale and count phase."""
-    case = json.loads(pathlib.Path(os.environ["GUSEDGE_SETTLE_CASE"]).read_text())
+    case_path, out_path = WALKS[walk]
+    case = json.loads(pathlib.Path(case_path).read_text())
     mode_de = bool(case["mode_de"])
     options = {"duty": case["duty"], "r_scale": case["r_scale"], "c_scale": case["c_scale"],
                "pump_scale": tuple(case["pump_scale"])}
@@ -111,5 +123,5 @@ async def settle_walk(dut):
                       f"psel {out['psel']}, ICPI {out['icpi']}, ICPP {out['icpp']}")
         ratio_from = ratio
 
-    pathlib.Path(os.environ["GUSEDGE_SETTLE_OUT"]).write_text(json.dumps(result, indent=1) + "\n")
+    pathlib.Path(out_path).write_text(json.dumps(result, indent=1) + "\n")
     bench.finish("settle_walk")
