@@ -735,7 +735,9 @@ Figures name the run or bench that showed them.
     the m=N netlist did above, while ss_hot ran. The clean-clone CI started on those commits was
     stopped. Fix: only decks that start from uic take the merged cells (the spur runs, the
     settling run and the transistor runs); every operating-point deck, and the model's block
-    decks, keep the cells as drawn.
+    decks, keep the cells as drawn. On the pump with rvt fallback switches (commit de9bf4c) the
+    model's pump and preset decks on merged cells run at tt, ss_hot and ff_cold, so they take them
+    again (Acceptance criteria, The model bench's cost).
 - **The seeds bench's currents were not the pumps' currents** (Design review, M3). On the part
   without mismatch at tt the balance deck's 15 ps step read UP 8.52/9.51 µA and DN 6.68/7.57 µA
   (integral/proportional), where DC operating points give 6.78/7.64 µA both ways, and on the
@@ -1198,6 +1200,13 @@ Figures name the run or bench that showed them.
   trial run, not recorded) read 6.96° at 12.5 MHz and 14.57° at 25 MHz against 8.55° and 16.73°
   for the interpolated pole (1.91 ns), a
   pole of 1.55 to 1.66 ns.
+- **The first trial of the cheaper model bench gave no settling figures** (tt, commit d650bc8,
+  not recorded). Its block runs and closed-loop figures ran, but every RTL walk stopped at once
+  with 'unrecognized arguments: --walk-index'. Cause: we edited benches/model.py while the bench
+  ran, and each walk starts that script again from the disk, so the walks ran the new script with
+  the old parent's arguments. Fix: trials run on a copy of the commit they judge, and records on
+  a tree that nothing edits while they run. The next trial (copy of commit 7e67f75) met the
+  criterion (Acceptance criteria, The model bench's cost).
 
 ## Open
 
