@@ -1004,6 +1004,21 @@ Figures name the run or bench that showed them.
   third align run where needed, and the model's lag runs. Not mended: a start of the pump's and
   filter's devices at their operating point would shorten every transistor run, and the spur
   bench's 52 balance runs a corner remain the largest share of CPU (`signoff/pending`, ci-time).
+  - The model bench's share is cut (Acceptance criteria, The model bench's cost). Its records of
+    commit 2f5b902, on two jobs, took 743, 558 and 584 s of CPU and 369, 275 and 295 s of wall
+    time at tt, ss_hot and ff_cold, against 921 s and 539 s at tt on commit de9bf4c (trial run)
+    and 1025, 696 and 703 s of CPU and 584, 427 and 429 s in the records of commits a2cc860 and
+    f3ed17f. Every figure at tt lies within 0.003 dB and 0.05% of the run before, settling equal.
+    The pump and preset decks take merged cells (about 120 s of CPU a corner down to 28 s), every
+    ngspice run holds one of the bench's job slots with the ring's points split over them, the RTL
+    walks share one cocotb process a slot, so the model is compiled once a process and not once a
+    walk (about 7 s each), fallback walks that differ in duty alone run once, and the closed-loop
+    figures run beside the walks. In fallback the loop compares rising edges alone: walks 3 and 7
+    of the run before, alike but for the duty, gave equal settling at every step. The ring runs,
+    about 560 s of CPU at tt and 350 to 390 s at ss_hot and ff_cold, stay as the settled
+    criteria set them, and the corner's own scale at tt serves only the continuous-time check.
+    The same ngspice work took 608 and 672 s of CPU in two trials at different machine loads, so
+    CPU figures of single runs move by about 10%. The CI's time is not measured again here.
 
 ## Loop calculation
 
