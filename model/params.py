@@ -255,6 +255,9 @@ def pump_currents(corner, folder):
     folder = pathlib.Path(folder) / "pump"
     for stale in folder.glob("model_pump_*.dat"):
         stale.unlink()
+    # Merged cells: the pump's operating point once failed at ff_cold on them (Design failures, Loop
+    # and benches), but the present pump's converges at every corner, and the merged deck drops the
+    # copies' internal nodes and their shunts, so the code-0 floor reads about 1.2 nA lower.
     deck = plain_deck("model_pump", corner, folder, {"vlow": PUMP_SWEEP_V[0], "vhigh": PUMP_SWEEP_V[1]},
                       merged=True)
     log = simulate(deck, folder, "model_pump")
