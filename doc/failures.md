@@ -735,7 +735,9 @@ Figures name the run or bench that showed them.
     the m=N netlist did above, while ss_hot ran. The clean-clone CI started on those commits was
     stopped. Fix: only decks that start from uic take the merged cells (the spur runs, the
     settling run and the transistor runs); every operating-point deck, and the model's block
-    decks, keep the cells as drawn.
+    decks, keep the cells as drawn. On the pump with rvt fallback switches (commit de9bf4c) the
+    model's pump and preset decks on merged cells run at tt, ss_hot and ff_cold, so they take them
+    again (Acceptance criteria, The model bench's cost).
 - **The seeds bench's currents were not the pumps' currents** (Design review, M3). On the part
   without mismatch at tt the balance deck's 15 ps step read UP 8.52/9.51 µA and DN 6.68/7.57 µA
   (integral/proportional), where DC operating points give 6.78/7.64 µA both ways, and on the
@@ -1002,6 +1004,21 @@ Figures name the run or bench that showed them.
   third align run where needed, and the model's lag runs. Not mended: a start of the pump's and
   filter's devices at their operating point would shorten every transistor run, and the spur
   bench's 52 balance runs a corner remain the largest share of CPU (`signoff/pending`, ci-time).
+  - The model bench's share is cut (Acceptance criteria, The model bench's cost). Its records of
+    commit 2f5b902, on two jobs, took 743, 558 and 584 s of CPU and 369, 275 and 295 s of wall
+    time at tt, ss_hot and ff_cold, against 921 s and 539 s at tt on commit de9bf4c (trial run)
+    and 1025, 696 and 703 s of CPU and 584, 427 and 429 s in the records of commits a2cc860 and
+    f3ed17f. Every figure at tt lies within 0.003 dB and 0.05% of the run before, settling equal.
+    The pump and preset decks take merged cells (about 120 s of CPU a corner down to 28 s), every
+    ngspice run holds one of the bench's job slots with the ring's points split over them, the RTL
+    walks share one cocotb process a slot, so the model is compiled once a process and not once a
+    walk (about 7 s each), fallback walks that differ in duty alone run once, and the closed-loop
+    figures run beside the walks. In fallback the loop compares rising edges alone: walks 3 and 7
+    of the run before, alike but for the duty, gave equal settling at every step. The ring runs,
+    about 560 s of CPU at tt and 350 to 390 s at ss_hot and ff_cold, stay as the settled
+    criteria set them, and the corner's own scale at tt serves only the continuous-time check.
+    The same ngspice work took 608 and 672 s of CPU in two trials at different machine loads, so
+    CPU figures of single runs move by about 10%. The CI's time is not measured again here.
 
 ## Loop calculation
 
@@ -1198,6 +1215,13 @@ Figures name the run or bench that showed them.
   trial run, not recorded) read 6.96° at 12.5 MHz and 14.57° at 25 MHz against 8.55° and 16.73°
   for the interpolated pole (1.91 ns), a
   pole of 1.55 to 1.66 ns.
+- **The first trial of the cheaper model bench gave no settling figures** (tt, commit d650bc8,
+  not recorded). Its block runs and closed-loop figures ran, but every RTL walk stopped at once
+  with 'unrecognized arguments: --walk-index'. Cause: we edited benches/model.py while the bench
+  ran, and each walk starts that script again from the disk, so the walks ran the new script with
+  the old parent's arguments. Fix: trials run on a copy of the commit they judge, and records on
+  a tree that nothing edits while they run. The next trial (copy of commit 7e67f75) met the
+  criterion (Acceptance criteria, The model bench's cost).
 
 ## Open
 
