@@ -1003,6 +1003,39 @@ Figures name the run or bench that showed them.
   filter's devices at their operating point would shorten every transistor run, and the spur
   bench's 52 balance runs a corner remain the largest share of CPU (`signoff/pending`, ci-time).
 
+- **A start of the pump, filter, bias and ring at their operating point pushed VP harder** (trial
+  runs at tt, not recorded, each the first align run's deck at its start VCTRL of 0.29074 V, band
+  1, pumps at code 0). The aim was a ring that settles soon after the supply's ramp, so that the
+  align and closed runs could start their reference and close earlier. The operating point of
+  those four blocks with VI and VP held at that VCTRL converged in 3 s. The bench's own start
+  (only the pump's capacitors at their operating point) put VP 1.50 mV above VI at 0.5 ns and
+  0.24 mV at 12 ns, and its ring settled from 8.19 ns at 3.99116 GHz, as in the loop record at tt
+  of commit 0a65562.
+  - Every capacitor of the four blocks from that operating point (364, by alter) and their 307
+    nodes by `.ic`, with the supply's ramp kept: VP 5.99 mV above VI at 0.5 ns and 0.45 mV at
+    12 ns, and the ring settled only from 16.18 ns. With the reference from 4 ns and the run
+    to 15.9 ns, the ring had no settled stretch (0.198% from its final mean).
+  - The same with the detector's nodes added (its operating point idle, UPB and DNB at 0.698 V),
+    and those five blocks' supply and controls whole from t = 0 while every other group's supply
+    ramped: VP 3.97 mV above VI at 0.5 ns and 0.43 mV at 10 ns. The ring rose from 3.966 GHz at
+    4 ns to 3.992 GHz at 14 ns and had no settled stretch by 15.9 ns (0.122%).
+  - Cause: under `uic` the kit's BSIM-CMG devices, loaded through OSDI, start their charges from
+    zero bias whatever `.ic` gives. At the first time point 354 of the 383 nodes given were more
+    than 1 mV away (VBP 0.674 V against 0.290 V, VCTRL 0.482 V against 0.291 V). One NMOS (64
+    fins, gate fed from 0.5 V through 1 Mohm, drain at 0.7 V) shows it alone: with `.ic` of 0.5 V
+    on its gate, and on its drain and source too, the gate started at 0.689 V, near the drain,
+    which fits a gate charge kept from zero bias. The capacitors then start from the operating
+    point and the devices from zero, and we infer that this mismatch pushes VP harder than the
+    bench's own start, where only the pump's capacitors start from the operating point.
+  - A start from a true operating point of the whole loop, without `uic` (VI, VP and the ring's
+    outputs held by `.ic`, the other 379 nodes by `.nodeset`, the supply whole), failed dynamic
+    and true gmin stepping, source stepping and the transient operating point ('timestep too
+    small') in 55 s of CPU, as the whole loop's operating point did before.
+
+  Not mended: the bench keeps its start. Holding VI and VP through switches until the pump's and
+  bias's devices have settled, or the whole loop's operating point with every node outside these
+  blocks held by `.ic`, has not been tried.
+
 ## Loop calculation
 
 - **Phase margin wrapped past -180°.** The margin was taken from `np.angle` at crossover, so a
