@@ -249,6 +249,31 @@ The loop bench's transistor runs (the align runs and the closed pair) are judged
   before, and lock (the settling run's settled window) is at most 20 ps, at tt, ss_hot and
   ff_cold.
 
+### The first align run's reference on the divider's edges
+
+The first align run started its reference at 13 ns on no particular phase, so the pumps' floor
+current flowed for up to a quarter of a comparison at each edge and lifted VCTRL by about 0.14 mV
+more than in the later runs at tt. Its ring then read about 0.06% slow, the second run overshot
+4 GHz (+0.062% at tt, +0.061% at ff_cold) and a third run was needed. The first run now halts
+before its reference starts, reads the rising edges of its divider output (div) so far, and
+starts the reference's rising edges on the first divider edge predicted at or after 13 ns, from
+the last edge and the mean spacing of the last four. The settled criteria, the 0.05% bound and
+the closing rules are unchanged.
+
+Judged by `make record-loop-tt` against the loop record at tt of commit 0a65562:
+
+- count_error 0 and correction_ok 1.
+- The twin within the bench's 20 ps and within 3 ps of the record's 7.4 ps (at most 10.4 ps).
+- power_mw within 0.5% of 1.8853 mW (1.8759 to 1.8947 mW).
+- model_error_pct within 1.0 point of 1.22% (0.22 to 2.22%).
+- lock_error_ps 6.273, since the settling run is unchanged.
+- The alignment ends at its second run, and the bench's wall time and CPU are printed beside the
+  record's 1297 s of wall time and 2897 s of user CPU (on two jobs).
+
+The records at ss_hot and ff_cold are compared with the loop records of commits 22efa16 and
+4c74287, made before the bias was mended, on count, correction, the twin's bound and power's
+sense only.
+
 ### The bias's lag in the model
 
 The bias's own loop sits between VCTRL and the ring, so the model's ring follows VCTRL through
