@@ -37,6 +37,13 @@ SUPPLY_RAMP = 100e-12
 # runs' reference starts later; the closed runs' starts whole cycles later again if their ring
 # settled after it (Design failures, Loop and benches).
 TRANSISTOR_FIRST_EDGE = 13e-9
+# The first align run halts here, before its reference starts, and starts it on the divider's next
+# rising edges, predicted from the last edge and the mean of the last PLACE_SPACINGS spacings. On
+# no particular phase its pumps' floor current lifted VCTRL, its ring read 0.06% slow at tt and
+# the second run overshot, so the alignment took three runs (Acceptance criteria, Repaired bias).
+PLACE_HALT = TRANSISTOR_FIRST_EDGE - 1e-9
+PLACE_SPACINGS = 4
+PLACE_SAVED = "v(xtop.div)"
 # Reference cycles of the align runs, and of the transistor runs before their step
 BEFORE_STEP = 3
 # Settled ring: every 4-period mean within 0.1% of the run's last one over at least 24 periods
@@ -327,14 +334,19 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def clock_pwl(clock_edges, vdd, invert=False):
+def clock_points(clock_edges, vdd, invert=False):
+    """(time, volts) of a reference input's PWL."""
     low, high = (vdd, 0.0) if invert else (0.0, vdd)
     # a high level rises with the supply's ramp, so no input starts above VDD
     points = [(0.0, 0.0), (SUPPLY_RAMP, low)] if low else [(0.0, low)]
     for when, rising in clock_edges:
         start, end = (low, high) if rising else (high, low)
         points += [(when - RAMP / 2, start), (when + RAMP / 2, end)]
-    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
+    return points
+
+
+def clock_pwl(clock_edges, vdd, invert=False):
+    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in clock_points(clock_edges, vdd, invert))
 
 
 def reference_edges(first, stop, duty=0.5, step_time=math.inf, step=0.0):
@@ -383,7 +395,7 @@ def saved_vectors(settle):
              "v(xtop.vp)", "v(divpre)", "v(phok)", "i(vdd)"]
     if settle:
         return saved
-    return saved + ["v(xtop.ckdiv)"] + [f"i(v.xtop.vsupply_{group})" for group in SUPPLY_GROUPS]
+    return saved + ["v(xtop.ckdiv)", PLACE_SAVED] + [f"i(v.xtop.vsupply_{group})" for group in SUPPLY_GROUPS]
 
 
 # SUPPLY BY BLOCK
@@ -600,60 +612,41 @@ def settled_window(wave, vdd, bound, tail):
 HALTED = "@@ halted"
 
 
-def run_segments(name, deck, folder, saved, first, end, check, segment=SETTLE_SEGMENT, threads=1):
-    """Run a deck that halts at first (loop_deck's halt) in ngspice's pipe mode, and check it at every
-    halt, then every segment, until check gives a result or the run reaches end.
+@contextlib.contextmanager
+def piped(name, deck, folder, threads=1):
+    """ngspice in pipe mode on a deck that halts (loop_deck's halt), within one of the bench's run slots.
 
-    A halt keeps ngspice's state, so the run follows the one that would run straight through (a few
-    more time points a halt). Each check reads SETTLE_SAVED from a raw file written at the halt. The
-    cost carries the CPU at each halt, of every thread that loads the devices (threads).
+    Yields send(*commands), which runs the commands and returns what they printed, once ngspice has
+    halted again or finished them. A halt keeps ngspice's state, so the run follows the one that
+    would run straight through (a few more time points a halt).
     """
-    folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     spicerun.write_atomic(folder / ".spiceinit", f"osdi {spicerun.OSDI}\nset num_threads={threads}\n")
     (folder / f"{name}.sp").write_text(deck)
-    wall = time.time()
-    log, halts, found = [], [], None
     environment = dict(os.environ, OMP_WAIT_POLICY="passive")
     with slot(), open(folder / f"{name}.log", "w") as kept, subprocess.Popen(
             ["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT, text=True, env=environment) as process:
 
-        def halted():
+        def send(*commands):
+            process.stdin.write("\n".join(commands + (f"echo {HALTED}",)) + "\n")
+            process.stdin.flush()
+            printed = []
             for line in process.stdout:
                 kept.write(line)
-                log.append(line)
+                printed.append(line)
                 if spicerun.FATAL.search(line) and not spicerun.BENIGN.search(line):
                     process.kill()
                     raise spicerun.SimulationError(f"{folder / name}.sp: {line.strip()}")
                 if line.strip() == HALTED:
                     kept.flush()
-                    return
+                    return "".join(printed)
             raise spicerun.SimulationError(f"{folder / name}.sp: ngspice ended (exit {process.wait()})")
-
-        def send(*commands):
-            process.stdin.write("\n".join(commands + (f"echo {HALTED}",)) + "\n")
-            process.stdin.flush()
-            halted()
 
         try:
             # ngspice reads its input once the deck's own control lines have run to the first halt
             send()
-            halt = first
-            while True:
-                mark = len(log)
-                send("rusage time", f"write check.raw {' '.join(SETTLE_SAVED)}")
-                cpu = spicerun.measures("".join(log[mark:]), ["Total analysis time (seconds)"])
-                wave = waveform.read_raw(folder / "check.raw")
-                reached = float(wave[SETTLE_SAVED[0]].time[-1])
-                halts.append((reached, cpu["Total analysis time (seconds)"]))
-                found = check(wave)
-                if found is not None or reached >= end - 1e-12:
-                    break
-                halt += segment
-                send("delete all", f"stop when time > {halt * 1e9:.4f}n", "resume")
-            mark = len(log)
-            send(f"write loop.raw {' '.join(saved)}", "let points = length(time)", "print points", "rusage time")
+            yield send
             process.stdin.write("quit\n")
             process.stdin.close()
             for line in process.stdout:
@@ -663,12 +656,59 @@ def run_segments(name, deck, folder, saved, first, end, check, segment=SETTLE_SE
             raise
         if process.wait() != 0:
             raise spicerun.SimulationError(f"{folder / name}.sp: exit {process.returncode}")
-    tail = "".join(log[mark:])
-    values = spicerun.measures(tail, ["points", "Total analysis time (seconds)"])
+
+
+def finish(send, saved):
+    """Write the saved vectors to loop.raw and return the run's time points and CPU."""
+    printed = send(f"write loop.raw {' '.join(saved)}", "let points = length(time)", "print points", "rusage time")
+    values = spicerun.measures(printed, ["points", "Total analysis time (seconds)"])
+    return int(values["points"]), values["Total analysis time (seconds)"]
+
+
+def run_segments(name, deck, folder, saved, first, end, check, segment=SETTLE_SEGMENT, threads=1):
+    """Run a deck that halts at first (loop_deck's halt) in ngspice's pipe mode, and check it at every
+    halt, then every segment, until check gives a result or the run reaches end.
+
+    Each check reads SETTLE_SAVED from a raw file written at the halt. The cost carries the CPU at
+    each halt, of every thread that loads the devices (threads).
+    """
+    folder = pathlib.Path(folder) / name
+    wall = time.time()
+    halts, found = [], None
+    with piped(name, deck, folder, threads) as send:
+        halt = first
+        while True:
+            printed = send("rusage time", f"write check.raw {' '.join(SETTLE_SAVED)}")
+            cpu = spicerun.measures(printed, ["Total analysis time (seconds)"])
+            wave = waveform.read_raw(folder / "check.raw")
+            reached = float(wave[SETTLE_SAVED[0]].time[-1])
+            halts.append((reached, cpu["Total analysis time (seconds)"]))
+            found = check(wave)
+            if found is not None or reached >= end - 1e-12:
+                break
+            halt += segment
+            send("delete all", f"stop when time > {halt * 1e9:.4f}n", "resume")
+        points, cpu = finish(send, saved)
     wave = waveform.read_raw(folder / "loop.raw")
-    cost = {"name": name, "points": int(values["points"]), "cpu_s": values["Total analysis time (seconds)"],
-            "wall_s": time.time() - wall, "halts": halts}
+    cost = {"name": name, "points": points, "cpu_s": cpu, "wall_s": time.time() - wall, "halts": halts}
     return wave, found, cost
+
+
+def run_placed(name, deck, folder, saved, place):
+    """Run a deck that halts before its reference starts (loop_deck's halt) in ngspice's pipe mode, and
+    run it to its end with the commands that place gives from the divider's output (div) so far.
+
+    place returns (result, commands); the result comes back with the wave and the cost.
+    """
+    folder = pathlib.Path(folder) / name
+    wall = time.time()
+    with piped(name, deck, folder) as send:
+        send(f"write check.raw {PLACE_SAVED}")
+        result, commands = place(waveform.read_raw(folder / "check.raw"))
+        send("delete all", *commands, "resume")
+        points, cpu = finish(send, saved)
+    wave = waveform.read_raw(folder / "loop.raw")
+    return wave, result, {"name": name, "points": points, "cpu_s": cpu, "wall_s": time.time() - wall}
 
 
 def settling_run(corner, folder, settings, stop=None, behavioural=True, options=SETTLE_OPTIONS, name=None):
@@ -725,6 +765,24 @@ def divider_offset(refp, divp, count=2):
     return float(np.angle(np.mean(np.exp(2j * np.pi * single / spacing)))) * spacing / (2 * np.pi)
 
 
+def place_reference(wave, vdd, stop):
+    """The first align run's first reference edge, on the divider's rising edge (div) predicted at or
+    after TRANSISTOR_FIRST_EDGE from the run so far, and the alter lines that give the reference's
+    sources their edges from there to stop."""
+    trace = wave[PLACE_SAVED]
+    rising = edges.rising(trace.time, trace.value, vdd / 2, hysteresis=0.1 * vdd)
+    if len(rising) < PLACE_SPACINGS + 1:
+        raise BenchError(f"{len(rising)} divider edges by {trace.time[-1] * 1e9:.2f} ns, the divider did not start")
+    spacing = float(np.mean(np.diff(rising[-PLACE_SPACINGS - 1:])))
+    first = float(rising[-1]) + max(1, math.ceil((TRANSISTOR_FIRST_EDGE - rising[-1]) / spacing)) * spacing
+    clock = reference_edges(first, stop)
+    commands = []
+    for source, invert in (("vclk", False), ("vclkb", True)):
+        values = " ".join(f"{value:.9e}" for point in clock_points(clock, vdd, invert) for value in point)
+        commands.append(f"alter @{source}[pwl] = [ {values} ]")
+    return first, commands
+
+
 def align(corner, folder, settings, vctrl, kvco, cycles=BEFORE_STEP):
     """VCTRL and reference phase that put the transistor loop in lock.
 
@@ -737,7 +795,8 @@ def align(corner, folder, settings, vctrl, kvco, cycles=BEFORE_STEP):
     The next run repeats this one shifted by the change of start VCTRL, and the pump's and the
     filter's start-up push on VP repeats with it, so both the target and the gain are taken
     against start values. The mean VCTRL over the stretch is only reported: it depends on where
-    the stretch opens, which moves from run to run.
+    the stretch opens, which moves from run to run. The first run has no earlier run to place its
+    reference, so it places it on its own divider's predicted edges (place_reference).
     """
     vdd = spicerun.corners()[corner]["vdd"]
     stop = TRANSISTOR_FIRST_EDGE + cycles * PERIOD - 0.1e-9
@@ -747,9 +806,16 @@ def align(corner, folder, settings, vctrl, kvco, cycles=BEFORE_STEP):
         name = f"align{attempt}"
         initial = dict(filter_state(vctrl, vctrl, vdd), **KICK)
         initial.update(pump_state(corner, folder, open_loop, f"pump_{name}", vctrl)[0])
-        deck = loop_deck("Gusedge loop on transistors, pumps at code 0", corner, folder, open_loop,
-                         reference_edges(first, stop), stop, False, initial, TRANSISTOR_MAX_STEP)
-        wave, cost = simulate(name, deck, folder)
+        title = "Gusedge loop on transistors, pumps at code 0"
+        if attempt == 0:
+            deck = loop_deck(title, corner, folder, open_loop, [], stop, False, initial, TRANSISTOR_MAX_STEP,
+                             halt=PLACE_HALT)
+            wave, first, cost = run_placed(name, deck, folder, saved_vectors(False),
+                                           lambda seen: place_reference(seen, vdd, stop))
+        else:
+            deck = loop_deck(title, corner, folder, open_loop, reference_edges(first, stop), stop, False, initial,
+                             TRANSISTOR_MAX_STEP)
+            wave, cost = simulate(name, deck, folder)
         history.append(cost)
         try:
             ring, seen = settled_ring(wave, vdd)
@@ -773,7 +839,8 @@ def align(corner, folder, settings, vctrl, kvco, cycles=BEFORE_STEP):
         stretched = divp if done else divp[0] + (divp - divp[0]) * ring.frequency / OUTPUT_HZ
         offset = divider_offset(refp, stretched)
         print(f"run {name}: ring settled from {ring.time * 1e9:.2f} ns, {ring.frequency / 1e9:.5f} GHz ({error:+.3%})"
-              f" over {ring.periods} periods, start VCTRL {vctrl:.5f} V, mean {seen:.5f} V"
+              f" over {ring.periods} periods, start VCTRL {vctrl:.5f} V, mean {seen:.5f} V, reference from"
+              f" {first * 1e9:.3f} ns" + (" on the divider's predicted edges" if attempt == 0 else "")
               + (f"; within {ALIGN_SHARE:.2%} of 4 GHz" if done
                  else f"; Kvco {kvco / 1e9:.2f} GHz/V, next start VCTRL {target:.5f} V")
               + f"; reference moved {offset * 1e12:+.1f} ps", flush=True)

@@ -98,6 +98,80 @@ def test_clock_pwl_levels_and_times(invert):
         assert 0.6 * (t2 - t1) == pytest.approx(50 * PS, abs=0.002 * PS)
 
 
+def divider_wave(rising, spacing, until, vdd=0.7):
+    """v(xtop.div) with rising edges at the given times, high for half a spacing, sampled every ps."""
+    time = np.arange(0.0, until, 1 * PS)
+    value = np.zeros_like(time)
+    for edge in rising:
+        value[(time >= edge) & (time < edge + spacing / 2)] = vdd
+    return {loop.PLACE_SAVED: Trace(time, value)}
+
+
+def alter_points(command):
+    values = [float(word) for word in command.split("[", 2)[2].strip(" ]").split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_place_reference_on_the_predicted_divider_edge():
+    # the ring still speeds up: the prediction takes the mean of the last four spacings
+    rising = [1.46e-9, 3.30e-9, 5.304e-9, 7.310e-9, 9.316e-9, 11.320e-9]
+    first, commands = loop.place_reference(divider_wave(rising, 2.005e-9, loop.PLACE_HALT), 0.7, 24.9e-9)
+    spacing = (11.320e-9 - 3.30e-9) / 4
+    assert first == pytest.approx(11.320e-9 + spacing, abs=1.5 * PS)
+    assert first >= loop.TRANSISTOR_FIRST_EDGE
+    clock = loop.reference_edges(first, 24.9e-9)
+    assert [command.split("=")[0].strip() for command in commands] == ["alter @vclk[pwl]", "alter @vclkb[pwl]"]
+    for command, invert in zip(commands, (False, True)):
+        expected = [value for point in loop.clock_points(clock, 0.7, invert) for value in point]
+        assert [value for point in alter_points(command) for value in point] == pytest.approx(expected, abs=0.002 * PS)
+
+
+def test_place_reference_skips_edges_before_the_first_edge_time():
+    rising = [3.01e-9, 5.01e-9, 7.01e-9, 9.01e-9, 11.01e-9]
+    first, _ = loop.place_reference(divider_wave(rising, 2e-9, 11.5e-9), 0.7, 24.9e-9)
+    assert first == pytest.approx(13.01e-9, abs=1.5 * PS)
+    first, _ = loop.place_reference(divider_wave([edge - 0.02e-9 for edge in rising], 2e-9, 11.5e-9), 0.7, 24.9e-9)
+    assert first == pytest.approx(14.99e-9, abs=1.5 * PS)
+
+
+def test_place_reference_refuses_a_divider_that_did_not_start():
+    with pytest.raises(loop.BenchError, match="did not start"):
+        loop.place_reference(divider_wave([9e-9, 11e-9], 2e-9, 12e-9), 0.7, 24.9e-9)
+
+
+def test_run_placed_gives_the_reference_at_the_halt(tmp_path):
+    deck = """Placed
+.subckt top
+Vdiv div 0 pulse(0 0.7 1n 20p 20p 1n 2n)
+Rdiv div 0 1k
+.ends
+Xtop top
+Vclk clk_src 0 pwl(0 0)
+Rclk clk_src clk 100
+.tran 10p 20n 0 10p
+.control
+save v(clk) v(xtop.div)
+stop when time > 8n
+run
+.endc
+.end
+"""
+    seen = []
+
+    def place(wave):
+        seen.append(float(wave[loop.PLACE_SAVED].time[-1]))
+        return 9.5e-9, ["alter @vclk[pwl] = [ 0 0 9.5e-09 0 9.6e-09 0.7 ]"]
+
+    wave, first, cost = loop.run_placed("placed", deck, tmp_path, ["v(clk)"], place)
+    assert first == 9.5e-9
+    assert seen[0] == pytest.approx(8e-9, abs=15 * PS)
+    clock = wave["v(clk)"]
+    assert clock.time[-1] == pytest.approx(20e-9)
+    assert np.interp(9.4e-9, clock.time, clock.value) == pytest.approx(0.0, abs=1e-6)
+    assert np.interp(12e-9, clock.time, clock.value) == pytest.approx(0.7, abs=1e-6)
+    assert cost["points"] == len(clock.time)
+
+
 def test_clock_pwl_inverted_is_complement():
     clock = loop.reference_edges(0.3e-9, 20e-9)
     plain = pwl_points(loop.clock_pwl(clock, 0.665))

@@ -252,8 +252,8 @@ The loop bench's transistor runs (the align runs and the closed pair) are judged
 ### The first align run's reference on the divider's edges
 
 The first align run started its reference at 13 ns on no particular phase, so the pumps' floor
-current flowed for up to a quarter of a comparison at each edge and lifted VCTRL by about 0.14 mV
-more than in the later runs at tt. Its ring then read about 0.06% slow, the second run overshot
+current flowed for as long as the reference lay off the divider's edges (251 ps at tt) and lifted
+VCTRL by about 0.14 mV more than in the later runs. Its ring then read about 0.06% slow, the second run overshot
 4 GHz (+0.062% at tt, +0.061% at ff_cold) and a third run was needed. The first run now halts
 before its reference starts, reads the rising edges of its divider output (div) so far, and
 starts the reference's rising edges on the first divider edge predicted at or after 13 ns, from
