@@ -1036,6 +1036,28 @@ Figures name the run or bench that showed them.
   bias's devices have settled, or the whole loop's operating point with every node outside these
   blocks held by `.ic`, has not been tried.
 
+- **The loop record at tt with the first align run's reference on its divider's edges missed its
+  lock criterion by 0.001 ps** (record of commit e14668b). The criterion (Acceptance criteria,
+  Repaired bias in the loop) asked for lock_error_ps 6.273, the figure of the record of commit
+  0a65562, since the settling run's code and deck did not change. The record gave 6.274 ps, with
+  128,523 points against 128,555 and a drift of -0.575 against -0.596 ps in the same settled
+  window (618 ns). Every other criterion held: the alignment ended at its second run (-0.156%,
+  then -0.010%, where the record of commit 0a65562 read -0.221%, +0.062% and +0.018%), the twin
+  held within 5.2 ps, count 0, correction 1, 1.8853 mW and model 0.45%. Cause not established:
+  the first 20 ns of the recorded settling deck, run twice on its four threads, agreed to the
+  bit, and the run's inputs (the oscillator runs' table, the pump's operating point) were not
+  kept from the earlier record. Not mended: a lock criterion for a repeated settling run needs
+  that run's own spread, which has not been measured.
+  - The record took 1232 s of wall time against 1297 s, but 2963 s of user CPU against 2897 s.
+    The two align runs took 314 s of CPU and 16,732 points against the three runs' 473 s and
+    25,148, while the transistor pair took 896 s against 737 s for the same 21,970 points a run,
+    on a machine at a load of about 6.5 on 8 cores, so the record shows no CPU saved.
+  - In the loop record at ss_hot of commit b642b32 the first align run's reference lay 123 ps
+    before its divider's edges (18 ps at tt). At the halt (12 ns) the mean of the last four
+    spacings still held one of the ring's start-up (2200.7 ps against about 2006 ps), and the
+    next edge after 13 ns was two spacings ahead. The alignment still ended at its second run
+    (-0.167%, then -0.003%). Not mended: a shorter base for the spacing would place it closer.
+
 ## Loop calculation
 
 - **Phase margin wrapped past -180°.** The margin was taken from `np.angle` at crossover, so a
