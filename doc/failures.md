@@ -1020,6 +1020,61 @@ Figures name the run or bench that showed them.
     The same ngspice work took 608 and 672 s of CPU in two trials at different machine loads, so
     CPU figures of single runs move by about 10%. The CI's time is not measured again here.
 
+- **A start of the pump, filter, bias and ring at their operating point pushed VP harder** (trial
+  runs at tt, not recorded, each the first align run's deck at its start VCTRL of 0.29074 V, band
+  1, pumps at code 0). The aim was a ring that settles soon after the supply's ramp, so that the
+  align and closed runs could start their reference and close earlier. The operating point of
+  those four blocks with VI and VP held at that VCTRL converged in 3 s. The bench's own start
+  (only the pump's capacitors at their operating point) put VP 1.50 mV above VI at 0.5 ns and
+  0.24 mV at 12 ns, and its ring settled from 8.19 ns at 3.99116 GHz, as in the loop record at tt
+  of commit 0a65562.
+  - Every capacitor of the four blocks from that operating point (364, by alter) and their 307
+    nodes by `.ic`, with the supply's ramp kept: VP 5.99 mV above VI at 0.5 ns and 0.45 mV at
+    12 ns, and the ring settled only from 16.18 ns. With the reference from 4 ns and the run
+    to 15.9 ns, the ring had no settled stretch (0.198% from its final mean).
+  - The same with the detector's nodes added (its operating point idle, UPB and DNB at 0.698 V),
+    and those five blocks' supply and controls whole from t = 0 while every other group's supply
+    ramped: VP 3.97 mV above VI at 0.5 ns and 0.43 mV at 10 ns. The ring rose from 3.966 GHz at
+    4 ns to 3.992 GHz at 14 ns and had no settled stretch by 15.9 ns (0.122%).
+  - Cause: under `uic` the kit's BSIM-CMG devices, loaded through OSDI, start their charges from
+    zero bias whatever `.ic` gives. At the first time point 354 of the 383 nodes given were more
+    than 1 mV away (VBP 0.674 V against 0.290 V, VCTRL 0.482 V against 0.291 V). One NMOS (64
+    fins, gate fed from 0.5 V through 1 Mohm, drain at 0.7 V) shows it alone: with `.ic` of 0.5 V
+    on its gate, and on its drain and source too, the gate started at 0.689 V, near the drain,
+    which fits a gate charge kept from zero bias. The capacitors then start from the operating
+    point and the devices from zero, and we infer that this mismatch pushes VP harder than the
+    bench's own start, where only the pump's capacitors start from the operating point.
+  - A start from a true operating point of the whole loop, without `uic` (VI, VP and the ring's
+    outputs held by `.ic`, the other 379 nodes by `.nodeset`, the supply whole), failed dynamic
+    and true gmin stepping, source stepping and the transient operating point ('timestep too
+    small') in 55 s of CPU, as the whole loop's operating point did before.
+
+  Not mended: the bench keeps its start. Holding VI and VP through switches until the pump's and
+  bias's devices have settled, or the whole loop's operating point with every node outside these
+  blocks held by `.ic`, has not been tried.
+
+- **The loop record at tt with the first align run's reference on its divider's edges missed its
+  lock criterion by 0.001 ps** (record of commit e14668b). The criterion (Acceptance criteria,
+  Repaired bias in the loop) asked for lock_error_ps 6.273, the figure of the record of commit
+  0a65562, since the settling run's code and deck did not change. The record gave 6.274 ps, with
+  128,523 points against 128,555 and a drift of -0.575 against -0.596 ps in the same settled
+  window (618 ns). Every other criterion held: the alignment ended at its second run (-0.156%,
+  then -0.010%, where the record of commit 0a65562 read -0.221%, +0.062% and +0.018%), the twin
+  held within 5.2 ps, count 0, correction 1, 1.8853 mW and model 0.45%. Cause not established:
+  the first 20 ns of the recorded settling deck, run twice on its four threads, agreed to the
+  bit, and the run's inputs (the oscillator runs' table, the pump's operating point) were not
+  kept from the earlier record. Not mended: a lock criterion for a repeated settling run needs
+  that run's own spread, which has not been measured.
+  - The record took 1232 s of wall time against 1297 s, but 2963 s of user CPU against 2897 s.
+    The two align runs took 314 s of CPU and 16,732 points against the three runs' 473 s and
+    25,148, while the transistor pair took 896 s against 737 s for the same 21,970 points a run,
+    on a machine at a load of about 6.5 on 8 cores, so the record shows no CPU saved.
+  - In the loop record at ss_hot of commit b642b32 the first align run's reference lay 123 ps
+    before its divider's edges (18 ps at tt). At the halt (12 ns) the mean of the last four
+    spacings still held one of the ring's start-up (2200.7 ps against about 2006 ps), and the
+    next edge after 13 ns was two spacings ahead. The alignment still ended at its second run
+    (-0.167%, then -0.003%). Not mended: a shorter base for the spacing would place it closer.
+
 ## Loop calculation
 
 - **Phase margin wrapped past -180°.** The margin was taken from `np.angle` at crossover, so a
