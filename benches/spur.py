@@ -63,13 +63,16 @@ BALANCE_WIDTH = 60e-12  # pulses as the pulse generators make them (refpath benc
 # idle current fills the rest of the mode's period. Seed 1 at tt: offset -0.161 ps at 0.7 ns
 # against -0.160 ps at 1 ns.
 BALANCE_GAP = 0.7e-9
-BALANCE_START = 0.5e-9  # first window, after the reset pulse and the release of the detector's outputs
+# First window, 80 ps after the release of the detector's outputs (the deck's release, 0.25 ns),
+# which comes 80 ps after the reset pulse. Seeds 1 to 6 at tt read within 0.003 ps of a start at
+# 0.5 ns with the release at 0.4 ns, and a seed's deck took 8.3 s of CPU a mode against 9.6 s.
+BALANCE_START = 0.3e-9
 COMPARISON_PERIOD = {True: PERIOD / 2, False: PERIOD}
 # The part without mismatch runs three comparisons (on time, a step early, a step late), whose
 # charge differences check the DC currents (AGREEMENT_PCT) and whose zero-charge phase checks the
 # offset that a seed gets from its on-time comparison alone over the DC current of the side that
 # the charge points to (METHOD_BOUND). At tt the two agreed to 0.08 ps on seeds 1 and 8 and the
-# part without mismatch, and a seed's transient is 1.2 ns instead of 2.6.
+# part without mismatch, and a seed's transient is 1.0 ns instead of 2.4.
 NOMINAL_COMPARISONS = 3
 SEED_COMPARISONS = 1
 METHOD_BOUND = 0.25e-12
@@ -406,7 +409,10 @@ def comparisons(seed):
 
 
 def balance_deck(corner, settings, seed, double_edge):
-    """benches/decks/spur_balance.sp at this corner in one mode, with one seed's draws (mm=1), or none for seed None."""
+    """benches/decks/spur_balance.sp at this corner in one mode, with one seed's draws (mm=1), or none for seed None.
+
+    Where settings hold the mode's nodesets, its operating points start from them.
+    """
     text = (DECKS / "spur_balance.sp").read_text()
     title, body = text.split("\n", 1)
     icpi, icpp = settings["codes"][double_edge]
@@ -427,7 +433,38 @@ def balance_deck(corner, settings, seed, double_edge):
     header = re.sub(r"^(\.options?\b.*?)\s*\bseed=\S+", r"\1", head(corner), flags=re.MULTILINE | re.IGNORECASE)
     header = re.sub(r"^\.options?\s*$\n", "", header, flags=re.MULTILINE | re.IGNORECASE)
     seeded = "" if seed is None else f".option seed={seed}\n"
-    return f"{title}\n{seeded}{header}.include {settings['detector_cells']}\n{body}"
+    nodesets = settings.get("nodesets", {}).get(double_edge)
+    starts = f".include {nodesets}\n" if nodesets else ""
+    return f"{title}\n{seeded}{header}.include {settings['detector_cells']}\n{starts}{body}"
+
+
+def idle_nodesets(corner, folder, settings, double_edge):
+    """Nodesets of one mode at the idle operating point of the part without mismatch, written to a file.
+
+    Newton from zero took about 270 iterations an operating point (2.1, 0.9 and 1.4 s of a seed's
+    13 s at tt); from these nodesets, seed 1's two held states took 0.2 s each with equal currents.
+    """
+    deck = balance_deck(corner, settings, None, double_edge)
+    deck = deck[:deck.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
+    name = f"idle_{'de' if double_edge else 'fb'}"
+    log = spicerun.run(deck, pathlib.Path(folder) / name, name)
+    lines = []
+    for node, value in re.findall(r"^(\S+) = (\S+)$", log, re.MULTILINE):
+        if "#" in node or node.startswith("@"):
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            raise BenchError(f"run {name}: node {node} printed {value!r}") from None
+        if not math.isfinite(volts):
+            raise BenchError(f"run {name}: node {node} at {volts}")
+        lines.append(f".nodeset v({node})={volts:.6g}")
+    if not any(line.startswith(".nodeset v(vi)") for line in lines):
+        raise BenchError(f"run {name}: no node voltages printed")
+    path = pathlib.Path(folder).resolve() / f"nodesets_{'de' if double_edge else 'fb'}.inc"
+    spicerun.write_atomic(path, "* idle operating point of the part without mismatch (benches/spur.py)\n"
+                          + "\n".join(lines) + "\n")
+    return path
 
 
 def echoed(log, key, count):
@@ -564,6 +601,7 @@ def mismatch(corner, folder, settings, seeds=SEEDS, jobs=2):
     # the shared files are written once, before the runs that read them start side by side
     settings = dict(settings, detector_cells=spicerun.cells(
         folder, drop=tuple(cell for cell in spicerun.bench_cells("spur") if cell not in ("pfd", "cp"))))
+    settings["nodesets"] = {mode: idle_nodesets(corner, folder, settings, mode) for mode in MODES}
     decks = [(None, "balance_nominal"), (seeds[0], "balance_repeat")] + [(seed, f"balance_seed{seed}") for seed in seeds]
 
     def attempt(job):

@@ -1,6 +1,6 @@
 * spur_balance: pump currents at set detector states and the charge of each comparison into the held filter nodes, one mode
 .param vctrl=0.25 de=1 icpi=16 icpp=16 step=100p width=60p gap=0.7n mm=0 comparisons=3
-.param start=0.5n release=0.4n
+.param start=0.3n release=0.25n
 .csparam vddc={vdd}
 .csparam gap={gap}
 .csparam start={start}

@@ -55,6 +55,23 @@ operating points, were missed on first attempts and cost (Design failures, Loop 
 - In the signoff run the three runs without a duty end within the spur bench's minutes, and the
   clean-clone CI stays under 60 minutes.
 
+### Cost of the seeds' decks
+
+Criteria for two changes to the seeded decks that leave the circuit and the step as they are: every
+operating point starts from nodesets of the part without mismatch at its idle point (one `op` deck
+a mode), and the detector's outputs are released at 0.25 ns with the first window at 0.3 ns
+(from 0.4 and 0.5 ns). Trials at tt on seeds 1 to 6 and at ss_hot on seeds 1 to 4 were started
+before these criteria; the runs that judge them are the comparison at ff_cold and the three seeds
+records.
+
+- On seeds 1 to 4 at ff_cold, run by the bench on main and by the changed bench from
+  the same operating point, each seed's offset in each mode moves by at most 0.05 ps and each of
+  its four DC currents by at most 0.1%.
+- The seeds records (`make record-seeds-CORNER`) of the changed bench give static_offset and
+  pump_mismatch within 0.05 ps and 0.05 points of the clean-clone signoff run of commit 20c682b
+  (12.19, 14.59 and 10.88 ps; 10.21, 8.86 and 11.43%), with every check of the section above.
+- A seed's two decks take at least 30% less CPU than on main at each of the three corners.
+
 ## Settled lock
 
 Criteria for the settling run's end and the lock rows (lock, lock_typical). The settling run
