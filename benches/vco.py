@@ -610,6 +610,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=None)
     parser.add_argument("--plot", default=None, help="write the tuning curves to this PNG")
     parser.add_argument("--points", type=int, default=len(VSG_SWEEP), help="VCTRL points a band")
+    parser.add_argument("--skip-bias", action="store_true", help="band table and supply only, without the bias's figures")
     args = parser.parse_args(argv)
     if spicerun.under_signoff():
         corner, temp = None, None
@@ -634,7 +635,7 @@ def main(argv=None):
         slope = kvco([result for result in results if result.point.band == supply[0].point.band], supply[0].vctrl)
         if args.plot:
             plot_tuning(results, args.plot, f"Ring tuning, {label}, schematic")
-        shown, missed = bias.run(corner, temp, folder / "bias")
+        shown, missed = ({}, []) if args.skip_bias else bias.run(corner, temp, folder / "bias")
     except (spicerun.SimulationError, MeasureError, bias.BenchError, bias.vco.MeasureError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
@@ -666,7 +667,8 @@ def main(argv=None):
         print(f"bias_{key} = {value:.4g}")
     for line in missed:
         print(f"bias missed: {line}")
-    print(f"bias_criteria_missed = {len(missed)}")
+    if not args.skip_bias:
+        print(f"bias_criteria_missed = {len(missed)}")
     print(f"ring_settled_latest_ns = {1e9 * latest_settled(results + list(supply)).settled:.3f}")
     print(f"band_margin_pct = {100 * worst:.2f}")
     print(f"supply_sens_pct_per_pct = {sensitivity:.4f}")

@@ -1003,6 +1003,16 @@ Figures name the run or bench that showed them.
   filter's devices at their operating point would shorten every transistor run, and the spur
   bench's 52 balance runs a corner remain the largest share of CPU (`signoff/pending`, ci-time).
 
+- **The seeds' decks on truncation-error steps moved the offset.** To cut the seeds' CPU we let
+  ngspice's truncation error set the comparison decks' steps in place of the 2.5 ps cap (seeds 1 to
+  6 at tt, trial runs, not recorded). With a 10 ps cap and trtol 1 a deck took 171 points against
+  527, but the offsets moved by 0.3 to 5.9 ps, since the kit's devices give no truncation error and
+  the detector's pulse edges fall between steps. With chgtol 1e-18, which the skew bench uses, the
+  steps followed the wire charges but the deck took 487 points and 19.5 s against 13 s, and a 20 ps
+  cap stopped with 'timestep too small'. Fix: the step stays; the operating points start from the
+  idle point's nodesets (a held state's operating point 0.2 s against 0.9 to 2.1 s) and the first
+  window opens at 0.3 ns, which took 30 to 39% off a seed's decks with each offset within 0.006 ps.
+
 ## Loop calculation
 
 - **Phase margin wrapped past -180°.** The margin was taken from `np.angle` at crossover, so a
