@@ -432,6 +432,13 @@ def balance_deck(corner, settings, seed, double_edge):
     # ngspice takes the first seed option it reads, so the header's own is taken out
     header = re.sub(r"^(\.options?\b.*?)\s*\bseed=\S+", r"\1", head(corner), flags=re.MULTILINE | re.IGNORECASE)
     header = re.sub(r"^\.options?\s*$\n", "", header, flags=re.MULTILINE | re.IGNORECASE)
+    if seed is None:
+        # Without mismatch the fallback deck's Newton iterations ran on the MODE_DE source's pA of gate
+        # leakage, which the exact copies' servo noise moved by more than the 1 pA absolute tolerance:
+        # 13 to 17 iterations a point where every other deck takes 2.7.
+        body, count = re.subn(r"^(\.option rshunt=1e10 .*)$", r"\1 abstol=1e-11", body, count=1, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError("spur_balance.sp has no line with .option rshunt=1e10")
     seeded = "" if seed is None else f".option seed={seed}\n"
     nodesets = settings.get("nodesets", {}).get(double_edge)
     starts = f".include {nodesets}\n" if nodesets else ""

@@ -111,6 +111,7 @@ def test_balance_deck_sets_one_mode_and_the_seed():
     fallback = spur.balance_deck("ff_cold", settings, None, False)
     assert "de=0 icpi=16 icpp=20" in fallback and "mm=0" in fallback and "seed=" not in fallback
     assert "comparisons=3" in fallback and "tran 1p $&stop 0 1.25p" in fallback
+    assert "abstol=1e-11" in fallback and "abstol" not in deck
 
 
 def test_balance_deck_powers_the_detector_from_its_own_ramp():

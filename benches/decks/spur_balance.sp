@@ -126,7 +126,14 @@ end
 meas tran up_start find v(up) at=$&a
 meas tran dn_start find v(dn) at=$&a
 meas tran dummy_start find v(xcp.dummy_p) at=$&a
-meas tran dummy_end find v(xcp.dummy_p) at=$&stop
+* the last point, since one rounding step can leave it short of stop
+let last = length(time) - 1
+if time[last] < stop - 1e-12
+  echo "Error: transient ended before its stop, run stopped"
+  rusage time
+  quit
+end
+let dummy_end = v(xcp.dummy_p)[last]
 echo "state = $&up_start $&dn_start $&dummy_start $&dummy_end"
 write balance.raw i(vvi) i(vvp)
 echo "points = $&points"

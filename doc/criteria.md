@@ -72,6 +72,19 @@ records.
   (12.19, 14.59 and 10.88 ps; 10.21, 8.86 and 11.43%), with every check of the section above.
 - A seed's two decks take at least 30% less CPU than on main at each of the three corners.
 
+### The part without mismatch's decks
+
+Criteria for an absolute current tolerance of 10 pA (`abstol=1e-11`) on the two decks of the part
+without mismatch, and for reading the dummy node at the transient's last point. We judge them on
+seeds 1 to 4 at tt, ss_hot and ff_cold against the runs of the bench with the nodesets and the
+earlier window on the same operating points.
+
+- The part without mismatch passes the agreement (10%) and method (0.25 ps) checks in both modes.
+- Each seed's four current errors move by at most 0.05 points, since only the reference currents
+  change, and each seed's offset by at most 0.001 ps.
+- The fallback deck of the part without mismatch takes at most 40 s of CPU at tt and at ss_hot,
+  and runs at its first attempt.
+
 ## Settled lock
 
 Criteria for the settling run's end and the lock rows (lock, lock_typical). The settling run
