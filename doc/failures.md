@@ -1013,6 +1013,29 @@ Figures name the run or bench that showed them.
   idle point's nodesets (a held state's operating point 0.2 s against 0.9 to 2.1 s) and the first
   window opens at 0.3 ns, which took 30 to 39% off a seed's decks with each offset within 0.006 ps.
 
+- **The part without mismatch's fallback deck iterated 13 to 17 times a point.** At tt its
+  transient took about 100 s of CPU (16,484 iterations for 1231 points) against 27 s for the
+  double-edge deck, and at ss_hot its first attempt failed after 180 s and its second took 176 s.
+  Cause, shown by logging each Newton iteration's worst unknown through the kit's model (diagnosis
+  runs, not recorded): every node voltage converged by the third iteration, but the current of the
+  MODE_DE source, which carries only about 10 pA of gate leakage in fallback, moved by 2.7 pA from
+  one iteration to the next against ngspice's 1 pA absolute tolerance, with the integral servo's
+  nodes moving 1 to 2e-8 V. With 1 µV draws on every device it moved 0.95 pA and the deck took 3.3
+  iterations a point, so the exact copies without mismatch set that noise; why they do was not
+  found. The failed attempt at ss_hot had not failed to converge: its last point fell a rounding
+  step short of the stop, where the deck measured the dummy node. Fix: the two decks of the part
+  without mismatch take a 10 pA absolute tolerance (2.75 iterations a point, 20 s at tt and 21 s at
+  ss_hot, DC currents within 1.2e-4), and the deck reads the dummy node at its last point, after
+  checking that the transient reached its stop.
+- **The on-time comparison's charge without mismatch is not settled at the 2.5 ps step.** The
+  same diagnosis compared the fallback deck without mismatch at 2.5, 1 and 0.5 ps steps (with the
+  10 pA tolerance): the charges of the early and late comparisons move by about 1.6% from 2.5 to
+  0.5 ps, and the on-time comparison's charge, a difference of -3.6e-18 C, by about 60%, or about
+  0.3 ps of offset. A criterion of 0.1% on every charge against the first attempt, written before
+  the tolerance runs, was missed for the same reason (0.9% and 15% on the on-time comparison).
+  The seeds' offsets agreed within 0.02 ps between 2.5 and 1.25 ps steps on an earlier pump (seed
+  1 at tt). Not mended: the static offset's step error on the present pump is not recorded (Open).
+
 ## Loop calculation
 
 - **Phase margin wrapped past -180°.** The margin was taken from `np.angle` at crossover, so a
@@ -1257,7 +1280,9 @@ Figures name the run or bench that showed them.
   comparison charges needed 2.5 ps (1.25 ps at ff) where 5 ps moved an offset by 2 ps (Loop and
   benches). The spur bench's ripple runs and the loop bench's settling run keep 5 and 4.99 ps
   (3.33 ps at ff); the spur rows hold by 8 dB or more and lock by 16 ps, but how far their
-  figures move with a finer step is not measured.
+  figures move with a finer step is not measured. On the present pump the part without
+  mismatch's on-time charge in fallback moves by about 0.3 ps of offset from 2.5 to 0.5 ps steps
+  (Loop and benches); the seeds' offsets at a finer step are not recorded.
 
 - **Two runs side by side in one folder started ngspice without the kit.** vco.run_points with
   two jobs writes the folder's `.spiceinit` for each run, and one ss_hot ring run of the spur bench
