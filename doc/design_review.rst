@@ -348,8 +348,11 @@ listed as open, and its rule stands in ``signoff/pending``.
        parallel copies merged in every deck that starts from uic, that of commit 057b527 took
        59.4 minutes (3565 s), two other mismatch runs sharing the machine, and that of commit
        0199b93, alone, 60.6 minutes (3634 s, about 18,000 s of CPU); the longest chain is the
-       loop bench at ss_hot, 2149 s. Open: 0.6 minutes over the bound (``signoff/pending``,
-       ci-time), and the seeded rows cannot join without cheaper decks.
+       loop bench at ss_hot, 2149 s. On the repaired bias that of commit 20c682b took 65.7
+       minutes. With the seeds' decks starting from nodesets, the model's pump and preset decks
+       merged and the alignment in two runs, that of commit c990d11 took 58.3 minutes (3495 s,
+       26,439 s of CPU), SIGNOFF OPEN; the longest chain is the loop bench at ss_hot, 2056 s.
+       Fixed for the 60-minute bound, by under two minutes; the 30-minute aim is not reached.
    * - P1
      - The watchdog stops its own clock when it takes EN low.
      - High

@@ -32,8 +32,8 @@ Figures are from the schematic (pre-layout) or the model, as the table says, wit
 at the layout step's 0.30 fF. "Signoff run" is `signoff run signoff/gusedge.toml`, CI's own
 command; its table for a commit is recorded by `make signoff-table` in `doc/runs/signoff_table.md`.
 Rows not met or not built stand in `signoff/pending`, which CI prints. Every figure below is from
-the signoff run of commit 20c682b (clean clone, `bash .ci/run`, SIGNOFF OPEN), the first with
-every row of the specification that is built met at every corner on the repaired bias (the VBP
+the signoff run of commit c990d11 (clean clone, `bash .ci/run`, SIGNOFF OPEN), in which every
+row of the specification that is built is met at every corner on the repaired bias (the VBP
 buffer inside the amplifier's loop). `doc/wires.md` (`make wires`) gives every row's figure and
 margin at 0.15 and 0.30 fF from the signoff runs of commits e316dee and ba35b18 (the first pump).
 
@@ -45,13 +45,13 @@ margin at 0.15 and 0.30 fF from the signoff runs of commits e316dee and ba35b18 
 | settled offset (mean of that window) | | +6.02 ps | -2.04 ps | +0.90 ps | loop bench, run settle |
 | loop_count | 0 | 0 | 0 | 0 | loop bench, run transistor |
 | loop_correction | 1 | 1 | 1 | 1 | loop bench, runs transistor and transistor_nostep |
-| twin without the step (bench bound) | ≤ 20 ps | 7.4 ps | 9.4 ps | 6.9 ps | loop bench, run transistor_nostep |
+| twin without the step (bench bound) | ≤ 20 ps | 5.2 ps | 10.3 ps | 4.3 ps | loop bench, run transistor_nostep |
 | power at 4 GHz | ≤ 12 mW | 1.89 mW | 1.51 mW | 3.13 mW | loop bench, run transistor_nostep (tt judged) |
-| model_agreement (50 ps step, ten cycles) | ≤ 20% | 1.22% | 5.34% | 3.13% | loop bench, model against the transistor runs |
-| peaking, double-edge / fallback | ≤ 1.5 dB | 1.38 / 1.40 | 1.38 / 1.41 | 1.37 / 1.45 | model bench, with the bias's lag |
+| model_agreement (50 ps step, ten cycles) | ≤ 20% | 0.45% | 5.45% | 1.54% | loop bench, model against the transistor runs |
+| peaking, double-edge / fallback | ≤ 1.5 dB | 1.38 / 1.40 | 1.38 / 1.415 | 1.37 / 1.45 | model bench, with the bias's lag |
 | bandwidth, double-edge | 12 to 25 MHz | 14.3 to 20.4 | 15.3 to 22.2 | 13.6 to 20.2 | model bench |
 | bandwidth, fallback | 6 to 12.5 MHz | 6.72 to 9.68 | 7.07 to 10.2 | 6.37 to 9.45 | model bench |
-| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.22 / 1.72 | 1.18 / 1.70 | 1.49 / 2.00 | model bench, cocotb driving the RTL around the model |
+| settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.22 / 1.72 | 1.17 / 1.70 | 1.49 / 2.00 | model bench, cocotb driving the RTL around the model |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | logic bench (RTL in Icarus around the model) |
 | ref_skew (\|mean\| + 3σ over 200 seeds) | ≤ 8 ps | 4.48 ps | 5.08 ps | 4.10 ps | refskew bench |
 | spur, double-edge / fallback (worst of 48, 50, 52% duty) | ≤ -30 / -35 dBc | -41.8 / -65.2 | -44.6 / -71.3 | -39.2 / -66.0 | spur bench |
@@ -75,7 +75,9 @@ over the last 32 comparisons leaves at most 1 ps of tail on the filter's zero (A
 criteria, Settled lock). A run that has not settled 3 R1*C1 after the slew fails the bench. Runs `transistor` and `transistor_nostep` are every block on transistors, with the
 pump started at its idle operating point. Short align runs with the pumps at code 0 come first.
 Each reads the ring only over its settled stretch, after the bias's start from zero current,
-and they repeat until one puts the ring within 0.05% of 4 GHz (two or three runs, 25 ns each).
+and they repeat until one puts the ring within 0.05% of 4 GHz. The first starts its reference on
+its own divider's predicted edges, so the pumps' floor current does not lift VCTRL, and two runs
+of 25 ns have sufficed at every corner (loop records of commits e14668b, b642b32 and ed467f9).
 The closed runs repeat that run with the reference on its divider's edges, close the loop and
 follow ten reference cycles, one run with a 50 ps reference step and its twin without. They run
 beside the settling run. The bench fails a corner whose ring does not settle, or whose twin
@@ -98,12 +100,12 @@ The tests, which is what CI runs (`signoff run signoff/gusedge.toml`, the open l
     make test
 
 CI itself is `bash .ci/run`, which installs what it needs, runs `make test` and prints its wall
-time. The clean-clone run of commit 20c682b, alone on 8 cores, took 65.7 minutes (3943 s:
-signoff's rows 3272 s, its three planted faults 648 s, all caught) and 28,237 s of CPU, over the
-60-minute bound and the 30-minute aim (`signoff/pending`, ci-time). The longest chain is the loop
-bench at ss_hot (1981 s, its settling run 1813 s of CPU, settled 966 ns after the release), which
-started about 23 minutes into the run, after the vco, refskew, spur and model benches had taken
-the cores. The clean-clone run of commit 0199b93, on the first bias, took 60.6 minutes.
+time. The clean-clone run of commit c990d11, alone on 8 cores, took 58.3 minutes (3495 s:
+signoff's rows 3032 s, its three planted faults 438 s, all caught) and 26,439 s of CPU, inside
+the 60-minute bound by less than two minutes and twice the 30-minute aim. Its longest chain is
+the loop bench at ss_hot (2056 s, started 14.4 minutes in), whose settling run settles 966 ns
+after the release; the spur bench's seeds, which run at the lowest priority beside the loop
+benches, end 2 minutes after it. The run of commit 20c682b took 65.7 minutes and 28,237 s of CPU.
 
 Other targets: `make vco`, `make divider`, `make refpath`, `make pump`, `make refskew`,
 `make spur` (one bench at `CORNER=tt|ss_hot|ff_cold`), `make tables` (the gm/ID and delay tables
@@ -121,12 +123,12 @@ wrote it:
 | `make record-refpath-CORNER` | `refpath_CORNER.txt` | 8 to 12 CPU-minutes a corner with one job (`REFPATH_JOBS=1`) |
 | `make record-pump-CORNER` | `pump_CORNER.txt` | 20 to 33 CPU-minutes a corner, 20 to 33 minutes with `PUMP_WORKERS=1` (records of commits 1c515be, 1aacda4 and 28e3a8d) |
 | `make record-pump_seeds-CORNER` | `pump_seeds_CORNER.txt`, the four pump currents of both modes over seeds 1 to 50 from DC operating points | 7 to 17 CPU-minutes a corner, one process |
-| `make record-model-CORNER` | `model_CORNER.txt` | 12 to 17 CPU-minutes a corner, 7 to 10 minutes on two cores (records of commits f3ed17f and a2cc860) |
+| `make record-model-CORNER` | `model_CORNER.txt` | 558 to 743 s of CPU a corner, 5 to 6 minutes on two cores (records of commit 2f5b902) |
 | `make record-lagcheck-CORNER` | `lagcheck_CORNER.txt`, the model's bias lag at VDD - VCTRL 0.50 V checked by a transient with the ring running | about 200 s of CPU |
-| `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 17 to 22 minutes of wall time on two cores with `LOOP_JOBS=2`, the settling run 900 to 1105 s of CPU (records of commits 5fb93b9, bc93d09 and 963c395, first pump) |
+| `make record-loop-CORNER` | `loop_CORNER.txt` (tt also draws `doc/plots/lock_tt.png`) | 20 to 25 minutes of wall time and 2960 to 3680 s of CPU a corner with `LOOP_JOBS=2` on a loaded machine (records of commits e14668b, b642b32 and ed467f9) |
 | `make record-refskew-CORNER` | `refskew_CORNER.txt`, skew over seeds 1 to 200 | 6 to 9 CPU-minutes a corner, 3 to 5 minutes on two cores |
 | `make record-spur-CORNER` | `spur_CORNER.txt`, spurs at three duties and both modes, then the 50 seeds' charge balance | 19 to 55 CPU-minutes a corner in the records; at tt and ss_hot they stopped at a seed whose operating point failed, and the ff_cold run was stopped at 30 minutes among failing seeds |
-| `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds alone: both modes' DC currents at held detector states and the on-time charge balance | 2539 to 4029 s of CPU a corner on a loaded machine (records of commit 25dfc96); 1565 s at ss_hot with `SEED_JOBS=1`, 29 minutes (record of commit 1c515be) |
+| `make record-seeds-CORNER` | `seeds_CORNER.txt`, the spur bench's 50 seeds alone: both modes' DC currents at held detector states and the on-time charge balance | 1142 to 1915 s of CPU and 10 to 17 minutes a corner with `SEED_JOBS=2` on a loaded machine (records of commit 4f5b33c) |
 | `make record-vco-CORNER` | `vco_CORNER.txt`, the vco bench at tt, ss_hot or ff_cold: band margin, supply sensitivity, the bias's figures and the latest settled ring | 188 to 206 s of CPU a corner, one process (records of commits 793639f and f7bd7e2) |
 | `make record-ring_curves-CORNER` | `ring_curves_CORNER.txt`, the model's ring sweep alone at the corner's capacitor scale, with each run's latest settled ring | 170 to 190 s of CPU, one process (records of commits e3998f6 and 7193d1d) |
 | `make record-spur_ring-CORNER` | `spur_ring_CORNER.txt`, the spur bench's ring runs alone: band, counts, VCTRL for 4 GHz and Kvco | 103 to 170 s of CPU and 57 to 99 s of wall time a corner on two processes (records of commits ac252da, 2d41ae0 and 794bb2d) |

@@ -121,16 +121,16 @@ The logic sets the pump codes from the Kvco/N that its two outer-level counts gi
 gain holds as the band, ratio and corner change. The model bench gives the closed loop's worst
 case over the five ratios, duty 48, 50 and 52%, the four R and C combinations and each pump at
 ±12%, every wire load at 0.30 fF, with the ring following VCTRL through the bias's measured lag
-(model bench records `doc/runs/model_tt.txt` and `model_ff_cold.txt` of commit a2cc860 and
-`model_ss_hot.txt` of commit f3ed17f):
+(model bench records `doc/runs/model_CORNER.txt` of commit 2f5b902; the row without the lag is
+from the records of commits a2cc860 and f3ed17f):
 
 | Figure (model) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Peaking, double-edge / fallback | ≤ 1.5 dB | 1.38 / 1.40 | 1.38 / 1.41 | 1.37 / 1.45 |
+| Peaking, double-edge / fallback | ≤ 1.5 dB | 1.378 / 1.397 | 1.378 / 1.415 | 1.366 / 1.455 |
 | Peaking without the bias's lag (for comparison) | | 1.33 / 1.38 | 1.28 / 1.37 | 1.33 / 1.44 |
 | Bandwidth, double-edge | 12 to 25 MHz | 14.3 to 20.4 | 15.3 to 22.2 | 13.6 to 20.2 |
-| Bandwidth, fallback | 6 to 12.5 MHz | 6.72 to 9.88 | 7.07 to 10.2 | 6.37 to 9.45 |
-| Settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.22 / 1.77 | 1.18 / 1.70 | 1.49 / 2.00 |
+| Bandwidth, fallback | 6 to 12.5 MHz | 6.72 to 9.68 | 7.07 to 10.2 | 6.37 to 9.45 |
+| Settling after an adjacent step, double-edge / fallback | ≤ 1.5 / 2.5 µs | 1.22 / 1.72 | 1.17 / 1.70 | 1.49 / 2.00 |
 
 Among the bands that bracket a target, the calibration takes the one whose preset level lies
 nearest level 3, the faster band on a tie. This keeps lock below the high-current end of the
@@ -164,7 +164,7 @@ sweep finds.
 Closed loop on transistors at 4 GHz, double-edge mode (loop bench; the settling run has the ring
 and dividers as one behavioural oscillator fitted to the oscillator bench at its corner, the
 other runs are transistors throughout). The band, codes and preset level are the logic's, from
-every band's counts at the two outer preset levels (signoff run of commit 20c682b):
+every band's counts at the two outer preset levels (signoff run of commit c990d11):
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -173,11 +173,11 @@ every band's counts at the two outer preset levels (signoff run of commit 20c682
 | Settled after the release | 554 ns | 966 ns | 430 ns | settle |
 | Lock error, settled offset | 6.27 ps, +6.02 ps | 2.27 ps, -2.04 ps | 1.84 ps, +0.90 ps | settle |
 | Ring cycles per divider cycle | 8 over 21 cycles | 8 | 8 | transistor |
-| Twin without the step, largest | 7.4 ps | 9.4 ps | 6.9 ps | transistor_nostep |
+| Twin without the step, largest | 5.2 ps | 10.3 ps | 4.3 ps | transistor_nostep |
 | Supply power | 1.89 mW | 1.51 mW | 3.13 mW | transistor_nostep |
-| Model against transistors after the step | 1.22% | 5.34% | 3.13% | model and transistor |
+| Model against transistors after the step | 0.45% | 5.45% | 1.54% | model and transistor |
 
-At tt the answer to a 50 ps reference step falls from 49.3 to -4.4 ps over ten cycles, with VI
+At tt the answer to a 50 ps reference step falls from 49.2 to -4.2 ps over ten cycles, with VI
 moving -67.7 µV. The transistor runs start from zero current: the bias starts itself and the
 ring settles by about 15 ns, and short align runs then read its settled frequency before the
 loop closes.

@@ -1018,7 +1018,20 @@ Figures name the run or bench that showed them.
     about 560 s of CPU at tt and 350 to 390 s at ss_hot and ff_cold, stay as the settled
     criteria set them, and the corner's own scale at tt serves only the continuous-time check.
     The same ngspice work took 608 and 672 s of CPU in two trials at different machine loads, so
-    CPU figures of single runs move by about 10%. The CI's time is not measured again here.
+    CPU figures of single runs move by about 10%.
+  - The seeds' decks start their operating points from the idle point's nodesets and open their
+    first window at 0.3 ns, and the part without mismatch takes a 10 pA absolute tolerance
+    (Acceptance criteria, Cost of the seeds' decks and The part without mismatch's decks; seeds
+    records of commit 4f5b33c: static_offset within 0.007 ps and pump_mismatch equal to the signoff
+    run of commit 20c682b). The loop bench's alignment ends at its second run at every corner.
+    The vco bench leaves the bias's figures out under signoff.
+  - Fixed for the bound: the clean-clone CI of commit c990d11 took 3495 s (rows 3032 s, faults
+    438 s) and 26,439 s of CPU (5146 s of it at the seeds' low priority), inside 60 minutes by
+    105 s. The loop jobs started 13.5 to 14.7 minutes in, against 16 to 23, but with three
+    settling runs on four threads each, the transistor runs and the seeds on 8 cores, the ss_hot
+    loop took 2056 s, its settling run still the longest chain. The seeds waited behind the loop
+    benches (5 of 50 seeds done at ff_cold 28 minutes in) and ended 2 minutes after them. Still
+    open: the margin, the 30-minute aim and the CPU (Open).
 
 - **A start of the pump, filter, bias and ring at their operating point pushed VP harder** (trial
   runs at tt, not recorded, each the first align run's deck at its start VCTRL of 0.29074 V, band
@@ -1355,6 +1368,11 @@ Figures name the run or bench that showed them.
   (ring seeds record of commit dc2f98b, ss_hot) seeds 4, 16 and 18 at -40 °C and 4 and 6 at 25 °C
   run 0 periods at 0.50 V after both kicks, while every output's shift reads at most 3.04%.
 
+- **CI meets its 60 minutes by under two.** The clean-clone CI of commit c990d11 took 58.3
+  minutes and 26,439 s of CPU (Loop and benches). Its longest chain is the loop bench at ss_hot,
+  whose settling run settles 966 ns after the release and shares the cores with the other loop
+  jobs' settling and transistor runs, and the spur bench's seeds finish behind the loop benches.
+  The 30-minute aim and a CPU of under 18,000 s are not reached.
 - **The step of the spur and settling runs is not checked against a finer one.** The seeds'
   comparison charges needed 2.5 ps (1.25 ps at ff) where 5 ps moved an offset by 2 ps (Loop and
   benches). The spur bench's ripple runs and the loop bench's settling run keep 5 and 4.99 ps
