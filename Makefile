@@ -78,6 +78,20 @@ logic-synth:
 	mkdir -p build/logic
 	yosys -q -p "read_slang rtl/*.sv; synth -top gusedge_ctrl; tee -o build/logic/synth_stat.txt stat"
 
+# FLOW: the logic through the stock OpenROAD flow for asap7, in FLOW_WORK outside the repository
+.PHONY: flow record-flow
+FLOW_WORK ?= /tmp/flow/orfs
+FLOW_TARGET ?= finish
+
+flow:
+	FLOW_WORK=$(FLOW_WORK) tools/flow.sh $(FLOW_TARGET)
+
+record-flow:
+	@mkdir -p doc/runs
+	@{ echo "# written by make record-flow from $(FLOW_WORK) on commit $$(git rev-parse --short HEAD)"; \
+	  $(PYTHON) tools/flow_record.py $(FLOW_WORK) 2>&1; echo "exit_status = $$?"; } > doc/runs/flow.txt; \
+	  status=$$(sed -n 's/^exit_status = //p' doc/runs/flow.txt); cat doc/runs/flow.txt; exit $${status:-1}
+
 logic-params:
 	$(PYTHON) benches/logic.py --measure-params
 
