@@ -42,10 +42,7 @@ def stage_times(logs):
 def synth_cells(reports):
     """Cell count and area of the mapped netlist from Yosys's stat with the Liberty."""
     text = read(reports / "synth_stat.txt")
-    cells = re.search(r"^\s*(\d+)\s+([\d.]+)\s+cells\s*$", text, re.M)
-    if cells:
-        return int(cells.group(1)), float(cells.group(2))
-    count = re.search(r"Number of cells:\s+(\d+)", text)
+    count = re.search(r"^\s*(\d+)\s+\S+\s+cells\s*$", text, re.M)
     area = re.search(r"Chip area for (?:top )?module '\\?" + DESIGN + r"':\s+([\d.]+)", text)
     if not (count and area):
         raise Missing("synth_stat.txt: no cell count and area")

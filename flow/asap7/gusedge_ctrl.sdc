@@ -54,16 +54,15 @@ set_false_path -hold -from $asynchronous_inputs
 
 # CROSSINGS
 # Every path between CLK and DIVPRE ends below, so no clock group is set. Each Gray bus is bound
-# to one DIVPRE period, so its bits land within one count of each other.
-set divcount_gray [gusedge_cells {divcount.gray*}]
+# to one DIVPRE period, so its bits land within one count of each other. The bound starts at the
+# source clock because synthesis merges some Gray registers with their binary count.
 set divcount_meta [gusedge_cells {divcount.sync_gray.meta*}]
-set_max_delay -ignore_clock_latency $divpre_period -from $divcount_gray -to $divcount_meta
-set_false_path -hold -from $divcount_gray -to $divcount_meta
+set_max_delay -ignore_clock_latency $divpre_period -from [get_clocks DIVPRE] -to $divcount_meta
+set_false_path -hold -from [get_clocks DIVPRE] -to $divcount_meta
 
-set reference_gray [gusedge_cells {lockdet.reference_gray*}]
 set reference_meta [gusedge_cells {lockdet.sync_reference.meta*}]
-set_max_delay -ignore_clock_latency $divpre_period -from $reference_gray -to $reference_meta
-set_false_path -hold -from $reference_gray -to $reference_meta
+set_max_delay -ignore_clock_latency $divpre_period -from [get_clocks CLK] -to $reference_meta
+set_false_path -hold -from [get_clocks CLK] -to $reference_meta
 
 # Single bits into first synchroniser stages
 set single_meta [gusedge_cells {lockdet.sync_returned.meta* lockdet.sync_lost.meta*}]
