@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Runs gusedge_ctrl through the stock OpenROAD flow for asap7, outside the repository.
-# Usage: tools/flow.sh [ORFS target, default finish]; FLOW_WORK sets the run folder.
+# Usage: tools/flow.sh [ORFS target, default finish, or corners]; FLOW_WORK sets the run folder.
 set -euo pipefail
 
 repo=$(cd "$(dirname "$0")/.." && pwd)
@@ -11,10 +11,20 @@ target=${1:-finish}
 test -f /opt/signoff/sdc.tcl || { echo "flow.sh: /opt/signoff/sdc.tcl, which the SDC sources, is missing"; exit 1; }
 mkdir -p "$work"
 
-# The record names the commit that the run started from.
-git -C "$repo" describe --always --dirty --abbrev=7 > "$work/commit.txt"
-
 export GUSEDGE_ROOT=$repo
-make -C "$FLOW_HOME" --no-print-directory \
-  DESIGN_CONFIG="$repo/flow/asap7/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-4}" \
-  "$target"
+orfs() {
+  make -C "$FLOW_HOME" --no-print-directory \
+    DESIGN_CONFIG="$repo/flow/asap7/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-4}" "$@"
+}
+
+# FLOW
+# The record names the commit that the run started from.
+if [ "$target" != corners ]; then
+  git -C "$repo" describe --always --dirty --abbrev=7 > "$work/commit.txt"
+  orfs "$target"
+fi
+
+# SLACK BY CORNER
+if [ "$target" = finish ] || [ "$target" = corners ]; then
+  orfs run RUN_SCRIPT="$repo/flow/asap7/corners.tcl" RUN_LOG_NAME_STEM=corners
+fi

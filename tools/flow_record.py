@@ -58,6 +58,14 @@ def metric(metrics, key, source):
     return value
 
 
+def worst_slack(path):
+    """Least slack over the paths of one report_checks report, in ps."""
+    slacks = re.findall(r"^\s*(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", read(path), re.M)
+    if not slacks:
+        raise Missing(f"{path.name}: no slack line")
+    return min(float(slack) for slack in slacks)
+
+
 def metrics_of(logs, stage):
     path = logs / f"{stage}.json"
     return json.loads(read(path)), path.name
@@ -92,8 +100,10 @@ def main():
         ("route_cells", lambda: metric(*route_metrics(logs, "detailedroute__design__instance__count__stdcell"))),
         ("route_area_um2", lambda: metric(*route_metrics(logs, "detailedroute__design__instance__area__stdcell"))),
         ("route_violations", lambda: metric(*route_metrics(logs, "detailedroute__route__drc_errors"))),
-        ("setup_slack_ps_slow", lambda: metric(*final_metrics(logs, "finish__timing__setup__ws__corner:slow"))),
-        ("hold_slack_ps_fast", lambda: metric(*final_metrics(logs, "finish__timing__hold__ws__corner:fast"))),
+        ("setup_slack_ps_slow", lambda: worst_slack(reports / "corner_setup_slow.rpt")),
+        ("hold_slack_ps_fast", lambda: worst_slack(reports / "corner_hold_fast.rpt")),
+        ("setup_slack_ps_both_corners", lambda: metric(*final_metrics(logs, "finish__timing__setup__ws"))),
+        ("hold_slack_ps_both_corners", lambda: metric(*final_metrics(logs, "finish__timing__hold__ws"))),
     ]
     print()
     for name, get in figures:

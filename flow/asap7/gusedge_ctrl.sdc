@@ -7,6 +7,12 @@ proc gusedge_cells {pattern} {
   return $found
 }
 
+proc gusedge_pins {pattern} {
+  set found [get_pins $pattern]
+  if {[llength $found] == 0} { error "gusedge_ctrl.sdc: no pin matches $pattern" }
+  return $found
+}
+
 # CLOCKS
 set reference_period 4000
 create_clock -name CLK -period $reference_period [get_ports CLK]
@@ -53,21 +59,25 @@ set_max_delay -ignore_clock_latency $divpre_period -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
 # CROSSINGS
-# Every path between CLK and DIVPRE ends below, so no clock group is set. Each Gray bus is bound
-# to one DIVPRE period, so its bits land within one count of each other. The bound starts at the
-# source clock because synthesis merges some Gray registers with their binary count.
-set divcount_meta [gusedge_cells {divcount.sync_gray.meta*}]
+# Every path between CLK and DIVPRE ends below, so no clock group is set. Each bound starts at the
+# source clock, because synthesis merges some Gray registers with their binary count, and ends at
+# the D pins, so the clears keep their own recovery checks.
+set divcount_meta [gusedge_pins {divcount.sync_gray.meta*/D}]
+set reference_meta [gusedge_pins {lockdet.sync_reference.meta*/D}]
+set returned_meta [gusedge_pins {lockdet.sync_returned.meta*/D}]
+set lost_meta [gusedge_pins {lockdet.sync_lost.meta*/D}]
+
+# Each Gray bus is bound to one DIVPRE period, so its bits land within one count of each other.
 set_max_delay -ignore_clock_latency $divpre_period -from [get_clocks DIVPRE] -to $divcount_meta
 set_false_path -hold -from [get_clocks DIVPRE] -to $divcount_meta
-
-set reference_meta [gusedge_cells {lockdet.sync_reference.meta*}]
 set_max_delay -ignore_clock_latency $divpre_period -from [get_clocks CLK] -to $reference_meta
 set_false_path -hold -from [get_clocks CLK] -to $reference_meta
 
 # Single bits into first synchroniser stages
-set single_meta [gusedge_cells {lockdet.sync_returned.meta* lockdet.sync_lost.meta*}]
-set_max_delay -ignore_clock_latency $divpre_period -from [get_clocks {CLK DIVPRE}] -to $single_meta
-set_false_path -hold -to $single_meta
+set_max_delay -ignore_clock_latency $divpre_period -from [get_clocks CLK] -to $returned_meta
+set_false_path -hold -from [get_clocks CLK] -to $returned_meta
+set_max_delay -ignore_clock_latency $divpre_period -from [get_clocks DIVPRE] -to $lost_meta
+set_false_path -hold -from [get_clocks DIVPRE] -to $lost_meta
 
 # The watchdog forces PRESET and closes CKEN without the reference, so that path is bound by one
 # reference period from the lost flag, output delay included.
