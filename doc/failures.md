@@ -1149,6 +1149,28 @@ Figures name the run or bench that showed them.
   PRESET high and CKEN low, and sets CLOSE_FAILED (STATUS bit 5). A lock clears the count, and a
   request for another ratio or mode, or a reset, clears both (logic bench record
   `doc/runs/logic_tt.txt`, cases phok_low_in_fallback and close_retried_once).
+- **The flow's Gray bounds missed two registers.** The first SDC bound the divcount crossing
+  from the Gray registers, but synthesis keeps only nine of the ten Gray and nine of the ten
+  binary registers (equal registers merged), so one bit would have crossed as an ordinary path.
+  Found in the netlist before placement, and the run was stopped at the floorplan. Fix: every
+  crossing bound starts at the source clock.
+- **The single-bit crossing bound caught the reset.** Bounding the paths into the first stages'
+  instances at one DIVPRE period also bounded rst_n's own recovery path into
+  lockdet.sync_lost.meta's clear, a reference-domain path (-177 ps at the slow corner before
+  placement). The run was stopped at placement and restarted from the same netlist. Fix: the
+  bounds end at the first stages' D pins, from the other clock only.
+- **The flow script stopped at its last line after synthesis.** tools/flow.sh was rewritten in
+  place while it ran, and bash read the new text mid-run (unexpected EOF). Synthesis itself had
+  finished. Fix: the script is replaced by a rename while a run uses it.
+- **The DIVPRE counter misses setup at the slow corner.** At the 297 ps period the 10-bit
+  increment in gusedge_divcount misses by 185 ps after the floorplan and 209 ps after the clock
+  tree, on 14 endpoints, and repair_timing cannot close it. The path is the flip-flop's
+  clock-to-Q (86 ps, DFFASRHQNx1, the kit's only flip-flop with a clear), a ripple of half adders
+  from the flow's adder map, and 34 ps of setup. A synthesis of gusedge_divcount alone with ABC
+  aimed at 297 ps and no adder map still misses by 120 ps before wires. The period is ff_cold's
+  ring top over N = 4, timed with the slow Liberty, whereas at ss_hot the ring's top is 5.47 GHz
+  (ring curves record at ss_hot), a 731 ps DIVPRE. Not fixed yet. We see two ways, a DIVPRE
+  period for each corner in the SDC or a counter whose low bits carry less, and neither was run.
 
 ## Loop model
 
