@@ -79,12 +79,16 @@ logic-synth:
 	yosys -q -p "read_slang rtl/*.sv; synth -top gusedge_ctrl; tee -o build/logic/synth_stat.txt stat"
 
 # FLOW: the logic through the stock OpenROAD flow for asap7, in FLOW_WORK outside the repository
-.PHONY: flow record-flow
+.PHONY: flow record-flow record-flow-generic
 FLOW_WORK ?= /tmp/flow/orfs
 FLOW_TARGET ?= finish
 
 flow:
 	FLOW_WORK=$(FLOW_WORK) tools/flow.sh $(FLOW_TARGET)
+
+# Cell count of a generic synthesis, before the kit's mapping
+record-flow-generic:
+	$(call record,flow,generic,yosys -q -p "read_slang rtl/*.sv --top gusedge_ctrl; synth -flatten -top gusedge_ctrl; tee -q -o /dev/stdout stat")
 
 record-flow:
 	@mkdir -p doc/runs

@@ -27,12 +27,16 @@ def build(work, complete=True):
             "Elapsed time: 1:02.50[h:]min:sec. CPU time: user 100.00 sys 2.00 (160%). Peak memory: 1KB.\n"
         )
     (reports / "synth_stat.txt").write_text(STAT)
-    (logs / "5_2_route.json").write_text(json.dumps({
-        "detailedroute__design__instance__count__stdcell": 10400,
-        "detailedroute__design__instance__area__stdcell": 1200.5,
-        "detailedroute__route__drc_errors": 0,
+    (logs / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors": 0}))
+    (logs / "6_report.json").write_text(json.dumps({
+        "finish__design__instance__count__stdcell": 10400,
+        "finish__design__instance__area__stdcell": 1200.5,
+        "finish__design__instance__count__class:tap_cell": 500,
+        "finish__design__instance__count__class:tie_cell": 600,
+        "finish__design__instance__count__class:timing_repair_buffer": 300,
+        "finish__timing__setup__ws": -12.5,
+        "finish__timing__hold__ws": 5.0,
     }))
-    (logs / "6_report.json").write_text(json.dumps({"finish__timing__setup__ws": -12.5, "finish__timing__hold__ws": 5.0}))
     (reports / "corner_setup_slow.rpt").write_text(SLACK)
     if complete:
         (reports / "corner_hold_fast.rpt").write_text(SLACK)

@@ -97,8 +97,12 @@ def main():
     figures = [
         ("synth_cells", lambda: synth_cells(reports)[0]),
         ("synth_area_um2", lambda: synth_cells(reports)[1]),
-        ("route_cells", lambda: metric(*route_metrics(logs, "detailedroute__design__instance__count__stdcell"))),
-        ("route_area_um2", lambda: metric(*route_metrics(logs, "detailedroute__design__instance__area__stdcell"))),
+        # Routed cells without fillers; taps, ties, buffers and clock cells included
+        ("route_cells", lambda: metric(*final_metrics(logs, "finish__design__instance__count__stdcell"))),
+        ("route_area_um2", lambda: metric(*final_metrics(logs, "finish__design__instance__area__stdcell"))),
+        ("route_tap_cells", lambda: metric(*final_metrics(logs, "finish__design__instance__count__class:tap_cell"))),
+        ("route_tie_cells", lambda: metric(*final_metrics(logs, "finish__design__instance__count__class:tie_cell"))),
+        ("route_buffers", lambda: metric(*final_metrics(logs, "finish__design__instance__count__class:timing_repair_buffer"))),
         ("route_violations", lambda: metric(*route_metrics(logs, "detailedroute__route__drc_errors"))),
         ("setup_slack_ps_slow", lambda: worst_slack(reports / "corner_setup_slow.rpt")),
         ("hold_slack_ps_fast", lambda: worst_slack(reports / "corner_hold_fast.rpt")),
