@@ -1165,16 +1165,16 @@ Figures name the run or bench that showed them.
 - **The generic synthesis record lost its header.** Yosys's tee -o opened /dev/stdout, which is
   the record file, and truncated it. Fix: tee -a appends.
 - **The DIVPRE counter misses setup at the slow corner.** At the 297 ps period the 10-bit
-  increment in gusedge_divcount misses by 185 ps after the floorplan, 209 ps after the clock
-  tree and 206 ps after routing, on 14 endpoints, and repair_timing cannot close it. At the fast
-  corner the same path meets by 65 ps (the first whole run's final layout, read again with its
+  increment in gusedge_divcount misses by 185 ps after the floorplan, 209 ps after the clock tree
+  and 206 ps after routing, on 14 endpoints, and repair_timing cannot close it. At the fast corner
+  the same path meets by 65 ps (the first whole run's final layout, read again with its
   parasitics). The path is the clock-to-Q of DFFASRHQNx1 (86 ps, the kit's only flip-flop with a
-  clear), a ripple of half
-  adders from the flow's adder map, and 34 ps of setup. A synthesis of gusedge_divcount alone with ABC
-  aimed at 297 ps and no adder map still misses by 120 ps before wires. The period is ff_cold's
-  ring top over N = 4, timed with the slow Liberty, whereas at ss_hot the ring's top is 5.47 GHz
-  (ring curves record at ss_hot), a 731 ps DIVPRE. Not fixed yet. We see two ways, a DIVPRE
-  period for each corner in the SDC or a counter whose low bits carry less, and neither was run.
+  clear), a ripple of half adders from the flow's adder map, and 34 ps of setup. A synthesis of
+  gusedge_divcount alone with ABC aimed at 297 ps and no adder map still misses by 120 ps before
+  wires. The period is ff_cold's ring top over N = 4, timed with the slow Liberty, whereas at
+  ss_hot the ring's top is 5.47 GHz (ring curves record at ss_hot), a 731 ps DIVPRE. Not fixed
+  yet. We see two ways, a DIVPRE period for each corner in the SDC or a counter whose low bits
+  carry less, and neither was run.
 
 ## Loop model
 
