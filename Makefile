@@ -88,7 +88,7 @@ flow:
 
 # Cell count of a generic synthesis, before the kit's mapping
 record-flow-generic:
-	$(call record,flow,generic,yosys -q -p "read_slang rtl/*.sv --top gusedge_ctrl; synth -flatten -top gusedge_ctrl; tee -q -a /dev/stdout stat")
+	$(call record,flow,generic,yosys -q -c flow/generic.tcl)
 
 record-flow:
 	@mkdir -p doc/runs
