@@ -1162,8 +1162,10 @@ Figures name the run or bench that showed them.
 - **The flow script stopped at its last line after synthesis.** tools/flow.sh was rewritten in
   place while it ran, and bash read the new text mid-run (unexpected EOF). Synthesis itself had
   finished. Fix: the script is replaced by a rename while a run uses it.
-- **The generic synthesis record lost its header.** Yosys's tee -o opened /dev/stdout, which is
-  the record file, and truncated it. Fix: tee -a appends.
+- **The generic synthesis record lost its header twice.** Yosys's tee -o opened /dev/stdout,
+  which is the record file, and truncated it (fix: tee -a appends). Then the quoted Yosys command
+  list broke the header's own echo, which ran part of it as shell commands. Fix: the synthesis
+  is a Tcl script (flow/generic.tcl) and the record names only that.
 - **The DIVPRE counter misses setup at the slow corner.** At the 297 ps period the 10-bit
   increment in gusedge_divcount misses by 185 ps after the floorplan, 209 ps after the clock tree
   and 206 ps after routing, on 14 endpoints, and repair_timing cannot close it. At the fast corner
