@@ -136,6 +136,7 @@ wrote it:
 | `make ring-seeds` | `ring_seeds_CORNER.txt`, the oscillator over seeds 1 to 30 at 2.0 and 4.0 GHz at -40, 25 and 125 °C: each output's 3σ shift and band margin under mismatch | 3508 to 3856 s of CPU a corner on one job (ring seeds records of commit dc2f98b; their wall time of about 2 hours includes 66 minutes held stopped while a CI run had the machine) |
 | `make crossings` | `BENCH_CROSSING.txt` for the vco, divider, refpath and pump benches at the four crossings of `benches/crossings.toml` (slow and cold, fast and hot at 0.665 V, passives -20% at ss and +20% at ff) | about two hours on two cores |
 | `make record-logic` | `logic_tt.txt` | about 2 CPU-minutes |
+| `make flow`, then `make record-flow` | `flow.txt`, the logic through the stock OpenROAD flow for asap7 (`tools/flow.sh`, run folder `/tmp/flow/orfs`): cells, area, each stage's time, route violations and slack by corner; `make record-flow-generic` gives `flow_generic.txt`, the generic synthesis's cell count | 17.2 minutes and 2668 s of CPU on 4 cores (record of commit 87f14e0); the flow's `make lvs` fails as installed and is not called |
 | `make signoff-table` | `signoff_table.md` and `signoff_values.csv`, the table and values of the last `make signoff` (`SIGNOFF_RECORD=NAME` for another name) | none |
 
 `make logic-params` measures the model's parameters at tt again into
