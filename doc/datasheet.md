@@ -42,20 +42,26 @@ DIVM = 11 is never set; the logic refuses it.
 ## Oscillator
 
 The ring holds VDD - VCTRL, and its usable range is VDD - VCTRL = 0.37 to 0.50 V (VCTRL 0.20 to
-0.33 V at tt). Eight bands cover the outputs, each about 1.9:1, and every output sits 21% of a
-span or more from its band's edges at every corner and temperature (vco bench).
+0.33 V at tt). Eight bands cover the outputs, each about 1.9:1. On the vco bench every output sits
+at least 18.37% of a span from its band's edges at every point of the supply and temperature
+range that has been run, the least at fast transistors, 125 °C and 0.665 V (crossings records of
+commit 812a8b6), and at least 20.34% at each corner's own supply at -40, 25 and 125 °C (signoff
+run of commit c990d11). No record holds typical transistors away from 0.70 V, slow transistors at
+0.735 V, or fast transistors at 0.665 V below 125 °C.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
 | Figure | tt 25 °C | worst of nine points |
 |---|---|---|
-| Band margin (vco bench) | 38.58% | 21.62% (ff_cold 125 °C) |
-| Supply sensitivity at 4 GHz (vco bench) | 0.0023 %/% | 0.122 %/% (ss_hot -40 °C) |
-| Band and Kvco at 4 GHz (loop bench's oscillator runs) | band 2, -17.7 GHz/V | |
+| Band margin (vco bench) | 39.19% | 20.34% (ff_cold 125 °C) |
+| Supply sensitivity at 4 GHz (vco bench) | 0.0509 %/% | 0.1365 %/% (tt 125 °C) |
+| Band and Kvco at 4 GHz (loop bench's oscillator run) | band 1, 20.5 GHz/V | |
 
-These are from the signoff run of commit dc71620 (`doc/runs/signoff_table.md`), with 20 kΩ from
-each band bank's node to VSS. The tuning plot above is from an earlier run, before those
-resistors.
+The band margin and supply sensitivity rows are from the signoff run of commit c990d11 (`make
+signoff-table`), whose nine points are the three corners, each at its own supply, at -40, 25 and
+125 °C. The band and Kvco are from the loop bench's record at tt of commit e14668b (`make
+record-loop-tt`). All are with 20 kΩ from each band bank's node to VSS; the tuning plot above is
+from an earlier run, before those resistors.
 
 ## Bias
 
