@@ -55,13 +55,11 @@ run of commit c990d11). No record holds typical transistors away from 0.70 V, sl
 |---|---|---|
 | Band margin (vco bench) | 39.19% | 20.34% (ff_cold 125 °C) |
 | Supply sensitivity at 4 GHz (vco bench) | 0.0509 %/% | 0.1365 %/% (tt 125 °C) |
-| Band and Kvco at 4 GHz (loop bench's oscillator run) | band 1, 20.5 GHz/V | |
 
-The band margin and supply sensitivity rows are from the signoff run of commit c990d11 (`make
-signoff-table`), whose nine points are the three corners, each at its own supply, at -40, 25 and
-125 °C. The band and Kvco are from the loop bench's record at tt of commit e14668b (`make
-record-loop-tt`). All are with 20 kΩ from each band bank's node to VSS; the tuning plot above is
-from an earlier run, before those resistors.
+These are from the signoff run of commit c990d11 (`make signoff-table`), whose nine points are the
+three corners, each at its own supply, at -40, 25 and 125 °C, with 20 kΩ from each band bank's
+node to VSS; the tuning plot above is from an earlier run, before those resistors. The band and
+Kvco at 4 GHz at each corner are in the Loop section.
 
 ## Bias
 
